@@ -18,7 +18,7 @@ PROBE_VCTRL = (0.75, 1.05)
 
 # band code and amplitude-loop presets, taken from the vco and vco_swing benches at each corner
 PRESET = {
-    "tt": {"band": 16, "nodes": {}},
+    "tt": {"band": 14, "nodes": {"xpump.trim_n": 0.717, "xpump.comp_n": 0.717, "xpump.trim_p": 1.286, "xpump.comp_p": 1.286}},
 }
 
 
@@ -44,8 +44,9 @@ def deck(corner, band, vctrl, ref_delay, pump_on, stop, saved, output):
         lines.append(f"xload_{node} {node} 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2")
 
     lines += ["", "xpll vdd 0 ref band0 band1 band2 band3 band4 bias_en vco_en pump_en hold holdb div_rst_n out_p out_n fb tap up dn slake_pll"]
-    initial = {"xpll.vctrl": vctrl, "xpll.xfilter.c1_top": vctrl, "xpll.tank_p": vdd + 0.2, "xpll.tank_n": vdd - 0.2, "up": 0, "dn": 0}
-    initial |= {f"xpll.xvco.{node}": value for node, value in preset.items()}
+    initial = {"xpll.vctrl": vctrl, "xpll.xfilter.c1_top": vctrl, "xpll.xpump.dummy": vctrl,
+               "xpll.tank_p": vdd + 0.2, "xpll.tank_n": vdd - 0.2, "up": 0, "dn": 0}
+    initial |= {f"xpll.{node}": value for node, value in preset.items()}
     lines += [".ic " + " ".join(f"v({node})={value:.6g}" for node, value in initial.items())]
 
     lines += ["", ".option method=trap", ".save " + " ".join(saved), f".tran {STEP:.4g} {stop:g} 0 {STEP:.4g}",

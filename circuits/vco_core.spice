@@ -1,0 +1,131 @@
+.subckt vco_core vdd vss tank_p tank_n vctrl band0 band1 band2 band3 band4 en ibn_vco ibn_amp vvar vdet
+
+* enable
+xinv_p enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinv_n enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* cross-coupled pair
+xpair_p tank_p tank_n tail vss sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=12 ad=5.22 as=6.09 pd=39.48 ps=46.06 $ starts the 2.75 GHz band at ss
+xpair_n tank_n tank_p tail vss sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=12 ad=5.22 as=6.09 pd=39.48 ps=46.06
+ctail tail vss 10f $ wire estimate
+
+* main tail, 110 times the 20 uA reference
+xbias_main ibn_vco ibn_vco vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtail_main tail ibn_vco vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 m=110 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2.2 mA
+xoff_main ibn_vco enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* varactors
+* The gates of two groups are biased either side of vvar, near 1.5 V and 0.69 V, so that the
+* tuning curve has a shallow valley at mid-range instead of a peak. A single group at vvar
+* tunes a band by only 0.6 V worth of its mid-range gain and moves 25 % over the corners.
+* Each gate sees 12 kohm to ac ground, which settles a tuning step in about 20 ns.
+xcc_hi_p tank_p gate_hi_p sky130_fd_pr__cap_mim_m3_1 w=23.1 l=23.1 $ 5.6 times the group maximum
+xvar_hi_p gate_hi_p vctrl vss sky130_fd_pr__cap_var_lvt w=2 l=0.18 m=48 $ narrow fingers for q
+xrt_hi_p vdd gate_hi_p vss sky130_fd_pr__res_high_po w=0.35 l=23.2 $ 24 k, halfway from vvar to vdd
+xrb_hi_p gate_hi_p vvar vss sky130_fd_pr__res_high_po w=0.35 l=23.2
+cgate_hi_p gate_hi_p vss 5f $ wire estimate
+xcc_hi_n tank_n gate_hi_n sky130_fd_pr__cap_mim_m3_1 w=23.1 l=23.1
+xvar_hi_n gate_hi_n vctrl vss sky130_fd_pr__cap_var_lvt w=2 l=0.18 m=48
+xrt_hi_n vdd gate_hi_n vss sky130_fd_pr__res_high_po w=0.35 l=23.2
+xrb_hi_n gate_hi_n vvar vss sky130_fd_pr__res_high_po w=0.35 l=23.2
+cgate_hi_n gate_hi_n vss 5f $ wire estimate
+xcc_lo_p tank_p gate_lo_p sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ 5.5 times the group maximum
+xvar_lo_p gate_lo_p vctrl vss sky130_fd_pr__cap_var_lvt w=2 l=0.18 m=73
+xrt_lo_p vvar gate_lo_p vss sky130_fd_pr__res_high_po w=0.35 l=20 $ 0.575 of vvar
+xrb_lo_p gate_lo_p vss vss sky130_fd_pr__res_high_po w=0.35 l=27.4
+cgate_lo_p gate_lo_p vss 5f $ wire estimate
+xcc_lo_n tank_n gate_lo_n sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xvar_lo_n gate_lo_n vctrl vss sky130_fd_pr__cap_var_lvt w=2 l=0.18 m=73
+xrt_lo_n vvar gate_lo_n vss sky130_fd_pr__res_high_po w=0.35 l=20
+xrb_lo_n gate_lo_n vss vss sky130_fd_pr__res_high_po w=0.35 l=27.4
+cgate_lo_n gate_lo_n vss 5f $ wire estimate
+xrbal vdd vvar vss sky130_fd_pr__res_high_po w=0.35 l=24.4 $ returns the 24 uA the low dividers take from vvar
+
+* capacitor bank, 40 fF units, switch q near 60 at 3.2 GHz
+xcb0_p tank_p bank0_p sky130_fd_pr__cap_mim_m3_1 w=4.43 l=4.43
+xsw0_p bank0_p band0 vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+xpu0_p bank0_p band0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds an open switch off
+xcb0_n tank_n bank0_n sky130_fd_pr__cap_mim_m3_1 w=4.43 l=4.43
+xsw0_n bank0_n band0 vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+xpu0_n bank0_n band0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcb1_p tank_p bank1_p sky130_fd_pr__cap_mim_m3_1 w=4.43 l=4.43 m=2
+xsw1_p bank1_p band1 vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 m=2 ad=5.8 as=7.25 pd=42.32 ps=52.9
+xpu1_p bank1_p band1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcb1_n tank_n bank1_n sky130_fd_pr__cap_mim_m3_1 w=4.43 l=4.43 m=2
+xsw1_n bank1_n band1 vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 m=2 ad=5.8 as=7.25 pd=42.32 ps=52.9
+xpu1_n bank1_n band1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcb2_p tank_p bank2_p sky130_fd_pr__cap_mim_m3_1 w=4.43 l=4.43 m=4
+xsw2_p bank2_p band2 vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 m=4 ad=5.8 as=7.25 pd=42.32 ps=52.9
+xpu2_p bank2_p band2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcb2_n tank_n bank2_n sky130_fd_pr__cap_mim_m3_1 w=4.43 l=4.43 m=4
+xsw2_n bank2_n band2 vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 m=4 ad=5.8 as=7.25 pd=42.32 ps=52.9
+xpu2_n bank2_n band2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcb3_p tank_p bank3_p sky130_fd_pr__cap_mim_m3_1 w=4.43 l=4.43 m=8
+xsw3_p bank3_p band3 vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 m=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+xpu3_p bank3_p band3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcb3_n tank_n bank3_n sky130_fd_pr__cap_mim_m3_1 w=4.43 l=4.43 m=8
+xsw3_n bank3_n band3 vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 m=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+xpu3_n bank3_n band3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcb4_p tank_p bank4_p sky130_fd_pr__cap_mim_m3_1 w=4.43 l=4.43 m=16
+xsw4_p bank4_p band4 vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 m=16 ad=5.8 as=7.25 pd=42.32 ps=52.9
+xpu4_p bank4_p band4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcb4_n tank_n bank4_n sky130_fd_pr__cap_mim_m3_1 w=4.43 l=4.43 m=16
+xsw4_n bank4_n band4 vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 m=16 ad=5.8 as=7.25 pd=42.32 ps=52.9
+xpu4_n bank4_n band4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* fixed capacitance
+xcf_p tank_p vss sky130_fd_pr__cap_mim_m3_1 w=24.6 l=24.6 $ puts 3.2 GHz near code 13 at tt
+xcf_n tank_n vss sky130_fd_pr__cap_mim_m3_1 w=24.6 l=24.6
+ctank_p tank_p vss 30f $ wire estimate
+ctank_n tank_n vss 30f $ wire estimate
+
+* negative peak detector, ac coupled, sources biased from vdet
+* The diode current is returned by sinks at the sources rather than through vdet, whose
+* source impedance in the bias block is about 44 kohm.
+xcd_p tank_p det_p sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ passes 0.94 of the tank swing
+xrd_p det_p vdet vss sky130_fd_pr__res_high_po w=0.35 l=24 $ 25 k
+xdet_p hold hold det_p vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsink_p det_p ibn_amp vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the release current
+xcd_n tank_n det_n sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xrd_n det_n vdet vss sky130_fd_pr__res_high_po w=0.35 l=24
+xdet_n hold hold det_n vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsink_n det_n ibn_amp vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xch hold vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.25 pF, hold pole near 60 MHz
+xpull_hold hold pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA release
+xreset_hold hold en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+chold hold vss 5f $ wire estimate
+
+* replica diode on a divider tap of vdet
+* The replica is a quarter of a detector diode because each detector diode conducts its
+* 2.5 uA in pulses about eight times the average.
+xpull_rep replica pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA, as the detector
+xrep replica replica tap vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsink_rep tap ibn_amp vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ takes the replica current
+xra vdet tap vss sky130_fd_pr__res_high_po w=0.35 l=59.8 $ 0.586 of vdet across ra sets 1.6 V peak to peak
+xrb tap vss vss sky130_fd_pr__res_high_po w=0.35 l=41.9 $ 25 k seen from the tap
+crep replica vss 3f $ wire estimate
+
+* amplifier bias, 2.5 uA units
+xbias_amp ibn_amp ibn_amp vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoff_amp ibn_amp enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmir_pb pbias ibn_amp vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdiode_pb pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 uA units
+
+* amplifier first stage, hold against replica
+xota_tail ota_s ibn_amp vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 20 uA
+xota_a ota_m replica ota_s vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xota_b amp_out hold ota_s vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xload_a ota_m ota_m vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xload_b amp_out ota_m vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcomp vdd amp_out sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ dominant pole, loop crossover near 20 MHz
+xoff_amp_out amp_out en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+camp_out amp_out vss 5f $ wire estimate
+
+* amplifier second stage, auxiliary tail mirrored 40 times
+xlimit drive_s pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 m=75 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 75 uA, caps the auxiliary tail at 3 mA
+xdrive aux_gate amp_out drive_s vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xaux_diode aux_gate aux_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtail_aux tail aux_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 m=40 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xoff_aux aux_gate enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+caux_gate aux_gate vss 5f $ wire estimate
+.ends vco_core
