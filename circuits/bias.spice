@@ -7,7 +7,7 @@ xoff_p vgp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=
 xoff_x start enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ start-up off
 xoff_g pass_gate enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ pump reference off
 
-* beta multiplier
+* beta multiplier, amplifier tails
 xmn1 vgn vgn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA diode
 xmn2 vgp vgn degen vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ four times the diode
 xrs degen vss vss sky130_fd_pr__res_high_po w=1 l=18 $ sets 20 uA
@@ -22,46 +22,69 @@ xst_pu start enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218
 xst_sense start vgn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ overpowers the pull-up once running
 xst_kick vgp start vgn vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ kick from vgp into vgn
 
-* reference currents
-xo_vco ibn_vco vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 20 uA
-xo_amp ibn_amp vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 20 uA
-xo_div1 ibn_div1 vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 25 uA
-xo_div2 ibn_div2 vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 15 uA
-xo_conv ibn_conv vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 20 uA
-xo_buf ibn_buf vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 20 uA
+* bandgap core, ptat loop
+xptat_a emitter_a ptat_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4 uA, 0.5 uA units
+xptat_b r1_top ptat_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xq1 vss vss emitter_a sky130_fd_pr__pnp_05v5_W3p40L3p40 $ substrate pnp
+xr1 r1_top emitter_b vss sky130_fd_pr__res_high_po w=0.35 l=12.8 $ 54 mV at 4 uA
+xq2 vss vss emitter_b sky130_fd_pr__pnp_05v5_W3p40L3p40 m=8 $ eight units
+xamp_ptat r1_top emitter_a ptat_gate vgn vdd vss bias_ota
+cw_emitter_a emitter_a vss 5f $ wire estimate
+cw_r1_top r1_top vss 5f $ wire estimate
 
-* pump reference, a voltage over res_high_po
-* divider tap at 4/9 of vdd
-xrref1 vdd ref_1 vss sky130_fd_pr__res_high_po w=0.5 l=30 $ 12 uA divider
-xrref2 ref_1 ref_2 vss sky130_fd_pr__res_high_po w=0.5 l=30
-xrref3 ref_2 ref_3 vss sky130_fd_pr__res_high_po w=0.5 l=30
-xrref4 ref_3 ref_4 vss sky130_fd_pr__res_high_po w=0.5 l=30
-xrref5 ref_4 ref_tap vss sky130_fd_pr__res_high_po w=0.5 l=30
-xrref6 ref_tap ref_6 vss sky130_fd_pr__res_high_po w=0.5 l=30
-xrref7 ref_6 ref_7 vss sky130_fd_pr__res_high_po w=0.5 l=30
-xrref8 ref_7 ref_8 vss sky130_fd_pr__res_high_po w=0.5 l=30
-xrref9 ref_8 vss vss sky130_fd_pr__res_high_po w=0.5 l=30
-xcref ref_tap vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=2 $ 3.6 pF, about 1 MHz
+* ctat loop, vbe over r2
+xctat ctat_top ctat_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4 uA at 27 C
+xr2a ctat_top ctat_1 vss sky130_fd_pr__res_high_po w=0.35 l=28.95 $ 176 kohm in all
+xr2b ctat_1 ctat_2 vss sky130_fd_pr__res_high_po w=0.35 l=28.95
+xr2c ctat_2 ctat_3 vss sky130_fd_pr__res_high_po w=0.35 l=28.95
+xr2d ctat_3 ctat_4 vss sky130_fd_pr__res_high_po w=0.35 l=28.95
+xr2e ctat_4 ctat_5 vss sky130_fd_pr__res_high_po w=0.35 l=28.95
+xr2f ctat_5 vss vss sky130_fd_pr__res_high_po w=0.35 l=28.95
+xamp_ctat ctat_top emitter_a ctat_gate vgn vdd vss bias_ota
+cw_ctat_top ctat_top vss 5f $ wire estimate
+
+* core start-up
+xcore_sense core_on ptat_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 uA once running
+xcore_drain core_on vgn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 0.3 uA
+xcore_off core_on en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcore_kick emitter_a core_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lifts emitter_a while the core is off
+
+* Every output is 55 % ptat and 45 % ctat, which holds the current flat over temperature
+* against the resistor's own drift. The narrow resistors partly offset the pairing of
+* slow devices with high resistance. Output drains sit near the core's, so the copies
+* need no cascode.
+xo_vco_ptat ibn_vco ptat_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 m=22 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 20 uA, 0.5 uA units
+xo_vco_ctat ibn_vco ctat_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 m=18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xo_amp_ptat ibn_amp ptat_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 m=22 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 20 uA, 0.5 uA units
+xo_amp_ctat ibn_amp ctat_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 m=18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xo_div1_ptat ibn_div1 ptat_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 m=28 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 25 uA, 0.5 uA units
+xo_div1_ctat ibn_div1 ctat_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 m=22 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xo_div2_ptat ibn_div2 ptat_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 15 uA, 0.5 uA units
+xo_div2_ctat ibn_div2 ctat_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 m=14 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xo_conv_ptat ibn_conv ptat_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 m=22 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 20 uA, 0.5 uA units
+xo_conv_ctat ibn_conv ctat_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 m=18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xo_buf_ptat ibn_buf ptat_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 m=22 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 20 uA, 0.5 uA units
+xo_buf_ctat ibn_buf ctat_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 m=18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* core off
+xoff_ptat ptat_gate en vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xoff_ctat ctat_gate en vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* pump reference, three quarters of the vdet reference over res_high_po
 xota_bias ota_bias vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA
 xota_diode ota_bias ota_bias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ low overdrive for the tail
 xota_tail ota_tail ota_bias vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 10 uA
-xota_in1 ota_mir ref_tap ota_tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak inversion, low offset
+xota_in1 ota_mir det_1 ota_tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak inversion, low offset
 xota_in2 pass_gate sense ota_tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xota_ld1 ota_mir ota_mir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA load
 xota_ld2 pass_gate ota_mir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpass ibp_cp pass_gate sense vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ low vgs keeps the amplifier saturated
-xrcp1 sense cp_1 vss sky130_fd_pr__res_high_po w=1 l=29.6 $ same unit as the filter resistor
-xrcp2 cp_1 cp_2 vss sky130_fd_pr__res_high_po w=1 l=29.6
-xrcp3 cp_2 cp_3 vss sky130_fd_pr__res_high_po w=1 l=29.6
-xrcp4 cp_3 cp_4 vss sky130_fd_pr__res_high_po w=1 l=29.6
-xrcp5 cp_4 vss vss sky130_fd_pr__res_high_po w=1 l=29.6
+xrcp1 sense cp_1 vss sky130_fd_pr__res_high_po w=1 l=27.8 $ width of the filter resistor, 37.6 kohm
+xrcp2 cp_1 cp_2 vss sky130_fd_pr__res_high_po w=1 l=27.8
+xrcp3 cp_2 cp_3 vss sky130_fd_pr__res_high_po w=1 l=27.8
+xrcp4 cp_3 vss vss sky130_fd_pr__res_high_po w=1 l=27.8
 xcc pass_gate vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF compensation
 cw_sense sense vss 5f $ wire estimate
-
-* A fifth of the pump reference is a copy of the beta multiplier current. That current times
-* R rises at slow and hot and falls at fast and cold, which cancels the supply term of the
-* divider in Icp R2.
-xtrim ibp_cp vgn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4.3 uA
 
 * vmid, 5 kohm source
 xrmid1 vdd vmid vss sky130_fd_pr__res_high_po w=1 l=29.6 $ 90 uA divider
@@ -91,16 +114,36 @@ xtimer_buf fast_n vss vss vdd vdd fast sky130_fd_sc_hd__inv_1
 xfast_n var_tap fast vvar vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small charge injection
 xfast_p var_tap fast_n vvar vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* vdet at 5/9 of vdd
-xrdet1 vdd det_1 vss sky130_fd_pr__res_high_po w=0.5 l=30 $ 10 uA divider
-xrdet2 det_1 det_2 vss sky130_fd_pr__res_high_po w=0.5 l=30
-xrdet3 det_2 det_3 vss sky130_fd_pr__res_high_po w=0.5 l=30
-xrdet4 det_3 vdet vss sky130_fd_pr__res_high_po w=0.5 l=30
-xrdet5 vdet det_5 vss sky130_fd_pr__res_high_po w=0.5 l=30
-xrdet6 det_5 det_6 vss sky130_fd_pr__res_high_po w=0.5 l=30
-xrdet7 det_6 det_7 vss sky130_fd_pr__res_high_po w=0.5 l=30
-xrdet8 det_7 det_8 vss sky130_fd_pr__res_high_po w=0.5 l=30
-xrdet9 det_8 vss vss sky130_fd_pr__res_high_po w=0.5 l=30
-xcdet vdet vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=3 $ 5.5 pF, 0.6 MHz
+* vdet reference, 45 % ptat
+xdet_ptat det_ref ptat_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 m=9 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdet_ctat det_ref ctat_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 m=11 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 10 uA
+xrdet1 det_ref det_1 vss sky130_fd_pr__res_high_po w=0.35 l=24.5 $ 100 kohm in all
+xrdet2 det_1 det_2 vss sky130_fd_pr__res_high_po w=0.35 l=24.5
+xrdet3 det_2 det_3 vss sky130_fd_pr__res_high_po w=0.35 l=24.5
+xrdet4 det_3 vss vss sky130_fd_pr__res_high_po w=0.35 l=24.5
+cw_det_ref det_ref vss 5f $ wire estimate
+
+* vdet buffer, off with en low
+xdb_tail db_tail vgn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA
+xdb_in1 db_mir vdet db_tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ long for gain
+xdb_in2 det_gate det_ref db_tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdb_ld1 db_mir db_mir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdb_ld2 det_gate db_mir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdb_out vdet det_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ up to 300 uA at 1.71 V
+xdb_bleed vdet vgn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 40 uA
+xoff_det det_gate en vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xcdb det_gate vdet_c sky130_fd_pr__cap_mim_m3_1 w=26 l=26 $ 1.35 pF miller
+xrdb vdet_c vdet vss sky130_fd_pr__res_high_po w=0.35 l=5 $ 5.7 kohm zero
+xcdet vdet vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=3 $ 5.5 pF
+cw_det_gate det_gate vss 5f $ wire estimate
 
 .ends bias
+
+.subckt bias_ota inp inn out tail_gate vdd vss
+xtail tail tail_gate vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA, sets the loop speed
+xin1 mir inp tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xin2 out inn tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xld1 mir mir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xld2 out mir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+cw_mir mir vss 2f $ wire estimate
+.ends bias_ota
