@@ -10,7 +10,7 @@ DIVIDE = 32
 TARGET_HZ = REFERENCE_HZ * DIVIDE
 STEP = 1 / TARGET_HZ / 50
 RELEASE = 2e-9
-PROBE_STOP = 60e-9
+PROBE_STOP = 100e-9
 RUN_STOP = 1.6e-6
 LEAD = 400e-12
 SETTLED_CYCLES = 20
@@ -18,7 +18,8 @@ PROBE_VCTRL = (0.75, 1.05)
 
 # band code and amplitude-loop presets, taken from the vco and vco_swing benches at each corner
 PRESET = {
-    "tt": {"band": 14, "nodes": {"xpump.trim_n": 0.717, "xpump.comp_n": 0.717, "xpump.trim_p": 1.286, "xpump.comp_p": 1.286}},
+    "tt": {"band": 13, "nodes": {"xvco.amp_out": 1.02, "xvco.tail": 0.91, "xpump.trim_n": 0.717, "xpump.comp_n": 0.717,
+                                 "xpump.trim_p": 1.286, "xpump.comp_p": 1.286}},
 }
 
 
@@ -38,14 +39,15 @@ def deck(corner, band, vctrl, ref_delay, pump_on, stop, saved, output):
               f"vref ref_drive 0 pulse(0 {vdd} {ref_delay:g} 100p 100p {0.5 / REFERENCE_HZ - 100e-12:g} {1 / REFERENCE_HZ:g})",
               "rref ref_drive ref 50"]
 
+    lines += ["", "* start-up kick across the tank", "ikick xpll.tank_n xpll.tank_p pulse(0 2m 0 50p 50p 200p 1)"]
+
     lines += ["", "* loads", "xload_p out_p 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7",
               "xload_n out_n 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7"]
     for node in ("tap", "up", "dn"):
         lines.append(f"xload_{node} {node} 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2")
 
     lines += ["", "xpll vdd 0 ref band0 band1 band2 band3 band4 bias_en vco_en pump_en hold holdb div_rst_n out_p out_n fb tap up dn slake_pll"]
-    initial = {"xpll.vctrl": vctrl, "xpll.xfilter.c1_top": vctrl, "xpll.xpump.dummy": vctrl,
-               "xpll.tank_p": vdd + 0.2, "xpll.tank_n": vdd - 0.2, "up": 0, "dn": 0}
+    initial = {"xpll.vctrl": vctrl, "xpll.xfilter.c1_top": vctrl, "xpll.xpump.dummy": vctrl, "up": 0, "dn": 0}
     initial |= {f"xpll.{node}": value for node, value in preset.items()}
     lines += [".ic " + " ".join(f"v({node})={value:.6g}" for node, value in initial.items())]
 
@@ -64,7 +66,7 @@ def probe(corner, band, runs):
         edges = measure.crossings(time, fb, corner.vdd / 2)
         if edges.size == 0:
             raise SimulationError(f"{name}: the divider gave no edge within {PROBE_STOP:g} s")
-        found[name] = measure.frequency(time, tank_p - tank_n, 0.0, PROBE_STOP / 2, PROBE_STOP), edges[0]
+        found[name] = measure.frequency(time, tank_p - tank_n, 0.0, 0.6 * PROBE_STOP, PROBE_STOP), edges[0]
     return found
 
 

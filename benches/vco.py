@@ -1,3 +1,4 @@
+import csv
 import sys
 
 import numpy as np
@@ -16,9 +17,9 @@ WORKERS = 4
 # amplitude-loop state from the vco_swing bench, so each band starts near its final swing
 # hold is left to the operating point, because forcing it moves vdet through the detector
 PRESET = {
-    "tt": {"amp_out": 1.02, "tail": 0.91},
+    "tt": {"amp_out": 1.07, "tail": 0.91},
     "ss": {"amp_out": 0.93, "tail": 0.75},
-    "ff": {"amp_out": 1.16, "tail": 1.06},
+    "ff": {"amp_out": 1.22, "tail": 1.06},
 }
 
 
@@ -67,6 +68,16 @@ def band_frequencies(path):
     return found
 
 
+def write_tuning(path, table):
+    """Tuning curves as rows of band, vctrl_v, frequency_hz."""
+    with open(path, "w", newline="") as file:
+        writer = csv.writer(file)
+        writer.writerow(["band", "vctrl_v", "frequency_hz"])
+        for band, frequencies in enumerate(table):
+            for level, frequency in zip(LEVELS, frequencies):
+                writer.writerow([band, f"{level:g}", f"{frequency:.6e}"])
+
+
 def overlap_pct(upper, lower):
     """Shared part of two tuning ranges as a share of their mean width."""
     shared = min(upper[1], lower[1]) - max(upper[0], lower[0])
@@ -81,6 +92,7 @@ def main():
     decks = {f"band{band:02d}": deck(corner, band) for band in range(BANDS)}
     runs = run_decks(decks, corner.folder, WORKERS, outputs=("tank.txt",))
     table = np.array([band_frequencies(runs[f"band{band:02d}"] / "tank.txt") for band in range(BANDS)])
+    write_tuning(corner.folder / "tuning.csv", table)
 
     low, middle_low, middle, middle_high, high = (table[:, index] for index in range(len(LEVELS)))
     gains = (middle_high - middle_low) / (LEVELS[3] - LEVELS[1])

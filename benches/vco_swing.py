@@ -19,9 +19,9 @@ PROBES = ("tank_p", "tank_n", "xvco.hold", "xvco.replica", "xvco.amp_out", "xvco
 # amplitude-loop state at each corner; hold is left to the operating point, because forcing
 # it moves vdet through the detector
 PRESET = {
-    "tt": {"amp_out": 1.02, "tail": 0.91},
+    "tt": {"amp_out": 1.07, "tail": 0.91},
     "ss": {"amp_out": 0.93, "tail": 0.75},
-    "ff": {"amp_out": 1.16, "tail": 1.06},
+    "ff": {"amp_out": 1.22, "tail": 1.06},
 }
 
 

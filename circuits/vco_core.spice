@@ -9,9 +9,9 @@ xpair_p tank_p tank_n tail vss sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=12 ad=5.22
 xpair_n tank_n tank_p tail vss sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=12 ad=5.22 as=6.09 pd=39.48 ps=46.06
 ctail tail vss 10f $ wire estimate
 
-* main tail, 110 times the 20 uA reference
+* main tail, 80 times the 20 uA reference
 xbias_main ibn_vco ibn_vco vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtail_main tail ibn_vco vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 m=110 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2.2 mA
+xtail_main tail ibn_vco vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 m=80 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1.6 mA, under the set point alone
 xoff_main ibn_vco enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * varactors
@@ -80,8 +80,8 @@ ctank_p tank_p vss 30f $ wire estimate
 ctank_n tank_n vss 30f $ wire estimate
 
 * negative peak detector, ac coupled, sources biased from vdet
-* The diode current is returned by sinks at the sources rather than through vdet, whose
-* source impedance in the bias block is about 44 kohm.
+* The diode current is returned by sinks at the sources, so no dc current flows in the
+* detector and replica resistors and the set point is a fixed fraction of vdet.
 xcd_p tank_p det_p sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ passes 0.94 of the tank swing
 xrd_p det_p vdet vss sky130_fd_pr__res_high_po w=0.35 l=24 $ 25 k
 xdet_p hold hold det_p vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -101,8 +101,8 @@ chold hold vss 5f $ wire estimate
 xpull_rep replica pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA, as the detector
 xrep replica replica tap vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsink_rep tap ibn_amp vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ takes the replica current
-xra vdet tap vss sky130_fd_pr__res_high_po w=0.35 l=59.8 $ 0.586 of vdet across ra sets 1.6 V peak to peak
-xrb tap vss vss sky130_fd_pr__res_high_po w=0.35 l=41.9 $ 25 k seen from the tap
+xra vdet tap vss sky130_fd_pr__res_high_po w=0.35 l=41.8 $ 0.415 of a 1.0 V vdet across ra sets 1.6 V peak to peak
+xrb tap vss vss sky130_fd_pr__res_high_po w=0.35 l=59.2 $ 25 k seen from the tap
 crep replica vss 3f $ wire estimate
 
 * amplifier bias, 2.5 uA units
@@ -117,15 +117,15 @@ xota_a ota_m replica ota_s vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2
 xota_b amp_out hold ota_s vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xload_a ota_m ota_m vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xload_b amp_out ota_m vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xcomp vdd amp_out sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ dominant pole, loop crossover near 20 MHz
+xcomp vdd amp_out sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF dominant pole, well below the hold and envelope poles
 xoff_amp_out amp_out en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 camp_out amp_out vss 5f $ wire estimate
 
 * amplifier second stage, auxiliary tail mirrored 40 times
-xlimit drive_s pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 m=75 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 75 uA, caps the auxiliary tail at 3 mA
-xdrive aux_gate amp_out drive_s vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xaux_diode aux_gate aux_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtail_aux tail aux_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 m=40 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlimit drive_s pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 m=150 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 150 uA, caps the auxiliary tail at 6 mA
+xdrive aux_gate amp_out drive_s vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide for headroom at ss
+xaux_diode aux_gate aux_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtail_aux tail aux_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 m=80 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 40 times the diode
 xoff_aux aux_gate enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 caux_gate aux_gate vss 5f $ wire estimate
 .ends vco_core
