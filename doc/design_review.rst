@@ -47,3 +47,28 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - medium
      - Preset detector, tail and filter voltages, vctrl swept inside one run a band, bands run side by side, every bench prints its CPU seconds.
      - cpu_s printed by the vco, vco_swing and loop_tt benches in the CI log.
+   * - S1
+     - A manual band that ends 3 MHz short of 3.2 GHz slips a cycle every 10.7 us. Sampled on the falling reference edge, up and dn are both low for about 530 cycles of each slip and the count is within one, so lock is declared on an unlocked clock. The same 5 ns window declares lock before the loop has settled to 50 ps.
+     - high
+     - Lock detection must flag up or dn pulses more than about 0.5 ns wider than the reset pulse, require 512 clean cycles, and take a fresh in-range count after hold is released.
+     - Not built yet: slake_ctrl. The rule stands in the pending row for slake_ctrl.
+   * - S2
+     - One en output for bias, VCO and pump lets the pump drive vctrl against the hold switch during the band search, which moves the VCO by up to 35 MHz while it is counted.
+     - high
+     - The top level brings out bias_en, vco_en and pump_en separately, each to its own block. slake_ctrl must keep pump_en low until the search has ended.
+     - circuits/slake_pll.spice. The sequence itself is not built yet (slake_ctrl).
+   * - S3
+     - With the band code frozen after lock at -40 C, warming to 125 C moves the lock point by the drift of device capacitance, MIM and vvar, and only about 22 MHz of tuning is left for it.
+     - medium
+     - The drift is measured by finding the band at each temperature end and the tuning voltage that the other end then needs. At tt the case does not hold: band 13, found at either end, needs vctrl 0.83 V at -40 C and 0.99 V at 125 C, which is about 10 MHz of drift against the 90 MHz that the band tunes.
+     - vco bench at tt with temp at -40 and 125 C (signoff sim, outside CI). Not run at ss and ff.
+   * - S4
+     - Noise on the varactor bias modulates the VCO at the full tuning gain. A 20 uA mirror into 60 kohm gives about 400 nV/rtHz, which alone is 1.5 ps rms, and the model would not see it.
+     - high
+     - The bias block filters vvar (1.2 Mohm and 11 pF, 109 nV/rtHz at 10 kHz and 1.7 nV/rtHz at 1 MHz at tt). The model must take the noise of vvar, of the varactor gate dividers and of the tail references through their VCO sensitivities.
+     - Not built yet: the phase-domain model. The rule stands in the pending row for the jitter row.
+   * - S5
+     - Measured at vmid only, the static phase error hides the up and down current difference at 0.4 and 1.4 V, where the PMOS source has little headroom.
+     - medium
+     - The replica amplifier trims the up and down currents equal at whatever vctrl is. The pump bench must report the worst of vctrl 0.4, 0.9 and 1.4 V.
+     - PUMP_COVER
