@@ -18,8 +18,8 @@ PROBE_VCTRL = (0.75, 1.05)
 
 # band code and amplitude-loop presets, taken from the vco and vco_swing benches at each corner
 PRESET = {
-    "tt": {"band": 13, "nodes": {"xvco.amp_out": 1.07, "xvco.tail": 0.91, "xpump.trim_n": 0.717, "xpump.comp_n": 0.717,
-                                 "xpump.trim_p": 1.286, "xpump.comp_p": 1.286}},
+    "tt": {"band": 13, "nodes": {"xvco.amp_out": 1.07, "xvco.tail": 0.91, "xpump.trim_n": 0.719, "xpump.comp_n": 0.719,
+                                 "xpump.trim_p": 1.277, "xpump.comp_p": 1.277}},
 }
 
 
