@@ -16,7 +16,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - With the varactor gates on the tank they sit at vdd, on the flat top of the cap_var_lvt curve. A band tunes by a few MHz, the gain spreads 20 to 1 and its sign reverses, so the pump corrects the wrong way.
      - high
      - Gates AC-coupled through MIM capacitors and biased at vvar near 1.2 V through res_high_po, so the gate-to-well voltage crosses the steep part of the curve near vmid and frequency rises with vctrl. At least 70 MHz of fine range a band.
-     - vco bench at tt, ss and ff (gain at vmid of every band); lock_sign at every corner is not built yet.
+     - vco bench at tt, ss and ff, which prints the gain at vmid of every band. Frequency rises with vctrl in every band, and the gain at the lock point is 64.7, 78.9 and 89.0 MHz/V at tt, ss and ff, so ff lies above the 84 MHz/V edge of the window (listed in signoff/pending). lock_sign at every corner is not built yet.
    * - DR2
      - A DC-coupled detector and its replica would need 1.9 to 2.25 V, above vdd, so both read vdd and the amplitude loop runs to a rail.
      - high
@@ -71,4 +71,4 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - Measured at vmid only, the static phase error hides the up and down current difference at 0.4 and 1.4 V, where the PMOS source has little headroom.
      - medium
      - The replica amplifier trims the up and down currents equal at whatever vctrl is. The pump bench must report the worst of vctrl 0.4, 0.9 and 1.4 V.
-     - PUMP_COVER
+     - Block simulations of bias, pfd, charge_pump and loop_filter at tt, ss and ff on nominal models, not kept as benches: static offset from -11 to +16 ps at vctrl 0.4, 0.9 and 1.4 V. Not built yet: the pump bench with fixed-seed mismatch, which must report the worst of the three voltages.
