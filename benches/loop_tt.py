@@ -1,9 +1,7 @@
-import sys
-
 import numpy as np
 
 import measure
-from simulate import ROOT, Corner, SimulationError, cpu_seconds, run_decks
+from simulate import Corner, ROOT, SimulationError, cpu_seconds, run_bench, run_decks
 
 REFERENCE_HZ = 100e6
 DIVIDE = 32
@@ -105,7 +103,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, ValueError) as error:
-        sys.exit(f"loop_tt: {error}")
+    run_bench("loop_tt", main)

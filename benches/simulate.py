@@ -3,6 +3,7 @@ import os
 import re
 import resource
 import subprocess
+import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -72,3 +73,11 @@ def run_decks(decks, folder, workers=4, outputs=()):
 def cpu_seconds():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
+
+
+def run_bench(name, main):
+    """Run a bench's main, turning a failed simulation or measurement into a non-zero exit."""
+    try:
+        main()
+    except (SimulationError, ValueError) as error:
+        sys.exit(f"{name}: {error}")

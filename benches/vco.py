@@ -1,10 +1,9 @@
 import csv
-import sys
 
 import numpy as np
 
 import measure
-from simulate import Corner, SimulationError, cpu_seconds, run_decks
+from simulate import Corner, cpu_seconds, run_bench, run_decks
 
 BANDS = 32
 LEVELS = (0.4, 0.8, 0.9, 1.0, 1.4)
@@ -111,8 +110,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, ValueError) as error:
-        print(f"vco: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench("vco", main)

@@ -1,9 +1,7 @@
-import sys
-
 import numpy as np
 
 import measure
-from simulate import Corner, SimulationError, cpu_seconds, run_decks
+from simulate import Corner, cpu_seconds, run_bench, run_decks
 
 SET_POINT = 1.6
 BAND = 15
@@ -81,8 +79,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, ValueError) as error:
-        print(f"vco_swing: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench("vco_swing", main)
