@@ -34,27 +34,27 @@ Every analog block is a hand-written SPICE subcircuit on the kit's devices (circ
 
 ## Results
 
-All figures are from transistor-level schematics in ngspice, with no layout extracted. Runs: (A) `signoff run signoff/slake.toml` at commit 50b1542, whose vco and vco_swing cells are those of this tree; (B) `signoff sim signoff/slake.toml loop_tt --corner tt` at commit 5a2e127. CI repeats both on every landing.
+All figures are from transistor-level schematics in ngspice, with no layout extracted, in one run of `bash .ci/run` (which runs `signoff run signoff/slake.toml`) on a clean clone of commit 65fc46d. The bench scripts have changed since only in how they exit on an error.
 
-| Row | Limit | Figure | Where | Run |
+| Row | Limit | Figure | Where | Bench |
 |---|---|---|---|---|
-| Lowest frequency of all bands | at most 3.12 GHz | 3.005 GHz (tt 2.865, ss 2.724) | worst at ff | A, vco bench |
-| Highest frequency of all bands | at least 3.28 GHz | 3.392 GHz (tt 3.534, ff 3.669) | worst at ss | A, vco bench |
-| Least overlap of adjacent bands | at least 30 % | 64.4 % (tt 75.8, ff 82.5) | worst at ss | A, vco bench |
-| Swing error, before and after a 15 % tail step | at most 12 % | 5.9 % | worst at ff, 27 C, of 9 runs (tt, ss, ff at -40, 27, 125 C) | A, vco_swing bench |
-| Phase error at the start of the loop run | at least 200 ps | 349.9 ps | tt | B, loop_tt bench |
-| Largest phase error over the last 20 reference cycles | at most 50 ps | 12.3 ps (mean 11.7 ps) | tt | B, loop_tt bench |
-| Supply power in lock | at most 36 mW | 23.0 mW | tt | B, loop_tt bench |
+| Lowest frequency of all bands | at most 3.12 GHz | 3.005 GHz (tt 2.865, ss 2.724) | worst at ff | vco |
+| Highest frequency of all bands | at least 3.28 GHz | 3.392 GHz (tt 3.534, ff 3.669) | worst at ss | vco |
+| Least overlap of adjacent bands | at least 30 % | 64.4 % (tt 75.8, ff 82.5) | worst at ss | vco |
+| Swing error, before and after a 15 % tail step | at most 12 % | 5.9 % | worst at ff, 27 C, of 9 runs (tt, ss, ff at -40, 27, 125 C) | vco_swing |
+| Phase error at the start of the loop run | at least 200 ps | 349.9 ps | tt | loop_tt |
+| Largest phase error over the last 20 reference cycles | at most 50 ps | 12.3 ps (mean 11.7 ps) | tt | loop_tt |
+| Supply power in lock | at most 36 mW | 23.0 mW | tt | loop_tt |
 
-The gain at the 3.2 GHz lock point (vctrl 0.9 V) is 64.7 MHz/V at tt (band 13), 78.9 MHz/V at ss (band 6) and 89.0 MHz/V at ff (band 22), from run A. Each run prints its CPU seconds (cpu_s): about 1,230 s for the vco bench a corner, 57 to 65 s for each vco_swing run, and 890 s for loop_tt.
+The gain at the 3.2 GHz lock point (vctrl 0.9 V) is 64.7 MHz/V at tt (band 13), 78.9 MHz/V at ss (band 6) and 89.0 MHz/V at ff (band 22), from the same run. Each bench prints its CPU seconds (cpu_s): 1,430 to 1,490 s for the vco bench a corner, 65 to 75 s for each vco_swing run, and 1,056 s for loop_tt. The whole sign-off run took 22 minutes on 8 cores.
 
 The rows of the specification that are not built yet (pump bench, phase-domain model, bring-up code, the loop at every corner, slake_ctrl and its flow) stand in signoff/pending with their reasons.
 
-![VCO tuning curves at tt, run A](doc/plots/tuning_tt.png)
+![VCO tuning curves at tt](doc/plots/tuning_tt.png)
 
-![Lock transient at tt, run B](doc/plots/lock_tt.png)
+![Lock transient at tt](doc/plots/lock_tt.png)
 
-The plots are drawn by benches/plot_tuning.py and benches/plot_lock.py (`make plots`) from the run folders.
+The plots are drawn by benches/plot_tuning.py and benches/plot_lock.py (`make plots`) from the run folders of `signoff run` at commit 50b1542 (tuning) and of `signoff sim signoff/slake.toml loop_tt --corner tt` at commit 5a2e127 (lock), whose figures equal those in the table.
 
 ## Setting up and running
 
