@@ -14,7 +14,8 @@ LEAD = 400e-12
 SETTLED_CYCLES = 20
 PROBE_VCTRL = (0.75, 1.05)
 
-# band code and amplitude-loop presets, taken from the vco and vco_swing benches at each corner
+# band code from the vco bench, amp_out and tail from the vco_swing bench, and the pump trims
+# as they settle at vctrl = 0.9 V
 PRESET = {
     "tt": {"band": 13, "nodes": {"xvco.amp_out": 1.07, "xvco.tail": 0.91, "xpump.trim_n": 0.719, "xpump.comp_n": 0.719,
                                  "xpump.trim_p": 1.277, "xpump.comp_p": 1.277}},
