@@ -1,6 +1,7 @@
 import numpy as np
 
 import measure
+import vco
 from simulate import Corner, ROOT, SimulationError, cpu_seconds, run_bench, run_decks
 
 REFERENCE_HZ = 100e6
@@ -14,11 +15,9 @@ LEAD = 400e-12
 SETTLED_CYCLES = 20
 PROBE_VCTRL = (0.75, 1.05)
 
-# band code from the vco bench, amp_out and tail from the vco_swing bench, and the pump trims
-# as they settle at vctrl = 0.9 V
+# band code from the vco bench and the pump trims as they settle at vctrl = 0.9 V
 PRESET = {
-    "tt": {"band": 13, "nodes": {"xvco.amp_out": 1.07, "xvco.tail": 0.91, "xpump.trim_n": 0.719, "xpump.comp_n": 0.719,
-                                 "xpump.trim_p": 1.277, "xpump.comp_p": 1.277}},
+    "tt": {"band": 13, "nodes": {"xpump.trim_n": 0.719, "xpump.comp_n": 0.719, "xpump.trim_p": 1.277, "xpump.comp_p": 1.277}},
 }
 
 
@@ -47,6 +46,7 @@ def deck(corner, band, vctrl, ref_delay, pump_on, stop, saved, output):
 
     lines += ["", "xpll vdd 0 ref band0 band1 band2 band3 band4 bias_en vco_en pump_en hold holdb div_rst_n out_p out_n fb tap up dn slake_pll"]
     initial = {"xpll.vctrl": vctrl, "xpll.xfilter.c1_top": vctrl, "xpll.xpump.dummy": vctrl, "up": 0, "dn": 0}
+    initial |= {f"xpll.xvco.{node}": value for node, value in vco.PRESET[corner.process].items()}
     initial |= {f"xpll.{node}": value for node, value in preset.items()}
     lines += [".ic " + " ".join(f"v({node})={value:.6g}" for node, value in initial.items())]
 

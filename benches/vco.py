@@ -13,8 +13,7 @@ WINDOW = 10e-9
 STEP = 1 / 3.8e9 / 50
 WORKERS = 4
 
-# amplitude-loop state from the vco_swing bench, so each band starts near its final swing
-# hold is left to the operating point, because forcing it moves vdet through the detector
+# amplitude-loop state as the vco_swing bench settles, so each run starts near its final swing
 PRESET = {
     "tt": {"amp_out": 1.07, "tail": 0.91},
     "ss": {"amp_out": 0.93, "tail": 0.75},
@@ -26,19 +25,14 @@ def level_ends():
     return np.cumsum(DWELL)
 
 
-def deck(corner, band):
+def oscillator(corner, band, vctrl):
+    """The VCO with its bias, loaded by the first divider and the output buffer, started from its preset."""
     vdd = corner.vdd
-    ends = level_ends()
-    points = [(0.0, LEVELS[0])]
-    for end, before, after in zip(ends[:-1], LEVELS[:-1], LEVELS[1:]):
-        points += [(end, before), (end + 0.2e-9, after)]
     preset = PRESET.get(corner.process, PRESET["tt"])
-
-    lines = [f"* vco band {band} at {corner.name}", corner.prelude().rstrip(), ""]
-    lines += ["* supply, references and controls", f"vdd vdd 0 {vdd:g}", f"ven en 0 {vdd:g}",
-              "xbias vdd 0 en ibn_vco ibn_amp ibn_div1 ibn_div2 ibn_conv ibn_buf ibp_cp vmid vvar vdet bias"]
+    lines = ["* supply, references and controls", f"vdd vdd 0 {vdd:g}", f"ven en 0 {vdd:g}",
+             "xbias vdd 0 en ibn_vco ibn_amp ibn_div1 ibn_div2 ibn_conv ibn_buf ibp_cp vmid vvar vdet bias"]
     lines += [f"vband{bit} band{bit} 0 {vdd * (band >> bit & 1):g}" for bit in range(5)]
-    lines += ["vctrl vctrl 0 pwl(" + " ".join(f"{time:.4g} {level:g}" for time, level in points) + ")"]
+    lines += [f"vctrl vctrl 0 {vctrl}"]
 
     lines += ["", "* oscillator", "xcoil tank_p tank_n vdd coil",
               "xvco vdd 0 tank_p tank_n vctrl band0 band1 band2 band3 band4 en ibn_vco ibn_amp vvar vdet vco_core"]
@@ -48,7 +42,16 @@ def deck(corner, band):
               "xdiv vdd 0 tank_p tank_n div_p div_n ibn_div1 cml_div2", "cdiv_p div_p 0 30f", "cdiv_n div_n 0 30f",
               "xbuffer vdd 0 tank_p tank_n out_p out_n ibn_buf cml_buffer", "cout_p out_p 0 100f", "cout_n out_n 0 100f"]
 
-    lines += ["", ".ic " + " ".join(f"v(xvco.{node})={value:g}" for node, value in preset.items())]
+    return lines + ["", ".ic " + " ".join(f"v(xvco.{node})={value:g}" for node, value in preset.items())]
+
+
+def deck(corner, band):
+    ends = level_ends()
+    points = [(0.0, LEVELS[0])]
+    for end, before, after in zip(ends[:-1], LEVELS[:-1], LEVELS[1:]):
+        points += [(end, before), (end + 0.2e-9, after)]
+    lines = [f"* vco band {band} at {corner.name}", corner.prelude().rstrip(), ""]
+    lines += oscillator(corner, band, "pwl(" + " ".join(f"{time:.4g} {level:g}" for time, level in points) + ")")
     lines += [".option method=trap", ".save v(tank_p) v(tank_n)", f".tran {STEP:.4g} {ends[-1]:.4g} 0 {STEP:.4g}",
               ".control", "run", "wrdata tank.txt v(tank_p) v(tank_n)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
