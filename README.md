@@ -34,7 +34,7 @@ Every analog block is a hand-written SPICE subcircuit on the kit's devices (circ
 
 ## Results
 
-All figures are from transistor-level schematics in ngspice, with no layout extracted, in one run of `bash .ci/run` (which runs `signoff run signoff/slake.toml`) on a clean clone of commit 65fc46d. The bench scripts have changed since only in how they exit on an error.
+All figures are from transistor-level schematics in ngspice, with no layout extracted, in one run of `bash .ci/run` (which runs `signoff run signoff/slake.toml`) on a clean clone of commit 787008b (an earlier run at 65fc46d gave the same figures).
 
 | Row | Limit | Figure | Where | Bench |
 |---|---|---|---|---|
