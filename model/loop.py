@@ -125,8 +125,9 @@ class Loop:
         self.curves = {band: (list(tuning.levels(band)), list(tuning.frequency(band, tuning.levels(band))))
                        for band in tuning.bands}
 
-        # divider phase in VCO cycles since the last fb edge, set on the first cycle
+        # divider phase in VCO cycles since the last fb edge and the phase of the next one, set on the first cycle
         self.phase = None
+        self.target = None
         self.start_error = phase_error_s
         if phase_error_s < 0:
             self.detector.feedback(phase_error_s)
@@ -148,10 +149,7 @@ class Loop:
 
     def _segment(self, current, duration, hold):
         """Advance the filter and divider phase by duration, or stop at the next fb edge inside it."""
-        if self.divider_held:
-            target = math.inf
-        else:
-            target = (math.floor(self.phase / self.divide) + 1) * self.divide
+        target = math.inf if self.divider_held else self.target
         frequency, slope = self._curve(self.band, self.filter.vctrl)
         if hold or current == 0.0 and self.filter.vctrl == self.filter.v1:
             slope = 0.0
@@ -180,6 +178,7 @@ class Loop:
         if edge:
             self.advanced += remaining
             self.phase = 0.0
+            self.target = self.divide
         else:
             step = min(advance(duration), remaining)
             self.advanced += step
@@ -199,13 +198,15 @@ class Loop:
         start_time = self.time
         if self.phase is None:
             self.phase = -self.start_error * self._frequency(band, self.filter.vctrl)
+            self.target = 0.0 if self.start_error >= 0 else self.divide
         self.advanced = 0.0
         released = self.divider_held and not div_reset
         if released:
-            # the divider restarts on this reference edge and delivers its first fb edge N VCO cycles
-            # plus its own release delay later
+            # the divider restarts on this reference edge, so its first fb edge comes N VCO cycles
+            # and its own release delay later
             frequency = self._frequency(band, self.filter.vctrl)
             self.phase = -self.release_delay_s * frequency
+            self.target = self.divide
         self.divider_held = div_reset
         if div_reset:
             self.last_feedback = None
@@ -253,10 +254,8 @@ class Loop:
             dn_s = max(dn_s, end_time - self.detector.dn_since)
 
         candidates = [edge - start_time for edge in (nearest_feedback, next_feedback) if edge is not None]
-        if self.divider_held or not candidates:
-            phase_error = 0.0 if self.divider_held else math.nan
-        else:
-            phase_error = min(candidates, key=abs)
+        # no phase error while the divider is held or before its first fb edge
+        phase_error = min(candidates, key=abs) if candidates and not self.divider_held else math.nan
 
         low, high = p.vctrl_window_v
         vctrl = self.filter.vctrl
