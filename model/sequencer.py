@@ -72,8 +72,7 @@ class Sequencer:
         self.tap_edges = 0
         self.vco_ready_s = math.inf
         self.bias_on_s = math.inf
-        self._program = self._sequence()
-        next(self._program)
+        self._program = None
 
     def _outputs_at_reset(self):
         self.bias_en = self.vco_en = self.pump_en = False
@@ -122,12 +121,14 @@ class Sequencer:
     def _restart(self):
         self._outputs_at_reset()
         self.searching = self.done = self.failed = False
-        self._program = self._sequence()
-        next(self._program)
+        self._program = None
 
     # one reference cycle
 
     def step(self):
+        if self._program is None:
+            self._program = self._sequence()
+            next(self._program)
         cycle = self.loop.cycle(self.band, self.hold, self.pump_en, not self.div_rst_n)
 
         # tap runs from the first TSPC stage once the VCO is up and the dividers are released
