@@ -276,10 +276,10 @@ class Sequencer:
                     while True:
                         yield
 
+            self.done = True
             self.div_rst_n = False
             yield from self._wait(DIVIDER_RESET_CYCLES)
             self.div_rst_n = True
-            self.done = True
             yield
             self.hold = False
             self.pump_en = True

@@ -112,3 +112,19 @@ def test_third_order_step_settles_with_an_undershoot():
     late = time > 4e-6
     ratio = response[late][1:] / response[late][:-1]
     assert np.allclose(ratio, math.exp(-(time[1] - time[0]) / tail), rtol=1e-4)
+
+
+def test_spread_brackets_its_corners():
+    from model import spread
+
+    parameters = nominal()
+    single = spread.spread(parameters, gains=(70e6,), pump_spread=0.0, mim_spread=0.0)
+    alone = spread.figures(parameters)
+    assert all(single[name] == (alone[name], alone[name]) for name in alone)
+
+    wide = spread.spread(parameters)
+    assert wide["bandwidth_mhz"][0] == pytest.approx(spread.figures(
+        nominal(vco_gain_hz_per_v=56e6, pump_up_a=190e-6, pump_dn_a=190e-6, c1_f=36e-12 * 1.115,
+                c2_f=1.115e-12))["bandwidth_mhz"], rel=1e-9)
+    assert wide["bandwidth_mhz"][0] < alone["bandwidth_mhz"] < wide["bandwidth_mhz"][1]
+    assert wide["peaking_db"][0] < alone["peaking_db"] < wide["peaking_db"][1]
