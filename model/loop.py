@@ -75,9 +75,6 @@ class Detector:
         self.reset_end = None
         self.finished = []
 
-    def state(self):
-        return (self.up_since is not None) - (self.dn_since is not None)
-
     def _edge(self, time, which):
         if self.reset_end is not None:
             return
@@ -97,9 +94,6 @@ class Detector:
     def finish_reset(self):
         end = self.reset_end
         self.finished.append((end - self.up_since, end - self.dn_since))
-        self.up_since = self.dn_since = self.reset_end = None
-
-    def clear(self):
         self.up_since = self.dn_since = self.reset_end = None
 
 
@@ -128,6 +122,7 @@ class Loop:
         # divider phase in VCO cycles since the last fb edge and the phase of the next one, set on the first cycle
         self.phase = None
         self.target = None
+        self.advanced = 0.0
         self.start_error = phase_error_s
         if phase_error_s < 0:
             self.detector.feedback(phase_error_s)
@@ -213,8 +208,6 @@ class Loop:
 
         self.detector.finished = []
         self.detector.reference(start_time)
-        opened_up = self.detector.up_since
-        opened_dn = self.detector.dn_since
         nearest_feedback = self.last_feedback
         next_feedback = None
 
