@@ -208,3 +208,23 @@ def test_lock_from_reset_runs_well_under_a_second():
     assert time.process_time() - start < 0.8
     assert result.trace.time_s.size == 3000
     assert result.locked
+
+
+def bowed_table(gain=64.7e6):
+    """Bands spaced geometrically from 3.48 to 2.90 GHz, each flattening towards the ends of vctrl."""
+    levels = np.array([0.4, 0.8, 0.9, 1.0, 1.4])
+    centre = 3.48e9 * (2.90 / 3.48) ** (np.arange(32) / 31)
+    shape = np.tanh((levels - 0.9) / 0.45) * 0.45 * gain
+    return TuningTable.from_grid(levels, centre[:, None] + shape[None, :] * (centre[:, None] / 3.2e9) ** 3)
+
+
+@pytest.mark.parametrize("target", [3.12e9, 3.155e9, 3.225e9, 3.28e9])
+def test_lock_within_30_us_over_the_release_phase(target):
+    for count_phase in (0.0, 0.5):
+        for delay in (0.0, 2.5e-9, 5e-9, 7.5e-9):
+            result = run_from_reset(nominal(vco_gain_hz_per_v=64.7e6), bowed_table(), target_hz=target,
+                                    count_phase=count_phase, release_delay_s=delay)
+            assert result.locked, (count_phase, delay)
+            assert result.lock_time_s < 30e-6
+            assert result.lock_report_s < 30e-6
+            assert 0.5 < result.trace.vctrl_v[-1] < 1.3
