@@ -121,6 +121,7 @@ class Sequencer:
     def _restart(self):
         self._outputs_at_reset()
         self.searching = self.done = self.failed = False
+        self.vco_ready_s = self.bias_on_s = math.inf
         self._program = None
 
     # one reference cycle
