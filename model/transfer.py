@@ -136,4 +136,4 @@ def phase_step_response(parameters, time_s):
 
 
 def slow_time_constant_s(parameters):
-    return 1 / np.min(-closed_loop_poles(parameters).real)
+    return float(1 / np.min(-closed_loop_poles(parameters).real))
