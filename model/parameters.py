@@ -123,7 +123,7 @@ NOMINAL = {
     "pump_up_a": 200e-6,
     "pump_dn_a": 200e-6,
     "r2_ohm": 20e3,
-    "c1_f": 36e-12,
+    "c1_f": 28e-12,
     "c2_f": 1.0e-12,
     "vmid_v": 0.9,
     "vco_gain_hz_per_v": 70e6,

@@ -42,7 +42,7 @@ def test_phase_step_follows_a_changed_gain():
 
 
 def test_filter_charge_and_settled_difference():
-    parameters = nominal()
+    parameters = nominal(c1_f=36e-12)
     one = Filter(parameters, 0.9)
     one.advance(100e-6, 1e-6)
     many = Filter(parameters, 0.9)
@@ -59,7 +59,7 @@ def test_filter_charge_and_settled_difference():
 
 
 def test_hold_ties_vctrl_to_vmid():
-    loop = Loop(nominal(), TABLE, vctrl_v=1.2)
+    loop = Loop(nominal(c1_f=36e-12), TABLE, vctrl_v=1.2)
     cycles = run(loop, 3, hold=True)
     assert all(cycle.vctrl_v == 0.9 for cycle in cycles)
     assert loop.filter.v1 == pytest.approx(0.9 + 0.3 * math.exp(-30e-9 / (20e3 * 36e-12)), rel=1e-9)

@@ -124,7 +124,7 @@ def test_spread_brackets_its_corners():
 
     wide = spread.spread(parameters)
     assert wide["bandwidth_mhz"][0] == pytest.approx(spread.figures(
-        nominal(vco_gain_hz_per_v=56e6, pump_up_a=190e-6, pump_dn_a=190e-6, c1_f=36e-12 * 1.115,
+        nominal(vco_gain_hz_per_v=56e6, pump_up_a=190e-6, pump_dn_a=190e-6, c1_f=28e-12 * 1.115,
                 c2_f=1.115e-12))["bandwidth_mhz"], rel=1e-9)
     assert wide["bandwidth_mhz"][0] < alone["bandwidth_mhz"] < wide["bandwidth_mhz"][1]
     assert wide["peaking_db"][0] < alone["peaking_db"] < wide["peaking_db"][1]

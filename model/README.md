@@ -11,7 +11,7 @@ The model is a Python package (numpy and scipy) that gives the loop's transfer f
 | reference_hz | 100e6 | reference frequency |
 | divide | 32 | feedback divide ratio N |
 | pump_up_a, pump_dn_a | 200e-6 | up and down pump currents (Icp is their mean) |
-| r2_ohm, c1_f, c2_f | 20e3, 36e-12, 1.0e-12 | R2 in series with C1, C2 in shunt |
+| r2_ohm, c1_f, c2_f | 20e3, 28e-12, 1.0e-12 | R2 in series with C1, C2 in shunt |
 | vmid_v | 0.9 | hold voltage |
 | vco_gain_hz_per_v | 70e6 | VCO gain at the lock point |
 | reset_pulse_s | 0.21e-9 | PFD reset pulse |
