@@ -88,3 +88,143 @@ def phase_errors(time, ref, fb, level):
         raise ValueError("ref and fb each need two or more rising edges")
     nearest = np.abs(fb_edges[None, :] - ref_edges[:, None]).argmin(axis=1)
     return ref_edges, fb_edges[nearest] - ref_edges
+
+
+def read_raw(path):
+    """The vectors of an ngspice binary raw file of real values, by name."""
+    try:
+        data = open(path, "rb").read()
+    except OSError as error:
+        raise ValueError(f"{path}: {error}") from None
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise ValueError(f"{path}: no binary section")
+    header = data[:marker].decode(errors="replace").splitlines()
+    fields, names = {}, []
+    for number, line in enumerate(header):
+        if line.startswith("Variables:"):
+            names = [row.split()[1] for row in header[number + 1:] if row.strip()]
+            break
+        key, _, value = line.partition(":")
+        fields[key.strip()] = value.strip()
+    try:
+        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise ValueError(f"{path}: no variable or point count") from None
+    if fields.get("Flags", "") != "real" or len(names) != count or count < 2:
+        raise ValueError(f"{path}: expected {count} real variables, found {names}")
+    body = data[marker + len(b"Binary:\n"):]
+    if points < 2 or len(body) != 8 * count * points:
+        raise ValueError(f"{path}: {len(body)} bytes for {points} points of {count} variables")
+    table = np.frombuffer(body, dtype="<f8").reshape(points, count)
+    if not np.all(np.isfinite(table)):
+        raise ValueError(f"{path}: values that are not finite")
+    if np.any(np.diff(table[:, 0]) < 0):
+        raise ValueError(f"{path}: time runs backwards")
+    return {name: table[:, index].copy() for index, name in enumerate(names)}
+
+
+def _errors(edges, errors):
+    edges, errors = np.asarray(edges, float), np.asarray(errors, float)
+    if edges.ndim != 1 or edges.shape != errors.shape:
+        raise ValueError("edges and errors must be equal one-dimensional arrays")
+    if not (np.all(np.isfinite(edges)) and np.all(np.isfinite(errors))):
+        raise ValueError("edges and errors must be finite")
+    if np.any(np.diff(edges) <= 0):
+        raise ValueError("edges must rise")
+    return edges, errors
+
+
+def settle_drift(errors, cycles=20):
+    """Mean error of the last cycles minus that of the cycles before."""
+    errors = np.asarray(errors, float)
+    if errors.size < 2 * cycles:
+        raise ValueError(f"{errors.size} cycles, {2 * cycles} needed")
+    return float(errors[-cycles:].mean() - errors[-2 * cycles:-cycles].mean())
+
+
+def settled_at(edges, errors, judged_from, cycles=20, tolerance=1e-12):
+    """Index of the first reference edge at which the settling rule holds, or None.
+
+    The rule is judged only once both windows lie after judged_from, since two window means are
+    also equal at the undershoot of the loop's step response.
+    """
+    edges, errors = _errors(edges, errors)
+    sums = np.concatenate(([0.0], np.cumsum(errors)))
+    for last in range(2 * cycles - 1, edges.size):
+        first = last - 2 * cycles + 1
+        if edges[first] < judged_from:
+            continue
+        earlier = sums[first + cycles] - sums[first]
+        later = sums[last + 1] - sums[first + cycles]
+        if abs(later - earlier) / cycles <= tolerance:
+            return last
+    return None
+
+
+def settling(edges, errors, judged_from, cycles=20, tolerance=1e-12):
+    """Drift between the last two windows of a run, and whether the run ends settled."""
+    edges, errors = _errors(edges, errors)
+    drift = settle_drift(errors, cycles)
+    judged = edges[-2 * cycles] >= judged_from
+    return drift, bool(judged and abs(drift) <= tolerance)
+
+
+def step_error_pct(edges, errors, response, start, final):
+    """Largest gap between a measured phase-error trajectory and final + (start - final) response(t).
+
+    response gives the model's error after a unit phase step at times from the first edge. The gap
+    is a share of the step, start - final.
+    """
+    edges, errors = _errors(edges, errors)
+    step = start - final
+    if step == 0:
+        raise ValueError("no phase step")
+    model = final + step * np.asarray(response(edges - edges[0]), float)
+    if model.shape != errors.shape or not np.all(np.isfinite(model)):
+        raise ValueError("the model response does not match the edges")
+    return float(100 * np.abs(errors - model).max() / abs(step))
+
+
+def divide_ratio(time, difference, ref_edges, first, cycles=10):
+    """Rising zero crossings of the tank difference per reference cycle, from ref edge first on."""
+    ref_edges = np.asarray(ref_edges, float)
+    if first < 0 or first + cycles >= ref_edges.size:
+        raise ValueError(f"reference edges {first} to {first + cycles} are not in the run")
+    start, stop = ref_edges[first], ref_edges[first + cycles]
+    if start < time[0] or stop > time[-1]:
+        raise ValueError("the counting window lies outside the run")
+    rises = crossings(time, difference, 0.0)
+    return float(np.count_nonzero((rises >= start) & (rises < stop)) / cycles)
+
+
+def correction_sign(start_error, vctrl_before, vctrl_after, gain):
+    """1 when the tuning voltage moved so as to shrink the phase error, given the VCO gain's sign.
+
+    A lagging feedback edge (positive error) needs a faster VCO.
+    """
+    values = np.array([start_error, vctrl_before, vctrl_after, gain], float)
+    if not np.all(np.isfinite(values)):
+        raise ValueError("values must be finite")
+    change = np.sign(vctrl_after - vctrl_before) * np.sign(gain)
+    return int(start_error != 0 and change == np.sign(start_error))
+
+
+def pump_current(time, current, edges, errors, cycles):
+    """Pump current from the charge of each reference cycle against its phase error (least squares).
+
+    current is the net pump current into vctrl. The charge is taken from half a cycle before each
+    reference edge to half a cycle after, so a pulse on either side of the edge is counted whole.
+    """
+    time, current = _checked(time, current)
+    edges, errors = _errors(edges, errors)
+    if edges.size < cycles + 2 or cycles < 3:
+        raise ValueError(f"{cycles} cycles asked of {edges.size} edges")
+    half = np.diff(edges).mean() / 2
+    charge = np.array([_integral(time, current, edge - half, edge + half) for edge in edges[1:cycles + 1]])
+    slope, _ = np.polyfit(errors[1:cycles + 1], charge, 1)
+    return float(slope)
+
+
+def _integral(time, values, start, stop):
+    return average(time, values, start, stop) * (stop - start)

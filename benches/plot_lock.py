@@ -10,7 +10,8 @@ import measure
 
 
 def main(run, output):
-    time, ref, fb, vctrl, _ = measure.read_wrdata(Path(run) / "loop" / "loop.txt", 4)
+    vectors = measure.read_raw(Path(run) / "loop" / "run.raw")
+    time, ref, fb, vctrl = (vectors[name] for name in ("time", "v(ref)", "v(fb)", "v(xpll.vctrl)"))
     level = (ref.max() + ref.min()) / 2
     edges, errors = measure.phase_errors(time, ref, fb, level)
 

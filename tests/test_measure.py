@@ -102,3 +102,151 @@ def test_read_wrdata_missing_or_garbled(tmp_path):
     path.write_text("0.0 1.0 0.0\n1.0 2.0 1.0\n")
     with pytest.raises(ValueError):
         measure.read_wrdata(path, 2)
+
+
+def write_raw(path, names, table, flags="real"):
+    header = ["Title: test", "Plotname: Transient Analysis", f"Flags: {flags}", f"No. Variables: {len(names)}",
+              f"No. Points: {len(table)}", "Variables:"]
+    header += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + np.asarray(table, "<f8").tobytes())
+
+
+def test_read_raw(tmp_path):
+    path = tmp_path / "run.raw"
+    write_raw(path, ["time", "v(ref)", "i(vdd)"], [[0.0, 0.1, -1.0], [1e-9, 1.7, -2.0], [2e-9, 0.2, -3.0]])
+    vectors = measure.read_raw(path)
+    assert list(vectors["time"]) == [0.0, 1e-9, 2e-9]
+    assert list(vectors["v(ref)"]) == [0.1, 1.7, 0.2]
+    assert list(vectors["i(vdd)"]) == [-1.0, -2.0, -3.0]
+
+
+def test_read_raw_missing_or_garbled(tmp_path):
+    with pytest.raises(ValueError):
+        measure.read_raw(tmp_path / "absent.raw")
+    path = tmp_path / "run.raw"
+    write_raw(path, ["time", "v(ref)"], [[0.0, 0.1], [1e-9, 1.7], [2e-9, 0.2]])
+    path.write_bytes(path.read_bytes()[:-8])
+    with pytest.raises(ValueError, match="bytes"):
+        measure.read_raw(path)
+    write_raw(path, ["time", "v(ref)"], [[0.0, 0.1], [1e-9, 1.7]], flags="complex")
+    with pytest.raises(ValueError):
+        measure.read_raw(path)
+    write_raw(path, ["time", "v(ref)"], [[0.0, 0.1], [1e-9, np.nan]])
+    with pytest.raises(ValueError):
+        measure.read_raw(path)
+
+
+PERIOD = 10e-9
+
+
+def two_pole_step(start, time, offset=0.0):
+    return offset + (start - offset) * (1.33 * np.exp(-time / 0.14e-6) - 0.33 * np.exp(-time / 0.58e-6))
+
+
+def test_settling_waits_past_the_undershoot():
+    edges = np.arange(0, 4e-6, PERIOD)
+    errors = two_pole_step(400e-12, edges)
+    extremum = edges[errors.argmin()]
+    # judged from the start, the rule is met close to the undershoot, far from the end value
+    early = measure.settled_at(edges, errors, 0.0)
+    assert early is not None and abs(edges[early] - 20 * PERIOD - extremum) < 0.15e-6
+    assert abs(errors[early - 19:early + 1].mean()) > 20e-12
+    judged = measure.settled_at(edges, errors, 3 * 0.58e-6)
+    assert judged is not None and edges[judged] > extremum + 1.5e-6
+    assert abs(errors[judged - 19:judged + 1].mean()) < 3e-12
+
+
+def test_a_run_sized_past_the_tail_reads_its_end_value():
+    edges = np.arange(0, 2.6e-6, PERIOD)
+    errors = two_pole_step(400e-12, edges, offset=15e-12)
+    drift, settled = measure.settling(edges, errors, 3 * 0.58e-6)
+    assert settled
+    assert abs(drift) <= 1e-12
+    assert errors[-20:].mean() == pytest.approx(15e-12, abs=2e-12)
+
+
+def test_a_drifting_run_is_not_settled():
+    edges = np.arange(0, 2.6e-6, PERIOD)
+    errors = 15e-12 + 2e-12 * edges / 0.2e-6
+    drift, settled = measure.settling(edges, errors, 3 * 0.58e-6)
+    assert drift == pytest.approx(2e-12, rel=1e-6)
+    assert not settled
+    assert measure.settled_at(edges, errors, 3 * 0.58e-6) is None
+
+
+def test_a_short_run_is_not_judged():
+    edges = np.arange(0, 1.5e-6, PERIOD)
+    drift, settled = measure.settling(edges, np.full(edges.size, 15e-12), 3 * 0.58e-6)
+    assert drift == 0 and not settled
+
+
+def test_settling_of_garbled_input_fails():
+    edges = np.arange(0, 1e-6, PERIOD)
+    with pytest.raises(ValueError):
+        measure.settling(edges, np.zeros(edges.size - 1), 0.0)
+    with pytest.raises(ValueError):
+        measure.settling(edges[::-1], np.zeros(edges.size), 0.0)
+    errors = np.zeros(edges.size)
+    errors[5] = np.nan
+    with pytest.raises(ValueError):
+        measure.settled_at(edges, errors, 0.0)
+    with pytest.raises(ValueError):
+        measure.settle_drift(np.zeros(39))
+
+
+def test_step_error_of_a_known_gap():
+    edges = np.arange(0, 2e-6, PERIOD)
+
+    def response(time):
+        return np.exp(-time / 0.5e-6)
+
+    errors = 20e-12 + 300e-12 * response(edges)
+    assert measure.step_error_pct(edges, errors, response, errors[0], 20e-12) == pytest.approx(0, abs=1e-9)
+    errors[50] += 30e-12
+    assert measure.step_error_pct(edges, errors, response, 320e-12, 20e-12) == pytest.approx(10)
+    late = 20e-12 + 300e-12 * response(edges - 0.1e-6)
+    assert measure.step_error_pct(edges, late, response, 320e-12, 20e-12) > 5
+    leading = -300e-12 * response(edges)
+    assert measure.step_error_pct(edges, leading, response, -300e-12, 0.0) == pytest.approx(0, abs=1e-9)
+    with pytest.raises(ValueError):
+        measure.step_error_pct(edges, errors, response, 20e-12, 20e-12)
+    with pytest.raises(ValueError):
+        measure.step_error_pct(edges, errors, lambda time: time[:-1], 320e-12, 20e-12)
+
+
+def test_divide_ratio_counts_tank_cycles_between_reference_edges():
+    time = np.linspace(0, 120e-9, 600001)
+    tank = np.sin(2 * np.pi * 3.2e9 * time + 0.3)
+    ref_edges = np.arange(1e-9, 120e-9, PERIOD)
+    assert measure.divide_ratio(time, tank, ref_edges, 1, 10) == pytest.approx(32)
+    fast = np.sin(2 * np.pi * 6.4e9 * time + 0.3)
+    assert measure.divide_ratio(time, fast, ref_edges, 1, 10) == pytest.approx(64)
+    with pytest.raises(ValueError):
+        measure.divide_ratio(time, tank, ref_edges, 5, 10)
+
+
+def test_correction_sign_for_each_error_and_gain():
+    assert measure.correction_sign(300e-12, 0.90, 0.93, 65e6) == 1
+    assert measure.correction_sign(300e-12, 0.90, 0.87, 65e6) == 0
+    assert measure.correction_sign(-300e-12, 0.90, 0.87, 65e6) == 1
+    assert measure.correction_sign(-300e-12, 0.90, 0.93, 65e6) == 0
+    assert measure.correction_sign(-300e-12, 0.90, 0.93, -65e6) == 1
+    assert measure.correction_sign(300e-12, 0.90, 0.90, 65e6) == 0
+    with pytest.raises(ValueError):
+        measure.correction_sign(np.nan, 0.90, 0.93, 65e6)
+
+
+def test_pump_current_from_charge_against_error():
+    time = np.linspace(0, 200e-9, 400001)
+    edges = np.arange(5e-9, 200e-9, PERIOD)[:16]
+    errors = np.linspace(300e-12, -150e-12, edges.size)
+    current = np.zeros_like(time)
+    for edge, error in zip(edges, errors):
+        # a 100 ps reset overlap carries no net charge, so only the width difference counts
+        if error > 0:
+            current[(time >= edge) & (time < edge + error)] = 200e-6
+        else:
+            current[(time >= edge + error) & (time < edge)] = -200e-6
+    assert measure.pump_current(time, current, edges, errors, 12) == pytest.approx(200e-6, rel=0.02)
+    with pytest.raises(ValueError):
+        measure.pump_current(time, current, edges, errors, 20)

@@ -1,0 +1,419 @@
+import dataclasses
+import re
+import resource
+import sys
+
+import numpy as np
+from scipy import optimize
+
+import measure
+import vco
+from simulate import Corner, ROOT, SimulationError, cpu_seconds, run_bench, run_decks
+
+sys.path.insert(0, str(ROOT))
+from model import parameters, transfer  # noqa: E402
+
+REFERENCE_HZ = 100e6
+DIVIDE = 32
+TARGET_HZ = REFERENCE_HZ * DIVIDE
+PERIOD = 1 / REFERENCE_HZ
+STEP = 1 / TARGET_HZ / 50
+RELEASE = 2e-9
+PROBE_STOP = 100e-9
+PROBE_VCTRL = (0.75, 1.05)
+SEARCH_BANDS = (8, 24)
+VCTRL_CENTRE = 0.9
+VCTRL_GOOD = (0.6, 1.2)
+LEAD = 250e-12
+# the ref edge crosses mid-supply about 50 ps after its source starts
+EDGE_DELAY = 50e-12
+WINDOW = 20
+COUNTED = 10
+MARGIN_CYCLES = 10
+PUMP_NOMINAL_A = 200e-6
+PUMP_FIT_CYCLES = 12
+# a whole transistor run above this many CPU seconds is replaced by the two stand-in runs
+TRANSISTOR_BUDGET_S = 1800
+
+PUMP_SWITCHES = {"up": "xpump.xsw_up.msky130_fd_pr__pfet_01v8_lvt", "dn": "xpump.xsw_dn.msky130_fd_pr__nfet_01v8"}
+
+
+def pll_ports(path=ROOT / "circuits" / "slake_pll.spice"):
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if len(fields) > 2 and fields[0].lower() == ".subckt" and fields[1] == "slake_pll":
+            return fields[2:]
+    raise SimulationError(f"no .subckt slake_pll line in {path}")
+
+
+def instance(ports):
+    lines = ["xpll " + " ".join("0" if port == "vss" else port for port in ports) + " slake_pll"]
+    if "slip" in ports:
+        lines.append("xload_slip slip 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2")
+    return lines
+
+
+def deck(corner, band, vctrl, ref_delay, pump_on, stop, saved, nodes, output="run.raw", title="loop"):
+    vdd = corner.vdd
+    lines = [f"* {title} {corner.name}", corner.prelude().rstrip(), f'.include "{ROOT / "circuits" / "slake_pll.spice"}"', ""]
+
+    lines += ["* supplies and controls", f"vdd vdd 0 {vdd}"]
+    controls = {f"band{bit}": vdd * (band >> bit & 1) for bit in range(5)}
+    controls |= {"bias_en": vdd, "vco_en": vdd, "pump_en": vdd if pump_on else 0, "hold": 0, "holdb": vdd}
+    for name, level in controls.items():
+        lines += [f"v{name} {name}_drive 0 {level:g}", f"r{name} {name}_drive {name} 1k"]
+    lines += [f"vdiv_rst div_rst_drive 0 pwl(0 0 {RELEASE:g} 0 {RELEASE + 100e-12:g} {vdd})", "rdiv_rst div_rst_drive div_rst_n 1k"]
+
+    lines += ["", "* reference through 50 ohm with 100 ps edges",
+              f"vref ref_drive 0 pulse(0 {vdd} {ref_delay:g} 100p 100p {0.5 * PERIOD - 100e-12:g} {PERIOD:g})",
+              "rref ref_drive ref 50"]
+
+    lines += ["", "* start-up kick across the tank", "ikick xpll.tank_n xpll.tank_p pulse(0 2m 0 50p 50p 200p 1)"]
+
+    lines += ["", "* loads", "xload_p out_p 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7",
+              "xload_n out_n 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7"]
+    for node in ("tap", "up", "dn"):
+        lines.append(f"xload_{node} {node} 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2")
+
+    lines += [""] + instance(pll_ports())
+    initial = {"xpll.vctrl": vctrl, "xpll.xfilter.c1_top": vctrl, "up": 0, "dn": 0}
+    initial |= {f"xpll.xvco.{node}": value for node, value in vco.PRESET[corner.process].items()}
+    initial |= nodes
+    lines += [".ic " + " ".join(f"v({node})={value:.6g}" for node, value in initial.items())]
+
+    lines += ["", ".option method=trap", ".save " + " ".join(saved), f".tran {STEP:.4g} {stop:g} 0 {STEP:.4g}",
+              ".control", "set num_threads=1", "run", "set filetype=binary", f"write {output} " + " ".join(saved),
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def timed(decks, folder, outputs):
+    """Run decks one at a time, which leaves the cores to the other corners; returns their folders and CPU seconds."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    folders = run_decks(decks, folder, workers=1, outputs=outputs)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return folders, (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+
+
+class Probes:
+    """Open-loop whole-loop runs of 100 ns, with their CPU time per simulated second."""
+
+    def __init__(self, corner):
+        self.corner = corner
+        self.cpu_s = 0.0
+        self.simulated_s = 0.0
+
+    def run(self, runs):
+        corner = self.corner
+        saved = ["v(xpll.tank_p)", "v(xpll.tank_n)", "v(fb)"]
+        decks = {name: deck(corner, band, vctrl, 1.0, pump_on, PROBE_STOP, saved, {}, "probe.raw", "loop probe")
+                 for name, (band, vctrl, pump_on) in runs.items()}
+        folders, cpu = timed(decks, corner.folder, ["probe.raw"])
+        self.cpu_s += cpu
+        self.simulated_s += PROBE_STOP * len(decks)
+        found = {}
+        for name, folder in folders.items():
+            vectors = measure.read_raw(folder / "probe.raw")
+            time = vectors["time"]
+            edges = measure.crossings(time, vectors["v(fb)"], corner.vdd / 2)
+            if edges.size == 0:
+                raise SimulationError(f"{name}: the divider gave no edge within {PROBE_STOP:g} s")
+            difference = vectors["v(xpll.tank_p)"] - vectors["v(xpll.tank_n)"]
+            frequency = measure.frequency(time, difference, 0.0, 0.6 * PROBE_STOP, PROBE_STOP)
+            found[name] = frequency, edges[0]
+        return found
+
+    def seconds_per_second(self):
+        return self.cpu_s / self.simulated_s
+
+    def tuning(self, band):
+        """VCO gain, the vctrl that gives the target frequency in band, and the first fb edge there."""
+        runs = {f"band{band:02d}_{level:g}": (band, level, False) for level in PROBE_VCTRL}
+        (low, low_edge), (high, high_edge) = self.run(runs).values()
+        gain = (high - low) / (PROBE_VCTRL[1] - PROBE_VCTRL[0])
+        if gain <= 0:
+            raise SimulationError(f"frequency falls with vctrl in band {band} ({gain / 1e6:.1f} MHz/V)")
+        vctrl = PROBE_VCTRL[0] + (TARGET_HZ - low) / gain
+        share = (vctrl - PROBE_VCTRL[0]) / (PROBE_VCTRL[1] - PROBE_VCTRL[0])
+        return gain, vctrl, low_edge + share * (high_edge - low_edge)
+
+
+def band_for_target(bands, frequencies, target=TARGET_HZ):
+    """Band code whose frequency is nearest the target, interpolated in 1/f squared (linear in the bank's capacitance)."""
+    (first, second), (f_first, f_second) = bands, frequencies
+    if not f_first > f_second > 0 or not second > first:
+        raise ValueError(f"bands {bands} do not slow down with the code ({frequencies})")
+    share = (target ** -2 - f_first ** -2) / (f_second ** -2 - f_first ** -2)
+    return int(np.clip(round(first + share * (second - first)), 0, 31)), (f_first - f_second) / (second - first)
+
+
+def search_band(probes):
+    found = probes.run({f"band{band:02d}_{VCTRL_CENTRE:g}": (band, VCTRL_CENTRE, False) for band in SEARCH_BANDS})
+    band, step = band_for_target(SEARCH_BANDS, [frequency for frequency, _ in found.values()])
+    tried = set()
+    while True:
+        tried.add(band)
+        gain, vctrl, first_edge = probes.tuning(band)
+        if VCTRL_GOOD[0] <= vctrl <= VCTRL_GOOD[1]:
+            break
+        shift = int(np.sign(vctrl - VCTRL_CENTRE) * max(1, round(abs(vctrl - VCTRL_CENTRE) * gain / step)))
+        if band - shift in tried or not 0 <= band - shift <= 31:
+            break
+        band -= shift
+    if not 0.4 <= vctrl <= 1.4:
+        raise SimulationError(f"band {band} reaches {TARGET_HZ / 1e9:g} GHz only at vctrl = {vctrl:.3f} V")
+    return band, gain, vctrl, first_edge
+
+
+def filter_deck(corner):
+    lines = [f"* loop filter impedance {corner.name}", corner.prelude().rstrip(), "",
+             "vmid vmid 0 0.9", "vhold hold 0 0", f"vholdb holdb 0 {corner.vdd:g}", "iin 0 vctrl dc 0 ac 1",
+             "xfilter 0 vctrl vmid hold holdb loop_filter", "", ".ac dec 10 1k 100meg", ".control", "run"]
+    for frequency in FILTER_FREQUENCIES:
+        lines += [f"meas ac zr_{frequency:.0f} find vr(vctrl) at={frequency:g}",
+                  f"meas ac zi_{frequency:.0f} find vi(vctrl) at={frequency:g}"]
+    return "\n".join(lines + [".endc", ".end"]) + "\n"
+
+
+FILTER_FREQUENCIES = (1e3, 1e4, 1e5, 1e6, 1e7, 1e8)
+
+
+def filter_values(log, frequencies=FILTER_FREQUENCIES):
+    """R2, C1 and C2 fitted to the filter impedance at each frequency, read from meas lines."""
+    impedance = []
+    for frequency in frequencies:
+        parts = []
+        for kind in ("zr", "zi"):
+            found = re.search(rf"^{kind}_{frequency:.0f}\s*=\s*(\S+)", log, re.M)
+            if not found:
+                raise ValueError(f"no {kind}_{frequency:.0f} in the filter run")
+            parts.append(float(found.group(1)))
+        impedance.append(complex(*parts))
+    admittance = 1 / np.array(impedance)
+    omega = 2 * np.pi * np.array(frequencies)
+
+    def residual(logs):
+        r2, c1, c2 = np.exp(logs)
+        model = 1j * omega * c2 + 1j * omega * c1 / (1 + 1j * omega * r2 * c1)
+        gap = (model - admittance) / np.abs(admittance)
+        return np.concatenate((gap.real, gap.imag))
+
+    fit = optimize.least_squares(residual, np.log([20e3, 36e-12, 1e-12]))
+    if np.abs(residual(fit.x)).max() > 0.05:
+        raise ValueError("the filter impedance does not fit R2 with C1 in series, shunted by C2")
+    return dict(zip(("r2_ohm", "c1_f", "c2_f"), np.exp(fit.x)))
+
+
+def measure_filter(corner):
+    folder = run_decks({"filter": filter_deck(corner)}, corner.folder, workers=1)["filter"]
+    return filter_values((folder / "run.log").read_text(errors="replace"))
+
+
+def loop_parameters(filter_, gain, pump_a=PUMP_NOMINAL_A):
+    return parameters.nominal(**filter_, vco_gain_hz_per_v=gain, pump_up_a=pump_a, pump_dn_a=pump_a)
+
+
+def run_length(model, start_error):
+    """Run time from the first reference edge: three slow-tail constants, two windows, and as long as the model needs to settle."""
+    tau = transfer.slow_time_constant_s(model)
+    edges = np.arange(0, 20 * tau, PERIOD)
+    # the model starts 15 % above the asked error, for the gap between model and circuit
+    errors = 1.15 * abs(start_error) * transfer.phase_step_response(model, edges)
+    last = measure.settled_at(edges, errors, 3 * tau)
+    if last is None:
+        raise ValueError("the model does not settle within 20 slow-tail constants")
+    return max(3 * tau + 2 * WINDOW * PERIOD, edges[last]) + MARGIN_CYCLES * PERIOD, tau
+
+
+OSCILLATOR_CELLS = {"coil", "vco_core", "cml_buffer", "cml_div2", "cml_to_cmos", "tspc_div8"}
+BIAS_OUTPUTS = ("ibn_vco", "ibn_amp", "ibn_div1", "ibn_div2", "ibn_conv", "ibn_buf")
+# edge of the behavioural divider output, 350 ps from 10 to 90 % so that a 50 ps step resolves it
+EDGE_WIDTH = 0.1
+BEHAVIOURAL_STEP = 50e-12
+
+
+def loop_blocks(path=ROOT / "circuits" / "slake_pll.spice"):
+    """The top level's instances other than the oscillator and the dividers, with vss on ground."""
+    lines = []
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0].lower().startswith("x") and fields[-1] not in OSCILLATOR_CELLS:
+            lines.append(" ".join("0" if field == "vss" else field for field in fields))
+    return lines
+
+
+def behavioural_deck(corner, tuning, vctrl, fb_start, ref_delay, stop, nodes, output="run.raw"):
+    """Every block but the oscillator and dividers on transistors. tuning is (vctrl, frequency) and the gain."""
+    (level, frequency), gain = tuning
+    vdd = corner.vdd
+    lines = [f"* loop behavioural oscillator {corner.name}", corner.prelude().rstrip(), ""]
+
+    lines += ["* supplies and controls", f"vdd vdd 0 {vdd}"]
+    for name, value in {"bias_en": vdd, "pump_en": vdd, "hold": 0, "holdb": vdd}.items():
+        lines += [f"v{name} {name}_drive 0 {value:g}", f"r{name} {name}_drive {name} 1k"]
+    lines += [f"vref ref_drive 0 pulse(0 {vdd} {ref_delay:g} 100p 100p {0.5 * PERIOD - 100e-12:g} {PERIOD:g})",
+              "rref ref_drive ref 50"]
+
+    lines += ["", "* bias currents into the diodes of the blocks left out"]
+    lines += [f"xsink_{node} {node} {node} 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1" for node in BIAS_OUTPUTS]
+
+    lines += ["", "* oscillator and dividers, fitted to the open-loop probes at this corner",
+              "* The excess phase is kept in reference cycles so that the node stays small and reltol keeps its meaning.",
+              f"bexcess 0 excess i = {(gain / DIVIDE):.6g}*(v(vctrl)-{level:.6g}) + {(frequency / DIVIDE - REFERENCE_HZ):.6g}",
+              "cexcess excess 0 1",
+              f"bdivider fb_drive 0 v = {vdd / 2:g}*(1+tanh(sin(2*pi*({REFERENCE_HZ:g}*(time-{fb_start:.6g})+v(excess)))/{EDGE_WIDTH:g}))",
+              "rdivider fb_drive fb 200"]
+
+    lines += ["", "* loads", "xload_up up 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2", "xload_dn dn 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2"]
+    if "slip" in pll_ports():
+        lines.append("xload_slip slip 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2")
+    lines += [""] + loop_blocks()
+    initial = {"vctrl": vctrl, "xfilter.c1_top": vctrl, "excess": 0, "up": 0, "dn": 0}
+    initial |= {node.removeprefix("xpll."): value for node, value in nodes.items()}
+    lines += [".ic " + " ".join(f"v({node})={value:.6g}" for node, value in initial.items())]
+
+    saved = ["v(ref)", "v(fb)", "v(vctrl)"] + [f"@m.{device}[id]" for device in PUMP_SWITCHES.values()]
+    lines += ["", ".option method=trap", ".save " + " ".join(saved),
+              f".tran {BEHAVIOURAL_STEP:.4g} {stop:g} 0 {BEHAVIOURAL_STEP:.4g}",
+              ".control", "set num_threads=1", "run", "set filetype=binary", f"write {output} " + " ".join(saved),
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def transistor_run(corner, name, band, vctrl, ref_delay, stop, nodes):
+    saved = ["v(ref)", "v(fb)", "v(xpll.vctrl)", "i(vdd)", "v(xpll.tank_p)", "v(xpll.tank_n)"]
+    saved += [f"@m.xpll.{device}[id]" for device in PUMP_SWITCHES.values()]
+    folder = run_decks({name: deck(corner, band, vctrl, ref_delay, True, stop, saved, nodes)},
+                       corner.folder, outputs=["run.raw"])[name]
+    vectors = measure.read_raw(folder / "run.raw")
+    return Trace(corner, vectors["time"], vectors["v(ref)"], vectors["v(fb)"], vectors["v(xpll.vctrl)"],
+                 pump_output(vectors, "xpll."), supply=vectors["i(vdd)"],
+                 tank=vectors["v(xpll.tank_p)"] - vectors["v(xpll.tank_n)"])
+
+
+def behavioural_run(corner, name, tuning, vctrl, fb_start, ref_delay, stop, nodes):
+    text = behavioural_deck(corner, tuning, vctrl, fb_start, ref_delay, stop, nodes)
+    folder = run_decks({name: text}, corner.folder, outputs=["run.raw"])[name]
+    vectors = measure.read_raw(folder / "run.raw")
+    return Trace(corner, vectors["time"], vectors["v(ref)"], vectors["v(fb)"], vectors["v(vctrl)"],
+                 pump_output(vectors, ""))
+
+
+def pump_output(vectors, prefix):
+    """Net pump current into vctrl from the drain currents of the two output switches."""
+    up, dn = (vectors[f"i(@m.{prefix}{PUMP_SWITCHES[side]}[id])"] for side in ("up", "dn"))
+    return -(up + dn)
+
+
+class Trace:
+    """Phase error at every reference edge of a closed-loop run, with the waveforms it came from."""
+
+    def __init__(self, corner, time, ref, fb, vctrl, pump, supply=None, tank=None):
+        self.corner, self.time, self.vctrl, self.pump, self.supply, self.tank = corner, time, vctrl, pump, supply, tank
+        self.edges, self.errors = measure.phase_errors(time, ref, fb, corner.vdd / 2)
+
+    def start_error(self):
+        return float(self.errors[0])
+
+    def correction_sign(self, gain):
+        if self.edges.size < 5:
+            raise SimulationError(f"only {self.edges.size} reference edges in the run")
+        before = np.interp(self.edges[0] - PERIOD / 2, self.time, self.vctrl)
+        after = np.interp(self.edges[3] + PERIOD / 2, self.time, self.vctrl)
+        return measure.correction_sign(self.start_error(), before, after, gain)
+
+    def divide_ratio(self, first):
+        return measure.divide_ratio(self.time, self.tank, self.edges, first, COUNTED)
+
+    def pump_current(self):
+        return measure.pump_current(self.time, self.pump, self.edges, self.errors, PUMP_FIT_CYCLES)
+
+
+class Settling:
+    """The settling rule and the lock figures of a run, judged from three slow-tail constants past its first edge."""
+
+    def __init__(self, trace, tau):
+        self.trace = trace
+        if trace.edges.size < 2 * WINDOW + PUMP_FIT_CYCLES:
+            raise SimulationError(f"only {trace.edges.size} reference edges in the run")
+        self.drift, self.settled = measure.settling(trace.edges, trace.errors, trace.edges[0] + 3 * tau)
+        self.window = trace.edges[-WINDOW - 1], trace.edges[-1]
+
+    def phase_error(self):
+        return float(np.abs(self.trace.errors[-WINDOW:]).max())
+
+    def final_error(self):
+        return float(self.trace.errors[-WINDOW:].mean())
+
+    def vctrl(self):
+        return measure.average(self.trace.time, self.trace.vctrl, *self.window)
+
+    def power(self):
+        return measure.average_power(self.trace.time, self.trace.supply, self.trace.corner.vdd, *self.window)
+
+    def step_error(self, model):
+        """Model with the measured pump current against the run, after the phase step at its first edge."""
+        trace = self.trace
+        pump = trace.pump_current()
+        measured = dataclasses.replace(model, pump_up_a=pump, pump_dn_a=pump)
+        error = measure.step_error_pct(trace.edges, trace.errors, lambda time: transfer.phase_step_response(measured, time),
+                                       trace.start_error(), self.final_error())
+        return error, pump
+
+
+def main():
+    corner = Corner.from_environment()
+    probes = Probes(corner)
+    band, gain, vctrl, first_edge = search_band(probes)
+    filter_ = measure_filter(corner)
+    ref_delay = first_edge + LEAD
+    # the operating point settles the pump trims at the preset vctrl
+    nodes = {}
+
+    model = loop_parameters(filter_, gain)
+    length, tau = run_length(model, LEAD + EDGE_DELAY)
+    stop = ref_delay + length
+    estimate = probes.seconds_per_second() * stop
+    behavioural = estimate > TRANSISTOR_BUDGET_S
+
+    print(f"band = {band}")
+    print(f"gain_mhz_per_v = {gain / 1e6:.4g}")
+    print(f"vctrl_preset_v = {vctrl:.4f}")
+    for key, value in filter_.items():
+        print(f"filter_{key} = {value:.4g}")
+    print(f"slow_tail_us = {tau * 1e6:.3f}")
+    print(f"run_us = {stop * 1e6:.3f}")
+    print(f"transistor_estimate_cpu_s = {estimate:.0f}")
+
+    if behavioural:
+        tuning = ((vctrl, TARGET_HZ), gain)
+        settling = behavioural_run(corner, "loop_behavioural", tuning, vctrl, first_edge, ref_delay, stop, nodes)
+        count = transistor_run(corner, "loop_count", band, vctrl, ref_delay,
+                               ref_delay + (COUNTED + 1.5) * PERIOD, nodes)
+        names = {"settling": "behavioural", "count": "transistors", "sign": "transistors"}
+    else:
+        settling = count = transistor_run(corner, "loop", band, vctrl, ref_delay, stop, nodes)
+        names = {"settling": "transistors", "count": "transistors", "sign": "transistors"}
+    rule = Settling(settling, tau)
+    step_error, pump = rule.step_error(model)
+    first_counted = 0 if behavioural else count.edges.size - COUNTED - 1
+
+    for key, value in names.items():
+        print(f"run_{key} = {value}")
+    print(f"run_model_agreement = {names['settling']}")
+    print(f"start_error_ps = {abs(settling.start_error()) * 1e12:.1f}")
+    print(f"start_error_signed_ps = {settling.start_error() * 1e12:.1f}")
+    print(f"phase_error_ps = {rule.phase_error() * 1e12:.2f}")
+    print(f"mean_error_ps = {rule.final_error() * 1e12:.2f}")
+    print(f"settle_drift_ps = {abs(rule.drift) * 1e12:.3f}")
+    print(f"settled = {int(rule.settled)}")
+    print(f"vctrl_final_v = {rule.vctrl():.4f}")
+    print(f"divide_ratio = {count.divide_ratio(first_counted):.3f}")
+    print(f"correction_sign = {count.correction_sign(gain)}")
+    print(f"pump_current_ua = {pump * 1e6:.1f}")
+    print(f"step_error_pct = {step_error:.1f}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
+
+
+if __name__ == "__main__":
+    run_bench("loop", main)

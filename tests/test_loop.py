@@ -1,0 +1,97 @@
+import numpy as np
+import pytest
+
+import loop
+import measure
+
+
+def test_band_for_target_interpolates_in_inverse_square():
+    # a bank whose capacitance grows by one unit a code: f = 1 / sqrt(100 + code) in arbitrary units
+    frequency = lambda code: 1 / np.sqrt(100 + code)
+    band, step = loop.band_for_target((8, 24), (frequency(8), frequency(24)), frequency(17))
+    assert band == 17
+    assert step == pytest.approx((frequency(8) - frequency(24)) / 16)
+    assert loop.band_for_target((8, 24), (frequency(8), frequency(24)), frequency(-20))[0] == 0
+    assert loop.band_for_target((8, 24), (frequency(8), frequency(24)), frequency(60))[0] == 31
+
+
+def test_band_for_target_needs_a_bank_that_slows_down():
+    with pytest.raises(ValueError):
+        loop.band_for_target((8, 24), (3.0e9, 3.3e9), 3.2e9)
+
+
+def filter_log(r2, c1, c2, frequencies=loop.FILTER_FREQUENCIES):
+    lines = []
+    for frequency in frequencies:
+        s = 2j * np.pi * frequency
+        impedance = 1 / (s * c2 + s * c1 / (1 + s * r2 * c1))
+        lines += [f"zr_{frequency:.0f}               =  {impedance.real:.6e}",
+                  f"zi_{frequency:.0f}               =  {impedance.imag:.6e}"]
+    return "\n".join(lines) + "\n"
+
+
+def test_filter_values_from_a_known_impedance():
+    found = loop.filter_values(filter_log(22e3, 33e-12, 1.2e-12))
+    assert found["r2_ohm"] == pytest.approx(22e3, rel=1e-3)
+    assert found["c1_f"] == pytest.approx(33e-12, rel=1e-3)
+    assert found["c2_f"] == pytest.approx(1.2e-12, rel=1e-3)
+
+
+def test_filter_values_of_a_missing_or_wrong_meas_fail():
+    log = filter_log(20e3, 36e-12, 1e-12)
+    with pytest.raises(ValueError, match="zi_1000000"):
+        loop.filter_values(log.replace("zi_1000000", "zq_1000000"))
+    with pytest.raises(ValueError):
+        loop.filter_values(log.replace("zr_1000 ", "zr_1000 = failed\nzr_none "))
+    # an inductive impedance does not fit R2 and C1 shunted by C2
+    inductive = "\n".join(f"zr_{f:.0f} = 10\nzi_{f:.0f} = {2 * np.pi * f * 1e-6:.6e}" for f in loop.FILTER_FREQUENCIES)
+    with pytest.raises(ValueError, match="does not fit"):
+        loop.filter_values(inductive)
+
+
+def test_instance_follows_the_port_list():
+    ports = ["vdd", "vss", "ref", "fb", "slip"]
+    lines = loop.instance(ports)
+    assert lines[0] == "xpll vdd 0 ref fb slip slake_pll"
+    assert lines[1].startswith("xload_slip slip 0 sky130_fd_pr__cap_mim_m3_1")
+    assert loop.instance(["vdd", "vss", "ref"]) == ["xpll vdd 0 ref slake_pll"]
+
+
+def test_pll_ports_of_the_top_level():
+    ports = loop.pll_ports()
+    assert ports[:3] == ["vdd", "vss", "ref"]
+    assert {"fb", "up", "dn", "div_rst_n", "hold", "holdb"} <= set(ports)
+
+
+def test_pll_ports_of_a_file_without_the_top_level(tmp_path):
+    path = tmp_path / "other.spice"
+    path.write_text(".subckt other a b\n.ends\n")
+    with pytest.raises(loop.SimulationError):
+        loop.pll_ports(path)
+
+
+def test_loop_blocks_leave_out_the_oscillator_and_dividers(tmp_path):
+    path = tmp_path / "top.spice"
+    path.write_text("\n".join([
+        ".subckt slake_pll vdd vss ref fb",
+        "xpfd vdd vss ref fb up upb dn dnb pfd",
+        "xcoil tank_p tank_n vdd coil",
+        "xvco vdd vss tank_p tank_n vctrl vco_core",
+        "xdiv1 vdd vss tank_p tank_n div1_p div1_n ibn_div1 cml_div2",
+        "xtspc vdd vss div_clk div_rst_n fb tap tspc_div8",
+        "xfilter vss vctrl vmid hold holdb loop_filter",
+        ".ends"]) + "\n")
+    assert loop.loop_blocks(path) == ["xpfd vdd 0 ref fb up upb dn dnb pfd", "xfilter 0 vctrl vmid hold holdb loop_filter"]
+
+
+def test_run_length_covers_the_tail_and_the_rule():
+    model = loop.loop_parameters({"r2_ohm": 20e3, "c1_f": 36e-12, "c2_f": 1e-12}, 70e6)
+    length, tau = loop.run_length(model, 300e-12)
+    assert tau == pytest.approx(0.58e-6, rel=0.05)
+    assert length >= 3 * tau + 40 * loop.PERIOD
+    edges = np.arange(0, length, loop.PERIOD)
+    errors = 300e-12 * loop.transfer.phase_step_response(model, edges)
+    drift, settled = measure.settling(edges, errors, 3 * tau)
+    assert settled and abs(drift) < 1e-12
+    longer, _ = loop.run_length(model, 600e-12)
+    assert longer > length
