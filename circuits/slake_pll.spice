@@ -1,8 +1,9 @@
-.subckt slake_pll vdd vss ref band0 band1 band2 band3 band4 bias_en vco_en pump_en hold holdb div_rst_n out_p out_n fb tap up dn
+.subckt slake_pll vdd vss ref band0 band1 band2 band3 band4 bias_en vco_en pump_en hold holdb div_rst_n out_p out_n fb tap up dn slip
 xbias vdd vss bias_en ibn_vco ibn_amp ibn_div1 ibn_div2 ibn_conv ibn_buf ibp_cp vmid vvar vdet bias
 xpfd vdd vss ref fb up upb dn dnb pfd
 xpump vdd vss up upb dn dnb pump_en ibp_cp vctrl charge_pump
 xfilter vss vctrl vmid hold holdb loop_filter
+xdetect vdd vss up dn vctrl slip lock_detect
 
 * oscillator
 xcoil tank_p tank_n vdd coil
