@@ -95,3 +95,30 @@ def test_run_length_covers_the_tail_and_the_rule():
     assert settled and abs(drift) < 1e-12
     longer, _ = loop.run_length(model, 600e-12)
     assert longer > length
+
+
+def corner(tmp_path):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text(".temp 27\n")
+    netlist.write_text("* cells\n")
+    return loop.Corner("ss", "ss", 1.71, 125.0, header, netlist, tmp_path)
+
+
+def test_behavioural_deck_keeps_every_block_but_the_oscillator(tmp_path):
+    text = loop.behavioural_deck(corner(tmp_path), ((0.85, 3.19e9), 80e6), 0.85, 7e-9, 7.25e-9, 2e-6, {})
+    for cell in ("bias", "pfd", "charge_pump", "loop_filter"):
+        assert f" {cell}\n" in text
+    for cell in ("vco_core", "cml_div2", "cml_to_cmos", "tspc_div8", "cml_buffer"):
+        assert f" {cell}\n" not in text
+    # 80 MHz/V over 32 and 10 MHz low at 0.85 V, in reference cycles a second
+    assert "i = 2.5e+06*(v(vctrl)-0.85) + -312500" in text
+    assert "(time-7e-09)" in text
+    assert "pulse(0 1.71 7.25e-09 " in text
+
+
+def test_transistor_deck_holds_the_whole_top_level(tmp_path):
+    text = loop.deck(corner(tmp_path), 6, 0.93, 7.25e-9, True, 2e-6, ["v(ref)"], {})
+    assert "xpll vdd 0 ref band0" in text and text.count("slake_pll") >= 2
+    assert "vband1 band1_drive 0 1.71" in text and "vband0 band0_drive 0 0" in text
+    assert "v(xpll.vctrl)=0.93" in text
+    assert f".tran {loop.STEP:.4g} 2e-06 0 {loop.STEP:.4g}" in text
