@@ -1,0 +1,120 @@
+import argparse
+import sys
+from pathlib import Path
+
+CROSSINGS = {
+    "ss_cold": "ss, 1.71 V, -40 C, res and cap high",
+    "ff_hot_low": "ff, 1.71 V, 125 C, res and cap low",
+    "ss_passives_low": "ss, 1.71 V, 125 C, res and cap low",
+    "ff_passives_high": "ff, 1.89 V, -40 C, res and cap high",
+}
+COLUMNS = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
+
+
+def read_table(path):
+    """Rows of the spec/table.md that signoff sim leaves, as dictionaries keyed by its header."""
+    lines = [line.strip() for line in Path(path).read_text().splitlines() if line.strip().startswith("|")]
+    if len(lines) < 2:
+        raise ValueError(f"{path}: no table")
+    header = [cell.strip() for cell in lines[0].strip("|").split("|")]
+    if header != COLUMNS:
+        raise ValueError(f"{path}: unexpected header {header}")
+    rows = []
+    for line in lines[2:]:
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        if len(cells) != len(COLUMNS):
+            raise ValueError(f"{path}: a row of {len(cells)} cells: {line}")
+        rows.append(dict(zip(COLUMNS, cells)))
+    return rows
+
+
+def runs(folder):
+    """(bench, crossing, rows) for every run folder named BENCH-CROSSING."""
+    found = []
+    for run in sorted(Path(folder).iterdir()):
+        if not run.is_dir():
+            continue
+        bench, _, crossing = run.name.partition("-")
+        if crossing not in CROSSINGS:
+            raise ValueError(f"{run}: not a crossing run folder")
+        table = run / "spec" / "table.md"
+        if not table.is_file():
+            raise ValueError(f"{run}: no spec/table.md, so the run did not finish")
+        found.append((bench, crossing, read_table(table)))
+    if not found:
+        raise ValueError(f"{folder}: no crossing runs")
+    return found
+
+
+def read_figures(path):
+    """The name = number lines that a script prints."""
+    figures = {}
+    for line in Path(path).read_text().splitlines():
+        name, equals, value = line.partition(" = ")
+        if not equals:
+            raise ValueError(f"{path}: unparsed line {line!r}")
+        figures[name.strip()] = float(value)
+    if not figures:
+        raise ValueError(f"{path}: no figures")
+    return figures
+
+
+def drift_section(drifts):
+    lines = ["Band across temperature", "-----------------------", "",
+             "The band that the search finds at one temperature end stays in use when the die warms or cools. "
+             "Each line gives the band found at 3.2 GHz nearest vmid at one end of the temperature range and the "
+             "tuning voltage that the same band needs at the other end, from the vco bench's tuning curves "
+             "(benches/band_drift.py).", "",
+             ".. list-table::", "   :header-rows: 1", "",
+             "   * - Corner", "     - Found at", "     - Band", "     - vctrl there (V)", "     - vctrl at the other end (V)"]
+    for corner, figures in drifts.items():
+        for end, label in (("cold", "-40 C"), ("hot", "125 C")):
+            lines += [f"   * - {corner}", f"     - {label}", f"     - {figures[f'band_{end}']:.0f}",
+                      f"     - {figures[f'vctrl_{end}_v']:.3f}", f"     - {figures[f'vctrl_{end}_band_at_other_end_v']:.3f}"]
+    return lines + [""]
+
+
+def document(found, commit, drifts=None):
+    lines = ["Crossings", "=========", "",
+             "Each block's shortest bench was run once at the crossings of the specification's ranges that the "
+             "three sign-off corners leave out. The runs are schematic simulations made by `make crossings` "
+             f"at commit {commit}, through `signoff sim` on benches/crossings.toml. This page is generated from "
+             "their tables by benches/crossings_table.py.", ""]
+    lines += [".. list-table::", "   :header-rows: 1", "", "   * - Crossing", "     - Conditions"]
+    for name, conditions in CROSSINGS.items():
+        lines += [f"   * - {name}", f"     - {conditions}"]
+    lines += [""]
+    for bench in sorted({bench for bench, _, _ in found}):
+        lines += [bench, "-" * len(bench), "", ".. list-table::", "   :header-rows: 1", "",
+                  "   * - Crossing", "     - Row", "     - Limit", "     - Figure", "     - Status"]
+        for name, crossing, rows in found:
+            if name != bench:
+                continue
+            for row in rows:
+                figure = f"{row['Worst']} {row['Unit']}".strip() or "none"
+                lines += [f"   * - {crossing}", f"     - {row['Row']}", f"     - {row['Limit']}",
+                          f"     - {figure}", f"     - {row['Status']}"]
+        lines += [""]
+    if drifts:
+        lines += drift_section(drifts)
+    return "\n".join(lines)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("folder")
+    parser.add_argument("commit")
+    parser.add_argument("--drift", action="append", default=[], help="CORNER=FILE from band_drift.py")
+    arguments = parser.parse_args()
+    try:
+        drifts = {}
+        for item in arguments.drift:
+            corner, _, path = item.partition("=")
+            drifts[corner] = read_figures(path)
+        print(document(runs(arguments.folder), arguments.commit, drifts))
+    except ValueError as error:
+        sys.exit(f"crossings_table: {error}")
+
+
+if __name__ == "__main__":
+    main()
