@@ -1,0 +1,642 @@
+import math
+import sys
+
+import numpy as np
+
+import blocks_measure as bm
+import measure
+import vco
+from simulate import Corner, ROOT, cpu_seconds, run_bench, run_decks
+
+try:
+    import pushing as supply_bench
+except ImportError:
+    supply_bench = None
+
+sys.path.insert(0, str(ROOT))
+from model import noise, sequencer, transfer  # noqa: E402
+from model.parameters import NOMINAL, LoopParameters  # noqa: E402
+from model.tuning import TuningTable  # noqa: E402
+
+REFERENCE_HZ = 100e6
+DIVIDE = 32
+TARGET_HZ = REFERENCE_HZ * DIVIDE
+BANDS = 32
+BANK_BANDS = (0, 16, 31)
+LEVEL_STEP = 0.25
+VCTRL_WINDOW = (0.35, 1.45)
+WORKERS = 2
+
+# oscillator runs
+STEP = 1 / 3.8e9 / 50
+TUNING_STOP = 35e-9
+TUNING_WINDOW = 10e-9
+GAIN_GUESS = 70e6
+
+# impulse sensitivity kicks
+KICKS = 20
+KICK_START = 35e-9
+KICK_SPACING = 10
+KICK_CURRENT = 1e-3
+KICK_EDGE = 5e-12
+KICK_FLAT = 15e-12
+KICK_CHARGE = KICK_CURRENT * (KICK_FLAT + KICK_EDGE)
+NOISE_POINTS = 12
+HARMONICS = 3
+
+# pump and pfd
+PUMP_PERIOD = 10e-9
+PUMP_FIRST = 2e-9
+PUMP_LEAD = 3e-9
+PUMP_HIGH = 2e-9
+EDGE = 100e-12
+
+# varactor bias and supply
+VARACTOR_STEP = 0.02
+GATE_CURRENT = 2e-6
+PUSHING_HZ = {"100k": 1e5, "1m": 1e6, "10m": 1e7, "100m": 1e8}
+
+# lock_detect
+DETECT_FIRST = 2e-9
+DETECT_PERIOD = 4e-9
+DETECT_EDGE = 50e-12
+DETECT_RESET = 0.2e-9
+DETECT_WIDTHS = np.arange(0.4e-9, 1.4e-9 + 1e-15, 50e-12)
+
+# noise and the model
+OFFSETS = np.logspace(3, 8, 11)
+WHITE_HZ = 100e6
+
+
+def prelude(corner, title):
+    return [f"* blocks {title} at {corner.name}", corner.prelude().rstrip(), ""]
+
+
+def control(lines, body):
+    return lines + [".control", *body, ".endc", ".end"]
+
+
+# decks
+
+def references_deck(corner):
+    lines = prelude(corner, "references")
+    lines += [f"vdd vdd 0 {corner.vdd:g}", f"ven en_drive 0 {corner.vdd:g}", "ren en_drive en 1k",
+              "xbias vdd 0 en ibn_vco ibn_amp ibn_div1 ibn_div2 ibn_conv ibn_buf ibp_cp vmid vvar vdet bias"]
+    return "\n".join(control(lines, ["op", "print v(vmid) v(vvar) v(vdet) > values.txt"])) + "\n"
+
+
+def oscillator_deck(corner, title, band, vctrl, stop, saved, start=0.0, extra=(), step=STEP):
+    lines = prelude(corner, title) + vco.oscillator(corner, band, f"{vctrl:.4f}") + list(extra)
+    lines += [".option method=trap", ".save " + " ".join(saved), f".tran {step:.4g} {stop:.4g} {start:.4g} {step:.4g}"]
+    return "\n".join(control(lines, ["run", "wrdata tank.txt " + " ".join(saved)])) + "\n"
+
+
+def tuning_deck(corner, band, vctrl):
+    return oscillator_deck(corner, f"band {band} at vctrl {vctrl:.3f} V", band, vctrl, TUNING_STOP,
+                           ["v(tank_p)", "v(tank_n)"], start=TUNING_STOP - TUNING_WINDOW - 1e-9)
+
+
+def kick_times(period):
+    return np.array([KICK_START + index * KICK_SPACING * period + (index * 7 % KICKS) / KICKS * period
+                     for index in range(KICKS)])
+
+
+def kick_deck(corner, band, vctrl, period):
+    points = [(0.0, 0.0)]
+    for time in kick_times(period):
+        start = time - KICK_FLAT / 2 - KICK_EDGE
+        points += [(start, 0.0), (start + KICK_EDGE, KICK_CURRENT), (start + KICK_EDGE + KICK_FLAT, KICK_CURRENT),
+                   (start + 2 * KICK_EDGE + KICK_FLAT, 0.0)]
+    # the kicks push charge into tank_p and out of tank_n, a positive differential charge
+    kicks = ["* charge kicks", "ikicks tank_n tank_p pwl(" + " ".join(f"{t:.6e} {i:g}" for t, i in points) + ")"]
+    stop = kick_times(period)[-1] + (KICK_SPACING + 2) * period
+    return oscillator_deck(corner, "impulse sensitivity", band, vctrl, stop,
+                           ["v(tank_p)", "v(tank_n)", "v(xvco.amp_out)"], start=KICK_START - 5e-9, extra=kicks,
+                           step=1 / TARGET_HZ / 50)
+
+
+def fixture(corner, band, vctrl, coil=True):
+    """The oscillator fixture without its start kick and presets, for .op, .ac and .noise."""
+    dropped = ("ikick", ".ic", "* start kick") + (() if coil else ("xcoil",))
+    return [line for line in vco.oscillator(corner, band, f"{vctrl:.4f} ac 1") if not line.startswith(dropped)]
+
+
+def vco_noise_deck(corner, band, vctrl, points, amp_out, carrier_hz):
+    lines = prelude(corner, "oscillator noise at the cycle's bias points") + fixture(corner, band, vctrl, coil=False)
+    tank_p, tank_n = points[0]
+    lines += ["", "* tank held at one point of the cycle, amplitude loop at its running level",
+              f"vtank_p tank_p 0 {tank_p:.6f}", f"vtank_n tank_n 0 {tank_n:.6f}", f"vamp xvco.amp_out 0 {amp_out:.6f}",
+              "* differential current into the tank, half of the difference of the two sides",
+              "hsense_p sense half vtank_p -0.5", "hsense_n half 0 vtank_n 0.5",
+              ".option gminsteps=100 srcsteps=100"]
+    # a sweep leaves a density plot and an integrated one, a single frequency only the density
+    body = ["set filetype=binary"]
+    for index, (tank_p, tank_n) in enumerate(points):
+        body += [f"alter vtank_p dc={tank_p:.6f}", f"alter vtank_n dc={tank_n:.6f}", "op",
+                 f"print i(vtank_p) i(vtank_n) > op{index:02d}.txt",
+                 f"noise v(sense) vctrl dec 2 {OFFSETS[0]:g} {OFFSETS[-1]:g} 1", f"setplot noise{3 * index + 1}",
+                 f"write low{index:02d}.raw", f"noise v(sense) vctrl lin 1 {carrier_hz:.6g} {carrier_hz:.6g} 1",
+                 f"setplot noise{3 * index + 3}", f"write high{index:02d}.raw"]
+    return "\n".join(control(lines, body)) + "\n"
+
+
+def coil_deck(corner):
+    lines = prelude(corner, "coil impedance")
+    lines += [f"vct ct 0 {corner.vdd:g}", "xcoil tank_p tank_n ct coil", "itest tank_n tank_p dc 0 ac 1"]
+    body = ["ac lin 401 100e6 5e9", "set filetype=binary", "let zr = real(v(tank_p) - v(tank_n))",
+            "let zi = imag(v(tank_p) - v(tank_n))", "write coil.raw zr zi"]
+    return "\n".join(control(lines, body)) + "\n"
+
+
+def startup_deck(corner, bands, vctrl):
+    lines = [line.replace(" en ibn_vco ibn_amp vvar vdet vco_core", " vco_en ibn_vco ibn_amp vvar vdet vco_core")
+             for line in fixture(corner, bands[0], vctrl)]
+    lines = prelude(corner, "start-up margin") + lines
+    lines += [f"vvco_en vco_en 0 {corner.vdd:g}", "itest tank_n tank_p dc 0 ac 1"]
+    body = ["set filetype=binary"]
+    for index, band in enumerate(bands):
+        body += [f"alter vband{bit} dc={corner.vdd * (band >> bit & 1):g}" for bit in range(5)]
+        for state, level in (("on", corner.vdd), ("off", 0)):
+            body += [f"alter vvco_en dc={level:g}", "ac lin 601 2e9 5e9",
+                     "let yr = real(1 / (v(tank_p) - v(tank_n)))", "let yi = imag(1 / (v(tank_p) - v(tank_n)))",
+                     f"write {state}{index}.raw yr yi"]
+    return "\n".join(control(lines, body)) + "\n"
+
+
+def varactor_deck(corner, band, vctrl):
+    """Small-signal resonance of the tank as vctrl and the upper gate bias are moved, for the split of the gain."""
+    lines = prelude(corner, "varactor sensitivities") + fixture(corner, band, vctrl)
+    lines += ["itest tank_n tank_p dc 0 ac 1",
+              "* current into the upper gates moves their bias through the gate resistors",
+              "igate_p 0 xvco.gate_hi_p dc 0", "igate_n 0 xvco.gate_hi_n dc 0"]
+    sweep = "ac lin 701 2.5e9 4.2e9"
+    admittance = ["let yr = real(1 / (v(tank_p) - v(tank_n)))", "let yi = imag(1 / (v(tank_p) - v(tank_n)))"]
+    body = ["set filetype=binary", "op", "print v(xvco.gate_hi_p) v(xvco.gate_hi_n) > base.txt", sweep, *admittance,
+            "write base.raw yr yi", f"alter vctrl dc={vctrl + VARACTOR_STEP:.4f}", sweep, *admittance,
+            "write vctrl.raw yr yi", f"alter vctrl dc={vctrl:.4f}", f"alter igate_p dc={GATE_CURRENT:g}",
+            f"alter igate_n dc={GATE_CURRENT:g}", "op", "print v(xvco.gate_hi_p) v(xvco.gate_hi_n) > gate.txt", sweep,
+            *admittance, "write gate.raw yr yi"]
+    return "\n".join(control(lines, body)) + "\n"
+
+
+def supply_deck(corner, band, vctrl, upper, lower):
+    """vdd to frequency through the varactor gates and wells, and the frequency noise of the gate bias, in MHz."""
+    vdd = corner.vdd
+    kept = [f"{line} ac 1" if line.startswith("vdd ") else line for line in fixture(corner, band, vctrl)
+            if not line.startswith("vctrl ")]
+    lines = prelude(corner, "supply pushing and varactor bias noise") + kept
+    lines += ["* vctrl on the filter, with its level set through a resistor too large to load it",
+              "xfilter 0 vctrl vmid hold holdb loop_filter", "vhold hold 0 0", f"vholdb holdb 0 {vdd:g}",
+              f"vctrl_level vctrl_level 0 {vctrl:.4f}", "rctrl_level vctrl_level vctrl 1e12",
+              "* each side holds half of a group",
+              f"epush_1 push_1 0 xvco.gate_hi_p vctrl {upper / 2e6:.6g}",
+              f"epush_2 push_2 push_1 xvco.gate_hi_n vctrl {upper / 2e6:.6g}",
+              f"epush_3 push_3 push_2 xvco.gate_lo_p vctrl {lower / 2e6:.6g}",
+              f"epush push push_3 xvco.gate_lo_n vctrl {lower / 2e6:.6g}",
+              f"egate_1 gate_1 0 xvco.gate_hi_p 0 {upper / 2e6:.6g}",
+              f"egate_2 gate_2 gate_1 xvco.gate_hi_n 0 {upper / 2e6:.6g}",
+              f"egate_3 gate_3 gate_2 xvco.gate_lo_p 0 {lower / 2e6:.6g}",
+              f"egate gate gate_3 xvco.gate_lo_n 0 {lower / 2e6:.6g}"]
+    body = ["set filetype=binary", "ac dec 1 1e5 1e8", "write pushing.raw push",
+            f"noise v(gate) vdd dec 2 {OFFSETS[0]:g} {OFFSETS[-1]:g}", "setplot noise1", "write gate_noise.raw onoise_spectrum",
+            f"noise v(vvar) vdd dec 2 {OFFSETS[0]:g} {OFFSETS[-1]:g}", "setplot noise3", "write vvar_noise.raw onoise_spectrum"]
+    return "\n".join(control(lines, body)) + "\n"
+
+
+def pulse_train(vdd, edges):
+    points = [(0.0, 0.0)]
+    for rise in edges:
+        fall = rise + PUMP_HIGH
+        points += [(rise, 0.0), (rise + EDGE, vdd), (fall, vdd), (fall + EDGE, 0.0)]
+    return "pwl(" + " ".join(f"{time:.6g} {level:g}" for time, level in points) + ")"
+
+
+def pump_schedule():
+    """Reference and fb edges: two aligned cycles, then fb late (up) and fb early (dn)."""
+    reference = PUMP_FIRST + PUMP_PERIOD * np.arange(4)
+    return reference, reference + PUMP_LEAD * np.array([0, 0, 1, -1])
+
+
+def pump_deck(corner, vmid):
+    vdd = corner.vdd
+    reference, feedback = pump_schedule()
+    lines = prelude(corner, "pfd and pump")
+    lines += ["* supply and blocks", f"vdd vdd 0 {vdd:g}", f"ven en_drive 0 {vdd:g}", "ren en_drive en 1k",
+              "xbias vdd 0 en ibn_vco ibn_amp ibn_div1 ibn_div2 ibn_conv ibn_buf ibp_cp vmid vvar vdet bias",
+              "xpfd vdd 0 ref fb up upb dn dnb pfd", "xpump vdd 0 up upb dn dnb en ibp_cp vctrl charge_pump",
+              f"vhold vctrl 0 {vmid:.4f}"]
+    lines += ["", "* clocks through 50 ohm with 100 ps edges", f"vref ref_drive 0 {pulse_train(vdd, reference)}",
+              "rref ref_drive ref 50", f"vfb fb_drive 0 {pulse_train(vdd, feedback)}", "rfb fb_drive fb 50"]
+    saved = "v(up) v(dn) i(vhold)"
+    stop = reference[-1] + PUMP_PERIOD / 2
+    lines += ["", ".option method=trap", f".save {saved} v(xpump.trim_n) v(xpump.trim_p)", f".tran 10p {stop:.4g} 0 10p"]
+    body = ["op", "print v(xpump.trim_n) v(xpump.trim_p) > trims.txt", "run", f"wrdata pump.txt {saved}"]
+    return "\n".join(control(lines, body)) + "\n"
+
+
+def pump_noise_deck(corner, vmid, trims):
+    vdd = corner.vdd
+    lines = prelude(corner, "pump noise with both sources on")
+    lines += [f"vdd vdd 0 {vdd:g}", f"ven en_drive 0 {vdd:g}", "ren en_drive en 1k",
+              "xbias vdd 0 en ibn_vco ibn_amp ibn_div1 ibn_div2 ibn_conv ibn_buf ibp_cp vmid vvar vdet bias",
+              "xpump vdd 0 up upb dn dnb en ibp_cp vctrl charge_pump",
+              f"vup up 0 {vdd:g}", "vupb upb 0 0", f"vdn dn 0 {vdd:g}", "vdnb dnb 0 0",
+              f"vhold vctrl 0 {vmid:.4f} ac 1",
+              "* The replica loop is far slower than a pump pulse and holds the trims through it, and in",
+              "* closed loop it cancels its own amplifier noise at low frequency. The trims are therefore",
+              "* held at their idle levels, and the floating dummy node at vctrl.",
+              f"vtrim_n xpump.trim_n 0 {trims['v(xpump.trim_n)']:.6f}",
+              f"vtrim_p xpump.trim_p 0 {trims['v(xpump.trim_p)']:.6f}",
+              f"vdummy xpump.dummy 0 {vmid:.4f}", "hsense sense 0 vhold 1"]
+    body = ["set filetype=binary", f"noise v(sense) vhold dec 2 {OFFSETS[0]:g} {OFFSETS[-1]:g}", "setplot noise1",
+            "write pump_noise.raw onoise_spectrum"]
+    return "\n".join(control(lines, body)) + "\n"
+
+
+def filter_deck(corner, vmid):
+    vdd = corner.vdd
+    lines = prelude(corner, "loop filter")
+    lines += [f"vmid vmid 0 {vmid:.4f}", "vhold hold 0 0", f"vholdb holdb 0 {vdd:g}",
+              "xfilter 0 vctrl vmid hold holdb loop_filter", f"vdrive vctrl 0 {vmid:.4f} ac 1",
+              "* a second copy with C1 held, so that vctrl shows the noise of R2 alone",
+              "xfilter_r2 0 vctrl_r2 vmid hold holdb loop_filter", f"vc1 xfilter_r2.c1_top 0 {vmid:.4f} ac 1"]
+    body = ["set filetype=binary", "ac dec 5 1e3 1e8", "let yr = real(-i(vdrive))", "let yi = imag(-i(vdrive))",
+            "write filter.raw yr yi", f"noise v(vctrl_r2) vc1 dec 2 {OFFSETS[0]:g} {OFFSETS[-1]:g}",
+            "setplot noise1", "write r2_noise.raw onoise_spectrum"]
+    return "\n".join(control(lines, body)) + "\n"
+
+
+def detector_pulses(vdd, widths):
+    """up pulses of the given widths every DETECT_PERIOD, each closed by a dn pulse as long as a reset."""
+    up, dn = [(0.0, 0.0)], [(0.0, 0.0)]
+    for index, width in enumerate(widths):
+        start = DETECT_FIRST + index * DETECT_PERIOD
+        end = start + width
+        up += [(start, 0.0), (start + DETECT_EDGE, vdd), (end, vdd), (end + DETECT_EDGE, 0.0)]
+        dn += [(end - DETECT_RESET, 0.0), (end - DETECT_RESET + DETECT_EDGE, vdd), (end, vdd), (end + DETECT_EDGE, 0.0)]
+    return ["pwl(" + " ".join(f"{time:.6g} {level:g}" for time, level in points) + ")" for points in (up, dn)]
+
+
+def detector_deck(corner, vmid):
+    vdd = corner.vdd
+    up, dn = detector_pulses(vdd, DETECT_WIDTHS)
+    lines = prelude(corner, "lock_detect threshold")
+    lines += [f"vdd vdd 0 {vdd:g}", f"vctrl vctrl 0 {vmid:.4f}", f"vup up_drive 0 {up}", "rup up_drive up 1k",
+              f"vdn dn_drive 0 {dn}", "rdn dn_drive dn 1k", "xdetect vdd 0 up dn vctrl slip lock_detect",
+              "xload_slip slip 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2"]
+    stop = DETECT_FIRST + len(DETECT_WIDTHS) * DETECT_PERIOD
+    lines += ["", ".option method=trap", ".save v(up) v(slip)", f".tran 10p {stop:.4g} 0 20p"]
+    return "\n".join(control(lines, ["run", "wrdata detect.txt v(up) v(slip)"])) + "\n"
+
+
+def divider_deck(corner):
+    vdd = corner.vdd
+    lines = prelude(corner, "dividers")
+    lines += [f"vdd vdd 0 {vdd:g}", f"ven en_drive 0 {vdd:g}", "ren en_drive en 1k",
+              "xbias vdd 0 en ibn_vco ibn_amp ibn_div1 ibn_div2 ibn_conv ibn_buf ibp_cp vmid vvar vdet bias",
+              "* tank-like input through 50 ohm, 0.4 V on each side around vdd",
+              f"vin_p in_p_drive 0 sin({vdd:g} 0.4 {TARGET_HZ:g} 0 0 0)", "rin_p in_p_drive tank_p 50",
+              f"vin_n in_n_drive 0 sin({vdd:g} 0.4 {TARGET_HZ:g} 0 0 180)", "rin_n in_n_drive tank_n 50",
+              f"vrst rst_drive 0 pwl(0 0 4n 0 4.1n {vdd:g})", "rrst rst_drive div_rst_n 1k",
+              "xdiv1 vdd 0 tank_p tank_n div1_p div1_n ibn_div1 cml_div2",
+              "xdiv2 vdd 0 div1_p div1_n div2_p div2_n ibn_div2 cml_div2",
+              "xconvert vdd 0 div2_p div2_n div_clk ibn_conv cml_to_cmos",
+              "xtspc vdd 0 div_clk div_rst_n fb tap tspc_div8",
+              "xload_fb fb 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2", "xload_tap tap 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2"]
+    saved = "v(tank_p) v(tank_n) v(div1_p) v(div1_n) v(div2_p) v(div2_n) v(div_clk) v(fb) v(xconvert.swing)"
+    lines += ["", ".option method=trap", f".save {saved}", f".tran {1 / TARGET_HZ / 50:.4g} 24n 0 {1 / TARGET_HZ / 50:.4g}"]
+    return "\n".join(control(lines, ["run", f"wrdata dividers.txt {saved}"])) + "\n"
+
+
+def converter_noise_deck(corner):
+    vdd = corner.vdd
+    lines = prelude(corner, "converter noise at its switching point")
+    lines += [f"vdd vdd 0 {vdd:g}", f"ven en_drive 0 {vdd:g}", "ren en_drive en 1k",
+              "xbias vdd 0 en ibn_vco ibn_amp ibn_div1 ibn_div2 ibn_conv ibn_buf ibp_cp vmid vvar vdet bias",
+              f"vin_p in_p 0 {vdd - 0.25:g} ac 1", f"vin_n in_n 0 {vdd - 0.25:g}",
+              "xconvert vdd 0 in_p in_n div_clk ibn_conv cml_to_cmos", "xtspc vdd 0 div_clk vdd fb tap tspc_div8"]
+    body = ["set filetype=binary", "noise v(xconvert.swing) vin_p dec 10 1e5 2e10", "setplot noise2",
+            "print onoise_total > values.txt"]
+    return "\n".join(control(lines, body)) + "\n"
+
+
+# measurements from the runs
+
+def tank_frequency(path, stop):
+    time, tank_p, tank_n = measure.read_wrdata(path, 2)
+    difference = tank_p - tank_n
+    edges = measure.crossings(time, difference, 0.0)
+    frequency = measure.frequency(time, difference, 0.0, stop - TUNING_WINDOW, stop)
+    if stop - edges[-1] > 3 / frequency:
+        raise ValueError(f"{path.parent.name}: the oscillator stopped before {stop * 1e9:.0f} ns")
+    return frequency
+
+
+def references(corner):
+    run = run_decks({"references": references_deck(corner)}, corner.folder, 1, outputs=("values.txt",))["references"]
+    return bm.values_file(run / "values.txt", ["v(vmid)", "v(vvar)", "v(vdet)"])
+
+
+def pump_figures(run, vdd):
+    time, up, dn, current = measure.read_wrdata(run / "pump.txt", 3)
+    reference, feedback = pump_schedule()
+    aligned = (reference[1] - 1e-9, reference[1] + 4e-9)
+    figures = {}
+    for name, values in (("up", up), ("dn", dn)):
+        inside = (time > aligned[0]) & (time < aligned[1])
+        widths = bm.pulse_widths(time[inside], values[inside], vdd / 2)
+        if widths.size != 1:
+            raise ValueError(f"{widths.size} {name} pulses in the aligned cycle")
+        figures[f"reset_{name}"] = float(widths[0])
+    up_window = (reference[2] + 1.0e-9, reference[2] + PUMP_LEAD - 0.5e-9)
+    dn_window = (feedback[3] + 1.0e-9, feedback[3] + PUMP_LEAD - 0.5e-9)
+    figures["pump_up"] = measure.average(time, current, *up_window)
+    figures["pump_dn"] = -measure.average(time, current, *dn_window)
+    if figures["pump_up"] <= 0 or figures["pump_dn"] <= 0:
+        raise ValueError("the pump does not source on up and sink on dn")
+    return figures
+
+
+def divider_figures(run, vdd):
+    names = ["tank_p", "tank_n", "div1_p", "div1_n", "div2_p", "div2_n", "div_clk", "fb", "swing"]
+    time, *columns = measure.read_wrdata(run / "dividers.txt", len(names))
+    wave = dict(zip(names, columns))
+    start = 10e-9
+
+    def delay(trigger, output):
+        delays = []
+        for edge in output[output > start]:
+            earlier = trigger[trigger < edge]
+            if earlier.size:
+                delays.append(edge - earlier[-1])
+        if not delays:
+            raise ValueError("no divider edge to time")
+        return float(np.median(delays))
+
+    # the slave latches open as the clock difference falls, so each divider follows falling clock edges
+    tank_fall = measure.crossings(time, wave["tank_p"] - wave["tank_n"], 0.0, "fall")
+    div1 = wave["div1_p"] - wave["div1_n"]
+    div1_edges = np.sort(np.concatenate([measure.crossings(time, div1, 0.0, edge) for edge in ("rise", "fall")]))
+    div1_fall = measure.crossings(time, div1, 0.0, "fall")
+    div2 = wave["div2_p"] - wave["div2_n"]
+    div2_edges = np.sort(np.concatenate([measure.crossings(time, div2, 0.0, edge) for edge in ("rise", "fall")]))
+    div2_rise = measure.crossings(time, div2, 0.0, "rise")
+    clock_rise = measure.crossings(time, wave["div_clk"], vdd / 2, "rise")
+    fb_rise = measure.crossings(time, wave["fb"], vdd / 2, "rise")
+    if fb_rise.size < 2:
+        raise ValueError("fb has fewer than two rising edges")
+    swing_edges = measure.crossings(time, wave["swing"], vdd / 2, "rise")
+    slopes = np.interp(swing_edges, time[1:], np.diff(wave["swing"]) / np.diff(time))
+    return {
+        "div1": delay(tank_fall, div1_edges), "div2": delay(div1_fall, div2_edges),
+        "convert": delay(div2_rise, clock_rise), "tspc": delay(clock_rise, fb_rise),
+        "release": float(fb_rise[0] - 4.05e-9), "fb_period": float(np.median(np.diff(fb_rise))),
+        "swing_slope": float(np.median(slopes[swing_edges > start])),
+    }
+
+
+def detector_threshold(run, vdd):
+    """up pulse width at which slip sets, between the widest clean pulse and the narrowest slipped one."""
+    time, up, slip = measure.read_wrdata(run / "detect.txt", 2)
+    widths = bm.pulse_widths(time, up, vdd / 2)
+    if widths.size != len(DETECT_WIDTHS):
+        raise ValueError(f"{widths.size} up pulses at lock_detect, {len(DETECT_WIDTHS)} driven")
+    samples = np.interp(DETECT_FIRST + (np.arange(widths.size) + 0.6) * DETECT_PERIOD, time, slip)
+    if np.any((samples > 0.2 * vdd) & (samples < 0.8 * vdd)):
+        raise ValueError("slip is not at a logic level where it is read")
+    return bm.threshold_crossing(widths, samples > vdd / 2)
+
+
+def varactor_split(run, gain):
+    """Sensitivity of frequency to the upper and lower gate groups (Hz/V), scaled to the running gain.
+
+    The small-signal resonance gives the ratio of the upper group to vctrl, and the two groups
+    together carry the whole gain with the opposite sign, as the wells sit on vctrl.
+    """
+    found = {}
+    for name in ("base", "vctrl", "gate"):
+        rows = bm.read_raw(run / f"{name}.raw")
+        found[name] = bm.resonance(rows["frequency"].real, rows["yr"].real + 1j * rows["yi"].real)[0]
+    before = bm.values_file(run / "base.txt", ["v(xvco.gate_hi_p)", "v(xvco.gate_hi_n)"])
+    after = bm.values_file(run / "gate.txt", ["v(xvco.gate_hi_p)", "v(xvco.gate_hi_n)"])
+    moved = np.mean(list(after.values())) - np.mean(list(before.values()))
+    small_gain = (found["vctrl"] - found["base"]) / VARACTOR_STEP
+    if moved <= 0 or small_gain <= 0:
+        raise ValueError("the varactor runs do not move the gate bias or the resonance the expected way")
+    upper = (found["gate"] - found["base"]) / moved * gain / small_gain
+    return upper, -gain - upper
+
+
+def noise_low(run, name):
+    vectors = bm.read_raw(run / name)
+    return vectors["frequency"], vectors["onoise_spectrum"] ** 2
+
+
+def vco_noise(corner, run, points, gamma_points, q_max, conductance):
+    """L(f) of the oscillator by source group at the offsets, from .noise at each point of the cycle."""
+    groups = {}
+    temperature = corner.temp + 273.15
+    for index in range(len(points)):
+        currents = bm.values_file(run / f"op{index:02d}.txt", ["i(vtank_p)", "i(vtank_n)"])
+        tail_sign = np.sign(currents["i(vtank_p)"] - currents["i(vtank_n)"]) or 1.0
+        low = bm.device_noise(bm.read_raw(run / f"low{index:02d}.raw"))
+        high = bm.device_noise(bm.read_raw(run / f"high{index:02d}.raw"))
+        frequency = bm.read_raw(run / f"low{index:02d}.raw")["frequency"]
+        white_column = int(np.argmin(np.abs(frequency - WHITE_HZ)))
+        for name, density in low.items():
+            group, sign = vco_group(name, tail_sign)
+            excess = np.clip(density ** 2 - density[white_column] ** 2, 0, None)
+            flicker = np.exp(np.interp(np.log(OFFSETS), np.log(frequency), np.log(excess + 1e-60)))
+            entry = groups.setdefault(group, {})
+            device = entry.setdefault(name, {"white": [], "flicker": [], "sign": []})
+            device["white"].append(float(high[name][0] ** 2))
+            device["flicker"].append(flicker)
+            device["sign"].append(sign)
+
+    phase_noise = {}
+    for group, devices in groups.items():
+        white = np.array([device["white"] for device in devices.values()])
+        flicker = np.array([device["flicker"] for device in devices.values()])
+        signs = np.array([device["sign"] for device in devices.values()])
+        levels = bm.oscillator_phase_noise(OFFSETS, gamma_points, white, flicker, signs, q_max)
+        phase_noise[group] = levels.sum(axis=0)
+    tank = 4 * bm.BOLTZMANN * temperature * conductance
+    flat = np.full((1, len(points)), tank)
+    phase_noise["tank"] = bm.oscillator_phase_noise(OFFSETS, gamma_points, flat, np.zeros((1, len(points), OFFSETS.size)),
+                                                    np.ones_like(flat), q_max)[0]
+    return phase_noise
+
+
+def vco_group(name, tail_sign):
+    """Source group of a device's noise and the sign with which its current enters the tank."""
+    path = name.split(".", 2)[-1] if name.startswith("onoise.") else name.split(".", 1)[-1]
+    if path.startswith("xvco.xpair_p"):
+        return "pair", -1.0
+    if path.startswith("xvco.xpair_n"):
+        return "pair", 1.0
+    if path.startswith(("xvco.xtail_main", "xvco.xtail_aux")):
+        return "tail", tail_sign
+    if path.startswith(("xbias.", "xvco.xbias_main", "xvco.xaux_diode", "xvco.xdrive", "xvco.xlimit",
+                        "xvco.xmir_pb", "xvco.xdiode_pb", "xvco.xbias_amp")):
+        return "tail_reference", tail_sign
+    return "other", 1.0
+
+
+def write_phase_noise(path, frequency, levels):
+    names = list(levels)
+    with open(path, "w") as file:
+        file.write("offset_hz," + ",".join(f"{name}_dbc_per_hz" for name in names) + "\n")
+        for index, offset in enumerate(frequency):
+            file.write(f"{offset:.6e}," + ",".join(f"{levels[name][index]:.3f}" for name in names) + "\n")
+
+
+def main():
+    corner = Corner.from_environment()
+    folder = corner.folder
+    vdd = corner.vdd
+    level = references(corner)
+    vmid = level["v(vmid)"]
+    levels = np.array([vmid - LEVEL_STEP, vmid, vmid + LEVEL_STEP])
+
+    # bank at vmid and the small decks
+    decks = {f"band{band:02d}": tuning_deck(corner, band, vmid) for band in BANK_BANDS}
+    decks |= {"pump": pump_deck(corner, vmid),
+              "filter": filter_deck(corner, vmid), "coil": coil_deck(corner), "dividers": divider_deck(corner),
+              "converter_noise": converter_noise_deck(corner), "detector": detector_deck(corner, vmid)}
+    runs = run_decks(decks, folder, WORKERS)
+    bank = {band: tank_frequency(runs[f"band{band:02d}"] / "tank.txt", TUNING_STOP) for band in BANK_BANDS}
+    intercept, slope, misfit = bm.bank_fit(list(bank), list(bank.values()))
+    at_vmid = (intercept + slope * np.arange(BANDS)) ** -0.5
+    lock_band = int(np.argmin(np.abs(at_vmid - TARGET_HZ)))
+    vctrl_guess = float(np.clip(vmid + (TARGET_HZ - at_vmid[lock_band]) / GAIN_GUESS, levels[0], levels[-1]))
+
+    # lock band at three levels, and the kicks
+    decks = {f"lock{index}": tuning_deck(corner, lock_band, level) for index, level in enumerate(levels)}
+    decks["kicks"] = kick_deck(corner, lock_band, vctrl_guess, 1 / TARGET_HZ)
+    decks["startup"] = startup_deck(corner, sorted({0, lock_band, BANDS - 1}), vmid)
+    decks["varactor"] = varactor_deck(corner, lock_band, vctrl_guess)
+    decks["pump_noise"] = pump_noise_deck(corner, vmid, bm.values_file(runs["pump"] / "trims.txt",
+                                                                       ["v(xpump.trim_n)", "v(xpump.trim_p)"]))
+    runs |= run_decks(decks, folder, WORKERS)
+    lock_frequencies = np.array([tank_frequency(runs[f"lock{index}"] / "tank.txt", TUNING_STOP) for index in range(3)])
+    vctrl_lock, gain = bm.lock_point(levels, lock_frequencies, TARGET_HZ)
+    bank[lock_band] = lock_frequencies[1]
+    intercept, slope, misfit = bm.bank_fit(list(bank), list(bank.values()))
+    grid = bm.tuning_grid(intercept, slope, BANDS, lock_band, lock_frequencies)
+    tuning = TuningTable.from_grid(levels, grid)
+    tuning.to_csv(folder / "tuning.csv")
+
+    # impulse sensitivity
+    coil = bm.read_raw(runs["coil"] / "coil.raw")
+    time, tank_p, tank_n, amp_out = measure.read_wrdata(runs["kicks"] / "tank.txt", 3)
+    difference = tank_p - tank_n
+    kicks = kick_times(1 / TARGET_HZ)
+    phases, shifts, period = bm.kick_shifts(time, difference, kicks)
+    inductance, conductance = bm.tank_loss(coil["frequency"].real, coil["zr"].real + 1j * coil["zi"].real,
+                                           1 / period)
+    amplitude = measure.swing_pp(time, difference, KICK_START - 4e-9, KICK_START - 1e-9) / 2
+    q_max = amplitude / ((2 * math.pi / period) ** 2 * inductance)
+    gamma = bm.impulse_sensitivity(shifts, period, KICK_CHARGE, q_max)
+    coefficients = bm.fourier_fit(phases, gamma, HARMONICS)
+    gamma_dc, gamma_rms = bm.isf_figures(coefficients)
+
+    # noise at the cycle's bias points
+    edges = measure.crossings(time, difference, 0.0)
+    start = edges[edges < KICK_START - 1e-9][-1]
+    point_phases = 2 * math.pi * np.arange(NOISE_POINTS) / NOISE_POINTS
+    point_times = start + period * np.arange(NOISE_POINTS) / NOISE_POINTS
+    points = list(zip(np.interp(point_times, time, tank_p), np.interp(point_times, time, tank_n)))
+    running = measure.average(time, amp_out, KICK_START - 4e-9, KICK_START - 1e-9)
+    upper, lower = varactor_split(runs["varactor"], gain)
+    decks = {"vco_noise": vco_noise_deck(corner, lock_band, vctrl_guess, points, running, 1 / period),
+             "supply": supply_deck(corner, lock_band, vctrl_guess, upper, lower)}
+    runs |= run_decks(decks, folder, WORKERS)
+    vvar_frequency, vvar_density = noise_low(runs["supply"], "vvar_noise.raw")
+    if supply_bench is None:
+        rows = bm.read_raw(runs["supply"] / "pushing.raw")
+        pushing = {f"pushing_{name}_mhz_per_v": np.abs(rows["push"])[np.argmin(np.abs(rows["frequency"].real / frequency - 1))]
+                   for name, frequency in PUSHING_HZ.items()}
+        gate_frequency, gate_density = noise_low(runs["supply"], "gate_noise.raw")
+        tuning_node = noise.TuningNode("varactor_bias", lambda f: np.interp(f, gate_frequency, gate_density) * 1e12, 1.0)
+    else:
+        pushing = supply_bench.pushing(corner, folder / "pushing", lock_band, vctrl_guess, WORKERS)
+        gate_frequency, gate_density, sensitivity = supply_bench.varactor_bias_noise(corner, folder / "pushing",
+                                                                                     lock_band, vctrl_guess)
+        tuning_node = noise.TuningNode("varactor_bias", lambda f: np.interp(f, gate_frequency, gate_density), sensitivity)
+    vco_levels = vco_noise(corner, runs["vco_noise"], points, bm.fourier_value(coefficients, point_phases), q_max,
+                           conductance)
+
+    # pump, filter, dividers
+    pump = pump_figures(runs["pump"], vdd)
+    filter_rows = bm.read_raw(runs["filter"] / "filter.raw")
+    r2, c1, c2 = bm.filter_values(filter_rows["frequency"].real,
+                                  1 / (filter_rows["yr"].real + 1j * filter_rows["yi"].real))
+    pump_frequency, pump_density = noise_low(runs["pump_noise"], "pump_noise.raw")
+    r2_frequency, r2_density = noise_low(runs["filter"], "r2_noise.raw")
+    dividers = divider_figures(runs["dividers"], vdd)
+    converter = bm.values_file(runs["converter_noise"] / "values.txt", ["onoise_total"])["onoise_total"]
+    divider_jitter = converter / dividers["swing_slope"]
+    reset_pulse = (pump["reset_up"] + pump["reset_dn"]) / 2
+    threshold = detector_threshold(runs["detector"], vdd) - reset_pulse
+
+    # start-up margin
+    margins = []
+    for index, band in enumerate(sorted({0, lock_band, BANDS - 1})):
+        on = bm.read_raw(runs["startup"] / f"on{index}.raw")
+        off = bm.read_raw(runs["startup"] / f"off{index}.raw")
+        margin, _ = bm.startup_margin(on["frequency"].real, on["yr"].real + 1j * on["yi"].real,
+                                      off["yr"].real + 1j * off["yi"].real)
+        margins.append((margin, band))
+    startup, startup_band = min(margins)
+
+    # the model
+    parameters = LoopParameters.from_mapping({
+        "reference_hz": REFERENCE_HZ, "divide": DIVIDE, "pump_up_a": pump["pump_up"], "pump_dn_a": pump["pump_dn"],
+        "r2_ohm": r2, "c1_f": c1, "c2_f": c2, "vmid_v": vmid, "vco_gain_hz_per_v": gain, "reset_pulse_s": reset_pulse,
+        "slip_threshold_s": threshold, "vctrl_window_v": VCTRL_WINDOW,
+        "bias_settle_s": NOMINAL["bias_settle_s"], "vco_start_s": NOMINAL["vco_start_s"]})
+    parameters.to_json(folder / "parameters.json")
+    result = sequencer.run_from_reset(parameters, tuning, release_delay_s=dividers["release"])
+
+    pump_cycle = bm.duty_noise(pump_frequency, pump_density, reset_pulse * REFERENCE_HZ)
+    sources = [noise.Reference(), noise.Pump(lambda f: np.interp(f, pump_frequency, pump_cycle)),
+               noise.FilterResistor(corner.temp + 273.15), noise.Dividers(divider_jitter), tuning_node]
+    sources += [noise.OpenLoopOscillator(lambda f, curve=curve: np.exp(np.interp(np.log(f), np.log(OFFSETS), np.log(curve))),
+                                         name=f"vco_{group}") for group, curve in vco_levels.items()]
+    budget = noise.budget(parameters, sources)
+    write_phase_noise(folder / "phase_noise.csv", budget.frequency_hz,
+                      {name: share.phase_noise_dbc for name, share in budget.contributions.items()}
+                      | {"total": budget.total_dbc})
+
+    figures = {
+        "vmid_v": vmid, "vvar_v": level["v(vvar)"], "lock_band": lock_band, "vctrl_lock_v": vctrl_lock,
+        "vco_gain_mhz_per_v": gain / 1e6, "bank_misfit_pct": misfit * 100,
+        "f_lock_band_low_ghz": lock_frequencies[0] / 1e9, "f_lock_band_mid_ghz": lock_frequencies[1] / 1e9,
+        "f_lock_band_high_ghz": lock_frequencies[2] / 1e9,
+        "pump_up_ua": pump["pump_up"] * 1e6, "pump_dn_ua": pump["pump_dn"] * 1e6,
+        "reset_pulse_ps": reset_pulse * 1e12, "r2_kohm": r2 / 1e3, "c1_pf": c1 * 1e12, "c2_pf": c2 * 1e12,
+        "div1_delay_ps": dividers["div1"] * 1e12, "div2_delay_ps": dividers["div2"] * 1e12,
+        "convert_delay_ps": dividers["convert"] * 1e12, "tspc_delay_ps": dividers["tspc"] * 1e12,
+        "divider_release_ps": dividers["release"] * 1e12, "divider_jitter_fs": divider_jitter * 1e15,
+        "slip_threshold_ps": threshold * 1e12,
+        "gamma_rms": gamma_rms, "gamma_dc": gamma_dc, "q_max_fc": q_max * 1e15,
+        "startup_margin": startup, "startup_band": startup_band,
+        "varactor_upper_mhz_per_v": upper / 1e6, "varactor_lower_mhz_per_v": lower / 1e6,
+        "vvar_noise_nv_per_rthz": math.sqrt(np.interp(1e6, vvar_frequency, vvar_density)) * 1e9,
+        **pushing,
+        "bandwidth_mhz": transfer.bandwidth_hz(parameters) / 1e6, "peaking_db": transfer.peaking_db(parameters),
+        "phase_margin_deg": transfer.phase_margin_deg(parameters),
+        "lock_time_us": result.lock_time_s * 1e6, "lock_band_model": result.band,
+        "jitter_rms_ps": budget.jitter_s * 1e12,
+        "vco_open_loop_1m_dbc_per_hz": 10 * math.log10(sum(np.interp(1e6, OFFSETS, curve) for curve in vco_levels.values())),
+        "pump_noise_on_1m_pa_per_rthz": math.sqrt(np.interp(1e6, pump_frequency, pump_density)) * 1e12,
+    }
+    for name, share in budget.contributions.items():
+        figures[f"jitter_share_{name}_pct"] = 100 * share.jitter_s ** 2 / budget.jitter_s ** 2
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
+
+
+if __name__ == "__main__":
+    run_bench("blocks", main)

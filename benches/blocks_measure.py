@@ -1,0 +1,370 @@
+import numpy as np
+from scipy import optimize
+
+import measure
+
+BOLTZMANN = 1.380649e-23
+
+
+def _finite(name, *arrays):
+    arrays = [np.asarray(array, float) for array in arrays]
+    if any(not np.all(np.isfinite(array)) for array in arrays):
+        raise ValueError(f"{name}: values that are not finite")
+    return arrays
+
+
+# tuning
+
+def bank_fit(bands, frequencies_hz):
+    """Line of 1 / f^2 against the band code: intercept, slope and the worst misfit as a share of frequency."""
+    bands, frequencies = _finite("bank fit", bands, frequencies_hz)
+    if bands.ndim != 1 or bands.shape != frequencies.shape or np.unique(bands).size < 2:
+        raise ValueError("bank fit: two or more distinct bands are needed")
+    if np.any(frequencies <= 0):
+        raise ValueError("bank fit: a frequency is not positive")
+    inverse = frequencies ** -2.0
+    slope, intercept = np.polyfit(bands, inverse, 1)
+    if slope <= 0:
+        raise ValueError("bank fit: the frequency does not fall as the band code rises")
+    fitted = (intercept + slope * bands) ** -0.5
+    return float(intercept), float(slope), float(np.max(np.abs(fitted / frequencies - 1)))
+
+
+def tuning_grid(intercept, slope, band_count, lock_band, lock_frequencies_hz):
+    """Frequency of every band at the lock band's levels: the bank line moved by the varactor shift seen in that band."""
+    (lock_frequencies,) = _finite("tuning grid", lock_frequencies_hz)
+    if np.any(lock_frequencies <= 0):
+        raise ValueError("tuning grid: a frequency is not positive")
+    shift = lock_frequencies ** -2.0 - (intercept + slope * lock_band)
+    inverse = intercept + slope * np.arange(band_count)[:, None] + shift[None, :]
+    if np.any(inverse <= 0):
+        raise ValueError("tuning grid: the bank line leaves the physical range")
+    return inverse ** -0.5
+
+
+def lock_point(levels_v, frequencies_hz, target_hz):
+    """vctrl at which a band reaches target_hz, and the gain there, from a parabola through the measured levels."""
+    levels, frequencies = _finite("lock point", levels_v, frequencies_hz)
+    if levels.ndim != 1 or levels.shape != frequencies.shape or levels.size < 3 or np.any(np.diff(levels) <= 0):
+        raise ValueError("lock point: three or more rising vctrl levels are needed")
+    curve = np.polyfit(levels, frequencies, 2)
+    slope = np.polyder(curve)
+    roots = np.roots(curve - np.array([0, 0, target_hz]))
+    found = [root.real for root in roots if abs(root.imag) < 1e-9 and levels[0] <= root.real <= levels[-1]
+             and np.polyval(slope, root.real) > 0]
+    if not found:
+        raise ValueError(f"lock point: the band does not reach {target_hz / 1e9:.4g} GHz rising between "
+                         f"{levels[0]:.3g} and {levels[-1]:.3g} V")
+    vctrl = min(found, key=lambda root: abs(root - levels.mean()))
+    return float(vctrl), float(np.polyval(slope, vctrl))
+
+
+# impulse sensitivity
+
+def kick_shifts(time, difference, kick_times, settle_cycles=4, window_cycles=6):
+    """Delay of the rising zero crossings that each kick leaves, the phase at which it struck, and the period.
+
+    Each kick is fitted on the crossings before it and those after it has settled, with a common
+    period and frequency drift, so the slow swing of the amplitude loop does not read as a shift.
+    The phase is measured from the last rising crossing before the kick, in radians.
+    """
+    edges = measure.crossings(time, difference, 0.0)
+    kicks = np.asarray(kick_times, float)
+    if kicks.ndim != 1 or kicks.size == 0 or np.any(np.diff(kicks) <= 0):
+        raise ValueError("kick times must rise")
+    if edges.size < 2 * window_cycles:
+        raise ValueError(f"{edges.size} rising crossings, too few for the kicks")
+    period = float(np.median(np.diff(edges)))
+    bounds = np.concatenate(([-np.inf], kicks, [np.inf]))
+    phases, shifts = [], []
+    for index, kick in enumerate(kicks):
+        start = max(bounds[index] + settle_cycles * period, kick - window_cycles * period)
+        stop = min(bounds[index + 2], kick + (settle_cycles + window_cycles) * period)
+        # a crossing during the kick itself is left out of the fit
+        before = np.nonzero((edges >= start) & (edges < kick - 0.1 * period))[0]
+        after = np.nonzero((edges > kick + settle_cycles * period) & (edges < stop))[0]
+        if before.size < 3 or after.size < 3:
+            raise ValueError(f"kick at {kick * 1e9:.3f} ns: too few crossings around it to fit")
+        chosen = np.concatenate((before, after))
+        cycle = (chosen - before[-1]).astype(float)
+        design = np.column_stack([np.ones_like(cycle), cycle, cycle ** 2, (chosen > before[-1]).astype(float)])
+        solution, *_ = np.linalg.lstsq(design, edges[chosen], rcond=None)
+        shifts.append(solution[3])
+        last = edges[edges < kick][-1]
+        phases.append(2 * np.pi * ((kick - last) / period % 1.0))
+    return np.array(phases), np.array(shifts), period
+
+
+def impulse_sensitivity(shifts_s, period_s, charge_c, q_max_c):
+    """ISF samples from crossing delays: a later crossing is a phase lag."""
+    shifts, = _finite("impulse sensitivity", shifts_s)
+    if charge_c == 0 or q_max_c <= 0 or period_s <= 0:
+        raise ValueError("impulse sensitivity: charge, q_max and period must be non-zero and positive")
+    return -2 * np.pi * shifts / period_s * q_max_c / charge_c
+
+
+def fourier_fit(phases, values, harmonics=3):
+    """Least-squares Fourier series of a periodic function sampled at phases (radians): (dc, coefficients)."""
+    phases, values = _finite("fourier fit", phases, values)
+    if phases.ndim != 1 or phases.shape != values.shape:
+        raise ValueError("fourier fit: phases and values must be equal one-dimensional arrays")
+    if phases.size < 2 * harmonics + 3:
+        raise ValueError(f"fourier fit: {phases.size} samples for {harmonics} harmonics")
+    ordered = np.sort(np.mod(phases, 2 * np.pi))
+    gaps = np.diff(np.concatenate((ordered, [ordered[0] + 2 * np.pi])))
+    if gaps.max() > np.pi / harmonics:
+        raise ValueError(f"fourier fit: the samples leave a gap of {np.degrees(gaps.max()):.0f} degrees")
+    columns = [np.ones_like(phases)]
+    for order in range(1, harmonics + 1):
+        columns += [np.cos(order * phases), np.sin(order * phases)]
+    solution, *_ = np.linalg.lstsq(np.column_stack(columns), values, rcond=None)
+    return solution
+
+
+def fourier_value(coefficients, phases):
+    phases = np.asarray(phases, float)
+    value = np.full_like(phases, coefficients[0])
+    for order in range(1, (len(coefficients) - 1) // 2 + 1):
+        value += coefficients[2 * order - 1] * np.cos(order * phases) + coefficients[2 * order] * np.sin(order * phases)
+    return value
+
+
+def isf_figures(coefficients):
+    """Gamma_dc and Gamma_rms of a fitted Fourier series."""
+    dc = float(coefficients[0])
+    rms = float(np.sqrt(dc ** 2 + np.sum(np.asarray(coefficients[1:]) ** 2) / 2))
+    return dc, rms
+
+
+# oscillator noise
+
+def oscillator_phase_noise(offsets_hz, gamma, white, flicker, signs, q_max_c):
+    """L(f) of each noise source of a cyclostationary oscillator, as a power ratio per hertz.
+
+    gamma holds the ISF at K points of the cycle. white (sources by K) is each source's current
+    noise near the carrier at those points and flicker (sources by K by offsets) its excess at
+    low frequency, both in A^2/Hz into the tank. signs (sources by K) is the sign with which
+    a source's current reaches the tank, which decides how its flicker folds through Gamma_dc.
+    """
+    offsets, gamma, white, flicker, signs = _finite("phase noise", offsets_hz, gamma, white, flicker, signs)
+    if white.ndim != 2 or white.shape[1] != gamma.size or signs.shape != white.shape \
+            or flicker.shape != white.shape + offsets.shape:
+        raise ValueError("phase noise: gamma, white, flicker and signs do not match")
+    if np.any(white < 0) or np.any(flicker < 0) or np.any(offsets <= 0) or q_max_c <= 0:
+        raise ValueError("phase noise: negative noise, offset or charge")
+    white_part = np.mean(gamma[None, :] ** 2 * white, axis=1)
+    folded = np.mean(gamma[None, :, None] * signs[:, :, None] * np.sqrt(flicker), axis=1) ** 2
+    return (white_part[:, None] + folded) / (2 * q_max_c ** 2 * (2 * np.pi * offsets[None, :]) ** 2)
+
+
+def duty_noise(frequency_hz, density, duty):
+    """Cycle average of a noise current that reaches its output only for a share duty of each cycle.
+
+    Noise far slower than the cycle is scaled by duty^2 like a steady current, and the white floor
+    (the density at the highest frequency) adds duty - duty^2, so that white noise keeps duty times its density.
+    """
+    frequency, density = _finite("duty noise", frequency_hz, density)
+    if frequency.ndim != 1 or frequency.shape != density.shape or frequency.size < 2 or np.any(np.diff(frequency) <= 0):
+        raise ValueError("duty noise: rising frequencies with one density each are needed")
+    if not 0 < duty <= 1 or np.any(density < 0):
+        raise ValueError("duty noise: the duty lies outside 0 to 1 or a density is negative")
+    return duty ** 2 * density + (duty - duty ** 2) * density[-1]
+
+
+def tank_loss(frequency_hz, impedance_ohm, resonance_hz):
+    """Differential inductance and parallel loss conductance of a coil from its impedance."""
+    frequency, = _finite("tank loss", frequency_hz)
+    impedance = np.asarray(impedance_ohm, complex)
+    if frequency.shape != impedance.shape or frequency.size < 2 or np.any(np.diff(frequency) <= 0):
+        raise ValueError("tank loss: frequencies must rise and match the impedances")
+    if not frequency[0] <= resonance_hz <= frequency[-1]:
+        raise ValueError("tank loss: the oscillation frequency lies outside the sweep")
+    inductance = impedance[0].imag / (2 * np.pi * frequency[0])
+    admittance = 1 / impedance
+    conductance = np.interp(resonance_hz, frequency, admittance.real)
+    if inductance <= 0 or conductance <= 0:
+        raise ValueError("tank loss: the coil is not an inductor with loss")
+    return float(inductance), float(conductance)
+
+
+# loop filter
+
+def filter_values(frequency_hz, impedance_ohm):
+    """R2, C1 and C2 of the filter, fitted to its impedance: C2 in parallel with R2 in series with C1."""
+    frequency, = _finite("filter fit", frequency_hz)
+    impedance = np.asarray(impedance_ohm, complex)
+    if frequency.shape != impedance.shape or frequency.size < 4 or np.any(np.diff(frequency) <= 0):
+        raise ValueError("filter fit: four or more rising frequencies with one impedance each are needed")
+    if not np.all(np.isfinite(impedance)) or np.any(impedance == 0):
+        raise ValueError("filter fit: an impedance is zero or not finite")
+    omega = 2 * np.pi * frequency
+    admittance = 1 / impedance
+    c2 = admittance[-1].imag / omega[-1]
+    c1 = admittance[0].imag / omega[0] - c2
+    r2 = 1 / admittance[-1].real if admittance[-1].real > 0 else 0.0
+    if min(c1, c2, r2) <= 0:
+        raise ValueError("filter fit: the impedance is not that of the filter")
+
+    def model(logs):
+        r, capacitor1, capacitor2 = np.exp(logs)
+        return 1j * omega * capacitor2 + 1j * omega * capacitor1 / (1 + 1j * omega * r * capacitor1)
+
+    def residual(logs):
+        error = (model(logs) - admittance) / np.abs(admittance)
+        return np.concatenate((error.real, error.imag))
+
+    found = optimize.least_squares(residual, np.log([r2, c1, c2]), xtol=1e-12, ftol=1e-12)
+    if np.max(np.abs(residual(found.x))) > 0.02:
+        raise ValueError(f"filter fit: misfit of {np.max(np.abs(residual(found.x))) * 100:.1f} %")
+    r2, c1, c2 = np.exp(found.x)
+    return float(r2), float(c1), float(c2)
+
+
+# pulses and currents
+
+def pulse_widths(time, values, level):
+    """Widths of the high pulses of values at level, from each rising crossing to the next falling one."""
+    rises = measure.crossings(time, values, level, "rise")
+    falls = measure.crossings(time, values, level, "fall")
+    widths = []
+    for rise in rises:
+        later = falls[falls > rise]
+        if later.size:
+            widths.append(later[0] - rise)
+    if not widths:
+        raise ValueError("no whole pulse")
+    return np.array(widths)
+
+
+def threshold_crossing(widths, slipped):
+    """Width at which slip first sets over a rising sweep, halfway between the last clean and first slipped pulse."""
+    widths = np.asarray(widths, float)
+    slipped = np.asarray(slipped, bool)
+    if widths.ndim != 1 or widths.shape != slipped.shape or widths.size < 2 or np.any(np.diff(widths) <= 0):
+        raise ValueError("threshold: two or more rising widths with one reading each are needed")
+    if slipped[0] or not slipped.any():
+        raise ValueError("threshold: slip must be clear at the narrowest pulse and set at the widest")
+    first = int(np.argmax(slipped))
+    if not slipped[first:].all():
+        raise ValueError("threshold: slip clears again at a wider pulse")
+    return float((widths[first - 1] + widths[first]) / 2)
+
+
+def resonance(frequency_hz, admittance):
+    """Frequency at which the susceptance crosses zero going up, and the conductance there."""
+    frequency, = _finite("resonance", frequency_hz)
+    admittance = np.asarray(admittance, complex)
+    if frequency.shape != admittance.shape or frequency.size < 2 or np.any(np.diff(frequency) <= 0):
+        raise ValueError("resonance: frequencies must rise and match the admittances")
+    susceptance = admittance.imag
+    index = np.nonzero((susceptance[:-1] < 0) & (susceptance[1:] >= 0))[0]
+    if index.size != 1:
+        raise ValueError(f"resonance: {index.size} upward zero crossings of the susceptance in the sweep")
+    low, high = index[0], index[0] + 1
+    share = -susceptance[low] / (susceptance[high] - susceptance[low])
+    found = frequency[low] + share * (frequency[high] - frequency[low])
+    return float(found), float(admittance.real[low] + share * (admittance.real[high] - admittance.real[low]))
+
+
+def startup_margin(frequency_hz, admittance_on, admittance_off):
+    """Negative conductance of the running pair over the tank's own loss, at the resonance of the idle tank."""
+    resonance_hz, loss = resonance(frequency_hz, admittance_off)
+    if loss <= 0:
+        raise ValueError("start-up margin: the idle tank shows no loss")
+    running = np.interp(resonance_hz, frequency_hz, np.asarray(admittance_on, complex).real)
+    return (loss - running) / loss, resonance_hz
+
+
+# ngspice files
+
+def read_raw(path):
+    """Vectors of the first plot of an ngspice raw file, ascii or binary, real or complex, by name."""
+    try:
+        data = open(path, "rb").read()
+    except OSError as error:
+        raise ValueError(f"{path}: {error.strerror}") from None
+    binary = data.find(b"Binary:\n")
+    ascii_start = data.find(b"Values:\n")
+    marker = binary if binary >= 0 else ascii_start
+    if marker < 0:
+        raise ValueError(f"{path}: no values section")
+    header = data[:marker].decode(errors="replace").splitlines()
+    fields, names = {}, []
+    for number, line in enumerate(header):
+        if line.startswith("Variables:"):
+            names = [row.split()[1] for row in header[number + 1:] if len(row.split()) >= 2]
+            break
+        key, _, value = line.partition(":")
+        fields[key.strip()] = value.strip()
+    try:
+        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise ValueError(f"{path}: no variable or point count") from None
+    flags = fields.get("Flags", "")
+    if flags not in ("real", "complex") or len(names) != count or points < 1:
+        raise ValueError(f"{path}: expected {count} real or complex variables, found {len(names)} ({flags})")
+    width = 2 if flags == "complex" else 1
+    if binary >= 0:
+        body = data[binary + len(b"Binary:\n"):]
+        if len(body) < 8 * width * count * points:
+            raise ValueError(f"{path}: {len(body)} bytes for {points} points of {count} variables")
+        numbers = np.frombuffer(body[:8 * width * count * points], dtype="<f8")
+    else:
+        try:
+            numbers = np.array([float(part) for line in data[ascii_start + 8:].decode().splitlines() if line.strip()
+                                for part in line.split()[-1].split(",")])
+        except ValueError as error:
+            raise ValueError(f"{path}: {error}") from None
+        numbers = numbers[:width * count * points]
+        if numbers.size < width * count * points:
+            raise ValueError(f"{path}: {numbers.size} values for {points} points of {count} variables")
+    table = numbers.reshape(points, count, width)
+    table = table[..., 0] + 1j * table[..., 1] if width == 2 else table[..., 0]
+    if not np.all(np.isfinite(table)):
+        raise ValueError(f"{path}: values that are not finite")
+    vectors = {}
+    for index, name in enumerate(names):
+        vectors[name] = table[:, index].copy()
+        # a vector made by let keeps the type of its source, so ngspice may write yr as i(yr)
+        if name[:2] in ("v(", "i(") and name.endswith(")"):
+            vectors.setdefault(name[2:-1], vectors[name])
+    return vectors
+
+
+def device_noise(vectors):
+    """Output noise density of each device (V/sqrt(Hz)) from a noise plot, without the parts of each device.
+
+    ngspice gives a device's total and then its parts under the total's name with a suffix, so a
+    vector whose name extends another one's is a part and is left out.
+    """
+    names = sorted(name for name in vectors if name.startswith("onoise") and "spectrum" not in name
+                   and "total" not in name)
+    totals, last = {}, None
+    for name in names:
+        if last is not None and name.startswith(last) and name[len(last)] in "._":
+            continue
+        totals[name] = vectors[name]
+        last = name
+    if not totals:
+        raise ValueError("no device noise in the plot; the noise command needs its summary count")
+    return totals
+
+
+def values_file(path, names):
+    """Values printed by ngspice as 'name = number' lines, for the names asked for."""
+    found = {}
+    try:
+        text = open(path).read()
+    except OSError as error:
+        raise ValueError(f"{path}: {error.strerror}") from None
+    for line in text.splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals:
+            try:
+                found[name.strip()] = float(value)
+            except ValueError:
+                raise ValueError(f"{path}: '{line.strip()}' is not a number") from None
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise ValueError(f"{path}: no value for {', '.join(missing)}")
+    return {name: found[name] for name in names}

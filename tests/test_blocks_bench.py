@@ -1,0 +1,158 @@
+import numpy as np
+import pytest
+
+import blocks
+
+
+def write_columns(path, time, *columns):
+    table = np.column_stack([array for column in columns for array in (time, column)])
+    np.savetxt(path, table)
+
+
+def pump_waves(up_current=200e-6, dn_current=190e-6, reset=0.21e-9, step=2e-12):
+    reference, feedback = blocks.pump_schedule()
+    time = np.arange(0, reference[-1] + 5e-9, step)
+    up = np.zeros_like(time)
+    dn = np.zeros_like(time)
+    current = np.zeros_like(time)
+    for ref, fb in zip(reference, feedback):
+        first = min(ref, fb)
+        end = max(ref, fb) + reset
+        up[(time >= ref) & (time < end)] = 1.8
+        dn[(time >= fb) & (time < end)] = 1.8
+        current[(time >= ref) & (time < fb)] = up_current
+        current[(time >= fb) & (time < ref)] = -dn_current
+        assert first < end
+    return time, up, dn, current
+
+
+def test_pump_figures_of_known_pulses(tmp_path):
+    time, up, dn, current = pump_waves()
+    write_columns(tmp_path / "pump.txt", time, up, dn, current)
+    found = blocks.pump_figures(tmp_path, 1.8)
+    assert found["reset_up"] == pytest.approx(0.21e-9, abs=5e-12)
+    assert found["reset_dn"] == pytest.approx(0.21e-9, abs=5e-12)
+    assert found["pump_up"] == pytest.approx(200e-6, rel=1e-6)
+    assert found["pump_dn"] == pytest.approx(190e-6, rel=1e-6)
+
+
+def test_pump_figures_fail_when_the_pump_runs_backwards(tmp_path):
+    time, up, dn, current = pump_waves()
+    write_columns(tmp_path / "pump.txt", time, up, dn, -current)
+    with pytest.raises(ValueError):
+        blocks.pump_figures(tmp_path, 1.8)
+
+
+def test_pump_figures_fail_on_a_missing_file(tmp_path):
+    with pytest.raises(ValueError):
+        blocks.pump_figures(tmp_path, 1.8)
+
+
+def test_tank_frequency_of_a_sine(tmp_path):
+    time = np.arange(0, blocks.TUNING_STOP, 2e-12)
+    wave = 0.4 * np.sin(2 * np.pi * 3.21e9 * time)
+    write_columns(tmp_path / "tank.txt", time, 1.8 + wave, 1.8 - wave)
+    assert blocks.tank_frequency(tmp_path / "tank.txt", blocks.TUNING_STOP) == pytest.approx(3.21e9, rel=2e-4)
+
+
+def test_tank_frequency_fails_when_the_oscillator_stops(tmp_path):
+    time = np.arange(0, blocks.TUNING_STOP, 2e-12)
+    wave = np.where(time < blocks.TUNING_STOP - 3e-9, 0.4 * np.sin(2 * np.pi * 3.21e9 * time), 0.0)
+    write_columns(tmp_path / "tank.txt", time, 1.8 + wave, 1.8 - wave)
+    with pytest.raises(ValueError):
+        blocks.tank_frequency(tmp_path / "tank.txt", blocks.TUNING_STOP)
+
+
+def test_kicks_cover_the_cycle():
+    period = 1 / 3.2e9
+    times = blocks.kick_times(period)
+    assert np.all(np.diff(times) > (blocks.KICK_SPACING - 1) * period)
+    fractions = np.sort(np.mod(times - blocks.KICK_START, period) / period)
+    assert np.max(np.diff(fractions)) < 2.0 / blocks.KICKS
+
+
+def test_vco_groups_and_signs():
+    assert blocks.vco_group("onoise.m.xvco.xpair_p.msky130_fd_pr__nfet_01v8", -1.0) == ("pair", -1.0)
+    assert blocks.vco_group("onoise.m.xvco.xpair_n.msky130_fd_pr__nfet_01v8", -1.0) == ("pair", 1.0)
+    assert blocks.vco_group("onoise.m.xvco.xtail_main.msky130_fd_pr__nfet_01v8", -1.0) == ("tail", -1.0)
+    assert blocks.vco_group("onoise_q.xbias.xq1.qsky130_fd_pr__pnp_05v5_w3p40l3p40", 1.0) == ("tail_reference", 1.0)
+    assert blocks.vco_group("onoise_r.xvco.xrb_hi_p.rbody", 1.0) == ("other", 1.0)
+
+
+def test_phase_noise_file(tmp_path):
+    path = tmp_path / "phase_noise.csv"
+    blocks.write_phase_noise(path, np.array([1e4, 1e6]), {"vco_pair": np.array([-80.0, -120.0]),
+                                                         "total": np.array([-79.5, -119.0])})
+    rows = np.genfromtxt(path, delimiter=",", names=True)
+    assert rows.dtype.names == ("offset_hz", "vco_pair_dbc_per_hz", "total_dbc_per_hz")
+    assert list(rows["vco_pair_dbc_per_hz"]) == [-80.0, -120.0]
+
+
+def detector_waves(limit, step=5e-12):
+    stop = blocks.DETECT_FIRST + len(blocks.DETECT_WIDTHS) * blocks.DETECT_PERIOD
+    time = np.arange(0, stop, step)
+    up = np.zeros_like(time)
+    slip = np.zeros_like(time)
+    for index, width in enumerate(blocks.DETECT_WIDTHS):
+        start = blocks.DETECT_FIRST + index * blocks.DETECT_PERIOD
+        up[(time >= start) & (time < start + width)] = 1.8
+        after = (time >= start + 1.5e-9) & (time < start + blocks.DETECT_PERIOD + 1.5e-9)
+        slip[after] = 1.8 if width > limit else 0.0
+    return time, up, slip
+
+
+def test_detector_threshold_of_known_pulses(tmp_path):
+    time, up, slip = detector_waves(0.73e-9)
+    write_columns(tmp_path / "detect.txt", time, up, slip)
+    assert blocks.detector_threshold(tmp_path, 1.8) == pytest.approx(0.725e-9, abs=6e-12)
+
+
+def test_detector_threshold_fails_when_slip_stays_high(tmp_path):
+    time, up, slip = detector_waves(0.0)
+    write_columns(tmp_path / "detect.txt", time, up, slip)
+    with pytest.raises(ValueError):
+        blocks.detector_threshold(tmp_path, 1.8)
+
+
+def write_admittance(path, frequency, admittance):
+    names = ["frequency", "yr", "yi"]
+    header = ["Title: * test", "Plotname: AC Analysis", "Flags: complex", f"No. Variables: {len(names)}",
+              f"No. Points: {frequency.size}", "Variables:"] + [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    table = np.zeros((frequency.size, len(names), 2))
+    table[:, 0, 0] = frequency
+    table[:, 1, 0] = admittance.real
+    table[:, 2, 0] = admittance.imag
+    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + table.astype("<f8").tobytes())
+
+
+def tank(frequency, capacitance, inductance=2e-9):
+    omega = 2 * np.pi * frequency
+    return 2e-3 + 1j * (omega * capacitance - 1 / (omega * inductance))
+
+
+def test_varactor_split_of_known_resonances(tmp_path):
+    frequency = np.linspace(2.5e9, 4.2e9, 701)
+    base = 1.24e-12
+    resonance = lambda capacitance: 1 / (2 * np.pi * np.sqrt(2e-9 * capacitance))
+    # vctrl up by 20 mV takes 2 fF, the upper gates up by 30 mV add 3 fF
+    write_admittance(tmp_path / "base.raw", frequency, tank(frequency, base))
+    write_admittance(tmp_path / "vctrl.raw", frequency, tank(frequency, base - 2e-15))
+    write_admittance(tmp_path / "gate.raw", frequency, tank(frequency, base + 3e-15))
+    (tmp_path / "base.txt").write_text("v(xvco.gate_hi_p) = 1.50\nv(xvco.gate_hi_n) = 1.50\n")
+    (tmp_path / "gate.txt").write_text("v(xvco.gate_hi_p) = 1.53\nv(xvco.gate_hi_n) = 1.53\n")
+    small_gain = (resonance(base - 2e-15) - resonance(base)) / 0.02
+    upper, lower = blocks.varactor_split(tmp_path, 2 * small_gain)
+    expected = (resonance(base + 3e-15) - resonance(base)) / 0.03 * 2
+    assert upper == pytest.approx(expected, rel=2e-3)
+    assert lower == pytest.approx(-2 * small_gain - expected, abs=4e-3 * small_gain)
+    assert upper < 0 < small_gain
+
+
+def test_varactor_split_fails_when_the_gates_do_not_move(tmp_path):
+    frequency = np.linspace(2.5e9, 4.2e9, 701)
+    for name, capacitance in (("base", 1.24e-12), ("vctrl", 1.238e-12), ("gate", 1.243e-12)):
+        write_admittance(tmp_path / f"{name}.raw", frequency, tank(frequency, capacitance))
+    for name in ("base", "gate"):
+        (tmp_path / f"{name}.txt").write_text("v(xvco.gate_hi_p) = 1.50\nv(xvco.gate_hi_n) = 1.50\n")
+    with pytest.raises(ValueError):
+        blocks.varactor_split(tmp_path, 80e6)

@@ -1,0 +1,285 @@
+import math
+import struct
+
+import numpy as np
+import pytest
+
+import blocks_measure as bm
+
+
+def bank(bands, intercept=9.0e-20, slope=6.0e-22):
+    return (intercept + slope * np.asarray(bands, float)) ** -0.5
+
+
+def test_bank_fit_recovers_the_line():
+    intercept, slope, misfit = bm.bank_fit([0, 10, 21, 31], bank([0, 10, 21, 31]))
+    assert intercept == pytest.approx(9.0e-20, rel=1e-9)
+    assert slope == pytest.approx(6.0e-22, rel=1e-9)
+    assert misfit < 1e-9
+
+
+def test_bank_fit_reports_a_band_off_the_line():
+    frequencies = bank([0, 10, 21, 31])
+    frequencies[1] *= 1.01
+    assert bm.bank_fit([0, 10, 21, 31], frequencies)[2] > 0.004
+
+
+def test_bank_fit_fails_on_one_band_or_a_rising_bank():
+    with pytest.raises(ValueError):
+        bm.bank_fit([5, 5], [3.2e9, 3.2e9])
+    with pytest.raises(ValueError):
+        bm.bank_fit([0, 31], [3.0e9, 3.5e9])
+    with pytest.raises(ValueError):
+        bm.bank_fit([0, 31], [3.5e9, float("nan")])
+
+
+def test_tuning_grid_keeps_the_lock_band_and_moves_the_others_alike():
+    intercept, slope = 9.0e-20, 6.0e-22
+    shift = np.array([4e-22, 0.0, -4e-22])
+    lock = (intercept + slope * 13 + shift) ** -0.5
+    grid = bm.tuning_grid(intercept, slope, 32, 13, lock)
+    assert grid.shape == (32, 3)
+    assert grid[13] == pytest.approx(lock, rel=1e-12)
+    assert grid[2] == pytest.approx((intercept + slope * 2 + shift) ** -0.5, rel=1e-12)
+    assert np.all(np.diff(grid[:, 1]) < 0)
+
+
+def test_lock_point_of_a_parabola():
+    levels = np.array([0.65, 0.9, 1.15])
+    frequencies = 3.15e9 + 80e6 * (levels - 0.6) + 20e6 * (levels - 0.6) ** 2
+    vctrl, gain = bm.lock_point(levels, frequencies, 3.2e9)
+    expected = 0.6 + (-80e6 + math.sqrt(80e6 ** 2 + 4 * 20e6 * 50e6)) / (2 * 20e6)
+    assert vctrl == pytest.approx(expected, abs=1e-9)
+    assert gain == pytest.approx(80e6 + 40e6 * (expected - 0.6), rel=1e-9)
+
+
+def test_lock_point_fails_when_out_of_reach_or_falling():
+    levels = np.array([0.65, 0.9, 1.15])
+    with pytest.raises(ValueError):
+        bm.lock_point(levels, 3.0e9 + 70e6 * levels, 3.2e9)
+    with pytest.raises(ValueError):
+        bm.lock_point(levels, 3.3e9 - 70e6 * levels, 3.2e9)
+    with pytest.raises(ValueError):
+        bm.lock_point(levels[:2], [3.19e9, 3.21e9], 3.2e9)
+
+
+def isf(phase):
+    return 0.1 + np.cos(phase) + 0.3 * np.sin(2 * phase)
+
+
+def kicked_sine(kicks, share, frequency=3.2e9, stop=None, step=1e-12, drift=2e-4):
+    """A sine whose phase jumps by isf(x) * share at each kick, x being the phase at the kick, with slow drift."""
+    stop = stop if stop is not None else kicks[-1] + 5e-9
+    time = np.arange(0, stop, step)
+    phase = 2 * np.pi * frequency * (time + drift * time ** 2 / (2 * stop))
+    jumps = np.zeros_like(time)
+    struck = []
+    for kick in kicks:
+        before = np.interp(kick, time, phase + jumps)
+        jump = isf(np.mod(before, 2 * np.pi)) * share
+        struck.append(np.mod(before, 2 * np.pi))
+        jumps[time >= kick] += jump
+    return time, np.sin(phase + jumps), np.array(struck)
+
+
+def test_impulse_sensitivity_of_a_known_function():
+    period = 1 / 3.2e9
+    kicks = np.array([20e-9 + index * 12 * period + (index * 7 % 20) / 20 * period for index in range(20)])
+    time, wave, struck = kicked_sine(kicks, share=0.02)
+    phases, shifts, found_period = bm.kick_shifts(time, wave, kicks)
+    assert found_period == pytest.approx(period, rel=1e-3)
+    assert phases == pytest.approx(struck, abs=0.02)
+    gamma = bm.impulse_sensitivity(shifts, found_period, charge_c=2e-14, q_max_c=1e-12)
+    assert gamma == pytest.approx(isf(struck), abs=0.02)
+    dc, rms = bm.isf_figures(bm.fourier_fit(phases, gamma, 3))
+    assert dc == pytest.approx(0.1, abs=0.01)
+    assert rms == pytest.approx(math.sqrt(0.01 + 0.5 + 0.045), rel=0.02)
+
+
+def test_kicks_too_close_to_fit_fail():
+    period = 1 / 3.2e9
+    kicks = np.array([20e-9, 20e-9 + 3 * period])
+    time, wave, _ = kicked_sine(kicks, share=0.02)
+    with pytest.raises(ValueError):
+        bm.kick_shifts(time, wave, kicks)
+
+
+def test_fourier_fit_fails_on_half_a_cycle():
+    phases = np.linspace(0, np.pi, 20)
+    with pytest.raises(ValueError):
+        bm.fourier_fit(phases, np.cos(phases), 3)
+
+
+def test_fourier_value_reproduces_the_fit():
+    phases = np.linspace(0, 2 * np.pi, 24, endpoint=False)
+    coefficients = bm.fourier_fit(phases, isf(phases), 3)
+    assert bm.fourier_value(coefficients, [0.3, 2.0]) == pytest.approx(isf(np.array([0.3, 2.0])), abs=1e-12)
+
+
+def test_phase_noise_of_a_white_source():
+    points = 16
+    phases = 2 * np.pi * np.arange(points) / points
+    level = bm.oscillator_phase_noise([1e6], np.cos(phases), np.full((1, points), 1e-22),
+                                      np.zeros((1, points, 1)), np.ones((1, points)), 1e-12)
+    assert level[0, 0] == pytest.approx(0.5 * 1e-22 / (2 * 1e-24 * (2 * np.pi * 1e6) ** 2), rel=1e-9)
+
+
+def test_flicker_folds_with_the_sign_of_its_path():
+    points = 64
+    phases = 2 * np.pi * (np.arange(points) + 0.5) / points
+    gamma = np.cos(phases)
+    flicker = np.full((1, points, 1), 1e-20)
+    steady = bm.oscillator_phase_noise([1e4], gamma, np.zeros((1, points)), flicker, np.ones((1, points)), 1e-12)
+    flipped = bm.oscillator_phase_noise([1e4], gamma, np.zeros((1, points)), flicker,
+                                        np.sign(gamma)[None, :], 1e-12)
+    scale = 2 * 1e-24 * (2 * np.pi * 1e4) ** 2
+    assert steady[0, 0] * scale == pytest.approx(0.0, abs=1e-30)
+    assert flipped[0, 0] * scale == pytest.approx((2 / np.pi) ** 2 * 1e-20, rel=1e-2)
+
+
+def test_phase_noise_fails_on_mismatched_shapes():
+    with pytest.raises(ValueError):
+        bm.oscillator_phase_noise([1e6], np.ones(8), np.ones((2, 8)), np.ones((2, 7, 1)), np.ones((2, 8)), 1e-12)
+
+
+def test_tank_loss_of_a_series_coil():
+    frequency = np.linspace(1e8, 5e9, 200)
+    impedance = 3.66 + 2j * np.pi * frequency * 2e-9
+    inductance, conductance = bm.tank_loss(frequency, impedance, 3.2e9)
+    assert inductance == pytest.approx(2e-9, rel=1e-9)
+    assert conductance == pytest.approx(3.66 / (3.66 ** 2 + (2 * np.pi * 3.2e9 * 2e-9) ** 2), rel=1e-3)
+
+
+def filter_impedance(frequency, r2, c1, c2):
+    s = 2j * np.pi * frequency
+    return 1 / (s * c2 + s * c1 / (1 + s * r2 * c1))
+
+
+def test_filter_values_of_a_known_filter():
+    frequency = np.logspace(3, 8, 26)
+    found = bm.filter_values(frequency, filter_impedance(frequency, 20e3, 36e-12, 1e-12))
+    assert found == pytest.approx((20e3, 36e-12, 1e-12), rel=1e-4)
+
+
+def test_filter_values_tell_c1_from_c2():
+    frequency = np.logspace(3, 8, 26)
+    found = bm.filter_values(frequency, filter_impedance(frequency, 10e3, 2e-12, 30e-12))
+    assert found == pytest.approx((10e3, 2e-12, 30e-12), rel=1e-3)
+
+
+def test_filter_values_fail_on_a_plain_capacitor():
+    frequency = np.logspace(3, 8, 26)
+    with pytest.raises(ValueError):
+        bm.filter_values(frequency, 1 / (2j * np.pi * frequency * 37e-12))
+    with pytest.raises(ValueError):
+        bm.filter_values(frequency[:3], filter_impedance(frequency[:3], 20e3, 36e-12, 1e-12))
+
+
+def test_pulse_widths_of_two_pulses():
+    time = np.linspace(0, 10e-9, 10001)
+    values = np.where((time > 1e-9) & (time < 1.2e-9) | (time > 5e-9) & (time < 8e-9), 1.8, 0.0)
+    assert bm.pulse_widths(time, values, 0.9) == pytest.approx([0.2e-9, 3e-9], abs=2e-12)
+    with pytest.raises(ValueError):
+        bm.pulse_widths(time, np.zeros_like(time), 0.9)
+
+
+def tank_admittance(frequency, conductance, inductance=2e-9, capacitance=1.24e-12):
+    omega = 2 * np.pi * frequency
+    return conductance + 1j * (omega * capacitance - 1 / (omega * inductance))
+
+
+def test_startup_margin_is_the_negative_conductance_over_the_loss():
+    frequency = np.linspace(2e9, 5e9, 601)
+    idle = tank_admittance(frequency, 2.3e-3)
+    running = tank_admittance(frequency, 2.3e-3 - 6.9e-3)
+    margin, found = bm.startup_margin(frequency, running, idle)
+    assert margin == pytest.approx(3.0, rel=1e-6)
+    assert found == pytest.approx(1 / (2 * np.pi * math.sqrt(2e-9 * 1.24e-12)), rel=1e-4)
+
+
+def test_startup_margin_fails_without_a_resonance():
+    frequency = np.linspace(4e9, 5e9, 101)
+    with pytest.raises(ValueError):
+        bm.startup_margin(frequency, tank_admittance(frequency, -1e-3), tank_admittance(frequency, 2e-3))
+
+
+def raw_header(names, points):
+    lines = ["Title: * test", "Plotname: Noise Spectral Density Curves", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    return "\n".join(lines) + "\n"
+
+
+def test_read_raw_binary_and_ascii(tmp_path):
+    names = ["frequency", "onoise_spectrum"]
+    table = np.array([[1e3, 2e-9], [1e4, 1e-9]])
+    binary = tmp_path / "binary.raw"
+    binary.write_bytes(raw_header(names, 2).encode() + b"Binary:\n" + struct.pack("<4d", *table.ravel()))
+    ascii_file = tmp_path / "ascii.raw"
+    ascii_file.write_text(raw_header(names, 2) + "Values:\n 0\t1e3\n\t2e-9\n 1\t1e4\n\t1e-9\n")
+    for path in (binary, ascii_file):
+        vectors = bm.read_raw(path)
+        assert vectors["frequency"] == pytest.approx([1e3, 1e4])
+        assert vectors["onoise_spectrum"] == pytest.approx([2e-9, 1e-9])
+
+
+def test_read_raw_fails_on_a_short_or_missing_file(tmp_path):
+    path = tmp_path / "short.raw"
+    path.write_bytes(raw_header(["frequency", "x"], 2).encode() + b"Binary:\n" + struct.pack("<3d", 1, 2, 3))
+    with pytest.raises(ValueError):
+        bm.read_raw(path)
+    with pytest.raises(ValueError):
+        bm.read_raw(tmp_path / "none.raw")
+
+
+def test_device_noise_keeps_totals_only():
+    names = ["frequency", "onoise_spectrum", "onoise.m.xvco.xpair_p.msky130_fd_pr__nfet_01v8",
+             "onoise.m.xvco.xpair_p.msky130_fd_pr__nfet_01v8.id", "onoise.m.xvco.xpair_p.msky130_fd_pr__nfet_01v8.1overf",
+             "onoise_r.xbias.xr1.rbody", "onoise_r.xbias.xr1.rbody_thermal", "onoise_r.xbias.xr1.rhead",
+             "onoise_r.xbias.xr1.rhead_1overf", "onoise.r_p"]
+    totals = bm.device_noise({name: np.ones(2) for name in names})
+    assert sorted(totals) == sorted(["onoise.m.xvco.xpair_p.msky130_fd_pr__nfet_01v8", "onoise_r.xbias.xr1.rbody",
+                                     "onoise_r.xbias.xr1.rhead", "onoise.r_p"])
+    with pytest.raises(ValueError):
+        bm.device_noise({"frequency": np.ones(2), "onoise_spectrum": np.ones(2)})
+
+
+def test_values_file(tmp_path):
+    path = tmp_path / "values.txt"
+    path.write_text("v(vmid) = 9.0000000000e-01\nv(vvar) = 1.2e+00\n")
+    assert bm.values_file(path, ["v(vmid)"]) == {"v(vmid)": 0.9}
+    with pytest.raises(ValueError):
+        bm.values_file(path, ["v(vdet)"])
+    path.write_text("v(vmid) = oops\n")
+    with pytest.raises(ValueError):
+        bm.values_file(path, ["v(vmid)"])
+
+
+def test_threshold_between_the_last_clean_and_first_slipped_pulse():
+    widths = np.arange(0.4e-9, 1.0e-9 + 1e-15, 50e-12)
+    assert bm.threshold_crossing(widths, widths > 0.72e-9) == pytest.approx(0.725e-9, abs=1e-15)
+
+
+def test_threshold_fails_when_slip_never_changes_or_clears_again():
+    widths = np.arange(0.4e-9, 1.0e-9 + 1e-15, 50e-12)
+    with pytest.raises(ValueError):
+        bm.threshold_crossing(widths, np.zeros(widths.size, bool))
+    with pytest.raises(ValueError):
+        bm.threshold_crossing(widths, np.ones(widths.size, bool))
+    with pytest.raises(ValueError):
+        bm.threshold_crossing(widths, (widths > 0.6e-9) & (widths < 0.8e-9))
+
+
+def test_duty_keeps_white_noise_at_duty_times_its_density():
+    frequency = np.logspace(3, 8, 11)
+    assert bm.duty_noise(frequency, np.full(11, 4e-22), 0.04) == pytest.approx(np.full(11, 0.04 * 4e-22))
+
+
+def test_duty_scales_slow_noise_by_its_square():
+    frequency = np.logspace(3, 8, 11)
+    density = 1e-22 + 1e-16 * 1e3 / frequency
+    found = bm.duty_noise(frequency, density, 0.04)
+    assert found[0] == pytest.approx(0.04 ** 2 * density[0] + (0.04 - 0.04 ** 2) * density[-1], rel=1e-9)
+    assert found[0] < 0.05 * 0.04 * density[0]
+    with pytest.raises(ValueError):
+        bm.duty_noise(frequency, density, 1.5)
