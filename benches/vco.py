@@ -6,12 +6,12 @@ import measure
 from simulate import Corner, cpu_seconds, run_bench, run_decks
 
 BANDS = 32
-LEVELS = (0.4, 0.8, 0.9, 1.0, 1.4)
-DWELL = (40e-9, 40e-9, 30e-9, 30e-9, 40e-9)
+LEVELS = (0.4, 0.8, 1.0, 1.4)
+DWELL = (35e-9, 30e-9, 25e-9, 25e-9)
 WINDOW = 10e-9
-# 50 steps a period of the fastest band at the fast corner
-STEP = 1 / 3.8e9 / 50
-WORKERS = 4
+LOCK_VCTRL = 0.9
+TARGET_HZ = 3.2e9
+WORKERS = 2
 
 # amplitude-loop state as the vco_swing bench settles, so each run starts near its final swing
 PRESET = {
@@ -25,16 +25,22 @@ def level_ends():
     return np.cumsum(DWELL)
 
 
-def oscillator(corner, band, vctrl):
+def time_step(band):
+    """50 steps a period of the band's highest frequency at the fast corner, with some margin."""
+    return 1 / (3.8e9 - band * 0.6e9 / (BANDS - 1)) / 50
+
+
+def oscillator(corner, band, vctrl, supply=None, centre_tap="vdd"):
     """The VCO with its bias, loaded by the first divider and the output buffer, started from its preset."""
     vdd = corner.vdd
     preset = PRESET.get(corner.process, PRESET["tt"])
-    lines = ["* supply, references and controls", f"vdd vdd 0 {vdd:g}", f"ven en 0 {vdd:g}",
+    supply = f"{vdd:g}" if supply is None else supply
+    lines = ["* supply, references and controls", f"vdd vdd 0 {supply}", f"ven en 0 {vdd:g}",
              "xbias vdd 0 en ibn_vco ibn_amp ibn_div1 ibn_div2 ibn_conv ibn_buf ibp_cp vmid vvar vdet bias"]
     lines += [f"vband{bit} band{bit} 0 {vdd * (band >> bit & 1):g}" for bit in range(5)]
     lines += [f"vctrl vctrl 0 {vctrl}"]
 
-    lines += ["", "* oscillator", "xcoil tank_p tank_n vdd coil",
+    lines += ["", "* oscillator", f"xcoil tank_p tank_n {centre_tap} coil",
               "xvco vdd 0 tank_p tank_n vctrl band0 band1 band2 band3 band4 en ibn_vco ibn_amp vvar vdet vco_core"]
     lines += ["* start kick", "ikick tank_p tank_n pulse(0 1m 0.1n 50p 50p 100p 1)"]
 
@@ -52,7 +58,8 @@ def deck(corner, band):
         points += [(end, before), (end + 0.2e-9, after)]
     lines = [f"* vco band {band} at {corner.name}", corner.prelude().rstrip(), ""]
     lines += oscillator(corner, band, "pwl(" + " ".join(f"{time:.4g} {level:g}" for time, level in points) + ")")
-    lines += [".option method=trap", ".save v(tank_p) v(tank_n)", f".tran {STEP:.4g} {ends[-1]:.4g} 0 {STEP:.4g}",
+    step = time_step(band)
+    lines += [".option method=trap", ".save v(tank_p) v(tank_n)", f".tran {step:.4g} {ends[-1]:.4g} 0 {step:.4g}",
               ".control", "run", "wrdata tank.txt v(tank_p) v(tank_n)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -89,6 +96,19 @@ def overlap_pct(upper, lower):
     return 100 * shared / width
 
 
+def band_figures(table):
+    """Gain and frequency at the lock point of every band, from the levels either side of it, and the
+    overlap of each pair of adjacent bands."""
+    table = np.asarray(table, float)
+    if table.ndim != 2 or table.shape[1] != len(LEVELS):
+        raise ValueError(f"expected a row of {len(LEVELS)} frequencies for each band")
+    low, middle_low, middle_high, high = table.T
+    gains = (middle_high - middle_low) / (LEVELS[2] - LEVELS[1])
+    middle = middle_low + gains * (LOCK_VCTRL - LEVELS[1])
+    overlaps = [overlap_pct((low[band], high[band]), (low[band + 1], high[band + 1])) for band in range(len(table) - 1)]
+    return gains, middle, overlaps
+
+
 def main():
     corner = Corner.from_environment()
     decks = {f"band{band:02d}": deck(corner, band) for band in range(BANDS)}
@@ -96,15 +116,17 @@ def main():
     table = np.array([band_frequencies(runs[f"band{band:02d}"] / "tank.txt") for band in range(BANDS)])
     write_tuning(corner.folder / "tuning.csv", table)
 
-    low, middle_low, middle, middle_high, high = (table[:, index] for index in range(len(LEVELS)))
-    gains = (middle_high - middle_low) / (LEVELS[3] - LEVELS[1])
-    overlaps = [overlap_pct((low[band], high[band]), (low[band + 1], high[band + 1])) for band in range(BANDS - 1)]
+    gains, middle, overlaps = band_figures(table)
 
     print(f"fmin_ghz = {table.min() / 1e9:.4f}")
     print(f"fmax_ghz = {table.max() / 1e9:.4f}")
     print(f"overlap_min_pct = {min(overlaps):.1f}")
     print(f"gain_min_mhz_per_v = {gains.min() / 1e6:.1f}")
     print(f"gain_max_mhz_per_v = {gains.max() / 1e6:.1f}")
+    lock_band = int(np.argmin(np.abs(middle - TARGET_HZ)))
+    print(f"lock_band = {lock_band}")
+    print(f"lock_gain_mhz_per_v = {gains[lock_band] / 1e6:.1f}")
+    print(f"fine_range_min_mhz = {(table[:, -1] - table[:, 0]).min() / 1e6:.1f}")
     for band in range(BANDS):
         print(f"gain_band{band:02d}_mhz_per_v = {gains[band] / 1e6:.1f}")
     for band in range(BANDS):

@@ -18,28 +18,42 @@ xoff_main ibn_vco enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as
 * The gates of two groups are biased either side of vvar, near 1.5 V and 0.69 V, so that the
 * tuning curve has a shallow valley at mid-range instead of a peak. A single group at vvar
 * tunes a band by only 0.6 V worth of its mid-range gain and moves 25 % over the corners.
-* Each gate sees 12 kohm to ac ground, which settles a tuning step in about 20 ns.
 xcc_hi_p tank_p gate_hi_p sky130_fd_pr__cap_mim_m3_1 w=23.1 l=23.1 $ 5.6 times the group maximum
 xvar_hi_p gate_hi_p vctrl vss sky130_fd_pr__cap_var_lvt w=2 l=0.18 m=48 $ narrow fingers for q
-xrt_hi_p vdd gate_hi_p vss sky130_fd_pr__res_high_po w=0.35 l=23.2 $ 24 k, halfway from vvar to vdd
-xrb_hi_p gate_hi_p vvar vss sky130_fd_pr__res_high_po w=0.35 l=23.2
+xrg_hi_p var_hi gate_hi_p vss sky130_fd_pr__res_high_po w=0.35 l=5.8 $ 6 k
 cgate_hi_p gate_hi_p vss 5f $ wire estimate
 xcc_hi_n tank_n gate_hi_n sky130_fd_pr__cap_mim_m3_1 w=23.1 l=23.1
 xvar_hi_n gate_hi_n vctrl vss sky130_fd_pr__cap_var_lvt w=2 l=0.18 m=48
-xrt_hi_n vdd gate_hi_n vss sky130_fd_pr__res_high_po w=0.35 l=23.2
-xrb_hi_n gate_hi_n vvar vss sky130_fd_pr__res_high_po w=0.35 l=23.2
+xrg_hi_n var_hi gate_hi_n vss sky130_fd_pr__res_high_po w=0.35 l=5.8
 cgate_hi_n gate_hi_n vss 5f $ wire estimate
 xcc_lo_p tank_p gate_lo_p sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ 5.5 times the group maximum
 xvar_lo_p gate_lo_p vctrl vss sky130_fd_pr__cap_var_lvt w=2 l=0.18 m=73
-xrt_lo_p vvar gate_lo_p vss sky130_fd_pr__res_high_po w=0.35 l=20 $ 0.575 of vvar
-xrb_lo_p gate_lo_p vss vss sky130_fd_pr__res_high_po w=0.35 l=27.4
+xrg_lo_p var_lo gate_lo_p vss sky130_fd_pr__res_high_po w=0.35 l=2.2 $ 6 k with the tap
 cgate_lo_p gate_lo_p vss 5f $ wire estimate
 xcc_lo_n tank_n gate_lo_n sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 xvar_lo_n gate_lo_n vctrl vss sky130_fd_pr__cap_var_lvt w=2 l=0.18 m=73
-xrt_lo_n vvar gate_lo_n vss sky130_fd_pr__res_high_po w=0.35 l=20
-xrb_lo_n gate_lo_n vss vss sky130_fd_pr__res_high_po w=0.35 l=27.4
+xrg_lo_n var_lo gate_lo_n vss sky130_fd_pr__res_high_po w=0.35 l=2.2
 cgate_lo_n gate_lo_n vss 5f $ wire estimate
-xrbal vdd vvar vss sky130_fd_pr__res_high_po w=0.35 l=24.4 $ returns the 24 uA the low dividers take from vvar
+
+* varactor gate bias, 1.25 and 0.578 of vvar
+* vvar drives only the amplifier input here. Any divider current drawn from it would load the
+* 12 kHz filter in bias down to a few kohm and let vdd through to the gates. The output is a
+* pmos follower fed from vdd by a current source, because a common-source output would pass
+* supply ripple straight to the gates.
+xvb_tail vb_tail ibn_amp vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 10 uA
+xvb_in1 vb_mir vvar vb_tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xvb_in2 vb_gate var_fb vb_tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xvb_ld1 vb_mir vb_mir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xvb_ld2 vb_gate vb_mir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xvb_cc vb_gate vss sky130_fd_pr__cap_mim_m3_1 w=33 l=33 $ 2.2 pF, crossover near 8 MHz
+xvb_source var_hi pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 m=150 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 150 uA
+xvb_follow vss vb_gate var_hi var_hi sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xra_var var_hi var_fb vss sky130_fd_pr__res_high_po w=1 l=8.32 $ 15 k in all, 100 uA
+xrb_var var_fb var_lo vss sky130_fd_pr__res_high_po w=1 l=15
+xrc_var var_lo vss vss sky130_fd_pr__res_high_po w=1 l=20.55
+xcv_hi var_hi vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22.3 $ 1 pF
+xcv_lo var_lo vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22.3 $ 1 pF, ac ground at the tank frequency only
+cvb_gate vb_gate vss 5f $ wire estimate
 
 * capacitor bank, 40 fF units, switch q near 60 at 3.2 GHz
 xcb0_p tank_p bank0_p sky130_fd_pr__cap_mim_m3_1 w=4.43 l=4.43

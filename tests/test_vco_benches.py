@@ -60,13 +60,13 @@ def tank_file(path, frequencies, stop_after=None):
 
 
 def test_band_frequencies_of_a_stepped_sine(tmp_path):
-    frequencies = [3.10e9, 3.15e9, 3.16e9, 3.17e9, 3.22e9]
+    frequencies = [3.10e9, 3.15e9, 3.17e9, 3.22e9]
     found = vco.band_frequencies(tank_file(tmp_path / "tank.txt", frequencies))
     assert found == pytest.approx(frequencies, rel=2e-4)
 
 
 def test_band_frequencies_fail_when_the_oscillator_stops(tmp_path):
-    path = tank_file(tmp_path / "tank.txt", [3.1e9] * 5, stop_after=vco.level_ends()[-1] - 4e-9)
+    path = tank_file(tmp_path / "tank.txt", [3.1e9] * len(vco.LEVELS), stop_after=vco.level_ends()[-1] - 4e-9)
     with pytest.raises(ValueError):
         vco.band_frequencies(path)
 
@@ -87,3 +87,58 @@ def test_tuning_file_holds_every_band_and_level(tmp_path):
     assert list(rows["band"]) == [0] * len(vco.LEVELS) + [1] * len(vco.LEVELS)
     assert list(rows["vctrl_v"]) == pytest.approx(list(vco.LEVELS) * 2)
     assert rows["frequency_hz"] == pytest.approx(table.ravel(), rel=1e-6)
+
+
+def test_gain_and_lock_point_frequency_of_a_straight_band():
+    # 3.10 GHz at 0.4 V rising 60 MHz/V, and a second band 50 MHz higher
+    levels = np.array(vco.LEVELS)
+    table = np.array([3.10e9 + 60e6 * (levels - 0.4), 3.15e9 + 60e6 * (levels - 0.4)])
+    gains, middle, overlaps = vco.band_figures(table)
+    assert gains == pytest.approx([60e6, 60e6])
+    assert middle == pytest.approx([3.13e9, 3.18e9])
+    assert overlaps == pytest.approx([100 * 10 / 60])
+
+
+def test_gain_sign_follows_the_tuning_slope():
+    levels = np.array(vco.LEVELS)
+    gains, _, _ = vco.band_figures([3.2e9 - 40e6 * (levels - 0.4)])
+    assert gains == pytest.approx([-40e6])
+
+
+def test_band_figures_need_every_level():
+    with pytest.raises(ValueError):
+        vco.band_figures(np.ones((2, len(vco.LEVELS) - 1)))
+
+
+def test_time_step_is_50_steps_a_period_of_the_band_top():
+    assert vco.time_step(0) == pytest.approx(1 / 3.8e9 / 50)
+    assert vco.time_step(vco.BANDS - 1) == pytest.approx(1 / 3.2e9 / 50)
+    assert vco.time_step(5) < vco.time_step(6)
+
+
+def test_swing_error_takes_the_larger_distance_from_the_set_point():
+    assert vco_swing.swing_error(1.52, 1.72) == pytest.approx(7.5)
+    assert vco_swing.swing_error(1.72, 1.52) == pytest.approx(7.5)
+    assert vco_swing.swing_error(1.6, 1.6) == 0
+
+
+def test_worst_band_in_either_order():
+    assert vco_swing.worst_band({0: 2.0, 15: 5.5, 31: 3.0}) == 15
+    assert vco_swing.worst_band({31: 3.0, 15: 5.5, 0: 2.0}) == 15
+    assert vco_swing.worst_band({0: 9.0, 15: 1.0, 31: 8.9}) == 0
+
+
+def test_worst_band_of_nothing_fails():
+    with pytest.raises(ValueError):
+        vco_swing.worst_band({})
+
+
+def test_swing_deck_runs_each_band_at_the_lock_point(tmp_path):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* header\n")
+    netlist.write_text("* cells\n")
+    corner = vco.Corner("tt", "tt", 1.8, 27.0, header, netlist, tmp_path)
+    text = vco_swing.deck(corner, 31)
+    assert "vband0 band0 0 1.8" in text and "vband4 band4 0 1.8" in text
+    assert "vctrl vctrl 0 0.9" in text
+    assert f"{vco_swing.STOP:.4g} 0" in text
