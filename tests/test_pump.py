@@ -1,0 +1,203 @@
+import numpy as np
+import pytest
+
+import lock_detect_probe
+import pump
+from simulate import SimulationError
+
+PERIOD = 10e-9
+
+
+def pulse_train(charge, width, at, stop=30e-9, points=30001, period=PERIOD):
+    """A current of rectangular pulses carrying charge each, starting at at in every period."""
+    time = np.linspace(0, stop, points)
+    phase = np.mod(time - at, period)
+    return time, np.where(phase < width, charge / width, 0.0)
+
+
+def test_harmonic_of_a_sine_and_its_second_harmonic():
+    time = np.linspace(0, 30e-9, 3001)
+    values = 0.5 + 2e-3 * np.sin(2 * np.pi * time / PERIOD) + 1e-3 * np.cos(4 * np.pi * time / PERIOD)
+    assert abs(pump.harmonic(time, values, 5e-9, PERIOD, 1)) == pytest.approx(2e-3, rel=1e-4)
+    assert abs(pump.harmonic(time, values, 5e-9, PERIOD, 2)) == pytest.approx(1e-3, rel=1e-4)
+
+
+def test_harmonic_of_a_constant_is_zero():
+    time = np.linspace(0, 30e-9, 301)
+    assert abs(pump.harmonic(time, np.full(time.size, 3.0), 0, PERIOD)) < 1e-12
+
+
+def test_harmonic_of_a_short_charge_pulse():
+    # a pulse of charge q once a period has a first harmonic of peak 2 q / T
+    time, current = pulse_train(10e-15, 200e-12, 1e-9)
+    assert abs(pump.harmonic(time, current, 0.5e-9, PERIOD)) == pytest.approx(2 * 10e-15 / PERIOD, rel=1e-2)
+
+
+def test_harmonic_outside_the_run_fails():
+    time = np.linspace(0, 15e-9, 151)
+    with pytest.raises(ValueError):
+        pump.harmonic(time, np.zeros_like(time), 10e-9, PERIOD)
+    with pytest.raises(ValueError):
+        pump.harmonic(time, np.zeros_like(time), 0, PERIOD, 0)
+
+
+def test_charge_of_a_pulse_and_of_a_leak():
+    time, current = pulse_train(-7e-15, 300e-12, 2e-9)
+    assert pump.charge(time, current, 0.5e-9) == pytest.approx(-7e-15, rel=1e-3)
+    assert pump.charge(time, current + 1e-9, 0.5e-9) == pytest.approx(-7e-15 + 1e-9 * PERIOD, rel=1e-3)
+
+
+def test_charge_zero_of_a_known_line_in_both_orders():
+    slope, zero = 200e-6, -12e-12
+    offsets = np.array([60e-12, -60e-12])
+    charges = slope * (offsets - zero)
+    assert pump.charge_zero(offsets, charges) == pytest.approx((zero, slope), rel=1e-9)
+    assert pump.charge_zero(offsets[::-1], charges[::-1]) == pytest.approx((zero, slope), rel=1e-9)
+
+
+def test_charge_zero_meets_a_leak_target():
+    slope = 200e-6
+    offsets = np.array([-60e-12, 60e-12])
+    found, _ = pump.charge_zero(offsets, slope * offsets, target=slope * 5e-12)
+    assert found == pytest.approx(5e-12, rel=1e-9)
+
+
+def test_charge_zero_rejects_swapped_up_and_down():
+    with pytest.raises(ValueError, match="swapped"):
+        pump.charge_zero([60e-12, -60e-12], [-1e-14, 1e-14])
+
+
+def test_charge_zero_rejects_bad_input():
+    with pytest.raises(ValueError):
+        pump.charge_zero([60e-12], [1e-14])
+    with pytest.raises(ValueError):
+        pump.charge_zero([60e-12, -60e-12], [1e-14, np.nan])
+    with pytest.raises(ValueError):
+        pump.charge_zero([60e-12, -60e-12], [1.3e-14, 1.2e-14])
+
+
+def test_interpolate_complex_values():
+    assert pump.interpolate([-1, 1], [1 + 2j, 3 - 2j], 0.5) == pytest.approx(2.5 - 1j)
+
+
+def test_spur_of_a_known_ripple():
+    # 70 MHz/V and 1 mV at 100 MHz give a sideband of 3.5e-4, or -69.1 dBc
+    assert pump.spur_dbc(70e6, 1e-3) == pytest.approx(20 * np.log10(3.5e-4), abs=1e-9)
+    assert pump.spur_dbc(70e6, 2e-3) - pump.spur_dbc(70e6, 1e-3) == pytest.approx(6.0206, abs=1e-3)
+
+
+def test_spur_needs_positive_inputs():
+    with pytest.raises(ValueError):
+        pump.spur_dbc(-70e6, 1e-3)
+    with pytest.raises(ValueError):
+        pump.spur_dbc(70e6, 0.0)
+
+
+def edge(time, at, rise=True, width=50e-12):
+    level = np.clip((time - at) / width, 0, 1)
+    return 1.8 * (level if rise else 1 - level)
+
+
+def test_path_delays_of_known_edges():
+    time = np.linspace(0, 10e-9, 100001)
+    ref, fb = edge(time, 1e-9), edge(time, 1.1e-9)
+    up = np.minimum(edge(time, 1.4e-9), edge(time, 1.9e-9, rise=False))
+    dn = np.minimum(edge(time, 1.45e-9), edge(time, 1.9e-9, rise=False))
+    up_delay, dn_delay, overlap = pump.path_delays(time, ref, fb, up, dn, 1.8, 0, 10e-9)
+    assert (up_delay, dn_delay, overlap) == pytest.approx((400e-12, 350e-12, 450e-12), abs=1e-13)
+
+
+def test_path_delays_without_a_dn_pulse_fail():
+    time = np.linspace(0, 10e-9, 10001)
+    ref = edge(time, 1e-9)
+    with pytest.raises(ValueError):
+        pump.path_delays(time, ref, ref, ref, np.zeros_like(time), 1.8, 0, 10e-9)
+
+
+def test_worst_offset_in_either_order():
+    assert pump.worst([-30e-12, 12e-12, 25e-12]) == pytest.approx(30e-12)
+    assert pump.worst([25e-12, 12e-12, -30e-12]) == pytest.approx(30e-12)
+    assert pump.worst([31e-12, -30e-12]) == pytest.approx(31e-12)
+
+
+def test_report_reads_every_value(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Note: done\npump_up_a = 2.01e-04\npump_dn_a = 1.99e-04\n")
+    assert pump.report(log, ("pump_up_a", "pump_dn_a")) == {"pump_up_a": 2.01e-4, "pump_dn_a": 1.99e-4}
+
+
+def test_report_with_a_missing_or_garbled_value_fails(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("pump_up_a = 2.01e-04\npump_dn_a = nan\n")
+    with pytest.raises(SimulationError):
+        pump.report(log, ("pump_up_a", "pump_dn_a"))
+    with pytest.raises(SimulationError):
+        pump.report(log, ("pump_up_a", "pump_load_a"))
+
+
+def test_threshold_of_a_clean_step():
+    offsets = np.arange(200e-12, 1000e-12, 40e-12)
+    slipped = offsets > 500e-12
+    assert lock_detect_probe.threshold_from_sweep(offsets, slipped) == pytest.approx(500e-12)
+
+
+def test_threshold_with_one_dithered_step():
+    offsets = np.arange(200e-12, 1000e-12, 40e-12)
+    slipped = offsets > 500e-12
+    slipped[np.argmax(slipped) + 1] = False
+    assert lock_detect_probe.threshold_from_sweep(offsets, slipped) == pytest.approx(540e-12)
+
+
+def test_threshold_rejects_a_sweep_that_is_not_a_step():
+    offsets = np.arange(200e-12, 1000e-12, 40e-12)
+    with pytest.raises(ValueError):
+        lock_detect_probe.threshold_from_sweep(offsets, np.ones(offsets.size, bool))
+    with pytest.raises(ValueError):
+        lock_detect_probe.threshold_from_sweep(offsets, np.zeros(offsets.size, bool))
+    slipped = offsets > 400e-12
+    slipped[-1] = False
+    with pytest.raises(ValueError):
+        lock_detect_probe.threshold_from_sweep(offsets, slipped)
+    with pytest.raises(ValueError):
+        lock_detect_probe.threshold_from_sweep(offsets[::-1], slipped[::-1])
+
+
+def write_slip(path, levels, vdd=1.8, period=PERIOD):
+    time = np.linspace(0, period * len(levels), 200 * len(levels) + 1)
+    ref = vdd * (np.mod(time, period) < period / 2)
+    slip = np.repeat(np.asarray(levels, float), 200)
+    slip = np.append(slip, slip[-1])
+    np.savetxt(path, np.column_stack([time, ref, time, slip, time, np.zeros_like(time)]))
+
+
+def test_samples_read_slip_on_falling_reference_edges(tmp_path):
+    path = tmp_path / "slip.txt"
+    write_slip(path, [0, 0, 1.8, 1.8])
+    assert list(lock_detect_probe.samples(path, 1.8, 4)) == [False, False, True, True]
+
+
+def test_samples_reject_a_slip_between_levels(tmp_path):
+    path = tmp_path / "slip.txt"
+    write_slip(path, [0, 0.9, 1.8, 1.8])
+    with pytest.raises(ValueError):
+        lock_detect_probe.samples(path, 1.8, 4)
+    with pytest.raises(ValueError):
+        lock_detect_probe.samples(path, 1.8, 6)
+
+
+def test_vco_gain_from_the_two_dwells(tmp_path):
+    ends = pump.gain_ends()
+    time = np.arange(0, ends[-1], 5e-12)
+    low, high = 3.19e9, 3.206e9
+    phase = 2 * np.pi * np.cumsum(np.where(time < ends[0], low, high)) * 5e-12
+    difference = 0.8 * np.sin(phase)
+    np.savetxt(tmp_path / "tank.txt", np.column_stack([time, difference / 2, time, -difference / 2]))
+    gain = (high - low) / (pump.GAIN_VCTRL[1] - pump.GAIN_VCTRL[0])
+    assert pump.vco_gain(tmp_path / "tank.txt") == pytest.approx(gain, rel=2e-3)
+
+
+def test_vco_gain_of_a_stopped_oscillator_fails(tmp_path):
+    time = np.linspace(0, pump.gain_ends()[-1], 1001)
+    np.savetxt(tmp_path / "tank.txt", np.column_stack([time, np.ones_like(time), time, np.ones_like(time)]))
+    with pytest.raises(ValueError):
+        pump.vco_gain(tmp_path / "tank.txt")
