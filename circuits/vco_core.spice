@@ -46,7 +46,9 @@ xvb_in2 vb_gate var_fb vb_tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=1 ad=2
 xvb_ld1 vb_mir vb_mir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xvb_ld2 vb_gate vb_mir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xvb_cc vb_gate vss sky130_fd_pr__cap_mim_m3_1 w=33 l=33 $ 2.2 pF, crossover near 8 MHz
-xvb_source var_hi pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 m=150 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 150 uA
+xvb_rf pbias pbias_var vss sky130_fd_pr__res_high_po w=0.35 l=384 $ 400 k
+xvb_cf pbias_var vdd sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF, keeps the mirror noise off the gates above 100 kHz
+xvb_source var_hi pbias_var vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 m=150 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 150 uA
 xvb_follow vss vb_gate var_hi var_hi sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xra_var var_hi var_fb vss sky130_fd_pr__res_high_po w=1 l=8.32 $ 15 k in all, 100 uA
 xrb_var var_fb var_lo vss sky130_fd_pr__res_high_po w=1 l=15
@@ -54,6 +56,9 @@ xrc_var var_lo vss vss sky130_fd_pr__res_high_po w=1 l=20.55
 xcv_hi var_hi vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22.3 $ 1 pF
 xcv_lo var_lo vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22.3 $ 1 pF, ac ground at the tank frequency only
 cvb_gate vb_gate vss 5f $ wire estimate
+* Starting the operating point near the bias levels keeps the newton steps of the bias
+* amplifier from driving the varactor models out of range, which ngspice reports as an error.
+.nodeset v(var_hi)=1.5 v(var_fb)=1.2 v(var_lo)=0.69 v(vb_gate)=0.85
 
 * capacitor bank, 40 fF units, switch q near 60 at 3.2 GHz
 xcb0_p tank_p bank0_p sky130_fd_pr__cap_mim_m3_1 w=4.43 l=4.43
