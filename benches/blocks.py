@@ -8,11 +8,6 @@ import measure
 import vco
 from simulate import Corner, ROOT, cpu_seconds, run_bench, run_decks
 
-try:
-    import pushing as supply_bench
-except ImportError:
-    supply_bench = None
-
 sys.path.insert(0, str(ROOT))
 from model import noise, sequencer, transfer  # noqa: E402
 from model.parameters import NOMINAL, LoopParameters  # noqa: E402
@@ -41,7 +36,7 @@ KICK_CURRENT = 1e-3
 KICK_EDGE = 5e-12
 KICK_FLAT = 15e-12
 KICK_CHARGE = KICK_CURRENT * (KICK_FLAT + KICK_EDGE)
-NOISE_POINTS = 12
+NOISE_POINTS = 24
 HARMONICS = 3
 
 # pump and pfd
@@ -54,6 +49,8 @@ EDGE = 100e-12
 # varactor bias and supply
 VARACTOR_STEP = 0.02
 GATE_CURRENT = 2e-6
+SUPPLY_STEP = 0.02
+GATES = ("xvco.gate_hi_p", "xvco.gate_hi_n", "xvco.gate_lo_p", "xvco.gate_lo_n")
 PUSHING_HZ = {"100k": 1e5, "1m": 1e6, "10m": 1e7, "100m": 1e8}
 
 # lock_detect
@@ -171,11 +168,13 @@ def varactor_deck(corner, band, vctrl):
               "igate_p 0 xvco.gate_hi_p dc 0", "igate_n 0 xvco.gate_hi_n dc 0"]
     sweep = "ac lin 701 2.5e9 4.2e9"
     admittance = ["let yr = real(1 / (v(tank_p) - v(tank_n)))", "let yi = imag(1 / (v(tank_p) - v(tank_n)))"]
-    body = ["set filetype=binary", "op", "print v(xvco.gate_hi_p) v(xvco.gate_hi_n) > base.txt", sweep, *admittance,
-            "write base.raw yr yi", f"alter vctrl dc={vctrl + VARACTOR_STEP:.4f}", sweep, *admittance,
-            "write vctrl.raw yr yi", f"alter vctrl dc={vctrl:.4f}", f"alter igate_p dc={GATE_CURRENT:g}",
-            f"alter igate_n dc={GATE_CURRENT:g}", "op", "print v(xvco.gate_hi_p) v(xvco.gate_hi_n) > gate.txt", sweep,
-            *admittance, "write gate.raw yr yi"]
+    gates = "print " + " ".join(f"v({node})" for node in GATES)
+    body = ["set filetype=binary", "op", f"{gates} > base.txt", sweep, *admittance, "write base.raw yr yi",
+            f"alter vctrl dc={vctrl + VARACTOR_STEP:.4f}", sweep, *admittance, "write vctrl.raw yr yi",
+            f"alter vctrl dc={vctrl:.4f}", f"alter igate_p dc={GATE_CURRENT:g}", f"alter igate_n dc={GATE_CURRENT:g}",
+            "op", f"{gates} > gate.txt", sweep, *admittance, "write gate.raw yr yi",
+            "alter igate_p dc=0", "alter igate_n dc=0", f"alter vdd dc={corner.vdd + SUPPLY_STEP:g}", "op",
+            f"{gates} > supply.txt", sweep, *admittance, "write supply.raw yr yi"]
     return "\n".join(control(lines, body)) + "\n"
 
 
@@ -408,23 +407,31 @@ def detector_threshold(run, vdd):
 
 
 def varactor_split(run, gain):
-    """Sensitivity of frequency to the upper and lower gate groups (Hz/V), scaled to the running gain.
+    """Frequency sensitivity (Hz/V) to the upper and lower gate groups, and the supply's share that bypasses them.
 
-    The small-signal resonance gives the ratio of the upper group to vctrl, and the two groups
-    together carry the whole gain with the opposite sign, as the wells sit on vctrl.
+    The small-signal resonance gives the upper group against vctrl, and the two groups together
+    carry the whole gain with the opposite sign, as the wells sit on vctrl. Both are scaled to the
+    running gain. The direct share is what a supply step moves beyond the gates' own shift, and
+    stays a small-signal figure.
     """
-    found = {}
-    for name in ("base", "vctrl", "gate"):
+    found, gates = {}, {}
+    for name in ("base", "vctrl", "gate", "supply"):
         rows = bm.read_raw(run / f"{name}.raw")
         found[name] = bm.resonance(rows["frequency"].real, rows["yr"].real + 1j * rows["yi"].real)[0]
-    before = bm.values_file(run / "base.txt", ["v(xvco.gate_hi_p)", "v(xvco.gate_hi_n)"])
-    after = bm.values_file(run / "gate.txt", ["v(xvco.gate_hi_p)", "v(xvco.gate_hi_n)"])
-    moved = np.mean(list(after.values())) - np.mean(list(before.values()))
+        if name != "vctrl":
+            levels = bm.values_file(run / f"{name}.txt", [f"v({node})" for node in GATES])
+            gates[name] = np.array([(levels[f"v({GATES[0]})"] + levels[f"v({GATES[1]})"]) / 2,
+                                    (levels[f"v({GATES[2]})"] + levels[f"v({GATES[3]})"]) / 2])
+    moved = gates["gate"][0] - gates["base"][0]
     small_gain = (found["vctrl"] - found["base"]) / VARACTOR_STEP
     if moved <= 0 or small_gain <= 0:
         raise ValueError("the varactor runs do not move the gate bias or the resonance the expected way")
-    upper = (found["gate"] - found["base"]) / moved * gain / small_gain
-    return upper, -gain - upper
+    small_upper = (found["gate"] - found["base"]) / moved
+    small_lower = -small_gain - small_upper
+    shift = gates["supply"] - gates["base"]
+    direct = (found["supply"] - found["base"] - small_upper * shift[0] - small_lower * shift[1]) / SUPPLY_STEP
+    upper = small_upper * gain / small_gain
+    return upper, -gain - upper, direct
 
 
 def noise_low(run, name):
@@ -547,22 +554,18 @@ def main():
     point_times = start + period * np.arange(NOISE_POINTS) / NOISE_POINTS
     points = list(zip(np.interp(point_times, time, tank_p), np.interp(point_times, time, tank_n)))
     running = measure.average(time, amp_out, KICK_START - 4e-9, KICK_START - 1e-9)
-    upper, lower = varactor_split(runs["varactor"], gain)
+    upper, lower, direct = varactor_split(runs["varactor"], gain)
     decks = {"vco_noise": vco_noise_deck(corner, lock_band, vctrl_guess, points, running, 1 / period),
              "supply": supply_deck(corner, lock_band, vctrl_guess, upper, lower)}
     runs |= run_decks(decks, folder, WORKERS)
     vvar_frequency, vvar_density = noise_low(runs["supply"], "vvar_noise.raw")
-    if supply_bench is None:
-        rows = bm.read_raw(runs["supply"] / "pushing.raw")
-        pushing = {f"pushing_{name}_mhz_per_v": np.abs(rows["push"])[np.argmin(np.abs(rows["frequency"].real / frequency - 1))]
-                   for name, frequency in PUSHING_HZ.items()}
-        gate_frequency, gate_density = noise_low(runs["supply"], "gate_noise.raw")
-        tuning_node = noise.TuningNode("varactor_bias", lambda f: np.interp(f, gate_frequency, gate_density) * 1e12, 1.0)
-    else:
-        pushing = supply_bench.pushing(corner, folder / "pushing", lock_band, vctrl_guess, WORKERS)
-        gate_frequency, gate_density, sensitivity = supply_bench.varactor_bias_noise(corner, folder / "pushing",
-                                                                                     lock_band, vctrl_guess)
-        tuning_node = noise.TuningNode("varactor_bias", lambda f: np.interp(f, gate_frequency, gate_density), sensitivity)
+    rows = bm.read_raw(runs["supply"] / "pushing.raw")
+    pushing = {name: abs(rows["push"][np.argmin(np.abs(rows["frequency"].real / frequency - 1))] * 1e6 + direct)
+               for name, frequency in PUSHING_HZ.items()}
+
+    # the gate node is weighted by each group's sensitivity in MHz/V, so its noise is frequency noise
+    gate_frequency, gate_density = noise_low(runs["supply"], "gate_noise.raw")
+    tuning_node = noise.TuningNode("varactor_bias", lambda f: np.interp(f, gate_frequency, gate_density) * 1e12, 1.0)
     vco_levels = vco_noise(corner, runs["vco_noise"], points, bm.fourier_value(coefficients, point_phases), q_max,
                            conductance)
 
@@ -597,6 +600,8 @@ def main():
         "bias_settle_s": NOMINAL["bias_settle_s"], "vco_start_s": NOMINAL["vco_start_s"]})
     parameters.to_json(folder / "parameters.json")
     result = sequencer.run_from_reset(parameters, tuning, release_delay_s=dividers["release"])
+    if result.failed or not math.isfinite(result.lock_time_s):
+        raise ValueError(f"the model did not lock from reset within 60 us (band {result.band}, failed {result.failed})")
 
     pump_cycle = bm.duty_noise(pump_frequency, pump_density, reset_pulse * REFERENCE_HZ)
     sources = [noise.Reference(), noise.Pump(lambda f: np.interp(f, pump_frequency, pump_cycle)),
@@ -623,13 +628,15 @@ def main():
         "startup_margin": startup, "startup_band": startup_band,
         "varactor_upper_mhz_per_v": upper / 1e6, "varactor_lower_mhz_per_v": lower / 1e6,
         "vvar_noise_nv_per_rthz": math.sqrt(np.interp(1e6, vvar_frequency, vvar_density)) * 1e9,
-        **pushing,
+        "supply_direct_mhz_per_v": direct / 1e6,
+        **{f"pushing_{name}_mhz_per_v": value / 1e6 for name, value in pushing.items()},
         "bandwidth_mhz": transfer.bandwidth_hz(parameters) / 1e6, "peaking_db": transfer.peaking_db(parameters),
         "phase_margin_deg": transfer.phase_margin_deg(parameters),
         "lock_time_us": result.lock_time_s * 1e6, "lock_band_model": result.band,
         "jitter_rms_ps": budget.jitter_s * 1e12,
         "vco_open_loop_1m_dbc_per_hz": 10 * math.log10(sum(np.interp(1e6, OFFSETS, curve) for curve in vco_levels.values())),
         "pump_noise_on_1m_pa_per_rthz": math.sqrt(np.interp(1e6, pump_frequency, pump_density)) * 1e12,
+        "r2_noise_to_thermal": np.interp(1e4, r2_frequency, r2_density) / (4 * bm.BOLTZMANN * (corner.temp + 273.15) * r2),
     }
     for name, share in budget.contributions.items():
         figures[f"jitter_share_{name}_pct"] = 100 * share.jitter_s ** 2 / budget.jitter_s ** 2

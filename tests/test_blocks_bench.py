@@ -130,29 +130,40 @@ def tank(frequency, capacitance, inductance=2e-9):
     return 2e-3 + 1j * (omega * capacitance - 1 / (omega * inductance))
 
 
-def test_varactor_split_of_known_resonances(tmp_path):
+def gate_levels(upper, lower):
+    return (f"v(xvco.gate_hi_p) = {upper}\nv(xvco.gate_hi_n) = {upper}\n"
+            f"v(xvco.gate_lo_p) = {lower}\nv(xvco.gate_lo_n) = {lower}\n")
+
+
+def resonance(capacitance):
+    return 1 / (2 * np.pi * np.sqrt(2e-9 * capacitance))
+
+
+def varactor_runs(folder, gate_moved=0.03, supply_capacitance=1e-15):
     frequency = np.linspace(2.5e9, 4.2e9, 701)
     base = 1.24e-12
-    resonance = lambda capacitance: 1 / (2 * np.pi * np.sqrt(2e-9 * capacitance))
-    # vctrl up by 20 mV takes 2 fF, the upper gates up by 30 mV add 3 fF
-    write_admittance(tmp_path / "base.raw", frequency, tank(frequency, base))
-    write_admittance(tmp_path / "vctrl.raw", frequency, tank(frequency, base - 2e-15))
-    write_admittance(tmp_path / "gate.raw", frequency, tank(frequency, base + 3e-15))
-    (tmp_path / "base.txt").write_text("v(xvco.gate_hi_p) = 1.50\nv(xvco.gate_hi_n) = 1.50\n")
-    (tmp_path / "gate.txt").write_text("v(xvco.gate_hi_p) = 1.53\nv(xvco.gate_hi_n) = 1.53\n")
+    # vctrl up by 20 mV takes 2 fF, the upper gates up by gate_moved add 3 fF, the supply step adds its own share
+    for name, capacitance in (("base", base), ("vctrl", base - 2e-15), ("gate", base + 3e-15),
+                              ("supply", base + supply_capacitance)):
+        write_admittance(folder / f"{name}.raw", frequency, tank(frequency, capacitance))
+    (folder / "base.txt").write_text(gate_levels(1.50, 0.69))
+    (folder / "gate.txt").write_text(gate_levels(1.50 + gate_moved, 0.69))
+    (folder / "supply.txt").write_text(gate_levels(1.50, 0.69))
+    return base
+
+
+def test_varactor_split_of_known_resonances(tmp_path):
+    base = varactor_runs(tmp_path)
     small_gain = (resonance(base - 2e-15) - resonance(base)) / 0.02
-    upper, lower = blocks.varactor_split(tmp_path, 2 * small_gain)
+    upper, lower, direct = blocks.varactor_split(tmp_path, 2 * small_gain)
     expected = (resonance(base + 3e-15) - resonance(base)) / 0.03 * 2
     assert upper == pytest.approx(expected, rel=2e-3)
     assert lower == pytest.approx(-2 * small_gain - expected, abs=4e-3 * small_gain)
+    assert direct == pytest.approx((resonance(base + 1e-15) - resonance(base)) / blocks.SUPPLY_STEP, rel=1e-2)
     assert upper < 0 < small_gain
 
 
 def test_varactor_split_fails_when_the_gates_do_not_move(tmp_path):
-    frequency = np.linspace(2.5e9, 4.2e9, 701)
-    for name, capacitance in (("base", 1.24e-12), ("vctrl", 1.238e-12), ("gate", 1.243e-12)):
-        write_admittance(tmp_path / f"{name}.raw", frequency, tank(frequency, capacitance))
-    for name in ("base", "gate"):
-        (tmp_path / f"{name}.txt").write_text("v(xvco.gate_hi_p) = 1.50\nv(xvco.gate_hi_n) = 1.50\n")
+    varactor_runs(tmp_path, gate_moved=0.0)
     with pytest.raises(ValueError):
         blocks.varactor_split(tmp_path, 80e6)
