@@ -1,15 +1,15 @@
 import numpy as np
 
 import measure
-from simulate import Corner, cpu_seconds, run_bench, run_decks
+from simulate import run_decks
 from vco import oscillator
 
 REPORTED = {"100k": 1e5, "1m": 1e6, "10m": 1e7, "100m": 1e8}
 GROUPS = {"hi": ("gate_hi_p", "gate_hi_n"), "lo": ("gate_lo_p", "gate_lo_n")}
 STEP_V = 0.05
 INJECTION = 4e-6
-SETTLE = 60e-9
-DWELL = 30e-9
+SETTLE = 50e-9
+DWELL = 25e-9
 WINDOW = 10e-9
 DWELLS = ("nominal", "gate_hi", "gate_lo", "well", "supply", "nominal_end")
 # 50 steps a period a little above the lock point
@@ -204,19 +204,3 @@ def varactor_bias_noise(corner, folder, band, vctrl):
     frequency, psd = read_noise(run / "noise.txt")
     return frequency, psd, found["well"]
 
-
-def main():
-    import sys
-
-    corner = Corner.from_environment()
-    band, vctrl = int(sys.argv[1]), float(sys.argv[2])
-    for name, value in pushing(corner, corner.folder, band, vctrl).items():
-        print(f"{name} = {value:.2f}")
-    frequency, psd, sensitivity = varactor_bias_noise(corner, corner.folder, band, vctrl)
-    for point in (1e4, 1e5, 1e6, 1e7):
-        print(f"tuning_noise_{point:.0e}_nv_per_rthz = {np.sqrt(np.interp(point, frequency, psd)) * 1e9:.2f}")
-    print(f"cpu_s = {cpu_seconds():.1f}")
-
-
-if __name__ == "__main__":
-    run_bench("pushing", main)

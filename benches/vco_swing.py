@@ -6,7 +6,7 @@ import numpy as np
 
 import measure
 from simulate import ROOT, Corner, cpu_seconds, run_bench, run_decks
-from vco import oscillator
+from vco import oscillator, time_step
 
 SET_POINT = 1.6
 BANDS = (0, 15, 31)
@@ -16,8 +16,6 @@ STEP_AT = 150e-9
 STOP = 300e-9
 WINDOW = 30e-9
 EXTRA_BIAS = 3e-6
-# 50 steps a period at the fast corner
-STEP = 1 / 3.8e9 / 50
 WORKERS = 2
 PROBES = ("tank_p", "tank_n", "xvco.hold", "xvco.replica", "xvco.amp_out", "xvco.tail", "vdd", "vdet")
 SHORT_FOLDER = ROOT / "build" / "vco_swing_short"
@@ -31,7 +29,8 @@ def deck(corner, band, stop=STOP):
     lines += ["* main tail reference up by 15 %",
               f"istep vdd ibn_vco pwl(0 0 {STEP_AT:.4g} 0 {STEP_AT + 1e-9:.4g} {EXTRA_BIAS:g})", ""]
     lines += oscillator(corner, band, f"{VCTRL:g}")
-    lines += [".option method=trap", f".save {saved}", f".tran {STEP:.4g} {stop:.4g} 0 {STEP:.4g}",
+    step = time_step(band)
+    lines += [".option method=trap", f".save {saved}", f".tran {step:.4g} {stop:.4g} 0 {step:.4g}",
               ".control", "run", f"wrdata swing.txt {saved}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
