@@ -3,11 +3,13 @@ import numpy as np
 import measure
 from simulate import SimulationError, run_decks
 
-PERIOD = 10e-9
-FIRST_EDGE = 5e-9
+# The reference runs at 200 MHz to halve the run. slip is still read on the falling edge, 2.5 ns
+# after the rising one and after the flop has settled at every corner.
+PERIOD = 5e-9
+FIRST_EDGE = 2e-9
 EDGE = 100e-12
-SETTLE_CYCLES = 3
-SWEEP = np.arange(200e-12, 1.2e-9 + 1e-15, 40e-12)
+SETTLE_CYCLES = 2
+SWEEP = np.arange(250e-12, 1.1e-9 + 1e-15, 50e-12)
 VCTRL = 0.9
 
 
@@ -79,7 +81,8 @@ def threshold_from_sweep(offsets, slipped, dither=2):
 
 def threshold(corner, folder):
     """Phase offsets at which slip sets with fb lagging (up wide) and leading (dn wide), in seconds,
-    and the cell's mean supply current over the clean cycles that open the sweeps, in amperes."""
+    and the cell's mean supply current over the clean cycles that open the sweeps, in amperes. The
+    current is read at the probe's 200 MHz, so it bounds the current at 100 MHz from above."""
     sweeps = {"lag": SWEEP, "lead": -SWEEP}
     decks = {}
     for name, sweep in sweeps.items():

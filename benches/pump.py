@@ -40,6 +40,16 @@ def stop_time():
     return FIRST_EDGE - WINDOW_LEAD + len(OFFSETS) * PERIOD + EDGE
 
 
+def nodeset(corner):
+    """Starting guesses for the varactor gates and the tank. Without them the operating point can
+    wander far enough to overflow the varactor model at some corners."""
+    vdd = corner.vdd
+    guesses = {"tank_p": vdd, "tank_n": vdd}
+    for group, share in (("hi", 0.83), ("lo", 0.38)):
+        guesses |= {f"xvco.var_{group}": share * vdd, f"xvco.gate_{group}_p": share * vdd, f"xvco.gate_{group}_n": share * vdd}
+    return ".nodeset " + " ".join(f"v({node})={value:.4g}" for node, value in guesses.items())
+
+
 def pump_deck(corner, vctrl):
     vdd = corner.vdd
     lines = [f"* pump {corner.name} vctrl {vctrl:g}", corner.prelude().rstrip(), ""]
@@ -81,7 +91,7 @@ def pump_deck(corner, vctrl):
               f"vref ref_drive 0 pulse(0 {vdd:g} {FIRST_EDGE:g} {EDGE:g} {EDGE:g} {PERIOD / 2 - EDGE:g} {PERIOD:g})",
               "rref ref_drive ref 50", f"vfb fb_drive 0 {fb_source(vdd)}", "rfb fb_drive fb 50"]
 
-    lines += ["", f".ic v(vctrl)={vctrl:g} v(xpfd.reset_n)=0"]
+    lines += ["", f".ic v(vctrl)={vctrl:g} v(xpfd.reset_n)=0", nodeset(corner)]
 
     saved = "v(ref) v(fb) v(up) v(dn) i(vpump)"
     up, upb, dn, dnb = (names[node] for node in ("up", "upb", "dn", "dnb"))
@@ -112,7 +122,7 @@ def gain_deck(corner):
     points = [(0.0, GAIN_VCTRL[0]), (ends[0], GAIN_VCTRL[0]), (ends[0] + 0.2e-9, GAIN_VCTRL[1])]
     tuning = "pwl(" + " ".join(f"{time:.4g} {level:g}" for time, level in points) + ")"
     lines = [f"* vco gain {corner.name}", corner.prelude().rstrip(), ""]
-    lines += vco.oscillator(corner, BAND[corner.name], tuning)
+    lines += vco.oscillator(corner, BAND[corner.name], tuning) + [nodeset(corner)]
     lines += [".option method=trap", ".save v(tank_p) v(tank_n)", f".tran {GAIN_STEP:.4g} {ends[-1]:.4g} 0 {GAIN_STEP:.4g}",
               ".control", "run", "wrdata tank.txt v(tank_p) v(tank_n)", ".endc", ".end"]
     return "\n".join(lines) + "\n"

@@ -20,7 +20,9 @@ xdly12 dly_11 vss vss vdd vdd dly_12 sky130_fd_sc_hd__buf_1
 xdly13 dly_12 vss vss vdd vdd dly_13 sky130_fd_sc_hd__buf_1
 xdly14 dly_13 vss vss vdd vdd dly_14 sky130_fd_sc_hd__buf_1
 xdly15 dly_14 vss vss vdd vdd dly_15 sky130_fd_sc_hd__buf_1
-xdly16 dly_15 vss vss vdd vdd sample sky130_fd_sc_hd__buf_1
+xdly16 dly_15 vss vss vdd vdd dly_16 sky130_fd_sc_hd__buf_1
+xdly17 dly_16 vss vss vdd vdd dly_17 sky130_fd_sc_hd__buf_1
+xdly18 dly_17 vss vss vdd vdd sample sky130_fd_sc_hd__buf_1
 xflop sample any_n vss vss vdd vdd width_ok sky130_fd_sc_hd__dfxtp_1
 cw_any any_n vss 3f $ wire estimate
 cw_sample sample vss 2f $ wire estimate
