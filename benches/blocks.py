@@ -565,7 +565,7 @@ def main():
 
     # the gate node is weighted by each group's sensitivity in MHz/V, so its noise is frequency noise
     gate_frequency, gate_density = noise_low(runs["supply"], "gate_noise.raw")
-    tuning_node = noise.TuningNode("varactor_bias", lambda f: np.interp(f, gate_frequency, gate_density) * 1e12, 1.0)
+    tuning_node = noise.TuningNode("varactor_bias", lambda f: bm.log_interp(f, gate_frequency, gate_density) * 1e12, 1.0)
     vco_levels = vco_noise(corner, runs["vco_noise"], points, bm.fourier_value(coefficients, point_phases), q_max,
                            conductance)
 
@@ -604,10 +604,10 @@ def main():
         raise ValueError(f"the model did not lock from reset within 60 us (band {result.band}, failed {result.failed})")
 
     pump_cycle = bm.duty_noise(pump_frequency, pump_density, reset_pulse * REFERENCE_HZ)
-    sources = [noise.Reference(), noise.Pump(lambda f: np.interp(f, pump_frequency, pump_cycle)),
+    sources = [noise.Reference(), noise.Pump(lambda f: bm.log_interp(f, pump_frequency, pump_cycle)),
                noise.FilterResistor(corner.temp + 273.15), noise.Dividers(divider_jitter), tuning_node]
-    sources += [noise.OpenLoopOscillator(lambda f, curve=curve: np.exp(np.interp(np.log(f), np.log(OFFSETS), np.log(curve))),
-                                         name=f"vco_{group}") for group, curve in vco_levels.items()]
+    sources += [noise.OpenLoopOscillator(lambda f, curve=curve: bm.log_interp(f, OFFSETS, curve), name=f"vco_{group}")
+                for group, curve in vco_levels.items()]
     budget = noise.budget(parameters, sources)
     write_phase_noise(folder / "phase_noise.csv", budget.frequency_hz,
                       {name: share.phase_noise_dbc for name, share in budget.contributions.items()}

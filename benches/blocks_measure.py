@@ -157,6 +157,16 @@ def oscillator_phase_noise(offsets_hz, gamma, white, flicker, signs, q_max_c):
     return (white_part[:, None] + folded) / (2 * q_max_c ** 2 * (2 * np.pi * offsets[None, :]) ** 2)
 
 
+def log_interp(frequency_hz, table_hz, density):
+    """Density between the points of a logarithmic sweep, straight on log-log axes and flat beyond its ends."""
+    table, density = _finite("log interpolation", table_hz, density)
+    if table.ndim != 1 or table.shape != density.shape or np.any(table <= 0) or np.any(np.diff(table) <= 0):
+        raise ValueError("log interpolation: rising positive frequencies with one density each are needed")
+    if np.any(density <= 0):
+        raise ValueError("log interpolation: a density is not positive")
+    return np.exp(np.interp(np.log(frequency_hz), np.log(table), np.log(density)))
+
+
 def duty_noise(frequency_hz, density, duty):
     """Cycle average of a noise current that reaches its output only for a share duty of each cycle.
 

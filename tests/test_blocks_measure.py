@@ -283,3 +283,12 @@ def test_duty_scales_slow_noise_by_its_square():
     assert found[0] < 0.05 * 0.04 * density[0]
     with pytest.raises(ValueError):
         bm.duty_noise(frequency, density, 1.5)
+
+
+def test_log_interpolation_follows_a_power_law():
+    table = np.logspace(3, 8, 11)
+    density = 1e-16 * (1e3 / table) ** 2
+    assert bm.log_interp([2e4, 7e6], table, density) == pytest.approx(1e-16 * (1e3 / np.array([2e4, 7e6])) ** 2,
+                                                                       rel=1e-9)
+    with pytest.raises(ValueError):
+        bm.log_interp([1e4], table, np.zeros(11))
