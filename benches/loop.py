@@ -227,9 +227,11 @@ def run_length(model, start_error):
 
 OSCILLATOR_CELLS = {"coil", "vco_core", "cml_buffer", "cml_div2", "cml_to_cmos", "tspc_div8"}
 BIAS_OUTPUTS = ("ibn_vco", "ibn_amp", "ibn_div1", "ibn_div2", "ibn_conv", "ibn_buf")
-# edge of the behavioural divider output, 350 ps from 10 to 90 % so that a 50 ps step resolves it
+# edge of the behavioural divider, 350 ps from 10 to 90 % so that a 50 ps step resolves it
 EDGE_WIDTH = 0.1
 BEHAVIOURAL_STEP = 50e-12
+# delay of the kit buffer that sharpens that edge for the PFD
+BUFFER_DELAY = 100e-12
 
 
 def loop_blocks(path=ROOT / "circuits" / "slake_pll.spice"):
@@ -261,8 +263,8 @@ def behavioural_deck(corner, tuning, vctrl, fb_start, ref_delay, stop, nodes, ou
               "* The excess phase is kept in reference cycles so that the node stays small and reltol keeps its meaning.",
               f"bexcess 0 excess i = {(gain / DIVIDE):.6g}*(v(vctrl)-{level:.6g}) + {(frequency / DIVIDE - REFERENCE_HZ):.6g}",
               "cexcess excess 0 1",
-              f"bdivider fb_drive 0 v = {vdd / 2:g}*(1+tanh(sin(2*pi*({REFERENCE_HZ:g}*(time-{fb_start:.6g})+v(excess)))/{EDGE_WIDTH:g}))",
-              "rdivider fb_drive fb 200"]
+              f"bdivider fb_slow 0 v = {vdd / 2:g}*(1+tanh(sin(2*pi*({REFERENCE_HZ:g}*(time-{fb_start - BUFFER_DELAY:.6g})+v(excess)))/{EDGE_WIDTH:g}))",
+              "xdivider_out fb_slow 0 0 vdd vdd fb sky130_fd_sc_hd__buf_1"]
 
     lines += ["", "* loads", "xload_up up 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2", "xload_dn dn 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2"]
     if "slip" in pll_ports():

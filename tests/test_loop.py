@@ -112,7 +112,7 @@ def test_behavioural_deck_keeps_every_block_but_the_oscillator(tmp_path):
         assert f" {cell}\n" not in text
     # 80 MHz/V over 32 and 10 MHz low at 0.85 V, in reference cycles a second
     assert "i = 2.5e+06*(v(vctrl)-0.85) + -312500" in text
-    assert "(time-7e-09)" in text
+    assert "(time-6.9e-09)" in text
     assert "pulse(0 1.71 7.25e-09 " in text
 
 
