@@ -1,11 +1,12 @@
 import numpy as np
 
 import measure
-from simulate import SimulationError, run_decks
+from simulate import run_decks
 
-# The reference runs at 200 MHz to halve the run. slip is still read on the falling edge, 2.5 ns
-# after the rising one and after the flop has settled at every corner.
+# The reference runs at 200 MHz to halve the run. slip is read 4.5 ns after each rising edge, where
+# the logic would read it at 100 MHz, because at ss the flop settles only after the falling edge.
 PERIOD = 5e-9
+READ_AFTER = 4.5e-9
 FIRST_EDGE = 2e-9
 EDGE = 100e-12
 SETTLE_CYCLES = 2
@@ -26,7 +27,7 @@ def fb_source(corner, offsets):
 
 def deck(corner, offsets):
     vdd = corner.vdd
-    stop = FIRST_EDGE + len(offsets) * PERIOD
+    stop = FIRST_EDGE + (len(offsets) - 1) * PERIOD + READ_AFTER + EDGE
     lines = [f"* lock_detect threshold {corner.name}", corner.prelude().rstrip(), ""]
 
     lines += ["* supply and blocks", f"vdd vdd 0 {vdd:g}", f"ven en 0 {vdd:g}", f"vctrl vctrl 0 {VCTRL:g}",
@@ -46,15 +47,18 @@ def deck(corner, offsets):
     return "\n".join(lines) + "\n"
 
 
-def samples(path, vdd, count):
-    """slip as the logic reads it, on each falling reference edge: True where high."""
+def samples(path, vdd, count, read_after=READ_AFTER):
+    """slip as the logic reads it, read_after each rising reference edge: True where high."""
     time, ref, slip, _ = measure.read_wrdata(path, 3)
-    falls = measure.crossings(time, ref, vdd / 2, "fall")
-    if falls.size < count:
-        raise ValueError(f"{path}: {falls.size} falling reference edges, expected {count}")
-    levels = np.interp(falls[:count], time, slip)
+    rises = measure.crossings(time, ref, vdd / 2, "rise")
+    if rises.size < count:
+        raise ValueError(f"{path}: {rises.size} rising reference edges, expected {count}")
+    reads = rises[:count] + read_after
+    if reads[-1] > time[-1]:
+        raise ValueError(f"{path}: the run ends before the last read of slip")
+    levels = np.interp(reads, time, slip)
     if np.any((levels > 0.2 * vdd) & (levels < 0.8 * vdd)):
-        raise ValueError(f"{path}: slip is not at a logic level on a falling reference edge")
+        raise ValueError(f"{path}: slip is not at a logic level where it is read")
     return levels > vdd / 2
 
 
@@ -79,7 +83,7 @@ def threshold_from_sweep(offsets, slipped, dither=2):
     return (offsets[first] + offsets[other]) / 2
 
 
-def threshold(corner, folder):
+def threshold(corner, folder, workers=2):
     """Phase offsets at which slip sets with fb lagging (up wide) and leading (dn wide), in seconds,
     and the cell's mean supply current over the clean cycles that open the sweeps, in amperes. The
     current is read at the probe's 200 MHz, so it bounds the current at 100 MHz from above."""
@@ -88,7 +92,7 @@ def threshold(corner, folder):
     for name, sweep in sweeps.items():
         offsets = np.concatenate((np.zeros(SETTLE_CYCLES), sweep))
         decks[f"lock_detect_{name}"] = deck(corner, offsets)
-    runs = run_decks(decks, folder, workers=2, outputs=["slip.txt"])
+    runs = run_decks(decks, folder, workers, outputs=["slip.txt"])
     found = {}
     for name, sweep in sweeps.items():
         path = runs[f"lock_detect_{name}"] / "slip.txt"

@@ -164,25 +164,32 @@ def test_threshold_rejects_a_sweep_that_is_not_a_step():
 
 def write_slip(path, levels, vdd=1.8, period=PERIOD):
     time = np.linspace(0, period * len(levels), 200 * len(levels) + 1)
-    ref = vdd * (np.mod(time, period) < period / 2)
+    ref = vdd * (np.mod(time, period) >= period / 2)
     slip = np.repeat(np.asarray(levels, float), 200)
     slip = np.append(slip, slip[-1])
     np.savetxt(path, np.column_stack([time, ref, time, slip, time, np.zeros_like(time)]))
 
 
-def test_samples_read_slip_on_falling_reference_edges(tmp_path):
+def test_samples_read_slip_after_each_rising_reference_edge(tmp_path):
     path = tmp_path / "slip.txt"
     write_slip(path, [0, 0, 1.8, 1.8])
-    assert list(lock_detect_probe.samples(path, 1.8, 4)) == [False, False, True, True]
+    assert list(lock_detect_probe.samples(path, 1.8, 4, read_after=4.5e-9)) == [False, False, True, True]
 
 
 def test_samples_reject_a_slip_between_levels(tmp_path):
     path = tmp_path / "slip.txt"
     write_slip(path, [0, 0.9, 1.8, 1.8])
     with pytest.raises(ValueError):
-        lock_detect_probe.samples(path, 1.8, 4)
+        lock_detect_probe.samples(path, 1.8, 4, read_after=4.5e-9)
     with pytest.raises(ValueError):
-        lock_detect_probe.samples(path, 1.8, 6)
+        lock_detect_probe.samples(path, 1.8, 6, read_after=4.5e-9)
+
+
+def test_samples_past_the_end_of_the_run_fail(tmp_path):
+    path = tmp_path / "slip.txt"
+    write_slip(path, [0, 0, 1.8, 1.8])
+    with pytest.raises(ValueError):
+        lock_detect_probe.samples(path, 1.8, 4, read_after=6e-9)
 
 
 def test_vco_gain_from_the_two_dwells(tmp_path):
