@@ -83,11 +83,11 @@ def threshold_from_sweep(offsets, slipped, dither=2):
     return (offsets[first] + offsets[other]) / 2
 
 
-def threshold(corner, folder, workers=2):
+def threshold(corner, folder, workers=2, directions=("lag", "lead")):
     """Phase offsets at which slip sets with fb lagging (up wide) and leading (dn wide), in seconds,
     and the cell's mean supply current over the clean cycles that open the sweeps, in amperes. The
     current is read at the probe's 200 MHz, so it bounds the current at 100 MHz from above."""
-    sweeps = {"lag": SWEEP, "lead": -SWEEP}
+    sweeps = {name: {"lag": SWEEP, "lead": -SWEEP}[name] for name in directions}
     decks = {}
     for name, sweep in sweeps.items():
         offsets = np.concatenate((np.zeros(SETTLE_CYCLES), sweep))
@@ -98,6 +98,6 @@ def threshold(corner, folder, workers=2):
         path = runs[f"lock_detect_{name}"] / "slip.txt"
         slipped = samples(path, corner.vdd, SETTLE_CYCLES + sweep.size)
         found[name] = threshold_from_sweep(np.abs(sweep), slipped[SETTLE_CYCLES:])
-    time, _, _, current = measure.read_wrdata(runs["lock_detect_lag"] / "slip.txt", 3)
+    time, _, _, current = measure.read_wrdata(runs[f"lock_detect_{directions[0]}"] / "slip.txt", 3)
     found["current"] = -measure.average(time, current, FIRST_EDGE, FIRST_EDGE + (SETTLE_CYCLES + 2) * PERIOD)
     return found
