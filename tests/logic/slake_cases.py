@@ -97,7 +97,7 @@ async def lock_case(dut, corner):
     checks = Checks(f"lock_{corner}")
     closure = Closure(dut, loop(corner), checks)
     hit = await lock_from_reset(dut, closure)
-    if checks.check(hit is not None, "locked", f"no lock within {CYCLES_TO_LOCK} cycles of reset"):
+    if checks.check(hit is not None, "locked", "" if hit else f"no lock within {CYCLES_TO_LOCK} cycles of reset"):
         report = closure.since_release_s()
         checks.check(report <= LOCK_REPORT_S, "lock report time", f"{report * 1e6:.2f} us after reset")
         band = closure.state["band"]
@@ -135,7 +135,7 @@ async def unreachable(dut):
         await closure.start()
         await closure.reset()
         rose = await closure.run(CYCLES_WITHOUT_LOCK, until=is_locked)
-        checks.check(rose is None, f"{name}: locked stays low", f"locked at {closure.cycle} cycles")
+        checks.check(rose is None, f"{name}: locked stays low", f"locked at cycle {rose}" if rose else "")
         status = await closure.read("status")
         checks.check(status == STATUS_DONE | STATUS_FAILED, f"{name}: STATUS", f"0x{status:02x}")
         held = all(state["hold"] == 1 and state["pump_en"] == 0 for _, state, *_ in closure.after_release())
@@ -154,7 +154,7 @@ async def unreachable(dut):
 async def sweep_run(dut, checks, corner, offset_hz, phase, label):
     closure = Closure(dut, loop(corner, offset_hz), checks, phase=phase)
     hit = await lock_from_reset(dut, closure)
-    if checks.check(hit is not None, f"{label}: locked", f"no lock within {CYCLES_TO_LOCK} cycles"):
+    if checks.check(hit is not None, f"{label}: locked", "" if hit else f"no lock within {CYCLES_TO_LOCK} cycles"):
         vctrl = await settle(closure)
         checks.check(VCTRL_SETTLED_V[0] <= vctrl <= VCTRL_SETTLED_V[1], f"{label}: vctrl",
                      f"{vctrl:.3f} V in band {closure.state['band']}")
@@ -208,7 +208,8 @@ async def clip_after_lock(dut, checks, short_hz, retry=False):
     await settle(closure, 100)
     band = closure.state["band"]
     level = clip_level("tt", band, TARGET_HZ - short_hz)
-    if not checks.check(level is not None, f"{label}: clip level", f"band {band} does not reach it"):
+    if not checks.check(level is not None, f"{label}: clip level",
+                        f"{level:.3f} V in band {band}" if level is not None else f"band {band} does not reach it"):
         return None
     last = closure.last
     closure.loop = loop("tt", limits=(RAIL_V[0], level), phase_error_s=last.phase_error_s, vctrl_v=last.vctrl_v)
@@ -251,7 +252,8 @@ async def manual_band_run(dut, checks, label, band, offset_hz, slip_threshold_s=
     rose = await closure.run(CYCLES_WITHOUT_LOCK, until=is_locked)
     checks.check(closure.state["band"] == band, f"{label}: manual band in use", f"{closure.state['band']}")
     checks.check(rose is None, f"{label}: locked stays low",
-                 f"locked {closure.since_release_s() * 1e6:.1f} us after reset, vctrl {closure.last.vctrl_v:.3f} V")
+                 f"{'locked' if rose else 'still unlocked'} {closure.since_release_s() * 1e6:.1f} us after reset, "
+                 f"vctrl {closure.last.vctrl_v:.3f} V")
 
 
 @cocotb.test()
@@ -267,7 +269,8 @@ async def manual_band_short(dut):
     await closure.write("ctrl", CTRL_ENABLE | CTRL_MANUAL | CTRL_START)
     rose = await closure.run(CYCLES_SHORT_AT_RAIL, until=is_locked)
     checks.check(closure.state["band"] == band, "manual band in use", f"{closure.state['band']}")
-    checks.check(rose is None, "locked stays low", f"locked {closure.since_release_s() * 1e6:.1f} us after reset")
+    checks.check(rose is None, "locked stays low",
+                 f"{'locked' if rose else 'still unlocked'} {closure.since_release_s() * 1e6:.1f} us after reset")
     checks.finish()
 
 
@@ -315,7 +318,7 @@ async def reset_mid_search(dut):
     start = closure.cycle
 
     hit = await closure.run(CYCLES_TO_LOCK, until=is_locked)
-    checks.check(hit is not None, "locks after reset", f"no lock within {CYCLES_TO_LOCK} cycles")
+    checks.check(hit is not None, "locks after reset", "" if hit else f"no lock within {CYCLES_TO_LOCK} cycles")
     rows = [row for row in closure.trace if row[0] >= start]
 
     def first(name):
