@@ -3,7 +3,7 @@ import functools
 import cocotb
 import numpy as np
 
-from closure import ADDRESS, PERIOD_PS, RESET_VALUES, ROOT, Checks, Closure
+from closure import PERIOD_PS, RESET_VALUES, ROOT, Checks, Closure
 from model.loop import Loop
 from model.parameters import nominal
 from tuning_cases import read_case
@@ -25,7 +25,7 @@ CYCLES_WITHOUT_LOCK = 10000
 CYCLES_SHORT_AT_RAIL = 20000
 
 CTRL_ENABLE, CTRL_START, CTRL_MANUAL, CTRL_RETRY = 0x01, 0x02, 0x04, 0x08
-STATUS_SEARCHING, STATUS_DONE, STATUS_FAILED, STATUS_LOCKED, STATUS_LOST = 0x01, 0x02, 0x04, 0x08, 0x10
+STATUS_DONE, STATUS_FAILED, STATUS_LOCKED, STATUS_LOST = 0x02, 0x04, 0x08, 0x10
 
 
 @functools.cache
@@ -68,12 +68,9 @@ def is_locked(closure):
     return closure.state["locked"] == 1
 
 
-async def lock_from_reset(dut, closure, window_log2=None):
+async def lock_from_reset(closure):
     await closure.start()
     await closure.reset()
-    if window_log2 is not None:
-        await closure.write("window", window_log2)
-        await closure.write("ctrl", CTRL_ENABLE | CTRL_START)
     return await closure.run(CYCLES_TO_LOCK, until=is_locked)
 
 
@@ -96,7 +93,7 @@ def lock_point_error(corner, band, offset_hz=0.0):
 async def lock_case(dut, corner):
     checks = Checks(f"lock_{corner}")
     closure = Closure(dut, loop(corner), checks)
-    hit = await lock_from_reset(dut, closure)
+    hit = await lock_from_reset(closure)
     if checks.check(hit is not None, "locked", "" if hit else f"no lock within {CYCLES_TO_LOCK} cycles of reset"):
         report = closure.since_release_s()
         checks.check(report <= LOCK_REPORT_S, "lock report time", f"{report * 1e6:.2f} us after reset")
@@ -153,7 +150,7 @@ async def unreachable(dut):
 
 async def sweep_run(dut, checks, corner, offset_hz, phase, label):
     closure = Closure(dut, loop(corner, offset_hz), checks, phase=phase)
-    hit = await lock_from_reset(dut, closure)
+    hit = await lock_from_reset(closure)
     if checks.check(hit is not None, f"{label}: locked", "" if hit else f"no lock within {CYCLES_TO_LOCK} cycles"):
         vctrl = await settle(closure)
         checks.check(VCTRL_SETTLED_V[0] <= vctrl <= VCTRL_SETTLED_V[1], f"{label}: vctrl",
@@ -201,7 +198,7 @@ async def clip_after_lock(dut, checks, short_hz, retry=False):
     """Lock at tt, then clip vctrl where the band runs short_hz under 3.2 GHz; returns the closure."""
     closure = Closure(dut, loop("tt"), checks)
     label = f"{short_hz / 1e6:g} MHz short"
-    if not checks.check(await lock_from_reset(dut, closure) is not None, f"{label}: locked first"):
+    if not checks.check(await lock_from_reset(closure) is not None, f"{label}: locked first"):
         return None
     if retry:
         await closure.write("ctrl", CTRL_ENABLE | CTRL_RETRY)
@@ -261,8 +258,8 @@ async def manual_band_short(dut):
     checks = Checks("manual_band_short")
     band = nearest_band("tt")
     offset = TARGET_HZ - 3e6 - top_frequency("tt", band)
-    closure_limits = (RAIL_V[0], float(table("tt").levels(band)[-1]))
-    closure = Closure(dut, loop("tt", offset, closure_limits), checks)
+    limits = (RAIL_V[0], float(table("tt").levels(band)[-1]))
+    closure = Closure(dut, loop("tt", offset, limits), checks)
     await closure.start()
     await closure.reset()
     await closure.write("band", band)
@@ -290,7 +287,7 @@ async def rail_near_target(dut):
 async def search_keeps_pump_off(dut):
     checks = Checks("search_keeps_pump_off")
     closure = Closure(dut, loop("ss"), checks)
-    hit = await lock_from_reset(dut, closure)
+    hit = await lock_from_reset(closure)
     checks.check(hit is not None, "locked")
     rows = closure.after_release()
     released = [row[0] for row in rows if row[1]["hold"] == 0]
