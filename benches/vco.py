@@ -7,7 +7,7 @@ from simulate import Corner, cpu_seconds, run_bench, run_decks
 
 BANDS = 32
 LEVELS = (0.4, 0.8, 1.0, 1.4)
-DWELL = (35e-9, 30e-9, 25e-9, 25e-9)
+DWELL = (30e-9, 30e-9, 25e-9, 20e-9)
 WINDOW = 10e-9
 LOCK_VCTRL = 0.9
 TARGET_HZ = 3.2e9
