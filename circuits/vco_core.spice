@@ -56,6 +56,7 @@ xrc_var var_lo vss vss sky130_fd_pr__res_high_po w=1 l=20.55
 xcv_hi var_hi vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22.3 $ 1 pF
 xcv_lo var_lo vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22.3 $ 1 pF, ac ground at the tank frequency only
 cvb_gate vb_gate vss 5f $ wire estimate
+
 * Starting the operating point near the bias levels keeps the newton steps of the bias
 * amplifier from driving the varactor models out of range, which ngspice reports as an error.
 .nodeset v(var_hi)=1.5 v(var_fb)=1.2 v(var_lo)=0.69 v(vb_gate)=0.85
