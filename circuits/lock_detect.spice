@@ -34,29 +34,29 @@ xr_bot ref_low vss vss sky130_fd_pr__res_high_po w=0.35 l=57.5 $ 0.35 V
 cw_refhigh ref_high vss 5f $ wire estimate
 cw_reflow ref_low vss 5f $ wire estimate
 
-* comparator bias, about 2 uA
+* comparator bias, about 1.4 uA
 xbias_p pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror diode
 xr_bias pbias nbias vss sky130_fd_pr__res_high_po w=0.35 l=340 $ sets the current with two gate drops
 xbias_n nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror diode
 
 * vctrl above ref_low
-xlo_tail lo_tail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA
+xlo_tail lo_tail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1.3 uA
 xlo_in_a lo_mir vctrl lo_tail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pmos pair for inputs near vss
 xlo_in_b lo_out ref_low lo_tail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xlo_ld_a lo_mir lo_mir vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long for matching
 xlo_ld_b lo_out lo_mir vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlo_cs lo_ok_n lo_out vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ second stage for full swing
-xlo_cs_ld lo_ok_n pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA
+xlo_cs_ld lo_ok_n pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1.4 uA
 xlo_inv lo_ok_n vss vss vdd vdd lo_ok sky130_fd_sc_hd__inv_1
 
 * vctrl below ref_high
-xhi_tail hi_tail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA
+xhi_tail hi_tail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1.3 uA
 xhi_in_a hi_mir vctrl hi_tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ nmos pair for inputs near vdd
 xhi_in_b hi_out ref_high hi_tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xhi_ld_a hi_mir hi_mir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt keeps the pair saturated
 xhi_ld_b hi_out hi_mir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xhi_cs hi_ok hi_out vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ second stage for full swing
-xhi_cs_ld hi_ok nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA
+xhi_cs_ld hi_ok nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1.5 uA
 cw_lo_out lo_out vss 2f $ wire estimate
 cw_hi_out hi_out vss 2f $ wire estimate
 
