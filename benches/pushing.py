@@ -8,8 +8,8 @@ REPORTED = {"100k": 1e5, "1m": 1e6, "10m": 1e7, "100m": 1e8}
 GROUPS = {"hi": ("gate_hi_p", "gate_hi_n"), "lo": ("gate_lo_p", "gate_lo_n")}
 STEP_V = 0.05
 INJECTION = 4e-6
-SETTLE = 50e-9
-DWELL = 25e-9
+SETTLE = 60e-9
+DWELL = 30e-9
 WINDOW = 10e-9
 DWELLS = ("nominal", "gate_hi", "gate_lo", "well", "supply", "nominal_end")
 # 50 steps a period a little above the lock point
