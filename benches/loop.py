@@ -103,10 +103,10 @@ class Probes:
         self.cpu_s = 0.0
         self.simulated_s = 0.0
 
-    def run(self, runs):
+    def run(self, runs, nodes=None):
         corner = self.corner
         saved = ["v(xpll.tank_p)", "v(xpll.tank_n)", "v(fb)"]
-        decks = {name: deck(corner, band, vctrl, 1.0, pump_on, PROBE_STOP, saved, {}, "probe.raw", "loop probe")
+        decks = {name: deck(corner, band, vctrl, 1.0, pump_on, PROBE_STOP, saved, nodes or {}, "probe.raw", "loop probe")
                  for name, (band, vctrl, pump_on) in runs.items()}
         folders, cpu = timed(decks, corner.folder, ["probe.raw"])
         self.cpu_s += cpu
@@ -127,15 +127,21 @@ class Probes:
         return self.cpu_s / self.simulated_s
 
     def tuning(self, band):
-        """VCO gain, the vctrl that gives the target frequency in band, and the first fb edge there."""
+        """VCO gain and the vctrl that gives the target frequency in band."""
         runs = {f"band{band:02d}_{level:g}": (band, level, False) for level in PROBE_VCTRL}
-        (low, low_edge), (high, high_edge) = self.run(runs).values()
+        (low, _), (high, _) = self.run(runs).values()
         gain = (high - low) / (PROBE_VCTRL[1] - PROBE_VCTRL[0])
         if gain <= 0:
             raise SimulationError(f"frequency falls with vctrl in band {band} ({gain / 1e6:.1f} MHz/V)")
-        vctrl = PROBE_VCTRL[0] + (TARGET_HZ - low) / gain
-        share = (vctrl - PROBE_VCTRL[0]) / (PROBE_VCTRL[1] - PROBE_VCTRL[0])
-        return gain, vctrl, low_edge + share * (high_edge - low_edge)
+        return gain, PROBE_VCTRL[0] + (TARGET_HZ - low) / gain
+
+    def first_edge(self, band, vctrl, nodes):
+        """First fb edge of the settling run's own start, with the pump enabled and the reference held low.
+
+        The edge moves by hundreds of picoseconds with the start state, so it is not taken from the tuning probes.
+        """
+        (_, edge), = self.run({"probe_start": (band, vctrl, True)}, nodes).values()
+        return edge
 
 
 def band_for_target(bands, frequencies, target=TARGET_HZ):
@@ -153,7 +159,7 @@ def search_band(probes):
     tried = set()
     while True:
         tried.add(band)
-        gain, vctrl, first_edge = probes.tuning(band)
+        gain, vctrl = probes.tuning(band)
         if VCTRL_GOOD[0] <= vctrl <= VCTRL_GOOD[1]:
             break
         shift = int(np.sign(vctrl - VCTRL_CENTRE) * max(1, round(abs(vctrl - VCTRL_CENTRE) * gain / step)))
@@ -162,7 +168,7 @@ def search_band(probes):
         band -= shift
     if not 0.4 <= vctrl <= 1.4:
         raise SimulationError(f"band {band} reaches {TARGET_HZ / 1e9:g} GHz only at vctrl = {vctrl:.3f} V")
-    return band, gain, vctrl, first_edge
+    return band, gain, vctrl
 
 
 def filter_deck(corner):
@@ -366,11 +372,12 @@ class Settling:
 def main():
     corner = Corner.from_environment()
     probes = Probes(corner)
-    band, gain, vctrl, first_edge = search_band(probes)
+    band, gain, vctrl = search_band(probes)
     filter_ = measure_filter(corner)
-    ref_delay = first_edge + LEAD
     # the operating point settles the pump trims at the preset vctrl
     nodes = {}
+    first_edge = probes.first_edge(band, vctrl, nodes)
+    ref_delay = first_edge + LEAD
 
     model = loop_parameters(filter_, gain)
     length, tau = run_length(model, LEAD + EDGE_DELAY)

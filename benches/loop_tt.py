@@ -17,11 +17,11 @@ def main():
     band = PRESET[corner.name]["band"]
 
     probes = loop.Probes(corner)
-    gain, vctrl, first_edge = probes.tuning(band)
+    gain, vctrl = probes.tuning(band)
     if not 0.4 <= vctrl <= 1.4:
         raise SimulationError(f"band {band} reaches {loop.TARGET_HZ / 1e9:g} GHz only at vctrl = {vctrl:.3f} V")
-    ref_delay = first_edge - LEAD
     nodes = PRESET[corner.name]["nodes"] | {"xpll.xpump.dummy": vctrl}
+    ref_delay = probes.first_edge(band, vctrl, nodes) - LEAD
 
     filter_ = loop.measure_filter(corner)
     length, tau = loop.run_length(loop.loop_parameters(filter_, gain), LEAD - loop.EDGE_DELAY)

@@ -1,3 +1,3 @@
-# loop start probe read with the pump enabled
+# loop start phase taken from the wrong probe
 
-The loop benches once took the first divided edge from a third open-loop probe run with the pump enabled and the reference held low. With no reference edge the PFD sets dn on the first fb edge and never resets it, so the pump sinks its full current for the whole probe. vctrl ran down, so the frequency the probe read (3.11 GHz at tt in band 13 from 0.9 V) was not that of its preset, and the pump trims it settled to (0.82 and 1.40 V) were those of a pump stuck in one state rather than of an idle one at vctrl (0.72 and 1.28 V). The first edge comes within a nanosecond of the divider release, before the pump has moved vctrl, so the lead it gave was still right. The probe was dropped. The first edge is now interpolated to the lock point between the two tuning probes, which run with the pump disabled, and the loop bench leaves the pump trims to the operating point at the preset vctrl.
+The reference delay of a settling run is set from the first divided edge, so that the run starts with the asked lead. That edge comes about a nanosecond after the divider release, while the CML dividers are still starting, and it moves with the start state of the whole deck. A first version took it from the two tuning probes, which run with the pump disabled, interpolated to the lock vctrl. In the runs that followed the start error was far from the asked 250 or 300 ps. loop_tt at tt started at +65 ps against the 200 ps row, and the ten-cycle transistor runs of the loop bench started at -615 ps (tt), -228 ps (ss) and -507 ps (ff). The start probe was put back. It is the settling run's own deck, with the same preset nodes and the pump enabled, and with the reference held low. With no reference edge the PFD holds dn after the first fb edge and vctrl runs down, so nothing but that first edge is read from this probe.
