@@ -25,9 +25,6 @@ SEARCH_BANDS = (8, 24)
 VCTRL_CENTRE = 0.9
 VCTRL_GOOD = (0.6, 1.2)
 LEAD = 250e-12
-# The reference starts against the third fb edge. The first edge comes while the CML dividers are
-# still starting, and a small change of the deck moved it by a whole VCO cycle between probe and run.
-START_CYCLES = 2
 # the ref edge crosses mid-supply about 50 ps after its source starts
 EDGE_DELAY = 50e-12
 WINDOW = 20
@@ -123,7 +120,7 @@ class Probes:
                 raise SimulationError(f"{name}: the divider gave no edge within {PROBE_STOP:g} s")
             difference = vectors["v(xpll.tank_p)"] - vectors["v(xpll.tank_n)"]
             frequency = measure.frequency(time, difference, 0.0, 0.6 * PROBE_STOP, PROBE_STOP)
-            found[name] = frequency, edges
+            found[name] = frequency, edges[0]
         return found
 
     def seconds_per_second(self):
@@ -139,11 +136,12 @@ class Probes:
         return gain, PROBE_VCTRL[0] + (TARGET_HZ - low) / gain
 
     def first_edge(self, band, vctrl, nodes):
-        """The fb edge that the first reference edge is placed against, from the settling run's own deck with the reference held low."""
-        (_, edges), = self.run({"probe_start": (band, vctrl, True)}, nodes).values()
-        if edges.size <= START_CYCLES:
-            raise SimulationError(f"the divider gave {edges.size} edges within {PROBE_STOP:g} s")
-        return edges[START_CYCLES]
+        """First fb edge of the settling run's own start, with the pump enabled and the reference held low.
+
+        The edge moves by hundreds of picoseconds with the start state, so it is not taken from the tuning probes.
+        """
+        (_, edge), = self.run({"probe_start": (band, vctrl, True)}, nodes).values()
+        return edge
 
 
 def band_for_target(bands, frequencies, target=TARGET_HZ):
