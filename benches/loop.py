@@ -1,6 +1,5 @@
 import dataclasses
 import re
-import resource
 import sys
 
 import numpy as np
@@ -32,8 +31,12 @@ COUNTED = 10
 MARGIN_CYCLES = 10
 PUMP_NOMINAL_A = 200e-6
 PUMP_FIT_CYCLES = 12
-# a whole transistor run above this many CPU seconds is replaced by the two stand-in runs
+POWER_CYCLES = 5
+# A whole transistor run above this many CPU seconds is replaced by the two stand-in runs. The
+# cost of a whole run is taken from the loop_tt run at tt (7,019 CPU-s for 2.14 us) rather than
+# from the probes, whose CPU time moves with the load of the machine.
 TRANSISTOR_BUDGET_S = 1800
+TRANSISTOR_CPU_S_PER_US = 3300
 
 PUMP_SWITCHES = {"up": "xpump.xsw_up.msky130_fd_pr__pfet_01v8_lvt", "dn": "xpump.xsw_dn.msky130_fd_pr__nfet_01v8"}
 
@@ -87,30 +90,18 @@ def deck(corner, band, vctrl, ref_delay, pump_on, stop, saved, nodes, output="ru
     return "\n".join(lines) + "\n"
 
 
-def timed(decks, folder, outputs):
-    """Run decks one at a time, which leaves the cores to the other corners; returns their folders and CPU seconds."""
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    folders = run_decks(decks, folder, workers=1, outputs=outputs)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return folders, (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-
-
 class Probes:
-    """Open-loop whole-loop runs of 100 ns, with their CPU time per simulated second."""
+    """Open-loop whole-loop runs of 100 ns."""
 
     def __init__(self, corner):
         self.corner = corner
-        self.cpu_s = 0.0
-        self.simulated_s = 0.0
 
     def run(self, runs, nodes=None):
         corner = self.corner
         saved = ["v(xpll.tank_p)", "v(xpll.tank_n)", "v(fb)"]
         decks = {name: deck(corner, band, vctrl, 1.0, pump_on, PROBE_STOP, saved, nodes or {}, "probe.raw", "loop probe")
                  for name, (band, vctrl, pump_on) in runs.items()}
-        folders, cpu = timed(decks, corner.folder, ["probe.raw"])
-        self.cpu_s += cpu
-        self.simulated_s += PROBE_STOP * len(decks)
+        folders = run_decks(decks, corner.folder, workers=2, outputs=["probe.raw"])
         found = {}
         for name, folder in folders.items():
             vectors = measure.read_raw(folder / "probe.raw")
@@ -122,9 +113,6 @@ class Probes:
             frequency = measure.frequency(time, difference, 0.0, 0.6 * PROBE_STOP, PROBE_STOP)
             found[name] = frequency, edges[0]
         return found
-
-    def seconds_per_second(self):
-        return self.cpu_s / self.simulated_s
 
     def tuning(self, band):
         """VCO gain and the vctrl that gives the target frequency in band."""
@@ -333,6 +321,12 @@ class Trace:
     def divide_ratio(self, first):
         return measure.divide_ratio(self.time, self.tank, self.edges, first, COUNTED)
 
+    def power(self, cycles):
+        """Supply power over the last whole reference cycles of the run."""
+        if self.supply is None or self.edges.size < cycles + 1:
+            raise SimulationError("no supply current or too few reference edges for the power")
+        return measure.average_power(self.time, self.supply, self.corner.vdd, self.edges[-cycles - 1], self.edges[-1])
+
     def pump_current(self):
         return measure.pump_current(self.time, self.pump, self.edges, self.errors, PUMP_FIT_CYCLES)
 
@@ -369,58 +363,66 @@ class Settling:
         return error, pump
 
 
-def main():
-    corner = Corner.from_environment()
+def run(corner, lead, band=None):
+    """Figures of the settling run and the ten-cycle run. lead > 0 starts with fb leading."""
     probes = Probes(corner)
-    band, gain, vctrl = search_band(probes)
+    if band is None:
+        band, gain, vctrl = search_band(probes)
+    else:
+        gain, vctrl = probes.tuning(band)
+        if not 0.4 <= vctrl <= 1.4:
+            raise SimulationError(f"band {band} reaches {TARGET_HZ / 1e9:g} GHz only at vctrl = {vctrl:.3f} V")
     filter_ = measure_filter(corner)
     # the operating point settles the pump trims at the preset vctrl
     nodes = {}
     first_edge = probes.first_edge(band, vctrl, nodes)
-    ref_delay = first_edge + LEAD
+    ref_delay = first_edge + lead
 
     model = loop_parameters(filter_, gain)
-    length, tau = run_length(model, LEAD + EDGE_DELAY)
+    length, tau = run_length(model, abs(lead) + EDGE_DELAY)
     stop = ref_delay + length
-    estimate = probes.seconds_per_second() * stop
+    estimate = TRANSISTOR_CPU_S_PER_US * stop * 1e6
     behavioural = estimate > TRANSISTOR_BUDGET_S
 
-    print(f"band = {band}")
-    print(f"gain_mhz_per_v = {gain / 1e6:.4g}")
-    print(f"vctrl_preset_v = {vctrl:.4f}")
-    for key, value in filter_.items():
-        print(f"filter_{key} = {value:.4g}")
-    print(f"slow_tail_us = {tau * 1e6:.3f}")
-    print(f"run_us = {stop * 1e6:.3f}")
-    print(f"transistor_estimate_cpu_s = {estimate:.0f}")
+    figures = {"band": band, "gain_mhz_per_v": f"{gain / 1e6:.4g}", "vctrl_preset_v": f"{vctrl:.4f}"}
+    figures |= {f"filter_{key}": f"{value:.4g}" for key, value in filter_.items()}
+    figures |= {"slow_tail_us": f"{tau * 1e6:.3f}", "run_us": f"{stop * 1e6:.3f}",
+                "transistor_estimate_cpu_s": f"{estimate:.0f}"}
 
     if behavioural:
         tuning = ((vctrl, TARGET_HZ), gain)
         settling = behavioural_run(corner, "loop_behavioural", tuning, vctrl, first_edge, ref_delay, stop, nodes)
         count = transistor_run(corner, "loop_count", band, vctrl, ref_delay,
                                ref_delay + (COUNTED + 1.5) * PERIOD, nodes)
-        names = {"settling": "behavioural", "count": "transistors", "sign": "transistors"}
+        names = {"settling": "behavioural", "count": "transistors", "sign": "transistors", "power": "transistors"}
     else:
         settling = count = transistor_run(corner, "loop", band, vctrl, ref_delay, stop, nodes)
-        names = {"settling": "transistors", "count": "transistors", "sign": "transistors"}
+        names = {"settling": "transistors", "count": "transistors", "sign": "transistors", "power": "transistors"}
     rule = Settling(settling, tau)
     step_error, pump = rule.step_error(model)
     first_counted = 0 if behavioural else count.edges.size - COUNTED - 1
 
-    for key, value in names.items():
-        print(f"run_{key} = {value}")
-    print(f"run_model_agreement = {names['settling']}")
-    print(f"start_error_ps = {abs(settling.start_error()) * 1e12:.1f}")
-    print(f"start_error_signed_ps = {settling.start_error() * 1e12:.1f}")
-    print(f"phase_error_ps = {rule.phase_error() * 1e12:.2f}")
-    print(f"mean_error_ps = {rule.final_error() * 1e12:.2f}")
-    print(f"settle_drift_ps = {abs(rule.drift) * 1e12:.3f}")
-    print(f"settled = {int(rule.settled)}")
-    print(f"vctrl_final_v = {rule.vctrl():.4f}")
-    print(f"divide_ratio = {count.divide_ratio(first_counted):.3f}")
-    print(f"correction_sign = {count.correction_sign(gain)}")
-    print(f"pump_current_ua = {pump * 1e6:.1f}")
-    print(f"step_error_pct = {step_error:.1f}")
+    figures |= {f"run_{key}": value for key, value in names.items()}
+    figures |= {"run_model_agreement": names["settling"],
+                "start_error_ps": f"{abs(settling.start_error()) * 1e12:.1f}",
+                "start_error_signed_ps": f"{settling.start_error() * 1e12:.1f}",
+                "phase_error_ps": f"{rule.phase_error() * 1e12:.2f}",
+                "mean_error_ps": f"{rule.final_error() * 1e12:.2f}",
+                "settle_drift_ps": f"{abs(rule.drift) * 1e12:.3f}",
+                "settled": int(rule.settled),
+                "vctrl_final_v": f"{rule.vctrl():.4f}",
+                "divide_ratio": f"{count.divide_ratio(first_counted):.3f}",
+                "correction_sign": count.correction_sign(gain),
+                "power_mw": f"{count.power(POWER_CYCLES) * 1e3:.3f}",
+                "pump_current_ua": f"{pump * 1e6:.1f}",
+                "step_error_pct": f"{step_error:.1f}"}
+    return figures
+
+
+def main():
+    corner = Corner.from_environment()
+    for name, value in run(corner, LEAD).items():
+        print(f"{name} = {value}")
     print(f"cpu_s = {cpu_seconds():.1f}")
 
 
