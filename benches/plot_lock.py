@@ -10,8 +10,14 @@ import measure
 
 
 def main(run, output):
-    vectors = measure.read_raw(Path(run) / "loop" / "run.raw")
-    time, ref, fb, vctrl = (vectors[name] for name in ("time", "v(ref)", "v(fb)", "v(xpll.vctrl)"))
+    whole = Path(run) / "loop" / "run.raw"
+    if whole.is_file():
+        vectors, kind = measure.read_raw(whole), "transistors"
+        names = ("time", "v(ref)", "v(fb)", "v(xpll.vctrl)")
+    else:
+        vectors, kind = measure.read_raw(Path(run) / "loop_behavioural" / "run.raw"), "behavioural oscillator and dividers"
+        names = ("time", "v(ref)", "v(fb)", "v(vctrl)")
+    time, ref, fb, vctrl = (vectors[name] for name in names)
     level = (ref.max() + ref.min()) / 2
     edges, errors = measure.phase_errors(time, ref, fb, level)
 
@@ -25,7 +31,7 @@ def main(run, output):
     bottom.set_ylabel("vctrl (V)")
     bottom.set_xlabel("time (us)")
     bottom.grid(True, alpha=0.3)
-    figure.suptitle(f"lock transient on transistors, {Path(run).name}")
+    figure.suptitle(f"lock transient, {kind}, {Path(run).name}")
     figure.tight_layout()
     figure.savefig(output)
 
