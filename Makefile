@@ -24,6 +24,7 @@ plots:
 	mkdir -p doc/plots
 	$(PYTHON) benches/plot_tuning.py $(RUN)/spec/vco/tt doc/plots/tuning_tt.png
 	$(PYTHON) benches/plot_lock.py $(RUN)/spec/loop_tt/tt doc/plots/lock_tt.png
+	$(PYTHON) benches/plot_noise.py $(RUN)/spec/blocks/ss doc/plots/phase_noise_ss.png
 
 CROSSINGS := ss_cold ff_hot_low ss_passives_low ff_passives_high
 CROSSING_BENCHES := vco_swing pump blocks vco
