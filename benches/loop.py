@@ -296,9 +296,13 @@ def behavioural_run(corner, name, tuning, vctrl, fb_start, ref_delay, stop, node
 
 
 def pump_output(vectors, prefix):
-    """Net pump current into vctrl from the drain currents of the two output switches."""
+    """Net pump current into vctrl from the drain currents of the two output switches.
+
+    ngspice gives a conducting pmos a positive id flowing out of its drain, and an nmos a positive
+    id flowing into it, so the source adds to vctrl and the sink takes from it.
+    """
     up, dn = (vectors[f"i(@m.{prefix}{PUMP_SWITCHES[side]}[id])"] for side in ("up", "dn"))
-    return -(up + dn)
+    return up - dn
 
 
 class Trace:

@@ -3,6 +3,9 @@ from simulate import Corner, SimulationError, cpu_seconds, run_bench
 
 # band code from the vco bench at tt
 BAND = {"tt": 13}
+# The reference edge reaches mid-supply about 50 ps after its source starts, so a leading
+# reference needs more lead than fb does for the same start error.
+LEAD = 400e-12
 
 
 def main():
@@ -11,7 +14,7 @@ def main():
         raise SimulationError(f"no preset band at {corner.name}")
 
     # the reference leads, where the loop bench starts with fb leading
-    for name, value in loop.run(corner, -loop.LEAD, BAND[corner.name]).items():
+    for name, value in loop.run(corner, -LEAD, BAND[corner.name]).items():
         print(f"{name} = {value}")
     print(f"cpu_s = {cpu_seconds():.1f}")
 

@@ -122,3 +122,10 @@ def test_transistor_deck_holds_the_whole_top_level(tmp_path):
     assert "vband1 band1_drive 0 1.71" in text and "vband0 band0_drive 0 0" in text
     assert "v(xpll.vctrl)=0.93" in text
     assert f".tran {loop.STEP:.4g} 2e-06 0 {loop.STEP:.4g}" in text
+
+
+def test_pump_output_adds_the_source_and_takes_the_sink():
+    up, dn = np.array([200e-6, 0.0, 200e-6]), np.array([0.0, 190e-6, 190e-6])
+    names = {side: f"i(@m.{loop.PUMP_SWITCHES[side]}[id])" for side in ("up", "dn")}
+    net = loop.pump_output({names["up"]: up, names["dn"]: dn}, "")
+    assert net == pytest.approx([200e-6, -190e-6, 10e-6])
