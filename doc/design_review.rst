@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reviewers who had only the requirements and the plan. Each finding below was shown by a worked case, and the plan was changed before design work started. A second review of the plan later added the cases S1 to S5. The last column names the bench or run that covers the finding. Where that part is not built yet, it says so, and the item stands in signoff/pending.
+The plan was reviewed before any circuit was designed, by reviewers who had only the requirements and the plan. Each finding below was shown by a worked case, and the plan was changed before design work started. A second review of the plan later added the cases S1 to S5, and a review of the first loop on transistors added R1 to R10. Figures in the last column come from one run of .ci/run on a clean clone of commit 5bf7d25 (the CI run) unless another run is named. The last column names the bench or run that covers the finding. Where that part is not built yet, it says so, and the item stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -26,49 +26,99 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - Keeping a bit while the count is above target always lands up to 35 MHz fast, beyond the reach of a 45 MHz band.
      - high
      - Fine range of at least 70 MHz, count of the 200 MHz tap, and a last comparison with the neighbouring band, so the lock point lies within about 13 MHz of vmid.
-     - Not built yet: the band search in slake_ctrl, its logic bench and the model's sweep of the target across a band step.
+     - slake_ctrl and the model's sequencer, and the logic bench: the target swept across a band step in 1 MHz steps with both count phases on the tuning tables of tt, ss and ff, every run locked with vctrl from 0.73 to 1.04 V.
    * - DR4
      - R2 = 36 kohm, C1 = 11 pF, C2 = 0.8 pF leaves 1.2 to 3 MHz and 2 dB within the plan's own spread of gain and pump current.
      - medium-high
      - Gain held to 70 MHz/V within 20 % at the lock point, pump current made as a voltage over res_high_po, and R2 = 20 kohm, C1 = 36 pF, C2 = 1.0 pF.
-     - loop_filter and charge_pump as built. Bandwidth and peaking rows are not built yet (the model).
+     - blocks bench at tt, ss and ff with the gain at the lock point: bandwidth 2.09 to 2.37 MHz and peaking 0.94 to 1.31 dB (model). C1 was lowered to 28 pF to shorten the settling tail (R1), which the model shows keeps 1.45 to 2.59 MHz and at most 1.65 dB over the gain, Icp R2 and MIM spread.
    * - DR5
      - Search, lock windows and failure checks add up to 28 to 34 us from reset, against 30 us.
      - medium
      - 64-cycle windows for the upper bits, lock declared from phase samples, failure taken from the search's own counts, dividers reset on a reference edge.
-     - Not built yet: the bring-up rows of the blocks bench.
+     - blocks bench, lock_time_us from reset to 50 ps held 1 us, band search included: 15.2 to 17.3 us (model). The logic bench reports lock 21.2, 18.5 and 18.5 us after reset on the tt, ss and ff tables. The bring-up rows are not built yet.
    * - DR6
      - A loop whose vctrl sits at a rail stays up to 12.5 MHz off with every count within two of its target, so loss of lock is never flagged.
      - medium
      - Loss of lock detected from up and dn sampled on the falling reference edge, 4 of 16 cycles.
-     - Not built yet: slake_ctrl and its logic bench.
+     - logic bench with the model's vctrl clipped so that the loop sits 1, 5 and 10 MHz short: lost is flagged within 20 us in each case.
    * - DR7
      - Separate VCO transients, a serial sensitivity run and a slow loop would take 20 to 98 minutes on 8 cores.
      - medium
      - Preset detector, tail and filter voltages, vctrl swept inside one run a band, bands run side by side, every bench prints its CPU seconds.
-     - cpu_s printed by the vco, vco_swing and loop_tt benches in the CI log.
+     - cpu_s printed by every bench in the CI log. The pass is over its time budget (see R5 and R7).
    * - S1
      - A manual band that ends 3 MHz short of 3.2 GHz slips a cycle every 10.7 us. Sampled on the falling reference edge, up and dn are both low for about 530 cycles of each slip and the count is within one, so lock is declared on an unlocked clock. The same 5 ns window declares lock before the loop has settled to 50 ps.
      - high
      - Lock detection must flag up or dn pulses more than about 0.5 ns wider than the reset pulse, require 512 clean cycles, and take a fresh in-range count after hold is released.
-     - Not built yet: slake_ctrl. The rule stands in the pending row for slake_ctrl.
+     - slake_ctrl's lock rule, lock_detect, and the logic bench's case of a manual band 3 MHz short at the rail, run for 200 us: lock is never declared.
    * - S2
      - One en output for bias, VCO and pump lets the pump drive vctrl against the hold switch during the band search, which moves the VCO by up to 35 MHz while it is counted.
      - high
      - The top level brings out bias_en, vco_en and pump_en separately, each to its own block. slake_ctrl must keep pump_en low until the search has ended.
-     - circuits/slake_pll.spice. The sequence itself is not built yet (slake_ctrl).
+     - slake_ctrl keeps pump_en low and hold closed until the search has ended, checked through the whole search by the logic bench.
    * - S3
      - With the band code frozen after lock at -40 C, warming to 125 C moves the lock point by the drift of device capacitance, MIM and vvar, and only about 22 MHz of tuning is left for it.
      - medium
      - The drift is measured by finding the band at each temperature end and the tuning voltage that the other end then needs. At tt the case does not hold: band 13, found at either end, needs vctrl 0.83 V at -40 C and 0.99 V at 125 C, which is about 10 MHz of drift against the 90 MHz that the band tunes.
-     - vco bench at tt with temp at -40 and 125 C (signoff sim, outside CI). Not run at ss and ff.
+     - vco bench at tt with temp at -40 and 125 C (signoff sim, outside CI). `make crossings` runs the same comparison at ss and ff (doc/crossings.rst); it has not been run on the present circuits.
    * - S4
      - Noise on the varactor bias modulates the VCO at the full tuning gain. A 20 uA mirror into 60 kohm gives about 400 nV/rtHz, which alone is 1.5 ps rms, and the model would not see it.
      - high
      - The bias block filters vvar (1.2 Mohm and 11 pF, 109 nV/rtHz at 10 kHz and 1.7 nV/rtHz at 1 MHz at tt). The model must take the noise of vvar, of the varactor gate dividers and of the tail references through their VCO sensitivities.
-     - Not built yet: the phase-domain model. The rule stands in the pending row for the jitter row.
+     - blocks bench: the model takes the varactor bias (vvar, the gate-bias amplifier and the gate resistors, from .noise of bias and vco_core together) and the tail references through their measured sensitivities. Jitter 0.73 ps at ss, the varactor bias giving 4.7 % of it (model estimate).
    * - S5
      - Measured at vmid only, the static phase error hides the up and down current difference at 0.4 and 1.4 V, where the PMOS source has little headroom.
      - medium
      - The replica amplifier trims the up and down currents equal at whatever vctrl is. The pump bench must report the worst of vctrl 0.4, 0.9 and 1.4 V.
-     - Block simulations of bias, pfd, charge_pump and loop_filter at tt, ss and ff on nominal models, not kept as benches: static offset from -11 to +16 ps at vctrl 0.4, 0.9 and 1.4 V. Not built yet: the pump bench with fixed-seed mismatch, which must report the worst of the three voltages.
+     - pump bench, worst of vctrl 0.4, 0.9 and 1.4 V over eight mismatch samples a corner: 39.6 at tt, 71.7 at ss and 27.7 at ff ps. The row is not met at ss and stands in signoff/pending.
+   * - R1
+     - The loop figure was read at 1.6 us while the error still moved about 0.5 ps every ten cycles, with a slow tail near 0.6 us from the filter zero at 221 kHz.
+     - high
+     - Each settling run lasts three slow-tail time constants of the model at that corner plus two 20-cycle windows and a margin, and prints settle_drift_ps. C1 was lowered from 36 to 28 pF, which moves the zero to 280 kHz and shortens the tail to at most 0.52 us while bandwidth and peaking stay inside their rows.
+     - loop at tt, ss and ff (fb leading): settle_drift_ps from 0.04 to 0.97 ps, and the model against the run within 4.5 to 7.3 % (model_agreement). loop_tt (reference leading) stopped with an error in the CI run, and its settling run read again gave a drift of 0.22 ps.
+   * - R2
+     - With vco_core attached the varactor gate bias loaded vvar to about 8 kohm, so the 12 kHz filter pole moved to 1.8 MHz and vdd reached the gates almost whole.
+     - medium-high
+     - vvar now drives only the input of a small gate-bias amplifier inside vco_core, whose follower and divider set the two gate levels. Each gate sees one 6 kohm resistor.
+     - blocks bench: the supply transfer at 100 kHz and 1 MHz is 11.8 and 12.2 MHz/V at tt, where the first cut gave about 31 and 27, and 19.9 and 20.6 at ss, so the 10 MHz/V budget is still missed (supply_pushing in signoff/pending). The varactor-bias noise enters the jitter estimate (S4).
+   * - R3
+     - vco_swing ran band 15 only, where the bottom band is the one whose auxiliary tail runs short.
+     - medium
+     - vco_swing runs bands 0, 15 and 31 and reports the worst.
+     - vco_swing at tt, ss and ff and -40, 27 and 125 C: worst 5.88 %.
+   * - R4
+     - The settled offset of the tt loop on nominal models was already 15 to 20 ps before mismatch.
+     - medium
+     - The pump bench separates the offset into current mismatch times the reset pulse, PFD path skew, leakage and a remainder, at three tuning voltages.
+     - pump bench: the worst of eight samples is 39.6 at tt, 71.7 at ss and 27.7 at ff ps. Current mismatch gives at most 4 ps, leakage under 0.01 ps, and the spread comes from the skew of the pfd's minimum-size kit cells and of the pump's steering lines. Not met at ss, listed in signoff/pending.
+   * - R5
+     - Three benches already took 105 CPU minutes and the rest would take the pass past 45 minutes.
+     - medium
+     - Every bench prints cpu_s, the vco bench runs four vctrl levels with shorter dwells, and the settling runs use the specification's two runs.
+     - The CI log. The pass at 5bf7d25 took CI_MINUTES minutes on 8 cores, over its 45-minute aim, and the vco (2,400 CPU-s a corner), vco_swing (800 to 870 CPU-s a run) and pump (134 to 177 CPU-s a sample) benches are over their budgets.
+   * - R6
+     - A settling rule judged from the start holds at the undershoot, where two window means are equal, and a drift rule of 2 ps a window leaves up to 12 ps to come.
+     - high
+     - The rule is judged only after three slow-tail time constants of the model at that corner, and requires the means of the last 20 cycles and of the 20 before to differ by at most 1 ps.
+     - tests/test_measure.py: a two-exponential trace with its undershoot is not judged settled at its extremum and reads within 2 ps of its end value.
+   * - R7
+     - The first CPU budgets left out the faults, the drawn core and the build, and a 2.4 us transistor run alone was 384 to 1,920 CPU-s.
+     - medium-high
+     - loop_tt runs the reference leading and loop runs fb leading, so each sign is run once. A whole transistor settling run of 2.14 us took 7,019 CPU-s at tt, so the settling runs use the oscillator and divider fitted at that corner, with ten reference cycles on transistors. The circuit fault in the amplitude loop is caught by one short swing run.
+     - The CI log (cpu_s of every bench, and the pass time in R5).
+   * - R8
+     - A 64-cycle count can decide a coarse bit either way within one count of the target, leaving the lock point 25 MHz from vmid.
+     - medium-high
+     - The search ends with a walk at 256 cycles over both neighbours, moving while one is nearer.
+     - logic bench: the target passed every coarse code from 4 to 28 at offsets of 5, 13 and 21 MHz in both directions with both count phases, 84 runs at tt, every one locked with vctrl from 0.77 to 1.01 V.
+   * - R9
+     - The coupling capacitors carry vdd to the varactor gates above the gate-bias corner while the wells sit on vctrl, which the filter holds to ground: 40 to 58 MHz/V of pushing.
+     - medium
+     - Not fixed. Returning the gate bias to vdd alone makes it worse, about 55 MHz/V at every frequency. The filter capacitors and the gate bias must share one reference, or the centre tap and the gate bias must come from one quiet rail, which changes loop_filter and the top level.
+     - blocks bench: 30.4 and 31.6 MHz/V at 10 and 100 MHz at tt, over the 10 MHz/V budget (listed in signoff/pending as supply_pushing).
+   * - R10
+     - With vctrl at a rail less than 0.3 MHz off, the error ramps slowly enough that 512 clean cycles pass between wraps, and lock is declared on an unlocked clock.
+     - medium-low
+     - lock_detect sets slip while vctrl lies below 0.35 V or above 1.45 V.
+     - logic bench with the model's vctrl clipped 0.1, 0.2 and 0.3 MHz short and fast and the slip threshold at its slow-corner value: lock is never declared. lock_detect's window sits at 0.35 and 1.45 V at tt, and its upper threshold falls to 1.38 V at ss.

@@ -2,7 +2,7 @@
 
 SLAKE is a 3.2 GHz integer-N charge-pump PLL for SKY130, sold as clock IP for the sampling clock of a data converter on a mixed-signal chip. It runs from one 1.8 V supply (1.71 to 1.89 V) over -40 to 125 C. A 100 MHz reference and a fixed divide ratio of 32 give 3.2 GHz. The oscillator is an NMOS cross-coupled LC VCO whose swing is held by an amplitude loop: a negative peak detector with a replica, an amplifier, and an auxiliary tail source. The loop keeps the tail out of the large-swing regime, where 2f0 tail noise degrades phase noise.
 
-Every analog block is a hand-written SPICE subcircuit on the kit's devices (circuits/), and the whole loop locks on transistors in ngspice.
+Every analog block is a hand-written SPICE subcircuit on the kit's devices (circuits/). The control logic slake_ctrl is synthesisable SystemVerilog (rtl/), and a phase-domain model in Python (model/) gives the loop's transfer functions, its noise and a cycle-by-cycle lock from reset.
 
 ## Block diagram
 
@@ -11,11 +11,14 @@ Every analog block is a hand-written SPICE subcircuit on the kit's devices (circ
    |                                                                        ^
    v         up/dn          vctrl                 tank_p/tank_n             |
  [pfd] ---> [charge_pump] ---> [loop_filter] ---> [vco_core + coil] ---+--> [cml_buffer] -> 100 fF per side
-   ^                             ^ hold, vmid        ^ band[4:0]       |
-   |                             |                   |                 v
+   ^    |                        ^ hold, vmid        ^ band[4:0]       |
+   |    +--> [lock_detect] <-- vctrl                 |                 v
+   |              | slip                             |
    +--- fb 100 MHz <--- [tspc_div8] <--- [cml_to_cmos] <--- [cml_div2] <--- [cml_div2]
                           tap 200 MHz       800 MHz          1.6 GHz        3.2 GHz
  [bias]: beta multiplier, every block's reference current, vmid, vvar, vdet
+ [slake_ctrl] (logic on ref): sequencer, band search on tap, lock from slip, registers;
+              drives band[4:0], hold/holdb, bias_en, vco_en, pump_en, div_rst_n
 ```
 
 | Block | File | Function |
@@ -23,58 +26,111 @@ Every analog block is a hand-written SPICE subcircuit on the kit's devices (circ
 | bias | circuits/bias.spice | reference currents, pump reference as a voltage over res_high_po, vmid, vvar, vdet |
 | pfd | circuits/pfd.spice | tri-state PFD of two kit flip-flops, reset delay above 150 ps |
 | charge_pump | circuits/charge_pump.spice | 200 uA steering pump, replica amplifier holding the dummy node at vctrl |
-| loop_filter | circuits/loop_filter.spice | R2 = 20 kohm, C1 = 36 pF, C2 = 1 pF, hold switch to vmid |
-| vco_core | circuits/vco_core.spice | cross-coupled pair, main and auxiliary tails, AC-coupled varactors, 5-bit MIM bank, amplitude loop |
+| loop_filter | circuits/loop_filter.spice | R2 = 20 kohm, C1 = 28 pF, C2 = 1 pF, hold switch to vmid |
+| lock_detect | circuits/lock_detect.spice | slip for a cycle whose up or dn pulse outlasts the reset pulse by about 0.5 ns, or while vctrl lies outside 0.35 to 1.45 V |
+| vco_core | circuits/vco_core.spice | cross-coupled pair, main and auxiliary tails, AC-coupled varactors with a buffered gate bias, 5-bit MIM bank, amplitude loop |
 | coil | circuits/coil.spice | 2 nH differential pi model, Q of 11 at 3.2 GHz (not a cell) |
 | cml_div2 | circuits/cml_div2.spice | CML divide-by-2, used twice |
 | cml_to_cmos | circuits/cml_to_cmos.spice | 800 MHz CML to CMOS |
 | tspc_div8 | circuits/tspc_div8.spice | three TSPC divide-by-2 stages, 200 MHz tap for the band search |
 | cml_buffer | circuits/cml_buffer.spice | output driver into 100 fF per side |
 | slake_pll | circuits/slake_pll.spice | top level, instances only |
+| slake_ctrl | rtl/slake_ctrl.sv and the modules it instantiates | sequencer, band search, lock and loss of lock, registers |
 
 ## Results
 
-All figures are from transistor-level schematics in ngspice, with no layout extracted, in one run of `bash .ci/run` (which runs `signoff run signoff/slake.toml`) on a clean clone of commit 787008b (an earlier run at 65fc46d gave the same figures).
+The figures come from three kinds of run, and each row says which: schematic simulations of the transistor-level blocks in ngspice (no layout is extracted yet), the model run on parameters that the blocks bench measures at the same corner, and the logic bench. Unless a row names another run, its figure comes from one run of `bash .ci/run` (which runs `signoff run signoff/slake.toml`) on a clean clone of commit 5bf7d25, called the CI run below. That run put the benches in the order of the file and stopped the vco bench at its 40-minute limit after 26 of 32 bands at each corner, so the vco rows come from `signoff sim signoff/slake.toml vco` runs of the same circuits. Corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, res and cap high) and ff (1.89 V, -40 C, res and cap low).
 
-| Row | Limit | Figure | Where | Bench |
-|---|---|---|---|---|
-| Lowest frequency of all bands | at most 3.12 GHz | 3.005 GHz (tt 2.865, ss 2.724) | worst at ff | vco |
-| Highest frequency of all bands | at least 3.28 GHz | 3.392 GHz (tt 3.534, ff 3.669) | worst at ss | vco |
-| Least overlap of adjacent bands | at least 30 % | 64.4 % (tt 75.8, ff 82.5) | worst at ss | vco |
-| Swing error, before and after a 15 % tail step | at most 12 % | 5.9 % | worst at ff, 27 C, of 9 runs (tt, ss, ff at -40, 27, 125 C) | vco_swing |
-| Phase error at the start of the loop run | at least 200 ps | 349.9 ps | tt | loop_tt |
-| Largest phase error over the last 20 reference cycles | at most 50 ps | 12.3 ps (mean 11.7 ps) | tt | loop_tt |
-| Supply power in lock | at most 36 mW | 23.0 mW | tt | loop_tt |
+| Row | Limit | tt | ss | ff | Kind | Run |
+|---|---|---|---|---|---|---|
+| Lowest frequency of all bands | at most 3.12 GHz | 2.864 | 2.724 | VCO_FF_FMIN | schematic | vco bench, signoff sim of the same circuits |
+| Highest frequency of all bands | at least 3.28 GHz | 3.534 | 3.393 | VCO_FF_FMAX | schematic | as above |
+| Least overlap of adjacent bands | at least 30 % | 75.5 | 64.4 | VCO_FF_OVL | schematic | as above |
+| Swing error, worst of bands 0, 15 and 31 at -40, 27 and 125 C | at most 12 % | 2.76 | 5.80 | 5.88 | schematic | CI run, vco_swing |
+| Reference spur, worst of 8 mismatch samples | at most -42 dBc (stretch -45) | -75.3 | -68.5 | -80.2 | schematic | CI run, pump |
+| Static phase error, worst of vctrl 0.4, 0.9, 1.4 V and 8 samples | at most 40 ps | 39.6 | **71.7, not met** | 27.7 | schematic | CI run, pump |
+| Random jitter, 10 kHz to 50 MHz, estimate | at most 1.5 ps at ss (stretch 1.2) | 0.57 | 0.73 | 0.44 | model | CI run, blocks |
+| Closed-loop bandwidth | 1.2 to 3 MHz | 2.22 | 2.09 | 2.37 | model | CI run, blocks |
+| Closed-loop peaking | at most 2 dB | 1.10 | 0.94 | 1.31 | model | CI run, blocks |
+| Lock from reset to 50 ps held 1 us, band search included | at most 30 us | 17.3 | 15.2 | 17.1 | model | CI run, blocks |
+| Start error of the settling run, fb leading | at least 200 ps | 316.6 | 292.8 | 337.9 | stand-in (see below) | CI run, loop |
+| Largest phase error over the last 20 reference cycles | at most 50 ps | 9.4 | 4.2 | 21.0 | stand-in | CI run, loop |
+| VCO cycles a reference cycle over ten cycles | 31.5 to 32.5 | 32.0 | 31.9 | 31.9 | schematic | CI run, loop |
+| Correction of the right sign (1) | 1 | 1 | 1 | 1 | schematic | CI run, loop |
+| Model against the settling run after the phase step | at most 20 % | 4.5 | 7.3 | 4.5 | model and stand-in | CI run, loop |
+| Start error, reference leading | at least 200 ps | not measured | | | stand-in | loop_tt (see below) |
+| Largest phase error over the last 20 cycles, reference leading | at most 50 ps | 7.8 | | | stand-in | CI run, loop_tt waveforms read again |
+| Supply power in lock | at most 36 mW | 23.5 | | | schematic | CI run, loop_tt waveforms read again |
+| Logic bench failures | 0 | 0 | | | logic bench | CI run, logic |
+| Outputs unknown after reset | 0 | 0 | | | Icarus | CI run, logic |
 
-The gain at the 3.2 GHz lock point (vctrl 0.9 V) is 64.7 MHz/V at tt (band 13), 78.9 MHz/V at ss (band 6) and 89.0 MHz/V at ff (band 22), from the same run. Each bench prints its CPU seconds (cpu_s): 1,430 to 1,490 s for the vco bench a corner, 65 to 75 s for each vco_swing run, and 1,056 s for loop_tt. The whole sign-off run took 22 minutes on 8 cores.
+The loop and loop_tt settling runs use an oscillator and dividers fitted to open-loop runs of the whole transistor loop at that corner, with every other block on transistors (the stand-in), because a whole transistor run takes over 30 minutes. The divide ratio, the correction sign and the power come from ten reference cycles of the whole loop on transistors. In the CI run loop_tt stopped with an error: the pump current that it reads from the switch currents had the source's sign reversed. Its waveforms, read again by the corrected code, give the phase error and power above, and a start error of 178.7 ps, under its 200 ps row, because the reference edge reaches mid-supply about 50 ps after its source starts. The reference now leads by 400 ps in place of 250 ps, and loop_tt has not been run since.
 
-The rows of the specification that are not built yet (pump bench, phase-domain model, bring-up code, the loop at every corner, slake_ctrl and its flow) stand in signoff/pending with their reasons.
+Not measured yet: the bring-up rows (the C bring-up code is not written) and the flow rows (slake_ctrl has not been through the OpenROAD flow). Both stand in signoff/pending, with the static phase error at ss.
+
+The blocks bench also gives the figures below (CI run, schematic and model).
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Lock band, gain at the lock point (MHz/V) | 13, 80.7 | 6, 75.4 | 22, 85.4 |
+| Phase margin (degrees, model) | 68.9 | 68.3 | 68.6 |
+| Pump share of the jitter estimate | 73 % | 66 % | 87 % |
+| Supply pushing at 100 kHz, 1 MHz, 10 MHz, 100 MHz (MHz/V, budget 10) | 11.8, 12.2, 30.4, 31.6 | 19.9, 20.6, 16.5, 18.6 | 6.4, 5.6, 38.3, 37.0 |
+| Start-up margin, small-signal loop gain of the least band | 2.21 | 1.51 | 2.98 |
+| PFD reset pulse, lock_detect threshold (ps) | 381, 444 | 533, 592 | 278, 397 |
+
+Each bench prints its CPU seconds (cpu_s). In the CI run they were 2,395 s for the vco bench at tt (signoff sim, since the CI run stopped it at 40 minutes), 800 to 870 s for each vco_swing run, 134 to 177 s for each pump sample, 506 to 604 s for the blocks bench, 2,352 to 2,416 s for the loop bench, and 335 s for the logic bench. The CI run took CI_MINUTES minutes on 8 cores. The pass is over its 45-minute aim (see doc/design_review.rst, R5 and R7).
 
 ![VCO tuning curves at tt](doc/plots/tuning_tt.png)
 
 ![Lock transient at tt](doc/plots/lock_tt.png)
 
-The plots are drawn by benches/plot_tuning.py and benches/plot_lock.py (`make plots`) from the run folders of `signoff run` at commit 50b1542 (tuning) and of `signoff sim signoff/slake.toml loop_tt --corner tt` at commit 5a2e127 (lock), whose figures equal those in the table.
+![Phase noise by source at ss](doc/plots/phase_noise_ss.png)
+
+The plots are drawn by benches/plot_tuning.py, benches/plot_lock.py and benches/plot_noise.py (`make plots`): the tuning curves from the vco bench's signoff sim run at tt, the lock transient from the loop bench's stand-in settling run at tt in the CI run (fb leading), and the phase noise by source from the blocks bench at ss in the CI run (model estimate).
 
 ## Setting up and running
 
-The project needs the `signoff` command, ngspice, the SKY130 PDK under `PDK_ROOT`, GNU make and Python 3 with numpy, scipy, matplotlib and pytest. `.ci/run` installs the Python packages and make on a fresh machine.
+The project needs the `signoff` command, ngspice, Icarus Verilog (iverilog), Yosys, the SKY130 PDK under `PDK_ROOT`, GNU make and Python 3 with numpy, scipy, matplotlib, pytest and cocotb. `.ci/run` installs the Python packages and make on a fresh machine.
 
 ```
 make        # signoff run signoff/slake.toml, then the results table in build/results.md
 make test   # the project's own tests (pytest)
 ```
 
-Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in signoff/pending with its reason. `make plots` redraws the tuning curves and the lock transient from the last run, and `make behavioural` runs the behavioural loop kept for debugging the loop dynamics (benches/loop_behavioural.sp).
+Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in signoff/pending with its reason, and CI prints that list before it runs. `make plots` redraws the tuning curves, the lock transient and the phase noise by source from the last run. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges that the three corners leave out, and writes doc/crossings.rst. `make behavioural` runs the behavioural loop kept for debugging the loop dynamics (benches/loop_behavioural.sp).
+
+## Control logic
+
+After reset slake_ctrl enables the bias, waits 0.5 us, enables the VCO and waits 2.1 us more, so that the search starts after the bias block's vvar bypass has ended. The band search then runs with hold closed and pump_en low. Each bit is set, the VCO is given 16 reference cycles, and the tap is counted over 64 reference cycles for the three upper bits and 256 for the two lower ones. A bit is kept while the VCO is still fast. A closing walk at 256 cycles compares the chosen band with both neighbours and moves to the nearer one until neither is nearer. The dividers are then reset on a reference edge, hold is released and the pump is enabled. Lock is declared after 512 consecutive cycles without slip and a fresh count, taken after hold release, within one of its target. Lock is lost when 4 of 16 cycles slip. A search that ends at code 0 or 31 more than 4 counts on the wrong side is reported as failed, and the pump stays off.
+
+The register map is written once in rtl/slake_registers.toml. rtl/generate_registers.py writes the SystemVerilog package and the C header (firmware/slake_registers.h) from it.
+
+| Address | Register | Fields |
+|---|---|---|
+| 0x0 | CTRL | bit 0 enable (reset 1), bit 1 start (write 1 to restart, reads 0), bit 2 manual band, bit 3 retry on loss |
+| 0x1 | BAND | bits 4:0 manual code (write, reset 16), code in use (read) |
+| 0x2 | STATUS | bit 0 searching, bit 1 done, bit 2 failed, bit 3 locked, bit 4 lost (sticky, write 1 to clear) |
+| 0x3 | WINDOW | bits 3:0 log2 of the fine count window, reset 8, values 6 to 10 |
+| 0x4 | COUNT_LO | bits 7:0 of the last tap count |
+| 0x5 | COUNT_HI | bits 11:8 of the last tap count |
 
 ## Verification
 
-| Bench | Script | Cells | Figures |
+| Bench | Script | What it runs | Figures |
 |---|---|---|---|
-| vco | benches/vco.py | vco_core, cml_div2, cml_buffer, bias | fmin_ghz, fmax_ghz, overlap_min_pct, gain at vmid of every band, cpu_s |
-| vco_swing | benches/vco_swing.py | vco_core, cml_div2, cml_buffer, bias | swing_error_pct before and after a 15 % tail step, hold_v, replica_v, vdd_v, cpu_s |
-| loop_tt | benches/loop_tt.py | every block | start_error_ps, phase_error_ps, power_mw, cpu_s |
+| vco | benches/vco.py | vco_core with bias, first divider and output buffer, every band at four vctrl levels | fmin_ghz, fmax_ghz, overlap_min_pct, the gain of every band, lock_band, cpu_s |
+| vco_swing | benches/vco_swing.py | the same oscillator in bands 0, 15 and 31 with a 15 % step of the main tail reference | swing_error_pct (worst band), hold, replica and vdd, cpu_s |
+| pump | benches/pump.py | pfd, charge_pump, loop_filter, lock_detect and bias with the VCO's wells as load, eight mismatch samples a corner | phase_offset_ps (worst of vctrl 0.4, 0.9 and 1.4 V, with its parts), spur_dbc, vco_gain_mhz_per_v, cpu_s |
+| blocks | benches/blocks.py | every block measured at the corner, then the model on those measurements | bandwidth_mhz, peaking_db, phase_margin_deg, lock_time_us, jitter_rms_ps with each source's share, supply pushing at four frequencies, startup_margin, reset pulse and slip threshold, cpu_s |
+| loop_tt | benches/loop_tt.py | the loop at tt from a phase step with the reference leading | start_error_ps, phase_error_ps, settle_drift_ps, power_mw, the run of each figure, cpu_s |
+| loop | benches/loop.py | the loop at every corner from a phase step with fb leading | start_error_ps, phase_error_ps, settle_drift_ps, divide_ratio, correction_sign, step_error_pct, the run of each figure, cpu_s |
+| logic | benches/logic.py | slake_ctrl in Icarus under cocotb, with the model's loop closed around it | failures, unknown_outputs, cpu_s |
 
-The loop_tt bench first runs the loop open (pump idle) at two tuning voltages to find the vctrl that gives 3.2 GHz in the preset band, then once more to find the first divided edge. The closed-loop run starts from that vctrl with the reference leading by 400 ps, and runs 1.6 us with trap integration at 50 steps a VCO period. Phase error is the time from each rising reference edge to the nearest rising fb edge at the PFD inputs (positive when fb lags).
+The loop benches find their band and vctrl from short open-loop runs of the whole loop, and the first divided edge from a run of the settling deck itself. A settling run lasts three slow-tail time constants of the model at that corner, plus two windows of 20 reference cycles and a margin. It counts as settled when the mean phase error of its last 20 reference cycles and that of the 20 before differ by at most 1 ps (settle_drift_ps). A whole transistor run of 2.14 us took 7,019 CPU-s at tt, over the 30 minutes allowed for one run, so the settling runs use an oscillator and divider fitted to the open-loop runs at that corner with every other block on transistors. Ten reference cycles on transistors alone give the divide ratio, the sign of the correction and the supply power. Each bench prints which run gave each figure (run_settling, run_count, run_sign, run_power). Phase error is the time from each rising reference edge to the nearest rising fb edge at the PFD inputs, positive when fb lags.
 
-ngspice devices are silent in transient, so no figure here is random jitter. Items not met or not built yet are listed in signoff/pending, which every CI run prints.
+The logic bench runs slake_ctrl against the model's loop on the tuning tables of tt, ss and ff (tests/cases/), which benches/tuning_cases.py writes from vco bench runs of commit a1919c3. The vco bench ran out of its time under signoff at that commit, so the decks of the bands it had not finished (bands 21 to 31 at tt, every band at ss and ff) were run with the same deck code and signoff's header of that corner, outside signoff. Its cases are lock from reset at each corner, a target that the bank cannot reach, the target swept across a band step in 1 MHz steps and past every coarse code with both count phases, vctrl held at a rail 1, 5 and 10 MHz short (lost within 20 us), a manual band 3 MHz short and vctrl clipped 0.1 to 0.3 MHz short with the slow-corner slip threshold (never locked), the pump and hold through the search, reset in mid-search, and every register.
+
+Three planted faults stand in signoff/slake.toml, each a patch in tests/faults/ applied to a copy. fault_circuit_model_row builds R2 of one resistor segment, which the peaking row catches. fault_circuit swaps the inputs of the amplitude-loop amplifier, which a short swing run at tt catches (`python3 benches/vco_swing.py --short`), because rerunning the swing row at every corner would take about 1,800 CPU-s. fault_logic stops the clean-cycle count from restarting on a slip, which the logic bench catches.
+
+ngspice devices are silent in transient. The jitter and phase noise figures are estimates of the model, built from the impulse sensitivity function of the VCO and from .noise of each source at its bias point, and no figure here is the jitter of a noiseless run.
