@@ -96,7 +96,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - Three benches already took 105 CPU minutes and the rest would take the pass past 45 minutes.
      - medium
      - Every bench prints cpu_s, the vco bench runs four vctrl levels with shorter dwells, and the settling runs use the specification's two runs.
-     - The CI log. The pass at 5bf7d25 took CI_MINUTES minutes on 8 cores, over its 45-minute aim, and the vco (2,400 CPU-s a corner), vco_swing (800 to 870 CPU-s a run) and pump (134 to 177 CPU-s a sample) benches are over their budgets.
+     - The CI log. The pass at 5bf7d25 took 84 minutes on 8 cores, over its 45-minute aim, and the vco (2,400 CPU-s a corner), vco_swing (800 to 870 CPU-s a run) and pump (134 to 177 CPU-s a sample) benches are over their budgets.
    * - R6
      - A settling rule judged from the start holds at the undershoot, where two window means are equal, and a drift rule of 2 ps a window leaves up to 12 ps to come.
      - high

@@ -39,13 +39,13 @@ Every analog block is a hand-written SPICE subcircuit on the kit's devices (circ
 
 ## Results
 
-The figures come from three kinds of run, and each row says which: schematic simulations of the transistor-level blocks in ngspice (no layout is extracted yet), the model run on parameters that the blocks bench measures at the same corner, and the logic bench. Unless a row names another run, its figure comes from one run of `bash .ci/run` (which runs `signoff run signoff/slake.toml`) on a clean clone of commit 5bf7d25, called the CI run below. That run put the benches in the order of the file and stopped the vco bench at its 40-minute limit after 26 of 32 bands at each corner, so the vco rows come from `signoff sim signoff/slake.toml vco` runs of the same circuits. Corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, res and cap high) and ff (1.89 V, -40 C, res and cap low).
+The figures come from three kinds of run, and each row says which: schematic simulations of the transistor-level blocks in ngspice (no layout is extracted yet), the model run on parameters that the blocks bench measures at the same corner, and the logic bench. Unless a row names another run, its figure comes from one run of `bash .ci/run` (which runs `signoff run signoff/slake.toml`) on a clean clone of commit 5bf7d25, called the CI run below. That run ended SIGNOFF FAIL for two reasons, both mended since: it stopped the vco bench at its 40-minute limit after 26 of 32 bands at each corner, and loop_tt stopped with an error (below). The vco rows therefore come from `signoff sim signoff/slake.toml vco` runs of the same circuits at each corner, and the vco bench's limit is now 90 minutes. Its three planted faults were all caught. Corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, res and cap high) and ff (1.89 V, -40 C, res and cap low).
 
 | Row | Limit | tt | ss | ff | Kind | Run |
 |---|---|---|---|---|---|---|
-| Lowest frequency of all bands | at most 3.12 GHz | 2.864 | 2.724 | VCO_FF_FMIN | schematic | vco bench, signoff sim of the same circuits |
-| Highest frequency of all bands | at least 3.28 GHz | 3.534 | 3.393 | VCO_FF_FMAX | schematic | as above |
-| Least overlap of adjacent bands | at least 30 % | 75.5 | 64.4 | VCO_FF_OVL | schematic | as above |
+| Lowest frequency of all bands | at most 3.12 GHz | 2.864 | 2.724 | 3.006 | schematic | vco bench, signoff sim of the same circuits |
+| Highest frequency of all bands | at least 3.28 GHz | 3.534 | 3.393 | 3.669 | schematic | as above |
+| Least overlap of adjacent bands | at least 30 % | 75.5 | 64.4 | 82.0 | schematic | as above |
 | Swing error, worst of bands 0, 15 and 31 at -40, 27 and 125 C | at most 12 % | 2.76 | 5.80 | 5.88 | schematic | CI run, vco_swing |
 | Reference spur, worst of 8 mismatch samples | at most -42 dBc (stretch -45) | -75.3 | -68.5 | -80.2 | schematic | CI run, pump |
 | Static phase error, worst of vctrl 0.4, 0.9, 1.4 V and 8 samples | at most 40 ps | 39.6 | **71.7, not met** | 27.7 | schematic | CI run, pump |
@@ -79,7 +79,7 @@ The blocks bench also gives the figures below (CI run, schematic and model).
 | Start-up margin, small-signal loop gain of the least band | 2.21 | 1.51 | 2.98 |
 | PFD reset pulse, lock_detect threshold (ps) | 381, 444 | 533, 592 | 278, 397 |
 
-Each bench prints its CPU seconds (cpu_s). In the CI run they were 2,395 s for the vco bench at tt (signoff sim, since the CI run stopped it at 40 minutes), 800 to 870 s for each vco_swing run, 134 to 177 s for each pump sample, 506 to 604 s for the blocks bench, 2,352 to 2,416 s for the loop bench, and 335 s for the logic bench. The CI run took CI_MINUTES minutes on 8 cores. The pass is over its 45-minute aim (see doc/design_review.rst, R5 and R7).
+Each bench prints its CPU seconds (cpu_s). In the CI run they were 2,395 s for the vco bench at tt (signoff sim, since the CI run stopped it at 40 minutes), 800 to 870 s for each vco_swing run, 134 to 177 s for each pump sample, 506 to 604 s for the blocks bench, 2,352 to 2,416 s for the loop bench, and 335 s for the logic bench. The CI run took 84 minutes on 8 cores. The pass is over its 45-minute aim (see doc/design_review.rst, R5 and R7).
 
 ![VCO tuning curves at tt](doc/plots/tuning_tt.png)
 
