@@ -76,7 +76,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - The loop figure was read at 1.6 us while the error still moved about 0.5 ps every ten cycles, with a slow tail near 0.6 us from the filter zero at 221 kHz.
      - high
      - Each settling run lasts three slow-tail time constants of the model at that corner plus two 20-cycle windows and a margin, and prints settle_drift_ps. C1 was lowered from 36 to 28 pF, which moves the zero to 280 kHz and shortens the tail to at most 0.52 us while bandwidth and peaking stay inside their rows.
-     - loop at tt, ss and ff (fb leading): settle_drift_ps from 0.04 to 0.97 ps, and the model against the run within 4.5 to 7.3 % (model_agreement). loop_tt (reference leading) stopped with an error in the CI run, and its settling run read again gave a drift of 0.22 ps.
+     - loop at tt, ss and ff (fb leading): settle_drift_ps from 0.04 to 0.97 ps, and the model against the run within 4.5 to 7.3 % (model_agreement). loop_tt (reference leading) stopped with an error in the CI run. Run alone at commit 6604e0c it gave a drift of 0.35 ps and a model agreement of 19.3 %.
    * - R2
      - With vco_core attached the varactor gate bias loaded vvar to about 8 kohm, so the 12 kHz filter pole moved to 1.8 MHz and vdd reached the gates almost whole.
      - medium-high

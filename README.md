@@ -58,13 +58,13 @@ The figures come from three kinds of run, and each row says which: schematic sim
 | VCO cycles a reference cycle over ten cycles | 31.5 to 32.5 | 32.0 | 31.9 | 31.9 | schematic | CI run, loop |
 | Correction of the right sign (1) | 1 | 1 | 1 | 1 | schematic | CI run, loop |
 | Model against the settling run after the phase step | at most 20 % | 4.5 | 7.3 | 4.5 | model and stand-in | CI run, loop |
-| Start error, reference leading | at least 200 ps | not measured | | | stand-in | loop_tt (see below) |
-| Largest phase error over the last 20 cycles, reference leading | at most 50 ps | 7.8 | | | stand-in | CI run, loop_tt waveforms read again |
-| Supply power in lock | at most 36 mW | 23.5 | | | schematic | CI run, loop_tt waveforms read again |
+| Start error, reference leading | at least 200 ps | 334.3 | | | stand-in | loop_tt, signoff sim at 6604e0c |
+| Largest phase error over the last 20 cycles, reference leading | at most 50 ps | 7.7 | | | stand-in | loop_tt, signoff sim at 6604e0c |
+| Supply power in lock | at most 36 mW | 23.5 | | | schematic | loop_tt, signoff sim at 6604e0c |
 | Logic bench failures | 0 | 0 | | | logic bench | CI run, logic |
 | Outputs unknown after reset | 0 | 0 | | | Icarus | CI run, logic |
 
-The loop and loop_tt settling runs use an oscillator and dividers fitted to open-loop runs of the whole transistor loop at that corner, with every other block on transistors (the stand-in), because a whole transistor run takes over 30 minutes. The divide ratio, the correction sign and the power come from ten reference cycles of the whole loop on transistors. In the CI run loop_tt stopped with an error: the pump current that it reads from the switch currents had the source's sign reversed. Its waveforms, read again by the corrected code, give the phase error and power above, and a start error of 178.7 ps, under its 200 ps row, because the reference edge reaches mid-supply about 50 ps after its source starts. The reference now leads by 400 ps in place of 250 ps, and loop_tt has not been run since.
+The loop and loop_tt settling runs use an oscillator and dividers fitted to open-loop runs of the whole transistor loop at that corner, with every other block on transistors (the stand-in), because a whole transistor run takes over 30 minutes. The divide ratio, the correction sign and the power come from ten reference cycles of the whole loop on transistors. In the CI run loop_tt stopped with an error: the pump current that it reads from the switch currents had the source's sign reversed. Its waveforms, read again by the corrected code, give the phase error and power above, and a start error of 178.7 ps, under its 200 ps row, because the reference edge reaches mid-supply about 50 ps after its source starts. The reference now leads by 400 ps in place of 250 ps. loop_tt was then run alone by `signoff sim signoff/slake.toml loop_tt --corner tt` at commit 6604e0c, which gave the three loop_tt rows above (start 334.3 ps, settle_drift_ps 0.35, 1,151 CPU-s). Its model agreement with the reference leading was 19.3 %, against 4.5 % with fb leading in the loop bench, and the difference has not been looked into.
 
 Not measured yet: the bring-up rows (the C bring-up code is not written) and the flow rows (slake_ctrl has not been through the OpenROAD flow). Both stand in signoff/pending, with the static phase error at ss.
 
