@@ -416,7 +416,7 @@ def varactor_split(run, gain):
     """
     found, gates = {}, {}
     for name in ("base", "vctrl", "gate", "supply"):
-        rows = bm.read_raw(run / f"{name}.raw")
+        rows = measure.read_raw(run / f"{name}.raw")
         found[name] = bm.resonance(rows["frequency"].real, rows["yr"].real + 1j * rows["yi"].real)[0]
         if name != "vctrl":
             levels = bm.values_file(run / f"{name}.txt", [f"v({node})" for node in GATES])
@@ -435,7 +435,7 @@ def varactor_split(run, gain):
 
 
 def noise_low(run, name):
-    vectors = bm.read_raw(run / name)
+    vectors = measure.read_raw(run / name)
     return vectors["frequency"], vectors["onoise_spectrum"] ** 2
 
 
@@ -446,9 +446,9 @@ def vco_noise(corner, run, points, gamma_points, q_max, conductance):
     for index in range(len(points)):
         currents = bm.values_file(run / f"op{index:02d}.txt", ["i(vtank_p)", "i(vtank_n)"])
         tail_sign = np.sign(currents["i(vtank_p)"] - currents["i(vtank_n)"]) or 1.0
-        low = bm.device_noise(bm.read_raw(run / f"low{index:02d}.raw"))
-        high = bm.device_noise(bm.read_raw(run / f"high{index:02d}.raw"))
-        frequency = bm.read_raw(run / f"low{index:02d}.raw")["frequency"]
+        low = bm.device_noise(measure.read_raw(run / f"low{index:02d}.raw"))
+        high = bm.device_noise(measure.read_raw(run / f"high{index:02d}.raw"))
+        frequency = measure.read_raw(run / f"low{index:02d}.raw")["frequency"]
         white_column = int(np.argmin(np.abs(frequency - WHITE_HZ)))
         for name, density in low.items():
             group, sign = vco_group(name, tail_sign)
@@ -534,7 +534,7 @@ def main():
     tuning.to_csv(folder / "tuning.csv")
 
     # impulse sensitivity
-    coil = bm.read_raw(runs["coil"] / "coil.raw")
+    coil = measure.read_raw(runs["coil"] / "coil.raw")
     time, tank_p, tank_n, amp_out = measure.read_wrdata(runs["kicks"] / "tank.txt", 3)
     difference = tank_p - tank_n
     kicks = kick_times(1 / TARGET_HZ)
@@ -559,7 +559,7 @@ def main():
              "supply": supply_deck(corner, lock_band, vctrl_guess, upper, lower)}
     runs |= run_decks(decks, folder, WORKERS)
     vvar_frequency, vvar_density = noise_low(runs["supply"], "vvar_noise.raw")
-    rows = bm.read_raw(runs["supply"] / "pushing.raw")
+    rows = measure.read_raw(runs["supply"] / "pushing.raw")
     pushing = {name: abs(rows["push"][np.argmin(np.abs(rows["frequency"].real / frequency - 1))] * 1e6 + direct)
                for name, frequency in PUSHING_HZ.items()}
 
@@ -571,7 +571,7 @@ def main():
 
     # pump, filter, dividers
     pump = pump_figures(runs["pump"], vdd)
-    filter_rows = bm.read_raw(runs["filter"] / "filter.raw")
+    filter_rows = measure.read_raw(runs["filter"] / "filter.raw")
     r2, c1, c2 = bm.filter_values(filter_rows["frequency"].real,
                                   1 / (filter_rows["yr"].real + 1j * filter_rows["yi"].real))
     pump_frequency, pump_density = noise_low(runs["pump_noise"], "pump_noise.raw")
@@ -585,8 +585,8 @@ def main():
     # start-up margin
     margins = []
     for index, band in enumerate(sorted({0, lock_band, BANDS - 1})):
-        on = bm.read_raw(runs["startup"] / f"on{index}.raw")
-        off = bm.read_raw(runs["startup"] / f"off{index}.raw")
+        on = measure.read_raw(runs["startup"] / f"on{index}.raw")
+        off = measure.read_raw(runs["startup"] / f"off{index}.raw")
         margin, _ = bm.startup_margin(on["frequency"].real, on["yr"].real + 1j * on["yi"].real,
                                       off["yr"].real + 1j * off["yi"].real)
         margins.append((margin, band))

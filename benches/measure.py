@@ -91,19 +91,21 @@ def phase_errors(time, ref, fb, level):
 
 
 def read_raw(path):
-    """The vectors of an ngspice binary raw file of real values, by name."""
+    """Vectors of the first plot of an ngspice raw file, ascii or binary, real or complex, by name."""
     try:
         data = open(path, "rb").read()
     except OSError as error:
-        raise ValueError(f"{path}: {error}") from None
-    marker = data.find(b"Binary:\n")
+        raise ValueError(f"{path}: {error.strerror}") from None
+    binary = data.find(b"Binary:\n")
+    ascii_start = data.find(b"Values:\n")
+    marker = binary if binary >= 0 else ascii_start
     if marker < 0:
-        raise ValueError(f"{path}: no binary section")
+        raise ValueError(f"{path}: no values section")
     header = data[:marker].decode(errors="replace").splitlines()
     fields, names = {}, []
     for number, line in enumerate(header):
         if line.startswith("Variables:"):
-            names = [row.split()[1] for row in header[number + 1:] if row.strip()]
+            names = [row.split()[1] for row in header[number + 1:] if len(row.split()) >= 2]
             break
         key, _, value = line.partition(":")
         fields[key.strip()] = value.strip()
@@ -111,17 +113,37 @@ def read_raw(path):
         count, points = int(fields["No. Variables"]), int(fields["No. Points"])
     except (KeyError, ValueError):
         raise ValueError(f"{path}: no variable or point count") from None
-    if fields.get("Flags", "") != "real" or len(names) != count or count < 2:
-        raise ValueError(f"{path}: expected {count} real variables, found {names}")
-    body = data[marker + len(b"Binary:\n"):]
-    if points < 2 or len(body) != 8 * count * points:
-        raise ValueError(f"{path}: {len(body)} bytes for {points} points of {count} variables")
-    table = np.frombuffer(body, dtype="<f8").reshape(points, count)
+    flags = fields.get("Flags", "")
+    if flags not in ("real", "complex") or len(names) != count or points < 1:
+        raise ValueError(f"{path}: expected {count} real or complex variables, found {len(names)} ({flags})")
+    width = 2 if flags == "complex" else 1
+    if binary >= 0:
+        body = data[binary + len(b"Binary:\n"):]
+        if len(body) < 8 * width * count * points:
+            raise ValueError(f"{path}: {len(body)} bytes for {points} points of {count} variables")
+        numbers = np.frombuffer(body[:8 * width * count * points], dtype="<f8")
+    else:
+        try:
+            numbers = np.array([float(part) for line in data[ascii_start + 8:].decode().splitlines() if line.strip()
+                                for part in line.split()[-1].split(",")])
+        except ValueError as error:
+            raise ValueError(f"{path}: {error}") from None
+        numbers = numbers[:width * count * points]
+        if numbers.size < width * count * points:
+            raise ValueError(f"{path}: {numbers.size} values for {points} points of {count} variables")
+    table = numbers.reshape(points, count, width)
+    table = table[..., 0] + 1j * table[..., 1] if width == 2 else table[..., 0]
     if not np.all(np.isfinite(table)):
         raise ValueError(f"{path}: values that are not finite")
-    if np.any(np.diff(table[:, 0]) < 0):
+    if names[0] == "time" and np.any(np.diff(table[:, 0].real) < 0):
         raise ValueError(f"{path}: time runs backwards")
-    return {name: table[:, index].copy() for index, name in enumerate(names)}
+    vectors = {}
+    for index, name in enumerate(names):
+        vectors[name] = table[:, index].copy()
+        # a vector made by let keeps the type of its source, so ngspice may write yr as i(yr)
+        if name[:2] in ("v(", "i(") and name.endswith(")"):
+            vectors.setdefault(name[2:-1], vectors[name])
+    return vectors
 
 
 def _errors(edges, errors):

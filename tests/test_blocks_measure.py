@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 import blocks_measure as bm
+import measure
 
 
 def bank(bands, intercept=9.0e-20, slope=6.0e-22):
@@ -218,7 +219,7 @@ def test_read_raw_binary_and_ascii(tmp_path):
     ascii_file = tmp_path / "ascii.raw"
     ascii_file.write_text(raw_header(names, 2) + "Values:\n 0\t1e3\n\t2e-9\n 1\t1e4\n\t1e-9\n")
     for path in (binary, ascii_file):
-        vectors = bm.read_raw(path)
+        vectors = measure.read_raw(path)
         assert vectors["frequency"] == pytest.approx([1e3, 1e4])
         assert vectors["onoise_spectrum"] == pytest.approx([2e-9, 1e-9])
 
@@ -227,9 +228,9 @@ def test_read_raw_fails_on_a_short_or_missing_file(tmp_path):
     path = tmp_path / "short.raw"
     path.write_bytes(raw_header(["frequency", "x"], 2).encode() + b"Binary:\n" + struct.pack("<3d", 1, 2, 3))
     with pytest.raises(ValueError):
-        bm.read_raw(path)
+        measure.read_raw(path)
     with pytest.raises(ValueError):
-        bm.read_raw(tmp_path / "none.raw")
+        measure.read_raw(tmp_path / "none.raw")
 
 
 def test_device_noise_keeps_totals_only():
