@@ -32,11 +32,6 @@ MARGIN_CYCLES = 10
 PUMP_NOMINAL_A = 200e-6
 PUMP_FIT_CYCLES = 12
 POWER_CYCLES = 5
-# A whole transistor run above this many CPU seconds is replaced by the two stand-in runs. The
-# cost of a whole run is taken from the loop_tt run at tt (7,019 CPU-s for 2.14 us) rather than
-# from the probes, whose CPU time moves with the load of the machine.
-TRANSISTOR_BUDGET_S = 1800
-TRANSISTOR_CPU_S_PER_US = 3300
 
 PUMP_SWITCHES = {"up": "xpump.xsw_up.msky130_fd_pr__pfet_01v8_lvt", "dn": "xpump.xsw_dn.msky130_fd_pr__nfet_01v8"}
 
@@ -385,26 +380,20 @@ def run(corner, lead, band=None):
     model = loop_parameters(filter_, gain)
     length, tau = run_length(model, abs(lead) + EDGE_DELAY)
     stop = ref_delay + length
-    estimate = TRANSISTOR_CPU_S_PER_US * stop * 1e6
-    behavioural = estimate > TRANSISTOR_BUDGET_S
 
     figures = {"band": band, "gain_mhz_per_v": f"{gain / 1e6:.4g}", "vctrl_preset_v": f"{vctrl:.4f}"}
     figures |= {f"filter_{key}": f"{value:.4g}" for key, value in filter_.items()}
-    figures |= {"slow_tail_us": f"{tau * 1e6:.3f}", "run_us": f"{stop * 1e6:.3f}",
-                "transistor_estimate_cpu_s": f"{estimate:.0f}"}
+    figures |= {"slow_tail_us": f"{tau * 1e6:.3f}", "run_us": f"{stop * 1e6:.3f}"}
 
-    if behavioural:
-        tuning = ((vctrl, TARGET_HZ), gain)
-        settling = behavioural_run(corner, "loop_behavioural", tuning, vctrl, first_edge, ref_delay, stop, nodes)
-        count = transistor_run(corner, "loop_count", band, vctrl, ref_delay,
-                               ref_delay + (COUNTED + 1.5) * PERIOD, nodes)
-        names = {"settling": "behavioural", "count": "transistors", "sign": "transistors", "power": "transistors"}
-    else:
-        settling = count = transistor_run(corner, "loop", band, vctrl, ref_delay, stop, nodes)
-        names = {"settling": "transistors", "count": "transistors", "sign": "transistors", "power": "transistors"}
+    # A whole transistor settling run of 2.14 us took 7,019 CPU-s at tt, over the 30 minutes allowed
+    # a run, so the settling run has the fitted oscillator and dividers at every corner, and ten
+    # reference cycles of the whole loop on transistors give the count, the sign and the power.
+    tuning = ((vctrl, TARGET_HZ), gain)
+    settling = behavioural_run(corner, "loop_behavioural", tuning, vctrl, first_edge, ref_delay, stop, nodes)
+    count = transistor_run(corner, "loop_count", band, vctrl, ref_delay, ref_delay + (COUNTED + 1.5) * PERIOD, nodes)
+    names = {"settling": "behavioural", "count": "transistors", "sign": "transistors", "power": "transistors"}
     rule = Settling(settling, tau)
     step_error, pump = rule.step_error(model)
-    first_counted = 0 if behavioural else count.edges.size - COUNTED - 1
 
     figures |= {f"run_{key}": value for key, value in names.items()}
     figures |= {"run_model_agreement": names["settling"],
@@ -415,7 +404,7 @@ def run(corner, lead, band=None):
                 "settle_drift_ps": f"{abs(rule.drift) * 1e12:.3f}",
                 "settled": int(rule.settled),
                 "vctrl_final_v": f"{rule.vctrl():.4f}",
-                "divide_ratio": f"{count.divide_ratio(first_counted):.3f}",
+                "divide_ratio": f"{count.divide_ratio(0):.3f}",
                 "correction_sign": count.correction_sign(gain),
                 "power_mw": f"{count.power(POWER_CYCLES) * 1e3:.3f}",
                 "pump_current_ua": f"{pump * 1e6:.1f}",
