@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/slake.toml
 RUN := build/signoff/slake
 
-.PHONY: all signoff results test behavioural plots crossings clean
+.PHONY: all signoff results test behavioural plots crossings crossing-runs clean
 
 all: signoff results
 
@@ -28,21 +28,42 @@ plots:
 
 CROSSINGS := ss_cold ff_hot_low ss_passives_low ff_passives_high
 CROSSING_BENCHES := vco_swing pump blocks vco
+CROSSING_RUNS := $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(bench)-$(corner)/finished))
+DRIFT_RUNS := $(foreach run,ss_hot ff_cold ff_hot,build/band_drift/$(run)/finished)
+# four runs side by side, each with its own two ngspice processes
+CROSSING_JOBS ?= 4
 
 crossings:
-	rm -rf build/crossings build/band_drift
-	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
-	  signoff sim benches/crossings.toml $$bench --corner $$corner --samples 1 --out build/crossings/$$bench-$$corner || exit 1; \
-	done; done
-	signoff sim signoff/slake.toml vco --corner ss --out build/band_drift/ss_hot
-	signoff sim signoff/slake.toml vco --corner ff --out build/band_drift/ff_cold
-	signoff sim signoff/slake.toml vco --corner ff --at temp=125 --out build/band_drift/ff_hot
+	rm -rf build/crossings build/crossing_logs build/band_drift
+	$(MAKE) -j$(CROSSING_JOBS) crossing-runs
 	$(PYTHON) benches/band_drift.py $$(find build/crossings/vco-ss_cold -name tuning.csv) \
 	  $$(find build/band_drift/ss_hot -name tuning.csv) > build/band_drift/ss.txt
 	$(PYTHON) benches/band_drift.py $$(find build/band_drift/ff_cold -name tuning.csv) \
 	  $$(find build/band_drift/ff_hot -name tuning.csv) > build/band_drift/ff.txt
 	$(PYTHON) benches/crossings_table.py build/crossings $$(git rev-parse --short HEAD) \
 	  --drift ss=build/band_drift/ss.txt --drift ff=build/band_drift/ff.txt > doc/crossings.rst
+
+crossing-runs: $(CROSSING_RUNS) $(DRIFT_RUNS)
+
+# a run that stops is kept with its last lines, so that the page lists it
+build/crossings/%/finished:
+	mkdir -p build/crossing_logs
+	signoff sim benches/crossings.toml $(word 1,$(subst -, ,$*)) --corner $(word 2,$(subst -, ,$*)) \
+	  --samples 1 --out build/crossings/$* > build/crossing_logs/$*.log 2>&1 \
+	  || { mkdir -p build/crossings/$*; tail -5 build/crossing_logs/$*.log > build/crossings/$*/stopped; }
+	touch $@
+
+build/band_drift/ss_hot/finished:
+	signoff sim signoff/slake.toml vco --corner ss --out build/band_drift/ss_hot
+	touch $@
+
+build/band_drift/ff_cold/finished:
+	signoff sim signoff/slake.toml vco --corner ff --out build/band_drift/ff_cold
+	touch $@
+
+build/band_drift/ff_hot/finished:
+	signoff sim signoff/slake.toml vco --corner ff --at temp=125 --out build/band_drift/ff_hot
+	touch $@
 
 clean:
 	rm -rf build

@@ -28,6 +28,15 @@ def read_table(path):
     return rows
 
 
+def stopped_row(path):
+    """A run that exited with an error, listed with the last line of its log."""
+    lines = [line.strip() for line in Path(path).read_text().splitlines() if line.strip()]
+    if not lines:
+        raise ValueError(f"{path}: a stopped run without the lines of its log")
+    return {"Row": "the bench stopped", "Limit": "", "Worst": "", "Unit": "", "Where": "", "Least": "",
+            "Greatest": "", "Status": f"did not finish: {lines[-1]}"}
+
+
 def runs(folder):
     """(bench, crossing, rows) for every run folder named BENCH-CROSSING."""
     found = []
@@ -38,9 +47,13 @@ def runs(folder):
         if crossing not in CROSSINGS:
             raise ValueError(f"{run}: not a crossing run folder")
         table = run / "spec" / "table.md"
-        if not table.is_file():
+        stopped = run / "stopped"
+        if table.is_file():
+            found.append((bench, crossing, read_table(table)))
+        elif stopped.is_file():
+            found.append((bench, crossing, [stopped_row(stopped)]))
+        else:
             raise ValueError(f"{run}: no spec/table.md, so the run did not finish")
-        found.append((bench, crossing, read_table(table)))
     if not found:
         raise ValueError(f"{folder}: no crossing runs")
     return found

@@ -31,6 +31,21 @@ def test_a_run_without_its_table_fails(tmp_path):
         crossings_table.runs(tmp_path)
 
 
+def test_a_stopped_run_is_listed_with_its_last_line(tmp_path):
+    (tmp_path / "pump-ff_hot_low").mkdir()
+    (tmp_path / "pump-ff_hot_low" / "stopped").write_text("starting\nSimulationError: timestep too small\n")
+    [(bench, crossing, [row])] = crossings_table.runs(tmp_path)
+    assert (bench, crossing) == ("pump", "ff_hot_low")
+    assert row["Status"] == "did not finish: SimulationError: timestep too small"
+
+
+def test_a_stopped_run_without_its_log_fails(tmp_path):
+    (tmp_path / "pump-ff_hot_low").mkdir()
+    (tmp_path / "pump-ff_hot_low" / "stopped").write_text("\n")
+    with pytest.raises(ValueError, match="without the lines"):
+        crossings_table.runs(tmp_path)
+
+
 def test_a_garbled_table_fails(tmp_path):
     write_run(tmp_path, "pump-ff_hot_low", TABLE.replace("| Status |", "| State |"))
     with pytest.raises(ValueError, match="header"):
