@@ -11,6 +11,8 @@ PERIOD = 1 / REFERENCE_HZ
 FIRST_EDGE = 5e-9
 EDGE = 100e-12
 WINDOW_LEAD = 3e-9
+# At ss a 30 ps step moved the offset by 2 ps against 10 ps, and 15 ps agrees with 10 ps.
+MAX_STEP = 15e-12
 # fb offset of each reference cycle, positive when fb lags
 OFFSETS = (60e-12, -60e-12)
 LEVELS = (0.4, 0.9, 1.4)
@@ -20,10 +22,18 @@ WORKERS = 2
 # lock-point band of the vco bench's tuning table at each corner
 BAND = {"tt": 13, "ss": 6, "ff": 22}
 GAIN_VCTRL = (0.8, 1.0)
-# the swing overshoots for some 40 ns after the start, so the first level dwells longer
-GAIN_DWELL = (50e-9, 25e-9)
+GAIN_DWELL = (20e-9, 25e-9)
 GAIN_WINDOW = 10e-9
-GAIN_STEP = 1 / 3.8e9 / 50
+# 50 steps a cycle at 3.3 GHz, above the lock band at both tuning levels
+GAIN_STEP = 1 / 3.3e9 / 50
+
+# Amplitude-loop state of the lock band as this deck settles at each corner. The detector hold
+# node must be preset too, since from its zero-swing level the swing overshoots for some 40 ns.
+GAIN_PRESET = {
+    "tt": {"amp_out": 1.08, "tail": 0.90, "hold": 1.33},
+    "ss": {"amp_out": 1.01, "tail": 0.77, "hold": 1.34},
+    "ff": {"amp_out": 1.20, "tail": 1.03, "hold": 1.30},
+}
 
 REPORT_LINE = re.compile(r"^(pump_\w+)\s*=\s*(\S+)", re.M)
 
@@ -109,7 +119,7 @@ def pump_deck(corner, vctrl):
                 f"alter vforce{dn} dc = {vdd:g}", f"alter vforce{dnb} dc = 0", "op",
                 "let pump_dn_a = -i(vpump)", "print pump_dn_a"]
     lines += ["", ".option method=trap", f".save {saved} i(vload) v(vctrl) v(xpump.trim_n) v(xpump.trim_p)",
-              f".tran 5p {stop_time():.6g} 0 30p", ".control"] + control + [".endc", ".end"]
+              f".tran 5p {stop_time():.6g} 0 {MAX_STEP:.3g}", ".control"] + control + [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -122,7 +132,9 @@ def gain_deck(corner):
     points = [(0.0, GAIN_VCTRL[0]), (ends[0], GAIN_VCTRL[0]), (ends[0] + 0.2e-9, GAIN_VCTRL[1])]
     tuning = "pwl(" + " ".join(f"{time:.4g} {level:g}" for time, level in points) + ")"
     lines = [f"* vco gain {corner.name}", corner.prelude().rstrip(), ""]
-    lines += vco.oscillator(corner, BAND[corner.name], tuning) + [nodeset(corner)]
+    oscillator = [line for line in vco.oscillator(corner, BAND[corner.name], tuning) if not line.startswith(".ic ")]
+    preset = GAIN_PRESET[corner.name]
+    lines += oscillator + [".ic " + " ".join(f"v(xvco.{node})={value:g}" for node, value in preset.items()), nodeset(corner)]
     lines += [".option method=trap", ".save v(tank_p) v(tank_n)", f".tran {GAIN_STEP:.4g} {ends[-1]:.4g} 0 {GAIN_STEP:.4g}",
               ".control", "run", "wrdata tank.txt v(tank_p) v(tank_n)", ".endc", ".end"]
     return "\n".join(lines) + "\n"

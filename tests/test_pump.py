@@ -208,3 +208,35 @@ def test_vco_gain_of_a_stopped_oscillator_fails(tmp_path):
     np.savetxt(tmp_path / "tank.txt", np.column_stack([time, np.ones_like(time), time, np.ones_like(time)]))
     with pytest.raises(ValueError):
         pump.vco_gain(tmp_path / "tank.txt")
+
+
+def corner_for(tmp_path, name, vdd):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* header\n")
+    netlist.write_text("* cells\n")
+    return pump.Corner(name, name, vdd, 27.0, header, netlist, tmp_path)
+
+
+@pytest.mark.parametrize("name, vdd", [("tt", 1.8), ("ss", 1.71), ("ff", 1.89)])
+def test_gain_deck_starts_from_its_own_preset(tmp_path, name, vdd):
+    text = pump.gain_deck(corner_for(tmp_path, name, vdd))
+    presets = [line for line in text.splitlines() if line.startswith(".ic ")]
+    assert len(presets) == 1
+    for node, value in pump.GAIN_PRESET[name].items():
+        assert f"v(xvco.{node})={value:g}" in presets[0]
+    assert f"vband0 band0 0 {vdd * (pump.BAND[name] & 1):g}" in text
+
+
+def test_gain_deck_steps_and_windows():
+    # 50 steps a cycle of a band near 3.2 GHz, with margin for the upper tuning level
+    assert 45 <= 1 / 3.2e9 / pump.GAIN_STEP <= 60
+    ends = pump.gain_ends()
+    assert ends[0] >= pump.GAIN_WINDOW + 5e-9
+    assert ends[1] - ends[0] >= pump.GAIN_WINDOW + 10e-9
+
+
+def test_pump_deck_step_and_stop(tmp_path):
+    text = pump.pump_deck(corner_for(tmp_path, "ss", 1.71), 0.4)
+    step = [line for line in text.splitlines() if line.startswith(".tran")][0].split()
+    assert float(step[4]) == pytest.approx(15e-12)
+    assert float(step[2]) >= pump.cycle_start(len(pump.OFFSETS))
