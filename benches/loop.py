@@ -18,7 +18,12 @@ TARGET_HZ = REFERENCE_HZ * DIVIDE
 PERIOD = 1 / REFERENCE_HZ
 STEP = 1 / TARGET_HZ / 50
 RELEASE = 2e-9
-PROBE_STOP = 100e-9
+# a window from 42 to 70 ns reads the tank within 0.3 MHz of one from 60 to 100 ns
+PROBE_STOP = 70e-9
+# a band is 18 MHz apart, so the search needs only a rough frequency
+SEARCH_STOP = 40e-9
+# the divider's first edge comes within one fb cycle of its reset release
+EDGE_PROBE_STOP = RELEASE + 1.3 * PERIOD
 PROBE_VCTRL = (0.75, 1.05)
 SEARCH_BANDS = (8, 24)
 VCTRL_CENTRE = 0.9
@@ -86,28 +91,19 @@ def deck(corner, band, vctrl, ref_delay, pump_on, stop, saved, nodes, output="ru
 
 
 class Probes:
-    """Open-loop whole-loop runs of 100 ns."""
+    """Open-loop runs of the whole loop."""
 
     def __init__(self, corner):
         self.corner = corner
 
-    def run(self, runs, nodes=None):
+    def run(self, runs, stop=PROBE_STOP, nodes=None):
         corner = self.corner
         saved = ["v(xpll.tank_p)", "v(xpll.tank_n)", "v(fb)"]
-        decks = {name: deck(corner, band, vctrl, 1.0, pump_on, PROBE_STOP, saved, nodes or {}, "probe.raw", "loop probe")
+        decks = {name: deck(corner, band, vctrl, 1.0, pump_on, stop, saved, nodes or {}, "probe.raw", "loop probe")
                  for name, (band, vctrl, pump_on) in runs.items()}
         folders = run_decks(decks, corner.folder, workers=2, outputs=["probe.raw"])
-        found = {}
-        for name, folder in folders.items():
-            vectors = measure.read_raw(folder / "probe.raw")
-            time = vectors["time"]
-            edges = measure.crossings(time, vectors["v(fb)"], corner.vdd / 2)
-            if edges.size == 0:
-                raise SimulationError(f"{name}: the divider gave no edge within {PROBE_STOP:g} s")
-            difference = vectors["v(xpll.tank_p)"] - vectors["v(xpll.tank_n)"]
-            frequency = measure.frequency(time, difference, 0.0, 0.6 * PROBE_STOP, PROBE_STOP)
-            found[name] = frequency, edges[0]
-        return found
+        return {name: probe_figures(measure.read_raw(folder / "probe.raw"), corner.vdd, stop, name)
+                for name, folder in folders.items()}
 
     def tuning(self, band):
         """VCO gain and the vctrl that gives the target frequency in band."""
@@ -123,8 +119,18 @@ class Probes:
 
         The edge moves by hundreds of picoseconds with the start state, so it is not taken from the tuning probes.
         """
-        (_, edge), = self.run({"probe_start": (band, vctrl, True)}, nodes).values()
+        (_, edge), = self.run({"probe_start": (band, vctrl, True)}, EDGE_PROBE_STOP, nodes).values()
         return edge
+
+
+def probe_figures(vectors, vdd, stop, name="probe"):
+    """Tank frequency over the last 40 % of an open-loop run, and the first fb edge."""
+    time = vectors["time"]
+    edges = measure.crossings(time, vectors["v(fb)"], vdd / 2)
+    if edges.size == 0:
+        raise SimulationError(f"{name}: the divider gave no edge within {stop:g} s")
+    difference = vectors["v(xpll.tank_p)"] - vectors["v(xpll.tank_n)"]
+    return measure.frequency(time, difference, 0.0, 0.6 * stop, stop), float(edges[0])
 
 
 def band_for_target(bands, frequencies, target=TARGET_HZ):
@@ -137,7 +143,7 @@ def band_for_target(bands, frequencies, target=TARGET_HZ):
 
 
 def search_band(probes):
-    found = probes.run({f"band{band:02d}_{VCTRL_CENTRE:g}": (band, VCTRL_CENTRE, False) for band in SEARCH_BANDS})
+    found = probes.run({f"band{band:02d}_{VCTRL_CENTRE:g}": (band, VCTRL_CENTRE, False) for band in SEARCH_BANDS}, SEARCH_STOP)
     band, step = band_for_target(SEARCH_BANDS, [frequency for frequency, _ in found.values()])
     tried = set()
     while True:
@@ -218,6 +224,8 @@ OSCILLATOR_CELLS = {"coil", "vco_core", "cml_buffer", "cml_div2", "cml_to_cmos",
 BIAS_OUTPUTS = ("ibn_vco", "ibn_amp", "ibn_div1", "ibn_div2", "ibn_conv", "ibn_buf")
 # edge of the behavioural divider, 350 ps from 10 to 90 % so that a 50 ps step resolves it
 EDGE_WIDTH = 0.1
+# At tt a 25 ps step moves the settled error by 0.3 ps and a 100 ps step by 37 ps, so the step
+# stays at 50 ps.
 BEHAVIOURAL_STEP = 50e-12
 # delay of the kit buffer that sharpens that edge for the PFD
 BUFFER_DELAY = 100e-12
@@ -271,21 +279,24 @@ def behavioural_deck(corner, tuning, vctrl, fb_start, ref_delay, stop, nodes, ou
     return "\n".join(lines) + "\n"
 
 
-def transistor_run(corner, name, band, vctrl, ref_delay, stop, nodes):
-    saved = ["v(ref)", "v(fb)", "v(xpll.vctrl)", "i(vdd)", "v(xpll.tank_p)", "v(xpll.tank_n)"]
-    saved += [f"@m.xpll.{device}[id]" for device in PUMP_SWITCHES.values()]
-    folder = run_decks({name: deck(corner, band, vctrl, ref_delay, True, stop, saved, nodes)},
-                       corner.folder, outputs=["run.raw"])[name]
-    vectors = measure.read_raw(folder / "run.raw")
+COUNT_SAVED = ["v(ref)", "v(fb)", "v(xpll.vctrl)", "i(vdd)", "v(xpll.tank_p)", "v(xpll.tank_n)"]
+
+
+def count_stop(ref_delay):
+    """End of the ten-cycle run, a quarter cycle past the last counted reference edge."""
+    return ref_delay + (COUNTED + 0.25) * PERIOD
+
+
+def count_deck(corner, band, vctrl, ref_delay, nodes):
+    return deck(corner, band, vctrl, ref_delay, True, count_stop(ref_delay), COUNT_SAVED, nodes)
+
+
+def count_trace(corner, vectors):
     return Trace(corner, vectors["time"], vectors["v(ref)"], vectors["v(fb)"], vectors["v(xpll.vctrl)"],
-                 pump_output(vectors, "xpll."), supply=vectors["i(vdd)"],
-                 tank=vectors["v(xpll.tank_p)"] - vectors["v(xpll.tank_n)"])
+                 supply=vectors["i(vdd)"], tank=vectors["v(xpll.tank_p)"] - vectors["v(xpll.tank_n)"])
 
 
-def behavioural_run(corner, name, tuning, vctrl, fb_start, ref_delay, stop, nodes):
-    text = behavioural_deck(corner, tuning, vctrl, fb_start, ref_delay, stop, nodes)
-    folder = run_decks({name: text}, corner.folder, outputs=["run.raw"])[name]
-    vectors = measure.read_raw(folder / "run.raw")
+def behavioural_trace(corner, vectors):
     return Trace(corner, vectors["time"], vectors["v(ref)"], vectors["v(fb)"], vectors["v(vctrl)"],
                  pump_output(vectors, ""))
 
@@ -303,7 +314,7 @@ def pump_output(vectors, prefix):
 class Trace:
     """Phase error at every reference edge of a closed-loop run, with the waveforms it came from."""
 
-    def __init__(self, corner, time, ref, fb, vctrl, pump, supply=None, tank=None):
+    def __init__(self, corner, time, ref, fb, vctrl, pump=None, supply=None, tank=None):
         self.corner, self.time, self.vctrl, self.pump, self.supply, self.tank = corner, time, vctrl, pump, supply, tank
         self.edges, self.errors = measure.phase_errors(time, ref, fb, corner.vdd / 2)
 
@@ -327,6 +338,8 @@ class Trace:
         return measure.average_power(self.time, self.supply, self.corner.vdd, self.edges[-cycles - 1], self.edges[-1])
 
     def pump_current(self):
+        if self.pump is None:
+            raise SimulationError("no pump current in the run")
         return measure.pump_current(self.time, self.pump, self.edges, self.errors, PUMP_FIT_CYCLES)
 
 
@@ -389,8 +402,11 @@ def run(corner, lead, band=None):
     # a run, so the settling run has the fitted oscillator and dividers at every corner, and ten
     # reference cycles of the whole loop on transistors give the count, the sign and the power.
     tuning = ((vctrl, TARGET_HZ), gain)
-    settling = behavioural_run(corner, "loop_behavioural", tuning, vctrl, first_edge, ref_delay, stop, nodes)
-    count = transistor_run(corner, "loop_count", band, vctrl, ref_delay, ref_delay + (COUNTED + 1.5) * PERIOD, nodes)
+    decks = {"loop_behavioural": behavioural_deck(corner, tuning, vctrl, first_edge, ref_delay, stop, nodes),
+             "loop_count": count_deck(corner, band, vctrl, ref_delay, nodes)}
+    folders = run_decks(decks, corner.folder, workers=2, outputs=["run.raw"])
+    settling = behavioural_trace(corner, measure.read_raw(folders["loop_behavioural"] / "run.raw"))
+    count = count_trace(corner, measure.read_raw(folders["loop_count"] / "run.raw"))
     names = {"settling": "behavioural", "count": "transistors", "sign": "transistors", "power": "transistors"}
     rule = Settling(settling, tau)
     step_error, pump = rule.step_error(model)

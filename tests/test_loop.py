@@ -129,3 +129,57 @@ def test_pump_output_adds_the_source_and_takes_the_sink():
     names = {side: f"i(@m.{loop.PUMP_SWITCHES[side]}[id])" for side in ("up", "dn")}
     net = loop.pump_output({names["up"]: up, names["dn"]: dn}, "")
     assert net == pytest.approx([200e-6, -190e-6, 10e-6])
+
+
+def probe_vectors(frequency, first_edge, stop=40e-9, step=2e-12):
+    time = np.arange(0, stop, step)
+    fb = np.where((time > first_edge) & ((time - first_edge) % loop.PERIOD < loop.PERIOD / 2), 1.8, 0.0)
+    tank = 0.8 * np.sin(2 * np.pi * frequency * time)
+    return {"time": time, "v(fb)": fb, "v(xpll.tank_p)": tank / 2, "v(xpll.tank_n)": -tank / 2}
+
+
+def test_probe_figures_of_a_known_tank_and_divider():
+    frequency, edge = loop.probe_figures(probe_vectors(3.21e9, 3.4e-9), 1.8, 40e-9)
+    assert frequency == pytest.approx(3.21e9, rel=1e-4)
+    assert edge == pytest.approx(3.4e-9, abs=3e-12)
+    assert loop.probe_figures(probe_vectors(1.6e9, 3.4e-9), 1.8, 40e-9)[0] == pytest.approx(1.6e9, rel=1e-4)
+
+
+def test_probe_figures_without_a_divider_edge_or_tank_fail():
+    vectors = probe_vectors(3.2e9, 3.4e-9)
+    with pytest.raises(loop.SimulationError, match="no edge"):
+        loop.probe_figures(vectors | {"v(fb)": np.zeros_like(vectors["time"])}, 1.8, 40e-9)
+    with pytest.raises(ValueError):
+        loop.probe_figures(vectors | {"v(xpll.tank_n)": vectors["v(xpll.tank_p)"]}, 1.8, 40e-9)
+
+
+def test_edge_probe_reaches_one_fb_cycle_past_the_reset_release():
+    assert loop.RELEASE + loop.PERIOD < loop.EDGE_PROBE_STOP < loop.PROBE_STOP / 2
+    assert loop.SEARCH_STOP < loop.PROBE_STOP
+
+
+def test_count_run_ends_just_past_its_counted_cycles(tmp_path):
+    ref_delay = 3.7e-9
+    stop = loop.count_stop(ref_delay)
+    last = ref_delay + loop.COUNTED * loop.PERIOD + loop.EDGE_DELAY
+    assert last + 1e-9 < stop < last + loop.PERIOD / 2
+    text = loop.count_deck(corner(tmp_path), 13, 0.9, ref_delay, {})
+    assert f".tran {loop.STEP:.4g} {stop:g} 0 {loop.STEP:.4g}" in text
+    assert ".save " + " ".join(loop.COUNT_SAVED) + "\n" in text
+
+
+def test_count_trace_reads_ratio_sign_and_power_and_no_pump(tmp_path):
+    step = 5e-12
+    time = np.arange(0, 12 * loop.PERIOD, step)
+    ref_delay, lag = 1e-9, 300e-12
+    ref = np.where((time > ref_delay) & ((time - ref_delay) % loop.PERIOD < loop.PERIOD / 2), 1.8, 0.0)
+    fb = np.where((time > ref_delay + lag) & ((time - ref_delay - lag) % loop.PERIOD < loop.PERIOD / 2), 1.8, 0.0)
+    vectors = {"time": time, "v(ref)": ref, "v(fb)": fb, "v(xpll.vctrl)": 0.9 + 1e6 * time, "i(vdd)": np.full_like(time, -13e-3),
+               "v(xpll.tank_p)": 0.4 * np.sin(2 * np.pi * loop.TARGET_HZ * time + 0.3), "v(xpll.tank_n)": np.zeros_like(time)}
+    trace = loop.count_trace(corner(tmp_path), vectors)
+    assert trace.start_error() == pytest.approx(lag, abs=step)
+    assert trace.divide_ratio(0) == pytest.approx(32)
+    assert trace.correction_sign(70e6) == 1
+    assert trace.power(loop.POWER_CYCLES) == pytest.approx(1.71 * 13e-3)
+    with pytest.raises(loop.SimulationError, match="pump"):
+        trace.pump_current()
