@@ -54,7 +54,7 @@ xff_dn fb vdd reset_n q_dn vdd vss pfd_flop
 cw_qup q_up vss 3f $ wire estimate
 cw_qdn q_dn vss 3f $ wire estimate
 
-* Two buffers stretch the reset path to about 210 ps, to avoid the dead zone.
+* Two buffers stretch the reset path, to avoid the dead zone.
 xboth q_up q_dn vss vss vdd vdd both_n sky130_fd_sc_hd__nand2_1
 xdly1 both_n vss vss vdd vdd dly_1 sky130_fd_sc_hd__buf_1
 xdly2 dly_1 vss vss vdd vdd reset_n sky130_fd_sc_hd__buf_1
