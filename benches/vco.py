@@ -7,11 +7,20 @@ from simulate import Corner, cpu_seconds, run_bench, run_decks
 
 BANDS = 32
 LEVELS = (0.4, 0.8, 1.0, 1.4)
-DWELL = (30e-9, 30e-9, 25e-9, 20e-9)
+DWELL = (30e-9, 30e-9, 20e-9, 20e-9)
 WINDOW = 10e-9
 LOCK_VCTRL = 0.9
 TARGET_HZ = 3.2e9
 WORKERS = 2
+STEPS = 50
+
+# frequency of bands 0 and 31 at vctrl 1.4 V, from vco bench runs of commit a1919c3
+TOP_HZ = {
+    "tt": (3.534e9, 2.932e9),
+    "ss": (3.393e9, 2.770e9),
+    "ff": (3.669e9, 3.096e9),
+}
+STEP_MARGIN = 1.02
 
 # amplitude-loop state as the vco_swing bench settles, so each run starts near its final swing
 PRESET = {
@@ -25,9 +34,23 @@ def level_ends():
     return np.cumsum(DWELL)
 
 
-def time_step(band):
-    """50 steps a period of the band's highest frequency at the fast corner, with some margin."""
-    return 1 / (3.8e9 - band * 0.6e9 / (BANDS - 1)) / 50
+def top_frequency(process, band):
+    """Highest frequency of a band at a corner. The inverse square of the frequency is close to linear in
+    the band code, since the bank adds equal capacitors."""
+    first, last = TOP_HZ.get(process, TOP_HZ["ff"])
+    return float(np.interp(band, (0, BANDS - 1), (first ** -2, last ** -2)) ** -0.5)
+
+
+def time_step(process, band):
+    """STEPS a period of the band's highest frequency at the corner, with some margin."""
+    return 1 / (STEP_MARGIN * top_frequency(process, band)) / STEPS
+
+
+def check_step(step, frequency, name):
+    """Fails when a measured frequency got fewer than STEPS time steps a period."""
+    if not frequency * step * STEPS <= 1:
+        raise ValueError(f"{name}: {frequency / 1e9:.4f} GHz got {1 / (frequency * step):.1f} time steps a period, "
+                         f"fewer than {STEPS}, so TOP_HZ is too low for this corner")
 
 
 def oscillator(corner, band, vctrl, supply=None, centre_tap="vdd"):
@@ -58,9 +81,9 @@ def deck(corner, band):
         points += [(end, before), (end + 0.2e-9, after)]
     lines = [f"* vco band {band} at {corner.name}", corner.prelude().rstrip(), ""]
     lines += oscillator(corner, band, "pwl(" + " ".join(f"{time:.4g} {level:g}" for time, level in points) + ")")
-    step = time_step(band)
+    step = time_step(corner.process, band)
     lines += [".option method=trap", ".save v(tank_p) v(tank_n)", f".tran {step:.4g} {ends[-1]:.4g} 0 {step:.4g}",
-              ".control", "run", "wrdata tank.txt v(tank_p) v(tank_n)", ".endc", ".end"]
+              ".control", "set num_threads=1", "run", "wrdata tank.txt v(tank_p) v(tank_n)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -114,6 +137,8 @@ def main():
     decks = {f"band{band:02d}": deck(corner, band) for band in range(BANDS)}
     runs = run_decks(decks, corner.folder, WORKERS, outputs=("tank.txt",))
     table = np.array([band_frequencies(runs[f"band{band:02d}"] / "tank.txt") for band in range(BANDS)])
+    for band, frequencies in enumerate(table):
+        check_step(time_step(corner.process, band), frequencies.max(), f"band{band:02d}")
     write_tuning(corner.folder / "tuning.csv", table)
 
     gains, middle, overlaps = band_figures(table)

@@ -6,14 +6,14 @@ import numpy as np
 
 import measure
 from simulate import ROOT, Corner, cpu_seconds, run_bench, run_decks
-from vco import oscillator, time_step
+from vco import check_step, oscillator, time_step
 
 SET_POINT = 1.6
 BANDS = (0, 15, 31)
 PRESET_BAND = 15
 VCTRL = 0.9
 STEP_AT = 150e-9
-STOP = 300e-9
+STOP = 270e-9
 WINDOW = 30e-9
 EXTRA_BIAS = 3e-6
 WORKERS = 2
@@ -29,9 +29,9 @@ def deck(corner, band, stop=STOP):
     lines += ["* main tail reference up by 15 %",
               f"istep vdd ibn_vco pwl(0 0 {STEP_AT:.4g} 0 {STEP_AT + 1e-9:.4g} {EXTRA_BIAS:g})", ""]
     lines += oscillator(corner, band, f"{VCTRL:g}")
-    step = time_step(band)
+    step = time_step(corner.process, band)
     lines += [".option method=trap", f".save {saved}", f".tran {step:.4g} {stop:.4g} 0 {step:.4g}",
-              ".control", "run", f"wrdata swing.txt {saved}", ".endc", ".end"]
+              ".control", "set num_threads=1", "run", f"wrdata swing.txt {saved}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -66,6 +66,9 @@ def main():
         difference = tank_p - tank_n
         before = settled(time, difference, STEP_AT)
         after = settled(time, difference, STOP)
+        for end in (STEP_AT, STOP):
+            frequency = measure.frequency(time, difference, 0.0, end - WINDOW, end)
+            check_step(time_step(corner.process, band), frequency, f"band{band:02d}")
         errors[band] = swing_error(before, after)
         print(f"swing_error_band{band:02d}_pct = {errors[band]:.2f}")
         print(f"swing_before_band{band:02d}_v = {before:.4f}")

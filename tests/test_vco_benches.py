@@ -110,10 +110,34 @@ def test_band_figures_need_every_level():
         vco.band_figures(np.ones((2, len(vco.LEVELS) - 1)))
 
 
-def test_time_step_is_50_steps_a_period_of_the_band_top():
-    assert vco.time_step(0) == pytest.approx(1 / 3.8e9 / 50)
-    assert vco.time_step(vco.BANDS - 1) == pytest.approx(1 / 3.2e9 / 50)
-    assert vco.time_step(5) < vco.time_step(6)
+def test_band_top_runs_between_the_ends_of_the_bank():
+    first, last = vco.TOP_HZ["tt"]
+    assert vco.top_frequency("tt", 0) == pytest.approx(first)
+    assert vco.top_frequency("tt", vco.BANDS - 1) == pytest.approx(last)
+    # halfway along the bank the capacitance is the mean of the ends
+    middle = vco.top_frequency("tt", (vco.BANDS - 1) / 2)
+    assert middle ** -2 == pytest.approx((first ** -2 + last ** -2) / 2)
+    assert last < middle < first
+
+
+def test_time_step_is_50_steps_a_period_of_the_band_top_with_margin():
+    assert vco.time_step("ss", 0) == pytest.approx(1 / (vco.STEP_MARGIN * vco.TOP_HZ["ss"][0]) / 50)
+    assert vco.time_step("tt", vco.BANDS - 1) == pytest.approx(1 / (vco.STEP_MARGIN * vco.TOP_HZ["tt"][1]) / 50)
+    assert vco.time_step("tt", 5) < vco.time_step("tt", 6)
+    assert vco.time_step("ff", 0) < vco.time_step("tt", 0) < vco.time_step("ss", 0)
+
+
+def test_unknown_corner_takes_the_fast_corner_step():
+    assert vco.time_step("nocorner", 7) == vco.time_step("ff", 7)
+
+
+def test_step_check_needs_50_steps_a_period():
+    step = 1 / 3.2e9 / 50
+    vco.check_step(step, 3.2e9, "band00")
+    with pytest.raises(ValueError):
+        vco.check_step(step, 3.3e9, "band00")
+    with pytest.raises(ValueError):
+        vco.check_step(step, float("nan"), "band00")
 
 
 def test_swing_error_takes_the_larger_distance_from_the_set_point():
@@ -141,4 +165,16 @@ def test_swing_deck_runs_each_band_at_the_lock_point(tmp_path):
     text = vco_swing.deck(corner, 31)
     assert "vband0 band0 0 1.8" in text and "vband4 band4 0 1.8" in text
     assert "vctrl vctrl 0 0.9" in text
-    assert f"{vco_swing.STOP:.4g} 0" in text
+    assert f".tran {vco.time_step('tt', 31):.4g} {vco_swing.STOP:.4g} 0" in text
+    assert "set num_threads=1" in text
+
+
+def test_vco_deck_steps_at_the_band_own_top(tmp_path):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* header\n")
+    netlist.write_text("* cells\n")
+    corner = vco.Corner("ss", "ss", 1.71, 125.0, header, netlist, tmp_path)
+    text = vco.deck(corner, 0)
+    step = vco.time_step("ss", 0)
+    assert f".tran {step:.4g} {vco.level_ends()[-1]:.4g} 0 {step:.4g}" in text
+    assert "set num_threads=1" in text
