@@ -16,4 +16,4 @@ The third trial went to the flops. The pfd now uses pfd_flop, the circuit of the
 | ss | 23.4 | -23.4 to 9.0 |
 | ff | 23.9 | -5.8 to 23.9 |
 
-These come from the pump bench with 8 samples at each corner, commit af46ed3, and the row is met at every corner. The reset pulse is about 50 ps longer than with the kit flops, because reset_n now drives gates four times as wide. The up and dn overlap at vctrl = 0.9 V is 412 to 443 ps at tt (349 to 397 ps before) and 546 to 596 ps at ss (490 to 557 ps before). lock_detect's delay chain is unchanged, so its slip threshold beyond the reset pulse is about 50 ps shorter. The pfd draws 56 uA at tt against 27 uA with the kit flops (pfd with the pump as load, ref and fb at 100 MHz, tt, seed 1).
+These come from the pump bench with 8 samples at each corner, commit af46ed3, and the row is met at every corner. The reset pulse is about 50 ps longer than with the kit flops, because reset_n now drives gates four times as wide. The up and dn overlap at vctrl = 0.9 V is 412 to 443 ps at tt (349 to 397 ps before) and 546 to 596 ps at ss (490 to 557 ps before). lock_detect's delay chain is unchanged, so its slip threshold beyond the reset pulse is about 50 ps shorter. The blocks bench at tt gives a reset pulse of 428 ps and a slip threshold of 397 ps (commit 463663c), against 381 and 444 ps in the CI run. The pfd draws 56 uA at tt against 27 uA with the kit flops (pfd with the pump as load, ref and fb at 100 MHz, tt, seed 1).
