@@ -22,7 +22,8 @@ xdly14 dly_13 vss vss vdd vdd dly_14 sky130_fd_sc_hd__buf_1
 xdly15 dly_14 vss vss vdd vdd dly_15 sky130_fd_sc_hd__buf_1
 xdly16 dly_15 vss vss vdd vdd dly_16 sky130_fd_sc_hd__buf_1
 xdly17 dly_16 vss vss vdd vdd dly_17 sky130_fd_sc_hd__buf_1
-xdly18 dly_17 vss vss vdd vdd sample sky130_fd_sc_hd__buf_1
+xdly18 dly_17 vss vss vdd vdd dly_18 sky130_fd_sc_hd__buf_1
+xdly19 dly_18 vss vss vdd vdd sample sky130_fd_sc_hd__buf_1 $ matches the reset pulse of the wider pfd flops
 xflop sample any_n vss vss vdd vdd width_ok sky130_fd_sc_hd__dfxtp_1
 cw_any any_n vss 3f $ wire estimate
 cw_sample sample vss 2f $ wire estimate
