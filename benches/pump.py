@@ -19,7 +19,8 @@ LEVELS = (0.4, 0.9, 1.4)
 LOCK_VCTRL = 0.9
 WORKERS = 2
 
-# lock-point band of the vco bench's tuning table at each corner
+# Lock-point band of the vco bench's tuning table at each sign-off corner. A crossing of the
+# same process runs in the same band, and the crossings page gives how far the band drifts.
 BAND = {"tt": 13, "ss": 6, "ff": 22}
 GAIN_VCTRL = (0.8, 1.0)
 GAIN_DWELL = (20e-9, 25e-9)
@@ -65,7 +66,7 @@ def pump_deck(corner, vctrl):
     lines = [f"* pump {corner.name} vctrl {vctrl:g}", corner.prelude().rstrip(), ""]
 
     lines += ["* supplies and controls", f"vdd vdd 0 {vdd:g}"]
-    controls = {f"band{bit}": vdd * (BAND[corner.name] >> bit & 1) for bit in range(5)}
+    controls = {f"band{bit}": vdd * (BAND[corner.process] >> bit & 1) for bit in range(5)}
     controls |= {"bias_en": vdd, "vco_en": vdd, "pump_en": vdd, "hold": 0, "holdb": vdd}
     for name, level in controls.items():
         lines += [f"v{name} {name}_drive 0 {level:g}", f"r{name} {name}_drive {name} 1k"]
@@ -132,8 +133,8 @@ def gain_deck(corner):
     points = [(0.0, GAIN_VCTRL[0]), (ends[0], GAIN_VCTRL[0]), (ends[0] + 0.2e-9, GAIN_VCTRL[1])]
     tuning = "pwl(" + " ".join(f"{time:.4g} {level:g}" for time, level in points) + ")"
     lines = [f"* vco gain {corner.name}", corner.prelude().rstrip(), ""]
-    oscillator = [line for line in vco.oscillator(corner, BAND[corner.name], tuning) if not line.startswith(".ic ")]
-    preset = GAIN_PRESET[corner.name]
+    oscillator = [line for line in vco.oscillator(corner, BAND[corner.process], tuning) if not line.startswith(".ic ")]
+    preset = GAIN_PRESET[corner.process]
     lines += oscillator + [".ic " + " ".join(f"v(xvco.{node})={value:g}" for node, value in preset.items()), nodeset(corner)]
     lines += [".option method=trap", ".save v(tank_p) v(tank_n)", f".tran {GAIN_STEP:.4g} {ends[-1]:.4g} 0 {GAIN_STEP:.4g}",
               ".control", "run", "wrdata tank.txt v(tank_p) v(tank_n)", ".endc", ".end"]
@@ -264,8 +265,8 @@ def label(level):
 
 def main():
     corner = Corner.from_environment()
-    if corner.name not in BAND:
-        raise SimulationError(f"no lock-point band for corner {corner.name}")
+    if corner.process not in BAND:
+        raise SimulationError(f"no lock-point band for process {corner.process}")
 
     decks = {"gain": gain_deck(corner)}
     decks |= {f"pump_{label(level)}": pump_deck(corner, level) for level in LEVELS}
@@ -274,9 +275,10 @@ def main():
     found = {level: offset_at(runs[f"pump_{label(level)}"], corner.vdd) for level in LEVELS}
     gain = vco_gain(runs["gain"] / "tank.txt")
     if gain <= 0:
-        raise SimulationError(f"frequency falls with vctrl in band {BAND[corner.name]} ({gain / 1e6:.1f} MHz/V)")
+        raise SimulationError(f"frequency falls with vctrl in band {BAND[corner.process]} ({gain / 1e6:.1f} MHz/V)")
     lock = found[LOCK_VCTRL]
 
+    print(f"band = {BAND[corner.process]}")
     print(f"phase_offset_ps = {worst([item['offset'] for item in found.values()]) * 1e12:.2f}")
     print(f"spur_dbc = {spur_dbc(gain, lock['ripple']):.2f}")
     print(f"vco_gain_mhz_per_v = {gain / 1e6:.2f}")
