@@ -49,7 +49,7 @@ crossing-runs: $(CROSSING_RUNS) $(DRIFT_RUNS)
 build/crossings/%/finished:
 	mkdir -p build/crossing_logs
 	signoff sim benches/crossings.toml $(word 1,$(subst -, ,$*)) --corner $(word 2,$(subst -, ,$*)) \
-	  --samples 1 --out build/crossings/$* > build/crossing_logs/$*.log 2>&1 \
+	  --samples 2 --out build/crossings/$* > build/crossing_logs/$*.log 2>&1 \
 	  || { mkdir -p build/crossings/$*; tail -5 build/crossing_logs/$*.log > build/crossings/$*/stopped; }
 	touch $@
 

@@ -90,7 +90,7 @@ def drift_section(drifts):
 def document(found, commit, drifts=None):
     lines = ["Crossings", "=========", "",
              "Each block's shortest bench was run once at the crossings of the specification's ranges that the "
-             "three sign-off corners leave out. The runs are schematic simulations made by `make crossings` "
+             "three sign-off corners leave out, the pump bench with two fixed-seed mismatch samples. The runs are schematic simulations made by `make crossings` "
              f"at commit {commit}, through `signoff sim` on benches/crossings.toml. This page is generated from "
              "their tables by benches/crossings_table.py.", ""]
     lines += [".. list-table::", "   :header-rows: 1", "", "   * - Crossing", "     - Conditions"]
