@@ -93,8 +93,15 @@ def tuning_deck(corner, band, vctrl):
                            ["v(tank_p)", "v(tank_n)"], start=TUNING_STOP - TUNING_WINDOW - 1e-9)
 
 
+def kick_fraction(index):
+    """Phases step out from zero both ways (0, 1, -1, 2, -2 ...), so that neighbours in phase are struck at
+    most two kicks apart and a period error or the kicks' own shifts cannot open a gap between them."""
+    step = (index + 1) // 2 if index % 2 else -(index // 2)
+    return step / KICKS % 1.0
+
+
 def kick_times(period):
-    return np.array([KICK_START + index * KICK_SPACING * period + (index * 7 % KICKS) / KICKS * period
+    return np.array([KICK_START + index * KICK_SPACING * period + kick_fraction(index) * period
                      for index in range(KICKS)])
 
 
@@ -517,9 +524,8 @@ def main():
     lock_band = int(np.argmin(np.abs(at_vmid - TARGET_HZ)))
     vctrl_guess = float(np.clip(vmid + (TARGET_HZ - at_vmid[lock_band]) / GAIN_GUESS, levels[0], levels[-1]))
 
-    # lock band at three levels, and the kicks
+    # lock band at three levels
     decks = {f"lock{index}": tuning_deck(corner, lock_band, level) for index, level in enumerate(levels)}
-    decks["kicks"] = kick_deck(corner, lock_band, vctrl_guess, 1 / TARGET_HZ)
     decks["startup"] = startup_deck(corner, sorted({0, lock_band, BANDS - 1}), vmid)
     decks["varactor"] = varactor_deck(corner, lock_band, vctrl_guess)
     decks["pump_noise"] = pump_noise_deck(corner, vmid, bm.values_file(runs["pump"] / "trims.txt",
@@ -533,11 +539,18 @@ def main():
     tuning = TuningTable.from_grid(levels, grid)
     tuning.to_csv(folder / "tuning.csv")
 
+    # kicks timed on the band's own period at vctrl_guess
+    kick_period = 1 / float(np.interp(vctrl_guess, levels, lock_frequencies))
+    upper, lower, direct = varactor_split(runs["varactor"], gain)
+    decks = {"kicks": kick_deck(corner, lock_band, vctrl_guess, kick_period),
+             "supply": supply_deck(corner, lock_band, vctrl_guess, upper, lower)}
+    runs |= run_decks(decks, folder, WORKERS)
+
     # impulse sensitivity
     coil = measure.read_raw(runs["coil"] / "coil.raw")
     time, tank_p, tank_n, amp_out = measure.read_wrdata(runs["kicks"] / "tank.txt", 3)
     difference = tank_p - tank_n
-    kicks = kick_times(1 / TARGET_HZ)
+    kicks = kick_times(kick_period)
     phases, shifts, period = bm.kick_shifts(time, difference, kicks)
     inductance, conductance = bm.tank_loss(coil["frequency"].real, coil["zr"].real + 1j * coil["zi"].real,
                                            1 / period)
@@ -554,10 +567,8 @@ def main():
     point_times = start + period * np.arange(NOISE_POINTS) / NOISE_POINTS
     points = list(zip(np.interp(point_times, time, tank_p), np.interp(point_times, time, tank_n)))
     running = measure.average(time, amp_out, KICK_START - 4e-9, KICK_START - 1e-9)
-    upper, lower, direct = varactor_split(runs["varactor"], gain)
-    decks = {"vco_noise": vco_noise_deck(corner, lock_band, vctrl_guess, points, running, 1 / period),
-             "supply": supply_deck(corner, lock_band, vctrl_guess, upper, lower)}
-    runs |= run_decks(decks, folder, WORKERS)
+    runs |= run_decks({"vco_noise": vco_noise_deck(corner, lock_band, vctrl_guess, points, running, 1 / period)},
+                      folder, WORKERS)
     vvar_frequency, vvar_density = noise_low(runs["supply"], "vvar_noise.raw")
     rows = measure.read_raw(runs["supply"] / "pushing.raw")
     pushing = {name: abs(rows["push"][np.argmin(np.abs(rows["frequency"].real / frequency - 1))] * 1e6 + direct)

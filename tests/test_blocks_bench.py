@@ -71,6 +71,18 @@ def test_kicks_cover_the_cycle():
     assert np.max(np.diff(fractions)) < 2.0 / blocks.KICKS
 
 
+@pytest.mark.parametrize("error", [-0.004, 0.004])
+def test_kicks_cover_the_cycle_with_a_period_error(error):
+    actual = 1 / 3.2e9 * (1 + error)
+    fractions = np.sort(np.mod(blocks.kick_times(1 / 3.2e9) - blocks.KICK_START, actual) / actual)
+    gaps = np.diff(np.concatenate((fractions, [fractions[0] + 1])))
+    assert np.max(gaps) < 1 / (2 * blocks.HARMONICS)
+
+
+def test_kick_phases_step_out_both_ways():
+    assert [blocks.kick_fraction(index) * blocks.KICKS for index in range(5)] == pytest.approx([0, 1, 19, 2, 18])
+
+
 def test_vco_groups_and_signs():
     assert blocks.vco_group("onoise.m.xvco.xpair_p.msky130_fd_pr__nfet_01v8", -1.0) == ("pair", -1.0)
     assert blocks.vco_group("onoise.m.xvco.xpair_n.msky130_fd_pr__nfet_01v8", -1.0) == ("pair", 1.0)
