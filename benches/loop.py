@@ -21,7 +21,7 @@ RELEASE = 2e-9
 # a window from 42 to 70 ns reads the tank within 0.3 MHz of one from 60 to 100 ns
 PROBE_STOP = 70e-9
 # a band is 18 MHz apart, so the search needs only a rough frequency
-SEARCH_STOP = 40e-9
+SEARCH_STOP = 30e-9
 # the divider's first edge comes within one fb cycle of its reset release
 EDGE_PROBE_STOP = RELEASE + 1.3 * PERIOD
 PROBE_VCTRL = (0.75, 1.05)
