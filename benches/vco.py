@@ -7,7 +7,7 @@ from simulate import Corner, cpu_seconds, run_bench, run_decks
 
 BANDS = 32
 LEVELS = (0.4, 0.8, 1.0, 1.4)
-DWELL = (30e-9, 30e-9, 20e-9, 20e-9)
+DWELL = (30e-9, 30e-9, 25e-9, 20e-9)
 WINDOW = 10e-9
 LOCK_VCTRL = 0.9
 TARGET_HZ = 3.2e9
@@ -21,6 +21,9 @@ TOP_HZ = {
     "ff": (3.669e9, 3.096e9),
 }
 STEP_MARGIN = 1.02
+
+# corners of the start kick's pulse
+KICK_EDGES = (0.1e-9, 0.15e-9, 0.25e-9, 0.3e-9)
 
 # amplitude-loop state as the vco_swing bench settles, so each run starts near its final swing
 PRESET = {
@@ -44,6 +47,19 @@ def top_frequency(process, band):
 def time_step(process, band):
     """STEPS a period of the band's highest frequency at the corner, with some margin."""
     return 1 / (STEP_MARGIN * top_frequency(process, band)) / STEPS
+
+
+def clear_step(step, breakpoints, tolerance=0.05):
+    """The time step to six digits, shortened 0.1 % at a time until no interval between breakpoints lies within
+    tolerance of a multiple of half a step. ngspice stopped a run with 'timestep too small' where a vctrl
+    corner fell on the step grid."""
+    intervals = np.diff(np.unique(np.concatenate([[0.0], breakpoints])))
+    while True:
+        written = float(f"{step:.6g}")
+        multiples = 2 * intervals / written
+        if np.all(np.abs(multiples - np.round(multiples)) >= tolerance):
+            return written
+        step *= 0.999
 
 
 def check_step(step, frequency, name):
@@ -81,8 +97,8 @@ def deck(corner, band):
         points += [(end, before), (end + 0.2e-9, after)]
     lines = [f"* vco band {band} at {corner.name}", corner.prelude().rstrip(), ""]
     lines += oscillator(corner, band, "pwl(" + " ".join(f"{time:.4g} {level:g}" for time, level in points) + ")")
-    step = time_step(corner.process, band)
-    lines += [".option method=trap", ".save v(tank_p) v(tank_n)", f".tran {step:.4g} {ends[-1]:.4g} 0 {step:.4g}",
+    step = clear_step(time_step(corner.process, band), [time for time, _ in points] + [*KICK_EDGES, ends[-1]])
+    lines += [".option method=trap", ".save v(tank_p) v(tank_n)", f".tran {step:.6g} {ends[-1]:.4g} 0 {step:.6g}",
               ".control", "set num_threads=1", "run", "wrdata tank.txt v(tank_p) v(tank_n)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

@@ -6,7 +6,7 @@ import numpy as np
 
 import measure
 from simulate import ROOT, Corner, cpu_seconds, run_bench, run_decks
-from vco import check_step, oscillator, time_step
+from vco import KICK_EDGES, check_step, clear_step, oscillator, time_step
 
 SET_POINT = 1.6
 BANDS = (0, 15, 31)
@@ -29,8 +29,8 @@ def deck(corner, band, stop=STOP):
     lines += ["* main tail reference up by 15 %",
               f"istep vdd ibn_vco pwl(0 0 {STEP_AT:.4g} 0 {STEP_AT + 1e-9:.4g} {EXTRA_BIAS:g})", ""]
     lines += oscillator(corner, band, f"{VCTRL:g}")
-    step = time_step(corner.process, band)
-    lines += [".option method=trap", f".save {saved}", f".tran {step:.4g} {stop:.4g} 0 {step:.4g}",
+    step = clear_step(time_step(corner.process, band), [*KICK_EDGES, STEP_AT, STEP_AT + 1e-9, stop])
+    lines += [".option method=trap", f".save {saved}", f".tran {step:.6g} {stop:.4g} 0 {step:.6g}",
               ".control", "set num_threads=1", "run", f"wrdata swing.txt {saved}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

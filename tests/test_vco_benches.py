@@ -165,8 +165,17 @@ def test_swing_deck_runs_each_band_at_the_lock_point(tmp_path):
     text = vco_swing.deck(corner, 31)
     assert "vband0 band0 0 1.8" in text and "vband4 band4 0 1.8" in text
     assert "vctrl vctrl 0 0.9" in text
-    assert f".tran {vco.time_step('tt', 31):.4g} {vco_swing.STOP:.4g} 0" in text
+    step, stop = transient(text)
+    assert 0.99 * vco.time_step("tt", 31) <= step <= vco.time_step("tt", 31)
+    assert stop == pytest.approx(vco_swing.STOP)
     assert "set num_threads=1" in text
+
+
+def transient(text):
+    """Maximum step and stop time of a deck's .tran line."""
+    fields = next(line for line in text.splitlines() if line.startswith(".tran")).split()
+    assert fields[1] == fields[4]
+    return float(fields[1]), float(fields[2])
 
 
 def test_vco_deck_steps_at_the_band_own_top(tmp_path):
@@ -174,7 +183,23 @@ def test_vco_deck_steps_at_the_band_own_top(tmp_path):
     header.write_text("* header\n")
     netlist.write_text("* cells\n")
     corner = vco.Corner("ss", "ss", 1.71, 125.0, header, netlist, tmp_path)
-    text = vco.deck(corner, 0)
-    step = vco.time_step("ss", 0)
-    assert f".tran {step:.4g} {vco.level_ends()[-1]:.4g} 0 {step:.4g}" in text
+    text = vco.deck(corner, 30)
+    step, stop = transient(text)
+    assert 0.99 * vco.time_step("ss", 30) <= step <= vco.time_step("ss", 30)
+    assert stop == pytest.approx(vco.level_ends()[-1])
     assert "set num_threads=1" in text
+
+
+def test_step_is_shortened_off_a_breakpoint_grid():
+    # 19.8 ns is 2812.5 steps of 7.04 ps, which stopped a run at ss
+    corners = [30e-9, 30.2e-9, 60e-9, 60.2e-9, 80e-9, 80.2e-9, 100e-9]
+    step = vco.clear_step(7.04e-12, corners)
+    assert 0.99 * 7.04e-12 < step < 7.04e-12
+    multiples = 2 * np.diff([0.0] + corners) / step
+    assert np.all(np.abs(multiples - np.round(multiples)) >= 0.05)
+
+
+def test_step_clear_of_every_breakpoint_is_kept():
+    corners = [30e-9, 30.2e-9, 60e-9]
+    assert vco.clear_step(7.1e-12, corners) == 7.1e-12
+    assert vco.clear_step(7.07e-12, []) == 7.07e-12
