@@ -185,7 +185,7 @@ def supply_deck(corner, band, vctrl, upper, lower):
             if not line.startswith("vctrl ")]
     lines = prelude(corner, "supply pushing and varactor bias noise") + kept
     lines += ["* vctrl on the filter, with its level set through a resistor too large to load it",
-              "xfilter 0 vctrl vmid hold holdb loop_filter", "vhold hold 0 0", f"vholdb holdb 0 {vdd:g}",
+              "xfilter 0 vctrl vmid hold holdb vdd loop_filter", "vhold hold 0 0", f"vholdb holdb 0 {vdd:g}",
               f"vctrl_level vctrl_level 0 {vctrl:.4f}", "rctrl_level vctrl_level vctrl 1e12",
               "* each side holds half of a group",
               f"epush_1 push_1 0 xvco.gate_hi_p vctrl {upper / 2e6:.6g}",
@@ -256,9 +256,9 @@ def filter_deck(corner, vmid):
     vdd = corner.vdd
     lines = prelude(corner, "loop filter")
     lines += [f"vmid vmid 0 {vmid:.4f}", "vhold hold 0 0", f"vholdb holdb 0 {vdd:g}",
-              "xfilter 0 vctrl vmid hold holdb loop_filter", f"vdrive vctrl 0 {vmid:.4f} ac 1",
+              "xfilter 0 vctrl vmid hold holdb 0 loop_filter", f"vdrive vctrl 0 {vmid:.4f} ac 1",
               "* a second copy with C1 held, so that vctrl shows the noise of R2 alone",
-              "xfilter_r2 0 vctrl_r2 vmid hold holdb loop_filter", f"vc1 xfilter_r2.c1_top 0 {vmid:.4f} ac 1"]
+              "xfilter_r2 0 vctrl_r2 vmid hold holdb 0 loop_filter", f"vc1 xfilter_r2.c1_top 0 {vmid:.4f} ac 1"]
     body = ["set filetype=binary", "ac dec 5 1e3 1e8", "let yr = real(-i(vdrive))", "let yi = imag(-i(vdrive))",
             "write filter.raw yr yi", f"noise v(vctrl_r2) vc1 dec 2 {OFFSETS[0]:g} {OFFSETS[-1]:g}",
             "setplot noise1", "write r2_noise.raw onoise_spectrum"]

@@ -15,9 +15,9 @@ xtail_main tail ibn_vco vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 m=80 ad=0.5
 xoff_main ibn_vco enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * varactors
-* The gates of two groups are biased either side of vvar, near 1.5 V and 0.69 V, so that the
-* tuning curve has a shallow valley at mid-range instead of a peak. A single group at vvar
-* tunes a band by only 0.6 V worth of its mid-range gain and moves 25 % over the corners.
+* The gates of two groups are biased near 1.5 V and 0.69 V, either side of mid-range, so that
+* the tuning curve has a shallow valley at mid-range instead of a peak. A single group tunes a
+* band by only 0.6 V worth of its mid-range gain and moves 25 % over the corners.
 xcc_hi_p tank_p gate_hi_p sky130_fd_pr__cap_mim_m3_1 w=23.1 l=23.1 $ 5.6 times the group maximum
 xvar_hi_p gate_hi_p vctrl vss sky130_fd_pr__cap_var_lvt w=2 l=0.18 m=48 $ narrow fingers for q
 xrg_hi_p var_hi gate_hi_p vss sky130_fd_pr__res_high_po w=0.35 l=5.8 $ 6 k
@@ -35,31 +35,24 @@ xvar_lo_n gate_lo_n vctrl vss sky130_fd_pr__cap_var_lvt w=2 l=0.18 m=73
 xrg_lo_n var_lo gate_lo_n vss sky130_fd_pr__res_high_po w=0.35 l=2.2
 cgate_lo_n gate_lo_n vss 5f $ wire estimate
 
-* varactor gate bias, 1.25 and 0.578 of vvar
-* vvar drives only the amplifier input here. Any divider current drawn from it would load the
-* 12 kHz filter in bias down to a few kohm and let vdd through to the gates. The output is a
-* pmos follower fed from vdd by a current source, because a common-source output would pass
-* supply ripple straight to the gates.
-xvb_tail vb_tail ibn_amp vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 10 uA
-xvb_in1 vb_mir vvar vb_tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xvb_in2 vb_gate var_fb vb_tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xvb_ld1 vb_mir vb_mir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xvb_ld2 vb_gate vb_mir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xvb_cc vb_gate vss sky130_fd_pr__cap_mim_m3_1 w=33 l=33 $ 2.2 pF, crossover near 8 MHz
-xvb_rf pbias pbias_var vss sky130_fd_pr__res_high_po w=0.35 l=384 $ 400 k
-xvb_cf pbias_var vdd sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF, keeps the mirror noise off the gates above 100 kHz
-xvb_source var_hi pbias_var vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 m=150 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 150 uA
-xvb_follow vss vb_gate var_hi var_hi sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xra_var var_hi var_fb vss sky130_fd_pr__res_high_po w=1 l=8.32 $ 15 k in all, 100 uA
-xrb_var var_fb var_lo vss sky130_fd_pr__res_high_po w=1 l=15
-xrc_var var_lo vss vss sky130_fd_pr__res_high_po w=1 l=20.55
-xcv_hi var_hi vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22.3 $ 1 pF
-xcv_lo var_lo vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22.3 $ 1 pF, ac ground at the tank frequency only
-cvb_gate vb_gate vss 5f $ wire estimate
+* varactor gate bias, 0.3 and 1.11 V below vdd
+* The gate levels hang from vdd on a cascoded reference current and are decoupled to vdd, so
+* they move with the tank's common mode and with vctrl, whose filter also returns to vdd. The
+* drop is the bias block's reference current over res_high_po of the width of its own
+* resistors, so it holds over the resistor corners. vvar is not used here.
+xvb_sink sink_d ibn_amp vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 20 uA, eight reference units
+xvb_cas var_lo cas_gate sink_d vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt for headroom at ss, keeps the drop off vdd
+xvb_cas_src cas_gate pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA
+xvb_cas_bias cas_gate cas_gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, puts sink_d near 0.27 V
+xra_var vdd var_hi vss sky130_fd_pr__res_high_po w=0.35 l=15.05 $ 16 k, 0.3 V
+xrb_var var_hi var_lo vss sky130_fd_pr__res_high_po w=0.35 l=42.25 $ 43 k, 0.81 V
+xcv_hi var_hi vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ 10 pF, reference noise off the upper gates above 1 MHz
+xcv_lo var_lo vdd sky130_fd_pr__cap_mim_m3_1 w=59 l=59 $ 7 pF, settles within the 2.1 us before the band search
+ccas_gate cas_gate vss 5f $ wire estimate
 
-* Starting the operating point near the bias levels keeps the newton steps of the bias
-* amplifier from driving the varactor models out of range, which ngspice reports as an error.
-.nodeset v(var_hi)=1.5 v(var_fb)=1.2 v(var_lo)=0.69 v(vb_gate)=0.85
+* Starting the operating point near the bias levels keeps the newton steps from driving the
+* varactor models out of range, which ngspice reports as an error.
+.nodeset v(var_hi)=1.5 v(var_lo)=0.69
 
 * capacitor bank, 40 fF units, switch q near 60 at 3.2 GHz
 xcb0_p tank_p bank0_p sky130_fd_pr__cap_mim_m3_1 w=4.43 l=4.43
