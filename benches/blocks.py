@@ -519,6 +519,7 @@ def main():
 
     # lock band at three levels, and the kicks
     decks = {f"lock{index}": tuning_deck(corner, lock_band, level) for index, level in enumerate(levels)}
+    decks["kicks"] = kick_deck(corner, lock_band, vctrl_guess, 1 / TARGET_HZ)
     decks["startup"] = startup_deck(corner, sorted({0, lock_band, BANDS - 1}), vmid)
     decks["varactor"] = varactor_deck(corner, lock_band, vctrl_guess)
     decks["pump_noise"] = pump_noise_deck(corner, vmid, bm.values_file(runs["pump"] / "trims.txt",
@@ -531,10 +532,6 @@ def main():
     grid = bm.tuning_grid(intercept, slope, BANDS, lock_band, lock_frequencies)
     tuning = TuningTable.from_grid(levels, grid)
     tuning.to_csv(folder / "tuning.csv")
-
-    # The kicks are spread over the cycle on the target's period, so they run at the lock point. A few
-    # MHz away from it their phases drift by a few percent a kick and leave gaps in the fit.
-    runs |= run_decks({"kicks": kick_deck(corner, lock_band, vctrl_lock, 1 / TARGET_HZ)}, folder, 1)
 
     # impulse sensitivity
     coil = measure.read_raw(runs["coil"] / "coil.raw")
@@ -558,7 +555,7 @@ def main():
     points = list(zip(np.interp(point_times, time, tank_p), np.interp(point_times, time, tank_n)))
     running = measure.average(time, amp_out, KICK_START - 4e-9, KICK_START - 1e-9)
     upper, lower, direct = varactor_split(runs["varactor"], gain)
-    decks = {"vco_noise": vco_noise_deck(corner, lock_band, vctrl_lock, points, running, 1 / period),
+    decks = {"vco_noise": vco_noise_deck(corner, lock_band, vctrl_guess, points, running, 1 / period),
              "supply": supply_deck(corner, lock_band, vctrl_guess, upper, lower)}
     runs |= run_decks(decks, folder, WORKERS)
     vvar_frequency, vvar_density = noise_low(runs["supply"], "vvar_noise.raw")
