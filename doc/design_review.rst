@@ -66,7 +66,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - Noise on the varactor bias modulates the VCO at the full tuning gain. A 20 uA mirror into 60 kohm gives about 400 nV/rtHz, which alone is 1.5 ps rms, and the model would not see it.
      - high
      - The bias block filters vvar (1.2 Mohm and 11 pF, 109 nV/rtHz at 10 kHz and 1.7 nV/rtHz at 1 MHz at tt). The model must take the noise of vvar, of the varactor gate dividers and of the tail references through their VCO sensitivities.
-     - blocks bench: the model takes the varactor bias (vvar, the gate-bias amplifier and the gate resistors, from .noise of bias and vco_core together) and the tail references through their measured sensitivities. Jitter 0.73 ps at ss, the varactor bias giving 4.7 % of it (model estimate).
+     - blocks bench: the model takes the varactor bias (the gate-bias string, its reference current and the gate resistors, from .noise of bias and vco_core together) and the tail references through their measured sensitivities. Jitter 0.80 ps at ss, the varactor bias giving 20.7 % of it, and 0.63 ps at tt with 23.7 % (model estimate, commit 604d0a0).
    * - S5
      - Measured at vmid only, the static phase error hides the up and down current difference at 0.4 and 1.4 V, where the PMOS source has little headroom.
      - medium
@@ -80,8 +80,8 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
    * - R2
      - With vco_core attached the varactor gate bias loaded vvar to about 8 kohm, so the 12 kHz filter pole moved to 1.8 MHz and vdd reached the gates almost whole.
      - medium-high
-     - vvar now drives only the input of a small gate-bias amplifier inside vco_core, whose follower and divider set the two gate levels. Each gate sees one 6 kohm resistor.
-     - blocks bench: the supply transfer at 100 kHz and 1 MHz is 11.8 and 12.2 MHz/V at tt, where the first cut gave about 31 and 27, and 19.9 and 20.6 at ss, so the 10 MHz/V budget is still missed (supply_pushing in signoff/pending). The varactor-bias noise enters the jitter estimate (S4).
+     - The gate levels no longer load vvar. They are made inside vco_core from a cascoded reference current through res_high_po from vdd (R9). Each gate sees one 6 kohm resistor.
+     - blocks bench: the supply transfer at 100 kHz and 1 MHz is 14.3 and 13.6 MHz/V at tt, where the first cut gave about 31 and 27, and 25.3 and 24.2 at ss, so the 10 MHz/V budget is still missed (supply_pushing in signoff/pending). The varactor-bias noise enters the jitter estimate (S4).
    * - R3
      - vco_swing ran band 15 only, where the bottom band is the one whose auxiliary tail runs short.
      - medium
@@ -115,8 +115,8 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
    * - R9
      - The coupling capacitors carry vdd to the varactor gates above the gate-bias corner while the wells sit on vctrl, which the filter holds to ground: 40 to 58 MHz/V of pushing.
      - medium
-     - Not fixed. Returning the gate bias to vdd alone makes it worse, about 55 MHz/V at every frequency. The filter capacitors and the gate bias must share one reference, or the centre tap and the gate bias must come from one quiet rail, which changes loop_filter and the top level.
-     - blocks bench: 30.4 and 31.6 MHz/V at 10 and 100 MHz at tt, over the 10 MHz/V budget (listed in signoff/pending as supply_pushing).
+     - Partly fixed. C1 and C2 return to vdd through a new loop_filter port, and the gate levels are made as vdd less a reference current through res_high_po, decoupled to vdd, so the gates no longer add to the transfer. The share that bypasses the gates (junction capacitance on the tank's common mode) stays over the budget, and the fixed drop moves the gate levels against vmid at ss and ff.
+     - blocks bench at 100 kHz, 1 MHz, 10 MHz and 100 MHz: 14.3, 13.6, 11.5 and 11.3 MHz/V at tt, 25.3 to 22.7 at ss, 18.4 to 21.5 at ff, over the 10 MHz/V budget (supply_pushing in signoff/pending). The gain at the lock point goes to 62.8 MHz/V at ss and 125.1 MHz/V at ff, where the bandwidth reaches 3.50 MHz (commit 604d0a0 at tt and ss, 498367e at ff).
    * - R10
      - With vctrl at a rail less than 0.3 MHz off, the error ramps slowly enough that 512 clean cycles pass between wraps, and lock is declared on an unlocked clock.
      - medium-low
