@@ -66,7 +66,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - Noise on the varactor bias modulates the VCO at the full tuning gain. A 20 uA mirror into 60 kohm gives about 400 nV/rtHz, which alone is 1.5 ps rms, and the model would not see it.
      - high
      - The bias block filters vvar (1.2 Mohm and 11 pF, 109 nV/rtHz at 10 kHz and 1.7 nV/rtHz at 1 MHz at tt). The model must take the noise of vvar, of the varactor gate dividers and of the tail references through their VCO sensitivities.
-     - blocks bench: the model takes the varactor bias (the gate-bias string, its reference current and the gate resistors, from .noise of bias and vco_core together) and the tail references through their measured sensitivities. Jitter 0.80 ps at ss, the varactor bias giving 20.7 % of it, and 0.63 ps at tt with 23.7 % (model estimate, commit 604d0a0).
+     - blocks bench: the model takes the varactor bias (the gate-bias string, its reference current and the gate resistors, from .noise of bias and vco_core together) and the tail references through their measured sensitivities. Jitter 0.78 ps at ss, the varactor bias giving 21.2 % of it, and 0.56 ps at tt with 9.0 % (model estimate, commit c902d3b).
    * - S5
      - Measured at vmid only, the static phase error hides the up and down current difference at 0.4 and 1.4 V, where the PMOS source has little headroom.
      - medium
@@ -81,7 +81,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - With vco_core attached the varactor gate bias loaded vvar to about 8 kohm, so the 12 kHz filter pole moved to 1.8 MHz and vdd reached the gates almost whole.
      - medium-high
      - The gate levels no longer load vvar. They are made inside vco_core from a cascoded reference current through res_high_po from vdd (R9). Each gate sees one 6 kohm resistor.
-     - blocks bench: the supply transfer at 100 kHz and 1 MHz is 14.3 and 13.6 MHz/V at tt, where the first cut gave about 31 and 27, and 25.3 and 24.2 at ss, so the 10 MHz/V budget is still missed (supply_pushing in signoff/pending). The varactor-bias noise enters the jitter estimate (S4).
+     - blocks bench: the supply transfer at 100 kHz and 1 MHz is 0.3 and 0.8 MHz/V at tt, where the first cut gave about 31 and 27, and 3.4 and 2.4 at ss (commit c902d3b, R9). The varactor-bias noise enters the jitter estimate (S4).
    * - R3
      - vco_swing ran band 15 only, where the bottom band is the one whose auxiliary tail runs short.
      - medium
@@ -115,8 +115,8 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
    * - R9
      - The coupling capacitors carry vdd to the varactor gates above the gate-bias corner while the wells sit on vctrl, which the filter holds to ground: 40 to 58 MHz/V of pushing.
      - medium
-     - Partly fixed. C1 and C2 return to vdd through a new loop_filter port, and the gate levels are made as vdd less a reference current through res_high_po, decoupled to vdd, so the gates no longer add to the transfer. The share that bypasses the gates (junction capacitance on the tank's common mode) stays over the budget, and the fixed drop moves the gate levels against vmid at ss and ff.
-     - blocks bench at 100 kHz, 1 MHz, 10 MHz and 100 MHz: 14.3, 13.6, 11.5 and 11.3 MHz/V at tt, 25.3 to 22.7 at ss, 18.4 to 21.5 at ff, over the 10 MHz/V budget (supply_pushing in signoff/pending). The gain at the lock point goes to 62.8 MHz/V at ss and 125.1 MHz/V at ff, where the bandwidth reaches 3.50 MHz (commit 604d0a0 at tt and ss, 498367e at ff).
+     - Partly fixed. C1 and C2 return to vdd through a new loop_filter port, and the gate levels are made as vdd less a reference current through res_high_po, decoupled to vdd, so the gates no longer add to the transfer. The open bank switches are held at vdet instead of vdd, which takes out most of the share that bypasses the gates. The fixed drop moves the gate levels against vmid at ss and ff.
+     - blocks bench at 100 kHz, 1 MHz, 10 MHz and 100 MHz: 0.3, 0.8, 2.7 and 2.6 MHz/V at tt and 3.4 to 0.9 at ss, within the 10 MHz/V budget (commit c902d3b). ff is not measured, because the bench stops in its start-up margin deck (supply_pushing in signoff/pending). The gain at the lock point is 83.9 MHz/V at tt and 60.4 MHz/V at ss, at vctrl 0.79 and 0.67 V.
    * - R10
      - With vctrl at a rail less than 0.3 MHz off, the error ramps slowly enough that 512 clean cycles pass between wraps, and lock is declared on an unlocked clock.
      - medium-low

@@ -20,4 +20,6 @@ With the loop filter returned to vdd and the gate levels hung from vdd, the gate
 
 The supply deck now ties the filter's capacitor return to vdd, as the top level does. The budget stays unmet because of the junction capacitance on the tank's common mode, and that change to vco_core moves the lock point at ss and ff too far to keep (see the note on supply pushing through the coupling capacitors).
 
+With the open bank switches then held at vdet instead of vdd, the transfer is 0.3, 0.8, 2.7 and 2.6 MHz/V at tt and 3.4, 2.4, 1.0 and 0.9 MHz/V at ss, within the budget (blocks bench, schematic, commit c902d3b). The bench does not run at ff on that commit.
+
 The figure is a design budget of the plan, not a row of the specification.

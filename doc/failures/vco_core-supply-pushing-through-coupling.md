@@ -30,4 +30,15 @@ All figures are in MHz/V. The change also fails in three other ways, so it is no
 - The drop carries the relative noise of the bias block's reference current, mostly from its ptat core, and the varactor bias share of the jitter estimate rises from 4.8 to 23.7 % at tt (0.57 to 0.63 ps) and from 4.7 to 20.7 % at ss (0.73 to 0.80 ps, model estimate, commit 604d0a0). A filter on the sink gate lowers it to 16 %, but the sink current then settles far too slowly after the VCO is enabled, because a small gate error is a large current error near threshold.
 - At ff the first guess of the lock point, made with a 70 MHz/V gain, now lands about 6 MHz below the target, and the impulse sensitivity kicks, spaced on the target's period, drift across the cycle and leave a 100 degree gap, so the blocks bench stops at ff. Running the kicks at the measured lock point (commit 498367e) gives the ff figures above but leaves an 88 degree gap at ss, so that bench change was taken back.
 
-The bypassing share is junction capacitance that follows the tank's common mode. By hand estimate most of it is in the open bank switches, which their pull-ups hold at vdd, so that a supply change moves the drain junction in series with every open bank capacitor (about 8 MHz/V at tt for band 13). The pair's drain junctions add to it. A pull-up to a ground-referred level (vdet, for example) would keep the open switches' junctions still, and is the next thing to try. The gate levels should keep their old offset from vmid over the corners while following vdd above the loop bandwidth, for example with the old gate-bias amplifier and its compensation returned to vdd and vvar's filter capacitor returned to vdd.
+The bypassing share is junction capacitance that follows the tank's common mode. By hand estimate most of it is in the open bank switches, which their pull-ups hold at vdd, so that a supply change moves the drain junction in series with every open bank capacitor (about 8 MHz/V at tt for band 13). The pair's drain junctions add to it. The gate levels should keep their old offset from vmid over the corners while following vdd above the loop bandwidth, for example with the old gate-bias amplifier and its compensation returned to vdd and vvar's filter capacitor returned to vdd.
+
+## Open bank switches held at vdet
+
+The pull-ups of the open bank switches now return to vdet (near 1.0 V, referred to ground) instead of vdd, so the junction in series with each open bank capacitor no longer moves with the supply. The share that bypasses the gates falls to -0.4 MHz/V at tt and 2.4 MHz/V at ss, and the transfer meets the budget at both (blocks bench, schematic, commit c902d3b).
+
+| Corner | 100 kHz | 1 MHz | 10 MHz | 100 MHz | Bypassing the gates |
+|---|---|---|---|---|---|
+| tt | 0.3 | 0.8 | 2.7 | 2.6 | -0.4 |
+| ss | 3.4 | 2.4 | 1.0 | 0.9 | 2.4 |
+
+All figures are in MHz/V. The open switches' junctions now carry less reverse bias and more capacitance, so the bank moves down: the lock band is 12 at tt (vctrl 0.79 V, 83.9 MHz/V) and 5 at ss (vctrl 0.67 V, 60.4 MHz/V), and the fixed capacitance would need trimming to put 3.2 GHz back near code 13. Jitter is 0.56 ps at tt and 0.78 ps at ss (model estimate). At ff the blocks bench stops in the start-up margin deck, where the operating point drives the lower varactor model out of range ("out of range for cosh"), so ff is not measured. The corner shift of the gate levels above is still to be mended.
