@@ -14,7 +14,8 @@ TARGET_HZ = 3.2e9
 WORKERS = 2
 STEPS = 50
 
-# frequency of bands 0 and 31 at vctrl 1.4 V, from vco bench runs of commit a1919c3
+# Frequency of bands 0 and 31 at vctrl 1.4 V, from vco bench runs of commit a1919c3. A crossing
+# such as ss with res and cap low runs faster than its process's sign-off corner.
 TOP_HZ = {
     "tt": (3.534e9, 2.932e9),
     "ss": (3.393e9, 2.770e9),
@@ -37,16 +38,16 @@ def level_ends():
     return np.cumsum(DWELL)
 
 
-def top_frequency(process, band):
-    """Highest frequency of a band at a corner. The inverse square of the frequency is close to linear in
-    the band code, since the bank adds equal capacitors."""
-    first, last = TOP_HZ.get(process, TOP_HZ["ff"])
+def top_frequency(corner, band):
+    """Highest frequency of a band at a sign-off corner, or at the fastest of them for any other corner. The
+    inverse square of the frequency is close to linear in the band code, since the bank adds equal capacitors."""
+    first, last = TOP_HZ.get(corner, TOP_HZ["ff"])
     return float(np.interp(band, (0, BANDS - 1), (first ** -2, last ** -2)) ** -0.5)
 
 
-def time_step(process, band):
+def time_step(corner, band):
     """STEPS a period of the band's highest frequency at the corner, with some margin."""
-    return 1 / (STEP_MARGIN * top_frequency(process, band)) / STEPS
+    return 1 / (STEP_MARGIN * top_frequency(corner, band)) / STEPS
 
 
 def clear_step(step, breakpoints, tolerance=0.05):
@@ -97,7 +98,7 @@ def deck(corner, band):
         points += [(end, before), (end + 0.2e-9, after)]
     lines = [f"* vco band {band} at {corner.name}", corner.prelude().rstrip(), ""]
     lines += oscillator(corner, band, "pwl(" + " ".join(f"{time:.4g} {level:g}" for time, level in points) + ")")
-    step = clear_step(time_step(corner.process, band), [time for time, _ in points] + [*KICK_EDGES, ends[-1]])
+    step = clear_step(time_step(corner.name, band), [time for time, _ in points] + [*KICK_EDGES, ends[-1]])
     lines += [".option method=trap", ".save v(tank_p) v(tank_n)", f".tran {step:.6g} {ends[-1]:.4g} 0 {step:.6g}",
               ".control", "set num_threads=1", "run", "wrdata tank.txt v(tank_p) v(tank_n)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -154,7 +155,7 @@ def main():
     runs = run_decks(decks, corner.folder, WORKERS, outputs=("tank.txt",))
     table = np.array([band_frequencies(runs[f"band{band:02d}"] / "tank.txt") for band in range(BANDS)])
     for band, frequencies in enumerate(table):
-        check_step(time_step(corner.process, band), frequencies.max(), f"band{band:02d}")
+        check_step(time_step(corner.name, band), frequencies.max(), f"band{band:02d}")
     write_tuning(corner.folder / "tuning.csv", table)
 
     gains, middle, overlaps = band_figures(table)

@@ -29,7 +29,7 @@ def deck(corner, band, stop=STOP):
     lines += ["* main tail reference up by 15 %",
               f"istep vdd ibn_vco pwl(0 0 {STEP_AT:.4g} 0 {STEP_AT + 1e-9:.4g} {EXTRA_BIAS:g})", ""]
     lines += oscillator(corner, band, f"{VCTRL:g}")
-    step = clear_step(time_step(corner.process, band), [*KICK_EDGES, STEP_AT, STEP_AT + 1e-9, stop])
+    step = clear_step(time_step(corner.name, band), [*KICK_EDGES, STEP_AT, STEP_AT + 1e-9, stop])
     lines += [".option method=trap", f".save {saved}", f".tran {step:.6g} {stop:.4g} 0 {step:.6g}",
               ".control", "set num_threads=1", "run", f"wrdata swing.txt {saved}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -68,7 +68,7 @@ def main():
         after = settled(time, difference, STOP)
         for end in (STEP_AT, STOP):
             frequency = measure.frequency(time, difference, 0.0, end - WINDOW, end)
-            check_step(time_step(corner.process, band), frequency, f"band{band:02d}")
+            check_step(time_step(corner.name, band), frequency, f"band{band:02d}")
         errors[band] = swing_error(before, after)
         print(f"swing_error_band{band:02d}_pct = {errors[band]:.2f}")
         print(f"swing_before_band{band:02d}_v = {before:.4f}")

@@ -129,6 +129,7 @@ def test_time_step_is_50_steps_a_period_of_the_band_top_with_margin():
 
 def test_unknown_corner_takes_the_fast_corner_step():
     assert vco.time_step("nocorner", 7) == vco.time_step("ff", 7)
+    assert vco.time_step("ss_passives_low", 0) == vco.time_step("ff", 0)
 
 
 def test_step_check_needs_50_steps_a_period():
