@@ -36,20 +36,21 @@ CROSSING_JOBS ?= 4
 crossings:
 	rm -rf build/crossings build/crossing_logs build/band_drift
 	$(MAKE) -j$(CROSSING_JOBS) crossing-runs
-	$(PYTHON) benches/band_drift.py $$(find build/crossings/vco-ss_cold -name tuning.csv) \
-	  $$(find build/band_drift/ss_hot -name tuning.csv) > build/band_drift/ss.txt
-	$(PYTHON) benches/band_drift.py $$(find build/band_drift/ff_cold -name tuning.csv) \
-	  $$(find build/band_drift/ff_hot -name tuning.csv) > build/band_drift/ff.txt
+	$(PYTHON) benches/band_drift.py build/crossings/vco-ss_cold/spec/vco/ss_cold/tuning.csv \
+	  build/band_drift/ss_hot/spec/vco/ss/tuning.csv > build/band_drift/ss.txt
+	$(PYTHON) benches/band_drift.py build/band_drift/ff_cold/spec/vco/ff/tuning.csv \
+	  build/band_drift/ff_hot/spec/vco/ff_temp_125.0/tuning.csv > build/band_drift/ff.txt
 	$(PYTHON) benches/crossings_table.py build/crossings $$(git rev-parse --short HEAD) \
 	  --drift ss=build/band_drift/ss.txt --drift ff=build/band_drift/ff.txt > doc/crossings.rst
 
 crossing-runs: $(CROSSING_RUNS) $(DRIFT_RUNS)
 
-# a run that stops is kept with its last lines, so that the page lists it
+# A run that stops is kept with its last lines, so that the page lists it. signoff sim runs
+# mismatch samples of every bench under --samples, so only the pump bench, whose rows use them, gets two.
 build/crossings/%/finished:
 	mkdir -p build/crossing_logs
 	signoff sim benches/crossings.toml $(word 1,$(subst -, ,$*)) --corner $(word 2,$(subst -, ,$*)) \
-	  --samples 2 --out build/crossings/$* > build/crossing_logs/$*.log 2>&1 \
+	  $(if $(filter pump-%,$*),--samples 2,--samples 0) --out build/crossings/$* > build/crossing_logs/$*.log 2>&1 \
 	  || { mkdir -p build/crossings/$*; tail -5 build/crossing_logs/$*.log > build/crossings/$*/stopped; }
 	touch $@
 

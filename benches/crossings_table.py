@@ -1,4 +1,5 @@
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -9,6 +10,12 @@ CROSSINGS = {
     "ff_passives_high": "ff, 1.89 V, -40 C, res and cap high",
 }
 COLUMNS = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
+# a cell may hold an escaped bar, as in |phase error|
+CELL_BORDER = re.compile(r"(?<!\\)\|")
+
+
+def cells(line):
+    return [cell.strip().replace("\\|", "|") for cell in CELL_BORDER.split(line.strip())[1:-1]]
 
 
 def read_table(path):
@@ -16,15 +23,15 @@ def read_table(path):
     lines = [line.strip() for line in Path(path).read_text().splitlines() if line.strip().startswith("|")]
     if len(lines) < 2:
         raise ValueError(f"{path}: no table")
-    header = [cell.strip() for cell in lines[0].strip("|").split("|")]
+    header = cells(lines[0])
     if header != COLUMNS:
         raise ValueError(f"{path}: unexpected header {header}")
     rows = []
     for line in lines[2:]:
-        cells = [cell.strip() for cell in line.strip("|").split("|")]
-        if len(cells) != len(COLUMNS):
-            raise ValueError(f"{path}: a row of {len(cells)} cells: {line}")
-        rows.append(dict(zip(COLUMNS, cells)))
+        row = cells(line)
+        if len(row) != len(COLUMNS):
+            raise ValueError(f"{path}: a row of {len(row)} cells: {line}")
+        rows.append(dict(zip(COLUMNS, row)))
     return rows
 
 
@@ -105,7 +112,9 @@ def document(found, commit, drifts=None):
                 continue
             for row in rows:
                 figure = f"{row['Worst']} {row['Unit']}".strip() or "none"
-                lines += [f"   * - {crossing}", f"     - {row['Row']}", f"     - {row['Limit']}",
+                # a bare bar would open a substitution in reStructuredText
+                name = row["Row"].replace("|", "\\|")
+                lines += [f"   * - {crossing}", f"     - {name}", f"     - {row['Limit']}",
                           f"     - {figure}", f"     - {row['Status']}"]
         lines += [""]
     if drifts:

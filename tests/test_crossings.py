@@ -25,6 +25,19 @@ def test_a_table_is_read_row_by_row(tmp_path):
     assert "vco_swing" in crossings_table.document(crossings_table.runs(tmp_path), "abc1234")
 
 
+def test_an_escaped_bar_stays_inside_its_cell(tmp_path):
+    row = "| reset to \\|phase error\\| < 50 ps | at most 30 | 17.03 | us | ff_hot_low | 17.03 | 17.03 | met |\n"
+    write_run(tmp_path, "blocks-ff_hot_low", TABLE + row)
+    [(_, _, rows)] = crossings_table.runs(tmp_path)
+    assert rows[1]["Row"] == "reset to |phase error| < 50 ps" and rows[1]["Worst"] == "17.03"
+
+
+def test_a_row_with_a_missing_cell_fails(tmp_path):
+    write_run(tmp_path, "blocks-ff_hot_low", TABLE + "| swing | at most 12 | 4.1 | % | ss_cold | 1.2 | met |\n")
+    with pytest.raises(ValueError, match="a row of 7 cells"):
+        crossings_table.runs(tmp_path)
+
+
 def test_a_run_without_its_table_fails(tmp_path):
     (tmp_path / "pump-ff_hot_low").mkdir()
     with pytest.raises(ValueError, match="did not finish"):
