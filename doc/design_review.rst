@@ -61,7 +61,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - With the band code frozen after lock at -40 C, warming to 125 C moves the lock point by the drift of device capacitance, MIM and vvar, and only about 22 MHz of tuning is left for it.
      - medium
      - The drift is measured by finding the band at each temperature end and the tuning voltage that the other end then needs. At tt the case does not hold: band 13, found at either end, needs vctrl 0.83 V at -40 C and 0.99 V at 125 C, which is about 10 MHz of drift against the 90 MHz that the band tunes.
-     - vco bench at tt with temp at -40 and 125 C (signoff sim, outside CI). `make crossings` runs the same comparison at ss and ff (doc/crossings.rst); it has not been run on the present circuits.
+     - vco bench at tt with temp at -40 and 125 C (signoff sim, outside CI), and `make crossings` at ss and ff (doc/crossings.rst). At ss, band 7 found at -40 C needs vctrl 1.178 V at 125 C, and band 6 found at 125 C needs 0.700 V at -40 C. At ff, band 21 is found at both ends and needs 0.834 and 0.916 V. Every case stays inside the 0.4 to 1.4 V tuning range and lock_detect's window.
    * - S4
      - Noise on the varactor bias modulates the VCO at the full tuning gain. A 20 uA mirror into 60 kohm gives about 400 nV/rtHz, which alone is 1.5 ps rms, and the model would not see it.
      - high
@@ -115,7 +115,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
    * - R9
      - The coupling capacitors carry vdd to the varactor gates above the gate-bias corner while the wells sit on vctrl, which the filter holds to ground: 40 to 58 MHz/V of pushing.
      - medium
-     - Not fixed. Returning the gate bias to vdd alone makes it worse, about 55 MHz/V at every frequency. The filter capacitors and the gate bias must share one reference, or the centre tap and the gate bias must come from one quiet rail, which changes loop_filter and the top level.
+     - Not fixed. Returning the gate bias to vdd alone makes it worse, about 55 MHz/V at every frequency. A first trial returned C1 and C2 to vdd through a new loop_filter port and made the gate levels as vdd less a reference current through res_high_po, which took the gates out of the transfer. A second trial also held the open bank switches at vdet instead of vdd, which took out most of the share that bypasses the gates: 0.3 to 2.7 MHz/V at tt and 0.9 to 3.4 MHz/V at ss (blocks bench, commit c902d3b). The fixed drop moved the gate levels against vmid over the corners, so the gain at the lock point rose to 125 MHz/V and the bandwidth to 3.5 MHz at ff, and neither trial was taken into the circuits (see the failure notes on supply pushing).
      - blocks bench: 30.4 and 31.6 MHz/V at 10 and 100 MHz at tt, over the 10 MHz/V budget (listed in signoff/pending as supply_pushing).
    * - R10
      - With vctrl at a rail less than 0.3 MHz off, the error ramps slowly enough that 512 clean cycles pass between wraps, and lock is declared on an unlocked clock.
