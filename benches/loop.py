@@ -337,10 +337,10 @@ class Trace:
             raise SimulationError("no supply current or too few reference edges for the power")
         return measure.average_power(self.time, self.supply, self.corner.vdd, self.edges[-cycles - 1], self.edges[-1])
 
-    def pump_current(self):
+    def pump_current(self, settled):
         if self.pump is None:
             raise SimulationError("no pump current in the run")
-        return measure.pump_current(self.time, self.pump, self.edges, self.errors, PUMP_FIT_CYCLES)
+        return measure.pump_current(self.time, self.pump, self.edges, self.errors, PUMP_FIT_CYCLES, settled)
 
 
 class Settling:
@@ -368,7 +368,7 @@ class Settling:
     def step_error(self, model):
         """Model with the measured pump current against the run, after the phase step at its first edge."""
         trace = self.trace
-        pump = trace.pump_current()
+        pump = trace.pump_current(self.final_error())
         measured = dataclasses.replace(model, pump_up_a=pump, pump_dn_a=pump)
         error = measure.step_error_pct(trace.edges, trace.errors, lambda time: transfer.phase_step_response(measured, time),
                                        trace.start_error(), self.final_error())

@@ -232,20 +232,27 @@ def correction_sign(start_error, vctrl_before, vctrl_after, gain):
     return int(start_error != 0 and change == np.sign(start_error))
 
 
-def pump_current(time, current, edges, errors, cycles):
-    """Pump current from the charge of each reference cycle against its phase error (least squares).
+def pump_current(time, current, edges, errors, cycles, settled):
+    """Pump current from the charge of each reference cycle against its phase error less the settled error.
 
     current is the net pump current into vctrl. The charge is taken from half a cycle before each
-    reference edge to half a cycle after, so a pulse on either side of the edge is counted whole.
+    reference edge to half a cycle after, so a pulse on either side of the edge is counted whole. A
+    cycle at the settled error carries no net charge, so the fit goes through that point. A free
+    intercept fitted over the first cycles, whose errors lie close together, read 153 uA at tt
+    against about 200 uA from the charge of each cycle.
     """
     time, current = _checked(time, current)
     edges, errors = _errors(edges, errors)
     if edges.size < cycles + 2 or cycles < 3:
         raise ValueError(f"{cycles} cycles asked of {edges.size} edges")
+    if not np.isfinite(settled):
+        raise ValueError("the settled error is not a number")
     half = np.diff(edges).mean() / 2
     charge = np.array([_integral(time, current, edge - half, edge + half) for edge in edges[1:cycles + 1]])
-    slope, _ = np.polyfit(errors[1:cycles + 1], charge, 1)
-    return float(slope)
+    offsets = errors[1:cycles + 1] - settled
+    if not np.any(offsets):
+        raise ValueError("every fitted cycle lies at the settled error")
+    return float(np.sum(charge * offsets) / np.sum(offsets ** 2))
 
 
 def _integral(time, values, start, stop):

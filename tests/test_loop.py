@@ -182,4 +182,4 @@ def test_count_trace_reads_ratio_sign_and_power_and_no_pump(tmp_path):
     assert trace.correction_sign(70e6) == 1
     assert trace.power(loop.POWER_CYCLES) == pytest.approx(1.71 * 13e-3)
     with pytest.raises(loop.SimulationError, match="pump"):
-        trace.pump_current()
+        trace.pump_current(0.0)

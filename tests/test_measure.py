@@ -236,17 +236,40 @@ def test_correction_sign_for_each_error_and_gain():
         measure.correction_sign(np.nan, 0.90, 0.93, 65e6)
 
 
-def test_pump_current_from_charge_against_error():
+def pump_cycles(current_a, settled):
     time = np.linspace(0, 200e-9, 400001)
     edges = np.arange(5e-9, 200e-9, PERIOD)[:16]
     errors = np.linspace(300e-12, -150e-12, edges.size)
     current = np.zeros_like(time)
     for edge, error in zip(edges, errors):
         # a 100 ps reset overlap carries no net charge, so only the width difference counts
-        if error > 0:
-            current[(time >= edge) & (time < edge + error)] = 200e-6
+        width = error - settled
+        if width > 0:
+            current[(time >= edge) & (time < edge + width)] = current_a
         else:
-            current[(time >= edge + error) & (time < edge)] = -200e-6
-    assert measure.pump_current(time, current, edges, errors, 12) == pytest.approx(200e-6, rel=0.02)
+            current[(time >= edge + width) & (time < edge)] = -current_a
+    return time, current, edges, errors
+
+
+def test_pump_current_from_charge_against_error():
+    time, current, edges, errors = pump_cycles(200e-6, 0.0)
+    assert measure.pump_current(time, current, edges, errors, 12, 0.0) == pytest.approx(200e-6, rel=0.02)
     with pytest.raises(ValueError):
-        measure.pump_current(time, current, edges, errors, 20)
+        measure.pump_current(time, current, edges, errors, 20, 0.0)
+
+
+def test_pump_current_about_the_settled_error():
+    time, current, edges, errors = pump_cycles(200e-6, -40e-12)
+    assert measure.pump_current(time, current, edges, errors, 12, -40e-12) == pytest.approx(200e-6, rel=0.02)
+    # taken about zero, the offset charge reads as another current
+    assert abs(measure.pump_current(time, current, edges, errors, 12, 0.0) - 200e-6) > 20e-6
+    flipped = measure.pump_current(time, -current, edges, errors, 12, -40e-12)
+    assert flipped == pytest.approx(-200e-6, rel=0.02)
+
+
+def test_pump_current_without_a_settled_error_fails():
+    time, current, edges, errors = pump_cycles(200e-6, 0.0)
+    with pytest.raises(ValueError, match="settled"):
+        measure.pump_current(time, current, edges, errors, 12, float("nan"))
+
+
