@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reviewers who had only the requirements and the plan. Each finding below was shown by a worked case, and the plan was changed before design work started. A second review of the plan later added the cases S1 to S5, and a review of the first loop on transistors added R1 to R10. Figures in the last column come from one run of .ci/run on a clean clone of commit 5bf7d25 (the CI run) unless another run is named. The last column names the bench or run that covers the finding. Where that part is not built yet, it says so, and the item stands in signoff/pending.
+The plan was reviewed before any circuit was designed, by reviewers who had only the requirements and the plan. Each finding below was shown by a worked case, and the plan was changed before design work started. A second review of the plan later added the cases S1 to S5, and a review of the first loop on transistors added R1 to R10. Figures in the last column come from one run of .ci/run on a clean clone of commit e3bae2f (the CI run) unless another run is named. The last column names the bench or run that covers the finding. Where that part is not built yet, it says so, and the item stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - With the varactor gates on the tank they sit at vdd, on the flat top of the cap_var_lvt curve. A band tunes by a few MHz, the gain spreads 20 to 1 and its sign reverses, so the pump corrects the wrong way.
      - high
      - Gates AC-coupled through MIM capacitors and biased at vvar near 1.2 V through res_high_po, so the gate-to-well voltage crosses the steep part of the curve near vmid and frequency rises with vctrl. At least 70 MHz of fine range a band.
-     - vco bench at tt, ss and ff, which prints the gain at vmid of every band. Frequency rises with vctrl in every band, and the gain at the lock point is 64.7, 78.9 and 89.0 MHz/V at tt, ss and ff, so ff lies above the 84 MHz/V edge of the window (listed in signoff/pending). lock_sign at every corner is not built yet.
+     - vco bench at tt, ss and ff, which prints the gain at vmid of every band. Frequency rises with vctrl in every band, and the gain at the lock point is 65.1, 74.6 and 91.9 MHz/V at tt, ss and ff, so ff lies above the 84 MHz/V edge of the window (listed in signoff/pending). The loop bench's correction sign is 1 at every corner.
    * - DR2
      - A DC-coupled detector and its replica would need 1.9 to 2.25 V, above vdd, so both read vdd and the amplitude loop runs to a rail.
      - high
@@ -31,12 +31,12 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - R2 = 36 kohm, C1 = 11 pF, C2 = 0.8 pF leaves 1.2 to 3 MHz and 2 dB within the plan's own spread of gain and pump current.
      - medium-high
      - Gain held to 70 MHz/V within 20 % at the lock point, pump current made as a voltage over res_high_po, and R2 = 20 kohm, C1 = 36 pF, C2 = 1.0 pF.
-     - blocks bench at tt, ss and ff with the gain at the lock point: bandwidth 2.09 to 2.37 MHz and peaking 0.94 to 1.31 dB (model). C1 was lowered to 28 pF to shorten the settling tail (R1), which the model shows keeps 1.45 to 2.59 MHz and at most 1.65 dB over the gain, Icp R2 and MIM spread.
+     - blocks bench at tt, ss and ff with the gain at the lock point: bandwidth 2.07 to 2.20 MHz and peaking 0.95 to 1.40 dB (model). C1 was lowered to 28 pF to shorten the settling tail (R1), which the model shows keeps 1.45 to 2.59 MHz and at most 1.65 dB over the gain, Icp R2 and MIM spread.
    * - DR5
      - Search, lock windows and failure checks add up to 28 to 34 us from reset, against 30 us.
      - medium
      - 64-cycle windows for the upper bits, lock declared from phase samples, failure taken from the search's own counts, dividers reset on a reference edge.
-     - blocks bench, lock_time_us from reset to 50 ps held 1 us, band search included: 15.2 to 17.3 us (model). The logic bench reports lock 21.2, 18.5 and 18.5 us after reset on the tt, ss and ff tables. The bring-up rows are not built yet.
+     - blocks bench, lock_time_us from reset to 50 ps held 1 us, band search included: 16.7 to 19.4 us (model). The logic bench reports lock 21.2, 18.5 and 18.5 us after reset on the tt, ss and ff tables. The bring-up rows are not built yet.
    * - DR6
      - A loop whose vctrl sits at a rail stays up to 12.5 MHz off with every count within two of its target, so loss of lock is never flagged.
      - medium
@@ -46,7 +46,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - Separate VCO transients, a serial sensitivity run and a slow loop would take 20 to 98 minutes on 8 cores.
      - medium
      - Preset detector, tail and filter voltages, vctrl swept inside one run a band, bands run side by side, every bench prints its CPU seconds.
-     - cpu_s printed by every bench in the CI log. The pass is over its time budget (see R5 and R7).
+     - cpu_s printed by every bench in the CI log. The pass took 19 minutes on 8 cores (see R5 and R7).
    * - S1
      - A manual band that ends 3 MHz short of 3.2 GHz slips a cycle every 10.7 us. Sampled on the falling reference edge, up and dn are both low for about 530 cycles of each slip and the count is within one, so lock is declared on an unlocked clock. The same 5 ns window declares lock before the loop has settled to 50 ps.
      - high
@@ -66,37 +66,37 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - Noise on the varactor bias modulates the VCO at the full tuning gain. A 20 uA mirror into 60 kohm gives about 400 nV/rtHz, which alone is 1.5 ps rms, and the model would not see it.
      - high
      - The bias block filters vvar (1.2 Mohm and 11 pF, 109 nV/rtHz at 10 kHz and 1.7 nV/rtHz at 1 MHz at tt). The model must take the noise of vvar, of the varactor gate dividers and of the tail references through their VCO sensitivities.
-     - blocks bench: the model takes the varactor bias (vvar, the gate-bias amplifier and the gate resistors, from .noise of bias and vco_core together) and the tail references through their measured sensitivities. Jitter 0.73 ps at ss, the varactor bias giving 4.7 % of it (model estimate).
+     - blocks bench: the model takes the varactor bias (vvar, the gate-bias amplifier and the gate resistors, from .noise of bias and vco_core together) and the tail references through their measured sensitivities. Jitter 0.74 ps at ss, the varactor bias giving 4.7 % of it (model estimate).
    * - S5
      - Measured at vmid only, the static phase error hides the up and down current difference at 0.4 and 1.4 V, where the PMOS source has little headroom.
      - medium
      - The replica amplifier trims the up and down currents equal at whatever vctrl is. The pump bench must report the worst of vctrl 0.4, 0.9 and 1.4 V.
-     - pump bench, worst of vctrl 0.4, 0.9 and 1.4 V over eight mismatch samples a corner: 39.6 at tt, 71.7 at ss and 27.7 at ff ps. The row is not met at ss and stands in signoff/pending.
+     - pump bench, worst of vctrl 0.4, 0.9 and 1.4 V over eight mismatch samples a corner: 15.2 at tt, 23.4 at ss and 23.9 at ff ps, with the pfd's reset flops built from devices four times as wide as the kit's dfrtp_1.
    * - R1
      - The loop figure was read at 1.6 us while the error still moved about 0.5 ps every ten cycles, with a slow tail near 0.6 us from the filter zero at 221 kHz.
      - high
      - Each settling run lasts three slow-tail time constants of the model at that corner plus two 20-cycle windows and a margin, and prints settle_drift_ps. C1 was lowered from 36 to 28 pF, which moves the zero to 280 kHz and shortens the tail to at most 0.52 us while bandwidth and peaking stay inside their rows.
-     - loop at tt, ss and ff (fb leading): settle_drift_ps from 0.04 to 0.97 ps, and the model against the run within 4.5 to 7.3 % (model_agreement). loop_tt (reference leading) stopped with an error in the CI run. Run alone at commit 6604e0c it gave a drift of 0.35 ps and a model agreement of 19.3 %.
+     - loop at tt, ss and ff (fb leading): settle_drift_ps from 0.17 to 0.36 ps, and the model against the run within 7.0 to 8.9 % (model_agreement). loop_tt (reference leading): drift 0.92 ps, model agreement 8.6 %.
    * - R2
      - With vco_core attached the varactor gate bias loaded vvar to about 8 kohm, so the 12 kHz filter pole moved to 1.8 MHz and vdd reached the gates almost whole.
      - medium-high
      - vvar now drives only the input of a small gate-bias amplifier inside vco_core, whose follower and divider set the two gate levels. Each gate sees one 6 kohm resistor.
-     - blocks bench: the supply transfer at 100 kHz and 1 MHz is 11.8 and 12.2 MHz/V at tt, where the first cut gave about 31 and 27, and 19.9 and 20.6 at ss, so the 10 MHz/V budget is still missed (supply_pushing in signoff/pending). The varactor-bias noise enters the jitter estimate (S4).
+     - blocks bench: the supply transfer at 100 kHz and 1 MHz is 12.4 and 12.6 MHz/V at tt, where the first cut gave about 31 and 27, and 20.4 and 21.1 at ss, so the 10 MHz/V budget is still missed (supply_pushing in signoff/pending). The varactor-bias noise enters the jitter estimate (S4).
    * - R3
      - vco_swing ran band 15 only, where the bottom band is the one whose auxiliary tail runs short.
      - medium
      - vco_swing runs bands 0, 15 and 31 and reports the worst.
-     - vco_swing at tt, ss and ff and -40, 27 and 125 C: worst 5.88 %.
+     - vco_swing at tt, ss and ff and -40, 27 and 125 C: worst 5.93 %.
    * - R4
      - The settled offset of the tt loop on nominal models was already 15 to 20 ps before mismatch.
      - medium
      - The pump bench separates the offset into current mismatch times the reset pulse, PFD path skew, leakage and a remainder, at three tuning voltages.
-     - pump bench: the worst of eight samples is 39.6 at tt, 71.7 at ss and 27.7 at ff ps. Current mismatch gives at most 4 ps, leakage under 0.01 ps, and the spread comes from the skew of the pfd's minimum-size kit cells and of the pump's steering lines. Not met at ss, listed in signoff/pending.
+     - pump bench: with the pfd's minimum-size kit flops the worst of eight samples was 71.7 ps at ss, from the skew of those cells and of the pump's steering lines, while current mismatch gave at most 4 ps and leakage under 0.01 ps. With reset flops four times as wide it is 15.2 at tt, 23.4 at ss and 23.9 at ff ps (see the failure note on the static offset under mismatch).
    * - R5
      - Three benches already took 105 CPU minutes and the rest would take the pass past 45 minutes.
      - medium
      - Every bench prints cpu_s, the vco bench runs four vctrl levels with shorter dwells, and the settling runs use the specification's two runs.
-     - The CI log. The pass at 5bf7d25 took 84 minutes on 8 cores, over its 45-minute aim, and the vco (2,400 CPU-s a corner), vco_swing (800 to 870 CPU-s a run) and pump (134 to 177 CPU-s a sample) benches are over their budgets.
+     - The CI log. The pass took 19 minutes on 8 cores, inside its 45-minute aim. The vco bench took 670 to 781 CPU-s a corner, vco_swing 157 to 202 CPU-s a run, the pump bench 34 to 45 CPU-s a sample and the loop benches 375 to 442 CPU-s a settling run. One vco_swing run was 1 % over its budget, and on a more loaded machine (a pass of commit 014aa55, 24 minutes) the vco bench, vco_swing and pump went up to 3, 30 and 50 % over theirs (signoff/pending).
    * - R6
      - A settling rule judged from the start holds at the undershoot, where two window means are equal, and a drift rule of 2 ps a window leaves up to 12 ps to come.
      - high

@@ -24,7 +24,7 @@ Every analog block is a hand-written SPICE subcircuit on the kit's devices (circ
 | Block | File | Function |
 |---|---|---|
 | bias | circuits/bias.spice | reference currents, pump reference as a voltage over res_high_po, vmid, vvar, vdet |
-| pfd | circuits/pfd.spice | tri-state PFD of two kit flip-flops, reset delay above 150 ps |
+| pfd | circuits/pfd.spice | tri-state PFD of two reset flops built from kit devices four times as wide as the kit's dfrtp_1, reset delay above 150 ps |
 | charge_pump | circuits/charge_pump.spice | 200 uA steering pump, replica amplifier holding the dummy node at vctrl |
 | loop_filter | circuits/loop_filter.spice | R2 = 20 kohm, C1 = 28 pF, C2 = 1 pF, hold switch to vmid |
 | lock_detect | circuits/lock_detect.spice | slip for a cycle whose up or dn pulse outlasts the reset pulse by about 0.5 ns, or while vctrl lies outside 0.35 to 1.45 V |
@@ -39,47 +39,51 @@ Every analog block is a hand-written SPICE subcircuit on the kit's devices (circ
 
 ## Results
 
-The figures come from three kinds of run, and each row says which: schematic simulations of the transistor-level blocks in ngspice (no layout is extracted yet), the model run on parameters that the blocks bench measures at the same corner, and the logic bench. Unless a row names another run, its figure comes from one run of `bash .ci/run` (which runs `signoff run signoff/slake.toml`) on a clean clone of commit 5bf7d25, called the CI run below. That run ended SIGNOFF FAIL for two reasons, both mended since: it stopped the vco bench at its 40-minute limit after 26 of 32 bands at each corner, and loop_tt stopped with an error (below). The vco rows therefore come from `signoff sim signoff/slake.toml vco` runs of the same circuits at each corner, and the vco bench's limit is now 90 minutes. Its three planted faults were all caught. Corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, res and cap high) and ff (1.89 V, -40 C, res and cap low).
+The figures come from three kinds of run, and each row says which: schematic simulations of the transistor-level blocks in ngspice (no layout is extracted yet), the model run on parameters that the blocks bench measures at the same corner, and the logic bench. Unless a row names another run, its figure comes from one run of `bash .ci/run` (which runs `signoff run signoff/slake.toml`) on a clean clone of commit e3bae2f with an empty HOME, called the CI run below. It ended SIGNOFF OPEN: every item that failed stands in signoff/pending with its reason, and the three planted faults were caught. Corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, res and cap high) and ff (1.89 V, -40 C, res and cap low).
 
 | Row | Limit | tt | ss | ff | Kind | Run |
 |---|---|---|---|---|---|---|
-| Lowest frequency of all bands | at most 3.12 GHz | 2.864 | 2.724 | 3.006 | schematic | vco bench, signoff sim of the same circuits |
-| Highest frequency of all bands | at least 3.28 GHz | 3.534 | 3.393 | 3.669 | schematic | as above |
-| Least overlap of adjacent bands | at least 30 % | 75.5 | 64.4 | 82.0 | schematic | as above |
-| Swing error, worst of bands 0, 15 and 31 at -40, 27 and 125 C | at most 12 % | 2.76 | 5.80 | 5.88 | schematic | CI run, vco_swing |
-| Reference spur, worst of 8 mismatch samples | at most -42 dBc (stretch -45) | -75.3 | -68.5 | -80.2 | schematic | CI run, pump |
-| Static phase error, worst of vctrl 0.4, 0.9, 1.4 V and 8 samples | at most 40 ps | 39.6 | **71.7, not met** | 27.7 | schematic | CI run, pump |
-| Random jitter, 10 kHz to 50 MHz, estimate | at most 1.5 ps at ss (stretch 1.2) | 0.57 | 0.73 | 0.44 | model | CI run, blocks |
-| Closed-loop bandwidth | 1.2 to 3 MHz | 2.22 | 2.09 | 2.37 | model | CI run, blocks |
-| Closed-loop peaking | at most 2 dB | 1.10 | 0.94 | 1.31 | model | CI run, blocks |
-| Lock from reset to 50 ps held 1 us, band search included | at most 30 us | 17.3 | 15.2 | 17.1 | model | CI run, blocks |
-| Start error of the settling run, fb leading | at least 200 ps | 316.6 | 292.8 | 337.9 | stand-in (see below) | CI run, loop |
-| Largest phase error over the last 20 reference cycles | at most 50 ps | 9.4 | 4.2 | 21.0 | stand-in | CI run, loop |
-| VCO cycles a reference cycle over ten cycles | 31.5 to 32.5 | 32.0 | 31.9 | 31.9 | schematic | CI run, loop |
+| Lowest frequency of all bands (GHz) | at most 3.12 | 2.861 | 2.721 | 3.004 | schematic | CI run, vco |
+| Highest frequency of all bands (GHz) | at least 3.28 | 3.529 | 3.389 | 3.664 | schematic | CI run, vco |
+| Least overlap of adjacent bands (%) | at least 30 | 75.5 | 64.4 | 82.0 | schematic | CI run, vco |
+| Swing error, worst of bands 0, 15 and 31 at -40, 27 and 125 C (%) | at most 12 | 2.73 | 5.83 | 5.93 | schematic | CI run, vco_swing |
+| Reference spur, worst of 8 mismatch samples (dBc) | at most -42 (stretch -45) | -77.7 | -68.4 | -85.3 | schematic | CI run, pump |
+| Static phase error, worst of vctrl 0.4, 0.9, 1.4 V and 8 samples (ps) | at most 40 | 15.2 | 23.4 | 23.9 | schematic | CI run, pump |
+| Random jitter, 10 kHz to 50 MHz, estimate (ps) | at most 1.5 at ss (stretch 1.2) | 0.61 | 0.74 | 0.47 | model | CI run, blocks |
+| Closed-loop bandwidth (MHz) | 1.2 to 3 | 2.20 | 2.07 | 2.17 | model | CI run, blocks |
+| Closed-loop peaking (dB) | at most 2 | 1.11 | 0.95 | 1.40 | model | CI run, blocks |
+| Lock from reset to 50 ps held 1 us, band search included (us) | at most 30 | 19.4 | 17.3 | 16.7 | model | CI run, blocks |
+| Start error of the settling run, fb leading (ps) | at least 200 | 274.7 | 251.5 | 314.3 | stand-in (see below) | CI run, loop |
+| Largest phase error over the last 20 reference cycles (ps) | at most 50 | 13.7 | 27.0 | 11.8 | stand-in | CI run, loop |
+| VCO cycles a reference cycle over ten cycles | 31.5 to 32.5 | 31.7 | 31.9 | 31.9 | schematic | CI run, loop |
 | Correction of the right sign (1) | 1 | 1 | 1 | 1 | schematic | CI run, loop |
-| Model against the settling run after the phase step | at most 20 % | 4.5 | 7.3 | 4.5 | model and stand-in | CI run, loop |
-| Start error, reference leading | at least 200 ps | 334.3 | | | stand-in | loop_tt, signoff sim at 6604e0c |
-| Largest phase error over the last 20 cycles, reference leading | at most 50 ps | 7.7 | | | stand-in | loop_tt, signoff sim at 6604e0c |
-| Supply power in lock | at most 36 mW | 23.5 | | | schematic | loop_tt, signoff sim at 6604e0c |
+| Model against the settling run after the phase step (%) | at most 20 | 7.0 | 8.9 | 7.3 | model and stand-in | CI run, loop |
+| Start error, reference leading (ps) | at least 200 | 364.1 | | | stand-in | CI run, loop_tt |
+| Largest phase error over the last 20 cycles, reference leading (ps) | at most 50 | 14.0 | | | stand-in | CI run, loop_tt |
+| Supply power in lock (mW) | at most 36 | 25.4 | | | schematic | CI run, loop_tt |
 | Logic bench failures | 0 | 0 | | | logic bench | CI run, logic |
 | Outputs unknown after reset | 0 | 0 | | | Icarus | CI run, logic |
 
-The loop and loop_tt settling runs use an oscillator and dividers fitted to open-loop runs of the whole transistor loop at that corner, with every other block on transistors (the stand-in), because a whole transistor run takes over 30 minutes. The divide ratio, the correction sign and the power come from ten reference cycles of the whole loop on transistors. In the CI run loop_tt stopped with an error: the pump current that it reads from the switch currents had the source's sign reversed. Its waveforms, read again by the corrected code, give the phase error and power above, and a start error of 178.7 ps, under its 200 ps row, because the reference edge reaches mid-supply about 50 ps after its source starts. The reference now leads by 400 ps in place of 250 ps. loop_tt was then run alone by `signoff sim signoff/slake.toml loop_tt --corner tt` at commit 6604e0c, which gave the three loop_tt rows above (start 334.3 ps, settle_drift_ps 0.35, 1,151 CPU-s). Its model agreement with the reference leading was 19.3 %, against 4.5 % with fb leading in the loop bench, and the difference has not been looked into.
+The loop and loop_tt settling runs use an oscillator and dividers fitted to open-loop runs of the whole transistor loop at that corner, with every other block on transistors (the stand-in), because a whole transistor run takes over 30 minutes. The divide ratio, the correction sign and the power come from ten reference cycles of the whole loop on transistors. The model is compared with the run using the pump current measured in the run, from the charge of each of the first 12 cycles against its phase error less the settled error (208, 168 and 243 uA at tt, ss and ff). loop_tt, with the reference leading, agrees within 8.6 %, which no row judges.
 
-Not measured yet: the bring-up rows (the C bring-up code is not written) and the flow rows (slake_ctrl has not been through the OpenROAD flow). Both stand in signoff/pending, with the static phase error at ss.
+Not measured yet: the bring-up rows (the C bring-up code is not written) and the flow rows (slake_ctrl has not been through the OpenROAD flow). Both stand in signoff/pending.
 
 The blocks bench also gives the figures below (CI run, schematic and model).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Lock band, gain at the lock point (MHz/V) | 13, 80.7 | 6, 75.4 | 22, 85.4 |
-| Phase margin (degrees, model) | 68.9 | 68.3 | 68.6 |
-| Pump share of the jitter estimate | 73 % | 66 % | 87 % |
-| Supply pushing at 100 kHz, 1 MHz, 10 MHz, 100 MHz (MHz/V, budget 10) | 11.8, 12.2, 30.4, 31.6 | 19.9, 20.6, 16.5, 18.6 | 6.4, 5.6, 38.3, 37.0 |
-| Start-up margin, small-signal loop gain of the least band | 2.21 | 1.51 | 2.98 |
-| PFD reset pulse, lock_detect threshold (ps) | 381, 444 | 533, 592 | 278, 397 |
+| Lock band, gain at the lock point (MHz/V) | 13, 79.8 | 6, 75.0 | 22, 77.8 |
+| Phase margin (degrees, model) | 68.9 | 68.4 | 68.2 |
+| Pump share of the jitter estimate | 73 % | 71 % | 88 % |
+| Supply pushing at 100 kHz, 1 MHz, 10 MHz, 100 MHz (MHz/V, budget 10) | 12.4, 12.6, 29.5, 30.7 | 20.4, 21.1, 16.0, 18.0 | 7.1, 5.0, 33.8, 32.8 |
+| Start-up margin, small-signal loop gain of the least band | 2.20 | 1.50 | 2.97 |
+| PFD reset pulse, lock_detect threshold (ps) | 428, 497 | 574, 601 | 330, 394 |
 
-Each bench prints its CPU seconds (cpu_s). In the CI run they were 2,395 s for the vco bench at tt (signoff sim, since the CI run stopped it at 40 minutes), 800 to 870 s for each vco_swing run, 134 to 177 s for each pump sample, 506 to 604 s for the blocks bench, 2,352 to 2,416 s for the loop bench, and 335 s for the logic bench. The CI run took 84 minutes on 8 cores. The pass is over its 45-minute aim (see doc/design_review.rst, R5 and R7).
+The supply pushing is over its budget above 1 MHz, because the varactor gates follow the tank's common mode (vdd) while vctrl sits on a ground-referred filter. Two trials that returned the filter and the gate levels to vdd met the budget at tt and ss but moved the gate levels against vmid over the corners, so they were not taken into the circuits (see doc/failures and signoff/pending).
+
+Each bench prints its CPU seconds (cpu_s). In the CI run they were 670 to 781 s for the vco bench at each corner, 157 to 202 s for each vco_swing run, 34 to 45 s for each pump sample, 112 to 132 s for the blocks bench, 415 to 442 s for the loop bench, 375 s for loop_tt and 93 s for the logic bench. The CI run took 19 minutes on 8 cores, inside the 45-minute aim. One vco_swing run was 1 % over its 200 CPU-s budget, and a pass of commit 014aa55 on a more loaded machine took 24 minutes with the vco bench at 1,034 CPU-s at one corner and vco_swing and pump runs up to 30 and 50 % over their budgets (signoff/pending).
+
+`make crossings` runs each block's shortest bench at the four crossings of the specification's ranges that the three corners leave out, and the band drift across temperature at ss and ff (doc/crossings.rst). Every row is met there except the closed-loop bandwidth at ff with 1.71 V, 125 C and res and cap low, 3.11 MHz, which stands in signoff/pending. A band found at one temperature end needs 0.70 to 1.18 V at the other, inside the tuning range.
 
 ![VCO tuning curves at tt](doc/plots/tuning_tt.png)
 
@@ -87,7 +91,7 @@ Each bench prints its CPU seconds (cpu_s). In the CI run they were 2,395 s for t
 
 ![Phase noise by source at ss](doc/plots/phase_noise_ss.png)
 
-The plots are drawn by benches/plot_tuning.py, benches/plot_lock.py and benches/plot_noise.py (`make plots`): the tuning curves from the vco bench's signoff sim run at tt, the lock transient from the loop bench's stand-in settling run at tt in the CI run (fb leading), and the phase noise by source from the blocks bench at ss in the CI run (model estimate).
+The plots are drawn by benches/plot_tuning.py, benches/plot_lock.py and benches/plot_noise.py (`make plots`) from the CI run: the tuning curves from the vco bench at tt, the lock transient from the loop_tt stand-in settling run at tt (reference leading), and the phase noise by source from the blocks bench at ss (model estimate).
 
 ## Setting up and running
 
@@ -98,7 +102,7 @@ make        # signoff run signoff/slake.toml, then the results table in build/re
 make test   # the project's own tests (pytest)
 ```
 
-Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in signoff/pending with its reason, and CI prints that list before it runs. `make plots` redraws the tuning curves, the lock transient and the phase noise by source from the last run. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges that the three corners leave out, and writes doc/crossings.rst. `make behavioural` runs the behavioural loop kept for debugging the loop dynamics (benches/loop_behavioural.sp).
+Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in signoff/pending with its reason, and CI prints that list before it runs. `make plots` redraws the tuning curves, the lock transient and the phase noise by source from the last run. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges that the three corners leave out, four runs side by side, and writes doc/crossings.rst. `make behavioural` runs the behavioural loop kept for debugging the loop dynamics (benches/loop_behavioural.sp).
 
 ## Control logic
 
