@@ -25,8 +25,6 @@ BAND = {"tt": 13, "ss": 6, "ff": 22}
 GAIN_VCTRL = (0.8, 1.0)
 GAIN_DWELL = (20e-9, 25e-9)
 GAIN_WINDOW = 10e-9
-# 50 steps a cycle at 3.3 GHz, above the lock band at both tuning levels
-GAIN_STEP = 1 / 3.3e9 / 50
 
 # Amplitude-loop state of the lock band as this deck settles at each corner. The detector hold
 # node must be preset too, since from its zero-swing level the swing overshoots for some 40 ns.
@@ -128,23 +126,33 @@ def gain_ends():
     return np.cumsum(GAIN_DWELL)
 
 
+def gain_points():
+    ends = gain_ends()
+    return [(0.0, GAIN_VCTRL[0]), (ends[0], GAIN_VCTRL[0]), (ends[0] + 0.2e-9, GAIN_VCTRL[1])]
+
+
+def gain_step(corner):
+    """The vco bench's step for the lock band at this corner."""
+    breakpoints = [time for time, _ in gain_points()] + [*vco.KICK_EDGES, gain_ends()[-1]]
+    return vco.clear_step(vco.time_step(corner.name, BAND[corner.process]), breakpoints)
+
+
 def gain_deck(corner):
     ends = gain_ends()
-    points = [(0.0, GAIN_VCTRL[0]), (ends[0], GAIN_VCTRL[0]), (ends[0] + 0.2e-9, GAIN_VCTRL[1])]
-    tuning = "pwl(" + " ".join(f"{time:.4g} {level:g}" for time, level in points) + ")"
+    tuning = "pwl(" + " ".join(f"{time:.4g} {level:g}" for time, level in gain_points()) + ")"
+    step = gain_step(corner)
     lines = [f"* vco gain {corner.name}", corner.prelude().rstrip(), ""]
-    oscillator = [line for line in vco.oscillator(corner, BAND[corner.process], tuning) if not line.startswith(".ic ")]
-    preset = GAIN_PRESET[corner.process]
-    lines += oscillator + [".ic " + " ".join(f"v(xvco.{node})={value:g}" for node, value in preset.items()), nodeset(corner)]
-    lines += [".option method=trap", ".save v(tank_p) v(tank_n)", f".tran {GAIN_STEP:.4g} {ends[-1]:.4g} 0 {GAIN_STEP:.4g}",
+    lines += vco.oscillator(corner, BAND[corner.process], tuning, preset=GAIN_PRESET[corner.process]) + [nodeset(corner)]
+    lines += [".option method=trap", ".save v(tank_p) v(tank_n)", f".tran {step:.6g} {ends[-1]:.4g} 0 {step:.6g}",
               ".control", "run", "wrdata tank.txt v(tank_p) v(tank_n)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def vco_gain(path):
+def vco_gain(path, step):
     """Gain between the two tuning levels, each read over the window that ends its dwell."""
     time, tank_p, tank_n = measure.read_wrdata(path, 2)
     frequencies = [measure.frequency(time, tank_p - tank_n, 0.0, end - GAIN_WINDOW, end) for end in gain_ends()]
+    vco.check_step(step, max(frequencies), "gain")
     return (frequencies[1] - frequencies[0]) / (GAIN_VCTRL[1] - GAIN_VCTRL[0])
 
 
@@ -273,7 +281,7 @@ def main():
     runs = run_decks(decks, corner.folder, WORKERS)
 
     found = {level: offset_at(runs[f"pump_{label(level)}"], corner.vdd) for level in LEVELS}
-    gain = vco_gain(runs["gain"] / "tank.txt")
+    gain = vco_gain(runs["gain"] / "tank.txt", gain_step(corner))
     if gain <= 0:
         raise SimulationError(f"frequency falls with vctrl in band {BAND[corner.process]} ({gain / 1e6:.1f} MHz/V)")
     lock = found[LOCK_VCTRL]

@@ -70,10 +70,10 @@ def check_step(step, frequency, name):
                          f"fewer than {STEPS}, so TOP_HZ is too low for this corner")
 
 
-def oscillator(corner, band, vctrl, supply=None, centre_tap="vdd"):
+def oscillator(corner, band, vctrl, supply=None, centre_tap="vdd", preset=None):
     """The VCO with its bias, loaded by the first divider and the output buffer, started from its preset."""
     vdd = corner.vdd
-    preset = PRESET.get(corner.process, PRESET["tt"])
+    preset = PRESET.get(corner.process, PRESET["tt"]) if preset is None else preset
     supply = f"{vdd:g}" if supply is None else supply
     lines = ["* supply, references and controls", f"vdd vdd 0 {supply}", f"ven en 0 {vdd:g}",
              "xbias vdd 0 en ibn_vco ibn_amp ibn_div1 ibn_div2 ibn_conv ibn_buf ibp_cp vmid vvar vdet bias"]

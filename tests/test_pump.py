@@ -200,21 +200,23 @@ def test_vco_gain_from_the_two_dwells(tmp_path):
     difference = 0.8 * np.sin(phase)
     np.savetxt(tmp_path / "tank.txt", np.column_stack([time, difference / 2, time, -difference / 2]))
     gain = (high - low) / (pump.GAIN_VCTRL[1] - pump.GAIN_VCTRL[0])
-    assert pump.vco_gain(tmp_path / "tank.txt") == pytest.approx(gain, rel=2e-3)
+    assert pump.vco_gain(tmp_path / "tank.txt", 1 / 3.3e9 / 50) == pytest.approx(gain, rel=2e-3)
+    with pytest.raises(ValueError, match="time steps a period"):
+        pump.vco_gain(tmp_path / "tank.txt", 1 / 3.1e9 / 50)
 
 
 def test_vco_gain_of_a_stopped_oscillator_fails(tmp_path):
     time = np.linspace(0, pump.gain_ends()[-1], 1001)
     np.savetxt(tmp_path / "tank.txt", np.column_stack([time, np.ones_like(time), time, np.ones_like(time)]))
     with pytest.raises(ValueError):
-        pump.vco_gain(tmp_path / "tank.txt")
+        pump.vco_gain(tmp_path / "tank.txt", 1 / 3.3e9 / 50)
 
 
-def corner_for(tmp_path, name, vdd):
+def corner_for(tmp_path, name, vdd, process=None):
     header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
     header.write_text("* header\n")
     netlist.write_text("* cells\n")
-    return pump.Corner(name, name, vdd, 27.0, header, netlist, tmp_path)
+    return pump.Corner(name, process or name, vdd, 27.0, header, netlist, tmp_path)
 
 
 @pytest.mark.parametrize("name, vdd", [("tt", 1.8), ("ss", 1.71), ("ff", 1.89)])
@@ -227,9 +229,16 @@ def test_gain_deck_starts_from_its_own_preset(tmp_path, name, vdd):
     assert f"vband0 band0 0 {vdd * (pump.BAND[name] & 1):g}" in text
 
 
-def test_gain_deck_steps_and_windows():
-    # 50 steps a cycle of a band near 3.2 GHz, with margin for the upper tuning level
-    assert 45 <= 1 / 3.2e9 / pump.GAIN_STEP <= 60
+@pytest.mark.parametrize("name, process, vdd", [("tt", "tt", 1.8), ("ss_passives_low", "ss", 1.71)])
+def test_gain_deck_takes_the_vco_bench_step(tmp_path, name, process, vdd):
+    corner = corner_for(tmp_path, name, vdd, process)
+    text = pump.gain_deck(corner)
+    fields = next(line for line in text.splitlines() if line.startswith(".tran")).split()
+    wanted = pump.vco.time_step(name, pump.BAND[corner.process])
+    assert 0.99 * wanted <= float(fields[1]) == float(fields[4]) <= wanted
+
+
+def test_gain_deck_windows():
     ends = pump.gain_ends()
     assert ends[0] >= pump.GAIN_WINDOW + 5e-9
     assert ends[1] - ends[0] >= pump.GAIN_WINDOW + 10e-9

@@ -158,12 +158,15 @@ def test_worst_band_of_nothing_fails():
         vco_swing.worst_band({})
 
 
-def test_swing_deck_runs_each_band_at_the_lock_point(tmp_path):
+def bench_corner(tmp_path, name, vdd, temp):
     header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
     header.write_text("* header\n")
     netlist.write_text("* cells\n")
-    corner = vco.Corner("tt", "tt", 1.8, 27.0, header, netlist, tmp_path)
-    text = vco_swing.deck(corner, 31)
+    return vco.Corner(name, name, vdd, temp, header, netlist, tmp_path)
+
+
+def test_swing_deck_runs_each_band_at_the_lock_point(tmp_path):
+    text = vco_swing.deck(bench_corner(tmp_path, "tt", 1.8, 27.0), 31)
     assert "vband0 band0 0 1.8" in text and "vband4 band4 0 1.8" in text
     assert "vctrl vctrl 0 0.9" in text
     step, stop = transient(text)
@@ -180,11 +183,7 @@ def transient(text):
 
 
 def test_vco_deck_steps_at_the_band_own_top(tmp_path):
-    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
-    header.write_text("* header\n")
-    netlist.write_text("* cells\n")
-    corner = vco.Corner("ss", "ss", 1.71, 125.0, header, netlist, tmp_path)
-    text = vco.deck(corner, 30)
+    text = vco.deck(bench_corner(tmp_path, "ss", 1.71, 125.0), 30)
     step, stop = transient(text)
     assert 0.99 * vco.time_step("ss", 30) <= step <= vco.time_step("ss", 30)
     assert stop == pytest.approx(vco.level_ends()[-1])
