@@ -39,7 +39,7 @@ Every analog block is a hand-written SPICE subcircuit on the kit's devices (circ
 
 ## Results
 
-The figures come from three kinds of run, and each row says which: schematic simulations of the transistor-level blocks in ngspice (no layout is extracted yet), the model run on parameters that the blocks bench measures at the same corner, and the logic bench. Unless a row names another run, its figure comes from one run of `bash .ci/run` (which runs `signoff run signoff/slake.toml`) on a clean clone of commit e3bae2f with an empty HOME, called the CI run below. It ended SIGNOFF OPEN: every item that failed stands in signoff/pending with its reason, and the three planted faults were caught. Corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, res and cap high) and ff (1.89 V, -40 C, res and cap low).
+The figures come from three kinds of run, and each row says which: schematic simulations of the transistor-level blocks in ngspice (no layout is extracted yet), the model run on parameters that the blocks bench measures at the same corner, and the logic bench. Unless a row names another run, its figure comes from one run of `bash .ci/run` (which runs `signoff run signoff/slake.toml`) on a clean clone of commit c037ee8 with an empty HOME, called the CI run below. It ended SIGNOFF OPEN: every item that failed stands in signoff/pending with its reason, and the three planted faults were caught. Corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, res and cap high) and ff (1.89 V, -40 C, res and cap low).
 
 | Row | Limit | tt | ss | ff | Kind | Run |
 |---|---|---|---|---|---|---|
@@ -81,7 +81,7 @@ The blocks bench also gives the figures below (CI run, schematic and model).
 
 The supply pushing is over its budget above 1 MHz, because the varactor gates follow the tank's common mode (vdd) while vctrl sits on a ground-referred filter. Two trials that returned the filter and the gate levels to vdd met the budget at tt and ss but moved the gate levels against vmid over the corners, so they were not taken into the circuits (see doc/failures and signoff/pending).
 
-Each bench prints its CPU seconds (cpu_s). In the CI run they were 670 to 781 s for the vco bench at each corner, 157 to 202 s for each vco_swing run, 34 to 45 s for each pump sample, 112 to 132 s for the blocks bench, 415 to 442 s for the loop bench, 375 s for loop_tt and 93 s for the logic bench. The CI run took 19 minutes on 8 cores, inside the 45-minute aim. One vco_swing run was 1 % over its 200 CPU-s budget, and a pass of commit 014aa55 on a more loaded machine took 24 minutes with the vco bench at 1,034 CPU-s at one corner and vco_swing and pump runs up to 30 and 50 % over their budgets (signoff/pending).
+Each bench prints its CPU seconds (cpu_s). In the CI run they were 733 to 866 s for the vco bench at each corner, 172 to 196 s for each vco_swing run, 33 to 53 s for each pump sample, 133 to 154 s for the blocks bench, 508 to 530 s for the loop bench, 468 s for loop_tt and 109 s for the logic bench. The CI run took 21 minutes on 8 cores, inside the 45-minute aim. Some pump samples were up to 7 % over their 50 CPU-s budget, and a pass of commit 014aa55 on a more loaded machine took 24 minutes with the vco bench at 1,034 CPU-s at one corner and vco_swing and pump runs up to 30 and 50 % over their budgets (signoff/pending).
 
 `make crossings` runs each block's shortest bench at the four crossings of the specification's ranges that the three corners leave out, and the band drift across temperature at ss and ff (doc/crossings.rst). Every row is met there except the closed-loop bandwidth at ff with 1.71 V, 125 C and res and cap low, 3.11 MHz, which stands in signoff/pending. A band found at one temperature end needs 0.70 to 1.18 V at the other, inside the tuning range.
 
