@@ -8,7 +8,7 @@ from simulate import Corner, SimulationError, cpu_seconds, run_bench, run_decks
 
 REFERENCE_HZ = 100e6
 PERIOD = 1 / REFERENCE_HZ
-FIRST_EDGE = 5e-9
+FIRST_EDGE = 4e-9
 EDGE = 100e-12
 WINDOW_LEAD = 3e-9
 # At ss a 30 ps step moved the offset by 2 ps against 10 ps, and 15 ps agrees with 10 ps.
@@ -23,8 +23,8 @@ WORKERS = 2
 # same process runs in the same band, and the crossings page gives how far the band drifts.
 BAND = {"tt": 13, "ss": 6, "ff": 22}
 GAIN_VCTRL = (0.8, 1.0)
-GAIN_DWELL = (20e-9, 25e-9)
-GAIN_WINDOW = 10e-9
+GAIN_DWELL = (15e-9, 15e-9)
+GAIN_WINDOW = 5e-9
 
 # Amplitude-loop state of the lock band as this deck settles at each corner. The detector hold
 # node must be preset too, since from its zero-swing level the swing overshoots for some 40 ns.
@@ -117,6 +117,8 @@ def pump_deck(corner, vctrl):
                 f"alter vforce{up} dc = 0", f"alter vforce{upb} dc = {vdd:g}",
                 f"alter vforce{dn} dc = {vdd:g}", f"alter vforce{dnb} dc = 0", "op",
                 "let pump_dn_a = -i(vpump)", "print pump_dn_a"]
+    # The default solver stays here, since with KLU the operating point ran into the varactor model's cosh
+    # overflow at tt.
     lines += ["", ".option method=trap", f".save {saved} i(vload) v(vctrl) v(xpump.trim_n) v(xpump.trim_p)",
               f".tran 5p {stop_time():.6g} 0 {MAX_STEP:.3g}", ".control"] + control + [".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -143,7 +145,7 @@ def gain_deck(corner):
     step = gain_step(corner)
     lines = [f"* vco gain {corner.name}", corner.prelude().rstrip(), ""]
     lines += vco.oscillator(corner, BAND[corner.process], tuning, preset=GAIN_PRESET[corner.process]) + [nodeset(corner)]
-    lines += [".option method=trap", ".save v(tank_p) v(tank_n)", f".tran {step:.6g} {ends[-1]:.4g} 0 {step:.6g}",
+    lines += [".option method=trap klu", ".save v(tank_p) v(tank_n)", f".tran {step:.6g} {ends[-1]:.4g} 0 {step:.6g}",
               ".control", "run", "wrdata tank.txt v(tank_p) v(tank_n)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

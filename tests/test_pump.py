@@ -241,7 +241,13 @@ def test_gain_deck_takes_the_vco_bench_step(tmp_path, name, process, vdd):
 def test_gain_deck_windows():
     ends = pump.gain_ends()
     assert ends[0] >= pump.GAIN_WINDOW + 5e-9
-    assert ends[1] - ends[0] >= pump.GAIN_WINDOW + 10e-9
+    assert ends[1] - ends[0] >= pump.GAIN_WINDOW + 10e-9 - 1e-15
+    assert ends[-1] == pytest.approx(sum(pump.GAIN_DWELL))
+
+
+def test_pump_windows_start_after_the_start_transient():
+    assert pump.cycle_start(0) >= 1e-9
+    assert pump.cycle_start(1) - pump.cycle_start(0) == pytest.approx(pump.PERIOD)
 
 
 def test_pump_deck_step_and_stop(tmp_path):
@@ -249,3 +255,10 @@ def test_pump_deck_step_and_stop(tmp_path):
     step = [line for line in text.splitlines() if line.startswith(".tran")][0].split()
     assert float(step[4]) == pytest.approx(15e-12)
     assert float(step[2]) >= pump.cycle_start(len(pump.OFFSETS))
+
+
+def test_solver_of_each_deck(tmp_path):
+    corner = corner_for(tmp_path, "tt", 1.8)
+    assert ".option method=trap klu" in pump.gain_deck(corner)
+    options = [line for line in pump.pump_deck(corner, 0.9).splitlines() if line.startswith(".option")]
+    assert options == [".option method=trap"]
