@@ -20,5 +20,6 @@ def test_swing_deck_runs_trap_with_klu(tmp_path, process, temp, vdd):
 
 def test_swing_windows_leave_time_to_settle():
     # the start overshoot lasts some 80 ns and the tail step settles in about 90 ns
-    assert vco_swing.STEP_AT - vco_swing.WINDOW >= 120e-9
-    assert vco_swing.STOP - vco_swing.STEP_AT - vco_swing.WINDOW >= 90e-9
+    assert vco_swing.STEP_AT - vco_swing.WINDOW >= 120e-9 - 1e-15
+    assert vco_swing.STOP - vco_swing.STEP_AT - vco_swing.WINDOW >= 90e-9 - 1e-15
+    assert vco_swing.WINDOW >= 60 / 3.2e9
