@@ -48,10 +48,17 @@ EDGE = 100e-12
 
 # varactor bias and supply
 VARACTOR_STEP = 0.02
-GATE_CURRENT = 2e-6
+# about 20 mV on the upper gates through the level resistor
+GATE_CURRENT = 2.5e-9
 SUPPLY_STEP = 0.02
 GATES = ("xvco.gate_hi_p", "xvco.gate_hi_n", "xvco.gate_lo_p", "xvco.gate_lo_n")
 PUSHING_HZ = {"100k": 1e5, "1m": 1e6, "10m": 1e7, "100m": 1e8}
+
+# enable, from the sequencer's waits
+BIAS_ON = 10e-9
+ENABLE_STOP = 8e-6
+# 5 mV at a gate is 0.2 MHz
+LEVEL_TOLERANCE = 5e-3
 
 # lock_detect
 DETECT_FIRST = 2e-9
@@ -152,6 +159,28 @@ def coil_deck(corner):
     return "\n".join(control(lines, body)) + "\n"
 
 
+def enable_deck(corner, band, vctrl):
+    """bias_en and then vco_en raised as the sequencer raises them, with the gate levels and vvar saved."""
+    vdd = corner.vdd
+    vco_on = BIAS_ON + sequencer.BIAS_WAIT / REFERENCE_HZ
+    lines = prelude(corner, "bias and gate levels from enable")
+    dropped = ("ven ", "xvco ", "xdiv ", "cdiv_", "xbuffer ", "cout_")
+    lines += [line for line in fixture(corner, band, vctrl, coil=False) if not line.startswith(dropped)]
+    lines += ["* tank held at vdd, since the levels come from the amplifier alone and an oscillating tank",
+              "* would cost the run some 400 cpu-s", f"vtank_p tank_p 0 {vdd:g}", f"vtank_n tank_n 0 {vdd:g}",
+              f"ven en_drive 0 pwl(0 0 {BIAS_ON:g} 0 {BIAS_ON + EDGE:g} {vdd:g})", "ren en_drive en 1k",
+              f"vvco vco_drive 0 pwl(0 0 {vco_on:g} 0 {vco_on + EDGE:g} {vdd:g})", "rvco vco_drive vco_en 1k",
+              "xvco vdd 0 tank_p tank_n vctrl band0 band1 band2 band3 band4 vco_en ibn_vco ibn_amp vvar vdet vco_core",
+              ".option method=trap", f".tran 1n {ENABLE_STOP:g} 0 2n"]
+    return "\n".join(control(lines, ["run", "wrdata enable.txt v(xvco.lvl_hi) v(xvco.lvl_lo)"])) + "\n"
+
+
+def levels_ready(path):
+    """Time after bias_en by which both gate levels have settled."""
+    time, upper, lower = measure.read_wrdata(path, 2)
+    return max(bm.settle_time(time, level, LEVEL_TOLERANCE, BIAS_ON) for level in (upper, lower))
+
+
 def startup_deck(corner, bands, vctrl):
     lines = [line.replace(" en ibn_vco ibn_amp vvar vdet vco_core", " vco_en ibn_vco ibn_amp vvar vdet vco_core")
              for line in fixture(corner, bands[0], vctrl)]
@@ -192,7 +221,7 @@ def supply_deck(corner, band, vctrl, upper, lower):
             if not line.startswith("vctrl ")]
     lines = prelude(corner, "supply pushing and varactor bias noise") + kept
     lines += ["* vctrl on the filter, with its level set through a resistor too large to load it",
-              "xfilter 0 vctrl vmid hold holdb loop_filter", "vhold hold 0 0", f"vholdb holdb 0 {vdd:g}",
+              "xfilter 0 vctrl vmid hold holdb vdd loop_filter", "vhold hold 0 0", f"vholdb holdb 0 {vdd:g}",
               f"vctrl_level vctrl_level 0 {vctrl:.4f}", "rctrl_level vctrl_level vctrl 1e12",
               "* each side holds half of a group",
               f"epush_1 push_1 0 xvco.gate_hi_p vctrl {upper / 2e6:.6g}",
@@ -263,9 +292,10 @@ def filter_deck(corner, vmid):
     vdd = corner.vdd
     lines = prelude(corner, "loop filter")
     lines += [f"vmid vmid 0 {vmid:.4f}", "vhold hold 0 0", f"vholdb holdb 0 {vdd:g}",
-              "xfilter 0 vctrl vmid hold holdb loop_filter", f"vdrive vctrl 0 {vmid:.4f} ac 1",
+              "* C1 and C2 return to ground, the same ac ground as vdd",
+              "xfilter 0 vctrl vmid hold holdb 0 loop_filter", f"vdrive vctrl 0 {vmid:.4f} ac 1",
               "* a second copy with C1 held, so that vctrl shows the noise of R2 alone",
-              "xfilter_r2 0 vctrl_r2 vmid hold holdb loop_filter", f"vc1 xfilter_r2.c1_top 0 {vmid:.4f} ac 1"]
+              "xfilter_r2 0 vctrl_r2 vmid hold holdb 0 loop_filter", f"vc1 xfilter_r2.c1_top 0 {vmid:.4f} ac 1"]
     body = ["set filetype=binary", "ac dec 5 1e3 1e8", "let yr = real(-i(vdrive))", "let yi = imag(-i(vdrive))",
             "write filter.raw yr yi", f"noise v(vctrl_r2) vc1 dec 2 {OFFSETS[0]:g} {OFFSETS[-1]:g}",
             "setplot noise1", "write r2_noise.raw onoise_spectrum"]
@@ -528,6 +558,7 @@ def main():
     decks = {f"lock{index}": tuning_deck(corner, lock_band, level) for index, level in enumerate(levels)}
     decks["startup"] = startup_deck(corner, sorted({0, lock_band, BANDS - 1}), vmid)
     decks["varactor"] = varactor_deck(corner, lock_band, vctrl_guess)
+    decks["enable"] = enable_deck(corner, lock_band, vctrl_guess)
     decks["pump_noise"] = pump_noise_deck(corner, vmid, bm.values_file(runs["pump"] / "trims.txt",
                                                                        ["v(xpump.trim_n)", "v(xpump.trim_p)"]))
     runs |= run_decks(decks, folder, WORKERS)
@@ -603,12 +634,20 @@ def main():
         margins.append((margin, band))
     startup, startup_band = min(margins)
 
+    # start-up, from the gate levels
+    # The bias block's own settling and the oscillator's start keep their nominal figures, since the enable
+    # run starts with vdd up and strikes no start kick.
+    bias_settle = NOMINAL["bias_settle_s"]
+    ready = levels_ready(runs["enable"] / "enable.txt")
+    search_start = (sequencer.BIAS_WAIT + sequencer.VCO_WAIT) / REFERENCE_HZ
+    vco_start = max(ready - max(sequencer.BIAS_WAIT / REFERENCE_HZ, bias_settle), NOMINAL["vco_start_s"])
+
     # the model
     parameters = LoopParameters.from_mapping({
         "reference_hz": REFERENCE_HZ, "divide": DIVIDE, "pump_up_a": pump["pump_up"], "pump_dn_a": pump["pump_dn"],
         "r2_ohm": r2, "c1_f": c1, "c2_f": c2, "vmid_v": vmid, "vco_gain_hz_per_v": gain, "reset_pulse_s": reset_pulse,
         "slip_threshold_s": threshold, "vctrl_window_v": VCTRL_WINDOW,
-        "bias_settle_s": NOMINAL["bias_settle_s"], "vco_start_s": NOMINAL["vco_start_s"]})
+        "bias_settle_s": bias_settle, "vco_start_s": vco_start})
     parameters.to_json(folder / "parameters.json")
     result = sequencer.run_from_reset(parameters, tuning, release_delay_s=dividers["release"])
     if result.failed or not math.isfinite(result.lock_time_s):
@@ -637,6 +676,7 @@ def main():
         "slip_threshold_ps": threshold * 1e12,
         "gamma_rms": gamma_rms, "gamma_dc": gamma_dc, "q_max_fc": q_max * 1e15,
         "startup_margin": startup, "startup_band": startup_band,
+        "gate_levels_ready_us": ready * 1e6, "search_after_levels_us": (search_start - ready) * 1e6,
         "varactor_upper_mhz_per_v": upper / 1e6, "varactor_lower_mhz_per_v": lower / 1e6,
         "vvar_noise_nv_per_rthz": math.sqrt(np.interp(1e6, vvar_frequency, vvar_density)) * 1e9,
         "supply_direct_mhz_per_v": direct / 1e6,

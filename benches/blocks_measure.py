@@ -230,6 +230,25 @@ def filter_values(frequency_hz, impedance_ohm):
     return float(r2), float(c1), float(c2)
 
 
+# start-up
+
+def settle_time(time, values, tolerance, start, quiet=0.25):
+    """Time after start at which values last left tolerance of their final value. The last quiet share of
+    the run must stay inside tolerance, so that a trace still moving at the end is never taken as settled."""
+    time, values = _finite("settle time", time, values)
+    if time.ndim != 1 or time.shape != values.shape or time.size < 3 or np.any(np.diff(time) <= 0):
+        raise ValueError("settle time: one rising time per value and three or more points are needed")
+    if not time[0] <= start < time[-1] or tolerance <= 0:
+        raise ValueError("settle time: the start must lie inside the run and the tolerance above zero")
+    outside = np.abs(values - values[-1]) > tolerance
+    outside &= time >= start
+    if np.any(outside & (time >= time[-1] - quiet * (time[-1] - start))):
+        raise ValueError("settle time: still moving in the last part of the run")
+    if not outside.any():
+        return 0.0
+    return float(time[np.flatnonzero(outside)[-1] + 1] - start)
+
+
 # pulses and currents
 
 def pulse_widths(time, values, level):

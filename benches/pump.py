@@ -75,7 +75,7 @@ def pump_deck(corner, vctrl):
               "xpump vdd 0 up upb dn dnb pump_en ibp_cp pump_out charge_pump",
               "xdetect vdd 0 up dn vctrl slip lock_detect",
               "xload_slip slip 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2",
-              "xfilter 0 load vmid hold holdb loop_filter",
+              "xfilter 0 load vmid hold holdb vdd loop_filter",
               "xcoil tank_p tank_n vdd coil",
               "xvco vdd 0 tank_p tank_n load band0 band1 band2 band3 band4 vco_en ibn_vco ibn_amp vvar vdet vco_core"]
 

@@ -179,3 +179,39 @@ def test_varactor_split_fails_when_the_gates_do_not_move(tmp_path):
     varactor_runs(tmp_path, gate_moved=0.0)
     with pytest.raises(ValueError):
         blocks.varactor_split(tmp_path, 80e6)
+
+
+def test_levels_ready_of_known_traces(tmp_path):
+    time = np.linspace(0, blocks.ENABLE_STOP, 8001)
+    after = np.clip(time - blocks.BIAS_ON - 0.5e-6, 0, None)
+    # the upper level settles last, the lower one first
+    upper = 1.5 * (1 - np.exp(-after / 0.4e-6))
+    lower = 0.69 * (1 - np.exp(-after / 0.1e-6))
+    write_columns(tmp_path / "enable.txt", time, upper, lower)
+    ready = blocks.levels_ready(tmp_path / "enable.txt")
+    assert ready == pytest.approx(0.5e-6 + 0.4e-6 * np.log(1.5 / blocks.LEVEL_TOLERANCE), abs=3e-9)
+    write_columns(tmp_path / "swapped.txt", time, lower, upper)
+    assert blocks.levels_ready(tmp_path / "swapped.txt") == pytest.approx(ready, abs=3e-9)
+
+
+def test_levels_ready_fails_on_a_level_still_moving_or_a_missing_trace(tmp_path):
+    time = np.linspace(0, blocks.ENABLE_STOP, 801)
+    write_columns(tmp_path / "enable.txt", time, 1e5 * time, np.full_like(time, 0.69))
+    with pytest.raises(ValueError):
+        blocks.levels_ready(tmp_path / "enable.txt")
+    write_columns(tmp_path / "short.txt", time, np.full_like(time, 1.5))
+    with pytest.raises(ValueError):
+        blocks.levels_ready(tmp_path / "short.txt")
+
+
+def test_enable_deck_raises_the_vco_after_the_bias_wait(tmp_path):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text(".temp 27\n")
+    netlist.write_text("* cells\n")
+    corner = blocks.Corner("tt", "tt", 1.8, 27.0, header, netlist, tmp_path)
+    text = blocks.enable_deck(corner, 13, 0.9)
+    assert "ikick" not in text and ".ic " not in text
+    assert "xcoil" not in text and "xdiv " not in text and "vtank_p tank_p 0 1.8" in text
+    assert "pwl(0 0 1e-08 0 1.01e-08 1.8)" in text
+    assert "pwl(0 0 5.1e-07 0 5.101e-07 1.8)" in text
+    assert " vco_en ibn_vco " in text and "xbias vdd 0 en " in text

@@ -293,3 +293,38 @@ def test_log_interpolation_follows_a_power_law():
                                                                        rel=1e-9)
     with pytest.raises(ValueError):
         bm.log_interp([1e4], table, np.zeros(11))
+
+
+def test_settle_time_of_an_exponential():
+    time = np.linspace(0, 10e-6, 20001)
+    values = 1.5 - 1.5 * np.exp(-np.clip(time - 1e-6, 0, None) / 0.4e-6)
+    # 1.5 V to within 5 mV takes ln(300) time constants
+    assert bm.settle_time(time, values, 5e-3, 1e-6) == pytest.approx(0.4e-6 * math.log(300), abs=2e-9)
+
+
+def test_settle_time_is_not_taken_at_an_overshoot():
+    time = np.linspace(0, 10e-6, 20001)
+    values = 1.0 + 0.2 * np.exp(-time / 1e-6) * np.cos(2 * np.pi * time / 1e-6)
+    settled = bm.settle_time(time, values, 1e-3, 0.0)
+    assert settled > 4e-6
+    assert np.all(np.abs(values[time >= settled] - values[-1]) <= 1e-3)
+
+
+def test_settle_time_fails_on_a_trace_still_moving():
+    time = np.linspace(0, 10e-6, 1001)
+    with pytest.raises(ValueError):
+        bm.settle_time(time, time * 1e5, 1e-3, 0.0)
+    with pytest.raises(ValueError):
+        bm.settle_time(time, np.where(time > 9e-6, 1.0, 0.0), 1e-3, 0.0)
+
+
+def test_settle_time_fails_on_garbled_input():
+    time = np.linspace(0, 1e-6, 101)
+    with pytest.raises(ValueError):
+        bm.settle_time(time, np.full(100, 1.0), 1e-3, 0.0)
+    with pytest.raises(ValueError):
+        bm.settle_time(time, np.where(time > 0.5e-6, np.nan, 1.0), 1e-3, 0.0)
+    with pytest.raises(ValueError):
+        bm.settle_time(time, np.ones(101), 1e-3, 2e-6)
+    with pytest.raises(ValueError):
+        bm.settle_time(time[::-1], np.ones(101), 1e-3, 0.0)
