@@ -48,8 +48,7 @@ EDGE = 100e-12
 
 # varactor bias and supply
 VARACTOR_STEP = 0.02
-# about 20 mV on the upper gates through the level resistor
-GATE_CURRENT = 2.5e-9
+GATE_CURRENT = 2e-6
 SUPPLY_STEP = 0.02
 GATES = ("xvco.gate_hi_p", "xvco.gate_hi_n", "xvco.gate_lo_p", "xvco.gate_lo_n")
 PUSHING_HZ = {"100k": 1e5, "1m": 1e6, "10m": 1e7, "100m": 1e8}
@@ -160,7 +159,7 @@ def coil_deck(corner):
 
 
 def enable_deck(corner, band, vctrl):
-    """bias_en and then vco_en raised as the sequencer raises them, with the gate levels and vvar saved."""
+    """bias_en and then vco_en raised as the sequencer raises them, with the gate levels saved."""
     vdd = corner.vdd
     vco_on = BIAS_ON + sequencer.BIAS_WAIT / REFERENCE_HZ
     lines = prelude(corner, "bias and gate levels from enable")
@@ -172,7 +171,7 @@ def enable_deck(corner, band, vctrl):
               f"vvco vco_drive 0 pwl(0 0 {vco_on:g} 0 {vco_on + EDGE:g} {vdd:g})", "rvco vco_drive vco_en 1k",
               "xvco vdd 0 tank_p tank_n vctrl band0 band1 band2 band3 band4 vco_en ibn_vco ibn_amp vvar vdet vco_core",
               ".option method=trap", f".tran 1n {ENABLE_STOP:g} 0 2n"]
-    return "\n".join(control(lines, ["run", "wrdata enable.txt v(xvco.lvl_hi) v(xvco.lvl_lo)"])) + "\n"
+    return "\n".join(control(lines, ["run", "wrdata enable.txt v(xvco.var_hi) v(xvco.var_lo)"])) + "\n"
 
 
 def levels_ready(path):
@@ -221,7 +220,7 @@ def supply_deck(corner, band, vctrl, upper, lower):
             if not line.startswith("vctrl ")]
     lines = prelude(corner, "supply pushing and varactor bias noise") + kept
     lines += ["* vctrl on the filter, with its level set through a resistor too large to load it",
-              "xfilter 0 vctrl vmid hold holdb vdd loop_filter", "vhold hold 0 0", f"vholdb holdb 0 {vdd:g}",
+              "xfilter 0 vctrl vmid hold holdb loop_filter", "vhold hold 0 0", f"vholdb holdb 0 {vdd:g}",
               f"vctrl_level vctrl_level 0 {vctrl:.4f}", "rctrl_level vctrl_level vctrl 1e12",
               "* each side holds half of a group",
               f"epush_1 push_1 0 xvco.gate_hi_p vctrl {upper / 2e6:.6g}",
@@ -292,10 +291,9 @@ def filter_deck(corner, vmid):
     vdd = corner.vdd
     lines = prelude(corner, "loop filter")
     lines += [f"vmid vmid 0 {vmid:.4f}", "vhold hold 0 0", f"vholdb holdb 0 {vdd:g}",
-              "* C1 and C2 return to ground, the same ac ground as vdd",
-              "xfilter 0 vctrl vmid hold holdb 0 loop_filter", f"vdrive vctrl 0 {vmid:.4f} ac 1",
+              "xfilter 0 vctrl vmid hold holdb loop_filter", f"vdrive vctrl 0 {vmid:.4f} ac 1",
               "* a second copy with C1 held, so that vctrl shows the noise of R2 alone",
-              "xfilter_r2 0 vctrl_r2 vmid hold holdb 0 loop_filter", f"vc1 xfilter_r2.c1_top 0 {vmid:.4f} ac 1"]
+              "xfilter_r2 0 vctrl_r2 vmid hold holdb loop_filter", f"vc1 xfilter_r2.c1_top 0 {vmid:.4f} ac 1"]
     body = ["set filetype=binary", "ac dec 5 1e3 1e8", "let yr = real(-i(vdrive))", "let yi = imag(-i(vdrive))",
             "write filter.raw yr yi", f"noise v(vctrl_r2) vc1 dec 2 {OFFSETS[0]:g} {OFFSETS[-1]:g}",
             "setplot noise1", "write r2_noise.raw onoise_spectrum"]

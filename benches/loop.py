@@ -163,7 +163,7 @@ def search_band(probes):
 def filter_deck(corner):
     lines = [f"* loop filter impedance {corner.name}", corner.prelude().rstrip(), "",
              "vmid vmid 0 0.9", "vhold hold 0 0", f"vholdb holdb 0 {corner.vdd:g}", "iin 0 vctrl dc 0 ac 1",
-             "* C1 and C2 return to ground, the same ac ground as vdd", "xfilter 0 vctrl vmid hold holdb 0 loop_filter", "", ".ac dec 10 1k 100meg", ".control", "run"]
+             "xfilter 0 vctrl vmid hold holdb loop_filter", "", ".ac dec 10 1k 100meg", ".control", "run"]
     for frequency in FILTER_FREQUENCIES:
         lines += [f"meas ac zr_{frequency:.0f} find vr(vctrl) at={frequency:g}",
                   f"meas ac zi_{frequency:.0f} find vi(vctrl) at={frequency:g}"]

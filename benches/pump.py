@@ -75,7 +75,7 @@ def pump_deck(corner, vctrl):
               "xpump vdd 0 up upb dn dnb pump_en ibp_cp pump_out charge_pump",
               "xdetect vdd 0 up dn vctrl slip lock_detect",
               "xload_slip slip 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2",
-              "xfilter 0 load vmid hold holdb vdd loop_filter",
+              "xfilter 0 load vmid hold holdb loop_filter",
               "xcoil tank_p tank_n vdd coil",
               "xvco vdd 0 tank_p tank_n load band0 band1 band2 band3 band4 vco_en ibn_vco ibn_amp vvar vdet vco_core"]
 
@@ -145,7 +145,8 @@ def gain_deck(corner):
     step = gain_step(corner)
     lines = [f"* vco gain {corner.name}", corner.prelude().rstrip(), ""]
     lines += vco.oscillator(corner, BAND[corner.process], tuning, preset=GAIN_PRESET[corner.process]) + [nodeset(corner)]
-    lines += [".option method=trap klu", ".save v(tank_p) v(tank_n)", f".tran {step:.6g} {ends[-1]:.4g} 0 {step:.6g}",
+    # the default solver, since with KLU the operating point of the varactor gate bias overflowed the model
+    lines += [".option method=trap", ".save v(tank_p) v(tank_n)", f".tran {step:.6g} {ends[-1]:.4g} 0 {step:.6g}",
               ".control", "run", "wrdata tank.txt v(tank_p) v(tank_n)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

@@ -30,7 +30,8 @@ def deck(corner, band, stop=STOP):
               f"istep vdd ibn_vco pwl(0 0 {STEP_AT:.4g} 0 {STEP_AT + 1e-9:.4g} {EXTRA_BIAS:g})", ""]
     lines += oscillator(corner, band, f"{VCTRL:g}")
     step = clear_step(time_step(corner.name, band), [*KICK_EDGES, STEP_AT, STEP_AT + 1e-9, stop])
-    lines += [".option method=trap klu", f".save {saved}", f".tran {step:.6g} {stop:.4g} 0 {step:.6g}",
+    # the default solver, since with KLU the operating point overflowed the varactor model in band 15 at tt, -40 C
+    lines += [".option method=trap", f".save {saved}", f".tran {step:.6g} {stop:.4g} 0 {step:.6g}",
               ".control", "set num_threads=1", "run", f"wrdata swing.txt {saved}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

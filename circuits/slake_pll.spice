@@ -2,7 +2,7 @@
 xbias vdd vss bias_en ibn_vco ibn_amp ibn_div1 ibn_div2 ibn_conv ibn_buf ibp_cp vmid vvar vdet bias
 xpfd vdd vss ref fb up upb dn dnb pfd
 xpump vdd vss up upb dn dnb pump_en ibp_cp vctrl charge_pump
-xfilter vss vctrl vmid hold holdb vdd loop_filter
+xfilter vss vctrl vmid hold holdb loop_filter
 xdetect vdd vss up dn vctrl slip lock_detect
 
 * oscillator

@@ -20,19 +20,19 @@ xoff_main ibn_vco enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as
 * tunes a band by only 0.6 V worth of its mid-range gain and moves 25 % over the corners.
 xcc_hi_p tank_p gate_hi_p sky130_fd_pr__cap_mim_m3_1 w=23.1 l=23.1 $ 5.6 times the group maximum
 xvar_hi_p gate_hi_p vctrl vss sky130_fd_pr__cap_var_lvt w=2 l=0.18 m=48 $ narrow fingers for q
-xrg_hi_p lvl_hi gate_hi_p vss sky130_fd_pr__res_high_po w=0.35 l=5.8 $ 6 k
+xrg_hi_p var_hi gate_hi_p vss sky130_fd_pr__res_high_po w=0.35 l=5.8 $ 6 k
 cgate_hi_p gate_hi_p vss 5f $ wire estimate
 xcc_hi_n tank_n gate_hi_n sky130_fd_pr__cap_mim_m3_1 w=23.1 l=23.1
 xvar_hi_n gate_hi_n vctrl vss sky130_fd_pr__cap_var_lvt w=2 l=0.18 m=48
-xrg_hi_n lvl_hi gate_hi_n vss sky130_fd_pr__res_high_po w=0.35 l=5.8
+xrg_hi_n var_hi gate_hi_n vss sky130_fd_pr__res_high_po w=0.35 l=5.8
 cgate_hi_n gate_hi_n vss 5f $ wire estimate
 xcc_lo_p tank_p gate_lo_p sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ 5.5 times the group maximum
 xvar_lo_p gate_lo_p vctrl vss sky130_fd_pr__cap_var_lvt w=2 l=0.18 m=73
-xrg_lo_p lvl_lo gate_lo_p vss sky130_fd_pr__res_high_po w=0.35 l=2.2 $ 2.3 k, the lower group sees less of the tank
+xrg_lo_p var_lo gate_lo_p vss sky130_fd_pr__res_high_po w=0.35 l=2.2 $ 6 k with the tap
 cgate_lo_p gate_lo_p vss 5f $ wire estimate
 xcc_lo_n tank_n gate_lo_n sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 xvar_lo_n gate_lo_n vctrl vss sky130_fd_pr__cap_var_lvt w=2 l=0.18 m=73
-xrg_lo_n lvl_lo gate_lo_n vss sky130_fd_pr__res_high_po w=0.35 l=2.2
+xrg_lo_n var_lo gate_lo_n vss sky130_fd_pr__res_high_po w=0.35 l=2.2
 cgate_lo_n gate_lo_n vss 5f $ wire estimate
 
 * varactor gate bias, 1.25 and 0.578 of vvar
@@ -57,20 +57,9 @@ xcv_hi var_hi vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22.3 $ 1 pF
 xcv_lo var_lo vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22.3 $ 1 pF, ac ground at the tank frequency only
 cvb_gate vb_gate vss 5f $ wire estimate
 
-* gate levels, held to vdd above 2 kHz
-* The tank's common mode and the loop filter both follow vdd, so the levels that the gate
-* resistors return to must follow it too. Each level is a 2 kHz low-pass of the amplifier
-* output whose capacitor returns to vdd.
-xriso_hi var_hi lvl_hi vss sky130_fd_pr__res_xhigh_po w=0.35 l=540 $ 4 Mohm
-xriso_lo var_lo lvl_lo vss sky130_fd_pr__res_xhigh_po w=0.35 l=540
-xclvl_hi lvl_hi vdd sky130_fd_pr__cap_mim_m3_1 w=100 l=100 $ 20 pF
-xclvl_lo lvl_lo vdd sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-
-* level bypass for 2 to 4 us after en rises
-* The 80 us low-pass would otherwise still be settling when the band search starts. The
-* follower's source filter is bypassed with it, since the follower's current limits the charge.
-* Pass gates across the 4 Mohm drove ngspice's operating point out of the varactor model's
-* range, so each level has the one device that passes it.
+* follower source bypass for 2 to 4 us after en rises
+* The source's 1.6 us filter starts from off, so the follower would bring the gate levels up
+* only after the band search has started.
 xrtimer en en_slow vss sky130_fd_pr__res_high_po w=0.35 l=800 $ 0.8 Mohm
 xctimer en_slow vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=3 $ 4.5 us, outlasts the amplifier at ff
 xlate_p late_n en_slow vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -79,53 +68,48 @@ xfastb_pa fast_n en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218
 xfastb_pb fast_n late_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xfastb_na fast_n en fastb_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xfastb_nb fastb_s late_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfast_p fast fast_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfast_n fast fast_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xbypass_hi var_hi fast_n lvl_hi vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ passes 1.5 V
-xbypass_lo var_lo fast lvl_lo vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ passes 0.69 V
-xbypass_pb pbias fast_n pbias_var vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the follower source's 1.6 us filter
+xbypass_pb pbias fast_n pbias_var vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, since a wide switch here let newton overflow the varactor model
 cw_timer en_slow vss 5f $ wire estimate
 
 * Starting the operating point near the bias levels keeps the newton steps of the bias
 * amplifier from driving the varactor models out of range, which ngspice reports as an error.
-.nodeset v(var_hi)=1.5 v(var_fb)=1.2 v(var_lo)=0.69 v(vb_gate)=0.85 v(lvl_hi)=1.5 v(lvl_lo)=0.69
-+ v(gate_hi_p)=1.5 v(gate_hi_n)=1.5 v(gate_lo_p)=0.69 v(gate_lo_n)=0.69
+.nodeset v(var_hi)=1.5 v(var_fb)=1.2 v(var_lo)=0.69 v(vb_gate)=0.85
 
 * capacitor bank, 40 fF units, switch q near 60 at 3.2 GHz
 xcb0_p tank_p bank0_p sky130_fd_pr__cap_mim_m3_1 w=4.43 l=4.43
 xsw0_p bank0_p band0 vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-xpu0_p bank0_p band0 vdet vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds an open switch at vdet against its gidl, so its junction stays still when vdd moves
+xpu0_p bank0_p band0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds an open switch off
 xcb0_n tank_n bank0_n sky130_fd_pr__cap_mim_m3_1 w=4.43 l=4.43
 xsw0_n bank0_n band0 vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-xpu0_n bank0_n band0 vdet vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpu0_n bank0_n band0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcb1_p tank_p bank1_p sky130_fd_pr__cap_mim_m3_1 w=4.43 l=4.43 m=2
 xsw1_p bank1_p band1 vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 m=2 ad=5.8 as=7.25 pd=42.32 ps=52.9
-xpu1_p bank1_p band1 vdet vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpu1_p bank1_p band1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcb1_n tank_n bank1_n sky130_fd_pr__cap_mim_m3_1 w=4.43 l=4.43 m=2
 xsw1_n bank1_n band1 vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 m=2 ad=5.8 as=7.25 pd=42.32 ps=52.9
-xpu1_n bank1_n band1 vdet vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpu1_n bank1_n band1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcb2_p tank_p bank2_p sky130_fd_pr__cap_mim_m3_1 w=4.43 l=4.43 m=4
 xsw2_p bank2_p band2 vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 m=4 ad=5.8 as=7.25 pd=42.32 ps=52.9
-xpu2_p bank2_p band2 vdet vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpu2_p bank2_p band2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcb2_n tank_n bank2_n sky130_fd_pr__cap_mim_m3_1 w=4.43 l=4.43 m=4
 xsw2_n bank2_n band2 vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 m=4 ad=5.8 as=7.25 pd=42.32 ps=52.9
-xpu2_n bank2_n band2 vdet vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpu2_n bank2_n band2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcb3_p tank_p bank3_p sky130_fd_pr__cap_mim_m3_1 w=4.43 l=4.43 m=8
 xsw3_p bank3_p band3 vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 m=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-xpu3_p bank3_p band3 vdet vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpu3_p bank3_p band3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcb3_n tank_n bank3_n sky130_fd_pr__cap_mim_m3_1 w=4.43 l=4.43 m=8
 xsw3_n bank3_n band3 vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 m=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-xpu3_n bank3_n band3 vdet vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpu3_n bank3_n band3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcb4_p tank_p bank4_p sky130_fd_pr__cap_mim_m3_1 w=4.43 l=4.43 m=16
 xsw4_p bank4_p band4 vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 m=16 ad=5.8 as=7.25 pd=42.32 ps=52.9
-xpu4_p bank4_p band4 vdet vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpu4_p bank4_p band4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcb4_n tank_n bank4_n sky130_fd_pr__cap_mim_m3_1 w=4.43 l=4.43 m=16
 xsw4_n bank4_n band4 vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 m=16 ad=5.8 as=7.25 pd=42.32 ps=52.9
-xpu4_n bank4_n band4 vdet vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpu4_n bank4_n band4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * fixed capacitance
-xcf_p tank_p vss sky130_fd_pr__cap_mim_m3_1 w=24.3 l=24.3 $ puts 3.2 GHz near code 13 at tt
-xcf_n tank_n vss sky130_fd_pr__cap_mim_m3_1 w=24.3 l=24.3
+xcf_p tank_p vss sky130_fd_pr__cap_mim_m3_1 w=24.6 l=24.6 $ puts 3.2 GHz near code 13 at tt
+xcf_n tank_n vss sky130_fd_pr__cap_mim_m3_1 w=24.6 l=24.6
 ctank_p tank_p vss 30f $ wire estimate
 ctank_n tank_n vss 30f $ wire estimate
 

@@ -115,7 +115,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
    * - R9
      - The coupling capacitors carry vdd to the varactor gates above the gate-bias corner while the wells sit on vctrl, which the filter holds to ground: 40 to 58 MHz/V of pushing.
      - medium
-     - Not fixed. Returning the gate bias to vdd alone makes it worse, about 55 MHz/V at every frequency. A first trial returned C1 and C2 to vdd through a new loop_filter port and made the gate levels as vdd less a reference current through res_high_po, which took the gates out of the transfer. A second trial also held the open bank switches at vdet instead of vdd, which took out most of the share that bypasses the gates: 0.3 to 2.7 MHz/V at tt and 0.9 to 3.4 MHz/V at ss (blocks bench, commit c902d3b). The fixed drop moved the gate levels against vmid over the corners, so the gain at the lock point rose to 125 MHz/V and the bandwidth to 3.5 MHz at ff, and neither trial was taken into the circuits (see the failure notes on supply pushing).
+     - Not fixed. Returning the gate bias to vdd alone makes it worse, about 55 MHz/V at every frequency. A first trial returned C1 and C2 to vdd through a new loop_filter port and made the gate levels as vdd less a reference current through res_high_po, which took the gates out of the transfer. A second trial also held the open bank switches at vdet instead of vdd, which took out most of the share that bypasses the gates: 0.3 to 2.7 MHz/V at tt and 0.9 to 3.4 MHz/V at ss (blocks bench, commit c902d3b). The fixed drop moved the gate levels against vmid over the corners, so the gain at the lock point rose to 125 MHz/V and the bandwidth to 3.5 MHz at ff, and neither trial was taken into the circuits. A third trial kept the ratio of vvar and reached the gates through a 2 kHz low-pass returned to vdd, which met the budget at every corner (0.7 to 2.1 MHz/V, blocks bench, commit eea0aec), but the 4 Mohm level nodes made ngspice's operating point fail in pump and vco_swing decks, so it was not taken either (see the failure notes on supply pushing and on the gate-level operating point).
      - blocks bench: 30.4 and 31.6 MHz/V at 10 and 100 MHz at tt, over the 10 MHz/V budget (listed in signoff/pending as supply_pushing).
    * - R10
      - With vctrl at a rail less than 0.3 MHz off, the error ramps slowly enough that 512 clean cycles pass between wraps, and lock is declared on an unlocked clock.

@@ -28,7 +28,7 @@ module slake_sequencer
 );
 
   localparam int BIAS_CYCLES = 50;
-  localparam int VCO_CYCLES = 300;
+  localparam int VCO_CYCLES = 210;
   localparam int SETTLE_CYCLES = 16;
   localparam int DIVIDER_RESET_CYCLES = 2;
   localparam logic [3:0] COARSE_LOG2 = 4'd6;

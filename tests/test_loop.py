@@ -79,9 +79,9 @@ def test_loop_blocks_leave_out_the_oscillator_and_dividers(tmp_path):
         "xvco vdd vss tank_p tank_n vctrl vco_core",
         "xdiv1 vdd vss tank_p tank_n div1_p div1_n ibn_div1 cml_div2",
         "xtspc vdd vss div_clk div_rst_n fb tap tspc_div8",
-        "xfilter vss vctrl vmid hold holdb vdd loop_filter",
+        "xfilter vss vctrl vmid hold holdb loop_filter",
         ".ends"]) + "\n")
-    assert loop.loop_blocks(path) == ["xpfd vdd 0 ref fb up upb dn dnb pfd", "xfilter 0 vctrl vmid hold holdb vdd loop_filter"]
+    assert loop.loop_blocks(path) == ["xpfd vdd 0 ref fb up upb dn dnb pfd", "xfilter 0 vctrl vmid hold holdb loop_filter"]
 
 
 def test_run_length_covers_the_tail_and_the_rule():

@@ -77,8 +77,8 @@ def test_search_timing_and_windows():
     result = run_from_reset(nominal(), table(TARGET - 7e6))
     counts = window_counts(result)
     assert [window for _, window, _ in counts[:5]] == [64, 64, 64, 256, 256]
-    # the first count ends 3.5 us after reset plus 16 settling and 64 counting cycles
-    assert result.counts[0][0] == pytest.approx(3.5e-6 + 0.8e-6, abs=1e-12)
+    # the first count ends 2.6 us after reset plus 16 settling and 64 counting cycles
+    assert result.counts[0][0] == pytest.approx(2.6e-6 + 0.8e-6, abs=1e-12)
     assert not result.trace.pump_en[:int(round(result.counts[-1][0] / 10e-9)) + 2].any()
 
 
@@ -125,8 +125,8 @@ def test_outputs_after_reset_and_the_manual_band():
     result = run_from_reset(nominal(), table(TARGET + 20e6), manual_band=17)
     assert result.band == 17
     assert result.counts == []
-    # no search: dividers held at 3.5 us for two cycles, released, and the pump enabled a cycle later
-    assert int(np.argmax(result.trace.pump_en)) == 353
+    # no search: dividers held at 2.6 us for two cycles, released, and the pump enabled a cycle later
+    assert int(np.argmax(result.trace.pump_en)) == 263
     assert result.locked
 
 

@@ -259,6 +259,6 @@ def test_pump_deck_step_and_stop(tmp_path):
 
 def test_solver_of_each_deck(tmp_path):
     corner = corner_for(tmp_path, "tt", 1.8)
-    assert ".option method=trap klu" in pump.gain_deck(corner)
+    assert ".option method=trap\n" in pump.gain_deck(corner)
     options = [line for line in pump.pump_deck(corner, 0.9).splitlines() if line.startswith(".option")]
     assert options == [".option method=trap"]

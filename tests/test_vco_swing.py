@@ -12,9 +12,9 @@ def swing_corner(tmp_path, process, temp, vdd):
 
 
 @pytest.mark.parametrize("process, temp, vdd", [("tt", 27.0, 1.8), ("ss", 125.0, 1.71), ("ff", -40.0, 1.89)])
-def test_swing_deck_runs_trap_with_klu(tmp_path, process, temp, vdd):
+def test_swing_deck_runs_trap_on_the_default_solver(tmp_path, process, temp, vdd):
     text = vco_swing.deck(swing_corner(tmp_path, process, temp, vdd), 0)
-    assert ".option method=trap klu" in text
+    assert ".option method=trap\n" in text
     assert ".noise" not in text
 
 

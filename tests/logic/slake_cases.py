@@ -322,7 +322,7 @@ async def reset_mid_search(dut):
         return next((row[0] for row in rows if row[1][name] == 1), None)
 
     bias, vco, search = first("bias_en"), first("vco_en"), first("div_rst_n")
-    checks.check(None not in (bias, vco, search) and vco - bias == 50 and search - vco == 300,
+    checks.check(None not in (bias, vco, search) and vco - bias == 50 and search - vco == 210,
                  "bias, VCO and search steps in order", f"bias_en {bias}, vco_en {vco}, div_rst_n {search}")
     trials = [row[1]["band"] for row in rows if row[1]["div_rst_n"] == 1 and row[1]["hold"] == 1]
     checks.check(trials and trials[0] == 16, "search starts at band 16", f"{trials[:1]}")

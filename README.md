@@ -106,7 +106,7 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 
 ## Control logic
 
-After reset slake_ctrl enables the bias, waits 0.5 us, enables the VCO and waits 3.0 us more, so that the search starts after the bias block's vvar bypass has ended and the varactor gate levels have settled. The band search then runs with hold closed and pump_en low. Each bit is set, the VCO is given 16 reference cycles, and the tap is counted over 64 reference cycles for the three upper bits and 256 for the two lower ones. A bit is kept while the VCO is still fast. A closing walk at 256 cycles compares the chosen band with both neighbours and moves to the nearer one until neither is nearer. The dividers are then reset on a reference edge, hold is released and the pump is enabled. Lock is declared after 512 consecutive cycles without slip and a fresh count, taken after hold release, within one of its target. Lock is lost when 4 of 16 cycles slip. A search that ends at code 0 or 31 more than 4 counts on the wrong side is reported as failed, and the pump stays off.
+After reset slake_ctrl enables the bias, waits 0.5 us, enables the VCO and waits 2.1 us more, so that the search starts after the bias block's vvar bypass has ended and the varactor gate levels have settled. The band search then runs with hold closed and pump_en low. Each bit is set, the VCO is given 16 reference cycles, and the tap is counted over 64 reference cycles for the three upper bits and 256 for the two lower ones. A bit is kept while the VCO is still fast. A closing walk at 256 cycles compares the chosen band with both neighbours and moves to the nearer one until neither is nearer. The dividers are then reset on a reference edge, hold is released and the pump is enabled. Lock is declared after 512 consecutive cycles without slip and a fresh count, taken after hold release, within one of its target. Lock is lost when 4 of 16 cycles slip. A search that ends at code 0 or 31 more than 4 counts on the wrong side is reported as failed, and the pump stays off.
 
 The register map is written once in rtl/slake_registers.toml. rtl/generate_registers.py writes the SystemVerilog package and the C header (firmware/slake_registers.h) from it.
 

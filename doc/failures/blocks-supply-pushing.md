@@ -20,6 +20,6 @@ In a first trial with the loop filter returned to vdd and the gate levels hung f
 
 The budget stayed unmet because of the junction capacitance on the tank's common mode, and that change to vco_core moved the lock point at ss and ff too far to keep (see the note on supply pushing through the coupling capacitors).
 
-With the open bank switches then held at vdet instead of vdd, the transfer was 0.3, 0.8, 2.7 and 2.6 MHz/V at tt and 3.4, 2.4, 1.0 and 0.9 MHz/V at ss, within the budget (blocks bench, schematic, commit c902d3b). The bench did not run at ff on that commit. Neither trial is in the circuits, which still give the first table.
+With the open bank switches then held at vdet instead of vdd, the transfer was 0.3, 0.8, 2.7 and 2.6 MHz/V at tt and 3.4, 2.4, 1.0 and 0.9 MHz/V at ss, within the budget (blocks bench, schematic, commit c902d3b). The bench did not run at ff on that commit. Neither trial is in the circuits, which still give the first table. A third trial, with the old gate-bias amplifier behind a 2 kHz low-pass returned to vdd, the loop filter on vdd and the bank switches held at vdet, gave 0.7 to 2.1 MHz/V at every corner and frequency (blocks bench, schematic, commit eea0aec), but it left the operating point of other decks fragile and was not taken either. The note on supply pushing through the coupling capacitors gives its table.
 
 The figure is a design budget of the plan, not a row of the specification.

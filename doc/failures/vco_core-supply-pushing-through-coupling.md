@@ -1,6 +1,6 @@
 # vco_core supply pushing through the coupling capacitors
 
-The transfer from vdd to VCO frequency at the lock point is 36 MHz/V at 10 MHz and 41 MHz/V at 100 MHz (benches/pushing.py, tt, band 13, vctrl 0.9 V, schematic), against the 10 MHz/V that the loop budgets assume. Two trials below close it at tt and ss, but neither is in the circuits yet.
+The transfer from vdd to VCO frequency at the lock point is 36 MHz/V at 10 MHz and 41 MHz/V at 100 MHz (benches/pushing.py, tt, band 13, vctrl 0.9 V, schematic), against the 10 MHz/V that the loop budgets assume. Three trials below close it, the third at every corner, but none is in the circuits yet.
 
 The tank's common mode is vdd, through the centre tap of the coil. Each varactor gate sees its coupling capacitor to the tank, the varactor to its well on vctrl, and its bias resistor. Above the corner of that resistor with the two capacitors, about 13 MHz with 6 kohm, the gate follows the tank's common mode at Cc/(Cc + Cvar), 0.8 to 0.9, while the loop filter holds vctrl to ground. The gate-to-well voltage then moves with vdd, and each group pushes at its own tuning sensitivity (-32 and -25 MHz/V for the upper and lower groups at tt). The path through the tank and the bank switches adds about +4 MHz/V at every frequency.
 
@@ -43,6 +43,20 @@ On top of the first trial (commit c902d3b), the pull-ups of the open bank switch
 
 All figures are in MHz/V. The open switches' junctions then carried less reverse bias and more capacitance, so the bank moved down: the lock band was 12 at tt (vctrl 0.79 V, 83.9 MHz/V) and 5 at ss (vctrl 0.67 V, 60.4 MHz/V), and the fixed capacitance would need trimming to put 3.2 GHz back near code 13. Jitter was 0.56 ps at tt and 0.78 ps at ss (model estimate). At ff the blocks bench stopped in the start-up margin deck, where the operating point drove the lower varactor model out of range ("out of range for cosh"), so ff was not measured.
 
+## Third trial, gate levels on a low-pass to vdd
+
+The third trial (commit eea0aec) kept the gate-bias amplifier of the circuits, whose levels are fixed ratios of vvar and so keep their offset from vmid over the corners. Each level reached its gate resistors through a 2 kHz low-pass of 4 Mohm (res_xhigh_po) and 20 pF returned to vdd, so that above 2 kHz the levels followed vdd. The loop filter returned to vdd as in the first trial, the open bank switches were held at vdet as in the second, and the fixed capacitance was trimmed from 24.6 to 24.3 um a side to keep 3.2 GHz in band 13 at tt. A switch across each 4 Mohm resistor, closed for 2 to 4 us after en rises, brought the levels up before the band search.
+
+| Corner | 100 kHz | 1 MHz | 10 MHz | 100 MHz | Bypassing the gates | Lock band | Gain (MHz/V) |
+|---|---|---|---|---|---|---|---|
+| tt | 1.5 | 0.7 | 2.1 | 2.0 | 0.3 | 13 | 82.7 |
+| ss | 1.5 | 1.1 | 0.9 | 0.7 | 1.1 | 6 | 75.6 |
+| ff | 1.8 | 0.8 | 1.5 | 1.4 | 0.7 | 23 | 74.6 |
+
+Pushing figures are in MHz/V (blocks bench, schematic, circuits of commit eea0aec). The closed-loop bandwidth was 2.28, 2.09 and 2.08 MHz and the jitter estimate 0.56, 0.72 and 0.46 ps, with the varactor bias at 0.09 to 0.16 % of it.
+
+The trial was not taken, because the 4 Mohm level nodes left ngspice's operating point fragile. The decks of the pump bench and of vco_swing failed in some bands, corners and mismatch samples with the varactor model out of range, and the switch sizes that cured it were too weak to bring the levels up in time (see the note on the gate-level operating point).
+
 ## Next step
 
-The circuits keep the ground-referred gate bias and the bank pull-ups on vdd until the gate levels keep their offset from vmid over the corners while following vdd above the loop bandwidth, for example with the old gate-bias amplifier, its compensation and vvar's filter capacitor returned to vdd, together with the bank pull-ups on vdet, the filter returned to vdd and a trim of the fixed capacitance that puts 3.2 GHz back near code 13.
+The circuits keep the ground-referred gate bias and the bank pull-ups on vdd. The third trial's levels should be driven by a low-impedance stage, for example a source follower on each level whose gate carries the 2 kHz low-pass, so that no node with a varactor on it hangs on megohms.
