@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reviewers who had only the requirements and the plan. Each finding below was shown by a worked case, and the plan was changed before design work started. A second review of the plan later added the cases S1 to S5, and a review of the first loop on transistors added R1 to R10. Figures in the last column come from one run of .ci/run on a clean clone of commit c037ee8 (the CI run) unless another run is named. The last column names the bench or run that covers the finding. Where that part is not built yet, it says so, and the item stands in signoff/pending.
+The plan was reviewed before any circuit was designed, by reviewers who had only the requirements and the plan. Each finding below was shown by a worked case, and the plan was changed before design work started. A second review of the plan later added the cases S1 to S5, and a review of the first loop on transistors added R1 to R10. Figures in the last column come from one run of .ci/run on a clean clone of commit 78a877f (the CI run) unless another run is named. The last column names the bench or run that covers the finding. Where that part is not built yet, it says so, and the item stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -46,7 +46,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - Separate VCO transients, a serial sensitivity run and a slow loop would take 20 to 98 minutes on 8 cores.
      - medium
      - Preset detector, tail and filter voltages, vctrl swept inside one run a band, bands run side by side, every bench prints its CPU seconds.
-     - cpu_s printed by every bench in the CI log. The pass took 21 minutes on 8 cores (see R5 and R7).
+     - cpu_s printed by every bench in the CI log. The pass took about 24 minutes on 8 cores (see R5 and R7).
    * - S1
      - A manual band that ends 3 MHz short of 3.2 GHz slips a cycle every 10.7 us. Sampled on the falling reference edge, up and dn are both low for about 530 cycles of each slip and the count is within one, so lock is declared on an unlocked clock. The same 5 ns window declares lock before the loop has settled to 50 ps.
      - high
@@ -86,7 +86,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - vco_swing ran band 15 only, where the bottom band is the one whose auxiliary tail runs short.
      - medium
      - vco_swing runs bands 0, 15 and 31 and reports the worst.
-     - vco_swing at tt, ss and ff and -40, 27 and 125 C: worst 5.93 %.
+     - vco_swing at tt, ss and ff and -40, 27 and 125 C: worst 5.91 %.
    * - R4
      - The settled offset of the tt loop on nominal models was already 15 to 20 ps before mismatch.
      - medium
@@ -96,7 +96,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - Three benches already took 105 CPU minutes and the rest would take the pass past 45 minutes.
      - medium
      - Every bench prints cpu_s, the vco bench runs four vctrl levels with shorter dwells, and the settling runs use the specification's two runs.
-     - The CI log. The pass took 21 minutes on 8 cores, inside its 45-minute aim. The vco bench took 733 to 866 CPU-s a corner, vco_swing 172 to 196 CPU-s a run, the pump bench 33 to 53 CPU-s a sample and the loop benches 468 to 530 CPU-s a settling run. Some pump samples were up to 7 % over their budget, and on a more loaded machine (a pass of commit 014aa55, 24 minutes) the vco bench, vco_swing and pump went up to 3, 30 and 50 % over theirs (signoff/pending).
+     - The CI log. The pass took about 24 minutes on 8 cores, inside its 45-minute aim. The vco bench took 821 to 990 CPU-s a corner, vco_swing 164 to 211 CPU-s a run, the pump bench 36 to 48 CPU-s a sample and the loop benches 543 to 616 CPU-s a settling run. Six of the nine vco_swing runs were up to 6 % over their 200 CPU-s budget (signoff/pending).
    * - R6
      - A settling rule judged from the start holds at the undershoot, where two window means are equal, and a drift rule of 2 ps a window leaves up to 12 ps to come.
      - high

@@ -39,15 +39,15 @@ Every analog block is a hand-written SPICE subcircuit on the kit's devices (circ
 
 ## Results
 
-The figures come from three kinds of run, and each row says which: schematic simulations of the transistor-level blocks in ngspice (no layout is extracted yet), the model run on parameters that the blocks bench measures at the same corner, and the logic bench. Unless a row names another run, its figure comes from one run of `bash .ci/run` (which runs `signoff run signoff/slake.toml`) on a clean clone of commit c037ee8 with an empty HOME, called the CI run below. It ended SIGNOFF OPEN: every item that failed stands in signoff/pending with its reason, and the three planted faults were caught. Corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, res and cap high) and ff (1.89 V, -40 C, res and cap low).
+The figures come from three kinds of run, and each row says which: schematic simulations of the transistor-level blocks in ngspice (no layout is extracted yet), the model run on parameters that the blocks bench measures at the same corner, and the logic bench. Unless a row names another run, its figure comes from one run of `bash .ci/run` (which runs `signoff run signoff/slake.toml`) on a clean clone of commit 78a877f with an empty HOME, called the CI run below. It ended SIGNOFF OPEN: every item that failed stands in signoff/pending with its reason, and the three planted faults were caught. Corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, res and cap high) and ff (1.89 V, -40 C, res and cap low).
 
 | Row | Limit | tt | ss | ff | Kind | Run |
 |---|---|---|---|---|---|---|
 | Lowest frequency of all bands (GHz) | at most 3.12 | 2.861 | 2.721 | 3.004 | schematic | CI run, vco |
 | Highest frequency of all bands (GHz) | at least 3.28 | 3.529 | 3.389 | 3.664 | schematic | CI run, vco |
 | Least overlap of adjacent bands (%) | at least 30 | 75.5 | 64.4 | 82.0 | schematic | CI run, vco |
-| Swing error, worst of bands 0, 15 and 31 at -40, 27 and 125 C (%) | at most 12 | 2.73 | 5.83 | 5.93 | schematic | CI run, vco_swing |
-| Reference spur, worst of 8 mismatch samples (dBc) | at most -42 (stretch -45) | -77.7 | -68.4 | -85.3 | schematic | CI run, pump |
+| Swing error, worst of bands 0, 15 and 31 at -40, 27 and 125 C (%) | at most 12 | 2.73 | 5.90 | 5.91 | schematic | CI run, vco_swing |
+| Reference spur, worst of 8 mismatch samples (dBc) | at most -42 (stretch -45) | -78.1 | -68.6 | -85.8 | schematic | CI run, pump |
 | Static phase error, worst of vctrl 0.4, 0.9, 1.4 V and 8 samples (ps) | at most 40 | 15.2 | 23.4 | 23.9 | schematic | CI run, pump |
 | Random jitter, 10 kHz to 50 MHz, estimate (ps) | at most 1.5 at ss (stretch 1.2) | 0.61 | 0.74 | 0.47 | model | CI run, blocks |
 | Closed-loop bandwidth (MHz) | 1.2 to 3 | 2.20 | 2.07 | 2.17 | model | CI run, blocks |
@@ -75,13 +75,16 @@ The blocks bench also gives the figures below (CI run, schematic and model).
 | Lock band, gain at the lock point (MHz/V) | 13, 79.8 | 6, 75.0 | 22, 77.8 |
 | Phase margin (degrees, model) | 68.9 | 68.4 | 68.2 |
 | Pump share of the jitter estimate | 73 % | 71 % | 88 % |
-| Supply pushing at 100 kHz, 1 MHz, 10 MHz, 100 MHz (MHz/V, budget 10) | 12.4, 12.6, 29.5, 30.7 | 20.4, 21.1, 16.0, 18.0 | 7.1, 5.0, 33.8, 32.8 |
+| Supply pushing at 100 kHz, 1 MHz, 10 MHz, 100 MHz (MHz/V, budget 10) | 12.4, 12.6, 29.5, 30.7 | 20.4, 21.1, 16.0, 18.0 | 7.6, 6.0, 32.5, 31.4 |
+| Varactor gate levels within 5 mV, after bias_en (us) | 2.39 | 2.64 | 2.14 |
 | Start-up margin, small-signal loop gain of the least band | 2.20 | 1.50 | 2.97 |
 | PFD reset pulse, lock_detect threshold (ps) | 428, 497 | 574, 601 | 330, 394 |
 
-The supply pushing is over its budget above 1 MHz, because the varactor gates follow the tank's common mode (vdd) while vctrl sits on a ground-referred filter. Two trials that returned the filter and the gate levels to vdd met the budget at tt and ss but moved the gate levels against vmid over the corners, so they were not taken into the circuits (see doc/failures and signoff/pending).
+The supply pushing is over its budget, because the varactor gates follow the tank's common mode (vdd) above 1 MHz while vctrl sits on a ground-referred filter, and the open bank switches move with vdd. Two trials that hung the gate levels from vdd met the budget at tt and ss but moved the levels against vmid over the corners. A third, with the levels behind a 2 kHz low-pass returned to vdd, met it at every corner (0.7 to 2.1 MHz/V) but left ngspice's operating point fragile, so none is in the circuits (see doc/failures and signoff/pending).
 
-Each bench prints its CPU seconds (cpu_s). In the CI run they were 733 to 866 s for the vco bench at each corner, 172 to 196 s for each vco_swing run, 33 to 53 s for each pump sample, 133 to 154 s for the blocks bench, 508 to 530 s for the loop bench, 468 s for loop_tt and 109 s for the logic bench. The CI run took 21 minutes on 8 cores, inside the 45-minute aim. Some pump samples were up to 7 % over their 50 CPU-s budget, and a pass of commit 014aa55 on a more loaded machine took 24 minutes with the vco bench at 1,034 CPU-s at one corner and vco_swing and pump runs up to 30 and 50 % over their budgets (signoff/pending).
+The band search starts 2.6 us after bias_en and counts its first window from 2.76 us, after 16 settling cycles. The gate levels are within 5 mV 0.21 us before the search starts at tt and 0.46 us before it at ff. At ss they reach it 0.04 us after the search starts, 0.12 us before the first count, and the model holds the VCO's count until then.
+
+Each bench prints its CPU seconds (cpu_s). In the CI run they were 821 to 990 s for the vco bench at each corner, 164 to 211 s for each vco_swing run, 36 to 48 s for each pump sample, 155 to 189 s for the blocks bench, 568 to 616 s for the loop bench, 543 s for loop_tt and 109 s for the logic bench. The CI run took about 24 minutes on 8 cores, inside the 45-minute aim. Six of the nine vco_swing runs were up to 6 % over their 200 CPU-s budget (signoff/pending).
 
 `make crossings` runs each block's shortest bench at the four crossings of the specification's ranges that the three corners leave out, and the band drift across temperature at ss and ff (doc/crossings.rst). Every row is met there except the closed-loop bandwidth at ff with 1.71 V, 125 C and res and cap low, 3.11 MHz, which stands in signoff/pending. A band found at one temperature end needs 0.70 to 1.18 V at the other, inside the tuning range.
 
