@@ -131,6 +131,12 @@ def fixture(corner, band, vctrl, coil=True):
     return [line for line in vco.oscillator(corner, band, f"{vctrl:.4f} ac 1") if not line.startswith(dropped)]
 
 
+def own_vco_enable(lines):
+    """The fixture with vco_core on its own enable, vco_en, apart from the bias block's."""
+    return [line.replace(" en ibn_vco ibn_amp vvar vdet vco_core", " vco_en ibn_vco ibn_amp vvar vdet vco_core")
+            for line in lines]
+
+
 def vco_noise_deck(corner, band, vctrl, points, amp_out, carrier_hz):
     lines = prelude(corner, "oscillator noise at the cycle's bias points") + fixture(corner, band, vctrl, coil=False)
     tank_p, tank_n = points[0]
@@ -163,13 +169,12 @@ def enable_deck(corner, band, vctrl):
     vdd = corner.vdd
     vco_on = BIAS_ON + sequencer.BIAS_WAIT / REFERENCE_HZ
     lines = prelude(corner, "bias and gate levels from enable")
-    dropped = ("ven ", "xvco ", "xdiv ", "cdiv_", "xbuffer ", "cout_")
-    lines += [line for line in fixture(corner, band, vctrl, coil=False) if not line.startswith(dropped)]
+    dropped = ("ven ", "xdiv ", "cdiv_", "xbuffer ", "cout_")
+    lines += [line for line in own_vco_enable(fixture(corner, band, vctrl, coil=False)) if not line.startswith(dropped)]
     lines += ["* tank held at vdd, since the levels come from the amplifier alone and an oscillating tank",
               "* would cost the run some 400 cpu-s", f"vtank_p tank_p 0 {vdd:g}", f"vtank_n tank_n 0 {vdd:g}",
               f"ven en_drive 0 pwl(0 0 {BIAS_ON:g} 0 {BIAS_ON + EDGE:g} {vdd:g})", "ren en_drive en 1k",
               f"vvco vco_drive 0 pwl(0 0 {vco_on:g} 0 {vco_on + EDGE:g} {vdd:g})", "rvco vco_drive vco_en 1k",
-              "xvco vdd 0 tank_p tank_n vctrl band0 band1 band2 band3 band4 vco_en ibn_vco ibn_amp vvar vdet vco_core",
               ".option method=trap", f".tran 1n {ENABLE_STOP:g} 0 2n"]
     return "\n".join(control(lines, ["run", "wrdata enable.txt v(xvco.var_hi) v(xvco.var_lo)"])) + "\n"
 
@@ -181,8 +186,7 @@ def levels_ready(path):
 
 
 def startup_deck(corner, bands, vctrl):
-    lines = [line.replace(" en ibn_vco ibn_amp vvar vdet vco_core", " vco_en ibn_vco ibn_amp vvar vdet vco_core")
-             for line in fixture(corner, bands[0], vctrl)]
+    lines = own_vco_enable(fixture(corner, bands[0], vctrl))
     lines = prelude(corner, "start-up margin") + lines
     lines += [f"vvco_en vco_en 0 {corner.vdd:g}", "itest tank_n tank_p dc 0 ac 1"]
     body = ["set filetype=binary"]
@@ -635,17 +639,16 @@ def main():
     # start-up, from the gate levels
     # The bias block's own settling and the oscillator's start keep their nominal figures, since the enable
     # run starts with vdd up and strikes no start kick.
-    bias_settle = NOMINAL["bias_settle_s"]
     ready = levels_ready(runs["enable"] / "enable.txt")
     search_start = (sequencer.BIAS_WAIT + sequencer.VCO_WAIT) / REFERENCE_HZ
-    vco_start = max(ready - max(sequencer.BIAS_WAIT / REFERENCE_HZ, bias_settle), NOMINAL["vco_start_s"])
+    vco_start = max(ready - max(sequencer.BIAS_WAIT / REFERENCE_HZ, NOMINAL["bias_settle_s"]), NOMINAL["vco_start_s"])
 
     # the model
     parameters = LoopParameters.from_mapping({
         "reference_hz": REFERENCE_HZ, "divide": DIVIDE, "pump_up_a": pump["pump_up"], "pump_dn_a": pump["pump_dn"],
         "r2_ohm": r2, "c1_f": c1, "c2_f": c2, "vmid_v": vmid, "vco_gain_hz_per_v": gain, "reset_pulse_s": reset_pulse,
         "slip_threshold_s": threshold, "vctrl_window_v": VCTRL_WINDOW,
-        "bias_settle_s": bias_settle, "vco_start_s": vco_start})
+        "bias_settle_s": NOMINAL["bias_settle_s"], "vco_start_s": vco_start})
     parameters.to_json(folder / "parameters.json")
     result = sequencer.run_from_reset(parameters, tuning, release_delay_s=dividers["release"])
     if result.failed or not math.isfinite(result.lock_time_s):
