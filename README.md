@@ -80,9 +80,9 @@ The blocks bench also gives the figures below (CI run, schematic and model).
 | Start-up margin, small-signal loop gain of the least band | 2.20 | 1.50 | 2.97 |
 | PFD reset pulse, lock_detect threshold (ps) | 428, 497 | 574, 601 | 330, 394 |
 
-The supply pushing is over its budget, because the varactor gates follow the tank's common mode (vdd) above 1 MHz while vctrl sits on a ground-referred filter, and the open bank switches move with vdd. Two trials that hung the gate levels from vdd met the budget at tt and ss but moved the levels against vmid over the corners. A third, with the levels behind a 2 kHz low-pass returned to vdd, met it at every corner (0.7 to 2.1 MHz/V) but left ngspice's operating point fragile, so none is in the circuits (see doc/failures and signoff/pending).
+The supply pushing is over its budget, because the varactor gates follow the tank's common mode (vdd) above 1 MHz while vctrl sits on a ground-referred filter, and the open bank switches move with vdd. Two trials that hung the gate levels from vdd met the budget at tt and ss but moved the levels against vmid over the corners. A third, with the levels behind a 2 kHz low-pass returned to vdd, met it at every corner (0.7 to 2.1 MHz/V, blocks bench, schematic, commit eea0aec) but left ngspice's operating point fragile, so none is in the circuits (see doc/failures and signoff/pending).
 
-The band search starts 2.6 us after bias_en and counts its first window from 2.76 us, after 16 settling cycles. The gate levels are within 5 mV 0.21 us before the search starts at tt and 0.46 us before it at ff. At ss they reach it 0.04 us after the search starts, 0.12 us before the first count, and the model holds the VCO's count until then.
+The band search starts 2.6 us after bias_en and counts its first window from 2.76 us, after 16 settling cycles. In the CI run (schematic) the gate levels are within 5 mV 0.21 us before the search starts at tt and 0.46 us before it at ff. At ss they reach it 0.04 us after the search starts, 0.12 us before the first count, and the model holds the VCO's count until then.
 
 Each bench prints its CPU seconds (cpu_s). In the CI run they were 821 to 990 s for the vco bench at each corner, 164 to 211 s for each vco_swing run, 36 to 48 s for each pump sample, 155 to 189 s for the blocks bench, 568 to 616 s for the loop bench, 543 s for loop_tt and 109 s for the logic bench. The CI run took about 24 minutes on 8 cores, inside the 45-minute aim. Six of the nine vco_swing runs were up to 6 % over their 200 CPU-s budget (signoff/pending).
 
