@@ -4,6 +4,7 @@ import sys
 import numpy as np
 
 import blocks_measure as bm
+import loop
 import measure
 import vco
 from simulate import Corner, ROOT, cpu_seconds, run_bench, run_decks
@@ -86,6 +87,22 @@ def references_deck(corner):
     lines += [f"vdd vdd 0 {corner.vdd:g}", f"ven en_drive 0 {corner.vdd:g}", "ren en_drive en 1k",
               "xbias vdd 0 en ibn_vco ibn_amp ibn_div1 ibn_div2 ibn_conv ibn_buf ibp_cp vmid vvar vdet bias"]
     return "\n".join(control(lines, ["op", "print v(vmid) v(vvar) v(vdet) > values.txt"])) + "\n"
+
+
+def disabled_deck(corner):
+    """The top level at its operating point after reset, with every enable low."""
+    vdd = corner.vdd
+    lines = prelude(corner, "supply current with every enable low")
+    lines += [f'.include "{ROOT / "circuits" / "slake_pll.spice"}"', f"vdd vdd 0 {vdd:g}"]
+    controls = {f"band{bit}": vdd * (sequencer.RESET_BAND >> bit & 1) for bit in range(5)}
+    controls |= {"bias_en": 0, "vco_en": 0, "pump_en": 0, "hold": vdd, "holdb": 0, "ref": 0, "div_rst_n": 0}
+    for name, level in controls.items():
+        lines += [f"v{name} {name}_drive 0 {level:g}", f"r{name} {name}_drive {name} 1k"]
+    lines += loop.instance(loop.pll_ports())
+    lines += ["* Power-down leaves the tank at vdd and vctrl at vss. Started elsewhere, the newton steps",
+              "* overflow the varactor model.",
+              f".nodeset v(xpll.tank_p)={vdd:g} v(xpll.tank_n)={vdd:g} v(xpll.vctrl)=0"]
+    return "\n".join(control(lines, ["op", "print i(vdd) > supply.txt"])) + "\n"
 
 
 def oscillator_deck(corner, title, band, vctrl, stop, saved, start=0.0, extra=(), step=STEP):
@@ -320,7 +337,7 @@ def detector_deck(corner, vmid):
     up, dn = detector_pulses(vdd, DETECT_WIDTHS)
     lines = prelude(corner, "lock_detect threshold")
     lines += [f"vdd vdd 0 {vdd:g}", f"vctrl vctrl 0 {vmid:.4f}", f"vup up_drive 0 {up}", "rup up_drive up 1k",
-              f"vdn dn_drive 0 {dn}", "rdn dn_drive dn 1k", "xdetect vdd 0 up dn vctrl slip lock_detect",
+              f"vdn dn_drive 0 {dn}", "rdn dn_drive dn 1k", "xdetect vdd 0 vdd up dn vctrl slip lock_detect",
               "xload_slip slip 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2"]
     stop = DETECT_FIRST + len(DETECT_WIDTHS) * DETECT_PERIOD
     lines += ["", ".option method=trap", ".save v(up) v(slip)", f".tran 10p {stop:.4g} 0 20p"]
@@ -338,7 +355,7 @@ def divider_deck(corner):
               f"vrst rst_drive 0 pwl(0 0 4n 0 4.1n {vdd:g})", "rrst rst_drive div_rst_n 1k",
               "xdiv1 vdd 0 tank_p tank_n div1_p div1_n ibn_div1 cml_div2",
               "xdiv2 vdd 0 div1_p div1_n div2_p div2_n ibn_div2 cml_div2",
-              "xconvert vdd 0 div2_p div2_n div_clk ibn_conv cml_to_cmos",
+              "xconvert vdd 0 en div2_p div2_n div_clk ibn_conv cml_to_cmos",
               "xtspc vdd 0 div_clk div_rst_n fb tap tspc_div8",
               "xload_fb fb 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2", "xload_tap tap 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2"]
     saved = "v(tank_p) v(tank_n) v(div1_p) v(div1_n) v(div2_p) v(div2_n) v(div_clk) v(fb) v(xconvert.swing)"
@@ -352,7 +369,7 @@ def converter_noise_deck(corner):
     lines += [f"vdd vdd 0 {vdd:g}", f"ven en_drive 0 {vdd:g}", "ren en_drive en 1k",
               "xbias vdd 0 en ibn_vco ibn_amp ibn_div1 ibn_div2 ibn_conv ibn_buf ibp_cp vmid vvar vdet bias",
               f"vin_p in_p 0 {vdd - 0.25:g} ac 1", f"vin_n in_n 0 {vdd - 0.25:g}",
-              "xconvert vdd 0 in_p in_n div_clk ibn_conv cml_to_cmos", "xtspc vdd 0 div_clk vdd fb tap tspc_div8"]
+              "xconvert vdd 0 en in_p in_n div_clk ibn_conv cml_to_cmos", "xtspc vdd 0 div_clk vdd fb tap tspc_div8"]
     body = ["set filetype=binary", "noise v(xconvert.swing) vin_p dec 10 1e5 2e10", "setplot noise2",
             "print onoise_total > values.txt"]
     return "\n".join(control(lines, body)) + "\n"
@@ -548,7 +565,8 @@ def main():
     decks = {f"band{band:02d}": tuning_deck(corner, band, vmid) for band in BANK_BANDS}
     decks |= {"pump": pump_deck(corner, vmid),
               "filter": filter_deck(corner, vmid), "coil": coil_deck(corner), "dividers": divider_deck(corner),
-              "converter_noise": converter_noise_deck(corner), "detector": detector_deck(corner, vmid)}
+              "converter_noise": converter_noise_deck(corner), "detector": detector_deck(corner, vmid),
+              "disabled": disabled_deck(corner)}
     runs = run_decks(decks, folder, WORKERS)
     bank = {band: tank_frequency(runs[f"band{band:02d}"] / "tank.txt", TUNING_STOP) for band in BANK_BANDS}
     intercept, slope, misfit = bm.bank_fit(list(bank), list(bank.values()))
@@ -665,7 +683,9 @@ def main():
                       | {"total": budget.total_dbc})
 
     figures = {
-        "vmid_v": vmid, "vvar_v": level["v(vvar)"], "lock_band": lock_band, "vctrl_lock_v": vctrl_lock,
+        "vmid_v": vmid, "vvar_v": level["v(vvar)"], "vdet_v": level["v(vdet)"],
+        "disabled_current_ua": bm.supply_current_ua(runs["disabled"] / "supply.txt"),
+        "lock_band": lock_band, "vctrl_lock_v": vctrl_lock,
         "vco_gain_mhz_per_v": gain / 1e6, "bank_misfit_pct": misfit * 100,
         "f_lock_band_low_ghz": lock_frequencies[0] / 1e9, "f_lock_band_mid_ghz": lock_frequencies[1] / 1e9,
         "f_lock_band_high_ghz": lock_frequencies[2] / 1e9,

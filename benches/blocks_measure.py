@@ -343,3 +343,12 @@ def values_file(path, names):
     if missing:
         raise ValueError(f"{path}: no value for {', '.join(missing)}")
     return {name: found[name] for name in names}
+
+
+def supply_current_ua(path, source="vdd"):
+    """Current that a supply source delivers, in uA, from the i(source) that ngspice prints (negative while it delivers)."""
+    name = f"i({source})"
+    value = values_file(path, [name])[name]
+    if not np.isfinite(value) or value >= 0:
+        raise ValueError(f"{path}: {name} = {value:g}, so the supply delivers no current")
+    return -value * 1e6

@@ -34,7 +34,7 @@ def deck(corner, offsets):
               "xbias vdd 0 en ibn_vco ibn_amp ibn_div1 ibn_div2 ibn_conv ibn_buf ibp_cp vmid vvar vdet bias",
               "xpfd vdd 0 ref fb up upb dn dnb pfd",
               "xpump vdd 0 up upb dn dnb en ibp_cp vctrl charge_pump",
-              f"vdetect vdd_detect 0 {vdd:g}", "xdetect vdd_detect 0 up dn vctrl slip lock_detect",
+              f"vdetect vdd_detect 0 {vdd:g}", "xdetect vdd_detect 0 vdd_detect up dn vctrl slip lock_detect",
               "xload_slip slip 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2"]
 
     lines += ["", "* clocks through 50 ohm with 100 ps edges",

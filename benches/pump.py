@@ -73,7 +73,7 @@ def pump_deck(corner, vctrl):
               "xbias vdd 0 bias_en ibn_vco ibn_amp ibn_div1 ibn_div2 ibn_conv ibn_buf ibp_cp vmid vvar vdet bias",
               "xpfd vdd 0 ref fb up upb dn dnb pfd",
               "xpump vdd 0 up upb dn dnb pump_en ibp_cp pump_out charge_pump",
-              "xdetect vdd 0 up dn vctrl slip lock_detect",
+              "xdetect vdd 0 pump_en up dn vctrl slip lock_detect",
               "xload_slip slip 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2",
               "xfilter 0 load vmid hold holdb loop_filter",
               "xcoil tank_p tank_n vdd coil",

@@ -10,7 +10,7 @@ xoff_g pass_gate enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.
 * beta multiplier, amplifier tails
 xmn1 vgn vgn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA diode
 xmn2 vgp vgn degen vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ four times the diode
-xrs degen vss vss sky130_fd_pr__res_high_po w=1 l=18 $ sets 20 uA
+xrs degen vss vss sky130_fd_pr__res_high_po w=1.41 l=25.83 $ sets 20 uA
 xmp1 vgn vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA units, lvt for headroom
 xmp2 vgp vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 20 uA diode
 cw_vgn vgn vss 5f $ wire estimate
@@ -70,6 +70,16 @@ xo_buf_ctat ibn_buf ctat_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 m=18 a
 xoff_ptat ptat_gate en vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xoff_ctat ctat_gate en vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
+* The copies leak into the blocks' diodes with the core off and lift them to 0.3 V at ss and
+* 125 C, where the wide lvt devices of the dividers and the buffer then draw microamperes, so
+* each output is held at vss.
+xoff_vco ibn_vco enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoff_amp ibn_amp enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoff_div1 ibn_div1 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoff_div2 ibn_div2 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoff_conv ibn_conv enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoff_buf ibn_buf enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * pump reference, three quarters of the vdet reference over res_high_po
 xota_bias ota_bias vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA
 xota_diode ota_bias ota_bias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ low overdrive for the tail
@@ -79,30 +89,34 @@ xota_in2 pass_gate sense ota_tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.1
 xota_ld1 ota_mir ota_mir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA load
 xota_ld2 pass_gate ota_mir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpass ibp_cp pass_gate sense vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ low vgs keeps the amplifier saturated
-xrcp1 sense cp_1 vss sky130_fd_pr__res_high_po w=1 l=27.8 $ width of the filter resistor, 37.6 kohm
-xrcp2 cp_1 cp_2 vss sky130_fd_pr__res_high_po w=1 l=27.8
-xrcp3 cp_2 cp_3 vss sky130_fd_pr__res_high_po w=1 l=27.8
-xrcp4 cp_3 vss vss sky130_fd_pr__res_high_po w=1 l=27.8
+xrcp1 sense cp_1 vss sky130_fd_pr__res_high_po w=1.41 l=39.65 $ width of the filter resistor, 37.6 kohm
+xrcp2 cp_1 cp_2 vss sky130_fd_pr__res_high_po w=1.41 l=39.65
+xrcp3 cp_2 cp_3 vss sky130_fd_pr__res_high_po w=1.41 l=39.65
+xrcp4 cp_3 vss vss sky130_fd_pr__res_high_po w=1.41 l=39.65
 xcc pass_gate vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF compensation
 cw_sense sense vss 5f $ wire estimate
 
 * vmid, 5 kohm source
-xrmid1 vdd vmid vss sky130_fd_pr__res_high_po w=1 l=29.6 $ 90 uA divider
-xrmid2 vmid vss vss sky130_fd_pr__res_high_po w=1 l=29.6
+xmid_on mid_top enb vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 $ 40 ohm, vmid 2 mV low
+xrmid1 mid_top vmid vss sky130_fd_pr__res_high_po w=1.41 l=42.19 $ 90 uA divider
+xrmid2 vmid vss vss sky130_fd_pr__res_high_po w=1.41 l=42.19
 xcmid vmid vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=5 $ 9 pF reservoir for the hold switch
+cw_mid_top mid_top vss 5f $ wire estimate
 
 * vvar, filtered to 12 kHz
-xrvar1 vdd var_1 vss sky130_fd_pr__res_high_po w=1 l=29.6 $ 13 kohm source for the bypass
-xrvar2 var_1 var_tap vss sky130_fd_pr__res_high_po w=1 l=29.6
-xrvar3 var_tap var_3 vss sky130_fd_pr__res_high_po w=1 l=29.6
-xrvar4 var_3 var_4 vss sky130_fd_pr__res_high_po w=1 l=29.6
-xrvar5 var_4 var_5 vss sky130_fd_pr__res_high_po w=1 l=29.6
-xrvar6 var_5 vss vss sky130_fd_pr__res_high_po w=1 l=29.6
+xvar_on var_top enb vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ 80 ohm, vvar 1.6 mV low
+xrvar1 var_top var_1 vss sky130_fd_pr__res_high_po w=1.41 l=42.19 $ 13 kohm source for the bypass
+xrvar2 var_1 var_tap vss sky130_fd_pr__res_high_po w=1.41 l=42.19
+xrvar3 var_tap var_3 vss sky130_fd_pr__res_high_po w=1.41 l=42.19
+xrvar4 var_3 var_4 vss sky130_fd_pr__res_high_po w=1.41 l=42.19
+xrvar5 var_4 var_5 vss sky130_fd_pr__res_high_po w=1.41 l=42.19
+xrvar6 var_5 vss vss sky130_fd_pr__res_high_po w=1.41 l=42.19
 xrvarf1 var_tap varf_1 vss sky130_fd_pr__res_high_po w=0.35 l=300
 xrvarf2 varf_1 varf_2 vss sky130_fd_pr__res_high_po w=0.35 l=300
 xrvarf3 varf_2 varf_3 vss sky130_fd_pr__res_high_po w=0.35 l=300
 xrvarf4 varf_3 vvar vss sky130_fd_pr__res_high_po w=0.35 l=300 $ 1.2 Mohm in all
 xcvar vvar vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6 $ 11 pF, 12 kHz
+cw_var_top var_top vss 5f $ wire estimate
 
 * The filter settles in about 60 us, far too slowly for bring-up, so it is bypassed for
 * 1.3 to 2.5 us after en rises and vvar then follows the low-impedance divider.

@@ -49,7 +49,7 @@ xp_in1 p_mir dummy ptail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16
 xp_in2 trim_n vctrl ptail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xp_ld1 p_mir p_mir vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 uA load
 xp_ld2 trim_n p_mir vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrz_n trim_n comp_n vss sky130_fd_pr__res_high_po w=1 l=42 $ loop zero
+xrz_n trim_n comp_n vss sky130_fd_pr__res_high_po w=1.41 l=59.68 $ loop zero
 xcg_n comp_n vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=2 $ 2.5 pF
 cw_trimn trim_n vss 5f $ wire estimate
 
@@ -58,7 +58,7 @@ xn_in1 n_mir dummy ntail vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=
 xn_in2 trim_p vctrl ntail vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xn_ld1 n_mir n_mir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 uA load
 xn_ld2 trim_p n_mir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrz_p trim_p comp_p vss sky130_fd_pr__res_high_po w=1 l=42 $ loop zero
+xrz_p trim_p comp_p vss sky130_fd_pr__res_high_po w=1.41 l=59.68 $ loop zero
 xcg_p comp_p vdd sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=2 $ 2.5 pF
 cw_trimp trim_p vss 5f $ wire estimate
 

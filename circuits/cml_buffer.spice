@@ -15,8 +15,8 @@ cwgate_n gate_n vss 2f $ wire estimate
 * pseudo-differential pair with no tail, so its current follows the tank swing
 xinput_p out_n gate_p vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ 4 mA at 0.4 V tank swing
 xinput_n out_p gate_n vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
-xload_p vdd out_p vss sky130_fd_pr__res_high_po w=5 l=1 $ 150 ohm, 100 fF pole near 8 GHz
-xload_n vdd out_n vss sky130_fd_pr__res_high_po w=5 l=1
+xload_p vdd out_p vss sky130_fd_pr__res_high_po w=5.73 l=1.33 $ 150 ohm, 100 fF pole near 8 GHz
+xload_n vdd out_n vss sky130_fd_pr__res_high_po w=5.73 l=1.33
 cwout_p out_p vss 10f $ wire estimate
 cwout_n out_n vss 10f $ wire estimate
 

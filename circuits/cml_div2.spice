@@ -22,8 +22,8 @@ xinput_master_p master_n out_n track_master vss sky130_fd_pr__nfet_01v8_lvt w=16
 xinput_master_n master_p out_p track_master vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
 xlatch_master_p master_n master_p hold_master vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 $ same as track pair
 xlatch_master_n master_p master_n hold_master vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
-xload_master_p vdd master_p vss sky130_fd_pr__res_high_po w=2 l=2.1 $ 540 ohm, keeps the latch gain at hot ff with low res
-xload_master_n vdd master_n vss sky130_fd_pr__res_high_po w=2 l=2.1
+xload_master_p vdd master_p vss sky130_fd_pr__res_high_po w=1.41 l=1.145 $ 540 ohm, keeps the latch gain at hot ff with low res
+xload_master_n vdd master_n vss sky130_fd_pr__res_high_po w=1.41 l=1.145
 * unequal wire estimates keep a noiseless simulation off the balanced state
 cwmaster_p master_p vss 4f $ wire estimate
 cwmaster_n master_n vss 5f $ wire estimate
@@ -35,8 +35,8 @@ xinput_slave_p out_n master_p track_slave vss sky130_fd_pr__nfet_01v8_lvt w=16 l
 xinput_slave_n out_p master_n track_slave vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
 xlatch_slave_p out_n out_p hold_slave vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 $ same as track pair
 xlatch_slave_n out_p out_n hold_slave vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
-xload_slave_p vdd out_p vss sky130_fd_pr__res_high_po w=2 l=2.1 $ same as master
-xload_slave_n vdd out_n vss sky130_fd_pr__res_high_po w=2 l=2.1
+xload_slave_p vdd out_p vss sky130_fd_pr__res_high_po w=1.41 l=1.145 $ same as master
+xload_slave_n vdd out_n vss sky130_fd_pr__res_high_po w=1.41 l=1.145
 cwout_p out_p vss 10f $ wire estimate
 cwout_n out_n vss 11f $ wire estimate
 

@@ -1,4 +1,7 @@
-.subckt lock_detect vdd vss up dn vctrl slip
+.subckt lock_detect vdd vss en up dn vctrl slip
+
+* enable
+xinv en vss vss vdd vdd en_n sky130_fd_sc_hd__inv_1
 
 * pulse width
 * The delay is made of the cells of the pfd reset path, so the threshold tracks the reset pulse
@@ -29,16 +32,28 @@ cw_any any_n vss 3f $ wire estimate
 cw_sample sample vss 2f $ wire estimate
 
 * window references
-xr_top vdd ref_high vss sky130_fd_pr__res_high_po w=0.35 l=57.5 $ 0.35 V below vdd
+xref_on ref_top en_n vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 0.4 kohm, ref_high 2.5 mV low
+xr_top ref_top ref_high vss sky130_fd_pr__res_high_po w=0.35 l=57.5 $ 0.35 V below vdd
 xr_mid ref_high ref_low vss sky130_fd_pr__res_high_po w=0.35 l=181 $ 6 uA through the divider
 xr_bot ref_low vss vss sky130_fd_pr__res_high_po w=0.35 l=57.5 $ 0.35 V
+cw_reftop ref_top vss 2f $ wire estimate
 cw_refhigh ref_high vss 5f $ wire estimate
 cw_reflow ref_low vss 5f $ wire estimate
 
 * comparator bias, about 1.4 uA
 xbias_p pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror diode
-xr_bias pbias nbias vss sky130_fd_pr__res_high_po w=0.35 l=340 $ sets the current with two gate drops
+xr_bias pbias bias_on vss sky130_fd_pr__res_high_po w=0.35 l=340 $ sets the current with two gate drops
+xbias_on bias_on en nbias vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbias_n nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror diode
+cw_bias_on bias_on vss 2f $ wire estimate
+
+* comparators off, slip held high
+xoff_pbias pbias en vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xoff_nbias nbias en_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xoff_lo_out lo_out en_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xoff_lo_ok lo_ok_n en vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xoff_hi_out hi_out en vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xoff_hi_ok hi_ok en_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * vctrl above ref_low
 xlo_tail lo_tail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1.3 uA

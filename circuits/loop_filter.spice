@@ -1,8 +1,8 @@
 .subckt loop_filter vss vctrl vmid hold holdb
 
 * filter
-xr2a vctrl r2_mid vss sky130_fd_pr__res_high_po w=1 l=29.6 $ pump reference unit
-xr2b r2_mid c1_top vss sky130_fd_pr__res_high_po w=1 l=29.6 $ 20 kohm in all
+xr2a vctrl r2_mid vss sky130_fd_pr__res_high_po w=1.41 l=42.19 $ pump reference unit
+xr2b r2_mid c1_top vss sky130_fd_pr__res_high_po w=1.41 l=42.19 $ 20 kohm in all
 xc1 c1_top vss sky130_fd_pr__cap_mim_m3_1 w=30 l=29.2 m=16 $ 28 pF, zero at 280 kHz for a 0.5 us settling tail
 xc2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22.3 $ 1.0 pF
 cw_vctrl vctrl vss 20f $ wire estimate

@@ -3,7 +3,7 @@ xbias vdd vss bias_en ibn_vco ibn_amp ibn_div1 ibn_div2 ibn_conv ibn_buf ibp_cp 
 xpfd vdd vss ref fb up upb dn dnb pfd
 xpump vdd vss up upb dn dnb pump_en ibp_cp vctrl charge_pump
 xfilter vss vctrl vmid hold holdb loop_filter
-xdetect vdd vss up dn vctrl slip lock_detect
+xdetect vdd vss pump_en up dn vctrl slip lock_detect
 
 * oscillator
 xcoil tank_p tank_n vdd coil
@@ -13,6 +13,6 @@ xbuffer vdd vss tank_p tank_n out_p out_n ibn_buf cml_buffer
 * feedback divider
 xdiv1 vdd vss tank_p tank_n div1_p div1_n ibn_div1 cml_div2
 xdiv2 vdd vss div1_p div1_n div2_p div2_n ibn_div2 cml_div2
-xconvert vdd vss div2_p div2_n div_clk ibn_conv cml_to_cmos
+xconvert vdd vss vco_en div2_p div2_n div_clk ibn_conv cml_to_cmos
 xtspc vdd vss div_clk div_rst_n fb tap tspc_div8
 .ends

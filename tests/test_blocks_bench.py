@@ -215,3 +215,19 @@ def test_enable_deck_raises_the_vco_after_the_bias_wait(tmp_path):
     assert "pwl(0 0 1e-08 0 1.01e-08 1.8)" in text
     assert "pwl(0 0 5.1e-07 0 5.101e-07 1.8)" in text
     assert " vco_en ibn_vco " in text and "xbias vdd 0 en " in text
+
+
+def test_disabled_deck_holds_the_top_level_as_after_reset(tmp_path):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text(".temp 27\n")
+    netlist.write_text("* cells\n")
+    corner = blocks.Corner("tt", "tt", 1.8, 27.0, header, netlist, tmp_path)
+    text = blocks.disabled_deck(corner)
+    assert "slake_pll.spice" in text and "xpll vdd 0 ref band0 band1 band2 band3 band4 bias_en" in text
+    low = ("band0", "band1", "band2", "band3", "bias_en", "vco_en", "pump_en", "holdb", "ref", "div_rst_n")
+    for name in low:
+        assert f"v{name} {name}_drive 0 0\n" in text and f"r{name} {name}_drive {name} 1k\n" in text
+    for name in ("band4", "hold"):
+        assert f"v{name} {name}_drive 0 1.8\n" in text and f"r{name} {name}_drive {name} 1k\n" in text
+    assert ".nodeset v(xpll.tank_p)=1.8 v(xpll.tank_n)=1.8 v(xpll.vctrl)=0\n" in text
+    assert "\nop\nprint i(vdd) > supply.txt\n" in text and ".tran" not in text

@@ -256,6 +256,38 @@ def test_values_file(tmp_path):
         bm.values_file(path, ["v(vmid)"])
 
 
+def test_supply_current_is_what_the_source_delivers(tmp_path):
+    path = tmp_path / "supply.txt"
+    path.write_text("i(vdd) = -9.3150000000e-06\n")
+    assert bm.supply_current_ua(path) == pytest.approx(9.315, rel=1e-9)
+    path.write_text("i(vdd) = -2.5e-05\ni(vband4) = -1.0e-12\n")
+    assert bm.supply_current_ua(path) == pytest.approx(25.0, rel=1e-9)
+    assert bm.supply_current_ua(path, "vband4") == pytest.approx(1e-6, rel=1e-9)
+
+
+def test_supply_current_fails_on_a_source_that_takes_current_in(tmp_path):
+    path = tmp_path / "supply.txt"
+    for text in ("i(vdd) = 9.3e-06\n", "i(vdd) = 0.0\n", "i(vdd) = nan\n"):
+        path.write_text(text)
+        with pytest.raises(ValueError):
+            bm.supply_current_ua(path)
+
+
+def test_supply_current_fails_on_a_missing_or_garbled_run(tmp_path):
+    path = tmp_path / "supply.txt"
+    with pytest.raises(ValueError):
+        bm.supply_current_ua(path)
+    path.write_text("")
+    with pytest.raises(ValueError):
+        bm.supply_current_ua(path)
+    path.write_text("i(vdd) = -9.3e-06 A\n")
+    with pytest.raises(ValueError):
+        bm.supply_current_ua(path)
+    path.write_text("i(vband0) = -9.3e-06\n")
+    with pytest.raises(ValueError):
+        bm.supply_current_ua(path)
+
+
 def test_threshold_between_the_last_clean_and_first_slipped_pulse():
     widths = np.arange(0.4e-9, 1.0e-9 + 1e-15, 50e-12)
     assert bm.threshold_crossing(widths, widths > 0.72e-9) == pytest.approx(0.725e-9, abs=1e-15)

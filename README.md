@@ -23,15 +23,15 @@ Every analog block is a hand-written SPICE subcircuit on the kit's devices (circ
 
 | Block | File | Function |
 |---|---|---|
-| bias | circuits/bias.spice | reference currents, pump reference as a voltage over res_high_po, vmid, vvar, vdet |
+| bias | circuits/bias.spice | reference currents, pump reference as a voltage over res_high_po, vmid, vvar, vdet, every divider and output off with bias_en |
 | pfd | circuits/pfd.spice | tri-state PFD of two reset flops built from kit devices four times as wide as the kit's dfrtp_1, reset delay above 150 ps |
 | charge_pump | circuits/charge_pump.spice | 200 uA steering pump, replica amplifier holding the dummy node at vctrl |
 | loop_filter | circuits/loop_filter.spice | R2 = 20 kohm, C1 = 28 pF, C2 = 1 pF, hold switch to vmid |
-| lock_detect | circuits/lock_detect.spice | slip for a cycle whose up or dn pulse outlasts the reset pulse by about 0.5 ns, or while vctrl lies outside 0.35 to 1.45 V |
+| lock_detect | circuits/lock_detect.spice | slip for a cycle whose up or dn pulse outlasts the reset pulse by about 0.5 ns, or while vctrl lies outside 0.35 to 1.45 V, held high while pump_en is low |
 | vco_core | circuits/vco_core.spice | cross-coupled pair, main and auxiliary tails, AC-coupled varactors with a buffered gate bias, 5-bit MIM bank, amplitude loop |
 | coil | circuits/coil.spice | 2 nH differential pi model, Q of 11 at 3.2 GHz (not a cell) |
 | cml_div2 | circuits/cml_div2.spice | CML divide-by-2, used twice |
-| cml_to_cmos | circuits/cml_to_cmos.spice | 800 MHz CML to CMOS |
+| cml_to_cmos | circuits/cml_to_cmos.spice | 800 MHz CML to CMOS, off with vco_en |
 | tspc_div8 | circuits/tspc_div8.spice | three TSPC divide-by-2 stages, 200 MHz tap for the band search |
 | cml_buffer | circuits/cml_buffer.spice | output driver into 100 fF per side |
 | slake_pll | circuits/slake_pll.spice | top level, instances only |
@@ -129,7 +129,7 @@ The register map is written once in rtl/slake_registers.toml. rtl/generate_regis
 | vco | benches/vco.py | vco_core with bias, first divider and output buffer, every band at four vctrl levels | fmin_ghz, fmax_ghz, overlap_min_pct, the gain of every band, lock_band, cpu_s |
 | vco_swing | benches/vco_swing.py | the same oscillator in bands 0, 15 and 31 with a 15 % step of the main tail reference | swing_error_pct (worst band), hold, replica and vdd, cpu_s |
 | pump | benches/pump.py | pfd, charge_pump, loop_filter, lock_detect and bias with the VCO's wells as load, eight mismatch samples a corner | phase_offset_ps (worst of vctrl 0.4, 0.9 and 1.4 V, with its parts), spur_dbc, vco_gain_mhz_per_v, cpu_s |
-| blocks | benches/blocks.py | every block measured at the corner, then the model on those measurements | bandwidth_mhz, peaking_db, phase_margin_deg, lock_time_us, jitter_rms_ps with each source's share, supply pushing at four frequencies, startup_margin, reset pulse and slip threshold, cpu_s |
+| blocks | benches/blocks.py | every block measured at the corner, then the model on those measurements | bandwidth_mhz, peaking_db, phase_margin_deg, lock_time_us, jitter_rms_ps with each source's share, supply pushing at four frequencies, startup_margin, reset pulse and slip threshold, disabled_current_ua, cpu_s |
 | loop_tt | benches/loop_tt.py | the loop at tt from a phase step with the reference leading | start_error_ps, phase_error_ps, settle_drift_ps, power_mw, the run of each figure, cpu_s |
 | loop | benches/loop.py | the loop at every corner from a phase step with fb leading | start_error_ps, phase_error_ps, settle_drift_ps, divide_ratio, correction_sign, step_error_pct, the run of each figure, cpu_s |
 | logic | benches/logic.py | slake_ctrl in Icarus under cocotb, with the model's loop closed around it | failures, unknown_outputs, cpu_s |
@@ -139,5 +139,9 @@ The loop benches find their band and vctrl from short open-loop runs of the whol
 The logic bench runs slake_ctrl against the model's loop on the tuning tables of tt, ss and ff (tests/cases/), which benches/tuning_cases.py writes from vco bench runs of commit a1919c3. The vco bench ran out of its time under signoff at that commit, so the decks of the bands it had not finished (bands 21 to 31 at tt, every band at ss and ff) were run with the same deck code and signoff's header of that corner, outside signoff. Its cases are lock from reset at each corner, a target that the bank cannot reach, the target swept across a band step in 1 MHz steps and past every coarse code with both count phases, vctrl held at a rail 1, 5 and 10 MHz short (lost within 20 us), a manual band 3 MHz short and vctrl clipped 0.1 to 0.3 MHz short with the slow-corner slip threshold (never locked), the pump and hold through the search, reset in mid-search, and every register.
 
 Three planted faults stand in signoff/slake.toml, each a patch in tests/faults/ applied to a copy. fault_circuit_model_row builds R2 of one resistor segment, which the peaking row catches. fault_circuit swaps the inputs of the amplitude-loop amplifier, which a short swing run at tt catches (`python3 benches/vco_swing.py --short`), because rerunning the swing row at every corner would take about 1,800 CPU-s. fault_logic stops the clean-cycle count from restarting on a slip, which the logic bench catches.
+
+disabled_current_ua is the supply current of the whole top level at its operating point with bias_en, vco_en and pump_en low, the band code at its reset value and ref and div_rst_n low, each control driven through 1 kohm.
+
+Every res_high_po outside vco_core is drawn at one of the kit's widths (0.35, 0.69, 1.41, 2.85 and 5.73 um), with each ratio string, and the pump reference with R2, at one width. tests/test_circuits_drawable.py fails on any res_high_po width and any cap_mim_m3_1 side outside what the kit draws in any file of circuits/.
 
 ngspice devices are silent in transient. The jitter and phase noise figures are estimates of the model, built from the impulse sensitivity function of the VCO and from .noise of each source at its bias point, and no figure here is the jitter of a noiseless run.
