@@ -140,8 +140,8 @@ The logic bench runs slake_ctrl against the model's loop on the tuning tables of
 
 Three planted faults stand in signoff/slake.toml, each a patch in tests/faults/ applied to a copy. fault_circuit_model_row builds R2 of one resistor segment, which the peaking row catches. fault_circuit swaps the inputs of the amplitude-loop amplifier, which a short swing run at tt catches (`python3 benches/vco_swing.py --short`), because rerunning the swing row at every corner would take about 1,800 CPU-s. fault_logic stops the clean-cycle count from restarting on a slip, which the logic bench catches.
 
-disabled_current_ua is the supply current of the whole top level at its operating point with bias_en, vco_en and pump_en low, the band code at its reset value and ref and div_rst_n low, each control driven through 1 kohm.
+disabled_current_ua is the supply current of the whole top level at its operating point with bias_en, vco_en and pump_en low, the band code at its reset value and ref and div_rst_n low, each control driven through 1 kohm. In blocks bench runs of commit 8e682c3 (schematic) it is 9.31, 8.34 and 11.72 uA at tt, ss and ff. Of that, 9.28, 7.69 and 11.71 uA flow into vco_core, whose hold reset and detector diodes have no enable yet, and no other block draws more than 0.27 uA (decks of the same top level with each block on its own supply, run outside the benches on the same commit). The vco_core path is not switched off yet, so the specification's 10 uA is not met at ff.
 
-Every res_high_po outside vco_core is drawn at one of the kit's widths (0.35, 0.69, 1.41, 2.85 and 5.73 um), with each ratio string, and the pump reference with R2, at one width. tests/test_circuits_drawable.py fails on any res_high_po width and any cap_mim_m3_1 side outside what the kit draws in any file of circuits/.
+Every res_high_po outside vco_core has one of the widths that the kit draws (0.35, 0.69, 1.41, 2.85 and 5.73 um), with each ratio string, and the pump reference with R2, at one width. tests/test_circuits_drawable.py fails on any res_high_po width and any cap_mim_m3_1 side outside what the kit draws in any file of circuits/. At commit 8e682c3 it fails on circuits/vco_core.spice, which still has two cap_mim_m3_1 over 30 um a side (xvb_cc and xvb_cf) and three res_high_po 1 um wide (xra_var, xrb_var and xrc_var).
 
 ngspice devices are silent in transient. The jitter and phase noise figures are estimates of the model, built from the impulse sensitivity function of the VCO and from .noise of each source at its bias point, and no figure here is the jitter of a noiseless run.
