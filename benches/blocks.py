@@ -148,12 +148,6 @@ def fixture(corner, band, vctrl, coil=True):
     return [line for line in vco.oscillator(corner, band, f"{vctrl:.4f} ac 1") if not line.startswith(dropped)]
 
 
-def own_vco_enable(lines):
-    """The fixture with vco_core on its own enable, vco_en, apart from the bias block's."""
-    return [line.replace(" en ibn_vco ibn_amp vvar vdet vco_core", " vco_en ibn_vco ibn_amp vvar vdet vco_core")
-            for line in lines]
-
-
 def vco_noise_deck(corner, band, vctrl, points, amp_out, carrier_hz):
     lines = prelude(corner, "oscillator noise at the cycle's bias points") + fixture(corner, band, vctrl, coil=False)
     tank_p, tank_n = points[0]
@@ -187,7 +181,7 @@ def enable_deck(corner, band, vctrl):
     vco_on = BIAS_ON + sequencer.BIAS_WAIT / REFERENCE_HZ
     lines = prelude(corner, "bias and gate levels from enable")
     dropped = ("ven ", "xdiv ", "cdiv_", "xbuffer ", "cout_")
-    lines += [line for line in own_vco_enable(fixture(corner, band, vctrl, coil=False)) if not line.startswith(dropped)]
+    lines += [line for line in vco.own_enable(fixture(corner, band, vctrl, coil=False)) if not line.startswith(dropped)]
     lines += ["* tank held at vdd, since the levels come from the amplifier alone and an oscillating tank",
               "* would cost the run some 400 cpu-s", f"vtank_p tank_p 0 {vdd:g}", f"vtank_n tank_n 0 {vdd:g}",
               f"ven en_drive 0 pwl(0 0 {BIAS_ON:g} 0 {BIAS_ON + EDGE:g} {vdd:g})", "ren en_drive en 1k",
@@ -200,20 +194,6 @@ def levels_ready(path):
     """Time after bias_en by which both gate levels have settled."""
     time, upper, lower = measure.read_wrdata(path, 2)
     return max(bm.settle_time(time, level, LEVEL_TOLERANCE, BIAS_ON) for level in (upper, lower))
-
-
-def startup_deck(corner, bands, vctrl):
-    lines = own_vco_enable(fixture(corner, bands[0], vctrl))
-    lines = prelude(corner, "start-up margin") + lines
-    lines += [f"vvco_en vco_en 0 {corner.vdd:g}", "itest tank_n tank_p dc 0 ac 1"]
-    body = ["set filetype=binary"]
-    for index, band in enumerate(bands):
-        body += [f"alter vband{bit} dc={corner.vdd * (band >> bit & 1):g}" for bit in range(5)]
-        for state, level in (("on", corner.vdd), ("off", 0)):
-            body += [f"alter vvco_en dc={level:g}", "ac lin 601 2e9 5e9",
-                     "let yr = real(1 / (v(tank_p) - v(tank_n)))", "let yi = imag(1 / (v(tank_p) - v(tank_n)))",
-                     f"write {state}{index}.raw yr yi"]
-    return "\n".join(control(lines, body)) + "\n"
 
 
 def varactor_deck(corner, band, vctrl):
@@ -576,7 +556,6 @@ def main():
 
     # lock band at three levels
     decks = {f"lock{index}": tuning_deck(corner, lock_band, level) for index, level in enumerate(levels)}
-    decks["startup"] = startup_deck(corner, sorted({0, lock_band, BANDS - 1}), vmid)
     decks["varactor"] = varactor_deck(corner, lock_band, vctrl_guess)
     decks["enable"] = enable_deck(corner, lock_band, vctrl_guess)
     decks["pump_noise"] = pump_noise_deck(corner, vmid, bm.values_file(runs["pump"] / "trims.txt",
@@ -644,16 +623,6 @@ def main():
     reset_pulse = (pump["reset_up"] + pump["reset_dn"]) / 2
     threshold = detector_threshold(runs["detector"], vdd) - reset_pulse
 
-    # start-up margin
-    margins = []
-    for index, band in enumerate(sorted({0, lock_band, BANDS - 1})):
-        on = measure.read_raw(runs["startup"] / f"on{index}.raw")
-        off = measure.read_raw(runs["startup"] / f"off{index}.raw")
-        margin, _ = bm.startup_margin(on["frequency"].real, on["yr"].real + 1j * on["yi"].real,
-                                      off["yr"].real + 1j * off["yi"].real)
-        margins.append((margin, band))
-    startup, startup_band = min(margins)
-
     # start-up, from the gate levels
     # The bias block's own settling and the oscillator's start keep their nominal figures, since the enable
     # run starts with vdd up and strikes no start kick.
@@ -696,7 +665,6 @@ def main():
         "divider_release_ps": dividers["release"] * 1e12, "divider_jitter_fs": divider_jitter * 1e15,
         "slip_threshold_ps": threshold * 1e12,
         "gamma_rms": gamma_rms, "gamma_dc": gamma_dc, "q_max_fc": q_max * 1e15,
-        "startup_margin": startup, "startup_band": startup_band,
         "gate_levels_ready_us": ready * 1e6, "search_after_levels_us": (search_start - ready) * 1e6,
         "varactor_upper_mhz_per_v": upper / 1e6, "varactor_lower_mhz_per_v": lower / 1e6,
         "vvar_noise_nv_per_rthz": math.sqrt(np.interp(1e6, vvar_frequency, vvar_density)) * 1e9,

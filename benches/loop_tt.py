@@ -2,7 +2,7 @@ import loop
 from simulate import Corner, SimulationError, cpu_seconds, run_bench
 
 # band code from the vco bench at tt
-BAND = {"tt": 13}
+BAND = {"tt": 15}
 # The reference edge reaches mid-supply about 50 ps after its source starts, so a leading
 # reference needs more lead than fb does for the same start error.
 LEAD = 400e-12

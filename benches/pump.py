@@ -21,7 +21,7 @@ WORKERS = 2
 
 # Lock-point band of the vco bench's tuning table at each sign-off corner. A crossing of the
 # same process runs in the same band, and the crossings page gives how far the band drifts.
-BAND = {"tt": 13, "ss": 6, "ff": 22}
+BAND = {"tt": 15, "ss": 8, "ff": 25}
 GAIN_VCTRL = (0.8, 1.0)
 GAIN_DWELL = (15e-9, 15e-9)
 GAIN_WINDOW = 5e-9
@@ -29,9 +29,9 @@ GAIN_WINDOW = 5e-9
 # Amplitude-loop state of the lock band as this deck settles at each corner. The detector hold
 # node must be preset too, since from its zero-swing level the swing overshoots for some 40 ns.
 GAIN_PRESET = {
-    "tt": {"amp_out": 1.08, "tail": 0.90, "hold": 1.33},
-    "ss": {"amp_out": 1.01, "tail": 0.77, "hold": 1.34},
-    "ff": {"amp_out": 1.20, "tail": 1.03, "hold": 1.30},
+    "tt": {"amp_out": 1.17, "tail": 0.97, "hold": 1.30},
+    "ss": {"amp_out": 1.01, "tail": 0.78, "hold": 1.30},
+    "ff": {"amp_out": 1.33, "tail": 1.13, "hold": 1.28},
 }
 
 REPORT_LINE = re.compile(r"^(pump_\w+)\s*=\s*(\S+)", re.M)
@@ -55,7 +55,7 @@ def nodeset(corner):
     vdd = corner.vdd
     guesses = {"tank_p": vdd, "tank_n": vdd}
     for group, share in (("hi", 0.83), ("lo", 0.38)):
-        guesses |= {f"xvco.var_{group}": share * vdd, f"xvco.gate_{group}_p": share * vdd, f"xvco.gate_{group}_n": share * vdd}
+        guesses |= {f"xvco.gate_{group}_p": share * vdd, f"xvco.gate_{group}_n": share * vdd}
     return ".nodeset " + " ".join(f"v({node})={value:.4g}" for node, value in guesses.items())
 
 
@@ -100,7 +100,7 @@ def pump_deck(corner, vctrl):
               f"vref ref_drive 0 pulse(0 {vdd:g} {FIRST_EDGE:g} {EDGE:g} {EDGE:g} {PERIOD / 2 - EDGE:g} {PERIOD:g})",
               "rref ref_drive ref 50", f"vfb fb_drive 0 {fb_source(vdd)}", "rfb fb_drive fb 50"]
 
-    lines += ["", f".ic v(vctrl)={vctrl:g} v(xpfd.reset_n)=0", nodeset(corner)]
+    lines += ["", f".ic v(vctrl)={vctrl:g} v(xpfd.reset_n)=0", nodeset(corner), vco.nodeset()]
 
     saved = "v(ref) v(fb) v(up) v(dn) i(vpump)"
     up, upb, dn, dnb = (names[node] for node in ("up", "upb", "dn", "dnb"))

@@ -1,4 +1,5 @@
 import csv
+import math
 
 import numpy as np
 
@@ -14,23 +15,45 @@ TARGET_HZ = 3.2e9
 WORKERS = 2
 STEPS = 50
 
-# Frequency of bands 0 and 31 at vctrl 1.4 V, from vco bench runs of commit a1919c3. A crossing
-# such as ss with res and cap low runs faster than its process's sign-off corner.
+# Frequency of bands 0 and 31 at vctrl 1.4 V, from vco bench runs of the schematic with the bank on
+# vdet. A crossing such as ss with res and cap low runs faster than its process's sign-off corner.
 TOP_HZ = {
-    "tt": (3.534e9, 2.932e9),
-    "ss": (3.393e9, 2.770e9),
-    "ff": (3.669e9, 3.096e9),
+    "tt": (3.582e9, 2.982e9),
+    "ss": (3.428e9, 2.801e9),
+    "ff": (3.719e9, 3.153e9),
 }
 STEP_MARGIN = 1.02
 
 # corners of the start kick's pulse
 KICK_EDGES = (0.1e-9, 0.15e-9, 0.25e-9, 0.3e-9)
 
+# The operating point starts near the varactor gate bias, given on vco_core's labelled nets, because
+# newton steps of the bias amplifier from elsewhere drive the varactor models out of range.
+GATE_BIAS_NODESET = {"var_hi": 1.5, "var_fb": 1.2, "var_lo": 0.69, "vb_gate": 0.85}
+
+# devices held to the 1.98 V rating, as drain, gate and source nets of the oscillator fixture
+RATING_V = 1.98
+RATED = {"pair_p": ("tank_p", "tank_n", "xvco.tail"), "pair_n": ("tank_n", "tank_p", "xvco.tail"),
+         "tail_main": ("xvco.tail", "ibn_vco", "0"), "tail_aux": ("xvco.tail", "xvco.aux_gate", "0")}
+RATED |= {f"bank{bit}_{side}": (f"xvco.bank{bit}_{side}", f"band{bit}", "0") for bit in range(5) for side in "pn"}
+# the start kick and the preset swing are no part of the circuit
+STRESS_START = 10e-9
+
+# vco_en from low, band 0, with the bias block already on
+ENABLE_AT = 5e-9
+ENABLE_STOP = 600e-9
+ENABLE_STEPS = 25
+ENABLE_KICK = 100e-6
+# The run counts only once the swing has come up to half its set point and stopped moving.
+STARTED_SWING = 0.8
+STARTED_WINDOW = 20e-9
+STARTED_CHANGE = 0.05
+
 # amplitude-loop state as the vco_swing bench settles, so each run starts near its final swing
 PRESET = {
-    "tt": {"amp_out": 1.07, "tail": 0.91},
-    "ss": {"amp_out": 0.93, "tail": 0.75},
-    "ff": {"amp_out": 1.22, "tail": 1.06},
+    "tt": {"amp_out": 1.17, "tail": 0.97},
+    "ss": {"amp_out": 1.01, "tail": 0.78},
+    "ff": {"amp_out": 1.33, "tail": 1.13},
 }
 
 
@@ -51,12 +74,13 @@ def time_step(corner, band):
 
 
 def clear_step(step, breakpoints, tolerance=0.05):
-    """The time step to six digits, shortened 0.1 % at a time until no interval between breakpoints lies within
-    tolerance of a multiple of half a step. ngspice stopped a run with 'timestep too small' where a vctrl
-    corner fell on the step grid."""
+    """The time step cut to six digits, shortened 0.1 % at a time until no interval between breakpoints lies
+    within tolerance of a multiple of half a step. ngspice stopped a run with 'timestep too small' where a
+    vctrl corner fell on the step grid."""
     intervals = np.diff(np.unique(np.concatenate([[0.0], breakpoints])))
     while True:
-        written = float(f"{step:.6g}")
+        scale = 10.0 ** (5 - math.floor(math.log10(step)))
+        written = float(f"{math.floor(step * scale) / scale:.6g}")
         multiples = 2 * intervals / written
         if np.all(np.abs(multiples - np.round(multiples)) >= tolerance):
             return written
@@ -88,7 +112,73 @@ def oscillator(corner, band, vctrl, supply=None, centre_tap="vdd", preset=None):
               "xdiv vdd 0 tank_p tank_n div_p div_n ibn_div1 cml_div2", "cdiv_p div_p 0 30f", "cdiv_n div_n 0 30f",
               "xbuffer vdd 0 tank_p tank_n out_p out_n ibn_buf cml_buffer", "cout_p out_p 0 100f", "cout_n out_n 0 100f"]
 
-    return lines + ["", ".ic " + " ".join(f"v(xvco.{node})={value:g}" for node, value in preset.items())]
+    return lines + ["", nodeset(), ".ic " + " ".join(f"v(xvco.{node})={value:g}" for node, value in preset.items())]
+
+
+def nodeset(instance="xvco"):
+    return ".nodeset " + " ".join(f"v({instance}.{node})={value:g}" for node, value in GATE_BIAS_NODESET.items())
+
+
+def own_enable(lines):
+    """The fixture with vco_core on its own enable, vco_en, apart from the bias block's."""
+    return [line.replace(" en ibn_vco ibn_amp vvar vdet vco_core", " vco_en ibn_vco ibn_amp vvar vdet vco_core")
+            for line in lines]
+
+
+def stress_nets():
+    return sorted({net for nets in RATED.values() for net in nets if net != "0"})
+
+
+def device_stress(vectors, start=0.0):
+    """Largest |vgd|, |vgs| and |vds| of each rated device from start on, by device, from vectors keyed v(net)."""
+    time = np.asarray(vectors["time"]).real
+    kept = time >= start
+    if kept.sum() < 2:
+        raise ValueError(f"fewer than two points after {start:g} s")
+
+    def level(net):
+        if net == "0":
+            return np.zeros(kept.sum())
+        if f"v({net})" not in vectors:
+            raise ValueError(f"no v({net}) in the run")
+        values = np.asarray(vectors[f"v({net})"]).real[kept]
+        if not np.all(np.isfinite(values)):
+            raise ValueError(f"v({net}) is not finite")
+        return values
+
+    found = {}
+    for device, (drain, gate, source) in RATED.items():
+        drain, gate, source = level(drain), level(gate), level(source)
+        found[device] = float(max(np.abs(gate - drain).max(), np.abs(gate - source).max(), np.abs(drain - source).max()))
+    return found
+
+
+def started(vectors, name="enable"):
+    """Settled differential swing at the end of an enable run, which must have come up and stopped moving."""
+    time = np.asarray(vectors["time"]).real
+    difference = np.asarray(vectors["v(tank_p)"]).real - np.asarray(vectors["v(tank_n)"]).real
+    stop = time[-1]
+    last = measure.swing_pp(time, difference, stop - STARTED_WINDOW, stop)
+    before = measure.swing_pp(time, difference, stop - 2 * STARTED_WINDOW, stop - STARTED_WINDOW)
+    if last < STARTED_SWING or abs(last - before) > STARTED_CHANGE * last:
+        raise ValueError(f"{name}: the oscillator had not settled by {stop * 1e9:.0f} ns "
+                         f"({before:.3f} V and then {last:.3f} V peak to peak)")
+    return last
+
+
+def enable_deck(corner, band=0):
+    """vco_en raised with real edges while the bias block runs, for the stress of the start."""
+    lines = [f"* vco enable, band {band} at {corner.name}", corner.prelude().rstrip(), ""]
+    dropped = ("ikick", ".ic", "* start kick")
+    lines += own_enable([line for line in oscillator(corner, band, "0.9") if not line.startswith(dropped)])
+    lines += [f"vvco vco_drive 0 pwl(0 0 {ENABLE_AT:g} 0 {ENABLE_AT + 100e-12:g} {corner.vdd:g})", "rvco vco_drive vco_en 1k",
+              "* a small kick in place of the noise that starts a real oscillator",
+              f"ikick tank_p tank_n pulse(0 {ENABLE_KICK:g} {ENABLE_AT + 1e-9:g} 50p 50p 100p 1)"]
+    step = 1 / (STEP_MARGIN * top_frequency(corner.name, band)) / ENABLE_STEPS
+    saved = " ".join(f"v({net})" for net in stress_nets())
+    lines += [".option method=trap", f".save {saved}", f".tran {step:.6g} {ENABLE_STOP:g} 0 {step:.6g}",
+              ".control", "set num_threads=1", "run", "set filetype=binary", f"write enable.raw {saved}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
 
 
 def deck(corner, band):
@@ -99,20 +189,22 @@ def deck(corner, band):
     lines = [f"* vco band {band} at {corner.name}", corner.prelude().rstrip(), ""]
     lines += oscillator(corner, band, "pwl(" + " ".join(f"{time:.4g} {level:g}" for time, level in points) + ")")
     step = clear_step(time_step(corner.name, band), [time for time, _ in points] + [*KICK_EDGES, ends[-1]])
-    lines += [".option method=trap", ".save v(tank_p) v(tank_n)", f".tran {step:.6g} {ends[-1]:.4g} 0 {step:.6g}",
-              ".control", "set num_threads=1", "run", "wrdata tank.txt v(tank_p) v(tank_n)", ".endc", ".end"]
+    saved = " ".join(f"v({net})" for net in stress_nets())
+    lines += [".option method=trap", f".save {saved}", f".tran {step:.6g} {ends[-1]:.4g} 0 {step:.6g}",
+              ".control", "set num_threads=1", "run", "set filetype=binary", f"write tank.raw {saved}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def band_frequencies(path):
-    time, tank_p, tank_n = measure.read_wrdata(path, 2)
-    difference = tank_p - tank_n
+def band_frequencies(vectors, name="band"):
+    """Tank frequency at the end of each vctrl level."""
+    time = np.asarray(vectors["time"]).real
+    difference = np.asarray(vectors["v(tank_p)"]).real - np.asarray(vectors["v(tank_n)"]).real
     edges = measure.crossings(time, difference, 0.0)
     found = []
     for end in level_ends():
         frequency = measure.frequency(time, difference, 0.0, end - WINDOW, end)
         if end - edges[edges <= end][-1] > 3 / frequency:
-            raise ValueError(f"{path.parent.name}: the oscillator stopped before {end * 1e9:.0f} ns")
+            raise ValueError(f"{name}: the oscillator stopped before {end * 1e9:.0f} ns")
         found.append(frequency)
     return found
 
@@ -151,12 +243,21 @@ def band_figures(table):
 
 def main():
     corner = Corner.from_environment()
-    decks = {f"band{band:02d}": deck(corner, band) for band in range(BANDS)}
-    runs = run_decks(decks, corner.folder, WORKERS, outputs=("tank.txt",))
-    table = np.array([band_frequencies(runs[f"band{band:02d}"] / "tank.txt") for band in range(BANDS)])
+    decks = {"enable": enable_deck(corner)} | {f"band{band:02d}": deck(corner, band) for band in range(BANDS)}
+    runs = run_decks(decks, corner.folder, WORKERS)
+    table, stress = [], {}
+    for band in range(BANDS):
+        vectors = measure.read_raw(runs[f"band{band:02d}"] / "tank.raw")
+        table.append(band_frequencies(vectors, f"band{band:02d}"))
+        for device, value in device_stress(vectors, STRESS_START).items():
+            stress[device] = max(stress.get(device, 0.0), value)
+    table = np.array(table)
     for band, frequencies in enumerate(table):
         check_step(time_step(corner.name, band), frequencies.max(), f"band{band:02d}")
     write_tuning(corner.folder / "tuning.csv", table)
+    enable = measure.read_raw(runs["enable"] / "enable.raw")
+    started(enable)
+    starting = device_stress(enable)
 
     gains, middle, overlaps = band_figures(table)
 
@@ -173,6 +274,13 @@ def main():
         print(f"gain_band{band:02d}_mhz_per_v = {gains[band] / 1e6:.1f}")
     for band in range(BANDS):
         print(f"fmid_band{band:02d}_ghz = {middle[band] / 1e9:.4f}")
+
+    running, start = max(stress.values()), max(starting.values())
+    print(f"stress_v = {max(running, start):.4f}")
+    print(f"stress_bands_v = {running:.4f}")
+    print(f"stress_enable_v = {start:.4f}")
+    for group in ("pair", "tail", "bank"):
+        print(f"stress_{group}_v = {max(max(found[name] for name in found if name.startswith(group)) for found in (stress, starting)):.4f}")
     print(f"cpu_s = {cpu_seconds():.1f}")
 
 

@@ -4,7 +4,9 @@ from pathlib import Path
 
 import numpy as np
 
+import blocks_measure as bm
 import measure
+import vco
 from simulate import ROOT, Corner, cpu_seconds, run_bench, run_decks
 from vco import KICK_EDGES, check_step, clear_step, oscillator, time_step
 
@@ -22,18 +24,55 @@ SHORT_FOLDER = ROOT / "build" / "vco_swing_short"
 SHORT_CELLS = ("bias", "vco_core", "cml_div2", "cml_buffer")
 SHORT_TOLERANCE = 12
 
+# wiring added to each detector node for the set point's sensitivity, and the corner that runs it
+DETECTOR_WIRING = 5e-15
+SENSITIVITY_CORNER = ("tt", 27.0)
 
-def deck(corner, band, stop=STOP):
-    saved = " ".join(f"v({node})" for node in PROBES)
+# the coil's centre tap carries the whole tail current
+CENTRE_TAP = "centre_tap"
+FORCE_OFF = 1e12
+FORCE_ON = 1.0
+
+
+def deck(corner, band, stop=STOP, detector_wiring=0.0):
+    saved = " ".join(f"v({node})" for node in PROBES) + " i(vtap)"
     lines = [f"* vco swing, band {band} at {corner.name}", corner.prelude().rstrip(), ""]
     lines += ["* main tail reference up by 15 %",
               f"istep vdd ibn_vco pwl(0 0 {STEP_AT:.4g} 0 {STEP_AT + 1e-9:.4g} {EXTRA_BIAS:g})", ""]
-    lines += oscillator(corner, band, f"{VCTRL:g}")
+    lines += oscillator(corner, band, f"{VCTRL:g}", centre_tap=CENTRE_TAP) + [f"vtap vdd {CENTRE_TAP} 0"]
+    if detector_wiring:
+        lines += ["* more wiring on each detector node",
+                  f"cwire_p xvco.det_p 0 {detector_wiring:g}", f"cwire_n xvco.det_n 0 {detector_wiring:g}"]
     step = clear_step(time_step(corner.name, band), [*KICK_EDGES, STEP_AT, STEP_AT + 1e-9, stop])
     # the default solver, since with KLU the operating point overflowed the varactor model in band 15 at tt, -40 C
     lines += [".option method=trap", f".save {saved}", f".tran {step:.6g} {stop:.4g} 0 {step:.6g}",
               ".control", "set num_threads=1", "run", f"wrdata swing.txt {saved}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def drive_deck(corner, bands=BANDS):
+    """Tail current with the amplifier at full drive and with the auxiliary tail off, and the tank's
+    admittance with vco_en high and low, at the operating point that precedes oscillation."""
+    vdd = corner.vdd
+    dropped = ("ikick", ".ic", "* start kick")
+    lines = [f"* vco drive and start-up at {corner.name}", corner.prelude().rstrip(), ""]
+    lines += vco.own_enable([line for line in oscillator(corner, bands[0], f"{VCTRL:g}", centre_tap=CENTRE_TAP)
+                             if not line.startswith(dropped)])
+    lines += [f"vtap vdd {CENTRE_TAP} 0", f"vvco_en vco_en 0 {vdd:g}", "itest tank_n tank_p dc 0 ac 1",
+              "* amplifier output held high, which turns the auxiliary tail off, through a resistor that is",
+              "* open until the run closes it",
+              f"vforce force 0 {vdd:g}", f"rforce xvco.amp_out force {FORCE_OFF:g}"]
+    body = ["set filetype=binary"]
+    for index, band in enumerate(bands):
+        body += [f"alter vband{bit} dc={vdd * (band >> bit & 1):g}" for bit in range(5)]
+        body += ["op", f"print i(vtap) > full{index}.txt"]
+        for state, level in (("on", vdd), ("off", 0)):
+            body += [f"alter vvco_en dc={level:g}", "ac lin 601 2e9 5e9",
+                     "let yr = real(1 / (v(tank_p) - v(tank_n)))", "let yi = imag(1 / (v(tank_p) - v(tank_n)))",
+                     f"write {state}{index}.raw yr yi"]
+        body += [f"alter vvco_en dc={vdd:g}", f"alter rforce = {FORCE_ON:g}", "op", f"print i(vtap) > main{index}.txt",
+                 f"alter rforce = {FORCE_OFF:g}"]
+    return "\n".join(lines + [".control", *body, ".endc", ".end"]) + "\n"
 
 
 def settled(time, difference, stop):
@@ -57,13 +96,50 @@ def worst_band(errors):
     return max(errors, key=errors.get)
 
 
+def tail_current(path):
+    """Current into the coil's centre tap at an operating point, in A."""
+    current = bm.values_file(path, ["i(vtap)"])["i(vtap)"]
+    if not np.isfinite(current) or current <= 0:
+        raise ValueError(f"{path}: i(vtap) = {current:g}, so no tail current flows")
+    return current
+
+
+def authority(full, running, main):
+    """Tail current that the amplitude loop can still add and take away, from the current at full drive,
+    the running current and the current with the auxiliary tail off."""
+    if not full > main > 0:
+        raise ValueError(f"full drive ({full:g} A) must exceed the main tail alone ({main:g} A)")
+    return full - running, running - main
+
+
+def sensitivity_pct(base, wired):
+    """Change of the settled swing, in per cent of the swing without the added wiring."""
+    if not base > 0:
+        raise ValueError(f"no swing to compare ({base:g} V)")
+    return abs(wired - base) / base * 100
+
+
+def start_margin(run, index):
+    on = measure.read_raw(run / f"on{index}.raw")
+    off = measure.read_raw(run / f"off{index}.raw")
+    margin, _ = bm.startup_margin(on["frequency"].real, on["yr"].real + 1j * on["yi"].real,
+                                  off["yr"].real + 1j * off["yi"].real)
+    return margin
+
+
+def wants_sensitivity(corner):
+    return (corner.name, corner.temp) == SENSITIVITY_CORNER
+
+
 def main():
     corner = Corner.from_environment()
-    decks = {f"band{band:02d}": deck(corner, band) for band in BANDS}
-    runs = run_decks(decks, corner.folder, WORKERS, outputs=("swing.txt",))
-    errors = {}
-    for band in BANDS:
-        time, tank_p, tank_n, *nodes = measure.read_wrdata(runs[f"band{band:02d}"] / "swing.txt", len(PROBES))
+    decks = {f"band{band:02d}": deck(corner, band) for band in BANDS} | {"drive": drive_deck(corner)}
+    if wants_sensitivity(corner):
+        decks["wired"] = deck(corner, PRESET_BAND, STEP_AT, DETECTOR_WIRING)
+    runs = run_decks(decks, corner.folder, WORKERS)
+    errors, ups, downs, margins = {}, {}, {}, {}
+    for index, band in enumerate(BANDS):
+        time, tank_p, tank_n, *nodes, tap = measure.read_wrdata(runs[f"band{band:02d}"] / "swing.txt", len(PROBES) + 1)
         difference = tank_p - tank_n
         before = settled(time, difference, STEP_AT)
         after = settled(time, difference, STOP)
@@ -71,17 +147,33 @@ def main():
             frequency = measure.frequency(time, difference, 0.0, end - WINDOW, end)
             check_step(time_step(corner.name, band), frequency, f"band{band:02d}")
         errors[band] = swing_error(before, after)
+        running = measure.average(time, tap, STOP - WINDOW, STOP)
+        full = tail_current(runs["drive"] / f"full{index}.txt")
+        main_only = tail_current(runs["drive"] / f"main{index}.txt")
+        ups[band], downs[band] = authority(full, running, main_only)
+        margins[band] = start_margin(runs["drive"], index)
         print(f"swing_error_band{band:02d}_pct = {errors[band]:.2f}")
         print(f"swing_before_band{band:02d}_v = {before:.4f}")
         print(f"swing_after_band{band:02d}_v = {after:.4f}")
+        print(f"tail_band{band:02d}_ma = {running * 1e3:.3f}")
+        print(f"authority_up_band{band:02d}_ma = {ups[band] * 1e3:.3f}")
+        print(f"authority_down_band{band:02d}_ma = {downs[band] * 1e3:.3f}")
+        print(f"startup_margin_band{band:02d} = {margins[band]:.3f}")
         if band == PRESET_BAND:
             window = (STEP_AT - WINDOW, STEP_AT)
             for name, values in zip(("hold", "replica", "amp_out", "tail", "vdd", "vdet"), nodes):
                 print(f"{name}_v = {measure.average(time, values, *window):.4f}")
+            if wants_sensitivity(corner):
+                time, tank_p, tank_n, *_ = measure.read_wrdata(runs["wired"] / "swing.txt", len(PROBES) + 1)
+                print(f"det_sensitivity_pct = {sensitivity_pct(before, settled(time, tank_p - tank_n, STEP_AT)):.2f}")
 
     worst = worst_band(errors)
     print(f"swing_error_pct = {errors[worst]:.2f}")
     print(f"swing_worst_band = {worst}")
+    print(f"authority_up_min_ma = {min(ups.values()) * 1e3:.3f}")
+    print(f"authority_down_min_ma = {min(downs.values()) * 1e3:.3f}")
+    print(f"startup_margin = {min(margins.values()):.3f}")
+    print(f"startup_band = {min(margins, key=margins.get)}")
     print(f"cpu_s = {cpu_seconds():.1f}")
 
 
@@ -98,17 +190,22 @@ def short_corner(folder):
 
 
 def short():
-    """One run at tt, band 15, up to the tail step: fails when the swing is off its set point."""
+    """Band 15 at tt up to the tail step, with and without more detector wiring: fails when the swing is off
+    its set point."""
     corner = short_corner(SHORT_FOLDER)
-    place = corner.folder / "short"
-    place.mkdir(exist_ok=True)
-    (place / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n")
-    run = run_decks({"short": deck(corner, PRESET_BAND, STEP_AT)}, corner.folder, 1, outputs=("swing.txt",))["short"]
-    time, tank_p, tank_n, *_ = measure.read_wrdata(run / "swing.txt", len(PROBES))
-    swing = settled(time, tank_p - tank_n, STEP_AT)
-    error = swing_error(swing, swing)
-    print(f"swing_v = {swing:.4f}")
+    decks = {"short": deck(corner, PRESET_BAND, STEP_AT), "short_wired": deck(corner, PRESET_BAND, STEP_AT, DETECTOR_WIRING)}
+    for name in decks:
+        (corner.folder / name).mkdir(exist_ok=True)
+        (corner.folder / name / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n")
+    runs = run_decks(decks, corner.folder, WORKERS, outputs=("swing.txt",))
+    swings = {}
+    for name, run in runs.items():
+        time, tank_p, tank_n, *_ = measure.read_wrdata(run / "swing.txt", len(PROBES) + 1)
+        swings[name] = settled(time, tank_p - tank_n, STEP_AT)
+    error = swing_error(swings["short"], swings["short"])
+    print(f"swing_v = {swings['short']:.4f}")
     print(f"swing_error_pct = {error:.2f}")
+    print(f"det_sensitivity_pct = {sensitivity_pct(swings['short'], swings['short_wired']):.2f}")
     if error > SHORT_TOLERANCE:
         sys.exit(f"vco_swing: swing off its set point by {error:.1f} %")
 

@@ -5,13 +5,13 @@ xinv_p enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd
 xinv_n enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * cross-coupled pair
-xpair_p tank_p tank_n tail vss sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=12 ad=5.22 as=6.09 pd=39.48 ps=46.06 $ starts the 2.75 GHz band at ss
-xpair_n tank_n tank_p tail vss sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=12 ad=5.22 as=6.09 pd=39.48 ps=46.06
+xpair_p tank_p tank_n tail vss sky130_fd_pr__nfet_01v8 w=54 l=0.15 nf=18 ad=7.83 as=8.7 pd=59.22 ps=65.8 $ start-up margin of 1.5 in band 31 at ss and 125 C
+xpair_n tank_n tank_p tail vss sky130_fd_pr__nfet_01v8 w=54 l=0.15 nf=18 ad=7.83 as=8.7 pd=59.22 ps=65.8
 ctail tail vss 10f $ wire estimate
 
-* main tail, 80 times the 20 uA reference
+* main tail, 60 times the 20 uA reference
 xbias_main ibn_vco ibn_vco vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtail_main tail ibn_vco vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 m=80 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1.6 mA, under the set point alone
+xtail_main tail ibn_vco vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 m=60 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1.2 mA, below the least need of band 0 at ff cold
 xoff_main ibn_vco enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * varactors
@@ -45,14 +45,16 @@ xvb_in1 vb_mir vvar vb_tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=1 ad=2.32
 xvb_in2 vb_gate var_fb vb_tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xvb_ld1 vb_mir vb_mir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xvb_ld2 vb_gate vb_mir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xvb_cc vb_gate vss sky130_fd_pr__cap_mim_m3_1 w=33 l=33 $ 2.2 pF, crossover near 8 MHz
-xvb_rf pbias pbias_var vss sky130_fd_pr__res_high_po w=0.35 l=384 $ 400 k
-xvb_cf pbias_var vdd sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF, keeps the mirror noise off the gates above 100 kHz
+xvb_cc vb_gate vss sky130_fd_pr__cap_mim_m3_1 w=23.4 l=23.3 m=2 $ 2.2 pF, crossover near 8 MHz
+xvb_rf pbias_vb pbias_var vss sky130_fd_pr__res_high_po w=0.35 l=384 $ 400 k
+xvb_cf pbias_var vdd sky130_fd_pr__cap_mim_m3_1 w=26 l=26 m=3 $ 4 pF, keeps the mirror noise off the gates above 100 kHz
+xmir_vb pbias_vb ibn_amp vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ own diode, so the bypassed 4 pF does not hold back the amplitude loop's bias
+xdiode_vb pbias_vb pbias_vb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xvb_source var_hi pbias_var vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 m=150 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 150 uA
 xvb_follow vss vb_gate var_hi var_hi sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xra_var var_hi var_fb vss sky130_fd_pr__res_high_po w=1 l=8.32 $ 15 k in all, 100 uA
-xrb_var var_fb var_lo vss sky130_fd_pr__res_high_po w=1 l=15
-xrc_var var_lo vss vss sky130_fd_pr__res_high_po w=1 l=20.55
+xra_var var_hi var_fb vss sky130_fd_pr__res_high_po w=1.41 l=12.18 $ 15 k in all, 100 uA
+xrb_var var_fb var_lo vss sky130_fd_pr__res_high_po w=1.41 l=21.6
+xrc_var var_lo vss vss sky130_fd_pr__res_high_po w=1.41 l=29.43
 xcv_hi var_hi vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22.3 $ 1 pF
 xcv_lo var_lo vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22.3 $ 1 pF, ac ground at the tank frequency only
 cvb_gate vb_gate vss 5f $ wire estimate
@@ -68,75 +70,76 @@ xfastb_pa fast_n en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218
 xfastb_pb fast_n late_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xfastb_na fast_n en fastb_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xfastb_nb fastb_s late_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xbypass_pb pbias fast_n pbias_var vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, since a wide switch here let newton overflow the varactor model
+xbypass_pb pbias_vb fast_n pbias_var vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, since a wide switch here let newton overflow the varactor model
 cw_timer en_slow vss 5f $ wire estimate
 
-* Starting the operating point near the bias levels keeps the newton steps of the bias
-* amplifier from driving the varactor models out of range, which ngspice reports as an error.
-.nodeset v(var_hi)=1.5 v(var_fb)=1.2 v(var_lo)=0.69 v(vb_gate)=0.85
-
 * capacitor bank, 40 fF units, switch q near 60 at 3.2 GHz
+* An open switch is held at vdet, not vdd, so that the tank swing on its drain stays inside the
+* 1.98 V rating. The pull-ups are lvt with their well on vdet, so that 1 V of gate drive opens a
+* bit within the band search's wait at ss and -40 C.
 xcb0_p tank_p bank0_p sky130_fd_pr__cap_mim_m3_1 w=4.43 l=4.43
 xsw0_p bank0_p band0 vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-xpu0_p bank0_p band0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds an open switch off
+xpu0_p bank0_p band0 vdet vdet sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one a unit
 xcb0_n tank_n bank0_n sky130_fd_pr__cap_mim_m3_1 w=4.43 l=4.43
 xsw0_n bank0_n band0 vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-xpu0_n bank0_n band0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpu0_n bank0_n band0 vdet vdet sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcb1_p tank_p bank1_p sky130_fd_pr__cap_mim_m3_1 w=4.43 l=4.43 m=2
 xsw1_p bank1_p band1 vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 m=2 ad=5.8 as=7.25 pd=42.32 ps=52.9
-xpu1_p bank1_p band1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpu1_p bank1_p band1 vdet vdet sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcb1_n tank_n bank1_n sky130_fd_pr__cap_mim_m3_1 w=4.43 l=4.43 m=2
 xsw1_n bank1_n band1 vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 m=2 ad=5.8 as=7.25 pd=42.32 ps=52.9
-xpu1_n bank1_n band1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpu1_n bank1_n band1 vdet vdet sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcb2_p tank_p bank2_p sky130_fd_pr__cap_mim_m3_1 w=4.43 l=4.43 m=4
 xsw2_p bank2_p band2 vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 m=4 ad=5.8 as=7.25 pd=42.32 ps=52.9
-xpu2_p bank2_p band2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpu2_p bank2_p band2 vdet vdet sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcb2_n tank_n bank2_n sky130_fd_pr__cap_mim_m3_1 w=4.43 l=4.43 m=4
 xsw2_n bank2_n band2 vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 m=4 ad=5.8 as=7.25 pd=42.32 ps=52.9
-xpu2_n bank2_n band2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpu2_n bank2_n band2 vdet vdet sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcb3_p tank_p bank3_p sky130_fd_pr__cap_mim_m3_1 w=4.43 l=4.43 m=8
 xsw3_p bank3_p band3 vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 m=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-xpu3_p bank3_p band3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpu3_p bank3_p band3 vdet vdet sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcb3_n tank_n bank3_n sky130_fd_pr__cap_mim_m3_1 w=4.43 l=4.43 m=8
 xsw3_n bank3_n band3 vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 m=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-xpu3_n bank3_n band3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpu3_n bank3_n band3 vdet vdet sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcb4_p tank_p bank4_p sky130_fd_pr__cap_mim_m3_1 w=4.43 l=4.43 m=16
 xsw4_p bank4_p band4 vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 m=16 ad=5.8 as=7.25 pd=42.32 ps=52.9
-xpu4_p bank4_p band4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpu4_p bank4_p band4 vdet vdet sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcb4_n tank_n bank4_n sky130_fd_pr__cap_mim_m3_1 w=4.43 l=4.43 m=16
 xsw4_n bank4_n band4 vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 m=16 ad=5.8 as=7.25 pd=42.32 ps=52.9
-xpu4_n bank4_n band4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpu4_n bank4_n band4 vdet vdet sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * fixed capacitance
-xcf_p tank_p vss sky130_fd_pr__cap_mim_m3_1 w=24.6 l=24.6 $ puts 3.2 GHz near code 13 at tt
-xcf_n tank_n vss sky130_fd_pr__cap_mim_m3_1 w=24.6 l=24.6
+xcf_p tank_p vss sky130_fd_pr__cap_mim_m3_1 w=23.35 l=23.35 $ puts 3.2 GHz between codes 15 and 16 at tt
+xcf_n tank_n vss sky130_fd_pr__cap_mim_m3_1 w=23.35 l=23.35
 ctank_p tank_p vss 30f $ wire estimate
 ctank_n tank_n vss 30f $ wire estimate
 
 * negative peak detector, ac coupled, sources biased from vdet
 * The diode current is returned by sinks at the sources, so no dc current flows in the
 * detector and replica resistors and the set point is a fixed fraction of vdet.
-xcd_p tank_p det_p sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ passes 0.94 of the tank swing
+xcd_p det_p tank_p sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ bottom plate on the tank, so wiring at det moves the set point little
 xrd_p det_p vdet vss sky130_fd_pr__res_high_po w=0.35 l=24 $ 25 k
 xdet_p hold hold det_p vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+cdet_p det_p vss 5f $ wire estimate
 xsink_p det_p ibn_amp vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the release current
-xcd_n tank_n det_n sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcd_n det_n tank_n sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 xrd_n det_n vdet vss sky130_fd_pr__res_high_po w=0.35 l=24
 xdet_n hold hold det_n vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+cdet_n det_n vss 5f $ wire estimate
 xsink_n det_n ibn_amp vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xch hold vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.25 pF, hold pole near 60 MHz
 xpull_hold hold pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA release
-xreset_hold hold en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xreset_hold hold enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ low hold keeps the auxiliary tail off until the release current lifts it
 chold hold vss 5f $ wire estimate
 
 * replica diode on a divider tap of vdet
-* The replica is a quarter of a detector diode because each detector diode conducts its
-* 2.5 uA in pulses about eight times the average.
+* The replica's width sets the current density against the detector's pulses. At 1.5 um the
+* swing moves by under 1 % from -40 to 125 C at tt; a narrower replica makes it fall when hot.
 xpull_rep replica pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA, as the detector
-xrep replica replica tap vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrep replica replica tap vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xsink_rep tap ibn_amp vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ takes the replica current
-xra vdet tap vss sky130_fd_pr__res_high_po w=0.35 l=41.8 $ 0.415 of a 1.0 V vdet across ra sets 1.6 V peak to peak
-xrb tap vss vss sky130_fd_pr__res_high_po w=0.35 l=59.2 $ 25 k seen from the tap
+xra vdet tap vss sky130_fd_pr__res_high_po w=0.35 l=39.52 $ 0.393 of vdet across ra sets 1.6 V peak to peak
+xrb tap vss vss sky130_fd_pr__res_high_po w=0.35 l=61.46 $ 25 k seen from the tap
 crep replica vss 3f $ wire estimate
 
 * amplifier bias, 2.5 uA units
@@ -156,10 +159,10 @@ xoff_amp_out amp_out en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.
 camp_out amp_out vss 5f $ wire estimate
 
 * amplifier second stage, auxiliary tail mirrored 40 times
-xlimit drive_s pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 m=150 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 150 uA, caps the auxiliary tail at 6 mA
-xdrive aux_gate amp_out drive_s vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide for headroom at ss
-xaux_diode aux_gate aux_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtail_aux tail aux_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 m=80 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 40 times the diode
+xlimit drive_s pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 m=250 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 250 uA, caps the auxiliary tail at 10 mA
+xdrive aux_gate amp_out drive_s vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=22.9 ps=45.8 $ wide for headroom at ss
+xaux_diode aux_gate aux_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtail_aux tail aux_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 m=160 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 40 times the diode
 xoff_aux aux_gate enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 caux_gate aux_gate vss 5f $ wire estimate
 .ends vco_core

@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+import measure
 import vco
 import vco_swing
 
@@ -48,34 +49,112 @@ def test_settled_swing_fails_when_the_oscillator_stops():
         vco_swing.settled(time, difference, 60e-9)
 
 
-def tank_file(path, frequencies, stop_after=None):
+def tank_vectors(frequencies, stop_after=None):
     time = np.arange(0, vco.level_ends()[-1], 2e-12)
     ends = vco.level_ends()
     rate = np.array(frequencies)[np.searchsorted(ends, time, side="right").clip(max=len(ends) - 1)]
     phase = 2 * np.pi * np.cumsum(rate) * 2e-12
     amplitude = np.where(time > stop_after, 0.0, 0.4) if stop_after else 0.4
-    tank_p, tank_n = 1.8 + amplitude * np.sin(phase), 1.8 - amplitude * np.sin(phase)
-    np.savetxt(path, np.column_stack([time, tank_p, time, tank_n]))
-    return path
+    return {"time": time, "v(tank_p)": 1.8 + amplitude * np.sin(phase), "v(tank_n)": 1.8 - amplitude * np.sin(phase)}
 
 
-def test_band_frequencies_of_a_stepped_sine(tmp_path):
+def test_band_frequencies_of_a_stepped_sine():
     frequencies = [3.10e9, 3.15e9, 3.17e9, 3.22e9]
-    found = vco.band_frequencies(tank_file(tmp_path / "tank.txt", frequencies))
-    assert found == pytest.approx(frequencies, rel=2e-4)
+    assert vco.band_frequencies(tank_vectors(frequencies)) == pytest.approx(frequencies, rel=2e-4)
 
 
-def test_band_frequencies_fail_when_the_oscillator_stops(tmp_path):
-    path = tank_file(tmp_path / "tank.txt", [3.1e9] * len(vco.LEVELS), stop_after=vco.level_ends()[-1] - 4e-9)
+def test_band_frequencies_fail_when_the_oscillator_stops():
+    vectors = tank_vectors([3.1e9] * len(vco.LEVELS), stop_after=vco.level_ends()[-1] - 4e-9)
     with pytest.raises(ValueError):
-        vco.band_frequencies(path)
+        vco.band_frequencies(vectors)
 
 
-def test_band_frequencies_fail_on_a_garbled_file(tmp_path):
-    path = tmp_path / "tank.txt"
-    path.write_text("0 1.8 0\n1e-12 oops\n")
+def test_band_frequencies_fail_without_the_tank():
+    vectors = tank_vectors([3.1e9] * len(vco.LEVELS))
+    del vectors["v(tank_n)"]
+    with pytest.raises(KeyError):
+        vco.band_frequencies(vectors)
+
+
+def test_a_garbled_band_run_fails(tmp_path):
+    path = tmp_path / "tank.raw"
+    path.write_text("Title: band\nNo. Variables: 3\nNo. Points: 2\nFlags: real\nVariables:\n\t0\ttime\ttime\n")
     with pytest.raises(ValueError):
-        vco.band_frequencies(path)
+        measure.read_raw(path)
+
+
+def rated_vectors(time, **levels):
+    """Every rated net at a dc level, the tank at vdd, with some nets given as waveforms."""
+    vectors = {"time": time}
+    for net in vco.stress_nets():
+        vectors[f"v({net})"] = np.full_like(time, 1.8 if net.startswith("tank") else 0.5)
+    for net, values in levels.items():
+        vectors[f"v({net})"] = values
+    return vectors
+
+
+def test_stress_of_the_pair_is_its_drain_to_source_peak():
+    time = np.linspace(0, 10e-9, 2001)
+    swing = 0.4 * np.sin(2 * np.pi * 3.2e9 * time)
+    vectors = rated_vectors(time, **{"tank_p": 1.8 + swing, "tank_n": 1.8 - swing, "xvco.tail": np.full_like(time, 0.3)})
+    found = vco.device_stress(vectors)
+    # drain 2.2 V over a 0.3 V source, where gate to drain peaks at 0.8 V
+    assert found["pair_p"] == pytest.approx(1.9, rel=1e-4)
+    assert found["pair_n"] == pytest.approx(1.9, rel=1e-4)
+
+
+def test_stress_takes_the_gate_of_an_open_bank_switch():
+    time = np.linspace(0, 10e-9, 2001)
+    node = 1.0 + 0.3 * np.sin(2 * np.pi * 3.2e9 * time)
+    high = rated_vectors(time, **{"xvco.bank4_p": node, "band4": np.zeros_like(time)})
+    assert vco.device_stress(high)["bank4_p"] == pytest.approx(1.3, rel=1e-4)
+    # a closed switch: gate at vdd, drain at ground
+    closed = rated_vectors(time, **{"xvco.bank4_p": np.zeros_like(time), "band4": np.full_like(time, 1.89)})
+    assert vco.device_stress(closed)["bank4_p"] == pytest.approx(1.89, rel=1e-6)
+
+
+def test_stress_from_start_leaves_out_the_start():
+    time = np.linspace(0, 20e-9, 4001)
+    tail = np.where(time < 5e-9, 2.5, 0.6)
+    found = vco.device_stress(rated_vectors(time, **{"xvco.tail": tail}), start=10e-9)
+    assert found["tail_main"] == pytest.approx(0.6, rel=1e-6)
+    assert vco.device_stress(rated_vectors(time, **{"xvco.tail": tail}))["tail_main"] == pytest.approx(2.5, rel=1e-6)
+
+
+def test_stress_fails_without_a_rated_net():
+    time = np.linspace(0, 10e-9, 11)
+    vectors = rated_vectors(time)
+    del vectors["v(xvco.aux_gate)"]
+    with pytest.raises(ValueError):
+        vco.device_stress(vectors)
+
+
+def test_stress_fails_on_values_that_are_not_finite():
+    time = np.linspace(0, 10e-9, 11)
+    tail = np.full_like(time, 0.6)
+    tail[3] = np.nan
+    with pytest.raises(ValueError):
+        vco.device_stress(rated_vectors(time, **{"xvco.tail": tail}))
+
+
+def test_every_rated_net_is_saved_by_the_band_and_enable_decks(tmp_path):
+    corner = bench_corner(tmp_path, "ff", 1.89, -40.0)
+    for text in (vco.deck(corner, 3), vco.enable_deck(corner)):
+        saved = next(line for line in text.splitlines() if line.startswith(".save")).split()[1:]
+        assert set(saved) == {f"v({net})" for net in vco.stress_nets()}
+
+
+def test_enable_deck_raises_the_vco_enable_alone(tmp_path):
+    text = vco.enable_deck(bench_corner(tmp_path, "ff", 1.89, -40.0))
+    assert " vco_en ibn_vco ibn_amp vvar vdet vco_core" in text
+    assert "xbias vdd 0 en " in text
+    assert ".ic " not in text
+    assert "vband0 band0 0 0" in text
+
+
+def test_oscillator_gives_the_gate_bias_nodeset(tmp_path):
+    lines = vco.oscillator(bench_corner(tmp_path, "tt", 1.8, 27.0), 5, "0.9")
+    assert ".nodeset v(xvco.var_hi)=1.5 v(xvco.var_fb)=1.2 v(xvco.var_lo)=0.69 v(xvco.vb_gate)=0.85" in lines
 
 
 def test_tuning_file_holds_every_band_and_level(tmp_path):
@@ -203,3 +282,28 @@ def test_step_clear_of_every_breakpoint_is_kept():
     corners = [30e-9, 30.2e-9, 60e-9]
     assert vco.clear_step(7.1e-12, corners) == 7.1e-12
     assert vco.clear_step(7.07e-12, []) == 7.07e-12
+
+
+def enable_vectors(amplitude):
+    time = np.linspace(0, vco.ENABLE_STOP, 300001)
+    wave = amplitude(time) * np.sin(2 * np.pi * 3.3e9 * time)
+    return {"time": time, "v(tank_p)": 1.89 + wave, "v(tank_n)": 1.89 - wave}
+
+
+def test_a_settled_enable_run_gives_its_swing():
+    assert vco.started(enable_vectors(lambda time: np.full_like(time, 0.4))) == pytest.approx(1.6, rel=1e-3)
+
+
+def test_an_enable_run_still_growing_fails():
+    with pytest.raises(ValueError):
+        vco.started(enable_vectors(lambda time: 0.4 * np.clip((time - 500e-9) / 100e-9, 0, 1)))
+
+
+def test_an_enable_run_that_never_started_fails():
+    with pytest.raises(ValueError):
+        vco.started(enable_vectors(lambda time: np.full_like(time, 0.01)))
+
+
+def test_step_is_cut_not_rounded_up_to_six_digits():
+    assert vco.clear_step(6.0320966e-12, []) == 6.03209e-12
+    assert vco.clear_step(7.99999999e-12, []) <= 7.99999999e-12
