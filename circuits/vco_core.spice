@@ -74,39 +74,48 @@ xbypass_pb pbias_vb fast_n pbias_var vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1
 cw_timer en_slow vss 5f $ wire estimate
 
 * capacitor bank, 40 fF units, switch q near 60 at 3.2 GHz
-* An open switch is held at vdet, not vdd, so that the tank swing on its drain stays inside the
-* 1.98 V rating. The pull-ups are lvt with their well on vdet, so that 1 V of gate drive opens a
-* bit within the band search's wait at ss and -40 C.
+* An open switch is held near vdet, not vdd, so that the tank swing on its drain stays inside the
+* 1.98 V rating. The pull-ups are lvt with their well on their source, so that 1 V of gate drive
+* opens a bit within the band search's wait at ss and -40 C.
 xcb0_p tank_p bank0_p sky130_fd_pr__cap_mim_m3_1 w=4.43 l=4.43
 xsw0_p bank0_p band0 vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-xpu0_p bank0_p band0 vdet vdet sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one a unit
+xpu0_p bank0_p band0 vbank vbank sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one a unit
 xcb0_n tank_n bank0_n sky130_fd_pr__cap_mim_m3_1 w=4.43 l=4.43
 xsw0_n bank0_n band0 vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-xpu0_n bank0_n band0 vdet vdet sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpu0_n bank0_n band0 vbank vbank sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcb1_p tank_p bank1_p sky130_fd_pr__cap_mim_m3_1 w=4.43 l=4.43 m=2
 xsw1_p bank1_p band1 vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 m=2 ad=5.8 as=7.25 pd=42.32 ps=52.9
-xpu1_p bank1_p band1 vdet vdet sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpu1_p bank1_p band1 vbank vbank sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcb1_n tank_n bank1_n sky130_fd_pr__cap_mim_m3_1 w=4.43 l=4.43 m=2
 xsw1_n bank1_n band1 vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 m=2 ad=5.8 as=7.25 pd=42.32 ps=52.9
-xpu1_n bank1_n band1 vdet vdet sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpu1_n bank1_n band1 vbank vbank sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcb2_p tank_p bank2_p sky130_fd_pr__cap_mim_m3_1 w=4.43 l=4.43 m=4
 xsw2_p bank2_p band2 vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 m=4 ad=5.8 as=7.25 pd=42.32 ps=52.9
-xpu2_p bank2_p band2 vdet vdet sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpu2_p bank2_p band2 vbank vbank sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcb2_n tank_n bank2_n sky130_fd_pr__cap_mim_m3_1 w=4.43 l=4.43 m=4
 xsw2_n bank2_n band2 vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 m=4 ad=5.8 as=7.25 pd=42.32 ps=52.9
-xpu2_n bank2_n band2 vdet vdet sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpu2_n bank2_n band2 vbank vbank sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcb3_p tank_p bank3_p sky130_fd_pr__cap_mim_m3_1 w=4.43 l=4.43 m=8
 xsw3_p bank3_p band3 vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 m=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-xpu3_p bank3_p band3 vdet vdet sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpu3_p bank3_p band3 vbank vbank sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcb3_n tank_n bank3_n sky130_fd_pr__cap_mim_m3_1 w=4.43 l=4.43 m=8
 xsw3_n bank3_n band3 vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 m=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-xpu3_n bank3_n band3 vdet vdet sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpu3_n bank3_n band3 vbank vbank sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcb4_p tank_p bank4_p sky130_fd_pr__cap_mim_m3_1 w=4.43 l=4.43 m=16
 xsw4_p bank4_p band4 vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 m=16 ad=5.8 as=7.25 pd=42.32 ps=52.9
-xpu4_p bank4_p band4 vdet vdet sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpu4_p bank4_p band4 vbank vbank sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcb4_n tank_n bank4_n sky130_fd_pr__cap_mim_m3_1 w=4.43 l=4.43 m=16
 xsw4_n bank4_n band4 vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 m=16 ad=5.8 as=7.25 pd=42.32 ps=52.9
-xpu4_n bank4_n band4 vdet vdet sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpu4_n bank4_n band4 vbank vbank sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* bank pull-up reservoir
+* An opening bit takes its charge from here, so vdet, which also sets the detector's bias and the
+* set point, sees only a current limited by the resistor. Straight from vdet, bit 4 left vdet
+* ringing for some 300 ns. With 1 kohm the dip still reaches vdet, and with 5 kohm the open nodes
+* lag the search's wait.
+xrbank vdet vbank vss sky130_fd_pr__res_high_po w=1.41 l=7.47 $ 2 k, 20 ns with the reservoir
+xcbank vbank vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=5 $ 10 pF, dips 0.2 V when bit 4 opens
+cw_bank vbank vss 20f $ wire estimate
 
 * fixed capacitance
 xcf_p tank_p vss sky130_fd_pr__cap_mim_m3_1 w=23.35 l=23.35 $ puts 3.2 GHz between codes 15 and 16 at tt
