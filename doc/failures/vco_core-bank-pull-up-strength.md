@@ -1,3 +1,5 @@
-# vco_core bank pull-ups too weak for the search's wait at ss and -40 C
+# vco_core bank bits slow to open, and vdet disturbed by their charge
 
-The open bank bits are held at vdet by lvt pfets with their well on vdet, one 0.42 um device for each bank unit. At a length of 1 um, bit 4 opened from closed at ss and -40 C was still 0.205 fine counts from its final frequency at the end of the band search's 16-cycle wait, with its node at 0.94 V of about 1.0 V (prototype of the bank_open bench, schematic). At 0.5 um it was 0.128 counts. At 0.35 um the node is within 60 mV of its final level about 30 ns after the bit opens, and the bench gives at most 0.11 counts at ss and -40 C and 0.14 at ss and 125 C. The stronger pull-ups draw their charge from vdet, which dips by up to 0.14 V when bit 4 opens and recovers within the wait.
+The open bank bits are held near vdet by lvt pfets with their well on their source, one 0.42 um device for each bank unit. At a length of 1 um, bit 4 opened from closed at ss and -40 C was still 0.205 fine counts from its final frequency at the end of the band search's 16-cycle wait, with its node at 0.94 V of about 1.0 V (prototype of the bank_open bench, schematic). At 0.35 um the nodes settle within about 30 ns, but straight from vdet the bench gave 0.187 counts at ss and 125 C (bank_open, schematic, commit 29d026b). Bit 4 draws about 2 pC, which dipped vdet to 0.89 V and left it ringing for some 300 ns, and vdet also sets the detector's bias and the swing set point, so the swing and the frequency rang with it.
+
+The pull-ups now take their charge from a 10 pF reservoir (vbank) behind 2 kohm from vdet. The worst bit is then 0.126 counts at tt, 0.136 at ss and -40 C, 0.129 at ss and 125 C and 0.008 at ff and -40 C (bank_open, schematic, commit of this note). With 1 kohm the dip still reaches vdet (0.25 counts at ss and 125 C), and with 5 kohm the nodes lag the wait (-0.18 counts).
