@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/slake.toml
 RUN := build/signoff/slake
 
-.PHONY: all signoff results test behavioural plots crossings crossing-runs clean
+.PHONY: all signoff results test behavioural plots crossings crossing-runs settling settling-runs clean
 
 all: signoff results
 
@@ -64,6 +64,29 @@ build/band_drift/ff_cold/finished:
 
 build/band_drift/ff_hot/finished:
 	signoff sim signoff/slake.toml vco --corner ff --at temp=125 --out build/band_drift/ff_hot
+	touch $@
+
+SETTLING_RUNS := $(foreach run,step_10ps step_5ps start_low start_high,build/settling/$(run)/finished)
+# each run has two ngspice processes of its own
+SETTLING_JOBS ?= 1
+
+settling:
+	rm -rf build/settling build/settling_logs
+	$(MAKE) -j$(SETTLING_JOBS) settling-runs
+	$(PYTHON) benches/settling_page.py build/settling $$(git describe --always --dirty) > doc/settling.rst
+
+settling-runs: $(SETTLING_RUNS)
+
+build/settling/step_10ps/finished: SIM = signoff/slake.toml loop --corner tt
+build/settling/step_5ps/finished: SIM = benches/settling.toml loop_fine_step --corner tt
+build/settling/start_low/finished: SIM = benches/settling.toml loop_start_low --corner ff
+build/settling/start_high/finished: SIM = benches/settling.toml loop_start_high --corner ff
+
+# A run that stops is kept with its last lines, so that the page lists it.
+build/settling/%/finished:
+	mkdir -p build/settling_logs
+	signoff sim $(SIM) -j 2 --out build/settling/$* > build/settling_logs/$*.log 2>&1 \
+	  || { mkdir -p build/settling/$*; tail -5 build/settling_logs/$*.log > build/settling/$*/stopped; }
 	touch $@
 
 clean:

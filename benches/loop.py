@@ -1,13 +1,15 @@
+import argparse
 import dataclasses
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 from scipy import optimize
 
 import measure
 import vco
-from simulate import Corner, ROOT, SimulationError, cpu_seconds, run_bench, run_decks
+from simulate import Corner, ROOT, Session, SimulationError, cpu_seconds, run_bench, run_deck, run_decks
 
 sys.path.insert(0, str(ROOT))
 from model import parameters, transfer  # noqa: E402
@@ -222,13 +224,19 @@ def run_length(model, start_error):
 
 OSCILLATOR_CELLS = {"coil", "vco_core", "cml_buffer", "cml_div2", "cml_to_cmos", "tspc_div8"}
 BIAS_OUTPUTS = ("ibn_vco", "ibn_amp", "ibn_div1", "ibn_div2", "ibn_conv", "ibn_buf")
-# edge of the behavioural divider, 350 ps from 10 to 90 % so that a 50 ps step resolves it
-EDGE_WIDTH = 0.1
-# At tt a 25 ps step moves the settled error by 0.3 ps and a 100 ps step by 37 ps, so the step
-# stays at 50 ps.
-BEHAVIOURAL_STEP = 50e-12
-# delay of the kit buffer that sharpens that edge for the PFD
-BUFFER_DELAY = 100e-12
+# At a 50 ps step the settled error froze wherever it entered a band about one step wide, so the
+# up and down pulses are resolved to 10 ps.
+BEHAVIOURAL_STEP = 10e-12
+# The divider source has no state, so the step control cannot see its edge coming. The edge spans
+# seven steps from 10 to 90 %, which a 50 ps step showed to be enough.
+EDGE_RISE = 7 * BEHAVIOURAL_STEP
+# delay of the kit buffer that sharpens that edge for the PFD (89 to 90 ps at tt)
+BUFFER_DELAY = 90e-12
+BEHAVIOURAL_SAVED = ["v(ref)", "v(fb)", "v(vctrl)"] + [f"@m.{device}[id]" for device in PUMP_SWITCHES.values()]
+# the plan's CPU budget of one settling bench, loop or loop_tt at one corner
+CPU_BUDGET_S = 1400
+# the deck's transient ends at this multiple of the planned run, which the budget reaches first
+LONGEST_RUN = 3
 
 
 def loop_blocks(path=ROOT / "circuits" / "slake_pll.spice"):
@@ -241,8 +249,16 @@ def loop_blocks(path=ROOT / "circuits" / "slake_pll.spice"):
     return lines
 
 
-def behavioural_deck(corner, tuning, vctrl, fb_start, ref_delay, stop, nodes, output="run.raw"):
-    """Every block but the oscillator and dividers on transistors. tuning is (vctrl, frequency) and the gain."""
+def edge_width(rise):
+    """Scale of the tanh on the divider's sine that gives a 10 to 90 % rise time."""
+    return rise * np.pi * REFERENCE_HZ / np.arctanh(0.8)
+
+
+def behavioural_deck(corner, tuning, vctrl, fb_start, ref_delay, stop, nodes, step=BEHAVIOURAL_STEP):
+    """Every block but the oscillator and dividers on transistors. tuning is (vctrl, frequency) and the gain.
+
+    The deck runs in a Session, which pauses and resumes its transient, so it has no run or write of its own.
+    """
     (level, frequency), gain = tuning
     vdd = corner.vdd
     lines = [f"* loop behavioural oscillator {corner.name}", corner.prelude().rstrip(), ""]
@@ -260,7 +276,7 @@ def behavioural_deck(corner, tuning, vctrl, fb_start, ref_delay, stop, nodes, ou
               "* The excess phase is kept in reference cycles so that the node stays small and reltol keeps its meaning.",
               f"bexcess 0 excess i = {(gain / DIVIDE):.6g}*(v(vctrl)-{level:.6g}) + {(frequency / DIVIDE - REFERENCE_HZ):.6g}",
               "cexcess excess 0 1",
-              f"bdivider fb_slow 0 v = {vdd / 2:g}*(1+tanh(sin(2*pi*({REFERENCE_HZ:g}*(time-{fb_start - BUFFER_DELAY:.6g})+v(excess)))/{EDGE_WIDTH:g}))",
+              f"bdivider fb_slow 0 v = {vdd / 2:g}*(1+tanh(sin(2*pi*({REFERENCE_HZ:g}*(time-{fb_start - BUFFER_DELAY:.6g})+v(excess)))/{edge_width(EDGE_RISE):.4g}))",
               "xdivider_out fb_slow 0 0 vdd vdd fb sky130_fd_sc_hd__buf_1"]
 
     lines += ["", "* loads", "xload_up up 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2", "xload_dn dn 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2"]
@@ -271,11 +287,8 @@ def behavioural_deck(corner, tuning, vctrl, fb_start, ref_delay, stop, nodes, ou
     initial |= {node.removeprefix("xpll."): value for node, value in nodes.items()}
     lines += [".ic " + " ".join(f"v({node})={value:.6g}" for node, value in initial.items())]
 
-    saved = ["v(ref)", "v(fb)", "v(vctrl)"] + [f"@m.{device}[id]" for device in PUMP_SWITCHES.values()]
-    lines += ["", ".option method=trap", ".save " + " ".join(saved),
-              f".tran {BEHAVIOURAL_STEP:.4g} {stop:g} 0 {BEHAVIOURAL_STEP:.4g}",
-              ".control", "set num_threads=1", "run", "set filetype=binary", f"write {output} " + " ".join(saved),
-              ".endc", ".end"]
+    lines += ["", ".option method=trap", ".save " + " ".join(BEHAVIOURAL_SAVED), f".tran {step:.4g} {stop:g} 0 {step:.4g}",
+              ".control", "set num_threads=1", "set filetype=binary", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -307,8 +320,15 @@ def pump_output(vectors, prefix):
     ngspice gives a conducting pmos a positive id flowing out of its drain, and an nmos a positive
     id flowing into it, so the source adds to vctrl and the sink takes from it.
     """
-    up, dn = (vectors[f"i(@m.{prefix}{PUMP_SWITCHES[side]}[id])"] for side in ("up", "dn"))
-    return up - dn
+    currents = []
+    for side in ("up", "dn"):
+        # ngspice writes i(@m...[id]) after a finished run and the bare @m...[id] from a paused one
+        name = f"@m.{prefix}{PUMP_SWITCHES[side]}[id]"
+        found = [vectors[key] for key in (f"i({name})", name) if key in vectors]
+        if not found:
+            raise SimulationError(f"no {name} in the run")
+        currents.append(found[0])
+    return currents[0] - currents[1]
 
 
 class Trace:
@@ -375,8 +395,34 @@ class Settling:
         return error, pump
 
 
-def run(corner, lead, band=None):
-    """Figures of the settling run and the ten-cycle run. lead > 0 starts with fb leading."""
+def settle(advance, stop, longest, tau, spent, budget=CPU_BUDGET_S):
+    """Carry a settling run on, one window of reference cycles at a time, until its own rule finds it settled.
+
+    advance(stop) runs it on to stop and returns its Trace and the CPU seconds of the run so far. spent()
+    gives the bench's CPU seconds so far. Returns the Settling of the run and the number of windows added.
+    """
+    trace, cost = advance(stop)
+    added = 0
+    while not (rule := Settling(trace, tau)).settled:
+        following = stop + WINDOW * PERIOD
+        projected = spent() + cost / stop * (following - stop)
+        if following > longest or projected > budget:
+            limit = (f"past the end of its transient at {longest * 1e6:.3f} us" if following > longest
+                     else f"to about {projected:.0f} CPU-s, over its budget of {budget:.0f}")
+            raise SimulationError(f"the settling run is not settled at {stop * 1e6:.3f} us (drift {abs(rule.drift) * 1e12:.2f} ps "
+                                  f"between its last two windows, judged from {3 * tau * 1e6:.3f} us after its first edge), and "
+                                  f"running on to {following * 1e6:.3f} us would take the bench {limit}")
+        stop = following
+        trace, cost = advance(stop)
+        added += 1
+    return rule, added
+
+
+def run(corner, lead, band=None, step=BEHAVIOURAL_STEP, vctrl_offset=0.0, budget=CPU_BUDGET_S):
+    """Figures of the settling run and the ten-cycle run. lead > 0 starts with fb leading.
+
+    The settling run starts vctrl_offset from the lock value and runs at a maximum time step of step.
+    """
     probes = Probes(corner)
     if band is None:
         band, gain, vctrl = search_band(probes)
@@ -396,19 +442,28 @@ def run(corner, lead, band=None):
 
     figures = {"band": band, "gain_mhz_per_v": f"{gain / 1e6:.4g}", "vctrl_preset_v": f"{vctrl:.4f}"}
     figures |= {f"filter_{key}": f"{value:.4g}" for key, value in filter_.items()}
-    figures |= {"slow_tail_us": f"{tau * 1e6:.3f}", "run_us": f"{stop * 1e6:.3f}"}
+    figures |= {"slow_tail_us": f"{tau * 1e6:.3f}", "run_planned_us": f"{stop * 1e6:.3f}"}
 
     # A whole transistor settling run of 2.14 us took 7,019 CPU-s at tt, over the 30 minutes allowed
     # a run, so the settling run has the fitted oscillator and dividers at every corner, and ten
     # reference cycles of the whole loop on transistors give the count, the sign and the power.
     tuning = ((vctrl, TARGET_HZ), gain)
-    decks = {"loop_behavioural": behavioural_deck(corner, tuning, vctrl, first_edge, ref_delay, stop, nodes),
-             "loop_count": count_deck(corner, band, vctrl, ref_delay, nodes)}
-    folders = run_decks(decks, corner.folder, workers=2, outputs=["run.raw"])
-    settling = behavioural_trace(corner, measure.read_raw(folders["loop_behavioural"] / "run.raw"))
-    count = count_trace(corner, measure.read_raw(folders["loop_count"] / "run.raw"))
+    longest = ref_delay + LONGEST_RUN * length
+    settling_deck = behavioural_deck(corner, tuning, vctrl + vctrl_offset, first_edge, ref_delay, longest, nodes, step)
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        counting = pool.submit(run_deck, "loop_count", count_deck(corner, band, vctrl, ref_delay, nodes), corner.folder, ["run.raw"])
+        with Session("loop_behavioural", settling_deck, corner.folder) as session:
+
+            def advance(until):
+                path = session.run_to(until, "run.raw", BEHAVIOURAL_SAVED)
+                # the count run's CPU time is counted only once it has ended
+                counting.result()
+                return behavioural_trace(corner, measure.read_raw(path)), session.cpu_seconds()
+
+            rule, added = settle(advance, stop, longest, tau, lambda: cpu_seconds() + session.cpu_seconds(), budget)
+        count = count_trace(corner, measure.read_raw(counting.result() / "run.raw"))
+    settling = rule.trace
     names = {"settling": "behavioural", "count": "transistors", "sign": "transistors", "power": "transistors"}
-    rule = Settling(settling, tau)
     step_error, pump = rule.step_error(model)
 
     figures |= {f"run_{key}": value for key, value in names.items()}
@@ -419,6 +474,10 @@ def run(corner, lead, band=None):
                 "mean_error_ps": f"{rule.final_error() * 1e12:.2f}",
                 "settle_drift_ps": f"{abs(rule.drift) * 1e12:.3f}",
                 "settled": int(rule.settled),
+                "run_us": f"{settling.time[-1] * 1e6:.3f}",
+                "windows_added": added,
+                "step_ps": f"{step * 1e12:g}",
+                "vctrl_start_v": f"{vctrl + vctrl_offset:.4f}",
                 "vctrl_final_v": f"{rule.vctrl():.4f}",
                 "divide_ratio": f"{count.divide_ratio(0):.3f}",
                 "correction_sign": count.correction_sign(gain),
@@ -429,8 +488,13 @@ def run(corner, lead, band=None):
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--step", type=float, default=BEHAVIOURAL_STEP, help="maximum time step of the settling run (s)")
+    parser.add_argument("--vctrl-offset", type=float, default=0.0, help="start of the settling run from the lock value (V)")
+    parser.add_argument("--budget", type=float, default=CPU_BUDGET_S, help="CPU seconds that the bench may spend")
+    arguments = parser.parse_args()
     corner = Corner.from_environment()
-    for name, value in run(corner, LEAD).items():
+    for name, value in run(corner, LEAD, step=arguments.step, vctrl_offset=arguments.vctrl_offset, budget=arguments.budget).items():
         print(f"{name} = {value}")
     print(f"cpu_s = {cpu_seconds():.1f}")
 

@@ -81,3 +81,87 @@ def run_bench(name, main):
         main()
     except (SimulationError, ValueError) as error:
         sys.exit(f"{name}: {error}")
+
+
+PAUSE_LINE = re.compile(r"^\s*(\d+) : condition met: stop\b")
+
+
+class Session:
+    """One ngspice process in pipe mode, whose transient pauses at each stop and resumes from where it paused."""
+
+    def __init__(self, name, text, folder):
+        self.name, self.place = name, Path(folder) / name
+        self.place.mkdir(parents=True, exist_ok=True)
+        (self.place / "deck.sp").write_text(text if text.endswith("\n") else text + "\n")
+        self.log = open(self.place / "run.log", "w")
+        self.process = subprocess.Popen(["ngspice", "-p", "deck.sp"], cwd=self.place, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                                        env=os.environ | {"OMP_NUM_THREADS": "1"})
+        self.stops, self.paused = 0, None
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, error, trace):
+        self.close(kill=kind is not None)
+
+    def run_to(self, stop, output, vectors):
+        """Carry the transient on to the first time step past stop, and write vectors to output."""
+        if self.stops and self.paused is None:
+            raise SimulationError(f"{self.name}: the transient has ended, so it cannot be carried on to {stop:g}")
+        self.stops += 1
+        marker = f"stop {self.stops} written"
+        path = self.place / output
+        path.unlink(missing_ok=True)
+        # Only the stop that paused the run is deleted, since delete all would drop the deck's .save
+        # lines too and leave every node saved.
+        commands = [f"stop when time > {stop:.9g}", "run"]
+        if self.stops > 1:
+            commands = [f"delete {self.paused}", commands[0], "resume"]
+        commands += [f"write {output} {' '.join(vectors)}", f"echo {marker}"]
+        try:
+            self.process.stdin.write("\n".join(commands) + "\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise SimulationError(f"{self.name}: ngspice has ended; see {self.place / 'run.log'}") from None
+        self.paused = None
+        for line in self.process.stdout:
+            self.log.write(line)
+            if found := PAUSE_LINE.match(line):
+                self.paused = int(found.group(1))
+            if line.strip() == marker:
+                break
+        else:
+            self.process.wait()
+            raise SimulationError(f"{self.name}: ngspice ended with exit code {self.process.returncode} before stop {stop:g}; "
+                                  f"see {self.place / 'run.log'}")
+        self.log.flush()
+        if found := ERROR_LINE.search((self.place / "run.log").read_text(errors="replace")):
+            raise SimulationError(f"{self.name}: {found.group(0).strip()}; see {self.place / 'run.log'}")
+        if not path.is_file():
+            raise SimulationError(f"{self.name}: no {output} written at stop {stop:g}; see {self.place / 'run.log'}")
+        return path
+
+    def cpu_seconds(self):
+        """CPU time of the process while it runs. Once it has been waited for, cpu_seconds() counts it instead."""
+        if self.process.returncode is not None:
+            return 0.0
+        try:
+            fields = Path(f"/proc/{self.process.pid}/stat").read_text().rpartition(")")[2].split()
+        except OSError as error:
+            raise SimulationError(f"{self.name}: no CPU time for ngspice ({error.strerror})") from None
+        return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+
+    def close(self, kill=False):
+        if self.process.returncode is None:
+            if kill:
+                self.process.kill()
+            else:
+                try:
+                    self.process.stdin.write("quit\n")
+                    self.process.stdin.flush()
+                except BrokenPipeError:
+                    pass
+            self.log.write(self.process.stdout.read())
+            self.process.wait()
+        self.log.close()

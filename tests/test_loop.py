@@ -1,3 +1,5 @@
+from types import SimpleNamespace
+
 import numpy as np
 import pytest
 
@@ -112,7 +114,7 @@ def test_behavioural_deck_keeps_every_block_but_the_oscillator(tmp_path):
         assert f" {cell}\n" not in text
     # 80 MHz/V over 32 and 10 MHz low at 0.85 V, in reference cycles a second
     assert "i = 2.5e+06*(v(vctrl)-0.85) + -312500" in text
-    assert "(time-6.9e-09)" in text
+    assert "(time-6.91e-09)" in text
     assert "pulse(0 1.71 7.25e-09 " in text
 
 
@@ -129,6 +131,10 @@ def test_pump_output_adds_the_source_and_takes_the_sink():
     names = {side: f"i(@m.{loop.PUMP_SWITCHES[side]}[id])" for side in ("up", "dn")}
     net = loop.pump_output({names["up"]: up, names["dn"]: dn}, "")
     assert net == pytest.approx([200e-6, -190e-6, 10e-6])
+    paused = {name[2:-1]: values for name, values in ((names["up"], up), (names["dn"], dn))}
+    assert loop.pump_output(paused, "") == pytest.approx([200e-6, -190e-6, 10e-6])
+    with pytest.raises(loop.SimulationError, match="xsw_dn"):
+        loop.pump_output({names["up"]: up}, "")
 
 
 def probe_vectors(frequency, first_edge, stop=40e-9, step=2e-12):
@@ -183,3 +189,107 @@ def test_count_trace_reads_ratio_sign_and_power_and_no_pump(tmp_path):
     assert trace.power(loop.POWER_CYCLES) == pytest.approx(1.71 * 13e-3)
     with pytest.raises(loop.SimulationError, match="pump"):
         trace.pump_current(0.0)
+
+
+FIRST_EDGE = 3.4e-9
+TAU = 0.4e-6
+WINDOW_TIME = loop.WINDOW * loop.PERIOD
+
+
+class SteppedRun:
+    """Phase errors errors(t) at every reference edge up to each stop, at a CPU cost a simulated second."""
+
+    def __init__(self, errors, rate=300e6, overhead=250.0):
+        self.errors, self.rate, self.overhead, self.stops = errors, rate, overhead, []
+
+    def advance(self, stop):
+        self.stops.append(stop)
+        edges = np.arange(FIRST_EDGE, stop, loop.PERIOD)
+        return SimpleNamespace(edges=edges, errors=self.errors(edges - FIRST_EDGE)), self.rate * stop
+
+    def spent(self):
+        return self.overhead + self.rate * self.stops[-1]
+
+
+def tail_drift(errors, stop):
+    edges = np.arange(FIRST_EDGE, stop, loop.PERIOD)
+    return measure.settle_drift(errors(edges - FIRST_EDGE))
+
+
+def test_a_settled_run_ends_at_its_first_stop():
+    errors = lambda time: 12e-12 + 290e-12 * (1.33 * np.exp(-time / 0.1e-6) - 0.33 * np.exp(-time / TAU))
+    run = SteppedRun(errors)
+    rule, added = loop.settle(run.advance, 2.3e-6, 6e-6, TAU, run.spent)
+    assert run.stops == [2.3e-6] and added == 0
+    assert rule.settled and rule.final_error() == pytest.approx(12e-12, rel=0.05)
+
+
+def test_a_run_that_settles_only_on_its_second_longer_run():
+    # a slow tail sized so that the first stop drifts by 1.2 ps and one window later by 0.8 ps
+    stop, slow = 2.0e-6, 0.5e-6
+    unit = lambda time: np.exp(-time / slow)
+    amplitude = 1.2e-12 / abs(tail_drift(unit, stop))
+    errors = lambda time: 15e-12 - amplitude * unit(time)
+    assert abs(tail_drift(errors, stop + WINDOW_TIME)) == pytest.approx(1.2e-12 * np.exp(-WINDOW_TIME / slow), rel=1e-3)
+    run = SteppedRun(errors)
+    rule, added = loop.settle(run.advance, stop, 6e-6, TAU, run.spent)
+    assert run.stops == pytest.approx([stop, stop + WINDOW_TIME], rel=1e-9)
+    assert added == 1 and rule.settled
+    assert abs(rule.drift) == pytest.approx(0.804e-12, rel=1e-2)
+    assert rule.trace.edges[-1] > stop
+    last = rule.trace.edges[-loop.WINDOW:] - FIRST_EDGE
+    assert rule.final_error() == pytest.approx(errors(last).mean(), rel=1e-9)
+    assert 12e-12 < rule.final_error() < 15e-12
+
+
+def test_a_run_that_never_settles_fails_at_the_end_of_its_transient():
+    # 0.1 ps a cycle, so 2 ps between windows however long it runs
+    run = SteppedRun(lambda time: 15e-12 + 0.1e-12 * time / loop.PERIOD)
+    stop = 2.0e-6
+    with pytest.raises(loop.SimulationError, match=r"not settled at .*drift 2.00 ps.*past the end of its transient"):
+        loop.settle(run.advance, stop, stop + 3.5 * WINDOW_TIME, TAU, run.spent, budget=1e9)
+    assert run.stops == pytest.approx([stop + index * WINDOW_TIME for index in range(4)], rel=1e-9)
+
+
+def test_the_budget_ends_a_run_that_has_not_settled():
+    # 500 CPU-s a microsecond after 200 CPU-s of probes: 1,200 at 2 us, and 100 more for each window
+    run = SteppedRun(lambda time: 15e-12 + 0.1e-12 * time / loop.PERIOD, rate=500e6, overhead=200.0)
+    with pytest.raises(loop.SimulationError, match="about 1500 CPU-s, over its budget of 1400"):
+        loop.settle(run.advance, 2.0e-6, 10e-6, TAU, run.spent, budget=1400)
+    assert run.stops == pytest.approx([2.0e-6, 2.2e-6, 2.4e-6], rel=1e-9)
+
+
+def test_a_bench_whose_run_never_settles_exits_non_zero_without_a_figure(capsys):
+    run = SteppedRun(lambda time: -20e-12 - 0.1e-12 * time / loop.PERIOD)
+
+    def main():
+        rule, _ = loop.settle(run.advance, 2.0e-6, 10e-6, TAU, run.spent)
+        print(f"phase_error_ps = {rule.phase_error() * 1e12:.2f}")
+
+    with pytest.raises(SystemExit) as stopped:
+        loop.run_bench("loop", main)
+    assert isinstance(stopped.value.code, str) and stopped.value.code.startswith("loop: the settling run is not settled")
+    assert capsys.readouterr().out == ""
+
+
+def test_a_run_too_short_for_the_rule_fails():
+    run = SteppedRun(lambda time: np.full(time.shape, 15e-12))
+    with pytest.raises(loop.SimulationError, match="reference edges"):
+        loop.settle(run.advance, 0.4e-6, 10e-6, TAU, run.spent)
+
+
+def test_the_divider_edge_rises_in_the_time_asked():
+    width = loop.edge_width(70e-12)
+    time = np.linspace(-1e-9, 1e-9, 200001)
+    edge = 0.5 * (1 + np.tanh(np.sin(2 * np.pi * loop.REFERENCE_HZ * time) / width))
+    rise = time[np.argmax(edge > 0.9)] - time[np.argmax(edge > 0.1)]
+    assert rise == pytest.approx(70e-12, rel=1e-3)
+    assert loop.EDGE_RISE >= 5 * loop.BEHAVIOURAL_STEP and loop.BEHAVIOURAL_STEP <= 10e-12
+
+
+def test_behavioural_deck_runs_at_its_step_and_leaves_the_run_to_the_session(tmp_path):
+    text = loop.behavioural_deck(corner(tmp_path), ((0.85, 3.19e9), 80e6), 0.85, 7e-9, 7.25e-9, 6e-6, {}, step=5e-12)
+    assert ".tran 5e-12 6e-06 0 5e-12\n" in text
+    assert f"/{loop.edge_width(loop.EDGE_RISE):.4g}))" in text
+    control = text[text.index(".control"):text.index(".endc")]
+    assert "set num_threads=1" in control and "run" not in control.split() and "write" not in control

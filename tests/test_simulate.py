@@ -1,5 +1,7 @@
+import numpy as np
 import pytest
 
+import measure
 import simulate
 
 
@@ -36,3 +38,54 @@ def test_garbled_supply_fails(tmp_path):
     variables = environment(tmp_path) | {"SIGNOFF_VDD": "high"}
     with pytest.raises(ValueError):
         simulate.Corner.from_environment(variables)
+
+
+RC_DECK = """* rc step
+v1 in 0 pulse(0 1 0 1n 1n 50n 100n)
+r1 in out 1k
+c1 out 0 10p
+.save v(in) v(out) @r1[i]
+.tran 1n 6u 0 1n
+.control
+set num_threads=1
+set filetype=binary
+.endc
+.end
+"""
+
+
+def test_a_paused_session_resumes_where_it_stopped(tmp_path):
+    saved = ["v(in)", "v(out)", "@r1[i]"]
+    with simulate.Session("paused", RC_DECK, tmp_path) as session:
+        first = measure.read_raw(session.run_to(2e-6, "run.raw", saved))
+        assert session.cpu_seconds() >= 0
+        second = measure.read_raw(session.run_to(5e-6, "run.raw", saved))
+    assert session.cpu_seconds() == 0
+    with simulate.Session("whole", RC_DECK, tmp_path) as session:
+        whole = measure.read_raw(session.run_to(5e-6, "run.raw", saved))
+    assert 2e-6 < first["time"][-1] < 2.01e-6 and 5e-6 < second["time"][-1] < 5.01e-6
+    assert np.array_equal(second["time"][:first["time"].size], first["time"])
+    grid = np.linspace(0, 5e-6, 5001)
+    resumed, straight = (np.interp(grid, run["time"], run["v(out)"]) for run in (second, whole))
+    assert np.abs(resumed - straight).max() < 1e-3
+    # the deck's own saves are kept, device currents included, and no other node is saved
+    for run in (first, second):
+        assert set(run) == {"time", "v(in)", "in", "v(out)", "out", "i(@r1[i])", "@r1[i]"}
+        assert run["@r1[i]"] == pytest.approx((run["v(in)"] - run["v(out)"]) / 1e3, rel=1e-6, abs=1e-12)
+        assert np.abs(run["@r1[i]"]).max() > 0.5e-3
+
+
+def test_a_session_whose_transient_has_ended_is_not_carried_on(tmp_path):
+    with simulate.Session("ended", RC_DECK, tmp_path) as session:
+        whole = measure.read_raw(session.run_to(7e-6, "run.raw", ["v(out)"]))
+        assert whole["time"][-1] == pytest.approx(6e-6, rel=1e-9)
+        with pytest.raises(simulate.SimulationError, match="has ended"):
+            session.run_to(8e-6, "run.raw", ["v(out)"])
+
+
+def test_a_session_whose_deck_fails_raises(tmp_path):
+    deck = RC_DECK.replace("c1 out 0 10p", "m1 out in 0 0 nokit_nfet w=1 l=1")
+    with pytest.raises(simulate.SimulationError, match="broken"):
+        with simulate.Session("broken", deck, tmp_path) as session:
+            session.run_to(1e-6, "run.raw", ["v(out)"])
+    assert session.process.returncode is not None

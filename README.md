@@ -105,7 +105,7 @@ make        # signoff run signoff/slake.toml, then the results table in build/re
 make test   # the project's own tests (pytest)
 ```
 
-Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in signoff/pending with its reason, and CI prints that list before it runs. `make plots` redraws the tuning curves, the lock transient and the phase noise by source from the last run. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges that the three corners leave out, four runs side by side, and writes doc/crossings.rst. `make behavioural` runs the behavioural loop kept for debugging the loop dynamics (benches/loop_behavioural.sp).
+Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in signoff/pending with its reason, and CI prints that list before it runs. `make plots` redraws the tuning curves, the lock transient and the phase noise by source from the last run. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges that the three corners leave out, four runs side by side, and writes doc/crossings.rst. `make settling` runs the settling deck at tt with a 10 ps and a 5 ps step and at ff from vctrl 0.15 V on either side of its lock value, one run after another (SETTLING_JOBS=4 runs them side by side), and writes doc/settling.rst. `make behavioural` runs the behavioural loop kept for debugging the loop dynamics (benches/loop_behavioural.sp).
 
 ## Control logic
 
@@ -130,11 +130,11 @@ The register map is written once in rtl/slake_registers.toml. rtl/generate_regis
 | vco_swing | benches/vco_swing.py | the same oscillator in bands 0, 15 and 31 with a 15 % step of the main tail reference | swing_error_pct (worst band), hold, replica and vdd, cpu_s |
 | pump | benches/pump.py | pfd, charge_pump, loop_filter, lock_detect and bias with the VCO's wells as load, eight mismatch samples a corner | phase_offset_ps (worst of vctrl 0.4, 0.9 and 1.4 V, with its parts), spur_dbc, vco_gain_mhz_per_v, cpu_s |
 | blocks | benches/blocks.py | every block measured at the corner, then the model on those measurements | bandwidth_mhz, peaking_db, phase_margin_deg, lock_time_us, jitter_rms_ps with each source's share, supply pushing at four frequencies, startup_margin, reset pulse and slip threshold, cpu_s |
-| loop_tt | benches/loop_tt.py | the loop at tt from a phase step with the reference leading | start_error_ps, phase_error_ps, settle_drift_ps, power_mw, the run of each figure, cpu_s |
-| loop | benches/loop.py | the loop at every corner from a phase step with fb leading | start_error_ps, phase_error_ps, settle_drift_ps, divide_ratio, correction_sign, step_error_pct, the run of each figure, cpu_s |
+| loop_tt | benches/loop_tt.py | the loop at tt from a phase step with the reference leading | start_error_ps, phase_error_ps, settle_drift_ps, windows_added, power_mw, the run of each figure, cpu_s |
+| loop | benches/loop.py | the loop at every corner from a phase step with fb leading | start_error_ps, phase_error_ps, settle_drift_ps, windows_added, divide_ratio, correction_sign, step_error_pct, the run of each figure, cpu_s |
 | logic | benches/logic.py | slake_ctrl in Icarus under cocotb, with the model's loop closed around it | failures, unknown_outputs, cpu_s |
 
-The loop benches find their band and vctrl from short open-loop runs of the whole loop, and the first divided edge from a run of the settling deck itself. A settling run lasts three slow-tail time constants of the model at that corner, plus two windows of 20 reference cycles and a margin. It counts as settled when the mean phase error of its last 20 reference cycles and that of the 20 before differ by at most 1 ps (settle_drift_ps). A whole transistor run of 2.14 us took 7,019 CPU-s at tt, over the 30 minutes allowed for one run, so the settling runs use an oscillator and divider fitted to the open-loop runs at that corner with every other block on transistors. Ten reference cycles on transistors alone give the divide ratio, the sign of the correction and the supply power. Each bench prints which run gave each figure (run_settling, run_count, run_sign, run_power). Phase error is the time from each rising reference edge to the nearest rising fb edge at the PFD inputs, positive when fb lags.
+The loop benches find their band and vctrl from short open-loop runs of the whole loop, and the first divided edge from a run of the settling deck itself. A settling run lasts three slow-tail time constants of the model at that corner, plus two windows of 20 reference cycles and a margin, or longer where the model needs longer to settle from the start error. It counts as settled when the mean phase error of its last 20 reference cycles and that of the 20 before differ by at most 1 ps (settle_drift_ps), judged only once both windows lie three slow-tail time constants past its first edge. A run that is not settled then is carried on from where it stopped, 20 reference cycles at a time (windows_added), for as long as the bench's CPU time, projected over the next window, stays within its budget of 1,400 CPU-s. Otherwise the bench exits with an error that says so and prints no figure. ngspice holds the settling deck open in pipe mode for this, and a run paused at 1 us and resumed followed an uninterrupted one within 0.12 ps of phase error (stand-in deck at tt). A whole transistor run of 2.14 us took 7,019 CPU-s at tt, over the 30 minutes allowed for one run, so the settling runs use an oscillator and divider fitted to the open-loop runs at that corner with every other block on transistors. Ten reference cycles on transistors alone give the divide ratio, the sign of the correction and the supply power. The stand-in runs at a maximum time step of 10 ps, because at 50 ps its settled error froze wherever it entered a band about one step wide (doc/failures). Its divider edge rises in 70 ps from 10 to 90 %, seven steps, and a kit buffer sharpens it for the PFD. Each bench prints which run gave each figure (run_settling, run_count, run_sign, run_power). Phase error is the time from each rising reference edge to the nearest rising fb edge at the PFD inputs, positive when fb lags.
 
 The logic bench runs slake_ctrl against the model's loop on the tuning tables of tt, ss and ff (tests/cases/), which benches/tuning_cases.py writes from vco bench runs of commit a1919c3. The vco bench ran out of its time under signoff at that commit, so the decks of the bands it had not finished (bands 21 to 31 at tt, every band at ss and ff) were run with the same deck code and signoff's header of that corner, outside signoff. Its cases are lock from reset at each corner, a target that the bank cannot reach, the target swept across a band step in 1 MHz steps and past every coarse code with both count phases, vctrl held at a rail 1, 5 and 10 MHz short (lost within 20 us), a manual band 3 MHz short and vctrl clipped 0.1 to 0.3 MHz short with the slow-corner slip threshold (never locked), the pump and hold through the search, reset in mid-search, and every register.
 
