@@ -464,11 +464,9 @@ def run(corner, lead, band=None, step=BEHAVIOURAL_STEP, vctrl_offset=0.0, budget
         count = count_trace(corner, measure.read_raw(counting.result() / "run.raw"))
     settling = rule.trace
     names = {"settling": "behavioural", "count": "transistors", "sign": "transistors", "power": "transistors"}
-    step_error, pump = rule.step_error(model)
 
     figures |= {f"run_{key}": value for key, value in names.items()}
-    figures |= {"run_model_agreement": names["settling"],
-                "start_error_ps": f"{abs(settling.start_error()) * 1e12:.1f}",
+    figures |= {"start_error_ps": f"{abs(settling.start_error()) * 1e12:.1f}",
                 "start_error_signed_ps": f"{settling.start_error() * 1e12:.1f}",
                 "phase_error_ps": f"{rule.phase_error() * 1e12:.2f}",
                 "mean_error_ps": f"{rule.final_error() * 1e12:.2f}",
@@ -481,9 +479,13 @@ def run(corner, lead, band=None, step=BEHAVIOURAL_STEP, vctrl_offset=0.0, budget
                 "vctrl_final_v": f"{rule.vctrl():.4f}",
                 "divide_ratio": f"{count.divide_ratio(0):.3f}",
                 "correction_sign": count.correction_sign(gain),
-                "power_mw": f"{count.power(POWER_CYCLES) * 1e3:.3f}",
-                "pump_current_ua": f"{pump * 1e6:.1f}",
-                "step_error_pct": f"{step_error:.1f}"}
+                "power_mw": f"{count.power(POWER_CYCLES) * 1e3:.3f}"}
+
+    # A start away from the lock value adds a frequency step, which the model's phase step leaves out.
+    if vctrl_offset == 0:
+        step_error, pump = rule.step_error(model)
+        figures |= {"run_model_agreement": names["settling"], "pump_current_ua": f"{pump * 1e6:.1f}",
+                    "step_error_pct": f"{step_error:.1f}"}
     return figures
 
 
