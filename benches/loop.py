@@ -82,14 +82,24 @@ def deck(corner, band, vctrl, ref_delay, pump_on, stop, saved, nodes, output="ru
 
     lines += [""] + instance(pll_ports())
     initial = {"xpll.vctrl": vctrl, "xpll.xfilter.c1_top": vctrl, "up": 0, "dn": 0}
+    initial |= pfd_reset(vdd)
     initial |= {f"xpll.xvco.{node}": value for node, value in vco.PRESET[corner.process].items()}
     initial |= nodes
-    lines += [".ic " + " ".join(f"v({node})={value:.6g}" for node, value in initial.items())]
+    lines += [vco.nodeset("xpll.xvco"), ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in initial.items())]
 
     lines += ["", ".option method=trap", ".save " + " ".join(saved), f".tran {STEP:.4g} {stop:g} 0 {STEP:.4g}",
               ".control", "set num_threads=1", "run", "set filetype=binary", f"write {output} " + " ".join(saved),
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def pfd_reset(vdd):
+    """Both pfd flops held cleared at the start. With up and dn alone set low, the dn flop came out of the
+    operating point set and the pump sank up to 0.9 mA before the first reference edge."""
+    state = {"xpll.xpfd.reset_n": vdd}
+    for flop, output in (("xff_up", "q_up"), ("xff_dn", "q_dn")):
+        state |= {f"xpll.xpfd.{output}": 0, f"xpll.xpfd.{flop}.q_n": vdd, f"xpll.xpfd.{flop}.slave": 0}
+    return state
 
 
 class Probes:
