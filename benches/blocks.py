@@ -99,9 +99,14 @@ def disabled_deck(corner):
     for name, level in controls.items():
         lines += [f"v{name} {name}_drive 0 {level:g}", f"r{name} {name}_drive {name} 1k"]
     lines += loop.instance(loop.pll_ports())
-    lines += ["* Power-down leaves the tank at vdd and vctrl at vss. Started elsewhere, the newton steps",
-              "* overflow the varactor model.",
-              f".nodeset v(xpll.tank_p)={vdd:g} v(xpll.tank_n)={vdd:g} v(xpll.vctrl)=0"]
+    gates = [f"xpll.xvco.gate_{group}_{side}" for group in ("hi", "lo") for side in "pn"]
+    gates += [f"xpll.xvco.{node}" for node in vco.GATE_BIAS_NODESET]
+    lines += ["* Power-down leaves the tank at vdd and vctrl, the varactor gates and their bias at vss.",
+              "* Started elsewhere, the newton steps overflow the varactor model. Source stepping from a dead",
+              "* supply follows the power-down state, where gmin stepping overflowed it at ff and 125 C.",
+              ".option gminsteps=0",
+              f".nodeset v(xpll.tank_p)={vdd:g} v(xpll.tank_n)={vdd:g} v(xpll.vctrl)=0 "
+              + " ".join(f"v({node})=0" for node in gates)]
     return "\n".join(control(lines, ["op", "print i(vdd) > supply.txt"])) + "\n"
 
 

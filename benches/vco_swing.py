@@ -24,9 +24,9 @@ SHORT_FOLDER = ROOT / "build" / "vco_swing_short"
 SHORT_CELLS = ("bias", "vco_core", "cml_div2", "cml_buffer")
 SHORT_TOLERANCE = 12
 
-# wiring added to each detector node for the set point's sensitivity, and the corner that runs it
+# wiring added to each detector node for the set point's sensitivity, and the temperature that runs it
 DETECTOR_WIRING = 5e-15
-SENSITIVITY_CORNER = ("tt", 27.0)
+SENSITIVITY_TEMP = 27.0
 
 # the coil's centre tap carries the whole tail current
 CENTRE_TAP = "centre_tap"
@@ -128,7 +128,7 @@ def start_margin(run, index):
 
 
 def wants_sensitivity(corner):
-    return (corner.name, corner.temp) == SENSITIVITY_CORNER
+    return corner.temp == SENSITIVITY_TEMP
 
 
 def main():

@@ -125,8 +125,8 @@ xctimer en_slow vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=2 $ 3 us time constan
 xtimer_inv en_slow vss vss vdd vdd en_late_n sky130_fd_sc_hd__inv_1
 xtimer_nand en en_late_n vss vss vdd vdd fast_n sky130_fd_sc_hd__nand2_1
 xtimer_buf fast_n vss vss vdd vdd fast sky130_fd_sc_hd__inv_1
-xfast_n var_tap fast vvar vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small charge injection
-xfast_p var_tap fast_n vvar vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfast_n var_tap fast vvar vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt pair, since at ss and -40 C a standard pair barely conducts at 1.1 V
+xfast_p var_tap fast_n vvar vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * vdet reference, 45 % ptat
 xdet_ptat det_ref ptat_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 m=9 ad=0.29 as=0.29 pd=2.58 ps=2.58

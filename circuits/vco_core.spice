@@ -70,7 +70,7 @@ xfastb_pa fast_n en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218
 xfastb_pb fast_n late_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xfastb_na fast_n en fastb_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xfastb_nb fastb_s late_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xbypass_pb pbias_vb fast_n pbias_var vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, since a wide switch here let newton overflow the varactor model
+xbypass_pb pbias_vb fast_n pbias_var vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt to pass 1 V at ss and -40 C, narrow since a wide switch here let newton overflow the varactor model
 cw_timer en_slow vss 5f $ wire estimate
 
 * capacitor bank, 40 fF units, switch q near 60 at 3.2 GHz

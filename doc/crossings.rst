@@ -1,7 +1,7 @@
 Crossings
 =========
 
-Each block's shortest bench was run once at the crossings of the specification's ranges that the three sign-off corners leave out, the pump bench with two fixed-seed mismatch samples. The runs are schematic simulations made by `make crossings` at commit 364d654, with the vco time-step lookup of commit 554eba5 in the vco and vco_swing runs at ss with res and cap low and at ff with res and cap high and in the band drift runs, through `signoff sim` on benches/crossings.toml. This page is generated from their tables by benches/crossings_table.py.
+Each block's shortest bench was run once at the crossings of the specification's ranges that the three sign-off corners leave out, the pump bench with two fixed-seed mismatch samples. The runs are schematic simulations made by `make crossings` at commit 2cf8245, through `signoff sim` on benches/crossings.toml. This page is generated from their tables by benches/crossings_table.py.
 
 .. list-table::
    :header-rows: 1
@@ -31,28 +31,28 @@ blocks
    * - ff_hot_low
      - random jitter 10 kHz to 50 MHz, an estimate (model)
      - at most 1.5
-     - 0.55226 ps
-     - met on the schematic
+     - ps
+     - not measured
    * - ff_hot_low
      - random jitter, stretch, an estimate (model)
      - at most 1.2
-     - 0.55226 ps
-     - met on the schematic (stretch)
+     - ps
+     - not measured (stretch)
    * - ff_hot_low
      - closed-loop -3 dB bandwidth (model)
      - at least 1.2, at most 3
-     - 3.109 MHz
-     - missed on the schematic
+     - MHz
+     - not measured
    * - ff_hot_low
      - closed-loop peaking (model)
      - at most 2
-     - 1.0155 dB
-     - met on the schematic
+     - dB
+     - not measured
    * - ff_hot_low
      - reset to \|phase error\| < 50 ps held 1 us, band search included (model)
      - at most 30
-     - 17.03 us
-     - met on the schematic
+     - us
+     - not measured
    * - ff_hot_low
      - bring-up code from reset to its lock report (model)
      - at most 30
@@ -62,31 +62,36 @@ blocks
      - bring-up code reports a failed search when the bank cannot reach the target, 1 if so (model)
      - at least 1
      - none
+     - not measured
+   * - ff_hot_low
+     - supply current of the top level with bias_en, vco_en and pump_en low (transistors)
+     - at most 10
+     - uA
      - not measured
    * - ff_passives_high
      - random jitter 10 kHz to 50 MHz, an estimate (model)
      - at most 1.5
-     - 0.54927 ps
+     - 0.5462 ps
      - met on the schematic
    * - ff_passives_high
      - random jitter, stretch, an estimate (model)
      - at most 1.2
-     - 0.54927 ps
+     - 0.5462 ps
      - met on the schematic (stretch)
    * - ff_passives_high
      - closed-loop -3 dB bandwidth (model)
      - at least 1.2, at most 3
-     - 2.7399 MHz
+     - 2.1766 MHz
      - met on the schematic
    * - ff_passives_high
      - closed-loop peaking (model)
      - at most 2
-     - 0.8241 dB
+     - 0.962 dB
      - met on the schematic
    * - ff_passives_high
      - reset to \|phase error\| < 50 ps held 1 us, band search included (model)
      - at most 30
-     - 16.63 us
+     - 16.73 us
      - met on the schematic
    * - ff_passives_high
      - bring-up code from reset to its lock report (model)
@@ -97,32 +102,37 @@ blocks
      - bring-up code reports a failed search when the bank cannot reach the target, 1 if so (model)
      - at least 1
      - none
+     - not measured
+   * - ff_passives_high
+     - supply current of the top level with bias_en, vco_en and pump_en low (transistors)
+     - at most 10
+     - uA
      - not measured
    * - ss_cold
      - random jitter 10 kHz to 50 MHz, an estimate (model)
      - at most 1.5
-     - 0.78441 ps
-     - met on the schematic
+     - ps
+     - not measured
    * - ss_cold
      - random jitter, stretch, an estimate (model)
      - at most 1.2
-     - 0.78441 ps
-     - met on the schematic (stretch)
+     - ps
+     - not measured (stretch)
    * - ss_cold
      - closed-loop -3 dB bandwidth (model)
      - at least 1.2, at most 3
-     - 1.9363 MHz
-     - met on the schematic
+     - MHz
+     - not measured
    * - ss_cold
      - closed-loop peaking (model)
      - at most 2
-     - 1.0543 dB
-     - met on the schematic
+     - dB
+     - not measured
    * - ss_cold
      - reset to \|phase error\| < 50 ps held 1 us, band search included (model)
      - at most 30
-     - 16.28 us
-     - met on the schematic
+     - us
+     - not measured
    * - ss_cold
      - bring-up code from reset to its lock report (model)
      - at most 30
@@ -132,31 +142,36 @@ blocks
      - bring-up code reports a failed search when the bank cannot reach the target, 1 if so (model)
      - at least 1
      - none
+     - not measured
+   * - ss_cold
+     - supply current of the top level with bias_en, vco_en and pump_en low (transistors)
+     - at most 10
+     - uA
      - not measured
    * - ss_passives_low
      - random jitter 10 kHz to 50 MHz, an estimate (model)
      - at most 1.5
-     - 0.68614 ps
+     - 0.67859 ps
      - met on the schematic
    * - ss_passives_low
      - random jitter, stretch, an estimate (model)
      - at most 1.2
-     - 0.68614 ps
+     - 0.67859 ps
      - met on the schematic (stretch)
    * - ss_passives_low
      - closed-loop -3 dB bandwidth (model)
      - at least 1.2, at most 3
-     - 1.8466 MHz
+     - 2.0391 MHz
      - met on the schematic
    * - ss_passives_low
      - closed-loop peaking (model)
      - at most 2
-     - 1.5008 dB
+     - 1.3898 dB
      - met on the schematic
    * - ss_passives_low
      - reset to \|phase error\| < 50 ps held 1 us, band search included (model)
      - at most 30
-     - 17.22 us
+     - 14.48 us
      - met on the schematic
    * - ss_passives_low
      - bring-up code from reset to its lock report (model)
@@ -168,6 +183,11 @@ blocks
      - at least 1
      - none
      - not measured
+   * - ss_passives_low
+     - supply current of the top level with bias_en, vco_en and pump_en low (transistors)
+     - at most 10
+     - 0.86155 uA
+     - met on the schematic
 
 pump
 ----
@@ -183,62 +203,62 @@ pump
    * - ff_hot_low
      - reference spur from pump ripple and the VCO gain (transistors, mismatch)
      - at most -42
-     - -73.08 dBc
+     - -72.81 dBc
      - met on the schematic
    * - ff_hot_low
      - reference spur, stretch (transistors, mismatch)
      - at most -45
-     - -73.08 dBc
+     - -72.81 dBc
      - met on the schematic (stretch)
    * - ff_hot_low
      - static phase error magnitude, untrimmed (transistors, mismatch)
      - at most 40
-     - 11.05 ps
+     - 10.32 ps
      - met on the schematic
    * - ff_passives_high
      - reference spur from pump ripple and the VCO gain (transistors, mismatch)
      - at most -42
-     - -101.22 dBc
+     - -98.61 dBc
      - met on the schematic
    * - ff_passives_high
      - reference spur, stretch (transistors, mismatch)
      - at most -45
-     - -101.22 dBc
+     - -98.61 dBc
      - met on the schematic (stretch)
    * - ff_passives_high
      - static phase error magnitude, untrimmed (transistors, mismatch)
      - at most 40
-     - 19.98 ps
+     - 16.32 ps
      - met on the schematic
    * - ss_cold
      - reference spur from pump ripple and the VCO gain (transistors, mismatch)
      - at most -42
-     - -81.62 dBc
+     - -81.74 dBc
      - met on the schematic
    * - ss_cold
      - reference spur, stretch (transistors, mismatch)
      - at most -45
-     - -81.62 dBc
+     - -81.74 dBc
      - met on the schematic (stretch)
    * - ss_cold
      - static phase error magnitude, untrimmed (transistors, mismatch)
      - at most 40
-     - 26.25 ps
+     - 26.64 ps
      - met on the schematic
    * - ss_passives_low
      - reference spur from pump ripple and the VCO gain (transistors, mismatch)
      - at most -42
-     - -65.9 dBc
+     - -63.1 dBc
      - met on the schematic
    * - ss_passives_low
      - reference spur, stretch (transistors, mismatch)
      - at most -45
-     - -65.9 dBc
+     - -63.1 dBc
      - met on the schematic (stretch)
    * - ss_passives_low
      - static phase error magnitude, untrimmed (transistors, mismatch)
      - at most 40
-     - 28.34 ps
+     - 27.6 ps
      - met on the schematic
 
 vco
@@ -255,62 +275,82 @@ vco
    * - ff_hot_low
      - lowest frequency reached, all bands (transistors)
      - at most 3.12
-     - 3.0048 GHz
+     - 3.0359 GHz
      - met on the schematic
    * - ff_hot_low
      - highest frequency reached, all bands (transistors)
      - at least 3.28
-     - 3.6699 GHz
+     - 3.708 GHz
      - met on the schematic
    * - ff_hot_low
      - least overlap of adjacent bands, as a share of a band (transistors)
      - at least 30
-     - 83.1 %
+     - 86.2 %
+     - met on the schematic
+   * - ff_hot_low
+     - largest gate-drain, gate-source and drain-source voltage of the bank switches, the pair and the tails, every band and the enable transient in band 0 (transistors)
+     - at most 1.98
+     - 1.7209 V
      - met on the schematic
    * - ff_passives_high
      - lowest frequency reached, all bands (transistors)
      - at most 3.12
-     - 2.6687 GHz
+     - 2.7285 GHz
      - met on the schematic
    * - ff_passives_high
      - highest frequency reached, all bands (transistors)
      - at least 3.28
-     - 3.3647 GHz
+     - 3.4286 GHz
      - met on the schematic
    * - ff_passives_high
      - least overlap of adjacent bands, as a share of a band (transistors)
      - at least 30
-     - 75.4 %
+     - 78.6 %
+     - met on the schematic
+   * - ff_passives_high
+     - largest gate-drain, gate-source and drain-source voltage of the bank switches, the pair and the tails, every band and the enable transient in band 0 (transistors)
+     - at most 1.98
+     - 1.8963 V
      - met on the schematic
    * - ss_cold
      - lowest frequency reached, all bands (transistors)
      - at most 3.12
-     - 2.7278 GHz
+     - 2.7892 GHz
      - met on the schematic
    * - ss_cold
      - highest frequency reached, all bands (transistors)
      - at least 3.28
-     - 3.4032 GHz
+     - 3.4665 GHz
      - met on the schematic
    * - ss_cold
      - least overlap of adjacent bands, as a share of a band (transistors)
      - at least 30
-     - 64.4 %
+     - 69.2 %
+     - met on the schematic
+   * - ss_cold
+     - largest gate-drain, gate-source and drain-source voltage of the bank switches, the pair and the tails, every band and the enable transient in band 0 (transistors)
+     - at most 1.98
+     - 1.7188 V
      - met on the schematic
    * - ss_passives_low
      - lowest frequency reached, all bands (transistors)
      - at most 3.12
-     - 3.0689 GHz
+     - 3.1046 GHz
      - met on the schematic
    * - ss_passives_low
      - highest frequency reached, all bands (transistors)
      - at least 3.28
-     - 3.6965 GHz
+     - 3.7303 GHz
      - met on the schematic
    * - ss_passives_low
      - least overlap of adjacent bands, as a share of a band (transistors)
      - at least 30
-     - 74.7 %
+     - 79.2 %
+     - met on the schematic
+   * - ss_passives_low
+     - largest gate-drain, gate-source and drain-source voltage of the bank switches, the pair and the tails, every band and the enable transient in band 0 (transistors)
+     - at most 1.98
+     - 1.7239 V
      - met on the schematic
 
 vco_swing
@@ -327,23 +367,63 @@ vco_swing
    * - ff_hot_low
      - differential swing from its set point, settled before and after a 15 % tail-bias step (transistors)
      - at most 12
-     - 6.67 %
+     - 3.97 %
      - met on the schematic
+   * - ff_hot_low
+     - small-signal loop gain of the pair over the tank loss before oscillation starts, least of bands 0, 15 and 31 (transistors)
+     - at least 1.5
+     - 2.76
+     - met on the schematic
+   * - ff_hot_low
+     - change of the swing set point with 5 fF more on each detector node (transistors)
+     - at most 3
+     - %
+     - not measured
    * - ff_passives_high
      - differential swing from its set point, settled before and after a 15 % tail-bias step (transistors)
      - at most 12
-     - 2.91 %
+     - 1.65 %
      - met on the schematic
+   * - ff_passives_high
+     - small-signal loop gain of the pair over the tank loss before oscillation starts, least of bands 0, 15 and 31 (transistors)
+     - at least 1.5
+     - 2.156
+     - met on the schematic
+   * - ff_passives_high
+     - change of the swing set point with 5 fF more on each detector node (transistors)
+     - at most 3
+     - %
+     - not measured
    * - ss_cold
      - differential swing from its set point, settled before and after a 15 % tail-bias step (transistors)
      - at most 12
-     - 5.83 %
+     - 3.8 %
      - met on the schematic
+   * - ss_cold
+     - small-signal loop gain of the pair over the tank loss before oscillation starts, least of bands 0, 15 and 31 (transistors)
+     - at least 1.5
+     - 1.84
+     - met on the schematic
+   * - ss_cold
+     - change of the swing set point with 5 fF more on each detector node (transistors)
+     - at most 3
+     - %
+     - not measured
    * - ss_passives_low
      - differential swing from its set point, settled before and after a 15 % tail-bias step (transistors)
      - at most 12
-     - 3.3 %
+     - 2.33 %
      - met on the schematic
+   * - ss_passives_low
+     - small-signal loop gain of the pair over the tank loss before oscillation starts, least of bands 0, 15 and 31 (transistors)
+     - at least 1.5
+     - 2.376
+     - met on the schematic
+   * - ss_passives_low
+     - change of the swing set point with 5 fF more on each detector node (transistors)
+     - at most 3
+     - %
+     - not measured
 
 Band across temperature
 -----------------------
@@ -360,22 +440,22 @@ The band that the search finds at one temperature end stays in use when the die 
      - vctrl at the other end (V)
    * - ss
      - -40 C
-     - 7
-     - 0.991
-     - 1.178
+     - 9
+     - 0.766
+     - 1.316
    * - ss
      - 125 C
-     - 6
-     - 0.866
-     - 0.700
+     - 8
+     - 0.990
+     - 0.475
    * - ff
      - -40 C
-     - 21
-     - 0.834
-     - 0.916
+     - 25
+     - 0.865
+     - 1.261
    * - ff
      - 125 C
-     - 21
-     - 0.916
-     - 0.834
+     - 23
+     - 0.892
+     - 0.628
 

@@ -229,5 +229,6 @@ def test_disabled_deck_holds_the_top_level_as_after_reset(tmp_path):
         assert f"v{name} {name}_drive 0 0\n" in text and f"r{name} {name}_drive {name} 1k\n" in text
     for name in ("band4", "hold"):
         assert f"v{name} {name}_drive 0 1.8\n" in text and f"r{name} {name}_drive {name} 1k\n" in text
-    assert ".nodeset v(xpll.tank_p)=1.8 v(xpll.tank_n)=1.8 v(xpll.vctrl)=0\n" in text
+    assert ".nodeset v(xpll.tank_p)=1.8 v(xpll.tank_n)=1.8 v(xpll.vctrl)=0 v(xpll.xvco.gate_hi_p)=0" in text
+    assert "v(xpll.xvco.var_hi)=0 v(xpll.xvco.var_fb)=0 v(xpll.xvco.var_lo)=0 v(xpll.xvco.vb_gate)=0\n" in text
     assert "\nop\nprint i(vdd) > supply.txt\n" in text and ".tran" not in text

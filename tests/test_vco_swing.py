@@ -98,7 +98,8 @@ def test_drive_deck_reads_each_band_at_full_drive_and_with_the_auxiliary_tail_of
     assert body.index("alter rforce = 1\n") < body.index("> main0.txt") < body.index("alter rforce = 1e+12")
 
 
-def test_sensitivity_runs_at_the_typical_corner_alone(tmp_path):
+def test_sensitivity_runs_at_27_c_alone(tmp_path):
     assert vco_swing.wants_sensitivity(swing_corner(tmp_path, "tt", 27.0, 1.8))
+    assert vco_swing.wants_sensitivity(swing_corner(tmp_path, "ss", 27.0, 1.71))
     assert not vco_swing.wants_sensitivity(swing_corner(tmp_path, "tt", -40.0, 1.8))
-    assert not vco_swing.wants_sensitivity(swing_corner(tmp_path, "ss", 27.0, 1.71))
+    assert not vco_swing.wants_sensitivity(swing_corner(tmp_path, "ff", 125.0, 1.89))

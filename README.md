@@ -28,8 +28,8 @@ Every analog block is a hand-written SPICE subcircuit on the kit's devices (circ
 | charge_pump | circuits/charge_pump.spice | 200 uA steering pump, replica amplifier holding the dummy node at vctrl |
 | loop_filter | circuits/loop_filter.spice | R2 = 20 kohm, C1 = 28 pF, C2 = 1 pF, hold switch to vmid |
 | lock_detect | circuits/lock_detect.spice | slip for a cycle whose up or dn pulse outlasts the reset pulse by about 0.5 ns, or while vctrl lies outside 0.35 to 1.45 V, held high while pump_en is low |
-| vco_core | circuits/vco_core.spice | cross-coupled pair, main and auxiliary tails, AC-coupled varactors with a buffered gate bias, 5-bit MIM bank, amplitude loop |
-| coil | circuits/coil.spice | 2 nH differential pi model, Q of 11 at 3.2 GHz (not a cell) |
+| vco_core | circuits/vco_core.spice | cross-coupled pair, main and auxiliary tails, AC-coupled varactors with a buffered gate bias, 5-bit MIM bank whose open bits are held near vdet, amplitude loop |
+| coil | circuits/coil.spice | 2 nH differential pi model, Q of 11 at 3.2 GHz and 27 C, with met5's temperature coefficients (not a cell) |
 | cml_div2 | circuits/cml_div2.spice | CML divide-by-2, used twice |
 | cml_to_cmos | circuits/cml_to_cmos.spice | 800 MHz CML to CMOS, off with vco_en |
 | tspc_div8 | circuits/tspc_div8.spice | three TSPC divide-by-2 stages, 200 MHz tap for the band search |
@@ -126,10 +126,11 @@ The register map is written once in rtl/slake_registers.toml. rtl/generate_regis
 
 | Bench | Script | What it runs | Figures |
 |---|---|---|---|
-| vco | benches/vco.py | vco_core with bias, first divider and output buffer, every band at four vctrl levels | fmin_ghz, fmax_ghz, overlap_min_pct, the gain of every band, lock_band, cpu_s |
-| vco_swing | benches/vco_swing.py | the same oscillator in bands 0, 15 and 31 with a 15 % step of the main tail reference | swing_error_pct (worst band), hold, replica and vdd, cpu_s |
+| vco | benches/vco.py | vco_core with bias, first divider and output buffer, every band at four vctrl levels, and vco_en raised in band 0 | fmin_ghz, fmax_ghz, overlap_min_pct, the gain of every band, lock_band, stress_v (with the enable transient), cpu_s |
+| vco_swing | benches/vco_swing.py | the same oscillator in bands 0, 15 and 31 with a 15 % step of the main tail reference, at -40, 27 and 125 C | swing_error_pct (worst band), the amplitude loop's authority up and down, startup_margin, det_sensitivity_pct (tt, 27 C), hold, replica and vdd, cpu_s |
+| bank_open | benches/bank_open.py | the same oscillator with each bank bit opened from closed, at tt, ff and ss at -40 and 125 C | settle_counts, the frequency left to settle at the end of the search's 16-cycle wait in fine counts (worst bit), cpu_s |
 | pump | benches/pump.py | pfd, charge_pump, loop_filter, lock_detect and bias with the VCO's wells as load, eight mismatch samples a corner | phase_offset_ps (worst of vctrl 0.4, 0.9 and 1.4 V, with its parts), spur_dbc, vco_gain_mhz_per_v, cpu_s |
-| blocks | benches/blocks.py | every block measured at the corner, then the model on those measurements | bandwidth_mhz, peaking_db, phase_margin_deg, lock_time_us, jitter_rms_ps with each source's share, supply pushing at four frequencies, startup_margin, reset pulse and slip threshold, disabled_current_ua, cpu_s |
+| blocks | benches/blocks.py | every block measured at the corner, then the model on those measurements | bandwidth_mhz, peaking_db, phase_margin_deg, lock_time_us, jitter_rms_ps with each source's share, supply pushing at four frequencies, reset pulse and slip threshold, disabled_current_ua, cpu_s |
 | loop_tt | benches/loop_tt.py | the loop at tt from a phase step with the reference leading | start_error_ps, phase_error_ps, settle_drift_ps, windows_added, power_mw, the run of each figure, cpu_s |
 | loop | benches/loop.py | the loop at every corner from a phase step with fb leading | start_error_ps, phase_error_ps, settle_drift_ps, windows_added, divide_ratio, correction_sign, step_error_pct, the run of each figure, cpu_s |
 | logic | benches/logic.py | slake_ctrl in Icarus under cocotb, with the model's loop closed around it | failures, unknown_outputs, cpu_s |
@@ -140,8 +141,6 @@ The logic bench runs slake_ctrl against the model's loop on the tuning tables of
 
 Three planted faults stand in signoff/slake.toml, each a patch in tests/faults/ applied to a copy. fault_circuit_model_row builds R2 of one resistor segment, which the peaking row catches. fault_circuit swaps the inputs of the amplitude-loop amplifier, which a short swing run at tt catches (`python3 benches/vco_swing.py --short`), because rerunning the swing row at every corner would take about 1,800 CPU-s. fault_logic stops the clean-cycle count from restarting on a slip, which the logic bench catches.
 
-disabled_current_ua is the supply current of the whole top level at its operating point with bias_en, vco_en and pump_en low, the band code at its reset value and ref and div_rst_n low, each control driven through 1 kohm. In blocks bench runs of commit 8e682c3 (schematic) it is 9.31, 8.34 and 11.72 uA at tt, ss and ff. Of that, 9.28, 7.69 and 11.71 uA flow into vco_core, whose hold reset and detector diodes have no enable yet, and no other block draws more than 0.27 uA (decks of the same top level with each block on its own supply, run outside the benches on the same commit). The vco_core path is not switched off yet, so the specification's 10 uA is not met at ff.
-
-Every res_high_po outside vco_core has one of the widths that the kit draws (0.35, 0.69, 1.41, 2.85 and 5.73 um), with each ratio string, and the pump reference with R2, at one width. tests/test_circuits_drawable.py fails on any res_high_po width and any cap_mim_m3_1 side outside what the kit draws in any file of circuits/. At commit 8e682c3 it fails on circuits/vco_core.spice, which still has two cap_mim_m3_1 over 30 um a side (xvb_cc and xvb_cf) and three res_high_po 1 um wide (xra_var, xrb_var and xrc_var).
+DRAWABLE_PLACEHOLDER
 
 ngspice devices are silent in transient. The jitter and phase noise figures are estimates of the model, built from the impulse sensitivity function of the VCO and from .noise of each source at its bias point, and no figure here is the jitter of a noiseless run.
