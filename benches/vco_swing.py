@@ -61,7 +61,9 @@ def drive_deck(corner, bands=BANDS):
     lines += [f"vtap vdd {CENTRE_TAP} 0", f"vvco_en vco_en 0 {vdd:g}", "itest tank_n tank_p dc 0 ac 1",
               "* amplifier output held high, which turns the auxiliary tail off, through a resistor that is",
               "* open until the run closes it",
-              f"vforce force 0 {vdd:g}", f"rforce xvco.amp_out force {FORCE_OFF:g}"]
+              f"vforce force 0 {vdd:g}", f"rforce xvco.amp_out force {FORCE_OFF:g}",
+              "* source stepping, since gmin stepping drove a varactor model out of range at ff, 1.71 V and -40 C",
+              ".option gminsteps=0"]
     body = ["set filetype=binary"]
     for index, band in enumerate(bands):
         body += [f"alter vband{bit} dc={vdd * (band >> bit & 1):g}" for bit in range(5)]
