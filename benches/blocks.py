@@ -7,7 +7,7 @@ import blocks_measure as bm
 import loop
 import measure
 import vco
-from simulate import Corner, ROOT, cpu_seconds, run_bench, run_decks
+from simulate import Corner, ROOT, cpu_seconds, run_bench, run_decks, run_settings
 
 sys.path.insert(0, str(ROOT))
 from model import noise, sequencer, transfer  # noqa: E402
@@ -89,7 +89,13 @@ def references_deck(corner):
     return "\n".join(control(lines, ["op", "print v(vmid) v(vvar) v(vdet) > values.txt"])) + "\n"
 
 
-def disabled_deck(corner):
+# Solver settings of the power-down deck, tried in order where the operating point overflows the varactor
+# model: source stepping from a dead supply, which follows the power-down state, overflowed at ff, and
+# gmin stepping at ff with 1.71 V and 125 C, while 1 Tohm from every node served at ff.
+DISABLED_SOLVERS = ("gminsteps=0", "rshunt=1e12", "")
+
+
+def disabled_deck(corner, solver=DISABLED_SOLVERS[0]):
     """The top level at its operating point after reset, with every enable low."""
     vdd = corner.vdd
     lines = prelude(corner, "supply current with every enable low")
@@ -102,10 +108,9 @@ def disabled_deck(corner):
     gates = [f"xpll.xvco.gate_{group}_{side}" for group in ("hi", "lo") for side in "pn"]
     gates += [f"xpll.xvco.{node}" for node in vco.GATE_BIAS_NODESET]
     lines += ["* Power-down leaves the tank at vdd and vctrl, the varactor gates and their bias at vss.",
-              "* Started elsewhere, the newton steps overflow the varactor model. Source stepping from a dead",
-              "* supply follows the power-down state, where gmin stepping overflowed it at ff and 125 C.",
-              ".option gminsteps=0",
-              f".nodeset v(xpll.tank_p)={vdd:g} v(xpll.tank_n)={vdd:g} v(xpll.vctrl)=0 "
+              "* Started elsewhere, the newton steps overflow the varactor model."]
+    lines += [f".option {solver}"] if solver else []
+    lines += [f".nodeset v(xpll.tank_p)={vdd:g} v(xpll.tank_n)={vdd:g} v(xpll.vctrl)=0 "
               + " ".join(f"v({node})=0" for node in gates)]
     return "\n".join(control(lines, ["op", "print i(vdd) > supply.txt"])) + "\n"
 
@@ -550,9 +555,10 @@ def main():
     decks = {f"band{band:02d}": tuning_deck(corner, band, vmid) for band in BANK_BANDS}
     decks |= {"pump": pump_deck(corner, vmid),
               "filter": filter_deck(corner, vmid), "coil": coil_deck(corner), "dividers": divider_deck(corner),
-              "converter_noise": converter_noise_deck(corner), "detector": detector_deck(corner, vmid),
-              "disabled": disabled_deck(corner)}
+              "converter_noise": converter_noise_deck(corner), "detector": detector_deck(corner, vmid)}
     runs = run_decks(decks, folder, WORKERS)
+    disabled, disabled_solver = run_settings("disabled", lambda solver: disabled_deck(corner, solver), DISABLED_SOLVERS,
+                                             folder, ("supply.txt",))
     bank = {band: tank_frequency(runs[f"band{band:02d}"] / "tank.txt", TUNING_STOP) for band in BANK_BANDS}
     intercept, slope, misfit = bm.bank_fit(list(bank), list(bank.values()))
     at_vmid = (intercept + slope * np.arange(BANDS)) ** -0.5
@@ -658,7 +664,7 @@ def main():
 
     figures = {
         "vmid_v": vmid, "vvar_v": level["v(vvar)"], "vdet_v": level["v(vdet)"],
-        "disabled_current_ua": bm.supply_current_ua(runs["disabled"] / "supply.txt"),
+        "disabled_current_ua": bm.supply_current_ua(disabled / "supply.txt"), "disabled_solver": disabled_solver,
         "lock_band": lock_band, "vctrl_lock_v": vctrl_lock,
         "vco_gain_mhz_per_v": gain / 1e6, "bank_misfit_pct": misfit * 100,
         "f_lock_band_low_ghz": lock_frequencies[0] / 1e9, "f_lock_band_mid_ghz": lock_frequencies[1] / 1e9,

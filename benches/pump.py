@@ -1,10 +1,11 @@
 import re
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
 import measure
 import vco
-from simulate import Corner, SimulationError, cpu_seconds, run_bench, run_decks
+from simulate import Corner, SimulationError, cpu_seconds, run_bench, run_decks, run_settings
 
 REFERENCE_HZ = 100e6
 PERIOD = 1 / REFERENCE_HZ
@@ -28,6 +29,15 @@ GAIN_WINDOW = 5e-9
 
 # Amplitude-loop state of the lock band as this deck settles at each corner. The detector hold
 # node must be preset too, since from its zero-swing level the swing overshoots for some 40 ns.
+# Solver settings of the gain deck, tried in order. The operating point of the VCO with mismatch at ff
+# can leave a varactor's inner node singular and then overflow its model. 1 Tohm from every node and gmin
+# stepped in fixed steps cured six of eight samples at ff, and the plain solver with guesses of the gate
+# levels the other two, so a run that overflows with the first is run once more with the second.
+GAIN_SOLVERS = (
+    {"options": "rshunt=1e12 gminsteps=100", "levels": False},
+    {"options": "", "levels": True},
+)
+
 GAIN_PRESET = {
     "tt": {"amp_out": 1.17, "tail": 0.97, "hold": 1.30},
     "ss": {"amp_out": 1.01, "tail": 0.78, "hold": 1.30},
@@ -49,13 +59,15 @@ def stop_time():
     return FIRST_EDGE - WINDOW_LEAD + len(OFFSETS) * PERIOD + EDGE
 
 
-def nodeset(corner):
-    """Starting guesses for the varactor gates and the tank. Without them the operating point can
-    wander far enough to overflow the varactor model at some corners."""
+def nodeset(corner, levels=False):
+    """Starting guesses for the varactor gates and the tank, and with levels for the gate levels too.
+    Without them the operating point can wander far enough to overflow the varactor model at some corners."""
     vdd = corner.vdd
     guesses = {"tank_p": vdd, "tank_n": vdd}
     for group, share in (("hi", 0.83), ("lo", 0.38)):
         guesses |= {f"xvco.gate_{group}_p": share * vdd, f"xvco.gate_{group}_n": share * vdd}
+        if levels:
+            guesses[f"xvco.var_{group}"] = share * vdd
     return ".nodeset " + " ".join(f"v({node})={value:.4g}" for node, value in guesses.items())
 
 
@@ -139,16 +151,22 @@ def gain_step(corner):
     return vco.clear_step(vco.time_step(corner.name, BAND[corner.process]), breakpoints)
 
 
-def gain_deck(corner):
+def gain_deck(corner, solver=GAIN_SOLVERS[0]):
     ends = gain_ends()
     tuning = "pwl(" + " ".join(f"{time:.4g} {level:g}" for time, level in gain_points()) + ")"
     step = gain_step(corner)
     lines = [f"* vco gain {corner.name}", corner.prelude().rstrip(), ""]
-    lines += vco.oscillator(corner, BAND[corner.process], tuning, preset=GAIN_PRESET[corner.process]) + [nodeset(corner)]
+    lines += vco.oscillator(corner, BAND[corner.process], tuning, preset=GAIN_PRESET[corner.process])
+    lines += [nodeset(corner, solver["levels"])]
     # the default solver, since with KLU the operating point of the varactor gate bias overflowed the model
-    lines += [".option method=trap", ".save v(tank_p) v(tank_n)", f".tran {step:.6g} {ends[-1]:.4g} 0 {step:.6g}",
+    lines += [" ".join([".option method=trap", solver["options"]]).strip(), ".save v(tank_p) v(tank_n)",
+              f".tran {step:.6g} {ends[-1]:.4g} 0 {step:.6g}",
               ".control", "run", "wrdata tank.txt v(tank_p) v(tank_n)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def gain_run(corner):
+    return run_settings("gain", lambda solver: gain_deck(corner, solver), GAIN_SOLVERS, corner.folder, ("tank.txt",))
 
 
 def vco_gain(path, step):
@@ -279,9 +297,11 @@ def main():
     if corner.process not in BAND:
         raise SimulationError(f"no lock-point band for process {corner.process}")
 
-    decks = {"gain": gain_deck(corner)}
-    decks |= {f"pump_{label(level)}": pump_deck(corner, level) for level in LEVELS}
-    runs = run_decks(decks, corner.folder, WORKERS)
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        gain_job = pool.submit(gain_run, corner)
+        runs = run_decks({f"pump_{label(level)}": pump_deck(corner, level) for level in LEVELS}, corner.folder,
+                         WORKERS - 1)
+        runs["gain"], solver = gain_job.result()
 
     found = {level: offset_at(runs[f"pump_{label(level)}"], corner.vdd) for level in LEVELS}
     gain = vco_gain(runs["gain"] / "tank.txt", gain_step(corner))
@@ -293,6 +313,7 @@ def main():
     print(f"phase_offset_ps = {worst([item['offset'] for item in found.values()]) * 1e12:.2f}")
     print(f"spur_dbc = {spur_dbc(gain, lock['ripple']):.2f}")
     print(f"vco_gain_mhz_per_v = {gain / 1e6:.2f}")
+    print(f"gain_solver = {solver}")
     print(f"ripple_uv = {lock['ripple'] * 1e6:.4g}")
     print(f"impedance_kohm = {lock['impedance'] / 1e3:.4g}")
     for level, item in found.items():

@@ -70,6 +70,31 @@ def run_decks(decks, folder, workers=4, outputs=()):
         return {name: future.result() for name, future in futures.items()}
 
 
+# The varactor model's overflow, which ngspice prints when an operating point's stepping drives a varactor far
+# out of range. A run that stops on it alone may be run again with another solver setting.
+OVERFLOW = "out of range for cosh"
+
+
+def overflowed(log):
+    try:
+        return OVERFLOW in Path(log).read_text(errors="replace")
+    except OSError:
+        return False
+
+
+def run_settings(name, deck, settings, folder, outputs=()):
+    """Run deck(setting) for each setting in turn, going on to the next only where the run stopped on the
+    varactor model's overflow. Returns the run folder and the index of the setting that served."""
+    for index, setting in enumerate(settings):
+        attempt = name if index == 0 else f"{name}_{index}"
+        try:
+            return run_deck(attempt, deck(setting), folder, outputs), index
+        except SimulationError:
+            if index == len(settings) - 1 or not overflowed(Path(folder) / attempt / "run.log"):
+                raise
+    raise SimulationError(f"{name}: no solver setting to run")
+
+
 def cpu_seconds():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime

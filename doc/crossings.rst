@@ -1,7 +1,7 @@
 Crossings
 =========
 
-Each block's shortest bench was run once at the crossings of the specification's ranges that the three sign-off corners leave out, the pump bench with two fixed-seed mismatch samples. The runs are schematic simulations made by `make crossings` at commit 2cf8245, through `signoff sim` on benches/crossings.toml. This page is generated from their tables by benches/crossings_table.py.
+Each block's shortest bench was run once at the crossings of the specification's ranges that the three sign-off corners leave out, the pump bench with two fixed-seed mismatch samples. The runs are schematic simulations made by `make crossings` at commit e5be879, through `signoff sim` on benches/crossings.toml. This page is generated from their tables by benches/crossings_table.py.
 
 .. list-table::
    :header-rows: 1
@@ -31,28 +31,28 @@ blocks
    * - ff_hot_low
      - random jitter 10 kHz to 50 MHz, an estimate (model)
      - at most 1.5
-     - ps
-     - not measured
+     - 0.56159 ps
+     - met on the schematic
    * - ff_hot_low
      - random jitter, stretch, an estimate (model)
      - at most 1.2
-     - ps
-     - not measured (stretch)
+     - 0.56159 ps
+     - met on the schematic (stretch)
    * - ff_hot_low
      - closed-loop -3 dB bandwidth (model)
      - at least 1.2, at most 3
-     - MHz
-     - not measured
+     - 3.2649 MHz
+     - missed on the schematic
    * - ff_hot_low
      - closed-loop peaking (model)
      - at most 2
-     - dB
-     - not measured
+     - 0.98484 dB
+     - met on the schematic
    * - ff_hot_low
      - reset to \|phase error\| < 50 ps held 1 us, band search included (model)
      - at most 30
-     - us
-     - not measured
+     - 14.31 us
+     - met on the schematic
    * - ff_hot_low
      - bring-up code from reset to its lock report (model)
      - at most 30
@@ -66,8 +66,8 @@ blocks
    * - ff_hot_low
      - supply current of the top level with bias_en, vco_en and pump_en low (transistors)
      - at most 10
-     - uA
-     - not measured
+     - 23.727 uA
+     - missed on the schematic
    * - ff_passives_high
      - random jitter 10 kHz to 50 MHz, an estimate (model)
      - at most 1.5
@@ -106,33 +106,33 @@ blocks
    * - ff_passives_high
      - supply current of the top level with bias_en, vco_en and pump_en low (transistors)
      - at most 10
-     - uA
-     - not measured
+     - 0.0080564 uA
+     - met on the schematic
    * - ss_cold
      - random jitter 10 kHz to 50 MHz, an estimate (model)
      - at most 1.5
-     - ps
-     - not measured
+     - 0.72116 ps
+     - met on the schematic
    * - ss_cold
      - random jitter, stretch, an estimate (model)
      - at most 1.2
-     - ps
-     - not measured (stretch)
+     - 0.72116 ps
+     - met on the schematic (stretch)
    * - ss_cold
      - closed-loop -3 dB bandwidth (model)
      - at least 1.2, at most 3
-     - MHz
-     - not measured
+     - 1.7562 MHz
+     - met on the schematic
    * - ss_cold
      - closed-loop peaking (model)
      - at most 2
-     - dB
-     - not measured
+     - 1.1265 dB
+     - met on the schematic
    * - ss_cold
      - reset to \|phase error\| < 50 ps held 1 us, band search included (model)
      - at most 30
-     - us
-     - not measured
+     - 14.96 us
+     - met on the schematic
    * - ss_cold
      - bring-up code from reset to its lock report (model)
      - at most 30
@@ -146,17 +146,17 @@ blocks
    * - ss_cold
      - supply current of the top level with bias_en, vco_en and pump_en low (transistors)
      - at most 10
-     - uA
-     - not measured
+     - 0.0016355 uA
+     - met on the schematic
    * - ss_passives_low
      - random jitter 10 kHz to 50 MHz, an estimate (model)
      - at most 1.5
-     - 0.67859 ps
+     - 0.67785 ps
      - met on the schematic
    * - ss_passives_low
      - random jitter, stretch, an estimate (model)
      - at most 1.2
-     - 0.67859 ps
+     - 0.67785 ps
      - met on the schematic (stretch)
    * - ss_passives_low
      - closed-loop -3 dB bandwidth (model)
@@ -186,7 +186,7 @@ blocks
    * - ss_passives_low
      - supply current of the top level with bias_en, vco_en and pump_en low (transistors)
      - at most 10
-     - 0.86155 uA
+     - 0.86152 uA
      - met on the schematic
 
 pump
@@ -203,62 +203,62 @@ pump
    * - ff_hot_low
      - reference spur from pump ripple and the VCO gain (transistors, mismatch)
      - at most -42
-     - -72.81 dBc
+     - -74.55 dBc
      - met on the schematic
    * - ff_hot_low
      - reference spur, stretch (transistors, mismatch)
      - at most -45
-     - -72.81 dBc
+     - -74.55 dBc
      - met on the schematic (stretch)
    * - ff_hot_low
      - static phase error magnitude, untrimmed (transistors, mismatch)
      - at most 40
-     - 10.32 ps
+     - 7.47 ps
      - met on the schematic
    * - ff_passives_high
      - reference spur from pump ripple and the VCO gain (transistors, mismatch)
      - at most -42
-     - -98.61 dBc
-     - met on the schematic
+     - dBc
+     - not measured
    * - ff_passives_high
      - reference spur, stretch (transistors, mismatch)
      - at most -45
-     - -98.61 dBc
-     - met on the schematic (stretch)
+     - dBc
+     - not measured (stretch)
    * - ff_passives_high
      - static phase error magnitude, untrimmed (transistors, mismatch)
      - at most 40
-     - 16.32 ps
-     - met on the schematic
+     - ps
+     - not measured
    * - ss_cold
      - reference spur from pump ripple and the VCO gain (transistors, mismatch)
      - at most -42
-     - -81.74 dBc
+     - -73.96 dBc
      - met on the schematic
    * - ss_cold
      - reference spur, stretch (transistors, mismatch)
      - at most -45
-     - -81.74 dBc
+     - -73.96 dBc
      - met on the schematic (stretch)
    * - ss_cold
      - static phase error magnitude, untrimmed (transistors, mismatch)
      - at most 40
-     - 26.64 ps
+     - 26.23 ps
      - met on the schematic
    * - ss_passives_low
      - reference spur from pump ripple and the VCO gain (transistors, mismatch)
      - at most -42
-     - -63.1 dBc
+     - -64.71 dBc
      - met on the schematic
    * - ss_passives_low
      - reference spur, stretch (transistors, mismatch)
      - at most -45
-     - -63.1 dBc
+     - -64.71 dBc
      - met on the schematic (stretch)
    * - ss_passives_low
      - static phase error magnitude, untrimmed (transistors, mismatch)
      - at most 40
-     - 27.6 ps
+     - 29.89 ps
      - met on the schematic
 
 vco
@@ -372,13 +372,13 @@ vco_swing
    * - ff_hot_low
      - small-signal loop gain of the pair over the tank loss before oscillation starts, least of bands 0, 15 and 31 (transistors)
      - at least 1.5
-     - 2.76
+     - 2.761
      - met on the schematic
    * - ff_hot_low
      - change of the swing set point with 5 fF more on each detector node (transistors)
      - at most 3
-     - %
-     - not measured
+     - 1.82 %
+     - met on the schematic
    * - ff_passives_high
      - differential swing from its set point, settled before and after a 15 % tail-bias step (transistors)
      - at most 12
@@ -392,8 +392,8 @@ vco_swing
    * - ff_passives_high
      - change of the swing set point with 5 fF more on each detector node (transistors)
      - at most 3
-     - %
-     - not measured
+     - 1.43 %
+     - met on the schematic
    * - ss_cold
      - differential swing from its set point, settled before and after a 15 % tail-bias step (transistors)
      - at most 12
@@ -407,8 +407,8 @@ vco_swing
    * - ss_cold
      - change of the swing set point with 5 fF more on each detector node (transistors)
      - at most 3
-     - %
-     - not measured
+     - 1.43 %
+     - met on the schematic
    * - ss_passives_low
      - differential swing from its set point, settled before and after a 15 % tail-bias step (transistors)
      - at most 12
@@ -422,8 +422,8 @@ vco_swing
    * - ss_passives_low
      - change of the swing set point with 5 fF more on each detector node (transistors)
      - at most 3
-     - %
-     - not measured
+     - 1.91 %
+     - met on the schematic
 
 Band across temperature
 -----------------------

@@ -232,3 +232,13 @@ def test_disabled_deck_holds_the_top_level_as_after_reset(tmp_path):
     assert ".nodeset v(xpll.tank_p)=1.8 v(xpll.tank_n)=1.8 v(xpll.vctrl)=0 v(xpll.xvco.gate_hi_p)=0" in text
     assert "v(xpll.xvco.var_hi)=0 v(xpll.xvco.var_fb)=0 v(xpll.xvco.var_lo)=0 v(xpll.xvco.vb_gate)=0\n" in text
     assert "\nop\nprint i(vdd) > supply.txt\n" in text and ".tran" not in text
+
+
+def test_disabled_deck_takes_each_solver_setting(tmp_path):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text(".temp 27\n")
+    netlist.write_text("* cells\n")
+    corner = blocks.Corner("ff", "ff", 1.89, -40.0, header, netlist, tmp_path)
+    assert ".option gminsteps=0\n" in blocks.disabled_deck(corner)
+    assert ".option rshunt=1e12\n" in blocks.disabled_deck(corner, "rshunt=1e12")
+    assert ".option" not in blocks.disabled_deck(corner, "")

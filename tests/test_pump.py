@@ -259,6 +259,30 @@ def test_pump_deck_step_and_stop(tmp_path):
 
 def test_solver_of_each_deck(tmp_path):
     corner = corner_for(tmp_path, "tt", 1.8)
-    assert ".option method=trap\n" in pump.gain_deck(corner)
+    assert ".option method=trap rshunt=1e12 gminsteps=100\n" in pump.gain_deck(corner)
     options = [line for line in pump.pump_deck(corner, 0.9).splitlines() if line.startswith(".option")]
     assert options == [".option method=trap"]
+
+
+def test_second_gain_solver_is_plain_with_the_gate_levels_guessed(tmp_path):
+    corner = corner_for(tmp_path, "ff", 1.89)
+    text = pump.gain_deck(corner, pump.GAIN_SOLVERS[1])
+    assert ".option method=trap\n" in text
+    assert "v(xvco.var_hi)=1.569" in text and "v(xvco.var_lo)=0.7182" in text
+    assert "var_hi)=1.569" not in pump.gain_deck(corner)
+
+
+def test_gain_run_tries_the_solvers_in_order(tmp_path, monkeypatch):
+    corner = corner_for(tmp_path, "ff", 1.89)
+    seen = {}
+
+    def fake_settings(name, deck, settings, folder, outputs=()):
+        seen.update(name=name, settings=settings, texts=[deck(setting) for setting in settings], outputs=outputs)
+        return folder / name, 0
+
+    monkeypatch.setattr(pump, "run_settings", fake_settings)
+    pump.gain_run(corner)
+    assert seen["name"] == "gain" and seen["settings"] == pump.GAIN_SOLVERS and seen["outputs"] == ("tank.txt",)
+    assert ".option method=trap rshunt=1e12 gminsteps=100\n" in seen["texts"][0]
+    assert ".option method=trap\n" in seen["texts"][1]
+

@@ -89,3 +89,60 @@ def test_a_session_whose_deck_fails_raises(tmp_path):
         with simulate.Session("broken", deck, tmp_path) as session:
             session.run_to(1e-6, "run.raw", ["v(out)"])
     assert session.process.returncode is not None
+
+
+def test_overflow_is_read_from_the_log(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Note: Starting source stepping\nError: -925.5 out of range for cosh\n")
+    assert simulate.overflowed(log)
+    log.write_text("Error: unable to open cells.spice\n")
+    assert not simulate.overflowed(log)
+    assert not simulate.overflowed(tmp_path / "missing.log")
+
+
+def failing_run(logs):
+    """A run_deck stand-in that fails each named attempt with its log text, and passes the others."""
+    tried = []
+
+    def run(name, text, folder, outputs=()):
+        tried.append((name, text))
+        place = folder / name
+        place.mkdir(parents=True, exist_ok=True)
+        if name in logs:
+            (place / "run.log").write_text(logs[name])
+            raise simulate.SimulationError(f"{name}: Error")
+        return place
+    return run, tried
+
+
+def test_next_setting_only_after_an_overflow(tmp_path, monkeypatch):
+    run, tried = failing_run({"gain": "Error: 3840.8 out of range for cosh\n"})
+    monkeypatch.setattr(simulate, "run_deck", run)
+    folder, index = simulate.run_settings("gain", lambda setting: f"deck {setting}", ["a", "b", "c"], tmp_path)
+    assert tried == [("gain", "deck a"), ("gain_1", "deck b")]
+    assert index == 1 and folder == tmp_path / "gain_1"
+
+
+def test_first_setting_that_runs_serves(tmp_path, monkeypatch):
+    run, tried = failing_run({})
+    monkeypatch.setattr(simulate, "run_deck", run)
+    assert simulate.run_settings("op", str, ["a", "b"], tmp_path) == (tmp_path / "op", 0)
+    assert tried == [("op", "a")]
+
+
+def test_any_other_error_fails_at_once(tmp_path, monkeypatch):
+    run, tried = failing_run({"op": "Error: timestep too small\n"})
+    monkeypatch.setattr(simulate, "run_deck", run)
+    with pytest.raises(simulate.SimulationError):
+        simulate.run_settings("op", str, ["a", "b"], tmp_path)
+    assert len(tried) == 1
+
+
+def test_an_overflow_in_every_setting_fails(tmp_path, monkeypatch):
+    overflow = "Error: 1e4 out of range for cosh\n"
+    run, tried = failing_run({"op": overflow, "op_1": overflow})
+    monkeypatch.setattr(simulate, "run_deck", run)
+    with pytest.raises(simulate.SimulationError):
+        simulate.run_settings("op", str, ["a", "b"], tmp_path)
+    assert len(tried) == 2
+
