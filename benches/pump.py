@@ -32,10 +32,13 @@ GAIN_WINDOW = 5e-9
 # Solver settings of the gain deck, tried in order. The operating point of the VCO with mismatch at ff
 # can leave a varactor's inner node singular and then overflow its model. 1 Tohm from every node and gmin
 # stepped in fixed steps cured six of eight samples at ff, and the plain solver with guesses of the gate
-# levels the other two, so a run that overflows with the first is run once more with the second.
+# levels the other two, so a run that overflows with the first is run once more with the second. At ff
+# with the passives high, one sample overflowed with both, in gmin stepping; 1 Tohm with no gmin stepping
+# at all goes straight to source stepping, which found its operating point, so it is the third.
 GAIN_SOLVERS = (
     {"options": "rshunt=1e12 gminsteps=100", "levels": False},
     {"options": "", "levels": True},
+    {"options": "rshunt=1e12 gminsteps=0", "levels": False},
 )
 
 GAIN_PRESET = {

@@ -285,4 +285,6 @@ def test_gain_run_tries_the_solvers_in_order(tmp_path, monkeypatch):
     assert seen["name"] == "gain" and seen["settings"] == pump.GAIN_SOLVERS and seen["outputs"] == ("tank.txt",)
     assert ".option method=trap rshunt=1e12 gminsteps=100\n" in seen["texts"][0]
     assert ".option method=trap\n" in seen["texts"][1]
+    assert ".option method=trap rshunt=1e12 gminsteps=0\n" in seen["texts"][2]
+    assert "var_hi)=1.569" not in seen["texts"][2]
 
