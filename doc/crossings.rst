@@ -1,7 +1,7 @@
 Crossings
 =========
 
-Each block's shortest bench was run once at the crossings of the specification's ranges that the three sign-off corners leave out, the pump bench with two fixed-seed mismatch samples. The runs are schematic simulations made by `make crossings` at commit e5be879, through `signoff sim` on benches/crossings.toml. This page is generated from their tables by benches/crossings_table.py.
+Each block's shortest bench was run once at the crossings of the specification's ranges that the three sign-off corners leave out, the pump bench with two fixed-seed mismatch samples. The runs are schematic simulations made by `make crossings` at commit d4f0d6d, through `signoff sim` on benches/crossings.toml. This page is generated from their tables by benches/crossings_table.py.
 
 .. list-table::
    :header-rows: 1
@@ -203,12 +203,12 @@ pump
    * - ff_hot_low
      - reference spur from pump ripple and the VCO gain (transistors, mismatch)
      - at most -42
-     - -74.55 dBc
+     - -74.52 dBc
      - met on the schematic
    * - ff_hot_low
      - reference spur, stretch (transistors, mismatch)
      - at most -45
-     - -74.55 dBc
+     - -74.52 dBc
      - met on the schematic (stretch)
    * - ff_hot_low
      - static phase error magnitude, untrimmed (transistors, mismatch)
@@ -218,27 +218,27 @@ pump
    * - ff_passives_high
      - reference spur from pump ripple and the VCO gain (transistors, mismatch)
      - at most -42
-     - dBc
-     - not measured
+     - -96.95 dBc
+     - met on the schematic
    * - ff_passives_high
      - reference spur, stretch (transistors, mismatch)
      - at most -45
-     - dBc
-     - not measured (stretch)
+     - -96.95 dBc
+     - met on the schematic (stretch)
    * - ff_passives_high
      - static phase error magnitude, untrimmed (transistors, mismatch)
      - at most 40
-     - ps
-     - not measured
+     - 14.78 ps
+     - met on the schematic
    * - ss_cold
      - reference spur from pump ripple and the VCO gain (transistors, mismatch)
      - at most -42
-     - -73.96 dBc
+     - -73.89 dBc
      - met on the schematic
    * - ss_cold
      - reference spur, stretch (transistors, mismatch)
      - at most -45
-     - -73.96 dBc
+     - -73.89 dBc
      - met on the schematic (stretch)
    * - ss_cold
      - static phase error magnitude, untrimmed (transistors, mismatch)
@@ -248,12 +248,12 @@ pump
    * - ss_passives_low
      - reference spur from pump ripple and the VCO gain (transistors, mismatch)
      - at most -42
-     - -64.71 dBc
+     - -64.58 dBc
      - met on the schematic
    * - ss_passives_low
      - reference spur, stretch (transistors, mismatch)
      - at most -45
-     - -64.71 dBc
+     - -64.58 dBc
      - met on the schematic (stretch)
    * - ss_passives_low
      - static phase error magnitude, untrimmed (transistors, mismatch)
