@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reviewers who had only the requirements and the plan. Each finding below was shown by a worked case, and the plan was changed before design work started. A second review of the plan later added the cases S1 to S5, and a review of the first loop on transistors added R1 to R10. Figures in the last column come from one run of .ci/run on a clean clone of commit 78a877f (the CI run) unless another run is named. The last column names the bench or run that covers the finding. Where that part is not built yet, it says so, and the item stands in signoff/pending.
+The plan was reviewed before any circuit was designed, by reviewers who had only the requirements and the plan. Each finding below was shown by a worked case, and the plan was changed before design work started. A second review of the plan later added the cases S1 to S5, and a review of the first loop on transistors added R1 to R10. A review of the logic, the model and the corners added R11 to R25, and a review of the plan as changed for them added R26 to R30. The rows below cover the findings that are fixed in the circuits and benches. R11 to R17, R23, R25 and R28 to R30, on the logic, the model and the pump bench, are not fixed yet. Figures in the last column come from one run of .ci/run on a clean clone of commit 7c18c2f (the CI run) unless another run is named. The last column names the bench or run that covers the finding. Where that part is not built yet, it says so, and the item stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - With the varactor gates on the tank they sit at vdd, on the flat top of the cap_var_lvt curve. A band tunes by a few MHz, the gain spreads 20 to 1 and its sign reverses, so the pump corrects the wrong way.
      - high
      - Gates AC-coupled through MIM capacitors and biased at vvar near 1.2 V through res_high_po, so the gate-to-well voltage crosses the steep part of the curve near vmid and frequency rises with vctrl. At least 70 MHz of fine range a band.
-     - vco bench at tt, ss and ff, which prints the gain at vmid of every band. Frequency rises with vctrl in every band, and the gain at the lock point is 65.1, 74.6 and 91.9 MHz/V at tt, ss and ff, so ff lies above the 84 MHz/V edge of the window (listed in signoff/pending). The loop bench's correction sign is 1 at every corner.
+     - vco bench at tt, ss and ff, which prints the gain at vmid of every band. Frequency rises with vctrl in every band, and the gain at the lock point is 64.9, 77.5 and 87.9 MHz/V at tt, ss and ff, so ff lies above the 84 MHz/V edge of the window (listed in signoff/pending). The loop bench's correction sign is 1 at every corner.
    * - DR2
      - A DC-coupled detector and its replica would need 1.9 to 2.25 V, above vdd, so both read vdd and the amplitude loop runs to a rail.
      - high
@@ -31,12 +31,12 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - R2 = 36 kohm, C1 = 11 pF, C2 = 0.8 pF leaves 1.2 to 3 MHz and 2 dB within the plan's own spread of gain and pump current.
      - medium-high
      - Gain held to 70 MHz/V within 20 % at the lock point, pump current made as a voltage over res_high_po, and R2 = 20 kohm, C1 = 36 pF, C2 = 1.0 pF.
-     - blocks bench at tt, ss and ff with the gain at the lock point: bandwidth 2.07 to 2.20 MHz and peaking 0.95 to 1.40 dB (model). C1 was lowered to 28 pF to shorten the settling tail (R1), which the model shows keeps 1.45 to 2.59 MHz and at most 1.65 dB over the gain, Icp R2 and MIM spread.
+     - blocks bench at tt, ss and ff with the gain at the lock point: bandwidth 1.73 to 2.13 MHz and peaking 0.93 to 1.66 dB (model). C1 was lowered to 28 pF to shorten the settling tail (R1), which the model shows keeps 1.45 to 2.59 MHz and at most 1.65 dB over the gain, Icp R2 and MIM spread.
    * - DR5
      - Search, lock windows and failure checks add up to 28 to 34 us from reset, against 30 us.
      - medium
      - 64-cycle windows for the upper bits, lock declared from phase samples, failure taken from the search's own counts, dividers reset on a reference edge.
-     - blocks bench, lock_time_us from reset to 50 ps held 1 us, band search included: 16.7 to 19.4 us (model). The logic bench reports lock 21.2, 18.5 and 18.5 us after reset on the tt, ss and ff tables. The bring-up rows are not built yet.
+     - blocks bench, lock_time_us from reset to 50 ps held 1 us, band search included: 14.1 to 16.3 us (model). The logic bench reports lock 21.2, 18.5 and 18.5 us after reset on the tt, ss and ff tables. The bring-up rows are not built yet.
    * - DR6
      - A loop whose vctrl sits at a rail stays up to 12.5 MHz off with every count within two of its target, so loss of lock is never flagged.
      - medium
@@ -46,7 +46,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - Separate VCO transients, a serial sensitivity run and a slow loop would take 20 to 98 minutes on 8 cores.
      - medium
      - Preset detector, tail and filter voltages, vctrl swept inside one run a band, bands run side by side, every bench prints its CPU seconds.
-     - cpu_s printed by every bench in the CI log. The pass took about 24 minutes on 8 cores (see R5 and R7).
+     - cpu_s printed by every bench in the CI log. The pass took 37 minutes on 8 cores (see R5 and R7).
    * - S1
      - A manual band that ends 3 MHz short of 3.2 GHz slips a cycle every 10.7 us. Sampled on the falling reference edge, up and dn are both low for about 530 cycles of each slip and the count is within one, so lock is declared on an unlocked clock. The same 5 ns window declares lock before the loop has settled to 50 ps.
      - high
@@ -61,42 +61,42 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - With the band code frozen after lock at -40 C, warming to 125 C moves the lock point by the drift of device capacitance, MIM and vvar, and only about 22 MHz of tuning is left for it.
      - medium
      - The drift is measured by finding the band at each temperature end and the tuning voltage that the other end then needs. At tt the case does not hold: band 13, found at either end, needs vctrl 0.83 V at -40 C and 0.99 V at 125 C, which is about 10 MHz of drift against the 90 MHz that the band tunes.
-     - vco bench at tt with temp at -40 and 125 C (signoff sim, outside CI), and `make crossings` at ss and ff (doc/crossings.rst). At ss, band 7 found at -40 C needs vctrl 1.178 V at 125 C, and band 6 found at 125 C needs 0.700 V at -40 C. At ff, band 21 is found at both ends and needs 0.834 and 0.916 V. Every case stays inside the 0.4 to 1.4 V tuning range and lock_detect's window.
+     - vco bench at tt with temp at -40 and 125 C (signoff sim, outside CI), and `make crossings` at ss and ff (doc/crossings.rst). At ss, band 9 found at -40 C needs vctrl 1.316 V at 125 C, and band 8 found at 125 C needs 0.475 V at -40 C. At ff, band 25 found at -40 C needs 1.261 V at 125 C, and band 23 found at 125 C needs 0.628 V at -40 C (runs of commit d4f0d6d). Every case stays inside the 0.4 to 1.4 V tuning range and lock_detect's window.
    * - S4
      - Noise on the varactor bias modulates the VCO at the full tuning gain. A 20 uA mirror into 60 kohm gives about 400 nV/rtHz, which alone is 1.5 ps rms, and the model would not see it.
      - high
      - The bias block filters vvar (1.2 Mohm and 11 pF, 109 nV/rtHz at 10 kHz and 1.7 nV/rtHz at 1 MHz at tt). The model must take the noise of vvar, of the varactor gate dividers and of the tail references through their VCO sensitivities.
-     - blocks bench: the model takes the varactor bias (vvar, the gate-bias amplifier and the gate resistors, from .noise of bias and vco_core together) and the tail references through their measured sensitivities. Jitter 0.74 ps at ss, the varactor bias giving 4.7 % of it (model estimate).
+     - blocks bench: the model takes the varactor bias (vvar, the gate-bias amplifier and the gate resistors, from .noise of bias and vco_core together) and the tail references through their measured sensitivities. Jitter 0.78 ps at ss, the varactor bias giving 4.6 % of it (model estimate).
    * - S5
      - Measured at vmid only, the static phase error hides the up and down current difference at 0.4 and 1.4 V, where the PMOS source has little headroom.
      - medium
      - The replica amplifier trims the up and down currents equal at whatever vctrl is. The pump bench must report the worst of vctrl 0.4, 0.9 and 1.4 V.
-     - pump bench, worst of vctrl 0.4, 0.9 and 1.4 V over eight mismatch samples a corner: 15.2 at tt, 23.4 at ss and 23.9 at ff ps, with the pfd's reset flops built from devices four times as wide as the kit's dfrtp_1.
+     - pump bench, worst of vctrl 0.4, 0.9 and 1.4 V over eight mismatch samples a corner: 24.4 at tt, 36.7 at ss and 30.9 at ff ps, with the pfd's reset flops built from devices four times as wide as the kit's dfrtp_1.
    * - R1
      - The loop figure was read at 1.6 us while the error still moved about 0.5 ps every ten cycles, with a slow tail near 0.6 us from the filter zero at 221 kHz.
      - high
      - Each settling run lasts three slow-tail time constants of the model at that corner plus two 20-cycle windows and a margin, and prints settle_drift_ps. C1 was lowered from 36 to 28 pF, which moves the zero to 280 kHz and shortens the tail to at most 0.52 us while bandwidth and peaking stay inside their rows.
-     - loop at tt, ss and ff (fb leading): settle_drift_ps from 0.17 to 0.36 ps, and the model against the run within 7.0 to 8.9 % (model_agreement). loop_tt (reference leading): drift 0.92 ps, model agreement 8.6 %.
+     - loop at tt, ss and ff (fb leading): settle_drift_ps from 0.46 to 0.56 ps, and the model against the run within 4.5 to 8.0 % (model_agreement). loop_tt (reference leading): drift 0.48 ps, model agreement 6.4 %.
    * - R2
      - With vco_core attached the varactor gate bias loaded vvar to about 8 kohm, so the 12 kHz filter pole moved to 1.8 MHz and vdd reached the gates almost whole.
      - medium-high
      - vvar now drives only the input of a small gate-bias amplifier inside vco_core, whose follower and divider set the two gate levels. Each gate sees one 6 kohm resistor.
-     - blocks bench: the supply transfer at 100 kHz and 1 MHz is 12.4 and 12.6 MHz/V at tt, where the first cut gave about 31 and 27, and 20.4 and 21.1 at ss, so the 10 MHz/V budget is still missed (supply_pushing in signoff/pending). The varactor-bias noise enters the jitter estimate (S4).
+     - blocks bench: the supply transfer at 100 kHz and 1 MHz is 6.5 and 5.3 MHz/V at tt, where the first cut gave about 31 and 27, and 5.5 and 8.2 at ss, inside the 10 MHz/V budget since the open bank switches were moved from vdd to vdet (R18). Above 1 MHz it is still missed (R9, supply_pushing in signoff/pending). The varactor-bias noise enters the jitter estimate (S4).
    * - R3
      - vco_swing ran band 15 only, where the bottom band is the one whose auxiliary tail runs short.
      - medium
      - vco_swing runs bands 0, 15 and 31 and reports the worst.
-     - vco_swing at tt, ss and ff and -40, 27 and 125 C: worst 5.91 %.
+     - vco_swing at tt, ss and ff and -40, 27 and 125 C: worst 3.80 %, in band 31 at ss and 125 C.
    * - R4
      - The settled offset of the tt loop on nominal models was already 15 to 20 ps before mismatch.
      - medium
      - The pump bench separates the offset into current mismatch times the reset pulse, PFD path skew, leakage and a remainder, at three tuning voltages.
-     - pump bench: with the pfd's minimum-size kit flops the worst of eight samples was 71.7 ps at ss, from the skew of those cells and of the pump's steering lines, while current mismatch gave at most 4 ps and leakage under 0.01 ps. With reset flops four times as wide it is 15.2 at tt, 23.4 at ss and 23.9 at ff ps (see the failure note on the static offset under mismatch).
+     - pump bench: with the pfd's minimum-size kit flops the worst of eight samples was 71.7 ps at ss, from the skew of those cells and of the pump's steering lines, while current mismatch gave at most 4 ps and leakage under 0.01 ps. With reset flops four times as wide it is 24.4 at tt, 36.7 at ss and 30.9 at ff ps (see the failure note on the static offset under mismatch).
    * - R5
      - Three benches already took 105 CPU minutes and the rest would take the pass past 45 minutes.
      - medium
      - Every bench prints cpu_s, the vco bench runs four vctrl levels with shorter dwells, and the settling runs use the specification's two runs.
-     - The CI log. The pass took about 24 minutes on 8 cores, inside its 45-minute aim. The vco bench took 821 to 990 CPU-s a corner, vco_swing 164 to 211 CPU-s a run, the pump bench 36 to 48 CPU-s a sample and the loop benches 543 to 616 CPU-s a settling run. Six of the nine vco_swing runs were up to 6 % over their 200 CPU-s budget (signoff/pending).
+     - The CI log. The pass took 37 minutes on 8 cores, inside its 45-minute aim. The vco bench took 1,047 to 1,231 CPU-s a corner, vco_swing 215 to 297 CPU-s a run, the pump bench 41 to 61 CPU-s a sample and the loop benches 1,006 to 1,138 CPU-s a settling run. The vco bench, every vco_swing run and 11 of the 24 pump samples were over their budgets (signoff/pending).
    * - R6
      - A settling rule judged from the start holds at the undershoot, where two window means are equal, and a drift rule of 2 ps a window leaves up to 12 ps to come.
      - high
@@ -116,9 +116,49 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - The coupling capacitors carry vdd to the varactor gates above the gate-bias corner while the wells sit on vctrl, which the filter holds to ground: 40 to 58 MHz/V of pushing.
      - medium
      - Not fixed. Returning the gate bias to vdd alone makes it worse, about 55 MHz/V at every frequency. A first trial returned C1 and C2 to vdd through a new loop_filter port and made the gate levels as vdd less a reference current through res_high_po, which took the gates out of the transfer. A second trial also held the open bank switches at vdet instead of vdd, which took out most of the share that bypasses the gates: 0.3 to 2.7 MHz/V at tt and 0.9 to 3.4 MHz/V at ss (blocks bench, commit c902d3b). The fixed drop moved the gate levels against vmid over the corners, so the gain at the lock point rose to 125 MHz/V and the bandwidth to 3.5 MHz at ff, and neither trial was taken into the circuits. A third trial kept the ratio of vvar and reached the gates through a 2 kHz low-pass returned to vdd, which met the budget at every corner (0.7 to 2.1 MHz/V, blocks bench, commit eea0aec), but the 4 Mohm level nodes made ngspice's operating point fail in pump and vco_swing decks, so it was not taken either (see the failure notes on supply pushing and on the gate-level operating point).
-     - blocks bench: 30.4 and 31.6 MHz/V at 10 and 100 MHz at tt, over the 10 MHz/V budget (listed in signoff/pending as supply_pushing).
+     - blocks bench: 34.9 and 37.2 MHz/V at 10 and 100 MHz at tt, over the 10 MHz/V budget (listed in signoff/pending as supply_pushing).
    * - R10
      - With vctrl at a rail less than 0.3 MHz off, the error ramps slowly enough that 512 clean cycles pass between wraps, and lock is declared on an unlocked clock.
      - medium-low
      - lock_detect sets slip while vctrl lies below 0.35 V or above 1.45 V.
      - logic bench with the model's vctrl clipped 0.1, 0.2 and 0.3 MHz short and fast and the slip threshold at its slow-corner value: lock is never declared. lock_detect's window sits at 0.35 and 1.45 V at tt, and its upper threshold falls to 1.38 V at ss.
+   * - R18
+     - An open bank switch's node sat at vdd with about 0.65 of the tank swing on top while its gate was at 0 V, so its drain peaked at 1.96 to 2.14 V over the corners against the 1.98 V rating of the oxide.
+     - high
+     - Open bits are held near vdet instead of vdd, by pull-ups that conduct with vdet alone across them (R26). The fixed capacitance was trimmed to 23.35 um a side, so that 3.2 GHz lies between codes 15 and 16 at tt.
+     - vco bench, stress_v over the bank switches, the pair and the tails in every band and through the enable transient in band 0: 1.809, 1.724 and 1.896 V at tt, ss and ff against 1.98 V (the stress row). The lock band is 15, 8 and 25.
+   * - R19
+     - The detector saw the tank through a 5 um MIM whose bottom plate faced the det node, with no wiring estimated there. 5 fF of wiring on det would have moved the swing set point by 8.5 %.
+     - medium-high
+     - 12 um coupling capacitors with their bottom plates on the tank, a 5 fF wiring estimate on each det node, and the set-point divider retrimmed to 0.393 of vdet. The replica diode was widened to 1.5 um, so that the set point holds over temperature (see the failure note on the set point over temperature).
+     - vco_swing, det_sensitivity_pct at 27 C: 1.61, 1.44 and 1.82 % at tt, ss and ff against 3 % (the detector_wiring row).
+   * - R20
+     - Two MIM capacitors were over the kit's 30 um side, every res_high_po was at a width that the kit does not draw, and vco_core's .nodeset would not survive extraction.
+     - high
+     - Capacitors split into parallel units of at most 30 um a side. Every res_high_po at one of the kit's widths (0.35, 0.69, 1.41, 2.85 and 5.73 um) with its length rescaled, each ratio string at one width and the pump's reference resistor at the width of R2. The nodeset is given by the benches on vco_core's nets.
+     - tests/test_circuits_drawable.py reads every file in circuits/ and passes them, and it rejects both planted cases in tests/cases (a MIM side over 30 um and a res_high_po width outside the five).
+   * - R21
+     - With every enable low the supply drew 132 uA at tt, through the vmid and vvar dividers, the hold reset into vdet, lock_detect and the cml_to_cmos gate divider.
+     - medium
+     - Switches on the enable at the top of the vmid and vvar dividers, every reference current pulled off, the hold reset returned to vss, lock_detect off with pump_en (slip held high) and cml_to_cmos off with vco_en.
+     - blocks bench, disabled_current_ua: 0.044, 0.861 and 0.011 uA at tt, ss and ff against 10 uA (the disabled_current row). At the crossing of ff with 1.71 V and 125 C the leakage reaches 23.7 uA (doc/crossings.rst, listed in signoff/pending).
+   * - R22
+     - The coil's series resistance did not rise with temperature, so its Q stayed at 11 where the top metal gives about 8.2 at 125 C and 14.4 at -40 C.
+     - medium-high
+     - The coil takes met5's temperature coefficients from the kit's resistor models (tc1 3.5e-3, tc2 -7.5e-7) with Q = 11 at 3.2 GHz and 27 C. The amplitude loop was widened both ways (R27).
+     - vco_swing in bands 0, 15 and 31 at tt, ss and ff and at -40, 27 and 125 C: worst swing error 1.09, 3.80 and 3.36 % against 12 %.
+   * - R24
+     - At a 50 ps step the stand-in settling deck froze wherever its error entered a band about one step wide, so the settled figure depended on the step and on the side from which the loop came into lock.
+     - medium-high
+     - The deck runs at a 10 ps maximum step with a 70 ps divider edge. A run that its own rule does not find settled is carried on 20 reference cycles at a time within the bench's CPU budget, and otherwise the bench exits non-zero with no figure.
+     - `make settling` (doc/settling.rst, commit d4f0d6d): at tt the 10 and 5 ps runs agree within 0.08 ps, and at ff the starts 0.15 V below and above the lock value agree within 1.11 ps. tests/test_loop.py gives the bench a run that never settles and requires a non-zero exit without a figure.
+   * - R26
+     - Pull-ups moved to vdet as 0.42/2 um pfets had 1.0 V of gate drive and 0.7 to 0.9 V of back bias, so an opened bit drifted for up to 200 us and the bank moved while the search counted it.
+     - high
+     - lvt pfets of 0.42/0.35 um, one for each bank unit, with their wells on their sources. They take their charge from a 10 pF reservoir behind 2 kohm from vdet, so that an opening bit does not disturb the detector bias (see the failure note on the bank pull-up strength).
+     - bank_open bench, each bit opened from closed with the tank running: the worst bit is 0.126 and 0.008 fine counts at tt and ff, and 0.136 and 0.129 at ss and -40 and 125 C, against 0.2 counts (the bank_open and bank_open_ss rows).
+   * - R27
+     - With the coil's loss falling at -40 C the main tail alone overshot the set point in band 0 at ff, and with it rising at 125 C the auxiliary tail's 6 mA cap left band 31 at ss short.
+     - high
+     - The main tail cut to 60 times the reference (1.2 mA at tt), the auxiliary tail's reach raised to about 10 mA (a 250 uA limit, a diode of four units, a tail of 160 units and a 20 um drive for 1.71 V), and the pair widened to 54 um for start-up at ss and 125 C.
+     - vco_swing, the nine runs: the least authority left is 0.93 mA downward (band 0 at ff and -40 C) and 3.58 mA upward (band 31 at ss and 125 C), and the start-up margin is at least 1.84 (band 31 at ss and 125 C) against 1.5 (the startup_margin row).
