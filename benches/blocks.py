@@ -90,8 +90,9 @@ def references_deck(corner):
 
 
 # Solver settings of the power-down deck, tried in order where the operating point overflows the varactor
-# model: source stepping from a dead supply, which follows the power-down state, overflowed at ff, and
-# gmin stepping at ff with 1.71 V and 125 C, while 1 Tohm from every node served at ff.
+# model. Source stepping from a dead supply follows the power-down state and comes first, because gmin
+# stepping overflowed at ff with 1.71 V and 125 C. Source stepping overflowed at ff itself, where 1 Tohm
+# from every node served.
 DISABLED_SOLVERS = ("gminsteps=0", "rshunt=1e12", "")
 
 

@@ -27,20 +27,20 @@ GAIN_VCTRL = (0.8, 1.0)
 GAIN_DWELL = (15e-9, 15e-9)
 GAIN_WINDOW = 5e-9
 
-# Amplitude-loop state of the lock band as this deck settles at each corner. The detector hold
-# node must be preset too, since from its zero-swing level the swing overshoots for some 40 ns.
 # Solver settings of the gain deck, tried in order. The operating point of the VCO with mismatch at ff
 # can leave a varactor's inner node singular and then overflow its model. 1 Tohm from every node and gmin
 # stepped in fixed steps cured six of eight samples at ff, and the plain solver with guesses of the gate
 # levels the other two, so a run that overflows with the first is run once more with the second. At ff
-# with the passives high, one sample overflowed with both, in gmin stepping; 1 Tohm with no gmin stepping
-# at all goes straight to source stepping, which found its operating point, so it is the third.
+# with the passives high one sample overflowed with both, and 1 Tohm with gmin stepping off, which goes
+# straight to source stepping, found its operating point, so it is the third.
 GAIN_SOLVERS = (
     {"options": "rshunt=1e12 gminsteps=100", "levels": False},
     {"options": "", "levels": True},
     {"options": "rshunt=1e12 gminsteps=0", "levels": False},
 )
 
+# Amplitude-loop state of the lock band as this deck settles at each corner. The detector hold
+# node must be preset too, since from its zero-swing level the swing overshoots for some 40 ns.
 GAIN_PRESET = {
     "tt": {"amp_out": 1.17, "tail": 0.97, "hold": 1.30},
     "ss": {"amp_out": 1.01, "tail": 0.78, "hold": 1.30},

@@ -287,4 +287,3 @@ def test_gain_run_tries_the_solvers_in_order(tmp_path, monkeypatch):
     assert ".option method=trap\n" in seen["texts"][1]
     assert ".option method=trap rshunt=1e12 gminsteps=0\n" in seen["texts"][2]
     assert "var_hi)=1.569" not in seen["texts"][2]
-
