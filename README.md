@@ -92,13 +92,13 @@ The blocks bench also gives the figures below (CI run, schematic and model).
 | PFD reset pulse, lock_detect threshold (ps) | 428, 497 | 574, 601 | 330, 394 |
 | Amplitude loop authority left downward and upward, least over bands and temperature (mA, vco_swing) | 1.04, 6.13 | 1.11, 3.58 | 0.93, 8.98 |
 
-The supply pushing is within its budget up to 1 MHz but over it at 10 and 100 MHz. Up to 1 MHz it was 6.0 to 21.1 MHz/V over the corners in the CI run of commit 78a877f, before the open bank switches were moved from vdd to vdet, and it is 2.8 to 8.2 MHz/V now. The varactor gates still follow the tank's common mode (vdd) above the gate-bias corner, while vctrl sits on a ground-referred filter. Three trials on the gate bias are recorded in doc/failures. The third, with the levels behind a 2 kHz low-pass returned to vdd, met the budget at every corner (0.7 to 2.1 MHz/V, blocks bench, schematic, commit eea0aec) but left ngspice's operating point fragile, so none is in the circuits (see signoff/pending).
+The supply pushing is within its budget up to 1 MHz but over it at 10 and 100 MHz. Up to 1 MHz it was 6.0 to 21.1 MHz/V over the corners in the CI run of commit 78a877f (blocks bench, schematic), before the open bank switches were moved from vdd to vdet, and it is 2.8 to 8.2 MHz/V now. The varactor gates still follow the tank's common mode (vdd) above the gate-bias corner, while vctrl sits on a ground-referred filter. Three trials on the gate bias are recorded in doc/failures. The third, with the levels behind a 2 kHz low-pass returned to vdd, met the budget at every corner (0.7 to 2.1 MHz/V, blocks bench, schematic, commit eea0aec) but left ngspice's operating point fragile, so none is in the circuits (see signoff/pending).
 
 The band search starts 2.6 us after bias_en and counts its first window from 2.76 us, after 16 settling cycles. In the CI run (schematic) the varactor gate levels are within 5 mV 1.04, 0.83 and 1.26 us before the search starts at tt, ss and ff.
 
 Each bench prints its CPU seconds (cpu_s). In the CI run they were 1,047 to 1,231 s for the vco bench at each corner, 215 to 297 s for each vco_swing run, 41 to 61 s for each pump sample, 347 to 435 s for each bank_open run, 167 to 192 s for the blocks bench, 1,006 to 1,138 s for the loop bench, 1,094 s for loop_tt and 118 s for the logic bench, 13,319 CPU-s over the benches. The CI run took 37 minutes on 8 cores, inside the 45-minute aim, with the load average reaching 14 while the benches ran side by side. The vco bench at every corner, every vco_swing run and 11 of the 24 pump samples were over their CPU budgets of 1,000, 200 and 50 s (signoff/pending).
 
-`make crossings` runs each block's shortest bench at the four crossings of the specification's ranges that the three corners leave out, and the band drift across temperature at ss and ff (doc/crossings.rst). Every row that is built is met there except two at ff with 1.71 V, 125 C and res and cap low: the closed-loop bandwidth, 3.26 MHz, and the supply current with every enable low, 23.7 uA of leakage. Both stand in signoff/pending. A band found at one temperature end needs 0.475 to 1.316 V at the other, inside the tuning range.
+`make crossings` runs each block's shortest bench at the four crossings of the specification's ranges that the three corners leave out, and the band drift across temperature at ss and ff (doc/crossings.rst). Every row that is built is met there except two at ff with 1.71 V, 125 C and res and cap low: the closed-loop bandwidth, 3.26 MHz (model), and the supply current with every enable low, 23.7 uA of leakage (schematic). Both stand in signoff/pending. A band found at one temperature end needs 0.475 to 1.316 V at the other, inside the tuning range (vco bench, schematic). These runs were made at commit d4f0d6d.
 
 ![VCO tuning curves at tt](doc/plots/tuning_tt.png)
 
@@ -147,7 +147,7 @@ The register map is written once in rtl/slake_registers.toml. rtl/generate_regis
 | loop | benches/loop.py | the loop at every corner from a phase step with fb leading | start_error_ps, phase_error_ps, settle_drift_ps, windows_added, divide_ratio, correction_sign, step_error_pct, the run of each figure, cpu_s |
 | logic | benches/logic.py | slake_ctrl in Icarus under cocotb, with the model's loop closed around it | failures, unknown_outputs, cpu_s |
 
-The loop benches find their band and vctrl from short open-loop runs of the whole loop, and the first divided edge from a run of the settling deck itself. A settling run lasts three slow-tail time constants of the model at that corner, plus two windows of 20 reference cycles and a margin, or longer where the model needs longer to settle from the start error. It counts as settled when the mean phase error of its last 20 reference cycles and that of the 20 before differ by at most 1 ps (settle_drift_ps), judged only once both windows lie three slow-tail time constants past its first edge. A run that is not settled then is carried on from where it stopped, 20 reference cycles at a time (windows_added), for as long as the bench's CPU time, projected over the next window, stays within its budget of 1,400 CPU-s. Otherwise the bench exits with an error that says so and prints no figure. ngspice holds the settling deck open in pipe mode for this, and a run paused at 1 us and resumed followed an uninterrupted one within 0.12 ps of phase error (stand-in deck at tt). A whole transistor run of 2.14 us took 7,019 CPU-s at tt, over the 30 minutes allowed for one run, so the settling runs use an oscillator and divider fitted to the open-loop runs at that corner with every other block on transistors. Ten reference cycles on transistors alone give the divide ratio, the sign of the correction and the supply power. The stand-in runs at a maximum time step of 10 ps, because at 50 ps its settled error froze wherever it entered a band about one step wide (doc/failures). In the runs of `make settling` at commit d4f0d6d (doc/settling.rst), the tt run at 10 ps and at 5 ps agree within 0.08 ps, and the ff runs started 0.15 V below and above the lock value agree within 1.11 ps. Its divider edge rises in 70 ps from 10 to 90 %, seven steps, and a kit buffer sharpens it for the PFD. Each bench prints which run gave each figure (run_settling, run_count, run_sign, run_power). Phase error is the time from each rising reference edge to the nearest rising fb edge at the PFD inputs, positive when fb lags.
+The loop benches find their band and vctrl from short open-loop runs of the whole loop, and the first divided edge from a run of the settling deck itself. A settling run lasts three slow-tail time constants of the model at that corner, plus two windows of 20 reference cycles and a margin, or longer where the model needs longer to settle from the start error. It counts as settled when the mean phase error of its last 20 reference cycles and that of the 20 before differ by at most 1 ps (settle_drift_ps), judged only once both windows lie three slow-tail time constants past its first edge. A run that is not settled then is carried on from where it stopped, 20 reference cycles at a time (windows_added), for as long as the bench's CPU time, projected over the next window, stays within its budget of 1,400 CPU-s. Otherwise the bench exits with an error that says so and prints no figure. ngspice holds the settling deck open in pipe mode for this, and a run paused at 1 us and resumed followed an uninterrupted one within 0.12 ps of phase error (stand-in deck at tt). A whole transistor run of 2.14 us took 7,019 CPU-s at tt, over the 30 minutes allowed for one run, so the settling runs use an oscillator and divider fitted to the open-loop runs at that corner with every other block on transistors. Ten reference cycles on transistors alone give the divide ratio, the sign of the correction and the supply power. The stand-in runs at a maximum time step of 10 ps, because at 50 ps its settled error froze wherever it entered a band about one step wide (doc/failures). In the runs of `make settling` at commit d4f0d6d (doc/settling.rst, stand-in), the tt run at 10 ps and at 5 ps agree within 0.08 ps, and the ff runs started 0.15 V below and above the lock value agree within 1.11 ps. Its divider edge rises in 70 ps from 10 to 90 %, seven steps, and a kit buffer sharpens it for the PFD. Each bench prints which run gave each figure (run_settling, run_count, run_sign, run_power). Phase error is the time from each rising reference edge to the nearest rising fb edge at the PFD inputs, positive when fb lags.
 
 The logic bench runs slake_ctrl against the model's loop on the tuning tables of tt, ss and ff (tests/cases/), which benches/tuning_cases.py writes from vco bench runs of commit a1919c3. The vco bench ran out of its time under signoff at that commit, so the decks of the bands it had not finished (bands 21 to 31 at tt, every band at ss and ff) were run with the same deck code and signoff's header of that corner, outside signoff. Its cases are lock from reset at each corner, a target that the bank cannot reach, the target swept across a band step in 1 MHz steps and past every coarse code with both count phases, vctrl held at a rail 1, 5 and 10 MHz short (lost within 20 us), a manual band 3 MHz short and vctrl clipped 0.1 to 0.3 MHz short with the slow-corner slip threshold (never locked), the pump and hold through the search, reset in mid-search, and every register.
 
