@@ -2,11 +2,24 @@ PYTHON ?= python3
 CONFIG := signoff/slake.toml
 RUN := build/signoff/slake
 
-.PHONY: all signoff results test behavioural plots crossings crossing-runs settling settling-runs clean
+.PHONY: all layout signoff results test behavioural plots crossings crossing-runs settling settling-runs clean
 
 all: signoff results
 
-signoff:
+# the drawn core, and its extracted netlist with parallel fingers merged, which every bench of vco_core simulates
+layout: build/vco_core.gds build/vco_core_merged.spice
+
+build/vco_core.gds: layout/vco_core.py
+	$(PYTHON) layout/vco_core.py
+
+build/vco_core_merged.spice: build/vco_core.gds circuits/vco_core.spice layout/merge_fingers.py layout/extract.toml
+	signoff extract layout/extract.toml vco_core
+	cp build/extracted/vco_core.spice build/vco_core_magic.spice
+	$(PYTHON) layout/merge_fingers.py build/vco_core_magic.spice > $@.part
+	mv $@.part $@
+
+signoff: layout
+	signoff run signoff/vco_core.toml
 	signoff run $(CONFIG)
 
 results:
@@ -20,8 +33,9 @@ behavioural:
 	mkdir -p build/behavioural
 	cd build/behavioural && ngspice -b ../../benches/loop_behavioural.sp
 
-plots:
+plots: layout
 	mkdir -p doc/plots
+	$(PYTHON) layout/plot_layout.py build/vco_core.gds doc/plots/layout.png
 	$(PYTHON) benches/plot_tuning.py $(RUN)/spec/vco/tt doc/plots/tuning_tt.png
 	$(PYTHON) benches/plot_lock.py $(RUN)/spec/loop_tt/tt doc/plots/lock_tt.png
 	$(PYTHON) benches/plot_noise.py $(RUN)/spec/blocks/ss doc/plots/phase_noise_ss.png

@@ -489,6 +489,7 @@ def noise_low(run, name):
 def vco_noise(corner, run, points, gamma_points, q_max, conductance):
     """L(f) of the oscillator by source group at the offsets, from .noise at each point of the cycle."""
     groups = {}
+    roles = core_roles(corner.netlist.read_text())
     temperature = corner.temp + 273.15
     for index in range(len(points)):
         currents = bm.values_file(run / f"op{index:02d}.txt", ["i(vtank_p)", "i(vtank_n)"])
@@ -498,7 +499,7 @@ def vco_noise(corner, run, points, gamma_points, q_max, conductance):
         frequency = measure.read_raw(run / f"low{index:02d}.raw")["frequency"]
         white_column = int(np.argmin(np.abs(frequency - WHITE_HZ)))
         for name, density in low.items():
-            group, sign = vco_group(name, tail_sign)
+            group, sign = vco_group(name, tail_sign, roles)
             excess = np.clip(density ** 2 - density[white_column] ** 2, 0, None)
             flicker = np.exp(np.interp(np.log(OFFSETS), np.log(frequency), np.log(excess + 1e-60)))
             entry = groups.setdefault(group, {})
@@ -521,9 +522,52 @@ def vco_noise(corner, run, points, gamma_points, q_max, conductance):
     return phase_noise
 
 
-def vco_group(name, tail_sign):
+# transistors of the tail's references in vco_core, as (drain and source off the rails, gate)
+TAIL_REFERENCES = {(frozenset(ends), gate) for ends, gate in (
+    (["ibn_vco"], "ibn_vco"), (["aux_gate"], "aux_gate"), (["aux_gate", "drive_s"], "amp_out"), (["drive_s"], "pbias"),
+    (["pbias"], "ibn_amp"), (["pbias"], "pbias"), (["ibn_amp"], "ibn_amp"))}
+RAILS = {"vss", "vdd"}
+
+
+def core_roles(text):
+    """{instance: (group, sign)} for the transistors of vco_core, read from their nets, so that an extracted
+    core, whose devices are renumbered, groups as its schematic does. The tail's sign is None, for the caller."""
+    lines, inside = [], False
+    for line in text.splitlines():
+        fields = line.split()
+        if fields[:2] == [".subckt", "vco_core"]:
+            inside = True
+        elif inside and fields and fields[0].lower() == ".ends":
+            break
+        elif inside and fields and fields[0][0] in "xX":
+            lines.append(fields)
+    if not lines:
+        raise ValueError("the netlist holds no vco_core")
+    roles = {}
+    for fields in lines:
+        model = next((field for field in fields if field.startswith("sky130_fd_pr__")), "")
+        if "fet_01v8" not in model:
+            continue
+        drain, gate, source = fields[1:4]
+        ends = {drain, source}
+        if "tank_p" in ends and gate == "tank_n":
+            roles[fields[0].lower()] = ("pair", -1.0)
+        elif "tank_n" in ends and gate == "tank_p":
+            roles[fields[0].lower()] = ("pair", 1.0)
+        elif "tail" in ends:
+            roles[fields[0].lower()] = ("tail", None)
+        elif (frozenset(ends - RAILS), gate) in TAIL_REFERENCES:
+            roles[fields[0].lower()] = ("tail_reference", None)
+    return roles
+
+
+def vco_group(name, tail_sign, roles=None):
     """Source group of a device's noise and the sign with which its current enters the tank."""
     path = name.split(".", 2)[-1] if name.startswith("onoise.") else name.split(".", 1)[-1]
+    parts = path.split(".")
+    if roles and parts[0] == "xvco" and len(parts) > 1 and parts[1] in roles:
+        group, sign = roles[parts[1]]
+        return group, tail_sign if sign is None else sign
     if path.startswith("xvco.xpair_p"):
         return "pair", -1.0
     if path.startswith("xvco.xpair_n"):

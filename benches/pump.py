@@ -5,7 +5,7 @@ import numpy as np
 
 import measure
 import vco
-from simulate import Corner, SimulationError, cpu_seconds, run_bench, run_decks, run_settings
+from simulate import Corner, SimulationError, cpu_seconds, run_bench, run_settings
 
 REFERENCE_HZ = 100e6
 PERIOD = 1 / REFERENCE_HZ
@@ -74,7 +74,12 @@ def nodeset(corner, levels=False):
     return ".nodeset " + " ".join(f"v({node})={value:.4g}" for node, value in guesses.items())
 
 
-def pump_deck(corner, vctrl):
+# The pump decks run with the default solver first. With the drawn core, gmin stepping in one sample at ff
+# overflowed the varactor model and then went on to finish, so such a run is repeated without it.
+PUMP_SOLVERS = ("", "gminsteps=0")
+
+
+def pump_deck(corner, vctrl, options=PUMP_SOLVERS[0]):
     vdd = corner.vdd
     lines = [f"* pump {corner.name} vctrl {vctrl:g}", corner.prelude().rstrip(), ""]
 
@@ -134,7 +139,8 @@ def pump_deck(corner, vctrl):
                 "let pump_dn_a = -i(vpump)", "print pump_dn_a"]
     # The default solver stays here, since with KLU the operating point ran into the varactor model's cosh
     # overflow at tt.
-    lines += ["", ".option method=trap", f".save {saved} i(vload) v(vctrl) v(xpump.trim_n) v(xpump.trim_p)",
+    lines += ["", f".option method=trap {options}".strip(),
+              f".save {saved} i(vload) v(vctrl) v(xpump.trim_n) v(xpump.trim_p)",
               f".tran 5p {stop_time():.6g} 0 {MAX_STEP:.3g}", ".control"] + control + [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -300,10 +306,12 @@ def main():
     if corner.process not in BAND:
         raise SimulationError(f"no lock-point band for process {corner.process}")
 
-    with ThreadPoolExecutor(max_workers=1) as pool:
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         gain_job = pool.submit(gain_run, corner)
-        runs = run_decks({f"pump_{label(level)}": pump_deck(corner, level) for level in LEVELS}, corner.folder,
-                         WORKERS - 1)
+        jobs = {level: pool.submit(run_settings, f"pump_{label(level)}",
+                                   lambda options, level=level: pump_deck(corner, level, options), PUMP_SOLVERS,
+                                   corner.folder) for level in LEVELS}
+        runs = {f"pump_{label(level)}": job.result()[0] for level, job in jobs.items()}
         runs["gain"], solver = gain_job.result()
 
     found = {level: offset_at(runs[f"pump_{label(level)}"], corner.vdd) for level in LEVELS}

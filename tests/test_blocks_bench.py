@@ -242,3 +242,52 @@ def test_disabled_deck_takes_each_solver_setting(tmp_path):
     assert ".option gminsteps=0\n" in blocks.disabled_deck(corner)
     assert ".option rshunt=1e12\n" in blocks.disabled_deck(corner, "rshunt=1e12")
     assert ".option" not in blocks.disabled_deck(corner, "")
+
+
+EXTRACTED_CORE = """* other cells come first
+.subckt bias vdd vss ibn_vco
+XM0 ibn_vco ibn_vco vss vss sky130_fd_pr__nfet_01v8 w=2 l=1
+.ends
+.subckt vco_core vdd vss tank_p tank_n vctrl
+XM0 tank_n tank_p tail vss sky130_fd_pr__nfet_01v8 w=54 l=0.15 nf=18
+XM1 tail tank_n tank_p vss sky130_fd_pr__nfet_01v8 w=54 l=0.15 nf=18
+XM2 vss ibn_vco tail vss sky130_fd_pr__nfet_01v8 w=120 l=1 nf=30
+XM3 ibn_vco ibn_vco vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1
+XM4 vdd pbias drive_s vdd sky130_fd_pr__pfet_01v8_lvt w=500 l=1 nf=50
+XM5 hold pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=5
+XM6 ibn_vco enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
+XU0 tank_p bank0_p sky130_fd_pr__cap_mim_m3_1 w=4.43 l=4.43 m=1
+CW0 tank_p vss 1e-15
+.ends vco_core
+"""
+
+
+def test_core_roles_from_nets():
+    roles = blocks.core_roles(EXTRACTED_CORE)
+    assert roles == {"xm0": ("pair", 1.0), "xm1": ("pair", -1.0), "xm2": ("tail", None),
+                     "xm3": ("tail_reference", None), "xm4": ("tail_reference", None)}
+
+
+def test_extracted_devices_group_by_role():
+    roles = blocks.core_roles(EXTRACTED_CORE)
+    assert blocks.vco_group("onoise.m.xvco.xm1.msky130_fd_pr__nfet_01v8", 1.0, roles) == ("pair", -1.0)
+    assert blocks.vco_group("onoise.m.xvco.xm0.msky130_fd_pr__nfet_01v8", 1.0, roles) == ("pair", 1.0)
+    assert blocks.vco_group("onoise.m.xvco.xm2.msky130_fd_pr__nfet_01v8", -1.0, roles) == ("tail", -1.0)
+    assert blocks.vco_group("onoise.m.xvco.xm4.msky130_fd_pr__pfet_01v8_lvt", 1.0, roles) == ("tail_reference", 1.0)
+    assert blocks.vco_group("onoise.m.xvco.xm5.msky130_fd_pr__pfet_01v8_lvt", 1.0, roles) == ("other", 1.0)
+    assert blocks.vco_group("onoise.m.xbias.xm0.msky130_fd_pr__nfet_01v8", 1.0, roles) == ("tail_reference", 1.0)
+
+
+def test_core_roles_need_the_core():
+    with pytest.raises(ValueError):
+        blocks.core_roles(".subckt bias vdd vss\n.ends\n")
+
+
+def test_core_roles_match_the_schematic_names():
+    text = (blocks.ROOT / "circuits" / "vco_core.spice").read_text()
+    roles = blocks.core_roles(text)
+    named = {"xpair_p": ("pair", -1.0), "xpair_n": ("pair", 1.0), "xtail_main": ("tail", None),
+             "xtail_aux": ("tail", None)}
+    named |= {name: ("tail_reference", None) for name in ("xbias_main", "xaux_diode", "xdrive", "xlimit", "xmir_pb",
+                                                           "xdiode_pb", "xbias_amp")}
+    assert roles == named
