@@ -1,5 +1,6 @@
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -7,7 +8,7 @@ import numpy as np
 import blocks_measure as bm
 import measure
 import vco
-from simulate import ROOT, Corner, cpu_seconds, run_bench, run_decks
+from simulate import ROOT, Corner, cpu_seconds, run_bench, run_deck, run_decks, run_settings
 from vco import KICK_EDGES, check_step, clear_step, oscillator, time_step
 
 SET_POINT = 1.6
@@ -24,6 +25,10 @@ SHORT_FOLDER = ROOT / "build" / "vco_swing_short"
 SHORT_CELLS = ("bias", "vco_core", "cml_div2", "cml_buffer")
 SHORT_TOLERANCE = 12
 
+# The swing decks run with the default solver first. With the drawn core, gmin stepping in band 0 at ss
+# drove a varactor model out of range, and source stepping alone serves there.
+SWING_SOLVERS = ("", "gminsteps=0")
+
 # wiring added to each detector node for the set point's sensitivity, and the temperature that runs it
 DETECTOR_WIRING = 5e-15
 SENSITIVITY_TEMP = 27.0
@@ -34,7 +39,7 @@ FORCE_OFF = 1e12
 FORCE_ON = 1.0
 
 
-def deck(corner, band, stop=STOP, detector_wiring=0.0):
+def deck(corner, band, stop=STOP, detector_wiring=0.0, options=SWING_SOLVERS[0]):
     saved = " ".join(f"v({node})" for node in PROBES) + " i(vtap)"
     lines = [f"* vco swing, band {band} at {corner.name}", corner.prelude().rstrip(), ""]
     lines += ["* main tail reference up by 15 %",
@@ -45,7 +50,7 @@ def deck(corner, band, stop=STOP, detector_wiring=0.0):
                   f"cwire_p xvco.det_p 0 {detector_wiring:g}", f"cwire_n xvco.det_n 0 {detector_wiring:g}"]
     step = clear_step(time_step(corner.name, band), [*KICK_EDGES, STEP_AT, STEP_AT + 1e-9, stop])
     # the default solver, since with KLU the operating point overflowed the varactor model in band 15 at tt, -40 C
-    lines += [".option method=trap", f".save {saved}", f".tran {step:.6g} {stop:.4g} 0 {step:.6g}",
+    lines += [" ".join([".option method=trap", options]).strip(), f".save {saved}", f".tran {step:.6g} {stop:.4g} 0 {step:.6g}",
               ".control", "set num_threads=1", "run", f"wrdata swing.txt {saved}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -135,10 +140,16 @@ def wants_sensitivity(corner):
 
 def main():
     corner = Corner.from_environment()
-    decks = {f"band{band:02d}": deck(corner, band) for band in BANDS} | {"drive": drive_deck(corner)}
+    decks = {f"band{band:02d}": lambda options, band=band: deck(corner, band, options=options) for band in BANDS}
     if wants_sensitivity(corner):
-        decks["wired"] = deck(corner, PRESET_BAND, STEP_AT, DETECTOR_WIRING)
-    runs = run_decks(decks, corner.folder, WORKERS)
+        decks["wired"] = lambda options: deck(corner, PRESET_BAND, STEP_AT, DETECTOR_WIRING, options)
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        drive_job = pool.submit(run_deck, "drive", drive_deck(corner), corner.folder)
+        jobs = {name: pool.submit(run_settings, name, text, SWING_SOLVERS, corner.folder) for name, text in decks.items()}
+        served = {name: job.result() for name, job in jobs.items()}
+        runs = {name: place for name, (place, _) in served.items()} | {"drive": drive_job.result()}
+    for name, (_, index) in served.items():
+        print(f"solver_{name} = {index}")
     errors, ups, downs, margins = {}, {}, {}, {}
     for index, band in enumerate(BANDS):
         time, tank_p, tank_n, *nodes, tap = measure.read_wrdata(runs[f"band{band:02d}"] / "swing.txt", len(PROBES) + 1)

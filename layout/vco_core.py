@@ -69,7 +69,7 @@ def tank_side(side):
     for bit in (4, 3, 2, 1, 0):
         bank = f"bank{bit}_{side}"
         slots.append((mim(f"xcb{bit}_{side}", tank, bank, (4.43, 4.43), *BANK_ARRAY[bit]),
-                      [mos(f"xsw{bit}_{side}", "nfet", bank, f"band{bit}", "vss", "vss", 10, 0.15, 4 << bit),
+                      [mos(f"xsw{bit}_{side}", "nfet", bank, f"band{bit}", "vss", "vss", 6.67, 0.15, 6 << bit),
                        mos(f"xpu{bit}_{side}", "pfet_lvt", bank, f"band{bit}", "vbank", "vbank", 0.42 * (1 << bit),
                            0.35)]))
     slots.append((mim(f"xcf_{side}", tank, "vss", (20.4, 20.4)), []))

@@ -18,6 +18,13 @@ def test_swing_deck_runs_trap_on_the_default_solver(tmp_path, process, temp, vdd
     assert ".noise" not in text
 
 
+def test_swing_deck_second_setting_steps_the_sources_alone(tmp_path):
+    corner = swing_corner(tmp_path, "ss", 27.0, 1.71)
+    assert vco_swing.SWING_SOLVERS[0] == ""
+    text = vco_swing.deck(corner, 0, options=vco_swing.SWING_SOLVERS[1])
+    assert ".option method=trap gminsteps=0\n" in text
+
+
 def test_swing_windows_leave_time_to_settle():
     # the start overshoot lasts some 80 ns and the tail step settles in about 90 ns
     assert vco_swing.STEP_AT - vco_swing.WINDOW >= 120e-9 - 1e-15
