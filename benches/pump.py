@@ -22,7 +22,7 @@ WORKERS = 2
 
 # Lock-point band of the vco bench's tuning table at each sign-off corner. A crossing of the
 # same process runs in the same band, and the crossings page gives how far the band drifts.
-BAND = {"tt": 15, "ss": 7, "ff": 25}
+BAND = {"tt": 15, "ss": 7, "ff": 24}
 GAIN_VCTRL = (0.8, 1.0)
 GAIN_DWELL = (15e-9, 15e-9)
 GAIN_WINDOW = 5e-9

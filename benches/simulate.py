@@ -95,6 +95,28 @@ def run_settings(name, deck, settings, folder, outputs=()):
     raise SimulationError(f"{name}: no solver setting to run")
 
 
+def with_options(text, options):
+    """The deck with options on an .option line of their own just ahead of its control section, or of .end
+    where it has none, so that they come after the deck's own options."""
+    if not options:
+        return text
+    lines = text.splitlines()
+    at = next((index for index, line in enumerate(lines) if line.strip().lower() in (".control", ".end")), None)
+    if at is None:
+        raise SimulationError("the deck has neither .control nor .end")
+    return "\n".join(lines[:at] + [f".option {options}"] + lines[at:]) + "\n"
+
+
+def run_decks_settings(decks, settings, folder, workers=4, outputs=()):
+    """Run {name: deck text} side by side like run_decks, each through run_settings with the settings added by
+    with_options. Returns {name: run folder} and {name: index of the setting that served}."""
+    with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
+        futures = {name: pool.submit(run_settings, name, lambda options, text=text: with_options(text, options),
+                                     settings, folder, outputs) for name, text in decks.items()}
+        served = {name: future.result() for name, future in futures.items()}
+    return {name: place for name, (place, _) in served.items()}, {name: index for name, (_, index) in served.items()}
+
+
 def cpu_seconds():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime

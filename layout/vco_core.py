@@ -141,7 +141,7 @@ SUPPORT = [
      mos("xfastb_pb", "pfet", "fast_n", "late_n", "vdd", "vdd", 0.42, 0.15),
      mos("xfastb_na", "nfet", "fast_n", "en", "fastb_s", "vss", 0.42, 0.15),
      mos("xfastb_nb", "nfet", "fastb_s", "late_n", "vss", "vss", 0.42, 0.15),
-     mos("xbypass_pb", "pfet_lvt", "pbias_vb", "fast_n", "pbias_var", "vdd", 0.42, 0.35),
+     mos("xbypass_pb", "pfet_lvt", "pbias_var", "fast_n", "pbias_vb", "vdd", 0.42, 0.35),
      resistor("xrbank", "vdet", "vbank", 1.41, 7.47, 2),
      mim("xcbank", "vbank", "vss", (30, 30), 5),
      mos("xbias_main", "nfet", "ibn_vco", "ibn_vco", "vss", "vss", 2, 1),

@@ -146,3 +146,32 @@ def test_an_overflow_in_every_setting_fails(tmp_path, monkeypatch):
         simulate.run_settings("op", str, ["a", "b"], tmp_path)
     assert len(tried) == 2
 
+
+
+def test_options_go_after_the_decks_own_and_before_control():
+    deck = "* title\n.option gminsteps=0\nr1 a 0 1k\n.control\nop\n.endc\n.end\n"
+    lines = simulate.with_options(deck, "gminsteps=100").splitlines()
+    assert lines.index(".option gminsteps=100") == lines.index(".control") - 1
+    assert lines.index(".option gminsteps=0") < lines.index(".option gminsteps=100")
+    assert simulate.with_options(deck, "") == deck
+
+
+def test_options_before_end_without_control():
+    lines = simulate.with_options("* title\nr1 a 0 1k\n.op\n.end\n", "rshunt=1e12").splitlines()
+    assert lines[-2:] == [".option rshunt=1e12", ".end"]
+
+
+def test_options_on_a_deck_without_end_fail():
+    with pytest.raises(simulate.SimulationError):
+        simulate.with_options("* title\nr1 a 0 1k\n", "gminsteps=100")
+
+
+def test_decks_side_by_side_report_the_setting_that_served(tmp_path, monkeypatch):
+    overflow = "Error: 915.7 out of range for cosh\n"
+    run, tried = failing_run({"supply": overflow})
+    monkeypatch.setattr(simulate, "run_deck", run)
+    decks = {"supply": "* s\n.control\n.endc\n.end\n", "kicks": "* k\n.end\n"}
+    places, served = simulate.run_decks_settings(decks, ("", "gminsteps=100"), tmp_path, workers=1)
+    assert served == {"supply": 1, "kicks": 0}
+    assert places == {"supply": tmp_path / "supply_1", "kicks": tmp_path / "kicks"}
+    assert ("supply_1", "* s\n.option gminsteps=100\n.control\n.endc\n.end\n") in tried
