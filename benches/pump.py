@@ -74,9 +74,11 @@ def nodeset(corner, levels=False):
     return ".nodeset " + " ".join(f"v({node})={value:.4g}" for node, value in guesses.items())
 
 
-# The pump decks run with the default solver first. With the drawn core, gmin stepping in one sample at ff
-# overflowed the varactor model and then went on to finish, so such a run is repeated without it.
-PUMP_SOLVERS = ("", "gminsteps=0")
+# The pump decks run with the default solver first. With the drawn core, dynamic gmin stepping in one sample
+# at ff overflowed the varactor model in the operating points after the transient and then went on to finish,
+# so such a run is repeated without gmin stepping. In a later drawing, source stepping alone failed on the
+# same sample and gmin in fixed steps served, so that is the third setting.
+PUMP_SOLVERS = ("", "gminsteps=0", "gminsteps=100")
 
 
 def pump_deck(corner, vctrl, options=PUMP_SOLVERS[0]):

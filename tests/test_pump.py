@@ -264,6 +264,13 @@ def test_solver_of_each_deck(tmp_path):
     assert options == [".option method=trap"]
 
 
+def test_pump_deck_settings_step_sources_then_gmin_in_fixed_steps(tmp_path):
+    corner = corner_for(tmp_path, "ff", 1.89)
+    assert pump.PUMP_SOLVERS[0] == ""
+    assert ".option method=trap gminsteps=0\n" in pump.pump_deck(corner, 0.9, pump.PUMP_SOLVERS[1])
+    assert ".option method=trap gminsteps=100\n" in pump.pump_deck(corner, 0.9, pump.PUMP_SOLVERS[2])
+
+
 def test_second_gain_solver_is_plain_with_the_gate_levels_guessed(tmp_path):
     corner = corner_for(tmp_path, "ff", 1.89)
     text = pump.gain_deck(corner, pump.GAIN_SOLVERS[1])
