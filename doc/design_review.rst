@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reviewers who had only the requirements and the plan. Each finding below was shown by a worked case, and the plan was changed before design work started. A second review of the plan later added the cases S1 to S5, and a review of the first loop on transistors added R1 to R10. A review of the logic, the model and the corners added R11 to R25, and a review of the plan as changed for them added R26 to R30. The rows below cover the findings that are fixed in the circuits and benches. R11 to R17, R23, R25 and R28 to R30, on the logic, the model and the pump bench, are not fixed yet. Figures in the last column come from one run of .ci/run on a clean clone of commit 7c18c2f (the CI run) unless another run is named. The last column names the bench or run that covers the finding. Where that part is not built yet, it says so, and the item stands in signoff/pending.
+The plan was reviewed before any circuit was designed, by reviewers who had only the requirements and the plan. Each finding below was shown by a worked case, and the plan was changed before design work started. A second review of the plan later added the cases S1 to S5, and a review of the first loop on transistors added R1 to R10. A review of the logic, the model and the corners added R11 to R25, and a review of the plan as changed for them added R26 to R30. The rows below cover the findings that are fixed in the circuits and benches. R11 to R17, R23, R25 and R28 to R30, on the logic, the model and the pump bench, are not fixed yet. Figures in the last column come from one run of .ci/run on a clean clone of commit 7c18c2f (the CI run), made on the schematic of vco_core before it was drawn, unless another run is named. The section on the drawn core at the end gives what the drawing met and how the figures moved with the extracted core. The last column names the bench or run that covers the finding. Where that part is not built yet, it says so, and the item stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -162,3 +162,65 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - high
      - The main tail cut to 60 times the reference (1.2 mA at tt), the auxiliary tail's reach raised to about 10 mA (a 250 uA limit, a diode of four units, a tail of 160 units and a 20 um drive for 1.71 V), and the pair widened to 54 um for start-up at ss and 125 C.
      - vco_swing, the nine runs: the least authority left is 0.93 mA downward (band 0 at ff and -40 C) and 3.58 mA upward (band 31 at ss and 125 C), and the start-up margin is at least 1.84 (band 31 at ss and 125 C) against 1.5 (the startup_margin row).
+
+The drawn core
+--------------
+
+vco_core was drawn after these findings were fixed (layout/vco_core.py, `make layout`). The rows below are what the drawing met, each with its failure note in doc/failures/. Figures come from the CI run of commit f571f88 unless another run is named; in that run every bench that holds vco_core simulates the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The kit's Magic generator draws a varactor with a guard ring and several rows in one cell, and Magic's full rules flagged every finger for varac.5, in Magic's database and again once the GDS was read back.
+     - high
+     - Each varactor row is its own cell without a ring, the rows stand 1.8 um apart, and the layout script draws one nwell over each row, 0.2 um past the gate contacts.
+     - signoff's DRC on build/vco_core.gds: the kit's KLayout deck passes. Magic's full rules still flag licon.16 on the gate region of all 240 cap_var_lvt fingers, as they do on a lone generated finger and not on a cap_var_hvt one (a 'tool:' row in signoff/pending; tests/test_layout.py).
+   * - L2
+     - A resistor of one segment has its ends one above the other, so the jumper from the upper end crossed the lower one: vss, vctrl and vdet were each shorted to another net in the first LVS run. A via of the well line also sat inside the tail strap.
+     - high
+     - Every resistor is drawn in an even number of segments, with both ends at the bottom, and the schematic lists the segments. The well line's via moved to the edge of the centre.
+     - signoff's LVS: the drawing matches circuits/vco_core.spice. fault_layout leaves out a via3 of the pair's cross-coupling in a copy of the layout script, and LVS fails on it.
+   * - L3
+     - The met4 ground strap under the tank devices reached the vss trunk only through the guard rings, and the pair's rings had no metal, so a bank switch reached vss through the substrate.
+     - high
+     - The trunk runs up into the strap, and both pair rings drop to it on met2 between the tails.
+     - signoff's LVS.
+   * - L4
+     - A via4 over part of a via3 on a MIM top plate split that contact in Magic's view: 262 contacts under width.
+     - medium
+     - Each via4 sits centred over a square of four via3.
+     - signoff's DRC, Magic's full rules.
+   * - L5
+     - Magic extracts every finger as a device, 894 in all, and the core bench at ss had not finished band 0 in its 10 minutes.
+     - high
+     - layout/merge_fingers.py joins parallel fingers into nf, and MIM units and varactor fingers into m, keeping all the wiring.
+     - tests/test_layout.py; the core bench took 42 to 47 CPU-s a corner.
+   * - L6
+     - The first extraction reached 3.126 GHz at ss in band 0, below the 3.28 GHz of the specification: Magic counts a MIM's top plate over its bottom plate as wiring, a met5 plane over the bank added fringe to vss, and the switch strips couple drain to source.
+     - high
+     - The MIM overlap term is removed in the merge, the tank line is a 3 um met5 line with a riser to each top plate, the met3 sheets became straps, and the fixed capacitors were cut from 23.35 to 20.4 um a side.
+     - core bench on the extracted core: 2.925 and 3.526 GHz at tt, 2.775 and 3.390 GHz at ss and 3.069 and 3.653 GHz at ff for the lowest and highest frequencies, so the upper end at ss is 3.4 % above 3.28 GHz. Wiring on tank_p and tank_n: 172.6 and 173.9 fF, against the former 30 fF estimate.
+   * - L7
+     - With the extracted core, gmin stepping drove a varactor model out of range in a pump deck at ff and in band 0 of vco_swing at ss and 27 C.
+     - medium
+     - Both benches run a deck that stops on that overflow once more with gmin stepping off.
+     - tests/test_pump.py and tests/test_vco_swing.py check the second setting; in the CI run vco_swing at ss and 27 C served band 0 with its second setting, the blocks bench at ff one deck with its second, and pump sample 7 at ff with its third.
+   * - L8
+     - The bank switches drawn on 10 um fingers fell in the kit's 7 um bin, whose channel noise is not finite for a closed switch at ff and -40 C, and the blocks bench stopped at ff.
+     - high
+     - 6.67 um fingers, six a unit, in the 5 um bin.
+     - blocks bench at ff: the oscillator noise runs are finite, and the jitter estimate is 0.47 ps there.
+   * - L9
+     - The jumper of the gate-bias bypass switch's filtered terminal ran 65 um beside the jumpers of the switch's gate and of the gate logic's inner node. When the bypass opened, the coupling stepped the filtered node by 2.8 mV and var_hi dipped by 12.5 mV, so the gate levels settled after the band search had started (3.5 to 4.6 us after bias_en), and at ff the model's search counted a VCO that it took as not yet started and did not lock.
+     - high
+     - The switch is drawn with its terminals the other way round, so the diode side lies beside those jumpers.
+     - blocks bench, gate_levels_ready_us: 2.10, 2.15 and 2.02 us after bias_en at tt, ss and ff, 0.50, 0.45 and 0.58 us before the search starts; the model locks in 16.9, 14.7 and 16.8 us.
+
+With the extracted core, the rows of the CI run that moved most against the schematic's CI run of commit 7c18c2f are the upper end of the range at ss (3.428 to 3.389 GHz, still met), the worst swing error (3.80 to 7.07 %, at ff and -40 C, against 12 %), the supply pushing at 1 MHz (2.8 to 8.2 MHz/V before, 10.6 to 11.1 now, over the 10 MHz/V budget) and the VCO gain at the lock point in the vco bench (54.0, 63.1 and 77.8 MHz/V at tt, ss and ff, so tt now lies below the 56 MHz/V edge of the gain window). Both budgets stand in signoff/pending. Every row of the specification that is built is met at the three corners.
