@@ -76,11 +76,6 @@ def prelude(corner, title):
     return [f"* blocks {title} at {corner.name}", corner.prelude().rstrip(), ""]
 
 
-def merge_runs(first, second):
-    """Run folders and setting indices of two batches of decks, as one."""
-    return first[0] | second[0], first[1] | second[1]
-
-
 def control(lines, body):
     return lines + [".control", *body, ".endc", ".end"]
 
@@ -100,8 +95,8 @@ def references_deck(corner):
 # from every node served.
 DISABLED_SOLVERS = ("gminsteps=0", "rshunt=1e12", "")
 # Solver settings of every other deck, tried in order on a run that stops on the varactor model's overflow.
-# With the drawn core, dynamic gmin stepping in the supply deck at ff overflowed it, and gmin in fixed steps
-# served; source stepping alone overflowed there too but serves where both gmin settings fail.
+# With the drawn core, dynamic gmin stepping in the supply deck at ff overflowed it, and so did source stepping
+# alone; gmin in fixed steps, and 1 Tohm from every node with gmin stepping off, each ran it without.
 BLOCK_SOLVERS = ("", "gminsteps=100", "rshunt=1e12 gminsteps=0")
 
 
@@ -610,7 +605,14 @@ def main():
     decks |= {"pump": pump_deck(corner, vmid),
               "filter": filter_deck(corner, vmid), "coil": coil_deck(corner), "dividers": divider_deck(corner),
               "converter_noise": converter_noise_deck(corner), "detector": detector_deck(corner, vmid)}
-    runs, retried = run_decks_settings(decks, BLOCK_SOLVERS, folder, WORKERS)
+    retried = {}
+
+    def run(decks):
+        places, served = run_decks_settings(decks, BLOCK_SOLVERS, folder, WORKERS)
+        retried.update(served)
+        return places
+
+    runs = run(decks)
     disabled, disabled_solver = run_settings("disabled", lambda solver: disabled_deck(corner, solver), DISABLED_SOLVERS,
                                              folder, ("supply.txt",))
     bank = {band: tank_frequency(runs[f"band{band:02d}"] / "tank.txt", TUNING_STOP) for band in BANK_BANDS}
@@ -625,7 +627,7 @@ def main():
     decks["enable"] = enable_deck(corner, lock_band, vctrl_guess)
     decks["pump_noise"] = pump_noise_deck(corner, vmid, bm.values_file(runs["pump"] / "trims.txt",
                                                                        ["v(xpump.trim_n)", "v(xpump.trim_p)"]))
-    runs, retried = merge_runs((runs, retried), run_decks_settings(decks, BLOCK_SOLVERS, folder, WORKERS))
+    runs |= run(decks)
     lock_frequencies = np.array([tank_frequency(runs[f"lock{index}"] / "tank.txt", TUNING_STOP) for index in range(3)])
     vctrl_lock, gain = bm.lock_point(levels, lock_frequencies, TARGET_HZ)
     bank[lock_band] = lock_frequencies[1]
@@ -639,7 +641,7 @@ def main():
     upper, lower, direct = varactor_split(runs["varactor"], gain)
     decks = {"kicks": kick_deck(corner, lock_band, vctrl_guess, kick_period),
              "supply": supply_deck(corner, lock_band, vctrl_guess, upper, lower)}
-    runs, retried = merge_runs((runs, retried), run_decks_settings(decks, BLOCK_SOLVERS, folder, WORKERS))
+    runs |= run(decks)
 
     # impulse sensitivity
     coil = measure.read_raw(runs["coil"] / "coil.raw")
@@ -662,9 +664,7 @@ def main():
     point_times = start + period * np.arange(NOISE_POINTS) / NOISE_POINTS
     points = list(zip(np.interp(point_times, time, tank_p), np.interp(point_times, time, tank_n)))
     running = measure.average(time, amp_out, KICK_START - 4e-9, KICK_START - 1e-9)
-    runs, retried = merge_runs((runs, retried), run_decks_settings(
-        {"vco_noise": vco_noise_deck(corner, lock_band, vctrl_guess, points, running, 1 / period)}, BLOCK_SOLVERS,
-        folder, WORKERS))
+    runs |= run({"vco_noise": vco_noise_deck(corner, lock_band, vctrl_guess, points, running, 1 / period)})
     vvar_frequency, vvar_density = noise_low(runs["supply"], "vvar_noise.raw")
     rows = measure.read_raw(runs["supply"] / "pushing.raw")
     pushing = {name: abs(rows["push"][np.argmin(np.abs(rows["frequency"].real / frequency - 1))] * 1e6 + direct)
