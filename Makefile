@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/slake.toml
 RUN := build/signoff/slake
 
-.PHONY: all layout signoff results test behavioural plots crossings crossing-runs settling settling-runs clean
+.PHONY: all layout signoff results test behavioural plots presets preset-runs standin standin-runs crossings crossing-runs settling settling-runs clean
 
 all: signoff results
 
@@ -39,6 +39,40 @@ plots: layout
 	$(PYTHON) benches/plot_tuning.py $(RUN)/spec/vco/tt doc/plots/tuning_tt.png
 	$(PYTHON) benches/plot_lock.py $(RUN)/spec/loop_tt/tt doc/plots/lock_tt.png
 	$(PYTHON) benches/plot_noise.py $(RUN)/spec/blocks/ss doc/plots/phase_noise_ss.png
+
+# Settled node levels of the oscillator fixture at each corner and temperature end, which every oscillator
+# run starts from. Three runs side by side, each with two ngspice processes of its own.
+PRESET_RUNS := $(foreach corner,tt ss ff,$(foreach temp,-40 27 125,build/presets/$(corner)_$(temp)/finished))
+PRESET_JOBS ?= 3
+
+presets: layout
+	rm -rf build/presets
+	$(MAKE) -j$(PRESET_JOBS) preset-runs
+	$(PYTHON) benches/oscillator_presets.py --collect $(sort $(dir $(wildcard build/presets/*/spec/oscillator_presets/*/presets.csv)))
+
+preset-runs: $(PRESET_RUNS)
+
+build/presets/%/finished:
+	signoff sim benches/presets.toml oscillator_presets --corner $(word 1,$(subst _, ,$*)) \
+	  --at temp=$(word 2,$(subst _, ,$*)) --out build/presets/$*
+	touch $@
+
+# Each oscillator bench at tt and 27 C as in CI, and with the bias block on transistors in place of its
+# measured outputs (benches/standin.toml); two runs side by side, each with two ngspice processes.
+STANDIN_BENCHES := vco vco_swing bank_open
+STANDIN_RUNS := $(foreach bench,$(STANDIN_BENCHES),build/standin/$(bench)/finished build/standin/$(bench)_bias_block/finished)
+STANDIN_JOBS ?= 2
+
+standin: layout
+	rm -rf build/standin
+	$(MAKE) -j$(STANDIN_JOBS) standin-runs
+	$(PYTHON) benches/standin_page.py build/standin $$(git describe --always --dirty) > doc/standin.rst
+
+standin-runs: $(STANDIN_RUNS)
+
+build/standin/%/finished:
+	signoff sim benches/standin.toml $* --corner tt --at temp=27 --out build/standin/$*
+	touch $@
 
 CROSSINGS := ss_cold ff_hot_low ss_passives_low ff_passives_high
 CROSSING_BENCHES := vco_swing pump blocks vco
@@ -80,7 +114,7 @@ build/band_drift/ff_hot/finished:
 	signoff sim signoff/slake.toml vco --corner ff --at temp=125 --out build/band_drift/ff_hot
 	touch $@
 
-SETTLING_RUNS := $(foreach run,step_10ps step_5ps start_low start_high,build/settling/$(run)/finished)
+SETTLING_RUNS := $(foreach run,step_10ps step_5ps start_low start_high transistors,build/settling/$(run)/finished)
 # each run has two ngspice processes of its own
 SETTLING_JOBS ?= 1
 
@@ -95,6 +129,7 @@ build/settling/step_10ps/finished: SIM = signoff/slake.toml loop --corner tt
 build/settling/step_5ps/finished: SIM = benches/settling.toml loop_fine_step --corner tt
 build/settling/start_low/finished: SIM = benches/settling.toml loop_start_low --corner ff
 build/settling/start_high/finished: SIM = benches/settling.toml loop_start_high --corner ff
+build/settling/transistors/finished: SIM = benches/settling.toml loop_transistors --corner tt
 
 # A run that stops is kept with its last lines, so that the page lists it.
 build/settling/%/finished:

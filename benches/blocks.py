@@ -6,6 +6,7 @@ import numpy as np
 import blocks_measure as bm
 import loop
 import measure
+import settled_gain
 import vco
 from simulate import Corner, ROOT, cpu_seconds, run_bench, run_decks, run_decks_settings, run_settings
 
@@ -592,13 +593,57 @@ def write_phase_noise(path, frequency, levels):
             file.write(f"{offset:.6e}," + ",".join(f"{levels[name][index]:.3f}" for name in names) + "\n")
 
 
+def lock_guess(bank, vmid, levels):
+    """Lock band from the bank's frequencies at vmid, and the vctrl that should reach the target in it."""
+    intercept, slope, misfit = bm.bank_fit(list(bank), list(bank.values()))
+    at_vmid = (intercept + slope * np.arange(BANDS)) ** -0.5
+    band = int(np.argmin(np.abs(at_vmid - TARGET_HZ)))
+    guess = float(np.clip(vmid + (TARGET_HZ - at_vmid[band]) / GAIN_GUESS, levels[0], levels[-1]))
+    return band, guess
+
+
+def settled_lock(corner, folder, bank, vmid):
+    """Lock band and its first guess of the lock vctrl from the bank's frequencies at vmid, then the band read
+    settled around its lock point: the band, the guess, the reading, the lock vctrl and the gain there."""
+    band, guess = lock_guess(bank, vmid, np.array([vmid - LEVEL_STEP, vmid, vmid + LEVEL_STEP]))
+    reading, vctrl, gain = settled_gain.measure_band(corner, band, guess, vco.bias_ports(corner, folder), TARGET_HZ,
+                                                     folder, "lock_gain", BLOCK_SOLVERS)
+    return band, guess, reading, vctrl, gain
+
+
+def table_levels(reading):
+    """The lock band's settled levels, extended at its chord gain to both ends of the tuning range."""
+    levels = [settled_gain.LOWEST, *reading.levels, settled_gain.HIGHEST]
+    gain = reading.chord_gain()
+    frequencies = [reading.frequencies[0] - gain * (reading.levels[0] - levels[0]), *reading.frequencies,
+                   reading.frequencies[-1] + gain * (levels[-1] - reading.levels[-1])]
+    return np.array(levels), np.array(frequencies)
+
+
+def loop_inputs(corner, folder=None):
+    """What the model's loop takes from the blocks at the corner, as this bench measures it: the lock band,
+    the settled gain at its lock point, the pump currents and the filter."""
+    folder = corner.folder if folder is None else folder
+    vmid = bm.values_file(run_decks({"references": references_deck(corner)}, folder, 1, outputs=("values.txt",))
+                          ["references"] / "values.txt", ["v(vmid)"])["v(vmid)"]
+    decks = {f"band{band:02d}": tuning_deck(corner, band, vmid) for band in BANK_BANDS}
+    decks |= {"pump": pump_deck(corner, vmid), "filter": filter_deck(corner, vmid)}
+    runs, _ = run_decks_settings(decks, BLOCK_SOLVERS, folder, WORKERS)
+    bank = {band: tank_frequency(runs[f"band{band:02d}"] / "tank.txt", TUNING_STOP) for band in BANK_BANDS}
+    band, _, reading, vctrl, gain = settled_lock(corner, folder, bank, vmid)
+    pump = pump_figures(runs["pump"], corner.vdd)
+    rows = measure.read_raw(runs["filter"] / "filter.raw")
+    r2, c1, c2 = bm.filter_values(rows["frequency"].real, 1 / (rows["yr"].real + 1j * rows["yi"].real))
+    return {"vmid": vmid, "band": band, "reading": reading, "vctrl": vctrl, "gain": gain, "pump_up": pump["pump_up"],
+            "pump_dn": pump["pump_dn"], "r2": r2, "c1": c1, "c2": c2}
+
+
 def main():
     corner = Corner.from_environment()
     folder = corner.folder
     vdd = corner.vdd
     level = references(corner)
     vmid = level["v(vmid)"]
-    levels = np.array([vmid - LEVEL_STEP, vmid, vmid + LEVEL_STEP])
 
     # bank at vmid and the small decks
     decks = {f"band{band:02d}": tuning_deck(corner, band, vmid) for band in BANK_BANDS}
@@ -616,28 +661,21 @@ def main():
     disabled, disabled_solver = run_settings("disabled", lambda solver: disabled_deck(corner, solver), DISABLED_SOLVERS,
                                              folder, ("supply.txt",))
     bank = {band: tank_frequency(runs[f"band{band:02d}"] / "tank.txt", TUNING_STOP) for band in BANK_BANDS}
-    intercept, slope, misfit = bm.bank_fit(list(bank), list(bank.values()))
-    at_vmid = (intercept + slope * np.arange(BANDS)) ** -0.5
-    lock_band = int(np.argmin(np.abs(at_vmid - TARGET_HZ)))
-    vctrl_guess = float(np.clip(vmid + (TARGET_HZ - at_vmid[lock_band]) / GAIN_GUESS, levels[0], levels[-1]))
 
-    # lock band at three levels
-    decks = {f"lock{index}": tuning_deck(corner, lock_band, level) for index, level in enumerate(levels)}
-    decks["varactor"] = varactor_deck(corner, lock_band, vctrl_guess)
-    decks["enable"] = enable_deck(corner, lock_band, vctrl_guess)
+    # lock band read settled around its lock point, then the decks that run there
+    lock_band, vctrl_guess, reading, vctrl_lock, gain = settled_lock(corner, folder, bank, vmid)
+    decks = {"varactor": varactor_deck(corner, lock_band, vctrl_guess), "enable": enable_deck(corner, lock_band, vctrl_guess)}
     decks["pump_noise"] = pump_noise_deck(corner, vmid, bm.values_file(runs["pump"] / "trims.txt",
                                                                        ["v(xpump.trim_n)", "v(xpump.trim_p)"]))
     runs |= run(decks)
-    lock_frequencies = np.array([tank_frequency(runs[f"lock{index}"] / "tank.txt", TUNING_STOP) for index in range(3)])
-    vctrl_lock, gain = bm.lock_point(levels, lock_frequencies, TARGET_HZ)
-    bank[lock_band] = lock_frequencies[1]
+    table_vctrl, lock_frequencies = table_levels(reading)
     intercept, slope, misfit = bm.bank_fit(list(bank), list(bank.values()))
     grid = bm.tuning_grid(intercept, slope, BANDS, lock_band, lock_frequencies)
-    tuning = TuningTable.from_grid(levels, grid)
+    tuning = TuningTable.from_grid(table_vctrl, grid)
     tuning.to_csv(folder / "tuning.csv")
 
     # kicks timed on the band's own period at vctrl_guess
-    kick_period = 1 / float(np.interp(vctrl_guess, levels, lock_frequencies))
+    kick_period = 1 / float(np.interp(vctrl_guess, table_vctrl, lock_frequencies))
     upper, lower, direct = varactor_split(runs["varactor"], gain)
     decks = {"kicks": kick_deck(corner, lock_band, vctrl_guess, kick_period),
              "supply": supply_deck(corner, lock_band, vctrl_guess, upper, lower)}
@@ -723,8 +761,10 @@ def main():
         "decks_retried": sum(index > 0 for index in retried.values()),
         "lock_band": lock_band, "vctrl_lock_v": vctrl_lock,
         "vco_gain_mhz_per_v": gain / 1e6, "bank_misfit_pct": misfit * 100,
-        "f_lock_band_low_ghz": lock_frequencies[0] / 1e9, "f_lock_band_mid_ghz": lock_frequencies[1] / 1e9,
-        "f_lock_band_high_ghz": lock_frequencies[2] / 1e9,
+        "gain_chord_mhz_per_v": reading.chord_gain() / 1e6, "gain_drift_pct": reading.drifts.max() * 100,
+        "gain_swing_v": reading.swings[1],
+        "f_lock_band_low_ghz": reading.frequencies[0] / 1e9, "f_lock_band_mid_ghz": reading.frequencies[1] / 1e9,
+        "f_lock_band_high_ghz": reading.frequencies[2] / 1e9,
         "pump_up_ua": pump["pump_up"] * 1e6, "pump_dn_ua": pump["pump_dn"] * 1e6,
         "reset_pulse_ps": reset_pulse * 1e12, "r2_kohm": r2 / 1e3, "c1_pf": c1 * 1e12, "c2_pf": c2 * 1e12,
         "div1_delay_ps": dividers["div1"] * 1e12, "div2_delay_ps": dividers["div2"] * 1e12,

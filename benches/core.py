@@ -13,33 +13,15 @@ DRIFT = 2e-4
 WORKERS = 2
 PROBES = ("tank_p", "tank_n")
 
-# the bias block's pfet copies, in 0.5 uA units of w=1 l=2, so each port sees a copy's resistance and capacitance
-UNIT_CURRENT = 0.5e-6
-COPY = "sky130_fd_pr__pfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58"
+# the bias block's nominal outputs
 CURRENTS = {"ibn_vco": 20e-6, "ibn_amp": 20e-6, "ibn_div1": 25e-6, "ibn_buf": 20e-6}
-
-# vvar is four sixths of vdd behind the bias block's 1.2 Mohm and 11 pF
+# vvar is four sixths of vdd
 VVAR_SHARE = 4 / 6
 VDET = 1.0
 
 
-def mirror(net, current):
-    units = round(current / UNIT_CURRENT)
-    diode = f"{net}_diode"
-    return [f"iref_{net} {diode} 0 {current:g}", f"xdiode_{net} {diode} {diode} vdd vdd {COPY} m={units}",
-            f"xcopy_{net} {net} {diode} vdd vdd {COPY} m={units}"]
-
-
 def bias_outputs(corner):
-    lines = ["* bias block's outputs"]
-    for net, current in CURRENTS.items():
-        lines += mirror(net, current)
-    lines += [f"vvar_source vvar_source 0 {VVAR_SHARE * corner.vdd:.4g}", "rvar vvar_source vvar 1.2meg", "cvar vvar 0 11p"]
-    # The vdet buffer's closed-loop output impedance, fitted to the bias block's at tt: 29 ohm at dc,
-    # rising to 3 kohm near 10 MHz where its loop gain runs out, then its 5.5 pF.
-    lines += [f"vdet_source vdet_source 0 {VDET:g}", "rdet vdet_source vdet_loop 29", "ldet vdet_loop vdet 51u",
-              "rdet_damp vdet_loop vdet 3k", "cdet vdet 0 5.5p"]
-    return lines
+    return vco.bias_outputs(CURRENTS, VVAR_SHARE * corner.vdd, VDET)
 
 
 def deck(corner, band, vctrl):

@@ -1,12 +1,12 @@
 import argparse
 import dataclasses
-import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
-from scipy import optimize
 
+import blocks
+import blocks_measure
 import measure
 import vco
 from simulate import Corner, ROOT, Session, SimulationError, cpu_seconds, run_bench, run_deck, run_decks
@@ -20,23 +20,14 @@ TARGET_HZ = REFERENCE_HZ * DIVIDE
 PERIOD = 1 / REFERENCE_HZ
 STEP = 1 / TARGET_HZ / 50
 RELEASE = 2e-9
-# a window from 42 to 70 ns reads the tank within 0.3 MHz of one from 60 to 100 ns
-PROBE_STOP = 70e-9
-# a band is 18 MHz apart, so the search needs only a rough frequency
-SEARCH_STOP = 30e-9
 # the divider's first edge comes within one fb cycle of its reset release
 EDGE_PROBE_STOP = RELEASE + 1.3 * PERIOD
-PROBE_VCTRL = (0.75, 1.05)
-SEARCH_BANDS = (8, 24)
-VCTRL_CENTRE = 0.9
-VCTRL_GOOD = (0.6, 1.2)
 LEAD = 250e-12
 # the ref edge crosses mid-supply about 50 ps after its source starts
 EDGE_DELAY = 50e-12
 WINDOW = 20
 COUNTED = 10
 MARGIN_CYCLES = 10
-PUMP_NOMINAL_A = 200e-6
 PUMP_FIT_CYCLES = 12
 POWER_CYCLES = 5
 
@@ -102,122 +93,26 @@ def pfd_reset(vdd):
     return state
 
 
-class Probes:
-    """Open-loop runs of the whole loop."""
-
-    def __init__(self, corner):
-        self.corner = corner
-
-    def run(self, runs, stop=PROBE_STOP, nodes=None):
-        corner = self.corner
-        saved = ["v(xpll.tank_p)", "v(xpll.tank_n)", "v(fb)"]
-        decks = {name: deck(corner, band, vctrl, 1.0, pump_on, stop, saved, nodes or {}, "probe.raw", "loop probe")
-                 for name, (band, vctrl, pump_on) in runs.items()}
-        folders = run_decks(decks, corner.folder, workers=2, outputs=["probe.raw"])
-        return {name: probe_figures(measure.read_raw(folder / "probe.raw"), corner.vdd, stop, name)
-                for name, folder in folders.items()}
-
-    def tuning(self, band):
-        """VCO gain and the vctrl that gives the target frequency in band."""
-        runs = {f"band{band:02d}_{level:g}": (band, level, False) for level in PROBE_VCTRL}
-        (low, _), (high, _) = self.run(runs).values()
-        gain = (high - low) / (PROBE_VCTRL[1] - PROBE_VCTRL[0])
-        if gain <= 0:
-            raise SimulationError(f"frequency falls with vctrl in band {band} ({gain / 1e6:.1f} MHz/V)")
-        return gain, PROBE_VCTRL[0] + (TARGET_HZ - low) / gain
-
-    def first_edge(self, band, vctrl, nodes):
-        """First fb edge of the settling run's own start, with the pump enabled and the reference held low.
-
-        The edge moves by hundreds of picoseconds with the start state, so it is not taken from the tuning probes.
-        """
-        (_, edge), = self.run({"probe_start": (band, vctrl, True)}, EDGE_PROBE_STOP, nodes).values()
-        return edge
+def first_edge(corner, band, vctrl, nodes):
+    """First fb edge of the settling run's own start, from an open-loop run of the whole loop with the pump
+    enabled and the reference held low. The edge moves by hundreds of picoseconds with the start state."""
+    saved = ["v(fb)"]
+    text = deck(corner, band, vctrl, 1.0, True, EDGE_PROBE_STOP, saved, nodes, "probe.raw", "loop edge probe")
+    folder = run_decks({"probe_start": text}, corner.folder, workers=1, outputs=["probe.raw"])["probe_start"]
+    return probe_edge(measure.read_raw(folder / "probe.raw"), corner.vdd, EDGE_PROBE_STOP)
 
 
-def probe_figures(vectors, vdd, stop, name="probe"):
-    """Tank frequency over the last 40 % of an open-loop run, and the first fb edge."""
-    time = vectors["time"]
-    edges = measure.crossings(time, vectors["v(fb)"], vdd / 2)
+def probe_edge(vectors, vdd, stop, name="probe_start"):
+    edges = measure.crossings(vectors["time"], vectors["v(fb)"], vdd / 2)
     if edges.size == 0:
         raise SimulationError(f"{name}: the divider gave no edge within {stop:g} s")
-    difference = vectors["v(xpll.tank_p)"] - vectors["v(xpll.tank_n)"]
-    return measure.frequency(time, difference, 0.0, 0.6 * stop, stop), float(edges[0])
+    return float(edges[0])
 
 
-def band_for_target(bands, frequencies, target=TARGET_HZ):
-    """Band code whose frequency is nearest the target, interpolated in 1/f squared (linear in the bank's capacitance)."""
-    (first, second), (f_first, f_second) = bands, frequencies
-    if not f_first > f_second > 0 or not second > first:
-        raise ValueError(f"bands {bands} do not slow down with the code ({frequencies})")
-    share = (target ** -2 - f_first ** -2) / (f_second ** -2 - f_first ** -2)
-    return int(np.clip(round(first + share * (second - first)), 0, 31)), (f_first - f_second) / (second - first)
-
-
-def search_band(probes):
-    found = probes.run({f"band{band:02d}_{VCTRL_CENTRE:g}": (band, VCTRL_CENTRE, False) for band in SEARCH_BANDS}, SEARCH_STOP)
-    band, step = band_for_target(SEARCH_BANDS, [frequency for frequency, _ in found.values()])
-    tried = set()
-    while True:
-        tried.add(band)
-        gain, vctrl = probes.tuning(band)
-        if VCTRL_GOOD[0] <= vctrl <= VCTRL_GOOD[1]:
-            break
-        shift = int(np.sign(vctrl - VCTRL_CENTRE) * max(1, round(abs(vctrl - VCTRL_CENTRE) * gain / step)))
-        if band - shift in tried or not 0 <= band - shift <= 31:
-            break
-        band -= shift
-    if not 0.4 <= vctrl <= 1.4:
-        raise SimulationError(f"band {band} reaches {TARGET_HZ / 1e9:g} GHz only at vctrl = {vctrl:.3f} V")
-    return band, gain, vctrl
-
-
-def filter_deck(corner):
-    lines = [f"* loop filter impedance {corner.name}", corner.prelude().rstrip(), "",
-             "vmid vmid 0 0.9", "vhold hold 0 0", f"vholdb holdb 0 {corner.vdd:g}", "iin 0 vctrl dc 0 ac 1",
-             "xfilter 0 vctrl vmid hold holdb loop_filter", "", ".ac dec 10 1k 100meg", ".control", "run"]
-    for frequency in FILTER_FREQUENCIES:
-        lines += [f"meas ac zr_{frequency:.0f} find vr(vctrl) at={frequency:g}",
-                  f"meas ac zi_{frequency:.0f} find vi(vctrl) at={frequency:g}"]
-    return "\n".join(lines + [".endc", ".end"]) + "\n"
-
-
-FILTER_FREQUENCIES = (1e3, 1e4, 1e5, 1e6, 1e7, 1e8)
-
-
-def filter_values(log, frequencies=FILTER_FREQUENCIES):
-    """R2, C1 and C2 fitted to the filter impedance at each frequency, read from meas lines."""
-    impedance = []
-    for frequency in frequencies:
-        parts = []
-        for kind in ("zr", "zi"):
-            found = re.search(rf"^{kind}_{frequency:.0f}\s*=\s*(\S+)", log, re.M)
-            if not found:
-                raise ValueError(f"no {kind}_{frequency:.0f} in the filter run")
-            parts.append(float(found.group(1)))
-        impedance.append(complex(*parts))
-    admittance = 1 / np.array(impedance)
-    omega = 2 * np.pi * np.array(frequencies)
-
-    def residual(logs):
-        r2, c1, c2 = np.exp(logs)
-        model = 1j * omega * c2 + 1j * omega * c1 / (1 + 1j * omega * r2 * c1)
-        gap = (model - admittance) / np.abs(admittance)
-        return np.concatenate((gap.real, gap.imag))
-
-    fit = optimize.least_squares(residual, np.log([20e3, 36e-12, 1e-12]))
-    if np.abs(residual(fit.x)).max() > 0.05:
-        raise ValueError("the filter impedance does not fit R2 with C1 in series, shunted by C2")
-    return dict(zip(("r2_ohm", "c1_f", "c2_f"), np.exp(fit.x)))
-
-
-def measure_filter(corner):
-    folder = run_decks({"filter": filter_deck(corner)}, corner.folder, workers=1)["filter"]
-    return filter_values((folder / "run.log").read_text(errors="replace"))
-
-
-def loop_parameters(filter_, gain, pump_a=PUMP_NOMINAL_A):
-    return parameters.nominal(**filter_, vco_gain_hz_per_v=gain, pump_up_a=pump_a, pump_dn_a=pump_a)
+def loop_parameters(inputs):
+    """The model on the blocks bench's measurements at the corner (blocks.loop_inputs)."""
+    return parameters.nominal(r2_ohm=inputs["r2"], c1_f=inputs["c1"], c2_f=inputs["c2"], vco_gain_hz_per_v=inputs["gain"],
+                              pump_up_a=inputs["pump_up"], pump_dn_a=inputs["pump_dn"])
 
 
 def run_length(model, start_error):
@@ -243,19 +138,32 @@ EDGE_RISE = 7 * BEHAVIOURAL_STEP
 # delay of the kit buffer that sharpens that edge for the PFD (89 to 90 ps at tt)
 BUFFER_DELAY = 90e-12
 BEHAVIOURAL_SAVED = ["v(ref)", "v(fb)", "v(vctrl)"] + [f"@m.{device}[id]" for device in PUMP_SWITCHES.values()]
-# the plan's CPU budget of one settling bench, loop or loop_tt at one corner
-CPU_BUDGET_S = 1400
-# the deck's transient ends at this multiple of the planned run, which the budget reaches first
-LONGEST_RUN = 3
+# windows of 20 reference cycles by which a settling run may be carried on past its planned stop
+ADDED_WINDOWS = 10
+# The pump's reference is sunk through an nfet copy of a diode, 40 units of w=1 l=2 for about 20 uA,
+# so that ibp_cp sees a sink's resistance and capacitance, as vco.mirror sources the oscillator's
+# references.
+SINK_UNITS = 40
+SINK_COPY = "sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58"
+# A copy with its drain at ibp_cp sinks some 5 % more than its diode, so the bias deck runs a trial
+# copy at this reference and the stand-in's reference is scaled by what it sank.
+SINK_TRIAL_A = 20e-6
+# lock_detect made up more than half of each time step of the settling deck at tt (300 ns: 61 CPU-s with
+# it, 27 without), while it only loads up, dn and vctrl there. The settling deck therefore holds the
+# capacitance that it shows at each of those inputs, from an .ac run at this frequency at the lock point.
+DETECTOR_INPUTS = ("up", "dn", "vctrl")
+DETECTOR_HZ = 1e9
 
 
-def loop_blocks(path=ROOT / "circuits" / "slake_pll.spice"):
-    """The top level's instances other than the oscillator and the dividers, with vss on ground."""
+def loop_blocks(path=ROOT / "circuits" / "slake_pll.spice", stand_ins=False):
+    """The top level's instances other than the oscillator and the dividers, with vss on ground, and without
+    the bias block and lock_detect where stand_ins is true."""
     lines = []
     for line in path.read_text().splitlines():
         fields = line.split()
         if fields and fields[0].lower().startswith("x") and fields[-1] not in OSCILLATOR_CELLS:
-            lines.append(" ".join("0" if field == "vss" else field for field in fields))
+            if not (stand_ins and fields[-1] in ("bias", "lock_detect")):
+                lines.append(" ".join("0" if field == "vss" else field for field in fields))
     return lines
 
 
@@ -264,38 +172,143 @@ def edge_width(rise):
     return rise * np.pi * REFERENCE_HZ / np.arctanh(0.8)
 
 
-def behavioural_deck(corner, tuning, vctrl, fb_start, ref_delay, stop, nodes, step=BEHAVIOURAL_STEP):
-    """Every block but the oscillator and dividers on transistors. tuning is (vctrl, frequency) and the gain.
+def sink(name, drain, reference):
+    diode = f"{name}_diode"
+    return [f"iref_{name} vdd {diode} {reference:.6g}", f"xdiode_{name} {diode} {diode} 0 0 {SINK_COPY} m={SINK_UNITS}",
+            f"xcopy_{name} {drain} {diode} 0 0 {SINK_COPY} m={SINK_UNITS}"]
+
+
+def bias_sink(reference, vmid):
+    """The bias block's outputs as the pump and filter see them: the pump's reference current sunk through
+    a copy of a diode fed with reference, and vmid from a source."""
+    return ["* bias block's outputs at their measured levels", *sink("ibp_cp", "ibp_cp", reference), f"vmid vmid 0 {vmid:.6g}"]
+
+
+def detector_loads(loads):
+    """lock_detect as its inputs load up, dn and vctrl: a capacitor at each ({input: farads})."""
+    return ["* lock_detect's input capacitance"] + [f"cdetect_{node} {node} 0 {loads[node]:.6g}" for node in DETECTOR_INPUTS]
+
+
+def loop_section(corner, stand_in=None):
+    """Supplies, controls, loads and the blocks of the settling deck. stand_in is None for the bias block and
+    lock_detect on transistors, or the measured ports (measure_stand_in) that stand in for them."""
+    vdd = corner.vdd
+    controls = {"pump_en": vdd, "hold": 0, "holdb": vdd} | ({"bias_en": vdd} if stand_in is None else {})
+    lines = ["* supplies and controls", f"vdd vdd 0 {vdd}"]
+    for name, value in controls.items():
+        lines += [f"v{name} {name}_drive 0 {value:g}", f"r{name} {name}_drive {name} 1k"]
+    if stand_in is None:
+        lines += ["", "* bias currents into the diodes of the blocks left out"]
+        lines += [f"xsink_{node} {node} {node} 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1" for node in BIAS_OUTPUTS]
+    else:
+        lines += ["", *bias_sink(stand_in["reference"], stand_in["vmid"]), "", *detector_loads(stand_in["detector"])]
+    lines += ["", "* loads", "xload_up up 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2", "xload_dn dn 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2"]
+    if stand_in is None and "slip" in pll_ports():
+        lines.append("xload_slip slip 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2")
+    return lines + [""] + loop_blocks(stand_ins=stand_in is not None)
+
+
+BIAS_PRINTED = ("i(vsense_ibp_cp)", "v(vmid)", "i(etrial)")
+DETECTOR_PRINTED = tuple(f"detector_{node}_f" for node in DETECTOR_INPUTS)
+
+
+def detector_copies(vctrl):
+    """A copy of lock_detect for each of its inputs, that input driven with an ac source and the others
+    held at the lock point's levels (up and dn low, vctrl at its lock value)."""
+    lines = ["* lock_detect copies, one input of each driven for its capacitance"]
+    for driven in DETECTOR_INPUTS:
+        levels = {"up": 0.0, "dn": 0.0, "vctrl": vctrl}
+        nets = {node: f"det_{driven}_{node}" for node in DETECTOR_INPUTS}
+        for node, level in levels.items():
+            lines.append(f"vdet_{driven}_{node} {nets[node]} 0 dc {level:.6g}" + (" ac 1" if node == driven else ""))
+        lines += [f"xdet_{driven} vdd 0 pump_en {nets['up']} {nets['dn']} {nets['vctrl']} det_{driven}_slip lock_detect",
+                  f"xdet_{driven}_slip det_{driven}_slip 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2"]
+    return lines
+
+
+def detector_measures():
+    """Control lines that print each input's capacitance from the current of its ac source."""
+    lines = [f"ac lin 1 {DETECTOR_HZ:g} {DETECTOR_HZ:g}"]
+    for node, name in zip(DETECTOR_INPUTS, DETECTOR_PRINTED):
+        lines.append(f"let {name} = -imag(i(vdet_{node}_{node})) / (2 * pi * {DETECTOR_HZ:g})")
+    return lines + [f"print {' '.join(DETECTOR_PRINTED)} > detector.txt"]
+
+
+def bias_deck(corner, vctrl):
+    """Operating point of the settling deck's blocks with the bias block on transistors and vctrl held at
+    its lock value, with the pump's reference current through a sense source, and a trial copy of the
+    stand-in's sink with its drain held at ibp_cp; then lock_detect's input capacitances at that point."""
+    lines = [f"* loop bias outputs {corner.name}", corner.prelude().rstrip(), ""]
+    for line in loop_section(corner):
+        fields = line.split()
+        if fields and fields[0] == "xbias":
+            line = " ".join("bias_ibp_cp" if field == "ibp_cp" else field for field in fields)
+            lines += [line, "vsense_ibp_cp ibp_cp bias_ibp_cp 0"]
+        else:
+            lines.append(line)
+    lines += ["", "* clocks low and vctrl at its lock value", "vref ref 0 0", "vfb fb 0 0", f"vctrl_hold vctrl 0 {vctrl:.6g}"]
+    lines += ["", "* trial sink", *sink("trial", "trial_drain", SINK_TRIAL_A), "etrial trial_drain 0 ibp_cp 0 1"]
+    lines += ["", *detector_copies(vctrl)]
+    return "\n".join(lines + [".control", "set num_threads=1", "op", f"print {' '.join(BIAS_PRINTED)} > bias.txt",
+                              *detector_measures(), ".endc", ".end"]) + "\n"
+
+
+def bias_levels(path):
+    """The current that the bias block sinks from the pump's reference, vmid, and the reference that makes
+    the stand-in's copy sink that current, from the bias deck's printout."""
+    found = blocks_measure.values_file(path, list(BIAS_PRINTED))
+    current, vmid, trial = found["i(vsense_ibp_cp)"], found["v(vmid)"], -found["i(etrial)"]
+    if not 1e-6 < current < 1e-4:
+        raise SimulationError(f"the bias block sinks {current * 1e6:.3g} uA from the pump's reference, out of range")
+    if not 0.5 * SINK_TRIAL_A < trial < 2 * SINK_TRIAL_A:
+        raise SimulationError(f"the trial copy sinks {trial * 1e6:.3g} uA at a {SINK_TRIAL_A * 1e6:g} uA reference")
+    if not 0.5 < vmid < 1.3:
+        raise SimulationError(f"vmid is {vmid:.4g} V, out of range")
+    return {"current": current, "vmid": vmid, "reference": current * SINK_TRIAL_A / trial}
+
+
+def detector_levels(path):
+    """lock_detect's input capacitance at up, dn and vctrl ({input: farads}) from the bias deck's printout."""
+    found = blocks_measure.values_file(path, list(DETECTOR_PRINTED))
+    loads = {node: found[name] for node, name in zip(DETECTOR_INPUTS, DETECTOR_PRINTED)}
+    for node, value in loads.items():
+        if not 0 < value < 1e-12:
+            raise SimulationError(f"lock_detect shows {value * 1e15:.4g} fF at {node}, out of range")
+    return loads
+
+
+def measure_stand_in(corner, vctrl):
+    """The ports of the bias block and lock_detect that stand in for them in the settling deck."""
+    folder = run_decks({"loop_bias": bias_deck(corner, vctrl)}, corner.folder, workers=1,
+                       outputs=["bias.txt", "detector.txt"])["loop_bias"]
+    return bias_levels(folder / "bias.txt") | {"detector": detector_levels(folder / "detector.txt")}
+
+
+def behavioural_deck(corner, tuning, vctrl, fb_start, ref_delay, stop, nodes, step=BEHAVIOURAL_STEP, stand_in=None):
+    """The oscillator and dividers fitted, and every other block on transistors or, with stand_in, the
+    bias block and lock_detect as their measured ports (see loop_section). tuning is (vctrl, frequency) and
+    the gain.
 
     The deck runs in a Session, which pauses and resumes its transient, so it has no run or write of its own.
     """
     (level, frequency), gain = tuning
     vdd = corner.vdd
     lines = [f"* loop behavioural oscillator {corner.name}", corner.prelude().rstrip(), ""]
-
-    lines += ["* supplies and controls", f"vdd vdd 0 {vdd}"]
-    for name, value in {"bias_en": vdd, "pump_en": vdd, "hold": 0, "holdb": vdd}.items():
-        lines += [f"v{name} {name}_drive 0 {value:g}", f"r{name} {name}_drive {name} 1k"]
-    lines += [f"vref ref_drive 0 pulse(0 {vdd} {ref_delay:g} 100p 100p {0.5 * PERIOD - 100e-12:g} {PERIOD:g})",
+    lines += loop_section(corner, stand_in)
+    lines += ["", "* reference through 50 ohm with 100 ps edges",
+              f"vref ref_drive 0 pulse(0 {vdd} {ref_delay:g} 100p 100p {0.5 * PERIOD - 100e-12:g} {PERIOD:g})",
               "rref ref_drive ref 50"]
 
-    lines += ["", "* bias currents into the diodes of the blocks left out"]
-    lines += [f"xsink_{node} {node} {node} 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1" for node in BIAS_OUTPUTS]
-
-    lines += ["", "* oscillator and dividers, fitted to the open-loop probes at this corner",
+    lines += ["", "* oscillator and dividers, fitted to the blocks bench's settled reading at this corner",
               "* The excess phase is kept in reference cycles so that the node stays small and reltol keeps its meaning.",
               f"bexcess 0 excess i = {(gain / DIVIDE):.6g}*(v(vctrl)-{level:.6g}) + {(frequency / DIVIDE - REFERENCE_HZ):.6g}",
               "cexcess excess 0 1",
               f"bdivider fb_slow 0 v = {vdd / 2:g}*(1+tanh(sin(2*pi*({REFERENCE_HZ:g}*(time-{fb_start - BUFFER_DELAY:.6g})+v(excess)))/{edge_width(EDGE_RISE):.4g}))",
               "xdivider_out fb_slow 0 0 vdd vdd fb sky130_fd_sc_hd__buf_1"]
 
-    lines += ["", "* loads", "xload_up up 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2", "xload_dn dn 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2"]
-    if "slip" in pll_ports():
-        lines.append("xload_slip slip 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2")
-    lines += [""] + loop_blocks()
     initial = {"vctrl": vctrl, "xfilter.c1_top": vctrl, "excess": 0, "up": 0, "dn": 0}
     initial |= {node.removeprefix("xpll."): value for node, value in nodes.items()}
-    lines += [".ic " + " ".join(f"v({node})={value:.6g}" for node, value in initial.items())]
+    lines += ["", ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in initial.items())]
 
     lines += ["", ".option method=trap", ".save " + " ".join(BEHAVIOURAL_SAVED), f".tran {step:.4g} {stop:g} 0 {step:.4g}",
               ".control", "set num_threads=1", "set filetype=binary", ".endc", ".end"]
@@ -395,85 +408,90 @@ class Settling:
     def power(self):
         return measure.average_power(self.trace.time, self.trace.supply, self.trace.corner.vdd, *self.window)
 
+    def pump_current(self):
+        """Pump current fitted to the run's first cycles against the settled error."""
+        return self.trace.pump_current(self.final_error())
+
     def step_error(self, model):
-        """Model with the measured pump current against the run, after the phase step at its first edge."""
+        """Model against the run, after the phase step at its first edge."""
         trace = self.trace
-        pump = trace.pump_current(self.final_error())
-        measured = dataclasses.replace(model, pump_up_a=pump, pump_dn_a=pump)
-        error = measure.step_error_pct(trace.edges, trace.errors, lambda time: transfer.phase_step_response(measured, time),
-                                       trace.start_error(), self.final_error())
-        return error, pump
+        return measure.step_error_pct(trace.edges, trace.errors, lambda time: transfer.phase_step_response(model, time),
+                                      trace.start_error(), self.final_error())
 
 
-def settle(advance, stop, longest, tau, spent, budget=CPU_BUDGET_S):
-    """Carry a settling run on, one window of reference cycles at a time, until its own rule finds it settled.
+def last_stop(stop, windows=ADDED_WINDOWS):
+    return stop + windows * WINDOW * PERIOD
 
-    advance(stop) runs it on to stop and returns its Trace and the CPU seconds of the run so far. spent()
-    gives the bench's CPU seconds so far. Returns the Settling of the run and the number of windows added.
+
+def settle(advance, stop, tau, windows=ADDED_WINDOWS):
+    """Carry a settling run on, one window of reference cycles at a time, until its own rule finds it settled,
+    for at most windows added windows.
+
+    advance(stop) runs it on to stop and returns its Trace. Returns the Settling of the run and the number
+    of windows added.
     """
-    trace, cost = advance(stop)
+    trace = advance(stop)
     added = 0
     while not (rule := Settling(trace, tau)).settled:
-        following = stop + WINDOW * PERIOD
-        projected = spent() + cost / stop * (following - stop)
-        if following > longest or projected > budget:
-            limit = (f"past the end of its transient at {longest * 1e6:.3f} us" if following > longest
-                     else f"to about {projected:.0f} CPU-s, over its budget of {budget:.0f}")
-            raise SimulationError(f"the settling run is not settled at {stop * 1e6:.3f} us (drift {abs(rule.drift) * 1e12:.2f} ps "
-                                  f"between its last two windows, judged from {3 * tau * 1e6:.3f} us after its first edge), and "
-                                  f"running on to {following * 1e6:.3f} us would take the bench {limit}")
-        stop = following
-        trace, cost = advance(stop)
+        if added == windows:
+            raise SimulationError(f"the settling run is not settled at {last_stop(stop, added) * 1e6:.3f} us (drift "
+                                  f"{abs(rule.drift) * 1e12:.2f} ps between its last two windows, judged from "
+                                  f"{3 * tau * 1e6:.3f} us after its first edge), with all {windows} windows added")
         added += 1
+        trace = advance(last_stop(stop, added))
     return rule, added
 
 
-def run(corner, lead, band=None, step=BEHAVIOURAL_STEP, vctrl_offset=0.0, budget=CPU_BUDGET_S):
+def run(corner, lead, step=BEHAVIOURAL_STEP, vctrl_offset=0.0, transistors=False):
     """Figures of the settling run and the ten-cycle run. lead > 0 starts with fb leading.
 
-    The settling run starts vctrl_offset from the lock value and runs at a maximum time step of step.
+    The settling run starts vctrl_offset from the lock value and runs at a maximum time step of step. With
+    transistors, it has the bias block and lock_detect on transistors in place of their measured ports.
     """
-    probes = Probes(corner)
-    if band is None:
-        band, gain, vctrl = search_band(probes)
-    else:
-        gain, vctrl = probes.tuning(band)
-        if not 0.4 <= vctrl <= 1.4:
-            raise SimulationError(f"band {band} reaches {TARGET_HZ / 1e9:g} GHz only at vctrl = {vctrl:.3f} V")
-    filter_ = measure_filter(corner)
+    inputs = blocks.loop_inputs(corner)
+    band, gain, vctrl = inputs["band"], inputs["gain"], inputs["vctrl"]
+    if not 0.4 <= vctrl <= 1.4:
+        raise SimulationError(f"band {band} reaches {TARGET_HZ / 1e9:g} GHz only at vctrl = {vctrl:.3f} V")
     # the operating point settles the pump trims at the preset vctrl
     nodes = {}
-    first_edge = probes.first_edge(band, vctrl, nodes)
-    ref_delay = first_edge + lead
+    edge = first_edge(corner, band, vctrl, nodes)
+    ref_delay = edge + lead
 
-    model = loop_parameters(filter_, gain)
+    model = loop_parameters(inputs)
     length, tau = run_length(model, abs(lead) + EDGE_DELAY)
     stop = ref_delay + length
 
-    figures = {"band": band, "gain_mhz_per_v": f"{gain / 1e6:.4g}", "vctrl_preset_v": f"{vctrl:.4f}"}
-    figures |= {f"filter_{key}": f"{value:.4g}" for key, value in filter_.items()}
-    figures |= {"slow_tail_us": f"{tau * 1e6:.3f}", "run_planned_us": f"{stop * 1e6:.3f}"}
+    figures = {"band": band, "blocks_gain_mhz_per_v": f"{gain / 1e6:.4g}", "blocks_vctrl_v": f"{vctrl:.4f}",
+               "blocks_pump_up_ua": f"{inputs['pump_up'] * 1e6:.1f}", "blocks_pump_dn_ua": f"{inputs['pump_dn'] * 1e6:.1f}",
+               "blocks_r2_kohm": f"{inputs['r2'] / 1e3:.4g}", "blocks_c1_pf": f"{inputs['c1'] * 1e12:.4g}",
+               "blocks_c2_pf": f"{inputs['c2'] * 1e12:.4g}",
+               "slow_tail_us": f"{tau * 1e6:.3f}", "run_planned_us": f"{stop * 1e6:.3f}",
+               "run_longest_us": f"{last_stop(stop) * 1e6:.3f}"}
 
     # A whole transistor settling run of 2.14 us took 7,019 CPU-s at tt, over the 30 minutes allowed
     # a run, so the settling run has the fitted oscillator and dividers at every corner, and ten
     # reference cycles of the whole loop on transistors give the count, the sign and the power.
-    tuning = ((vctrl, TARGET_HZ), gain)
-    longest = ref_delay + LONGEST_RUN * length
-    settling_deck = behavioural_deck(corner, tuning, vctrl + vctrl_offset, first_edge, ref_delay, longest, nodes, step)
+    stand_in = None if transistors else measure_stand_in(corner, vctrl)
+    if stand_in is not None:
+        figures |= {"bias_ibp_cp_ua": f"{stand_in['current'] * 1e6:.3f}",
+                    "bias_sink_reference_ua": f"{stand_in['reference'] * 1e6:.3f}", "bias_vmid_v": f"{stand_in['vmid']:.4f}"}
+        figures |= {f"detector_{node}_ff": f"{value * 1e15:.2f}" for node, value in stand_in["detector"].items()}
+    settling_deck = behavioural_deck(corner, ((vctrl, TARGET_HZ), gain), vctrl + vctrl_offset, edge, ref_delay,
+                                     last_stop(stop), nodes, step, stand_in)
     with ThreadPoolExecutor(max_workers=1) as pool:
         counting = pool.submit(run_deck, "loop_count", count_deck(corner, band, vctrl, ref_delay, nodes), corner.folder, ["run.raw"])
         with Session("loop_behavioural", settling_deck, corner.folder) as session:
 
             def advance(until):
                 path = session.run_to(until, "run.raw", BEHAVIOURAL_SAVED)
-                # the count run's CPU time is counted only once it has ended
-                counting.result()
-                return behavioural_trace(corner, measure.read_raw(path)), session.cpu_seconds()
+                return behavioural_trace(corner, measure.read_raw(path))
 
-            rule, added = settle(advance, stop, longest, tau, lambda: cpu_seconds() + session.cpu_seconds(), budget)
+            rule, added = settle(advance, stop, tau)
         count = count_trace(corner, measure.read_raw(counting.result() / "run.raw"))
     settling = rule.trace
-    names = {"settling": "behavioural", "count": "transistors", "sign": "transistors", "power": "transistors"}
+    names = {"settling": "behavioural", "bias": "transistors" if stand_in is None else "measured_ports",
+             "lock_detect": "transistors" if stand_in is None else "measured_ports",
+             "count": "transistors", "sign": "transistors", "power": "transistors"}
 
     figures |= {f"run_{key}": value for key, value in names.items()}
     figures |= {"start_error_ps": f"{abs(settling.start_error()) * 1e12:.1f}",
@@ -493,9 +511,11 @@ def run(corner, lead, band=None, step=BEHAVIOURAL_STEP, vctrl_offset=0.0, budget
 
     # A start away from the lock value adds a frequency step, which the model's phase step leaves out.
     if vctrl_offset == 0:
-        step_error, pump = rule.step_error(model)
-        figures |= {"run_model_agreement": names["settling"], "pump_current_ua": f"{pump * 1e6:.1f}",
-                    "step_error_pct": f"{step_error:.1f}"}
+        pump = rule.pump_current()
+        own = dataclasses.replace(model, pump_up_a=pump, pump_dn_a=pump)
+        figures |= {"run_model_agreement": names["settling"], "step_error_pct": f"{rule.step_error(model):.1f}",
+                    "standin_gain_mhz_per_v": f"{gain / 1e6:.4g}", "standin_pump_ua": f"{pump * 1e6:.1f}",
+                    "step_error_standin_pump_pct": f"{rule.step_error(own):.1f}"}
     return figures
 
 
@@ -503,10 +523,12 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--step", type=float, default=BEHAVIOURAL_STEP, help="maximum time step of the settling run (s)")
     parser.add_argument("--vctrl-offset", type=float, default=0.0, help="start of the settling run from the lock value (V)")
-    parser.add_argument("--budget", type=float, default=CPU_BUDGET_S, help="CPU seconds that the bench may spend")
+    parser.add_argument("--transistors", action="store_true",
+                        help="the settling run with the bias block and lock_detect on transistors")
     arguments = parser.parse_args()
     corner = Corner.from_environment()
-    for name, value in run(corner, LEAD, step=arguments.step, vctrl_offset=arguments.vctrl_offset, budget=arguments.budget).items():
+    figures = run(corner, LEAD, step=arguments.step, vctrl_offset=arguments.vctrl_offset, transistors=arguments.transistors)
+    for name, value in figures.items():
         print(f"{name} = {value}")
     print(f"cpu_s = {cpu_seconds():.1f}")
 

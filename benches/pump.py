@@ -4,6 +4,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 import measure
+import settled_gain
 import vco
 from simulate import Corner, SimulationError, cpu_seconds, run_bench, run_settings
 
@@ -23,29 +24,16 @@ WORKERS = 2
 # Lock-point band of the vco bench's tuning table at each sign-off corner. A crossing of the
 # same process runs in the same band, and the crossings page gives how far the band drifts.
 BAND = {"tt": 15, "ss": 7, "ff": 24}
-GAIN_VCTRL = (0.8, 1.0)
-GAIN_DWELL = (15e-9, 15e-9)
-GAIN_WINDOW = 5e-9
+
+TARGET_HZ = 3.2e9
 
 # Solver settings of the gain deck, tried in order. The operating point of the VCO with mismatch at ff
 # can leave a varactor's inner node singular and then overflow its model. 1 Tohm from every node and gmin
-# stepped in fixed steps cured six of eight samples at ff, and the plain solver with guesses of the gate
-# levels the other two, so a run that overflows with the first is run once more with the second. At ff
-# with the passives high one sample overflowed with both, and 1 Tohm with gmin stepping off, which goes
-# straight to source stepping, found its operating point, so it is the third.
-GAIN_SOLVERS = (
-    {"options": "rshunt=1e12 gminsteps=100", "levels": False},
-    {"options": "", "levels": True},
-    {"options": "rshunt=1e12 gminsteps=0", "levels": False},
-)
-
-# Amplitude-loop state of the lock band as this deck settles at each corner. The detector hold
-# node must be preset too, since from its zero-swing level the swing overshoots for some 40 ns.
-GAIN_PRESET = {
-    "tt": {"amp_out": 1.17, "tail": 0.97, "hold": 1.30},
-    "ss": {"amp_out": 1.01, "tail": 0.78, "hold": 1.30},
-    "ff": {"amp_out": 1.33, "tail": 1.13, "hold": 1.28},
-}
+# stepped in fixed steps cured six of eight samples at ff, and the plain solver the other two, so a run that
+# overflows with the first is run once more with the second. At ff with the passives high one sample
+# overflowed with both, and 1 Tohm with gmin stepping off, which goes straight to source stepping, found its
+# operating point, so it is the third.
+GAIN_SOLVERS = ("rshunt=1e12 gminsteps=100", "", "rshunt=1e12 gminsteps=0")
 
 REPORT_LINE = re.compile(r"^(pump_\w+)\s*=\s*(\S+)", re.M)
 
@@ -62,15 +50,13 @@ def stop_time():
     return FIRST_EDGE - WINDOW_LEAD + len(OFFSETS) * PERIOD + EDGE
 
 
-def nodeset(corner, levels=False):
-    """Starting guesses for the varactor gates and the tank, and with levels for the gate levels too.
-    Without them the operating point can wander far enough to overflow the varactor model at some corners."""
+def nodeset(corner):
+    """Starting guesses for the varactor gates and the tank. Without them the operating point can wander far
+    enough to overflow the varactor model at some corners."""
     vdd = corner.vdd
     guesses = {"tank_p": vdd, "tank_n": vdd}
     for group, share in (("hi", 0.83), ("lo", 0.38)):
         guesses |= {f"xvco.gate_{group}_p": share * vdd, f"xvco.gate_{group}_n": share * vdd}
-        if levels:
-            guesses[f"xvco.var_{group}"] = share * vdd
     return ".nodeset " + " ".join(f"v({node})={value:.4g}" for node, value in guesses.items())
 
 
@@ -145,47 +131,6 @@ def pump_deck(corner, vctrl, options=PUMP_SOLVERS[0]):
               f".save {saved} i(vload) v(vctrl) v(xpump.trim_n) v(xpump.trim_p)",
               f".tran 5p {stop_time():.6g} 0 {MAX_STEP:.3g}", ".control"] + control + [".endc", ".end"]
     return "\n".join(lines) + "\n"
-
-
-def gain_ends():
-    return np.cumsum(GAIN_DWELL)
-
-
-def gain_points():
-    ends = gain_ends()
-    return [(0.0, GAIN_VCTRL[0]), (ends[0], GAIN_VCTRL[0]), (ends[0] + 0.2e-9, GAIN_VCTRL[1])]
-
-
-def gain_step(corner):
-    """The vco bench's step for the lock band at this corner."""
-    breakpoints = [time for time, _ in gain_points()] + [*vco.KICK_EDGES, gain_ends()[-1]]
-    return vco.clear_step(vco.time_step(corner.name, BAND[corner.process]), breakpoints)
-
-
-def gain_deck(corner, solver=GAIN_SOLVERS[0]):
-    ends = gain_ends()
-    tuning = "pwl(" + " ".join(f"{time:.4g} {level:g}" for time, level in gain_points()) + ")"
-    step = gain_step(corner)
-    lines = [f"* vco gain {corner.name}", corner.prelude().rstrip(), ""]
-    lines += vco.oscillator(corner, BAND[corner.process], tuning, preset=GAIN_PRESET[corner.process])
-    lines += [nodeset(corner, solver["levels"])]
-    # the default solver, since with KLU the operating point of the varactor gate bias overflowed the model
-    lines += [" ".join([".option method=trap", solver["options"]]).strip(), ".save v(tank_p) v(tank_n)",
-              f".tran {step:.6g} {ends[-1]:.4g} 0 {step:.6g}",
-              ".control", "run", "wrdata tank.txt v(tank_p) v(tank_n)", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def gain_run(corner):
-    return run_settings("gain", lambda solver: gain_deck(corner, solver), GAIN_SOLVERS, corner.folder, ("tank.txt",))
-
-
-def vco_gain(path, step):
-    """Gain between the two tuning levels, each read over the window that ends its dwell."""
-    time, tank_p, tank_n = measure.read_wrdata(path, 2)
-    frequencies = [measure.frequency(time, tank_p - tank_n, 0.0, end - GAIN_WINDOW, end) for end in gain_ends()]
-    vco.check_step(step, max(frequencies), "gain")
-    return (frequencies[1] - frequencies[0]) / (GAIN_VCTRL[1] - GAIN_VCTRL[0])
 
 
 def report(path, names):
@@ -308,25 +253,27 @@ def main():
     if corner.process not in BAND:
         raise SimulationError(f"no lock-point band for process {corner.process}")
 
+    band = BAND[corner.process]
+    ports = vco.bias_ports(corner, settings=GAIN_SOLVERS)
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        gain_job = pool.submit(gain_run, corner)
+        gain_job = pool.submit(settled_gain.measure_band, corner, band, LOCK_VCTRL, ports, TARGET_HZ, corner.folder,
+                               "gain", GAIN_SOLVERS)
         jobs = {level: pool.submit(run_settings, f"pump_{label(level)}",
                                    lambda options, level=level: pump_deck(corner, level, options), PUMP_SOLVERS,
                                    corner.folder) for level in LEVELS}
         runs = {f"pump_{label(level)}": job.result()[0] for level, job in jobs.items()}
-        runs["gain"], solver = gain_job.result()
+        reading, vctrl, gain = gain_job.result()
 
     found = {level: offset_at(runs[f"pump_{label(level)}"], corner.vdd) for level in LEVELS}
-    gain = vco_gain(runs["gain"] / "tank.txt", gain_step(corner))
-    if gain <= 0:
-        raise SimulationError(f"frequency falls with vctrl in band {BAND[corner.process]} ({gain / 1e6:.1f} MHz/V)")
     lock = found[LOCK_VCTRL]
 
-    print(f"band = {BAND[corner.process]}")
+    print(f"band = {band}")
     print(f"phase_offset_ps = {worst([item['offset'] for item in found.values()]) * 1e12:.2f}")
     print(f"spur_dbc = {spur_dbc(gain, lock['ripple']):.2f}")
     print(f"vco_gain_mhz_per_v = {gain / 1e6:.2f}")
-    print(f"gain_solver = {solver}")
+    for name, value in settled_gain.figures("gain_", reading, vctrl, gain).items():
+        if name != "gain_gain_mhz_per_v":
+            print(f"{name} = {value}")
     print(f"ripple_uv = {lock['ripple'] * 1e6:.4g}")
     print(f"impedance_kohm = {lock['impedance'] / 1e3:.4g}")
     for level, item in found.items():

@@ -1,5 +1,6 @@
 import csv
 import math
+import sys
 
 import numpy as np
 
@@ -7,9 +8,13 @@ import measure
 from simulate import Corner, cpu_seconds, run_bench, run_decks
 
 BANDS = 32
-LEVELS = (0.4, 0.8, 1.0, 1.4)
-DWELL = (30e-9, 30e-9, 25e-9, 20e-9)
-WINDOW = 10e-9
+# Both ends of a band are runs of their own from the band's preset levels, one after the other in one
+# ngspice process, since a step of vctrl within a run kicks the varactor gate levels and the frequency
+# then creeps for some 40 ns. From the presets the frequency at 15 ns lay within 0.5 MHz of that at 60 ns
+# in bands 0 and 31 at tt, ss and ff.
+LEVELS = (0.4, 1.4)
+STOP = 16e-9
+WINDOW = 5e-9
 LOCK_VCTRL = 0.9
 TARGET_HZ = 3.2e9
 WORKERS = 2
@@ -57,10 +62,6 @@ PRESET = {
 }
 
 
-def level_ends():
-    return np.cumsum(DWELL)
-
-
 def top_frequency(corner, band):
     """Highest frequency of a band at a sign-off corner, or at the fastest of them for any other corner. The
     inverse square of the frequency is close to linear in the band code, since the bank adds equal capacitors."""
@@ -94,25 +95,88 @@ def check_step(step, frequency, name):
                          f"fewer than {STEPS}, so TOP_HZ is too low for this corner")
 
 
-def oscillator(corner, band, vctrl, supply=None, centre_tap="vdd", preset=None):
-    """The VCO with its bias, loaded by the first divider and the output buffer, started from its preset."""
+def oscillator(corner, band, vctrl, supply=None, centre_tap="vdd", preset=None, ports=None, kick=1e-3):
+    """The VCO with its bias, loaded by the first divider and the output buffer, started from its preset.
+    With ports, the bias block's measured outputs (bias_ports) feed it in place of the block itself."""
     vdd = corner.vdd
     preset = PRESET.get(corner.process, PRESET["tt"]) if preset is None else preset
     supply = f"{vdd:g}" if supply is None else supply
-    lines = ["* supply, references and controls", f"vdd vdd 0 {supply}", f"ven en 0 {vdd:g}",
-             "xbias vdd 0 en ibn_vco ibn_amp ibn_div1 ibn_div2 ibn_conv ibn_buf ibp_cp vmid vvar vdet bias"]
+    lines = ["* supply, references and controls", f"vdd vdd 0 {supply}", f"ven en 0 {vdd:g}"]
+    lines += (["xbias vdd 0 en ibn_vco ibn_amp ibn_div1 ibn_div2 ibn_conv ibn_buf ibp_cp vmid vvar vdet bias"]
+              if ports is None else bias_outputs(*ports))
     lines += [f"vband{bit} band{bit} 0 {vdd * (band >> bit & 1):g}" for bit in range(5)]
     lines += [f"vctrl vctrl 0 {vctrl}"]
 
     lines += ["", "* oscillator", f"xcoil tank_p tank_n {centre_tap} coil",
               "xvco vdd 0 tank_p tank_n vctrl band0 band1 band2 band3 band4 en ibn_vco ibn_amp vvar vdet vco_core"]
-    lines += ["* start kick", "ikick tank_p tank_n pulse(0 1m 0.1n 50p 50p 100p 1)"]
+    lines += ["* start kick", f"ikick tank_p tank_n pulse(0 {kick:g} 0.1n 50p 50p 100p 1)"]
 
     lines += ["", "* first divider and output buffer with their own loads",
               "xdiv vdd 0 tank_p tank_n div_p div_n ibn_div1 cml_div2", "cdiv_p div_p 0 30f", "cdiv_n div_n 0 30f",
               "xbuffer vdd 0 tank_p tank_n out_p out_n ibn_buf cml_buffer", "cout_p out_p 0 100f", "cout_n out_n 0 100f"]
 
     return lines + ["", nodeset(), ".ic " + " ".join(f"v(xvco.{node})={value:g}" for node, value in preset.items())]
+
+
+# The bias block's outputs that the fixture uses. Its op is cheap, while its devices make up about a third
+# of each time step of an oscillator run, so the long runs feed the oscillator from its measured outputs.
+BIAS_PORTS = ("ibn_vco", "ibn_amp", "ibn_div1", "ibn_buf")
+BIAS_LEVELS = ("vvar", "vdet")
+UNIT_CURRENT = 0.5e-6
+COPY = "sky130_fd_pr__pfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58"
+
+
+def mirror(net, current):
+    """A current into net from a pfet copy of a diode, in 0.5 uA units of w=1 l=2, so the port sees a copy's
+    resistance and capacitance."""
+    units = max(1, round(current / UNIT_CURRENT))
+    diode = f"{net}_diode"
+    return [f"iref_{net} {diode} 0 {current:.6g}", f"xdiode_{net} {diode} {diode} vdd vdd {COPY} m={units}",
+            f"xcopy_{net} {net} {diode} vdd vdd {COPY} m={units}"]
+
+
+def bias_outputs(currents, vvar, vdet):
+    """The bias block's outputs as the oscillator sees them: each reference current through a pfet copy,
+    vvar behind the block's 1.2 Mohm and 11 pF, and vdet behind its buffer's output impedance."""
+    lines = ["* bias block's outputs"]
+    for net, current in currents.items():
+        lines += mirror(net, current)
+    lines += [f"vvar_source vvar_source 0 {vvar:.6g}", "rvar vvar_source vvar 1.2meg", "cvar vvar 0 11p"]
+    # The vdet buffer's closed-loop output impedance, fitted to the bias block's at tt: 29 ohm at dc,
+    # rising to 3 kohm near 10 MHz where its loop gain runs out, then its 5.5 pF.
+    lines += [f"vdet_source vdet_source 0 {vdet:.6g}", "rdet vdet_source vdet_loop 29", "ldet vdet_loop vdet 51u",
+              "rdet_damp vdet_loop vdet 3k", "cdet vdet 0 5.5p"]
+    return lines
+
+
+def ports_deck(corner, band=15):
+    """Operating point of the fixture with each bias output through a sense source."""
+    lines = [f"* bias outputs at {corner.name}", corner.prelude().rstrip(), ""]
+    for line in oscillator(corner, band, f"{LOCK_VCTRL:g}"):
+        if line.startswith("xbias "):
+            fields = line.split()
+            line = " ".join(f"bias_{field}" if field in BIAS_PORTS + BIAS_LEVELS else field for field in fields)
+            lines += [line] + [f"vsense_{net} bias_{net} {net} 0" for net in BIAS_PORTS + BIAS_LEVELS]
+        elif not line.startswith((".ic", "ikick")):
+            lines.append(line)
+    printed = [f"i(vsense_{net})" for net in BIAS_PORTS] + [f"v({net})" for net in BIAS_LEVELS]
+    return "\n".join(lines + [".control", "set num_threads=1", "op", f"print {' '.join(printed)} > ports.txt",
+                              ".endc", ".end"]) + "\n"
+
+
+def bias_ports(corner, folder=None, settings=("",)):
+    """The bias block's output currents and levels at the corner, from the fixture's operating point. A run
+    that stops on the varactor model's overflow is run again with the next solver setting."""
+    import blocks_measure
+    from simulate import run_settings, with_options
+    run, _ = run_settings("bias_ports", lambda options: with_options(ports_deck(corner), options), settings,
+                          folder or corner.folder, ("ports.txt",))
+    names = [f"i(vsense_{net})" for net in BIAS_PORTS] + [f"v({net})" for net in BIAS_LEVELS]
+    found = blocks_measure.values_file(run / "ports.txt", names)
+    currents = {net: found[f"i(vsense_{net})"] for net in BIAS_PORTS}
+    if not all(0 < current < 1e-3 for current in currents.values()):
+        raise ValueError(f"bias outputs out of range: {currents}")
+    return currents, found["v(vvar)"], found["v(vdet)"]
 
 
 def nodeset(instance="xvco"):
@@ -166,11 +230,12 @@ def started(vectors, name="enable"):
     return last
 
 
-def enable_deck(corner, band=0):
-    """vco_en raised with real edges while the bias block runs, for the stress of the start."""
+def enable_deck(corner, band=0, ports=None):
+    """vco_en raised with real edges while the bias block runs, for the stress of the start. The bias block
+    stays on throughout, so its measured outputs (ports) may stand in for it."""
     lines = [f"* vco enable, band {band} at {corner.name}", corner.prelude().rstrip(), ""]
     dropped = ("ikick", ".ic", "* start kick")
-    lines += own_enable([line for line in oscillator(corner, band, "0.9") if not line.startswith(dropped)])
+    lines += own_enable([line for line in oscillator(corner, band, "0.9", ports=ports) if not line.startswith(dropped)])
     lines += [f"vvco vco_drive 0 pwl(0 0 {ENABLE_AT:g} 0 {ENABLE_AT + 100e-12:g} {corner.vdd:g})", "rvco vco_drive vco_en 1k",
               "* a small kick in place of the noise that starts a real oscillator",
               f"ikick tank_p tank_n pulse(0 {ENABLE_KICK:g} {ENABLE_AT + 1e-9:g} 50p 50p 100p 1)"]
@@ -181,42 +246,50 @@ def enable_deck(corner, band=0):
     return "\n".join(lines) + "\n"
 
 
-def deck(corner, band):
-    ends = level_ends()
-    points = [(0.0, LEVELS[0])]
-    for end, before, after in zip(ends[:-1], LEVELS[:-1], LEVELS[1:]):
-        points += [(end, before), (end + 0.2e-9, after)]
+def deck(corner, band, ports=None):
+    """Band at each end of its tuning range in turn, fed from the bias block's measured outputs."""
+    import oscillator_presets
     lines = [f"* vco band {band} at {corner.name}", corner.prelude().rstrip(), ""]
-    lines += oscillator(corner, band, "pwl(" + " ".join(f"{time:.4g} {level:g}" for time, level in points) + ")")
-    step = clear_step(time_step(corner.name, band), [time for time, _ in points] + [*KICK_EDGES, ends[-1]])
+    lines += oscillator(corner, band, f"{LEVELS[0]:g}", ports=ports, kick=oscillator_presets.KICK,
+                        preset=oscillator_presets.preset(corner, band))
+    step = clear_step(time_step(corner.name, band), [*KICK_EDGES, STOP])
     saved = " ".join(f"v({net})" for net in stress_nets())
-    lines += [".option method=trap", f".save {saved}", f".tran {step:.6g} {ends[-1]:.4g} 0 {step:.6g}",
-              ".control", "set num_threads=1", "run", "set filetype=binary", f"write tank.raw {saved}", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    lines += [".option method=trap", f".save {saved}", f".tran {step:.6g} {STOP:.4g} 0 {step:.6g}",
+              ".control", "set num_threads=1", "set filetype=binary"]
+    for index, level in enumerate(LEVELS):
+        lines += ([] if index == 0 else [f"alter vctrl dc={level:g}"]) + ["run", f"write {label(level)}.raw {saved}"]
+    return "\n".join(lines + [".endc", ".end"]) + "\n"
 
 
-def band_frequencies(vectors, name="band"):
-    """Tank frequency at the end of each vctrl level."""
+def end_frequency(vectors, name="band"):
+    """Tank frequency over the window that ends a run, and the swing's drift over it."""
+    import settled_gain
     time = np.asarray(vectors["time"]).real
     difference = np.asarray(vectors["v(tank_p)"]).real - np.asarray(vectors["v(tank_n)"]).real
-    edges = measure.crossings(time, difference, 0.0)
-    found = []
-    for end in level_ends():
-        frequency = measure.frequency(time, difference, 0.0, end - WINDOW, end)
-        if end - edges[edges <= end][-1] > 3 / frequency:
-            raise ValueError(f"{name}: the oscillator stopped before {end * 1e9:.0f} ns")
-        found.append(frequency)
-    return found
+    if time[-1] < STOP * (1 - 1e-6):
+        raise ValueError(f"{name}: the run ends at {time[-1]:g} s, before {STOP:g} s")
+    frequency = measure.frequency(time, difference, 0.0, STOP - WINDOW, STOP)
+    if STOP - measure.crossings(time, difference, 0.0)[-1] > 3 / frequency:
+        raise ValueError(f"{name}: the oscillator stopped before {STOP * 1e9:.0f} ns")
+    return frequency, settled_gain.swing_drift(time, difference, STOP - WINDOW, STOP)
 
 
-def write_tuning(path, table):
-    """Tuning curves as rows of band, vctrl_v, frequency_hz."""
+def label(level):
+    return f"tank_{level:.1f}".replace(".", "v")
+
+
+def write_tuning(path, table, extra=None):
+    """Tuning curves as rows of band, vctrl_v, frequency_hz: every band at LEVELS, and the levels of extra
+    ({band: (levels, frequencies)}) in rising vctrl."""
+    rows = {band: dict(zip(LEVELS, frequencies)) for band, frequencies in enumerate(table)}
+    for band, (levels, frequencies) in (extra or {}).items():
+        rows[band] |= dict(zip(levels, frequencies))
     with open(path, "w", newline="") as file:
         writer = csv.writer(file)
         writer.writerow(["band", "vctrl_v", "frequency_hz"])
-        for band, frequencies in enumerate(table):
-            for level, frequency in zip(LEVELS, frequencies):
-                writer.writerow([band, f"{level:g}", f"{frequency:.6e}"])
+        for band, points in rows.items():
+            for level in sorted(points):
+                writer.writerow([band, f"{level:.4f}", f"{points[level]:.6e}"])
 
 
 def overlap_pct(upper, lower):
@@ -229,51 +302,64 @@ def overlap_pct(upper, lower):
 
 
 def band_figures(table):
-    """Gain and frequency at the lock point of every band, from the levels either side of it, and the
-    overlap of each pair of adjacent bands."""
+    """Mean gain of every band over its tuning range, and the overlap of each pair of adjacent bands."""
     table = np.asarray(table, float)
     if table.ndim != 2 or table.shape[1] != len(LEVELS):
         raise ValueError(f"expected a row of {len(LEVELS)} frequencies for each band")
-    low, middle_low, middle_high, high = table.T
-    gains = (middle_high - middle_low) / (LEVELS[2] - LEVELS[1])
-    middle = middle_low + gains * (LOCK_VCTRL - LEVELS[1])
+    low, high = table.T
+    gains = (high - low) / (LEVELS[1] - LEVELS[0])
     overlaps = [overlap_pct((low[band], high[band]), (low[band + 1], high[band + 1])) for band in range(len(table) - 1)]
-    return gains, middle, overlaps
+    return gains, overlaps
 
 
-def main():
+def lock_band(table, target=TARGET_HZ):
+    """The band whose tuning range is most nearly centred on the target."""
+    table = np.asarray(table, float)
+    return int(np.argmin(np.abs(table.mean(axis=1) - target)))
+
+
+def main(bias_block=False):
+    """Every band's tuning range, the lock band's settled gain and the stress, fed from the bias block's
+    measured outputs, or with bias_block from the block itself."""
+    import settled_gain
     corner = Corner.from_environment()
-    decks = {"enable": enable_deck(corner)} | {f"band{band:02d}": deck(corner, band) for band in range(BANDS)}
+    ports = None if bias_block else bias_ports(corner)
+    decks = {"enable": enable_deck(corner, ports=ports)} | {f"band{band:02d}": deck(corner, band, ports) for band in range(BANDS)}
     runs = run_decks(decks, corner.folder, WORKERS)
-    table, stress = [], {}
+    table, drifts, stress = [], [], {}
     for band in range(BANDS):
-        vectors = measure.read_raw(runs[f"band{band:02d}"] / "tank.raw")
-        table.append(band_frequencies(vectors, f"band{band:02d}"))
-        for device, value in device_stress(vectors, STRESS_START).items():
-            stress[device] = max(stress.get(device, 0.0), value)
-    table = np.array(table)
+        row = []
+        for level in LEVELS:
+            vectors = measure.read_raw(runs[f"band{band:02d}"] / f"{label(level)}.raw")
+            row.append(end_frequency(vectors, f"band{band:02d} at {level:g} V"))
+            for device, value in device_stress(vectors, STRESS_START).items():
+                stress[device] = max(stress.get(device, 0.0), value)
+        table.append([frequency for frequency, _ in row])
+        drifts.append([drift for _, drift in row])
+    table, drifts = np.array(table), np.array(drifts)
     for band, frequencies in enumerate(table):
         check_step(time_step(corner.name, band), frequencies.max(), f"band{band:02d}")
-    write_tuning(corner.folder / "tuning.csv", table)
     enable = measure.read_raw(runs["enable"] / "enable.raw")
     started(enable)
     starting = device_stress(enable)
 
-    gains, middle, overlaps = band_figures(table)
+    gains, overlaps = band_figures(table)
+    locked = lock_band(table)
+    reading, vctrl, gain = settled_gain.measure_band(corner, locked, LOCK_VCTRL, ports, TARGET_HZ)
+    write_tuning(corner.folder / "tuning.csv", table, {locked: (reading.levels, reading.frequencies)})
 
     print(f"fmin_ghz = {table.min() / 1e9:.4f}")
     print(f"fmax_ghz = {table.max() / 1e9:.4f}")
     print(f"overlap_min_pct = {min(overlaps):.1f}")
-    print(f"gain_min_mhz_per_v = {gains.min() / 1e6:.1f}")
-    print(f"gain_max_mhz_per_v = {gains.max() / 1e6:.1f}")
-    lock_band = int(np.argmin(np.abs(middle - TARGET_HZ)))
-    print(f"lock_band = {lock_band}")
-    print(f"lock_gain_mhz_per_v = {gains[lock_band] / 1e6:.1f}")
-    print(f"fine_range_min_mhz = {(table[:, -1] - table[:, 0]).min() / 1e6:.1f}")
+    print(f"range_drift_max_pct = {drifts.max() * 100:.3f}")
+    print(f"mean_gain_min_mhz_per_v = {gains.min() / 1e6:.1f}")
+    print(f"mean_gain_max_mhz_per_v = {gains.max() / 1e6:.1f}")
+    print(f"lock_band = {locked}")
+    for name, value in settled_gain.figures("lock_", reading, vctrl, gain).items():
+        print(f"{name} = {value}")
+    print(f"fine_range_min_mhz = {(table[:, 1] - table[:, 0]).min() / 1e6:.1f}")
     for band in range(BANDS):
-        print(f"gain_band{band:02d}_mhz_per_v = {gains[band] / 1e6:.1f}")
-    for band in range(BANDS):
-        print(f"fmid_band{band:02d}_ghz = {middle[band] / 1e9:.4f}")
+        print(f"mean_gain_band{band:02d}_mhz_per_v = {gains[band] / 1e6:.1f}")
 
     running, start = max(stress.values()), max(starting.values())
     print(f"stress_v = {max(running, start):.4f}")
@@ -285,4 +371,7 @@ def main():
 
 
 if __name__ == "__main__":
-    run_bench("vco", main)
+    if sys.argv[1:] in ([], ["--bias-block"]):
+        run_bench("vco", lambda: main(bias_block=bool(sys.argv[1:])))
+    else:
+        sys.exit("usage: vco.py [--bias-block]")

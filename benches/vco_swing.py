@@ -7,6 +7,8 @@ import numpy as np
 
 import blocks_measure as bm
 import measure
+import oscillator_presets
+import settled_gain
 import vco
 from simulate import ROOT, Corner, cpu_seconds, run_bench, run_deck, run_decks, run_settings
 from vco import KICK_EDGES, check_step, clear_step, oscillator, time_step
@@ -15,10 +17,14 @@ SET_POINT = 1.6
 BANDS = (0, 15, 31)
 PRESET_BAND = 15
 VCTRL = 0.9
-STEP_AT = 140e-9
-STOP = 250e-9
+# Each run starts from its presets. The amplitude loop still rings after the start kick and after the tail
+# step, most at -40 C, where the swing drifted up to 0.9 % over windows that ended 60 ns after the start
+# and 85 ns after the step.
+STEP_AT = 65e-9
+STOP = 165e-9
 WINDOW = 20e-9
-EXTRA_BIAS = 3e-6
+STEP_SHARE = 0.15
+DRIFT_LIMIT = 0.01
 WORKERS = 2
 PROBES = ("tank_p", "tank_n", "xvco.hold", "xvco.replica", "xvco.amp_out", "xvco.tail", "vdd", "vdet")
 SHORT_FOLDER = ROOT / "build" / "vco_swing_short"
@@ -39,12 +45,18 @@ FORCE_OFF = 1e12
 FORCE_ON = 1.0
 
 
-def deck(corner, band, stop=STOP, detector_wiring=0.0, options=SWING_SOLVERS[0]):
+def deck(corner, band, ports, preset, stop=None, detector_wiring=0.0, options=SWING_SOLVERS[0], bias_block=False):
+    """The band from its preset with the main tail's reference stepped up by STEP_SHARE at STEP_AT, fed from
+    the bias block's measured outputs (ports), or with bias_block from the block itself."""
+    stop = STOP if stop is None else stop
+    extra = STEP_SHARE * ports[0]["ibn_vco"]
     saved = " ".join(f"v({node})" for node in PROBES) + " i(vtap)"
     lines = [f"* vco swing, band {band} at {corner.name}", corner.prelude().rstrip(), ""]
-    lines += ["* main tail reference up by 15 %",
-              f"istep vdd ibn_vco pwl(0 0 {STEP_AT:.4g} 0 {STEP_AT + 1e-9:.4g} {EXTRA_BIAS:g})", ""]
-    lines += oscillator(corner, band, f"{VCTRL:g}", centre_tap=CENTRE_TAP) + [f"vtap vdd {CENTRE_TAP} 0"]
+    lines += [f"* main tail reference up by {STEP_SHARE * 100:g} %",
+              f"istep vdd ibn_vco pwl(0 0 {STEP_AT:.4g} 0 {STEP_AT + 1e-9:.4g} {extra:.6g})", ""]
+    lines += oscillator(corner, band, f"{VCTRL:g}", centre_tap=CENTRE_TAP, preset=preset,
+                        ports=None if bias_block else ports, kick=oscillator_presets.KICK)
+    lines += [f"vtap vdd {CENTRE_TAP} 0"]
     if detector_wiring:
         lines += ["* more wiring on each detector node",
                   f"cwire_p xvco.det_p 0 {detector_wiring:g}", f"cwire_n xvco.det_n 0 {detector_wiring:g}"]
@@ -89,6 +101,20 @@ def settled(time, difference, stop):
     if edges.size < 3 or stop - edges[-1] > 3 * np.median(np.diff(edges)):
         raise ValueError(f"the oscillator stopped before {stop * 1e9:.0f} ns")
     return measure.swing_pp(time, difference, edges[0], edges[-1])
+
+
+def reading(time, difference, end):
+    """Settled swing over the window that ends at end, and the swing's drift over that window."""
+    return settled(time, difference, end), settled_gain.swing_drift(time, difference, end - WINDOW, end)
+
+
+def unsettled(drifts):
+    """Reading windows whose swing drift ({name: share of the swing}) is not under DRIFT_LIMIT, as one
+    message, or an empty one when every window settled."""
+    if not drifts:
+        raise ValueError("no reading window was measured")
+    late = [f"{name} {drift * 100:.2f} %" for name, drift in drifts.items() if not drift < DRIFT_LIMIT]
+    return f"the swing still moved over {', '.join(late)}, not settled within {DRIFT_LIMIT * 100:g} %" if late else ""
 
 
 def swing_error(before, after):
@@ -138,11 +164,15 @@ def wants_sensitivity(corner):
     return corner.temp == SENSITIVITY_TEMP
 
 
-def main():
+def main(bias_block=False):
     corner = Corner.from_environment()
-    decks = {f"band{band:02d}": lambda options, band=band: deck(corner, band, options=options) for band in BANDS}
+    ports = vco.bias_ports(corner, settings=SWING_SOLVERS)
+    presets = {band: oscillator_presets.preset(corner, band) for band in BANDS}
+    decks = {f"band{band:02d}": lambda options, band=band: deck(corner, band, ports, presets[band], options=options,
+                                                                 bias_block=bias_block) for band in BANDS}
     if wants_sensitivity(corner):
-        decks["wired"] = lambda options: deck(corner, PRESET_BAND, STEP_AT, DETECTOR_WIRING, options)
+        decks["wired"] = lambda options: deck(corner, PRESET_BAND, ports, presets[PRESET_BAND], STEP_AT, DETECTOR_WIRING,
+                                              options, bias_block)
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         drive_job = pool.submit(run_deck, "drive", drive_deck(corner), corner.folder)
         jobs = {name: pool.submit(run_settings, name, text, SWING_SOLVERS, corner.folder) for name, text in decks.items()}
@@ -150,12 +180,13 @@ def main():
         runs = {name: place for name, (place, _) in served.items()} | {"drive": drive_job.result()}
     for name, (_, index) in served.items():
         print(f"solver_{name} = {index}")
-    errors, ups, downs, margins = {}, {}, {}, {}
+    print(f"tail_step_ua = {STEP_SHARE * ports[0]['ibn_vco'] * 1e6:.3f}")
+    errors, ups, downs, margins, drifts = {}, {}, {}, {}, {}
     for index, band in enumerate(BANDS):
         time, tank_p, tank_n, *nodes, tap = measure.read_wrdata(runs[f"band{band:02d}"] / "swing.txt", len(PROBES) + 1)
         difference = tank_p - tank_n
-        before = settled(time, difference, STEP_AT)
-        after = settled(time, difference, STOP)
+        before, drifts[f"before_band{band:02d}"] = reading(time, difference, STEP_AT)
+        after, drifts[f"after_band{band:02d}"] = reading(time, difference, STOP)
         for end in (STEP_AT, STOP):
             frequency = measure.frequency(time, difference, 0.0, end - WINDOW, end)
             check_step(time_step(corner.name, band), frequency, f"band{band:02d}")
@@ -168,6 +199,8 @@ def main():
         print(f"swing_error_band{band:02d}_pct = {errors[band]:.2f}")
         print(f"swing_before_band{band:02d}_v = {before:.4f}")
         print(f"swing_after_band{band:02d}_v = {after:.4f}")
+        print(f"drift_before_band{band:02d}_pct = {drifts[f'before_band{band:02d}'] * 100:.3f}")
+        print(f"drift_after_band{band:02d}_pct = {drifts[f'after_band{band:02d}'] * 100:.3f}")
         print(f"tail_band{band:02d}_ma = {running * 1e3:.3f}")
         print(f"authority_up_band{band:02d}_ma = {ups[band] * 1e3:.3f}")
         print(f"authority_down_band{band:02d}_ma = {downs[band] * 1e3:.3f}")
@@ -178,7 +211,11 @@ def main():
                 print(f"{name}_v = {measure.average(time, values, *window):.4f}")
             if wants_sensitivity(corner):
                 time, tank_p, tank_n, *_ = measure.read_wrdata(runs["wired"] / "swing.txt", len(PROBES) + 1)
-                print(f"det_sensitivity_pct = {sensitivity_pct(before, settled(time, tank_p - tank_n, STEP_AT)):.2f}")
+                wired, drifts["wired"] = reading(time, tank_p - tank_n, STEP_AT)
+                print(f"drift_wired_pct = {drifts['wired'] * 100:.3f}")
+                print(f"det_sensitivity_pct = {sensitivity_pct(before, wired):.2f}")
+    if message := unsettled(drifts):
+        raise ValueError(message)
 
     worst = worst_band(errors)
     print(f"swing_error_pct = {errors[worst]:.2f}")
@@ -187,6 +224,7 @@ def main():
     print(f"authority_down_min_ma = {min(downs.values()) * 1e3:.3f}")
     print(f"startup_margin = {min(margins.values()):.3f}")
     print(f"startup_band = {min(margins, key=margins.get)}")
+    print(f"drift_max_pct = {max(drifts.values()) * 100:.3f}")
     print(f"cpu_s = {cpu_seconds():.1f}")
 
 
@@ -206,22 +244,34 @@ def short():
     """Band 15 at tt up to the tail step, with and without more detector wiring: fails when the swing is off
     its set point."""
     corner = short_corner(SHORT_FOLDER)
-    decks = {"short": deck(corner, PRESET_BAND, STEP_AT), "short_wired": deck(corner, PRESET_BAND, STEP_AT, DETECTOR_WIRING)}
-    for name in decks:
+    for name in ("bias_ports", "bias_ports_1", "short", "short_wired"):
         (corner.folder / name).mkdir(exist_ok=True)
         (corner.folder / name / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n")
+    ports = vco.bias_ports(corner, settings=SWING_SOLVERS)
+    preset = oscillator_presets.preset(corner, PRESET_BAND)
+    decks = {"short": deck(corner, PRESET_BAND, ports, preset, STEP_AT),
+             "short_wired": deck(corner, PRESET_BAND, ports, preset, STEP_AT, DETECTOR_WIRING)}
     runs = run_decks(decks, corner.folder, WORKERS, outputs=("swing.txt",))
-    swings = {}
+    swings, drifts = {}, {}
     for name, run in runs.items():
         time, tank_p, tank_n, *_ = measure.read_wrdata(run / "swing.txt", len(PROBES) + 1)
-        swings[name] = settled(time, tank_p - tank_n, STEP_AT)
+        swings[name], drifts[name] = reading(time, tank_p - tank_n, STEP_AT)
     error = swing_error(swings["short"], swings["short"])
     print(f"swing_v = {swings['short']:.4f}")
     print(f"swing_error_pct = {error:.2f}")
     print(f"det_sensitivity_pct = {sensitivity_pct(swings['short'], swings['short_wired']):.2f}")
+    print(f"drift_max_pct = {max(drifts.values()) * 100:.3f}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
     if error > SHORT_TOLERANCE:
         sys.exit(f"vco_swing: swing off its set point by {error:.1f} %")
+    if message := unsettled(drifts):
+        sys.exit(f"vco_swing: {message}")
 
 
 if __name__ == "__main__":
-    run_bench("vco_swing", short if sys.argv[1:] == ["--short"] else main)
+    if sys.argv[1:] == ["--short"]:
+        run_bench("vco_swing", short)
+    elif sys.argv[1:] in ([], ["--bias-block"]):
+        run_bench("vco_swing", lambda: main(bias_block=bool(sys.argv[1:])))
+    else:
+        sys.exit("usage: vco_swing.py [--short | --bias-block]")

@@ -4,6 +4,8 @@ import pytest
 import bank_open
 import vco
 
+PORTS = ({"ibn_vco": 20e-6, "ibn_amp": 20e-6, "ibn_div1": 25e-6, "ibn_buf": 20e-6}, 1.2, 1.0)
+
 
 def bench_corner(tmp_path, name="ss", vdd=1.71, temp=-40.0):
     header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
@@ -35,24 +37,38 @@ def test_no_bit_or_no_final_frequency_fails():
         bank_open.settle_counts({0: 3.2e9}, 0.0)
 
 
-def tank_file(path, frequency, stop, points=400001):
-    time = np.linspace(0, stop, points)
-    wave = 0.4 * np.sin(2 * np.pi * frequency * time)
+def tank_file(path, steps, stop, spacing=10e-12):
+    """A tank swing at each (start, frequency) of steps until the next start, its phase running on across a step."""
+    starts, frequencies = (np.array(column, float) for column in zip(*steps))
+    time = np.linspace(0, stop, round(stop / spacing) + 1)
+    held = np.searchsorted(starts, time, side="right") - 1
+    phase_at_start = np.concatenate(([0.0], np.cumsum(np.diff(starts) * frequencies[:-1])))
+    wave = 0.4 * np.sin(2 * np.pi * (phase_at_start[held] + (time - starts[held]) * frequencies[held]))
     np.savetxt(path, np.column_stack([time, 1.8 + wave, time, 1.8 - wave]))
     return path
 
 
 def test_end_frequency_reads_the_window_before_the_stop(tmp_path):
     stop = bank_open.stop_time()
-    path = tank_file(tmp_path / "tank.txt", 3.3e9, stop)
-    found = bank_open.end_frequency(path, stop, 1 / 3.5e9 / 50, "bit0")
+    steps = [(0, 3.0e9), (bank_open.OPEN_AT + 1e-9, 3.3e9)]
+    found = bank_open.end_frequency(tank_file(tmp_path / "tank.txt", steps, stop), stop, 1 / 3.5e9 / 50, "bit0")
     assert found == pytest.approx(3.3e9, rel=1e-4)
 
 
-def test_end_frequency_fails_on_a_run_that_ends_early(tmp_path):
+def test_end_frequency_reads_the_settled_window_just_before_the_stop(tmp_path):
+    # the last step lands half a nanosecond before the window, so a window 1 ns early reads 0.16 % high
     stop = bank_open.stop_time()
-    path = tank_file(tmp_path / "tank.txt", 3.3e9, stop / 2, 200001)
-    with pytest.raises(ValueError):
+    steps = [(0, 3.0e9), (bank_open.OPEN_AT + 1e-9, 3.3e9), (stop - bank_open.WINDOW - 0.5e-9, 3.15e9)]
+    found = bank_open.end_frequency(tank_file(tmp_path / "tank.txt", steps, stop), stop, 1 / 3.5e9 / 50, "bit0")
+    assert found == pytest.approx(3.15e9, rel=1e-4)
+
+
+@pytest.mark.parametrize("share", [0.5, 0.9])
+def test_end_frequency_fails_on_a_run_that_ends_early(tmp_path, share):
+    # the window then holds no crossings either, so only the message tells the end check failed
+    stop = bank_open.stop_time()
+    path = tank_file(tmp_path / "tank.txt", [(0, 3.3e9)], stop * share)
+    with pytest.raises(ValueError, match=r"the run ends at .*, before "):
         bank_open.end_frequency(path, stop, 1 / 3.5e9 / 50, "bit0")
 
 
@@ -64,16 +80,58 @@ def test_end_frequency_fails_on_a_garbled_file(tmp_path):
 
 
 def test_opened_bit_is_driven_low_through_the_logic_resistance(tmp_path):
-    text = bank_open.deck(bench_corner(tmp_path), 3)
+    text = bank_open.deck(bench_corner(tmp_path), PORTS, {"hold": 1.3}, 3)
     assert "vband3 band3_drive 0 pwl(0 1.71 2e-08 1.71 2.01e-08 0)" in text
     assert "rband3 band3_drive band3 1k" in text
     assert "vband4 band4 0 0" in text and "vband2 band2 0 0" in text
     assert text.count("vband3 ") == 1
 
 
-def test_final_run_holds_the_open_bank_twice_as_long(tmp_path):
-    text = bank_open.deck(bench_corner(tmp_path))
+def run_stop(text):
+    return float(next(line for line in text.splitlines() if line.startswith(".tran")).split()[2])
+
+
+def test_final_run_holds_the_open_bank_as_long_as_a_bit_run(tmp_path):
+    text = bank_open.deck(bench_corner(tmp_path), PORTS, {"hold": 1.3})
     assert all(f"vband{bit} band{bit} 0 0" in text for bit in range(5))
-    stop = float(next(line for line in text.splitlines() if line.startswith(".tran")).split()[2])
-    assert stop == pytest.approx(2 * bank_open.stop_time())
+    assert run_stop(text) == pytest.approx(bank_open.FINAL_STOP)
+    assert bank_open.FINAL_STOP >= bank_open.stop_time() - 1e-15
     assert bank_open.stop_time() == pytest.approx(180e-9)
+
+
+def test_each_run_starts_from_the_presets_of_the_band_it_starts_in(tmp_path):
+    def preset(corner, band):
+        return {"hold": 1.0 + band / 100}
+
+    decks = bank_open.decks(bench_corner(tmp_path), PORTS, preset)
+    assert sorted(decks) == ["bit0", "bit1", "bit2", "bit3", "bit4", "final"]
+    assert "v(xvco.hold)=1\n" in decks["final"] + "\n" and "ikick tank_p tank_n pulse(0 0.01 " in decks["final"]
+    for bit, band in enumerate((1, 2, 4, 8, 16)):
+        assert f".ic v(xvco.hold)={1.0 + band / 100:g}" in decks[f"bit{bit}"]
+        assert run_stop(decks[f"bit{bit}"]) == pytest.approx(bank_open.stop_time())
+
+
+def test_runs_are_fed_from_the_measured_outputs_or_the_bias_block(tmp_path):
+    corner = bench_corner(tmp_path)
+    text = bank_open.deck(corner, PORTS, {"hold": 1.3}, 2)
+    assert "xbias " not in text and "iref_ibn_vco ibn_vco_diode 0 2e-05" in text
+    text = bank_open.deck(corner, PORTS, {"hold": 1.3}, 2, bias_block=True)
+    assert "xbias vdd 0 en ibn_vco" in text and "iref_" not in text
+
+
+@pytest.mark.parametrize("later, counts", [(3.2e9 + 1.25e6, 0.2), (3.2e9 - 2.5e6, -0.4)])
+def test_final_drift_is_the_change_from_the_window_before_the_last(tmp_path, later, counts):
+    stop = bank_open.FINAL_STOP
+    steps = [(0, 3.1e9), (stop - 2 * bank_open.WINDOW - 1e-9, 3.2e9), (stop - bank_open.WINDOW, later)]
+    path = tank_file(tmp_path / "tank.txt", steps, stop)
+    assert bank_open.drift_counts(path, stop) == pytest.approx(counts, abs=0.01)
+
+
+def test_final_drift_fails_on_a_short_or_garbled_run(tmp_path):
+    stop = bank_open.FINAL_STOP
+    with pytest.raises(ValueError, match="the run ends at"):
+        bank_open.drift_counts(tank_file(tmp_path / "short.txt", [(0, 3.2e9)], 0.9 * stop), stop)
+    path = tmp_path / "garbled.txt"
+    path.write_text("0 1.8 0 1.8\n1e-12 oops\n")
+    with pytest.raises(ValueError):
+        bank_open.drift_counts(path, stop)

@@ -7,48 +7,25 @@ import loop
 import measure
 
 
-def test_band_for_target_interpolates_in_inverse_square():
-    # a bank whose capacitance grows by one unit a code: f = 1 / sqrt(100 + code) in arbitrary units
-    frequency = lambda code: 1 / np.sqrt(100 + code)
-    band, step = loop.band_for_target((8, 24), (frequency(8), frequency(24)), frequency(17))
-    assert band == 17
-    assert step == pytest.approx((frequency(8) - frequency(24)) / 16)
-    assert loop.band_for_target((8, 24), (frequency(8), frequency(24)), frequency(-20))[0] == 0
-    assert loop.band_for_target((8, 24), (frequency(8), frequency(24)), frequency(60))[0] == 31
+INPUTS = {"band": 15, "vctrl": 0.91, "gain": 65e6, "pump_up": 205e-6, "pump_dn": 195e-6, "r2": 20e3, "c1": 28e-12,
+          "c2": 1e-12}
 
 
-def test_band_for_target_needs_a_bank_that_slows_down():
+def test_loop_parameters_are_the_blocks_measurements():
+    model = loop.loop_parameters(INPUTS)
+    assert (model.r2_ohm, model.c1_f, model.c2_f) == (20e3, 28e-12, 1e-12)
+    assert model.vco_gain_hz_per_v == 65e6
+    assert (model.pump_up_a, model.pump_dn_a) == (205e-6, 195e-6)
+    assert model.divide == loop.DIVIDE and model.reference_hz == loop.REFERENCE_HZ
+
+
+def test_loop_parameters_without_a_measurement_or_with_a_garbled_one_fail():
+    with pytest.raises(KeyError):
+        loop.loop_parameters({key: value for key, value in INPUTS.items() if key != "pump_dn"})
     with pytest.raises(ValueError):
-        loop.band_for_target((8, 24), (3.0e9, 3.3e9), 3.2e9)
-
-
-def filter_log(r2, c1, c2, frequencies=loop.FILTER_FREQUENCIES):
-    lines = []
-    for frequency in frequencies:
-        s = 2j * np.pi * frequency
-        impedance = 1 / (s * c2 + s * c1 / (1 + s * r2 * c1))
-        lines += [f"zr_{frequency:.0f}               =  {impedance.real:.6e}",
-                  f"zi_{frequency:.0f}               =  {impedance.imag:.6e}"]
-    return "\n".join(lines) + "\n"
-
-
-def test_filter_values_from_a_known_impedance():
-    found = loop.filter_values(filter_log(22e3, 33e-12, 1.2e-12))
-    assert found["r2_ohm"] == pytest.approx(22e3, rel=1e-3)
-    assert found["c1_f"] == pytest.approx(33e-12, rel=1e-3)
-    assert found["c2_f"] == pytest.approx(1.2e-12, rel=1e-3)
-
-
-def test_filter_values_of_a_missing_or_wrong_meas_fail():
-    log = filter_log(20e3, 36e-12, 1e-12)
-    with pytest.raises(ValueError, match="zi_1000000"):
-        loop.filter_values(log.replace("zi_1000000", "zq_1000000"))
+        loop.loop_parameters(INPUTS | {"c1": -28e-12})
     with pytest.raises(ValueError):
-        loop.filter_values(log.replace("zr_1000 ", "zr_1000 = failed\nzr_none "))
-    # an inductive impedance does not fit R2 and C1 shunted by C2
-    inductive = "\n".join(f"zr_{f:.0f} = 10\nzi_{f:.0f} = {2 * np.pi * f * 1e-6:.6e}" for f in loop.FILTER_FREQUENCIES)
-    with pytest.raises(ValueError, match="does not fit"):
-        loop.filter_values(inductive)
+        loop.loop_parameters(INPUTS | {"gain": float("nan")})
 
 
 def test_instance_follows_the_port_list():
@@ -82,12 +59,17 @@ def test_loop_blocks_leave_out_the_oscillator_and_dividers(tmp_path):
         "xdiv1 vdd vss tank_p tank_n div1_p div1_n ibn_div1 cml_div2",
         "xtspc vdd vss div_clk div_rst_n fb tap tspc_div8",
         "xfilter vss vctrl vmid hold holdb loop_filter",
+        "xbias vdd vss bias_en ibp_cp vmid bias",
+        "xdetect vdd vss pump_en up dn vctrl slip lock_detect",
         ".ends"]) + "\n")
-    assert loop.loop_blocks(path) == ["xpfd vdd 0 ref fb up upb dn dnb pfd", "xfilter 0 vctrl vmid hold holdb loop_filter"]
+    assert loop.loop_blocks(path) == ["xpfd vdd 0 ref fb up upb dn dnb pfd", "xfilter 0 vctrl vmid hold holdb loop_filter",
+                                      "xbias vdd 0 bias_en ibp_cp vmid bias",
+                                      "xdetect vdd 0 pump_en up dn vctrl slip lock_detect"]
+    assert loop.loop_blocks(path, stand_ins=True) == loop.loop_blocks(path)[:2]
 
 
 def test_run_length_covers_the_tail_and_the_rule():
-    model = loop.loop_parameters({"r2_ohm": 20e3, "c1_f": 36e-12, "c2_f": 1e-12}, 70e6)
+    model = loop.loop_parameters(INPUTS | {"c1": 36e-12, "gain": 70e6, "pump_up": 200e-6, "pump_dn": 200e-6})
     length, tau = loop.run_length(model, 300e-12)
     assert tau == pytest.approx(0.58e-6, rel=0.05)
     assert length >= 3 * tau + 40 * loop.PERIOD
@@ -108,7 +90,7 @@ def corner(tmp_path):
 
 def test_behavioural_deck_keeps_every_block_but_the_oscillator(tmp_path):
     text = loop.behavioural_deck(corner(tmp_path), ((0.85, 3.19e9), 80e6), 0.85, 7e-9, 7.25e-9, 2e-6, {})
-    for cell in ("bias", "pfd", "charge_pump", "loop_filter"):
+    for cell in ("bias", "pfd", "charge_pump", "loop_filter", "lock_detect"):
         assert f" {cell}\n" in text
     for cell in ("vco_core", "cml_div2", "cml_to_cmos", "tspc_div8", "cml_buffer"):
         assert f" {cell}\n" not in text
@@ -116,6 +98,91 @@ def test_behavioural_deck_keeps_every_block_but_the_oscillator(tmp_path):
     assert "i = 2.5e+06*(v(vctrl)-0.85) + -312500" in text
     assert "(time-6.91e-09)" in text
     assert "pulse(0 1.71 7.25e-09 " in text
+    assert "vbias_en bias_en_drive 0 1.71" in text and "xsink_ibn_vco ibn_vco ibn_vco 0 0" in text
+    assert "vmid" not in text.split("\nxbias ")[0]
+
+
+STAND_IN = {"current": 19.85e-6, "vmid": 0.898, "reference": 18.93e-6,
+            "detector": {"up": 3.1e-15, "dn": 2.9e-15, "vctrl": 12.5e-15}}
+
+
+def test_behavioural_deck_with_the_stand_ins_leaves_out_the_bias_block_and_lock_detect(tmp_path):
+    text = loop.behavioural_deck(corner(tmp_path), ((0.85, 3.19e9), 80e6), 0.85, 7e-9, 7.25e-9, 2e-6, {}, stand_in=STAND_IN)
+    assert " bias\n" not in text and "bias_en" not in text and "xsink_" not in text
+    assert " lock_detect\n" not in text and "slip" not in text
+    for cell in ("pfd", "charge_pump", "loop_filter"):
+        assert f" {cell}\n" in text
+    assert "cdetect_up up 0 3.1e-15\ncdetect_dn dn 0 2.9e-15\ncdetect_vctrl vctrl 0 1.25e-14\n" in text
+    assert "iref_ibp_cp vdd ibp_cp_diode 1.893e-05\n" in text
+    assert f"xcopy_ibp_cp ibp_cp ibp_cp_diode 0 0 {loop.SINK_COPY} m={loop.SINK_UNITS}\n" in text
+    assert "vmid vmid 0 0.898\n" in text
+
+
+def test_bias_deck_senses_the_pump_reference_and_holds_a_trial_sink_at_its_level(tmp_path):
+    text = loop.bias_deck(corner(tmp_path), 0.93)
+    assert "\nxbias vdd 0 bias_en ibn_vco ibn_amp ibn_div1 ibn_div2 ibn_conv ibn_buf bias_ibp_cp vmid vvar vdet bias\n" in text
+    assert "\nvsense_ibp_cp ibp_cp bias_ibp_cp 0\n" in text
+    assert f"xcopy_trial trial_drain trial_diode 0 0 {loop.SINK_COPY} m={loop.SINK_UNITS}\n" in text
+    assert "\netrial trial_drain 0 ibp_cp 0 1\n" in text and "vctrl_hold vctrl 0 0.93\n" in text
+    assert "\nop\nprint i(vsense_ibp_cp) v(vmid) i(etrial) > bias.txt\n" in text
+    assert ".tran" not in text
+    # one copy of lock_detect a driven input, the others at the lock point's levels
+    assert "vdet_up_up det_up_up 0 dc 0 ac 1\nvdet_up_dn det_up_dn 0 dc 0\nvdet_up_vctrl det_up_vctrl 0 dc 0.93\n" in text
+    assert "vdet_vctrl_vctrl det_vctrl_vctrl 0 dc 0.93 ac 1\n" in text
+    assert "xdet_dn vdd 0 pump_en det_dn_up det_dn_dn det_dn_vctrl det_dn_slip lock_detect\n" in text
+    assert "\nac lin 1 1e+09 1e+09\n" in text
+    assert "let detector_up_f = -imag(i(vdet_up_up)) / (2 * pi * 1e+09)\n" in text
+
+
+def detector_file(tmp_path, up="3.1e-15", dn="2.9e-15", vctrl="1.25e-14"):
+    path = tmp_path / "detector.txt"
+    path.write_text(f"detector_up_f = {up}\ndetector_dn_f = {dn}\ndetector_vctrl_f = {vctrl}\n")
+    return path
+
+
+def test_detector_levels_read_each_input_in_its_place(tmp_path):
+    assert loop.detector_levels(detector_file(tmp_path)) == {"up": pytest.approx(3.1e-15), "dn": pytest.approx(2.9e-15),
+                                                             "vctrl": pytest.approx(12.5e-15)}
+
+
+def test_detector_levels_of_a_negative_huge_missing_or_garbled_value_fail(tmp_path):
+    for values in ({"up": "-3.1e-15"}, {"vctrl": "2e-12"}, {"dn": "nan"}):
+        with pytest.raises(loop.SimulationError):
+            loop.detector_levels(detector_file(tmp_path, **values))
+    path = tmp_path / "detector.txt"
+    path.write_text("detector_up_f = 3.1e-15\ndetector_dn_f = 2.9e-15\n")
+    with pytest.raises(ValueError):
+        loop.detector_levels(path)
+    path.write_text("detector_up_f = 3.1e-15\ndetector_dn_f = failed\ndetector_vctrl_f = 1e-14\n")
+    with pytest.raises(ValueError):
+        loop.detector_levels(path)
+
+
+def bias_file(tmp_path, current="1.985e-05", vmid="8.98e-01", trial="-2.098e-05"):
+    path = tmp_path / "bias.txt"
+    path.write_text(f"i(vsense_ibp_cp) = {current}\nv(vmid) = {vmid}\ni(etrial) = {trial}\n")
+    return path
+
+
+def test_bias_levels_scale_the_reference_by_what_the_trial_copy_sank(tmp_path):
+    found = loop.bias_levels(bias_file(tmp_path))
+    assert found["current"] == pytest.approx(19.85e-6) and found["vmid"] == pytest.approx(0.898)
+    assert found["reference"] == pytest.approx(19.85e-6 * 20 / 20.98, rel=1e-9)
+
+
+def test_bias_levels_of_a_missing_swapped_or_garbled_line_fail(tmp_path):
+    with pytest.raises(loop.SimulationError, match="trial copy"):
+        loop.bias_levels(bias_file(tmp_path, trial="2.098e-05"))
+    with pytest.raises(loop.SimulationError, match="pump's reference"):
+        loop.bias_levels(bias_file(tmp_path, current="-1.985e-05"))
+    with pytest.raises(loop.SimulationError, match="vmid"):
+        loop.bias_levels(bias_file(tmp_path, vmid="1.8"))
+    with pytest.raises(ValueError, match="not a number"):
+        loop.bias_levels(bias_file(tmp_path, vmid="failed"))
+    path = bias_file(tmp_path)
+    path.write_text(path.read_text().replace("i(etrial)", "i(etrail)"))
+    with pytest.raises(ValueError, match="etrial"):
+        loop.bias_levels(path)
 
 
 def test_transistor_deck_holds_the_whole_top_level(tmp_path):
@@ -137,31 +204,27 @@ def test_pump_output_adds_the_source_and_takes_the_sink():
         loop.pump_output({names["up"]: up}, "")
 
 
-def probe_vectors(frequency, first_edge, stop=40e-9, step=2e-12):
+def probe_vectors(first_edge, stop=40e-9, step=2e-12):
     time = np.arange(0, stop, step)
     fb = np.where((time > first_edge) & ((time - first_edge) % loop.PERIOD < loop.PERIOD / 2), 1.8, 0.0)
-    tank = 0.8 * np.sin(2 * np.pi * frequency * time)
-    return {"time": time, "v(fb)": fb, "v(xpll.tank_p)": tank / 2, "v(xpll.tank_n)": -tank / 2}
+    return {"time": time, "v(fb)": fb}
 
 
-def test_probe_figures_of_a_known_tank_and_divider():
-    frequency, edge = loop.probe_figures(probe_vectors(3.21e9, 3.4e-9), 1.8, 40e-9)
-    assert frequency == pytest.approx(3.21e9, rel=1e-4)
-    assert edge == pytest.approx(3.4e-9, abs=3e-12)
-    assert loop.probe_figures(probe_vectors(1.6e9, 3.4e-9), 1.8, 40e-9)[0] == pytest.approx(1.6e9, rel=1e-4)
+def test_probe_edge_of_a_known_divider():
+    assert loop.probe_edge(probe_vectors(3.4e-9), 1.8, 40e-9) == pytest.approx(3.4e-9, abs=3e-12)
+    assert loop.probe_edge(probe_vectors(7.9e-9), 1.8, 40e-9) == pytest.approx(7.9e-9, abs=3e-12)
 
 
-def test_probe_figures_without_a_divider_edge_or_tank_fail():
-    vectors = probe_vectors(3.2e9, 3.4e-9)
+def test_probe_edge_without_a_divider_edge_or_its_vector_fails():
+    vectors = probe_vectors(3.4e-9)
     with pytest.raises(loop.SimulationError, match="no edge"):
-        loop.probe_figures(vectors | {"v(fb)": np.zeros_like(vectors["time"])}, 1.8, 40e-9)
-    with pytest.raises(ValueError):
-        loop.probe_figures(vectors | {"v(xpll.tank_n)": vectors["v(xpll.tank_p)"]}, 1.8, 40e-9)
+        loop.probe_edge(vectors | {"v(fb)": np.zeros_like(vectors["time"])}, 1.8, 40e-9)
+    with pytest.raises(KeyError):
+        loop.probe_edge({"time": vectors["time"]}, 1.8, 40e-9)
 
 
 def test_edge_probe_reaches_one_fb_cycle_past_the_reset_release():
-    assert loop.RELEASE + loop.PERIOD < loop.EDGE_PROBE_STOP < loop.PROBE_STOP / 2
-    assert loop.SEARCH_STOP < loop.PROBE_STOP
+    assert loop.RELEASE + loop.PERIOD < loop.EDGE_PROBE_STOP < loop.RELEASE + 2 * loop.PERIOD
 
 
 def test_count_run_ends_just_past_its_counted_cycles(tmp_path):
@@ -197,18 +260,15 @@ WINDOW_TIME = loop.WINDOW * loop.PERIOD
 
 
 class SteppedRun:
-    """Phase errors errors(t) at every reference edge up to each stop, at a CPU cost a simulated second."""
+    """Phase errors errors(t) at every reference edge up to each stop."""
 
-    def __init__(self, errors, rate=300e6, overhead=250.0):
-        self.errors, self.rate, self.overhead, self.stops = errors, rate, overhead, []
+    def __init__(self, errors):
+        self.errors, self.stops = errors, []
 
     def advance(self, stop):
         self.stops.append(stop)
         edges = np.arange(FIRST_EDGE, stop, loop.PERIOD)
-        return SimpleNamespace(edges=edges, errors=self.errors(edges - FIRST_EDGE)), self.rate * stop
-
-    def spent(self):
-        return self.overhead + self.rate * self.stops[-1]
+        return SimpleNamespace(edges=edges, errors=self.errors(edges - FIRST_EDGE))
 
 
 def tail_drift(errors, stop):
@@ -219,7 +279,7 @@ def tail_drift(errors, stop):
 def test_a_settled_run_ends_at_its_first_stop():
     errors = lambda time: 12e-12 + 290e-12 * (1.33 * np.exp(-time / 0.1e-6) - 0.33 * np.exp(-time / TAU))
     run = SteppedRun(errors)
-    rule, added = loop.settle(run.advance, 2.3e-6, 6e-6, TAU, run.spent)
+    rule, added = loop.settle(run.advance, 2.3e-6, TAU)
     assert run.stops == [2.3e-6] and added == 0
     assert rule.settled and rule.final_error() == pytest.approx(12e-12, rel=0.05)
 
@@ -232,7 +292,7 @@ def test_a_run_that_settles_only_on_its_second_longer_run():
     errors = lambda time: 15e-12 - amplitude * unit(time)
     assert abs(tail_drift(errors, stop + WINDOW_TIME)) == pytest.approx(1.2e-12 * np.exp(-WINDOW_TIME / slow), rel=1e-3)
     run = SteppedRun(errors)
-    rule, added = loop.settle(run.advance, stop, 6e-6, TAU, run.spent)
+    rule, added = loop.settle(run.advance, stop, TAU)
     assert run.stops == pytest.approx([stop, stop + WINDOW_TIME], rel=1e-9)
     assert added == 1 and rule.settled
     assert abs(rule.drift) == pytest.approx(0.804e-12, rel=1e-2)
@@ -242,28 +302,41 @@ def test_a_run_that_settles_only_on_its_second_longer_run():
     assert 12e-12 < rule.final_error() < 15e-12
 
 
-def test_a_run_that_never_settles_fails_at_the_end_of_its_transient():
+def test_a_run_that_never_settles_stops_at_the_count_of_added_windows():
     # 0.1 ps a cycle, so 2 ps between windows however long it runs
     run = SteppedRun(lambda time: 15e-12 + 0.1e-12 * time / loop.PERIOD)
     stop = 2.0e-6
-    with pytest.raises(loop.SimulationError, match=r"not settled at .*drift 2.00 ps.*past the end of its transient"):
-        loop.settle(run.advance, stop, stop + 3.5 * WINDOW_TIME, TAU, run.spent, budget=1e9)
+    with pytest.raises(loop.SimulationError, match=r"not settled at 2.600 us .*drift 2.00 ps.*all 3 windows added"):
+        loop.settle(run.advance, stop, TAU, windows=3)
     assert run.stops == pytest.approx([stop + index * WINDOW_TIME for index in range(4)], rel=1e-9)
 
 
-def test_the_budget_ends_a_run_that_has_not_settled():
-    # 500 CPU-s a microsecond after 200 CPU-s of probes: 1,200 at 2 us, and 100 more for each window
-    run = SteppedRun(lambda time: 15e-12 + 0.1e-12 * time / loop.PERIOD, rate=500e6, overhead=200.0)
-    with pytest.raises(loop.SimulationError, match="about 1500 CPU-s, over its budget of 1400"):
-        loop.settle(run.advance, 2.0e-6, 10e-6, TAU, run.spent, budget=1400)
-    assert run.stops == pytest.approx([2.0e-6, 2.2e-6, 2.4e-6], rel=1e-9)
+def test_the_deck_runs_to_the_last_window_that_settle_may_ask_for():
+    run = SteppedRun(lambda time: 15e-12 + 0.1e-12 * time / loop.PERIOD)
+    with pytest.raises(loop.SimulationError, match=f"all {loop.ADDED_WINDOWS} windows added"):
+        loop.settle(run.advance, 2.0e-6, TAU)
+    assert len(run.stops) == loop.ADDED_WINDOWS + 1
+    assert run.stops[-1] == pytest.approx(loop.last_stop(2.0e-6), rel=1e-12)
+    assert loop.last_stop(2.0e-6) == pytest.approx(2.0e-6 + loop.ADDED_WINDOWS * WINDOW_TIME, rel=1e-12)
+
+
+def test_a_slow_run_that_settles_on_its_last_window_is_taken():
+    # drift 1.6 ps at the first stop, falling by e^-0.2 a window, so 1 ps or less after three windows
+    stop, slow = 2.0e-6, 1.0e-6
+    unit = lambda time: np.exp(-time / slow)
+    errors = lambda time: 15e-12 - 1.6e-12 / abs(tail_drift(unit, stop)) * unit(time)
+    run = SteppedRun(errors)
+    rule, added = loop.settle(run.advance, stop, TAU, windows=3)
+    assert added == 3 and rule.settled and abs(rule.drift) <= 1e-12
+    with pytest.raises(loop.SimulationError, match="all 2 windows added"):
+        loop.settle(SteppedRun(errors).advance, stop, TAU, windows=2)
 
 
 def test_a_bench_whose_run_never_settles_exits_non_zero_without_a_figure(capsys):
     run = SteppedRun(lambda time: -20e-12 - 0.1e-12 * time / loop.PERIOD)
 
     def main():
-        rule, _ = loop.settle(run.advance, 2.0e-6, 10e-6, TAU, run.spent)
+        rule, _ = loop.settle(run.advance, 2.0e-6, TAU)
         print(f"phase_error_ps = {rule.phase_error() * 1e12:.2f}")
 
     with pytest.raises(SystemExit) as stopped:
@@ -275,7 +348,37 @@ def test_a_bench_whose_run_never_settles_exits_non_zero_without_a_figure(capsys)
 def test_a_run_too_short_for_the_rule_fails():
     run = SteppedRun(lambda time: np.full(time.shape, 15e-12))
     with pytest.raises(loop.SimulationError, match="reference edges"):
-        loop.settle(run.advance, 0.4e-6, 10e-6, TAU, run.spent)
+        loop.settle(run.advance, 0.4e-6, TAU)
+
+
+def step_trace(model, start=300e-12, final=12e-12, cycles=600):
+    edges = FIRST_EDGE + loop.PERIOD * np.arange(cycles)
+    errors = final + (start - final) * loop.transfer.phase_step_response(model, edges - edges[0])
+    return SimpleNamespace(edges=edges, errors=errors, start_error=lambda: float(errors[0]))
+
+
+def test_step_error_of_a_run_that_follows_the_model_and_of_one_that_does_not():
+    model = loop.loop_parameters(INPUTS)
+    rule = loop.Settling(step_trace(model), TAU)
+    assert rule.step_error(model) < 0.01
+    doubled = loop.dataclasses.replace(model, pump_up_a=2 * model.pump_up_a, pump_dn_a=2 * model.pump_dn_a)
+    assert rule.step_error(doubled) > 5
+    assert loop.Settling(step_trace(doubled), TAU).step_error(model) > 5
+    # fb leading instead of lagging: the same response about the settled error, mirrored
+    assert loop.Settling(step_trace(model, start=-300e-12), TAU).step_error(model) < 0.01
+
+
+def test_step_error_of_a_garbled_trace_or_the_pump_current_without_a_pump_trace_fails(tmp_path):
+    model = loop.loop_parameters(INPUTS)
+    trace = step_trace(model)
+    trace.errors[30] = np.nan
+    with pytest.raises(ValueError, match="finite"):
+        loop.Settling(trace, TAU).step_error(model)
+    vectors = {"time": np.arange(0, 60 * loop.PERIOD, 50e-12)}
+    ref = np.where((vectors["time"] % loop.PERIOD) < loop.PERIOD / 2, 1.8, 0.0)
+    trace = loop.Trace(corner(tmp_path), vectors["time"], ref, ref, np.full_like(ref, 0.9))
+    with pytest.raises(loop.SimulationError, match="no pump current"):
+        loop.Settling(trace, TAU).pump_current()
 
 
 def test_the_divider_edge_rises_in_the_time_asked():

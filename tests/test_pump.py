@@ -192,57 +192,11 @@ def test_samples_past_the_end_of_the_run_fail(tmp_path):
         lock_detect_probe.samples(path, 1.8, 4, read_after=6e-9)
 
 
-def test_vco_gain_from_the_two_dwells(tmp_path):
-    ends = pump.gain_ends()
-    time = np.arange(0, ends[-1], 5e-12)
-    low, high = 3.19e9, 3.206e9
-    phase = 2 * np.pi * np.cumsum(np.where(time < ends[0], low, high)) * 5e-12
-    difference = 0.8 * np.sin(phase)
-    np.savetxt(tmp_path / "tank.txt", np.column_stack([time, difference / 2, time, -difference / 2]))
-    gain = (high - low) / (pump.GAIN_VCTRL[1] - pump.GAIN_VCTRL[0])
-    assert pump.vco_gain(tmp_path / "tank.txt", 1 / 3.3e9 / 50) == pytest.approx(gain, rel=2e-3)
-    with pytest.raises(ValueError, match="time steps a period"):
-        pump.vco_gain(tmp_path / "tank.txt", 1 / 3.1e9 / 50)
-
-
-def test_vco_gain_of_a_stopped_oscillator_fails(tmp_path):
-    time = np.linspace(0, pump.gain_ends()[-1], 1001)
-    np.savetxt(tmp_path / "tank.txt", np.column_stack([time, np.ones_like(time), time, np.ones_like(time)]))
-    with pytest.raises(ValueError):
-        pump.vco_gain(tmp_path / "tank.txt", 1 / 3.3e9 / 50)
-
-
 def corner_for(tmp_path, name, vdd, process=None):
     header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
     header.write_text("* header\n")
     netlist.write_text("* cells\n")
     return pump.Corner(name, process or name, vdd, 27.0, header, netlist, tmp_path)
-
-
-@pytest.mark.parametrize("name, vdd", [("tt", 1.8), ("ss", 1.71), ("ff", 1.89)])
-def test_gain_deck_starts_from_its_own_preset(tmp_path, name, vdd):
-    text = pump.gain_deck(corner_for(tmp_path, name, vdd))
-    presets = [line for line in text.splitlines() if line.startswith(".ic ")]
-    assert len(presets) == 1
-    for node, value in pump.GAIN_PRESET[name].items():
-        assert f"v(xvco.{node})={value:g}" in presets[0]
-    assert f"vband0 band0 0 {vdd * (pump.BAND[name] & 1):g}" in text
-
-
-@pytest.mark.parametrize("name, process, vdd", [("tt", "tt", 1.8), ("ss_passives_low", "ss", 1.71)])
-def test_gain_deck_takes_the_vco_bench_step(tmp_path, name, process, vdd):
-    corner = corner_for(tmp_path, name, vdd, process)
-    text = pump.gain_deck(corner)
-    fields = next(line for line in text.splitlines() if line.startswith(".tran")).split()
-    wanted = pump.vco.time_step(name, pump.BAND[corner.process])
-    assert 0.99 * wanted <= float(fields[1]) == float(fields[4]) <= wanted
-
-
-def test_gain_deck_windows():
-    ends = pump.gain_ends()
-    assert ends[0] >= pump.GAIN_WINDOW + 5e-9
-    assert ends[1] - ends[0] >= pump.GAIN_WINDOW + 10e-9 - 1e-15
-    assert ends[-1] == pytest.approx(sum(pump.GAIN_DWELL))
 
 
 def test_pump_windows_start_after_the_start_transient():
@@ -259,7 +213,7 @@ def test_pump_deck_step_and_stop(tmp_path):
 
 def test_solver_of_each_deck(tmp_path):
     corner = corner_for(tmp_path, "tt", 1.8)
-    assert ".option method=trap rshunt=1e12 gminsteps=100\n" in pump.gain_deck(corner)
+    assert pump.GAIN_SOLVERS[0] == "rshunt=1e12 gminsteps=100"
     options = [line for line in pump.pump_deck(corner, 0.9).splitlines() if line.startswith(".option")]
     assert options == [".option method=trap"]
 
@@ -269,28 +223,3 @@ def test_pump_deck_settings_step_sources_then_gmin_in_fixed_steps(tmp_path):
     assert pump.PUMP_SOLVERS[0] == ""
     assert ".option method=trap gminsteps=0\n" in pump.pump_deck(corner, 0.9, pump.PUMP_SOLVERS[1])
     assert ".option method=trap gminsteps=100\n" in pump.pump_deck(corner, 0.9, pump.PUMP_SOLVERS[2])
-
-
-def test_second_gain_solver_is_plain_with_the_gate_levels_guessed(tmp_path):
-    corner = corner_for(tmp_path, "ff", 1.89)
-    text = pump.gain_deck(corner, pump.GAIN_SOLVERS[1])
-    assert ".option method=trap\n" in text
-    assert "v(xvco.var_hi)=1.569" in text and "v(xvco.var_lo)=0.7182" in text
-    assert "var_hi)=1.569" not in pump.gain_deck(corner)
-
-
-def test_gain_run_tries_the_solvers_in_order(tmp_path, monkeypatch):
-    corner = corner_for(tmp_path, "ff", 1.89)
-    seen = {}
-
-    def fake_settings(name, deck, settings, folder, outputs=()):
-        seen.update(name=name, settings=settings, texts=[deck(setting) for setting in settings], outputs=outputs)
-        return folder / name, 0
-
-    monkeypatch.setattr(pump, "run_settings", fake_settings)
-    pump.gain_run(corner)
-    assert seen["name"] == "gain" and seen["settings"] == pump.GAIN_SOLVERS and seen["outputs"] == ("tank.txt",)
-    assert ".option method=trap rshunt=1e12 gminsteps=100\n" in seen["texts"][0]
-    assert ".option method=trap\n" in seen["texts"][1]
-    assert ".option method=trap rshunt=1e12 gminsteps=0\n" in seen["texts"][2]
-    assert "var_hi)=1.569" not in seen["texts"][2]

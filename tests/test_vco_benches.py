@@ -2,8 +2,11 @@ import numpy as np
 import pytest
 
 import measure
+import oscillator_presets
 import vco
 import vco_swing
+
+PORTS = ({"ibn_vco": 20e-6, "ibn_amp": 20e-6, "ibn_div1": 25e-6, "ibn_buf": 20e-6}, 1.2, 1.0)
 
 
 def test_overlap_of_two_bands_with_a_known_answer():
@@ -49,31 +52,50 @@ def test_settled_swing_fails_when_the_oscillator_stops():
         vco_swing.settled(time, difference, 60e-9)
 
 
-def tank_vectors(frequencies, stop_after=None):
-    time = np.arange(0, vco.level_ends()[-1], 2e-12)
-    ends = vco.level_ends()
-    rate = np.array(frequencies)[np.searchsorted(ends, time, side="right").clip(max=len(ends) - 1)]
-    phase = 2 * np.pi * np.cumsum(rate) * 2e-12
-    amplitude = np.where(time > stop_after, 0.0, 0.4) if stop_after else 0.4
-    return {"time": time, "v(tank_p)": 1.8 + amplitude * np.sin(phase), "v(tank_n)": 1.8 - amplitude * np.sin(phase)}
+def tank_vectors(frequency, stop_after=None, amplitude=None, stop=vco.STOP):
+    time = np.arange(0, stop + 1e-12, 2e-12)
+    phase = 2 * np.pi * frequency * time
+    swing = np.full_like(time, 0.4) if amplitude is None else amplitude(time)
+    swing = np.where(time > stop_after, 0.0, swing) if stop_after else swing
+    return {"time": time, "v(tank_p)": 1.8 + swing * np.sin(phase), "v(tank_n)": 1.8 - swing * np.sin(phase)}
 
 
-def test_band_frequencies_of_a_stepped_sine():
-    frequencies = [3.10e9, 3.15e9, 3.17e9, 3.22e9]
-    assert vco.band_frequencies(tank_vectors(frequencies)) == pytest.approx(frequencies, rel=2e-4)
+def test_end_frequency_of_a_sine():
+    frequency, drift = vco.end_frequency(tank_vectors(3.22e9))
+    assert frequency == pytest.approx(3.22e9, rel=2e-5)
+    assert drift < 1e-3
 
 
-def test_band_frequencies_fail_when_the_oscillator_stops():
-    vectors = tank_vectors([3.1e9] * len(vco.LEVELS), stop_after=vco.level_ends()[-1] - 4e-9)
+def test_end_frequency_reads_the_window_that_ends_the_run():
+    # 3.0 GHz until the last window, then 3.3 GHz with the phase continuous
+    time = np.arange(0, vco.STOP + 1e-12, 2e-12)
+    start = vco.STOP - vco.WINDOW
+    phase = 2 * np.pi * np.where(time < start, 3.0e9 * time, 3.0e9 * start + 3.3e9 * (time - start))
+    vectors = {"time": time, "v(tank_p)": 1.8 + 0.4 * np.sin(phase), "v(tank_n)": 1.8 - 0.4 * np.sin(phase)}
+    assert vco.end_frequency(vectors)[0] == pytest.approx(3.3e9, rel=2e-4)
+
+
+def test_end_frequency_gives_the_swing_drift_of_its_window():
+    # the swing falls 2 % over the last window
+    def amplitude(time):
+        return 0.4 * (1 - 0.02 * np.clip((time - (vco.STOP - vco.WINDOW)) / vco.WINDOW, 0, 1))
+
+    _, drift = vco.end_frequency(tank_vectors(3.1e9, amplitude=amplitude))
+    assert drift == pytest.approx(2 * 0.02 / 3 / 0.99, rel=0.1)
+
+
+def test_end_frequency_fails_when_the_oscillator_stops_or_the_run_ends_early():
     with pytest.raises(ValueError):
-        vco.band_frequencies(vectors)
+        vco.end_frequency(tank_vectors(3.1e9, stop_after=vco.STOP - 4e-9))
+    with pytest.raises(ValueError, match="ends at"):
+        vco.end_frequency(tank_vectors(3.1e9, stop=0.9 * vco.STOP))
 
 
-def test_band_frequencies_fail_without_the_tank():
-    vectors = tank_vectors([3.1e9] * len(vco.LEVELS))
+def test_end_frequency_fails_without_the_tank():
+    vectors = tank_vectors(3.1e9)
     del vectors["v(tank_n)"]
     with pytest.raises(KeyError):
-        vco.band_frequencies(vectors)
+        vco.end_frequency(vectors)
 
 
 def test_a_garbled_band_run_fails(tmp_path):
@@ -139,7 +161,7 @@ def test_stress_fails_on_values_that_are_not_finite():
 
 def test_every_rated_net_is_saved_by_the_band_and_enable_decks(tmp_path):
     corner = bench_corner(tmp_path, "ff", 1.89, -40.0)
-    for text in (vco.deck(corner, 3), vco.enable_deck(corner)):
+    for text in (vco.deck(corner, 3, PORTS), vco.enable_deck(corner)):
         saved = next(line for line in text.splitlines() if line.startswith(".save")).split()[1:]
         assert set(saved) == {f"v({net})" for net in vco.stress_nets()}
 
@@ -157,31 +179,37 @@ def test_oscillator_gives_the_gate_bias_nodeset(tmp_path):
     assert ".nodeset v(xvco.var_hi)=1.5 v(xvco.var_fb)=1.2 v(xvco.var_lo)=0.69 v(xvco.vb_gate)=0.85" in lines
 
 
-def test_tuning_file_holds_every_band_and_level(tmp_path):
-    table = 3.2e9 + 1e6 * np.arange(2 * len(vco.LEVELS)).reshape(2, len(vco.LEVELS))
+def test_tuning_file_holds_every_band_and_level_in_rising_vctrl(tmp_path):
+    table = np.array([[3.20e9, 3.26e9], [3.18e9, 3.24e9]])
     path = tmp_path / "tuning.csv"
-    vco.write_tuning(path, table)
+    vco.write_tuning(path, table, {1: ((0.8, 0.9, 1.0), (3.205e9, 3.21e9, 3.215e9))})
     rows = np.genfromtxt(path, delimiter=",", names=True)
     assert rows.dtype.names == ("band", "vctrl_v", "frequency_hz")
-    assert list(rows["band"]) == [0] * len(vco.LEVELS) + [1] * len(vco.LEVELS)
-    assert list(rows["vctrl_v"]) == pytest.approx(list(vco.LEVELS) * 2)
-    assert rows["frequency_hz"] == pytest.approx(table.ravel(), rel=1e-6)
+    assert list(rows["band"]) == [0, 0, 1, 1, 1, 1, 1]
+    assert list(rows["vctrl_v"]) == pytest.approx([0.4, 1.4, 0.4, 0.8, 0.9, 1.0, 1.4])
+    assert rows["frequency_hz"] == pytest.approx([3.20e9, 3.26e9, 3.18e9, 3.205e9, 3.21e9, 3.215e9, 3.24e9])
 
 
-def test_gain_and_lock_point_frequency_of_a_straight_band():
+def test_mean_gain_and_overlap_of_straight_bands():
     # 3.10 GHz at 0.4 V rising 60 MHz/V, and a second band 50 MHz higher
     levels = np.array(vco.LEVELS)
     table = np.array([3.10e9 + 60e6 * (levels - 0.4), 3.15e9 + 60e6 * (levels - 0.4)])
-    gains, middle, overlaps = vco.band_figures(table)
+    gains, overlaps = vco.band_figures(table)
     assert gains == pytest.approx([60e6, 60e6])
-    assert middle == pytest.approx([3.13e9, 3.18e9])
     assert overlaps == pytest.approx([100 * 10 / 60])
 
 
 def test_gain_sign_follows_the_tuning_slope():
     levels = np.array(vco.LEVELS)
-    gains, _, _ = vco.band_figures([3.2e9 - 40e6 * (levels - 0.4)])
+    gains, _ = vco.band_figures([3.2e9 - 40e6 * (levels - 0.4)])
     assert gains == pytest.approx([-40e6])
+
+
+def test_lock_band_is_the_one_centred_nearest_the_target_in_either_order():
+    table = np.array([[3.24e9, 3.30e9], [3.17e9, 3.23e9], [3.15e9, 3.21e9]])
+    assert vco.lock_band(table) == 1
+    assert vco.lock_band(table[::-1]) == 1
+    assert vco.lock_band(table, 3.16e9) == 2
 
 
 def test_band_figures_need_every_level():
@@ -245,7 +273,8 @@ def bench_corner(tmp_path, name, vdd, temp):
 
 
 def test_swing_deck_runs_each_band_at_the_lock_point(tmp_path):
-    text = vco_swing.deck(bench_corner(tmp_path, "tt", 1.8, 27.0), 31)
+    corner = bench_corner(tmp_path, "tt", 1.8, 27.0)
+    text = vco_swing.deck(corner, 31, PORTS, oscillator_presets.preset(corner, 31))
     assert "vband0 band0 0 1.8" in text and "vband4 band4 0 1.8" in text
     assert "vctrl vctrl 0 0.9" in text
     step, stop = transient(text)
@@ -262,11 +291,54 @@ def transient(text):
 
 
 def test_vco_deck_steps_at_the_band_own_top(tmp_path):
-    text = vco.deck(bench_corner(tmp_path, "ss", 1.71, 125.0), 30)
+    text = vco.deck(bench_corner(tmp_path, "ss", 1.71, 125.0), 30, PORTS)
     step, stop = transient(text)
     assert 0.99 * vco.time_step("ss", 30) <= step <= vco.time_step("ss", 30)
-    assert stop == pytest.approx(vco.level_ends()[-1])
+    assert stop == pytest.approx(vco.STOP)
     assert "set num_threads=1" in text
+    assert "xbias " not in text
+
+
+def test_vco_deck_runs_the_low_end_then_the_high_end(tmp_path):
+    text = vco.deck(bench_corner(tmp_path, "tt", 1.8, 27.0), 12, PORTS)
+    assert "vctrl vctrl 0 0.4" in text
+    control = text[text.index(".control"):].splitlines()
+    runs = [index for index, line in enumerate(control) if line == "run"]
+    assert len(runs) == 2
+    assert control[runs[0] + 1].startswith("write tank_0v4.raw ")
+    assert control[runs[1] - 1] == "alter vctrl dc=1.4"
+    assert control[runs[1] + 1].startswith("write tank_1v4.raw ")
+
+
+def test_enable_deck_may_take_the_measured_bias_outputs(tmp_path):
+    text = vco.enable_deck(bench_corner(tmp_path, "tt", 1.8, 27.0), ports=PORTS)
+    assert "xbias " not in text and "iref_ibn_vco ibn_vco_diode 0 2e-05" in text
+    assert " vco_en ibn_vco ibn_amp vvar vdet vco_core" in text
+
+
+def test_vco_deck_starts_from_the_band_presets_with_its_closed_plates_at_ground(tmp_path):
+    text = vco.deck(bench_corner(tmp_path, "tt", 1.8, 27.0), 0b00011, PORTS)
+    preset = next(line for line in text.splitlines() if line.startswith(".ic "))
+    assert "v(xvco.bank0_p)=0 " in preset and "v(xvco.bank1_n)=0 " in preset
+    assert "v(xvco.bank4_p)=0.9" in preset
+    assert "ikick tank_p tank_n pulse(0 0.01 " in text
+
+
+def test_bias_outputs_feed_each_port_through_a_copy():
+    lines = vco.bias_outputs({"ibn_vco": 20e-6, "ibn_amp": 1.8e-5}, 1.2, 1.0)
+    assert "iref_ibn_vco ibn_vco_diode 0 2e-05" in lines
+    assert any(line.startswith("xcopy_ibn_vco ibn_vco ibn_vco_diode vdd vdd ") and line.endswith("m=40") for line in lines)
+    assert any(line.startswith("xcopy_ibn_amp ibn_amp ") and line.endswith("m=36") for line in lines)
+    assert "vvar_source vvar_source 0 1.2" in lines and "rvar vvar_source vvar 1.2meg" in lines
+    assert "vdet_source vdet_source 0 1" in lines
+
+
+def test_ports_deck_senses_every_bias_output(tmp_path):
+    text = vco.ports_deck(bench_corner(tmp_path, "tt", 1.8, 27.0))
+    assert "xbias vdd 0 en bias_ibn_vco bias_ibn_amp bias_ibn_div1 ibn_div2 ibn_conv bias_ibn_buf ibp_cp vmid bias_vvar bias_vdet bias" in text
+    for net in ("ibn_vco", "ibn_amp", "ibn_div1", "ibn_buf", "vvar", "vdet"):
+        assert f"vsense_{net} bias_{net} {net} 0" in text
+    assert ".ic " not in text and "ikick" not in text
 
 
 def test_step_is_shortened_off_a_breakpoint_grid():

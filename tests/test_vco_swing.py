@@ -1,7 +1,12 @@
+import numpy as np
 import pytest
 
 import vco
 import vco_swing
+
+PORTS = ({"ibn_vco": 20e-6, "ibn_amp": 20e-6, "ibn_div1": 25e-6, "ibn_buf": 20e-6}, 1.2, 1.0)
+PRESET = {"hold": 1.3, "amp_out": 1.2, "tail": 0.97, "bank4_p": 0.98}
+STEP = 1 / 3.2e9 / 50
 
 
 def swing_corner(tmp_path, process, temp, vdd):
@@ -11,25 +16,101 @@ def swing_corner(tmp_path, process, temp, vdd):
     return vco.Corner(process, process, vdd, temp, header, netlist, tmp_path)
 
 
+def swing_deck(tmp_path, band=0, corner=("tt", 27.0, 1.8), **options):
+    return vco_swing.deck(swing_corner(tmp_path, *corner), band, PORTS, PRESET, **options)
+
+
+def tank(amplitude, stop, frequency=3.2e9):
+    """Differential tank voltage whose peak-to-peak swing is 2 * amplitude(time)."""
+    time = np.arange(0, stop, STEP)
+    return time, amplitude(time) * np.sin(2 * np.pi * frequency * time)
+
+
 @pytest.mark.parametrize("process, temp, vdd", [("tt", 27.0, 1.8), ("ss", 125.0, 1.71), ("ff", -40.0, 1.89)])
 def test_swing_deck_runs_trap_on_the_default_solver(tmp_path, process, temp, vdd):
-    text = vco_swing.deck(swing_corner(tmp_path, process, temp, vdd), 0)
+    text = swing_deck(tmp_path, corner=(process, temp, vdd))
     assert ".option method=trap\n" in text
     assert ".noise" not in text
 
 
 def test_swing_deck_second_setting_steps_the_sources_alone(tmp_path):
-    corner = swing_corner(tmp_path, "ss", 27.0, 1.71)
     assert vco_swing.SWING_SOLVERS[0] == ""
-    text = vco_swing.deck(corner, 0, options=vco_swing.SWING_SOLVERS[1])
+    text = swing_deck(tmp_path, corner=("ss", 27.0, 1.71), options=vco_swing.SWING_SOLVERS[1])
     assert ".option method=trap gminsteps=0\n" in text
 
 
 def test_swing_windows_leave_time_to_settle():
-    # the start overshoot lasts some 80 ns and the tail step settles in about 90 ns
-    assert vco_swing.STEP_AT - vco_swing.WINDOW >= 120e-9 - 1e-15
-    assert vco_swing.STOP - vco_swing.STEP_AT - vco_swing.WINDOW >= 90e-9 - 1e-15
+    # the rings after the start kick and after the tail step still drifted 0.9 % at 60 and 85 ns
+    assert vco_swing.STEP_AT >= 65e-9 - 1e-15
+    assert vco_swing.STOP - vco_swing.STEP_AT >= 100e-9 - 1e-15
     assert vco_swing.WINDOW >= 60 / 3.2e9
+
+
+@pytest.mark.parametrize("reference", [20e-6, 18e-6])
+def test_tail_step_is_15_percent_of_the_measured_reference(tmp_path, reference):
+    ports = ({**PORTS[0], "ibn_vco": reference}, *PORTS[1:])
+    text = vco_swing.deck(swing_corner(tmp_path, "tt", 27.0, 1.8), 15, ports, PRESET)
+    line = next(line for line in text.splitlines() if line.startswith("istep "))
+    assert line.startswith("istep vdd ibn_vco pwl(")
+    level = float(line.rstrip(")").split()[-1])
+    assert level == pytest.approx(0.15 * reference, rel=1e-6)
+    assert f"{vco_swing.STEP_AT:.4g} 0 {vco_swing.STEP_AT + 1e-9:.4g}" in line
+
+
+def test_swing_deck_feeds_the_oscillator_from_the_measured_outputs(tmp_path):
+    text = swing_deck(tmp_path)
+    assert "xbias " not in text
+    assert "iref_ibn_vco ibn_vco_diode 0 2e-05" in text and "vdet_source vdet_source 0 1" in text
+    with_block = swing_deck(tmp_path, bias_block=True)
+    assert "xbias vdd 0 en ibn_vco" in with_block and "iref_" not in with_block
+    # the step still goes into the main tail's reference
+    assert "istep vdd ibn_vco pwl(" in with_block
+
+
+def test_swing_deck_starts_from_the_preset_with_the_large_kick(tmp_path):
+    text = swing_deck(tmp_path)
+    initial = next(line for line in text.splitlines() if line.startswith(".ic "))
+    assert "v(xvco.hold)=1.3" in initial and "v(xvco.bank4_p)=0.98" in initial
+    assert "ikick tank_p tank_n pulse(0 0.01 " in text
+
+
+def test_reading_gives_the_swing_and_drift_of_the_window_that_ends_there():
+    # 1.6 V peak to peak before the step, falling 3 % over the window before STEP_AT, then 1.5 V held
+    start = vco_swing.STEP_AT - vco_swing.WINDOW
+
+    def amplitude(time):
+        falling = 0.8 * (1 - 0.03 * np.clip((time - start) / vco_swing.WINDOW, 0, 1))
+        return np.where(time > vco_swing.STEP_AT + 5e-9, 0.75, falling)
+
+    time, difference = tank(amplitude, vco_swing.STOP + 1e-12)
+    swing, drift = vco_swing.reading(time, difference, vco_swing.STOP)
+    assert swing == pytest.approx(1.5, rel=5e-3)
+    assert drift < 1e-3
+    swing, drift = vco_swing.reading(time, difference, vco_swing.STEP_AT)
+    assert swing == pytest.approx(1.6, rel=0.01)
+    assert drift == pytest.approx(0.02, rel=0.2)
+
+
+def test_reading_fails_when_the_oscillator_stopped():
+    time, difference = tank(lambda time: np.where(time < vco_swing.STEP_AT - vco_swing.WINDOW, 0.8, 0.0),
+                            vco_swing.STEP_AT + 1e-12)
+    with pytest.raises(ValueError, match="stopped"):
+        vco_swing.reading(time, difference, vco_swing.STEP_AT)
+
+
+def test_unsettled_names_each_window_over_the_limit():
+    assert vco_swing.unsettled({"before_band00": 0.004, "after_band31": 0.0099}) == ""
+    message = vco_swing.unsettled({"before_band00": 0.004, "after_band15": 0.012, "wired": 0.01})
+    assert "after_band15 1.20 %" in message and "wired 1.00 %" in message and "before_band00" not in message
+
+
+@pytest.mark.parametrize("drifts", [{}, {"after_band00": float("nan")}])
+def test_unsettled_fails_without_a_finite_drift(drifts):
+    if not drifts:
+        with pytest.raises(ValueError):
+            vco_swing.unsettled(drifts)
+    else:
+        assert "after_band00" in vco_swing.unsettled(drifts)
 
 
 def test_tail_current_reads_the_centre_tap(tmp_path):
@@ -79,14 +160,14 @@ def test_sensitivity_is_the_relative_change_in_either_direction():
 
 
 def test_wired_deck_adds_the_estimate_to_both_detector_nodes(tmp_path):
-    corner = swing_corner(tmp_path, "tt", 27.0, 1.8)
-    text = vco_swing.deck(corner, 15, vco_swing.STEP_AT, vco_swing.DETECTOR_WIRING)
+    text = swing_deck(tmp_path, 15, stop=vco_swing.STEP_AT, detector_wiring=vco_swing.DETECTOR_WIRING)
     assert "cwire_p xvco.det_p 0 5e-15" in text and "cwire_n xvco.det_n 0 5e-15" in text
-    assert "cwire" not in vco_swing.deck(corner, 15)
+    assert f" {vco_swing.STEP_AT:.4g} 0 " in next(line for line in text.splitlines() if line.startswith(".tran"))
+    assert "cwire" not in swing_deck(tmp_path, 15)
 
 
 def test_swing_deck_takes_the_tail_current_at_the_centre_tap(tmp_path):
-    text = vco_swing.deck(swing_corner(tmp_path, "tt", 27.0, 1.8), 0)
+    text = swing_deck(tmp_path)
     assert "xcoil tank_p tank_n centre_tap coil" in text
     assert "vtap vdd centre_tap 0" in text
     assert "i(vtap)" in next(line for line in text.splitlines() if line.startswith("wrdata"))

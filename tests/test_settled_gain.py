@@ -1,0 +1,322 @@
+import numpy as np
+import pytest
+
+import settled_gain
+
+STEP = 2e-12
+
+
+def run(frequency, amplitude=lambda time: np.full_like(time, 0.4), stop=None):
+    """Tank difference of one run at a constant frequency."""
+    time = np.arange(0, (settled_gain.stop_time() if stop is None else stop) + STEP / 2, STEP)
+    return time, 2 * amplitude(time) * np.sin(2 * np.pi * frequency * time)
+
+
+def runs(centre, curve, **options):
+    """Runs of the three levels around centre, each at curve(vctrl)."""
+    return [run(curve(level), **options) for level in settled_gain.levels(centre)]
+
+
+def test_levels_lie_either_side_of_the_centre():
+    assert settled_gain.levels(0.9) == pytest.approx((0.8, 0.9, 1.0))
+    assert settled_gain.stop_time() == pytest.approx(35e-9)
+
+
+def test_straight_band_gives_its_gain_and_lock_point():
+    # 3.2 GHz at 0.93 V, rising 55 MHz/V
+    reading = settled_gain.read(runs(0.9, lambda vctrl: 3.2e9 + 55e6 * (vctrl - 0.93)), 0.9)
+    assert reading.frequencies == pytest.approx([3.2e9 - 55e6 * 0.13, 3.2e9 - 55e6 * 0.03, 3.2e9 + 55e6 * 0.07],
+                                                rel=2e-5)
+    assert reading.chord_gain() == pytest.approx(55e6, rel=0.02)
+    vctrl, gain = reading.lock_point(3.2e9)
+    assert vctrl == pytest.approx(0.93, abs=2e-3)
+    assert gain == pytest.approx(55e6, rel=0.03)
+    assert reading.drifts.max() < 1e-3
+    assert reading.swings == pytest.approx([1.6] * 3, rel=1e-3)
+
+
+def test_curved_band_gives_the_slope_at_the_lock_point_not_the_chord():
+    # f = 3.2 GHz + 60 MHz/V (v - 0.95) - 100 MHz/V2 (v - 0.95)^2: 60 MHz/V at 0.95 V, chord 70 MHz/V
+    reading = settled_gain.read(runs(0.9, lambda vctrl: 3.2e9 + 60e6 * (vctrl - 0.95) - 100e6 * (vctrl - 0.95) ** 2), 0.9)
+    vctrl, gain = reading.lock_point(3.2e9)
+    assert vctrl == pytest.approx(0.95, abs=2e-3)
+    assert gain == pytest.approx(60e6, rel=0.05)
+    assert reading.chord_gain() == pytest.approx(70e6, rel=0.05)
+
+
+def test_falling_band_fails():
+    with pytest.raises(ValueError, match="does not rise"):
+        settled_gain.read(runs(0.9, lambda vctrl: 3.2e9 - 55e6 * (vctrl - 0.9)), 0.9).lock_point(3.2e9)
+
+
+def test_levels_read_in_the_wrong_order_fail():
+    found = runs(0.9, lambda vctrl: 3.2e9 + 55e6 * (vctrl - 0.9))
+    with pytest.raises(ValueError, match="does not rise"):
+        settled_gain.read(found[::-1], 0.9).lock_point(3.2e9)
+
+
+def test_a_swing_still_moving_in_the_reading_window_fails():
+    stop = settled_gain.stop_time()
+
+    # the swing falls 3 % over the window that ends the run
+    def amplitude(time):
+        return 0.4 * (1 - 0.03 * np.clip((time - (stop - settled_gain.WINDOW)) / settled_gain.WINDOW, 0, 1))
+
+    found = runs(0.9, lambda vctrl: 3.2e9)
+    found[1] = run(3.2e9, amplitude)
+    with pytest.raises(ValueError, match="not settled"):
+        settled_gain.read(found, 0.9)
+
+
+def test_swing_drift_known_answer():
+    time = np.arange(0, 10e-9, STEP)
+    swing = 0.4 * (1 - 0.015 * time / 10e-9)
+    difference = 2 * swing * np.sin(2 * np.pi * 3.2e9 * time)
+    # first third peaks near 0.8, last third near 0.8 (1 - 0.01)
+    assert settled_gain.swing_drift(time, difference, 0.0, 10e-9) == pytest.approx(0.01, rel=0.1)
+
+
+def test_a_run_that_ends_early_fails():
+    found = runs(0.9, lambda vctrl: 3.2e9)
+    found[2] = run(3.2e9, stop=0.9 * settled_gain.stop_time())
+    with pytest.raises(ValueError, match="ends at"):
+        settled_gain.read(found, 0.9)
+
+
+def test_an_oscillator_that_stops_fails():
+    found = runs(0.9, lambda vctrl: 3.2e9)
+    found[0] = run(3.2e9, lambda time: np.where(time > 20e-9, 0.0, 0.4))
+    with pytest.raises(ValueError):
+        settled_gain.read(found, 0.9)
+
+
+def test_a_missing_level_fails():
+    with pytest.raises(ValueError, match="three levels"):
+        settled_gain.read(runs(0.9, lambda vctrl: 3.2e9)[:2], 0.9)
+
+
+def test_a_lock_point_outside_the_levels_is_read_again_around_its_estimate():
+    # 3.2 GHz at 1.12 V, rising 50 MHz/V
+    def curve(vctrl):
+        return 3.2e9 + 50e6 * (vctrl - 1.12)
+
+    centres = []
+
+    def runner(centre):
+        centres.append(centre)
+        return runs(centre, curve)
+
+    reading, vctrl, gain = settled_gain.lock_gain(runner, 0.9, 3.2e9)
+    assert centres[0] == pytest.approx(0.9)
+    assert centres[1] == pytest.approx(1.12, abs=5e-3)
+    assert len(centres) == 2
+    assert vctrl == pytest.approx(1.12, abs=2e-3)
+    assert gain == pytest.approx(50e6, rel=0.03)
+
+
+def test_a_lock_point_out_of_reach_fails_after_its_one_added_run():
+    centres = []
+
+    def runner(centre):
+        centres.append(centre)
+        return runs(centre, lambda vctrl: 3.0e9 + 50e6 * vctrl)
+
+    with pytest.raises(ValueError, match="outside"):
+        settled_gain.lock_gain(runner, 0.9, 3.2e9)
+    assert len(centres) == settled_gain.RECENTRE_RUNS + 1
+
+
+def test_figures_name_the_gain_its_vctrl_and_drift():
+    reading = settled_gain.read(runs(0.9, lambda vctrl: 3.2e9 + 55e6 * (vctrl - 0.9)), 0.9)
+    figures = settled_gain.figures("lock_", reading, 0.9, 55e6)
+    assert figures["lock_gain_mhz_per_v"] == "55.00"
+    assert figures["lock_vctrl_v"] == "0.9000"
+    assert float(figures["lock_drift_pct"]) < 0.1
+
+
+PORTS = ({"ibn_vco": 20e-6, "ibn_amp": 20e-6, "ibn_div1": 25e-6, "ibn_buf": 20e-6}, 1.2, 1.0)
+
+
+def gain_corner(tmp_path, name="tt", process="tt", vdd=1.8):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* header\n")
+    netlist.write_text("* cells\n")
+    return settled_gain.vco.Corner(name, process, vdd, 27.0, header, netlist, tmp_path)
+
+
+def test_deck_holds_its_level_from_the_presets(tmp_path):
+    corner = gain_corner(tmp_path)
+    text = settled_gain.deck(corner, 15, 0.8, PORTS)
+    assert "vctrl vctrl 0 0.8000" in text
+    assert "xbias " not in text and "iref_ibn_amp ibn_amp_diode 0 2e-05" in text
+    preset = next(line for line in text.splitlines() if line.startswith(".ic "))
+    levels = settled_gain.oscillator_presets.preset(corner, 15)
+    assert f"v(xvco.hold)={levels['hold']:g}" in preset
+    fields = next(line for line in text.splitlines() if line.startswith(".tran")).split()
+    assert float(fields[2]) == pytest.approx(settled_gain.stop_time())
+    assert 0.99 * settled_gain.vco.time_step("tt", 15) <= float(fields[1]) == float(fields[4]) <= settled_gain.vco.time_step("tt", 15)
+
+
+def test_measure_band_runs_each_level_with_the_solver_settings(tmp_path, monkeypatch):
+    corner = gain_corner(tmp_path, "ff", "ff", 1.89)
+    seen = {}
+
+    def fake_settings(decks, settings, folder, workers=4, outputs=()):
+        seen.update(decks=decks, texts={name: [simulate_options(text, setting) for setting in settings]
+                                        for name, text in decks.items()}, outputs=outputs)
+        return {name: folder / name for name in decks}, {name: 0 for name in decks}
+
+    def simulate_options(text, options):
+        return settled_gain.simulate.with_options(text, options)
+
+    def fake_raw(path):
+        level = float(next(line for line in seen["decks"][path.parent.name].splitlines()
+                           if line.startswith("vctrl ")).split()[-1])
+        time, difference = run(3.2e9 + 55e6 * (level - 0.91))
+        return {"time": time, "v(tank_p)": 1.89 + difference / 2, "v(tank_n)": 1.89 - difference / 2}
+
+    monkeypatch.setattr(settled_gain.simulate, "run_decks_settings", fake_settings)
+    monkeypatch.setattr(settled_gain.measure, "read_raw", fake_raw)
+    reading, vctrl, gain = settled_gain.measure_band(corner, 24, 0.9, PORTS, 3.2e9, tmp_path, "gain",
+                                                     ("rshunt=1e12 gminsteps=100", ""))
+    assert list(seen["decks"]) == ["gain_0", "gain_1", "gain_2"] and seen["outputs"] == ("gain.raw",)
+    assert ".option rshunt=1e12 gminsteps=100\n" in seen["texts"]["gain_0"][0]
+    assert ".option rshunt" not in seen["texts"]["gain_0"][1]
+    assert vctrl == pytest.approx(0.91, abs=2e-3) and gain == pytest.approx(55e6, rel=0.03)
+
+
+def test_a_lock_point_off_centre_is_read_again_centred_on_it():
+    # a gain that rises with vctrl, 3.2 GHz at 0.90 V: levels centred at 0.943 V put it 0.043 V off centre
+    def curve(vctrl):
+        return 3.2e9 + 52e6 * (vctrl - 0.9) + 70e6 * (vctrl - 0.9) ** 2
+
+    centres = []
+
+    def runner(centre):
+        centres.append(centre)
+        return runs(centre, curve)
+
+    reading, vctrl, gain = settled_gain.lock_gain(runner, 0.943, 3.2e9)
+    assert centres[0] == pytest.approx(0.943)
+    assert len(centres) == 2 and centres[1] == pytest.approx(0.9, abs=2e-3)
+    assert vctrl == pytest.approx(0.9, abs=1e-3)
+    assert gain == pytest.approx(52e6, rel=0.02)
+
+
+def test_a_lock_point_near_centre_is_not_read_again():
+    centres = []
+
+    def runner(centre):
+        centres.append(centre)
+        return runs(centre, lambda vctrl: 3.2e9 + 52e6 * (vctrl - 0.91))
+
+    settled_gain.lock_gain(runner, 0.9, 3.2e9)
+    assert centres == [0.9]
+
+
+def test_a_lock_point_near_the_lowest_level_is_read_with_levels_at_the_end():
+    centres = []
+
+    def runner(centre):
+        centres.append(centre)
+        return runs(centre, lambda vctrl: 3.2e9 + 52e6 * (vctrl - 0.45))
+
+    _, vctrl, _ = settled_gain.lock_gain(runner, 0.6, 3.2e9)
+    assert centres == [0.6, pytest.approx(settled_gain.LOWEST + settled_gain.SPAN)]
+    assert vctrl == pytest.approx(0.45, abs=2e-3)
+
+
+def test_a_lock_point_that_never_comes_to_the_centre_fails_at_the_count():
+    centres = []
+
+    def runner(centre):
+        centres.append(centre)
+        # each reading puts the lock point 0.05 V above whatever centre was read
+        return runs(centre, lambda vctrl: 3.2e9 + 52e6 * (vctrl - centre - 0.05))
+
+    with pytest.raises(ValueError, match="from the centre"):
+        settled_gain.lock_gain(runner, 0.9, 3.2e9)
+    assert len(centres) == settled_gain.RECENTRE_RUNS + 1
+
+
+def ringing(time):
+    """A swing that falls 3 % over the window that ends at DWELL and is steady from then on."""
+    end = settled_gain.DWELL
+    share = np.clip((time - (end - settled_gain.WINDOW)) / settled_gain.WINDOW, 0, 1)
+    return 0.4 * (1 - 0.03 * share)
+
+
+def fake_band(tmp_path, monkeypatch, amplitude_of, frequency_of):
+    """measure_band on runs made up from each deck's level and length; returns the deck names run in turn."""
+    rounds = []
+
+    def fake_settings(decks, settings, folder, workers=4, outputs=()):
+        rounds.append(list(decks))
+        texts.update(decks)
+        return {name: folder / name for name in decks}, {name: 0 for name in decks}
+
+    def fake_raw(path):
+        text = texts[path.parent.name]
+        level = float(next(line for line in text.splitlines() if line.startswith("vctrl ")).split()[-1])
+        stop = float(next(line for line in text.splitlines() if line.startswith(".tran")).split()[2])
+        time, difference = run(frequency_of(level), amplitude_of(path.parent.name), stop=stop)
+        vectors = {"time": time, "v(tank_p)": 1.8 + difference / 2, "v(tank_n)": 1.8 - difference / 2}
+        if path.parent.name.endswith("_long"):
+            # a long run's preset nodes end at their own level, 1.234 V on hold
+            nodes = settled_gain.oscillator_presets.NODES + settled_gain.oscillator_presets.PLATES
+            vectors |= {f"v(xvco.{node})": np.full_like(time, 1.234 if node == "hold" else 0.5) for node in nodes}
+        return vectors
+
+    texts = {}
+    monkeypatch.setattr(settled_gain.simulate, "run_decks_settings", fake_settings)
+    monkeypatch.setattr(settled_gain.measure, "read_raw", fake_raw)
+    return rounds, texts
+
+
+def hold_start(text):
+    preset = next(line for line in text.splitlines() if line.startswith(".ic "))
+    return float(preset.split("v(xvco.hold)=")[1].split()[0])
+
+
+def test_a_level_unsettled_at_the_dwell_is_run_once_more_and_read_at_its_end(tmp_path, monkeypatch):
+    # the middle level rings in its first run and is steady by the end of its longer run
+    rounds, texts = fake_band(tmp_path, monkeypatch,
+                              lambda name: ringing if name == "gain_1" else (lambda time: np.full_like(time, 0.4)),
+                              lambda level: 3.2e9 + 55e6 * (level - 0.9))
+    corner = gain_corner(tmp_path)
+    reading, vctrl, gain = settled_gain.measure_band(corner, 15, 0.9, PORTS, 3.2e9, tmp_path)
+    assert rounds == [["gain_0", "gain_1", "gain_2"], ["gain_1_long"]]
+    assert reading.drifts.max() < 1e-3
+    assert vctrl == pytest.approx(0.9, abs=2e-3) and gain == pytest.approx(55e6, rel=0.03)
+
+
+def test_a_level_still_unsettled_in_its_longer_run_fails(tmp_path, monkeypatch):
+    def falling(time):
+        # 3 % over every 10 ns window, to the end of any run
+        return 0.4 * (1 - 0.003 * time / 1e-9)
+
+    rounds, _ = fake_band(tmp_path, monkeypatch,
+                          lambda name: falling if name.startswith("gain_2") else (lambda time: np.full_like(time, 0.4)),
+                          lambda level: 3.2e9 + 55e6 * (level - 0.9))
+    with pytest.raises(ValueError, match="ends at 75 ns"):
+        settled_gain.measure_band(gain_corner(tmp_path), 15, 0.9, PORTS, 3.2e9, tmp_path)
+    assert rounds == [["gain_0", "gain_1", "gain_2"], ["gain_2_long"]]
+
+
+def test_runs_after_a_long_one_are_long_and_start_from_where_it_ended(tmp_path, monkeypatch):
+    # every level rings in the first set, whose lock point at 0.95 V is 0.05 V off its centre
+    rounds, texts = fake_band(tmp_path, monkeypatch, lambda name: ringing if name.startswith("gain_") else (lambda time: np.full_like(time, 0.4)),
+                              lambda level: 3.2e9 + 55e6 * (level - 0.95))
+    corner = gain_corner(tmp_path)
+    _, vctrl, _ = settled_gain.measure_band(corner, 15, 0.9, PORTS, 3.2e9, tmp_path)
+    assert rounds == [["gain_0", "gain_1", "gain_2"], ["gain_0_long", "gain_1_long", "gain_2_long"],
+                      ["gain1_0_long", "gain1_1_long", "gain1_2_long"]]
+    table = settled_gain.oscillator_presets.preset(corner, 15)["hold"]
+    assert hold_start(texts["gain_1"]) == pytest.approx(table, abs=1e-4)
+    assert hold_start(texts["gain_1_long"]) == pytest.approx(table, abs=1e-4)
+    assert all(hold_start(texts[f"gain1_{index}_long"]) == pytest.approx(1.234) for index in range(3))
+    assert vctrl == pytest.approx(0.95, abs=2e-3)
+
+
+def test_the_longer_run_is_four_windows_longer():
+    assert settled_gain.stop_time(long=True) == pytest.approx(settled_gain.DWELL + 4 * settled_gain.WINDOW)

@@ -1,0 +1,77 @@
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+FAULTS = ROOT / "tests" / "faults"
+COPIED = ("benches", "layout", "circuits/vco_core.spice", "tests/cases", "tests/conftest.py", "tests/test_bank_open.py",
+          "tests/test_merge_fingers.py")
+BANK_OPEN = "tests/test_bank_open.py::test_end_frequency_"
+MERGE = "tests/test_merge_fingers.py::test_fingers_that_differ_only_in_"
+SLIPS = {
+    "slip_bank_open_window.patch": [f"{BANK_OPEN}reads_the_window_before_the_stop",
+                                    f"{BANK_OPEN}reads_the_settled_window_just_before_the_stop"],
+    "slip_bank_open_end.patch": [f"{BANK_OPEN}fails_on_a_run_that_ends_early[0.9]"],
+    "slip_merge_gate.patch": [f"{MERGE}gate_stay_apart"],
+    "slip_merge_body.patch": [f"{MERGE}body_stay_apart"],
+    "slip_merge_length.patch": [f"{MERGE}length_stay_apart"],
+}
+
+
+def copy(folder):
+    for name in COPIED:
+        source, target = ROOT / name, folder / name
+        if source.is_dir():
+            shutil.copytree(source, target, ignore=shutil.ignore_patterns("__pycache__"))
+        else:
+            target.parent.mkdir(parents=True, exist_ok=True)
+            shutil.copyfile(source, target)
+
+
+def start(folder, tests):
+    environment = os.environ | {"PYTHONPATH": os.pathsep.join(str(folder / part) for part in ("benches", "layout")),
+                                "PYTHONDONTWRITEBYTECODE": "1"}
+    return subprocess.Popen([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", "--rootdir", str(folder),
+                             *tests], cwd=folder, env=environment, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                            text=True)
+
+
+def finish(run):
+    try:
+        output, _ = run.communicate(timeout=120)
+    except subprocess.TimeoutExpired:
+        run.kill()
+        raise
+    return run.returncode, output
+
+
+def test_every_slip_patch_has_its_tests():
+    assert sorted(path.name for path in FAULTS.glob("slip_*.patch")) == sorted(SLIPS)
+
+
+@pytest.mark.parametrize("patch", sorted(SLIPS))
+def test_slip_is_caught_by_the_tests_it_names(tmp_path, patch):
+    text = (FAULTS / patch).read_text()
+    assert text.startswith("# deliberate test bug: ")
+    target = re.search(r"^\+\+\+ b/(\S+)", text, re.M).group(1)
+    tests = SLIPS[patch]
+    pristine, patched = tmp_path / "pristine", tmp_path / "patched"
+    copy(pristine)
+    copy(patched)
+    applied = subprocess.run(["patch", "-p1", "--batch", "--forward", "--fuzz=0", "-d", str(patched), "-i",
+                              str(FAULTS / patch)], capture_output=True, text=True, timeout=30)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    assert (patched / target).read_text() != (pristine / target).read_text()
+
+    # both runs at once, which halves the time
+    runs = start(pristine, tests), start(patched, tests)
+    (code, output), (slipped_code, slipped_output) = (finish(run) for run in runs)
+    assert code == 0 and f"{len(tests)} passed" in output, output[-3000:]
+    summary = slipped_output.strip().splitlines()[-1]
+    failed = re.fullmatch(rf"{len(tests)} failed(, [0-9]+ warnings?)? in [0-9.]+s", summary)
+    assert slipped_code == 1 and failed, slipped_output[-3000:]
