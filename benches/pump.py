@@ -21,9 +21,11 @@ LEVELS = (0.4, 0.9, 1.4)
 LOCK_VCTRL = 0.9
 WORKERS = 2
 
-# Lock-point band of the vco bench's tuning table at each sign-off corner. A crossing of the
-# same process runs in the same band, and the crossings page gives how far the band drifts.
-BAND = {"tt": 15, "ss": 7, "ff": 24}
+# The band that the band search settles on at each sign-off corner, the one that reaches 3.2 GHz nearest
+# vmid: the blocks bench's and the model's search in the CI run of commit 3a1b023 (at ff band 25, whose
+# lock point lies 0.01 V from vmid, where band 24's lies 0.15 V below it). A crossing of the same process
+# runs in the same band, and the crossings page gives how far the band drifts.
+BAND = {"tt": 15, "ss": 7, "ff": 25}
 
 TARGET_HZ = 3.2e9
 

@@ -15,13 +15,17 @@ SPAN = 0.1
 DWELL = 35e-9
 WINDOW = 10e-9
 DRIFT_LIMIT = 0.01
-# A level whose swing is still moving at DWELL is run once more from its start, four windows longer, and read
-# over the window that ends that run. The presets hold the nominal oscillator's settled levels; a pump bench
-# sample with mismatch at tt settled at 1.71 V, not 1.64, its swing ringing 1.4 % over the window at 35 ns
-# and under 0.6 % from 65 ns on, with its frequency 1.4 MHz below its settled value at 35 ns. Started from
-# the levels at the end of such a run, the same sample's swing still moved 1.3 % over the window at 35 ns
-# (the start kick suits the nominal swing), so once a band has needed a long run, its later runs are long.
-LONG_DWELL = DWELL + 4 * WINDOW
+# When the swing of any level is still moving at DWELL, every level of the set is run once more from its
+# start, eight windows longer, and read over the window that ends that run, so that the three levels are
+# read at the same time. The presets hold the nominal oscillator's settled levels. With mismatch the
+# amplitude loop settles elsewhere and rings on the way: a pump bench sample at tt settled at 1.71 V, not
+# 1.64, ringing 1.4 % over the window at 35 ns and under 0.6 % from 65 ns on; one at ss rose from 1.52 V at
+# 35 ns to 1.70 V at 100 ns, moved over 1 % a window up to 75 ns and under 0.3 % from 95 ns to 245 ns. A
+# level read at the trough of such a ring can pass the drift check at 35 ns while its frequency lies 2 MHz
+# below its settled value. Started from the levels at the end of a long run, the tt sample's swing still
+# moved 1.3 % over the window at 35 ns (the start kick suits the nominal swing), so once a band has needed
+# long runs, its later sets are long from the start.
+LONG_DWELL = DWELL + 8 * WINDOW
 # Runs that a bench may add when the lock point lies outside the levels of the run before, or further
 # than CENTRED from their centre. The band's gain curves: at tt in band 15 it rose from 49.6 MHz/V between
 # 0.8 and 0.9 V to 62.6 between 0.94 and 1.04 V, and the parabola through levels centred 0.043 V above
@@ -180,10 +184,10 @@ def deck(corner, band, level, ports, title="gain", long=False, preset=None):
 
 def measure_band(corner, band, centre, ports, target, folder=None, name="gain", settings=("",)):
     """Reading, lock vctrl and gain of band at the corner, two runs side by side. A run that stops on the
-    varactor model's overflow is run again with the next solver setting. A level whose swing has not settled
-    at DWELL is run once more up to LONG_DWELL. Once that has happened, every later run of the band is a
-    long one, started from the node levels at the end of the long run nearest its level: with mismatch the
-    oscillator settles away from the presets."""
+    varactor model's overflow is run again with the next solver setting. When the swing of any level has not
+    settled at DWELL, the set is run once more up to LONG_DWELL. Once that has happened, every later run of
+    the band is a long one, started from the node levels at the end of the long run nearest its level: with
+    mismatch the oscillator settles away from the presets."""
     folder = corner.folder if folder is None else folder
     sets = []
     # {vctrl: node levels at the end of a long run}
@@ -210,7 +214,7 @@ def measure_band(corner, band, centre, ports, target, folder=None, name="gain", 
         else:
             found = {key: difference(vectors) for key, vectors in simulate_levels(
                 {f"{tag}{index}": deck(corner, band, level, ports, name) for index, level in wanted.items()}).items()}
-            unsettled = [index for index in wanted if not settled(*found[f"{tag}{index}"])]
+            unsettled = list(wanted) if not all(settled(*found[f"{tag}{index}"]) for index in wanted) else []
         if unsettled:
             longer = simulate_levels({f"{tag}{index}_long": deck(corner, band, wanted[index], ports, name, long=True,
                                                                  preset=start(wanted[index])) for index in unsettled})

@@ -159,7 +159,7 @@ def ports_deck(corner, band=15):
             lines += [line] + [f"vsense_{net} bias_{net} {net} 0" for net in BIAS_PORTS + BIAS_LEVELS]
         elif not line.startswith((".ic", "ikick")):
             lines.append(line)
-    printed = [f"i(vsense_{net})" for net in BIAS_PORTS] + [f"v({net})" for net in BIAS_LEVELS]
+    printed = [f"i(vsense_{net})" for net in BIAS_PORTS] + [f"v({net})" for net in BIAS_LEVELS] + ["v(vmid)"]
     return "\n".join(lines + [".control", "set num_threads=1", "op", f"print {' '.join(printed)} > ports.txt",
                               ".endc", ".end"]) + "\n"
 
@@ -177,6 +177,15 @@ def bias_ports(corner, folder=None, settings=("",)):
     if not all(0 < current < 1e-3 for current in currents.values()):
         raise ValueError(f"bias outputs out of range: {currents}")
     return currents, found["v(vvar)"], found["v(vdet)"]
+
+
+def bias_vmid(folder):
+    """vmid from the bias_ports run in folder, the level at which the band search holds vctrl."""
+    import blocks_measure
+    vmid = blocks_measure.values_file(folder / "bias_ports" / "ports.txt", ["v(vmid)"])["v(vmid)"]
+    if not 0.5 < vmid < 1.3:
+        raise ValueError(f"vmid is {vmid:.4g} V, out of range")
+    return vmid
 
 
 def nodeset(instance="xvco"):
@@ -318,12 +327,32 @@ def lock_band(table, target=TARGET_HZ):
     return int(np.argmin(np.abs(table.mean(axis=1) - target)))
 
 
+def searched_band(read, candidate, vmid, table, bands=BANDS):
+    """The band that the band search settles on: the one that reaches the target nearest vmid, as read by
+    read(band) -> (reading, lock vctrl, gain), starting from candidate. The neighbour towards vmid is read
+    too when the candidate's lock point lies more than half a band step from vmid. Returns the band and
+    its reading, lock vctrl and gain."""
+    table = np.asarray(table, float)
+    found = {candidate: read(candidate)}
+    _, vctrl, gain = found[candidate]
+    # a higher code is a slower band, which reaches the target at a higher vctrl
+    neighbour = candidate - 1 if vctrl > vmid else candidate + 1
+    if 0 <= neighbour < bands:
+        step = abs(table[candidate].mean() - table[neighbour].mean()) / gain
+        if abs(vctrl - vmid) > step / 2:
+            found[neighbour] = read(neighbour)
+    band = min(found, key=lambda key: abs(found[key][1] - vmid))
+    return band, *found[band]
+
+
 def main(bias_block=False):
     """Every band's tuning range, the lock band's settled gain and the stress, fed from the bias block's
     measured outputs, or with bias_block from the block itself."""
     import settled_gain
     corner = Corner.from_environment()
-    ports = None if bias_block else bias_ports(corner)
+    measured = bias_ports(corner)
+    vmid = bias_vmid(corner.folder)
+    ports = None if bias_block else measured
     decks = {"enable": enable_deck(corner, ports=ports)} | {f"band{band:02d}": deck(corner, band, ports) for band in range(BANDS)}
     runs = run_decks(decks, corner.folder, WORKERS)
     table, drifts, stress = [], [], {}
@@ -344,8 +373,9 @@ def main(bias_block=False):
     starting = device_stress(enable)
 
     gains, overlaps = band_figures(table)
-    locked = lock_band(table)
-    reading, vctrl, gain = settled_gain.measure_band(corner, locked, LOCK_VCTRL, ports, TARGET_HZ)
+    locked, reading, vctrl, gain = searched_band(
+        lambda band: settled_gain.measure_band(corner, band, vmid, ports, TARGET_HZ, name=f"gain_band{band:02d}"),
+        lock_band(table), vmid, table)
     write_tuning(corner.folder / "tuning.csv", table, {locked: (reading.levels, reading.frequencies)})
 
     print(f"fmin_ghz = {table.min() / 1e9:.4f}")
@@ -354,6 +384,7 @@ def main(bias_block=False):
     print(f"range_drift_max_pct = {drifts.max() * 100:.3f}")
     print(f"mean_gain_min_mhz_per_v = {gains.min() / 1e6:.1f}")
     print(f"mean_gain_max_mhz_per_v = {gains.max() / 1e6:.1f}")
+    print(f"vmid_v = {vmid:.4f}")
     print(f"lock_band = {locked}")
     for name, value in settled_gain.figures("lock_", reading, vctrl, gain).items():
         print(f"{name} = {value}")

@@ -23,6 +23,10 @@ VCTRL = 0.9
 STEP_AT = 65e-9
 STOP = 165e-9
 WINDOW = 20e-9
+# A band whose swing still moves over the window that ends at STOP is run once more up to LONG_STOP and
+# read there. At ff and -40 C band 0 still rang 1.15 % over the window at 165 ns, and under 0.7 % over every
+# window from 175 ns on (0.2 % from 195 ns).
+LONG_STOP = 225e-9
 STEP_SHARE = 0.15
 DRIFT_LIMIT = 0.01
 WORKERS = 2
@@ -108,6 +112,12 @@ def reading(time, difference, end):
     return settled(time, difference, end), settled_gain.swing_drift(time, difference, end - WINDOW, end)
 
 
+def after_settled(path):
+    """Whether a band's run has a swing drift under DRIFT_LIMIT over the window that ends it."""
+    time, tank_p, tank_n, *_ = measure.read_wrdata(path, len(PROBES) + 1)
+    return settled_gain.swing_drift(time, tank_p - tank_n, time[-1] - WINDOW, time[-1]) < DRIFT_LIMIT
+
+
 def unsettled(drifts):
     """Reading windows whose swing drift ({name: share of the swing}) is not under DRIFT_LIMIT, as one
     message, or an empty one when every window settled."""
@@ -180,18 +190,29 @@ def main(bias_block=False):
         runs = {name: place for name, (place, _) in served.items()} | {"drive": drive_job.result()}
     for name, (_, index) in served.items():
         print(f"solver_{name} = {index}")
+    # bands still ringing at STOP, run once more to LONG_STOP
+    ringing = [band for band in BANDS if not after_settled(runs[f"band{band:02d}"] / "swing.txt")]
+    if ringing:
+        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+            jobs = {band: pool.submit(run_settings, f"band{band:02d}_long",
+                                      lambda options, band=band: deck(corner, band, ports, presets[band], LONG_STOP,
+                                                                      options=options, bias_block=bias_block),
+                                      SWING_SOLVERS, corner.folder) for band in ringing}
+            runs |= {f"band{band:02d}": job.result()[0] for band, job in jobs.items()}
+    print(f"long_runs = {len(ringing)}")
     print(f"tail_step_ua = {STEP_SHARE * ports[0]['ibn_vco'] * 1e6:.3f}")
     errors, ups, downs, margins, drifts = {}, {}, {}, {}, {}
     for index, band in enumerate(BANDS):
         time, tank_p, tank_n, *nodes, tap = measure.read_wrdata(runs[f"band{band:02d}"] / "swing.txt", len(PROBES) + 1)
         difference = tank_p - tank_n
+        stop = LONG_STOP if band in ringing else STOP
         before, drifts[f"before_band{band:02d}"] = reading(time, difference, STEP_AT)
-        after, drifts[f"after_band{band:02d}"] = reading(time, difference, STOP)
-        for end in (STEP_AT, STOP):
+        after, drifts[f"after_band{band:02d}"] = reading(time, difference, stop)
+        for end in (STEP_AT, stop):
             frequency = measure.frequency(time, difference, 0.0, end - WINDOW, end)
             check_step(time_step(corner.name, band), frequency, f"band{band:02d}")
         errors[band] = swing_error(before, after)
-        running = measure.average(time, tap, STOP - WINDOW, STOP)
+        running = measure.average(time, tap, stop - WINDOW, stop)
         full = tail_current(runs["drive"] / f"full{index}.txt")
         main_only = tail_current(runs["drive"] / f"main{index}.txt")
         ups[band], downs[band] = authority(full, running, main_only)

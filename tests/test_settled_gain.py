@@ -278,14 +278,14 @@ def hold_start(text):
     return float(preset.split("v(xvco.hold)=")[1].split()[0])
 
 
-def test_a_level_unsettled_at_the_dwell_is_run_once_more_and_read_at_its_end(tmp_path, monkeypatch):
-    # the middle level rings in its first run and is steady by the end of its longer run
+def test_a_set_with_a_level_unsettled_at_the_dwell_is_run_once_more_and_read_at_its_end(tmp_path, monkeypatch):
+    # the middle level rings in its first run and is steady by the end of its longer run; all three run again
     rounds, texts = fake_band(tmp_path, monkeypatch,
                               lambda name: ringing if name == "gain_1" else (lambda time: np.full_like(time, 0.4)),
                               lambda level: 3.2e9 + 55e6 * (level - 0.9))
     corner = gain_corner(tmp_path)
     reading, vctrl, gain = settled_gain.measure_band(corner, 15, 0.9, PORTS, 3.2e9, tmp_path)
-    assert rounds == [["gain_0", "gain_1", "gain_2"], ["gain_1_long"]]
+    assert rounds == [["gain_0", "gain_1", "gain_2"], ["gain_0_long", "gain_1_long", "gain_2_long"]]
     assert reading.drifts.max() < 1e-3
     assert vctrl == pytest.approx(0.9, abs=2e-3) and gain == pytest.approx(55e6, rel=0.03)
 
@@ -298,9 +298,9 @@ def test_a_level_still_unsettled_in_its_longer_run_fails(tmp_path, monkeypatch):
     rounds, _ = fake_band(tmp_path, monkeypatch,
                           lambda name: falling if name.startswith("gain_2") else (lambda time: np.full_like(time, 0.4)),
                           lambda level: 3.2e9 + 55e6 * (level - 0.9))
-    with pytest.raises(ValueError, match="ends at 75 ns"):
+    with pytest.raises(ValueError, match="ends at 115 ns"):
         settled_gain.measure_band(gain_corner(tmp_path), 15, 0.9, PORTS, 3.2e9, tmp_path)
-    assert rounds == [["gain_0", "gain_1", "gain_2"], ["gain_2_long"]]
+    assert rounds == [["gain_0", "gain_1", "gain_2"], ["gain_0_long", "gain_1_long", "gain_2_long"]]
 
 
 def test_runs_after_a_long_one_are_long_and_start_from_where_it_ended(tmp_path, monkeypatch):
@@ -318,5 +318,5 @@ def test_runs_after_a_long_one_are_long_and_start_from_where_it_ended(tmp_path, 
     assert vctrl == pytest.approx(0.95, abs=2e-3)
 
 
-def test_the_longer_run_is_four_windows_longer():
-    assert settled_gain.stop_time(long=True) == pytest.approx(settled_gain.DWELL + 4 * settled_gain.WINDOW)
+def test_the_longer_run_is_eight_windows_longer():
+    assert settled_gain.stop_time(long=True) == pytest.approx(settled_gain.DWELL + 8 * settled_gain.WINDOW)

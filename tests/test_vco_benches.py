@@ -339,6 +339,7 @@ def test_ports_deck_senses_every_bias_output(tmp_path):
     for net in ("ibn_vco", "ibn_amp", "ibn_div1", "ibn_buf", "vvar", "vdet"):
         assert f"vsense_{net} bias_{net} {net} 0" in text
     assert ".ic " not in text and "ikick" not in text
+    assert "v(vdet) v(vmid) > ports.txt" in text
 
 
 def test_step_is_shortened_off_a_breakpoint_grid():
@@ -379,3 +380,61 @@ def test_an_enable_run_that_never_started_fails():
 def test_step_is_cut_not_rounded_up_to_six_digits():
     assert vco.clear_step(6.0320966e-12, []) == 6.03209e-12
     assert vco.clear_step(7.99999999e-12, []) <= 7.99999999e-12
+
+
+def ends(centres):
+    """A table of band ends, 0.4 and 1.4 V, 60 MHz either side of each band's centre."""
+    return np.array([[centre - 60e6, centre + 60e6] for centre in centres])
+
+
+def reader(locks, gain=60e6):
+    """read(band) for bands whose lock vctrl is locks[band]; records the bands read."""
+    seen = []
+
+    def read(band):
+        seen.append(band)
+        return f"reading{band}", locks[band], gain
+
+    return read, seen
+
+
+def test_searched_band_reads_the_neighbour_towards_vmid_and_keeps_the_nearer():
+    # bands 18 MHz apart, 0.3 V at 60 MHz/V: band 24 locks 0.16 V below vmid, band 25 0.01 V above it
+    table = ends([3.2e9 + 18e6 * (24 - band) for band in range(32)])
+    read, seen = reader({24: 0.783, 25: 0.953})
+    assert vco.searched_band(read, 24, 0.943, table) == (25, "reading25", 0.953, 60e6)
+    assert seen == [24, 25]
+    # the other way round: a candidate above vmid reads the faster band below it
+    read, seen = reader({25: 1.10, 24: 0.95})
+    assert vco.searched_band(read, 25, 0.90, table)[0] == 24 and seen == [25, 24]
+
+
+def test_searched_band_keeps_a_candidate_near_vmid_without_another_read():
+    table = ends([3.2e9 + 18e6 * (15 - band) for band in range(32)])
+    read, seen = reader({15: 0.95})
+    assert vco.searched_band(read, 15, 0.90, table)[0] == 15 and seen == [15]
+
+
+def test_searched_band_keeps_the_candidate_when_it_is_nearer_than_its_neighbour():
+    table = ends([3.2e9 + 18e6 * (15 - band) for band in range(32)])
+    read, seen = reader({15: 1.08, 14: 0.70})
+    assert vco.searched_band(read, 15, 0.90, table)[0] == 15 and seen == [15, 14]
+
+
+def test_searched_band_reads_no_band_past_the_bank():
+    table = ends([3.2e9 + 18e6 * (31 - band) for band in range(32)])
+    read, seen = reader({31: 0.5})
+    assert vco.searched_band(read, 31, 0.90, table)[0] == 31 and seen == [31]
+
+
+def test_bias_vmid_reads_the_ports_run(tmp_path):
+    (tmp_path / "bias_ports").mkdir()
+    path = tmp_path / "bias_ports" / "ports.txt"
+    path.write_text("i(vsense_ibn_vco) = 2e-05\nv(vmid) = 9.43e-01\n")
+    assert vco.bias_vmid(tmp_path) == pytest.approx(0.943)
+    path.write_text("v(vmid) = 1.8\n")
+    with pytest.raises(ValueError):
+        vco.bias_vmid(tmp_path)
+    path.write_text("i(vsense_ibn_vco) = 2e-05\n")
+    with pytest.raises(ValueError):
+        vco.bias_vmid(tmp_path)

@@ -191,3 +191,33 @@ def test_sensitivity_runs_at_27_c_alone(tmp_path):
     assert vco_swing.wants_sensitivity(swing_corner(tmp_path, "ss", 27.0, 1.71))
     assert not vco_swing.wants_sensitivity(swing_corner(tmp_path, "tt", -40.0, 1.8))
     assert not vco_swing.wants_sensitivity(swing_corner(tmp_path, "ff", 125.0, 1.89))
+
+
+def write_swing(path, amplitude, stop):
+    """A wrdata file of the swing deck's vectors: the tank with swing 2 * amplitude(time), every other vector 1 V."""
+    time, difference = tank(amplitude, stop + 1e-12)
+    columns = [difference / 2, -difference / 2] + [np.ones_like(time)] * (len(vco_swing.PROBES) - 1)
+    np.savetxt(path, np.column_stack([value for column in columns for value in (time, column)]))
+    return path
+
+
+def test_a_run_ringing_at_its_end_is_not_settled_and_a_steady_one_is(tmp_path):
+    stop = vco_swing.STOP
+
+    def ringing(time):
+        # 2 % of the swing on a 40 ns ring to the end of the run
+        return 0.8 * (1 + 0.02 * np.sin(2 * np.pi * time / 40e-9))
+
+    assert not vco_swing.after_settled(write_swing(tmp_path / "ringing.txt", ringing, stop))
+    assert vco_swing.after_settled(write_swing(tmp_path / "steady.txt", lambda time: np.full_like(time, 0.8), stop))
+
+
+def test_a_garbled_run_file_fails(tmp_path):
+    path = tmp_path / "swing.txt"
+    path.write_text("1e-9 0.1 2e-9\n")
+    with pytest.raises(ValueError):
+        vco_swing.after_settled(path)
+
+
+def test_the_longer_run_reads_three_windows_later():
+    assert vco_swing.LONG_STOP == pytest.approx(vco_swing.STOP + 3 * vco_swing.WINDOW)
