@@ -15,17 +15,19 @@ SPAN = 0.1
 DWELL = 35e-9
 WINDOW = 10e-9
 DRIFT_LIMIT = 0.01
-# When the swing of any level is still moving at DWELL, every level of the set is run once more from its
-# start, eight windows longer, and read over the window that ends that run, so that the three levels are
-# read at the same time. The presets hold the nominal oscillator's settled levels. With mismatch the
-# amplitude loop settles elsewhere and rings on the way: a pump bench sample at tt settled at 1.71 V, not
-# 1.64, ringing 1.4 % over the window at 35 ns and under 0.6 % from 65 ns on; one at ss rose from 1.52 V at
-# 35 ns to 1.70 V at 100 ns, moved over 1 % a window up to 75 ns and under 0.3 % from 95 ns to 245 ns. A
-# level read at the trough of such a ring can pass the drift check at 35 ns while its frequency lies 2 MHz
-# below its settled value. Started from the levels at the end of a long run, the tt sample's swing still
-# moved 1.3 % over the window at 35 ns (the start kick suits the nominal swing), so once a band has needed
-# long runs, its later sets are long from the start.
-LONG_DWELL = DWELL + 8 * WINDOW
+# When the swing of any level is still moving at the end of its run, every level of the set is run again
+# from its start to the next length of LENGTHS, and read over the window that ends that run, so that the
+# three levels are read at the same time; past the last length the bench fails. The presets hold the
+# nominal oscillator's settled levels. With mismatch the amplitude loop settles elsewhere and rings on
+# the way: a pump bench sample at tt settled at 1.71 V, not 1.64, ringing 1.4 % over the window at 35 ns
+# and under 0.6 % from 65 ns on; one at ss rose from 1.52 V at 35 ns to 1.70 V at 100 ns, and moved under
+# 0.3 % a window from 95 ns to 245 ns; one at ff and -40 C still rang 1.1 % over the window at 115 ns,
+# its peaks falling by about 0.6 a 40 ns ring. A level read at the trough of such a ring can pass the
+# drift check at 35 ns while its frequency lies 2 MHz below its settled value. Started from the levels
+# at the end of a long run, the tt sample's swing still moved 1.3 % over the window at 35 ns (the start
+# kick suits the nominal swing), so once a band has needed long runs, its later sets start at the length
+# it last needed.
+LENGTHS = (DWELL, DWELL + 8 * WINDOW, DWELL + 16 * WINDOW)
 # Runs that a bench may add when the lock point lies outside the levels of the run before, or further
 # than CENTRED from their centre. The band's gain curves: at tt in band 15 it rose from 49.6 MHz/V between
 # 0.8 and 0.9 V to 62.6 between 0.94 and 1.04 V, and the parabola through levels centred 0.043 V above
@@ -54,8 +56,9 @@ def levels(centre):
     return (centre - SPAN, centre, centre + SPAN)
 
 
-def stop_time(long=False):
-    return LONG_DWELL if long else DWELL
+def stop_time(length=0):
+    """End of a run of the given index in LENGTHS."""
+    return LENGTHS[length]
 
 
 def swing_drift(time, difference, start, stop):
@@ -166,14 +169,16 @@ def figures(prefix, reading, vctrl, gain):
             f"{prefix}swing_v": f"{reading.swings[1]:.4f}"}
 
 
-def deck(corner, band, level, ports, title="gain", long=False, preset=None):
+def deck(corner, band, level, ports, title="gain", length=0, preset=None):
     """The vco bench's fixture in band at one vctrl level, fed from the bias block's measured outputs (or
     from the block itself where ports is None) and started from preset, by default the band's preset levels.
-    A long run also writes the preset nodes, whose levels at its end can start later runs."""
+    A run longer than DWELL (length > 0) also writes the preset nodes, whose levels at its end can start
+    later runs."""
     preset = oscillator_presets.preset(corner, band) if preset is None else preset
     lines = [f"* {title}, band {band} at vctrl {level:.4f} V at {corner.name}", corner.prelude().rstrip(), ""]
     lines += vco.oscillator(corner, band, f"{level:.4f}", ports=ports, kick=oscillator_presets.KICK, preset=preset)
-    stop = stop_time(long)
+    stop = stop_time(length)
+    long = length > 0
     step = vco.clear_step(vco.time_step(corner.name, band), [*vco.KICK_EDGES, stop])
     saved = "v(tank_p) v(tank_n)" + (f" {oscillator_presets.saved_nodes()}" if long else "")
     lines += [".option method=trap", f".save {saved}", f".tran {step:.6g} {stop:.4g} 0 {step:.6g}",
@@ -185,13 +190,14 @@ def deck(corner, band, level, ports, title="gain", long=False, preset=None):
 def measure_band(corner, band, centre, ports, target, folder=None, name="gain", settings=("",)):
     """Reading, lock vctrl and gain of band at the corner, two runs side by side. A run that stops on the
     varactor model's overflow is run again with the next solver setting. When the swing of any level has not
-    settled at DWELL, the set is run once more up to LONG_DWELL. Once that has happened, every later run of
-    the band is a long one, started from the node levels at the end of the long run nearest its level: with
-    mismatch the oscillator settles away from the presets."""
+    settled at the end of its run, the set is run again to the next of LENGTHS. Once that has happened,
+    every later set of the band starts at the length last needed, from the node levels at the end of the
+    long run nearest its level: with mismatch the oscillator settles away from the presets."""
     folder = corner.folder if folder is None else folder
     sets = []
-    # {vctrl: node levels at the end of a long run}
+    # {vctrl: node levels at the end of a long run}, and the index in LENGTHS that the band last needed
     settled_levels = {}
+    needed = [0]
 
     def simulate_levels(decks):
         places, _ = simulate.run_decks_settings(decks, settings, folder, WORKERS, ("gain.raw",))
@@ -209,20 +215,21 @@ def measure_band(corner, band, centre, ports, target, folder=None, name="gain", 
         tag = f"{name}{len(sets)}_" if sets else f"{name}_"
         sets.append(middle)
         wanted = dict(enumerate(levels(middle)))
-        if settled_levels:
-            found, unsettled = {}, list(wanted)
-        else:
-            found = {key: difference(vectors) for key, vectors in simulate_levels(
-                {f"{tag}{index}": deck(corner, band, level, ports, name) for index, level in wanted.items()}).items()}
-            unsettled = list(wanted) if not all(settled(*found[f"{tag}{index}"]) for index in wanted) else []
-        if unsettled:
-            longer = simulate_levels({f"{tag}{index}_long": deck(corner, band, wanted[index], ports, name, long=True,
-                                                                 preset=start(wanted[index])) for index in unsettled})
-            for index in unsettled:
-                vectors = longer[f"{tag}{index}_long"]
-                found[f"{tag}{index}"] = difference(vectors)
-                settled_levels[wanted[index]] = oscillator_presets.averages(vectors, WINDOW)
-        return [found[f"{tag}{index}"] for index in wanted]
+        starts = {index: start(level) for index, level in wanted.items()}
+        length = needed[0]
+        while True:
+            suffix = "" if length == 0 else "_long" if length == 1 else f"_long{length}"
+            found = simulate_levels({f"{tag}{index}{suffix}": deck(corner, band, level, ports, name, length, starts[index])
+                                     for index, level in wanted.items()})
+            runs = {index: difference(found[f"{tag}{index}{suffix}"]) for index in wanted}
+            if length == len(LENGTHS) - 1 or all(settled(*runs[index]) for index in wanted):
+                break
+            length += 1
+        needed[0] = length
+        if length > 0:
+            settled_levels.update({level: oscillator_presets.averages(found[f"{tag}{index}{suffix}"], WINDOW)
+                                   for index, level in wanted.items()})
+        return [runs[index] for index in wanted]
 
     reading, vctrl, gain = lock_gain(run, centre, target, name)
     vco.check_step(vco.time_step(corner.name, band), reading.frequencies.max(), name)

@@ -261,7 +261,7 @@ def fake_band(tmp_path, monkeypatch, amplitude_of, frequency_of):
         stop = float(next(line for line in text.splitlines() if line.startswith(".tran")).split()[2])
         time, difference = run(frequency_of(level), amplitude_of(path.parent.name), stop=stop)
         vectors = {"time": time, "v(tank_p)": 1.8 + difference / 2, "v(tank_n)": 1.8 - difference / 2}
-        if path.parent.name.endswith("_long"):
+        if "_long" in path.parent.name:
             # a long run's preset nodes end at their own level, 1.234 V on hold
             nodes = settled_gain.oscillator_presets.NODES + settled_gain.oscillator_presets.PLATES
             vectors |= {f"v(xvco.{node})": np.full_like(time, 1.234 if node == "hold" else 0.5) for node in nodes}
@@ -298,9 +298,10 @@ def test_a_level_still_unsettled_in_its_longer_run_fails(tmp_path, monkeypatch):
     rounds, _ = fake_band(tmp_path, monkeypatch,
                           lambda name: falling if name.startswith("gain_2") else (lambda time: np.full_like(time, 0.4)),
                           lambda level: 3.2e9 + 55e6 * (level - 0.9))
-    with pytest.raises(ValueError, match="ends at 115 ns"):
+    with pytest.raises(ValueError, match="ends at 195 ns"):
         settled_gain.measure_band(gain_corner(tmp_path), 15, 0.9, PORTS, 3.2e9, tmp_path)
-    assert rounds == [["gain_0", "gain_1", "gain_2"], ["gain_0_long", "gain_1_long", "gain_2_long"]]
+    assert rounds == [["gain_0", "gain_1", "gain_2"], ["gain_0_long", "gain_1_long", "gain_2_long"],
+                      ["gain_0_long2", "gain_1_long2", "gain_2_long2"]]
 
 
 def test_runs_after_a_long_one_are_long_and_start_from_where_it_ended(tmp_path, monkeypatch):
@@ -318,5 +319,19 @@ def test_runs_after_a_long_one_are_long_and_start_from_where_it_ended(tmp_path, 
     assert vctrl == pytest.approx(0.95, abs=2e-3)
 
 
-def test_the_longer_run_is_eight_windows_longer():
-    assert settled_gain.stop_time(long=True) == pytest.approx(settled_gain.DWELL + 8 * settled_gain.WINDOW)
+def test_the_longer_runs_are_eight_and_sixteen_windows_longer():
+    assert [settled_gain.stop_time(length) for length in range(3)] == pytest.approx(
+        [settled_gain.DWELL, settled_gain.DWELL + 8 * settled_gain.WINDOW, settled_gain.DWELL + 16 * settled_gain.WINDOW])
+    assert len(settled_gain.LENGTHS) == 3
+
+
+def test_a_set_still_ringing_at_the_second_length_is_read_at_the_third(tmp_path, monkeypatch):
+    def ringing_past_115_ns(time):
+        # a swing that climbs 6 % over every 20 ns, falling back at each multiple of 20 ns, until 150 ns
+        return 0.4 * (1 + 0.06 * (time % 20e-9) / 20e-9 * (time < 150e-9))
+
+    rounds, _ = fake_band(tmp_path, monkeypatch, lambda name: ringing_past_115_ns,
+                          lambda level: 3.2e9 + 55e6 * (level - 0.9))
+    reading, vctrl, gain = settled_gain.measure_band(gain_corner(tmp_path), 15, 0.9, PORTS, 3.2e9, tmp_path)
+    assert [names[0] for names in rounds] == ["gain_0", "gain_0_long", "gain_0_long2"]
+    assert reading.drifts.max() < 1e-3 and gain == pytest.approx(55e6, rel=0.03)
