@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reviewers who had only the requirements and the plan. Each finding below was shown by a worked case, and the plan was changed before design work started. A second review of the plan later added the cases S1 to S5, and a review of the first loop on transistors added R1 to R10. A review of the logic, the model and the corners added R11 to R25, and a review of the plan as changed for them added R26 to R30. The rows below cover the findings that are fixed in the circuits and benches. R11 to R17, R23, R25 and R28 to R30, on the logic, the model and the pump bench, are not fixed yet. Figures in the last column come from one run of .ci/run on a clean clone of commit 7c18c2f (the CI run), made on the schematic of vco_core before it was drawn, unless another run is named. The section on the drawn core at the end gives what the drawing met and how the figures moved with the extracted core. The last column names the bench or run that covers the finding. Where that part is not built yet, it says so, and the item stands in signoff/pending.
+The plan was reviewed before any circuit was designed, by reviewers who had only the requirements and the plan. Each finding below was shown by a worked case, and the plan was changed before design work started. A second review of the plan later added the cases S1 to S5, and a review of the first loop on transistors added R1 to R10. A review of the logic, the model and the corners added R11 to R25, a review of the plan as changed for them added R26 to R30, and a review of the drawn core added R31 to R41. The rows below cover the findings that are fixed in the circuits and benches. R11 to R17, R23, R25 and R28 to R30, on the logic, the model and the pump bench, and R31 to R34 and R38 to R40, on the drawing, the pump's trims, its static error and the supply ripple, are not fixed yet. Figures in the last column come from one run of .ci/run on a clean clone of commit 7c18c2f (the CI run), made on the schematic of vco_core before it was drawn, unless another run is named. The section on the drawn core at the end gives what the drawing met and how the figures moved with the extracted core. The last column names the bench or run that covers the finding. Where that part is not built yet, it says so, and the item stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - With the varactor gates on the tank they sit at vdd, on the flat top of the cap_var_lvt curve. A band tunes by a few MHz, the gain spreads 20 to 1 and its sign reverses, so the pump corrects the wrong way.
      - high
      - Gates AC-coupled through MIM capacitors and biased at vvar near 1.2 V through res_high_po, so the gate-to-well voltage crosses the steep part of the curve near vmid and frequency rises with vctrl. At least 70 MHz of fine range a band.
-     - vco bench at tt, ss and ff, which prints the gain at vmid of every band. Frequency rises with vctrl in every band, and the gain at the lock point is 64.9, 77.5 and 87.9 MHz/V at tt, ss and ff, so ff lies above the 84 MHz/V edge of the window (listed in signoff/pending). The loop bench's correction sign is 1 at every corner.
+     - vco bench at tt, ss and ff, which prints the mean gain of every band over 0.4 to 1.4 V and the lock band's settled gain. Frequency rises with vctrl in every band. In the CI run of commit 3339b09 (extracted core) the settled gain at the lock point is 52.3, 68.8 and 54.1 MHz/V at tt, ss and ff, so tt and ff lie below the 56 MHz/V edge of the 70 MHz/V +-20 % window (listed in signoff/pending); the schematic's 87.9 MHz/V at ff in the CI run of commit 7c18c2f, above its top, was read before the swing settled. The loop bench's correction sign is 1 at every corner.
    * - DR2
      - A DC-coupled detector and its replica would need 1.9 to 2.25 V, above vdd, so both read vdd and the amplitude loop runs to a rail.
      - high
@@ -150,8 +150,8 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
    * - R24
      - At a 50 ps step the stand-in settling deck froze wherever its error entered a band about one step wide, so the settled figure depended on the step and on the side from which the loop came into lock.
      - medium-high
-     - The deck runs at a 10 ps maximum step with a 70 ps divider edge. A run that its own rule does not find settled is carried on 20 reference cycles at a time within the bench's CPU budget, and otherwise the bench exits non-zero with no figure.
-     - `make settling` (doc/settling.rst, commit d4f0d6d): at tt the 10 and 5 ps runs agree within 0.08 ps, and at ff the starts 0.15 V below and above the lock value agree within 1.11 ps. tests/test_loop.py gives the bench a run that never settles and requires a non-zero exit without a figure.
+     - The deck runs at a 10 ps maximum step with a 70 ps divider edge. A run that its own rule does not find settled is carried on 20 reference cycles at a time, for at most 10 added windows (R36), and otherwise the bench exits non-zero with no figure.
+     - `make settling` (doc/settling.rst, commit 3339b09): at tt the 10 and 5 ps runs agree within 0.25 ps, and the run with the bias block and lock_detect on transistors agrees with the stand-ins within 0.59 ps; at ff the starts 0.15 V below and above the lock value end 1.97 ps apart in the largest error and 2.01 ps apart in the mean, the mean just over the page's 2 ps bound (signoff/pending, settling_start_sides). tests/test_loop.py gives the bench a run that never settles and requires a non-zero exit without a figure.
    * - R26
      - Pull-ups moved to vdet as 0.42/2 um pfets had 1.0 V of gate drive and 0.7 to 0.9 V of back bias, so an opened bit drifted for up to 200 us and the bank moved while the search counted it.
      - high
@@ -223,4 +223,41 @@ vco_core was drawn after these findings were fixed (layout/vco_core.py, `make la
      - The switch is drawn with its terminals the other way round, so the diode side lies beside those jumpers.
      - blocks bench, gate_levels_ready_us: 2.10, 2.15 and 2.02 us after bias_en at tt, ss and ff, 0.50, 0.45 and 0.58 us before the search starts; the model locks in 16.9, 14.7 and 16.8 us.
 
-With the extracted core, the rows of the CI run that moved most against the schematic's CI run of commit 7c18c2f are the upper end of the range at ss (3.428 to 3.389 GHz, still met), the worst swing error (3.80 to 7.07 %, at ff and -40 C, against 12 %), the supply pushing at 1 MHz (2.8 to 8.2 MHz/V before, 10.6 to 11.1 now, over the 10 MHz/V budget) and the VCO gain at the lock point in the vco bench (54.0, 63.1 and 77.8 MHz/V at tt, ss and ff, so tt now lies below the 56 MHz/V edge of the gain window). Both budgets stand in signoff/pending. Every row of the specification that is built is met at the three corners.
+With the extracted core, the rows of the CI run of commit f571f88 that moved most against the schematic's CI run of commit 7c18c2f were the upper end of the range at ss (3.428 to 3.389 GHz, still met), the worst swing error (3.80 to 7.07 %, at ff and -40 C, against 12 %) and the supply pushing at 1 MHz (2.8 to 8.2 MHz/V before, 10.6 to 11.1 then, over the 10 MHz/V budget). Every row of the specification that is built was met at the three corners.
+
+Review of the drawn core
+------------------------
+
+The rows below cover the findings of the review of the drawn core that are fixed, on the cost of CI, the gain read settled and the model's check. Figures come from the CI run of commit 3339b09 (extracted core) unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R35
+     - A clean clone's CI took 277.5 CPU-minutes, 139 to 162 minutes on 2 cores against the 120 that CI allows.
+     - high
+     - Oscillator runs start from the settled node levels of each band (benches/oscillator_presets.csv, `make presets`) and read within 16 to 35 ns; the vco bench reads every band at its two ends only and the lock band through the settled routine; the oscillator benches take the bias block's measured outputs, and the settling deck the bias block's outputs and lock_detect's input capacitance, in place of the blocks (doc/standin.rst and doc/settling.rst compare each at tt); the loop benches take their parameters from the blocks bench's decks in place of open-loop runs of the whole loop. No row, corner, band, sample, temperature end or fault was dropped.
+     - .ci/run prints its own CPU minutes last: 138.8 CPU-minutes in the CI run, the longest bench run 364 CPU-s; the README's CPU table gives each bench.
+   * - R36
+     - The settling run was carried on while the bench's projected CPU seconds stayed under 1,400, so a slower machine stopped it sooner.
+     - medium
+     - The run is carried on for at most 10 added windows of 20 reference cycles, and no bench compares its CPU time with a bound.
+     - tests/test_loop.py: a trace that never settles stops at the count of added windows and the bench exits without a figure. windows_added is 0 at every corner in the CI run.
+   * - R37
+     - Every bench read the VCO gain while the swing still settled: 75.8 MHz/V at tt in the blocks bench where the settled oscillator gives about 53, and the model's loop was some 45 % too fast.
+     - high
+     - One routine (benches/settled_gain.py) for the vco, blocks, pump and loop benches: the lock band at the lock vctrl and 0.1 V either side, each level a run of its own from the presets, read only when the swing's drift over the reading window is under 1 %, a set run again to 115 and then 195 ns while it is not, and read again centred on the lock point when that lies over 0.02 V from the centre; the vco bench keeps the band that the search settles on, nearest vmid.
+     - tests/test_settled_gain.py. In the CI run the vco, blocks and loop benches read 52.28, 52.27 and 52.27 MHz/V at tt, 68.83, 68.63 and 68.63 at ss and 54.05, 53.88 and 53.88 at ff, within 0.4 %, each reading's swing drift at most 0.53 %; the pump bench's mismatch samples spread with their lock points (README). The model's rows moved to a bandwidth of 1.45, 1.88 and 1.55 MHz and a peaking of 1.51, 1.01 and 1.81 dB, all met.
+   * - R41
+     - The loop bench compared the model with the settling run on the stand-in's own gain and pump current, so it could not see a wrong gain in the blocks bench.
+     - medium-high
+     - The loop bench runs the blocks bench's code at its corner and compares the run with the model on those parameters; the stand-in's fitted pump current and the step error with it are printed beside.
+     - loop bench, step_error_pct: 4.8, 6.6 and 3.6 % at tt, ss and ff (at most 20), and 5.5, 8.1 and 3.5 % on the stand-in's fitted pump current.
+
+Of the lesser remarks of that review, the 'tool:' row on licon.16 now says what tests/test_layout.py checks and that the kit's KLayout deck checks licon.16 on tap alone; tests/test_bank_open.py feeds a frequency that steps when the bit opens, so a window read before the bit opens fails it, and tests/test_merge_fingers.py pins layout/merge_fingers.py's merge key (gate, body and length), each with a planted slip in tests/faults that tests/test_slips.py applies to a copy; the README no longer says that vco_core's DRC passed; the gain window's row above is corrected. The crossings have not been run on the extracted core, and the pump's noise share has not been cut.

@@ -39,35 +39,47 @@ Every analog block is a hand-written SPICE subcircuit on the kit's devices (circ
 
 ## Results
 
-The figures come from three kinds of run, and each row says which: transistor-level simulations in ngspice, in which vco_core is its extracted drawing (capacitance only, "extracted core" below) and every other block its schematic; the model run on parameters that the blocks bench measures at the same corner; and the logic bench. Unless a row names another run, its figure comes from one run of `bash .ci/run` (which runs `signoff run` on signoff/vco_core.toml and signoff/slake.toml) on a clean clone of commit f571f88 with an empty HOME, called the CI run below. It took 41 minutes on 8 cores and ended SIGNOFF OPEN twice. For vco_core, DRC, LVS, the core bench's two rows and fault_layout passed, and the only open item is the 'tool:' row of Magic's licon.16 on the kit's varactor (see Layout of vco_core). For slake, 26 of the 31 rows were met, the five that failed (the bring-up and flow rows, not built yet) stand in signoff/pending with their reason, and the three planted faults were caught. Corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, res and cap high) and ff (1.89 V, -40 C, res and cap low).
+The figures come from three kinds of run, and each row says which: transistor-level simulations in ngspice, in which vco_core is its extracted drawing (capacitance only, "extracted core" below) and every other block its schematic; the model run on parameters that the blocks bench measures at the same corner; and the logic bench. Unless a row names another run, its figure comes from one run of `bash .ci/run` (which runs `signoff run` on signoff/vco_core.toml and signoff/slake.toml) on a clean clone of commit 3339b09 with an empty HOME, called the CI run below. It took 26 minutes on 8 cores and 138.8 CPU-minutes, and ended SIGNOFF OPEN twice. For vco_core, LVS, the kit's KLayout DRC deck, the extraction, the core bench's rows and fault_layout passed; Magic's full DRC stands open on the 'tool:' row of licon.16 on the kit's varactor (see Layout of vco_core), so vco_core's DRC is not signed off. For slake, 26 of the 31 rows were met, the five that failed (the bring-up and flow rows, not built yet) stand in signoff/pending with their reason, and the three planted faults were caught. Corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, res and cap high) and ff (1.89 V, -40 C, res and cap low).
 
 | Row | Limit | tt | ss | ff | Kind | Run |
 |---|---|---|---|---|---|---|
-| Lowest frequency of all bands (GHz) | at most 3.12 | 2.924 | 2.774 | 3.066 | extracted core | CI run, vco |
-| Highest frequency of all bands (GHz) | at least 3.28 | 3.524 | 3.389 | 3.639 | extracted core | CI run, vco |
-| Least overlap of adjacent bands (%) | at least 30 | 73.0 | 61.3 | 78.6 | extracted core | CI run, vco |
-| Core alone: lowest frequency, band 31 at vctrl 0.4 V (GHz) | at most 3.12 | 2.925 | 2.775 | 3.069 | extracted core | CI run, core (vco_core) |
+| Lowest frequency of all bands (GHz) | at most 3.12 | 2.925 | 2.775 | 3.066 | extracted core | CI run, vco |
+| Highest frequency of all bands (GHz) | at least 3.28 | 3.526 | 3.390 | 3.644 | extracted core | CI run, vco |
+| Least overlap of adjacent bands (%) | at least 30 | 73.3 | 60.7 | 79.9 | extracted core | CI run, vco |
+| Core alone: lowest frequency, band 31 at vctrl 0.4 V (GHz) | at most 3.12 | 2.925 | 2.774 | 3.069 | extracted core | CI run, core (vco_core) |
 | Core alone: highest frequency, band 0 at vctrl 1.4 V (GHz) | at least 3.28 | 3.526 | 3.390 | 3.653 | extracted core | CI run, core (vco_core) |
 | Area of vco_core, vco_core.area_um2 (um2) | reported, not bound | 158,140 | | | drawn | CI run, vco_core |
-| Swing error, worst of bands 0, 15 and 31 at -40, 27 and 125 C (%) | at most 12 | 3.26 | 2.33 | 7.07 | extracted core | CI run, vco_swing |
-| Reference spur, worst of 8 mismatch samples (dBc) | at most -42 (stretch -45) | -84.5 | -73.5 | -87.4 | extracted core | CI run, pump |
+| Swing error, worst of bands 0, 15 and 31 at -40, 27 and 125 C (%) | at most 12 | 3.87 | 2.28 | 6.84 | extracted core | CI run, vco_swing |
+| Reference spur, worst of 8 mismatch samples (dBc) | at most -42 (stretch -45) | -75.9 | -70.0 | -83.2 | extracted core | CI run, pump |
 | Static phase error, worst of vctrl 0.4, 0.9, 1.4 V and 8 samples (ps) | at most 40 | 24.5 | 36.7 | 30.8 | extracted core | CI run, pump |
-| Random jitter, 10 kHz to 50 MHz, estimate (ps) | at most 1.5 at ss (stretch 1.2) | 0.62 | 0.81 | 0.47 | model on the extracted core | CI run, blocks |
-| Closed-loop bandwidth (MHz) | 1.2 to 3 | 2.09 | 1.93 | 2.04 | model on the extracted core | CI run, blocks |
-| Closed-loop peaking (dB) | at most 2 | 1.16 | 0.99 | 1.47 | model on the extracted core | CI run, blocks |
-| Lock from reset to 50 ps held 1 us, band search included (us) | at most 30 | 16.9 | 14.7 | 16.8 | model on the extracted core | CI run, blocks |
-| Start error of the settling run, fb leading (ps) | at least 200 | 300.5 | 278.6 | 315.7 | stand-in (see below) | CI run, loop |
-| Largest phase error over the last 20 reference cycles (ps) | at most 50 | 4.54 | 22.8 | 11.4 | stand-in | CI run, loop |
-| VCO cycles a reference cycle over ten cycles | 31.5 to 32.5 | 32.0 | 31.9 | 31.9 | extracted core | CI run, loop |
+| Random jitter, 10 kHz to 50 MHz, estimate (ps) | at most 1.5 at ss (stretch 1.2) | 0.58 | 0.77 | 0.43 | model on the extracted core | CI run, blocks |
+| Closed-loop bandwidth (MHz) | 1.2 to 3 | 1.45 | 1.88 | 1.55 | model on the extracted core | CI run, blocks |
+| Closed-loop peaking (dB) | at most 2 | 1.51 | 1.01 | 1.81 | model on the extracted core | CI run, blocks |
+| Lock from reset to 50 ps held 1 us, band search included (us) | at most 30 | 17.1 | 17.0 | 19.7 | model on the extracted core | CI run, blocks |
+| Start error of the settling run, fb leading (ps) | at least 200 | 300.4 | 278.7 | 315.7 | stand-in (see below) | CI run, loop |
+| Largest phase error over the last 20 reference cycles (ps) | at most 50 | 3.88 | 23.1 | 7.49 | stand-in | CI run, loop |
+| VCO cycles a reference cycle over ten cycles | 31.5 to 32.5 | 32.0 | 32.0 | 31.9 | extracted core | CI run, loop |
 | Correction of the right sign (1) | 1 | 1 | 1 | 1 | extracted core | CI run, loop |
-| Model against the settling run after the phase step (%) | at most 20 | 5.5 | 8.2 | 3.8 | model and stand-in | CI run, loop |
+| Model against the settling run after the phase step, on the blocks bench's parameters (%) | at most 20 | 4.8 | 6.6 | 3.6 | model and stand-in | CI run, loop |
 | Start error, reference leading (ps) | at least 200 | 349.8 | | | stand-in | CI run, loop_tt |
-| Largest phase error over the last 20 cycles, reference leading (ps) | at most 50 | 5.58 | | | stand-in | CI run, loop_tt |
+| Largest phase error over the last 20 cycles, reference leading (ps) | at most 50 | 4.96 | | | stand-in | CI run, loop_tt |
 | Supply power in lock (mW) | at most 36 | 25.1 | | | extracted core | CI run, loop_tt |
 | Logic bench failures | 0 | 0 | | | logic bench | CI run, logic |
 | Outputs unknown after reset | 0 | 0 | | | Icarus | CI run, logic |
 
-The loop and loop_tt settling runs use an oscillator and dividers fitted to open-loop runs of the whole transistor loop at that corner, with every other block on transistors (the stand-in), because a whole transistor run takes over 30 minutes. The divide ratio, the correction sign and the power come from ten reference cycles of the whole loop on transistors. The model is compared with the run using the pump current measured in the run, from the charge of each of the first 12 cycles against its phase error less the settled error (200, 157 and 245 uA at tt, ss and ff). loop_tt, with the reference leading, agrees within 5.8 %, which no row judges.
+Every bench now reads the VCO gain through one settled routine (see Verification), and the model's rows run on that gain. Against the CI run of commit f571f88, whose gain was read while the swing still fell (75.8, 70.2 and 73.0 MHz/V at tt, ss and ff from the blocks bench), the model's rows moved as follows, all still met: bandwidth 2.09, 1.93 and 2.04 MHz became 1.45, 1.88 and 1.55; peaking 1.16, 0.99 and 1.47 dB became 1.51, 1.01 and 1.81; phase margin 68.9, 68.6 and 67.8 degrees became 67.6, 68.6 and 65.3; lock time 16.9, 14.7 and 16.8 us became 17.1, 17.0 and 19.7; jitter 0.62, 0.81 and 0.47 ps became 0.58, 0.77 and 0.43. At ff the search now settles on band 25 (band 24 before), whose lock point lies near vmid.
+
+The VCO gain at the lock point, read by the one routine in each bench of the CI run (MHz/V, with the lock band and vctrl and the worst swing drift over the reading windows):
+
+| Corner | vco | blocks | loop | pump, 8 mismatch samples |
+|---|---|---|---|---|
+| tt | 52.28 (band 15, 0.898 V, 0.22 %) | 52.27 (band 15, 0.898 V, 0.19 %) | 52.27 (band 15, 0.898 V) | 51.4 to 111.5 (band 15, 0.61 to 1.19 V, drift up to 0.93 %) |
+| ss | 68.83 (band 7, 0.866 V, 0.18 %) | 68.63 (band 7, 0.866 V, 0.16 %) | 68.63 (band 7, 0.866 V) | 54.3 to 99.5 (band 7, 0.52 to 1.10 V, up to 0.72 %) |
+| ff | 54.05 (band 25, 0.957 V, 0.50 %) | 53.88 (band 25, 0.956 V, 0.53 %) | 53.88 (band 25, 0.956 V) | 48.2 to 129.4 (band 25, 0.73 to 1.32 V, up to 0.86 %) |
+
+The vco, blocks and loop benches agree within 0.4 % at every corner (the loop bench runs the blocks bench's code again, so its figure repeats the blocks bench's). Without mismatch the pump bench's deck is the same oscillator in the same band, and it gives 52.37, 68.51 and 55.88 MHz/V at tt, ss and ff, within 0.2, 0.5 and 3.4 % of the vco bench's, each reading's swing drift at most 0.39 % (`signoff sim signoff/slake.toml pump --samples 0` at each corner, commit 3339b09). With mismatch each sample's band reaches 3.2 GHz at another vctrl, and the band's gain is far from straight: it has its least slope near the middle of the range and rises towards both ends (band 15 at tt: 49.6 MHz/V between 0.8 and 0.9 V, 62.6 between 0.94 and 1.04 V, a mean of 83.7 over 0.4 to 1.4 V). The spread over the samples is that of the lock point, not of the reading; every sample's reading settled under 1 %. Two differences over 5 % came up on the way and are in doc/failures: the blocks bench's first levels centred 0.043 V off the lock point (4 %), and at ff the vco bench's choice of band 24 where the search settles on band 25 (87 %).
+
+The loop and loop_tt settling runs use an oscillator and dividers fitted to the settled reading of the blocks bench's code at that corner, with the bias block as its measured outputs, lock_detect as the capacitance of its inputs and every other block on transistors (the stand-in), because a whole transistor run takes over 30 minutes. The divide ratio, the correction sign and the power come from ten reference cycles of the whole loop on transistors. The model row compares the run with the model on the parameters that the blocks bench's code measures (the settled gain above and the pump deck's up and down currents, 203.8 and 202.2 uA at tt, 168.9 and 167.3 at ss, 245.7 and 244.1 at ff). The bench also prints the stand-in's own figures beside them: its gain is the reading that it is fitted to, and the pump current fitted to the run's first 12 cycles is 199.5, 157.3 and 245.9 uA, with which the model is 5.5, 8.1 and 3.5 % from the run. loop_tt, with the reference leading, agrees within 4.4 %, which no row judges.
 
 Not measured yet: the bring-up rows (the C bring-up code is not written) and the flow rows (slake_ctrl has not been through the OpenROAD flow). Both stand in signoff/pending.
 
@@ -75,11 +87,11 @@ The project's own rows in signoff/slake.toml hold the oscillator and the power-d
 
 | Row | Limit | tt | ss | ff | Kind | Run |
 |---|---|---|---|---|---|---|
-| Largest gate-drain, gate-source or drain-source voltage of the bank switches, the pair and the tails, every band and the enable transient in band 0 (V) | at most 1.98 | 1.811 | 1.725 | 1.896 | extracted core | CI run, vco |
+| Largest gate-drain, gate-source or drain-source voltage of the bank switches, the pair and the tails, every band and the enable transient in band 0 (V) | at most 1.98 | 1.807 | 1.722 | 1.894 | extracted core | CI run, vco |
 | Supply current with bias_en, vco_en and pump_en low (uA) | at most 10 | 0.039 | 0.748 | 0.010 | extracted core | CI run, blocks |
 | Start-up margin, small-signal loop gain of the pair over the tank loss, least of bands 0, 15 and 31 at -40, 27 and 125 C | at least 1.5 | 2.24 | 1.81 | 2.75 | extracted core | CI run, vco_swing |
-| Change of the swing set point with 5 fF more on each detector node, 27 C (%) | at most 3 | 1.51 | 1.38 | 1.70 | extracted core | CI run, vco_swing |
-| Frequency left to settle at the end of the search's 16-cycle wait after a bank bit opens, worst bit (fine counts) | at most 0.2 | 0.100 | 0.075 at -40 C, 0.076 at 125 C | 0.014 | extracted core | CI run, bank_open |
+| Change of the swing set point with 5 fF more on each detector node, 27 C (%) | at most 3 | 1.45 | 1.46 | 1.62 | extracted core | CI run, vco_swing |
+| Frequency left to settle at the end of the search's 16-cycle wait after a bank bit opens, worst bit (fine counts) | at most 0.2 | 0.115 | 0.116 at -40 C, 0.104 at 125 C | 0.050 | extracted core | CI run, bank_open |
 
 The worst device voltage is on an open bank switch in every case, and the start-up margin is least in band 31 at 125 C at every corner. With every enable low the supply current is leakage alone.
 
@@ -87,19 +99,34 @@ The blocks bench also gives the figures below (CI run, extracted core and model)
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Lock band, gain at the lock point (MHz/V) | 15, 75.8 | 7, 70.2 | 25, 73.0 |
-| Phase margin (degrees, model) | 68.9 | 68.6 | 67.8 |
-| Pump share of the jitter estimate | 70 % | 57 % | 86 % |
-| Supply pushing at 100 kHz, 1 MHz, 10 MHz, 100 MHz (MHz/V, budget 10) | 5.5, 11.1, 35.4, 37.3 | 4.9, 10.6, 28.6, 32.3 | 4.6, 11.1, 30.6, 34.5 |
+| Lock band, gain at the lock point (MHz/V) | 15, 52.3 | 7, 68.6 | 25, 53.9 |
+| Phase margin (degrees, model) | 67.6 | 68.6 | 65.3 |
+| Pump share of the jitter estimate | 64 % | 63 % | 86 % |
+| Supply pushing at 100 kHz, 1 MHz, 10 MHz, 100 MHz (MHz/V, budget 10) | 4.0, 7.7, 23.6, 24.9 | 4.9, 10.4, 27.9, 31.5 | 3.3, 8.1, 22.4, 25.3 |
 | Varactor gate levels within 5 mV, after bias_en (us) | 2.10 | 2.15 | 2.02 |
 | PFD reset pulse, lock_detect threshold (ps) | 428, 497 | 574, 601 | 330, 394 |
-| Amplitude loop authority left downward and upward, least over bands and temperature (mA, vco_swing) | 1.06, 4.08 | 1.19, 2.15 | 0.87, 6.41 |
+| Amplitude loop authority left downward and upward, least over bands and temperature (mA, vco_swing) | 1.06, 4.09 | 1.21, 2.15 | 0.88, 6.41 |
 
-The supply pushing is within its budget at 100 kHz but over it from 1 MHz up. At 1 MHz it was 6.0 to 21.1 MHz/V over the corners in the CI run of commit 78a877f (blocks bench, schematic), before the open bank switches were moved from vdd to vdet, 2.8 to 8.2 MHz/V on the schematic in the CI run of commit 7c18c2f, and 10.6 to 11.1 MHz/V with the extracted core, whose wiring couples more of vdd into the tank. The varactor gates still follow the tank's common mode (vdd) above the gate-bias corner, while vctrl sits on a ground-referred filter. Three trials on the gate bias are recorded in doc/failures. The third, with the levels behind a 2 kHz low-pass returned to vdd, met the budget at every corner (0.7 to 2.1 MHz/V, blocks bench, schematic, commit eea0aec) but left ngspice's operating point fragile, so none is in the circuits (see signoff/pending).
+The supply pushing is within its budget at 100 kHz at every corner and at 1 MHz at tt and ff, and over it at 1 MHz at ss and from 10 MHz up everywhere. At the lock points that the settled gain gives, the pushing at 1 MHz is 7.7 to 10.4 MHz/V (10.6 to 11.1 MHz/V at the lock points of the CI run of commit f571f88). At 1 MHz it was 6.0 to 21.1 MHz/V over the corners in the CI run of commit 78a877f (blocks bench, schematic), before the open bank switches were moved from vdd to vdet, and 2.8 to 8.2 MHz/V on the schematic in the CI run of commit 7c18c2f. The varactor gates still follow the tank's common mode (vdd) above the gate-bias corner, while vctrl sits on a ground-referred filter. Three trials on the gate bias are recorded in doc/failures. The third, with the levels behind a 2 kHz low-pass returned to vdd, met the budget at every corner (0.7 to 2.1 MHz/V, blocks bench, schematic, commit eea0aec) but left ngspice's operating point fragile, so none is in the circuits (see signoff/pending).
 
 The band search starts 2.6 us after bias_en and counts its first window from 2.76 us, after 16 settling cycles. In the CI run (extracted core) the varactor gate levels are within 5 mV 0.50, 0.45 and 0.58 us before the search starts at tt, ss and ff. On the first extraction they settled after it (see the failure note on the bypass switch's wiring).
 
-Each bench prints its CPU seconds (cpu_s). In the CI run they were 1,161 to 1,382 s for the vco bench at each corner, 223 to 348 s for each vco_swing run, 46 to 101 s for each pump sample, 404 to 485 s for each bank_open run, 158 to 205 s for the blocks bench, 1,053 to 1,178 s for the loop bench, 1,076 s for loop_tt, 108 s for the logic bench and 42 to 47 s for the core bench, 14,477 CPU-s over the slake benches. The CI run took 41 minutes on 8 cores, inside the 45-minute aim, with the benches side by side. The vco bench at every corner, every vco_swing run and 22 of the 24 pump samples were over their CPU budgets of 1,000, 200 and 50 s (signoff/pending).
+Each bench prints its CPU seconds (cpu_s). In the CI run they were:
+
+| Bench | Runs | CPU-s each | CPU-s in all |
+|---|---|---|---|
+| vco | 3 corners | 226 to 280 | 748 |
+| vco_swing | 9 corner and temperature runs | 72 to 129 | 790 |
+| bank_open | 4 runs | 162 to 182 | 675 |
+| pump | 24 mismatch samples | 45 to 280 | 3,356 |
+| blocks | 3 corners | 138 to 159 | 435 |
+| loop | 3 corners | 311 to 351 | 1,009 |
+| loop_tt | tt | 364 | 364 |
+| logic | once | 89 | 89 |
+| core (signoff/vco_core.toml) | 3 corners | 44 to 48 | 137 |
+| every bench above | | | 7,603 |
+
+The whole .ci/run, the tests, the layout and extraction, both configurations and the fault reruns included, took 138.8 CPU-minutes, under the 150 that a CI of 2 cores within 120 minutes allows (about 69 minutes on 2 cores with the benches packed), and no bench run took over 364 CPU-s, under the 20 CPU-minutes allowed a run. .ci/run prints its own CPU minutes as its last line, from the shell's times. Against the CI run of commit da37778 (277.5 CPU-minutes), the savings come from simulated nanoseconds and from what each deck holds: the oscillator runs start from the settled presets and read within 16 to 35 ns, the vco bench reads every band at its two ends only, the oscillator benches take the bias block's measured outputs in place of the block, the settling deck takes lock_detect as its input capacitance and the bias block as its outputs, and the loop benches take their parameters from the blocks bench's decks in place of open-loop runs of the whole loop. The pump bench spends the most, since each of its 24 mismatch samples reads its own gain and 18 of them needed the longer runs. The rest of the total is the tests, the layout and extraction, and the fault reruns (fault_circuit_model_row reruns the blocks bench at every corner).
 
 `make crossings` runs each block's shortest bench at the four crossings of the specification's ranges that the three corners leave out, and the band drift across temperature at ss and ff (doc/crossings.rst). Every row that is built is met there except two at ff with 1.71 V, 125 C and res and cap low: the closed-loop bandwidth, 3.26 MHz (model), and the supply current with every enable low, 23.7 uA of leakage (schematic). Both stand in signoff/pending. A band found at one temperature end needs 0.475 to 1.316 V at the other, inside the tuning range (vco bench, schematic). These runs were made at commit d4f0d6d, on the schematic before the core was drawn, and have not been run on the extracted core.
 
@@ -109,7 +136,7 @@ Each bench prints its CPU seconds (cpu_s). In the CI run they were 1,161 to 1,38
 
 ![Phase noise by source at ss](doc/plots/phase_noise_ss.png)
 
-The plots are drawn by benches/plot_tuning.py, benches/plot_lock.py and benches/plot_noise.py (`make plots`) from the CI run: the tuning curves from the vco bench at tt (extracted core), the lock transient from the loop_tt stand-in settling run at tt (reference leading), and the phase noise by source from the blocks bench at ss (model estimate on the extracted core). layout/plot_layout.py draws the layout of vco_core from build/vco_core.gds.
+The plots are drawn by benches/plot_tuning.py, benches/plot_lock.py and benches/plot_noise.py (`make plots`) from the CI run: the tuning curves from the vco bench at tt (extracted core), each band drawn straight between its two ends at vctrl 0.4 and 1.4 V, the only levels that the bench reads in every band, so the curvature of the gain between them does not show, the lock transient from the loop_tt stand-in settling run at tt (reference leading), and the phase noise by source from the blocks bench at ss (model estimate on the extracted core). layout/plot_layout.py draws the layout of vco_core from build/vco_core.gds.
 
 ## Layout of vco_core
 
@@ -141,7 +168,7 @@ make        # make layout, signoff run signoff/vco_core.toml and signoff/slake.t
 make test   # the project's own tests (pytest)
 ```
 
-Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in signoff/pending with its reason, and CI prints that list before it runs. `make plots` redraws the tuning curves, the lock transient and the phase noise by source from the last run. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges that the three corners leave out, four runs side by side, and writes doc/crossings.rst. `make settling` runs the settling deck at tt with a 10 ps and a 5 ps step and at ff from vctrl 0.15 V on either side of its lock value, one run after another (SETTLING_JOBS=4 runs them side by side), and writes doc/settling.rst. `make behavioural` runs the behavioural loop kept for debugging the loop dynamics (benches/loop_behavioural.sp).
+Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in signoff/pending with its reason, and CI prints that list before it runs. `make plots` redraws the tuning curves, the lock transient and the phase noise by source from the last run. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges that the three corners leave out, four runs side by side, and writes doc/crossings.rst. `make settling` runs the settling deck at tt with a 10 ps and a 5 ps step, at ff from vctrl 0.15 V on either side of its lock value, and at tt with the bias block and lock_detect on transistors, one run after another (SETTLING_JOBS=4 runs them side by side), and writes doc/settling.rst. `make standin` runs the vco, vco_swing and bank_open benches at tt with the bias block's measured outputs and with the block itself, and writes doc/standin.rst. `make presets` runs the oscillator at each corner and temperature end in bands 0, 15 and 31 for 250 ns and writes the settled node levels that every oscillator run starts from into benches/oscillator_presets.csv. `make behavioural` runs the behavioural loop kept for debugging the loop dynamics (benches/loop_behavioural.sp).
 
 ## Control logic
 
@@ -162,21 +189,25 @@ The register map is written once in rtl/slake_registers.toml. rtl/generate_regis
 
 | Bench | Script | What it runs | Figures |
 |---|---|---|---|
-| vco | benches/vco.py | vco_core with bias, first divider and output buffer, every band at four vctrl levels, and vco_en raised in band 0 | fmin_ghz, fmax_ghz, overlap_min_pct, the gain of every band, lock_band, stress_v (with the enable transient), cpu_s |
-| vco_swing | benches/vco_swing.py | the same oscillator in bands 0, 15 and 31 with a 15 % step of the main tail reference, at -40, 27 and 125 C | swing_error_pct (worst band), the amplitude loop's authority up and down, startup_margin, det_sensitivity_pct (27 C), hold, replica and vdd, cpu_s |
-| bank_open | benches/bank_open.py | the same oscillator with each bank bit opened from closed, at tt, ff and ss at -40 and 125 C | settle_counts, the frequency left to settle at the end of the search's 16-cycle wait in fine counts (worst bit), cpu_s |
-| pump | benches/pump.py | pfd, charge_pump, loop_filter, lock_detect and bias with the VCO's wells as load, eight mismatch samples a corner | phase_offset_ps (worst of vctrl 0.4, 0.9 and 1.4 V, with its parts), spur_dbc, vco_gain_mhz_per_v, cpu_s |
-| blocks | benches/blocks.py | every block measured at the corner, then the model on those measurements | bandwidth_mhz, peaking_db, phase_margin_deg, lock_time_us, jitter_rms_ps with each source's share, supply pushing at four frequencies, reset pulse and slip threshold, disabled_current_ua, cpu_s |
-| loop_tt | benches/loop_tt.py | the loop at tt from a phase step with the reference leading | start_error_ps, phase_error_ps, settle_drift_ps, windows_added, power_mw, the run of each figure, cpu_s |
-| loop | benches/loop.py | the loop at every corner from a phase step with fb leading | start_error_ps, phase_error_ps, settle_drift_ps, windows_added, divide_ratio, correction_sign, step_error_pct, the run of each figure, cpu_s |
+| vco | benches/vco.py | vco_core with the bias block's measured outputs, first divider and output buffer, every band at vctrl 0.4 and 1.4 V, each a run from the band's presets, the lock band (the one that reaches 3.2 GHz nearest vmid, as the search keeps it) read by the settled gain routine, and vco_en raised in band 0 | fmin_ghz, fmax_ghz, overlap_min_pct, range_drift_max_pct, the mean gain of every band, lock_band, lock_gain_mhz_per_v with its vctrl, chord and swing drift, stress_v (with the enable transient), cpu_s |
+| vco_swing | benches/vco_swing.py | the same oscillator in bands 0, 15 and 31 from their presets, with a 15 % step of the main tail reference at 65 ns, read at 65 and 165 ns (a band still ringing at 165 ns runs again to 225 ns), at -40, 27 and 125 C | swing_error_pct (worst band), the swing drift over each reading window, the amplitude loop's authority up and down, startup_margin, det_sensitivity_pct (27 C), hold, replica and vdd, cpu_s |
+| bank_open | benches/bank_open.py | the same oscillator with each bank bit opened from closed, each run from the presets of the band it starts in, at tt, ff and ss at -40 and 125 C | settle_counts, the frequency left to settle at the end of the search's 16-cycle wait in fine counts (worst bit), final_drift_counts, cpu_s |
+| pump | benches/pump.py | pfd, charge_pump, loop_filter, lock_detect and bias with the VCO's wells as load, eight mismatch samples a corner (none with `--samples 0`); the lock band, the one that the search settles on, read by the settled gain routine in the same sample | phase_offset_ps (worst of vctrl 0.4, 0.9 and 1.4 V, with its parts), spur_dbc, vco_gain_mhz_per_v with its vctrl, chord and swing drift, cpu_s |
+| blocks | benches/blocks.py | every block measured at the corner, the lock band read by the settled gain routine, then the model on those measurements | vco_gain_mhz_per_v with its chord and swing drift, bandwidth_mhz, peaking_db, phase_margin_deg, lock_time_us, jitter_rms_ps with each source's share, supply pushing at four frequencies, reset pulse and slip threshold, disabled_current_ua, cpu_s |
+| loop_tt | benches/loop_tt.py | the loop at tt from a phase step with the reference leading | the blocks bench's parameters measured again, start_error_ps, phase_error_ps, settle_drift_ps, windows_added, power_mw, the run of each figure, cpu_s |
+| loop | benches/loop.py | the loop at every corner from a phase step with fb leading | the blocks bench's parameters measured again, start_error_ps, phase_error_ps, settle_drift_ps, windows_added, divide_ratio, correction_sign, step_error_pct, the stand-in's own gain and fitted pump current with the step error on them, the run of each figure, cpu_s |
 | logic | benches/logic.py | slake_ctrl in Icarus under cocotb, with the model's loop closed around it | failures, unknown_outputs, cpu_s |
 | core | benches/core.py (signoff/vco_core.toml) | the extracted vco_core alone with the coil, band 31 at vctrl 0.4 V and band 0 at 1.4 V | fmin_ghz, fmax_ghz, the swing at each, cpu_s |
 
-The loop benches find their band and vctrl from short open-loop runs of the whole loop, and the first divided edge from a run of the settling deck itself. A settling run lasts three slow-tail time constants of the model at that corner, plus two windows of 20 reference cycles and a margin, or longer where the model needs longer to settle from the start error. It counts as settled when the mean phase error of its last 20 reference cycles and that of the 20 before differ by at most 1 ps (settle_drift_ps), judged only once both windows lie three slow-tail time constants past its first edge. A run that is not settled then is carried on from where it stopped, 20 reference cycles at a time (windows_added), for as long as the bench's CPU time, projected over the next window, stays within its budget of 1,400 CPU-s. Otherwise the bench exits with an error that says so and prints no figure. ngspice holds the settling deck open in pipe mode for this, and a run paused at 1 us and resumed followed an uninterrupted one within 0.12 ps of phase error (stand-in deck at tt). A whole transistor run of 2.14 us took 7,019 CPU-s at tt, over the 30 minutes allowed for one run, so the settling runs use an oscillator and divider fitted to the open-loop runs at that corner with every other block on transistors. Ten reference cycles on transistors alone give the divide ratio, the sign of the correction and the supply power. The stand-in runs at a maximum time step of 10 ps, because at 50 ps its settled error froze wherever it entered a band about one step wide (doc/failures). In the runs of `make settling` at commit d4f0d6d (doc/settling.rst, stand-in), the tt run at 10 ps and at 5 ps agree within 0.08 ps, and the ff runs started 0.15 V below and above the lock value agree within 1.11 ps. Its divider edge rises in 70 ps from 10 to 90 %, seven steps, and a kit buffer sharpens it for the PFD. Each bench prints which run gave each figure (run_settling, run_count, run_sign, run_power). Phase error is the time from each rising reference edge to the nearest rising fb edge at the PFD inputs, positive when fb lags.
+The settled gain routine (benches/settled_gain.py) gives the VCO gain to the vco, blocks, pump and loop benches alike. It reads the lock band at three levels, the lock vctrl and 0.1 V either side, each a run of its own from the band's presets (benches/oscillator_presets.csv, the node levels at which the oscillator settles, from `make presets`) with a start kick that puts about the set point's swing on the tank. Each level is read over the 10 ns window that ends its 35 ns run, and only if the swing's peak-to-peak drift over that window is under 1 %. When any level has not settled, all three are run again from their start to 115 ns, and then to 195 ns, and read over the window that ends those runs, so that the three are read at the same time; later sets of the same band start at the length last needed, from where those runs ended (a mismatch sample settles away from the presets, and its swing rings on the way); if the 195 ns runs have not settled either, the bench fails and says so. The gain is the slope at the lock point of the parabola through the three levels, and the levels are read again centred on the lock point when it lies more than 0.02 V from their centre, at most twice, or the bench fails. Each bench prints the gain, its vctrl, the chord over the three levels and the worst swing drift. The vco bench reads every band's ends, 0.4 and 1.4 V, as two runs from the band's presets in one ngspice process, over the window that ends each 16 ns run, and prints the worst swing drift there too (range_drift_max_pct); those ends are not held to the 1 % check.
+
+The oscillator benches feed vco_core from the bias block's outputs as measured at the corner, in place of the block itself: each reference current through a pfet copy of a diode, vvar behind the block's 1.2 Mohm and 11 pF, and vdet behind the vdet buffer's output impedance. The bias block's devices made up about a third of each time step. `make standin` runs the vco, vco_swing and bank_open benches at tt both ways and doc/standin.rst sets their figures side by side: at commit fd6b504 all ten row figures agreed within their bounds (the band ends within 0.1 MHz, the settled gain 52.28 against 52.55 MHz/V, the worst opened bit 0.115 against 0.105 counts), and the stand-in took 230, 89 and 170 CPU-s against the block's 417, 156 and 283.
+
+The loop benches take their parameters from the blocks bench's own code, run again in the loop bench at that corner (benches share no results): the bank runs at vmid, the lock band and its settled gain and lock vctrl from the routine, the pump's up and down currents from the blocks bench's pump deck, and R2, C1 and C2 from its filter deck. The settling run holds the oscillator and dividers fitted to that reading, the bias block as its measured outputs, lock_detect as the capacitance of its inputs at the lock point (about 2 fF on up and dn and 25 fF on vctrl at tt, from an .ac run), and the pfd, charge_pump and loop_filter on transistors; the first divided edge comes from a run of the whole loop on transistors. lock_detect made up more than half of each time step of the settling deck. The model runs on the same parameters and is compared with the settling run after the phase step (step_error_pct); the bench also prints the pump current fitted to the run's first 12 cycles and the step error with it. A settling run lasts three slow-tail time constants of the model at that corner, plus two windows of 20 reference cycles and a margin, or longer where the model needs longer to settle from the start error. It counts as settled when the mean phase error of its last 20 reference cycles and that of the 20 before differ by at most 1 ps (settle_drift_ps), judged only once both windows lie three slow-tail time constants past its first edge. A run that is not settled then is carried on from where it stopped, 20 reference cycles at a time (windows_added), for at most 10 added windows, after which the bench exits with an error that says so and prints no figure. No bench compares its own CPU time with a bound. ngspice holds the settling deck open in pipe mode for this, and a run paused at 1 us and resumed followed an uninterrupted one within 0.12 ps of phase error (stand-in deck at tt). A whole transistor run of 2.14 us took 7,019 CPU-s at tt, over the 30 minutes allowed for one run, so the settling runs use the stand-in. Ten reference cycles of the whole loop on transistors give the divide ratio, the sign of the correction and the supply power. The stand-in runs at a maximum time step of 10 ps, because at 50 ps its settled error froze wherever it entered a band about one step wide (doc/failures). Its divider edge rises in 70 ps from 10 to 90 %, seven steps, and a kit buffer sharpens it for the PFD. Each bench prints which run gave each figure (run_settling, run_bias, run_lock_detect, run_count, run_sign, run_power). Phase error is the time from each rising reference edge to the nearest rising fb edge at the PFD inputs, positive when fb lags. In the runs of `make settling` at commit 3339b09 (doc/settling.rst, extracted core), the tt run at 10 ps and at 5 ps agree within 0.25 ps, and the tt run with the bias block and lock_detect on transistors agrees with the stand-ins within 0.59 ps (815 CPU-s against 371). The ff runs started 0.15 V below and above the lock value end 1.97 ps apart in the largest error and 2.01 ps apart in the mean, the mean just over the page's 2 ps bound; that stands in signoff/pending with its probable cause (doc/failures).
 
 The logic bench runs slake_ctrl against the model's loop on the tuning tables of tt, ss and ff (tests/cases/), which benches/tuning_cases.py writes from vco bench runs of commit a1919c3. The vco bench ran out of its time under signoff at that commit, so the decks of the bands it had not finished (bands 21 to 31 at tt, every band at ss and ff) were run with the same deck code and signoff's header of that corner, outside signoff. Its cases are lock from reset at each corner, a target that the bank cannot reach, the target swept across a band step in 1 MHz steps and past every coarse code with both count phases, vctrl held at a rail 1, 5 and 10 MHz short (lost within 20 us), a manual band 3 MHz short and vctrl clipped 0.1 to 0.3 MHz short with the slow-corner slip threshold (never locked), the pump and hold through the search, reset in mid-search, and every register.
 
-Four planted faults stand in the configurations, each a patch in tests/faults/ applied to a copy. fault_layout, in signoff/vco_core.toml, leaves out a via3 of the pair's cross-coupling in the layout script, which LVS catches. The other three are in signoff/slake.toml. fault_circuit_model_row builds R2 of one resistor segment, which the peaking row catches. fault_circuit swaps the inputs of the amplitude-loop amplifier, which a short swing run at tt on the schematic catches (`python3 benches/vco_swing.py --short`), because rerunning the swing row at every corner would take about 2,200 CPU-s. fault_logic stops the clean-cycle count from restarting on a slip, which the logic bench catches.
+Four planted faults stand in the configurations, each a patch in tests/faults/ applied to a copy. fault_layout, in signoff/vco_core.toml, leaves out a via3 of the pair's cross-coupling in the layout script, which LVS catches. The other three are in signoff/slake.toml. fault_circuit_model_row builds R2 of one resistor segment, which the peaking row catches. fault_circuit swaps the inputs of the amplitude-loop amplifier, which a short swing run at tt on the schematic catches (`python3 benches/vco_swing.py --short`), because rerunning the swing row at every corner and temperature end would take about 760 CPU-s (CI run). fault_logic stops the clean-cycle count from restarting on a slip, which the logic bench catches.
 
 Every device in circuits/ is one that the kit draws, and vco_core's schematic is what its drawing holds (LVS), with no wire estimates left in it. tests/test_circuits_drawable.py reads every circuit and fails on a cap_mim_m3_1 side over 30 um or a res_high_po width other than the kit's 0.35, 0.69, 1.41, 2.85 and 5.73 um, and it must reject the two planted cases in tests/cases. Larger capacitors are parallel units, each resistor ratio string is drawn at one width, and the pump's reference resistor has the width of R2, so that Icp R2 keeps tracking. vco_core holds no .nodeset, because it would not survive extraction. The benches give the guesses of its gate-bias nodes on its nets.
 
