@@ -100,9 +100,8 @@ class Reading:
         return float(vctrl), float(np.polyval(slope, vctrl))
 
 
-def read_level(time, difference, name="gain"):
-    """Frequency, swing and swing drift over the window that ends a run of at least DWELL, which must have
-    settled."""
+def level_figures(time, difference, name="gain"):
+    """Frequency, swing and swing drift over the window that ends a run of at least DWELL, settled or not."""
     time, difference = np.asarray(time, float), np.asarray(difference, float)
     stop = time[-1]
     if stop < DWELL * (1 - 1e-6):
@@ -110,11 +109,18 @@ def read_level(time, difference, name="gain"):
     frequency = measure.frequency(time, difference, 0.0, stop - WINDOW, stop)
     if stop - measure.crossings(time, difference, 0.0)[-1] > 3 / frequency:
         raise ValueError(f"{name}: the oscillator stopped before {stop * 1e9:.0f} ns")
-    drift = swing_drift(time, difference, stop - WINDOW, stop)
+    return frequency, measure.swing_pp(time, difference, stop - WINDOW, stop), swing_drift(time, difference, stop - WINDOW, stop)
+
+
+def read_level(time, difference, name="gain"):
+    """Frequency, swing and swing drift over the window that ends a run of at least DWELL, which must have
+    settled."""
+    frequency, swing, drift = level_figures(time, difference, name)
+    stop = np.asarray(time, float)[-1]
     if not drift < DRIFT_LIMIT:
         raise Unsettled(f"{name}: the swing moved {drift * 100:.2f} % over the reading window that ends at "
                         f"{stop * 1e9:.0f} ns, not settled within {DRIFT_LIMIT * 100:g} %")
-    return frequency, measure.swing_pp(time, difference, stop - WINDOW, stop), drift
+    return frequency, swing, drift
 
 
 def settled(time, difference):
@@ -136,13 +142,30 @@ def read(runs, centre, name="gain"):
     return Reading(levels(centre), frequencies, swings, drifts)
 
 
+def aimed_centre(runs, centre, target):
+    """Centre for levels around the lock point that the runs around centre point to, settled or not: the
+    lock point, or its estimate when it lies outside them, never past LOWEST + SPAN or HIGHEST - SPAN. A
+    reading whose frequency does not rise with vctrl keeps centre."""
+    found = [level_figures(time, difference) for time, difference in runs]
+    reading = Reading(levels(centre), *(np.array(column) for column in zip(*found)))
+    try:
+        vctrl, _ = reading.lock_point(target)
+    except OutsideLevels as outside:
+        vctrl = outside.estimate
+    except ValueError:
+        return centre
+    return float(np.clip(vctrl, LOWEST + SPAN, HIGHEST - SPAN))
+
+
 def lock_gain(run, centre, target, name="gain"):
-    """Reading and lock point of a band, from run(centre), which gives the time and the tank difference of
-    the runs at the three levels around centre. A lock point outside the levels read, or inside them but
-    further than CENTRED from their centre, starts one more set of runs centred on it (on its estimate when
-    outside), RECENTRE_RUNS at most, after which it fails. Returns the reading, the lock vctrl and the gain."""
+    """Reading and lock point of a band, from run(centre), which gives the centre that it read around (which
+    may be another than the one asked for) and the time and the tank difference of the runs at the three
+    levels around it. A lock point outside the levels read, or inside them but further than CENTRED from
+    their centre, starts one more set of runs centred on it (on its estimate when outside), RECENTRE_RUNS
+    at most, after which it fails. Returns the reading, the lock vctrl and the gain."""
     for attempt in range(RECENTRE_RUNS + 1):
-        reading = read(run(centre), centre, name)
+        centre, found = run(centre)
+        reading = read(found, centre, name)
         try:
             vctrl, gain = reading.lock_point(target)
         except OutsideLevels as outside:
@@ -190,8 +213,9 @@ def deck(corner, band, level, ports, title="gain", length=0, preset=None):
 def measure_band(corner, band, centre, ports, target, folder=None, name="gain", settings=("",)):
     """Reading, lock vctrl and gain of band at the corner, two runs side by side. A run that stops on the
     varactor model's overflow is run again with the next solver setting. When the swing of any level has not
-    settled at the end of its run, the set is run again to the next of LENGTHS. Once that has happened,
-    every later set of the band starts at the length last needed, from the node levels at the end of the
+    settled at the end of its run, the set is run again to the next of LENGTHS, centred on the lock point
+    that the unsettled set points to when that lies more than CENTRED from its centre, so that no longer set
+    is run around a centre that would only be read again. Once long runs have been needed, every later set of the band starts at the length last needed, from the node levels at the end of the
     long run nearest its level: with mismatch the oscillator settles away from the presets."""
     folder = corner.folder if folder is None else folder
     sets = []
@@ -224,12 +248,17 @@ def measure_band(corner, band, centre, ports, target, folder=None, name="gain", 
             runs = {index: difference(found[f"{tag}{index}{suffix}"]) for index in wanted}
             if length == len(LENGTHS) - 1 or all(settled(*runs[index]) for index in wanted):
                 break
+            aimed = aimed_centre([runs[index] for index in wanted], middle, target)
+            if abs(aimed - middle) > CENTRED:
+                middle = aimed
+                wanted = dict(enumerate(levels(middle)))
+                starts = {index: start(level) for index, level in wanted.items()}
             length += 1
         needed[0] = length
         if length > 0:
             settled_levels.update({level: oscillator_presets.averages(found[f"{tag}{index}{suffix}"], WINDOW)
                                    for index, level in wanted.items()})
-        return [runs[index] for index in wanted]
+        return middle, [runs[index] for index in wanted]
 
     reading, vctrl, gain = lock_gain(run, centre, target, name)
     vco.check_step(vco.time_step(corner.name, band), reading.frequencies.max(), name)

@@ -104,7 +104,7 @@ def test_a_lock_point_outside_the_levels_is_read_again_around_its_estimate():
 
     def runner(centre):
         centres.append(centre)
-        return runs(centre, curve)
+        return centre, runs(centre, curve)
 
     reading, vctrl, gain = settled_gain.lock_gain(runner, 0.9, 3.2e9)
     assert centres[0] == pytest.approx(0.9)
@@ -119,7 +119,7 @@ def test_a_lock_point_out_of_reach_fails_after_its_one_added_run():
 
     def runner(centre):
         centres.append(centre)
-        return runs(centre, lambda vctrl: 3.0e9 + 50e6 * vctrl)
+        return centre, runs(centre, lambda vctrl: 3.0e9 + 50e6 * vctrl)
 
     with pytest.raises(ValueError, match="outside"):
         settled_gain.lock_gain(runner, 0.9, 3.2e9)
@@ -194,7 +194,7 @@ def test_a_lock_point_off_centre_is_read_again_centred_on_it():
 
     def runner(centre):
         centres.append(centre)
-        return runs(centre, curve)
+        return centre, runs(centre, curve)
 
     reading, vctrl, gain = settled_gain.lock_gain(runner, 0.943, 3.2e9)
     assert centres[0] == pytest.approx(0.943)
@@ -208,7 +208,7 @@ def test_a_lock_point_near_centre_is_not_read_again():
 
     def runner(centre):
         centres.append(centre)
-        return runs(centre, lambda vctrl: 3.2e9 + 52e6 * (vctrl - 0.91))
+        return centre, runs(centre, lambda vctrl: 3.2e9 + 52e6 * (vctrl - 0.91))
 
     settled_gain.lock_gain(runner, 0.9, 3.2e9)
     assert centres == [0.9]
@@ -219,7 +219,7 @@ def test_a_lock_point_near_the_lowest_level_is_read_with_levels_at_the_end():
 
     def runner(centre):
         centres.append(centre)
-        return runs(centre, lambda vctrl: 3.2e9 + 52e6 * (vctrl - 0.45))
+        return centre, runs(centre, lambda vctrl: 3.2e9 + 52e6 * (vctrl - 0.45))
 
     _, vctrl, _ = settled_gain.lock_gain(runner, 0.6, 3.2e9)
     assert centres == [0.6, pytest.approx(settled_gain.LOWEST + settled_gain.SPAN)]
@@ -232,7 +232,7 @@ def test_a_lock_point_that_never_comes_to_the_centre_fails_at_the_count():
     def runner(centre):
         centres.append(centre)
         # each reading puts the lock point 0.05 V above whatever centre was read
-        return runs(centre, lambda vctrl: 3.2e9 + 52e6 * (vctrl - centre - 0.05))
+        return centre, runs(centre, lambda vctrl: 3.2e9 + 52e6 * (vctrl - centre - 0.05))
 
     with pytest.raises(ValueError, match="from the centre"):
         settled_gain.lock_gain(runner, 0.9, 3.2e9)
@@ -259,7 +259,9 @@ def fake_band(tmp_path, monkeypatch, amplitude_of, frequency_of):
         text = texts[path.parent.name]
         level = float(next(line for line in text.splitlines() if line.startswith("vctrl ")).split()[-1])
         stop = float(next(line for line in text.splitlines() if line.startswith(".tran")).split()[2])
-        time, difference = run(frequency_of(level), amplitude_of(path.parent.name), stop=stop)
+        frequency = (frequency_of(level, path.parent.name) if frequency_of.__code__.co_argcount == 2
+                     else frequency_of(level))
+        time, difference = run(frequency, amplitude_of(path.parent.name), stop=stop)
         vectors = {"time": time, "v(tank_p)": 1.8 + difference / 2, "v(tank_n)": 1.8 - difference / 2}
         if "_long" in path.parent.name:
             # a long run's preset nodes end at their own level, 1.234 V on hold
@@ -304,10 +306,37 @@ def test_a_level_still_unsettled_in_its_longer_run_fails(tmp_path, monkeypatch):
                       ["gain_0_long2", "gain_1_long2", "gain_2_long2"]]
 
 
-def test_runs_after_a_long_one_are_long_and_start_from_where_it_ended(tmp_path, monkeypatch):
+def level_of(text):
+    return float(next(line for line in text.splitlines() if line.startswith("vctrl ")).split()[-1])
+
+
+def test_an_unsettled_set_off_the_lock_point_is_run_long_around_the_point_it_shows(tmp_path, monkeypatch):
     # every level rings in the first set, whose lock point at 0.95 V is 0.05 V off its centre
-    rounds, texts = fake_band(tmp_path, monkeypatch, lambda name: ringing if name.startswith("gain_") else (lambda time: np.full_like(time, 0.4)),
+    rounds, texts = fake_band(tmp_path, monkeypatch,
+                              lambda name: ringing if name.startswith("gain_") else (lambda time: np.full_like(time, 0.4)),
                               lambda level: 3.2e9 + 55e6 * (level - 0.95))
+    corner = gain_corner(tmp_path)
+    _, vctrl, _ = settled_gain.measure_band(corner, 15, 0.9, PORTS, 3.2e9, tmp_path)
+    assert rounds == [["gain_0", "gain_1", "gain_2"], ["gain_0_long", "gain_1_long", "gain_2_long"]]
+    assert [level_of(texts[f"gain_{index}"]) for index in range(3)] == pytest.approx([0.8, 0.9, 1.0])
+    assert [level_of(texts[f"gain_{index}_long"]) for index in range(3)] == pytest.approx([0.85, 0.95, 1.05], abs=2e-3)
+    assert vctrl == pytest.approx(0.95, abs=2e-3)
+
+
+def test_a_set_near_the_lock_point_is_run_long_around_its_own_centre(tmp_path, monkeypatch):
+    rounds, texts = fake_band(tmp_path, monkeypatch,
+                              lambda name: ringing if name.startswith("gain_") else (lambda time: np.full_like(time, 0.4)),
+                              lambda level: 3.2e9 + 55e6 * (level - 0.91))
+    settled_gain.measure_band(gain_corner(tmp_path), 15, 0.9, PORTS, 3.2e9, tmp_path)
+    assert [level_of(texts[f"gain_{index}_long"]) for index in range(3)] == pytest.approx([0.8, 0.9, 1.0])
+
+
+def test_sets_after_a_long_one_are_long_and_start_from_where_it_ended(tmp_path, monkeypatch):
+    # the short runs ring and read 5.5 MHz low, as at the trough of a ring, so the first set points to
+    # 1.0 V; the long runs are steady and put the lock point at 0.9 V, so one more set is read around it
+    rounds, texts = fake_band(tmp_path, monkeypatch,
+                              lambda name: ringing if "_long" not in name else (lambda time: np.full_like(time, 0.4)),
+                              lambda level, name: 3.2e9 + 55e6 * (level - 0.9) - (0 if "_long" in name else 5.5e6))
     corner = gain_corner(tmp_path)
     _, vctrl, _ = settled_gain.measure_band(corner, 15, 0.9, PORTS, 3.2e9, tmp_path)
     assert rounds == [["gain_0", "gain_1", "gain_2"], ["gain_0_long", "gain_1_long", "gain_2_long"],
@@ -316,7 +345,7 @@ def test_runs_after_a_long_one_are_long_and_start_from_where_it_ended(tmp_path, 
     assert hold_start(texts["gain_1"]) == pytest.approx(table, abs=1e-4)
     assert hold_start(texts["gain_1_long"]) == pytest.approx(table, abs=1e-4)
     assert all(hold_start(texts[f"gain1_{index}_long"]) == pytest.approx(1.234) for index in range(3))
-    assert vctrl == pytest.approx(0.95, abs=2e-3)
+    assert vctrl == pytest.approx(0.9, abs=2e-3)
 
 
 def test_the_longer_runs_are_eight_and_sixteen_windows_longer():
@@ -335,3 +364,18 @@ def test_a_set_still_ringing_at_the_second_length_is_read_at_the_third(tmp_path,
     reading, vctrl, gain = settled_gain.measure_band(gain_corner(tmp_path), 15, 0.9, PORTS, 3.2e9, tmp_path)
     assert [names[0] for names in rounds] == ["gain_0", "gain_0_long", "gain_0_long2"]
     assert reading.drifts.max() < 1e-3 and gain == pytest.approx(55e6, rel=0.03)
+
+
+def test_a_set_still_moving_at_115_ns_is_run_to_195_ns_around_the_point_it_shows(tmp_path, monkeypatch):
+    # the swing climbs 6 % every 20 ns until 150 ns; the longer runs read 2.75 MHz lower than the short
+    # ones, so the 115 ns set points to 0.95 V where the short set pointed to 0.9 V
+    def ringing_past_115_ns(time):
+        return 0.4 * (1 + 0.06 * (time % 20e-9) / 20e-9 * (time < 150e-9))
+
+    rounds, texts = fake_band(tmp_path, monkeypatch, lambda name: ringing_past_115_ns,
+                              lambda level, name: 3.2e9 + 55e6 * (level - 0.9) - (2.75e6 if "_long" in name else 0))
+    _, vctrl, _ = settled_gain.measure_band(gain_corner(tmp_path), 15, 0.9, PORTS, 3.2e9, tmp_path)
+    assert [names[0] for names in rounds] == ["gain_0", "gain_0_long", "gain_0_long2"]
+    assert [level_of(texts[f"gain_{index}_long"]) for index in range(3)] == pytest.approx([0.8, 0.9, 1.0])
+    assert [level_of(texts[f"gain_{index}_long2"]) for index in range(3)] == pytest.approx([0.85, 0.95, 1.05], abs=2e-3)
+    assert vctrl == pytest.approx(0.95, abs=2e-3)
