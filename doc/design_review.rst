@@ -16,7 +16,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - With the varactor gates on the tank they sit at vdd, on the flat top of the cap_var_lvt curve. A band tunes by a few MHz, the gain spreads 20 to 1 and its sign reverses, so the pump corrects the wrong way.
      - high
      - Gates AC-coupled through MIM capacitors and biased at vvar near 1.2 V through res_high_po, so the gate-to-well voltage crosses the steep part of the curve near vmid and frequency rises with vctrl. At least 70 MHz of fine range a band.
-     - vco bench at tt, ss and ff, which prints the mean gain of every band over 0.4 to 1.4 V and the lock band's settled gain. Frequency rises with vctrl in every band. In the CI run of commit 3339b09 (extracted core) the settled gain at the lock point is 52.3, 68.8 and 54.1 MHz/V at tt, ss and ff, so tt and ff lie below the 56 MHz/V edge of the 70 MHz/V +-20 % window (listed in signoff/pending); the schematic's 87.9 MHz/V at ff in the CI run of commit 7c18c2f, above its top, was read before the swing settled. The loop bench's correction sign is 1 at every corner.
+     - vco bench at tt, ss and ff, which prints the mean gain of every band over 0.4 to 1.4 V and the lock band's settled gain. Frequency rises with vctrl in every band. In the CI run of commit d200234 (extracted core) the settled gain at the lock point is 52.3, 68.8 and 54.1 MHz/V at tt, ss and ff, so tt and ff lie below the 56 MHz/V edge of the 70 MHz/V +-20 % window (listed in signoff/pending); the schematic's 87.9 MHz/V at ff in the CI run of commit 7c18c2f, above its top, was read before the swing settled. The loop bench's correction sign is 1 at every corner.
    * - DR2
      - A DC-coupled detector and its replica would need 1.9 to 2.25 V, above vdd, so both read vdd and the amplitude loop runs to a rail.
      - high
@@ -228,7 +228,7 @@ With the extracted core, the rows of the CI run of commit f571f88 that moved mos
 Review of the drawn core
 ------------------------
 
-The rows below cover the findings of the review of the drawn core that are fixed, on the cost of CI, the gain read settled and the model's check. Figures come from the CI run of commit 3339b09 (extracted core) unless another run is named.
+The rows below cover the findings of the review of the drawn core that are fixed, on the cost of CI, the gain read settled and the model's check. Figures come from the CI run of commit d200234 (extracted core) unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -243,7 +243,7 @@ The rows below cover the findings of the review of the drawn core that are fixed
      - A clean clone's CI took 277.5 CPU-minutes, 139 to 162 minutes on 2 cores against the 120 that CI allows.
      - high
      - Oscillator runs start from the settled node levels of each band (benches/oscillator_presets.csv, `make presets`) and read within 16 to 35 ns; the vco bench reads every band at its two ends only and the lock band through the settled routine; the oscillator benches take the bias block's measured outputs, and the settling deck the bias block's outputs and lock_detect's input capacitance, in place of the blocks (doc/standin.rst and doc/settling.rst compare each at tt); the loop benches take their parameters from the blocks bench's decks in place of open-loop runs of the whole loop. No row, corner, band, sample, temperature end or fault was dropped.
-     - .ci/run prints its own CPU minutes last: 138.8 CPU-minutes in the CI run, the longest bench run 364 CPU-s; the README's CPU table gives each bench.
+     - .ci/run prints its own CPU minutes last: 146.1 CPU-minutes in the CI run, the longest bench run 487 CPU-s; the README's CPU table gives each bench. The same bench code took 138.8 and 150.4 CPU-minutes in two other clean-clone runs, so the margin lies within this machine's spread and bench_cpu_budgets stays in signoff/pending.
    * - R36
      - The settling run was carried on while the bench's projected CPU seconds stayed under 1,400, so a slower machine stopped it sooner.
      - medium
@@ -252,7 +252,7 @@ The rows below cover the findings of the review of the drawn core that are fixed
    * - R37
      - Every bench read the VCO gain while the swing still settled: 75.8 MHz/V at tt in the blocks bench where the settled oscillator gives about 53, and the model's loop was some 45 % too fast.
      - high
-     - One routine (benches/settled_gain.py) for the vco, blocks, pump and loop benches: the lock band at the lock vctrl and 0.1 V either side, each level a run of its own from the presets, read only when the swing's drift over the reading window is under 1 %, a set run again to 115 and then 195 ns while it is not, and read again centred on the lock point when that lies over 0.02 V from the centre; the vco bench keeps the band that the search settles on, nearest vmid.
+     - One routine (benches/settled_gain.py) for the vco, blocks, pump and loop benches: the lock band at the lock vctrl and 0.1 V either side, each level a run of its own from the presets, read only when the swing's drift over the reading window is under 1 %, a set run again to 115 and then 195 ns while it is not, around the lock point that it shows, and read again centred on the lock point when that lies over 0.02 V from the centre; the vco bench keeps the band that the search settles on, nearest vmid.
      - tests/test_settled_gain.py. In the CI run the vco, blocks and loop benches read 52.28, 52.27 and 52.27 MHz/V at tt, 68.83, 68.63 and 68.63 at ss and 54.05, 53.88 and 53.88 at ff, within 0.4 %, each reading's swing drift at most 0.53 %; the pump bench's mismatch samples spread with their lock points (README). The model's rows moved to a bandwidth of 1.45, 1.88 and 1.55 MHz and a peaking of 1.51, 1.01 and 1.81 dB, all met.
    * - R41
      - The loop bench compared the model with the settling run on the stand-in's own gain and pump current, so it could not see a wrong gain in the blocks bench.
