@@ -243,7 +243,7 @@ The rows below cover the findings of the review of the drawn core that are fixed
      - A clean clone's CI took 277.5 CPU-minutes, 139 to 162 minutes on 2 cores against the 120 that CI allows.
      - high
      - Oscillator runs start from the settled node levels of each band (benches/oscillator_presets.csv, `make presets`) and read within 16 to 35 ns; the vco bench reads every band at its two ends only and the lock band through the settled routine; the oscillator benches take the bias block's measured outputs, and the settling deck the bias block's outputs and lock_detect's input capacitance, in place of the blocks (doc/standin.rst and doc/settling.rst compare each at tt); the loop benches take their parameters from the blocks bench's decks in place of open-loop runs of the whole loop. No row, corner, band, sample, temperature end or fault was dropped.
-     - .ci/run prints its own CPU minutes last: 146.1 CPU-minutes in the CI run, the longest bench run 487 CPU-s; the README's CPU table gives each bench. The same bench code took 138.8 and 150.4 CPU-minutes in two other clean-clone runs, so the margin lies within this machine's spread and bench_cpu_budgets stays in signoff/pending.
+     - .ci/run prints its own CPU minutes last: 146.1 CPU-minutes in the CI run, the longest bench run 487 CPU-s; the README's CPU table gives each bench. The same bench code took 138.8, 150.4 and 166.0 CPU-minutes in three other clean-clone runs, so the budget is not held on this machine with any margin and bench_cpu_budgets stays in signoff/pending.
    * - R36
      - The settling run was carried on while the bench's projected CPU seconds stayed under 1,400, so a slower machine stopped it sooner.
      - medium

@@ -126,7 +126,7 @@ Each bench prints its CPU seconds (cpu_s). In the CI run they were:
 | core (signoff/vco_core.toml) | 3 corners | 42 to 48 | 134 |
 | every bench above | | | 7,928 |
 
-The whole .ci/run, the tests, the layout and extraction, both configurations and the fault reruns included, took 146.1 CPU-minutes, under the 150 that a CI of 2 cores within 120 minutes allows (about 73 minutes on 2 cores with the benches packed), and no bench run took over 487 CPU-s, under the 20 CPU-minutes allowed a run. The margin is thin and within this machine's own spread: clean-clone runs of the same bench code took 138.8 CPU-minutes (commit 3339b09) and 150.4 (commit f627eb5, which changed only documents), every bench 10 to 25 % slower in the second, so bench_cpu_budgets stays in signoff/pending with these figures. .ci/run prints its own CPU minutes as its last line, from the shell's times. Against the CI run of commit da37778 (277.5 CPU-minutes), the savings come from simulated nanoseconds and from what each deck holds: the oscillator runs start from the settled presets and read within 16 to 35 ns, the vco bench reads every band at its two ends only, the oscillator benches take the bias block's measured outputs in place of the block, the settling deck takes lock_detect as its input capacitance and the bias block as its outputs, and the loop benches take their parameters from the blocks bench's decks in place of open-loop runs of the whole loop. The pump bench spends the most, since each of its 24 mismatch samples reads its own gain and 18 of them needed the longer runs (3,356 CPU-s in the CI run of commit 3339b09, before each longer set was centred on the lock point that the unsettled one shows). The rest of the total is the tests, the layout and extraction, and the fault reruns (fault_circuit_model_row reruns the blocks bench at every corner).
+The whole .ci/run, the tests, the layout and extraction, both configurations and the fault reruns included, took 146.1 CPU-minutes, under the 150 that a CI of 2 cores within 120 minutes allows (about 73 minutes on 2 cores with the benches packed), and no bench run took over 487 CPU-s, under the 20 CPU-minutes allowed a run. That margin is not one that this machine keeps: clean-clone runs of the same bench code took 138.8 CPU-minutes (commit 3339b09), 150.4 (commit f627eb5, which changed only documents) and 166.0 (commit 263a6d5, documents only changed from d200234, every bench 15 to 25 % slower than in the CI run), so the budget of 150 is not held and bench_cpu_budgets stays in signoff/pending with these figures. .ci/run prints its own CPU minutes as its last line, from the shell's times. Against the CI run of commit da37778 (277.5 CPU-minutes), the savings come from simulated nanoseconds and from what each deck holds: the oscillator runs start from the settled presets and read within 16 to 35 ns, the vco bench reads every band at its two ends only, the oscillator benches take the bias block's measured outputs in place of the block, the settling deck takes lock_detect as its input capacitance and the bias block as its outputs, and the loop benches take their parameters from the blocks bench's decks in place of open-loop runs of the whole loop. The pump bench spends the most, since each of its 24 mismatch samples reads its own gain and 18 of them needed the longer runs (3,356 CPU-s in the CI run of commit 3339b09, before each longer set was centred on the lock point that the unsettled one shows). The rest of the total is the tests, the layout and extraction, and the fault reruns (fault_circuit_model_row reruns the blocks bench at every corner).
 
 `make crossings` runs each block's shortest bench at the four crossings of the specification's ranges that the three corners leave out, and the band drift across temperature at ss and ff (doc/crossings.rst). Every row that is built is met there except two at ff with 1.71 V, 125 C and res and cap low: the closed-loop bandwidth, 3.26 MHz (model), and the supply current with every enable low, 23.7 uA of leakage (schematic). Both stand in signoff/pending. A band found at one temperature end needs 0.475 to 1.316 V at the other, inside the tuning range (vco bench, schematic). These runs were made at commit d4f0d6d, on the schematic before the core was drawn, and have not been run on the extracted core.
 
