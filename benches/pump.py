@@ -3,10 +3,11 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
+import loop
 import measure
 import settled_gain
 import vco
-from simulate import Corner, SimulationError, cpu_seconds, run_bench, run_settings
+from simulate import Corner, SimulationError, cpu_seconds, run_bench, run_decks, run_settings
 
 REFERENCE_HZ = 100e6
 PERIOD = 1 / REFERENCE_HZ
@@ -69,7 +70,20 @@ def nodeset(corner):
 PUMP_SOLVERS = ("", "gminsteps=0", "gminsteps=100")
 
 
-def pump_deck(corner, vctrl, options=PUMP_SOLVERS[0]):
+def detector_deck(corner, vctrl):
+    """lock_detect's input capacitance at up, dn and vctrl with vctrl at its level, from copies of the block
+    each with one input driven (loop.detector_copies)."""
+    lines = [f"* lock_detect inputs {corner.name} vctrl {vctrl:g}", corner.prelude().rstrip(), "",
+             f"vdd vdd 0 {corner.vdd:g}", f"vpump_en pump_en 0 {corner.vdd:g}", "", *loop.detector_copies(vctrl)]
+    return "\n".join(lines + [".control", "set num_threads=1", *loop.detector_measures(), ".endc", ".end"]) + "\n"
+
+
+def pump_deck(corner, vctrl, options=PUMP_SOLVERS[0], detector=None):
+    """The pump deck at one vctrl level. lock_detect is held as its input capacitances (detector, from
+    detector_deck): on transistors it made up some 60 % of each time step at tt (14.5 CPU-s a deck with it,
+    5.8 without), and it only loads up, dn and vctrl here."""
+    if detector is None:
+        raise ValueError("the pump deck needs lock_detect's input capacitances")
     vdd = corner.vdd
     lines = [f"* pump {corner.name} vctrl {vctrl:g}", corner.prelude().rstrip(), ""]
 
@@ -83,8 +97,7 @@ def pump_deck(corner, vctrl, options=PUMP_SOLVERS[0]):
               "xbias vdd 0 bias_en ibn_vco ibn_amp ibn_div1 ibn_div2 ibn_conv ibn_buf ibp_cp vmid vvar vdet bias",
               "xpfd vdd 0 ref fb up upb dn dnb pfd",
               "xpump vdd 0 up upb dn dnb pump_en ibp_cp pump_out charge_pump",
-              "xdetect vdd 0 pump_en up dn vctrl slip lock_detect",
-              "xload_slip slip 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2",
+              *loop.detector_loads(detector),
               "xfilter 0 load vmid hold holdb loop_filter",
               "xcoil tank_p tank_n vdd coil",
               "xvco vdd 0 tank_p tank_n load band0 band1 band2 band3 band4 vco_en ibn_vco ibn_amp vvar vdet vco_core"]
@@ -250,6 +263,18 @@ def label(level):
     return f"{level:.1f}".replace(".", "v")
 
 
+def level_run(corner, level):
+    """Folder of the pump deck's run at one vctrl level, after lock_detect's input capacitances at that level,
+    and those capacitances."""
+    name = label(level)
+    folder = run_decks({f"detector_{name}": detector_deck(corner, level)}, corner.folder, workers=1,
+                       outputs=["detector.txt"])[f"detector_{name}"]
+    detector = loop.detector_levels(folder / "detector.txt")
+    run, _ = run_settings(f"pump_{name}", lambda options: pump_deck(corner, level, options, detector), PUMP_SOLVERS,
+                          corner.folder)
+    return run, detector
+
+
 def main():
     corner = Corner.from_environment()
     if corner.process not in BAND:
@@ -260,12 +285,12 @@ def main():
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         gain_job = pool.submit(settled_gain.measure_band, corner, band, LOCK_VCTRL, ports, TARGET_HZ, corner.folder,
                                "gain", GAIN_SOLVERS)
-        jobs = {level: pool.submit(run_settings, f"pump_{label(level)}",
-                                   lambda options, level=level: pump_deck(corner, level, options), PUMP_SOLVERS,
-                                   corner.folder) for level in LEVELS}
-        runs = {f"pump_{label(level)}": job.result()[0] for level, job in jobs.items()}
+        jobs = {level: pool.submit(level_run, corner, level) for level in LEVELS}
+        found = {level: job.result() for level, job in jobs.items()}
+        runs = {f"pump_{label(level)}": run for level, (run, _) in found.items()}
         reading, vctrl, gain = gain_job.result()
 
+    detector = found[LOCK_VCTRL][1]
     found = {level: offset_at(runs[f"pump_{label(level)}"], corner.vdd) for level in LEVELS}
     lock = found[LOCK_VCTRL]
 
@@ -277,6 +302,8 @@ def main():
         if name != "gain_gain_mhz_per_v":
             print(f"{name} = {value}")
     print(f"ripple_uv = {lock['ripple'] * 1e6:.4g}")
+    for node, value in detector.items():
+        print(f"detector_{node}_ff = {value * 1e15:.2f}")
     print(f"impedance_kohm = {lock['impedance'] / 1e3:.4g}")
     for level, item in found.items():
         name = label(level)

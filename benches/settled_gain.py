@@ -15,18 +15,19 @@ SPAN = 0.1
 DWELL = 35e-9
 WINDOW = 10e-9
 DRIFT_LIMIT = 0.01
-# When the swing of any level is still moving at the end of its run, every level of the set is run again
-# from its start to the next length of LENGTHS, and read over the window that ends that run, so that the
-# three levels are read at the same time; past the last length the bench fails. The presets hold the
-# nominal oscillator's settled levels. With mismatch the amplitude loop settles elsewhere and rings on
-# the way: a pump bench sample at tt settled at 1.71 V, not 1.64, ringing 1.4 % over the window at 35 ns
-# and under 0.6 % from 65 ns on; one at ss rose from 1.52 V at 35 ns to 1.70 V at 100 ns, and moved under
+# A set whose swing is still moving at DWELL is started again nearer where it settles: one warm-up run
+# at its lock point runs to the next of LENGTHS, and the next after that while still moving, and the
+# set is run again for DWELL from the node levels at the warm-up's end. The presets hold the nominal
+# oscillator's settled levels. With mismatch the amplitude loop settles elsewhere and rings on the way:
+# a pump bench sample at tt settled at 1.71 V, not 1.64, ringing 1.4 % over the window at 35 ns and
+# under 0.6 % from 65 ns on; one at ss rose from 1.52 V at 35 ns to 1.70 V at 100 ns, and moved under
 # 0.3 % a window from 95 ns to 245 ns; one at ff and -40 C still rang 1.1 % over the window at 115 ns,
 # its peaks falling by about 0.6 a 40 ns ring. A level read at the trough of such a ring can pass the
 # drift check at 35 ns while its frequency lies 2 MHz below its settled value. Started from the levels
-# at the end of a long run, the tt sample's swing still moved 1.3 % over the window at 35 ns (the start
-# kick suits the nominal swing), so once a band has needed long runs, its later sets start at the length
-# it last needed.
+# at the end of a 115 ns run 0.05 V away, a pump bench sample at tt (seed 1) moved 0.35 % over the
+# window at 35 ns and read within 0.1 MHz of its value over the window that ends at 105 ns. A set still
+# moving from there is run through the longer LENGTHS, all three levels together, so that they are read
+# at the same time.
 LENGTHS = (DWELL, DWELL + 8 * WINDOW, DWELL + 16 * WINDOW)
 # Runs that a bench may add when the lock point lies outside the levels of the run before, or further
 # than CENTRED from their centre. The band's gain curves: at tt in band 15 it rose from 49.6 MHz/V between
@@ -212,16 +213,19 @@ def deck(corner, band, level, ports, title="gain", length=0, preset=None):
 
 def measure_band(corner, band, centre, ports, target, folder=None, name="gain", settings=("",)):
     """Reading, lock vctrl and gain of band at the corner, two runs side by side. A run that stops on the
-    varactor model's overflow is run again with the next solver setting. When the swing of any level has not
-    settled at the end of its run, the set is run again to the next of LENGTHS, centred on the lock point
-    that the unsettled set points to when that lies more than CENTRED from its centre, so that no longer set
-    is run around a centre that would only be read again. Once long runs have been needed, every later set of the band starts at the length last needed, from the node levels at the end of the
-    long run nearest its level: with mismatch the oscillator settles away from the presets."""
+    varactor model's overflow is run again with the next solver setting.
+
+    Each set of three levels runs for DWELL, from the band's preset levels or, once the band has run long,
+    from the node levels at the end of the long run nearest each level. When the swing of any level has not
+    settled, one warm-up run at the lock point that the set points to (its centre when that lies within
+    CENTRED) runs through the longer LENGTHS until its swing settles, and the set is run again around it for
+    DWELL from the levels at its end: with mismatch the oscillator settles away from the presets, and a set
+    started where it settles is read settled at DWELL. A set that is still moving then runs through the
+    longer LENGTHS, all three levels together, and is read at the end of the last."""
     folder = corner.folder if folder is None else folder
     sets = []
-    # {vctrl: node levels at the end of a long run}, and the index in LENGTHS that the band last needed
+    # {vctrl: node levels at the end of a settled long run}
     settled_levels = {}
-    needed = [0]
 
     def simulate_levels(decks):
         places, _ = simulate.run_decks_settings(decks, settings, folder, WORKERS, ("gain.raw",))
@@ -235,30 +239,46 @@ def measure_band(corner, band, centre, ports, target, folder=None, name="gain", 
     def difference(vectors):
         return vectors["time"].real, (vectors["v(tank_p)"] - vectors["v(tank_n)"]).real
 
+    def suffix(length):
+        return "" if length == 0 else "_long" if length == 1 else f"_long{length}"
+
+    def run_set(tag, middle, lengths, escalate):
+        """The three levels around middle from their starts, at each of lengths in turn while any is unsettled
+        (at the first alone unless escalate)."""
+        starts = {index: start(level) for index, level in enumerate(levels(middle))}
+        for length in lengths:
+            decks = {f"{tag}{index}{suffix(length)}": deck(corner, band, level, ports, name, length, starts[index])
+                     for index, level in enumerate(levels(middle))}
+            found = simulate_levels(decks)
+            runs = [difference(found[deck_name]) for deck_name in decks]
+            if not escalate or all(settled(*item) for item in runs):
+                break
+        if length > 0:
+            settled_levels.update({level: oscillator_presets.averages(found[deck_name], WINDOW)
+                                   for level, deck_name in zip(levels(middle), decks)})
+        return runs
+
+    def warm_up(tag, level):
+        """One run at level through the longer LENGTHS until its swing settles; its end levels start later sets."""
+        for length in range(1, len(LENGTHS)):
+            deck_name = f"{tag}warm{suffix(length)}"
+            found = simulate_levels({deck_name: deck(corner, band, level, ports, name, length, start(level))})
+            time, tank = difference(found[deck_name])
+            if settled(time, tank):
+                settled_levels[level] = oscillator_presets.averages(found[deck_name], WINDOW)
+                return
+        read_level(time, tank, f"{name} warm-up at {level:.3f} V")
+
     def run(middle):
         tag = f"{name}{len(sets)}_" if sets else f"{name}_"
         sets.append(middle)
-        wanted = dict(enumerate(levels(middle)))
-        starts = {index: start(level) for index, level in wanted.items()}
-        length = needed[0]
-        while True:
-            suffix = "" if length == 0 else "_long" if length == 1 else f"_long{length}"
-            found = simulate_levels({f"{tag}{index}{suffix}": deck(corner, band, level, ports, name, length, starts[index])
-                                     for index, level in wanted.items()})
-            runs = {index: difference(found[f"{tag}{index}{suffix}"]) for index in wanted}
-            if length == len(LENGTHS) - 1 or all(settled(*runs[index]) for index in wanted):
-                break
-            aimed = aimed_centre([runs[index] for index in wanted], middle, target)
-            if abs(aimed - middle) > CENTRED:
-                middle = aimed
-                wanted = dict(enumerate(levels(middle)))
-                starts = {index: start(level) for index, level in wanted.items()}
-            length += 1
-        needed[0] = length
-        if length > 0:
-            settled_levels.update({level: oscillator_presets.averages(found[f"{tag}{index}{suffix}"], WINDOW)
-                                   for index, level in wanted.items()})
-        return middle, [runs[index] for index in wanted]
+        runs = run_set(tag, middle, (0,), False)
+        if all(settled(*item) for item in runs):
+            return middle, runs
+        aimed = aimed_centre(runs, middle, target)
+        middle = aimed if abs(aimed - middle) > CENTRED else middle
+        warm_up(tag, middle)
+        return middle, run_set(f"{tag}warm_", middle, range(len(LENGTHS)), True)
 
     reading, vctrl, gain = lock_gain(run, centre, target, name)
     vco.check_step(vco.time_step(corner.name, band), reading.frequencies.max(), name)

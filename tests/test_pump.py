@@ -204,8 +204,11 @@ def test_pump_windows_start_after_the_start_transient():
     assert pump.cycle_start(1) - pump.cycle_start(0) == pytest.approx(pump.PERIOD)
 
 
+DETECTOR = {"up": 3.1e-15, "dn": 2.9e-15, "vctrl": 12.5e-15}
+
+
 def test_pump_deck_step_and_stop(tmp_path):
-    text = pump.pump_deck(corner_for(tmp_path, "ss", 1.71), 0.4)
+    text = pump.pump_deck(corner_for(tmp_path, "ss", 1.71), 0.4, detector=DETECTOR)
     step = [line for line in text.splitlines() if line.startswith(".tran")][0].split()
     assert float(step[4]) == pytest.approx(15e-12)
     assert float(step[2]) >= pump.cycle_start(len(pump.OFFSETS))
@@ -214,12 +217,29 @@ def test_pump_deck_step_and_stop(tmp_path):
 def test_solver_of_each_deck(tmp_path):
     corner = corner_for(tmp_path, "tt", 1.8)
     assert pump.GAIN_SOLVERS[0] == "rshunt=1e12 gminsteps=100"
-    options = [line for line in pump.pump_deck(corner, 0.9).splitlines() if line.startswith(".option")]
+    options = [line for line in pump.pump_deck(corner, 0.9, detector=DETECTOR).splitlines() if line.startswith(".option")]
     assert options == [".option method=trap"]
 
 
 def test_pump_deck_settings_step_sources_then_gmin_in_fixed_steps(tmp_path):
     corner = corner_for(tmp_path, "ff", 1.89)
     assert pump.PUMP_SOLVERS[0] == ""
-    assert ".option method=trap gminsteps=0\n" in pump.pump_deck(corner, 0.9, pump.PUMP_SOLVERS[1])
-    assert ".option method=trap gminsteps=100\n" in pump.pump_deck(corner, 0.9, pump.PUMP_SOLVERS[2])
+    assert ".option method=trap gminsteps=0\n" in pump.pump_deck(corner, 0.9, pump.PUMP_SOLVERS[1], DETECTOR)
+    assert ".option method=trap gminsteps=100\n" in pump.pump_deck(corner, 0.9, pump.PUMP_SOLVERS[2], DETECTOR)
+
+
+def test_pump_deck_holds_lock_detect_as_its_input_capacitances(tmp_path):
+    text = pump.pump_deck(corner_for(tmp_path, "tt", 1.8), 0.9, detector=DETECTOR)
+    assert " lock_detect\n" not in text and "xdetect" not in text
+    assert "\ncdetect_up up 0 3.1e-15\ncdetect_dn dn 0 2.9e-15\ncdetect_vctrl vctrl 0 1.25e-14\n" in text
+    with pytest.raises(ValueError, match="input capacitances"):
+        pump.pump_deck(corner_for(tmp_path, "tt", 1.8), 0.9)
+
+
+def test_detector_deck_drives_each_input_of_a_copy_at_the_level(tmp_path):
+    text = pump.detector_deck(corner_for(tmp_path, "tt", 1.8), 1.4)
+    assert "\nvpump_en pump_en 0 1.8\n" in text and "\nvdd vdd 0 1.8\n" in text
+    assert "vdet_vctrl_vctrl det_vctrl_vctrl 0 dc 1.4 ac 1\n" in text
+    assert "vdet_up_vctrl det_up_vctrl 0 dc 1.4\n" in text
+    assert text.count(" lock_detect\n") == 3
+    assert "\nac lin 1 1e+09 1e+09\n" in text and "> detector.txt" in text

@@ -246,8 +246,18 @@ def ringing(time):
     return 0.4 * (1 - 0.03 * share)
 
 
+def steady(time):
+    return np.full_like(time, 0.4)
+
+
+# the hold level at which a fake long run's preset nodes end
+WARM_HOLD = 1.234
+
+
 def fake_band(tmp_path, monkeypatch, amplitude_of, frequency_of):
-    """measure_band on runs made up from each deck's level and length; returns the deck names run in turn."""
+    """measure_band on runs made up from each deck; returns the deck names run in turn and the decks' texts.
+    amplitude_of and frequency_of take the deck's name, or its name and whether it starts from the presets
+    (not from a long run's end); frequency_of takes the deck's vctrl level first."""
     rounds = []
 
     def fake_settings(decks, settings, folder, workers=4, outputs=()):
@@ -255,18 +265,21 @@ def fake_band(tmp_path, monkeypatch, amplitude_of, frequency_of):
         texts.update(decks)
         return {name: folder / name for name in decks}, {name: 0 for name in decks}
 
+    def call(function, *arguments):
+        return function(*arguments[:function.__code__.co_argcount])
+
     def fake_raw(path):
-        text = texts[path.parent.name]
+        name = path.parent.name
+        text = texts[name]
         level = float(next(line for line in text.splitlines() if line.startswith("vctrl ")).split()[-1])
         stop = float(next(line for line in text.splitlines() if line.startswith(".tran")).split()[2])
-        frequency = (frequency_of(level, path.parent.name) if frequency_of.__code__.co_argcount == 2
-                     else frequency_of(level))
-        time, difference = run(frequency, amplitude_of(path.parent.name), stop=stop)
+        preset = hold_start(text) != pytest.approx(WARM_HOLD)
+        time, difference = run(call(frequency_of, level, name, preset), call(amplitude_of, name, preset), stop=stop)
         vectors = {"time": time, "v(tank_p)": 1.8 + difference / 2, "v(tank_n)": 1.8 - difference / 2}
-        if "_long" in path.parent.name:
-            # a long run's preset nodes end at their own level, 1.234 V on hold
+        if "_long" in name:
+            # a long run's preset nodes end at their own level, WARM_HOLD on hold
             nodes = settled_gain.oscillator_presets.NODES + settled_gain.oscillator_presets.PLATES
-            vectors |= {f"v(xvco.{node})": np.full_like(time, 1.234 if node == "hold" else 0.5) for node in nodes}
+            vectors |= {f"v(xvco.{node})": np.full_like(time, WARM_HOLD if node == "hold" else 0.5) for node in nodes}
         return vectors
 
     texts = {}
@@ -280,71 +293,91 @@ def hold_start(text):
     return float(preset.split("v(xvco.hold)=")[1].split()[0])
 
 
-def test_a_set_with_a_level_unsettled_at_the_dwell_is_run_once_more_and_read_at_its_end(tmp_path, monkeypatch):
-    # the middle level rings in its first run and is steady by the end of its longer run; all three run again
-    rounds, texts = fake_band(tmp_path, monkeypatch,
-                              lambda name: ringing if name == "gain_1" else (lambda time: np.full_like(time, 0.4)),
+FIRST = ["gain_0", "gain_1", "gain_2"]
+WARM_SET = ["gain_warm_0", "gain_warm_1", "gain_warm_2"]
+
+
+def test_a_set_with_a_level_unsettled_at_the_dwell_is_warmed_up_and_run_again_from_there(tmp_path, monkeypatch):
+    # the middle level rings in its first run; a warm-up at the centre settles, and the set run again from
+    # its end levels is steady at the dwell
+    rounds, texts = fake_band(tmp_path, monkeypatch, lambda name: ringing if name == "gain_1" else steady,
                               lambda level: 3.2e9 + 55e6 * (level - 0.9))
     corner = gain_corner(tmp_path)
     reading, vctrl, gain = settled_gain.measure_band(corner, 15, 0.9, PORTS, 3.2e9, tmp_path)
-    assert rounds == [["gain_0", "gain_1", "gain_2"], ["gain_0_long", "gain_1_long", "gain_2_long"]]
+    assert rounds == [FIRST, ["gain_warm_long"], WARM_SET]
+    assert level_of(texts["gain_warm_long"]) == pytest.approx(0.9)
+    assert all(hold_start(texts[name]) == pytest.approx(WARM_HOLD) for name in WARM_SET)
+    assert [stop_of(texts[name]) for name in WARM_SET] == pytest.approx([settled_gain.DWELL] * 3)
     assert reading.drifts.max() < 1e-3
     assert vctrl == pytest.approx(0.9, abs=2e-3) and gain == pytest.approx(55e6, rel=0.03)
 
 
-def test_a_level_still_unsettled_in_its_longer_run_fails(tmp_path, monkeypatch):
+def test_a_level_still_unsettled_in_its_longest_run_fails(tmp_path, monkeypatch):
     def falling(time):
         # 3 % over every 10 ns window, to the end of any run
         return 0.4 * (1 - 0.003 * time / 1e-9)
 
     rounds, _ = fake_band(tmp_path, monkeypatch,
-                          lambda name: falling if name.startswith("gain_2") else (lambda time: np.full_like(time, 0.4)),
-                          lambda level: 3.2e9 + 55e6 * (level - 0.9))
+                          lambda name: falling if name in ("gain_2", "gain_warm_2") or name.startswith("gain_warm_2_")
+                          else steady, lambda level: 3.2e9 + 55e6 * (level - 0.9))
     with pytest.raises(ValueError, match="ends at 195 ns"):
         settled_gain.measure_band(gain_corner(tmp_path), 15, 0.9, PORTS, 3.2e9, tmp_path)
-    assert rounds == [["gain_0", "gain_1", "gain_2"], ["gain_0_long", "gain_1_long", "gain_2_long"],
-                      ["gain_0_long2", "gain_1_long2", "gain_2_long2"]]
+    assert rounds == [FIRST, ["gain_warm_long"], WARM_SET, [name + "_long" for name in WARM_SET],
+                      [name + "_long2" for name in WARM_SET]]
+
+
+def test_a_warm_up_still_moving_at_the_last_length_fails(tmp_path, monkeypatch):
+    rounds, _ = fake_band(tmp_path, monkeypatch,
+                          lambda name: (lambda time: 0.4 * (1 - 0.003 * time / 1e-9)) if "warm" in name else ringing,
+                          lambda level: 3.2e9 + 55e6 * (level - 0.9))
+    with pytest.raises(ValueError, match="warm-up at 0.900 V.*ends at 195 ns"):
+        settled_gain.measure_band(gain_corner(tmp_path), 15, 0.9, PORTS, 3.2e9, tmp_path)
+    assert rounds == [FIRST, ["gain_warm_long"], ["gain_warm_long2"]]
 
 
 def level_of(text):
     return float(next(line for line in text.splitlines() if line.startswith("vctrl ")).split()[-1])
 
 
-def test_an_unsettled_set_off_the_lock_point_is_run_long_around_the_point_it_shows(tmp_path, monkeypatch):
+def stop_of(text):
+    return float(next(line for line in text.splitlines() if line.startswith(".tran")).split()[2])
+
+
+def test_an_unsettled_set_off_the_lock_point_is_warmed_up_at_the_point_it_shows(tmp_path, monkeypatch):
     # every level rings in the first set, whose lock point at 0.95 V is 0.05 V off its centre
-    rounds, texts = fake_band(tmp_path, monkeypatch,
-                              lambda name: ringing if name.startswith("gain_") else (lambda time: np.full_like(time, 0.4)),
+    rounds, texts = fake_band(tmp_path, monkeypatch, lambda name, preset: ringing if preset else steady,
                               lambda level: 3.2e9 + 55e6 * (level - 0.95))
     corner = gain_corner(tmp_path)
     _, vctrl, _ = settled_gain.measure_band(corner, 15, 0.9, PORTS, 3.2e9, tmp_path)
-    assert rounds == [["gain_0", "gain_1", "gain_2"], ["gain_0_long", "gain_1_long", "gain_2_long"]]
-    assert [level_of(texts[f"gain_{index}"]) for index in range(3)] == pytest.approx([0.8, 0.9, 1.0])
-    assert [level_of(texts[f"gain_{index}_long"]) for index in range(3)] == pytest.approx([0.85, 0.95, 1.05], abs=2e-3)
+    assert rounds == [FIRST, ["gain_warm_long"], WARM_SET]
+    assert [level_of(texts[name]) for name in FIRST] == pytest.approx([0.8, 0.9, 1.0])
+    assert level_of(texts["gain_warm_long"]) == pytest.approx(0.95, abs=2e-3)
+    assert [level_of(texts[name]) for name in WARM_SET] == pytest.approx([0.85, 0.95, 1.05], abs=2e-3)
     assert vctrl == pytest.approx(0.95, abs=2e-3)
 
 
-def test_a_set_near_the_lock_point_is_run_long_around_its_own_centre(tmp_path, monkeypatch):
-    rounds, texts = fake_band(tmp_path, monkeypatch,
-                              lambda name: ringing if name.startswith("gain_") else (lambda time: np.full_like(time, 0.4)),
+def test_a_set_near_the_lock_point_is_warmed_up_at_its_own_centre(tmp_path, monkeypatch):
+    rounds, texts = fake_band(tmp_path, monkeypatch, lambda name, preset: ringing if preset else steady,
                               lambda level: 3.2e9 + 55e6 * (level - 0.91))
     settled_gain.measure_band(gain_corner(tmp_path), 15, 0.9, PORTS, 3.2e9, tmp_path)
-    assert [level_of(texts[f"gain_{index}_long"]) for index in range(3)] == pytest.approx([0.8, 0.9, 1.0])
+    assert level_of(texts["gain_warm_long"]) == pytest.approx(0.9)
+    assert [level_of(texts[name]) for name in WARM_SET] == pytest.approx([0.8, 0.9, 1.0])
 
 
-def test_sets_after_a_long_one_are_long_and_start_from_where_it_ended(tmp_path, monkeypatch):
-    # the short runs ring and read 5.5 MHz low, as at the trough of a ring, so the first set points to
-    # 1.0 V; the long runs are steady and put the lock point at 0.9 V, so one more set is read around it
-    rounds, texts = fake_band(tmp_path, monkeypatch,
-                              lambda name: ringing if "_long" not in name else (lambda time: np.full_like(time, 0.4)),
-                              lambda level, name: 3.2e9 + 55e6 * (level - 0.9) - (0 if "_long" in name else 5.5e6))
+def test_sets_after_a_warm_up_start_from_where_it_ended(tmp_path, monkeypatch):
+    # runs from the presets ring and read 5.5 MHz low, as at the trough of a ring, so the first set points
+    # to 1.0 V; runs from a long run's end are steady and put the lock point at 0.9 V, so one more set is
+    # read around it, from the warm-up's end levels and at the dwell
+    rounds, texts = fake_band(tmp_path, monkeypatch, lambda name, preset: ringing if preset else steady,
+                              lambda level, name, preset: 3.2e9 + 55e6 * (level - 0.9) - (5.5e6 if preset else 0))
     corner = gain_corner(tmp_path)
     _, vctrl, _ = settled_gain.measure_band(corner, 15, 0.9, PORTS, 3.2e9, tmp_path)
-    assert rounds == [["gain_0", "gain_1", "gain_2"], ["gain_0_long", "gain_1_long", "gain_2_long"],
-                      ["gain1_0_long", "gain1_1_long", "gain1_2_long"]]
+    assert rounds == [FIRST, ["gain_warm_long"], WARM_SET, ["gain1_0", "gain1_1", "gain1_2"]]
     table = settled_gain.oscillator_presets.preset(corner, 15)["hold"]
     assert hold_start(texts["gain_1"]) == pytest.approx(table, abs=1e-4)
-    assert hold_start(texts["gain_1_long"]) == pytest.approx(table, abs=1e-4)
-    assert all(hold_start(texts[f"gain1_{index}_long"]) == pytest.approx(1.234) for index in range(3))
+    assert hold_start(texts["gain_warm_long"]) == pytest.approx(table, abs=1e-4)
+    assert level_of(texts["gain_warm_long"]) == pytest.approx(1.0, abs=2e-3)
+    assert all(hold_start(texts[f"gain1_{index}"]) == pytest.approx(WARM_HOLD) for index in range(3))
     assert vctrl == pytest.approx(0.9, abs=2e-3)
 
 
@@ -354,28 +387,22 @@ def test_the_longer_runs_are_eight_and_sixteen_windows_longer():
     assert len(settled_gain.LENGTHS) == 3
 
 
-def test_a_set_still_ringing_at_the_second_length_is_read_at_the_third(tmp_path, monkeypatch):
+def test_a_warm_up_still_ringing_at_the_second_length_runs_to_the_third(tmp_path, monkeypatch):
     def ringing_past_115_ns(time):
         # a swing that climbs 6 % over every 20 ns, falling back at each multiple of 20 ns, until 150 ns
         return 0.4 * (1 + 0.06 * (time % 20e-9) / 20e-9 * (time < 150e-9))
 
-    rounds, _ = fake_band(tmp_path, monkeypatch, lambda name: ringing_past_115_ns,
-                          lambda level: 3.2e9 + 55e6 * (level - 0.9))
+    rounds, texts = fake_band(tmp_path, monkeypatch, lambda name, preset: ringing_past_115_ns if preset else steady,
+                              lambda level: 3.2e9 + 55e6 * (level - 0.9))
     reading, vctrl, gain = settled_gain.measure_band(gain_corner(tmp_path), 15, 0.9, PORTS, 3.2e9, tmp_path)
-    assert [names[0] for names in rounds] == ["gain_0", "gain_0_long", "gain_0_long2"]
+    assert rounds == [FIRST, ["gain_warm_long"], ["gain_warm_long2"], WARM_SET]
+    assert all(hold_start(texts[name]) == pytest.approx(WARM_HOLD) for name in WARM_SET)
     assert reading.drifts.max() < 1e-3 and gain == pytest.approx(55e6, rel=0.03)
 
 
-def test_a_set_still_moving_at_115_ns_is_run_to_195_ns_around_the_point_it_shows(tmp_path, monkeypatch):
-    # the swing climbs 6 % every 20 ns until 150 ns; the longer runs read 2.75 MHz lower than the short
-    # ones, so the 115 ns set points to 0.95 V where the short set pointed to 0.9 V
-    def ringing_past_115_ns(time):
-        return 0.4 * (1 + 0.06 * (time % 20e-9) / 20e-9 * (time < 150e-9))
-
-    rounds, texts = fake_band(tmp_path, monkeypatch, lambda name: ringing_past_115_ns,
-                              lambda level, name: 3.2e9 + 55e6 * (level - 0.9) - (2.75e6 if "_long" in name else 0))
-    _, vctrl, _ = settled_gain.measure_band(gain_corner(tmp_path), 15, 0.9, PORTS, 3.2e9, tmp_path)
-    assert [names[0] for names in rounds] == ["gain_0", "gain_0_long", "gain_0_long2"]
-    assert [level_of(texts[f"gain_{index}_long"]) for index in range(3)] == pytest.approx([0.8, 0.9, 1.0])
-    assert [level_of(texts[f"gain_{index}_long2"]) for index in range(3)] == pytest.approx([0.85, 0.95, 1.05], abs=2e-3)
-    assert vctrl == pytest.approx(0.95, abs=2e-3)
+def test_a_warm_set_still_ringing_at_the_dwell_is_read_at_the_next_length(tmp_path, monkeypatch):
+    # every run rings until the dwell, so the set from the warm-up's end is read at 115 ns
+    rounds, _ = fake_band(tmp_path, monkeypatch, lambda name: ringing, lambda level: 3.2e9 + 55e6 * (level - 0.9))
+    reading, vctrl, gain = settled_gain.measure_band(gain_corner(tmp_path), 15, 0.9, PORTS, 3.2e9, tmp_path)
+    assert rounds == [FIRST, ["gain_warm_long"], WARM_SET, [name + "_long" for name in WARM_SET]]
+    assert reading.drifts.max() < 1e-3 and gain == pytest.approx(55e6, rel=0.03)
