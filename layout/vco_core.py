@@ -1,5 +1,8 @@
 #!/usr/bin/env python3
+import argparse
+import math
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -22,6 +25,15 @@ VIAS = {"via1": (0.15, (0.26, 0.32), (0.32, 0.26)), "via2": (0.2, (0.37, 0.28), 
 ROW_GAP = 1.8
 TRACK_WIDTH = {"vss": 1.5, "vdd": 1.0}
 TRUNK_WIDTH = {"vss": 3.0, "vdd": 2.0}
+
+# tank lines, tiers and the pair's bars
+LINE_WIDTH = 5.0
+LINE_GAP = 1.6
+CAP_GAP = 1.6
+TIER_GAP = 3.0
+TIER_WIDTH = 54.0
+LEAD_PITCH = 1.3
+PAIR_BAR = 5.5
 
 MOS = {"nfet": "sky130_fd_pr__nfet_01v8", "nfet_lvt": "sky130_fd_pr__nfet_01v8_lvt",
        "pfet": "sky130_fd_pr__pfet_01v8", "pfet_lvt": "sky130_fd_pr__pfet_01v8_lvt"}
@@ -85,6 +97,9 @@ GATE_RESISTOR = {"hi": 5.8, "lo": 2.2}
 BANK_ARRAY = {0: (1, 1), 1: (2, 1), 2: (2, 2), 3: (4, 2), 4: (4, 4)}
 TAILS = [mos("xtail_main", "nfet", "tail", "ibn_vco", "vss", "vss", 4, 1, 30),
          mos("xtail_aux", "nfet", "tail", "aux_gate", "vss", "vss", 10, 0.5, 32)]
+# support devices drawn beside a tail or the detectors, so that their gate and hold lines stay short
+BESIDE_TAIL = {"xtail_main": ["xbias_main", "xoff_main"], "xtail_aux": ["xaux_diode", "xdrive", "xoff_aux"]}
+BESIDE_DETECTORS = ["xch", "xreset_hold", "xpull_hold", "xota_b"]
 
 SUPPORT = [
     # detector hold, replica and amplifier bias
@@ -188,8 +203,19 @@ class Drawing:
         self.layout.dbu = 0.001
         self.top = self.layout.create_cell(name)
         self.index = {layer: self.layout.layer(*pair) for layer, pair in LAYERS.items()}
+        # a tier above the pair is drawn as its image below and mirrored about this line, and the p side of a
+        # tier as the image of its n side
+        self.mirror = None
+        self.flip = False
+
+    def x(self, value):
+        return -value if self.flip else value
+
+    def y(self, value):
+        return value if self.mirror is None else 2 * self.mirror - value
 
     def box(self, layer, x0, y0, x1, y1):
+        x0, x1, y0, y1 = self.x(x0), self.x(x1), self.y(y0), self.y(y1)
         self.top.shapes(self.index[layer]).insert(
             db.DBox(snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1))))
 
@@ -209,6 +235,7 @@ class Drawing:
             self.via(f"via{level + 1}", x, y)
 
     def label(self, layer, x, y, text):
+        x, y = self.x(x), self.y(y)
         number = LAYERS[layer][0]
         self.layout.layer(number, 5)
         self.top.shapes(self.layout.layer(number, 5)).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
@@ -224,10 +251,15 @@ class Placed:
         rows = device.get("rows", 1)
         pitch = snap(cell_bbox.height() + ROW_GAP)
         self.x0, self.y0 = snap(x - cell_bbox.left), snap(y - cell_bbox.bottom)
-        drawing.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(self.x0, self.y0)),
-                                             db.DVector(0, pitch), db.DVector(0, 0), rows, 1))
+        turn = {(False, False): db.DTrans.R0, (False, True): db.DTrans.M0, (True, False): db.DTrans.M90,
+                (True, True): db.DTrans.R180}[(drawing.flip, drawing.mirror is not None)]
+        place = db.DTrans(turn, db.DVector(drawing.x(self.x0), drawing.y(self.y0)))
+        step = db.DVector(0, pitch if drawing.mirror is None else -pitch)
+        drawing.top.insert(db.DCellInstArray(cell.cell_index(), place, step, db.DVector(0, 0), rows, 1))
         self.bbox = db.DBox(cell_bbox.left, cell_bbox.bottom, cell_bbox.right, cell_bbox.top + (rows - 1) * pitch)
         self.bbox = self.bbox.moved(db.DVector(self.x0, self.y0))
+        self.frame = drawing.flip, drawing.mirror
+        self.real = real_box(drawing, self.bbox)
         self.shapes = {}
         for layer in ("nwell", "poly", "diff", "tap", "li", "met1", "met3", "via3", "met4", "capm"):
             index = drawing.layout.find_layer(*LAYERS[layer])
@@ -357,8 +389,30 @@ def dress_mim(drawing, placed, extend=True):
     return plates, tops, strips
 
 
+# hold and aux_gate run first in a channel, each between two vss shields, and digital lines last
+QUIET = ["hold", "aux_gate"]
+ENABLES = ["en", "enb", "en_slow", "late_n", "fast_n", "fastb_s"]
+DIGITAL = ENABLES + [f"band{bit}" for bit in range(5)]
+LEAD = re.compile(r"(gate_(hi|lo)|bank\d|det)_[pn]$")
+
+
+def sensitivity(net):
+    if net in QUIET:
+        return 0, QUIET.index(net), net
+    if net in ("vss", "vdd"):
+        return 1, 0, net
+    if LEAD.match(net):
+        return 3, 0, net
+    return (4 if net in DIGITAL else 2), 0, net
+
+
+def track_width(net):
+    # the bank and varactor leads carry tank current
+    return TRACK_WIDTH.get(net, 1.0 if LEAD.match(net) else 0.37)
+
+
 class Channels:
-    """Horizontal met2 tracks between rows, one a net, reached by met3 jumpers and joined by met4 trunks."""
+    """Horizontal met2 tracks under each row, reached by met3 jumpers and joined by met4 trunks at the right."""
 
     def __init__(self, drawing):
         self.drawing = drawing
@@ -367,57 +421,70 @@ class Channels:
 
     def open(self, top, nets):
         y, tracks = top, {}
-        for net in nets:
-            width = TRACK_WIDTH.get(net, 0.37)
-            tracks[net] = (snap(y - width / 2), width, [])
-            y -= width + 0.5
-        self.channels.append(tracks)
+        for net in sorted(set(nets), key=sensitivity):
+            keys = [(f"{net} shield above", "vss"), (net, net), (f"{net} shield below", "vss")] if net in QUIET \
+                else [(net, net)]
+            for key, owner in keys:
+                width = track_width(owner)
+                tracks[key] = (owner, snap(y - width / 2), width, [])
+                y -= width + 0.5
+        self.channels.append((self.drawing.mirror, tracks))
         return snap(y - 1.5)
 
     def connect(self, placed, key, channel):
-        net, tracks = placed.nets[key], self.channels[channel]
+        net, tracks = placed.nets[key], self.channels[channel][1]
         if net not in tracks:
             sys.exit(f"{placed.name}.{key}: net {net} has no track in channel {channel}")
+        self.drawing.flip, self.drawing.mirror = placed.frame
         for layer, x, y in placed.terminals.get(key, []):
             self.jumper(layer, x, y, net, tracks)
+        self.drawing.flip = False
 
     def jumper(self, layer, x, y, net, tracks):
         self.drawing.stack(x, y, layer, "met3")
-        y_track = tracks[net][0]
+        y_track = tracks[net][1]
         self.drawing.box("met3", x - 0.25, min(y, y_track) - 0.25, x + 0.25, max(y, y_track) + 0.25)
-        tracks[net][2].append(x)
+        tracks[net][3].append(self.drawing.x(x))
+
+    def real(self, channel, y):
+        mirror = self.channels[channel][0]
+        return y if mirror is None else 2 * mirror - y
 
     def finish(self, trunk_x):
         """Draws every track from its first to its last jumper, and the trunks of nets that span channels."""
         spans = {}
-        for index, tracks in enumerate(self.channels):
-            for net, (y, width, xs) in tracks.items():
+        for index, (_, tracks) in enumerate(self.channels):
+            for key, (net, y, width, xs) in tracks.items():
                 if xs:
-                    spans.setdefault(net, []).append(index)
+                    spans.setdefault(net, set()).add(index)
         x = trunk_x
         for net in sorted(spans, key=lambda name: (name not in ("vss", "vdd"), name)):
             if len(spans[net]) > 1 or net in PORTS:
                 width = TRUNK_WIDTH.get(net, 0.6)
                 self.trunks[net] = (snap(x + width / 2), width)
                 x += width + 0.6
-        for tracks in self.channels:
-            for net, (y, width, xs) in tracks.items():
+        ends = {net: [] for net in self.trunks}
+        for index, (mirror, tracks) in enumerate(self.channels):
+            self.drawing.mirror = mirror
+            for key, (net, y, width, xs) in tracks.items():
+                shield = key != net
+                if shield:
+                    xs = tracks[key.split()[0]][3]
                 if not xs:
                     continue
-                ends = xs + ([self.trunks[net][0]] if net in self.trunks else [])
-                self.drawing.box("met2", min(ends) - 0.25, y - width / 2, max(ends) + 0.25, y + width / 2)
-                for x_jumper in xs:
+                reach = xs + ([self.trunks[net][0]] if net in self.trunks else [])
+                self.drawing.box("met2", min(reach) - 0.25, y - width / 2, max(reach) + 0.25, y + width / 2)
+                for x_jumper in ([] if shield else xs):
                     self.drawing.via("via2", x_jumper, y)
                 if net in self.trunks:
                     self.drawing.stack(self.trunks[net][0], y, "met2", "met4")
-        for net, (x, width) in self.trunks.items():
-            ys = [tracks[net][0] for tracks in self.channels if net in tracks and tracks[net][2]]
-            self.drawing.box("met4", x - width / 2, min(ys) - 0.5, x + width / 2, max(ys) + 0.5)
-            self.drawing.label("met4", x, max(ys), net)
-        for tracks in self.channels:
-            for net, (y, width, xs) in tracks.items():
-                if xs and net not in self.trunks:
+                    ends[net].append(self.real(index, y))
+                elif not shield:
                     self.drawing.label("met2", min(xs), y, net)
+        self.drawing.mirror = None
+        for net, (x, width) in self.trunks.items():
+            self.drawing.box("met4", x - width / 2, min(ends[net]) - 0.5, x + width / 2, max(ends[net]) + 0.5)
+            self.drawing.label("met4", x, max(ends[net]), net)
         return x
 
 
@@ -510,260 +577,448 @@ def dress_var(drawing, placed):
     return db.DBox(spine - 0.25, min(p.center().y for p in pads) - 0.25, spine + 0.25, 0.0)
 
 
-def strip_stacks(drawing, strips, y, top_metal):
-    for strip in strips:
-        drawing.stack(strip.center().x, y, "met2", top_metal)
-
-
 def height(cells, device):
     box = cells[device["name"]].dbbox()
     rows = device.get("rows", 1)
     return rows * snap(box.height() + ROW_GAP) - ROW_GAP
 
 
-def slot_width(mim_cell, cells, devices):
-    width = sum(cells[d["name"]].dbbox().width() + sum(margins(d)) + 0.5 for d in devices)
-    return max(mim_cell.dbbox().width(), width) + 3.2
+def real_box(drawing, box):
+    """A box drawn in the current frame, in the drawing's own coordinates."""
+    x0, x1, y0, y1 = drawing.x(box.left), drawing.x(box.right), drawing.y(box.bottom), drawing.y(box.top)
+    return db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
 
 
-def build_tank(drawing, cells, channels, y_top):
-    """The two tank halves mirrored about x = 0, the pair and tails between them, and the tank channel."""
-    half = {side: tank_side(side) for side in "pn"}
-    tail_main, tail_aux = (cells[d["name"]] for d in TAILS)
-    centre = max(tail_main.dbbox().width(), tail_aux.dbbox().width()) + 2.0
-    mim_height = max(cells[m["name"]].dbbox().height() for side in "pn" for m, _ in half[side][1])
-    device_height = max(height(cells, d) for side in "pn" for _, ds in half[side][1] for d in ds)
-    t0_bottom = y_top - mim_height
-    t1_top = t0_bottom - 3.0
-    t1_bottom = t1_top - device_height
-    strap = (t1_bottom - 1.0, t1_bottom + 1.6)
-    placed_all, plane_extent, vctrl_points, t1_items = [], {}, [], []
-    risers = {"p": [], "n": []}
-
-    for side in "pn":
-        sign = -1 if side == "p" else 1
-        pair, slots = half[side]
-
-        def put(device, u_inner, y):
-            """Places a device whose inner edge lies u_inner from the centre on this side."""
-            cell = cells[device["name"]]
-            width = cell.dbbox().width()
-            x_left = sign * u_inner if sign > 0 else -u_inner - width
-            item = Placed(drawing, device, cell, x_left, y)
-            placed_all.append(item)
-            return item
-
-        # slots outward from the centre
-        u = centre + 1.6
-        plane_outer = u
-        for mim_device, devices in slots:
-            mim_cell = cells[mim_device["name"]]
-            width = slot_width(mim_cell, cells, devices)
-            cap = put(mim_device, u + (width - mim_cell.dbbox().width()) / 2, t0_bottom)
-            plates, tops, strips = dress_mim(drawing, cap, extend=False)
-            v = u + 1.6
-            items = []
-            for device in devices:
-                v += margins(device)[0 if sign > 0 else 1]
-                item = put(device, v, t1_bottom)
-                v += cells[device["name"]].dbbox().width() + margins(device)[1 if sign > 0 else 0] + 0.5
-                items.append(item)
-            t1_items += items
-            draw_slot(drawing, side, mim_device, cap, plates, tops, strips, items, t0_bottom, t1_top, t1_bottom, strap,
-                      vctrl_points, risers[side])
-            u += width
-            plane_outer = u
-        plane_extent[side] = plane_outer
-
-        # the pair sits at the centre with its drains under the tank plane
-        pair_cell = cells[pair["name"]]
-        x_left = -3.0 - pair_cell.dbbox().width() if sign < 0 else 3.0
-        item = Placed(drawing, pair, pair_cell, x_left, t0_bottom)
-        strips, y_source, y_drain = dress_mos(drawing, item)
-        body = item.terminals["b"][0]
-        item.terminals.clear()
-        drawing.stack(body[1], body[2], "met1", "met2")
-        drawing.box("met2", min(body[1], 0.0) - 0.2, body[2] - 0.2, max(body[1], 0.0) + 0.2, body[2] + 0.2)
-        ground_drop = body[2]
-        drains = strips[1::2]
-        drawing.box("met3", drains[0].center().x - 0.25, y_drain - 0.25, drains[-1].center().x + 0.25, y_drain + 0.25)
-        drawing.box("met4", drains[0].center().x - 0.6, y_drain - 0.6, drains[-1].center().x + 0.6, y_drain + 0.6)
-        for index, strip in enumerate(drains):
-            drawing.via("via2", strip.center().x, y_drain)
-            drawing.via("via3", strip.center().x, y_drain)
-            if index % 2 == 0:
-                drawing.via("via4", strip.center().x, y_drain)
-        risers[side].append(db.DBox(drains[0].center().x - 0.8, y_drain - 0.8, drains[-1].center().x + 0.8,
-                                    y_drain + 0.8))
-        strip_stacks(drawing, strips[0::2], y_source, "met4")
-        pair_top = item.bbox.top
-        x_gate, y_gate = ring_sides(item, item.shapes["diff"][0])[0] - 0.5, None
-        y_gate = max(b.center().y for b in item.shapes["met1"] if b.height() < 0.5 and b.bottom >= item.shapes["diff"][0].top)
-        if side == "p":
-            y_line = pair_top + 2.6
-            drawing.stack(x_gate, y_gate, "met1", "met4")
-            drawing.box("met4", x_gate - 0.25, y_gate, x_gate + 0.25, y_line + 0.25)
-            drawing.box("met4", x_gate - 0.25, y_line - 0.25, 2.0, y_line + 0.25)
-            drawing.via("via4", 2.0, y_line)
-            risers["n"].append(db.DBox(1.2, y_drain - 0.8, 4.0, y_line + 0.8))
-        else:
-            y_line = pair_top + 1.0
-            drawing.stack(x_gate, y_gate, "met1", "met3")
-            drawing.box("met3", x_gate - 0.25, y_gate, x_gate + 0.25, y_line + 0.25)
-            drawing.box("met3", -2.0, y_line - 0.25, x_gate + 0.25, y_line + 0.25)
-            drawing.stack(-2.0, y_line, "met3", "met5")
-            risers["p"].append(db.DBox(-4.0, y_drain - 0.8, -1.2, y_line + 0.8))
-        placed_all.append(item)
-        half[side] = (item, y_source)
-
-    # tails at the centre, drains up to the tail strap, sources down to the ground strap
-    tails = []
-    for device, x_left in ((TAILS[0], -1.9 - tail_main.dbbox().width()), (TAILS[1], 1.9)):
-        item = Placed(drawing, device, cells[device["name"]], x_left, t1_bottom)
-        strips, y_source, y_drain = dress_mos(drawing, item)
-        strip_stacks(drawing, strips[1::2], y_drain, "met4")
-        strip_stacks(drawing, strips[0::2], y_source, "met4")
-        item.terminals.pop("s")
-        item.terminals.pop("d")
-        tails.append((item, strips, y_drain))
-        t1_items.append(item)
-    pair_source = max(half[side][1] for side in "pn")
-    low = min(y for _, _, y in tails) - 0.4
-    lefts = [half["p"][0].bbox.left, tails[0][1][1].center().x - 0.6]
-    rights = [half["n"][0].bbox.right, tails[1][1][-2].center().x + 0.6]
-    drawing.box("met4", min(lefts), low, max(rights), pair_source + 0.4)
-
-    drawing.box("met2", -0.2, strap[0] + 0.5, 0.2, ground_drop + 0.2)
-    drawing.stack(0.0, (strap[0] + strap[1]) / 2, "met2", "met4")
-
-    # tank lines on met5 along the top, with a riser down to every top plate and to the pair
-    for side, sign in (("p", -1), ("n", 1)):
-        x0, x1 = sorted((sign * 0.8, sign * plane_extent[side]))
-        drawing.box("met5", x0, y_top + 1.0, x1, y_top + 4.0)
-        drawing.label("met5", (x0 + x1) / 2, y_top + 2.5, f"tank_{side}")
-        for cover in risers[side]:
-            drawing.box("met5", cover.left, cover.bottom, cover.right, cover.top)
-            middle = cover.center().x
-            drawing.box("met5", middle - 1.0, cover.top - 0.8, middle + 1.0, y_top + 1.5)
-    drawing.label("met4", 0.0, low + 0.3, "tail")
-
-    # the varactor wells of both halves joined on met4, across the tail strap on met3
-    y_vctrl = t1_top + 0.6
-    for side_points in (sorted(p for p in vctrl_points if p[0] < 0), sorted(p for p in vctrl_points if p[0] > 0)):
-        xs = [x for x, _ in side_points]
-        inner = -centre - 0.8 if xs[0] < 0 else centre + 0.8
-        drawing.box("met4", min(xs + [inner]) - 0.4, y_vctrl - 0.4, max(xs + [inner]) + 0.4, y_vctrl + 0.4)
-        drawing.via("via3", inner, y_vctrl)
-    drawing.box("met3", -centre - 1.05, y_vctrl - 0.25, centre + 1.05, y_vctrl + 0.25)
-
-    # ground strap along the bottom of the devices
-    x_min = min(item.bbox.left for item in placed_all) - 2.0
-    x_max = max(item.bbox.right for item in placed_all) + 2.0
-    drawing.box("met4", x_min, strap[0], x_max, strap[1])
-    for item in t1_items:
-        for key in list(item.terminals):
-            if item.nets[key] == "vss":
-                for layer, x, y in item.terminals.pop(key):
-                    if strap[0] + 0.3 < y < strap[1] - 0.3:
-                        drawing.stack(x, y, layer, "met4")
-                    else:
-                        item.terminals.setdefault(key, []).append((layer, x, y))
-    nets = ["vss", "vdd"] + sorted({item.nets[key] for item in t1_items for key in item.terminals} - {"vss", "vdd"})
-    index = len(channels.channels)
-    bottom = channels.open(strap[0] - 1.5, nets)
-    for item in t1_items:
-        for key in item.terminals:
-            channels.connect(item, key, index)
-    return bottom, x_max, strap
+def along(low, high, pitch):
+    """Via centres from low to high at pitch, centred in the span."""
+    count = max(1, int((high - low) / pitch + 1e-9) + 1)
+    start = (low + high) / 2 - (count - 1) * pitch / 2
+    return [start + index * pitch for index in range(count)]
 
 
-def draw_slot(drawing, side, mim_device, cap, plates, tops, strips, items, t0_bottom, t1_top, t1_bottom, strap,
-              vctrl_points, risers):
-    """The wiring under one tank MIM: its top plates up to the plane, its bottom plate down to the devices."""
-    name = mim_device["name"]
-    plate_low = min(p.bottom for p in plates)
-    bridge = t1_top + 1.5
-    if not name.startswith("xcd"):
-        for top in tops:
-            width = top.width() - 0.6 if top.width() > 8.0 else 2.0
-            cover = db.DBox(top.center().x - width / 2, top.bottom + 0.3, top.center().x + width / 2, top.top - 0.3)
-            # each via4 sits over a square of four via3, since Magic refuses one that cuts a via3 in part
-            cuts = [box.center() for box in cap.shapes["via3"] if top.contains(box.center())]
-            xs, ys = sorted({round(c.x, 3) for c in cuts}), sorted({round(c.y, 3) for c in cuts})
-            columns = [(a + b) / 2 for a, b in zip(xs[::5], xs[1::5])]
-            rows = [(a + b) / 2 for a, b in zip(ys[::5], ys[1::5])]
-            inside = [x for x in columns if cover.left + 0.4 <= x <= cover.right - 0.4]
-            inside = inside or [min(columns, key=lambda x: abs(x - cover.center().x))]
-            cover = db.DBox(min(cover.left, min(inside) - 0.8), cover.bottom, max(cover.right, max(inside) + 0.8),
-                            cover.top)
-            for x in inside:
-                for y in rows:
-                    if cover.bottom + 0.4 <= y <= cover.top - 0.4:
-                        drawing.via("via4", x, y)
-            risers.append(cover)
-    if name.startswith("xcc"):
-        var, res = items
-        var.strap_y = t1_top + 0.6
-        var.spine_x = sum(p.center().x for p in plates) / len(plates)
-        sheet = dress_var(drawing, var)
-        drawing.box("met3", sheet.left, sheet.bottom, sheet.right, plate_low + 0.5)
-        dress_resistor(drawing, res)
-        rise(drawing, res, "b", sheet, bridge)
-        x_well = var.terminals["well"][0][1]
-        vctrl_points.append((x_well, var.strap_y))
-        drawing.stack(x_well, var.strap_y, "met2", "met4")
-    elif name.startswith("xcb"):
-        switch, pull_up = items
-        strips, y_source, y_drain = dress_mos(drawing, switch)
-        dress_mos(drawing, pull_up)
-        drains = strips[1::2]
-        strip_stacks(drawing, drains, y_drain, "met3")
-        strip_stacks(drawing, strips[0::2], y_source, "met4")
-        switch.terminals.pop("d")
-        switch.terminals.pop("s")
-        # a strap along the drains, with risers every fourth drain under the array
-        drawing.box("met3", drains[0].center().x - 0.25, y_drain - 0.25, drains[-1].center().x + 0.25, y_drain + 0.25)
-        under = db.DBox(min(p.left for p in plates) + 0.6, 0, max(p.right for p in plates) - 0.6, 0)
-        risers_x = [d.center().x for d in drains[::4] if under.left <= d.center().x <= under.right]
-        risers_x = risers_x or [min((d.center().x for d in drains), key=lambda x: abs(x - under.center().x))]
-        for x in risers_x:
-            drawing.box("met3", x - 0.5, y_drain - 0.25, x + 0.5, plate_low + 0.5)
-        sheet = db.DBox(min(risers_x) - 0.5, y_drain - 0.25, max(risers_x) + 0.5, y_drain + 0.25)
-        rise(drawing, pull_up, "d", sheet, bridge)
-    elif name.startswith("xcf"):
-        centre = sum(p.center().x for p in plates) / len(plates)
-        drawing.box("met3", centre - 5.0, strap[0] + 0.3, centre + 5.0, plate_low + 0.5)
-        for x in frange(centre - 4.5, centre + 4.5, 1.0):
-            drawing.via("via3", x, (strap[0] + strap[1]) / 2)
-    else:
-        resistor_item, detector, sink = items
-        dress_resistor(drawing, resistor_item)
-        dress_mos(drawing, detector)
-        dress_mos(drawing, sink)
-        top = tops[0]
-        y_det = t0_bottom - 2.0
-        drawing.box("met4", top.center().x - 0.5, y_det - 0.25, top.center().x + 0.5, top.bottom + 0.5)
-        drawing.via("via3", top.center().x, y_det)
-        xs = [top.center().x]
-        for item, key in ((resistor_item, "a"), (detector, "s"), (sink, "d")):
-            for layer, x, y in item.terminals.pop(key):
-                drawing.stack(x, y, layer, "met3")
-                drawing.box("met3", x - 0.25, y, x + 0.25, y_det)
-                xs.append(x)
-        drawing.box("met3", min(xs) - 0.25, y_det - 0.25, max(xs) + 0.25, y_det + 0.25)
+def strip_arrays(drawing, x, low, high, top_metal):
+    """A strip's contacts taken up to top_metal with a via array at every level along it."""
+    drawing.box("met1", x - 0.13, low, x + 0.13, high)
+    metals = METALS[:METALS.index(top_metal) + 1]
+    for level, upper in enumerate(metals[1:]):
+        cut = f"via{level + 1}"
+        size, below, above = VIAS[cut]
+        pitch = size + (0.17 if cut == "via1" else 0.2)
+        width = 0.28 if upper == "met2" else 0.4
+        end = max(below[1], above[1]) / 2
+        drawing.box(upper, x - width / 2, low, x + width / 2, high)
+        for y in along(low + end, high - end, pitch):
+            drawing.square(cut, x, y, size)
+    return len(along(low + 0.16, high - 0.16, 0.32))
+
+
+def dress_tank_mim(drawing, cap, lead=None):
+    """Covers with via4 over the tank plate, and the other plate led down, to the tier's channel or, with lead
+    given, to that height in the lead gap under the row. Returns the covers and the x of each lead."""
+    plates, tops, strips = dress_mim(drawing, cap, extend=False)
+    low = min(plate.bottom for plate in plates)
+    key = "top" if cap.name.startswith("xcd") else "bottom"
+    covers, xs = [], []
+    if key == "top":
+        # the bottom plate is the tank side here, reached at its contact strip
         strip = max(strips, key=lambda box: box.right)
         y_via = strip.top + 1.5
         drawing.box("met4", strip.left, strip.top - 0.5, strip.right, y_via)
         drawing.via("via4", strip.center().x, y_via)
-        risers.append(db.DBox(strip.center().x - 0.8, y_via - 0.8, strip.center().x + 0.8, y_via + 0.8))
+        covers.append(db.DBox(strip.center().x - 0.8, y_via - 0.8, strip.center().x + 0.8, y_via + 0.8))
+        top = tops[0]
+        y_lead = low - 1.0 if lead is None else lead
+        drawing.box("met4", top.center().x - 0.5, y_lead - 0.25, top.center().x + 0.5, top.bottom + 0.5)
+        drawing.via("via3", top.center().x, y_lead)
+        xs.append(top.center().x)
+        if lead is None:
+            cap.add(key, "met3", top.center().x, y_lead)
+        return [real_box(drawing, box) for box in covers], xs
+    for top in tops:
+        width = top.width() - 0.6 if top.width() > 8.0 else 2.0
+        cover = db.DBox(top.center().x - width / 2, top.bottom + 0.3, top.center().x + width / 2, top.top - 0.3)
+        # each via4 sits over a square of four via3, since Magic refuses one that cuts a via3 in part
+        cuts = [box.center() for box in cap.shapes["via3"] if top.contains(box.center())]
+        columns = sorted({round(c.x, 3) for c in cuts})
+        rows = sorted({round(c.y, 3) for c in cuts})
+        columns = [(a + b) / 2 for a, b in zip(columns[::5], columns[1::5])]
+        rows = [(a + b) / 2 for a, b in zip(rows[::5], rows[1::5])]
+        inside = [x for x in columns if cover.left + 0.4 <= x <= cover.right - 0.4]
+        inside = inside or [min(columns, key=lambda x: abs(x - cover.center().x))]
+        cover = db.DBox(min(cover.left, min(inside) - 0.8), cover.bottom, max(cover.right, max(inside) + 0.8),
+                        cover.top)
+        for x in inside:
+            for y in rows:
+                if cover.bottom + 0.4 <= y <= cover.top - 0.4:
+                    drawing.via("via4", x, y)
+        covers.append(cover)
+
+    # leads from every plate of the lowest row, or three from a single plate
+    bottom_row = [plate for plate in plates if plate.bottom - low < 0.5]
+    if len(bottom_row) > 1:
+        xs = [plate.center().x for plate in bottom_row]
+    else:
+        plate = bottom_row[0]
+        xs = [plate.left + 0.6, plate.center().x, plate.right - 0.6]
+    for x in xs:
+        if lead is None:
+            cap.add(key, "met3", x, low + 0.3)
+        else:
+            drawing.box("met3", x - 0.25, lead, x + 0.25, low + 0.5)
+    return [real_box(drawing, box) for box in covers], xs
 
 
-def rise(drawing, item, key, sheet, bridge):
-    """Takes a terminal up to a met3 bridge that joins the sheet of the same net."""
-    for layer, x, y in item.terminals.pop(key):
+def dress_switch(drawing, switch):
+    """A bank switch, its drain and source each led down at every fourth strip for the tank current."""
+    strips, y_source, y_drain = dress_mos(drawing, switch)
+    sources, drains = strips[0::2], strips[1::2]
+    switch.terminals["d"] = [("met2", snap(box.center().x), y_drain) for box in drains[::4]]
+    switch.terminals["s"] = [("met2", snap(box.center().x), y_source) for box in sources[2::4] or sources[:1]]
+
+
+def dress_varactor(drawing, var):
+    var.strap_y = var.bbox.top - 0.3
+    var.spine_x = var.bbox.center().x
+    sheet = dress_var(drawing, var)
+    pads = [box for box in var.shapes["met1"] if 0.15 < box.height() < 0.3 and 0.25 < box.width() < 0.35]
+    top = max(pad.center().y for pad in pads)
+    drawing.box("met3", sheet.left, sheet.bottom, sheet.right, top + 0.25)
+    var.add("gate", "met3", sheet.center().x, sheet.bottom + 0.25)
+
+
+def dress_tail(drawing, tail):
+    """Via arrays on every strip, drains up to a met4 bar on the pair's side, sources down to a vss bar."""
+    strips, y_source, y_drain = dress_mos(drawing, tail)
+    tail.terminals.pop("s")
+    tail.terminals.pop("d")
+    sources, drains = strips[0::2], strips[1::2]
+    per_strip = []
+    # the arrays stop short of the contacts that dress_mos put on each strip
+    for box in drains:
+        per_strip.append(strip_arrays(drawing, box.center().x, y_source + 0.45, y_drain - 0.16, "met4") + 1)
+        drawing.box("met4", box.center().x - 0.2, y_source + 0.45, box.center().x + 0.2, tail.bbox.top + 1.0)
+    for box in sources:
+        per_strip.append(strip_arrays(drawing, box.center().x, y_source + 0.16, y_drain - 0.45, "met3") + 1)
+        drawing.box("met3", box.center().x - 0.2, tail.bbox.bottom - 2.6, box.center().x + 0.2, y_drain - 0.45)
+    left, right = strips[0].center().x - 0.2, strips[-1].center().x + 0.2
+    bar = db.DBox(left, tail.bbox.top + 0.6, right, tail.bbox.top + 2.6)
+    drawing.box("met4", bar.left, bar.bottom, bar.right, bar.top)
+    ground = db.DBox(left, tail.bbox.bottom - 2.6, right, tail.bbox.bottom - 0.6)
+    drawing.box("met3", ground.left, ground.bottom, ground.right, ground.top)
+    drawing.box("met4", ground.left, ground.bottom, ground.right, ground.top)
+    # via3 only between the via4, which would cut them in part
+    cuts4 = along(ground.left + 0.6, ground.right - 0.6, 1.6)
+    cuts3 = [(x, y) for x in along(ground.left + 0.2, ground.right - 0.2, 0.4)
+             for y in along(ground.bottom + 0.2, ground.top - 0.2, 0.4)
+             if min(abs(x - x4) for x4 in cuts4) > 0.6]
+    for x, y in cuts3:
+        drawing.square("via3", x, y, 0.2)
+    for x in cuts4:
+        drawing.square("via4", x, ground.center().y, 0.8)
+    tail.vias = {"via1": min(per_strip), "via3": len(cuts3), "via4": len(cuts4)}
+    tail.bar, tail.ground, tail.drains = bar, ground, len(drains)
+    return tail
+
+
+def ground_at(drawing, item, tail):
+    """Takes a reference diode's source straight to its tail's vss bar."""
+    for layer, x, y in item.terminals.pop("s"):
         drawing.stack(x, y, layer, "met3")
-        drawing.box("met3", x - 0.25, y, x + 0.25, bridge + 0.25)
-        drawing.box("met3", min(x, sheet.left) - 0.25, bridge - 0.25, max(x, sheet.right) + 0.25, bridge + 0.25)
+        drawing.box("met3", x - 0.3, min(y, tail.ground.bottom) - 0.3, x + 0.3, max(y, tail.ground.bottom) + 0.3)
+
+
+def tier_levels(cells, slots):
+    """Tank capacitors largest first into the nearest row with room: the first rows below and above the pair,
+    then the second rows behind them, then further tiers."""
+    order = sorted(range(len(slots)), key=lambda index: -cells[slots[index][0]["name"]].dbbox().area())
+    places = [(step * sign, row) for step in range(1, len(slots) + 1) for row in (0, 1) for sign in (-1, 1)]
+    rows, widths = {}, {}
+    for index in order:
+        width = cells[slots[index][0]["name"]].dbbox().width()
+        for place in places:
+            used = widths.get(place, -CAP_GAP)
+            if place not in rows or used + CAP_GAP + width <= TIER_WIDTH:
+                rows.setdefault(place, []).append(index)
+                widths[place] = used + CAP_GAP + width
+                break
+    levels = {}
+    for (level, row), indices in sorted(rows.items()):
+        levels.setdefault(level, [[], []])[row] = indices
+    return levels
+
+
+def row_width(cells, row):
+    return sum(cells[d["name"]].dbbox().width() + sum(margins(d)) for d in row) + 0.5 * (len(row) - 1)
+
+
+def place_devices(drawing, cells, devices, u, y_bottom):
+    """Devices outward from u with their bottoms level, each dressed for its jumpers."""
+    items = []
+    for device in devices:
+        edge = margins(device)
+        u += edge[0]
+        item = Placed(drawing, device, cells[device["name"]], u, y_bottom)
+        u += cells[device["name"]].dbbox().width() + edge[1] + 0.5
+        if device["kind"] == "var":
+            dress_varactor(drawing, item)
+        elif device["name"].startswith("xsw"):
+            dress_switch(drawing, item)
+        else:
+            dress(drawing, item)
+        items.append(item)
+    return items, u
+
+
+def build_tier(drawing, cells, channels, level, slots, extra, y_top, inner):
+    """One tier: each side's capacitors in two rows outward from its tank line, the first row's leads taken
+    through a gap under it to lanes beyond the capacitors, the devices beyond the lanes, and the tier's channel
+    below, drawn mirrored above the pair."""
+    drawing.mirror = 0.0 if level > 0 else None
+    first, second = ([m for m, _ in slots["p"][row]] for row in (0, 1))
+    leads = len(first)
+    first_height = max(cells[m["name"]].dbbox().height() for m in first)
+    gap = leads * LEAD_PITCH + 0.8
+    second_top = y_top - first_height - gap
+    second_height = max([cells[m["name"]].dbbox().height() for m in second] + [0.0])
+    devices = {side: [d for row in slots[side] for _, group in row for d in group] + extra[side] for side in "pn"}
+    device_height = max(height(cells, d) for side in "pn" for d in devices[side])
+    y_bottom = min(second_top - second_height, y_top - device_height)
+    items, covers, caps = [], [], []
+    for side in "pn":
+        drawing.flip = side == "p"
+
+        # first row, each lead in the gap under it: the outermost capacitor highest and on the outermost lane
+        u, spans = inner, []
+        for index, (mim_device, _) in enumerate(slots[side][0]):
+            cell = cells[mim_device["name"]]
+            cap = Placed(drawing, mim_device, cell, u, y_top - cell.dbbox().height())
+            lead = y_top - first_height - 0.8 - (leads - 1 - index) * LEAD_PITCH
+            boxes, xs = dress_tank_mim(drawing, cap, lead)
+            covers += [(side, box) for box in boxes]
+            caps.append(cap)
+            spans.append((cap, lead, xs))
+            u += cell.dbbox().width() + CAP_GAP
+        edge = u
+        u = inner
+        for mim_device, _ in slots[side][1]:
+            cell = cells[mim_device["name"]]
+            cap = Placed(drawing, mim_device, cell, u, second_top - cell.dbbox().height())
+            covers += [(side, box) for box in dress_tank_mim(drawing, cap)[0]]
+            caps.append(cap)
+            u += cell.dbbox().width() + CAP_GAP
+        lanes = max(edge, u) + 0.5
+        for index, (cap, lead, xs) in enumerate(spans):
+            lane = lanes + index * LEAD_PITCH
+            drawing.box("met3", min(xs + [lane]) - 0.25, lead - 0.35, max(xs + [lane]) + 0.25, lead + 0.35)
+            cap.add("top" if cap.name.startswith("xcd") else "bottom", "met3", lane, lead)
+        more, _ = place_devices(drawing, cells, devices[side], lanes + leads * LEAD_PITCH + 0.5, y_bottom)
+        items += more
+    drawing.flip = False
+
+    nets = [item.nets[key] for item in items + caps for key in item.terminals]
+    index = len(channels.channels)
+    bottom = channels.open(min(y_bottom, bottom_of(items + caps)) - 0.5, nets + ["vss"])
+    for item in items + caps:
+        for key in item.terminals:
+            channels.connect(item, key, index)
+    drawing.mirror = None
+    return {"bottom": bottom, "covers": covers, "caps": caps, "tails": [], "items": items, "channel": index,
+            "level": level, "right": max([item.real.right for item in items + caps] + [inner])}
+
+
+def build_tails(drawing, cells, channels, y_top):
+    """Both tails side by side with their bias devices under each, a met4 bus over their drain bars and a vss
+    bar under each."""
+    support = {device["name"]: device for row in SUPPORT for device in row}
+    groups = [(tail, [support[name] for name in BESIDE_TAIL[tail["name"]]]) for tail in TAILS]
+    widths = [max(cells[tail["name"]].dbbox().width() + 2 * 1.6, row_width(cells, group)) for tail, group in groups]
+    x = -(sum(widths) + 2.0 * (len(widths) - 1)) / 2
+    items, tails = [], []
+    for (tail, group), width in zip(groups, widths):
+        centre = x + width / 2
+        cell = cells[tail["name"]]
+        item = Placed(drawing, tail, cell, centre - cell.dbbox().width() / 2, y_top - cell.dbbox().height())
+        tails.append(dress_tail(drawing, item))
+        y = item.bbox.bottom - 4.0
+        u = centre - row_width(cells, group) / 2
+        for device in group:
+            u += margins(device)[0]
+            member = Placed(drawing, device, cells[device["name"]], u, y - cells[device["name"]].dbbox().height())
+            u = member.bbox.right + margins(device)[1] + 0.5
+            dress(drawing, member)
+            if device["nets"]["s"] == "vss":
+                ground_at(drawing, member, item)
+            items.append(member)
+        items.append(item)
+        x += width + 2.0
+    bus = db.DBox(min(tail.bar.left for tail in tails), tails[0].bar.bottom, max(tail.bar.right for tail in tails),
+                  tails[0].bar.top)
+    drawing.box("met4", bus.left, bus.bottom, bus.right, bus.top)
+    nets = [item.nets[key] for item in items for key in item.terminals]
+    index = len(channels.channels)
+    bottom = channels.open(bottom_of(items) - 0.5, nets + ["vss"])
+    for item in items:
+        for key in item.terminals:
+            channels.connect(item, key, index)
+    return {"bottom": bottom, "covers": [], "caps": [], "tails": tails, "items": items, "channel": index,
+            "level": -99, "right": max(item.bbox.right for item in items), "bus": bus,
+            "left": min(item.bbox.left for item in items)}
+
+
+def build_pair(drawing, cells, half, spine):
+    """The two halves interdigitated two fingers at a time with a dummy at each end, the top wiring of one half
+    and the bottom wiring of the other the same drawing turned half a circle."""
+    device = dict(pair_device(half), nets={})
+    cell = cells[device["name"]]
+    box = cell.dbbox()
+    item = Placed(drawing, device, cell, -box.width() / 2, -box.height() / 2)
+    diff = item.shapes["diff"][0]
+    metal = item.shapes["met1"]
+    strips = sorted((b for b in metal if abs(b.bottom - diff.bottom) < 0.03 and abs(b.top - diff.top) < 0.03
+                     and diff.left <= b.center().x <= diff.right), key=lambda b: b.center().x)
+    pads = [b for b in metal if b.height() < 0.5 and (b.bottom >= diff.top or b.top <= diff.bottom)]
+    xs = [snap(b.center().x) for b in strips]
+    fingers = [(a + b) / 2 for a, b in zip(xs, xs[1:])]
+    pad_of = [min(pads, key=lambda b: abs(b.center().x - x)) for x in fingers]
+    units = half["p"][0]["nf"]
+    owner = {2 * u + 2: "pn"[u % 2] for u in range(units)}
+
+    # every strip in via arrays, tail strips on to the met4 sheet
+    low, high = diff.bottom, diff.top
+    tail_vias = []
+    for index, x in enumerate(xs):
+        drawing.box("met1", x - 0.13, low, x + 0.13, high)
+        for y in along(low + 0.16, high - 0.16, 0.32):
+            drawing.square("via1", x, y, 0.15)
+        if index in owner:
+            continue
+        drawing.box("met2", x - 0.14, low, x + 0.14, high)
+        if 0 < index < len(xs) - 1:
+            drawing.box("met3", x - 0.2, low + 0.1, x + 0.2, high - 0.1)
+            cuts = along(low + 0.3, high - 0.3, 0.4)
+            for y in cuts:
+                drawing.square("via2", x, y, 0.2)
+                drawing.square("via3", x, y, 0.2)
+            tail_vias.append(len(cuts))
+    for a, b in ((0, 1), (len(xs) - 2, len(xs) - 1)):
+        drawing.box("met2", xs[a] - 0.14, low, xs[b] + 0.14, high)
+    vias = {"via1": len(along(low + 0.16, high - 0.16, 0.32)), "tail via2": min(tail_vias)}
+
+    # each side's wiring in its own frame, the bottom one turned half a circle
+    reach = 3.3 + PAIR_BAR
+    for sign, side in ((1, "p"), (-1, "n")):
+        def box(layer, x0, y0, x1, y1):
+            drawing.box(layer, sign * x0, sign * y0, sign * x1, sign * y1)
+
+        def cut(name, x, y, size):
+            drawing.square(name, sign * x, sign * y, size)
+
+        bar = (3.3, 3.3 + PAIR_BAR)
+        own, other = [], []
+        for finger, pad in enumerate(pad_of):
+            if sign * pad.center().y < 0:
+                continue
+            x = sign * pad.center().x
+            if finger in (0, len(fingers) - 1):
+                # the dummy's gate to the guard ring
+                box("li", x - 0.085, 1.69, x + 0.085, 2.25)
+            elif owner[2 * ((finger - 1) // 2) + 2] == side:
+                own.append(x)
+            else:
+                other.append(x)
+        for x in own:
+            box("met1", x - 0.13, 1.66, x + 0.13, 2.95)
+        box("met1", min(own) - 0.13, 2.55, spine, 2.95)
+        for x in other:
+            box("met1", x - 0.13, 1.66, x + 0.13, 2.3)
+            cut("via1", x, 2.14, 0.15)
+            box("met2", x - 0.13, 1.99, x + 0.13, bar[1] - 0.1)
+            for y in along(bar[0] + 0.2, bar[1] - 0.3, 0.4):
+                cut("via2", x, y, 0.2)
+        drains = [sign * x for index, x in enumerate(xs) if owner.get(index) == side]
+        for x in drains:
+            box("met2", x - 0.14, -high, x + 0.14, bar[1] - 0.1)
+            box("met3", x - 0.2, 1.9, x + 0.2, bar[0] + 0.3)
+            for y in along(2.0, bar[1] - 0.3, 0.4):
+                cut("via2", x, y, 0.2)
+        vias["drain via2"] = len(along(2.0, bar[1] - 0.3, 0.4))
+        box("met3", -spine, bar[0], max(drains + other) + 0.3, bar[1])
+        for x in along(-spine + 0.3, -spine + LINE_WIDTH - 0.3, 0.4):
+            for y in along(bar[0] + 0.3, bar[1] - 0.3, 0.4):
+                cut("via3", x, y, 0.2)
+        for x in (spine - 1.0, spine - 2.5, spine - 4.0):
+            drawing.stack(sign * x, sign * 2.75, "met1", "met4")
+
+    # guard ring to the vss sheet, tail sheet over the pair
+    ring = max((b for b in metal if b.height() > 2 * b.width()), key=lambda b: b.right)
+    drawing.box("met1", ring.left, -0.2, ring.right + 1.6, 0.2)
+    drawing.stack(ring.right + 1.2, 0.0, "met1", "met5")
+    drawing.box("met4", xs[0] - 0.3, -reach, xs[-1] + 0.3, reach)
+    return {"item": item, "strips": xs, "vias": vias, "sheet": db.DBox(xs[0] - 0.3, -reach, xs[-1] + 0.3, reach),
+            "drains": units // 2}
+
+
+def pair_device(half):
+    p, n = half["p"][0], half["n"][0]
+    assert (p["w"], p["l"], p["nf"]) == (n["w"], n["l"], n["nf"]), "the pair's halves differ"
+    return {"name": "xpair", "kind": p["kind"], "w": p["w"], "l": p["l"], "nf": 2 * p["nf"] + 2}
+
+
+def build_tank(drawing, cells, channels):
+    """The pair at the centre, the tank tiers below and above it, the tails under them, and the tank lines and
+    vss sheet between."""
+    half = {side: tank_side(side) for side in "pn"}
+    levels = tier_levels(cells, half["p"][1])
+    spine = (cells["xpair"].dbbox().width() + 5.0) / 2 + LINE_GAP + LINE_WIDTH
+    pair = build_pair(drawing, cells, half, spine)
+    reach = pair["sheet"].top
+    support = {device["name"]: device for row in SUPPORT for device in row}
+    tiers = []
+    for direction in (-1, 1):
+        y = -(reach + TIER_GAP)
+        for level in sorted((level for level in levels if level * direction > 0), key=abs):
+            slots = {side: [[half[side][1][index] for index in row] for row in levels[level]] for side in "pn"}
+            detectors = any(m["name"].startswith("xcd") for row in slots["n"] for m, _ in row)
+            extra = {"p": [], "n": [support[name] for name in BESIDE_DETECTORS] if detectors else []}
+            tier = build_tier(drawing, cells, channels, level, slots, extra, y, spine + CAP_GAP)
+            tiers.append(tier)
+            y = tier["bottom"] - TIER_GAP
+    tails = build_tails(drawing, cells, channels, min(tier["bottom"] for tier in tiers) - TIER_GAP - 3.0)
+
+    # tank lines on met4 and met5, each with a met5 branch to every cover
+    covers = {side: [box for tier in tiers for owner, box in tier["covers"] if owner == side] for side in "pn"}
+    y0 = min(box.bottom for side in "pn" for box in covers[side]) - 1.0
+    y1 = max(box.top for side in "pn" for box in covers[side]) + 1.0
+    for side, sign in (("p", -1), ("n", 1)):
+        x0, x1 = sorted((sign * (spine - LINE_WIDTH), sign * spine))
+        drawing.box("met4", x0, y0, x1, y1)
+        drawing.box("met5", x0, y0, x1, y1)
+        for x in along(x0 + 0.8, x1 - 0.8, 1.6):
+            for y in along(y0 + 0.8, y1 - 0.8, 1.6):
+                drawing.square("via4", x, y, 0.8)
+        for box in covers[side]:
+            drawing.box("met5", min(box.left, x0), box.bottom, max(box.right, x1), box.top)
+        drawing.label("met5", (x0 + x1) / 2, 0.0, f"tank_{side}")
+
+    # the tail sheet down to the tails' bus, and the vss sheet between the lines and over the tails
+    # a piece of tail sheet above the pair too, so that both halves see the same tail around them
+    sheet = pair["sheet"]
+    drawing.box("met4", sheet.left, tails["bus"].bottom, sheet.right, sheet.bottom + 0.5)
+    drawing.box("met4", sheet.left, sheet.top - 0.5, sheet.right, sheet.top + TIER_GAP + 3.0)
+    width = spine - LINE_WIDTH - LINE_GAP
+    drawing.box("met5", -width, tails["bottom"] + 1.0, width, y1)
+    drawing.box("met5", tails["left"], tails["bottom"] + 1.0, tails["right"], y0 - LINE_GAP)
+    for tier in tiers + [tails]:
+        tracks = channels.channels[tier["channel"]][1]
+        taken = [x for _, _, _, xs in tracks.values() for x in xs]
+        room = [x for x in frange(-width + 0.8, width - 0.8, 0.05) if abs(x) >= sheet.right + 0.9]
+        x = max(room, key=lambda x: min(abs(x - t) for t in taken))
+        drawing.mirror = 0.0 if tier["level"] > 0 else None
+        drawing.stack(x, tracks["vss"][1], "met3", "met5")
+        drawing.mirror = None
+        tracks["vss"][3].append(x)
+    return {"pair": pair, "tiers": tiers + [tails], "spine": spine, "lines": (y0, y1), "half": half,
+            "bottom": tails["bottom"], "right": max(tier["right"] for tier in tiers + [tails]), "channels": channels}
 
 
 def frange(start, stop, step):
@@ -776,31 +1031,254 @@ def frange(start, stop, step):
 
 def build(folder):
     drawing = Drawing("vco_core")
-    tank_devices = [d for side in "pn" for m, ds in tank_side(side)[1] for d in [m] + ds]
-    tank_devices += [tank_side(side)[0] for side in "pn"] + TAILS
-    devices = tank_devices + [device for row in SUPPORT for device in row]
+    half = {side: tank_side(side) for side in "pn"}
+    tank_devices = [d for side in "pn" for m, ds in half[side][1] for d in [m] + ds]
+    devices = tank_devices + TAILS + [device for row in SUPPORT for device in row] + [pair_device(half)]
     cells = load_cells(drawing, devices, folder)
     channels = Channels(drawing)
-    y, right, strap = build_tank(drawing, cells, channels, 0.0)
+    tank = build_tank(drawing, cells, channels)
+    y, right = tank["bottom"] - TIER_GAP, tank["right"]
     x_left = drawing.top.dbbox().left
+    moved = set(BESIDE_DETECTORS + sum(BESIDE_TAIL.values(), []))
+
     # two rows under the tank, each as wide as it
     for row in (SUPPORT[0] + SUPPORT[2], SUPPORT[1] + SUPPORT[3]):
-        placed, x_end = place_row(drawing, cells, row, x_left, y)
+        placed, x_end = place_row(drawing, cells, [d for d in row if d["name"] not in moved], x_left, y)
         right = max(right, x_end)
-        nets = ["vss", "vdd"] + sorted({item.nets[key] for item in placed for key in item.terminals} - {"vss", "vdd"})
+        nets = ["vss", "vdd"] + [item.nets[key] for item in placed for key in item.terminals]
         index = len(channels.channels)
         y = channels.open(bottom_of(placed), nets)
         for item in placed:
             for key in item.terminals:
                 channels.connect(item, key, index)
     channels.finish(right + 2.0)
-    x_vss = channels.trunks["vss"][0]
-    drawing.box("met4", right, strap[0], x_vss + 1.5, strap[1])
-    drawing.box("met4", x_vss - 1.5, strap[0] - 4.0, x_vss + 1.5, strap[1])
-    return drawing
+    clear_via4(drawing)
+    return drawing, tank
+
+
+def clear_via4(drawing):
+    """Drops every via4 of an array that cuts a via3 in part, since Magic refuses it; one over whole via3 stays."""
+    layout = drawing.layout
+    cuts3 = db.Region(drawing.top.begin_shapes_rec(layout.layer(*LAYERS["via3"])))
+    shapes = drawing.top.shapes(layout.layer(*LAYERS["via4"]))
+    for shape in list(shapes.each()):
+        cut = db.Region(shape.polygon)
+        if not (cuts3.interacting(cut) - cuts3.inside(cut)).is_empty():
+            shapes.erase(shape)
+
+
+MU0 = 4e-7 * math.pi
+# the kit's nominal MIM capacitance per um2 and per um of edge
+MIM_AREA, MIM_PERIMETER = 2.0e-15, 0.19e-15
+RC = PDK / "libs.tech/ngspice"
+LEF = PDK / "libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef"
+SWING = 1.7
+FREQUENCY = 3.2e9
+TAIL_CURRENT = 11.2e-3
+# the kit's LEF gives its limits at Tj 90 C only, so they are derated to 125 C by Black's equation with
+# n = 2 and Ea = 0.8 eV, a factor of 0.33
+DERATE = math.exp(-0.8 / (2 * 8.617e-5) * (1 / 363.15 - 1 / 398.15))
+
+
+def kit_metal(layer):
+    """Sheet resistance at tt and its temperature coefficients about the model's tnom of 30 C."""
+    typical = (RC / "r+c/res_typical__cap_typical.spice").read_text()
+    model = (RC / "sky130_fd_pr__model__r+c.model.spice").read_text()
+    number = layer[-1]
+    value = lambda text, name: float(re.search(rf"\b{name}\s*=\s*([-+0-9.eE]+)", text).group(1))
+    return value(typical, f"rm{number}"), value(model, f"tc1rm{number}"), value(model, f"tc2rm{number}")
+
+
+def sheet(layer, temp):
+    rsh, tc1, tc2 = kit_metal(layer)
+    return rsh * (1 + tc1 * (temp - 30) + tc2 * (temp - 30) ** 2)
+
+
+def lef_limits():
+    """Average current limits per via (mA) and per um of metal (mA/um) at 90 C, and rms per um of metal."""
+    limits, layer = {}, None
+    for line in LEF.read_text().splitlines():
+        found = re.match(r"\s*LAYER\s+(\S+)", line)
+        if found:
+            layer = found.group(1)
+        found = re.match(r"\s*(DC|AC)CURRENTDENSITY\s+(AVERAGE|RMS)\s+([0-9.]+)", line)
+        if found and layer:
+            limits[(layer, found.group(1))] = float(found.group(3))
+    return limits
+
+
+def mim_capacitance(device):
+    units = device["nx"] * device["ny"]
+    return units * (MIM_AREA * device["w"] * device["l"] + MIM_PERIMETER * 2 * (device["w"] + device["l"]))
+
+
+def stack_height():
+    """From the bottom of met4 to the top of met5, in um, as the kit's Magic technology gives them."""
+    text = (PDK / "libs.tech/magic/sky130A.tech").read_text()
+    level = {name: (float(z), float(t)) for name, z, t in re.findall(r"height\s+all(m[45])\s+(\S+)\s+(\S+)", text)}
+    return level["m5"][0] + level["m5"][1] - level["m4"][0]
+
+
+def loop_inductance(width, distance):
+    """Per metre, Grover's formula for the loop of two parallel bars, L' = (mu0/pi)(ln(d/(w+t)) + 3/2), with the
+    return taken as a bar of the line's width and no nearer than the line's own size."""
+    size = (width + stack_height()) * 1e-6
+    return MU0 / math.pi * (math.log(max(distance * 1e-6, size) / size) + 1.5)
+
+
+def tank_lines(drawing, tank):
+    """Series inductance and resistance of each tank line. Each capacitor hangs at the end of its own path, up
+    the line from the pair's bar to the capacitor's height and then along a met5 branch to its centre, the branch
+    taken as wide as the capacitor is tall. Every segment counts with the square of the share of the tank current
+    that it carries, each capacitor's share taken as its MIM capacitance. The line is met4 and met5 in parallel
+    with the vss sheet beside it as its return, and a branch returns through its tier's vss track. The tc1 and tc2
+    are fitted to the line's resistance 50 K either side of 27 C."""
+    pair_y = (tank["pair"]["sheet"].top + 3.3) / 2
+    result = {}
+    for side, sign in (("p", -1), ("n", 1)):
+        junction = pair_y if side == "p" else -pair_y
+        spine_x = sign * (tank["spine"] - LINE_WIDTH / 2)
+        loads = []
+        for tier in tank["tiers"]:
+            channel = tier["channel"]
+            vss_y = drawing_real(tank, channel, "vss")
+            for cap in tier["caps"]:
+                if cap.device["nets"]["top"] != f"tank_{side}" and cap.device["nets"]["bottom"] != f"tank_{side}":
+                    continue
+                box = cap_box(tier, cap)
+                branch = abs(box.center().x - spine_x)
+                loads.append((mim_capacitance(cap.device), box.center().y, branch, abs(box.center().y - vss_y),
+                              box.height()))
+        total = sum(load[0] for load in loads)
+
+        def line(temp):
+            r4, r5 = sheet("met4", temp), sheet("met5", temp)
+            spine_r = 1 / (1 / r4 + 1 / r5) / LINE_WIDTH
+            inductance, resistance = 0.0, 0.0
+            for direction in (-1, 1):
+                stops = sorted((load for load in loads if (load[1] - junction) * direction > 0),
+                               key=lambda load: abs(load[1] - junction))
+                previous = junction
+                for index, load in enumerate(stops):
+                    share = sum(later[0] for later in stops[index:]) / total
+                    length = abs(load[1] - previous)
+                    inductance += loop_inductance(LINE_WIDTH, LINE_WIDTH + LINE_GAP) * length * 1e-6 * share ** 2
+                    resistance += spine_r * length * share ** 2
+                    previous = load[1]
+            for capacitance, _, branch, distance, width in loads:
+                share = capacitance / total
+                inductance += loop_inductance(width, distance) * branch * 1e-6 * share ** 2
+                resistance += r5 / width * branch * share ** 2
+            return inductance, resistance
+
+        inductance, resistance = line(27)
+        above, below = line(77)[1] / resistance - 1, line(-23)[1] / resistance - 1
+        result[side] = {"l": inductance, "r": resistance, "tc1": (above - below) / 100,
+                        "tc2": (above + below) / (2 * 50 ** 2), "capacitance": total}
+    return result
+
+
+def drawing_real(tank, channel, net):
+    tracks = tank["channels"].channels[channel]
+    mirror, y = tracks[0], tracks[1][net][1]
+    return y if mirror is None else 2 * mirror - y
+
+
+def cap_box(tier, cap):
+    return cap.real
+
+
+def report(drawing, tank, out):
+    """Prints the tank lines' wiring, the farthest tank capacitor and the current on vias and metal, and writes
+    the wiring next to the layout."""
+    lines = tank_lines(drawing, tank)
+    for side in "pn":
+        line = lines[side]
+        print(f"tank_{side} line: {line['l'] * 1e12:.1f} pH, {line['r'] * 1e3:.1f} mohm at 27 C "
+              f"(tc1 {line['tc1']:.3g}/K, tc2 {line['tc2']:.3g}/K2), over {line['capacitance'] * 1e12:.2f} pF")
+    (out / "vco_core_wiring.spice").write_text(wiring_text(lines))
+
+    far = max(((math.hypot(box.center().x, box.center().y), math.hypot(max(abs(box.left), abs(box.right)),
+                                                                         max(abs(box.bottom), abs(box.top))), cap.name)
+               for tier in tank["tiers"] for cap in tier["caps"] for box in [cap_box(tier, cap)]))
+    print(f"farthest tank capacitor {far[2]}: centre {far[0]:.1f} um, far corner {far[1]:.1f} um from the pair's "
+          "centre")
+
+    # currents at 125 C: the whole tail current in each half at the peak of the swing, and on each tank line
+    # 2 pi f C Vrms, C the side's MIM capacitance and Vrms a quarter of the differential 1.7 V peak to peak over
+    # root 2, split between met4 and met5 as their conductances
+    limits = lef_limits()
+    rows = []
+    pair = tank["pair"]
+    per_drain = TAIL_CURRENT / pair["drains"]
+    per_finger = TAIL_CURRENT / tank["half"]["p"][0]["nf"]
+    rows += [("pair drain strip, via1", per_drain / pair["vias"]["via1"], limits[("via", "DC")]),
+             ("pair drain riser, via2", per_drain / pair["vias"]["drain via2"], limits[("via2", "DC")]),
+             ("pair drain riser, met2 0.28 um", per_drain / 0.28, limits[("met2", "DC")]),
+             ("pair tail strip, via1", per_finger / pair["vias"]["via1"], limits[("via", "DC")]),
+             ("pair tail strip, via2 and via3", per_finger / pair["vias"]["tail via2"], limits[("via2", "DC")]),
+             ("pair tank bar, met3", TAIL_CURRENT / PAIR_BAR, limits[("met3", "DC")])]
+    for tier in tank["tiers"]:
+        for tail in tier["tails"]:
+            per_strip = TAIL_CURRENT / tail.drains
+            rows += [(f"{tail.name} strip, via1", per_strip / tail.vias["via1"], limits[("via", "DC")]),
+                     (f"{tail.name} strip, met4 0.4 um", per_strip / 0.4, limits[("met4", "DC")]),
+                     (f"{tail.name} vss bar, via3", TAIL_CURRENT / tail.vias["via3"], limits[("via3", "DC")]),
+                     (f"{tail.name} vss bar, via4", TAIL_CURRENT / tail.vias["via4"], limits[("via4", "DC")]),
+                     (f"{tail.name} to the pair, met4", TAIL_CURRENT / tail.bar.width(), limits[("met4", "DC")])]
+    r4, r5 = sheet("met4", 125), sheet("met5", 125)
+    for side in "pn":
+        current = 2 * math.pi * FREQUENCY * lines[side]["capacitance"] * SWING / 4 / math.sqrt(2)
+        share5 = r4 / (r4 + r5)
+        rows += [(f"tank_{side} line, met5 share (rms)", current * share5 / LINE_WIDTH, limits[("met5", "AC")]),
+                 (f"tank_{side} line, met4 share (rms)", current * (1 - share5) / LINE_WIDTH, limits[("met4", "AC")])]
+    print(f"current at 125 C against the LEF's 90 C limits times {DERATE:.2f} (mA per via or per um)")
+    for name, current, limit in rows:
+        print(f"  {name:40s} {current * 1e3:7.3f}  limit {limit * DERATE:6.3f}  "
+              f"{'ok' if current * 1e3 <= limit * DERATE else 'over'}")
+
+
+def wiring_text(lines):
+    tc1 = (lines["p"]["tc1"] + lines["n"]["tc1"]) / 2
+    tc2 = (lines["p"]["tc2"] + lines["n"]["tc2"]) / 2
+    return ("* written by layout/vco_core.py from the drawn tank lines\n"
+            f".param tank_line_l_p={lines['p']['l']:.4g} tank_line_r_p={lines['p']['r']:.4g} "
+            f"tank_line_l_n={lines['n']['l']:.4g} tank_line_r_n={lines['n']['r']:.4g} "
+            f"tank_line_tc1={tc1:.4g} tank_line_tc2={tc2:.4g}\n")
+
+
+def coupling(path):
+    """Hold's and aux_gate's coupling to the band and enable lines, and the pair's balance, from a merged
+    extraction."""
+    wiring = {}
+    for line in Path(path).read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0].startswith("CW"):
+            wiring[frozenset(fields[1:3])] = wiring.get(frozenset(fields[1:3]), 0.0) + float(fields[3])
+    between = lambda a, b: wiring.get(frozenset((a, b)), 0.0) * 1e15
+    total = lambda net: sum(value for nets, value in wiring.items() if net in nets) * 1e15
+    worst = 0.0
+    for quiet in QUIET:
+        for net in DIGITAL:
+            worst = max(worst, between(quiet, net))
+            print(f"{quiet} to {net}: {between(quiet, net):.3f} fF")
+    print(f"largest: {worst:.3f} fF")
+    for title, a, b in (("wiring on tank_p and tank_n", total("tank_p"), total("tank_n")),
+                        ("gate to tail, xpair_p (tank_n) and xpair_n (tank_p)", between("tank_n", "tail"),
+                         between("tank_p", "tail")),
+                        ("gate to vss, xpair_p (tank_n) and xpair_n (tank_p)", between("tank_n", "vss"),
+                         between("tank_p", "vss"))):
+        print(f"{title}: {a:.2f} and {b:.2f} fF, {abs(a - b) / max(a, b, 1e-9) * 100:.2f} % apart")
 
 
 if __name__ == "__main__":
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--coupling", metavar="MERGED", help="read couplings from a merged extraction instead")
+    arguments = parser.parse_args()
+    if arguments.coupling:
+        coupling(arguments.coupling)
+        sys.exit()
     out = ROOT / "build"
-    drawing = build(out / "layout")
+    drawing, tank = build(out / "layout")
     drawing.layout.write(str(out / "vco_core.gds"))
+    report(drawing, tank, out)

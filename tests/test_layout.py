@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "layout"))
 
 import merge_fingers  # noqa: E402
+import vco_core  # noqa: E402
 
 EXTRACTED = """* vco_core, extracted by Magic
 .subckt vco_core tank_p bank vss band
@@ -85,3 +86,32 @@ def test_magic_flags_every_lone_lvt_varactor_for_an_uncontacted_tap():
     # the lone cell also lacks the met1 area that the core's pads give it
     assert magic_rules("sky130_fd_pr__cap_var_lvt") == {"licon.16", "met1.6"}
     assert magic_rules("sky130_fd_pr__cap_var_hvt") == {"met1.6"}
+
+
+def test_current_limits_come_from_the_kit_lef_at_90_c():
+    limits = vco_core.lef_limits()
+    assert limits[("via", "DC")] == pytest.approx(0.29)
+    assert limits[("via2", "DC")] == pytest.approx(0.48)
+    assert limits[("met1", "DC")] == pytest.approx(2.8)
+    assert 0.2 < vco_core.DERATE < 0.5
+
+
+def test_wiring_file_has_one_parameter_line_in_si_units():
+    line = {"l": 1.5e-11, "r": 0.07, "tc1": 3.5e-3, "tc2": -7.6e-7}
+    first, second = vco_core.wiring_text({"p": line, "n": dict(line, l=1.2e-11)}).splitlines()
+    assert first == "* written by layout/vco_core.py from the drawn tank lines"
+    assert re.fullmatch(r"\.param tank_line_l_p=\S+ tank_line_r_p=\S+ tank_line_l_n=\S+ tank_line_r_n=\S+ "
+                        r"tank_line_tc1=\S+ tank_line_tc2=\S+", second)
+    values = dict(field.split("=") for field in second.split()[1:])
+    assert float(values["tank_line_l_n"]) == pytest.approx(1.2e-11)
+    assert float(values["tank_line_tc2"]) == pytest.approx(-7.6e-7)
+
+
+def test_coupling_sums_the_merged_wiring_between_two_nets(tmp_path, capsys):
+    merged = tmp_path / "merged.spice"
+    merged.write_text(".subckt vco_core hold band0 tank_p tank_n tail\nCW0 hold band0 4e-16\nCW1 band0 hold 1e-16\n"
+                      "CW2 tank_p tail 3e-15\nCW3 tank_n tail 3e-15\n.ends vco_core\n")
+    vco_core.coupling(merged)
+    out = capsys.readouterr().out
+    assert "hold to band0: 0.500 fF" in out
+    assert "gate to tail, xpair_p (tank_n) and xpair_n (tank_p): 3.00 and 3.00 fF, 0.00 % apart" in out
