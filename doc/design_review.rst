@@ -186,7 +186,7 @@ vco_core was drawn after these findings were fixed (layout/vco_core.py, `make la
      - A resistor of one segment has its ends one above the other, so the jumper from the upper end crossed the lower one: vss, vctrl and vdet were each shorted to another net in the first LVS run. A via of the well line also sat inside the tail strap.
      - high
      - Every resistor is drawn in an even number of segments, with both ends at the bottom, and the schematic lists the segments. The well line's via moved to the edge of the centre.
-     - signoff's LVS: the drawing matches circuits/vco_core.spice. fault_layout leaves out a via3 of the pair's cross-coupling in a copy of the layout script, and LVS fails on it.
+     - signoff's LVS: the drawing matches circuits/vco_core.spice. fault_layout leaves out the via1 under the pair's met1 gate lines in a copy of the layout script, and LVS fails on it.
    * - L3
      - The met4 ground strap under the tank devices reached the vss trunk only through the guard rings, and the pair's rings had no metal, so a bank switch reached vss through the substrate.
      - high

@@ -32,7 +32,7 @@ LINE_GAP = 1.6
 CAP_GAP = 1.6
 TIER_GAP = 3.0
 TIER_WIDTH = 54.0
-LEAD_PITCH = 1.3
+LEAD_PITCH = 2.0
 PAIR_BAR = 5.5
 
 MOS = {"nfet": "sky130_fd_pr__nfet_01v8", "nfet_lvt": "sky130_fd_pr__nfet_01v8_lvt",
@@ -407,8 +407,12 @@ def sensitivity(net):
 
 
 def track_width(net):
-    # the bank and varactor leads carry tank current
-    return TRACK_WIDTH.get(net, 1.0 if LEAD.match(net) else 0.37)
+    # a bank lead carries its bit's share of the tank current, and is as wide as that needs at 125 C
+    if re.fullmatch(r"bank\d_[pn]", net):
+        bit = next(m for m, _ in tank_side(net[-1])[1] if m["nets"]["bottom"] == net)
+        current = 2 * math.pi * FREQUENCY * mim_capacitance(bit) * SWING / 4 / math.sqrt(2)
+        return max(0.37, snap(current * 1e3 / (lef_limits()[("met2", "AC")] * DERATE)))
+    return TRACK_WIDTH.get(net, 0.37)
 
 
 class Channels:
@@ -729,13 +733,15 @@ def ground_at(drawing, item, tail):
 
 def tier_levels(cells, slots):
     """Tank capacitors largest first into the nearest row with room: the first rows below and above the pair,
-    then the second rows behind them, then further tiers."""
+    then the second rows behind them, then further tiers. The detectors' capacitor goes in a second row, whose
+    leads drop straight to the channel, since every femtofarad on its lead moves the swing's set point."""
     order = sorted(range(len(slots)), key=lambda index: -cells[slots[index][0]["name"]].dbbox().area())
     places = [(step * sign, row) for step in range(1, len(slots) + 1) for row in (0, 1) for sign in (-1, 1)]
     rows, widths = {}, {}
     for index in order:
         width = cells[slots[index][0]["name"]].dbbox().width()
-        for place in places:
+        detector = slots[index][0]["name"].startswith("xcd")
+        for place in (place for place in places if place[1] or not detector):
             used = widths.get(place, -CAP_GAP)
             if place not in rows or used + CAP_GAP + width <= TIER_WIDTH:
                 rows.setdefault(place, []).append(index)
@@ -745,6 +751,11 @@ def tier_levels(cells, slots):
     for (level, row), indices in sorted(rows.items()):
         levels.setdefault(level, [[], []])[row] = indices
     return levels
+
+
+def span(cells, devices):
+    """The width that place_devices takes for devices."""
+    return sum(cells[d["name"]].dbbox().width() + sum(margins(d)) + 0.5 for d in devices)
 
 
 def row_width(cells, row):
@@ -780,8 +791,13 @@ def build_tier(drawing, cells, channels, level, slots, extra, y_top, inner):
     gap = leads * LEAD_PITCH + 0.8
     second_top = y_top - first_height - gap
     second_height = max([cells[m["name"]].dbbox().height() for m in second] + [0.0])
-    devices = {side: [d for row in slots[side] for _, group in row for d in group] + extra[side] for side in "pn"}
-    device_height = max(height(cells, d) for side in "pn" for d in devices[side])
+    # the detectors' devices nearest, then each capacitor's from the smallest, so that small leads stay short
+    groups = {side: sorted((slot for row in slots[side] for slot in row),
+                           key=lambda slot: (not slot[0]["name"].startswith("xcd"), mim_capacitance(slot[0])))
+              for side in "pn"}
+    device_height = max(height(cells, d) for side in "pn" for d in [*extra[side]] + [d for _, group in groups[side]
+                                                                                      for d in group])
+    reserve = max(span(cells, extra[side]) for side in "pn")
     y_bottom = min(second_top - second_height, y_top - device_height)
     items, covers, caps = [], [], []
     for side in "pn":
@@ -809,10 +825,15 @@ def build_tier(drawing, cells, channels, level, slots, extra, y_top, inner):
         lanes = max(edge, u) + 0.5
         for index, (cap, lead, xs) in enumerate(spans):
             lane = lanes + index * LEAD_PITCH
-            drawing.box("met3", min(xs + [lane]) - 0.25, lead - 0.35, max(xs + [lane]) + 0.25, lead + 0.35)
+            drawing.box("met3", min(xs + [lane]) - 0.25, lead - 0.25, max(xs + [lane]) + 0.25, lead + 0.25)
             cap.add("top" if cap.name.startswith("xcd") else "bottom", "met3", lane, lead)
-        more, _ = place_devices(drawing, cells, devices[side], lanes + leads * LEAD_PITCH + 0.5, y_bottom)
-        items += more
+        u = lanes + leads * LEAD_PITCH + 0.5
+        for mim_device, group in groups[side]:
+            more, u = place_devices(drawing, cells, group, u, y_bottom)
+            items += more
+            if mim_device["name"].startswith("xcd") and reserve:
+                items += place_devices(drawing, cells, extra[side], u, y_bottom)[0]
+                u += reserve
     drawing.flip = False
 
     nets = [item.nets[key] for item in items + caps for key in item.terminals]
@@ -932,13 +953,13 @@ def build_pair(drawing, cells, half, spine):
         for x in other:
             box("met1", x - 0.13, 1.66, x + 0.13, 2.3)
             cut("via1", x, 2.14, 0.15)
-            box("met2", x - 0.13, 1.99, x + 0.13, bar[1] - 0.1)
+            box("met2", x - 0.14, 1.97, x + 0.14, bar[1] - 0.1)
             for y in along(bar[0] + 0.2, bar[1] - 0.3, 0.4):
                 cut("via2", x, y, 0.2)
         drains = [sign * x for index, x in enumerate(xs) if owner.get(index) == side]
         for x in drains:
             box("met2", x - 0.14, -high, x + 0.14, bar[1] - 0.1)
-            box("met3", x - 0.2, 1.9, x + 0.2, bar[0] + 0.3)
+            box("met3", x - 0.2, 1.8, x + 0.2, bar[0] + 0.3)
             for y in along(2.0, bar[1] - 0.3, 0.4):
                 cut("via2", x, y, 0.2)
         vias["drain via2"] = len(along(2.0, bar[1] - 0.3, 0.4))
@@ -979,7 +1000,8 @@ def build_tank(drawing, cells, channels):
         for level in sorted((level for level in levels if level * direction > 0), key=abs):
             slots = {side: [[half[side][1][index] for index in row] for row in levels[level]] for side in "pn"}
             detectors = any(m["name"].startswith("xcd") for row in slots["n"] for m, _ in row)
-            extra = {"p": [], "n": [support[name] for name in BESIDE_DETECTORS] if detectors else []}
+            hold = [support[name] for name in BESIDE_DETECTORS] if detectors else []
+            extra = {"p": hold[:len(hold) // 2], "n": hold[len(hold) // 2:]}
             tier = build_tier(drawing, cells, channels, level, slots, extra, y, spine + CAP_GAP)
             tiers.append(tier)
             y = tier["bottom"] - TIER_GAP

@@ -144,7 +144,9 @@ vco_core is the one drawn block. `make layout` runs layout/vco_core.py, which dr
 
 ![vco_core layout](doc/plots/layout.png)
 
-The tank row runs along the top, symmetric about the centre: a met5 tank line for each side, with a riser to the top plate of each MIM capacitor under it. From the centre outward these are the coupling capacitors of the upper and lower varactors, bank bits 4 to 0, the fixed capacitor and the detector's coupling capacitor. Under each capacitor sit the devices that it feeds: the varactors with their gate resistors, each bank bit's switch and pull-up, and the detector diode with its resistor and sink. The cross-coupled pair and both tails sit in the middle. Two rows below hold the detector hold, replica and amplifier bias, the amplifier and auxiliary tail drive, the varactor gate bias, and the enable timer, bank reservoir and main tail bias, away from the tank. Signals run on met2 tracks in the channel under each row, reached by met3 jumpers and joined by met4 trunks at the right edge.
+The cross-coupled pair sits at the centre as one row of fingers, the two halves two fingers at a time in turn with a held-off dummy finger at each end (xpair_dummy in the schematic). The wiring of its top side, xpair_p's drains and the gate line of xpair_n's top fingers, is the wiring of its bottom side turned half a circle, so both halves see the same parasitics. On each side a tank line of met4 and met5, 5 um wide, runs past the pair with the vss sheet between the two lines as its return, and a met5 branch from it covers each tank capacitor's top plate. The tank capacitors stand in two rows below the pair and two above it, the largest first into the nearest row with room, each side the mirror image of the other. The first row's leads run through a gap under it to lanes beyond the capacitors, so both rows share the channel of their tier, and beyond the lanes sit the devices that each capacitor feeds: the varactors with their gate resistors, each bank bit's switch and pull-up, and the detector diode with its resistor and sink. The hold capacitor, its pull-up and reset and the amplifier's hold input sit beside the detectors in their tier, so hold never leaves that channel. In every channel hold and aux_gate run first, each between two vss shields, and the band and enable lines run last. Both tails sit under the tiers, side by side at the foot of the met4 tail sheet that comes down from the pair, each with its reference diode and off switch grounded on the tail's own vss bar. Two rows below hold the replica and amplifier bias, the rest of the amplifier, the varactor gate bias, and the enable timer and bank reservoir, away from the tank. Signals run on met2 tracks in the channel under each row, reached by met3 jumpers and joined by met4 trunks at the right edge.
+
+Besides the drawing, layout/vco_core.py prints each tank line's series inductance and resistance, computed from the drawn lines with Grover's formula for two parallel bars and the kit's sheet resistances, each segment weighted by the square of the share of the tank current that it carries, and writes them to build/vco_core_wiring.spice. It prints the farthest tank capacitor from the pair's centre and the current on every via array and strip of the pair, the tails and the tank lines against the kit LEF's limits, which the LEF gives at 90 C and the script derates to 125 C by Black's equation (n = 2, Ea = 0.8 eV). `python3 layout/vco_core.py --coupling build/vco_core_merged.spice` prints the coupling of hold and aux_gate to every band and enable line and the balance of the pair's two halves.
 
 | Figure | Value | Run |
 |---|---|---|
@@ -207,7 +209,7 @@ The loop benches take their parameters from the blocks bench's own code, run aga
 
 The logic bench runs slake_ctrl against the model's loop on the tuning tables of tt, ss and ff (tests/cases/), which benches/tuning_cases.py writes from vco bench runs of commit a1919c3. The vco bench ran out of its time under signoff at that commit, so the decks of the bands it had not finished (bands 21 to 31 at tt, every band at ss and ff) were run with the same deck code and signoff's header of that corner, outside signoff. Its cases are lock from reset at each corner, a target that the bank cannot reach, the target swept across a band step in 1 MHz steps and past every coarse code with both count phases, vctrl held at a rail 1, 5 and 10 MHz short (lost within 20 us), a manual band 3 MHz short and vctrl clipped 0.1 to 0.3 MHz short with the slow-corner slip threshold (never locked), the pump and hold through the search, reset in mid-search, and every register.
 
-Four planted faults stand in the configurations, each a patch in tests/faults/ applied to a copy. fault_layout, in signoff/vco_core.toml, leaves out a via3 of the pair's cross-coupling in the layout script, which LVS catches. The other three are in signoff/slake.toml. fault_circuit_model_row builds R2 of one resistor segment, which the peaking row catches. fault_circuit swaps the inputs of the amplitude-loop amplifier, which a short swing run at tt on the schematic catches (`python3 benches/vco_swing.py --short`), because rerunning the swing row at every corner and temperature end would take about 760 CPU-s (CI run). fault_logic stops the clean-cycle count from restarting on a slip, which the logic bench catches.
+Four planted faults stand in the configurations, each a patch in tests/faults/ applied to a copy. fault_layout, in signoff/vco_core.toml, leaves out the via1 under the pair's met1 gate lines in the layout script, which LVS catches. The other three are in signoff/slake.toml. fault_circuit_model_row builds R2 of one resistor segment, which the peaking row catches. fault_circuit swaps the inputs of the amplitude-loop amplifier, which a short swing run at tt on the schematic catches (`python3 benches/vco_swing.py --short`), because rerunning the swing row at every corner and temperature end would take about 760 CPU-s (CI run). fault_logic stops the clean-cycle count from restarting on a slip, which the logic bench catches.
 
 Every device in circuits/ is one that the kit draws, and vco_core's schematic is what its drawing holds (LVS), with no wire estimates left in it. tests/test_circuits_drawable.py reads every circuit and fails on a cap_mim_m3_1 side over 30 um or a res_high_po width other than the kit's 0.35, 0.69, 1.41, 2.85 and 5.73 um, and it must reject the two planted cases in tests/cases. Larger capacitors are parallel units, each resistor ratio string is drawn at one width, and the pump's reference resistor has the width of R2, so that Icp R2 keeps tracking. vco_core holds no .nodeset, because it would not survive extraction. The benches give the guesses of its gate-bias nodes on its nets.
 
