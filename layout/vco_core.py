@@ -34,6 +34,8 @@ TIER_GAP = 3.0
 TIER_WIDTH = 54.0
 LEAD_PITCH = 2.0
 PAIR_BAR = 5.5
+# the tail sheet between the pair and the tails, about twice what the whole tail current needs at 125 C
+TAIL_WIDTH = 11.0
 
 MOS = {"nfet": "sky130_fd_pr__nfet_01v8", "nfet_lvt": "sky130_fd_pr__nfet_01v8_lvt",
        "pfet": "sky130_fd_pr__pfet_01v8", "pfet_lvt": "sky130_fd_pr__pfet_01v8_lvt"}
@@ -624,20 +626,23 @@ def dress_tank_mim(drawing, cap, lead=None):
     key = "top" if cap.name.startswith("xcd") else "bottom"
     covers, xs = [], []
     if key == "top":
-        # the bottom plate is the tank side here, reached at its contact strip
+        # the bottom plate is the tank side here, reached at its contact strip from outside the capacitor
         strip = max(strips, key=lambda box: box.right)
-        y_via = strip.top + 1.5
-        drawing.box("met4", strip.left, strip.top - 0.5, strip.right, y_via)
-        drawing.via("via4", strip.center().x, y_via)
-        covers.append(db.DBox(strip.center().x - 0.8, y_via - 0.8, strip.center().x + 0.8, y_via + 0.8))
+        x_via, y_via = strip.right + 1.0, strip.center().y
+        drawing.box("met4", strip.left, y_via - 0.6, x_via + 0.6, y_via + 0.6)
+        drawing.via("via4", x_via, y_via)
+        cap.via4 = 1
+        covers.append(db.DBox(x_via - 0.8, y_via - 0.8, x_via + 0.8, y_via + 0.8))
         top = tops[0]
-        y_lead = low - 1.0 if lead is None else lead
+        # unrelated met3 keeps 1.34 um from the capacitor
+        y_lead = low - 1.6 if lead is None else lead
         drawing.box("met4", top.center().x - 0.5, y_lead - 0.25, top.center().x + 0.5, top.bottom + 0.5)
         drawing.via("via3", top.center().x, y_lead)
         xs.append(top.center().x)
         if lead is None:
             cap.add(key, "met3", top.center().x, y_lead)
         return [real_box(drawing, box) for box in covers], xs
+    cap.via4 = 0
     for top in tops:
         width = top.width() - 0.6 if top.width() > 8.0 else 2.0
         cover = db.DBox(top.center().x - width / 2, top.bottom + 0.3, top.center().x + width / 2, top.top - 0.3)
@@ -655,6 +660,7 @@ def dress_tank_mim(drawing, cap, lead=None):
             for y in rows:
                 if cover.bottom + 0.4 <= y <= cover.top - 0.4:
                     drawing.via("via4", x, y)
+                    cap.via4 += 1
         covers.append(cover)
 
     # leads from every plate of the lowest row, or three from a single plate
@@ -732,9 +738,10 @@ def ground_at(drawing, item, tail):
 
 
 def tier_levels(cells, slots):
-    """Tank capacitors largest first into the nearest row with room: the first rows below and above the pair,
-    then the second rows behind them, then further tiers. The detectors' capacitor goes in a second row, whose
-    leads drop straight to the channel, since every femtofarad on its lead moves the swing's set point."""
+    """Tank capacitors go largest first into the nearest row with room, the first rows below and above the pair
+    before the second rows behind them and those before further tiers. The detectors' capacitor goes in a second
+    row, whose leads drop straight to the channel, since every femtofarad on its lead moves the swing's set
+    point."""
     order = sorted(range(len(slots)), key=lambda index: -cells[slots[index][0]["name"]].dbbox().area())
     places = [(step * sign, row) for step in range(1, len(slots) + 1) for row in (0, 1) for sign in (-1, 1)]
     rows, widths = {}, {}
@@ -755,7 +762,8 @@ def tier_levels(cells, slots):
 
 def span(cells, devices):
     """The width that place_devices takes for devices."""
-    return sum(cells[d["name"]].dbbox().width() + sum(margins(d)) + 0.5 for d in devices)
+    return sum(cells[d["name"]].dbbox().width() + sum(margins(d)) + (2.7 if d["kind"] == "mim" else 0.5)
+               for d in devices)
 
 
 def row_width(cells, row):
@@ -767,9 +775,10 @@ def place_devices(drawing, cells, devices, u, y_bottom):
     items = []
     for device in devices:
         edge = margins(device)
-        u += edge[0]
+        # unrelated met3 keeps 1.2 um from a MIM's bottom plate on either side
+        u += edge[0] + (1.1 if device["kind"] == "mim" else 0.0)
         item = Placed(drawing, device, cells[device["name"]], u, y_bottom)
-        u += cells[device["name"]].dbbox().width() + edge[1] + 0.5
+        u += cells[device["name"]].dbbox().width() + edge[1] + (1.6 if device["kind"] == "mim" else 0.5)
         if device["kind"] == "var":
             dress_varactor(drawing, item)
         elif device["name"].startswith("xsw"):
@@ -781,7 +790,7 @@ def place_devices(drawing, cells, devices, u, y_bottom):
 
 
 def build_tier(drawing, cells, channels, level, slots, extra, y_top, inner):
-    """One tier: each side's capacitors in two rows outward from its tank line, the first row's leads taken
+    """One tier, with each side's capacitors in two rows outward from its tank line, the first row's leads taken
     through a gap under it to lanes beyond the capacitors, the devices beyond the lanes, and the tier's channel
     below, drawn mirrored above the pair."""
     drawing.mirror = 0.0 if level > 0 else None
@@ -803,7 +812,7 @@ def build_tier(drawing, cells, channels, level, slots, extra, y_top, inner):
     for side in "pn":
         drawing.flip = side == "p"
 
-        # first row, each lead in the gap under it: the outermost capacitor highest and on the outermost lane
+        # first row, the outermost capacitor's lead highest in the gap under it and on the outermost lane
         u, spans = inner, []
         for index, (mim_device, _) in enumerate(slots[side][0]):
             cell = cells[mim_device["name"]]
@@ -941,8 +950,9 @@ def build_pair(drawing, cells, half, spine):
                 continue
             x = sign * pad.center().x
             if finger in (0, len(fingers) - 1):
-                # the dummy's gate to the guard ring
+                # the dummy's gate to the guard ring, its lone pad grown to met1's least area
                 box("li", x - 0.085, 1.69, x + 0.085, 2.25)
+                box("met1", x - 0.145, 1.66, x + 0.145, 2.05)
             elif owner[2 * ((finger - 1) // 2) + 2] == side:
                 own.append(x)
             else:
@@ -1022,14 +1032,17 @@ def build_tank(drawing, cells, channels):
             drawing.box("met5", min(box.left, x0), box.bottom, max(box.right, x1), box.top)
         drawing.label("met5", (x0 + x1) / 2, 0.0, f"tank_{side}")
 
-    # the tail sheet down to the tails' bus, and the vss sheet between the lines and over the tails
-    # a piece of tail sheet above the pair too, so that both halves see the same tail around them
+    # the tail sheet down to the tails' bus, with a piece above the pair too so that both halves see the same
+    # tail around them, and a vss strip beside each tank line that leaves the tail sheet uncovered
     sheet = pair["sheet"]
-    drawing.box("met4", sheet.left, tails["bus"].bottom, sheet.right, sheet.bottom + 0.5)
-    drawing.box("met4", sheet.left, sheet.top - 0.5, sheet.right, sheet.top + TIER_GAP + 3.0)
+    descent = TAIL_WIDTH / 2
+    drawing.box("met4", -descent, tails["bus"].bottom, descent, sheet.bottom + 0.5)
+    drawing.box("met4", -descent, sheet.top - 0.5, descent, sheet.top + TIER_GAP + 3.0)
     width = spine - LINE_WIDTH - LINE_GAP
-    drawing.box("met5", -width, tails["bottom"] + 1.0, width, y1)
-    drawing.box("met5", tails["left"], tails["bottom"] + 1.0, tails["right"], y0 - LINE_GAP)
+    top = max([y1] + [-tier["bottom"] for tier in tiers if tier["level"] > 0])
+    for sign in (-1, 1):
+        drawing.box("met5", sign * (descent + LINE_GAP), tails["bottom"] + 1.0, sign * width, top)
+    drawing.box("met5", tails["left"], tails["bottom"] + 1.0, tails["right"], tails["bus"].bottom - LINE_GAP)
     for tier in tiers + [tails]:
         tracks = channels.channels[tier["channel"]][1]
         taken = [x for _, _, _, xs in tracks.values() for x in xs]
@@ -1226,7 +1239,7 @@ def report(drawing, tank, out):
     print(f"farthest tank capacitor {far[2]}: centre {far[0]:.1f} um, far corner {far[1]:.1f} um from the pair's "
           "centre")
 
-    # currents at 125 C: the whole tail current in each half at the peak of the swing, and on each tank line
+    # at 125 C each half carries the whole tail current at the peak of the swing, and each tank line carries
     # 2 pi f C Vrms, C the side's MIM capacitance and Vrms a quarter of the differential 1.7 V peak to peak over
     # root 2, split between met4 and met5 as their conductances
     limits = lef_limits()
@@ -1246,11 +1259,18 @@ def report(drawing, tank, out):
             rows += [(f"{tail.name} strip, via1", per_strip / tail.vias["via1"], limits[("via", "DC")]),
                      (f"{tail.name} strip, met4 0.4 um", per_strip / 0.4, limits[("met4", "DC")]),
                      (f"{tail.name} vss bar, via3", TAIL_CURRENT / tail.vias["via3"], limits[("via3", "DC")]),
-                     (f"{tail.name} vss bar, via4", TAIL_CURRENT / tail.vias["via4"], limits[("via4", "DC")]),
-                     (f"{tail.name} to the pair, met4", TAIL_CURRENT / tail.bar.width(), limits[("met4", "DC")])]
+                     (f"{tail.name} vss bar, via4", TAIL_CURRENT / tail.vias["via4"], limits[("via4", "DC")])]
+    rows.append(("tail sheet to the tails, met4", TAIL_CURRENT / TAIL_WIDTH, limits[("met4", "DC")]))
     r4, r5 = sheet("met4", 125), sheet("met5", 125)
+    rms = lambda capacitance: 2 * math.pi * FREQUENCY * capacitance * SWING / 4 / math.sqrt(2)
+    # the varactor and detector coupling capacitors are in series with far smaller ones and carry less
+    caps = [cap for tier in tank["tiers"] for cap in tier["caps"]
+            if re.fullmatch(r"bank\d_[pn]|vss", cap.nets["bottom"])]
+    worst = max(caps, key=lambda cap: rms(mim_capacitance(cap.device)) / cap.via4)
+    rows.append((f"{worst.name} top plate, via4 (rms)", rms(mim_capacitance(worst.device)) / worst.via4,
+                 limits[("via4", "DC")]))
     for side in "pn":
-        current = 2 * math.pi * FREQUENCY * lines[side]["capacitance"] * SWING / 4 / math.sqrt(2)
+        current = rms(lines[side]["capacitance"])
         share5 = r4 / (r4 + r5)
         rows += [(f"tank_{side} line, met5 share (rms)", current * share5 / LINE_WIDTH, limits[("met5", "AC")]),
                  (f"tank_{side} line, met4 share (rms)", current * (1 - share5) / LINE_WIDTH, limits[("met4", "AC")])]
