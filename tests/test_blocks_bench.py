@@ -286,8 +286,9 @@ def test_core_roles_need_the_core():
 def test_core_roles_match_the_schematic_names():
     text = (blocks.ROOT / "circuits" / "vco_core.spice").read_text()
     roles = blocks.core_roles(text)
+    # the pair's held-off dummy fingers sit on the tail node
     named = {"xpair_p": ("pair", -1.0), "xpair_n": ("pair", 1.0), "xtail_main": ("tail", None),
-             "xtail_aux": ("tail", None)}
+             "xtail_aux": ("tail", None), "xpair_dummy": ("tail", None)}
     named |= {name: ("tail_reference", None) for name in ("xbias_main", "xaux_diode", "xdrive", "xlimit", "xmir_pb",
                                                            "xdiode_pb", "xbias_amp")}
     assert roles == named

@@ -150,16 +150,21 @@ Besides the drawing, layout/vco_core.py prints each tank line's series inductanc
 
 | Figure | Value | Run |
 |---|---|---|
-| Area, vco_core.area_um2 (um2) | 158,140 | CI run, vco_core |
-| DRC errors, the kit's KLayout deck | 0 | CI run, vco_core |
-| DRC, Magic's full rules | 240 of licon.16, on the gate region of every cap_var_lvt finger; pending with a reason that starts with 'tool:' | CI run, vco_core |
-| LVS against circuits/vco_core.spice | match | CI run, vco_core |
-| Lowest frequency, band 31 at vctrl 0.4 V (GHz), tt, ss, ff | 2.925, 2.775, 3.069 | CI run, core bench, extracted |
-| Highest frequency, band 0 at vctrl 1.4 V (GHz), tt, ss, ff | 3.526, 3.390, 3.653 | CI run, core bench, extracted |
+| Area, vco_core.area_um2 (um2) | 189,604 | signoff run of vco_core at commit 574cdb3 |
+| DRC errors, the kit's KLayout deck | 0 | signoff run of vco_core at commit 574cdb3 |
+| DRC, Magic's full rules | 240 of licon.16, on the gate region of every cap_var_lvt finger; pending with a reason that starts with 'tool:' | signoff run of vco_core at commit 574cdb3 |
+| LVS against circuits/vco_core.spice | match | signoff run of vco_core at commit 574cdb3 |
+| Lowest frequency, band 31 at vctrl 0.4 V (GHz), tt, ss, ff | 2.907, 2.756, 3.048 | signoff run of vco_core at commit 574cdb3, core bench, extracted |
+| Highest frequency, band 0 at vctrl 1.4 V (GHz), tt, ss, ff | 3.478, 3.346, 3.600 | signoff run of vco_core at commit 574cdb3, core bench, extracted |
+| Series inductance of the tank lines, tank_p and tank_n (pH) | 15.7, 12.1 | make layout at commit 574cdb3 |
+| Series resistance of the tank lines at 27 C, tank_p and tank_n (mohm) | 76.2, 55.5 | make layout at commit 574cdb3 |
+| Farthest tank capacitor from the pair's centre (um) | 74.5 to its centre, 83.8 to its far corner (xcd_p) | make layout at commit 574cdb3 |
+| Largest coupling of hold or aux_gate to a band or enable line (fF) | 0.22, aux_gate to enb | merged extraction at commit 574cdb3 |
+| Wiring capacitance on tank_p and tank_n, and on each half's gate to the tail (fF) | 197.5 and 197.6, 30.1 and 30.2 | merged extraction at commit 574cdb3 |
 
 The core bench (benches/core.py, in signoff/vco_core.toml) runs the extracted core alone with the coil, its bias currents fed through pfet copies like the bias block's, vvar behind the bias block's 1.2 Mohm and 11 pF, vdet behind the vdet buffer's output impedance, and the first divider and the output buffer as its loads.
 
-The wiring capacitance that the extraction adds on each tank line is 172.6 fF on tank_p and 173.9 fF on tank_n (85.1 and 86.9 fF of it to vss, 29 fF to the bottom plates of bit 4, 14 fF to those of bit 3 and 12 fF to the tail), against the 30 fF a side that the schematic held as its estimate before the core was drawn (the merged netlist of the CI run). Magic's raw netlist gives 367.5 and 368.8 fF, because it also counts each MIM's top plate over its own bottom plate, which the kit's MIM model already holds; merge_fingers.py removes that term (doc/failures). To bring the upper end of the range back above 3.28 GHz at ss, the fixed capacitors were cut from 23.35 to 20.4 um a side. What the drawing met is in doc/design_review.rst and doc/failures/.
+The wiring capacitance that the extraction adds on each tank line is 197.5 fF on tank_p and 197.6 fF on tank_n (69 fF of it to vss, 37 fF to the bottom plates of bit 4, 30 fF to the tail and 17 fF to those of bit 3), against 172.6 and 173.9 fF on the former drawing, whose 3 um met5 tank lines ran 323 um a side, and the 30 fF a side that the schematic held as its estimate before the core was drawn. Magic's raw netlist gives 392.4 and 392.5 fF, because it also counts each MIM's top plate over its own bottom plate, which the kit's MIM model already holds; merge_fingers.py removes that term (doc/failures). The bank leads now run from the capacitors to switches beyond the lanes, so bit 4's node carries 223 fF of wiring against 178 fF before, and the top of band 0 at ss fell from 3.390 to 3.346 GHz. The detector nodes carry 28 and 30 fF against 13 and 16 fF before, which moves the swing's set point; the swing benches of signoff/slake.toml have not been run on this drawing. To bring the upper end of the range back above 3.28 GHz at ss on the former drawing, the fixed capacitors were cut from 23.35 to 20.4 um a side. No bench reads build/vco_core_wiring.spice yet, so the core bench's figures hold no tank line inductance or resistance. What the drawing met is in doc/design_review.rst and doc/failures/.
 
 ## Setting up and running
 
