@@ -164,7 +164,7 @@ Besides the drawing, layout/vco_core.py prints each tank line's series inductanc
 
 The core bench (benches/core.py, in signoff/vco_core.toml) runs the extracted core alone with the coil, its bias currents fed through pfet copies like the bias block's, vvar behind the bias block's 1.2 Mohm and 11 pF, vdet behind the vdet buffer's output impedance, and the first divider and the output buffer as its loads.
 
-The wiring capacitance that the extraction adds on each tank line is 197.5 fF on tank_p and 197.6 fF on tank_n (69 fF of it to vss, 37 fF to the bottom plates of bit 4, 30 fF to the tail and 17 fF to those of bit 3), against 172.6 and 173.9 fF on the former drawing, whose 3 um met5 tank lines ran 323 um a side, and the 30 fF a side that the schematic held as its estimate before the core was drawn. Magic's raw netlist gives 392.4 and 392.5 fF, because it also counts each MIM's top plate over its own bottom plate, which the kit's MIM model already holds; merge_fingers.py removes that term (doc/failures). The bank leads now run from the capacitors to switches beyond the lanes, so bit 4's node carries 223 fF of wiring against 178 fF before, and the top of band 0 at ss fell from 3.390 to 3.346 GHz. The detector nodes carry 28 and 30 fF against 13 and 16 fF before, which moves the swing's set point; the swing benches of signoff/slake.toml have not been run on this drawing. To bring the upper end of the range back above 3.28 GHz at ss on the former drawing, the fixed capacitors were cut from 23.35 to 20.4 um a side. No bench reads build/vco_core_wiring.spice yet, so the core bench's figures hold no tank line inductance or resistance. What the drawing met is in doc/design_review.rst and doc/failures/.
+The wiring capacitance that the extraction adds on each tank line is 197.5 fF on tank_p and 197.6 fF on tank_n (69 fF of it to vss, 37 fF to the bottom plates of bit 4, 30 fF to the tail and 17 fF to those of bit 3), against 172.6 and 173.9 fF on the former drawing, whose 3 um met5 tank lines ran 323 um a side, and the 30 fF a side that the schematic held as its estimate before the core was drawn. Magic's raw netlist gives 392.4 and 392.5 fF, because it also counts each MIM's top plate over its own bottom plate, which the kit's MIM model already holds; merge_fingers.py removes that term (doc/failures). The bank leads now run from the capacitors to switches beyond the lanes, so bit 4's node carries 223 fF of wiring against 178 fF before, and the top of band 0 at ss fell from 3.390 to 3.346 GHz. The detector nodes carry 28 and 30 fF against 13 and 16 fF before, which moves the swing's set point. The swing benches of signoff/slake.toml have not been run on this drawing. To bring the upper end of the range back above 3.28 GHz at ss on the former drawing, the fixed capacitors were cut from 23.35 to 20.4 um a side. No bench reads build/vco_core_wiring.spice yet, so the core bench's figures hold no tank line inductance or resistance. What the drawing met is in doc/design_review.rst and doc/failures/.
 
 ## Setting up and running
 
