@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import itertools
 import math
 import os
 import re
@@ -626,9 +627,10 @@ def dress_tank_mim(drawing, cap, lead=None):
     key = "top" if cap.name.startswith("xcd") else "bottom"
     covers, xs = [], []
     if key == "top":
-        # the bottom plate is the tank side here, reached at its contact strip from outside the capacitor
+        # the bottom plate is the tank side here, reached from outside the capacitor at the top of its contact
+        # strip, so that the branch crosses little of the top plate and runs level with its neighbours' top covers
         strip = max(strips, key=lambda box: box.right)
-        x_via, y_via = strip.right + 1.0, strip.center().y
+        x_via, y_via = strip.right + 1.0, strip.top - 1.1
         drawing.box("met4", strip.left, y_via - 0.6, x_via + 0.6, y_via + 0.6)
         drawing.via("via4", x_via, y_via)
         cap.via4 = 1
@@ -737,27 +739,41 @@ def ground_at(drawing, item, tail):
         drawing.box("met3", x - 0.3, min(y, tail.ground.bottom) - 0.3, x + 0.3, max(y, tail.ground.bottom) + 0.3)
 
 
-def tier_levels(cells, slots):
-    """Tank capacitors go largest first into the nearest row with room, the first rows below and above the pair
-    before the second rows behind them and those before further tiers. The detectors' capacitor goes in a second
-    row, whose leads drop straight to the channel, since every femtofarad on its lead moves the swing's set
+def tier_levels(cells, slots, beside, start, inner):
+    """Tank capacitors in two rows below the pair and two above it, in the arrangement whose farthest capacitor
+    centre lies nearest the pair's, each row largest first from its tank line. The detectors' capacitor goes in a
+    second row, whose leads drop straight to the channel, since every femtofarad on its lead moves the swing's set
     point."""
-    order = sorted(range(len(slots)), key=lambda index: -cells[slots[index][0]["name"]].dbbox().area())
-    places = [(step * sign, row) for step in range(1, len(slots) + 1) for row in (0, 1) for sign in (-1, 1)]
-    rows, widths = {}, {}
-    for index in order:
-        width = cells[slots[index][0]["name"]].dbbox().width()
-        detector = slots[index][0]["name"].startswith("xcd")
-        for place in (place for place in places if place[1] or not detector):
-            used = widths.get(place, -CAP_GAP)
-            if place not in rows or used + CAP_GAP + width <= TIER_WIDTH:
-                rows.setdefault(place, []).append(index)
-                widths[place] = used + CAP_GAP + width
-                break
-    levels = {}
-    for (level, row), indices in sorted(rows.items()):
-        levels.setdefault(level, [[], []])[row] = indices
-    return levels
+    boxes = {index: cells[slots[index][0]["name"]].dbbox() for index in range(len(slots)) if index not in beside}
+    order = sorted(boxes, key=lambda index: -boxes[index].area())
+    detector = [index for index in order if slots[index][0]["name"].startswith("xcd")]
+
+    def farthest(rows, bound):
+        worst = 0.0
+        for first, second in (rows[0:2], rows[2:4]):
+            if not first:
+                return math.inf
+            top = start
+            for row in (first, second):
+                u = inner
+                for index in row:
+                    worst = max(worst, math.hypot(u + boxes[index].width() / 2, top + boxes[index].height() / 2))
+                    if worst >= bound:
+                        return math.inf
+                    u += boxes[index].width() + CAP_GAP
+                top += max(boxes[index].height() for index in first) + len(first) * LEAD_PITCH + 0.8
+        return worst
+
+    best = None
+    for choice in itertools.product(range(4), repeat=len(order)):
+        if any(choice[order.index(index)] % 2 == 0 for index in detector):
+            continue
+        rows = [[index for index, row in zip(order, choice) if row == place] for place in range(4)]
+        score = farthest(rows, best[0] if best else math.inf)
+        if best is None or score < best[0]:
+            best = (score, rows)
+    rows = best[1]
+    return {-1: rows[0:2], 1: rows[2:4]}
 
 
 def span(cells, devices):
@@ -983,10 +999,51 @@ def build_pair(drawing, cells, half, spine):
     # guard ring to the vss sheet, tail sheet over the pair
     ring = max((b for b in metal if b.height() > 2 * b.width()), key=lambda b: b.right)
     drawing.box("met1", ring.left, -0.2, ring.right + 1.6, 0.2)
-    drawing.stack(ring.right + 1.2, 0.0, "met1", "met5")
+    drawing.stack(ring.right + 1.2, 0.0, "met1", "met3")
     drawing.box("met4", xs[0] - 0.3, -reach, xs[-1] + 0.3, reach)
+
+    # a drop to the vss strips each side, between the pair's bars and clear of the tail sheet and the tank lines
+    drop = drop_to_vss(drawing, xs[-1] + 0.3, spine)
+    drawing.flip = True
+    drop_to_vss(drawing, xs[-1] + 0.3, spine)
+    drawing.flip = False
     return {"item": item, "strips": xs, "vias": vias, "sheet": db.DBox(xs[0] - 0.3, -reach, xs[-1] + 0.3, reach),
-            "drains": units // 2}
+            "drains": units // 2, "drop": drop}
+
+
+def drop_to_vss(drawing, sheet, spine):
+    """met3 on y = 0 beside the pair, taken up to the vss strip by via arrays that never cut each other."""
+    strip = spine - LINE_WIDTH - LINE_GAP
+    pad = db.DBox(sheet + 0.45, -3.0, spine - LINE_WIDTH - 0.6, 3.0)
+    drawing.box("met3", sheet + 0.6, -2.0, pad.right, 2.0)
+    drawing.box("met4", pad.left, pad.bottom, pad.right, pad.top)
+    cuts4 = [(x, y) for x in along(pad.left + 0.6, strip - 0.71, 1.6) for y in along(-2.4, 2.4, 1.6)]
+    right = max(x for x, _ in cuts4) + 0.4
+    cuts3 = [(x, y) for x in along(right + 0.3, pad.right - 0.17, 0.4) for y in along(-1.8, 1.8, 0.4)]
+    for x, y in cuts4:
+        drawing.square("via4", x, y, 0.8)
+    for x, y in cuts3:
+        drawing.square("via3", x, y, 0.2)
+    return {"via3": len(cuts3), "via4": len(cuts4), "right": pad.right}
+
+
+def build_beside(drawing, cells, mims, spine, drop):
+    """Each side's capacitor centred beside the pair, its bottom plate led on met3 to the drop under the tank
+    line."""
+    caps, covers = [], []
+    for mim_device in mims:
+        drawing.flip = mim_device["name"].endswith("_p")
+        cell = cells[mim_device["name"]]
+        cap = Placed(drawing, mim_device, cell, spine + CAP_GAP, -cell.dbbox().height() / 2)
+        boxes, _ = dress_tank_mim(drawing, cap)
+        cap.terminals.clear()
+        plate = min(cap.shapes["met3"], key=lambda box: box.left)
+        drawing.box("met3", drop["right"] - 1.0, -2.0, plate.left + 1.0, 2.0)
+        covers += [(mim_device["name"][-1], box) for box in boxes]
+        caps.append(cap)
+    drawing.flip = False
+    return {"caps": caps, "covers": covers, "tails": [], "items": [], "channel": None, "level": 0,
+            "bottom": 0.0, "right": max(cap.real.right for cap in caps), "drop": drop}
 
 
 def pair_device(half):
@@ -999,12 +1056,19 @@ def build_tank(drawing, cells, channels):
     """The pair at the centre, the tank tiers below and above it, the tails under them, and the tank lines and
     vss sheet between."""
     half = {side: tank_side(side) for side in "pn"}
-    levels = tier_levels(cells, half["p"][1])
     spine = (cells["xpair"].dbbox().width() + 5.0) / 2 + LINE_GAP + LINE_WIDTH
     pair = build_pair(drawing, cells, half, spine)
     reach = pair["sheet"].top
+
+    # the largest capacitor on vss with no devices that fits beside the pair goes there, its plate on the drop
+    fits = [index for index, (mim_device, devices) in enumerate(half["p"][1])
+            if not devices and mim_device["nets"]["bottom"] == "vss"
+            and cells[mim_device["name"]].dbbox().height() <= 2 * (reach + TIER_GAP) - 2.0]
+    beside = sorted(fits, key=lambda index: -mim_capacitance(half["p"][1][index][0]))[:1]
+    tiers = [build_beside(drawing, cells, [half[side][1][index][0] for side in "pn" for index in beside], spine,
+                          pair["drop"])] if beside else []
+    levels = tier_levels(cells, half["p"][1], beside, reach + TIER_GAP, spine + CAP_GAP)
     support = {device["name"]: device for row in SUPPORT for device in row}
-    tiers = []
     for direction in (-1, 1):
         y = -(reach + TIER_GAP)
         for level in sorted((level for level in levels if level * direction > 0), key=abs):
@@ -1015,7 +1079,8 @@ def build_tank(drawing, cells, channels):
             tier = build_tier(drawing, cells, channels, level, slots, extra, y, spine + CAP_GAP)
             tiers.append(tier)
             y = tier["bottom"] - TIER_GAP
-    tails = build_tails(drawing, cells, channels, min(tier["bottom"] for tier in tiers) - TIER_GAP - 3.0)
+    tails = build_tails(drawing, cells, channels, min(tier["bottom"] for tier in tiers if tier["level"]) - TIER_GAP
+                        - 3.0)
 
     # tank lines on met4 and met5, each with a met5 branch to every cover
     covers = {side: [box for tier in tiers for owner, box in tier["covers"] if owner == side] for side in "pn"}
@@ -1028,8 +1093,16 @@ def build_tank(drawing, cells, channels):
         for x in along(x0 + 0.8, x1 - 0.8, 1.6):
             for y in along(y0 + 0.8, y1 - 0.8, 1.6):
                 drawing.square("via4", x, y, 0.8)
-        for box in covers[side]:
-            drawing.box("met5", min(box.left, x0), box.bottom, max(box.right, x1), box.top)
+        branches = sorted((db.DBox(min(box.left, x0), box.bottom, max(box.right, x1), box.top) for box in covers[side]),
+                          key=lambda box: box.bottom)
+        for branch in branches:
+            drawing.box("met5", branch.left, branch.bottom, branch.right, branch.top)
+
+        # a gap under met5's spacing between two branches is filled where both run
+        for low in branches:
+            for high in branches:
+                if 0 < high.bottom - low.top < LINE_GAP and min(low.right, high.right) > max(low.left, high.left):
+                    drawing.box("met5", max(low.left, high.left), low.top, min(low.right, high.right), high.bottom)
         drawing.label("met5", (x0 + x1) / 2, 0.0, f"tank_{side}")
 
     # the tail sheet down to the tails' bus, with a piece above the pair too so that both halves see the same
@@ -1043,7 +1116,7 @@ def build_tank(drawing, cells, channels):
     for sign in (-1, 1):
         drawing.box("met5", sign * (descent + LINE_GAP), tails["bottom"] + 1.0, sign * width, top)
     drawing.box("met5", tails["left"], tails["bottom"] + 1.0, tails["right"], tails["bus"].bottom - LINE_GAP)
-    for tier in tiers + [tails]:
+    for tier in [tier for tier in tiers if tier["channel"] is not None] + [tails]:
         tracks = channels.channels[tier["channel"]][1]
         taken = [x for _, _, _, xs in tracks.values() for x in xs]
         room = [x for x in frange(-width + 0.8, width - 0.8, 0.05) if abs(x) >= sheet.right + 0.9]
@@ -1176,7 +1249,7 @@ def tank_lines(drawing, tank):
         loads = []
         for tier in tank["tiers"]:
             channel = tier["channel"]
-            vss_y = drawing_real(tank, channel, "vss")
+            vss_y = 0.0 if channel is None else drawing_real(tank, channel, "vss")
             for cap in tier["caps"]:
                 if cap.device["nets"]["top"] != f"tank_{side}" and cap.device["nets"]["bottom"] != f"tank_{side}":
                     continue
