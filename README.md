@@ -144,27 +144,27 @@ vco_core is the one drawn block. `make layout` runs layout/vco_core.py, which dr
 
 ![vco_core layout](doc/plots/layout.png)
 
-The cross-coupled pair sits at the centre as one row of fingers, the two halves two fingers at a time in turn with a held-off dummy finger at each end (xpair_dummy in the schematic). The wiring of its top side, xpair_p's drains and the gate line of xpair_n's top fingers, is the wiring of its bottom side turned half a circle, so both halves see the same parasitics. On each side a tank line of met4 and met5, 5 um wide, runs past the pair with the vss sheet between the two lines as its return, and a met5 branch from it covers each tank capacitor's top plate. The tank capacitors stand in two rows below the pair and two above it, the largest first into the nearest row with room, each side the mirror image of the other. The first row's leads run through a gap under it to lanes beyond the capacitors, so both rows share the channel of their tier, and beyond the lanes sit the devices that each capacitor feeds: the varactors with their gate resistors, each bank bit's switch and pull-up, and the detector diode with its resistor and sink. The hold capacitor, its pull-up and reset and the amplifier's hold input sit beside the detectors in their tier, so hold never leaves that channel. In every channel hold and aux_gate run first, each between two vss shields, and the band and enable lines run last. Both tails sit under the tiers, side by side at the foot of the met4 tail sheet that comes down from the pair, each with its reference diode and off switch grounded on the tail's own vss bar. Two rows below hold the replica and amplifier bias, the rest of the amplifier, the varactor gate bias, and the enable timer and bank reservoir, away from the tank. Signals run on met2 tracks in the channel under each row, reached by met3 jumpers and joined by met4 trunks at the right edge.
+The cross-coupled pair sits at the centre as one row of fingers, the two halves two fingers at a time in turn with a held-off dummy finger at each end (xpair_dummy in the schematic). The wiring of its top side, xpair_p's drains and the gate line of xpair_n's top fingers, is the wiring of its bottom side turned half a circle, so both halves see the same parasitics. On each side a tank line of met4 and met5, 5 um wide, runs past the pair with the vss sheet between the two lines as its return, and a met5 branch from it covers each tank capacitor's top plate. The fixed capacitor sits beside the pair, its bottom plate led on met3 between the pair's bars to a drop of via arrays onto the vss strip. The other tank capacitors stand in two rows below the pair and two above it, in the arrangement, tried in full by the script, whose farthest capacitor lies nearest the pair, each side the mirror image of the other. The first row's leads run through a gap under it to lanes beyond the capacitors, so both rows share the channel of their tier, and beyond the lanes sit the devices that each capacitor feeds: the varactors with their gate resistors, each bank bit's switch and pull-up, and the detector diode with its resistor and sink. The hold capacitor, its pull-up and reset and the amplifier's hold input sit beside the detectors in their tier, so hold never leaves that channel. In every channel hold and aux_gate run first, each between two vss shields, and the band and enable lines run last. Both tails sit under the tiers, side by side at the foot of the met4 tail sheet that comes down from the pair, each with its reference diode and off switch grounded on the tail's own vss bar. Two rows below hold the replica and amplifier bias, the rest of the amplifier, the varactor gate bias, and the enable timer and bank reservoir, away from the tank. Signals run on met2 tracks in the channel under each row, reached by met3 jumpers and joined by met4 trunks at the right edge.
 
 Besides the drawing, layout/vco_core.py prints each tank line's series inductance and resistance, computed from the drawn lines with Grover's formula for two parallel bars and the kit's sheet resistances, each segment weighted by the square of the share of the tank current that it carries, and writes them to build/vco_core_wiring.spice. It prints the farthest tank capacitor from the pair's centre and the current on every via array and strip of the pair, the tails and the tank lines against the kit LEF's limits, which the LEF gives at 90 C and the script derates to 125 C by Black's equation (n = 2, Ea = 0.8 eV). `python3 layout/vco_core.py --coupling build/vco_core_merged.spice` prints the coupling of hold and aux_gate to every band and enable line and the balance of the pair's two halves.
 
 | Figure | Value | Run |
 |---|---|---|
-| Area, vco_core.area_um2 (um2) | 189,604 | signoff run of vco_core at commit 574cdb3 |
-| DRC errors, the kit's KLayout deck | 0 | signoff run of vco_core at commit 574cdb3 |
-| DRC, Magic's full rules | 240 of licon.16, on the gate region of every cap_var_lvt finger; pending with a reason that starts with 'tool:' | signoff run of vco_core at commit 574cdb3 |
-| LVS against circuits/vco_core.spice | match | signoff run of vco_core at commit 574cdb3 |
-| Lowest frequency, band 31 at vctrl 0.4 V (GHz), tt, ss, ff | 2.907, 2.756, 3.048 | signoff run of vco_core at commit 574cdb3, core bench, extracted |
-| Highest frequency, band 0 at vctrl 1.4 V (GHz), tt, ss, ff | 3.478, 3.346, 3.600 | signoff run of vco_core at commit 574cdb3, core bench, extracted |
-| Series inductance of the tank lines, tank_p and tank_n (pH) | 15.7, 12.1 | make layout at commit 574cdb3 |
-| Series resistance of the tank lines at 27 C, tank_p and tank_n (mohm) | 76.2, 55.5 | make layout at commit 574cdb3 |
-| Farthest tank capacitor from the pair's centre (um) | 74.5 to its centre, 83.8 to its far corner (xcd_p) | make layout at commit 574cdb3 |
-| Largest coupling of hold or aux_gate to a band or enable line (fF) | 0.22, aux_gate to enb | merged extraction at commit 574cdb3 |
-| Wiring capacitance on tank_p and tank_n, and on each half's gate to the tail (fF) | 197.5 and 197.6, 30.1 and 30.2 | merged extraction at commit 574cdb3 |
+| Area, vco_core.area_um2 (um2) | 190,470 | signoff run of vco_core at commit d4bf7d0 |
+| DRC errors, the kit's KLayout deck | 0 | signoff run of vco_core at commit d4bf7d0 |
+| DRC, Magic's full rules | 240 of licon.16, on the gate region of every cap_var_lvt finger; pending with a reason that starts with 'tool:' | signoff run of vco_core at commit d4bf7d0 |
+| LVS against circuits/vco_core.spice | match | signoff run of vco_core at commit d4bf7d0 |
+| Lowest frequency, band 31 at vctrl 0.4 V (GHz), tt, ss, ff | 2.908, 2.757, 3.049 | signoff run of vco_core at commit d4bf7d0, core bench, extracted |
+| Highest frequency, band 0 at vctrl 1.4 V (GHz), tt, ss, ff | 3.474, 3.342, 3.596 | signoff run of vco_core at commit d4bf7d0, core bench, extracted |
+| Series inductance of the tank lines, tank_p and tank_n (pH) | 11.5, 9.4 | make layout at commit d4bf7d0 |
+| Series resistance of the tank lines at 27 C, tank_p and tank_n (mohm) | 57.1, 44.9 | make layout at commit d4bf7d0 |
+| Farthest tank capacitor from the pair's centre (um) | 67.6 to its centre, 76.7 to its far corner (xcd_p) | make layout at commit d4bf7d0 |
+| Largest coupling of hold or aux_gate to a band or enable line (fF) | 0.47, hold to band1 | merged extraction at commit d4bf7d0 |
+| Wiring capacitance on tank_p and tank_n, and on each half's gate to the tail (fF) | 191.9 and 192.0, 30.0 and 30.0 | merged extraction at commit d4bf7d0 |
 
 The core bench (benches/core.py, in signoff/vco_core.toml) runs the extracted core alone with the coil, its bias currents fed through pfet copies like the bias block's, vvar behind the bias block's 1.2 Mohm and 11 pF, vdet behind the vdet buffer's output impedance, and the first divider and the output buffer as its loads.
 
-The wiring capacitance that the extraction adds on each tank line is 197.5 fF on tank_p and 197.6 fF on tank_n (69 fF of it to vss, 37 fF to the bottom plates of bit 4, 30 fF to the tail and 17 fF to those of bit 3), against 172.6 and 173.9 fF on the former drawing, whose 3 um met5 tank lines ran 323 um a side, and the 30 fF a side that the schematic held as its estimate before the core was drawn. Magic's raw netlist gives 392.4 and 392.5 fF, because it also counts each MIM's top plate over its own bottom plate, which the kit's MIM model already holds; merge_fingers.py removes that term (doc/failures). The bank leads now run from the capacitors to switches beyond the lanes, so bit 4's node carries 223 fF of wiring against 178 fF before, and the top of band 0 at ss fell from 3.390 to 3.346 GHz. The detector nodes carry 28 and 30 fF against 13 and 16 fF before, which moves the swing's set point. The swing benches of signoff/slake.toml have not been run on this drawing. To bring the upper end of the range back above 3.28 GHz at ss on the former drawing, the fixed capacitors were cut from 23.35 to 20.4 um a side. No bench reads build/vco_core_wiring.spice yet, so the core bench's figures hold no tank line inductance or resistance. What the drawing met is in doc/design_review.rst and doc/failures/.
+The wiring capacitance that the extraction adds on each tank line is 191.9 fF on tank_p and 192.0 fF on tank_n (67 fF of it to vss, 36 fF to the bottom plates of bit 4, 30 fF to the tail and 19 fF to those of bit 3), against 172.6 and 173.9 fF on the former drawing, whose 3 um met5 tank lines ran 323 um a side, and the 30 fF a side that the schematic held as its estimate before the core was drawn. Magic's raw netlist gives 386.8 fF on each, because it also counts each MIM's top plate over its own bottom plate, which the kit's MIM model already holds; merge_fingers.py removes that term (doc/failures). The bank leads now run from the capacitors to switches beyond the lanes, so bit 4's node carries 242 fF of wiring against 178 fF before, and the top of band 0 at ss fell from 3.390 to 3.342 GHz. The detector nodes carry 31 and 30 fF against 13 and 16 fF before, which moves the swing's set point. The swing benches of signoff/slake.toml have not been run on this drawing. To bring the upper end of the range back above 3.28 GHz at ss on the former drawing, the fixed capacitors were cut from 23.35 to 20.4 um a side. No bench reads build/vco_core_wiring.spice yet, so the core bench's figures hold no tank line inductance or resistance. What the drawing met is in doc/design_review.rst and doc/failures/.
 
 ## Setting up and running
 
