@@ -1007,17 +1007,18 @@ def build_pair(drawing, cells, half, spine):
     drawing.flip = True
     drop_to_vss(drawing, xs[-1] + 0.3, spine)
     drawing.flip = False
-    return {"item": item, "strips": xs, "vias": vias, "sheet": db.DBox(xs[0] - 0.3, -reach, xs[-1] + 0.3, reach),
-            "drains": units // 2, "drop": drop}
+    return {"vias": vias, "sheet": db.DBox(xs[0] - 0.3, -reach, xs[-1] + 0.3, reach), "drains": units // 2,
+            "drop": drop}
 
 
 def drop_to_vss(drawing, sheet, spine):
     """met3 on y = 0 beside the pair, taken up to the vss strip by via arrays that never cut each other."""
+    # met3 stays between the pair's tank bars, the met4 pad runs the height of the pair
     strip = spine - LINE_WIDTH - LINE_GAP
-    pad = db.DBox(sheet + 0.45, -3.0, spine - LINE_WIDTH - 0.6, 3.0)
+    pad = db.DBox(sheet + 0.45, -8.5, spine - LINE_WIDTH - 0.6, 8.5)
     drawing.box("met3", sheet + 0.6, -2.0, pad.right, 2.0)
     drawing.box("met4", pad.left, pad.bottom, pad.right, pad.top)
-    cuts4 = [(x, y) for x in along(pad.left + 0.6, strip - 0.71, 1.6) for y in along(-2.4, 2.4, 1.6)]
+    cuts4 = [(x, y) for x in along(pad.left + 0.6, strip - 0.71, 1.6) for y in along(-7.9, 7.9, 1.6)]
     right = max(x for x, _ in cuts4) + 0.4
     cuts3 = [(x, y) for x in along(right + 0.3, pad.right - 0.17, 0.4) for y in along(-1.8, 1.8, 0.4)]
     for x, y in cuts4:
@@ -1043,7 +1044,7 @@ def build_beside(drawing, cells, mims, spine, drop):
         caps.append(cap)
     drawing.flip = False
     return {"caps": caps, "covers": covers, "tails": [], "items": [], "channel": None, "level": 0,
-            "bottom": 0.0, "right": max(cap.real.right for cap in caps), "drop": drop}
+            "bottom": 0.0, "right": max(cap.real.right for cap in caps)}
 
 
 def pair_device(half):
@@ -1125,7 +1126,7 @@ def build_tank(drawing, cells, channels):
         drawing.stack(x, tracks["vss"][1], "met3", "met5")
         drawing.mirror = None
         tracks["vss"][3].append(x)
-    return {"pair": pair, "tiers": tiers + [tails], "spine": spine, "lines": (y0, y1), "half": half,
+    return {"pair": pair, "tiers": tiers + [tails], "spine": spine, "half": half,
             "bottom": tails["bottom"], "right": max(tier["right"] for tier in tiers + [tails]), "channels": channels}
 
 
@@ -1342,6 +1343,11 @@ def report(drawing, tank, out):
     worst = max(caps, key=lambda cap: rms(mim_capacitance(cap.device)) / cap.via4)
     rows.append((f"{worst.name} top plate, via4 (rms)", rms(mim_capacitance(worst.device)) / worst.via4,
                  limits[("via4", "DC")]))
+    beside = [cap for tier in tank["tiers"] if tier["level"] == 0 for cap in tier["caps"]]
+    if beside:
+        drop, current = tank["pair"]["drop"], rms(mim_capacitance(beside[0].device))
+        rows += [(f"{beside[0].name} vss drop, via3 (rms)", current / drop["via3"], limits[("via3", "DC")]),
+                 (f"{beside[0].name} vss drop, via4 (rms)", current / drop["via4"], limits[("via4", "DC")])]
     for side in "pn":
         current = rms(lines[side]["capacitance"])
         share5 = r4 / (r4 + r5)
