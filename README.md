@@ -150,21 +150,21 @@ Besides the drawing, layout/vco_core.py prints each tank line's series inductanc
 
 | Figure | Value | Run |
 |---|---|---|
-| Area, vco_core.area_um2 (um2) | 190,470 | signoff run of vco_core at commit d4bf7d0 |
-| DRC errors, the kit's KLayout deck | 0 | signoff run of vco_core at commit d4bf7d0 |
-| DRC, Magic's full rules | 240 of licon.16, on the gate region of every cap_var_lvt finger; pending with a reason that starts with 'tool:' | signoff run of vco_core at commit d4bf7d0 |
-| LVS against circuits/vco_core.spice | match | signoff run of vco_core at commit d4bf7d0 |
-| Lowest frequency, band 31 at vctrl 0.4 V (GHz), tt, ss, ff | 2.908, 2.757, 3.049 | signoff run of vco_core at commit d4bf7d0, core bench, extracted |
-| Highest frequency, band 0 at vctrl 1.4 V (GHz), tt, ss, ff | 3.474, 3.342, 3.596 | signoff run of vco_core at commit d4bf7d0, core bench, extracted |
-| Series inductance of the tank lines, tank_p and tank_n (pH) | 11.5, 9.4 | make layout at commit d4bf7d0 |
-| Series resistance of the tank lines at 27 C, tank_p and tank_n (mohm) | 57.1, 44.9 | make layout at commit d4bf7d0 |
-| Farthest tank capacitor from the pair's centre (um) | 67.6 to its centre, 76.7 to its far corner (xcd_p) | make layout at commit d4bf7d0 |
-| Largest coupling of hold or aux_gate to a band or enable line (fF) | 0.47, hold to band1 | merged extraction at commit d4bf7d0 |
-| Wiring capacitance on tank_p and tank_n, and on each half's gate to the tail (fF) | 191.9 and 192.0, 30.0 and 30.0 | merged extraction at commit d4bf7d0 |
+| Area, vco_core.area_um2 (um2) | 190,470 | signoff run of vco_core at commit 8579e60 |
+| DRC errors, the kit's KLayout deck | 0 | signoff run of vco_core at commit 8579e60 |
+| DRC, Magic's full rules | 240 of licon.16, on the gate region of every cap_var_lvt finger; pending with a reason that starts with 'tool:' | signoff run of vco_core at commit 8579e60 |
+| LVS against circuits/vco_core.spice | match | signoff run of vco_core at commit 8579e60 |
+| Lowest frequency, band 31 at vctrl 0.4 V (GHz), tt, ss, ff | 2.907, 2.756, 3.048 | signoff run of vco_core at commit 8579e60, core bench, extracted |
+| Highest frequency, band 0 at vctrl 1.4 V (GHz), tt, ss, ff | 3.472, 3.340, 3.594 | signoff run of vco_core at commit 8579e60, core bench, extracted |
+| Series inductance of the tank lines, tank_p and tank_n (pH) | 11.5, 9.4 | make layout at commit 8579e60 |
+| Series resistance of the tank lines at 27 C, tank_p and tank_n (mohm) | 57.1, 44.9 | make layout at commit 8579e60 |
+| Farthest tank capacitor from the pair's centre (um) | 67.6 to its centre, 76.7 to its far corner (xcd_p) | make layout at commit 8579e60 |
+| Largest coupling of hold or aux_gate to a band or enable line (fF) | 0.47, hold to band1 | merged extraction at commit 8579e60 |
+| Wiring capacitance on tank_p and tank_n, and on each half's gate to the tail (fF) | 194.1 and 194.1, 29.6 and 29.6 | merged extraction at commit 8579e60 |
 
 The core bench (benches/core.py, in signoff/vco_core.toml) runs the extracted core alone with the coil, its bias currents fed through pfet copies like the bias block's, vvar behind the bias block's 1.2 Mohm and 11 pF, vdet behind the vdet buffer's output impedance, and the first divider and the output buffer as its loads.
 
-The wiring capacitance that the extraction adds on each tank line is 191.9 fF on tank_p and 192.0 fF on tank_n (67 fF of it to vss, 36 fF to the bottom plates of bit 4, 30 fF to the tail and 19 fF to those of bit 3), against 172.6 and 173.9 fF on the former drawing, whose 3 um met5 tank lines ran 323 um a side, and the 30 fF a side that the schematic held as its estimate before the core was drawn. Magic's raw netlist gives 386.8 fF on each, because it also counts each MIM's top plate over its own bottom plate, which the kit's MIM model already holds; merge_fingers.py removes that term (doc/failures). The bank leads now run from the capacitors to switches beyond the lanes, so bit 4's node carries 242 fF of wiring against 178 fF before, and the top of band 0 at ss fell from 3.390 to 3.342 GHz. The detector nodes carry 31 and 30 fF against 13 and 16 fF before, which moves the swing's set point. The swing benches of signoff/slake.toml have not been run on this drawing. To bring the upper end of the range back above 3.28 GHz at ss on the former drawing, the fixed capacitors were cut from 23.35 to 20.4 um a side. No bench reads build/vco_core_wiring.spice yet, so the core bench's figures hold no tank line inductance or resistance. What the drawing met is in doc/design_review.rst and doc/failures/.
+The wiring capacitance that the extraction adds on each tank line is 194.1 fF (69 fF of it to vss, 36 fF to the bottom plates of bit 4, 30 fF to the tail and 19 fF to those of bit 3), against 172.6 and 173.9 fF on the former drawing, whose 3 um met5 tank lines ran 323 um a side, and the 30 fF a side that the schematic held as its estimate before the core was drawn. Magic's raw netlist gives 389.0 fF on each, because it also counts each MIM's top plate over its own bottom plate, which the kit's MIM model already holds; merge_fingers.py removes that term (doc/failures). The bank leads now run from the capacitors to switches beyond the lanes, so bit 4's node carries 242 fF of wiring against 178 fF before, and the top of band 0 at ss fell from 3.390 to 3.340 GHz. The detector nodes carry 31 and 30 fF against 13 and 16 fF before, which moves the swing's set point. The swing benches of signoff/slake.toml have not been run on this drawing. To bring the upper end of the range back above 3.28 GHz at ss on the former drawing, the fixed capacitors were cut from 23.35 to 20.4 um a side. No bench reads build/vco_core_wiring.spice yet, so the core bench's figures hold no tank line inductance or resistance. What the drawing met is in doc/design_review.rst and doc/failures/.
 
 ## Setting up and running
 
