@@ -144,7 +144,7 @@ vco_core is the one drawn block. `make layout` runs layout/vco_core.py, which dr
 
 ![vco_core layout](doc/plots/layout.png)
 
-The cross-coupled pair sits at the centre as one row of fingers, the two halves two fingers at a time in turn with a held-off dummy finger at each end (xpair_dummy in the schematic). The wiring of its top side, xpair_p's drains and the gate line of xpair_n's top fingers, is the wiring of its bottom side turned half a circle, so both halves see the same parasitics. On each side a tank line of met4 and met5, 5 um wide, runs past the pair with a met5 vss strip beside it as its return, the two strips leaving the met4 tail sheet between them uncovered, and a met5 branch from the line covers each tank capacitor's top plate. The fixed capacitor sits beside the pair, its bottom plate led on met3 between the pair's bars to a drop of via arrays onto the vss strip. The other tank capacitors stand in two rows below the pair and two above it, in the arrangement, tried in full by the script, whose farthest capacitor lies nearest the pair, each side the mirror image of the other. The first row's leads run through a gap under it to lanes beyond the capacitors, so both rows share the channel of their tier, and beyond the lanes sit the devices that each capacitor feeds: the varactors with their gate resistors, each bank bit's switch and pull-up, and the detector diode with its resistor and sink. The hold capacitor, its pull-up and reset and the amplifier's hold input sit beside the detectors in their tier, so hold never leaves that channel. In every channel hold and aux_gate run first, each between two vss shields, and the band and enable lines run last. Both tails sit under the tiers, side by side at the foot of the met4 tail sheet that comes down from the pair, each with its reference diode and off switch grounded on the tail's own vss bar. Two rows below hold the replica and amplifier bias, the rest of the amplifier, the varactor gate bias, and the enable timer and bank reservoir, away from the tank. Signals run on met2 tracks in the channel under each row, reached by met3 jumpers and joined by met4 trunks at the right edge.
+The cross-coupled pair sits at the centre as one row of fingers, the two halves two fingers at a time in turn with a held-off dummy finger at each end (xpair_dummy in the schematic). The wiring of its top side, which takes xpair_p's drains and the gates of both halves' top fingers, is the wiring of its bottom side turned half a circle, so both halves see the same parasitics. On each side a tank line of met4 and met5, 5 um wide, runs past the pair with a met5 vss strip beside it as its return, the two strips leaving the met4 tail sheet between them uncovered, and a met5 branch from the line covers each tank capacitor's top plate. The fixed capacitor sits beside the pair, its bottom plate led on met3 between the pair's bars to a drop of via arrays onto the vss strip. The other tank capacitors stand in two rows below the pair and two above it, in the arrangement, tried in full by the script, whose farthest capacitor lies nearest the pair, each side the mirror image of the other. The first row's leads run through a gap under it to lanes beyond the capacitors, so both rows share the channel of their tier, and beyond the lanes sit the devices that each capacitor feeds: the varactors with their gate resistors, each bank bit's switch and pull-up, and the detector diode with its resistor and sink. The hold capacitor, its pull-up and reset and the amplifier's hold input sit beside the detectors in their tier, so hold never leaves that channel. In every channel hold and aux_gate run first, each between two vss shields, and the band and enable lines run last. Both tails sit under the tiers, side by side at the foot of the met4 tail sheet that comes down from the pair, each with its reference diode and off switch grounded on the tail's own vss bar. Two rows below hold the replica and amplifier bias, the rest of the amplifier, the varactor gate bias, and the enable timer and bank reservoir, away from the tank. Signals run on met2 tracks in the channel under each row, reached by met3 jumpers and joined by met4 trunks at the right edge.
 
 Besides the drawing, layout/vco_core.py prints each tank line's series inductance and resistance, computed from the drawn lines with Grover's formula for two parallel bars and the kit's sheet resistances, each segment weighted by the square of the share of the tank current that it carries, and writes them to build/vco_core_wiring.spice. It prints the farthest tank capacitor from the pair's centre and the current on every via array and strip of the pair, the tails and the tank lines against the kit LEF's limits, which the LEF gives at 90 C and the script derates to 125 C by Black's equation (n = 2, Ea = 0.8 eV). `python3 layout/vco_core.py --coupling build/vco_core_merged.spice` prints the coupling of hold and aux_gate to every band and enable line and the balance of the pair's two halves.
 
