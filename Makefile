@@ -48,7 +48,7 @@ PRESET_JOBS ?= 3
 presets: layout
 	rm -rf build/presets
 	$(MAKE) -j$(PRESET_JOBS) preset-runs
-	$(PYTHON) benches/oscillator_presets.py --collect $(sort $(dir $(wildcard build/presets/*/spec/oscillator_presets/*/presets.csv)))
+	$(PYTHON) benches/oscillator_presets.py --collect build/presets/*/spec/oscillator_presets/*/
 
 preset-runs: $(PRESET_RUNS)
 

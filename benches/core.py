@@ -1,8 +1,10 @@
+import re
+
 import numpy as np
 
 import measure
 import vco
-from simulate import ROOT, Corner, cpu_seconds, run_bench, run_decks
+from simulate import COIL, ROOT, Corner, cpu_seconds, run_bench, run_decks
 
 # band code and tuning voltage at each end of the range
 ENDS = {"fmin": (31, 0.4), "fmax": (0, 1.4)}
@@ -18,6 +20,35 @@ CURRENTS = {"ibn_vco": 20e-6, "ibn_amp": 20e-6, "ibn_div1": 25e-6, "ibn_buf": 20
 # vvar is four sixths of vdd
 VVAR_SHARE = 4 / 6
 VDET = 1.0
+
+
+# the tank's Q is given at the lock frequency
+LOCK_HZ = 3.2e9
+COIL_SIDE = re.compile(r"^l_p \S+ \S+ (\S+)\s*$.*^r_p \S+ \S+ (\S+) tc1=(\S+) tc2=(\S+)\s*$", re.M | re.S)
+
+
+def coil_side(path=COIL):
+    """Inductance, resistance at 27 C and the resistance's tc1 and tc2 of one half of the coil."""
+    found = COIL_SIDE.search(path.read_text())
+    try:
+        return tuple(float(value) for value in found.groups())
+    except (AttributeError, ValueError):
+        raise ValueError(f"{path}: no l_p and r_p lines with plain numbers") from None
+
+
+def at_temperature(resistance, tc1, tc2, temp):
+    rise = temp - 27.0
+    return resistance * (1 + tc1 * rise + tc2 * rise ** 2)
+
+
+def tank_q(coil, lines, side, temp, frequency=LOCK_HZ):
+    """Series Q of one half of the coil, with its tank line in series where lines is given."""
+    inductance, resistance, tc1, tc2 = coil
+    resistance = at_temperature(resistance, tc1, tc2, temp)
+    if lines is not None:
+        inductance += lines[f"tank_line_l_{side}"]
+        resistance += at_temperature(lines[f"tank_line_r_{side}"], lines["tank_line_tc1"], lines["tank_line_tc2"], temp)
+    return 2 * np.pi * frequency * inductance / resistance
 
 
 def bias_outputs(corner):
@@ -55,6 +86,15 @@ def settled_frequency(vectors, name):
 
 def main():
     corner = Corner.from_environment()
+    lines, coil = corner.tank_lines(), coil_side()
+    for side in "pn":
+        resistance = at_temperature(lines[f"tank_line_r_{side}"], lines["tank_line_tc1"], lines["tank_line_tc2"], corner.temp)
+        print(f"tank_line_{side}_ph = {lines[f'tank_line_l_{side}'] * 1e12:.1f}")
+        print(f"tank_line_{side}_ohm = {resistance:.3f}")
+    print(f"tank_lines_drawn = {int(corner.drawn_core())}")
+    print(f"coil_q = {min(tank_q(coil, None, side, corner.temp) for side in 'pn'):.2f}")
+    print(f"coil_q_with_lines = {min(tank_q(coil, lines, side, corner.temp) for side in 'pn'):.2f}")
+
     decks = {end: deck(corner, band, vctrl) for end, (band, vctrl) in ENDS.items()}
     runs = run_decks(decks, corner.folder, WORKERS, outputs=("core.raw",))
     for end, (band, _) in ENDS.items():

@@ -23,10 +23,10 @@ LOCK_VCTRL = 0.9
 WORKERS = 2
 
 # The band that the band search settles on at each sign-off corner, the one that reaches 3.2 GHz nearest
-# vmid: the blocks bench's and the model's search in the CI run of commit 3a1b023 (at ff band 25, whose
-# lock point lies 0.01 V from vmid, where band 24's lies 0.15 V below it). A crossing of the same process
-# runs in the same band, and the crossings page gives how far the band drifts.
-BAND = {"tt": 15, "ss": 7, "ff": 25}
+# vmid: the vco bench's lock band with the bank and fixed capacitors re-centred for the drawn tank lines
+# (band 14 at 0.928 V at tt, 7 at 0.838 V at ss, 22 at 1.046 V at ff). A crossing of the same process runs
+# in the same band, and the crossings page gives how far the band drifts.
+BAND = {"tt": 14, "ss": 7, "ff": 22}
 
 TARGET_HZ = 3.2e9
 

@@ -8,6 +8,12 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+COIL = ROOT / "circuits" / "coil.spice"
+# series inductance and resistance of each drawn tank line, written by layout/vco_core.py with the drawing
+WIRING = ROOT / "build" / "vco_core_wiring.spice"
+TANK_LINE = ("tank_line_l_p", "tank_line_r_p", "tank_line_l_n", "tank_line_r_n", "tank_line_tc1", "tank_line_tc2")
+ESTIMATE = {"tank_line_l_p": "l", "tank_line_r_p": "r", "tank_line_l_n": "l", "tank_line_r_n": "r",
+            "tank_line_tc1": "tc1", "tank_line_tc2": "tc2"}
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
                         r"could not find a valid modelname|unable to open|no such command", re.I | re.M)
 
@@ -40,9 +46,38 @@ class Corner:
         return cls(environment["SIGNOFF_CORNER"], environment["SIGNOFF_PROCESS"], float(environment["SIGNOFF_VDD"]),
                    float(environment["SIGNOFF_TEMP"]), *paths, Path(environment["SIGNOFF_DIR"]))
 
+    def drawn_core(self):
+        """Whether the netlist holds vco_core as extracted from its drawing, whose tank lines the coil then takes."""
+        return "* vco_core, extracted" in self.netlist.read_text(errors="replace")
+
     def prelude(self):
-        return "\n".join([f'.include "{self.header}"', f'.include "{self.netlist}"',
-                          f'.include "{ROOT / "circuits" / "coil.spice"}"']) + "\n"
+        lines = [f'.include "{self.header}"', f'.include "{self.netlist}"', f'.include "{COIL}"']
+        if self.drawn_core():
+            tank_lines(WIRING)
+            lines.append(f'.include "{WIRING}"')
+        else:
+            lines.append(".param " + " ".join(f"{name}={{tank_line_estimate_{part}}}" for name, part in ESTIMATE.items()))
+        return "\n".join(lines) + "\n"
+
+    def tank_lines(self):
+        """The tank lines' parameters that the coil takes at this corner, drawn or estimated, at 27 C."""
+        return tank_lines(WIRING if self.drawn_core() else None)
+
+
+def tank_lines(path=None):
+    """Tank line parameters from the drawing's wiring file, or coil.spice's estimate where path is None."""
+    source = COIL if path is None else path
+    try:
+        text = source.read_text()
+    except OSError as error:
+        raise SimulationError(f"{source}: {error.strerror}; make layout writes the drawn tank lines") from None
+    found = dict(re.findall(r"\b(tank_line_\w+)\s*=\s*([-+0-9.eE]+)", text))
+    if path is None:
+        found = {name: found.get(f"tank_line_estimate_{part}") for name, part in ESTIMATE.items()}
+    missing = [name for name in TANK_LINE if found.get(name) is None]
+    if missing:
+        raise SimulationError(f"{source}: no {', '.join(missing)}")
+    return {name: float(found[name]) for name in TANK_LINE}
 
 
 def run_deck(name, text, folder, outputs=()):

@@ -1,13 +1,24 @@
+* The schematic core's tank lines are estimated as the mean of the two drawn lines (14.4 and 11.0 pH,
+* 69 and 49 mohm at 27 C), since the drawing is what the schematic path stands in for.
+.param tank_line_estimate_l=12.7e-12 tank_line_estimate_r=0.059 tank_line_estimate_tc1=3.5e-3 tank_line_estimate_tc2=-7.7e-7
+
 .subckt coil tank_p tank_n ct
 * 2.0 nH between tank_p and tank_n, centre tap at ct
 * The series loss is top metal, with met5's tc1 and tc2 from the kit's resistor models, so
 * q = 11 at 3.2 GHz and 27 C, about 14.4 at -40 C and 8.2 at 125 C.
-l_p tank_p mid_p 1n
+l_p lead_p mid_p 1e-9
 r_p mid_p ct 1.83 tc1=3.5e-3 tc2=-7.5e-7
-l_n tank_n mid_n 1n
+l_n lead_n mid_n 1e-9
 r_n mid_n ct 1.83 tc1=3.5e-3 tc2=-7.5e-7
 
+* The core's tank lines in series with each lead. The benches set tank_line_* from the drawing
+* (build/vco_core_wiring.spice), or from the estimate above for the schematic core.
+l_line_p tank_p line_p {tank_line_l_p}
+r_line_p line_p lead_p {tank_line_r_p} tc1={tank_line_tc1} tc2={tank_line_tc2}
+l_line_n tank_n line_n {tank_line_l_n}
+r_line_n line_n lead_n {tank_line_r_n} tc1={tank_line_tc1} tc2={tank_line_tc2}
+
 * oxide to substrate
-c_p tank_p 0 20f
-c_n tank_n 0 20f
+c_p lead_p 0 20f
+c_n lead_n 0 20f
 .ends coil

@@ -102,34 +102,34 @@ xbypass_pb pbias_vb fast_n pbias_var vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.
 * An open switch is held near vdet, not vdd, so that the tank swing on its drain stays inside the
 * 1.98 V rating. The pull-ups are lvt with their well on their source, so that 1 V of gate drive
 * opens a bit within the band search's wait at ss and -40 C.
-xcb0_p tank_p bank0_p sky130_fd_pr__cap_mim_m3_1 w=4.43 l=4.43
+xcb0_p tank_p bank0_p sky130_fd_pr__cap_mim_m3_1 w=4.65 l=4.65
 xsw0_p bank0_p band0 vss vss sky130_fd_pr__nfet_01v8 w=40.02 l=0.15 nf=6 ad=5.8029 as=7.7372 pd=41.76 ps=55.68
 xpu0_p bank0_p band0 vbank vbank sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.42 um a unit
-xcb0_n tank_n bank0_n sky130_fd_pr__cap_mim_m3_1 w=4.43 l=4.43
+xcb0_n tank_n bank0_n sky130_fd_pr__cap_mim_m3_1 w=4.65 l=4.65
 xsw0_n bank0_n band0 vss vss sky130_fd_pr__nfet_01v8 w=40.02 l=0.15 nf=6 ad=5.8029 as=7.7372 pd=41.76 ps=55.68
 xpu0_n bank0_n band0 vbank vbank sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcb1_p tank_p bank1_p sky130_fd_pr__cap_mim_m3_1 w=4.43 l=4.43 m=2
+xcb1_p tank_p bank1_p sky130_fd_pr__cap_mim_m3_1 w=4.65 l=4.65 m=2
 xsw1_p bank1_p band1 vss vss sky130_fd_pr__nfet_01v8 w=80.04 l=0.15 nf=12 ad=11.6058 as=13.5401 pd=83.52 ps=97.44
 xpu1_p bank1_p band1 vbank vbank sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xcb1_n tank_n bank1_n sky130_fd_pr__cap_mim_m3_1 w=4.43 l=4.43 m=2
+xcb1_n tank_n bank1_n sky130_fd_pr__cap_mim_m3_1 w=4.65 l=4.65 m=2
 xsw1_n bank1_n band1 vss vss sky130_fd_pr__nfet_01v8 w=80.04 l=0.15 nf=12 ad=11.6058 as=13.5401 pd=83.52 ps=97.44
 xpu1_n bank1_n band1 vbank vbank sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xcb2_p tank_p bank2_p sky130_fd_pr__cap_mim_m3_1 w=4.43 l=4.43 m=4
+xcb2_p tank_p bank2_p sky130_fd_pr__cap_mim_m3_1 w=4.65 l=4.65 m=4
 xsw2_p bank2_p band2 vss vss sky130_fd_pr__nfet_01v8 w=160.08 l=0.15 nf=24 ad=23.2116 as=25.1459 pd=167.04 ps=180.96
 xpu2_p bank2_p band2 vbank vbank sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xcb2_n tank_n bank2_n sky130_fd_pr__cap_mim_m3_1 w=4.43 l=4.43 m=4
+xcb2_n tank_n bank2_n sky130_fd_pr__cap_mim_m3_1 w=4.65 l=4.65 m=4
 xsw2_n bank2_n band2 vss vss sky130_fd_pr__nfet_01v8 w=160.08 l=0.15 nf=24 ad=23.2116 as=25.1459 pd=167.04 ps=180.96
 xpu2_n bank2_n band2 vbank vbank sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xcb3_p tank_p bank3_p sky130_fd_pr__cap_mim_m3_1 w=4.43 l=4.43 m=8
+xcb3_p tank_p bank3_p sky130_fd_pr__cap_mim_m3_1 w=4.65 l=4.65 m=8
 xsw3_p bank3_p band3 vss vss sky130_fd_pr__nfet_01v8 w=320.16 l=0.15 nf=48 ad=46.4232 as=48.3575 pd=334.08 ps=348
 xpu3_p bank3_p band3 vbank vbank sky130_fd_pr__pfet_01v8_lvt w=3.36 l=0.35 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-xcb3_n tank_n bank3_n sky130_fd_pr__cap_mim_m3_1 w=4.43 l=4.43 m=8
+xcb3_n tank_n bank3_n sky130_fd_pr__cap_mim_m3_1 w=4.65 l=4.65 m=8
 xsw3_n bank3_n band3 vss vss sky130_fd_pr__nfet_01v8 w=320.16 l=0.15 nf=48 ad=46.4232 as=48.3575 pd=334.08 ps=348
 xpu3_n bank3_n band3 vbank vbank sky130_fd_pr__pfet_01v8_lvt w=3.36 l=0.35 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-xcb4_p tank_p bank4_p sky130_fd_pr__cap_mim_m3_1 w=4.43 l=4.43 m=16
+xcb4_p tank_p bank4_p sky130_fd_pr__cap_mim_m3_1 w=4.65 l=4.65 m=16
 xsw4_p bank4_p band4 vss vss sky130_fd_pr__nfet_01v8 w=640.32 l=0.15 nf=96 ad=92.8464 as=94.7807 pd=668.16 ps=682.08
 xpu4_p bank4_p band4 vbank vbank sky130_fd_pr__pfet_01v8_lvt w=6.72 l=0.35 nf=1 ad=1.949 as=1.949 pd=14.02 ps=14.02
-xcb4_n tank_n bank4_n sky130_fd_pr__cap_mim_m3_1 w=4.43 l=4.43 m=16
+xcb4_n tank_n bank4_n sky130_fd_pr__cap_mim_m3_1 w=4.65 l=4.65 m=16
 xsw4_n bank4_n band4 vss vss sky130_fd_pr__nfet_01v8 w=640.32 l=0.15 nf=96 ad=92.8464 as=94.7807 pd=668.16 ps=682.08
 xpu4_n bank4_n band4 vbank vbank sky130_fd_pr__pfet_01v8_lvt w=6.72 l=0.35 nf=1 ad=1.949 as=1.949 pd=14.02 ps=14.02
 
@@ -143,8 +143,8 @@ xrbankb rbank vbank vss sky130_fd_pr__res_high_po_1p41 l=3.735
 xcbank vbank vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=5 $ 10 pF, dips 0.2 V when bit 4 opens
 
 * fixed capacitance
-xcf_p tank_p vss sky130_fd_pr__cap_mim_m3_1 w=20.4 l=20.4 $ with the drawn wiring, puts 3.2 GHz near the middle of the codes at tt
-xcf_n tank_n vss sky130_fd_pr__cap_mim_m3_1 w=20.4 l=20.4
+xcf_p tank_p vss sky130_fd_pr__cap_mim_m3_1 w=18.9 l=18.9 $ with the drawn wiring, puts 3.2 GHz near the middle of the codes at tt
+xcf_n tank_n vss sky130_fd_pr__cap_mim_m3_1 w=18.9 l=18.9
 
 * negative peak detector, ac coupled, sources biased from vdet
 * The diode current is returned by sinks at the sources, so no dc current flows in the

@@ -83,11 +83,11 @@ def tank_side(side):
                        resistor(f"xrg_{group}_{side}", f"var_{group}", gate, 0.35, GATE_RESISTOR[group], 2)]))
     for bit in (4, 3, 2, 1, 0):
         bank = f"bank{bit}_{side}"
-        slots.append((mim(f"xcb{bit}_{side}", tank, bank, (4.43, 4.43), *BANK_ARRAY[bit]),
+        slots.append((mim(f"xcb{bit}_{side}", tank, bank, (4.65, 4.65), *BANK_ARRAY[bit]),
                       [mos(f"xsw{bit}_{side}", "nfet", bank, f"band{bit}", "vss", "vss", 6.67, 0.15, 6 << bit),
                        mos(f"xpu{bit}_{side}", "pfet_lvt", bank, f"band{bit}", "vbank", "vbank", 0.42 * (1 << bit),
                            0.35)]))
-    slots.append((mim(f"xcf_{side}", tank, "vss", (20.4, 20.4)), []))
+    slots.append((mim(f"xcf_{side}", tank, "vss", (18.9, 18.9)), []))
     slots.append((mim(f"xcd_{side}", det, tank, (12, 12)),
                   [resistor(f"xrd_{side}", det, "vdet", 0.35, 24, 2),
                    mos(f"xdet_{side}", "nfet_lvt", "hold", "hold", det, "vss", 4, 0.15),
@@ -1313,20 +1313,21 @@ def report(drawing, tank, out):
     print(f"farthest tank capacitor {far[2]}: centre {far[0]:.1f} um, far corner {far[1]:.1f} um from the pair's "
           "centre")
 
-    # at 125 C each half carries the whole tail current at the peak of the swing, and each tank line carries
-    # 2 pi f C Vrms, C the side's MIM capacitance and Vrms a quarter of the differential 1.7 V peak to peak over
-    # root 2, split between met4 and met5 as their conductances
+    # Each half of the pair carries the tail current for half of each cycle, so its strips are held to the DC
+    # limits at half the tail current, their average; each tail is held to the whole tail current. Each tank
+    # line carries 2 pi f C Vrms, C the side's MIM capacitance and Vrms a quarter of the differential 1.7 V
+    # peak to peak over root 2, split between met4 and met5 as their conductances.
     limits = lef_limits()
     rows = []
     pair = tank["pair"]
-    per_drain = TAIL_CURRENT / pair["drains"]
-    per_finger = TAIL_CURRENT / tank["half"]["p"][0]["nf"]
+    per_drain = TAIL_CURRENT / 2 / pair["drains"]
+    per_finger = TAIL_CURRENT / 2 / tank["half"]["p"][0]["nf"]
     rows += [("pair drain strip, via1", per_drain / pair["vias"]["via1"], limits[("via", "DC")]),
              ("pair drain riser, via2", per_drain / pair["vias"]["drain via2"], limits[("via2", "DC")]),
              ("pair drain riser, met2 0.28 um", per_drain / 0.28, limits[("met2", "DC")]),
              ("pair tail strip, via1", per_finger / pair["vias"]["via1"], limits[("via", "DC")]),
              ("pair tail strip, via2 and via3", per_finger / pair["vias"]["tail via2"], limits[("via2", "DC")]),
-             ("pair tank bar, met3", TAIL_CURRENT / PAIR_BAR, limits[("met3", "DC")])]
+             ("pair tank bar, met3", TAIL_CURRENT / 2 / PAIR_BAR, limits[("met3", "DC")])]
     for tier in tank["tiers"]:
         for tail in tier["tails"]:
             per_strip = TAIL_CURRENT / tail.drains

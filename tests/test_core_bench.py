@@ -133,3 +133,23 @@ def test_deck_steps_at_the_band_own_top(tmp_path):
     step, stop = float(fields[1]), float(fields[2])
     assert 0.99 * vco.time_step("tt", 0) <= step <= vco.time_step("tt", 0)
     assert stop == pytest.approx(core.STOP)
+
+
+def test_coil_side_reads_the_committed_coil(tmp_path):
+    assert core.coil_side() == pytest.approx((1e-9, 1.83, 3.5e-3, -7.5e-7))
+    garbled = tmp_path / "coil.spice"
+    garbled.write_text(core.COIL.read_text().replace("1e-9", "1n"))
+    with pytest.raises(ValueError, match="plain numbers"):
+        core.coil_side(garbled)
+
+
+def test_tank_q_with_and_without_the_lines():
+    coil = (1e-9, 1.83, 3.5e-3, -7.5e-7)
+    lines = {"tank_line_l_p": 40e-12, "tank_line_r_p": 0.3, "tank_line_l_n": 80e-12, "tank_line_r_n": 0.6,
+             "tank_line_tc1": 3.5e-3, "tank_line_tc2": -7.5e-7}
+    assert core.tank_q(coil, None, "p", 27.0) == pytest.approx(2 * np.pi * 3.2e9 * 1e-9 / 1.83, rel=1e-9)
+    assert core.tank_q(coil, lines, "p", 27.0) == pytest.approx(2 * np.pi * 3.2e9 * 1.04e-9 / 2.13, rel=1e-9)
+    assert core.tank_q(coil, lines, "n", 27.0) == pytest.approx(2 * np.pi * 3.2e9 * 1.08e-9 / 2.43, rel=1e-9)
+    # a third more loss at 125 C, by the coil's own coefficients
+    hot = 1 + 3.5e-3 * 98 - 7.5e-7 * 98 ** 2
+    assert core.tank_q(coil, lines, "p", 125.0) == pytest.approx(2 * np.pi * 3.2e9 * 1.04e-9 / (2.13 * hot), rel=1e-9)

@@ -7,6 +7,8 @@ import vco
 
 
 def corner(tmp_path, process="tt", vdd=1.8, temp=27.0):
+    for name in ("header", "cells"):
+        (tmp_path / f"{name}.spice").write_text(f"* {name}\n")
     return vco.Corner(process, process, vdd, temp, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
 
 

@@ -175,3 +175,45 @@ def test_decks_side_by_side_report_the_setting_that_served(tmp_path, monkeypatch
     assert served == {"supply": 1, "kicks": 0}
     assert places == {"supply": tmp_path / "supply_1", "kicks": tmp_path / "kicks"}
     assert ("supply_1", "* s\n.option gminsteps=100\n.control\n.endc\n.end\n") in tried
+
+
+def drawn(tmp_path, monkeypatch, wiring):
+    """A corner whose netlist holds the extracted core, with the drawing's wiring file holding wiring."""
+    corner = simulate.Corner.from_environment(environment(tmp_path))
+    corner.netlist.write_text("* vco_core, extracted by the project\n.subckt vco_core vdd vss\n.ends\n")
+    path = tmp_path / "vco_core_wiring.spice"
+    if wiring is not None:
+        path.write_text(wiring)
+    monkeypatch.setattr(simulate, "WIRING", path)
+    return corner, path
+
+
+WIRING = ("* written by layout/vco_core.py from the drawn tank lines\n.param tank_line_l_p=3.1e-11 tank_line_r_p=0.21 "
+          "tank_line_l_n=3.3e-11 tank_line_r_n=0.23 tank_line_tc1=0.0036 tank_line_tc2=-8e-07\n")
+
+
+def test_the_drawn_core_takes_the_drawn_tank_lines(tmp_path, monkeypatch):
+    corner, path = drawn(tmp_path, monkeypatch, WIRING)
+    assert corner.prelude().endswith(f'.include "{path}"\n')
+    assert corner.tank_lines() == {"tank_line_l_p": 3.1e-11, "tank_line_r_p": 0.21, "tank_line_l_n": 3.3e-11,
+                                   "tank_line_r_n": 0.23, "tank_line_tc1": 0.0036, "tank_line_tc2": -8e-07}
+
+
+def test_the_schematic_core_takes_the_coil_files_estimate(tmp_path):
+    corner = simulate.Corner.from_environment(environment(tmp_path))
+    assert "\n.param tank_line_l_p={tank_line_estimate_l} tank_line_r_p={tank_line_estimate_r} " in corner.prelude()
+    estimate = corner.tank_lines()
+    assert estimate["tank_line_l_p"] == estimate["tank_line_l_n"] > 1e-12
+    assert estimate["tank_line_tc1"] == pytest.approx(3.5e-3)
+
+
+def test_a_drawn_core_without_its_wiring_file_or_with_one_garbled_fails(tmp_path, monkeypatch):
+    corner, _ = drawn(tmp_path, monkeypatch, None)
+    with pytest.raises(simulate.SimulationError, match="make layout"):
+        corner.prelude()
+    corner, _ = drawn(tmp_path, monkeypatch, WIRING.replace("tank_line_r_n=0.23 ", ""))
+    with pytest.raises(simulate.SimulationError, match="tank_line_r_n"):
+        corner.prelude()
+    corner, _ = drawn(tmp_path, monkeypatch, WIRING.replace("0.23", "high"))
+    with pytest.raises(simulate.SimulationError, match="tank_line_r_n"):
+        corner.tank_lines()
