@@ -1,6 +1,6 @@
-* The schematic core's tank lines are estimated as the mean of the two drawn lines (14.4 and 11.0 pH,
-* 69 and 49 mohm at 27 C), since the drawing is what the schematic path stands in for.
-.param tank_line_estimate_l=12.7e-12 tank_line_estimate_r=0.059 tank_line_estimate_tc1=3.5e-3 tank_line_estimate_tc2=-7.7e-7
+* The schematic core's tank lines are estimated as the mean of the two drawn lines (13.6 and 10.6 pH,
+* 65 and 48 mohm at 27 C), since the drawing is what the schematic path stands in for.
+.param tank_line_estimate_l=12.1e-12 tank_line_estimate_r=0.056 tank_line_estimate_tc1=3.5e-3 tank_line_estimate_tc2=-7.7e-7
 
 .subckt coil tank_p tank_n ct
 * 2.0 nH between tank_p and tank_n, centre tap at ct

@@ -149,12 +149,12 @@ xcf_n tank_n vss sky130_fd_pr__cap_mim_m3_1 w=18.9 l=18.9
 * negative peak detector, ac coupled, sources biased from vdet
 * The diode current is returned by sinks at the sources, so no dc current flows in the
 * detector and replica resistors and the set point is a fixed fraction of vdet.
-xcd_p det_p tank_p sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ bottom plate on the tank, so wiring at det moves the set point little
+xcd_p det_p tank_p sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 $ bottom plate on the tank, and large against the 31 fF of wiring at det
 xrd_p det_p rd_p vss sky130_fd_pr__res_high_po_0p35 l=12 $ 25 k in two segments
 xrd_pb rd_p vdet vss sky130_fd_pr__res_high_po_0p35 l=12
 xdet_p hold hold det_p vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsink_p det_p ibn_amp vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the release current
-xcd_n det_n tank_n sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xcd_n det_n tank_n sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 xrd_n det_n rd_n vss sky130_fd_pr__res_high_po_0p35 l=12
 xrd_nb rd_n vdet vss sky130_fd_pr__res_high_po_0p35 l=12
 xdet_n hold hold det_n vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

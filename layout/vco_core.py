@@ -88,7 +88,7 @@ def tank_side(side):
                        mos(f"xpu{bit}_{side}", "pfet_lvt", bank, f"band{bit}", "vbank", "vbank", 0.42 * (1 << bit),
                            0.35)]))
     slots.append((mim(f"xcf_{side}", tank, "vss", (18.9, 18.9)), []))
-    slots.append((mim(f"xcd_{side}", det, tank, (12, 12)),
+    slots.append((mim(f"xcd_{side}", det, tank, (15.6, 15.6)),
                   [resistor(f"xrd_{side}", det, "vdet", 0.35, 24, 2),
                    mos(f"xdet_{side}", "nfet_lvt", "hold", "hold", det, "vss", 4, 0.15),
                    mos(f"xsink_{side}", "nfet", det, "ibn_amp", "vss", "vss", 1, 1)]))
