@@ -593,22 +593,42 @@ def write_phase_noise(path, frequency, levels):
             file.write(f"{offset:.6e}," + ",".join(f"{levels[name][index]:.3f}" for name in names) + "\n")
 
 
+def bank_at_vmid(bank):
+    """Every band's frequency at vmid from the bank's fit to the bands measured there."""
+    intercept, slope, misfit = bm.bank_fit(list(bank), list(bank.values()))
+    return (intercept + slope * np.arange(BANDS)) ** -0.5
+
+
 def lock_guess(bank, vmid, levels):
     """Lock band from the bank's frequencies at vmid, and the vctrl that should reach the target in it."""
-    intercept, slope, misfit = bm.bank_fit(list(bank), list(bank.values()))
-    at_vmid = (intercept + slope * np.arange(BANDS)) ** -0.5
+    at_vmid = bank_at_vmid(bank)
     band = int(np.argmin(np.abs(at_vmid - TARGET_HZ)))
-    guess = float(np.clip(vmid + (TARGET_HZ - at_vmid[band]) / GAIN_GUESS, levels[0], levels[-1]))
-    return band, guess
+    return band, vctrl_guess(at_vmid, band, vmid, levels)
+
+
+def vctrl_guess(at_vmid, band, vmid, levels):
+    return float(np.clip(vmid + (TARGET_HZ - at_vmid[band]) / GAIN_GUESS, levels[0], levels[-1]))
 
 
 def settled_lock(corner, folder, bank, vmid):
     """Lock band and its first guess of the lock vctrl from the bank's frequencies at vmid, then the band read
-    settled around its lock point: the band, the guess, the reading, the lock vctrl and the gain there."""
-    band, guess = lock_guess(bank, vmid, np.array([vmid - LEVEL_STEP, vmid, vmid + LEVEL_STEP]))
-    reading, vctrl, gain = settled_gain.measure_band(corner, band, guess, vco.bias_ports(corner, folder), TARGET_HZ,
-                                                     folder, "lock_gain", BLOCK_SOLVERS)
-    return band, guess, reading, vctrl, gain
+    settled around its lock point: the band, the guess, the reading, the lock vctrl and the gain there.
+
+    The fit's band can be one off the band that the search settles on, the one that reaches the target nearest
+    vmid (band 13 at tt, 0.26 V below vmid, where band 14 lies 0.03 V above it), so its neighbour towards vmid
+    is read too where the fit's lock point lies more than half a band step from vmid (vco.searched_band)."""
+    levels = np.array([vmid - LEVEL_STEP, vmid, vmid + LEVEL_STEP])
+    band, _ = lock_guess(bank, vmid, levels)
+    at_vmid = bank_at_vmid(bank)
+    ports = vco.bias_ports(corner, folder)
+
+    def read(code):
+        name = "lock_gain" if code == band else f"lock_gain_band{code:02d}"
+        return settled_gain.measure_band(corner, code, vctrl_guess(at_vmid, code, vmid, levels), ports, TARGET_HZ,
+                                         folder, name, BLOCK_SOLVERS)
+
+    chosen, reading, vctrl, gain = vco.searched_band(read, band, vmid, at_vmid[:, None])
+    return chosen, vctrl_guess(at_vmid, chosen, vmid, levels), reading, vctrl, gain
 
 
 def table_levels(reading):

@@ -292,3 +292,22 @@ def test_core_roles_match_the_schematic_names():
     named |= {name: ("tail_reference", None) for name in ("xbias_main", "xaux_diode", "xdrive", "xlimit", "xmir_pb",
                                                            "xdiode_pb", "xbias_amp")}
     assert roles == named
+
+
+def test_settled_lock_reads_the_neighbour_towards_vmid_and_keeps_the_nearer(monkeypatch, tmp_path):
+    # the fit puts band 13 nearest the target, but its lock point lies 0.26 V below vmid and band 14's near it
+    bank = {0: 3.60e9, 16: 3.18e9, 31: 2.90e9}
+    at_vmid = blocks.bank_at_vmid(bank)
+    fitted = int(np.argmin(np.abs(at_vmid - blocks.TARGET_HZ)))
+    lock = {fitted: 0.64, fitted + 1: 0.93}
+    seen = []
+
+    def fake_band(corner, band, centre, ports, target, folder, name, settings):
+        seen.append((band, name))
+        return f"reading{band}", lock[band], 56e6
+
+    monkeypatch.setattr(blocks.settled_gain, "measure_band", fake_band)
+    monkeypatch.setattr(blocks.vco, "bias_ports", lambda corner, folder: None)
+    band, _, reading, vctrl, gain = blocks.settled_lock(None, tmp_path, bank, 0.9)
+    assert (band, reading, vctrl) == (fitted + 1, f"reading{fitted + 1}", 0.93)
+    assert seen == [(fitted, "lock_gain"), (fitted + 1, f"lock_gain_band{fitted + 1:02d}")]
