@@ -10,7 +10,7 @@ import measure
 import oscillator_presets
 import settled_gain
 import vco
-from simulate import ROOT, Corner, cpu_seconds, run_bench, run_deck, run_decks, run_settings
+from simulate import ROOT, Corner, cpu_seconds, run_bench, run_decks, run_settings
 from vco import KICK_EDGES, check_step, clear_step, oscillator, time_step
 
 SET_POINT = 1.6
@@ -71,7 +71,13 @@ def deck(corner, band, ports, preset, stop=None, detector_wiring=0.0, options=SW
     return "\n".join(lines) + "\n"
 
 
-def drive_deck(corner, bands=BANDS):
+# Source stepping first, since gmin stepping drove a varactor model out of range at ff, 1.71 V and -40 C. On
+# the compact core source stepping overflowed the same model at ss and -40 C, and 1 Tohm from every node with
+# gmin in fixed steps is what cured that overflow in the pump bench's gain decks.
+DRIVE_SOLVERS = ("gminsteps=0", "rshunt=1e12 gminsteps=100", "gminsteps=100")
+
+
+def drive_deck(corner, bands=BANDS, options=DRIVE_SOLVERS[0]):
     """Tail current with the amplifier at full drive and with the auxiliary tail off, and the tank's
     admittance with vco_en high and low, at the operating point that precedes oscillation."""
     vdd = corner.vdd
@@ -83,8 +89,7 @@ def drive_deck(corner, bands=BANDS):
               "* amplifier output held high, which turns the auxiliary tail off, through a resistor that is",
               "* open until the run closes it",
               f"vforce force 0 {vdd:g}", f"rforce xvco.amp_out force {FORCE_OFF:g}",
-              "* source stepping, since gmin stepping drove a varactor model out of range at ff, 1.71 V and -40 C",
-              ".option gminsteps=0"]
+              f".option {options}"]
     body = ["set filetype=binary"]
     for index, band in enumerate(bands):
         body += [f"alter vband{bit} dc={vdd * (band >> bit & 1):g}" for bit in range(5)]
@@ -184,10 +189,12 @@ def main(bias_block=False):
         decks["wired"] = lambda options: deck(corner, PRESET_BAND, ports, presets[PRESET_BAND], STEP_AT, DETECTOR_WIRING,
                                               options, bias_block)
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        drive_job = pool.submit(run_deck, "drive", drive_deck(corner), corner.folder)
+        drive_job = pool.submit(run_settings, "drive", lambda options: drive_deck(corner, options=options), DRIVE_SOLVERS,
+                                corner.folder)
         jobs = {name: pool.submit(run_settings, name, text, SWING_SOLVERS, corner.folder) for name, text in decks.items()}
         served = {name: job.result() for name, job in jobs.items()}
-        runs = {name: place for name, (place, _) in served.items()} | {"drive": drive_job.result()}
+        served["drive"] = drive_job.result()
+        runs = {name: place for name, (place, _) in served.items()}
     for name, (_, index) in served.items():
         print(f"solver_{name} = {index}")
     # bands still ringing at STOP, run once more to LONG_STOP

@@ -221,3 +221,10 @@ def test_a_garbled_run_file_fails(tmp_path):
 
 def test_the_longer_run_reads_three_windows_later():
     assert vco_swing.LONG_STOP == pytest.approx(vco_swing.STOP + 3 * vco_swing.WINDOW)
+
+
+def test_drive_deck_steps_sources_first_and_then_the_settings_that_cure_an_overflow(tmp_path):
+    corner = swing_corner(tmp_path, "ss", -40.0, 1.71)
+    assert "\n.option gminsteps=0\n" in vco_swing.drive_deck(corner)
+    assert vco_swing.DRIVE_SOLVERS[1:] == ("rshunt=1e12 gminsteps=100", "gminsteps=100")
+    assert "\n.option rshunt=1e12 gminsteps=100\n" in vco_swing.drive_deck(corner, options=vco_swing.DRIVE_SOLVERS[1])
