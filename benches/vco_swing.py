@@ -72,9 +72,18 @@ def deck(corner, band, ports, preset, stop=None, detector_wiring=0.0, options=SW
 
 
 # Source stepping first, since gmin stepping drove a varactor model out of range at ff, 1.71 V and -40 C. On
-# the compact core source stepping overflowed the same model at ss and -40 C, and 1 Tohm from every node with
-# gmin in fixed steps is what cured that overflow in the pump bench's gain decks.
-DRIVE_SOLVERS = ("gminsteps=0", "rshunt=1e12 gminsteps=100", "gminsteps=100")
+# the compact core source stepping overflowed the same model at ss and -40 C in band 31 with the amplifier
+# forced, and so did gmin stepping with and without 1 Tohm from every node; 2000 direct Newton iterations from
+# the varactor gates' guesses (DRIVE_NODESET) reach the same currents there without that overflow.
+DRIVE_SOLVERS = ("gminsteps=0 itl1=2000", "gminsteps=0", "rshunt=1e12 gminsteps=100", "gminsteps=100")
+
+
+def drive_nodeset(corner):
+    """First guesses for the tank at the centre tap and the varactor gates at their bias levels."""
+    gates = {f"xvco.gate_{group}_{side}": vco.GATE_BIAS_NODESET[f"var_{group}"] for group in ("hi", "lo")
+             for side in "pn"}
+    guesses = {"tank_p": corner.vdd, "tank_n": corner.vdd} | gates
+    return ".nodeset " + " ".join(f"v({node})={value:g}" for node, value in guesses.items())
 
 
 def drive_deck(corner, bands=BANDS, options=DRIVE_SOLVERS[0]):
@@ -89,7 +98,7 @@ def drive_deck(corner, bands=BANDS, options=DRIVE_SOLVERS[0]):
               "* amplifier output held high, which turns the auxiliary tail off, through a resistor that is",
               "* open until the run closes it",
               f"vforce force 0 {vdd:g}", f"rforce xvco.amp_out force {FORCE_OFF:g}",
-              f".option {options}"]
+              drive_nodeset(corner), f".option {options}"]
     body = ["set filetype=binary"]
     for index, band in enumerate(bands):
         body += [f"alter vband{bit} dc={vdd * (band >> bit & 1):g}" for bit in range(5)]

@@ -223,8 +223,17 @@ def test_the_longer_run_reads_three_windows_later():
     assert vco_swing.LONG_STOP == pytest.approx(vco_swing.STOP + 3 * vco_swing.WINDOW)
 
 
-def test_drive_deck_steps_sources_first_and_then_the_settings_that_cure_an_overflow(tmp_path):
+def test_drive_deck_tries_long_newton_first_and_then_the_settings_that_cure_an_overflow(tmp_path):
     corner = swing_corner(tmp_path, "ss", -40.0, 1.71)
-    assert "\n.option gminsteps=0\n" in vco_swing.drive_deck(corner)
-    assert vco_swing.DRIVE_SOLVERS[1:] == ("rshunt=1e12 gminsteps=100", "gminsteps=100")
-    assert "\n.option rshunt=1e12 gminsteps=100\n" in vco_swing.drive_deck(corner, options=vco_swing.DRIVE_SOLVERS[1])
+    assert "\n.option gminsteps=0 itl1=2000\n" in vco_swing.drive_deck(corner)
+    assert vco_swing.DRIVE_SOLVERS[1:] == ("gminsteps=0", "rshunt=1e12 gminsteps=100", "gminsteps=100")
+    assert "\n.option rshunt=1e12 gminsteps=100\n" in vco_swing.drive_deck(corner, options=vco_swing.DRIVE_SOLVERS[2])
+
+
+def test_drive_deck_guesses_the_tank_at_the_supply_and_each_varactor_gate_at_its_bias(tmp_path):
+    line = vco_swing.drive_nodeset(swing_corner(tmp_path, "ss", -40.0, 1.71))
+    assert line.startswith(".nodeset ")
+    guesses = dict(item.split("=") for item in line.split()[1:])
+    assert guesses["v(tank_p)"] == guesses["v(tank_n)"] == "1.71"
+    assert guesses["v(xvco.gate_hi_p)"] == guesses["v(xvco.gate_hi_n)"] == "1.5"
+    assert guesses["v(xvco.gate_lo_p)"] == guesses["v(xvco.gate_lo_n)"] == "0.69"
