@@ -17,6 +17,7 @@ build/vco_core_merged.spice: build/vco_core.gds circuits/vco_core.spice layout/m
 	cp build/extracted/vco_core.spice build/vco_core_magic.spice
 	$(PYTHON) layout/merge_fingers.py build/vco_core_magic.spice > $@.part
 	mv $@.part $@
+	$(PYTHON) layout/vco_core.py --coupling $@
 
 signoff: layout
 	signoff run signoff/vco_core.toml
@@ -40,9 +41,11 @@ plots: layout
 	$(PYTHON) benches/plot_lock.py $(RUN)/spec/loop_tt/tt doc/plots/lock_tt.png
 	$(PYTHON) benches/plot_noise.py $(RUN)/spec/blocks/ss doc/plots/phase_noise_ss.png
 
-# Settled node levels of the oscillator fixture at each corner and temperature end, which every oscillator
-# run starts from. Three runs side by side, each with two ngspice processes of its own.
-PRESET_RUNS := $(foreach corner,tt ss ff,$(foreach temp,-40 27 125,build/presets/$(corner)_$(temp)/finished))
+CROSSINGS := ss_cold ff_hot_low ss_passives_low ff_passives_high
+
+# Settled node levels of the oscillator fixture at each corner and crossing and temperature end, which every
+# oscillator run starts from. Three runs side by side, each with two ngspice processes of its own.
+PRESET_RUNS := $(foreach corner,tt ss ff $(CROSSINGS),$(foreach temp,-40 27 125,build/presets/$(corner)+$(temp)/finished))
 PRESET_JOBS ?= 3
 
 presets: layout
@@ -53,8 +56,8 @@ presets: layout
 preset-runs: $(PRESET_RUNS)
 
 build/presets/%/finished:
-	signoff sim benches/presets.toml oscillator_presets --corner $(word 1,$(subst _, ,$*)) \
-	  --at temp=$(word 2,$(subst _, ,$*)) --out build/presets/$*
+	signoff sim benches/presets.toml oscillator_presets --corner $(word 1,$(subst +, ,$*)) \
+	  --at temp=$(word 2,$(subst +, ,$*)) --out build/presets/$*
 	touch $@
 
 # Each oscillator bench at tt and 27 C as in CI, and with the bias block on transistors in place of its
@@ -74,14 +77,13 @@ build/standin/%/finished:
 	signoff sim benches/standin.toml $* --corner tt --at temp=27 --out build/standin/$*
 	touch $@
 
-CROSSINGS := ss_cold ff_hot_low ss_passives_low ff_passives_high
 CROSSING_BENCHES := vco_swing pump blocks vco
 CROSSING_RUNS := $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(bench)-$(corner)/finished))
 DRIFT_RUNS := $(foreach run,ss_hot ff_cold ff_hot,build/band_drift/$(run)/finished)
 # four runs side by side, each with its own two ngspice processes
 CROSSING_JOBS ?= 4
 
-crossings:
+crossings: layout
 	rm -rf build/crossings build/crossing_logs build/band_drift
 	$(MAKE) -j$(CROSSING_JOBS) crossing-runs
 	$(PYTHON) benches/band_drift.py build/crossings/vco-ss_cold/spec/vco/ss_cold/tuning.csv \

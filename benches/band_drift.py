@@ -29,14 +29,25 @@ def vctrl_for(table, band, target_hz=TARGET_HZ):
     return float(np.interp(target_hz, frequencies, levels))
 
 
+def shortfall(table, band, target_hz=TARGET_HZ):
+    """How far the target lies beyond the band's tuning range, positive above its top, in Hz."""
+    frequencies = [table.frequency(band, level) for level in table.levels(band)]
+    return target_hz - float(np.clip(target_hz, min(frequencies), max(frequencies)))
+
+
 def drift(cold, hot, target_hz=TARGET_HZ):
-    """Band found at each temperature end and the vctrl that the other end then needs."""
+    """Band found at each temperature end and the vctrl that the other end then needs, or, where the band no
+    longer reaches the target there, how far beyond its range the target lies."""
     figures = {}
     for found, table, other, name in ((cold, cold, hot, "cold"), (hot, hot, cold, "hot")):
         band = nearest_band(found, target_hz)
         figures[f"band_{name}"] = band
         figures[f"vctrl_{name}_v"] = vctrl_for(table, band, target_hz)
-        figures[f"vctrl_{name}_band_at_other_end_v"] = vctrl_for(other, band, target_hz)
+        short = shortfall(other, band, target_hz)
+        if short:
+            figures[f"short_{name}_band_at_other_end_mhz"] = short / 1e6
+        else:
+            figures[f"vctrl_{name}_band_at_other_end_v"] = vctrl_for(other, band, target_hz)
     return figures
 
 

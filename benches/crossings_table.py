@@ -84,20 +84,26 @@ def drift_section(drifts):
              "The band that the search finds at one temperature end stays in use when the die warms or cools. "
              "Each line gives the band found at 3.2 GHz nearest vmid at one end of the temperature range and the "
              "tuning voltage that the same band needs at the other end, from the vco bench's tuning curves "
-             "(benches/band_drift.py).", "",
+             "(benches/band_drift.py). Where the band no longer reaches 3.2 GHz at the other end, the last column "
+             "gives how far the target lies above the top of its range there (below its bottom when negative).", "",
              ".. list-table::", "   :header-rows: 1", "",
              "   * - Corner", "     - Found at", "     - Band", "     - vctrl there (V)", "     - vctrl at the other end (V)"]
     for corner, figures in drifts.items():
         for end, label in (("cold", "-40 C"), ("hot", "125 C")):
+            other = f"vctrl_{end}_band_at_other_end_v"
+            reach = (f"{figures[other]:.3f}" if other in figures
+                     else f"out of reach by {figures[f'short_{end}_band_at_other_end_mhz']:+.1f} MHz")
             lines += [f"   * - {corner}", f"     - {label}", f"     - {figures[f'band_{end}']:.0f}",
-                      f"     - {figures[f'vctrl_{end}_v']:.3f}", f"     - {figures[f'vctrl_{end}_band_at_other_end_v']:.3f}"]
+                      f"     - {figures[f'vctrl_{end}_v']:.3f}", f"     - {reach}"]
     return lines + [""]
 
 
 def document(found, commit, drifts=None):
     lines = ["Crossings", "=========", "",
              "Each block's shortest bench was run once at the crossings of the specification's ranges that the "
-             "three sign-off corners leave out, the pump bench with two fixed-seed mismatch samples. The runs are schematic simulations made by `make crossings` "
+             "three sign-off corners leave out, the pump bench with two fixed-seed mismatch samples. The runs are "
+             "transistor-level simulations, with vco_core as its extracted drawing and every other block as its "
+             "schematic, made by `make crossings` "
              f"at commit {commit}, through `signoff sim` on benches/crossings.toml. This page is generated from "
              "their tables by benches/crossings_table.py.", ""]
     lines += [".. list-table::", "   :header-rows: 1", "", "   * - Crossing", "     - Conditions"]

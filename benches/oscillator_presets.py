@@ -6,7 +6,7 @@ import numpy as np
 
 import measure
 import vco
-from simulate import ROOT, Corner, cpu_seconds, run_bench, run_decks
+from simulate import ROOT, Corner, cpu_seconds, run_bench, run_decks_settings
 
 TABLE = ROOT / "benches" / "oscillator_presets.csv"
 BANDS = (0, 15, 31)
@@ -17,10 +17,13 @@ WORKERS = 2
 NODES = ("hold", "amp_out", "tail", "aux_gate", "replica", "ota_m", "ota_s", "det_p", "det_n",
          "gate_hi_p", "gate_hi_n", "gate_lo_p", "gate_lo_n")
 PLATES = tuple(f"bank{bit}_{side}" for bit in range(5) for side in "pn")
-COLUMNS = ("process", "vdd", "temp", "band") + NODES + PLATES
+COLUMNS = ("corner", "process", "vdd", "temp", "band") + NODES + PLATES
 # The start kick puts about the set point's swing on the tank, so the amplitude loop is not first
 # driven to full current by a small swing and then left to ring.
 KICK = 10e-3
+# Solver settings tried in order on a run that stops on the varactor model's overflow, as in the blocks bench.
+# At ff_passives_high and -40 C, gmin stepping and then source stepping overflowed it in band 15.
+SOLVERS = ("", "gminsteps=100", "rshunt=1e12 gminsteps=0")
 
 
 def deck(corner, band, ports):
@@ -55,13 +58,16 @@ def read_table(path=TABLE):
         raise ValueError(f"{path}: {error.strerror}") from None
     if not rows or set(rows[0]) != set(COLUMNS):
         raise ValueError(f"{path}: expected the columns {', '.join(COLUMNS)}")
-    return [{key: (value if key == "process" else float(value)) for key, value in row.items()} for row in rows]
+    return [{key: (value if key in ("corner", "process") else float(value)) for key, value in row.items()} for row in rows]
 
 
 def preset(corner, band, table=None):
     """Node levels that a run of the band at the corner settles to, interpolated in band code between the
-    rows of the nearest supply and temperature of the same process. Closed bank plates start at ground."""
-    rows = [row for row in (read_table() if table is None else table) if row["process"] == corner.process]
+    rows of the nearest supply and temperature of the same corner, or of the same process where the corner has
+    none. Closed bank plates start at ground."""
+    table = read_table() if table is None else table
+    rows = ([row for row in table if row["corner"] == corner.name]
+            or [row for row in table if row["process"] == corner.process])
     if not rows:
         raise ValueError(f"no oscillator presets for process {corner.process}")
     nearest = min(rows, key=lambda row: (abs(row["temp"] - corner.temp), abs(row["vdd"] - corner.vdd)))
@@ -80,13 +86,15 @@ def preset(corner, band, table=None):
 def main():
     corner = Corner.from_environment()
     ports = vco.bias_ports(corner)
-    runs = run_decks({f"band{band:02d}": deck(corner, band, ports) for band in BANDS}, corner.folder, WORKERS,
-                     outputs=("presets.raw",))
+    runs, served = run_decks_settings({f"band{band:02d}": deck(corner, band, ports) for band in BANDS}, SOLVERS,
+                                      corner.folder, WORKERS, outputs=("presets.raw",))
     rows = []
     for band in BANDS:
         found = averages(measure.read_raw(runs[f"band{band:02d}"] / "presets.raw"))
-        rows.append({"process": corner.process, "vdd": corner.vdd, "temp": corner.temp, "band": band} | found)
+        rows.append({"corner": corner.name, "process": corner.process, "vdd": corner.vdd, "temp": corner.temp,
+                     "band": band} | found)
         print(f"hold_band{band:02d}_v = {found['hold']:.4f}")
+        print(f"solver_band{band:02d} = {served[f'band{band:02d}']}")
     with open(corner.folder / "presets.csv", "w", newline="") as file:
         writer = csv.DictWriter(file, COLUMNS)
         writer.writeheader()

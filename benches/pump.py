@@ -24,9 +24,11 @@ WORKERS = 2
 
 # The band that the band search settles on at each sign-off corner, the one that reaches 3.2 GHz nearest
 # vmid: the vco bench's lock band with the bank and fixed capacitors re-centred for the drawn tank lines
-# (band 14 at 0.928 V at tt, 7 at 0.838 V at ss, 22 at 1.046 V at ff). A crossing of the same process runs
-# in the same band, and the crossings page gives how far the band drifts.
-BAND = {"tt": 14, "ss": 7, "ff": 22}
+# (band 14 at 0.928 V at tt, 7 at 0.838 V at ss, 22 at 1.046 V at ff). On the compact core the sign-off
+# corners' bands no longer reach 3.2 GHz at every crossing, so each crossing runs in the band that the model's
+# search settled on there in the blocks bench (make crossings at commit 937cd01), or at ff_passives_high,
+# where that bench stopped, the vco bench's lock band.
+BAND = {"tt": 14, "ss": 7, "ff": 22, "ss_cold": 8, "ff_hot_low": 20, "ss_passives_low": 22, "ff_passives_high": 7}
 
 TARGET_HZ = 3.2e9
 
@@ -88,7 +90,7 @@ def pump_deck(corner, vctrl, options=PUMP_SOLVERS[0], detector=None):
     lines = [f"* pump {corner.name} vctrl {vctrl:g}", corner.prelude().rstrip(), ""]
 
     lines += ["* supplies and controls", f"vdd vdd 0 {vdd:g}"]
-    controls = {f"band{bit}": vdd * (BAND[corner.process] >> bit & 1) for bit in range(5)}
+    controls = {f"band{bit}": vdd * (BAND[corner.name] >> bit & 1) for bit in range(5)}
     controls |= {"bias_en": vdd, "vco_en": vdd, "pump_en": vdd, "hold": 0, "holdb": vdd}
     for name, level in controls.items():
         lines += [f"v{name} {name}_drive 0 {level:g}", f"r{name} {name}_drive {name} 1k"]
@@ -277,10 +279,10 @@ def level_run(corner, level):
 
 def main():
     corner = Corner.from_environment()
-    if corner.process not in BAND:
-        raise SimulationError(f"no lock-point band for process {corner.process}")
+    if corner.name not in BAND:
+        raise SimulationError(f"no lock-point band for corner {corner.name}")
 
-    band = BAND[corner.process]
+    band = BAND[corner.name]
     ports = vco.bias_ports(corner, settings=GAIN_SOLVERS)
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         gain_job = pool.submit(settled_gain.measure_band, corner, band, LOCK_VCTRL, ports, TARGET_HZ, corner.folder,

@@ -328,10 +328,11 @@ def lock_band(table, target=TARGET_HZ):
 
 
 def searched_band(read, candidate, vmid, table, bands=BANDS):
-    """The band that the band search settles on: the one that reaches the target nearest vmid, as read by
-    read(band) -> (reading, lock vctrl, gain), starting from candidate. The neighbour towards vmid is read
-    too when the candidate's lock point lies more than half a band step from vmid. Returns the band and
-    its reading, lock vctrl and gain."""
+    """The band that the band search settles on, as read by read(band) -> (reading, lock vctrl, gain),
+    starting from candidate. The neighbour towards vmid is read too when the candidate's lock point lies more
+    than half a band step from vmid. The search's last comparison counts both bands with vctrl held at vmid,
+    so the band kept is the one whose frequency at vmid, offset from the target by its gain times the distance
+    of its lock point from vmid, lies nearest the target. Returns the band and its reading, lock vctrl and gain."""
     table = np.asarray(table, float)
     found = {candidate: read(candidate)}
     _, vctrl, gain = found[candidate]
@@ -341,7 +342,7 @@ def searched_band(read, candidate, vmid, table, bands=BANDS):
         step = abs(table[candidate].mean() - table[neighbour].mean()) / gain
         if abs(vctrl - vmid) > step / 2:
             found[neighbour] = read(neighbour)
-    band = min(found, key=lambda key: abs(found[key][1] - vmid))
+    band = min(found, key=lambda key: abs(found[key][1] - vmid) * found[key][2])
     return band, *found[band]
 
 

@@ -92,6 +92,25 @@ def test_drift_in_both_directions():
     assert swapped["vctrl_hot_band_at_other_end_v"] == pytest.approx(0.9)
 
 
+def test_a_band_that_drifts_out_of_reach_gives_its_shortfall_in_both_directions():
+    # at the cold end band 5 sits 200 MHz higher, so 3.2 GHz lies 165 MHz under its bottom at 0.4 V
+    figures = band_drift.drift(table(200e6), table(0))
+    assert figures["band_hot"] == 5 and figures["band_cold"] == 15
+    assert figures["short_hot_band_at_other_end_mhz"] == pytest.approx(-165)
+    assert figures["short_cold_band_at_other_end_mhz"] == pytest.approx(165)
+    assert "vctrl_hot_band_at_other_end_v" not in figures
+    swapped = band_drift.drift(table(0), table(200e6))
+    assert swapped["short_cold_band_at_other_end_mhz"] == pytest.approx(-165)
+    assert swapped["short_hot_band_at_other_end_mhz"] == pytest.approx(165)
+
+
+def test_the_page_gives_a_shortfall_where_the_band_is_out_of_reach():
+    figures = {"band_cold": 5, "vctrl_cold_v": 0.9, "vctrl_cold_band_at_other_end_v": 0.8,
+               "band_hot": 7, "vctrl_hot_v": 0.95, "short_hot_band_at_other_end_mhz": 12.5}
+    page = "\n".join(crossings_table.drift_section({"ss": figures}))
+    assert "     - 0.800" in page and "out of reach by +12.5 MHz" in page
+
+
 def test_a_band_out_of_reach_fails():
     with pytest.raises(ValueError, match="does not reach"):
         band_drift.vctrl_for(table(0), 20)

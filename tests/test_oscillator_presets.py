@@ -2,19 +2,20 @@ import csv
 
 import pytest
 
+import crossings_table
 import oscillator_presets as presets
 import vco
 
 
-def corner(tmp_path, process="tt", vdd=1.8, temp=27.0):
-    for name in ("header", "cells"):
-        (tmp_path / f"{name}.spice").write_text(f"* {name}\n")
-    return vco.Corner(process, process, vdd, temp, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+def corner(tmp_path, process="tt", vdd=1.8, temp=27.0, name=None):
+    for part in ("header", "cells"):
+        (tmp_path / f"{part}.spice").write_text(f"* {part}\n")
+    return vco.Corner(name or process, process, vdd, temp, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
 
 
-def row(process, temp, band, hold, plate=0.98):
+def row(process, temp, band, hold, plate=0.98, name=None):
     values = {node: 1.0 for node in presets.NODES} | {plate_name: plate for plate_name in presets.PLATES}
-    return {"process": process, "vdd": 1.8, "temp": temp, "band": band} | values | {"hold": hold}
+    return {"corner": name or process, "process": process, "vdd": 1.8, "temp": temp, "band": band} | values | {"hold": hold}
 
 
 TABLE = [row("tt", 27.0, 0, 1.20, 0.97), row("tt", 27.0, 15, 1.30), row("tt", 27.0, 31, 1.40),
@@ -33,6 +34,13 @@ def test_closed_plates_start_at_ground_and_open_ones_at_the_open_bank_level(tmp_
     for bit, closed in enumerate((False, True, True, False, True)):
         for side in "pn":
             assert levels[f"bank{bit}_{side}"] == (0.0 if closed else pytest.approx(0.97))
+
+
+def test_a_corner_takes_its_own_rows_before_those_of_its_process(tmp_path):
+    table = TABLE + [row("tt", 27.0, 0, 0.90, name="tt_low"), row("tt", 27.0, 30, 1.10, name="tt_low")]
+    assert presets.preset(corner(tmp_path, name="tt_low"), 15, table)["hold"] == pytest.approx(1.00)
+    assert presets.preset(corner(tmp_path), 15, table)["hold"] == pytest.approx(1.30)
+    assert presets.preset(corner(tmp_path, name="tt_high"), 15, table)["hold"] == pytest.approx(1.30)
 
 
 def test_a_process_without_presets_fails(tmp_path):
@@ -63,13 +71,13 @@ def test_a_table_with_a_missing_column_or_no_file_fails(tmp_path):
         presets.read_table(tmp_path / "none.csv")
 
 
-def test_committed_table_covers_every_corner_and_both_temperature_ends():
+def test_committed_table_covers_every_corner_and_crossing_at_both_temperature_ends():
     rows = presets.read_table()
-    for process in ("tt", "ss", "ff"):
-        temps = {row["temp"] for row in rows if row["process"] == process}
+    for name in ("tt", "ss", "ff", *crossings_table.CROSSINGS):
+        temps = {row["temp"] for row in rows if row["corner"] == name}
         assert {-40.0, 125.0} <= temps
         for temp in temps:
-            assert sorted(row["band"] for row in rows if row["process"] == process and row["temp"] == temp) == [0, 15, 31]
+            assert sorted(row["band"] for row in rows if row["corner"] == name and row["temp"] == temp) == [0, 15, 31]
 
 
 def test_preset_deck_uses_the_measured_bias_outputs_and_the_large_kick(tmp_path):
@@ -79,3 +87,8 @@ def test_preset_deck_uses_the_measured_bias_outputs_and_the_large_kick(tmp_path)
     assert "iref_ibn_vco ibn_vco_diode 0 2e-05" in text
     assert "vvar_source vvar_source 0 1.2" in text
     assert "ikick tank_p tank_n pulse(0 0.01 " in text
+
+
+def test_each_band_runs_first_as_written_and_other_solvers_only_after_an_overflow():
+    assert presets.SOLVERS[0] == ""
+    assert len(set(presets.SOLVERS)) == len(presets.SOLVERS) > 1

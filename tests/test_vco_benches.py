@@ -388,12 +388,13 @@ def ends(centres):
 
 
 def reader(locks, gain=60e6):
-    """read(band) for bands whose lock vctrl is locks[band]; records the bands read."""
+    """read(band) for bands whose lock vctrl is locks[band] and gain is gain, or gain[band] for a dict; records
+    the bands read."""
     seen = []
 
     def read(band):
         seen.append(band)
-        return f"reading{band}", locks[band], gain
+        return f"reading{band}", locks[band], gain[band] if isinstance(gain, dict) else gain
 
     return read, seen
 
@@ -419,6 +420,20 @@ def test_searched_band_keeps_the_candidate_when_it_is_nearer_than_its_neighbour(
     table = ends([3.2e9 + 18e6 * (15 - band) for band in range(32)])
     read, seen = reader({15: 1.08, 14: 0.70})
     assert vco.searched_band(read, 15, 0.90, table)[0] == 15 and seen == [15, 14]
+
+
+def test_searched_band_keeps_the_band_whose_frequency_at_vmid_is_nearer_the_target():
+    # band 21 locks 0.126 V below vmid at 89 MHz/V (11.2 MHz off at vmid), band 22 0.143 V above it at
+    # 48 MHz/V (6.9 MHz off), so the search's count at vmid keeps band 22 though its lock point is farther
+    table = ends([3.2e9 + 18e6 * (21 - band) for band in range(32)])
+    read, seen = reader({21: 0.817, 22: 1.086}, {21: 89e6, 22: 48e6})
+    assert vco.searched_band(read, 21, 0.943, table)[0] == 22 and seen == [21, 22]
+    # from band 22 its 6.9 MHz is under half the 18 MHz step, so band 21 is not read
+    read, seen = reader({22: 1.086, 21: 0.817}, {21: 89e6, 22: 48e6})
+    assert vco.searched_band(read, 22, 0.943, table)[0] == 22 and seen == [22]
+    # with the gains the other way round band 21 is the nearer at vmid
+    read, _ = reader({21: 0.817, 22: 1.086}, {21: 48e6, 22: 89e6})
+    assert vco.searched_band(read, 21, 0.943, table)[0] == 21
 
 
 def test_searched_band_reads_no_band_past_the_bank():
