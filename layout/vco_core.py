@@ -35,6 +35,8 @@ TIER_GAP = 3.0
 TIER_WIDTH = 54.0
 LEAD_PITCH = 2.0
 PAIR_BAR = 5.5
+# the pair's drain strip in met2, as wide as the tail strips' met2 on either side allows
+DRAIN_EXIT = 0.4
 # the tail sheet between the pair and the tails, about twice what the whole tail current needs at 125 C
 TAIL_WIDTH = 11.0
 
@@ -603,6 +605,12 @@ def along(low, high, pitch):
     return [start + index * pitch for index in range(count)]
 
 
+def on_grid(centres):
+    """Centres moved together onto the grid, so that snapping each cut keeps their pitch."""
+    shift = snap(centres[0]) - centres[0]
+    return [centre + shift for centre in centres]
+
+
 def strip_arrays(drawing, x, low, high, top_metal):
     """A strip's contacts taken up to top_metal with a via array at every level along it."""
     drawing.box("met1", x - 0.13, low, x + 0.13, high)
@@ -982,13 +990,20 @@ def build_pair(drawing, cells, half, spine):
             box("met2", x - 0.14, 1.97, x + 0.14, bar[1] - 0.1)
             for y in along(bar[0] + 0.2, bar[1] - 0.3, 0.4):
                 cut("via2", x, y, 0.2)
+        # each drain grown between the tail strips and widened over the diffusion's edge up to the gate risers,
+        # its met3 brought down to the tail strips' met3 spacing
         drains = [sign * x for index, x in enumerate(xs) if owner.get(index) == side]
+        riser = (-0.92, 0.44)
         for x in drains:
-            box("met2", x - 0.14, -high, x + 0.14, bar[1] - 0.1)
-            box("met3", x - 0.2, 1.8, x + 0.2, bar[0] + 0.3)
-            for y in along(2.0, bar[1] - 0.3, 0.4):
-                cut("via2", x, y, 0.2)
-        vias["drain via2"] = len(along(2.0, bar[1] - 0.3, 0.4))
+            box("met2", x - DRAIN_EXIT / 2, -high, x + DRAIN_EXIT / 2, bar[1] - 0.1)
+            box("met2", x + riser[0], high + 0.14, x + riser[1], bar[1] - 0.1)
+            box("met3", x + riser[0], high + 0.2, x + riser[1], bar[0] + 0.3)
+            columns = on_grid(along(x + riser[0] + 0.165, x + riser[1] - 0.165, 0.4))
+            rows = on_grid(along(high + 0.365, bar[1] - 0.3, 0.4))
+            for column in columns:
+                for y in rows:
+                    cut("via2", column, y, 0.2)
+        vias["drain via2"] = len(columns) * len(rows)
         box("met3", -spine, bar[0], max(drains + other) + 0.3, bar[1])
         for x in along(-spine + 0.3, -spine + LINE_WIDTH - 0.3, 0.4):
             for y in along(bar[0] + 0.3, bar[1] - 0.3, 0.4):
@@ -1008,7 +1023,7 @@ def build_pair(drawing, cells, half, spine):
     drop_to_vss(drawing, xs[-1] + 0.3, spine)
     drawing.flip = False
     return {"vias": vias, "sheet": db.DBox(xs[0] - 0.3, -reach, xs[-1] + 0.3, reach), "drains": units // 2,
-            "drop": drop}
+            "drop": drop, "riser": riser[1] - riser[0]}
 
 
 def drop_to_vss(drawing, sheet, spine):
@@ -1324,7 +1339,9 @@ def report(drawing, tank, out):
     per_finger = TAIL_CURRENT / 2 / tank["half"]["p"][0]["nf"]
     rows += [("pair drain strip, via1", per_drain / pair["vias"]["via1"], limits[("via", "DC")]),
              ("pair drain riser, via2", per_drain / pair["vias"]["drain via2"], limits[("via2", "DC")]),
-             ("pair drain riser, met2 0.28 um", per_drain / 0.28, limits[("met2", "DC")]),
+             (f"pair drain exit, met2 {DRAIN_EXIT:.2f} um", per_drain / DRAIN_EXIT, limits[("met2", "DC")]),
+             (f"pair drain riser, met2 {pair['riser']:.2f} um", per_drain / pair["riser"], limits[("met2", "DC")]),
+             (f"pair drain riser, met3 {pair['riser']:.2f} um", per_drain / pair["riser"], limits[("met3", "DC")]),
              ("pair tail strip, via1", per_finger / pair["vias"]["via1"], limits[("via", "DC")]),
              ("pair tail strip, via2 and via3", per_finger / pair["vias"]["tail via2"], limits[("via2", "DC")]),
              ("pair tank bar, met3", TAIL_CURRENT / 2 / PAIR_BAR, limits[("met3", "DC")])]
