@@ -37,6 +37,8 @@ LEAD_PITCH = 2.0
 PAIR_BAR = 5.5
 # the pair's drain strip in met2, as wide as the tail strips' met2 on either side allows
 DRAIN_EXIT = 0.4
+# via1 on a pair tail strip cut short at one end, for 0.62 mA under the 0.094 mA a via1 takes at 125 C
+TAIL_VIA1 = 7
 # the tail sheet between the pair and the tails, about twice what the whole tail current needs at 125 C
 TAIL_WIDTH = 11.0
 
@@ -938,25 +940,45 @@ def build_pair(drawing, cells, half, spine):
     owner = {2 * u + 2: "pn"[u % 2] for u in range(units)}
 
     # every strip in via arrays, tail strips on to the met4 sheet
+    # Each drain leaves the diffusion over the tail strip on its right, which stops short of that end with the
+    # via1 that its two fingers need. The widening runs to the right on both halves, a mirror image rather than
+    # a half turn, since turned the two halves would cut both ends of every other tail strip.
     low, high = diff.bottom, diff.top
-    tail_vias = []
+    kept = 2 * 0.085 + 0.15 + (TAIL_VIA1 - 1) * 0.32
+    cleared = {index + 1: 1 if side == "p" else -1 for index, side in owner.items()}
+    spans, tail_vias, tail_via1 = {}, [], []
     for index, x in enumerate(xs):
         drawing.box("met1", x - 0.13, low, x + 0.13, high)
-        for y in along(low + 0.16, high - 0.16, 0.32):
+        bottom, top = {None: (low, high), 1: (low, low + kept), -1: (high - kept, high)}[cleared.get(index)]
+        spans[index] = bottom, top
+        via1 = on_grid(along(bottom + 0.16, top - 0.16, 0.32))
+        for y in via1:
             drawing.square("via1", x, y, 0.15)
         if index in owner:
             continue
-        drawing.box("met2", x - 0.14, low, x + 0.14, high)
+        drawing.box("met2", x - 0.14, bottom, x + 0.14, top)
         if 0 < index < len(xs) - 1:
-            drawing.box("met3", x - 0.2, low + 0.1, x + 0.2, high - 0.1)
-            cuts = along(low + 0.3, high - 0.3, 0.4)
+            tail_via1.append(len(via1))
+            drawing.box("met3", x - 0.2, max(bottom, low + 0.1), x + 0.2, min(top, high - 0.1))
+            cuts = on_grid(along(max(bottom + 0.185, low + 0.3), min(top - 0.185, high - 0.3), 0.4))
             for y in cuts:
                 drawing.square("via2", x, y, 0.2)
                 drawing.square("via3", x, y, 0.2)
             tail_vias.append(len(cuts))
-    for a, b in ((0, 1), (len(xs) - 2, len(xs) - 1)):
-        drawing.box("met2", xs[a] - 0.14, low, xs[b] + 0.14, high)
-    vias = {"via1": len(along(low + 0.16, high - 0.16, 0.32)), "tail via2": min(tail_vias)}
+    for outer, inner in ((0, 1), (len(xs) - 1, len(xs) - 2)):
+        drawing.box("met2", min(xs[outer], xs[inner]) - 0.14, spans[inner][0], max(xs[outer], xs[inner]) + 0.14,
+                    spans[inner][1])
+    widening = 0.96 - DRAIN_EXIT / 2 - 0.14
+    start = low + kept + 0.14
+    for index, side in owner.items():
+        x = xs[index]
+        if side == "p":
+            drawing.box("met2", x - DRAIN_EXIT / 2, start, x + widening, high + 0.2)
+        else:
+            drawing.box("met2", x - DRAIN_EXIT / 2, -high - 0.2, x + widening, -start)
+    drain_via1 = along(low + 0.16, high - 0.16, 0.32)
+    vias = {"via1": len(drain_via1), "tail via1": min(tail_via1), "tail via2": min(tail_vias),
+            "exit via1": sum(1 for y in drain_via1 if y - 0.075 < start)}
 
     # each side's wiring in its own frame, the bottom one turned half a circle
     reach = 3.3 + PAIR_BAR
@@ -1023,7 +1045,7 @@ def build_pair(drawing, cells, half, spine):
     drop_to_vss(drawing, xs[-1] + 0.3, spine)
     drawing.flip = False
     return {"vias": vias, "sheet": db.DBox(xs[0] - 0.3, -reach, xs[-1] + 0.3, reach), "drains": units // 2,
-            "drop": drop, "riser": riser[1] - riser[0]}
+            "drop": drop, "riser": riser[1] - riser[0], "exit": DRAIN_EXIT / 2 + widening}
 
 
 def drop_to_vss(drawing, sheet, spine):
@@ -1336,14 +1358,20 @@ def report(drawing, tank, out):
     rows = []
     pair = tank["pair"]
     per_drain = TAIL_CURRENT / 2 / pair["drains"]
-    per_finger = TAIL_CURRENT / 2 / tank["half"]["p"][0]["nf"]
-    rows += [("pair drain strip, via1", per_drain / pair["vias"]["via1"], limits[("via", "DC")]),
-             ("pair drain riser, via2", per_drain / pair["vias"]["drain via2"], limits[("via2", "DC")]),
-             (f"pair drain exit, met2 {DRAIN_EXIT:.2f} um", per_drain / DRAIN_EXIT, limits[("met2", "DC")]),
+    # a tail strip takes one finger of each half, so it carries its share of the whole tail current at all times
+    per_tail_strip = TAIL_CURRENT / tank["half"]["p"][0]["nf"]
+    vias = pair["vias"]
+    # a drain strip's via1 share its current evenly, so the strip's met2 under its widening carries the share of
+    # the via1 below the widening's start
+    rows += [("pair drain strip, via1", per_drain / vias["via1"], limits[("via", "DC")]),
+             ("pair drain riser, via2", per_drain / vias["drain via2"], limits[("via2", "DC")]),
+             (f"pair drain exit, met2 {DRAIN_EXIT:.2f} um", per_drain * vias["exit via1"] / vias["via1"] / DRAIN_EXIT,
+              limits[("met2", "DC")]),
+             (f"pair drain exit, met2 {pair['exit']:.2f} um", per_drain / pair["exit"], limits[("met2", "DC")]),
              (f"pair drain riser, met2 {pair['riser']:.2f} um", per_drain / pair["riser"], limits[("met2", "DC")]),
              (f"pair drain riser, met3 {pair['riser']:.2f} um", per_drain / pair["riser"], limits[("met3", "DC")]),
-             ("pair tail strip, via1", per_finger / pair["vias"]["via1"], limits[("via", "DC")]),
-             ("pair tail strip, via2 and via3", per_finger / pair["vias"]["tail via2"], limits[("via2", "DC")]),
+             ("pair tail strip, via1", per_tail_strip / vias["tail via1"], limits[("via", "DC")]),
+             ("pair tail strip, via2 and via3", per_tail_strip / vias["tail via2"], limits[("via2", "DC")]),
              ("pair tank bar, met3", TAIL_CURRENT / 2 / PAIR_BAR, limits[("met3", "DC")])]
     for tier in tank["tiers"]:
         for tail in tier["tails"]:
