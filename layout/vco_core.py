@@ -945,7 +945,9 @@ def build_pair(drawing, cells, half, spine):
     # a half turn, since turned the two halves would cut both ends of every other tail strip.
     low, high = diff.bottom, diff.top
     kept = 2 * 0.085 + 0.15 + (TAIL_VIA1 - 1) * 0.32
-    cleared = {index + 1: 1 if side == "p" else -1 for index, side in owner.items()}
+    drain_via1 = along(low + 0.16, high - 0.16, 0.32)
+    cleared = {index + 1: 1 if side == "p" else -1 for index, side in owner.items()} \
+        if len(drain_via1) > TAIL_VIA1 else {}
     spans, tail_vias, tail_via1 = {}, [], []
     for index, x in enumerate(xs):
         drawing.box("met1", x - 0.13, low, x + 0.13, high)
@@ -970,13 +972,12 @@ def build_pair(drawing, cells, half, spine):
                     spans[inner][1])
     widening = 0.96 - DRAIN_EXIT / 2 - 0.14
     start = low + kept + 0.14
-    for index, side in owner.items():
+    for index, side in owner.items() if cleared else ():
         x = xs[index]
         if side == "p":
             drawing.box("met2", x - DRAIN_EXIT / 2, start, x + widening, high + 0.2)
         else:
             drawing.box("met2", x - DRAIN_EXIT / 2, -high - 0.2, x + widening, -start)
-    drain_via1 = along(low + 0.16, high - 0.16, 0.32)
     vias = {"via1": len(drain_via1), "tail via1": min(tail_via1), "tail via2": min(tail_vias),
             "exit via1": sum(1 for y in drain_via1 if y - 0.075 < start)}
 
@@ -990,6 +991,8 @@ def build_pair(drawing, cells, half, spine):
             drawing.square(name, sign * x, sign * y, size)
 
         bar = (3.3, 3.3 + PAIR_BAR)
+        # the gate pads and their wiring follow the diffusion's edge, drawn for 3 um fingers
+        shift = high - 1.5
         own, other = [], []
         for finger, pad in enumerate(pad_of):
             if sign * pad.center().y < 0:
@@ -997,19 +1000,19 @@ def build_pair(drawing, cells, half, spine):
             x = sign * pad.center().x
             if finger in (0, len(fingers) - 1):
                 # the dummy's gate to the guard ring, its lone pad grown to met1's least area
-                box("li", x - 0.085, 1.69, x + 0.085, 2.25)
-                box("met1", x - 0.145, 1.66, x + 0.145, 2.05)
+                box("li", x - 0.085, 1.69 + shift, x + 0.085, 2.25 + shift)
+                box("met1", x - 0.145, 1.66 + shift, x + 0.145, 2.05 + shift)
             elif owner[2 * ((finger - 1) // 2) + 2] == side:
                 own.append(x)
             else:
                 other.append(x)
         for x in own:
-            box("met1", x - 0.13, 1.66, x + 0.13, 2.95)
+            box("met1", x - 0.13, 1.66 + shift, x + 0.13, 2.95)
         box("met1", min(own) - 0.13, 2.55, spine, 2.95)
         for x in other:
-            box("met1", x - 0.13, 1.66, x + 0.13, 2.3)
-            cut("via1", x, 2.14, 0.15)
-            box("met2", x - 0.14, 1.97, x + 0.14, bar[1] - 0.1)
+            box("met1", x - 0.13, 1.66 + shift, x + 0.13, 2.3 + shift)
+            cut("via1", x, 2.14 + shift, 0.15)
+            box("met2", x - 0.14, 1.97 + shift, x + 0.14, bar[1] - 0.1)
             for y in along(bar[0] + 0.2, bar[1] - 0.3, 0.4):
                 cut("via2", x, y, 0.2)
         # each drain grown between the tail strips and widened over the diffusion's edge up to the gate risers,
@@ -1045,7 +1048,7 @@ def build_pair(drawing, cells, half, spine):
     drop_to_vss(drawing, xs[-1] + 0.3, spine)
     drawing.flip = False
     return {"vias": vias, "sheet": db.DBox(xs[0] - 0.3, -reach, xs[-1] + 0.3, reach), "drains": units // 2,
-            "drop": drop, "riser": riser[1] - riser[0], "exit": DRAIN_EXIT / 2 + widening}
+            "drop": drop, "riser": riser[1] - riser[0], "exit": DRAIN_EXIT / 2 + widening if cleared else None}
 
 
 def drop_to_vss(drawing, sheet, spine):
@@ -1367,12 +1370,14 @@ def report(drawing, tank, out):
              ("pair drain riser, via2", per_drain / vias["drain via2"], limits[("via2", "DC")]),
              (f"pair drain exit, met2 {DRAIN_EXIT:.2f} um", per_drain * vias["exit via1"] / vias["via1"] / DRAIN_EXIT,
               limits[("met2", "DC")]),
-             (f"pair drain exit, met2 {pair['exit']:.2f} um", per_drain / pair["exit"], limits[("met2", "DC")]),
              (f"pair drain riser, met2 {pair['riser']:.2f} um", per_drain / pair["riser"], limits[("met2", "DC")]),
              (f"pair drain riser, met3 {pair['riser']:.2f} um", per_drain / pair["riser"], limits[("met3", "DC")]),
              ("pair tail strip, via1", per_tail_strip / vias["tail via1"], limits[("via", "DC")]),
              ("pair tail strip, via2 and via3", per_tail_strip / vias["tail via2"], limits[("via2", "DC")]),
              ("pair tank bar, met3", TAIL_CURRENT / 2 / PAIR_BAR, limits[("met3", "DC")])]
+    if pair["exit"]:
+        rows.insert(3, (f"pair drain exit, met2 {pair['exit']:.2f} um", per_drain / pair["exit"],
+                        limits[("met2", "DC")]))
     for tier in tank["tiers"]:
         for tail in tier["tails"]:
             per_strip = TAIL_CURRENT / tail.drains
