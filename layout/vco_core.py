@@ -96,7 +96,7 @@ def tank_side(side):
                   [resistor(f"xrd_{side}", det, "vdet", 0.35, 24, 2),
                    mos(f"xdet_{side}", "nfet_lvt", "hold", "hold", det, "vss", 4, 0.15),
                    mos(f"xsink_{side}", "nfet", det, "ibn_amp", "vss", "vss", 1, 1)]))
-    pair = mos(f"xpair_{side}", "nfet", tank, "tank_" + ("n" if side == "p" else "p"), "tail", "vss", 3, 0.15, 18)
+    pair = mos(f"xpair_{side}", "nfet", tank, "tank_" + ("n" if side == "p" else "p"), "tail", "vss", 1.5, 0.15, 36)
     return pair, slots
 
 
