@@ -1,0 +1,25 @@
+# vco_core pair drain riser over its current limit
+
+The current table of `make layout` on the compact core (0493c07) listed one line over its limit at 125 C:
+
+    pair drain riser, met2 0.28 um   2.222 mA/um  limit 0.910  over
+
+Each half of the pair carries half of the 11.2 mA tail current, which is 0.62 mA on each of its 9 drain strips. The strip left the diffusion on a met2 strip 0.28 um wide and met3 took the current over only from y = 1.8 um. The met2 therefore had to be at least 0.68 um wide where the strip leaves the diffusion. The strips sit at a pitch of 0.48 um and every drain has a tail strip on each side with its own met2, met3 and via stack to the tail sheet, so there is no room for that width over the diffusion.
+
+The table's tail strip rows also held each tail strip to the current of one finger. A tail strip lies between a finger of each half, so it carries 11.2 mA / 18 = 0.62 mA at all times, twice the figure used. The rows were corrected in a612af1. With the correction the original drawing's tail strips read 0.069 mA per via1 and 0.089 mA per via2 and via3, still within their limits of 0.094 and 0.156.
+
+The first attempt (809393e) grew the drain's met2 to 0.40 um over the diffusion, the most that the tail strips' met2 allows. Above the diffusion it added a met2 and met3 riser 1.36 um wide, which reaches from the gate riser on one side to the gate riser on the other. The riser's met3 and a via2 array of 51 cuts start at y = 1.7 um, 0.3 um above the tail strips' met3. The riser reads 0.458 mA/um, but the 0.40 um exit from the diffusion still carries the whole strip's current and reads 1.556 mA/um against 0.910.
+
+The second attempt (a612af1) widened each drain to 0.82 um over the tail strip on its right, at the end where the drain leaves the diffusion. That tail strip's met2 and met3 were stopped short of this end, keeping the 7 via1 that its 0.62 mA needs and 5 via2 and via3 cuts (0.124 mA each). Every drain widens to the right, so the two halves are mirror images there, and the gate to tail coupling of the two halves moved 0.89 % apart. The 0.40 um part below the widening still carries the current of 7 of the strip's 9 via1 and reads 1.210 mA/um. Letting the current leave at both ends of the strip was not drawn. The far end's current would have to cross the other half's side on a met3 band about 1.5 um tall to reach its own tank line. From the sheet and via resistances, the near end would still carry 64 to 71 % of the strip's current, above the 58 % that a 0.40 um exit allows.
+
+The third attempt (fdea6d2) draws the pair in 1.5 um fingers, 36 to a half, at the same total width of 54 um. The schematic's pair and dummy lines were changed to match. A tail strip of this width has no via1 to spare, so the drain is drawn as in the first attempt, with the gate wiring following the diffusion's edge (7bd1932). Each drain strip now carries 0.31 mA. The 0.40 um exit reads 0.778 mA/um, the drain's via1 0.078 mA and the tail strip's via1 and via2 0.078 and 0.104 mA, and every line of the table is within its limit. It is the only attempt that meets the limits, and it costs capacitance and area.
+
+| Figure from the merged extraction | 0493c07 | 809393e | a612af1 | fdea6d2 |
+|---|---|---|---|---|
+| Worst drain path figure (mA/um, limit 0.910) | 2.222 | 1.556 | 1.210 | 0.778 |
+| Wiring on tank_p and tank_n (fF) | 202.3, 202.4 | 207.3, 207.3 | 207.7, 207.4 | 244.7, 244.8 |
+| Gate to tail, xpair_p and xpair_n (fF) | 29.65, 29.64 | 31.98, 31.97 | 30.65, 30.93 | 46.69, 46.68 |
+| Gate to vss, xpair_p and xpair_n (fF) | 66.74, 66.72 | 66.92, 66.89 | 66.93, 66.94 | 76.62, 76.59 |
+| Pair cell (um) | 19.8 by 5.0 | 19.8 by 5.0 | 19.8 by 5.0 | 37.1 by 3.5 |
+
+The narrower fingers add 42 fF of wiring to each tank line and raise the drain perimeter from 59.2 to 64.4 um a half. The pair cell grows from 99 to 129 um2, which moves the tank lines out and the farthest tank capacitor from 68.5 to 76.7 um from the pair's centre, while the core's outline stays at 186,610 um2. The oscillator benches were not rerun on fdea6d2, so its tuning range and start-up margin are not known yet. DRC and LVS of vco_core and tests/test_layout.py pass on every attempt, with only the pending licon.16 rows of the varactors in DRC.
