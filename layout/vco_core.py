@@ -1321,12 +1321,13 @@ def report(drawing, tank, out):
     rows = []
     pair = tank["pair"]
     per_drain = TAIL_CURRENT / 2 / pair["drains"]
-    per_finger = TAIL_CURRENT / 2 / tank["half"]["p"][0]["nf"]
+    # a tail strip lies between a finger of each half, so it carries two fingers' share at all times
+    per_tail_strip = TAIL_CURRENT / tank["half"]["p"][0]["nf"]
     rows += [("pair drain strip, via1", per_drain / pair["vias"]["via1"], limits[("via", "DC")]),
              ("pair drain riser, via2", per_drain / pair["vias"]["drain via2"], limits[("via2", "DC")]),
              ("pair drain riser, met2 0.28 um", per_drain / 0.28, limits[("met2", "DC")]),
-             ("pair tail strip, via1", per_finger / pair["vias"]["via1"], limits[("via", "DC")]),
-             ("pair tail strip, via2 and via3", per_finger / pair["vias"]["tail via2"], limits[("via2", "DC")]),
+             ("pair tail strip, via1", per_tail_strip / pair["vias"]["via1"], limits[("via", "DC")]),
+             ("pair tail strip, via2 and via3", per_tail_strip / pair["vias"]["tail via2"], limits[("via2", "DC")]),
              ("pair tank bar, met3", TAIL_CURRENT / 2 / PAIR_BAR, limits[("met3", "DC")])]
     for tier in tank["tiers"]:
         for tail in tier["tails"]:
