@@ -1,7 +1,7 @@
 Crossings
 =========
 
-Each block's shortest bench was run once at the crossings of the specification's ranges that the three sign-off corners leave out, the pump bench with two fixed-seed mismatch samples. The runs are schematic simulations made by `make crossings` at commit d4f0d6d, through `signoff sim` on benches/crossings.toml. This page is generated from their tables by benches/crossings_table.py.
+Each block's shortest bench was run once at the crossings of the specification's ranges that the three sign-off corners leave out, the pump bench with two fixed-seed mismatch samples. The runs are transistor-level simulations, with vco_core as its extracted drawing and every other block as its schematic, made by `make crossings` at commit 27b5f45, through `signoff sim` on benches/crossings.toml. This page is generated from their tables by benches/crossings_table.py.
 
 .. list-table::
    :header-rows: 1
@@ -31,68 +31,68 @@ blocks
    * - ff_hot_low
      - random jitter 10 kHz to 50 MHz, an estimate (model)
      - at most 1.5
-     - 0.56159 ps
+     - 0.49621 ps
      - met on the schematic
    * - ff_hot_low
      - random jitter, stretch, an estimate (model)
      - at most 1.2
-     - 0.56159 ps
+     - 0.49621 ps
      - met on the schematic (stretch)
    * - ff_hot_low
      - closed-loop -3 dB bandwidth (model)
      - at least 1.2, at most 3
-     - 3.2649 MHz
+     - 1.9734 MHz
+     - met on the schematic
+   * - ff_hot_low
+     - closed-loop peaking (model)
+     - at most 2
+     - 1.4075 dB
+     - met on the schematic
+   * - ff_hot_low
+     - reset to \|phase error\| < 50 ps held 1 us, band search included (model)
+     - at most 30
+     - 14.35 us
+     - met on the schematic
+   * - ff_hot_low
+     - bring-up code from reset to its lock report (model)
+     - at most 30
+     - us
+     - not measured
+   * - ff_hot_low
+     - bring-up code reports a failed search when the bank cannot reach the target, 1 if so (model)
+     - at least 1
+     - none
+     - not measured
+   * - ff_hot_low
+     - supply current of the top level with bias_en, vco_en and pump_en low (transistors)
+     - at most 10
+     - 21.804 uA
      - missed on the schematic
-   * - ff_hot_low
-     - closed-loop peaking (model)
-     - at most 2
-     - 0.98484 dB
-     - met on the schematic
-   * - ff_hot_low
-     - reset to \|phase error\| < 50 ps held 1 us, band search included (model)
-     - at most 30
-     - 14.31 us
-     - met on the schematic
-   * - ff_hot_low
-     - bring-up code from reset to its lock report (model)
-     - at most 30
-     - us
-     - not measured
-   * - ff_hot_low
-     - bring-up code reports a failed search when the bank cannot reach the target, 1 if so (model)
-     - at least 1
-     - none
-     - not measured
-   * - ff_hot_low
-     - supply current of the top level with bias_en, vco_en and pump_en low (transistors)
-     - at most 10
-     - 23.727 uA
-     - missed on the schematic
    * - ff_passives_high
      - random jitter 10 kHz to 50 MHz, an estimate (model)
      - at most 1.5
-     - 0.5462 ps
-     - met on the schematic
+     - ps
+     - not measured
    * - ff_passives_high
      - random jitter, stretch, an estimate (model)
      - at most 1.2
-     - 0.5462 ps
-     - met on the schematic (stretch)
+     - ps
+     - not measured (stretch)
    * - ff_passives_high
      - closed-loop -3 dB bandwidth (model)
      - at least 1.2, at most 3
-     - 2.1766 MHz
-     - met on the schematic
+     - MHz
+     - not measured
    * - ff_passives_high
      - closed-loop peaking (model)
      - at most 2
-     - 0.962 dB
-     - met on the schematic
+     - dB
+     - not measured
    * - ff_passives_high
      - reset to \|phase error\| < 50 ps held 1 us, band search included (model)
      - at most 30
-     - 16.73 us
-     - met on the schematic
+     - us
+     - not measured
    * - ff_passives_high
      - bring-up code from reset to its lock report (model)
      - at most 30
@@ -106,32 +106,32 @@ blocks
    * - ff_passives_high
      - supply current of the top level with bias_en, vco_en and pump_en low (transistors)
      - at most 10
-     - 0.0080564 uA
-     - met on the schematic
+     - uA
+     - not measured
    * - ss_cold
      - random jitter 10 kHz to 50 MHz, an estimate (model)
      - at most 1.5
-     - 0.72116 ps
+     - 0.92626 ps
      - met on the schematic
    * - ss_cold
      - random jitter, stretch, an estimate (model)
      - at most 1.2
-     - 0.72116 ps
+     - 0.92626 ps
      - met on the schematic (stretch)
    * - ss_cold
      - closed-loop -3 dB bandwidth (model)
      - at least 1.2, at most 3
-     - 1.7562 MHz
+     - 1.3808 MHz
      - met on the schematic
    * - ss_cold
      - closed-loop peaking (model)
      - at most 2
-     - 1.1265 dB
+     - 1.3389 dB
      - met on the schematic
    * - ss_cold
      - reset to \|phase error\| < 50 ps held 1 us, band search included (model)
      - at most 30
-     - 14.96 us
+     - 17.63 us
      - met on the schematic
    * - ss_cold
      - bring-up code from reset to its lock report (model)
@@ -146,32 +146,32 @@ blocks
    * - ss_cold
      - supply current of the top level with bias_en, vco_en and pump_en low (transistors)
      - at most 10
-     - 0.0016355 uA
+     - 0.00099108 uA
      - met on the schematic
    * - ss_passives_low
      - random jitter 10 kHz to 50 MHz, an estimate (model)
      - at most 1.5
-     - 0.67785 ps
+     - 0.65607 ps
      - met on the schematic
    * - ss_passives_low
      - random jitter, stretch, an estimate (model)
      - at most 1.2
-     - 0.67785 ps
+     - 0.65607 ps
      - met on the schematic (stretch)
    * - ss_passives_low
      - closed-loop -3 dB bandwidth (model)
      - at least 1.2, at most 3
-     - 2.0391 MHz
+     - 1.773 MHz
      - met on the schematic
    * - ss_passives_low
      - closed-loop peaking (model)
      - at most 2
-     - 1.3898 dB
+     - 1.5447 dB
      - met on the schematic
    * - ss_passives_low
      - reset to \|phase error\| < 50 ps held 1 us, band search included (model)
      - at most 30
-     - 14.48 us
+     - 17 us
      - met on the schematic
    * - ss_passives_low
      - bring-up code from reset to its lock report (model)
@@ -186,7 +186,7 @@ blocks
    * - ss_passives_low
      - supply current of the top level with bias_en, vco_en and pump_en low (transistors)
      - at most 10
-     - 0.86152 uA
+     - 0.75274 uA
      - met on the schematic
 
 pump
@@ -203,62 +203,62 @@ pump
    * - ff_hot_low
      - reference spur from pump ripple and the VCO gain (transistors, mismatch)
      - at most -42
-     - -74.52 dBc
+     - -71.48 dBc
      - met on the schematic
    * - ff_hot_low
      - reference spur, stretch (transistors, mismatch)
      - at most -45
-     - -74.52 dBc
+     - -71.48 dBc
      - met on the schematic (stretch)
    * - ff_hot_low
      - static phase error magnitude, untrimmed (transistors, mismatch)
      - at most 40
-     - 7.47 ps
+     - 8.99 ps
      - met on the schematic
    * - ff_passives_high
      - reference spur from pump ripple and the VCO gain (transistors, mismatch)
      - at most -42
-     - -96.95 dBc
+     - -92.87 dBc
      - met on the schematic
    * - ff_passives_high
      - reference spur, stretch (transistors, mismatch)
      - at most -45
-     - -96.95 dBc
+     - -92.87 dBc
      - met on the schematic (stretch)
    * - ff_passives_high
      - static phase error magnitude, untrimmed (transistors, mismatch)
      - at most 40
-     - 14.78 ps
+     - 15.09 ps
      - met on the schematic
    * - ss_cold
      - reference spur from pump ripple and the VCO gain (transistors, mismatch)
      - at most -42
-     - -73.89 dBc
+     - -78.23 dBc
      - met on the schematic
    * - ss_cold
      - reference spur, stretch (transistors, mismatch)
      - at most -45
-     - -73.89 dBc
+     - -78.23 dBc
      - met on the schematic (stretch)
    * - ss_cold
      - static phase error magnitude, untrimmed (transistors, mismatch)
      - at most 40
-     - 26.23 ps
+     - 25.9 ps
      - met on the schematic
    * - ss_passives_low
      - reference spur from pump ripple and the VCO gain (transistors, mismatch)
      - at most -42
-     - -64.58 dBc
+     - -66.65 dBc
      - met on the schematic
    * - ss_passives_low
      - reference spur, stretch (transistors, mismatch)
      - at most -45
-     - -64.58 dBc
+     - -66.65 dBc
      - met on the schematic (stretch)
    * - ss_passives_low
      - static phase error magnitude, untrimmed (transistors, mismatch)
      - at most 40
-     - 29.89 ps
+     - 29.02 ps
      - met on the schematic
 
 vco
@@ -275,82 +275,82 @@ vco
    * - ff_hot_low
      - lowest frequency reached, all bands (transistors)
      - at most 3.12
-     - 3.0359 GHz
+     - 2.992 GHz
      - met on the schematic
    * - ff_hot_low
      - highest frequency reached, all bands (transistors)
      - at least 3.28
-     - 3.708 GHz
+     - 3.6357 GHz
      - met on the schematic
    * - ff_hot_low
      - least overlap of adjacent bands, as a share of a band (transistors)
      - at least 30
-     - 86.2 %
+     - 65 %
      - met on the schematic
    * - ff_hot_low
      - largest gate-drain, gate-source and drain-source voltage of the bank switches, the pair and the tails, every band and the enable transient in band 0 (transistors)
      - at most 1.98
-     - 1.7209 V
+     - 1.7202 V
      - met on the schematic
    * - ff_passives_high
      - lowest frequency reached, all bands (transistors)
      - at most 3.12
-     - 2.7285 GHz
+     - 2.7155 GHz
      - met on the schematic
    * - ff_passives_high
      - highest frequency reached, all bands (transistors)
      - at least 3.28
-     - 3.4286 GHz
+     - 3.4119 GHz
      - met on the schematic
    * - ff_passives_high
      - least overlap of adjacent bands, as a share of a band (transistors)
      - at least 30
-     - 78.6 %
+     - 53.5 %
      - met on the schematic
    * - ff_passives_high
      - largest gate-drain, gate-source and drain-source voltage of the bank switches, the pair and the tails, every band and the enable transient in band 0 (transistors)
      - at most 1.98
-     - 1.8963 V
+     - 1.8949 V
      - met on the schematic
    * - ss_cold
      - lowest frequency reached, all bands (transistors)
      - at most 3.12
-     - 2.7892 GHz
+     - 2.7688 GHz
      - met on the schematic
    * - ss_cold
      - highest frequency reached, all bands (transistors)
      - at least 3.28
-     - 3.4665 GHz
+     - 3.4395 GHz
      - met on the schematic
    * - ss_cold
      - least overlap of adjacent bands, as a share of a band (transistors)
      - at least 30
-     - 69.2 %
-     - met on the schematic
+     - 28.8 %
+     - missed on the schematic
    * - ss_cold
      - largest gate-drain, gate-source and drain-source voltage of the bank switches, the pair and the tails, every band and the enable transient in band 0 (transistors)
      - at most 1.98
-     - 1.7188 V
+     - 1.7181 V
      - met on the schematic
    * - ss_passives_low
      - lowest frequency reached, all bands (transistors)
      - at most 3.12
-     - 3.1046 GHz
+     - 3.0476 GHz
      - met on the schematic
    * - ss_passives_low
      - highest frequency reached, all bands (transistors)
      - at least 3.28
-     - 3.7303 GHz
+     - 3.65 GHz
      - met on the schematic
    * - ss_passives_low
      - least overlap of adjacent bands, as a share of a band (transistors)
      - at least 30
-     - 79.2 %
+     - 45.9 %
      - met on the schematic
    * - ss_passives_low
      - largest gate-drain, gate-source and drain-source voltage of the bank switches, the pair and the tails, every band and the enable transient in band 0 (transistors)
      - at most 1.98
-     - 1.7239 V
+     - 1.7204 V
      - met on the schematic
 
 vco_swing
@@ -367,68 +367,68 @@ vco_swing
    * - ff_hot_low
      - differential swing from its set point, settled before and after a 15 % tail-bias step (transistors)
      - at most 12
-     - 3.97 %
+     - 8.14 %
      - met on the schematic
    * - ff_hot_low
      - small-signal loop gain of the pair over the tank loss before oscillation starts, least of bands 0, 15 and 31 (transistors)
      - at least 1.5
-     - 2.761
+     - 2.595
      - met on the schematic
    * - ff_hot_low
      - change of the swing set point with 5 fF more on each detector node (transistors)
      - at most 3
-     - 1.82 %
+     - 1.03 %
      - met on the schematic
    * - ff_passives_high
      - differential swing from its set point, settled before and after a 15 % tail-bias step (transistors)
      - at most 12
-     - 1.65 %
+     - 4.32 %
      - met on the schematic
    * - ff_passives_high
      - small-signal loop gain of the pair over the tank loss before oscillation starts, least of bands 0, 15 and 31 (transistors)
      - at least 1.5
-     - 2.156
+     - 2.009
      - met on the schematic
    * - ff_passives_high
      - change of the swing set point with 5 fF more on each detector node (transistors)
      - at most 3
-     - 1.43 %
+     - 0.81 %
      - met on the schematic
    * - ss_cold
      - differential swing from its set point, settled before and after a 15 % tail-bias step (transistors)
      - at most 12
-     - 3.8 %
+     - 2.27 %
      - met on the schematic
    * - ss_cold
      - small-signal loop gain of the pair over the tank loss before oscillation starts, least of bands 0, 15 and 31 (transistors)
      - at least 1.5
-     - 1.84
+     - 1.719
      - met on the schematic
    * - ss_cold
      - change of the swing set point with 5 fF more on each detector node (transistors)
      - at most 3
-     - 1.43 %
+     - 0.79 %
      - met on the schematic
    * - ss_passives_low
      - differential swing from its set point, settled before and after a 15 % tail-bias step (transistors)
      - at most 12
-     - 2.33 %
+     - 5.56 %
      - met on the schematic
    * - ss_passives_low
      - small-signal loop gain of the pair over the tank loss before oscillation starts, least of bands 0, 15 and 31 (transistors)
      - at least 1.5
-     - 2.376
+     - 2.242
      - met on the schematic
    * - ss_passives_low
      - change of the swing set point with 5 fF more on each detector node (transistors)
      - at most 3
-     - 1.91 %
+     - 1.07 %
      - met on the schematic
 
 Band across temperature
 -----------------------
 
-The band that the search finds at one temperature end stays in use when the die warms or cools. Each line gives the band found at 3.2 GHz nearest vmid at one end of the temperature range and the tuning voltage that the same band needs at the other end, from the vco bench's tuning curves (benches/band_drift.py).
+The band that the search finds at one temperature end stays in use when the die warms or cools. Each line gives the band found at 3.2 GHz nearest vmid at one end of the temperature range and the tuning voltage that the same band needs at the other end, from the vco bench's tuning curves (benches/band_drift.py). Where the band no longer reaches 3.2 GHz at the other end, the last column gives how far the target lies above the top of its range there (below its bottom when negative).
 
 .. list-table::
    :header-rows: 1
@@ -440,22 +440,22 @@ The band that the search finds at one temperature end stays in use when the die 
      - vctrl at the other end (V)
    * - ss
      - -40 C
-     - 9
-     - 0.766
-     - 1.316
+     - 8
+     - 0.758
+     - 1.333
    * - ss
      - 125 C
-     - 8
-     - 0.990
-     - 0.475
+     - 7
+     - 0.864
+     - out of reach by -5.8 MHz
    * - ff
      - -40 C
-     - 25
-     - 0.865
-     - 1.261
+     - 21
+     - 0.968
+     - 1.284
    * - ff
      - 125 C
-     - 23
-     - 0.892
-     - 0.628
+     - 19
+     - 0.934
+     - 0.619
 

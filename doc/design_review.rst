@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reviewers who had only the requirements and the plan. Each finding below was shown by a worked case, and the plan was changed before design work started. A second review of the plan later added the cases S1 to S5, and a review of the first loop on transistors added R1 to R10. A review of the logic, the model and the corners added R11 to R25, a review of the plan as changed for them added R26 to R30, and a review of the drawn core added R31 to R41. The rows below cover the findings that are fixed in the circuits and benches. R11 to R17, R23, R25 and R28 to R30, on the logic, the model and the pump bench, and R31 to R34 and R38 to R40, on the drawing, the pump's trims, its static error and the supply ripple, are not fixed yet. Figures in the last column come from one run of .ci/run on a clean clone of commit 7c18c2f (the CI run), made on the schematic of vco_core before it was drawn, unless another run is named. The section on the drawn core at the end gives what the drawing met and how the figures moved with the extracted core. The last column names the bench or run that covers the finding. Where that part is not built yet, it says so, and the item stands in signoff/pending.
+The plan was reviewed before any circuit was designed, by reviewers who had only the requirements and the plan. Each finding below was shown by a worked case, and the plan was changed before design work started. A second review of the plan later added the cases S1 to S5, and a review of the first loop on transistors added R1 to R10. A review of the logic, the model and the corners added R11 to R25, a review of the plan as changed for them added R26 to R30, and a review of the drawn core added R31 to R41. The rows below cover the findings that are fixed in the circuits and benches. R11 to R17, R23, R25 and R28 to R30, on the logic, the model and the pump bench, and R38 to R40, on the pump's trims, its static error and the supply ripple, are not fixed yet. Figures in the last column come from one run of .ci/run on a clean clone of commit 7c18c2f (the CI run), made on the schematic of vco_core before it was drawn, unless another run is named. The section on the drawn core at the end gives what the drawing met and how the figures moved with the extracted core. The last column names the bench or run that covers the finding. Where that part is not built yet, it says so, and the item stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -61,7 +61,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - With the band code frozen after lock at -40 C, warming to 125 C moves the lock point by the drift of device capacitance, MIM and vvar, and only about 22 MHz of tuning is left for it.
      - medium
      - The drift is measured by finding the band at each temperature end and the tuning voltage that the other end then needs. At tt the case does not hold: band 13, found at either end, needs vctrl 0.83 V at -40 C and 0.99 V at 125 C, which is about 10 MHz of drift against the 90 MHz that the band tunes.
-     - vco bench at tt with temp at -40 and 125 C (signoff sim, outside CI), and `make crossings` at ss and ff (doc/crossings.rst). At ss, band 9 found at -40 C needs vctrl 1.316 V at 125 C, and band 8 found at 125 C needs 0.475 V at -40 C. At ff, band 25 found at -40 C needs 1.261 V at 125 C, and band 23 found at 125 C needs 0.628 V at -40 C (runs of commit d4f0d6d). Every case stays inside the 0.4 to 1.4 V tuning range and lock_detect's window.
+     - vco bench at tt with temp at -40 and 125 C (signoff sim, outside CI), and `make crossings` at ss and ff (doc/crossings.rst). At ss, band 9 found at -40 C needs vctrl 1.316 V at 125 C, and band 8 found at 125 C needs 0.475 V at -40 C. At ff, band 25 found at -40 C needs 1.261 V at 125 C, and band 23 found at 125 C needs 0.628 V at -40 C (runs of commit d4f0d6d, schematic). Every case stayed inside the 0.4 to 1.4 V tuning range and lock_detect's window. On the compact extracted core (commit 27b5f45) ff stays inside it (band 21 from -40 C needs 1.284 V at 125 C, band 19 from 125 C 0.619 V at -40 C) and ss does not: band 8 from -40 C needs 1.333 V at 125 C, but band 7, found at 125 C, lies 5.8 MHz above 3.2 GHz at vctrl 0.4 V at -40 C (signoff/pending).
    * - S4
      - Noise on the varactor bias modulates the VCO at the full tuning gain. A 20 uA mirror into 60 kohm gives about 400 nV/rtHz, which alone is 1.5 ps rms, and the model would not see it.
      - high
@@ -141,7 +141,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - With every enable low the supply drew 132 uA at tt, through the vmid and vvar dividers, the hold reset into vdet, lock_detect and the cml_to_cmos gate divider.
      - medium
      - Switches on the enable at the top of the vmid and vvar dividers, every reference current pulled off, the hold reset returned to vss, lock_detect off with pump_en (slip held high) and cml_to_cmos off with vco_en.
-     - blocks bench, disabled_current_ua: 0.044, 0.861 and 0.011 uA at tt, ss and ff against 10 uA (the disabled_current row). At the crossing of ff with 1.71 V and 125 C the leakage reaches 23.7 uA (doc/crossings.rst, listed in signoff/pending).
+     - blocks bench, disabled_current_ua: 0.044, 0.861 and 0.011 uA at tt, ss and ff against 10 uA (the disabled_current row). At the crossing of ff with 1.71 V, 125 C and res and cap low the leakage reaches 21.8 uA (doc/crossings.rst, commit 27b5f45, extracted core, listed in signoff/pending).
    * - R22
      - The coil's series resistance did not rise with temperature, so its Q stayed at 11 where the top metal gives about 8.2 at 125 C and 14.4 at -40 C.
      - medium-high
@@ -228,7 +228,7 @@ With the extracted core, the rows of the CI run of commit f571f88 that moved mos
 Review of the drawn core
 ------------------------
 
-The rows below cover the findings of the review of the drawn core that are fixed, on the cost of CI, the gain read settled and the model's check. Figures come from the CI run of commit fa7545b (extracted core) unless another run is named.
+The rows below cover the findings of the review of the drawn core that are fixed: the compact drawing (R31 to R34), the cost of CI, the gain read settled and the model's check. Figures of R31 to R34 come from the CI run of commit 27b5f45 (extracted core, the README's CI run), and those of R35 to R41 from the CI run of commit fa7545b, unless another run is named. Three items of R31, R32 and R34 are not met and stand in signoff/pending: the farthest capacitor, the pair's drain riser and the mirror image.
 
 .. list-table::
    :header-rows: 1
@@ -239,6 +239,26 @@ The rows below cover the findings of the review of the drawn core that are fixed
      - Severity
      - Fix
      - Covered by
+   * - R31
+     - Each tank line was a 3 um by 323 um met5 strip with the capacitors spread along it, about 125 to 210 pH and 2 ohm a side by the geometry, which no bench held. With 60 pH and 0.8 ohm in each coil lead the top of the range at ss fell from 3.390 to 3.273 GHz, under 3.28 GHz.
+     - high
+     - A compact core: the pair at the centre, the halves of each bank bit and varactor group side by side in tiers around it, and the tank lines 5 um wide on met4 and met5 with a met5 vss return beside them. The layout script computes each line's inductance and resistance from the drawing (Grover's formula and the kit's sheet resistances with their temperature coefficients) and writes them to build/; circuits/coil.spice takes them as parameters in series with its leads, and every bench on the extracted core uses them. The bank units went from 4.43 to 4.65 um and the fixed capacitors from 20.4 to 18.9 um a side to re-centre the range.
+     - Layout script and core bench: 13.6 and 10.6 pH, 65.3 and 47.6 mohm at 27 C; the coil's Q at 3.2 GHz 10.99 without and 10.75 with the lines at tt (8.23 and 8.05 at ss). vco bench: top at ss 3.406 GHz (3.8 % over 3.28) and bottom at ff 3.017 GHz (3.3 % under 3.12), least overlap 32 % at ss; start-up margin at least 1.72 (ss, 125 C). The farthest capacitor lies 68.5 um from the pair's centre against about 60 (signoff/pending).
+   * - R32
+     - Every strip of the tails and the pair had one via a level and carried 0.5 to 0.63 mA against the kit's 0.29 mA a via1 at 90 C, and the tail current returned through a 2.6 um met4 strap, about 50 mV at 11 mA.
+     - medium-high
+     - Via arrays along every strip of the pair and both tails, a met4 tail sheet from the pair down to the tails, each tail on its own vss bar with via3 and via4 arrays onto the met5 vss strips, and both reference diodes grounded on their tail's bar. The layout script prints every array and strip against the LEF's limits derated to 125 C by Black's equation.
+     - Layout script, at the worst vco_swing current (11.2 mA, ff, 125 C, band 0): every via array and strip within its derated limit except the pair's met2 drain riser, 2.22 mA/um against 0.91 (within the 2.76 of 90 C), which stands in signoff/pending with its attempts in doc/failures. README, Layout of vco_core.
+   * - R33
+     - hold had 332 fF of wiring, 32.7 fF of it to band4 and 56 fF to enb, and aux_gate 21 fF to band0, so a band edge stepped hold by about 90 mV.
+     - medium
+     - hold and its capacitor, pull-up and reset sit beside the detectors and the amplifier's input in one tier, and in every channel hold and aux_gate run first between vss shields, with the band and enable lines last.
+     - Layout script on the merged extraction: the largest coupling of hold or aux_gate to any band or enable line is 0.468 fF (hold to band0). bank_open on the compact core: 0.147 counts at tt, 0.099 at ff, 0.124 at ss and -40 C (at most 0.2).
+   * - R34
+     - The pair's halves were translated 18-finger blocks with unequal cross-connections (16 um of met4 against 5 um of met3), no interdigitation and no dummies.
+     - medium
+     - The halves interdigitated two fingers at a time with a held-off dummy at each end, and the wiring of the bottom side drawn as that of the top side turned half a circle. Mirror images about one axis would make both cross-connections cross it at one point, so they are not drawn as mirrors (signoff/pending).
+     - Layout script on the merged extraction: tank_p and tank_n carry 202.34 and 202.36 fF of wiring (0.01 % apart), and each half's gate 29.65 and 29.64 fF to the tail and 66.74 and 66.72 fF to vss (within 0.03 %).
    * - R35
      - A clean clone's CI took 277.5 CPU-minutes, 139 to 162 minutes on 2 cores against the 120 that CI allows.
      - high
@@ -252,7 +272,7 @@ The rows below cover the findings of the review of the drawn core that are fixed
    * - R37
      - Every bench read the VCO gain while the swing still settled: 75.8 MHz/V at tt in the blocks bench where the settled oscillator gives about 53, and the model's loop was some 45 % too fast.
      - high
-     - One routine (benches/settled_gain.py) for the vco, blocks, pump and loop benches: the lock band at the lock vctrl and 0.1 V either side, each level a run of its own from the presets, read only when the swing's drift over the reading window is under 1 %, a set that is not started again for 35 ns from the end of one warm-up run at the lock point that it shows, run to 115 ns and to 195 ns while still moving, and read again centred on the lock point when that lies over 0.02 V from the centre; the vco bench keeps the band that the search settles on, nearest vmid.
+     - One routine (benches/settled_gain.py) for the vco, blocks, pump and loop benches: the lock band at the lock vctrl and 0.1 V either side, each level a run of its own from the presets, read only when the swing's drift over the reading window is under 1 %, a set that is not started again for 35 ns from the end of one warm-up run at the lock point that it shows, run to 115 ns and to 195 ns while still moving, and read again centred on the lock point when that lies over 0.02 V from the centre; the vco bench keeps the band that the search settles on, the one whose frequency at vmid lies nearest the target.
      - tests/test_settled_gain.py. In the CI run the vco, blocks and loop benches read 52.28, 52.27 and 52.27 MHz/V at tt, 68.83, 68.63 and 68.63 at ss and 54.05, 53.88 and 53.88 at ff, within 0.4 %, each reading's swing drift at most 0.53 %; the pump bench's mismatch samples spread with their lock points, their readings' drift at most 0.97 % (README). The model's rows moved to a bandwidth of 1.45, 1.88 and 1.55 MHz and a peaking of 1.51, 1.01 and 1.81 dB, all met.
    * - R41
      - The loop bench compared the model with the settling run on the stand-in's own gain and pump current, so it could not see a wrong gain in the blocks bench.
@@ -260,4 +280,4 @@ The rows below cover the findings of the review of the drawn core that are fixed
      - The loop bench runs the blocks bench's code at its corner and compares the run with the model on those parameters; the stand-in's fitted pump current and the step error with it are printed beside.
      - loop bench, step_error_pct: 4.8, 6.6 and 3.6 % at tt, ss and ff (at most 20), and 5.5, 8.1 and 3.5 % on the stand-in's fitted pump current.
 
-Of the lesser remarks of that review, the 'tool:' row on licon.16 now says what tests/test_layout.py checks and that the kit's KLayout deck checks licon.16 on tap alone; tests/test_bank_open.py feeds a frequency that steps when the bit opens, so a window read before the bit opens fails it, and tests/test_merge_fingers.py pins layout/merge_fingers.py's merge key (gate, body and length), each with a planted slip in tests/faults that tests/test_slips.py applies to a copy; the README no longer says that vco_core's DRC passed; the gain window's row above is corrected. The crossings have not been run on the extracted core, and the pump's noise share has not been cut.
+Of the lesser remarks of that review, the 'tool:' row on licon.16 now says what tests/test_layout.py checks and that the kit's KLayout deck checks licon.16 on tap alone; tests/test_bank_open.py feeds a frequency that steps when the bit opens, so a window read before the bit opens fails it, and tests/test_merge_fingers.py pins layout/merge_fingers.py's merge key (gate, body and length), each with a planted slip in tests/faults that tests/test_slips.py applies to a copy; the README no longer says that vco_core's DRC passed; the gain window's row above is corrected. The crossings were run on the compact extracted core at commit 27b5f45 (doc/crossings.rst, README), and the pump's noise share has not been cut.

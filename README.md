@@ -29,7 +29,7 @@ Every analog block is a hand-written SPICE subcircuit on the kit's devices (circ
 | loop_filter | circuits/loop_filter.spice | R2 = 20 kohm, C1 = 28 pF, C2 = 1 pF, hold switch to vmid |
 | lock_detect | circuits/lock_detect.spice | slip for a cycle whose up or dn pulse outlasts the reset pulse by about 0.5 ns, or while vctrl lies outside 0.35 to 1.45 V, held high while pump_en is low |
 | vco_core | circuits/vco_core.spice | cross-coupled pair, main and auxiliary tails, AC-coupled varactors with a buffered gate bias, 5-bit MIM bank whose open bits are held near vdet, amplitude loop |
-| coil | circuits/coil.spice | 2 nH differential pi model, Q of 11 at 3.2 GHz and 27 C, with met5's temperature coefficients (not a cell) |
+| coil | circuits/coil.spice | 2 nH differential pi model, Q of 11 at 3.2 GHz and 27 C, with met5's temperature coefficients, and each tank line's inductance and resistance in series with its lead (not a cell) |
 | cml_div2 | circuits/cml_div2.spice | CML divide-by-2, used twice |
 | cml_to_cmos | circuits/cml_to_cmos.spice | 800 MHz CML to CMOS, off with vco_en |
 | tspc_div8 | circuits/tspc_div8.spice | three TSPC divide-by-2 stages, 200 MHz tap for the band search |
@@ -39,47 +39,47 @@ Every analog block is a hand-written SPICE subcircuit on the kit's devices (circ
 
 ## Results
 
-The figures come from three kinds of run, and each row says which: transistor-level simulations in ngspice, in which vco_core is its extracted drawing (capacitance only, "extracted core" below) and every other block its schematic; the model run on parameters that the blocks bench measures at the same corner; and the logic bench. Unless a row names another run, its figure comes from one run of `bash .ci/run` (which runs `signoff run` on signoff/vco_core.toml and signoff/slake.toml) on a clean clone of commit fa7545b with an empty HOME, called the CI run below. It took 24.5 minutes on 8 cores and 122.2 CPU-minutes, and ended SIGNOFF OPEN twice. For vco_core, LVS, the kit's KLayout DRC deck, the extraction, the core bench's rows and fault_layout passed; Magic's full DRC stands open on the 'tool:' row of licon.16 on the kit's varactor (see Layout of vco_core), so vco_core's DRC is not signed off. For slake, 26 of the 31 rows were met, the five that failed (the bring-up and flow rows, not built yet) stand in signoff/pending with their reason, and the three planted faults were caught. Corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, res and cap high) and ff (1.89 V, -40 C, res and cap low).
+The figures come from three kinds of run, and each row says which: transistor-level simulations in ngspice, in which vco_core is its extracted drawing (capacitance only, with the drawn tank lines' inductance and resistance in series with the coil's leads, "extracted core" below) and every other block its schematic; the model run on parameters that the blocks bench measures at the same corner; and the logic bench. Unless a row names another run, its figure comes from one run of `bash .ci/run` (which runs `signoff run` on signoff/vco_core.toml and signoff/slake.toml) on a clean clone of commit 27b5f45 with an empty HOME, called the CI run below. It ended SIGNOFF OPEN twice. For vco_core, LVS, the kit's KLayout DRC deck, the extraction, the core bench's rows and fault_layout passed; Magic's full DRC stands open on the 'tool:' row of licon.16 on the kit's varactor (see Layout of vco_core), so vco_core's DRC is not signed off. For slake, 26 of the 31 rows were met, the five that failed (the bring-up and flow rows, not built yet) stand in signoff/pending with their reason, and the three planted faults were caught. Corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, res and cap high) and ff (1.89 V, -40 C, res and cap low).
 
 | Row | Limit | tt | ss | ff | Kind | Run |
 |---|---|---|---|---|---|---|
-| Lowest frequency of all bands (GHz) | at most 3.12 | 2.925 | 2.775 | 3.066 | extracted core | CI run, vco |
-| Highest frequency of all bands (GHz) | at least 3.28 | 3.526 | 3.390 | 3.644 | extracted core | CI run, vco |
-| Least overlap of adjacent bands (%) | at least 30 | 73.3 | 60.7 | 79.9 | extracted core | CI run, vco |
-| Core alone: lowest frequency, band 31 at vctrl 0.4 V (GHz) | at most 3.12 | 2.925 | 2.774 | 3.069 | extracted core | CI run, core (vco_core) |
-| Core alone: highest frequency, band 0 at vctrl 1.4 V (GHz) | at least 3.28 | 3.526 | 3.390 | 3.653 | extracted core | CI run, core (vco_core) |
-| Area of vco_core, vco_core.area_um2 (um2) | reported, not bound | 158,140 | | | drawn | CI run, vco_core |
-| Swing error, worst of bands 0, 15 and 31 at -40, 27 and 125 C (%) | at most 12 | 3.87 | 2.28 | 6.84 | extracted core | CI run, vco_swing |
-| Reference spur, worst of 8 mismatch samples (dBc) | at most -42 (stretch -45) | -75.9 | -70.2 | -83.2 | extracted core | CI run, pump |
+| Lowest frequency of all bands (GHz) | at most 3.12 | 2.880 | 2.728 | 3.017 | extracted core | CI run, vco |
+| Highest frequency of all bands (GHz) | at least 3.28 | 3.535 | 3.406 | 3.642 | extracted core | CI run, vco |
+| Least overlap of adjacent bands (%) | at least 30 | 51.6 | 32.0 | 61.7 | extracted core | CI run, vco |
+| Core alone: lowest frequency, band 31 at vctrl 0.4 V (GHz) | at most 3.12 | 2.879 | 2.728 | 3.020 | extracted core | CI run, core (vco_core) |
+| Core alone: highest frequency, band 0 at vctrl 1.4 V (GHz) | at least 3.28 | 3.534 | 3.406 | 3.651 | extracted core | CI run, core (vco_core) |
+| Area of vco_core, vco_core.area_um2 (um2) | reported, not bound | 186,609 | | | drawn | CI run, vco_core |
+| Swing error, worst of bands 0, 15 and 31 at -40, 27 and 125 C (%) | at most 12 | 4.22 | 2.26 | 7.46 | extracted core | CI run, vco_swing |
+| Reference spur, worst of 8 mismatch samples (dBc) | at most -42 (stretch -45) | -76.3 | -69.1 | -83.0 | extracted core | CI run, pump |
 | Static phase error, worst of vctrl 0.4, 0.9, 1.4 V and 8 samples (ps) | at most 40 | 24.9 | 35.9 | 31.2 | extracted core | CI run, pump |
-| Random jitter, 10 kHz to 50 MHz, estimate (ps) | at most 1.5 at ss (stretch 1.2) | 0.58 | 0.77 | 0.43 | model on the extracted core | CI run, blocks |
-| Closed-loop bandwidth (MHz) | 1.2 to 3 | 1.45 | 1.88 | 1.55 | model on the extracted core | CI run, blocks |
-| Closed-loop peaking (dB) | at most 2 | 1.51 | 1.01 | 1.81 | model on the extracted core | CI run, blocks |
-| Lock from reset to 50 ps held 1 us, band search included (us) | at most 30 | 17.1 | 17.0 | 19.7 | model on the extracted core | CI run, blocks |
-| Start error of the settling run, fb leading (ps) | at least 200 | 300.4 | 278.7 | 315.7 | stand-in (see below) | CI run, loop |
-| Largest phase error over the last 20 reference cycles (ps) | at most 50 | 3.88 | 23.1 | 7.49 | stand-in | CI run, loop |
+| Random jitter, 10 kHz to 50 MHz, estimate (ps) | at most 1.5 at ss (stretch 1.2) | 0.54 | 0.82 | 0.42 | model on the extracted core | CI run, blocks |
+| Closed-loop bandwidth (MHz) | 1.2 to 3 | 1.62 | 1.88 | 1.41 | model on the extracted core | CI run, blocks |
+| Closed-loop peaking (dB) | at most 2 | 1.39 | 1.01 | 1.96 | model on the extracted core | CI run, blocks |
+| Lock from reset to 50 ps held 1 us, band search included (us) | at most 30 | 16.2 | 17.0 | 16.4 | model on the extracted core | CI run, blocks |
+| Start error of the settling run, fb leading (ps) | at least 200 | 300.0 | 278.6 | 315.8 | stand-in (see below) | CI run, loop |
+| Largest phase error over the last 20 reference cycles (ps) | at most 50 | 5.14 | 23.0 | 3.46 | stand-in | CI run, loop |
 | VCO cycles a reference cycle over ten cycles | 31.5 to 32.5 | 32.0 | 32.0 | 31.9 | extracted core | CI run, loop |
 | Correction of the right sign (1) | 1 | 1 | 1 | 1 | extracted core | CI run, loop |
-| Model against the settling run after the phase step, on the blocks bench's parameters (%) | at most 20 | 4.8 | 6.6 | 3.6 | model and stand-in | CI run, loop |
+| Model against the settling run after the phase step, on the blocks bench's parameters (%) | at most 20 | 4.7 | 6.6 | 3.4 | model and stand-in | CI run, loop |
 | Start error, reference leading (ps) | at least 200 | 349.8 | | | stand-in | CI run, loop_tt |
-| Largest phase error over the last 20 cycles, reference leading (ps) | at most 50 | 4.96 | | | stand-in | CI run, loop_tt |
-| Supply power in lock (mW) | at most 36 | 25.1 | | | extracted core | CI run, loop_tt |
+| Largest phase error over the last 20 cycles, reference leading (ps) | at most 50 | 6.46 | | | stand-in | CI run, loop_tt |
+| Supply power in lock (mW) | at most 36 | 25.3 | | | extracted core | CI run, loop_tt |
 | Logic bench failures | 0 | 0 | | | logic bench | CI run, logic |
 | Outputs unknown after reset | 0 | 0 | | | Icarus | CI run, logic |
 
-Every bench now reads the VCO gain through one settled routine (see Verification), and the model's rows run on that gain. Against the CI run of commit f571f88, whose gain was read while the swing still fell (75.8, 70.2 and 73.0 MHz/V at tt, ss and ff from the blocks bench), the model's rows moved as follows, all still met: bandwidth 2.09, 1.93 and 2.04 MHz became 1.45, 1.88 and 1.55; peaking 1.16, 0.99 and 1.47 dB became 1.51, 1.01 and 1.81; phase margin 68.9, 68.6 and 67.8 degrees became 67.6, 68.6 and 65.3; lock time 16.9, 14.7 and 16.8 us became 17.1, 17.0 and 19.7; jitter 0.62, 0.81 and 0.47 ps became 0.58, 0.77 and 0.43. At ff the search now settles on band 25 (band 24 before), whose lock point lies near vmid.
+The compact core holds its tank lines (13.6 and 10.6 pH, 65 and 48 mohm a side at 27 C) in every bench, and its range was re-centred for them, so the top at ss keeps 3.8 % over 3.28 GHz and the bottom at ff 3.3 % under 3.12 GHz. Against the CI run of commit fa7545b, on the drawing before the lines were counted, the lock bands moved from 15, 7 and 25 to 14, 7 and 22 at tt, ss and ff, and the model's rows moved with the gain there: bandwidth 1.45, 1.88 and 1.55 MHz became 1.62, 1.88 and 1.41, peaking 1.51, 1.01 and 1.81 dB became 1.39, 1.01 and 1.96, and lock time 17.1, 17.0 and 19.7 us became 16.2, 17.0 and 16.4. The peaking at ff lies 0.04 dB under its limit, from the low gain of band 22 at its lock point.
 
 The VCO gain at the lock point, read by the one routine in each bench of the CI run (MHz/V, with the lock band and vctrl and the worst swing drift over the reading windows):
 
 | Corner | vco | blocks | loop | pump, 8 mismatch samples |
 |---|---|---|---|---|
-| tt | 52.28 (band 15, 0.898 V, 0.22 %) | 52.27 (band 15, 0.898 V, 0.19 %) | 52.27 (band 15, 0.898 V) | 51.4 to 111.5 (band 15, 0.61 to 1.19 V, drift up to 0.93 %) |
-| ss | 68.83 (band 7, 0.866 V, 0.18 %) | 68.63 (band 7, 0.866 V, 0.16 %) | 68.63 (band 7, 0.866 V) | 54.1 to 99.5 (band 7, 0.52 to 1.10 V, up to 0.97 %) |
-| ff | 54.05 (band 25, 0.957 V, 0.50 %) | 53.88 (band 25, 0.956 V, 0.53 %) | 53.88 (band 25, 0.956 V) | 48.2 to 129.2 (band 25, 0.73 to 1.32 V, up to 0.86 %) |
+| tt | 58.58 (band 14, 0.966 V, 0.39 %) | 58.54 (band 14, 0.966 V, 0.44 %) | 58.54 (band 14, 0.966 V) | 50.1 to 113.8 (band 14, 0.92 to 1.16 V, drift up to 0.83 %) |
+| ss | 68.77 (band 7, 0.865 V, 0.21 %) | 68.56 (band 7, 0.865 V, 0.18 %) | 68.56 (band 7, 0.865 V) | 50.5 to 117.1 (band 7, 0.81 to 1.05 V, up to 0.61 %) |
+| ff | 48.07 (band 22, 1.087 V, 0.55 %) | 48.27 (band 22, 1.086 V, 0.56 %) | 48.27 (band 22, 1.086 V) | 44.4 to 112.7 (band 22, 1.07 to 1.31 V, up to 0.95 %) |
 
-The vco, blocks and loop benches agree within 0.4 % at every corner (the loop bench runs the blocks bench's code again, so its figure repeats the blocks bench's). Without mismatch the pump bench's deck is the same oscillator in the same band, and it gives 52.37, 68.51 and 55.88 MHz/V at tt, ss and ff, within 0.2, 0.5 and 3.4 % of the vco bench's, each reading's swing drift at most 0.39 % (`signoff sim signoff/slake.toml pump --samples 0` at each corner, commit 3339b09). With mismatch each sample's band reaches 3.2 GHz at another vctrl, and the band's gain is far from straight: it has its least slope near the middle of the range and rises towards both ends (band 15 at tt: 49.6 MHz/V between 0.8 and 0.9 V, 62.6 between 0.94 and 1.04 V, a mean of 83.7 over 0.4 to 1.4 V). The spread over the samples is that of the lock point, not of the reading; every sample's reading settled under 1 %. Against the clean-clone run of commit 9f81d9c (the bench code of commit d200234), whose longer sets ran all three levels to 115 or 195 ns, the samples' warm-up runs (see Verification) moved the gains by at most 3.6 % (ff sample 7, 58.84 to 56.71 MHz/V) and the spur by at most 0.74 dB, and the swing drift of the readings rose to as much as 0.97 %, still under the 1 % check. Two differences over 5 % came up on the way and are in doc/failures: the blocks bench's first levels centred 0.043 V off the lock point (4 %), and at ff the vco bench's choice of band 24 where the search settles on band 25 (87 %).
+The vco, blocks and loop benches agree within 0.4 % at every corner (the loop bench runs the blocks bench's code again, so its figure repeats the blocks bench's). Each bench keeps the band that the search settles on: of the lock band that the bank's tuning points to and its neighbour towards vmid, the one whose frequency at vmid lies nearer 3.2 GHz, since the search's last comparison counts both bands with vctrl held at vmid. At ff that is band 22, whose lock point lies 0.143 V above vmid against band 21's 0.126 V below it (doc/failures). With mismatch each sample's band reaches 3.2 GHz at another vctrl, and the band's gain is far from straight: it has its least slope near the middle of the range and rises towards both ends. The spread over the samples is that of the lock point, not of the reading; every sample's reading settled under 1 %.
 
-The loop and loop_tt settling runs use an oscillator and dividers fitted to the settled reading of the blocks bench's code at that corner, with the bias block as its measured outputs, lock_detect as the capacitance of its inputs and every other block on transistors (the stand-in), because a whole transistor run takes over 30 minutes. The divide ratio, the correction sign and the power come from ten reference cycles of the whole loop on transistors. The model row compares the run with the model on the parameters that the blocks bench's code measures (the settled gain above and the pump deck's up and down currents, 203.8 and 202.2 uA at tt, 168.9 and 167.3 at ss, 245.7 and 244.1 at ff). The bench also prints the stand-in's own figures beside them: its gain is the reading that it is fitted to, and the pump current fitted to the run's first 12 cycles is 199.5, 157.3 and 245.9 uA, with which the model is 5.5, 8.1 and 3.5 % from the run. loop_tt, with the reference leading, agrees within 4.4 %, which no row judges.
+The loop and loop_tt settling runs use an oscillator and dividers fitted to the settled reading of the blocks bench's code at that corner, with the bias block as its measured outputs, lock_detect as the capacitance of its inputs and every other block on transistors (the stand-in), because a whole transistor run takes over 30 minutes. The divide ratio, the correction sign and the power come from ten reference cycles of the whole loop on transistors. The model row compares the run with the model on the parameters that the blocks bench's code measures (the settled gain above and the pump deck's up and down currents, 203.8 and 202.2 uA at tt, 168.9 and 167.3 at ss, 245.7 and 244.1 at ff). The bench also prints the stand-in's own figures beside them: its gain is the reading that it is fitted to, and the pump current fitted to the run's first 12 cycles is 198.7, 157.3 and 245.5 uA, with which the model is 5.6, 8.1 and 3.2 % from the run. loop_tt, with the reference leading, agrees within 4.6 %, which no row judges.
 
 Not measured yet: the bring-up rows (the C bring-up code is not written) and the flow rows (slake_ctrl has not been through the OpenROAD flow). Both stand in signoff/pending.
 
@@ -87,48 +87,48 @@ The project's own rows in signoff/slake.toml hold the oscillator and the power-d
 
 | Row | Limit | tt | ss | ff | Kind | Run |
 |---|---|---|---|---|---|---|
-| Largest gate-drain, gate-source or drain-source voltage of the bank switches, the pair and the tails, every band and the enable transient in band 0 (V) | at most 1.98 | 1.807 | 1.722 | 1.894 | extracted core | CI run, vco |
-| Supply current with bias_en, vco_en and pump_en low (uA) | at most 10 | 0.039 | 0.748 | 0.010 | extracted core | CI run, blocks |
-| Start-up margin, small-signal loop gain of the pair over the tank loss, least of bands 0, 15 and 31 at -40, 27 and 125 C | at least 1.5 | 2.24 | 1.81 | 2.75 | extracted core | CI run, vco_swing |
-| Change of the swing set point with 5 fF more on each detector node, 27 C (%) | at most 3 | 1.45 | 1.46 | 1.62 | extracted core | CI run, vco_swing |
-| Frequency left to settle at the end of the search's 16-cycle wait after a bank bit opens, worst bit (fine counts) | at most 0.2 | 0.115 | 0.116 at -40 C, 0.104 at 125 C | 0.050 | extracted core | CI run, bank_open |
+| Largest gate-drain, gate-source or drain-source voltage of the bank switches, the pair and the tails, every band and the enable transient in band 0 (V) | at most 1.98 | 1.808 | 1.723 | 1.894 | extracted core | CI run, vco |
+| Supply current with bias_en, vco_en and pump_en low (uA) | at most 10 | 0.039 | 0.752 | 0.007 | extracted core | CI run, blocks |
+| Start-up margin, small-signal loop gain of the pair over the tank loss, least of bands 0, 15 and 31 at -40, 27 and 125 C | at least 1.5 | 2.14 | 1.72 | 2.62 | extracted core | CI run, vco_swing |
+| Change of the swing set point with 5 fF more on each detector node, 27 C (%) | at most 3 | 0.92 | 0.81 | 1.04 | extracted core | CI run, vco_swing |
+| Frequency left to settle at the end of the search's 16-cycle wait after a bank bit opens, worst bit (fine counts) | at most 0.2 | 0.147 | 0.124 at -40 C, 0.087 at 125 C | 0.099 | extracted core | CI run, bank_open |
 
-The worst device voltage is on an open bank switch in every case, and the start-up margin is least in band 31 at 125 C at every corner. With every enable low the supply current is leakage alone.
+The worst device voltage is on an open bank switch in every case, and the start-up margin is least at 125 C at every corner. With every enable low the supply current is leakage alone.
 
 The blocks bench also gives the figures below (CI run, extracted core and model).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Lock band, gain at the lock point (MHz/V) | 15, 52.3 | 7, 68.6 | 25, 53.9 |
-| Phase margin (degrees, model) | 67.6 | 68.6 | 65.3 |
-| Pump share of the jitter estimate | 64 % | 63 % | 86 % |
-| Supply pushing at 100 kHz, 1 MHz, 10 MHz, 100 MHz (MHz/V, budget 10) | 4.0, 7.7, 23.6, 24.9 | 4.9, 10.4, 27.9, 31.5 | 3.3, 8.1, 22.4, 25.3 |
-| Varactor gate levels within 5 mV, after bias_en (us) | 2.10 | 2.15 | 2.02 |
+| Lock band, gain at the lock point (MHz/V) | 14, 58.5 | 7, 68.6 | 22, 48.3 |
+| Phase margin (degrees, model) | 68.2 | 68.6 | 64.1 |
+| Pump share of the jitter estimate | 77 % | 56 % | 84 % |
+| Supply pushing at 100 kHz, 1 MHz, 10 MHz, 100 MHz (MHz/V, budget 10) | 5.3, 8.9, 25.4, 26.1 | 5.4, 10.5, 27.3, 30.5 | 3.7, 7.4, 21.1, 21.5 |
+| Varactor gate levels within 5 mV, after bias_en (us) | 2.11 | 2.15 | 2.02 |
 | PFD reset pulse, lock_detect threshold (ps) | 428, 497 | 574, 601 | 330, 394 |
-| Amplitude loop authority left downward and upward, least over bands and temperature (mA, vco_swing) | 1.06, 4.09 | 1.21, 2.15 | 0.88, 6.41 |
+| Amplitude loop authority left downward and upward, least over bands and temperature (mA, vco_swing) | 0.94, 3.95 | 1.07, 1.93 | 0.76, 6.32 |
 
-The supply pushing is within its budget at 100 kHz at every corner and at 1 MHz at tt and ff, and over it at 1 MHz at ss and from 10 MHz up everywhere. At the lock points that the settled gain gives, the pushing at 1 MHz is 7.7 to 10.4 MHz/V (10.6 to 11.1 MHz/V at the lock points of the CI run of commit f571f88). At 1 MHz it was 6.0 to 21.1 MHz/V over the corners in the CI run of commit 78a877f (blocks bench, schematic), before the open bank switches were moved from vdd to vdet, and 2.8 to 8.2 MHz/V on the schematic in the CI run of commit 7c18c2f. The varactor gates still follow the tank's common mode (vdd) above the gate-bias corner, while vctrl sits on a ground-referred filter. Three trials on the gate bias are recorded in doc/failures. The third, with the levels behind a 2 kHz low-pass returned to vdd, met the budget at every corner (0.7 to 2.1 MHz/V, blocks bench, schematic, commit eea0aec) but left ngspice's operating point fragile, so none is in the circuits (see signoff/pending).
+The supply pushing is within its budget at 100 kHz at every corner and at 1 MHz at tt and ff, and over it at 1 MHz at ss and from 10 MHz up everywhere. At 1 MHz it was 6.0 to 21.1 MHz/V over the corners in the CI run of commit 78a877f (blocks bench, schematic), before the open bank switches were moved from vdd to vdet, and 2.8 to 8.2 MHz/V on the schematic in the CI run of commit 7c18c2f. The varactor gates still follow the tank's common mode (vdd) above the gate-bias corner, while vctrl sits on a ground-referred filter. Three trials on the gate bias are recorded in doc/failures. The third, with the levels behind a 2 kHz low-pass returned to vdd, met the budget at every corner (0.7 to 2.1 MHz/V, blocks bench, schematic, commit eea0aec) but left ngspice's operating point fragile, so none is in the circuits (see signoff/pending).
 
-The band search starts 2.6 us after bias_en and counts its first window from 2.76 us, after 16 settling cycles. In the CI run (extracted core) the varactor gate levels are within 5 mV 0.50, 0.45 and 0.58 us before the search starts at tt, ss and ff. On the first extraction they settled after it (see the failure note on the bypass switch's wiring).
+The band search starts 2.6 us after bias_en and counts its first window from 2.76 us, after 16 settling cycles. In the CI run the varactor gate levels are within 5 mV 0.49, 0.45 and 0.58 us before the search starts at tt, ss and ff.
 
-Each bench prints its CPU seconds (cpu_s). In the CI run they were:
+Each bench prints its CPU seconds (cpu_s). The CI run shared this machine's 8 cores with `make crossings` at three runs at a time, which raised the benches' CPU seconds by up to a half (the vco bench at ff took 520 CPU-s against 348). The table gives the clean-clone run of commit 937cd01, whose benches differ only in the band choice and the presets' corner column and whose row figures are those of the CI run except the vco bench's lock band at ff. That run shared the machine with `make crossings` at two runs at a time.
 
 | Bench | Runs | CPU-s each | CPU-s in all |
 |---|---|---|---|
-| vco | 3 corners | 283 to 341 | 915 |
-| vco_swing | 9 corner and temperature runs | 84 to 136 | 900 |
-| bank_open | 4 runs | 168 to 189 | 696 |
-| pump | 24 mismatch samples | 37 to 125 | 1,850 |
-| blocks | 3 corners | 140 to 160 | 443 |
-| loop | 3 corners | 330 to 364 | 1,056 |
-| loop_tt | tt | 379 | 379 |
-| logic | once | 91 | 91 |
-| core (signoff/vco_core.toml) | 3 corners | 61 to 68 | 194 |
-| every bench above | | | 6,524 |
+| vco | 3 corners | 234 to 348 | 840 |
+| vco_swing | 9 corner and temperature runs | 87 to 134 | 945 |
+| bank_open | 4 runs | 172 to 191 | 708 |
+| pump | 24 mismatch samples | 58 to 115 | 2,121 |
+| blocks | 3 corners | 150 to 194 | 525 |
+| loop | 3 corners | 384 to 422 | 1,191 |
+| loop_tt | tt | 444 | 444 |
+| logic | once | 86 | 86 |
+| core (signoff/vco_core.toml) | 3 corners | 47 to 53 | 153 |
+| every bench above | | | 7,014 |
 
-The whole .ci/run, the tests, the layout and extraction, both configurations and the fault reruns included, took 122.2 CPU-minutes, under the 150 that a CI of 2 cores within 120 minutes allows (about 61 minutes on 2 cores with the benches packed), and no bench run took over 379 CPU-s, under the 20 CPU-minutes allowed a run. .ci/run prints its own CPU minutes as its last line, from the shell's times. This machine's speed varies from run to run: the bench code of commit d200234 took 138.8 to 185.5 CPU-minutes in five clean-clone runs, and the logic bench, whose code has not changed, took 91 CPU-s in the CI run against 112 and 125 in two of those, so a pass on a slow day may take up to a third more than the CI run. Against the CI run of commit da37778 (277.5 CPU-minutes), the savings come from simulated nanoseconds and from what each deck holds: the oscillator runs start from the settled presets and read within 16 to 35 ns, a reading still moving is started again from where one warm-up run settles rather than run longer at every level, the vco bench reads every band at its two ends only, the oscillator benches take the bias block's measured outputs in place of the block, the settling deck and the pump deck take lock_detect as its input capacitance, the settling deck takes the bias block as its outputs, and the loop benches take their parameters from the blocks bench's decks in place of open-loop runs of the whole loop. In the pump deck lock_detect made up some 60 % of each time step (14.5 CPU-s a deck at tt with it, 5.8 without), and holding it as its input capacitances moved the static phase error by at most 0.92 ps over the 24 samples (ss sample 3, 17.18 to 16.26 ps, against the run of commit 9f81d9c). The pump bench still spends the most, since each of its 24 mismatch samples reads its own gain, and 18 of them needed a warm-up run. The rest of the total is the tests, the layout and extraction, and the fault reruns (fault_circuit_model_row reruns the blocks bench at every corner).
+That whole .ci/run of commit 937cd01, the tests, the layout and extraction, both configurations and the fault reruns included, took 130.8 CPU-minutes, under the 150 that a CI of 2 cores within 120 minutes allows, and no bench run took over 444 CPU-s, under the 20 CPU-minutes allowed a run. The CI run, beside `make crossings`, took 169.6 CPU-minutes. .ci/run prints its own CPU minutes as its last line, from the shell's times. This machine's speed varies from run to run: the bench code of commit d200234 took 138.8 to 185.5 CPU-minutes in five clean-clone runs, so a pass on a slow day may take up to a third more. The oscillator runs start from the settled presets and read within 16 to 35 ns, a reading still moving is started again from where one warm-up run settles, the vco bench reads every band at its two ends only, the oscillator benches take the bias block's measured outputs in place of the block, the settling deck and the pump deck take lock_detect as its input capacitance, the settling deck takes the bias block as its outputs, and the loop benches take their parameters from the blocks bench's decks in place of open-loop runs of the whole loop. The pump bench still spends the most, since each of its 24 mismatch samples reads its own gain.
 
-`make crossings` runs each block's shortest bench at the four crossings of the specification's ranges that the three corners leave out, and the band drift across temperature at ss and ff (doc/crossings.rst). Every row that is built is met there except two at ff with 1.71 V, 125 C and res and cap low: the closed-loop bandwidth, 3.26 MHz (model), and the supply current with every enable low, 23.7 uA of leakage (schematic). Both stand in signoff/pending. A band found at one temperature end needs 0.475 to 1.316 V at the other, inside the tuning range (vco bench, schematic). These runs were made at commit d4f0d6d, on the schematic before the core was drawn, and have not been run on the extracted core.
+`make crossings` runs each block's shortest bench at the four crossings of the specification's ranges that the three corners leave out, and the band drift across temperature at ss and ff (doc/crossings.rst, commit 27b5f45, extracted core). Every built row of the vco, vco_swing and pump benches was measured at every crossing, and of the blocks bench at three. Three figures miss: the least band overlap at ss with 1.71 V, -40 C and res and cap high is 28.8 % (30 % in the specification), the supply current with every enable low at ff with 1.71 V, 125 C and res and cap low is 21.8 uA of leakage (the project's 10 uA), and at ss band 7, found at 125 C, lies 5.8 MHz above 3.2 GHz at the bottom of its range at -40 C. At ff with 1.89 V, -40 C and res and cap high the blocks bench did not finish (its VCO noise deck's operating point). All four stand in signoff/pending. The closed-loop bandwidth at ff with 1.71 V, 125 C and res and cap low, 3.26 MHz on the schematic at commit d4f0d6d, is 1.97 MHz on the compact core.
 
 ![VCO tuning curves at tt](doc/plots/tuning_tt.png)
 
@@ -136,7 +136,7 @@ The whole .ci/run, the tests, the layout and extraction, both configurations and
 
 ![Phase noise by source at ss](doc/plots/phase_noise_ss.png)
 
-The plots are drawn by benches/plot_tuning.py, benches/plot_lock.py and benches/plot_noise.py (`make plots`) from the CI run: the tuning curves from the vco bench at tt (extracted core), each band drawn straight between its two ends at vctrl 0.4 and 1.4 V, the only levels that the bench reads in every band, so the curvature of the gain between them does not show, the lock transient from the loop_tt stand-in settling run at tt (reference leading), and the phase noise by source from the blocks bench at ss (model estimate on the extracted core). layout/plot_layout.py draws the layout of vco_core from build/vco_core.gds.
+The plots are drawn by benches/plot_tuning.py, benches/plot_lock.py and benches/plot_noise.py (`make plots`) from the CI run: the tuning curves from the vco bench at tt (extracted core), each band drawn straight between its two ends at vctrl 0.4 and 1.4 V, the only levels that the bench reads in every band, so the curvature of the gain between them does not show, the lock transient from the loop_tt stand-in settling run at tt (reference leading), and the phase noise by source from the blocks bench at ss (model estimate on the extracted core). layout/plot_layout.py draws the layout of vco_core from build/vco_core.gds (make layout at commit 27b5f45).
 
 ## Layout of vco_core
 
@@ -144,27 +144,57 @@ vco_core is the one drawn block. `make layout` runs layout/vco_core.py, which dr
 
 ![vco_core layout](doc/plots/layout.png)
 
-The cross-coupled pair sits at the centre as one row of fingers, the two halves two fingers at a time in turn with a held-off dummy finger at each end (xpair_dummy in the schematic). The wiring of its top side, which takes xpair_p's drains and the gates of both halves' top fingers, is the wiring of its bottom side turned half a circle, so both halves see the same parasitics. On each side a tank line of met4 and met5, 5 um wide, runs past the pair with a met5 vss strip beside it as its return, the two strips leaving the met4 tail sheet between them uncovered, and a met5 branch from the line covers each tank capacitor's top plate. The fixed capacitor sits beside the pair, its bottom plate led on met3 between the pair's bars to a drop of via arrays onto the vss strip. The other tank capacitors stand in two rows below the pair and two above it, in the arrangement, tried in full by the script, whose farthest capacitor lies nearest the pair, each side the mirror image of the other. The first row's leads run through a gap under it to lanes beyond the capacitors, so both rows share the channel of their tier, and beyond the lanes sit the devices that each capacitor feeds: the varactors with their gate resistors, each bank bit's switch and pull-up, and the detector diode with its resistor and sink. The hold capacitor, its pull-up and reset and the amplifier's hold input sit beside the detectors in their tier, so hold never leaves that channel. In every channel hold and aux_gate run first, each between two vss shields, and the band and enable lines run last. Both tails sit under the tiers, side by side at the foot of the met4 tail sheet that comes down from the pair, each with its reference diode and off switch grounded on the tail's own vss bar. Two rows below hold the replica and amplifier bias, the rest of the amplifier, the varactor gate bias, and the enable timer and bank reservoir, away from the tank. Signals run on met2 tracks in the channel under each row, reached by met3 jumpers and joined by met4 trunks at the right edge.
+The cross-coupled pair sits at the centre as one row of fingers, the two halves two fingers at a time in turn with a held-off dummy finger at each end (xpair_dummy in the schematic). The wiring of its top side, which takes xpair_p's drains and the gates of both halves' top fingers, is the wiring of its bottom side turned half a circle, so both halves see the same parasitics. It is not a mirror image about one axis, because both cross-connections would then have to cross that axis at one point (signoff/pending). A tank line runs down each side of the pair, 5 um wide on met4 and met5 together with a via4 array between them, and a met5 vss strip beside it carries the return. A met5 branch from the line covers each tank capacitor's top plate. The fixed capacitor sits beside the pair, its bottom plate led on met3 between the pair's bars to a drop of via arrays onto the vss strip. The other tank capacitors stand in tiers below and above the pair, two rows a tier, each tier's rows in the arrangement, tried in full by the script, whose farthest capacitor lies nearest the pair. The two halves of every bank bit and varactor group sit side by side, each side the mirror image of the other. The first row's leads run through a gap under it to lanes beyond the capacitors, so both rows share the channel of their tier, and beyond the lanes sit the devices that each capacitor feeds: the varactors with their gate resistors, each bank bit's switch and pull-up, and the detector diode with its resistor and sink. The hold capacitor, its pull-up and reset and the amplifier's hold input sit beside the detectors in their tier, so hold never leaves that channel. In every channel hold and aux_gate run first, each between two vss shields, and the band and enable lines run last. Both tails sit under the tiers, side by side at the foot of the met4 tail sheet that comes down from the pair, each with its reference diode and off switch grounded on the tail's own vss bar. Two rows below hold the replica and amplifier bias, the rest of the amplifier, the varactor gate bias, and the enable timer and bank reservoir, away from the tank. Signals run on met2 tracks in the channel under each row, reached by met3 jumpers and joined by met4 trunks at the right edge.
 
-Besides the drawing, layout/vco_core.py prints each tank line's series inductance and resistance, computed from the drawn lines with Grover's formula for two parallel bars and the kit's sheet resistances, each segment weighted by the square of the share of the tank current that it carries, and writes them to build/vco_core_wiring.spice. It prints the farthest tank capacitor from the pair's centre and the current on every via array and strip of the pair, the tails and the tank lines against the kit LEF's limits, which the LEF gives at 90 C and the script derates to 125 C by Black's equation (n = 2, Ea = 0.8 eV). `python3 layout/vco_core.py --coupling build/vco_core_merged.spice` prints the coupling of hold and aux_gate to every band and enable line and the balance of the pair's two halves.
+Besides the drawing, layout/vco_core.py prints each tank line's series inductance and resistance and writes them to build/vco_core_wiring.spice. They come from the drawn lines, by Grover's formula for two parallel bars (the line and its vss return) and the kit's sheet resistances of met4 and met5 in parallel with their temperature coefficients, each segment weighted by the square of the share of the tank current that it carries. circuits/coil.spice holds each line as a series inductance and resistance in its lead, as parameters. Every bench that holds the extracted core takes the drawn values (benches/simulate.py includes build/vco_core_wiring.spice where the netlist is the extraction), and a schematic run takes the estimate in circuits/coil.spice, 12.1 pH and 56 mohm a line. The script also prints the farthest tank capacitor from the pair's centre and the current on every via array and strip of the pair, the tails and the tank lines against the kit LEF's limits. The LEF gives them at 90 C, and the script derates them to 125 C by Black's equation (n = 2, Ea = 0.8 eV, a factor of 0.33). The currents are those of the worst vco_swing run, the amplifier at full drive at ff and 125 C in band 0 (11.2 mA), and each tank line's is the RMS tank current at 1.7 V of swing. `make layout` then prints the coupling of hold and aux_gate to every band and enable line and the balance of the pair's two halves from the merged extraction (`python3 layout/vco_core.py --coupling build/vco_core_merged.spice`).
 
 | Figure | Value | Run |
 |---|---|---|
-| Area, vco_core.area_um2 (um2) | 190,470 | signoff run of vco_core at commit 8579e60 |
-| DRC errors, the kit's KLayout deck | 0 | signoff run of vco_core at commit 8579e60 |
-| DRC, Magic's full rules | 240 of licon.16, on the gate region of every cap_var_lvt finger; pending with a reason that starts with 'tool:' | signoff run of vco_core at commit 8579e60 |
-| LVS against circuits/vco_core.spice | match | signoff run of vco_core at commit 8579e60 |
-| Lowest frequency, band 31 at vctrl 0.4 V (GHz), tt, ss, ff | 2.907, 2.756, 3.048 | signoff run of vco_core at commit 8579e60, core bench, extracted |
-| Highest frequency, band 0 at vctrl 1.4 V (GHz), tt, ss, ff | 3.472, 3.340, 3.594 | signoff run of vco_core at commit 8579e60, core bench, extracted |
-| Series inductance of the tank lines, tank_p and tank_n (pH) | 11.5, 9.4 | make layout at commit 8579e60 |
-| Series resistance of the tank lines at 27 C, tank_p and tank_n (mohm) | 57.1, 44.9 | make layout at commit 8579e60 |
-| Farthest tank capacitor from the pair's centre (um) | 67.6 to its centre, 76.7 to its far corner (xcd_p) | make layout at commit 8579e60 |
-| Largest coupling of hold or aux_gate to a band or enable line (fF) | 0.47, hold to band1 | merged extraction at commit 8579e60 |
-| Wiring capacitance on tank_p and tank_n, and on each half's gate to the tail (fF) | 194.1 and 194.1, 29.6 and 29.6 | merged extraction at commit 8579e60 |
+| Area, vco_core.area_um2 (um2) | 186,609 | CI run, vco_core |
+| DRC errors, the kit's KLayout deck | 0 | CI run, vco_core |
+| DRC, Magic's full rules | 240 of licon.16, on the gate region of every cap_var_lvt finger; pending with a reason that starts with 'tool:' | CI run, vco_core |
+| LVS against circuits/vco_core.spice | match | CI run, vco_core |
+| Series inductance of the tank lines, tank_p and tank_n (pH) | 13.6, 10.6 | CI run, make layout |
+| Series resistance of the tank lines at 27 C, tank_p and tank_n (mohm) | 65.3, 47.6 | CI run, make layout |
+| Farthest tank capacitor from the pair's centre (um) | 68.5 to its centre, 84.5 to its far corner (xcc_hi_p), against about 60 in the plan (signoff/pending) | CI run, make layout |
+| Wiring capacitance on tank_p and tank_n (fF) | 202.34 and 202.36, 0.01 % apart | CI run, make layout |
+| Capacitance of each half's gate to the tail and to vss (fF) | 29.65 and 29.64, 66.74 and 66.72, within 0.03 % | CI run, make layout |
+| Largest coupling of hold or aux_gate to a band or enable line (fF) | 0.468, hold to band0 (at most 1) | CI run, make layout |
 
-The core bench (benches/core.py, in signoff/vco_core.toml) runs the extracted core alone with the coil, its bias currents fed through pfet copies like the bias block's, vvar behind the bias block's 1.2 Mohm and 11 pF, vdet behind the vdet buffer's output impedance, and the first divider and the output buffer as its loads.
+The tank's Q at 3.2 GHz, from the coil's pi model and the lines in series with its leads (core bench):
 
-The wiring capacitance that the extraction adds on each tank line is 194.1 fF (69 fF of it to vss, 36 fF to the bottom plates of bit 4, 30 fF to the tail and 19 fF to those of bit 3), against 172.6 and 173.9 fF on the former drawing, whose 3 um met5 tank lines ran 323 um a side, and the 30 fF a side that the schematic held as its estimate before the core was drawn. Magic's raw netlist gives 389.0 fF on each, because it also counts each MIM's top plate over its own bottom plate, which the kit's MIM model already holds; merge_fingers.py removes that term (doc/failures). The bank leads now run from the capacitors to switches beyond the lanes, so bit 4's node carries 242 fF of wiring against 178 fF before, and the top of band 0 at ss fell from 3.390 to 3.340 GHz. The detector nodes carry 31 and 30 fF against 13 and 16 fF before, which moves the swing's set point. The swing benches of signoff/slake.toml have not been run on this drawing. To bring the upper end of the range back above 3.28 GHz at ss on the former drawing, the fixed capacitors were cut from 23.35 to 20.4 um a side. No bench reads build/vco_core_wiring.spice yet, so the core bench's figures hold no tank line inductance or resistance. What the drawing met is in doc/design_review.rst and doc/failures/.
+| Corner | Coil alone | With the tank lines |
+|---|---|---|
+| tt (27 C) | 10.99 | 10.75 |
+| ss (125 C) | 8.23 | 8.05 |
+| ff (-40 C) | 14.42 | 14.11 |
+
+The current that each via array and strip carries at 125 C (make layout at commit e5f1e76, the same drawing as the CI run's with each pair tail strip's current counted as two fingers' share; mA a via, or mA a um of width):
+
+| Device or line | Current | Derated limit | |
+|---|---|---|---|
+| pair drain strip, via1 | 0.069 | 0.094 | within |
+| pair drain riser, via2 | 0.037 | 0.156 | within |
+| pair drain riser, met2 0.28 um | 2.222 | 0.910 | over (signoff/pending) |
+| pair tail strip, via1 | 0.069 | 0.094 | within |
+| pair tail strip, via2 and via3 | 0.089 | 0.156 | within |
+| pair tank bar, met3 | 1.018 | 2.211 | within |
+| xtail_main strip, via1 | 0.075 | 0.094 | within |
+| xtail_main strip, met4 0.4 um | 1.867 | 2.211 | within |
+| xtail_main vss bar, via3 and via4 | 0.090, 0.467 | 0.156, 0.809 | within |
+| xtail_aux strip, via1 | 0.024 | 0.094 | within |
+| xtail_aux strip, met4 0.4 um | 1.750 | 2.211 | within |
+| xtail_aux vss bar, via3 and via4 | 0.112, 0.700 | 0.156, 0.809 | within |
+| tail sheet to the tails, met4 | 1.018 | 2.211 | within |
+| xcb4_p top plate, via4 (RMS) | 0.283 | 0.809 | within |
+| xcf_p vss drop, via3 and via4 (RMS) | 0.110, 0.440 | 0.156, 0.809 | within |
+| each tank line, met5 and met4 shares (RMS) | 4.017, 2.450 | 7.262, 4.844 | within |
+
+The pair's drain strips leave the diffusion on met2 0.28 um wide, which carries 2.2 mA/um where met3 has not yet joined it. That is within the LEF's 2.76 mA/um at 90 C and over it derated to 125 C. The finger pitch leaves no room for a wider exit beside the tail strips' met2 and met3. Of three recorded attempts (doc/failures), only a pair of 1.5 um fingers meets the limit, and it adds 42 fF to each tank line, so it waits for the range to be re-centred on it.
+
+The core bench (benches/core.py, in signoff/vco_core.toml) runs the extracted core alone with the coil and the drawn tank lines, its bias currents fed through pfet copies like the bias block's, vvar behind the bias block's 1.2 Mohm and 11 pF, vdet behind the vdet buffer's output impedance, and the first divider and the output buffer as its loads. It prints the lines' inductance and resistance, the coil's Q with and without them, and the range: band 31 at vctrl 0.4 V and band 0 at 1.4 V give 2.879 and 3.534 GHz at tt, 2.728 and 3.406 GHz at ss and 3.020 and 3.651 GHz at ff (CI run), so the top at ss lies 3.8 % over 3.28 GHz and the bottom at ff 3.2 % under 3.12 GHz.
+
+The extraction adds 202.3 fF of wiring on each tank line, against 172.6 and 173.9 fF on the first drawing, whose 3 um met5 tank lines ran 323 um a side, and 194.1 fF on the drawing before the tank lines were counted (commit 8579e60). Magic's raw netlist also counts each MIM's top plate over its own bottom plate, which the kit's MIM model already holds, and merge_fingers.py removes that term (doc/failures). With the lines counted, the range was re-centred: the bank units went from 4.43 to 4.65 um and the fixed capacitors from 20.4 to 18.9 um a side. The detector nodes carry 31 fF of wiring, which had raised the swing at ff and 27 C over its row (12.18 %), and the detector coupling capacitors went from 12 to 15.6 um, which brought it to 7.46 % (CI run). What the drawing met is in doc/design_review.rst and doc/failures/.
 
 ## Setting up and running
 
@@ -175,7 +205,7 @@ make        # make layout, signoff run signoff/vco_core.toml and signoff/slake.t
 make test   # the project's own tests (pytest)
 ```
 
-Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in signoff/pending with its reason, and CI prints that list before it runs. `make plots` redraws the tuning curves, the lock transient and the phase noise by source from the last run. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges that the three corners leave out, four runs side by side, and writes doc/crossings.rst. `make settling` runs the settling deck at tt with a 10 ps and a 5 ps step, at ff from vctrl 0.15 V on either side of its lock value, and at tt with the bias block and lock_detect on transistors, one run after another (SETTLING_JOBS=4 runs them side by side), and writes doc/settling.rst. `make standin` runs the vco, vco_swing and bank_open benches at tt with the bias block's measured outputs and with the block itself, and writes doc/standin.rst. `make presets` runs the oscillator at each corner and temperature end in bands 0, 15 and 31 for 250 ns and writes the settled node levels that every oscillator run starts from into benches/oscillator_presets.csv. `make behavioural` runs the behavioural loop kept for debugging the loop dynamics (benches/loop_behavioural.sp).
+Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in signoff/pending with its reason, and CI prints that list before it runs. `make plots` redraws the tuning curves, the lock transient and the phase noise by source from the last run. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges that the three corners leave out, four runs side by side, and writes doc/crossings.rst. `make settling` runs the settling deck at tt with a 10 ps and a 5 ps step, at ff from vctrl 0.15 V on either side of its lock value, and at tt with the bias block and lock_detect on transistors, one run after another (SETTLING_JOBS=4 runs them side by side), and writes doc/settling.rst. `make standin` runs the vco, vco_swing and bank_open benches at tt with the bias block's measured outputs and with the block itself, and writes doc/standin.rst. `make presets` runs the oscillator at each corner and crossing and temperature end in bands 0, 15 and 31 for 250 ns and writes the settled node levels that every oscillator run starts from into benches/oscillator_presets.csv. `make behavioural` runs the behavioural loop kept for debugging the loop dynamics (benches/loop_behavioural.sp).
 
 ## Control logic
 
@@ -196,7 +226,7 @@ The register map is written once in rtl/slake_registers.toml. rtl/generate_regis
 
 | Bench | Script | What it runs | Figures |
 |---|---|---|---|
-| vco | benches/vco.py | vco_core with the bias block's measured outputs, first divider and output buffer, every band at vctrl 0.4 and 1.4 V, each a run from the band's presets, the lock band (the one that reaches 3.2 GHz nearest vmid, as the search keeps it) read by the settled gain routine, and vco_en raised in band 0 | fmin_ghz, fmax_ghz, overlap_min_pct, range_drift_max_pct, the mean gain of every band, lock_band, lock_gain_mhz_per_v with its vctrl, chord and swing drift, stress_v (with the enable transient), cpu_s |
+| vco | benches/vco.py | vco_core with the bias block's measured outputs, first divider and output buffer, every band at vctrl 0.4 and 1.4 V, each a run from the band's presets, the lock band (the one that the search keeps, whose frequency at vmid lies nearest 3.2 GHz) read by the settled gain routine, and vco_en raised in band 0 | fmin_ghz, fmax_ghz, overlap_min_pct, range_drift_max_pct, the mean gain of every band, lock_band, lock_gain_mhz_per_v with its vctrl, chord and swing drift, stress_v (with the enable transient), cpu_s |
 | vco_swing | benches/vco_swing.py | the same oscillator in bands 0, 15 and 31 from their presets, with a 15 % step of the main tail reference at 65 ns, read at 65 and 165 ns (a band still ringing at 165 ns runs again to 225 ns), at -40, 27 and 125 C | swing_error_pct (worst band), the swing drift over each reading window, the amplitude loop's authority up and down, startup_margin, det_sensitivity_pct (27 C), hold, replica and vdd, cpu_s |
 | bank_open | benches/bank_open.py | the same oscillator with each bank bit opened from closed, each run from the presets of the band it starts in, at tt, ff and ss at -40 and 125 C | settle_counts, the frequency left to settle at the end of the search's 16-cycle wait in fine counts (worst bit), final_drift_counts, cpu_s |
 | pump | benches/pump.py | pfd, charge_pump, loop_filter and bias with lock_detect as its input capacitances (from an .ac run at each vctrl level) and the VCO's wells as load, eight mismatch samples a corner (none with `--samples 0`); the lock band, the one that the search settles on, read by the settled gain routine in the same sample | phase_offset_ps (worst of vctrl 0.4, 0.9 and 1.4 V, with its parts), spur_dbc, vco_gain_mhz_per_v with its vctrl, chord and swing drift, cpu_s |
@@ -204,7 +234,7 @@ The register map is written once in rtl/slake_registers.toml. rtl/generate_regis
 | loop_tt | benches/loop_tt.py | the loop at tt from a phase step with the reference leading | the blocks bench's parameters measured again, start_error_ps, phase_error_ps, settle_drift_ps, windows_added, power_mw, the run of each figure, cpu_s |
 | loop | benches/loop.py | the loop at every corner from a phase step with fb leading | the blocks bench's parameters measured again, start_error_ps, phase_error_ps, settle_drift_ps, windows_added, divide_ratio, correction_sign, step_error_pct, the stand-in's own gain and fitted pump current with the step error on them, the run of each figure, cpu_s |
 | logic | benches/logic.py | slake_ctrl in Icarus under cocotb, with the model's loop closed around it | failures, unknown_outputs, cpu_s |
-| core | benches/core.py (signoff/vco_core.toml) | the extracted vco_core alone with the coil, band 31 at vctrl 0.4 V and band 0 at 1.4 V | fmin_ghz, fmax_ghz, the swing at each, cpu_s |
+| core | benches/core.py (signoff/vco_core.toml) | the extracted vco_core alone with the coil and the drawn tank lines, band 31 at vctrl 0.4 V and band 0 at 1.4 V | the tank lines' inductance and resistance, the coil's Q with and without them, fmin_ghz, fmax_ghz, the swing at each, cpu_s |
 
 The settled gain routine (benches/settled_gain.py) gives the VCO gain to the vco, blocks, pump and loop benches alike. It reads the lock band at three levels, the lock vctrl and 0.1 V either side, each a run of its own from the band's presets (benches/oscillator_presets.csv, the node levels at which the oscillator settles, from `make presets`) with a start kick that puts about the set point's swing on the tank. Each level is read over the 10 ns window that ends its 35 ns run, and only if the swing's peak-to-peak drift over that window is under 1 %. When any level has not settled, one warm-up run at the lock point that the unsettled set shows (at its centre where that lies within 0.02 V) runs to 115 ns, and to 195 ns if its swing is still moving, and the three levels are run again for 35 ns from the node levels at the warm-up's end, since a mismatch sample settles away from the presets and its swing rings on the way; later sets of the same band start from those levels too. A set still moving after that runs to 115 and then 195 ns, all three levels together, so that they are read at the same time, and if the warm-up or that set has not settled by 195 ns the bench fails and says so. The gain is the slope at the lock point of the parabola through the three levels, and the levels are read again centred on the lock point when it lies more than 0.02 V from their centre, at most twice, or the bench fails. Each bench prints the gain, its vctrl, the chord over the three levels and the worst swing drift. The vco bench reads every band's ends, 0.4 and 1.4 V, as two runs from the band's presets in one ngspice process, over the window that ends each 16 ns run, and prints the worst swing drift there too (range_drift_max_pct); those ends are not held to the 1 % check.
 
