@@ -22,8 +22,8 @@ LEVELS = (0.4, 0.9, 1.4)
 LOCK_VCTRL = 0.9
 WORKERS = 2
 
-# The band that the band search settles on at each sign-off corner, the one that reaches 3.2 GHz nearest
-# vmid: the vco bench's lock band with the bank and fixed capacitors re-centred for the drawn tank lines
+# The band that the band search settles on at each sign-off corner, the one whose frequency at vmid lies
+# nearest 3.2 GHz: the vco bench's lock band with the bank and fixed capacitors re-centred for the drawn tank lines
 # (band 14 at 0.928 V at tt, 7 at 0.838 V at ss, 22 at 1.046 V at ff). On the compact core the sign-off
 # corners' bands no longer reach 3.2 GHz at every crossing, so each crossing runs in the band that the model's
 # search settled on there in the blocks bench (make crossings at commit 937cd01), or at ff_passives_high,

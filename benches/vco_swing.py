@@ -74,7 +74,7 @@ def deck(corner, band, ports, preset, stop=None, detector_wiring=0.0, options=SW
 # Source stepping first, since gmin stepping drove a varactor model out of range at ff, 1.71 V and -40 C. On
 # the compact core source stepping overflowed the same model at ss and -40 C in band 31 with the amplifier
 # forced, and so did gmin stepping with and without 1 Tohm from every node; 2000 direct Newton iterations from
-# the varactor gates' guesses (DRIVE_NODESET) reach the same currents there without that overflow.
+# the varactor gates' guesses (drive_nodeset) reach the same currents there without that overflow.
 DRIVE_SOLVERS = ("gminsteps=0 itl1=2000", "gminsteps=0", "rshunt=1e12 gminsteps=100", "gminsteps=100")
 
 

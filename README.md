@@ -111,22 +111,22 @@ The supply pushing is within its budget at 100 kHz at every corner and at 1 MHz 
 
 The band search starts 2.6 us after bias_en and counts its first window from 2.76 us, after 16 settling cycles. In the CI run the varactor gate levels are within 5 mV 0.49, 0.45 and 0.58 us before the search starts at tt, ss and ff.
 
-Each bench prints its CPU seconds (cpu_s). The CI run shared this machine's 8 cores with `make crossings` at three runs at a time, which raised the benches' CPU seconds by up to a half (the vco bench at ff took 520 CPU-s against 348). The table gives the clean-clone run of commit 937cd01, whose benches differ only in the band choice and the presets' corner column and whose row figures are those of the CI run except the vco bench's lock band at ff. That run shared the machine with `make crossings` at two runs at a time.
+Each bench prints its CPU seconds (cpu_s). The CI run shared this machine's 8 cores with `make crossings` at three runs at a time. The table gives two other clean-clone runs: that of commit 937cd01, whose benches differ only in the band choice and the presets' corner column and whose row figures are those of the CI run except the vco bench's lock band at ff, and which shared the machine with `make crossings` at two runs at a time, and that of commit 27f5f4f (the CI run's code merged with these documents), which ran alone and gave every row figure of the CI run.
 
-| Bench | Runs | CPU-s each | CPU-s in all |
-|---|---|---|---|
-| vco | 3 corners | 234 to 348 | 840 |
-| vco_swing | 9 corner and temperature runs | 87 to 134 | 945 |
-| bank_open | 4 runs | 172 to 191 | 708 |
-| pump | 24 mismatch samples | 58 to 115 | 2,121 |
-| blocks | 3 corners | 150 to 194 | 525 |
-| loop | 3 corners | 384 to 422 | 1,191 |
-| loop_tt | tt | 444 | 444 |
-| logic | once | 86 | 86 |
-| core (signoff/vco_core.toml) | 3 corners | 47 to 53 | 153 |
-| every bench above | | | 7,014 |
+| Bench | Runs | CPU-s each, 937cd01 | CPU-s in all, 937cd01 | CPU-s in all, 27f5f4f |
+|---|---|---|---|---|
+| vco | 3 corners | 234 to 348 | 840 | 1,038 |
+| vco_swing | 9 corner and temperature runs | 87 to 134 | 945 | 1,081 |
+| bank_open | 4 runs | 172 to 191 | 708 | 944 |
+| pump | 24 mismatch samples | 58 to 115 | 2,121 | 2,430 |
+| blocks | 3 corners | 150 to 194 | 525 | 625 |
+| loop | 3 corners | 384 to 422 | 1,191 | 1,674 |
+| loop_tt | tt | 444 | 444 | 538 |
+| logic | once | 86 | 86 | 123 |
+| core (signoff/vco_core.toml) | 3 corners | 47 to 53 | 153 | 160 |
+| every bench above | | | 7,014 | 8,616 |
 
-That whole .ci/run of commit 937cd01, the tests, the layout and extraction, both configurations and the fault reruns included, took 130.8 CPU-minutes, under the 150 that a CI of 2 cores within 120 minutes allows, and no bench run took over 444 CPU-s, under the 20 CPU-minutes allowed a run. The CI run, beside `make crossings`, took 169.6 CPU-minutes. .ci/run prints its own CPU minutes as its last line, from the shell's times. This machine's speed varies from run to run: the bench code of commit d200234 took 138.8 to 185.5 CPU-minutes in five clean-clone runs, so a pass on a slow day may take up to a third more. The oscillator runs start from the settled presets and read within 16 to 35 ns, a reading still moving is started again from where one warm-up run settles, the vco bench reads every band at its two ends only, the oscillator benches take the bias block's measured outputs in place of the block, the settling deck and the pump deck take lock_detect as its input capacitance, the settling deck takes the bias block as its outputs, and the loop benches take their parameters from the blocks bench's decks in place of open-loop runs of the whole loop. The pump bench still spends the most, since each of its 24 mismatch samples reads its own gain.
+The whole .ci/run, the tests, the layout and extraction, both configurations and the fault reruns included, took 130.8 CPU-minutes at commit 937cd01, under the 150 that a CI of 2 cores within 120 minutes allows, and 160.0 CPU-minutes at commit 27f5f4f running alone (35 minutes on 8 cores), over it; the CI run, beside `make crossings`, took 169.6. No bench run took over 571 CPU-s, under the 20 CPU-minutes allowed a run. The logic bench, whose code has not changed, took 86 and 123 CPU-s in the two runs, so the difference is this machine's speed, not the benches, and the budget is not held on every run here (signoff/pending). .ci/run prints its own CPU minutes as its last line, from the shell's times. This machine's speed varies from run to run: the bench code of commit d200234 took 138.8 to 185.5 CPU-minutes in five clean-clone runs. The oscillator runs start from the settled presets and read within 16 to 35 ns, a reading still moving is started again from where one warm-up run settles, the vco bench reads every band at its two ends only, the oscillator benches take the bias block's measured outputs in place of the block, the settling deck and the pump deck take lock_detect as its input capacitance, the settling deck takes the bias block as its outputs, and the loop benches take their parameters from the blocks bench's decks in place of open-loop runs of the whole loop. The pump bench still spends the most, since each of its 24 mismatch samples reads its own gain.
 
 `make crossings` runs each block's shortest bench at the four crossings of the specification's ranges that the three corners leave out, and the band drift across temperature at ss and ff (doc/crossings.rst, commit 27b5f45, extracted core). Every built row of the vco, vco_swing and pump benches was measured at every crossing, and of the blocks bench at three. Three figures miss: the least band overlap at ss with 1.71 V, -40 C and res and cap high is 28.8 % (30 % in the specification), the supply current with every enable low at ff with 1.71 V, 125 C and res and cap low is 21.8 uA of leakage (the project's 10 uA), and at ss band 7, found at 125 C, lies 5.8 MHz above 3.2 GHz at the bottom of its range at -40 C. At ff with 1.89 V, -40 C and res and cap high the blocks bench did not finish (its VCO noise deck's operating point). All four stand in signoff/pending. The closed-loop bandwidth at ff with 1.71 V, 125 C and res and cap low, 3.26 MHz on the schematic at commit d4f0d6d, is 1.97 MHz on the compact core.
 
