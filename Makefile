@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/slake.toml
 RUN := build/signoff/slake
 
-.PHONY: all layout signoff results test behavioural plots presets preset-runs standin standin-runs crossings crossing-runs settling settling-runs clean
+.PHONY: all layout signoff results test behavioural flow plots datasheet presets preset-runs standin standin-runs crossings crossing-runs settling settling-runs clean
 
 all: signoff results
 
@@ -30,6 +30,10 @@ results:
 test:
 	$(PYTHON) -m pytest -q tests
 
+# slake_ctrl through the kit's OpenROAD flow in build/flow, with the figures of the flow bench
+flow:
+	$(PYTHON) benches/flow.py
+
 behavioural:
 	mkdir -p build/behavioural
 	cd build/behavioural && ngspice -b ../../benches/loop_behavioural.sp
@@ -40,6 +44,12 @@ plots: layout
 	$(PYTHON) benches/plot_tuning.py $(RUN)/spec/vco/tt doc/plots/tuning_tt.png
 	$(PYTHON) benches/plot_lock.py $(RUN)/spec/loop_tt/tt doc/plots/lock_tt.png
 	$(PYTHON) benches/plot_noise.py $(RUN)/spec/blocks/ss doc/plots/phase_noise_ss.png
+
+# doc/datasheet.rst from the last run of both configurations, with the plots redrawn from the same run
+RUN_NAME ?= run of commit $(shell git rev-parse --short HEAD)
+
+datasheet: plots
+	$(PYTHON) doc/make_datasheet.py $(RUN) build/signoff/vco_core "$(RUN_NAME)"
 
 CROSSINGS := ss_cold ff_hot_low ss_passives_low ff_passives_high
 

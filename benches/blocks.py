@@ -6,12 +6,13 @@ import numpy as np
 import blocks_measure as bm
 import loop
 import measure
+import oscillator_presets
 import settled_gain
 import vco
 from simulate import Corner, ROOT, cpu_seconds, run_bench, run_decks, run_decks_settings, run_settings
 
 sys.path.insert(0, str(ROOT))
-from model import noise, sequencer, transfer  # noqa: E402
+from model import bringup, noise, sequencer, transfer  # noqa: E402
 from model.parameters import NOMINAL, LoopParameters  # noqa: E402
 from model.tuning import TuningTable  # noqa: E402
 
@@ -68,9 +69,35 @@ DETECT_EDGE = 50e-12
 DETECT_RESET = 0.2e-9
 DETECT_WIDTHS = np.arange(0.4e-9, 1.4e-9 + 1e-15, 50e-12)
 
+# lock band's tuning sweep, one run with vctrl stepped inside it
+SWEEP_LEVELS = tuple(round(0.4 + 0.05 * index, 2) for index in range(21))
+SWEEP_DWELL_CYCLES = 64
+SWEEP_WINDOW_CYCLES = 24
+SWEEP_EDGE = 1e-9
+LOCK_RANGE_V = (0.55, 1.25)
+
 # noise and the model
 OFFSETS = np.logspace(3, 8, 11)
 WHITE_HZ = 100e6
+
+# largest offset of the amplifier's inputs in the set point's noise deck
+BALANCE_LIMIT = 0.02
+
+# amplitude-loop step runs from the lock band's presets, one per source and one without a step
+# The runs still drift from their start when the step comes (vdet by about 5 mV over 150 ns at ss), so each
+# step is read against the run without one, which drifts alike.
+LOOP_SOURCES = ("tail", "set_point", "vdet")
+LOOP_STEP_AT = 65e-9
+LOOP_STEP_STOP = 215e-9
+LOOP_STEP_EDGE = 1e-9
+LOOP_STEP_WINDOW = 20e-9
+TAIL_STEP_SHARE = 0.15
+# about 10 mV at the replica's tap
+SET_POINT_STEP = 0.4e-6
+VDET_STEP = 0.01
+LOOP_SAVED = ("v(tank_p)", "v(tank_n)", "v(xvco.tap)", "v(vdet)")
+LOOP_FIT_MISFIT = 0.1
+SUPPRESSION_HZ = {"100k": 1e5, "1m": 1e6}
 
 
 def prelude(corner, title):
@@ -180,6 +207,78 @@ def vco_noise_deck(corner, band, vctrl, points, amp_out, carrier_hz):
                  f"noise v(sense) vctrl dec 2 {OFFSETS[0]:g} {OFFSETS[-1]:g} 1", f"setplot noise{3 * index + 1}",
                  f"write low{index:02d}.raw", f"noise v(sense) vctrl lin 1 {carrier_hz:.6g} {carrier_hz:.6g} 1",
                  f"setplot noise{3 * index + 3}", f"write high{index:02d}.raw"]
+    return "\n".join(control(lines, body)) + "\n"
+
+
+def loop_step_deck(corner, band, vctrl, ports, source):
+    """The lock band from its presets, fed from the bias block's measured outputs, with one amplitude-loop
+    source stepped at LOOP_STEP_AT: the tail reference current, the set point (a current into the replica's
+    tap) or vdet. The reference run has the same breakpoints and no step."""
+    preset = oscillator_presets.preset(corner, band)
+    lines = prelude(corner, f"amplitude loop, {source.replace('_', ' ')} step")
+    fixture_lines = vco.oscillator(corner, band, f"{vctrl:.4f}", ports=ports, kick=oscillator_presets.KICK, preset=preset)
+    ramp = f"{LOOP_STEP_AT:.4g} {{low:.6g}} {LOOP_STEP_AT + LOOP_STEP_EDGE:.4g} {{high:.6g}}"
+    if source == "reference":
+        fixture_lines += ["* no step", f"istep 0 xvco.tap pwl(0 0 {ramp.format(low=0, high=0)})"]
+    elif source == "tail":
+        extra = TAIL_STEP_SHARE * ports[0]["ibn_vco"]
+        fixture_lines += ["* tail reference step", f"istep vdd ibn_vco pwl(0 0 {ramp.format(low=0, high=extra)})"]
+    elif source == "set_point":
+        fixture_lines += ["* set point step", f"istep 0 xvco.tap pwl(0 0 {ramp.format(low=0, high=SET_POINT_STEP)})"]
+    elif source == "vdet":
+        level = ports[2]
+        fixture_lines = [f"vdet_source vdet_source 0 pwl(0 {level:.6g} {ramp.format(low=level, high=level + VDET_STEP)})"
+                         if line.startswith("vdet_source ") else line for line in fixture_lines]
+    else:
+        raise ValueError(f"no step for the source {source}")
+    lines += fixture_lines
+    step = vco.clear_step(vco.time_step(corner.name, band), [*vco.KICK_EDGES, LOOP_STEP_AT, LOOP_STEP_AT + LOOP_STEP_EDGE,
+                                                                LOOP_STEP_STOP])
+    saved = " ".join(LOOP_SAVED)
+    lines += [".option method=trap", f".save {saved}", f".tran {step:.6g} {LOOP_STEP_STOP:.4g} 0 {step:.6g}"]
+    return "\n".join(control(lines, ["run", "set filetype=binary", f"write step.raw {saved}"])) + "\n"
+
+
+def held_core(corner, band, vctrl):
+    """The fixture without its coil and with the tank held at vdd on both sides, for .noise at the amplitude
+    loop's bias."""
+    vdd = corner.vdd
+    return fixture(corner, band, vctrl, coil=False) + [
+        "* tank held at vdd, tail current sensed as the sum of both sides",
+        f"vtank_p tank_p 0 {vdd:g}", f"vtank_n tank_n 0 {vdd:g}", "hsense_p sense half vtank_p 1",
+        "hsense_n half 0 vtank_n 1"]
+
+
+def tail_noise_deck(corner, band, vctrl, amp_out):
+    """Noise of the tail current referred to a current into ibn_vco, with the amplifier output held, and the
+    noise of vdet with its loads."""
+    lines = prelude(corner, "tail reference and vdet noise") + held_core(corner, band, vctrl)
+    lines += [f"vamp xvco.amp_out 0 {amp_out:.6f}", "iinput 0 ibn_vco dc 0 ac 1", ".option gminsteps=100 srcsteps=100"]
+    sweep = f"dec 2 {OFFSETS[0]:g} {OFFSETS[-1]:g}"
+    body = ["set filetype=binary", "op", f"noise v(sense) iinput {sweep} 1", "setplot noise1", "write tail.raw",
+            f"noise v(vdet) iinput {sweep}", "setplot noise3", "write vdet.raw onoise_spectrum"]
+    return "\n".join(control(lines, body)) + "\n"
+
+
+def set_point_noise_deck(corner, band, vctrl, amp_out):
+    """Noise at the amplifier output and its gain from the replica's tap, with the tank held still.
+
+    The amplifier cannot balance with the tank still, since the detector then sees no swing. A loop too slow
+    to act at any offset (a 1 Gohm and 0.1 mF filter) pulls both detector nodes until amp_out sits at its
+    running level, so the amplifier, detector and replica run at the currents of the regulating loop. The
+    filter's resistor is noiseless. With a pull of 1 mS or more the operating point at ss settled with hold and
+    the replica at vdd, where the amplifier has no gain, so the pull is kept at 0.1 mS and the balance checked.
+    """
+    lines = prelude(corner, "amplitude loop noise at the set point") + held_core(corner, band, vctrl)
+    lines += ["* slow balance of the amplifier", f"vlevel level 0 {amp_out:.6f}",
+              "ebalance balance_in 0 xvco.amp_out level 1", "rbalance balance_in balance 1e9 noisy=0",
+              "cbalance balance 0 1e-4", "gbalance_p 0 xvco.det_p balance 0 1e-4", "gbalance_n 0 xvco.det_n balance 0 1e-4",
+              "iinput 0 xvco.tap dc 0 ac 1", ".option gminsteps=100 srcsteps=100"]
+    sweep = f"dec 2 {OFFSETS[0]:g} {OFFSETS[-1]:g}"
+    body = ["set filetype=binary", "op", "print v(xvco.amp_out) v(xvco.hold) v(xvco.replica) > balance.txt",
+            f"noise v(xvco.amp_out) iinput {sweep} 1", "setplot noise1", "write set_point.raw", f"ac {sweep}",
+            "let gr = real(v(xvco.amp_out) / v(xvco.tap))", "let gi = imag(v(xvco.amp_out) / v(xvco.tap))",
+            "write gain.raw gr gi"]
     return "\n".join(control(lines, body)) + "\n"
 
 
@@ -534,9 +633,8 @@ TAIL_REFERENCES = {(frozenset(ends), gate) for ends, gate in (
 RAILS = {"vss", "vdd"}
 
 
-def core_roles(text):
-    """{instance: (group, sign)} for the transistors of vco_core, read from their nets, so that an extracted
-    core, whose devices are renumbered, groups as its schematic does. The tail's sign is None, for the caller."""
+def core_instances(text):
+    """The fields of every instance line inside vco_core."""
     lines, inside = [], False
     for line in text.splitlines():
         fields = line.split()
@@ -548,8 +646,14 @@ def core_roles(text):
             lines.append(fields)
     if not lines:
         raise ValueError("the netlist holds no vco_core")
+    return lines
+
+
+def core_roles(text):
+    """{instance: (group, sign)} for the transistors of vco_core, read from their nets, so that an extracted
+    core, whose devices are renumbered, groups as its schematic does. The tail's sign is None, for the caller."""
     roles = {}
-    for fields in lines:
+    for fields in core_instances(text):
         model = next((field for field in fields if field.startswith("sky130_fd_pr__")), "")
         if "fet_01v8" not in model:
             continue
@@ -563,6 +667,56 @@ def core_roles(text):
             roles[fields[0].lower()] = ("tail", None)
         elif (frozenset(ends - RAILS), gate) in TAIL_REFERENCES:
             roles[fields[0].lower()] = ("tail_reference", None)
+    return roles
+
+
+AMPLIFIER_NETS = {"ota_s", "ota_m", "amp_out"}
+DETECTOR_NETS = {"hold", "det_p", "det_n", "replica", "tap"}
+
+
+def loop_roles(text):
+    """{instance: group} for the amplitude loop's own devices in vco_core, read from their nets: the amplifier,
+    the detector with its replica, and the set-point divider (the resistors from vdet through the tap to vss).
+    A resistor takes the group of the resistor in series with it, so that a divider of several segments is
+    grouped whole."""
+    instances = core_instances(text)
+    uses = {}
+    for fields in instances:
+        for net in fields[1:5]:
+            uses[net] = uses.get(net, 0) + 1
+    roles, resistors = {}, {}
+    for fields in instances:
+        name = fields[0].lower()
+        model = next((field for field in fields if field.startswith("sky130_fd_pr__")), "")
+        if "fet_01v8" in model:
+            drain, gate, source = fields[1:4]
+            ends = {drain, source}
+            if (frozenset(ends - RAILS), gate) in TAIL_REFERENCES or "tail" in ends:
+                continue
+            if ends & AMPLIFIER_NETS:
+                roles[name] = "amplifier"
+            elif ends & DETECTOR_NETS:
+                roles[name] = "detector"
+        elif "res_high_po" in model:
+            resistors[name] = set(fields[1:3])
+    seeds = {"tap": "set_point_divider", "det_p": "detector", "det_n": "detector"}
+    for name, ends in resistors.items():
+        for net, group in seeds.items():
+            if net in ends:
+                roles[name] = group
+    changed = True
+    while changed:
+        changed = False
+        for name, ends in resistors.items():
+            if name in roles:
+                continue
+            for other, group in list(roles.items()):
+                shared = ends & resistors.get(other, set())
+                # a net between two resistors and nothing else is the middle of one string
+                if any(uses.get(net) == 2 for net in shared):
+                    roles[name] = group
+                    changed = True
+                    break
     return roles
 
 
@@ -583,6 +737,113 @@ def vco_group(name, tail_sign, roles=None):
                         "xvco.xmir_pb", "xvco.xdiode_pb", "xvco.xbias_amp")):
         return "tail_reference", tail_sign
     return "other", 1.0
+
+
+def loop_step_input(source, reference, stepped, ports):
+    """Size of a step: the tail reference current that was added (A), or the settled change of the tap or of
+    vdet against the run without a step (V)."""
+    if source == "tail":
+        return TAIL_STEP_SHARE * ports[0]["ibn_vco"]
+    node = {"set_point": "v(xvco.tap)", "vdet": "v(vdet)"}[source]
+    window = (LOOP_STEP_STOP - LOOP_STEP_WINDOW, LOOP_STEP_STOP)
+    return (measure.average(stepped["time"].real, stepped[node].real, *window)
+            - measure.average(reference["time"].real, reference[node].real, *window))
+
+
+def loop_transfers(runs, ports):
+    """{source: (LoopTransfer, misfit, step size, swing change in per cent)} from the step runs and the run
+    without a step."""
+    def read(run):
+        vectors = measure.read_raw(run / "step.raw")
+        return vectors, vectors["time"].real, (vectors["v(tank_p)"] - vectors["v(tank_n)"]).real
+
+    reference, reference_time, reference_difference = read(runs["reference"])
+    window = (LOOP_STEP_STOP - LOOP_STEP_WINDOW, LOOP_STEP_STOP)
+    reference_swing = measure.swing_pp(reference_time, reference_difference, *window)
+    found = {}
+    for source in LOOP_SOURCES:
+        stepped, time, difference = read(runs[source])
+        size = loop_step_input(source, reference, stepped, ports)
+        middles, change = bm.step_change((reference_time, time), reference_difference, difference)
+        transfer, misfit = bm.fit_loop_step(middles, change, LOOP_STEP_AT + LOOP_STEP_EDGE / 2, size)
+        if misfit > LOOP_FIT_MISFIT:
+            raise ValueError(f"the {source} step fits its transfer with a misfit of {misfit * 100:.1f} %")
+        swing = (measure.swing_pp(time, difference, *window) / reference_swing - 1) * 100
+        found[source] = (transfer, misfit, size, swing)
+    return found
+
+
+def loop_noise(tail_run, set_point_run, roles, amplitude_roles):
+    """Noise densities of the amplitude loop's sources at OFFSETS: the tail references referred to a current
+    into ibn_vco (A^2/Hz), vdet (V^2/Hz), and the detector, the amplifier and the set-point divider referred
+    to the replica's tap (V^2/Hz)."""
+    densities = {}
+    tail = measure.read_raw(tail_run / "tail.raw")
+    frequency = tail["frequency"].real
+    if frequency.size != OFFSETS.size or not np.allclose(frequency, OFFSETS, rtol=1e-6):
+        raise ValueError(f"{tail_run.name}: the noise sweep does not lie on the offsets")
+    referred = bm.referred_noise(tail)
+    densities["tail_reference"] = sum(density for name, density in referred.items()
+                                      if vco_group(name, 1.0, roles)[0] == "tail_reference")
+    densities["vdet"] = measure.read_raw(tail_run / "vdet.raw")["onoise_spectrum"].real ** 2
+
+    levels = bm.values_file(set_point_run / "balance.txt", ["v(xvco.hold)", "v(xvco.replica)"])
+    offset = levels["v(xvco.hold)"] - levels["v(xvco.replica)"]
+    if not abs(offset) < BALANCE_LIMIT:
+        raise ValueError(f"{set_point_run.name}: hold lies {offset * 1e3:.1f} mV from the replica, so the amplifier "
+                         "did not balance")
+    gain = measure.read_raw(set_point_run / "gain.raw")
+    referred = bm.referred_noise(measure.read_raw(set_point_run / "set_point.raw"),
+                                 gain["gr"].real + 1j * gain["gi"].real)
+    for group in ("detector", "amplifier", "set_point_divider"):
+        densities[group] = np.zeros_like(OFFSETS)
+    for name, density in referred.items():
+        path = name.split(".", 2)[-1] if name.startswith("onoise.") else name.split(".", 1)[-1]
+        parts = path.split(".")
+        if parts[0] == "xvco" and len(parts) > 1 and parts[1] in amplitude_roles:
+            densities[amplitude_roles[parts[1]]] = densities[amplitude_roles[parts[1]]] + density
+    for group, density in densities.items():
+        if not np.all(density > 0):
+            raise ValueError(f"no noise of the {group} at some offset")
+    return densities
+
+
+LOOP_SOURCE_OF = {"tail_reference": "tail", "vdet": "vdet", "detector": "set_point", "amplifier": "set_point",
+                  "set_point_divider": "set_point"}
+
+
+def loop_sources(densities, transfers):
+    """A noise source of the model for each amplitude-loop density, through its source's fitted transfer."""
+    return [noise.ShapedNode(f"vco_{group}", lambda f, density=density: bm.log_interp(f, OFFSETS, density),
+                             transfers[LOOP_SOURCE_OF[group]][0].response) for group, density in densities.items()]
+
+
+def open_loop_level(densities, transfers, offset):
+    """The amplitude loop's sources together as open-loop L(f) of the oscillator at one offset."""
+    return sum(float(np.interp(offset, OFFSETS, density)) * abs(transfers[LOOP_SOURCE_OF[group]][0].response(offset)) ** 2
+               / (2 * offset ** 2) for group, density in densities.items())
+
+
+def loop_figures(transfers, densities):
+    """Printed figures of the amplitude loop's sources: each fitted transfer, the tail's suppression (closed loop
+    over the transfer above the loop's corner) and the densities at 1 MHz."""
+    figures = {}
+    scales = {"tail": (1e-9, "khz_per_ua", 1e6, "ua"), "set_point": (1e-6, "mhz_per_v", 1e3, "mv"),
+              "vdet": (1e-6, "mhz_per_v", 1e3, "mv")}
+    for source, (transfer, misfit, size, swing) in transfers.items():
+        scale, unit, size_scale, size_unit = scales[source]
+        figures |= {f"loop_{source}_step_{size_unit}": size * size_scale, f"loop_{source}_dc_{unit}": transfer.dc * scale,
+                    f"loop_{source}_high_{unit}": transfer.high * scale, f"loop_{source}_corner_mhz": transfer.corner_hz / 1e6,
+                    f"loop_{source}_envelope_ns": transfer.envelope_s * 1e9, f"loop_{source}_misfit_pct": misfit * 100,
+                    f"loop_{source}_swing_pct": swing}
+    tail = transfers["tail"][0]
+    for name, offset in SUPPRESSION_HZ.items():
+        figures[f"tail_closed_to_open_{name}"] = abs(tail.response(offset)) / abs(tail.high)
+    at = int(np.argmin(np.abs(OFFSETS - 1e6)))
+    figures["tail_reference_noise_1m_pa_per_rthz"] = math.sqrt(densities["tail_reference"][at]) * 1e12
+    for group in ("vdet", "detector", "amplifier", "set_point_divider"):
+        figures[f"{group}_noise_1m_nv_per_rthz"] = math.sqrt(densities[group][at]) * 1e9
+    return figures
 
 
 def write_phase_noise(path, frequency, levels):
@@ -631,13 +892,69 @@ def settled_lock(corner, folder, bank, vmid):
     return chosen, vctrl_guess(at_vmid, chosen, vmid, levels), reading, vctrl, gain
 
 
-def table_levels(reading):
-    """The lock band's settled levels, extended at its chord gain to both ends of the tuning range."""
-    levels = [settled_gain.LOWEST, *reading.levels, settled_gain.HIGHEST]
-    gain = reading.chord_gain()
-    frequencies = [reading.frequencies[0] - gain * (reading.levels[0] - levels[0]), *reading.frequencies,
-                   reading.frequencies[-1] + gain * (levels[-1] - reading.levels[-1])]
-    return np.array(levels), np.array(frequencies)
+def sweep_times(levels=SWEEP_LEVELS, reference_hz=TARGET_HZ):
+    """Start of each level and the end of the run. The first level dwells twice as long, since it starts
+    from the band's preset levels."""
+    dwell = SWEEP_DWELL_CYCLES / reference_hz
+    starts = np.concatenate(([0.0], dwell * (np.arange(1, len(levels)) + 1)))
+    return starts, float(starts[-1] + dwell)
+
+
+def sweep_deck(corner, band, ports):
+    """The vco bench's fixture in band with vctrl stepped up through SWEEP_LEVELS."""
+    starts, stop = sweep_times()
+    points = [(0.0, SWEEP_LEVELS[0])]
+    for start, before, level in zip(starts[1:], SWEEP_LEVELS, SWEEP_LEVELS[1:]):
+        points += [(start, before), (start + SWEEP_EDGE, level)]
+    vctrl = "pwl(" + " ".join(f"{time:.6g} {level:g}" for time, level in points) + ")"
+    lines = prelude(corner, f"tuning sweep of band {band}")
+    lines += vco.oscillator(corner, band, vctrl, ports=ports, kick=oscillator_presets.KICK,
+                            preset=oscillator_presets.preset(corner, band))
+    breakpoints = [time for time, _ in points[1:]]
+    step = vco.clear_step(vco.time_step(corner.name, band), [*vco.KICK_EDGES, *breakpoints, stop])
+    lines += [".option method=trap", ".save v(tank_p) v(tank_n)", f".tran {step:.6g} {stop:.6g} 0 {step:.6g}"]
+    body = ["run", "set filetype=binary", "write sweep.raw v(tank_p) v(tank_n)"]
+    return "\n".join(control(lines, body)) + "\n"
+
+
+def sweep_frequencies(time, difference, starts, stop, window):
+    """Frequency and swing drift over the window that ends each level's dwell."""
+    ends = np.append(np.asarray(starts, float)[1:], stop)
+    edges = measure.crossings(time, difference, 0.0)
+    frequencies, drifts = [], []
+    for end in ends:
+        frequency = measure.frequency(time, difference, 0.0, end - window, end)
+        if end - edges[edges <= end][-1] > 3 / frequency:
+            raise ValueError(f"tuning sweep: the oscillator stopped before {end * 1e9:.1f} ns")
+        frequencies.append(frequency)
+        drifts.append(settled_gain.swing_drift(time, difference, end - window, end))
+    return np.array(frequencies), np.array(drifts)
+
+
+def lock_band_sweep(run, band, corner):
+    """Levels, frequencies and swing drifts of the lock band's sweep, read from its run."""
+    vectors = measure.read_raw(run / "sweep.raw")
+    time = vectors["time"].real
+    starts, stop = sweep_times()
+    if time[-1] < stop * (1 - 1e-6):
+        raise ValueError(f"tuning sweep: the run ends at {time[-1]:g} s, before {stop:g} s")
+    difference = (vectors["v(tank_p)"] - vectors["v(tank_n)"]).real
+    frequencies, drifts = sweep_frequencies(time, difference, starts, stop, SWEEP_WINDOW_CYCLES / TARGET_HZ)
+    vco.check_step(vco.time_step(corner.name, band), frequencies.max(), f"tuning sweep of band {band}")
+    return np.array(SWEEP_LEVELS), frequencies, drifts
+
+
+def lock_range_figures(parameters, levels, frequencies, reading):
+    """The model's bandwidth and peaking at the local gain over LOCK_RANGE_V, with the bench's own pump and
+    filter, and the sweep's largest offset from the settled reading at the reading's levels."""
+    _, gains = transfer.local_gains(levels, frequencies, *LOCK_RANGE_V)
+    bandwidths, peakings = transfer.over_gains(parameters, gains)
+    offsets = np.interp(reading.levels, levels, frequencies) - reading.frequencies
+    return {"gain_lock_range_min_mhz_per_v": gains.min() / 1e6, "gain_lock_range_max_mhz_per_v": gains.max() / 1e6,
+            "bandwidth_lock_range_min_mhz": bandwidths.min() / 1e6,
+            "bandwidth_lock_range_max_mhz": bandwidths.max() / 1e6,
+            "peaking_lock_range_max_db": peakings.max(),
+            "sweep_offset_max_mhz": offsets[np.argmax(np.abs(offsets))] / 1e6}
 
 
 def loop_inputs(corner, folder=None):
@@ -687,8 +1004,12 @@ def main():
     decks = {"varactor": varactor_deck(corner, lock_band, vctrl_guess), "enable": enable_deck(corner, lock_band, vctrl_guess)}
     decks["pump_noise"] = pump_noise_deck(corner, vmid, bm.values_file(runs["pump"] / "trims.txt",
                                                                        ["v(xpump.trim_n)", "v(xpump.trim_p)"]))
+    ports = vco.bias_ports(corner, folder, BLOCK_SOLVERS)
+    decks["lock_sweep"] = sweep_deck(corner, lock_band, ports)
+    decks |= {f"loop_{source}": loop_step_deck(corner, lock_band, vctrl_lock, ports, source)
+              for source in ("reference", *LOOP_SOURCES)}
     runs |= run(decks)
-    table_vctrl, lock_frequencies = table_levels(reading)
+    table_vctrl, lock_frequencies, sweep_drifts = lock_band_sweep(runs["lock_sweep"], lock_band, corner)
     intercept, slope, misfit = bm.bank_fit(list(bank), list(bank.values()))
     grid = bm.tuning_grid(intercept, slope, BANDS, lock_band, lock_frequencies)
     tuning = TuningTable.from_grid(table_vctrl, grid)
@@ -722,7 +1043,9 @@ def main():
     point_times = start + period * np.arange(NOISE_POINTS) / NOISE_POINTS
     points = list(zip(np.interp(point_times, time, tank_p), np.interp(point_times, time, tank_n)))
     running = measure.average(time, amp_out, KICK_START - 4e-9, KICK_START - 1e-9)
-    runs |= run({"vco_noise": vco_noise_deck(corner, lock_band, vctrl_guess, points, running, 1 / period)})
+    runs |= run({"vco_noise": vco_noise_deck(corner, lock_band, vctrl_guess, points, running, 1 / period),
+                 "tail_noise": tail_noise_deck(corner, lock_band, vctrl_guess, running),
+                 "set_point_noise": set_point_noise_deck(corner, lock_band, vctrl_guess, running)})
     vvar_frequency, vvar_density = noise_low(runs["supply"], "vvar_noise.raw")
     rows = measure.read_raw(runs["supply"] / "pushing.raw")
     pushing = {name: abs(rows["push"][np.argmin(np.abs(rows["frequency"].real / frequency - 1))] * 1e6 + direct)
@@ -733,6 +1056,12 @@ def main():
     tuning_node = noise.TuningNode("varactor_bias", lambda f: bm.log_interp(f, gate_frequency, gate_density) * 1e12, 1.0)
     vco_levels = vco_noise(corner, runs["vco_noise"], points, bm.fourier_value(coefficients, point_phases), q_max,
                            conductance)
+
+    # amplitude-loop sources with the loop closed, in place of the tail references' fold through the ISF
+    fold = vco_levels.pop("tail_reference")
+    netlist = corner.netlist.read_text()
+    transfers = loop_transfers({name: runs[f"loop_{name}"] for name in ("reference", *LOOP_SOURCES)}, ports)
+    loop_densities = loop_noise(runs["tail_noise"], runs["set_point_noise"], core_roles(netlist), loop_roles(netlist))
 
     # pump, filter, dividers
     pump = pump_figures(runs["pump"], vdd)
@@ -765,11 +1094,16 @@ def main():
     if result.failed or not math.isfinite(result.lock_time_s):
         raise ValueError(f"the model did not lock from reset within 60 us (band {result.band}, failed {result.failed})")
 
+    # bring-up code on the same model
+    firmware = bringup.Firmware(bringup.build(folder / "bringup"))
+    bringup_locks, bringup_beyond = bringup.bench_runs(firmware, parameters, tuning, dividers["release"])
+
     pump_cycle = bm.duty_noise(pump_frequency, pump_density, reset_pulse * REFERENCE_HZ)
     sources = [noise.Reference(), noise.Pump(lambda f: bm.log_interp(f, pump_frequency, pump_cycle)),
                noise.FilterResistor(corner.temp + 273.15), noise.Dividers(divider_jitter), tuning_node]
     sources += [noise.OpenLoopOscillator(lambda f, curve=curve: bm.log_interp(f, OFFSETS, curve), name=f"vco_{group}")
                 for group, curve in vco_levels.items()]
+    sources += loop_sources(loop_densities, transfers)
     budget = noise.budget(parameters, sources)
     write_phase_noise(folder / "phase_noise.csv", budget.frequency_hz,
                       {name: share.phase_noise_dbc for name, share in budget.contributions.items()}
@@ -799,9 +1133,15 @@ def main():
         **{f"pushing_{name}_mhz_per_v": value / 1e6 for name, value in pushing.items()},
         "bandwidth_mhz": transfer.bandwidth_hz(parameters) / 1e6, "peaking_db": transfer.peaking_db(parameters),
         "phase_margin_deg": transfer.phase_margin_deg(parameters),
+        **lock_range_figures(parameters, table_vctrl, lock_frequencies, reading),
+        "sweep_drift_max_pct": sweep_drifts.max() * 100,
         "lock_time_us": result.lock_time_s * 1e6, "lock_band_model": result.band,
+        **bringup.figures(bringup_locks, bringup_beyond),
         "jitter_rms_ps": budget.jitter_s * 1e12,
-        "vco_open_loop_1m_dbc_per_hz": 10 * math.log10(sum(np.interp(1e6, OFFSETS, curve) for curve in vco_levels.values())),
+        "vco_open_loop_1m_dbc_per_hz": 10 * math.log10(sum(np.interp(1e6, OFFSETS, curve) for curve in vco_levels.values())
+                                                       + open_loop_level(loop_densities, transfers, 1e6)),
+        "tail_reference_fold_1m_dbc_per_hz": 10 * math.log10(np.interp(1e6, OFFSETS, fold)),
+        **loop_figures(transfers, loop_densities),
         "pump_noise_on_1m_pa_per_rthz": math.sqrt(np.interp(1e6, pump_frequency, pump_density)) * 1e12,
         "r2_noise_to_thermal": np.interp(1e4, r2_frequency, r2_density) / (4 * bm.BOLTZMANN * (corner.temp + 273.15) * r2),
     }

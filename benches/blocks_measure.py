@@ -1,3 +1,5 @@
+from dataclasses import dataclass
+
 import numpy as np
 from scipy import optimize
 
@@ -195,6 +197,116 @@ def tank_loss(frequency_hz, impedance_ohm, resonance_hz):
     if inductance <= 0 or conductance <= 0:
         raise ValueError("tank loss: the coil is not an inductor with loss")
     return float(inductance), float(conductance)
+
+
+# amplitude loop
+
+def cycle_frequency(time, difference):
+    """Frequency of every whole cycle between rising zero crossings, at the cycle's middle."""
+    edges = measure.crossings(time, difference, 0.0)
+    if edges.size < 3:
+        raise ValueError("cycle frequency: fewer than three rising crossings")
+    return (edges[1:] + edges[:-1]) / 2, 1 / np.diff(edges)
+
+
+def step_change(time, reference, stepped):
+    """What a step changed: the stepped run's cycle frequency less the reference run's, both runs alike up to the
+    step, at the stepped run's cycle middles."""
+    middles, frequency = cycle_frequency(time[1], stepped)
+    reference_middles, reference_frequency = cycle_frequency(time[0], reference)
+    inside = (middles >= reference_middles[0]) & (middles <= reference_middles[-1])
+    if inside.sum() < 3:
+        raise ValueError("step change: the runs do not overlap")
+    return middles[inside], frequency[inside] - np.interp(middles[inside], reference_middles, reference_frequency)
+
+
+@dataclass(frozen=True)
+class LoopTransfer:
+    """H(s) = (dc + high s tau) / (1 + s tau + s^2 tau envelope), in Hz per unit of the stepped source.
+
+    dc holds with the amplitude loop settled, and high between the loop's corner 1 / (2 pi tau) and the
+    tank's own amplitude response 1 / (2 pi envelope), where the loop no longer acts. An envelope over a
+    quarter of tau makes the poles complex, as a loop that rings.
+    """
+    dc: float
+    high: float
+    tau_s: float
+    envelope_s: float
+
+    def denominator(self):
+        return np.array([self.tau_s * self.envelope_s, self.tau_s, 1.0])
+
+    def response(self, frequency_hz):
+        s = 2j * np.pi * np.asarray(frequency_hz, float)
+        return (self.dc + self.high * s * self.tau_s) / np.polyval(self.denominator(), s)
+
+    def step(self, time_s):
+        """Response to a unit step at time zero, from the residues at the two poles."""
+        time = np.clip(np.asarray(time_s, float), 0, None)
+        denominator = self.denominator()
+        # a double pole is moved apart by a part in a million, far under any fit's resolution
+        if abs(denominator[1] ** 2 - 4 * denominator[0]) < 1e-9 * denominator[1] ** 2:
+            denominator = denominator * np.array([1 + 1e-6, 1, 1])
+        value = np.full(time.shape, self.dc, complex)
+        for pole in np.roots(denominator):
+            residue = (self.dc + self.high * pole * self.tau_s) / (pole * np.polyval(np.polyder(denominator), pole))
+            value += residue * np.exp(pole * time)
+        return value.real
+
+    @property
+    def corner_hz(self):
+        return 1 / (2 * np.pi * self.tau_s)
+
+
+def fit_loop_step(time_s, change, step_at_s, size):
+    """LoopTransfer per unit of size, and the rms misfit as a share of the largest value, from the change that
+    a step of size at step_at_s made, fitted from the step to the end of the run. dc and high enter linearly
+    and are solved for at each pair of time constants."""
+    time, change = _finite("loop step", time_s, change)
+    if time.ndim != 1 or time.shape != change.shape or np.any(np.diff(time) <= 0):
+        raise ValueError("loop step: rising times with one change each are needed")
+    if size == 0 or not np.isfinite(size):
+        raise ValueError("loop step: the step has no size")
+    after = time > step_at_s
+    if after.sum() < 20 or time[0] >= step_at_s:
+        raise ValueError("loop step: the run must reach well before and after the step")
+    elapsed, response = time[after] - step_at_s, change[after] / size
+    span = elapsed[-1]
+
+    def solve(logs):
+        tau, envelope = np.exp(logs)
+        design = np.column_stack([LoopTransfer(1.0, 0.0, tau, envelope).step(elapsed),
+                                  LoopTransfer(0.0, 1.0, tau, envelope).step(elapsed)])
+        (dc, high), *_ = np.linalg.lstsq(design, response, rcond=None)
+        return LoopTransfer(float(dc), float(high), float(tau), float(envelope)), design @ [dc, high] - response
+
+    best = None
+    for tau in span * np.array([0.03, 0.1, 0.3]):
+        for share in (0.05, 0.3, 1.0):
+            found = optimize.least_squares(lambda logs: solve(logs)[1], np.log([tau, tau * share]),
+                                           bounds=(np.log([span / 1000, span / 1e4]), np.log([span, span])))
+            if best is None or found.cost < best.cost:
+                best = found
+    transfer, misfit = solve(best.x)
+    scale = max(abs(transfer.dc), abs(transfer.high), np.max(np.abs(response)))
+    if not scale > 0:
+        raise ValueError("loop step: the step changed nothing")
+    return transfer, float(np.sqrt(np.mean(misfit ** 2)) / scale)
+
+
+def referred_noise(vectors, gain=None):
+    """Each device's noise density (unit^2/Hz) referred to the noise command's input, from a noise plot with
+    its per-device vectors: divided by gain (output over input, complex or magnitude) at every frequency, or by
+    the plot's own onoise_spectrum over inoise_spectrum."""
+    devices = device_noise(vectors)
+    if gain is None:
+        if "onoise_spectrum" not in vectors or "inoise_spectrum" not in vectors:
+            raise ValueError("referred noise: the plot holds no onoise_spectrum and inoise_spectrum")
+        gain = np.abs(vectors["onoise_spectrum"]) / np.abs(vectors["inoise_spectrum"])
+    gain = np.abs(np.asarray(gain, complex))
+    if not np.all(np.isfinite(gain)) or np.any(gain <= 0):
+        raise ValueError("referred noise: a gain is zero or not finite")
+    return {name: np.abs(np.asarray(density)) ** 2 / gain ** 2 for name, density in devices.items()}
 
 
 # loop filter

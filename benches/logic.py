@@ -119,6 +119,23 @@ def tally(checks, results):
     return failing
 
 
+def figures(checks):
+    """Figures that the cases recorded, by name; a name recorded twice fails."""
+    found = {}
+    if checks.is_file():
+        for line in checks.read_text().splitlines():
+            record = json.loads(line)
+            if "figure" not in record:
+                continue
+            name, value = record["figure"], record.get("value")
+            if not re.fullmatch(r"[a-z][a-z0-9_]*", str(name)) or name in found:
+                raise BenchError(f"{checks}: figure {name!r} garbled or given twice")
+            if not isinstance(value, (int, float)) or isinstance(value, bool):
+                raise BenchError(f"{checks}: figure {name} = {value!r} is not a number")
+            found[name] = value
+    return found
+
+
 def main():
     missing = [tool for tool in TOOLS if shutil.which(tool) is None]
     if missing:
@@ -128,9 +145,12 @@ def main():
     # naming cases on the command line runs only those, while working
     checks, results = closed_loop_cases(folder / "cases", sys.argv[1:] or None)
     failing = tally(checks, results)
+    values = figures(checks)
     (folder / "failing_cases.txt").write_text("".join(f"{line}\n" for line in failing))
     for line in failing:
         print("failing:", line.replace("=", ":"))
+    for name, value in sorted(values.items()):
+        print(f"{name} = {value:g}")
     print(f"failures = {len(failing)}")
     print(f"unknown_outputs = {unknown}")
     print(f"cpu_s = {cpu_seconds():.1f}")

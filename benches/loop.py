@@ -8,6 +8,7 @@ import numpy as np
 import blocks
 import blocks_measure
 import measure
+import supplies
 import vco
 from simulate import Corner, ROOT, Session, SimulationError, cpu_seconds, run_bench, run_deck, run_decks
 
@@ -49,9 +50,14 @@ def instance(ports):
     return lines
 
 
-def deck(corner, band, vctrl, ref_delay, pump_on, stop, saved, nodes, output="run.raw", title="loop"):
+def deck(corner, band, vctrl, ref_delay, pump_on, stop, saved, nodes, output="run.raw", title="loop", top=None):
+    """The whole loop on transistors. top is the text of the top level's subcircuit in place of its file."""
     vdd = corner.vdd
-    lines = [f"* {title} {corner.name}", corner.prelude().rstrip(), f'.include "{ROOT / "circuits" / "slake_pll.spice"}"', ""]
+    lines = [f"* {title} {corner.name}", corner.prelude().rstrip()]
+    if top is None:
+        lines += [f'.include "{ROOT / "circuits" / "slake_pll.spice"}"', ""]
+    else:
+        lines += ["", "* top level with each block on its own supply source", top.rstrip(), ""]
 
     lines += ["* supplies and controls", f"vdd vdd 0 {vdd}"]
     controls = {f"band{bit}": vdd * (band >> bit & 1) for bit in range(5)}
@@ -135,8 +141,11 @@ BEHAVIOURAL_STEP = 10e-12
 # The divider source has no state, so the step control cannot see its edge coming. The edge spans
 # seven steps from 10 to 90 %, which a 50 ps step showed to be enough.
 EDGE_RISE = 7 * BEHAVIOURAL_STEP
-# delay of the kit buffer that sharpens that edge for the PFD (89 to 90 ps at tt)
-BUFFER_DELAY = 90e-12
+# The stand-in's fb runs through the divider's own output stage, measured at the corner for the delay by
+# which its source leads. With a lone kit buffer fb rose in 150 ps at the PFD against the divider's 66 ps, and
+# the settled error sat 19 ps from the pump bench's at ss.
+STAGE_START = 1e-9
+STAGE_STOP = 2.5e-9
 BEHAVIOURAL_SAVED = ["v(ref)", "v(fb)", "v(vctrl)"] + [f"@m.{device}[id]" for device in PUMP_SWITCHES.values()]
 # windows of 20 reference cycles by which a settling run may be carried on past its planned stop
 ADDED_WINDOWS = 10
@@ -170,6 +179,34 @@ def loop_blocks(path=ROOT / "circuits" / "slake_pll.spice", stand_ins=False):
 def edge_width(rise):
     """Scale of the tanh on the divider's sine that gives a 10 to 90 % rise time."""
     return rise * np.pi * REFERENCE_HZ / np.arctanh(0.8)
+
+
+def output_stage(drive):
+    """fb as tspc_div8 makes it: the TSPC output's edge from a kit buffer, its wire estimate, and the kit
+    clkbuf_2 that drives fb into the PFD."""
+    return [f"xfb_edge {drive} 0 0 vdd vdd div8 sky130_fd_sc_hd__buf_1", "cwdiv8 div8 0 3f",
+            "xfb_out div8 0 0 vdd vdd fb sky130_fd_sc_hd__clkbuf_2"]
+
+
+def stage_deck(corner):
+    """Delay of the output stage from the divider source's mid-supply crossing to fb's, with the PFD as its load."""
+    vdd = corner.vdd
+    lines = [f"* divider output stage {corner.name}", corner.prelude().rstrip(), "", f"vdd vdd 0 {vdd:g}",
+             f"bdrive drive 0 v = {vdd / 2:g}*(1+tanh(sin(2*pi*{REFERENCE_HZ:g}*(time-{STAGE_START:g}))/{edge_width(EDGE_RISE):.4g}))",
+             *output_stage("drive"), "vref ref 0 0", "xpfd vdd 0 ref fb up upb dn dnb pfd", "",
+             ".option method=trap", ".control", "set num_threads=1",
+             f"tran {BEHAVIOURAL_STEP:g} {STAGE_STOP:g} 0 {BEHAVIOURAL_STEP:g}",
+             f"meas tran stage_fb when v(fb)={vdd / 2:g} rise=1", f"let stage_delay = stage_fb - {STAGE_START:g}",
+             "print stage_delay > stage.txt", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def stage_delay(corner):
+    folder = run_decks({"loop_stage": stage_deck(corner)}, corner.folder, workers=1, outputs=["stage.txt"])["loop_stage"]
+    delay = blocks_measure.values_file(folder / "stage.txt", ["stage_delay"])["stage_delay"]
+    if not 20e-12 < delay < 1e-9:
+        raise SimulationError(f"the divider's output stage delays fb by {delay * 1e12:.4g} ps, out of range")
+    return delay
 
 
 def sink(name, drain, reference):
@@ -284,10 +321,11 @@ def measure_stand_in(corner, vctrl):
     return bias_levels(folder / "bias.txt") | {"detector": detector_levels(folder / "detector.txt")}
 
 
-def behavioural_deck(corner, tuning, vctrl, fb_start, ref_delay, stop, nodes, step=BEHAVIOURAL_STEP, stand_in=None):
+def behavioural_deck(corner, tuning, vctrl, fb_start, ref_delay, stop, nodes, delay, step=BEHAVIOURAL_STEP,
+                     stand_in=None):
     """The oscillator and dividers fitted, and every other block on transistors or, with stand_in, the
     bias block and lock_detect as their measured ports (see loop_section). tuning is (vctrl, frequency) and
-    the gain.
+    the gain, and delay that of the divider's output stage (stage_delay).
 
     The deck runs in a Session, which pauses and resumes its transient, so it has no run or write of its own.
     """
@@ -303,10 +341,13 @@ def behavioural_deck(corner, tuning, vctrl, fb_start, ref_delay, stop, nodes, st
               "* The excess phase is kept in reference cycles so that the node stays small and reltol keeps its meaning.",
               f"bexcess 0 excess i = {(gain / DIVIDE):.6g}*(v(vctrl)-{level:.6g}) + {(frequency / DIVIDE - REFERENCE_HZ):.6g}",
               "cexcess excess 0 1",
-              f"bdivider fb_slow 0 v = {vdd / 2:g}*(1+tanh(sin(2*pi*({REFERENCE_HZ:g}*(time-{fb_start - BUFFER_DELAY:.6g})+v(excess)))/{edge_width(EDGE_RISE):.4g}))",
-              "xdivider_out fb_slow 0 0 vdd vdd fb sky130_fd_sc_hd__buf_1"]
+              f"bdivider fb_slow 0 v = {vdd / 2:g}*(1+tanh(sin(2*pi*({REFERENCE_HZ:g}*(time-{fb_start - delay:.6g})+v(excess)))/{edge_width(EDGE_RISE):.4g}))",
+              *output_stage("fb_slow")]
 
-    initial = {"vctrl": vctrl, "xfilter.c1_top": vctrl, "excess": 0, "up": 0, "dn": 0}
+    # With the pfd's flops left to the operating point, the dn flop came out set at ss once fb ran through
+    # the divider's output stage, and dn pulled vctrl to 0.07 V before the first reference edge.
+    initial = {"vctrl": vctrl, "xfilter.c1_top": vctrl, "excess": 0, "up": 0, "dn": 0, "fb": 0}
+    initial |= {node.removeprefix("xpll."): value for node, value in pfd_reset(vdd).items()}
     initial |= {node.removeprefix("xpll."): value for node, value in nodes.items()}
     lines += ["", ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in initial.items())]
 
@@ -316,6 +357,22 @@ def behavioural_deck(corner, tuning, vctrl, fb_start, ref_delay, stop, nodes, st
 
 
 COUNT_SAVED = ["v(ref)", "v(fb)", "v(xpll.vctrl)", "i(vdd)", "v(xpll.tank_p)", "v(xpll.tank_n)"]
+TOP_LEVEL = ROOT / "circuits" / "slake_pll.spice"
+
+
+def divide_ratio(time, tank, fb, level, cycles=COUNTED):
+    """Rising zero crossings of the tank difference per fb cycle, from the run's first fb edge over cycles fb cycles.
+
+    Counted between reference edges, a loop still pulling in read 31.7 to 31.9. Between fb edges the count is
+    the dividers' own ratio.
+    """
+    if tank is None or fb is None:
+        raise SimulationError("no tank difference or no fb in the run for the count")
+    edges = measure.crossings(time, fb, level)
+    if edges.size < cycles + 1:
+        raise SimulationError(f"{edges.size} fb edges in the run, {cycles + 1} needed to count {cycles} cycles")
+    rises = measure.crossings(time, tank, 0.0)
+    return float(np.count_nonzero((rises >= edges[0]) & (rises < edges[cycles])) / cycles)
 
 
 def count_stop(ref_delay):
@@ -323,13 +380,22 @@ def count_stop(ref_delay):
     return ref_delay + (COUNTED + 0.25) * PERIOD
 
 
-def count_deck(corner, band, vctrl, ref_delay, nodes):
-    return deck(corner, band, vctrl, ref_delay, True, count_stop(ref_delay), COUNT_SAVED, nodes)
+def count_saved(sources):
+    return COUNT_SAVED + [supplies.source_vector(instance, sources, "xpll") for instance in sources]
 
 
-def count_trace(corner, vectors):
+def count_deck(corner, band, vctrl, ref_delay, nodes, path=TOP_LEVEL):
+    """The ten-cycle run, on a copy of the top level that feeds each block from a supply source of its own.
+    Returns the deck and {instance: source}."""
+    top, sources = supplies.top_level(path)
+    text = deck(corner, band, vctrl, ref_delay, True, count_stop(ref_delay), count_saved(sources), nodes, top=top)
+    return text, sources
+
+
+def count_trace(corner, vectors, sources=None):
     return Trace(corner, vectors["time"], vectors["v(ref)"], vectors["v(fb)"], vectors["v(xpll.vctrl)"],
-                 supply=vectors["i(vdd)"], tank=vectors["v(xpll.tank_p)"] - vectors["v(xpll.tank_n)"])
+                 supply=vectors["i(vdd)"], tank=vectors["v(xpll.tank_p)"] - vectors["v(xpll.tank_n)"],
+                 vectors=vectors, sources=sources)
 
 
 def behavioural_trace(corner, vectors):
@@ -357,8 +423,10 @@ def pump_output(vectors, prefix):
 class Trace:
     """Phase error at every reference edge of a closed-loop run, with the waveforms it came from."""
 
-    def __init__(self, corner, time, ref, fb, vctrl, pump=None, supply=None, tank=None):
+    def __init__(self, corner, time, ref, fb, vctrl, pump=None, supply=None, tank=None, vectors=None, sources=None):
         self.corner, self.time, self.vctrl, self.pump, self.supply, self.tank = corner, time, vctrl, pump, supply, tank
+        self.vectors, self.sources = vectors, sources
+        self.fb = fb
         self.edges, self.errors = measure.phase_errors(time, ref, fb, corner.vdd / 2)
 
     def start_error(self):
@@ -371,14 +439,23 @@ class Trace:
         after = np.interp(self.edges[3] + PERIOD / 2, self.time, self.vctrl)
         return measure.correction_sign(self.start_error(), before, after, gain)
 
-    def divide_ratio(self, first):
-        return measure.divide_ratio(self.time, self.tank, self.edges, first, COUNTED)
+    def divide_ratio(self):
+        return divide_ratio(self.time, self.tank, self.fb, self.corner.vdd / 2)
 
     def power(self, cycles):
         """Supply power over the last whole reference cycles of the run."""
         if self.supply is None or self.edges.size < cycles + 1:
             raise SimulationError("no supply current or too few reference edges for the power")
         return measure.average_power(self.time, self.supply, self.corner.vdd, self.edges[-cycles - 1], self.edges[-1])
+
+    def block_powers(self, cycles):
+        """Each block's supply power over the same cycles as power, and their sum, checked against it."""
+        if self.sources is None:
+            raise SimulationError("no supply source of each block in the run")
+        total = self.power(cycles)
+        powers = supplies.block_powers(self.vectors, self.sources, "xpll", self.corner.vdd, self.edges[-cycles - 1],
+                                       self.edges[-1])
+        return powers, supplies.checked_sum(powers, total)
 
     def pump_current(self, settled):
         if self.pump is None:
@@ -476,10 +553,13 @@ def run(corner, lead, step=BEHAVIOURAL_STEP, vctrl_offset=0.0, transistors=False
         figures |= {"bias_ibp_cp_ua": f"{stand_in['current'] * 1e6:.3f}",
                     "bias_sink_reference_ua": f"{stand_in['reference'] * 1e6:.3f}", "bias_vmid_v": f"{stand_in['vmid']:.4f}"}
         figures |= {f"detector_{node}_ff": f"{value * 1e15:.2f}" for node, value in stand_in["detector"].items()}
+    delay = stage_delay(corner)
+    figures["output_stage_ps"] = f"{delay * 1e12:.1f}"
     settling_deck = behavioural_deck(corner, ((vctrl, TARGET_HZ), gain), vctrl + vctrl_offset, edge, ref_delay,
-                                     last_stop(stop), nodes, step, stand_in)
+                                     last_stop(stop), nodes, delay, step, stand_in)
     with ThreadPoolExecutor(max_workers=1) as pool:
-        counting = pool.submit(run_deck, "loop_count", count_deck(corner, band, vctrl, ref_delay, nodes), corner.folder, ["run.raw"])
+        count_text, sources = count_deck(corner, band, vctrl, ref_delay, nodes)
+        counting = pool.submit(run_deck, "loop_count", count_text, corner.folder, ["run.raw"])
         with Session("loop_behavioural", settling_deck, corner.folder) as session:
 
             def advance(until):
@@ -487,7 +567,7 @@ def run(corner, lead, step=BEHAVIOURAL_STEP, vctrl_offset=0.0, transistors=False
                 return behavioural_trace(corner, measure.read_raw(path))
 
             rule, added = settle(advance, stop, tau)
-        count = count_trace(corner, measure.read_raw(counting.result() / "run.raw"))
+        count = count_trace(corner, measure.read_raw(counting.result() / "run.raw"), sources)
     settling = rule.trace
     names = {"settling": "behavioural", "bias": "transistors" if stand_in is None else "measured_ports",
              "lock_detect": "transistors" if stand_in is None else "measured_ports",
@@ -505,9 +585,12 @@ def run(corner, lead, step=BEHAVIOURAL_STEP, vctrl_offset=0.0, transistors=False
                 "step_ps": f"{step * 1e12:g}",
                 "vctrl_start_v": f"{vctrl + vctrl_offset:.4f}",
                 "vctrl_final_v": f"{rule.vctrl():.4f}",
-                "divide_ratio": f"{count.divide_ratio(0):.3f}",
+                "divide_ratio": f"{count.divide_ratio():.3f}",
                 "correction_sign": count.correction_sign(gain),
                 "power_mw": f"{count.power(POWER_CYCLES) * 1e3:.3f}"}
+    powers, total = count.block_powers(POWER_CYCLES)
+    figures |= {f"power_{block}_mw": f"{power * 1e3:.3f}" for block, power in powers.items()}
+    figures["power_blocks_sum_mw"] = f"{total * 1e3:.3f}"
 
     # A start away from the lock value adds a frequency step, which the model's phase step leaves out.
     if vctrl_offset == 0:

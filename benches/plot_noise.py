@@ -8,6 +8,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
 SUFFIX = "_dbc_per_hz"
+# the sources that reach the frequency through the amplitude loop, drawn dashed
+AMPLITUDE_LOOP = ("vco_tail_reference", "vco_vdet", "vco_detector", "vco_amplifier", "vco_set_point_divider")
 
 
 def read_phase_noise(path):
@@ -27,14 +29,20 @@ def read_phase_noise(path):
     return offsets, levels
 
 
+def line_style(name):
+    return "--" if name in AMPLITUDE_LOOP else "-"
+
+
 def main(run, output):
     offsets, levels = read_phase_noise(Path(run) / "phase_noise.csv")
     figure, axes = plt.subplots(figsize=(6.4, 4.8), dpi=80)
-    for name, level in levels.items():
+    colours = plt.get_cmap("tab20").colors
+    for index, (name, level) in enumerate(levels.items()):
         if name == "total":
             axes.semilogx(offsets, level, color="black", linewidth=2.0, label="total")
         else:
-            axes.semilogx(offsets, level, linewidth=1.0, label=name.replace("_", " "))
+            axes.semilogx(offsets, level, color=colours[index % len(colours)], linewidth=1.0,
+                          linestyle=line_style(name), label=name.replace("_", " "))
     axes.set_xlabel("offset from 3.2 GHz (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
     axes.set_ylim(top=max(max(level) for level in levels.values()) + 5,

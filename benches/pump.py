@@ -1,5 +1,8 @@
+import dataclasses
+import os
 import re
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import numpy as np
 
@@ -16,8 +19,14 @@ EDGE = 100e-12
 WINDOW_LEAD = 3e-9
 # At ss a 30 ps step moved the offset by 2 ps against 10 ps, and 15 ps agrees with 10 ps.
 MAX_STEP = 15e-12
-# fb offset of each reference cycle, positive when fb lags
+# fb offset of each reference cycle at the drive, positive when fb lags. The first two cycles give a first
+# estimate of the zero, and the last two are placed either side of it.
 OFFSETS = (60e-12, -60e-12)
+STRADDLE = (15e-12, -15e-12)
+CYCLES = len(OFFSETS) + len(STRADDLE)
+# The fb drive leads by about the delay of the divider's output stage and its kit buffer at tt, so that the
+# first two offsets at the PFD fall near +-60 ps.
+FB_LEAD = 100e-12
 LEVELS = (0.4, 0.9, 1.4)
 LOCK_VCTRL = 0.9
 WORKERS = 2
@@ -43,16 +52,42 @@ GAIN_SOLVERS = ("rshunt=1e12 gminsteps=100", "", "rshunt=1e12 gminsteps=0")
 REPORT_LINE = re.compile(r"^(pump_\w+)\s*=\s*(\S+)", re.M)
 
 
-def fb_source(vdd):
-    points = [(0.0, 0.0)]
-    for index, offset in enumerate(OFFSETS):
-        rise = FIRST_EDGE + index * PERIOD + offset
-        points += [(rise, 0.0), (rise + EDGE, vdd), (rise + PERIOD / 2, vdd), (rise + PERIOD / 2 + EDGE, 0.0)]
-    return "pwl(" + " ".join(f"{time:.6g} {level:g}" for time, level in points) + ")"
+def shift_source():
+    """Shift of each cycle's fb edge, stepped while fb is low. The centre of the last two cycles is added by
+    the deck's own source once the first two have run."""
+    shifts = [offset - FB_LEAD for offset in OFFSETS] + list(STRADDLE)
+    points = [(0.0, shifts[0])]
+    for index in range(1, CYCLES):
+        points += [(cycle_start(index), shifts[index - 1]), (cycle_start(index) + EDGE, shifts[index])]
+    return "pwl(" + " ".join(f"{time:.6g} {level:.6g}" for time, level in points) + ")"
+
+
+def fb_stage(vdd):
+    """fb as the divider makes it: the TSPC output's edge from a kit buffer, its wire, and the divider's
+    output stage, a kit clkbuf_2, into the PFD."""
+    edge = loop.edge_width(EDGE)
+    return ["vshift shift 0 " + shift_source(), "vcentre centre 0 0",
+            f"bfb fb_drive 0 v = {vdd / 2:g}*(1+tanh(sin(2*pi*{REFERENCE_HZ:g}*(time-{FIRST_EDGE:g}-v(shift)-v(centre)))"
+            f"/{edge:.4g}))", *loop.output_stage("fb_drive")]
+
+
+def kit_cell(name, path=None):
+    """A kit standard cell's subcircuit, for one that no cell of the bench's netlist uses."""
+    if path is None:
+        path = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise SimulationError(f"{path}: {error.strerror}") from None
+    start = text.find(f"\n.subckt {name} ")
+    end = text.find("\n.ends", start + 1)
+    if start < 0 or end < 0:
+        raise SimulationError(f"{path}: no subcircuit {name}")
+    return text[start + 1:end + len("\n.ends")]
 
 
 def stop_time():
-    return FIRST_EDGE - WINDOW_LEAD + len(OFFSETS) * PERIOD + EDGE
+    return cycle_start(CYCLES) + EDGE
 
 
 def nodeset(corner):
@@ -121,15 +156,24 @@ def pump_deck(corner, vctrl, options=PUMP_SOLVERS[0], detector=None):
                   f"lforce{index} through{index} force{index} 1"]
     names = {node: index for index, node in enumerate(forced)}
 
-    lines += ["", "* clocks through 50 ohm with 100 ps edges",
-              f"vref ref_drive 0 pulse(0 {vdd:g} {FIRST_EDGE:g} {EDGE:g} {EDGE:g} {PERIOD / 2 - EDGE:g} {PERIOD:g})",
-              "rref ref_drive ref 50", f"vfb fb_drive 0 {fb_source(vdd)}", "rfb fb_drive fb 50"]
+    lines += ["", "* loads on up and dn as in the loop", "xload_up up 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2",
+              "xload_dn dn 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2"]
 
-    lines += ["", f".ic v(vctrl)={vctrl:g} v(xpfd.reset_n)=0", nodeset(corner), vco.nodeset()]
+    lines += ["", "* reference through 50 ohm with 100 ps edges, as the loop's",
+              f"vref ref_drive 0 pulse(0 {vdd:g} {FIRST_EDGE:g} {EDGE:g} {EDGE:g} {PERIOD / 2 - EDGE:g} {PERIOD:g})",
+              "rref ref_drive ref 50"]
+    lines += ["", "* feedback through the divider's output stage", *fb_stage(vdd), kit_cell("sky130_fd_sc_hd__clkbuf_2")]
+
+    # Without the fb stage's levels set, the operating points after the transient overflowed the varactor model.
+    lines += ["", f".ic v(vctrl)={vctrl:g} v(xpfd.reset_n)=0", nodeset(corner), vco.nodeset(),
+              ".nodeset v(fb_drive)=0 v(div8)=0 v(fb)=0"]
 
     saved = "v(ref) v(fb) v(up) v(dn) i(vpump)"
     up, upb, dn, dnb = (names[node] for node in ("up", "upb", "dn", "dnb"))
-    control = ["run", f"wrdata pump.txt {saved}",
+    # The stop is set ahead of the saves so that it is entry 1 and can be deleted alone.
+    control = [f"stop when time > {cycle_start(len(OFFSETS)):.6g}",
+               f"save {saved} i(vload) v(vctrl) v(xpump.trim_n) v(xpump.trim_p)", "run", *first_estimate(vdd),
+               "delete 1", "resume", f"wrdata pump.txt {saved}",
                "let pump_load_a = i(vload)[0]", "print pump_load_a",
                f"alter vforce{names['xpump.trim_n']} dc = v(xpump.trim_n)[0]",
                f"alter vforce{names['xpump.trim_p']} dc = v(xpump.trim_p)[0]",
@@ -145,9 +189,24 @@ def pump_deck(corner, vctrl, options=PUMP_SOLVERS[0], detector=None):
     # The default solver stays here, since with KLU the operating point ran into the varactor model's cosh
     # overflow at tt.
     lines += ["", f".option method=trap {options}".strip(),
-              f".save {saved} i(vload) v(vctrl) v(xpump.trim_n) v(xpump.trim_p)",
               f".tran 5p {stop_time():.6g} 0 {MAX_STEP:.3g}", ".control"] + control + [".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def first_estimate(vdd):
+    """Control lines that read the zero of the net charge from the straight line through the first two cycles,
+    at the PFD inputs, and centre the last two cycles' fb edges on it."""
+    level = vdd / 2
+    lines = []
+    for index in range(len(OFFSETS)):
+        lines += [f"meas tran ref{index} when v(ref)={level:g} rise={index + 1}",
+                  f"meas tran fb{index} when v(fb)={level:g} rise={index + 1}",
+                  f"meas tran charge{index} integ i(vpump) from={cycle_start(index):.6g} to={cycle_start(index + 1):.6g}"]
+    lines += ["let offset0 = fb0 - ref0", "let offset1 = fb1 - ref1",
+              "let slope = (charge0 - charge1) / (offset0 - offset1)",
+              f"let pump_estimate_s = offset0 - (charge0 - i(vload)[0] * {PERIOD:g}) / slope",
+              f"alter vcentre dc = pump_estimate_s - offset0 - {FB_LEAD - OFFSETS[0]:g}", "print pump_estimate_s"]
+    return lines
 
 
 def report(path, names):
@@ -190,20 +249,19 @@ def harmonic(time, values, start, period, order=1):
 
 
 def charge_zero(offsets, charges, target=0.0):
-    """Offset at which the straight line through (offset, charge) reaches target, and its slope."""
+    """Offset at which the net charge reaches target, interpolated between two offsets that straddle it, and
+    the slope between them."""
     offsets, charges = np.asarray(offsets, float), np.asarray(charges, float)
-    if offsets.ndim != 1 or offsets.shape != charges.shape or np.unique(offsets).size < 2:
-        raise ValueError("charge_zero needs two or more distinct offsets, each with one charge")
-    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(charges))):
-        raise ValueError("offsets and charges must be finite")
-    slope, intercept = np.polyfit(offsets, charges, 1)
+    if offsets.shape != (2,) or charges.shape != (2,) or offsets[0] == offsets[1]:
+        raise ValueError("charge_zero needs two distinct offsets, each with one charge")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(charges)) and np.isfinite(target)):
+        raise ValueError("offsets, charges and target must be finite")
+    slope = (charges[1] - charges[0]) / (offsets[1] - offsets[0])
     if slope <= 0:
         raise ValueError(f"the net charge falls as fb lags ({slope:.3g} C/s): up and dn are swapped")
-    zero = (target - intercept) / slope
-    span = offsets.max() - offsets.min()
-    if abs(zero - offsets.mean()) > 2 * span:
-        raise ValueError(f"the zero, {zero * 1e12:.1f} ps, lies far outside the offsets measured")
-    return zero, slope
+    if (charges[0] - target) * (charges[1] - target) > 0:
+        raise ValueError(f"the offsets {offsets[0] * 1e12:.1f} and {offsets[1] * 1e12:.1f} ps do not straddle the zero")
+    return offsets[0] + (target - charges[0]) / slope, slope
 
 
 def interpolate(offsets, values, at):
@@ -240,22 +298,37 @@ def path_delays(time, ref, fb, up, dn, vdd, start, stop):
     return up_rise - edge(ref, "rise"), dn_rise - edge(fb, "rise"), overlap
 
 
+def cycle_offset(time, ref, fb, vdd, index):
+    """fb's rising edge less ref's at mid-supply in one cycle, as the PFD inputs see them."""
+    start, stop = cycle_start(index), cycle_start(index + 1)
+    edges = []
+    for values in (ref, fb):
+        found = measure.crossings(time, values, vdd / 2)
+        found = found[(found >= start) & (found < stop)]
+        if found.size != 1:
+            raise ValueError(f"{found.size} rising edges in the cycle from {start:.4g} s, expected one")
+        edges.append(found[0])
+    return edges[1] - edges[0]
+
+
 def offset_at(folder, vdd):
     """Static phase error and its parts from one pump run at one vctrl."""
     values = report(folder / "run.log", ("pump_load_a", "pump_impedance_ohm", "pump_up_a", "pump_dn_a"))
     time, ref, fb, up, dn, current = measure.read_wrdata(folder / "pump.txt", 5)
 
-    cycles = range(len(OFFSETS))
+    cycles = range(len(OFFSETS), CYCLES)
+    offsets = [cycle_offset(time, ref, fb, vdd, index) for index in cycles]
     charges = [charge(time, current, cycle_start(index)) for index in cycles]
     phasors = [harmonic(time, current, cycle_start(index), PERIOD) for index in cycles]
     # the pump must replace what the filter and the wells leak in each cycle
-    zero, slope = charge_zero(OFFSETS, charges, values["pump_load_a"] * PERIOD)
+    zero, slope = charge_zero(offsets, charges, values["pump_load_a"] * PERIOD)
 
-    up_delay, dn_delay, overlap = path_delays(time, ref, fb, up, dn, vdd, cycle_start(0), cycle_start(1))
+    first = cycles[0]
+    up_delay, dn_delay, overlap = path_delays(time, ref, fb, up, dn, vdd, cycle_start(first), cycle_start(first + 1))
     mismatch = -(values["pump_up_a"] - values["pump_dn_a"]) * overlap / slope
     leakage = values["pump_load_a"] * PERIOD / slope
     skew = up_delay - dn_delay
-    ripple = values["pump_impedance_ohm"] * abs(interpolate(OFFSETS, phasors, zero))
+    ripple = values["pump_impedance_ohm"] * abs(interpolate(offsets, phasors, zero))
     return {"offset": zero, "mismatch": mismatch, "skew": skew, "leakage": leakage,
             "other": zero - mismatch - skew - leakage, "up": values["pump_up_a"], "dn": values["pump_dn_a"],
             "overlap": overlap, "slope": slope, "ripple": ripple, "impedance": values["pump_impedance_ohm"]}
@@ -277,10 +350,38 @@ def level_run(corner, level):
     return run, detector
 
 
+MISMATCH_ON = ".param MC_MM_SWITCH=1"
+
+
+def nominal_corner(corner):
+    """The corner without mismatch, in a folder of its own, from a copy of a mismatch sample's header with the
+    kit's mismatch switch off."""
+    text = corner.header.read_text()
+    if text.count(MISMATCH_ON) != 1:
+        raise SimulationError(f"{corner.header}: no single '{MISMATCH_ON}' line to turn mismatch off")
+    folder = corner.folder / "nominal"
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text(text.replace(MISMATCH_ON, ".param MC_MM_SWITCH=0"))
+    return dataclasses.replace(corner, header=header, folder=folder)
+
+
+def runs_nominal(seed):
+    """Whether the run with this SIGNOFF_SEED adds the sample without mismatch: the first sample of a draw,
+    which signoff seeds 1 (N * 10000 + 1 with --seed N). A run without a seed has no mismatch of its own."""
+    if seed == "":
+        return False
+    if not seed.isdigit() or int(seed) < 1:
+        raise SimulationError(f"SIGNOFF_SEED is {seed!r}, not a sample's seed")
+    return int(seed) % 10000 == 1
+
+
 def main():
     corner = Corner.from_environment()
     if corner.name not in BAND:
         raise SimulationError(f"no lock-point band for corner {corner.name}")
+    seed = os.environ.get("SIGNOFF_SEED", "")
+    nominal = nominal_corner(corner) if runs_nominal(seed) else None
 
     band = BAND[corner.name]
     ports = vco.bias_ports(corner, settings=GAIN_SOLVERS)
@@ -288,13 +389,18 @@ def main():
         gain_job = pool.submit(settled_gain.measure_band, corner, band, LOCK_VCTRL, ports, TARGET_HZ, corner.folder,
                                "gain", GAIN_SOLVERS)
         jobs = {level: pool.submit(level_run, corner, level) for level in LEVELS}
+        nominal_jobs = {level: pool.submit(level_run, nominal, level) for level in LEVELS} if nominal else {}
         found = {level: job.result() for level, job in jobs.items()}
-        runs = {f"pump_{label(level)}": run for level, (run, _) in found.items()}
+        nominal_runs = {level: job.result()[0] for level, job in nominal_jobs.items()}
         reading, vctrl, gain = gain_job.result()
 
     detector = found[LOCK_VCTRL][1]
-    found = {level: offset_at(runs[f"pump_{label(level)}"], corner.vdd) for level in LEVELS}
+    found = {level: offset_at(run, corner.vdd) for level, (run, _) in found.items()}
     lock = found[LOCK_VCTRL]
+    if seed == "":
+        nominal_found = found
+    else:
+        nominal_found = {level: offset_at(run, corner.vdd) for level, run in nominal_runs.items()}
 
     print(f"band = {band}")
     print(f"phase_offset_ps = {worst([item['offset'] for item in found.values()]) * 1e12:.2f}")
@@ -316,6 +422,10 @@ def main():
         print(f"dn_{name}_ua = {item['dn'] * 1e6:.3f}")
         print(f"overlap_{name}_ps = {item['overlap'] * 1e12:.1f}")
         print(f"icp_{name}_ua = {item['slope'] * 1e6:.2f}")
+    if nominal_found:
+        print(f"phase_offset_nominal_ps = {worst([item['offset'] for item in nominal_found.values()]) * 1e12:.2f}")
+        for level, item in nominal_found.items():
+            print(f"phase_offset_nominal_{label(level)}_ps = {item['offset'] * 1e12:.2f}")
     print(f"cpu_s = {cpu_seconds():.1f}")
 
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reviewers who had only the requirements and the plan. Each finding below was shown by a worked case, and the plan was changed before design work started. A second review of the plan later added the cases S1 to S5, and a review of the first loop on transistors added R1 to R10. A review of the logic, the model and the corners added R11 to R25, a review of the plan as changed for them added R26 to R30, and a review of the drawn core added R31 to R41. The rows below cover the findings that are fixed in the circuits and benches. R11 to R17, R23, R25 and R28 to R30, on the logic, the model and the pump bench, and R38 to R40, on the pump's trims, its static error and the supply ripple, are not fixed yet. Figures in the last column come from one run of .ci/run on a clean clone of commit 7c18c2f (the CI run), made on the schematic of vco_core before it was drawn, unless another run is named. The section on the drawn core at the end gives what the drawing met and how the figures moved with the extracted core. The last column names the bench or run that covers the finding. Where that part is not built yet, it says so, and the item stands in signoff/pending.
+The plan was reviewed before any circuit was designed, by reviewers who had only the requirements and the plan. Each finding below was shown by a worked case, and the plan was changed before design work started. A second review of the plan later added the cases S1 to S5, and a review of the first loop on transistors added R1 to R10. A review of the logic, the model and the corners added R11 to R25, a review of the plan as changed for them added R26 to R30, and a review of the drawn core added R31 to R41. The rows below cover the findings that are fixed in the circuits and benches. R11 to R17, R23, R25, R28 and R30, on the logic, the model and the pump bench, were fixed later and have a section of their own at the end. R29 and R38 to R40, on the pump current code, the pump's trims, its static error and the supply ripple, are not fixed yet and stand in signoff/pending. Figures in the last column come from one run of .ci/run on a clean clone of commit 7c18c2f (the CI run), made on the schematic of vco_core before it was drawn, unless another run is named. The section on the drawn core at the end gives what the drawing met and how the figures moved with the extracted core. The last column names the bench or run that covers the finding. Where that part is not built yet, it says so, and the item stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -36,7 +36,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - Search, lock windows and failure checks add up to 28 to 34 us from reset, against 30 us.
      - medium
      - 64-cycle windows for the upper bits, lock declared from phase samples, failure taken from the search's own counts, dividers reset on a reference edge.
-     - blocks bench, lock_time_us from reset to 50 ps held 1 us, band search included: 14.1 to 16.3 us (model). The logic bench reports lock 21.2, 18.5 and 18.5 us after reset on the tt, ss and ff tables. The bring-up rows are not built yet.
+     - blocks bench, lock_time_us from reset to 50 ps held 1 us, band search included: 14.1 to 16.3 us (model). The logic bench reports lock 21.2, 18.5 and 18.5 us after reset on the tt, ss and ff tables. The bring-up code, run on the model in the blocks bench, reports lock at most 23.74, 23.46 and 25.98 us after its first access over 40 runs a corner (five targets, four release phases, two count phases) and a failed search beyond either end of the bank at every corner (CI run of commit 5dd7477).
    * - DR6
      - A loop whose vctrl sits at a rail stays up to 12.5 MHz off with every count within two of its target, so loss of lock is never flagged.
      - medium
@@ -281,3 +281,75 @@ The rows below cover the findings of the review of the drawn core that are fixed
      - loop bench, step_error_pct: 4.8, 6.6 and 3.6 % at tt, ss and ff (at most 20), and 5.5, 8.1 and 3.5 % on the stand-in's fitted pump current.
 
 Of the lesser remarks of that review, the 'tool:' row on licon.16 now says what tests/test_layout.py checks and that the kit's KLayout deck checks licon.16 on tap alone; tests/test_bank_open.py feeds a frequency that steps when the bit opens, so a window read before the bit opens fails it, and tests/test_merge_fingers.py pins layout/merge_fingers.py's merge key (gate, body and length), each with a planted slip in tests/faults that tests/test_slips.py applies to a copy; the README no longer says that vco_core's DRC passed; the gain window's row above is corrected. The crossings were run on the compact extracted core at commit 27b5f45 (doc/crossings.rst, README), and the pump's noise share has not been cut.
+
+Repairs of logic, model and corners
+-----------------------------------
+
+The rows below cover the findings of the review of logic, model and corners (R11 to R25) and of the plan as changed for them (R26 to R30) that were left open when the core was drawn. Figures come from the CI run of commit 9118626 (extracted core) unless another run is named. R29, the pump current code, is not built and stands in signoff/pending with the later findings R38 to R54.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11
+     - The search failed an end band only when its count lay more than 4 counts off, 100 MHz at WINDOW 6 and 6.25 MHz at WINDOW 10, so an unreachable target was reported done at WINDOW 6 and a reachable one failed at WINDOW 10.
+     - high
+     - At codes 0 and 31 on the wrong side the loop's own reach decides (R28). Elsewhere a count further from the target than a band step and a count fails, the band step being the larger count difference to the neighbours that the walk has measured. The RTL and the model's sequencer share the rule.
+     - logic bench, end_band_reach_tt, _ss and _ff: bands 0 and 31 at WINDOW 6, 8 and 10 with the target 2 MHz inside and outside the band's table, each inside one locked and each outside one failed with the pump off, and the model agrees in every case. failures = 0.
+   * - R12
+     - A tap that stopped in mid-search left every later count at zero, and the search reported done and enabled the pump.
+     - medium-high
+     - A zero count of the chosen band or of a neighbour fails at any code. A tap that stops in the last cycles of the walk's last count still counts within a band step, so a closed-loop window without a tap edge fails too, with the pump off and hold closed again.
+     - logic bench, tap_stops_mid_search (stops at cycles 450 and 700: failed, never done alone, pump never on) and tap_stops_after_search (6 and 2 cycles before release and 300 after it: failed within a window); tests/test_model_sequencer.py for the model.
+   * - R13
+     - COUNT_LO and COUNT_HI returned the live count, and 3 of 102 pairs read through a search and lock were torn.
+     - medium
+     - The rising edge that ends a cycle addressing COUNT_LO takes bits 11:8 of the same count, which COUNT_HI returns. The register map, the generated header and the README give the edge and the order.
+     - logic bench, count_read_whole: no torn pair in 1,059 reads through a search and lock, 4 of them across a change of the count (the earlier RTL tore 3).
+   * - R14
+     - The first closed-loop window began at the release while the count reached ref_clk three cycles late, so it read 508 at WINDOW 8 and 1020 at WINDOW 9 and lock came a window late; the model counted a whole window.
+     - medium
+     - The first window starts two cycles after the dividers restart, the tap synchroniser's latency, in the RTL and the model alike.
+     - logic bench, lock_cycle_against_model: lock after release 1 cycle later in the RTL than in the model at WINDOW 8 and 1 at WINDOW 9 (the earlier RTL gave 510 at WINDOW 9).
+   * - R15
+     - Loss of lock was counted in fixed 16-cycle blocks, so 3 and 3 slips across a block edge were not flagged, and no case held slip low.
+     - medium
+     - 4 slips in any 16 consecutive cycles, a sliding window, in the RTL and the model.
+     - logic bench, loss_burst (3 and 3 slips across a 16-cycle edge flagged, 3 and 3 slips 16 cycles apart not) and slip_stuck_low (slip held low with a manual band 100 MHz fast: never locked, the count out of range).
+   * - R16
+     - pytest.approx without an absolute tolerance of zero passed any value under 1e-12, so seven planted slips in the noise code passed every test, and one test still expected C1 = 36 pF.
+     - high
+     - Every comparison of the model's and the measurements' tests is relative (abs=0) or in dB. The third-order open loop with C2 is checked against its hand formula in magnitude and phase, and the noise assembly of the amplitude loop runs on run files written by tests/cases/make_amplitude_case.py from known transfers and densities.
+     - tests/test_slips.py applies each of the seven slips (pump noise doubled, a single-sided jitter integral, R2's divider dropped, R2's pole 30 % off, the ISF denominator 4 q_max^2, the duty floor doubled, the flicker fold doubled) to a copy, and each fails the tests that it names.
+   * - R17
+     - The tail references' noise was folded through the mean of the ISF with a sign, a near cancellation, in a noise deck with the amplitude loop open, so the loop's suppression of tail noise and its own detector, amplifier and set-point noise were left out.
+     - medium-high
+     - The amplitude loop's sources are taken with the loop closed (R30), and vdet, which reaches the frequency through the open bank junctions and the set point, joins them.
+     - blocks bench at ss: jitter 1.13 ps on the closed-loop estimate (vdet 59 %, the pump 29 %, the detector 5.5 %, the tail reference 0.4 %; 0.91 and 0.64 ps at tt and ff), against 0.82 ps with the fold (CI run of commit 27b5f45).
+   * - R23
+     - The bandwidth row was judged at the lock point alone, while the gain inside the chosen band runs over two to one.
+     - medium
+     - The blocks bench sweeps the lock band over vctrl 0.4 to 1.4 V in one run, and the model gives the bandwidth and peaking at the local gain over 0.55 to 1.25 V with the bench's own pump and filter. The same sweep is the lock simulation's tuning table. The rows stay judged at the lock point until the pump current code is built.
+     - blocks bench: over the lock band's local gain from 0.55 to 1.25 V the bandwidth runs from 1.36 to 3.02 MHz at tt, 1.41 to 2.27 at ss and 1.27 to 3.77 at ff, the peaking up to 1.58, 1.24 and 2.13 dB, while the rows at the lock point read 1.62, 1.88 and 1.41 MHz and 1.39, 1.01 and 1.96 dB (no row; signoff/pending).
+   * - R25
+     - The pump bench drove ref and fb from ideal ramps and read the zero from a line through +-60 ps, while the stand-in loop settled near -27 ps at ss with no mismatch.
+     - medium
+     - The pump bench drives fb through the divider's output stage (a kit buffer, its wire and the kit clkbuf_2) and ref through the loop's 50 ohm source, reads the zero between two offsets 15 ps either side of a first estimate, and runs the first sample of each draw without mismatch as well. The stand-in loop's fb goes through the same stage, whose delay is measured at the corner, and its pfd flops start cleared.
+     - pump bench without mismatch against the loop's settled mean error: at the settled vctrl, taken straight between the pump bench's levels, 8.3, -3.6 and 10.6 ps against 9.3, -4.0 and 13.1 ps at tt, ss and ff, within 1.1, 0.4 and 2.6 ps (README). The worst of 8 samples is 30.3, 27.7 and 34.1 ps against 40 ps. Before, the loop settled at -22.8 ps at ss where the pump bench without mismatch reads -3.9 ps (doc/failures).
+   * - R28
+     - No fixed margin in counts separates a reachable target from an unreachable one at the end bands, since band 0 reaches 54.5 MHz above vmid at tt and band 31 24.4 MHz below it at ss, while a count is 25 MHz at WINDOW 6.
+     - medium-high
+     - At code 0 or 31 on the wrong side hold is released and the pump enabled, and failed is reported, with the pump off and hold closed again, once slip has held for 1,024 consecutive cycles. An end band more than a sixteenth of the target count (200 MHz) off fails at once.
+     - logic bench, end_band_reach_tt, _ss and _ff (see R11). The model's longest pull-in of a reachable target is 274 cycles (band 31 at ff, lock point 1 mV inside lock_detect's window), under half the 1,024 (tests/test_model_sequencer.py).
+   * - R30
+     - A single settled sensitivity a source would misstate the noise, because the amplitude loop suppresses tail noise only below a few MHz.
+     - medium
+     - One step response a source with the amplitude loop regulating (the tail reference by 15 %, the set point by about 10 mV, vdet by 10 mV, each read against a run with no step), fitted to a second-order closed-loop transfer and applied offset by offset from 10 kHz to 50 MHz.
+     - blocks bench: at ss the tail reference's transfer settles at 14.3 kHz/uA against 297 kHz/uA before the loop acts (corner 11.2 MHz, misfit 5.8 %), so the loop holds it to 0.049 of its open-loop value at 100 kHz and 0.10 at 1 MHz; the set point gives -51.1 MHz/V settled and vdet 29.4 MHz/V. tests/test_blocks_measure.py fits known transfers.
+
+Of the lesser remarks of that review, the README and the generated header now say that the register port is synchronous to ref_clk, that a CTRL write must carry ENABLE with START, and that BAND reads back the code in use. model/README.md gives the spread figures of the 28 pF filter (1.45 to 2.59 MHz, 0.93 to 1.65 dB, from `python3 -m model.spread`). The lock simulation's tuning table is the lock band's sweep over 0.4 to 1.4 V, and the logic bench's tables hold every band at 0.4 and 1.4 V. The loop bench's count reads the tank edges between two fb edges, 32.000 at every corner in the CI run.

@@ -101,8 +101,9 @@ class Loop:
     """Phase-domain loop stepped one reference cycle at a time, with the pump charge resolved inside the cycle."""
 
     def __init__(self, parameters, tuning, vctrl_limits=None, frequency_offset_hz=0.0, phase_error_s=0.0,
-                 vctrl_v=None, release_delay_s=0.0):
+                 vctrl_v=None, release_delay_s=0.0, extrapolate=False):
         self.parameters = parameters
+        self.extrapolate = extrapolate
         self.tuning = tuning
         self.vctrl_limits = vctrl_limits
         self.frequency_offset_hz = frequency_offset_hz
@@ -129,8 +130,12 @@ class Loop:
             self.last_feedback = phase_error_s
 
     def _curve(self, band, vctrl):
-        """Frequency and slope at vctrl, flat beyond the table's ends."""
+        """Frequency and slope at vctrl, flat beyond the table's ends unless extrapolate is set."""
         levels, frequencies = self.curves[band]
+        if self.extrapolate:
+            index = min(max(bisect.bisect_right(levels, vctrl) - 1, 0), len(levels) - 2)
+            slope = (frequencies[index + 1] - frequencies[index]) / (levels[index + 1] - levels[index])
+            return frequencies[index] + slope * (vctrl - levels[index]) + self.frequency_offset_hz, slope
         if vctrl <= levels[0]:
             return frequencies[0] + self.frequency_offset_hz, 0.0
         if vctrl >= levels[-1]:

@@ -148,6 +148,24 @@ class TuningNode:
         return _tuned(_density(self.density, frequency_hz), self.sensitivity, parameters, frequency_hz)
 
 
+class ShapedNode:
+    """Noise in unit^2/Hz that reaches the VCO frequency through a transfer in Hz per unit that changes with the
+    offset, such as a source inside the amplitude loop. transfer(frequency_hz) may be complex."""
+
+    def __init__(self, name, density, transfer):
+        self.name = name
+        self.density = density
+        self.transfer = transfer
+
+    def open_loop(self, frequency_hz):
+        frequency_hz = np.asarray(frequency_hz, dtype=float)
+        sensitivity = np.abs(self.transfer(frequency_hz))
+        return _density(self.density, frequency_hz) * (sensitivity / frequency_hz) ** 2 / 2
+
+    def output(self, parameters, frequency_hz):
+        return self.open_loop(frequency_hz) * np.abs(transfer.error_transfer(parameters, frequency_hz)) ** 2
+
+
 def _tuned(voltage_density, sensitivity_hz_per_v, parameters, frequency_hz):
     frequency_hz = np.asarray(frequency_hz, dtype=float)
     phase = voltage_density * (sensitivity_hz_per_v / frequency_hz) ** 2

@@ -1,5 +1,6 @@
 import dataclasses
 import math
+from collections import deque
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -13,10 +14,11 @@ SETTLE_CYCLES = 16
 BIAS_WAIT = 50
 VCO_WAIT = 210
 DIVIDER_RESET_CYCLES = 2
+TAP_LATENCY_CYCLES = 2
+REACH_CYCLES = 1024
 CLEAN_CYCLES = 512
-LOSS_BLOCK = 16
+LOSS_WINDOW = 16
 LOSS_SLIPS = 4
-FAIL_MARGIN = 4
 LOCK_ERROR_S = 50e-12
 LOCK_HOLD_S = 1e-6
 WINDOW_RANGE = (6, 10)
@@ -63,6 +65,7 @@ class Sequencer:
         self.window_log2 = 8
         self.searching = self.done = self.failed = self.lost = False
         self.count = 0
+        self.count_high = 0
         self.counts = []
 
         self._outputs_at_reset()
@@ -113,9 +116,10 @@ class Sequencer:
         if address == WINDOW:
             return self.window_log2
         if address == COUNT_LO:
+            self.count_high = self.count >> 8 & 0xF
             return self.count & 0xFF
         if address == COUNT_HI:
-            return self.count >> 8 & 0xF
+            return self.count_high
         return 0
 
     def _restart(self):
@@ -203,50 +207,67 @@ class Sequencer:
                 fine[beyond] = yield from self._measure(beyond, window)
 
         self.band = code
-        failed = (code == 0 and fine[code] < 2 * window - FAIL_MARGIN
-                  or code == BANDS - 1 and fine[code] > 2 * window + FAIL_MARGIN)
-        return code, failed
+        target = 2 * window
+        counts = [fine[band] for band in (code - 1, code, code + 1) if 0 <= band < BANDS]
+        step = max(abs(fine[band] - fine[code]) for band in (code - 1, code + 1) if 0 <= band < BANDS)
+        distance = abs(fine[code] - target)
+        wrong_side = code == 0 and fine[code] < target or code == BANDS - 1 and fine[code] > target
+        if 0 in counts or wrong_side and distance > target >> 4 or not wrong_side and distance > step + 1:
+            return code, True, False
+        return code, False, wrong_side
 
-    def _lock(self):
+    def _lock(self, reach_check):
+        """Closed loop from the cycle in which the dividers restart; returns 'lost' or 'failed'."""
         window = 1 << self.window_log2
         clean = 0
         fresh_in_range = False
-        fresh_count = 0
-        fresh_cycles = 0
-        block_cycles = block_slips = 0
+        history = deque(maxlen=LOSS_WINDOW - 1)
+        slipping = 0
+
+        # windows of tap edges from the dividers' restart, each judged TAP_LATENCY_CYCLES + 2 cycles after
+        # its last cycle, when the lock rule sees it
+        edges = deque(maxlen=window + TAP_LATENCY_CYCLES + 2)
+        elapsed = 0
+
+        yield
+        self.hold = False
+        self.pump_en = True
+        edges.append(self.tap_edges)
 
         while True:
             yield
             slip = self.seen_slip
+            edges.append(self.tap_edges)
+            elapsed += 1
+            judged = elapsed - window - TAP_LATENCY_CYCLES - 1
+            if judged >= 0 and judged % window == 0:
+                self.count = sum(list(edges)[:window])
+                fresh_in_range = abs(self.count - 2 * window) <= 1
+                if self.count == 0:
+                    return "failed"
 
-            fresh_count += self.tap_edges
-            fresh_cycles += 1
-            if fresh_cycles == window:
-                self.count = fresh_count
-                fresh_in_range = abs(fresh_count - 2 * window) <= 1
-                fresh_count = fresh_cycles = 0
+            slipping = slipping + 1 if slip else 0
+            if reach_check and slipping >= REACH_CYCLES:
+                return "failed"
 
-            clean = 0 if slip else clean + 1
-
+            clean = 0 if slip else min(clean + 1, CLEAN_CYCLES)
             if not self.locked:
                 if clean >= CLEAN_CYCLES and fresh_in_range:
                     self.locked = True
                     self.lock_report_s = self.time
-                    block_cycles = block_slips = 0
+                history.append(slip)
                 continue
 
-            block_cycles += 1
-            block_slips += slip
-            if block_cycles == LOSS_BLOCK:
-                if block_slips >= LOSS_SLIPS:
-                    self.locked = False
-                    self.lost = True
-                    if self.retry:
-                        return
-                    clean = 0
-                    fresh_in_range = False
-                    fresh_count = fresh_cycles = 0
-                block_cycles = block_slips = 0
+            if slip and sum(history) >= LOSS_SLIPS - 1:
+                self.locked = False
+                self.lost = True
+                if self.retry:
+                    return "lost"
+                clean = 0
+                fresh_in_range = False
+                history.clear()
+                continue
+            history.append(slip)
 
     def _sequence(self):
         if not self.enable:
@@ -266,11 +287,12 @@ class Sequencer:
             self.hold = True
             self.pump_en = False
             self.div_rst_n = True
+            reach_check = False
             if self.manual:
                 self.band = self.manual_band
             else:
                 self.searching = True
-                code, failed = yield from self._search()
+                code, failed, reach_check = yield from self._search()
                 self.searching = False
                 if failed:
                     self.failed = self.done = True
@@ -281,15 +303,19 @@ class Sequencer:
             self.div_rst_n = False
             yield from self._wait(DIVIDER_RESET_CYCLES)
             self.div_rst_n = True
-            yield
-            self.hold = False
-            self.pump_en = True
             self.lock_report_s = math.nan
-            yield from self._lock()
+            ending = yield from self._lock(reach_check)
 
-            # loss of lock with retry set: the sequence starts again from the bias
             self.hold = True
             self.pump_en = False
+            self.locked = False
+            if ending == "failed":
+                # an end band that cannot reach the target, or a window with no tap edge
+                self.failed = True
+                while True:
+                    yield
+
+            # loss of lock with retry set: the sequence starts again from the bias
             self.div_rst_n = False
             self.done = False
 
@@ -305,6 +331,15 @@ def lock_time(trace, error_s=LOCK_ERROR_S, hold_s=LOCK_HOLD_S):
         if run >= needed:
             return float(trace.time_s[index - needed + 1])
     return math.nan
+
+
+def pull_in_cycles(trace):
+    """Cycles from the pump's enabling to the last cycle that slipped, or None if the pump was never enabled."""
+    if not trace.pump_en.any():
+        return None
+    released = int(np.argmax(trace.pump_en))
+    slipped = np.nonzero(trace.slip[released:])[0]
+    return int(slipped[-1]) + 1 if slipped.size else 0
 
 
 def run_from_reset(parameters, tuning, target_hz=3.2e9, window_log2=8, max_time_s=60e-6, count_phase=0.0,

@@ -1,3 +1,4 @@
+import dataclasses
 import math
 
 import numpy as np
@@ -137,3 +138,32 @@ def phase_step_response(parameters, time_s):
 
 def slow_time_constant_s(parameters):
     return float(1 / np.min(-closed_loop_poles(parameters).real))
+
+
+def local_gains(levels_v, frequencies_hz, low_v, high_v):
+    """Slope of the tuning curve between each pair of neighbouring levels inside low_v to high_v, placed at
+    their midpoint. Returns the midpoints and the slopes in Hz/V."""
+    levels, frequencies = np.asarray(levels_v, dtype=float), np.asarray(frequencies_hz, dtype=float)
+    if levels.ndim != 1 or levels.shape != frequencies.shape:
+        raise ValueError("local gains: one frequency for each vctrl level is needed")
+    if not (np.all(np.isfinite(levels)) and np.all(np.isfinite(frequencies))):
+        raise ValueError("local gains: a level or frequency is not finite")
+    if np.any(np.diff(levels) <= 0):
+        raise ValueError("local gains: the vctrl levels must rise")
+    tolerance = 1e-9 * max(1.0, abs(high_v))
+    inside = (levels >= low_v - tolerance) & (levels <= high_v + tolerance)
+    if inside.sum() < 2:
+        raise ValueError(f"local gains: fewer than two levels between {low_v:g} and {high_v:g} V")
+    levels, frequencies = levels[inside], frequencies[inside]
+    return (levels[1:] + levels[:-1]) / 2, np.diff(frequencies) / np.diff(levels)
+
+
+def over_gains(parameters, gains_hz_per_v):
+    """Bandwidth in Hz and peaking in dB of the loop at each VCO gain, with the pump and filter of parameters.
+    A gain outside the parameters' range, such as the negative slope of a falling curve, raises ParameterError."""
+    bandwidths, peakings = [], []
+    for gain in np.asarray(gains_hz_per_v, dtype=float).ravel():
+        changed = dataclasses.replace(parameters, vco_gain_hz_per_v=float(gain))
+        bandwidths.append(bandwidth_hz(changed))
+        peakings.append(peaking_db(changed))
+    return np.array(bandwidths), np.array(peakings)

@@ -23,6 +23,15 @@ def field_bits(register, field):
     raise RegisterMapError(f"{register}.{field.get('name')}: give bit or bits = [msb, lsb]")
 
 
+def read_notes(path=SOURCE):
+    """The map's notes on the port as a whole, one sentence a string."""
+    with open(path, "rb") as file:
+        notes = tomllib.load(file).get("notes", [])
+    if not isinstance(notes, list) or not all(isinstance(note, str) and note.strip() for note in notes):
+        raise RegisterMapError(f"{path}: notes must be a list of sentences")
+    return notes
+
+
 def read_map(path=SOURCE):
     """The register map as a list of (name, address, [(field, msb, lsb, access, reset, legal)])."""
     with open(path, "rb") as file:
@@ -58,8 +67,8 @@ def read_map(path=SOURCE):
     return registers
 
 
-def package_text(registers):
-    lines = [f"// {BANNER}", "package slake_registers_pkg;"]
+def package_text(registers, notes=()):
+    lines = [f"// {BANNER}", *(f"// {note}" for note in notes), "package slake_registers_pkg;"]
     for name, address, fields in registers:
         prefix = name.upper()
         lines += ["", f"  localparam logic [2:0] {prefix}_ADDRESS = 3'h{address:x};"]
@@ -74,8 +83,9 @@ def package_text(registers):
     return "\n".join(lines + ["", "endpackage"]) + "\n"
 
 
-def header_text(registers):
-    lines = [f"/* {BANNER} */", "#ifndef SLAKE_REGISTERS_H", "#define SLAKE_REGISTERS_H"]
+def header_text(registers, notes=()):
+    lines = [f"/* {BANNER} */", *(f"/* {note} */" for note in notes), "#ifndef SLAKE_REGISTERS_H",
+             "#define SLAKE_REGISTERS_H"]
     for name, address, fields in registers:
         prefix = f"SLAKE_{name.upper()}"
         lines += ["", f"#define {prefix}_ADDRESS 0x{address:x}u"]
@@ -97,9 +107,11 @@ def main(arguments=None):
     options = parser.parse_args(arguments)
     try:
         registers = read_map(options.map)
+        notes = read_notes(options.map)
     except (OSError, tomllib.TOMLDecodeError, RegisterMapError) as error:
         sys.exit(f"generate_registers: {error}")
-    for path, text in ((options.package, package_text(registers)), (options.header, header_text(registers))):
+    texts = ((options.package, package_text(registers, notes)), (options.header, header_text(registers, notes)))
+    for path, text in texts:
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(text)
 

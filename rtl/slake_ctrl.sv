@@ -38,7 +38,7 @@ module slake_ctrl (
   logic [11:0] last_count;
   logic        searching, done, failed, closed;
   logic        count_done, count_in_range;
-  logic        loss;
+  logic        loss, slipping;
 
   slake_registers registers (
     .clk,
@@ -81,6 +81,7 @@ module slake_ctrl (
     .window_log2,
     .tap_count,
     .loss,
+    .slipping,
     .band,
     .hold,
     .holdb,
@@ -105,7 +106,8 @@ module slake_ctrl (
     .count_done,
     .count_in_range,
     .locked,
-    .loss
+    .loss,
+    .slipping
   );
 
 endmodule

@@ -6,10 +6,12 @@ module slake_lock_detect (
   input  logic count_done,
   input  logic count_in_range,
   output logic locked,
-  output logic loss
+  output logic loss,
+  output logic slipping
 );
 
   localparam int CLEAN_TARGET = 512;
+  localparam int LOSS_WINDOW = 16;
   localparam int LOSS_SLIPS = 4;
 
   // slip synchroniser on the falling edge
@@ -26,34 +28,40 @@ module slake_lock_detect (
     end
   end
 
-  // lock counting
-  logic [9:0] clean_cycles;
-  logic       count_fresh;
-  logic [3:0] block_cycle;
-  logic [2:0] block_slips;
-  logic       block_lost;
+  assign slipping = slip_sync;
 
-  assign block_lost = locked && slip_sync && block_slips == 3'(LOSS_SLIPS - 1);
+  // lock counting
+  logic [9:0]             clean_cycles;
+  logic                   count_fresh;
+  logic [LOSS_WINDOW-2:0] slip_history;
+  logic [3:0]             history_slips;
+  logic                   lost;
+
+  // slips of the previous 15 cycles, so that any 16 consecutive cycles are judged
+  assign lost = locked && slip_sync && history_slips >= 4'(LOSS_SLIPS - 1);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      clean_cycles <= '0;
-      count_fresh  <= 1'b0;
-      locked       <= 1'b0;
-      loss         <= 1'b0;
-      block_cycle  <= '0;
-      block_slips  <= '0;
+      clean_cycles  <= '0;
+      count_fresh   <= 1'b0;
+      locked        <= 1'b0;
+      loss          <= 1'b0;
+      slip_history  <= '0;
+      history_slips <= '0;
     end else begin
       loss <= 1'b0;
 
-      if (!active || block_lost) begin
-        clean_cycles <= '0;
-        count_fresh  <= 1'b0;
-        locked       <= 1'b0;
-        block_cycle  <= '0;
-        block_slips  <= '0;
-        loss         <= active && block_lost;
+      if (!active || lost) begin
+        clean_cycles  <= '0;
+        count_fresh   <= 1'b0;
+        locked        <= 1'b0;
+        slip_history  <= '0;
+        history_slips <= '0;
+        loss          <= active && lost;
       end else begin
+        slip_history  <= {slip_history[LOSS_WINDOW-3:0], slip_sync};
+        history_slips <= history_slips + slip_sync - slip_history[LOSS_WINDOW-2];
+
         if (slip_sync)
           clean_cycles <= '0;
         else if (clean_cycles != 10'(CLEAN_TARGET))
@@ -62,20 +70,8 @@ module slake_lock_detect (
         if (count_done)
           count_fresh <= count_in_range;
 
-        if (!locked && count_fresh && clean_cycles == 10'(CLEAN_TARGET)) begin
-          locked      <= 1'b1;
-          block_cycle <= '0;
-          block_slips <= '0;
-        end
-
-        // loss counting in blocks of 16
-        if (locked) begin
-          block_cycle <= block_cycle + 1'b1;
-          if (block_cycle == 4'd15)
-            block_slips <= '0;
-          else if (slip_sync)
-            block_slips <= block_slips + 1'b1;
-        end
+        if (!locked && count_fresh && clean_cycles == 10'(CLEAN_TARGET))
+          locked <= 1'b1;
       end
     end
   end

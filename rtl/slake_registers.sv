@@ -28,7 +28,6 @@ module slake_registers
   logic [3:0] count_high;
 
   assign count_low = last_count[7:0];
-  assign count_high = last_count[11:8];
 
   assign window_written = reg_wdata[WINDOW_LOG2_LSB +: WINDOW_LOG2_WIDTH];
 
@@ -41,6 +40,7 @@ module slake_registers
       manual_code <= BAND_CODE_RESET;
       window_log2 <= WINDOW_LOG2_RESET;
       lost        <= STATUS_LOST_RESET;
+      count_high  <= COUNT_HI_COUNT_RESET;
     end else begin
       start <= 1'b0;
 
@@ -57,6 +57,10 @@ module slake_registers
       if (reg_write && reg_addr == WINDOW_ADDRESS && window_written >= WINDOW_LOG2_MIN &&
           window_written <= WINDOW_LOG2_MAX)
         window_log2 <= window_written;
+
+      // reads have no strobe, so the high part is taken at every edge that ends a cycle addressing COUNT_LO
+      if (reg_addr == COUNT_LO_ADDRESS)
+        count_high <= last_count[11:8];
 
       if (loss)
         lost <= 1'b1;

@@ -11,6 +11,7 @@ module slake_sequencer
   input  logic [3:0]  window_log2,
   input  logic [11:0] tap_count,
   input  logic        loss,
+  input  logic        slipping,
   output logic [4:0]  band,
   output logic        hold,
   output logic        holdb,
@@ -31,6 +32,8 @@ module slake_sequencer
   localparam int VCO_CYCLES = 210;
   localparam int SETTLE_CYCLES = 16;
   localparam int DIVIDER_RESET_CYCLES = 2;
+  localparam int TAP_LATENCY_CYCLES = 2;
+  localparam int REACH_CYCLES = 1024;
   localparam logic [3:0] COARSE_LOG2 = 4'd6;
   localparam logic [2:0] FINE_TOP_BIT = 3'd1;
   localparam logic [4:0] BAND_RESET = BAND_CODE_RESET;
@@ -79,14 +82,24 @@ module slake_sequencer
   logic [4:0]  center;
   logic [11:0] center_count, low_count, high_count;
   logic        center_valid, low_valid, high_valid;
-  logic [11:0] center_distance, low_distance, high_distance;
-  logic        move_low, move_high;
   logic        missing;
   logic [4:0]  wanted_code;
   slot_t       wanted_slot;
   logic        wanted_cached;
   logic [11:0] wanted_count;
-  logic        too_slow, too_fast;
+
+  // the walk's decision, registered in two stages so that no count reaches a state register within one
+  // reference cycle; a decision is taken only once both stages follow the counts (evaluating back to zero)
+  logic [1:0]  evaluating;
+  logic [11:0] center_distance, low_distance, high_distance;
+  logic [11:0] low_step, high_step;
+  logic        dead, wrong_side;
+  logic        move_low, move_high, beyond_reach, too_far;
+
+  // closed loop
+  logic        first_window;
+  logic        reach_check;
+  logic [10:0] slip_cycles;
 
   assign result = tap_count - snapshot;
   assign target = 12'd2 << count_log2;
@@ -97,12 +110,6 @@ module slake_sequencer
     return count > goal ? count - goal : goal - count;
   endfunction
 
-  assign center_distance = distance(center_count, fine_target);
-  assign low_distance = distance(low_count, fine_target);
-  assign high_distance = distance(high_count, fine_target);
-  assign move_low = center != 5'd0 && low_distance < center_distance &&
-                    (center == 5'd31 || low_distance <= high_distance);
-  assign move_high = !move_low && center != 5'd31 && high_distance < center_distance;
   assign missing = !center_valid || (center != 5'd0 && !low_valid) || (center != 5'd31 && !high_valid);
 
   always_comb begin
@@ -120,12 +127,54 @@ module slake_sequencer
     wanted_count = cache_valid[0] && cache_code[0] == wanted_code ? cache_count[0] : cache_count[1];
   end
 
-  assign too_slow = center == 5'd0 && center_count < fine_target - 12'd4;
-  assign too_fast = center == 5'd31 && center_count > fine_target + 12'd4;
+  // first stage: each count's distance from the target, the band step's two sides, and the end-band rules
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      center_distance <= '0;
+      low_distance    <= '0;
+      high_distance   <= '0;
+      low_step        <= '0;
+      high_step       <= '0;
+      dead            <= 1'b0;
+      wrong_side      <= 1'b0;
+    end else begin
+      center_distance <= distance(center_count, fine_target);
+      low_distance    <= distance(low_count, fine_target);
+      high_distance   <= distance(high_count, fine_target);
+      low_step        <= center != 5'd0 ? distance(low_count, center_count) : '0;
+      high_step       <= center != 5'd31 ? distance(high_count, center_count) : '0;
+      dead            <= center_count == '0 || (center != 5'd0 && low_count == '0) ||
+                         (center != 5'd31 && high_count == '0);
+      wrong_side      <= (center == 5'd0 && center_count < fine_target) ||
+                         (center == 5'd31 && center_count > fine_target);
+    end
+  end
+
+  // second stage: the move and the failure rules at the end of the walk
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      move_low     <= 1'b0;
+      move_high    <= 1'b0;
+      beyond_reach <= 1'b0;
+      too_far      <= 1'b0;
+    end else begin
+      move_low  <= center != 5'd0 && low_distance < center_distance &&
+                   (center == 5'd31 || low_distance <= high_distance);
+      move_high <= !(center != 5'd0 && low_distance < center_distance &&
+                     (center == 5'd31 || low_distance <= high_distance)) &&
+                   center != 5'd31 && high_distance < center_distance;
+      // an end band more than a sixteenth of the target (200 MHz) on the wrong side is beyond any vctrl,
+      // so it fails at once and the pump is never enabled
+      beyond_reach <= wrong_side && center_distance > fine_target >> 4;
+      // the band step is the larger count difference to the neighbours
+      too_far      <= !wrong_side && center_distance > (low_step > high_step ? low_step : high_step) + 12'd1;
+    end
+  end
 
   assign closed = state == CLOSED;
-  assign count_done = closed && wait_cycles == '0;
-  assign count_in_range = distance(result, target) <= 12'd1;
+  assign count_done = closed && wait_cycles == '0 && !first_window;
+  // within one count of the target, as one sum: result - target + 1 is 0, 1 or 2 (target lies in 2 to 2048)
+  assign count_in_range = 12'(tap_count - snapshot - target + 12'd1) <= 12'd2;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -143,6 +192,7 @@ module slake_sequencer
       cache_valid[0] <= 1'b0;
       cache_valid[1] <= 1'b0;
       walking      <= 1'b0;
+      evaluating   <= 2'd2;
       walk_slot    <= SLOT_CENTER;
       center       <= BAND_RESET;
       center_count <= '0;
@@ -162,6 +212,9 @@ module slake_sequencer
       done         <= 1'b0;
       failed       <= 1'b0;
       last_count   <= '0;
+      first_window <= 1'b0;
+      reach_check  <= 1'b0;
+      slip_cycles  <= '0;
     end else if (!enable || start || (closed && loss && retry)) begin
       state       <= IDLE;
       if (enable)
@@ -202,6 +255,7 @@ module slake_sequencer
               wait_cycles <= 11'(DIVIDER_RESET_CYCLES - 1);
               band        <= manual_code;
               done        <= 1'b1;
+              reach_check <= 1'b0;
             end else begin
               state       <= DECIDE;
               div_rst_n   <= 1'b1;
@@ -222,6 +276,7 @@ module slake_sequencer
             band        <= trial;
             count_log2  <= bit_index > FINE_TOP_BIT ? COARSE_LOG2 : fine_log2;
           end else if (missing && wanted_cached) begin
+            evaluating <= 2'd2;
             case (wanted_slot)
               SLOT_CENTER: begin center_count <= wanted_count; center_valid <= 1'b1; end
               SLOT_LOW:    begin low_count <= wanted_count; low_valid <= 1'b1; end
@@ -233,13 +288,17 @@ module slake_sequencer
             count_log2  <= fine_log2;
             band        <= wanted_code;
             walk_slot   <= wanted_slot;
+          end else if (evaluating != 2'd0) begin
+            evaluating <= evaluating - 1'b1;
           end else if (move_low) begin
+            evaluating   <= 2'd2;
             center       <= center - 1'b1;
             center_count <= low_count;
             high_count   <= center_count;
             high_valid   <= 1'b1;
             low_valid    <= 1'b0;
           end else if (move_high) begin
+            evaluating   <= 2'd2;
             center       <= center + 1'b1;
             center_count <= high_count;
             low_count    <= center_count;
@@ -249,13 +308,14 @@ module slake_sequencer
             band      <= center;
             searching <= 1'b0;
             done      <= 1'b1;
-            if (too_slow || too_fast) begin
+            if (dead || beyond_reach || too_far) begin
               state  <= FAILED;
               failed <= 1'b1;
             end else begin
               state       <= DIVIDER_RESET;
               wait_cycles <= 11'(DIVIDER_RESET_CYCLES - 1);
               div_rst_n   <= 1'b0;
+              reach_check <= wrong_side;
             end
           end
 
@@ -269,6 +329,7 @@ module slake_sequencer
         COUNT:
           if (wait_cycles == '0) begin
             state      <= DECIDE;
+            evaluating <= 2'd2;
             last_count <= result;
             if (!walking) begin
               if (bit_index <= FINE_TOP_BIT) begin
@@ -301,23 +362,47 @@ module slake_sequencer
             div_rst_n <= 1'b1;
           end
 
+        // the first window starts once the count of the dividers' first cycles has crossed the synchroniser
         RELEASE: begin
-          state       <= CLOSED;
-          hold        <= 1'b0;
-          holdb       <= 1'b1;
-          pump_en     <= 1'b1;
-          snapshot    <= tap_count;
-          count_log2  <= window_log2;
-          wait_cycles <= (11'd1 << window_log2) - 1'b1;
+          state        <= CLOSED;
+          hold         <= 1'b0;
+          holdb        <= 1'b1;
+          pump_en      <= 1'b1;
+          count_log2   <= window_log2;
+          wait_cycles  <= 11'(TAP_LATENCY_CYCLES - 1);
+          first_window <= 1'b1;
+          slip_cycles  <= '0;
         end
 
-        CLOSED:
+        CLOSED: begin
           if (wait_cycles == '0) begin
-            last_count  <= result;
-            snapshot    <= tap_count;
-            count_log2  <= window_log2;
-            wait_cycles <= (11'd1 << window_log2) - 1'b1;
+            if (!first_window)
+              last_count <= result;
+            first_window <= 1'b0;
+            snapshot     <= tap_count;
+            count_log2   <= window_log2;
+            wait_cycles  <= (11'd1 << window_log2) - 1'b1;
+
+            // a VCO that stops after the search, even in its last count, leaves a window without a tap edge
+            if (!first_window && result == '0) begin
+              state   <= FAILED;
+              failed  <= 1'b1;
+              hold    <= 1'b1;
+              holdb   <= 1'b0;
+              pump_en <= 1'b0;
+            end
           end
+
+          // only a vctrl held outside lock_detect's window slips this long
+          slip_cycles <= slipping ? slip_cycles + 1'b1 : '0;
+          if (reach_check && slipping && slip_cycles == 11'(REACH_CYCLES - 1)) begin
+            state   <= FAILED;
+            failed  <= 1'b1;
+            hold    <= 1'b1;
+            holdb   <= 1'b0;
+            pump_en <= 1'b0;
+          end
+        end
 
         default: ;
       endcase

@@ -14,8 +14,8 @@ def bank(bands, intercept=9.0e-20, slope=6.0e-22):
 
 def test_bank_fit_recovers_the_line():
     intercept, slope, misfit = bm.bank_fit([0, 10, 21, 31], bank([0, 10, 21, 31]))
-    assert intercept == pytest.approx(9.0e-20, rel=1e-9)
-    assert slope == pytest.approx(6.0e-22, rel=1e-9)
+    assert intercept == pytest.approx(9.0e-20, rel=1e-9, abs=0)
+    assert slope == pytest.approx(6.0e-22, rel=1e-9, abs=0)
     assert misfit < 1e-9
 
 
@@ -40,8 +40,8 @@ def test_tuning_grid_keeps_the_lock_band_and_moves_the_others_alike():
     lock = (intercept + slope * 13 + shift) ** -0.5
     grid = bm.tuning_grid(intercept, slope, 32, 13, lock)
     assert grid.shape == (32, 3)
-    assert grid[13] == pytest.approx(lock, rel=1e-12)
-    assert grid[2] == pytest.approx((intercept + slope * 2 + shift) ** -0.5, rel=1e-12)
+    assert grid[13] == pytest.approx(lock, rel=1e-12, abs=0)
+    assert grid[2] == pytest.approx((intercept + slope * 2 + shift) ** -0.5, rel=1e-12, abs=0)
     assert np.all(np.diff(grid[:, 1]) < 0)
 
 
@@ -51,7 +51,7 @@ def test_lock_point_of_a_parabola():
     vctrl, gain = bm.lock_point(levels, frequencies, 3.2e9)
     expected = 0.6 + (-80e6 + math.sqrt(80e6 ** 2 + 4 * 20e6 * 50e6)) / (2 * 20e6)
     assert vctrl == pytest.approx(expected, abs=1e-9)
-    assert gain == pytest.approx(80e6 + 40e6 * (expected - 0.6), rel=1e-9)
+    assert gain == pytest.approx(80e6 + 40e6 * (expected - 0.6), rel=1e-9, abs=0)
 
 
 def test_lock_point_fails_when_out_of_reach_or_falling():
@@ -88,13 +88,13 @@ def test_impulse_sensitivity_of_a_known_function():
     kicks = np.array([20e-9 + index * 12 * period + (index * 7 % 20) / 20 * period for index in range(20)])
     time, wave, struck = kicked_sine(kicks, share=0.02)
     phases, shifts, found_period = bm.kick_shifts(time, wave, kicks)
-    assert found_period == pytest.approx(period, rel=1e-3)
+    assert found_period == pytest.approx(period, rel=1e-3, abs=0)
     assert phases == pytest.approx(struck, abs=0.02)
     gamma = bm.impulse_sensitivity(shifts, found_period, charge_c=2e-14, q_max_c=1e-12)
     assert gamma == pytest.approx(isf(struck), abs=0.02)
     dc, rms = bm.isf_figures(bm.fourier_fit(phases, gamma, 3))
     assert dc == pytest.approx(0.1, abs=0.01)
-    assert rms == pytest.approx(math.sqrt(0.01 + 0.5 + 0.045), rel=0.02)
+    assert rms == pytest.approx(math.sqrt(0.01 + 0.5 + 0.045), rel=0.02, abs=0)
 
 
 def test_kicks_too_close_to_fit_fail():
@@ -122,7 +122,7 @@ def test_phase_noise_of_a_white_source():
     phases = 2 * np.pi * np.arange(points) / points
     level = bm.oscillator_phase_noise([1e6], np.cos(phases), np.full((1, points), 1e-22),
                                       np.zeros((1, points, 1)), np.ones((1, points)), 1e-12)
-    assert level[0, 0] == pytest.approx(0.5 * 1e-22 / (2 * 1e-24 * (2 * np.pi * 1e6) ** 2), rel=1e-9)
+    assert level[0, 0] == pytest.approx(0.5 * 1e-22 / (2 * 1e-24 * (2 * np.pi * 1e6) ** 2), rel=1e-9, abs=0)
 
 
 def test_flicker_folds_with_the_sign_of_its_path():
@@ -135,7 +135,7 @@ def test_flicker_folds_with_the_sign_of_its_path():
                                         np.sign(gamma)[None, :], 1e-12)
     scale = 2 * 1e-24 * (2 * np.pi * 1e4) ** 2
     assert steady[0, 0] * scale == pytest.approx(0.0, abs=1e-30)
-    assert flipped[0, 0] * scale == pytest.approx((2 / np.pi) ** 2 * 1e-20, rel=1e-2)
+    assert flipped[0, 0] * scale == pytest.approx((2 / np.pi) ** 2 * 1e-20, rel=1e-2, abs=0)
 
 
 def test_phase_noise_fails_on_mismatched_shapes():
@@ -147,8 +147,8 @@ def test_tank_loss_of_a_series_coil():
     frequency = np.linspace(1e8, 5e9, 200)
     impedance = 3.66 + 2j * np.pi * frequency * 2e-9
     inductance, conductance = bm.tank_loss(frequency, impedance, 3.2e9)
-    assert inductance == pytest.approx(2e-9, rel=1e-9)
-    assert conductance == pytest.approx(3.66 / (3.66 ** 2 + (2 * np.pi * 3.2e9 * 2e-9) ** 2), rel=1e-3)
+    assert inductance == pytest.approx(2e-9, rel=1e-9, abs=0)
+    assert conductance == pytest.approx(3.66 / (3.66 ** 2 + (2 * np.pi * 3.2e9 * 2e-9) ** 2), rel=1e-3, abs=0)
 
 
 def filter_impedance(frequency, r2, c1, c2):
@@ -158,22 +158,22 @@ def filter_impedance(frequency, r2, c1, c2):
 
 def test_filter_values_of_a_known_filter():
     frequency = np.logspace(3, 8, 26)
-    found = bm.filter_values(frequency, filter_impedance(frequency, 20e3, 36e-12, 1e-12))
-    assert found == pytest.approx((20e3, 36e-12, 1e-12), rel=1e-4)
+    found = bm.filter_values(frequency, filter_impedance(frequency, 20e3, 28e-12, 1e-12))
+    assert found == pytest.approx((20e3, 28e-12, 1e-12), rel=1e-4, abs=0)
 
 
 def test_filter_values_tell_c1_from_c2():
     frequency = np.logspace(3, 8, 26)
     found = bm.filter_values(frequency, filter_impedance(frequency, 10e3, 2e-12, 30e-12))
-    assert found == pytest.approx((10e3, 2e-12, 30e-12), rel=1e-3)
+    assert found == pytest.approx((10e3, 2e-12, 30e-12), rel=1e-3, abs=0)
 
 
 def test_filter_values_fail_on_a_plain_capacitor():
     frequency = np.logspace(3, 8, 26)
     with pytest.raises(ValueError):
-        bm.filter_values(frequency, 1 / (2j * np.pi * frequency * 37e-12))
+        bm.filter_values(frequency, 1 / (2j * np.pi * frequency * 29e-12))
     with pytest.raises(ValueError):
-        bm.filter_values(frequency[:3], filter_impedance(frequency[:3], 20e3, 36e-12, 1e-12))
+        bm.filter_values(frequency[:3], filter_impedance(frequency[:3], 20e3, 28e-12, 1e-12))
 
 
 def test_pulse_widths_of_two_pulses():
@@ -194,8 +194,8 @@ def test_startup_margin_is_the_negative_conductance_over_the_loss():
     idle = tank_admittance(frequency, 2.3e-3)
     running = tank_admittance(frequency, 2.3e-3 - 6.9e-3)
     margin, found = bm.startup_margin(frequency, running, idle)
-    assert margin == pytest.approx(3.0, rel=1e-6)
-    assert found == pytest.approx(1 / (2 * np.pi * math.sqrt(2e-9 * 1.24e-12)), rel=1e-4)
+    assert margin == pytest.approx(3.0, rel=1e-6, abs=0)
+    assert found == pytest.approx(1 / (2 * np.pi * math.sqrt(2e-9 * 1.24e-12)), rel=1e-4, abs=0)
 
 
 def test_startup_margin_fails_without_a_resonance():
@@ -220,8 +220,8 @@ def test_read_raw_binary_and_ascii(tmp_path):
     ascii_file.write_text(raw_header(names, 2) + "Values:\n 0\t1e3\n\t2e-9\n 1\t1e4\n\t1e-9\n")
     for path in (binary, ascii_file):
         vectors = measure.read_raw(path)
-        assert vectors["frequency"] == pytest.approx([1e3, 1e4])
-        assert vectors["onoise_spectrum"] == pytest.approx([2e-9, 1e-9])
+        assert vectors["frequency"] == pytest.approx([1e3, 1e4], rel=1e-6, abs=0)
+        assert vectors["onoise_spectrum"] == pytest.approx([2e-9, 1e-9], rel=1e-6, abs=0)
 
 
 def test_read_raw_fails_on_a_short_or_missing_file(tmp_path):
@@ -259,10 +259,10 @@ def test_values_file(tmp_path):
 def test_supply_current_is_what_the_source_delivers(tmp_path):
     path = tmp_path / "supply.txt"
     path.write_text("i(vdd) = -9.3150000000e-06\n")
-    assert bm.supply_current_ua(path) == pytest.approx(9.315, rel=1e-9)
+    assert bm.supply_current_ua(path) == pytest.approx(9.315, rel=1e-9, abs=0)
     path.write_text("i(vdd) = -2.5e-05\ni(vband4) = -1.0e-12\n")
-    assert bm.supply_current_ua(path) == pytest.approx(25.0, rel=1e-9)
-    assert bm.supply_current_ua(path, "vband4") == pytest.approx(1e-6, rel=1e-9)
+    assert bm.supply_current_ua(path) == pytest.approx(25.0, rel=1e-9, abs=0)
+    assert bm.supply_current_ua(path, "vband4") == pytest.approx(1e-6, rel=1e-9, abs=0)
 
 
 def test_supply_current_fails_on_a_source_that_takes_current_in(tmp_path):
@@ -305,14 +305,15 @@ def test_threshold_fails_when_slip_never_changes_or_clears_again():
 
 def test_duty_keeps_white_noise_at_duty_times_its_density():
     frequency = np.logspace(3, 8, 11)
-    assert bm.duty_noise(frequency, np.full(11, 4e-22), 0.04) == pytest.approx(np.full(11, 0.04 * 4e-22))
+    found = bm.duty_noise(frequency, np.full(11, 4e-22), 0.04)
+    assert found == pytest.approx(np.full(11, 0.04 * 4e-22), rel=1e-6, abs=0)
 
 
 def test_duty_scales_slow_noise_by_its_square():
     frequency = np.logspace(3, 8, 11)
     density = 1e-22 + 1e-16 * 1e3 / frequency
     found = bm.duty_noise(frequency, density, 0.04)
-    assert found[0] == pytest.approx(0.04 ** 2 * density[0] + (0.04 - 0.04 ** 2) * density[-1], rel=1e-9)
+    assert found[0] == pytest.approx(0.04 ** 2 * density[0] + (0.04 - 0.04 ** 2) * density[-1], rel=1e-9, abs=0)
     assert found[0] < 0.05 * 0.04 * density[0]
     with pytest.raises(ValueError):
         bm.duty_noise(frequency, density, 1.5)
@@ -322,7 +323,7 @@ def test_log_interpolation_follows_a_power_law():
     table = np.logspace(3, 8, 11)
     density = 1e-16 * (1e3 / table) ** 2
     assert bm.log_interp([2e4, 7e6], table, density) == pytest.approx(1e-16 * (1e3 / np.array([2e4, 7e6])) ** 2,
-                                                                       rel=1e-9)
+                                                                       rel=1e-9, abs=0)
     with pytest.raises(ValueError):
         bm.log_interp([1e4], table, np.zeros(11))
 
@@ -360,3 +361,94 @@ def test_settle_time_fails_on_garbled_input():
         bm.settle_time(time, np.ones(101), 1e-3, 2e-6)
     with pytest.raises(ValueError):
         bm.settle_time(time[::-1], np.ones(101), 1e-3, 0.0)
+
+
+# amplitude loop
+
+@pytest.mark.filterwarnings("ignore::scipy.signal.BadCoefficients")
+def test_loop_transfer_step_matches_its_laplace_form():
+    from scipy import signal
+    time = np.linspace(0, 200e-9, 801)
+    for transfer in (bm.LoopTransfer(2e9, 1.8e11, 20e-9, 4e-9), bm.LoopTransfer(-5e7, 1e7, 10e-9, 8e-9),
+                     bm.LoopTransfer(3e7, 0.0, 10e-9, 2.5e-9)):
+        system = signal.lti([transfer.high * transfer.tau_s, transfer.dc], transfer.denominator())
+        _, expected = signal.step(system, T=time)
+        assert np.max(np.abs(transfer.step(time) - expected)) < 1e-6 * np.max(np.abs(expected))
+
+
+def test_loop_transfer_values_at_its_ends():
+    transfer = bm.LoopTransfer(2e9, 1.8e11, 20e-9, 0.1e-9)
+    assert abs(transfer.response(1.0)) == pytest.approx(2e9, rel=1e-6)
+    assert abs(transfer.response(200e6)) == pytest.approx(1.8e11, rel=0.02)
+    assert transfer.corner_hz == pytest.approx(1 / (2 * np.pi * 20e-9), rel=1e-12)
+
+
+def loop_step_trace(transfer, size, step_at=65e-9):
+    time = np.linspace(0, 215e-9, 1500)
+    return time, np.where(time > step_at, size * transfer.step(time - step_at), 0.0)
+
+
+@pytest.mark.parametrize("known", [bm.LoopTransfer(1.5e10, 3e11, 14e-9, 4e-9), bm.LoopTransfer(-5e7, 0.0, 12e-9, 10e-9)])
+def test_loop_step_fit_recovers_the_transfer(known):
+    time, change = loop_step_trace(known, 3e-6)
+    found, misfit = bm.fit_loop_step(time, change, 65e-9, 3e-6)
+    assert misfit < 1e-6
+    for offset in (1e4, 1e6, 1e7, 5e7):
+        assert abs(found.response(offset)) == pytest.approx(abs(known.response(offset)), rel=1e-4)
+    assert found.dc == pytest.approx(known.dc, rel=1e-4)
+
+
+def test_loop_step_fit_scales_with_the_step_and_keeps_its_sign():
+    known = bm.LoopTransfer(-5e7, 1e7, 12e-9, 5e-9)
+    time, change = loop_step_trace(known, 0.01)
+    halved, _ = bm.fit_loop_step(time, change, 65e-9, 0.02)
+    assert halved.dc == pytest.approx(-2.5e7, rel=1e-4)
+    assert halved.high == pytest.approx(0.5e7, rel=1e-3)
+    flipped, _ = bm.fit_loop_step(time, -change, 65e-9, 0.01)
+    assert flipped.dc == pytest.approx(5e7, rel=1e-4)
+
+
+def test_loop_step_fit_reports_a_shape_it_cannot_follow():
+    time = np.linspace(0, 215e-9, 1500)
+    change = np.where((time > 65e-9) & (time < 140e-9), 1.0, 0.0)
+    _, misfit = bm.fit_loop_step(time, change, 65e-9, 1.0)
+    assert misfit > 0.1
+
+
+def test_loop_step_fit_fails_on_garbled_input():
+    time, change = loop_step_trace(bm.LoopTransfer(1e9, 1e10, 10e-9, 3e-9), 1e-6)
+    with pytest.raises(ValueError):
+        bm.fit_loop_step(time, change, 65e-9, 0.0)
+    with pytest.raises(ValueError):
+        bm.fit_loop_step(time, change, -1e-9, 1e-6)
+    with pytest.raises(ValueError):
+        bm.fit_loop_step(time, np.where(time > 100e-9, np.nan, change), 65e-9, 1e-6)
+    with pytest.raises(ValueError):
+        bm.fit_loop_step(time, np.zeros_like(time), 65e-9, 1e-6)
+
+
+def test_cycle_frequency_and_step_change_of_two_sines():
+    # triangles, straight through their zero crossings, which interpolation then finds exactly
+    time = np.arange(0, 100e-9, 5e-12)
+    reference = np.arcsin(np.sin(2 * np.pi * 3.2e9 * time))
+    stepped = np.arcsin(np.sin(2 * np.pi * (3.2e9 * time + 1e6 * np.clip(time - 50e-9, 0, None))))
+    middles, frequency = bm.cycle_frequency(time, reference)
+    assert np.allclose(frequency, 3.2e9, rtol=1e-9)
+    middles, change = bm.step_change((time, time), reference, stepped)
+    assert np.allclose(change[middles < 49e-9], 0, atol=10)
+    assert np.allclose(change[middles > 51e-9], 1e6, rtol=1e-3)
+    with pytest.raises(ValueError):
+        bm.cycle_frequency(time[:10], reference[:10])
+
+
+def test_referred_noise_divides_by_the_gain():
+    vectors = {"frequency": np.array([1e4, 1e5]), "onoise_spectrum": np.array([4e-6, 2e-6]),
+               "inoise_spectrum": np.array([2e-7, 1e-7]), "onoise.m.xvco.xota_a.msky130_fd_pr__nfet_01v8": np.array([2e-6, 1e-6])}
+    referred = bm.referred_noise(vectors)
+    assert referred["onoise.m.xvco.xota_a.msky130_fd_pr__nfet_01v8"] == pytest.approx([1e-14, 2.5e-15], rel=1e-12, abs=0)
+    given = bm.referred_noise(vectors, np.array([10 + 0j, 5j]))
+    assert given["onoise.m.xvco.xota_a.msky130_fd_pr__nfet_01v8"] == pytest.approx([4e-14, 4e-14], rel=1e-12, abs=0)
+    with pytest.raises(ValueError):
+        bm.referred_noise({key: value for key, value in vectors.items() if key != "inoise_spectrum"})
+    with pytest.raises(ValueError):
+        bm.referred_noise(vectors, np.array([10.0, 0.0]))

@@ -51,8 +51,8 @@ def test_mim_units_take_m_and_lose_the_overlap_magic_counts_twice():
     assert any(re.match(r"XU\d+ tank_p bank sky130_fd_pr__cap_mim_m3_1 w=4.43 l=4.43 m=2$", line) for line in lines)
     overlap = 2 * (4.43 - 0.39) ** 2 * 84.03e-18
     wiring = {tuple(line.split()[1:3]): float(line.split()[3]) for line in lines if line.startswith("CW")}
-    assert wiring[("bank", "tank_p")] == pytest.approx(5e-15 - overlap, rel=1e-6)
-    assert wiring[("bank", "vss")] == pytest.approx(3e-15)
+    assert wiring[("bank", "tank_p")] == pytest.approx(5e-15 - overlap, rel=1e-6, abs=0)
+    assert wiring[("bank", "vss")] == pytest.approx(3e-15, rel=1e-6, abs=0)
     assert any(line.startswith("X6 ") for line in lines)
 
 
@@ -103,8 +103,8 @@ def test_wiring_file_has_one_parameter_line_in_si_units():
     assert re.fullmatch(r"\.param tank_line_l_p=\S+ tank_line_r_p=\S+ tank_line_l_n=\S+ tank_line_r_n=\S+ "
                         r"tank_line_tc1=\S+ tank_line_tc2=\S+", second)
     values = dict(field.split("=") for field in second.split()[1:])
-    assert float(values["tank_line_l_n"]) == pytest.approx(1.2e-11)
-    assert float(values["tank_line_tc2"]) == pytest.approx(-7.6e-7)
+    assert float(values["tank_line_l_n"]) == pytest.approx(1.2e-11, rel=1e-6, abs=0)
+    assert float(values["tank_line_tc2"]) == pytest.approx(-7.6e-7, rel=1e-6, abs=0)
 
 
 def test_coupling_sums_the_merged_wiring_between_two_nets(tmp_path, capsys):

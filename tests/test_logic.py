@@ -107,3 +107,26 @@ def test_garbled_check_record_fails(tmp_path):
     checks.write_text('{"case": "lock_tt", "check"\n')
     with pytest.raises(logic.BenchError):
         logic.tally(checks, results(tmp_path, ["lock_tt"]))
+
+
+def test_figures_are_read_by_name(tmp_path):
+    checks = tmp_path / "checks.jsonl"
+    checks.write_text("\n".join([
+        '{"case": "lock_cycle_against_model", "figure": "lock_cycle_difference_w8", "value": -1}',
+        '{"case": "lock_cycle_against_model", "check": "locked", "passed": true, "detail": ""}',
+        '{"case": "lock_cycle_against_model", "figure": "lock_cycle_difference_w9", "value": 2}',
+    ]))
+    assert logic.figures(checks) == {"lock_cycle_difference_w8": -1, "lock_cycle_difference_w9": 2}
+
+
+@pytest.mark.parametrize("records", [
+    ['{"case": "a", "figure": "lock_cycle_difference_w8", "value": 1}'] * 2,
+    ['{"case": "a", "figure": "lock cycle", "value": 1}'],
+    ['{"case": "a", "figure": "lock_cycle_difference_w8", "value": "1"}'],
+    ['{"case": "a", "figure": "lock_cycle_difference_w8"}'],
+])
+def test_garbled_or_repeated_figure_fails(tmp_path, records):
+    checks = tmp_path / "checks.jsonl"
+    checks.write_text("\n".join(records))
+    with pytest.raises(logic.BenchError):
+        logic.figures(checks)

@@ -28,6 +28,21 @@ def test_register_values_in_the_header():
     assert "#define SLAKE_COUNT_HI_ADDRESS 0x5u" in header
 
 
+def test_header_states_the_port_clock_and_the_read_order():
+    header = (ROOT / "firmware" / "slake_registers.h").read_text()
+    assert "synchronous to ref_clk" in header
+    assert "Read COUNT_LO and then COUNT_HI" in header
+    assert "a write of START alone clears ENABLE" in header
+
+
+@pytest.mark.parametrize("notes", ['notes = "one sentence"\n', 'notes = ["", "two"]\n', 'notes = [3]\n'])
+def test_bad_notes_fail(tmp_path, notes):
+    path = tmp_path / "map.toml"
+    path.write_text(notes + (ROOT / "rtl" / "slake_registers.toml").read_text().split("notes = [")[0])
+    with pytest.raises(generate_registers.RegisterMapError):
+        generate_registers.read_notes(path)
+
+
 @pytest.mark.parametrize("text", [
     '[[register]]\nname = "a"\naddress = 0\n[[register.field]]\nname = "x"\nbits = [3, 0]\naccess = "read-write"\n'
     'reset = 0\n[[register.field]]\nname = "y"\nbit = 2\naccess = "read-write"\nreset = 0\n',

@@ -89,7 +89,7 @@ def corner(tmp_path):
 
 
 def test_behavioural_deck_keeps_every_block_but_the_oscillator(tmp_path):
-    text = loop.behavioural_deck(corner(tmp_path), ((0.85, 3.19e9), 80e6), 0.85, 7e-9, 7.25e-9, 2e-6, {})
+    text = loop.behavioural_deck(corner(tmp_path), ((0.85, 3.19e9), 80e6), 0.85, 7e-9, 7.25e-9, 2e-6, {}, 90e-12)
     for cell in ("bias", "pfd", "charge_pump", "loop_filter", "lock_detect"):
         assert f" {cell}\n" in text
     for cell in ("vco_core", "cml_div2", "cml_to_cmos", "tspc_div8", "cml_buffer"):
@@ -107,7 +107,7 @@ STAND_IN = {"current": 19.85e-6, "vmid": 0.898, "reference": 18.93e-6,
 
 
 def test_behavioural_deck_with_the_stand_ins_leaves_out_the_bias_block_and_lock_detect(tmp_path):
-    text = loop.behavioural_deck(corner(tmp_path), ((0.85, 3.19e9), 80e6), 0.85, 7e-9, 7.25e-9, 2e-6, {}, stand_in=STAND_IN)
+    text = loop.behavioural_deck(corner(tmp_path), ((0.85, 3.19e9), 80e6), 0.85, 7e-9, 7.25e-9, 2e-6, {}, 90e-12, stand_in=STAND_IN)
     assert " bias\n" not in text and "bias_en" not in text and "xsink_" not in text
     assert " lock_detect\n" not in text and "slip" not in text
     for cell in ("pfd", "charge_pump", "loop_filter"):
@@ -141,8 +141,8 @@ def detector_file(tmp_path, up="3.1e-15", dn="2.9e-15", vctrl="1.25e-14"):
 
 
 def test_detector_levels_read_each_input_in_its_place(tmp_path):
-    assert loop.detector_levels(detector_file(tmp_path)) == {"up": pytest.approx(3.1e-15), "dn": pytest.approx(2.9e-15),
-                                                             "vctrl": pytest.approx(12.5e-15)}
+    assert loop.detector_levels(detector_file(tmp_path)) == {"up": pytest.approx(3.1e-15, rel=1e-6, abs=0), "dn": pytest.approx(2.9e-15, rel=1e-6, abs=0),
+                                                             "vctrl": pytest.approx(12.5e-15, rel=1e-6, abs=0)}
 
 
 def test_detector_levels_of_a_negative_huge_missing_or_garbled_value_fail(tmp_path):
@@ -166,7 +166,7 @@ def bias_file(tmp_path, current="1.985e-05", vmid="8.98e-01", trial="-2.098e-05"
 
 def test_bias_levels_scale_the_reference_by_what_the_trial_copy_sank(tmp_path):
     found = loop.bias_levels(bias_file(tmp_path))
-    assert found["current"] == pytest.approx(19.85e-6) and found["vmid"] == pytest.approx(0.898)
+    assert found["current"] == pytest.approx(19.85e-6, rel=1e-6, abs=0) and found["vmid"] == pytest.approx(0.898)
     assert found["reference"] == pytest.approx(19.85e-6 * 20 / 20.98, rel=1e-9)
 
 
@@ -197,9 +197,9 @@ def test_pump_output_adds_the_source_and_takes_the_sink():
     up, dn = np.array([200e-6, 0.0, 200e-6]), np.array([0.0, 190e-6, 190e-6])
     names = {side: f"i(@m.{loop.PUMP_SWITCHES[side]}[id])" for side in ("up", "dn")}
     net = loop.pump_output({names["up"]: up, names["dn"]: dn}, "")
-    assert net == pytest.approx([200e-6, -190e-6, 10e-6])
+    assert net == pytest.approx([200e-6, -190e-6, 10e-6], rel=1e-6, abs=0)
     paused = {name[2:-1]: values for name, values in ((names["up"], up), (names["dn"], dn))}
-    assert loop.pump_output(paused, "") == pytest.approx([200e-6, -190e-6, 10e-6])
+    assert loop.pump_output(paused, "") == pytest.approx([200e-6, -190e-6, 10e-6], rel=1e-6, abs=0)
     with pytest.raises(loop.SimulationError, match="xsw_dn"):
         loop.pump_output({names["up"]: up}, "")
 
@@ -232,9 +232,18 @@ def test_count_run_ends_just_past_its_counted_cycles(tmp_path):
     stop = loop.count_stop(ref_delay)
     last = ref_delay + loop.COUNTED * loop.PERIOD + loop.EDGE_DELAY
     assert last + 1e-9 < stop < last + loop.PERIOD / 2
-    text = loop.count_deck(corner(tmp_path), 13, 0.9, ref_delay, {})
+    text, sources = loop.count_deck(corner(tmp_path), 13, 0.9, ref_delay, {})
     assert f".tran {loop.STEP:.4g} {stop:g} 0 {loop.STEP:.4g}" in text
-    assert ".save " + " ".join(loop.COUNT_SAVED) + "\n" in text
+    assert ".save " + " ".join(loop.count_saved(sources)) + "\n" in text
+    assert "i(v.xpll.vsupply_xbias)" in loop.count_saved(sources)
+
+
+def test_count_deck_feeds_each_block_from_its_own_source(tmp_path):
+    text, sources = loop.count_deck(corner(tmp_path), 13, 0.9, 3.7e-9, {})
+    assert "slake_pll.spice" not in text
+    assert "xpfd vdd_xpfd vss ref fb up upb dn dnb pfd\nvsupply_xpfd vdd vdd_xpfd 0\n" in text
+    assert "xfilter vss vctrl vmid hold holdb loop_filter\n" in text and "xfilter" not in sources
+    assert sources["xcoil"] == "vsupply_xcoil" and len(sources) == 11
 
 
 def test_count_trace_reads_ratio_sign_and_power_and_no_pump(tmp_path):
@@ -247,11 +256,53 @@ def test_count_trace_reads_ratio_sign_and_power_and_no_pump(tmp_path):
                "v(xpll.tank_p)": 0.4 * np.sin(2 * np.pi * loop.TARGET_HZ * time + 0.3), "v(xpll.tank_n)": np.zeros_like(time)}
     trace = loop.count_trace(corner(tmp_path), vectors)
     assert trace.start_error() == pytest.approx(lag, abs=step)
-    assert trace.divide_ratio(0) == pytest.approx(32)
+    assert trace.divide_ratio() == pytest.approx(32)
     assert trace.correction_sign(70e6) == 1
-    assert trace.power(loop.POWER_CYCLES) == pytest.approx(1.71 * 13e-3)
+    assert trace.power(loop.POWER_CYCLES) == pytest.approx(1.71 * 13e-3, rel=1e-6, abs=0)
     with pytest.raises(loop.SimulationError, match="pump"):
         trace.pump_current(0.0)
+    with pytest.raises(loop.SimulationError, match="supply source"):
+        trace.block_powers(loop.POWER_CYCLES)
+
+    sources = {"xpfd": "vsupply_xpfd", "xvco": "vsupply_xvco"}
+    blocks = vectors | {"i(v.xpll.vsupply_xpfd)": np.full_like(time, 4e-3), "i(v.xpll.vsupply_xvco)": np.full_like(time, 9e-3)}
+    powers, total = loop.count_trace(corner(tmp_path), blocks, sources).block_powers(loop.POWER_CYCLES)
+    assert powers == pytest.approx({"pfd": 1.71 * 4e-3, "vco": 1.71 * 9e-3}, rel=1e-9, abs=0)
+    assert total == pytest.approx(1.71 * 13e-3, rel=1e-9, abs=0)
+    short = blocks | {"i(v.xpll.vsupply_xvco)": np.full_like(time, 8e-3)}
+    with pytest.raises(loop.SimulationError, match="apart"):
+        loop.count_trace(corner(tmp_path), short, sources).block_powers(loop.POWER_CYCLES)
+
+
+def divided(ratio, tank_hz, step=5e-12, cycles=12):
+    """A tank difference at tank_hz and an fb edge every ratio tank cycles, half a tank cycle off its crossings."""
+    time = np.arange(0, cycles * ratio / tank_hz, step)
+    phase = tank_hz * time
+    fb = np.where(np.mod(phase - 0.5, ratio) < ratio / 2, 1.8, 0.0)
+    return time, 0.4 * np.sin(2 * np.pi * phase), fb
+
+
+def test_divide_ratio_counts_tank_edges_between_fb_edges():
+    # a tank 1 % fast of 3.2 GHz read 32.3 against the reference, and reads 32 between its own fb edges
+    time, tank, fb = divided(32, 1.01 * loop.TARGET_HZ)
+    assert loop.divide_ratio(time, tank, fb, 0.9) == 32
+    time, tank, fb = divided(31, loop.TARGET_HZ)
+    assert loop.divide_ratio(time, tank, fb, 0.9) == 31
+    time, tank, fb = divided(64, loop.TARGET_HZ)
+    assert loop.divide_ratio(time, tank, fb, 0.9) == 64
+
+
+def test_divide_ratio_without_enough_fb_edges_or_with_a_garbled_input_fails():
+    time, tank, fb = divided(32, loop.TARGET_HZ, cycles=10)
+    with pytest.raises(loop.SimulationError, match="fb edges"):
+        loop.divide_ratio(time, tank, fb, 0.9)
+    time, tank, fb = divided(32, loop.TARGET_HZ)
+    with pytest.raises(loop.SimulationError):
+        loop.divide_ratio(time, None, fb, 0.9)
+    with pytest.raises(ValueError):
+        loop.divide_ratio(time, np.where(time > 20e-9, np.nan, tank), fb, 0.9)
+    with pytest.raises(ValueError):
+        loop.divide_ratio(time, tank[:-1], fb, 0.9)
 
 
 FIRST_EDGE = 3.4e-9
@@ -391,8 +442,22 @@ def test_the_divider_edge_rises_in_the_time_asked():
 
 
 def test_behavioural_deck_runs_at_its_step_and_leaves_the_run_to_the_session(tmp_path):
-    text = loop.behavioural_deck(corner(tmp_path), ((0.85, 3.19e9), 80e6), 0.85, 7e-9, 7.25e-9, 6e-6, {}, step=5e-12)
+    text = loop.behavioural_deck(corner(tmp_path), ((0.85, 3.19e9), 80e6), 0.85, 7e-9, 7.25e-9, 6e-6, {}, 90e-12, step=5e-12)
     assert ".tran 5e-12 6e-06 0 5e-12\n" in text
     assert f"/{loop.edge_width(loop.EDGE_RISE):.4g}))" in text
     control = text[text.index(".control"):text.index(".endc")]
     assert "set num_threads=1" in control and "run" not in control.split() and "write" not in control
+
+
+def test_behavioural_deck_drives_fb_through_the_dividers_output_stage(tmp_path):
+    text = loop.behavioural_deck(corner(tmp_path), ((0.85, 3.19e9), 80e6), 0.85, 7e-9, 7.25e-9, 2e-6, {}, 150e-12)
+    assert "(time-6.85e-09)" in text
+    assert "xfb_edge fb_slow 0 0 vdd vdd div8 sky130_fd_sc_hd__buf_1" in text
+    assert "xfb_out div8 0 0 vdd vdd fb sky130_fd_sc_hd__clkbuf_2" in text
+
+
+def test_stage_deck_times_fb_from_the_source_crossing(tmp_path):
+    text = loop.stage_deck(corner(tmp_path))
+    assert "(time-1e-09)" in text and "xpfd vdd 0 ref fb up upb dn dnb pfd" in text
+    assert "meas tran stage_fb when v(fb)=0.855 rise=1" in text
+    assert "let stage_delay = stage_fb - 1e-09" in text

@@ -32,7 +32,7 @@ def test_crossings_rejects_an_unknown_edge():
 
 def test_frequency_of_a_known_sine():
     time, values = sine(3.2e9, offset=1.8)
-    assert measure.frequency(time, values, 1.8, 10e-9, 90e-9) == pytest.approx(3.2e9, rel=1e-5)
+    assert measure.frequency(time, values, 1.8, 10e-9, 90e-9) == pytest.approx(3.2e9, rel=1e-5, abs=0)
 
 
 def test_frequency_needs_edges_in_its_window():
@@ -46,15 +46,15 @@ def test_frequency_needs_edges_in_its_window():
 def test_swing_of_a_differential_pair():
     time, positive = sine(3.2e9, amplitude=0.4, offset=1.8)
     _, negative = sine(3.2e9, amplitude=0.4, offset=1.8, phase=np.pi)
-    assert measure.swing_pp(time, positive - negative, 10e-9, 90e-9) == pytest.approx(1.6, rel=1e-3)
-    assert measure.swing_pp(time, positive, 10e-9, 90e-9) == pytest.approx(0.8, rel=1e-3)
+    assert measure.swing_pp(time, positive - negative, 10e-9, 90e-9) == pytest.approx(1.6, rel=1e-3, abs=0)
+    assert measure.swing_pp(time, positive, 10e-9, 90e-9) == pytest.approx(0.8, rel=1e-3, abs=0)
 
 
 def test_average_power_sign_and_value():
     time = np.linspace(0, 1e-6, 1001)
     current = np.where(time < 0.5e-6, -10e-3, -20e-3)
-    assert measure.average_power(time, current, 1.8, 0, 1e-6) == pytest.approx(0.027, rel=1e-3)
-    assert measure.average_power(time, current, 1.8, 0.6e-6, 1e-6) == pytest.approx(0.036, rel=1e-6)
+    assert measure.average_power(time, current, 1.8, 0, 1e-6) == pytest.approx(0.027, rel=1e-3, abs=0)
+    assert measure.average_power(time, current, 1.8, 0.6e-6, 1e-6) == pytest.approx(0.036, rel=1e-6, abs=0)
 
 
 def test_average_outside_the_run_fails():
@@ -169,7 +169,7 @@ def test_a_drifting_run_is_not_settled():
     edges = np.arange(0, 2.6e-6, PERIOD)
     errors = 15e-12 + 2e-12 * edges / 0.2e-6
     drift, settled = measure.settling(edges, errors, 3 * 0.58e-6)
-    assert drift == pytest.approx(2e-12, rel=1e-6)
+    assert drift == pytest.approx(2e-12, rel=1e-6, abs=0)
     assert not settled
     assert measure.settled_at(edges, errors, 3 * 0.58e-6) is None
 
@@ -203,7 +203,7 @@ def test_step_error_of_a_known_gap():
     errors = 20e-12 + 300e-12 * response(edges)
     assert measure.step_error_pct(edges, errors, response, errors[0], 20e-12) == pytest.approx(0, abs=1e-9)
     errors[50] += 30e-12
-    assert measure.step_error_pct(edges, errors, response, 320e-12, 20e-12) == pytest.approx(10)
+    assert measure.step_error_pct(edges, errors, response, 320e-12, 20e-12) == pytest.approx(10, rel=1e-6, abs=0)
     late = 20e-12 + 300e-12 * response(edges - 0.1e-6)
     assert measure.step_error_pct(edges, late, response, 320e-12, 20e-12) > 5
     leading = -300e-12 * response(edges)
@@ -218,9 +218,9 @@ def test_divide_ratio_counts_tank_cycles_between_reference_edges():
     time = np.linspace(0, 120e-9, 600001)
     tank = np.sin(2 * np.pi * 3.2e9 * time + 0.3)
     ref_edges = np.arange(1e-9, 120e-9, PERIOD)
-    assert measure.divide_ratio(time, tank, ref_edges, 1, 10) == pytest.approx(32)
+    assert measure.divide_ratio(time, tank, ref_edges, 1, 10) == pytest.approx(32, rel=1e-6, abs=0)
     fast = np.sin(2 * np.pi * 6.4e9 * time + 0.3)
-    assert measure.divide_ratio(time, fast, ref_edges, 1, 10) == pytest.approx(64)
+    assert measure.divide_ratio(time, fast, ref_edges, 1, 10) == pytest.approx(64, rel=1e-6, abs=0)
     with pytest.raises(ValueError):
         measure.divide_ratio(time, tank, ref_edges, 5, 10)
 
@@ -253,18 +253,18 @@ def pump_cycles(current_a, settled):
 
 def test_pump_current_from_charge_against_error():
     time, current, edges, errors = pump_cycles(200e-6, 0.0)
-    assert measure.pump_current(time, current, edges, errors, 12, 0.0) == pytest.approx(200e-6, rel=0.02)
+    assert measure.pump_current(time, current, edges, errors, 12, 0.0) == pytest.approx(200e-6, rel=0.02, abs=0)
     with pytest.raises(ValueError):
         measure.pump_current(time, current, edges, errors, 20, 0.0)
 
 
 def test_pump_current_about_the_settled_error():
     time, current, edges, errors = pump_cycles(200e-6, -40e-12)
-    assert measure.pump_current(time, current, edges, errors, 12, -40e-12) == pytest.approx(200e-6, rel=0.02)
+    assert measure.pump_current(time, current, edges, errors, 12, -40e-12) == pytest.approx(200e-6, rel=0.02, abs=0)
     # taken about zero, the offset charge reads as another current
     assert abs(measure.pump_current(time, current, edges, errors, 12, 0.0) - 200e-6) > 20e-6
     flipped = measure.pump_current(time, -current, edges, errors, 12, -40e-12)
-    assert flipped == pytest.approx(-200e-6, rel=0.02)
+    assert flipped == pytest.approx(-200e-6, rel=0.02, abs=0)
 
 
 def test_pump_current_without_a_settled_error_fails():

@@ -53,16 +53,16 @@ def test_filter_charge_and_settled_difference():
 
     capacitance = 37e-12
     charge = 36e-12 * one.v1 + 1e-12 * one.vctrl
-    assert charge == pytest.approx(37e-12 * 0.9 + 100e-6 * 1e-6, rel=1e-12)
-    assert one.vctrl - one.v1 == pytest.approx(100e-6 * 20e3 * 36 / 37, rel=1e-9)
-    assert one.excursion(100e-6, 1e-3) == pytest.approx(100e-6 * 1e-3 / capacitance, rel=1e-3)
+    assert charge == pytest.approx(37e-12 * 0.9 + 100e-6 * 1e-6, rel=1e-12, abs=0)
+    assert one.vctrl - one.v1 == pytest.approx(100e-6 * 20e3 * 36 / 37, rel=1e-9, abs=0)
+    assert one.excursion(100e-6, 1e-3) == pytest.approx(100e-6 * 1e-3 / capacitance, rel=1e-3, abs=0)
 
 
 def test_hold_ties_vctrl_to_vmid():
     loop = Loop(nominal(c1_f=36e-12), TABLE, vctrl_v=1.2)
     cycles = run(loop, 3, hold=True)
     assert all(cycle.vctrl_v == 0.9 for cycle in cycles)
-    assert loop.filter.v1 == pytest.approx(0.9 + 0.3 * math.exp(-30e-9 / (20e3 * 36e-12)), rel=1e-9)
+    assert loop.filter.v1 == pytest.approx(0.9 + 0.3 * math.exp(-30e-9 / (20e3 * 36e-12)), rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("start", [100e-12, -100e-12])
@@ -83,7 +83,7 @@ def test_static_offset_from_pump_mismatch():
     parameters = nominal(pump_up_a=210e-6, pump_dn_a=190e-6)
     last = run(Loop(parameters, TABLE, phase_error_s=50e-12), 2000)[-1]
     # the stronger up current must be balanced by a dn pulse outlasting the reset pulse, so fb leads
-    assert last.phase_error_s == pytest.approx(-0.21e-9 * 20 / 190, rel=1e-3)
+    assert last.phase_error_s == pytest.approx(-0.21e-9 * 20 / 190, rel=1e-3, abs=0)
 
 
 def test_slip_on_a_wide_pulse_or_outside_the_window():
@@ -99,8 +99,8 @@ def test_frequency_offset_walks_fb_ahead():
     cycles = run(Loop(nominal(), TABLE, frequency_offset_hz=10e6), 5, hold=True, pump_en=False)
     walk = np.diff([cycle.phase_error_s for cycle in cycles])
     assert np.allclose(walk, 32 / 3.21e9 - 10e-9, rtol=1e-9)
-    assert cycles[-1].vco_hz == pytest.approx(3.21e9)
-    assert cycles[-1].tap_hz == pytest.approx(3.21e9 / 16)
+    assert cycles[-1].vco_hz == pytest.approx(3.21e9, rel=1e-6, abs=0)
+    assert cycles[-1].tap_hz == pytest.approx(3.21e9 / 16, rel=1e-6, abs=0)
 
 
 def test_divider_release_restarts_fb_after_its_delay():
@@ -108,7 +108,7 @@ def test_divider_release_restarts_fb_after_its_delay():
     pattern = (False, True, True, False, False)
     cycles = [loop.cycle(16, True, False, held) for held in pattern]
     assert all(math.isnan(cycles[index].phase_error_s) for index in (1, 2, 3))
-    assert cycles[4].phase_error_s == pytest.approx(0.4e-9, rel=1e-9)
+    assert cycles[4].phase_error_s == pytest.approx(0.4e-9, rel=1e-9, abs=0)
 
 
 def test_vctrl_limits_pin_a_loop_that_cannot_reach():
@@ -121,7 +121,7 @@ def test_vctrl_limits_pin_a_loop_that_cannot_reach():
 def test_fast_vco_gives_more_than_one_fb_edge_a_cycle():
     table = TuningTable.linear(7.0e9, 20e6, 70e6)
     cycles = run(Loop(nominal(), table), 20, band=0, hold=True, pump_en=False)
-    assert cycles[-1].vco_hz == pytest.approx(7.0e9)
+    assert cycles[-1].vco_hz == pytest.approx(7.0e9, rel=1e-6, abs=0)
     assert all(cycle.up_s < 1e-9 for cycle in cycles[1:])
     assert any(cycle.dn_s > 1e-9 for cycle in cycles[1:])
 

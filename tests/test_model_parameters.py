@@ -18,8 +18,8 @@ def test_mapping_round_trip(tmp_path):
     path = tmp_path / "loop.json"
     parameters.to_json(path)
     assert LoopParameters.from_json(path) == parameters
-    assert parameters.pump_a == pytest.approx(200e-6)
-    assert parameters.output_hz == pytest.approx(3.2e9)
+    assert parameters.pump_a == pytest.approx(200e-6, rel=1e-6, abs=0)
+    assert parameters.output_hz == pytest.approx(3.2e9, rel=1e-6, abs=0)
 
 
 def test_missing_field_is_named():
@@ -80,23 +80,23 @@ def test_tuning_table_reads_the_bench_format(tmp_path):
     path.write_text(table_text(["0,0.4,3.30e9", "0,1.4,3.40e9", "1,1.4,3.30e9", "1,0.4,3.22e9"]))
     table = TuningTable.from_csv(path)
     assert table.bands == (0, 1)
-    assert table.frequency(0, 0.9) == pytest.approx(3.35e9)
-    assert table.frequency(1, 0.9) == pytest.approx(3.26e9)
-    assert table.gain(0, 0.9) == pytest.approx(100e6)
-    assert table.gain(1, 0.9) == pytest.approx(80e6)
+    assert table.frequency(0, 0.9) == pytest.approx(3.35e9, rel=1e-6, abs=0)
+    assert table.frequency(1, 0.9) == pytest.approx(3.26e9, rel=1e-6, abs=0)
+    assert table.gain(0, 0.9) == pytest.approx(100e6, rel=1e-6, abs=0)
+    assert table.gain(1, 0.9) == pytest.approx(80e6, rel=1e-6, abs=0)
 
     # flat beyond the ends of the table
-    assert table.frequency(0, 0.0) == pytest.approx(3.30e9)
-    assert table.frequency(0, 1.8) == pytest.approx(3.40e9)
+    assert table.frequency(0, 0.0) == pytest.approx(3.30e9, rel=1e-6, abs=0)
+    assert table.frequency(0, 1.8) == pytest.approx(3.40e9, rel=1e-6, abs=0)
     assert table.gain(0, 1.8) == 0.0
 
 
 def test_tuning_gain_at_an_inner_level_is_the_mean_slope():
     table = TuningTable.from_grid([0.4, 0.8, 0.9, 1.0, 1.4], [[3.00e9, 3.04e9, 3.05e9, 3.07e9, 3.10e9]])
-    assert table.gain(0, 0.9) == pytest.approx(150e6)
-    assert table.gain(0, 0.95) == pytest.approx(200e6)
-    assert table.gain(0, 0.85) == pytest.approx(100e6)
-    assert table.frequency(0, 0.95) == pytest.approx(3.06e9)
+    assert table.gain(0, 0.9) == pytest.approx(150e6, rel=1e-6, abs=0)
+    assert table.gain(0, 0.95) == pytest.approx(200e6, rel=1e-6, abs=0)
+    assert table.gain(0, 0.85) == pytest.approx(100e6, rel=1e-6, abs=0)
+    assert table.frequency(0, 0.95) == pytest.approx(3.06e9, rel=1e-6, abs=0)
 
 
 def test_tuning_table_round_trip(tmp_path):
@@ -106,7 +106,7 @@ def test_tuning_table_round_trip(tmp_path):
     again = TuningTable.from_csv(path)
     assert again.bands == tuple(range(32))
     assert np.allclose(again.frequency(31, [0.4, 0.9, 1.4]), table.frequency(31, [0.4, 0.9, 1.4]))
-    assert again.frequency(31, 0.9) == pytest.approx(3.5e9 - 31 * 20e6)
+    assert again.frequency(31, 0.9) == pytest.approx(3.5e9 - 31 * 20e6, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("rows, message", [

@@ -1,4 +1,5 @@
 import math
+import re
 import sys
 import time
 from pathlib import Path
@@ -11,8 +12,14 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import sequencer
 from model.loop import Loop
 from model.parameters import nominal
-from model.sequencer import BAND, CTRL, STATUS, WINDOW, Sequencer, lock_time, run_from_reset
+from model.sequencer import (BAND, COUNT_HI, COUNT_LO, CTRL, REACH_CYCLES, STATUS, TAP_LATENCY_CYCLES, WINDOW,
+                             Sequencer, lock_time, pull_in_cycles, run_from_reset)
 from model.tuning import TuningTable
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+from tuning_cases import read_case  # noqa: E402
 
 TARGET = 3.2e9
 
@@ -89,9 +96,9 @@ def test_window_register_sets_the_fine_window():
         run_from_reset(nominal(), table(TARGET), window_log2=12)
 
 
-@pytest.mark.parametrize("top_hz, band", [(TARGET - 200e6, 0), (TARGET + 200e6 + 31 * 20e6, 31)])
+@pytest.mark.parametrize("top_hz, band", [(TARGET - 220e6, 0), (TARGET + 220e6 + 31 * 20e6, 31)])
 def test_unreachable_target_is_reported_failed(top_hz, band):
-    # every band is too slow in the first case and too fast in the second
+    # every band is too slow in the first case and too fast in the second, by more than 200 MHz
     result = run_from_reset(nominal(), TuningTable.linear(top_hz, 20e6, 70e6))
     assert result.failed
     assert result.band == band
@@ -100,8 +107,8 @@ def test_unreachable_target_is_reported_failed(top_hz, band):
     assert not result.trace.pump_en.any()
 
 
-def test_edge_bands_within_four_counts_do_not_fail():
-    # band 0 is 20 MHz slow at vmid, three counts of 6.25 MHz short
+def test_edge_bands_within_their_reach_lock():
+    # band 0 is 20 MHz slow at vmid, three counts of 6.25 MHz short, and reaches 35 MHz above it
     slow = run_from_reset(nominal(), TuningTable.linear(TARGET - 20e6, 20e6, 70e6))
     assert slow.band == 0 and not slow.failed
     fast = run_from_reset(nominal(), TuningTable.linear(TARGET + 20e6 + 31 * 20e6, 20e6, 70e6))
@@ -197,7 +204,7 @@ def test_lock_time_needs_a_whole_microsecond():
                             pump_en=np.ones(300, bool), locked=np.zeros(300, bool))
     trace.phase_error_s[:50] = 60e-12
     trace.phase_error_s[120] = -60e-12
-    assert lock_time(trace) == pytest.approx(121 * 10e-9)
+    assert lock_time(trace) == pytest.approx(121 * 10e-9, rel=1e-6, abs=0)
     trace.phase_error_s[200] = 60e-12
     assert math.isnan(lock_time(trace))
 
@@ -228,3 +235,152 @@ def test_lock_within_30_us_over_the_release_phase(target):
             assert result.lock_time_s < 30e-6
             assert result.lock_report_s < 30e-6
             assert 0.5 < result.trace.vctrl_v[-1] < 1.3
+
+
+class Planted:
+    """A loop whose slip flag is forced on chosen cycles and whose tap stops from a chosen cycle."""
+
+    def __init__(self, loop, slips=(), tap_stops_at=None):
+        self.loop = loop
+        self.slips = set(slips)
+        self.tap_stops_at = tap_stops_at
+        self.cycles = 0
+
+    def __getattr__(self, name):
+        return getattr(self.loop, name)
+
+    def cycle(self, *arguments):
+        result = self.loop.cycle(*arguments)
+        if self.cycles in self.slips:
+            result.slip = True
+        if self.tap_stops_at is not None and self.cycles >= self.tap_stops_at:
+            result.tap_hz = 0.0
+        self.cycles += 1
+        return result
+
+
+def rtl_constant(name):
+    text = (ROOT / "rtl" / "slake_sequencer.sv").read_text()
+    found = re.search(rf"localparam int {name} = (\d+);", text)
+    assert found, name
+    return int(found.group(1))
+
+
+def test_rtl_shares_the_model_constants():
+    assert rtl_constant("REACH_CYCLES") == REACH_CYCLES
+    assert rtl_constant("TAP_LATENCY_CYCLES") == TAP_LATENCY_CYCLES
+
+
+def edge_offset(tuning, band, level):
+    """Offset that puts 3.2 GHz at level in band, on the curve continued past the table."""
+    return TARGET - Loop(nominal(), tuning, extrapolate=True)._frequency(band, level)
+
+
+def test_longest_pull_in_stays_well_under_the_reach_limit():
+    # lock points 1 mV inside lock_detect's window, with the curve continued past the table's ends at their slopes
+    low, high = nominal().vctrl_window_v
+    longest = 0
+    for corner in ("tt", "ss", "ff"):
+        tuning = read_case(ROOT / "tests" / "cases" / f"tuning_{corner}.csv")
+        for window in (6, 8, 10):
+            for band, level in ((0, high - 1e-3), (31, low + 1e-3)):
+                result = run_from_reset(nominal(), tuning, window_log2=window, extrapolate=True,
+                                        frequency_offset_hz=edge_offset(tuning, band, level), max_time_s=80e-6)
+                assert result.band == band and result.locked and not result.failed, (corner, window, band)
+                longest = max(longest, pull_in_cycles(result.trace))
+    assert 100 < longest < REACH_CYCLES / 2
+
+
+@pytest.mark.parametrize("band, level", [(0, 1.46), (31, 0.34)])
+def test_end_band_out_of_reach_fails_after_the_loop_has_tried(band, level):
+    tuning = read_case(ROOT / "tests" / "cases" / "tuning_tt.csv")
+    control = Sequencer(Loop(nominal(), tuning, extrapolate=True, frequency_offset_hz=edge_offset(tuning, band, level)))
+    pumped = 0
+    for _ in range(6000):
+        control.step()
+        pumped += control.pump_en
+        if control.failed:
+            break
+    assert control.band == band and control.failed and not control.locked
+    assert REACH_CYCLES <= pumped <= REACH_CYCLES + 300
+    assert not control.pump_en and control.hold
+    assert control.read(STATUS) == 0x06
+
+
+def test_pull_in_cycles_counts_to_the_last_slip():
+    trace = sequencer.Trace(time_s=np.arange(10) * 10e-9, band=np.zeros(10), vctrl_v=np.zeros(10),
+                            phase_error_s=np.zeros(10), slip=np.zeros(10, bool), pump_en=np.zeros(10, bool),
+                            locked=np.zeros(10, bool))
+    assert pull_in_cycles(trace) is None
+    trace.pump_en[3:] = True
+    trace.slip[[1, 4, 7]] = True
+    assert pull_in_cycles(trace) == 5
+    trace.slip[:] = False
+    assert pull_in_cycles(trace) == 0
+
+
+@pytest.mark.parametrize("stop", [450, 700, 1000])
+def test_vco_that_stops_in_the_search_fails(stop):
+    control = Sequencer(Planted(Loop(nominal(), table(TARGET - 7e6)), tap_stops_at=stop))
+    for _ in range(3000):
+        control.step()
+        assert not control.pump_en and control.hold
+        assert not (control.done and not control.failed)
+        if control.failed:
+            break
+    assert control.read(STATUS) == 0x06
+
+
+@pytest.mark.parametrize("after_release", [-3, 0, 600])
+def test_vco_that_stops_after_the_search_fails_within_two_windows(after_release):
+    first = Sequencer(Loop(nominal(), table(TARGET - 7e6)))
+    while first.hold:
+        first.step()
+    release = round(first.time / first.period)
+    loop = Planted(Loop(nominal(), table(TARGET - 7e6)), tap_stops_at=release + after_release)
+    control = Sequencer(loop)
+    for _ in range(release + after_release + 2 * 256 + 8):
+        control.step()
+        if control.failed:
+            break
+    assert control.failed and control.done and not control.locked
+    assert not control.pump_en and control.hold
+    assert control.read(STATUS) & 0x06 == 0x06
+
+
+def lock_then_slips(slips):
+    loop = Planted(Loop(nominal(), table(TARGET - 7e6)))
+    control = Sequencer(loop)
+    while not control.locked:
+        control.step()
+    start = loop.cycles
+    loop.slips = {start + cycle for cycle in slips}
+    for _ in range(max(slips) + 8):
+        control.step()
+    return control
+
+
+def test_loss_is_judged_over_any_16_cycles():
+    assert not lock_then_slips([0, 1, 2, 16, 17, 18]).lost
+    assert not lock_then_slips([0, 5, 10, 15 + 1]).lost
+    for start in range(16):
+        assert lock_then_slips([start + cycle for cycle in range(6)]).lost
+    assert lock_then_slips([0, 5, 10, 15]).lost
+
+
+def test_first_closed_loop_count_is_whole():
+    control = Sequencer(Loop(nominal(), table(TARGET)))
+    while not control.pump_en:
+        control.step()
+    for _ in range(256 + TAP_LATENCY_CYCLES + 2):
+        control.step()
+    assert abs(control.count - 512) <= 1
+
+
+def test_count_high_part_is_taken_when_count_lo_is_read():
+    control = Sequencer(Loop(nominal(), table(TARGET)))
+    control.count = 0x1FF
+    assert control.read(COUNT_LO) == 0xFF
+    control.count = 0x200
+    assert control.read(COUNT_HI) == 0x1
+    assert control.read(COUNT_LO) == 0x00 and control.read(COUNT_HI) == 0x2

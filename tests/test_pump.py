@@ -49,10 +49,25 @@ def test_charge_of_a_pulse_and_of_a_leak():
 
 def test_charge_zero_of_a_known_line_in_both_orders():
     slope, zero = 200e-6, -12e-12
-    offsets = np.array([60e-12, -60e-12])
+    offsets = np.array([3e-12, -27e-12])
     charges = slope * (offsets - zero)
     assert pump.charge_zero(offsets, charges) == pytest.approx((zero, slope), rel=1e-9)
     assert pump.charge_zero(offsets[::-1], charges[::-1]) == pytest.approx((zero, slope), rel=1e-9)
+
+
+def test_charge_zero_interpolates_between_the_two_offsets():
+    # 2 fC at 10 ps and -1 fC at -20 ps put the zero a third of the way from -20 ps
+    assert pump.charge_zero([10e-12, -20e-12], [2e-15, -1e-15]) == pytest.approx((-10e-12, 1e-4), rel=1e-9)
+    assert pump.charge_zero([-20e-12, 10e-12], [-1e-15, 2e-15]) == pytest.approx((-10e-12, 1e-4), rel=1e-9)
+
+
+def test_charge_zero_of_offsets_that_do_not_straddle_it_fails():
+    slope = 200e-6
+    offsets = np.array([45e-12, 15e-12])
+    with pytest.raises(ValueError, match="straddle"):
+        pump.charge_zero(offsets, slope * (offsets + 2e-12))
+    with pytest.raises(ValueError, match="straddle"):
+        pump.charge_zero(offsets[::-1], slope * (offsets[::-1] - 50e-12))
 
 
 def test_charge_zero_meets_a_leak_target():
@@ -71,9 +86,13 @@ def test_charge_zero_rejects_bad_input():
     with pytest.raises(ValueError):
         pump.charge_zero([60e-12], [1e-14])
     with pytest.raises(ValueError):
+        pump.charge_zero([15e-12, -15e-12, 0.0], [1e-15, -1e-15, 0.0])
+    with pytest.raises(ValueError):
+        pump.charge_zero([15e-12, 15e-12], [1e-15, -1e-15])
+    with pytest.raises(ValueError):
         pump.charge_zero([60e-12, -60e-12], [1e-14, np.nan])
     with pytest.raises(ValueError):
-        pump.charge_zero([60e-12, -60e-12], [1.3e-14, 1.2e-14])
+        pump.charge_zero([60e-12, -60e-12], [1e-14, -1e-14], target=np.inf)
 
 
 def test_interpolate_complex_values():
@@ -204,6 +223,111 @@ def test_pump_windows_start_after_the_start_transient():
     assert pump.cycle_start(1) - pump.cycle_start(0) == pytest.approx(pump.PERIOD)
 
 
+def pwl_points(source):
+    values = [float(value) for value in source.removeprefix("pwl(").removesuffix(")").split()]
+    return np.array(values[0::2]), np.array(values[1::2])
+
+
+def test_shift_of_each_cycle_and_its_steps_while_fb_is_low():
+    time, shift = pwl_points(pump.shift_source())
+    assert np.all(np.diff(time) > 0)
+    middles = [pump.FIRST_EDGE + index * pump.PERIOD for index in range(pump.CYCLES)]
+    expected = [60e-12 - pump.FB_LEAD, -60e-12 - pump.FB_LEAD, 15e-12, -15e-12]
+    assert np.interp(middles, time, shift) == pytest.approx(expected, abs=1e-16)
+    for index in range(pump.CYCLES):
+        low = (pump.FIRST_EDGE + (index - 0.5) * pump.PERIOD + 2 * pump.EDGE, pump.FIRST_EDGE + index * pump.PERIOD - 1e-9)
+        steps = time[1:][np.diff(shift) != 0]
+        steps = steps[(steps > middles[index] - pump.PERIOD) & (steps < middles[index])]
+        assert all(low[0] < step < low[1] for step in steps)
+
+
+def test_cycle_offset_at_the_pfd_inputs():
+    time = np.linspace(0, 45e-9, 450001)
+    ref = sum(edge(time, pump.FIRST_EDGE + index * pump.PERIOD) - edge(time, pump.FIRST_EDGE + (index + 0.5) * pump.PERIOD)
+              for index in range(pump.CYCLES))
+    lags = [150e-12, 30e-12, 12e-12, -18e-12]
+    fb = sum(edge(time, pump.FIRST_EDGE + index * pump.PERIOD + lag) - edge(time, pump.FIRST_EDGE + (index + 0.5) * pump.PERIOD)
+             for index, lag in enumerate(lags))
+    found = [pump.cycle_offset(time, ref, fb, 1.8, index) for index in range(pump.CYCLES)]
+    assert found == pytest.approx(lags, abs=1e-13)
+    assert pump.cycle_offset(time, fb, ref, 1.8, 2) == pytest.approx(-12e-12, abs=1e-13)
+    with pytest.raises(ValueError, match="rising edges"):
+        pump.cycle_offset(time, ref, np.zeros_like(time), 1.8, 1)
+
+
+def write_pump_run(folder, zero, slope, leak=0.0, swap=False):
+    """A pump run's wrdata and log: ref and fb edges at the deck's offsets, and a charge in each cycle of
+    slope times the offset from zero."""
+    folder.mkdir(exist_ok=True)
+    time = np.linspace(0, pump.stop_time(), 41101)
+    lags = [60e-12, -60e-12, zero + 15e-12, zero - 15e-12]
+    ref = fb = up = dn = current = np.zeros_like(time)
+    for index, lag in enumerate(lags):
+        edge_at = pump.FIRST_EDGE + index * pump.PERIOD
+        ref = ref + edge(time, edge_at) - edge(time, edge_at + pump.PERIOD / 2)
+        fb = fb + edge(time, edge_at + lag) - edge(time, edge_at + pump.PERIOD / 2)
+        up = up + edge(time, edge_at + 400e-12) - edge(time, edge_at + 900e-12)
+        dn = dn + edge(time, edge_at + lag + 350e-12) - edge(time, edge_at + 900e-12)
+        width = 200e-12
+        pulse = (time >= edge_at + 1e-9) & (time < edge_at + 1e-9 + width)
+        current = current + np.where(pulse, (-1 if swap else 1) * slope * (lag - zero) / width, 0.0)
+    current = current + leak
+    columns = [column for values in (ref, fb, up, dn, current) for column in (time, values)]
+    np.savetxt(folder / "pump.txt", np.column_stack(columns))
+    (folder / "run.log").write_text(f"pump_load_a = {leak:.6e}\npump_impedance_ohm = 700\n"
+                                    "pump_up_a = 2.02e-04\npump_dn_a = 1.98e-04\n")
+
+
+def test_offset_at_reads_the_zero_between_the_last_two_cycles(tmp_path):
+    write_pump_run(tmp_path / "run", -7e-12, 180e-6)
+    found = pump.offset_at(tmp_path / "run", 1.8)
+    assert found["offset"] == pytest.approx(-7e-12, abs=0.05e-12)
+    assert found["slope"] == pytest.approx(180e-6, rel=1e-2)
+    assert found["skew"] == pytest.approx(50e-12, abs=0.1e-12)
+    write_pump_run(tmp_path / "leaky", 20e-12, 180e-6, leak=1e-9)
+    assert pump.offset_at(tmp_path / "leaky", 1.8)["offset"] == pytest.approx(20e-12, abs=0.05e-12)
+
+
+def test_offset_at_with_swapped_pump_output_or_a_missing_value_fails(tmp_path):
+    write_pump_run(tmp_path / "swapped", -7e-12, 180e-6, swap=True)
+    with pytest.raises(ValueError, match="swapped"):
+        pump.offset_at(tmp_path / "swapped", 1.8)
+    write_pump_run(tmp_path / "short", -7e-12, 180e-6)
+    (tmp_path / "short" / "run.log").write_text("pump_load_a = 0\npump_up_a = 2e-4\npump_dn_a = 2e-4\n")
+    with pytest.raises(SimulationError):
+        pump.offset_at(tmp_path / "short", 1.8)
+
+
+def test_kit_cell_takes_one_subcircuit_whole(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(".subckt kit_inv A Y\nX0 Y A 0 0 n\n.ends\n\n.subckt kit_buf A X\nX0 a_1# A 0 0 n\nX1 X a_1# 0 0 n\n.ends\n")
+    assert pump.kit_cell("kit_buf", path) == ".subckt kit_buf A X\nX0 a_1# A 0 0 n\nX1 X a_1# 0 0 n\n.ends"
+    with pytest.raises(SimulationError, match="no subcircuit"):
+        pump.kit_cell("kit_bu", path)
+    with pytest.raises(SimulationError):
+        pump.kit_cell("kit_buf", tmp_path / "missing.spice")
+
+
+def test_nominal_corner_turns_the_kit_mismatch_switch_off(tmp_path):
+    corner = corner_for(tmp_path, "ss", 1.71)
+    corner.header.write_text("* ss sample 3\n.param MC_MM_SWITCH=1\n.param MC_PR_SWITCH=0\n.option seed=3\n")
+    nominal = pump.nominal_corner(corner)
+    assert nominal.header.read_text() == "* ss sample 3\n.param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n.option seed=3\n"
+    assert nominal.folder == tmp_path / "nominal" and nominal.netlist == corner.netlist
+    assert corner.header.read_text().count("MC_MM_SWITCH=1") == 1
+    for header in ("* ss\n.param MC_MM_SWITCH=0\n", "* ss\n.param MC_MM_SWITCH=1\n.param MC_MM_SWITCH=1\n"):
+        corner.header.write_text(header)
+        with pytest.raises(SimulationError, match="mismatch"):
+            pump.nominal_corner(corner)
+
+
+def test_the_first_sample_of_each_draw_runs_the_nominal_one():
+    assert [pump.runs_nominal(seed) for seed in ("1", "2", "8", "10001", "10002", "")] == [True, False, False, True, False, False]
+    for seed in ("x", "0", "-1"):
+        with pytest.raises(SimulationError):
+            pump.runs_nominal(seed)
+
+
 DETECTOR = {"up": 3.1e-15, "dn": 2.9e-15, "vctrl": 12.5e-15}
 
 
@@ -211,7 +335,24 @@ def test_pump_deck_step_and_stop(tmp_path):
     text = pump.pump_deck(corner_for(tmp_path, "ss", 1.71), 0.4, detector=DETECTOR)
     step = [line for line in text.splitlines() if line.startswith(".tran")][0].split()
     assert float(step[4]) == pytest.approx(15e-12)
-    assert float(step[2]) >= pump.cycle_start(len(pump.OFFSETS))
+    assert float(step[2]) >= pump.cycle_start(pump.CYCLES)
+
+
+def test_pump_deck_pauses_once_for_the_first_estimate(tmp_path):
+    lines = pump.pump_deck(corner_for(tmp_path, "ss", 1.71), 0.9, detector=DETECTOR).splitlines()
+    control = lines[lines.index(".control") + 1:lines.index(".endc")]
+    assert control[0] == f"stop when time > {pump.cycle_start(2):.6g}" and control[1].startswith("save ")
+    assert not [line for line in lines if line.startswith(".save")]
+    assert control.index("run") < control.index("alter vcentre dc = pump_estimate_s - offset0 - 4e-11")
+    assert control.index("delete 1") + 1 == control.index("resume") < control.index("wrdata pump.txt v(ref) v(fb) v(up) v(dn) i(vpump)")
+
+
+def test_pump_deck_drives_fb_through_the_divider_output_stage(tmp_path):
+    text = pump.pump_deck(corner_for(tmp_path, "tt", 1.8), 0.9, detector=DETECTOR)
+    assert "\nxfb_out div8 0 0 vdd vdd fb sky130_fd_sc_hd__clkbuf_2\n" in text
+    assert "\n.subckt sky130_fd_sc_hd__clkbuf_2 A VGND VNB VPB VPWR X\n" in text
+    assert "\nrref ref_drive ref 50\n" in text and " fb 50" not in text
+    assert "\nxload_up up 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2\nxload_dn dn 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2\n" in text
 
 
 def test_solver_of_each_deck(tmp_path):

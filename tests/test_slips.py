@@ -9,10 +9,13 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 FAULTS = ROOT / "tests" / "faults"
-COPIED = ("benches", "layout", "circuits/vco_core.spice", "tests/cases", "tests/conftest.py", "tests/test_bank_open.py",
-          "tests/test_merge_fingers.py")
+COPIED = ("benches", "layout", "model", "circuits/vco_core.spice", "tests/cases", "tests/conftest.py",
+          "tests/test_bank_open.py", "tests/test_merge_fingers.py", "tests/test_model_noise.py",
+          "tests/test_blocks_measure.py")
 BANK_OPEN = "tests/test_bank_open.py::test_end_frequency_"
 MERGE = "tests/test_merge_fingers.py::test_fingers_that_differ_only_in_"
+NOISE = "tests/test_model_noise.py::test_"
+MEASURE = "tests/test_blocks_measure.py::test_"
 SLIPS = {
     "slip_bank_open_window.patch": [f"{BANK_OPEN}reads_the_window_before_the_stop",
                                     f"{BANK_OPEN}reads_the_settled_window_just_before_the_stop"],
@@ -20,6 +23,14 @@ SLIPS = {
     "slip_merge_gate.patch": [f"{MERGE}gate_stay_apart"],
     "slip_merge_body.patch": [f"{MERGE}body_stay_apart"],
     "slip_merge_length.patch": [f"{MERGE}length_stay_apart"],
+    "slip_pump_noise_doubled.patch": [f"{NOISE}pump_and_divider_inside_the_loop_bandwidth"],
+    "slip_jitter_single_sided.patch": [f"{NOISE}white_phase_noise_integrates_to_its_known_jitter",
+                                       f"{NOISE}falling_phase_noise_integrates_to_its_known_jitter"],
+    "slip_r2_divider_dropped.patch": [f"{NOISE}filter_resistor_divider_and_pole"],
+    "slip_r2_pole_off.patch": [f"{NOISE}filter_resistor_divider_and_pole"],
+    "slip_isf_denominator.patch": [f"{MEASURE}phase_noise_of_a_white_source"],
+    "slip_duty_floor_doubled.patch": [f"{MEASURE}duty_keeps_white_noise_at_duty_times_its_density"],
+    "slip_flicker_fold_doubled.patch": [f"{MEASURE}flicker_folds_with_the_sign_of_its_path"],
 }
 
 

@@ -55,6 +55,9 @@ class Checks:
         with open(self.path, "a") as file:
             file.write(json.dumps({"case": self.case, **fields}) + "\n")
 
+    def figure(self, name, value):
+        self._record(figure=name, value=value)
+
     def check(self, condition, name, detail=""):
         self._record(check=name, passed=bool(condition), detail=str(detail))
         if not condition:
@@ -89,6 +92,12 @@ class Closure:
         self.tap_go = 0
         self.time_ps = None
 
+        # planted conditions: a tap that stops from a given cycle, slip held at a level, slips forced on cycles
+        self.tap_stops_at = None
+        self.slip_stuck = None
+        self.forced_slips = set()
+        self.read_last_count = None
+
     async def start(self):
         from cocotb.triggers import RisingEdge, Timer
         from cocotb.utils import get_sim_time
@@ -112,7 +121,8 @@ class Closure:
 
         dut = self.dut
         state = self.state = self.sample()
-        dut.slip.value = self.pending_slip
+        slip = self.pending_slip if self.slip_stuck is None else self.slip_stuck
+        dut.slip.value = 1 if self.cycle in self.forced_slips else slip
         if reset is not None:
             self.reset_applied = True
             dut.rst_n.value = 0 if reset else 1
@@ -128,6 +138,7 @@ class Closure:
             dut.reg_addr.value = read
             await Timer(1, unit="ps")
             value = as_int(dut.reg_rdata.value)
+            self.read_last_count = as_int(dut.dut.last_count.value)
 
         band = state["band"] if state["band"] is not None else 16
         hold = state["hold"] != 0
@@ -137,6 +148,8 @@ class Closure:
         self.last = result
         self.pending_slip = int(result.slip)
         running = state["vco_en"] == 1 and not divider_held
+        if self.tap_stops_at is not None and self.cycle >= self.tap_stops_at:
+            running = False
         self.trace.append((self.cycle, state, result.vctrl_v, result.slip, result.tap_hz if running else 0.0))
 
         toggles = self.tap.edges(result.tap_hz, PERIOD_PS * 1e-12) if running else []

@@ -6,6 +6,7 @@ import numpy as np
 from closure import PERIOD_PS, RESET_VALUES, ROOT, Checks, Closure
 from model.loop import Loop
 from model.parameters import nominal
+from model.sequencer import REACH_CYCLES, run_from_reset
 from tuning_cases import read_case
 
 TARGET_HZ = 3.2e9
@@ -23,6 +24,11 @@ CYCLES_TO_LOCK = 4000
 CYCLES_WITHOUT_LOCK = 10000
 # a loop a few MHz short sees a clean stretch on every wrap of its phase error, so it is watched longer
 CYCLES_SHORT_AT_RAIL = 20000
+REACH_WINDOWS = (6, 8, 10)
+REACH_MARGIN_HZ = 2e6
+LOCK_COMPARED_WINDOWS = (8, 9)
+LOCK_CYCLE_TOLERANCE = 2
+MANUAL_FAST_HZ = 100e6
 
 CTRL_ENABLE, CTRL_START, CTRL_MANUAL, CTRL_RETRY = 0x01, 0x02, 0x04, 0x08
 STATUS_DONE, STATUS_FAILED, STATUS_LOCKED, STATUS_LOST = 0x02, 0x04, 0x08, 0x10
@@ -400,4 +406,223 @@ async def registers(dut):
         await closure.write("status", STATUS_LOST)
         read = await closure.read("status")
         checks.check(not read & STATUS_LOST, "lost cleared by writing 1", f"0x{read:02x}")
+    checks.finish()
+
+
+def end_band_offset(corner, band, inside):
+    """Frequency offset that puts 3.2 GHz 2 MHz inside or outside the end of the band's table."""
+    top = band == table(corner).bands[0]
+    reach = top_frequency(corner, band) if top else bottom_frequency(corner, band)
+    toward = 1 if top else -1
+    target = reach - toward * REACH_MARGIN_HZ if inside else reach + toward * REACH_MARGIN_HZ
+    return TARGET_HZ - target
+
+
+def released_again(closure):
+    rows = closure.after_release()
+    return any(row[1]["hold"] == 0 for row in rows) and closure.state["hold"] == 1
+
+
+async def end_band_reach(dut, corner):
+    checks = Checks(f"end_band_reach_{corner}")
+    codes = table(corner).bands
+    for band in (codes[0], codes[-1]):
+        for window in REACH_WINDOWS:
+            for inside in (True, False):
+                label = f"band {band} window {window} {'inside' if inside else 'outside'}"
+                offset = end_band_offset(corner, band, inside)
+                closure = Closure(dut, loop(corner, offset, RAIL_V), checks)
+                await closure.start()
+                await closure.reset()
+                await closure.write("window", window)
+                limit = CYCLES_TO_LOCK + 8 * 2 ** window
+
+                # stop at the verdict: lock, or hold closed again after its release
+                hit = await closure.run(limit, until=lambda c: is_locked(c) or released_again(c))
+                status = await closure.read("status")
+                model = run_from_reset(nominal(), table(corner), window_log2=window, frequency_offset_hz=offset,
+                                       vctrl_limits=RAIL_V, count_phase=0.25, max_time_s=limit * 10e-9)
+                checks.check(closure.state["band"] == band, f"{label}: band", f"{closure.state['band']}")
+                if inside:
+                    checks.check(hit is not None and status == STATUS_DONE | STATUS_LOCKED, f"{label}: locked",
+                                 f"STATUS 0x{status:02x} after {closure.cycle} cycles")
+                else:
+                    rows = closure.after_release()
+                    released = [row[0] for row in rows if row[1]["hold"] == 0]
+                    pumped = len(released)
+                    checks.check(status == STATUS_DONE | STATUS_FAILED, f"{label}: failed", f"STATUS 0x{status:02x}")
+                    checks.check(closure.state["pump_en"] == 0 and closure.state["hold"] == 1 and
+                                 closure.state["holdb"] == 0, f"{label}: pump off and hold closed again")
+                    checks.check(pumped >= REACH_CYCLES, f"{label}: loop tried for the longest pull-in",
+                                 f"pump on for {pumped} cycles")
+                checks.check(model.band == band and model.locked == inside and model.failed != inside,
+                             f"{label}: model agrees", f"model band {model.band}, locked {model.locked}, "
+                             f"failed {model.failed}")
+    checks.finish()
+
+
+@cocotb.test()
+async def end_band_reach_tt(dut):
+    await end_band_reach(dut, "tt")
+
+
+@cocotb.test()
+async def end_band_reach_ss(dut):
+    await end_band_reach(dut, "ss")
+
+
+@cocotb.test()
+async def end_band_reach_ff(dut):
+    await end_band_reach(dut, "ff")
+
+
+@cocotb.test()
+async def tap_stops_mid_search(dut):
+    checks = Checks("tap_stops_mid_search")
+    # the first stop falls in the 64-cycle counts of the upper bits, the second in the fine count of bit 1
+    for stop in (450, 700):
+        label = f"tap stops at cycle {stop}"
+        closure = Closure(dut, loop("tt"), checks)
+        closure.tap_stops_at = stop
+        await closure.start()
+        await closure.reset()
+        done_alone = False
+        for _ in range(CYCLES_TO_LOCK):
+            status = await closure.read("status")
+            done_alone |= status & (STATUS_DONE | STATUS_FAILED) == STATUS_DONE
+            if status & STATUS_FAILED:
+                break
+        checks.check(status == STATUS_DONE | STATUS_FAILED, f"{label}: failed", f"STATUS 0x{status:02x}")
+        checks.check(not done_alone, f"{label}: never done without failed")
+        held = all(row[1]["hold"] == 1 and row[1]["pump_en"] == 0 for row in closure.after_release())
+        checks.check(held, f"{label}: hold closed and pump off")
+    checks.finish()
+
+
+@cocotb.test()
+async def tap_stops_after_search(dut):
+    checks = Checks("tap_stops_after_search")
+    first = Closure(dut, loop("tt"), checks)
+    await first.start()
+    await first.reset()
+    await first.run(CYCLES_TO_LOCK, until=lambda c: c.state["hold"] == 0)
+    release = first.cycle - 1
+
+    # the last cycles of the walk's last count, the divider restart, and the closed loop
+    for before in (6, 2, -300):
+        label = f"tap stops {before} cycles before release" if before > 0 else f"tap stops {-before} cycles after release"
+        closure = Closure(dut, loop("tt"), checks)
+        closure.tap_stops_at = release - before
+        await closure.start()
+        await closure.reset()
+        status = 0
+        for _ in range(release + 3 * 256):
+            status = await closure.read("status")
+            if status & STATUS_FAILED:
+                break
+        stopped = closure.cycle
+        checks.check(status == STATUS_DONE | STATUS_FAILED, f"{label}: failed", f"STATUS 0x{status:02x}")
+        await closure.run(4)
+        checks.check(closure.state["pump_en"] == 0 and closure.state["hold"] == 1 and closure.state["holdb"] == 0,
+                     f"{label}: pump off and hold closed", f"failed at cycle {stopped}")
+    checks.finish()
+
+
+@cocotb.test()
+async def slip_stuck_low(dut):
+    checks = Checks("slip_stuck_low")
+    band = nearest_band("tt")
+    closure = Closure(dut, loop("tt", MANUAL_FAST_HZ, RAIL_V), checks)
+    closure.slip_stuck = 0
+    await closure.start()
+    await closure.reset()
+    await closure.write("band", band)
+    await closure.write("ctrl", CTRL_ENABLE | CTRL_MANUAL | CTRL_START)
+    rose = await closure.run(CYCLES_WITHOUT_LOCK, until=is_locked)
+    checks.check(closure.state["band"] == band and closure.state["pump_en"] == 1, "manual band with the pump on",
+                 f"band {closure.state['band']}, pump_en {closure.state['pump_en']}")
+    count = await closure.read("count_lo") | (await closure.read("count_hi")) << 8
+    checks.check(rose is None, "locked stays low",
+                 f"{'locked' if rose else 'still unlocked'} at cycle {closure.cycle}, last count {count}, "
+                 f"vctrl {closure.last.vctrl_v:.3f} V")
+    checks.check(abs(count - 512) > 1, "last count out of range", f"{count}")
+    checks.finish()
+
+
+async def slip_burst(closure, first, cycles):
+    """Forces slip on the given cycles after first; returns whether locked fell within 8 cycles of the last."""
+    closure.forced_slips = {first + cycle for cycle in cycles}
+    fell = await closure.run(first + max(cycles) + 8 - closure.cycle, until=lambda c: not is_locked(c))
+    closure.forced_slips = set()
+    return fell is not None
+
+
+@cocotb.test()
+async def loss_burst(dut):
+    checks = Checks("loss_burst")
+    closure = Closure(dut, loop("tt"), checks)
+    hit = await lock_from_reset(closure)
+    if checks.check(hit is not None, "locked"):
+        locked_at = next(row[0] for row in closure.after_release() if row[1]["locked"] == 1)
+        await closure.run(locked_at + 30 - closure.cycle)
+
+        # three slips, 13 clean cycles and three more: never 4 in any 16
+        spread = await slip_burst(closure, locked_at + 40, (0, 1, 2, 16, 17, 18))
+        checks.check(not spread, "3 and 3 slips 16 cycles apart not flagged")
+        await closure.run(20)
+
+        # 3 and 3 slips on either side of where a 16-cycle block counted from lock would end
+        burst = await slip_burst(closure, locked_at + 92, range(6))
+        status = await closure.read("status")
+        checks.check(burst and status & STATUS_LOST, "3 and 3 slips across a block edge flagged",
+                     f"locked {'fell' if burst else 'stayed'}, STATUS 0x{status:02x}")
+    checks.finish()
+
+
+@cocotb.test()
+async def count_read_whole(dut):
+    checks = Checks("count_read_whole")
+    closure = Closure(dut, loop("tt"), checks)
+    await closure.start()
+    await closure.reset()
+    pairs = torn = straddled = 0
+    while closure.cycle < CYCLES_TO_LOCK and not is_locked(closure):
+        low = await closure.read("count_lo")
+        count = closure.read_last_count
+        high = await closure.read("count_hi")
+        pairs += 1
+        straddled += closure.read_last_count != count
+        if low | high << 8 != count:
+            torn += 1
+            checks.check(False, "pair read whole", f"{low | high << 8} read while the count was {count}")
+    checks.check(pairs > 100 and straddled > 0, "pairs read across a count change",
+                 f"{straddled} of {pairs} pairs")
+    checks.check(torn == 0, "no torn pair", f"{torn} of {pairs}")
+    checks.finish()
+
+
+@cocotb.test()
+async def lock_cycle_against_model(dut):
+    checks = Checks("lock_cycle_against_model")
+    for window in LOCK_COMPARED_WINDOWS:
+        closure = Closure(dut, loop("tt"), checks)
+        await closure.start()
+        await closure.reset()
+        await closure.write("window", window)
+        hit = await closure.run(CYCLES_TO_LOCK + 4 * 2 ** window, until=is_locked)
+        if not checks.check(hit is not None, f"window {window}: locked"):
+            continue
+        rows = closure.after_release()
+        released = next(row[0] for row in rows if row[1]["hold"] == 0)
+        locked = next(row[0] for row in rows if row[1]["locked"] == 1)
+
+        model = run_from_reset(nominal(), table("tt"), window_log2=window, count_phase=0.25)
+        model_released = int(np.argmax(model.trace.pump_en))
+        model_locked = round(model.lock_report_s / (PERIOD_PS * 1e-12))
+        difference = (locked - released) - (model_locked - model_released)
+        checks.figure(f"lock_cycle_difference_w{window}", difference)
+        checks.check(model.band == closure.state["band"], f"window {window}: same band",
+                     f"RTL {closure.state['band']}, model {model.band}")
+        checks.check(abs(difference) <= LOCK_CYCLE_TOLERANCE, f"window {window}: lock cycle after release",
+                     f"RTL {locked - released}, model {model_locked - model_released}")
     checks.finish()

@@ -1,0 +1,4 @@
+* The cells of bench blocks
+* bias
+.subckt bias vdd vss en
+.ends

@@ -39,7 +39,7 @@ Every analog block is a hand-written SPICE subcircuit on the kit's devices (circ
 
 ## Results
 
-The figures come from three kinds of run, and each row says which: transistor-level simulations in ngspice, in which vco_core is its extracted drawing (capacitance only, with the drawn tank lines' inductance and resistance in series with the coil's leads, "extracted core" below) and every other block its schematic; the model run on parameters that the blocks bench measures at the same corner; and the logic bench. Unless a row names another run, its figure comes from one run of `bash .ci/run` (which runs `signoff run` on signoff/vco_core.toml and signoff/slake.toml) on a clean clone of commit 27b5f45 with an empty HOME, called the CI run below. It ended SIGNOFF OPEN twice. For vco_core, LVS, the kit's KLayout DRC deck, the extraction, the core bench's rows and fault_layout passed; Magic's full DRC stands open on the 'tool:' row of licon.16 on the kit's varactor (see Layout of vco_core), so vco_core's DRC is not signed off. For slake, 26 of the 31 rows were met, the five that failed (the bring-up and flow rows, not built yet) stand in signoff/pending with their reason, and the three planted faults were caught. Corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, res and cap high) and ff (1.89 V, -40 C, res and cap low).
+The figures come from three kinds of run, and each row says which: transistor-level simulations in ngspice, in which vco_core is its extracted drawing (capacitance only, with the drawn tank lines' inductance and resistance in series with the coil's leads, "extracted core" below) and every other block its schematic; the model run on parameters that the blocks bench measures at the same corner; and the logic bench. Unless a row names another run, its figure comes from one run of `bash .ci/run` (which runs `signoff run` on signoff/vco_core.toml and signoff/slake.toml) on a clean clone of commit 5dd7477 with an empty HOME, called the CI run below. It ended SIGNOFF OPEN for vco_core and SIGNOFF PASS for slake, took 33 minutes on this machine's 8 cores and 178.0 CPU-minutes, and exited 0. For vco_core, LVS, the kit's KLayout DRC deck, the extraction, the core bench's rows and fault_layout passed; Magic's full DRC stands open on the 'tool:' row of licon.16 on the kit's varactor (see Layout of vco_core), so vco_core's DRC is not signed off. For slake, all 32 rows were met at every corner that they name, the bring-up and flow rows included, and the three planted faults were caught. The 178.0 CPU-minutes are over the 150 that a CI of 2 cores within 120 minutes allows (signoff/pending, ci_cpu_budget). A second clean-clone run of commit fbdf6b6, whose only changes are gcc in .ci/run's packages and the README, gave the same figures for every row of both configurations, ended the same way and took 180.3 CPU-minutes. Corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, res and cap high) and ff (1.89 V, -40 C, res and cap low).
 
 | Row | Limit | tt | ss | ff | Kind | Run |
 |---|---|---|---|---|---|---|
@@ -50,22 +50,32 @@ The figures come from three kinds of run, and each row says which: transistor-le
 | Core alone: highest frequency, band 0 at vctrl 1.4 V (GHz) | at least 3.28 | 3.534 | 3.406 | 3.651 | extracted core | CI run, core (vco_core) |
 | Area of vco_core, vco_core.area_um2 (um2) | reported, not bound | 186,609 | | | drawn | CI run, vco_core |
 | Swing error, worst of bands 0, 15 and 31 at -40, 27 and 125 C (%) | at most 12 | 4.22 | 2.26 | 7.46 | extracted core | CI run, vco_swing |
-| Reference spur, worst of 8 mismatch samples (dBc) | at most -42 (stretch -45) | -76.3 | -69.1 | -83.0 | extracted core | CI run, pump |
-| Static phase error, worst of vctrl 0.4, 0.9, 1.4 V and 8 samples (ps) | at most 40 | 24.9 | 35.9 | 31.2 | extracted core | CI run, pump |
-| Random jitter, 10 kHz to 50 MHz, estimate (ps) | at most 1.5 at ss (stretch 1.2) | 0.54 | 0.82 | 0.42 | model on the extracted core | CI run, blocks |
+| Reference spur, worst of 8 mismatch samples (dBc) | at most -42 (stretch -45) | -84.8 | -75.5 | -81.1 | extracted core | CI run, pump |
+| Static phase error, worst of vctrl 0.4, 0.9, 1.4 V and 8 samples (ps) | at most 40 | 30.3 | 27.7 | 34.1 | extracted core | CI run, pump |
+| Static phase error without mismatch at 0.4, 0.9, 1.4 V (ps) | reported | 13.1, 9.9, -2.7 | 0.1, -3.9, -1.6 | 21.2, 18.5, -2.9 | extracted core | CI run, pump |
+| Random jitter, 10 kHz to 50 MHz, estimate (ps) | at most 1.5 at ss (stretch 1.2) | 0.91 | 1.13 | 0.64 | model on the extracted core | CI run, blocks |
 | Closed-loop bandwidth (MHz) | 1.2 to 3 | 1.62 | 1.88 | 1.41 | model on the extracted core | CI run, blocks |
 | Closed-loop peaking (dB) | at most 2 | 1.39 | 1.01 | 1.96 | model on the extracted core | CI run, blocks |
 | Lock from reset to 50 ps held 1 us, band search included (us) | at most 30 | 16.2 | 17.0 | 16.4 | model on the extracted core | CI run, blocks |
-| Start error of the settling run, fb leading (ps) | at least 200 | 300.0 | 278.6 | 315.8 | stand-in (see below) | CI run, loop |
-| Largest phase error over the last 20 reference cycles (ps) | at most 50 | 5.14 | 23.0 | 3.46 | stand-in | CI run, loop |
-| VCO cycles a reference cycle over ten cycles | 31.5 to 32.5 | 32.0 | 32.0 | 31.9 | extracted core | CI run, loop |
+| Bandwidth at the lock band's local gain over vctrl 0.55 to 1.25 V, least and most (MHz) | none yet (signoff/pending) | 1.36, 3.02 | 1.41, 2.27 | 1.27, 3.77 | model on the extracted core | CI run, blocks |
+| Peaking over the same range, most (dB) | none yet | 1.58 | 1.24 | 2.13 | model on the extracted core | CI run, blocks |
+| Start error of the settling run, fb leading (ps) | at least 200 | 299.9 | 300.2 | 299.9 | stand-in (see below) | CI run, loop |
+| Largest phase error over the last 20 reference cycles (ps) | at most 50 | 9.57 | 4.29 | 13.28 | stand-in | CI run, loop |
+| Mean phase error over the last 20 reference cycles (ps) | reported | 9.33 | -4.04 | 13.12 | stand-in | CI run, loop |
+| VCO cycles a reference cycle, tank edges between two fb edges over ten cycles | 31.5 to 32.5 | 32.0 | 32.0 | 32.0 | extracted core | CI run, loop |
 | Correction of the right sign (1) | 1 | 1 | 1 | 1 | extracted core | CI run, loop |
-| Model against the settling run after the phase step, on the blocks bench's parameters (%) | at most 20 | 4.7 | 6.6 | 3.4 | model and stand-in | CI run, loop |
+| Model against the settling run after the phase step, on the blocks bench's parameters (%) | at most 20 | 4.7 | 6.7 | 3.4 | model and stand-in | CI run, loop |
 | Start error, reference leading (ps) | at least 200 | 349.8 | | | stand-in | CI run, loop_tt |
-| Largest phase error over the last 20 cycles, reference leading (ps) | at most 50 | 6.46 | | | stand-in | CI run, loop_tt |
+| Largest phase error over the last 20 cycles, reference leading (ps) | at most 50 | 7.81 | | | stand-in | CI run, loop_tt |
 | Supply power in lock (mW) | at most 36 | 25.3 | | | extracted core | CI run, loop_tt |
+| Bring-up code, reset to its lock report, worst of 40 runs (us) | at most 30 | 23.74 | 23.46 | 25.98 | model on the extracted core | CI run, blocks |
+| Bring-up code reports a failed search beyond either end of the bank (1 if so) | at least 1 | 1 | 1 | 1 | model on the extracted core | CI run, blocks |
 | Logic bench failures | 0 | 0 | | | logic bench | CI run, logic |
+| Cycle of lock after release, RTL minus model, at WINDOW 8 and 9 | reported | 1, 1 | | | logic bench | CI run, logic |
 | Outputs unknown after reset | 0 | 0 | | | Icarus | CI run, logic |
+| Worst setup slack of slake_ctrl, slow and fast Liberty corners, 5 % derate (ns) | at least 0 | 0.422 | | | routed layout | CI run, flow |
+| Worst hold slack, the same corners (ns) | at least 0 | 0.135 | | | routed layout | CI run, flow |
+| Violations left after detailed routing | 0 | 0 | | | routed layout | CI run, flow |
 
 The compact core holds its tank lines (13.6 and 10.6 pH, 65 and 48 mohm a side at 27 C) in every bench, and its range was re-centred for them, so the top at ss keeps 3.8 % over 3.28 GHz and the bottom at ff 3.3 % under 3.12 GHz. Against the CI run of commit fa7545b, on the drawing before the lines were counted, the lock bands moved from 15, 7 and 25 to 14, 7 and 22 at tt, ss and ff, and the model's rows moved with the gain there: bandwidth 1.45, 1.88 and 1.55 MHz became 1.62, 1.88 and 1.41, peaking 1.51, 1.01 and 1.81 dB became 1.39, 1.01 and 1.96, and lock time 17.1, 17.0 and 19.7 us became 16.2, 17.0 and 16.4. The peaking at ff lies 0.04 dB under its limit, from the low gain of band 22 at its lock point.
 
@@ -79,9 +89,11 @@ The VCO gain at the lock point, read by the one routine in each bench of the CI 
 
 The vco, blocks and loop benches agree within 0.4 % at every corner (the loop bench runs the blocks bench's code again, so its figure repeats the blocks bench's). Each bench keeps the band that the search settles on: of the lock band that the bank's tuning points to and its neighbour towards vmid, the one whose frequency at vmid lies nearer 3.2 GHz, since the search's last comparison counts both bands with vctrl held at vmid. At ff that is band 22, whose lock point lies 0.143 V above vmid against band 21's 0.126 V below it (doc/failures). With mismatch each sample's band reaches 3.2 GHz at another vctrl, and the band's gain is far from straight: it has its least slope near the middle of the range and rises towards both ends. The spread over the samples is that of the lock point, not of the reading; every sample's reading settled under 1 %.
 
-The loop and loop_tt settling runs use an oscillator and dividers fitted to the settled reading of the blocks bench's code at that corner, with the bias block as its measured outputs, lock_detect as the capacitance of its inputs and every other block on transistors (the stand-in), because a whole transistor run takes over 30 minutes. The divide ratio, the correction sign and the power come from ten reference cycles of the whole loop on transistors. The model row compares the run with the model on the parameters that the blocks bench's code measures (the settled gain above and the pump deck's up and down currents, 203.8 and 202.2 uA at tt, 168.9 and 167.3 at ss, 245.7 and 244.1 at ff). The bench also prints the stand-in's own figures beside them: its gain is the reading that it is fitted to, and the pump current fitted to the run's first 12 cycles is 198.7, 157.3 and 245.5 uA, with which the model is 5.6, 8.1 and 3.2 % from the run. loop_tt, with the reference leading, agrees within 4.6 %, which no row judges.
+The loop and loop_tt settling runs use an oscillator and dividers fitted to the settled reading of the blocks bench's code at that corner, with the bias block as its measured outputs, lock_detect as the capacitance of its inputs and every other block on transistors (the stand-in), because a whole transistor run takes over 30 minutes. The divide ratio, the correction sign and the power come from ten reference cycles of the whole loop on transistors. The model row compares the run with the model on the parameters that the blocks bench's code measures (the settled gain above and the pump deck's up and down currents, 203.8 and 202.2 uA at tt, 168.9 and 167.3 at ss, 245.7 and 244.1 at ff). The bench also prints the stand-in's own figures beside them: its gain is the reading that it is fitted to, and the pump current fitted to the run's first 12 cycles is 198.5, 157.2 and 245.6 uA, with which the model is 5.5, 8.2 and 3.2 % from the run. loop_tt, with the reference leading, agrees within 4.5 %, which no row judges.
 
-Not measured yet: the bring-up rows (the C bring-up code is not written) and the flow rows (slake_ctrl has not been through the OpenROAD flow). Both stand in signoff/pending.
+The pump bench and the settling run now see fb through the same output stage of the divider, and the first pump sample of each corner also runs without mismatch. Its static error at the three vctrl levels, taken straight between them to the loop's settled vctrl (0.967, 0.865 and 1.086 V), gives 8.3, -3.6 and 10.6 ps at tt, ss and ff, against the settling run's mean error over its last 20 reference cycles of 9.3, -4.0 and 13.1 ps, so the two agree within 1.1, 0.4 and 2.6 ps (the straight line between the levels is taken here, not in a bench). Before, the stand-in's fb came through a lone kit buffer, which rose in 150 ps against the divider's 66 ps, and the run settled at -22.8 ps at ss where the pump bench without mismatch reads -3.9 ps (doc/failures). The settling runs' largest error over the last 20 cycles moved from 5.1, 23.0 and 3.5 ps to 9.6, 4.3 and 13.3 ps with the change, and the pump bench's worst of 8 samples from 24.9, 35.9 and 31.2 ps to 30.3, 27.7 and 34.1 ps.
+
+The bring-up rows' figures at every corner are under Bring-up code, and the flow's under Flow of slake_ctrl. The reference manual, doc/datasheet.rst, is generated from the CI run (`make datasheet`) with every row at each corner and the power by block.
 
 The project's own rows in signoff/slake.toml hold the oscillator and the power-down to their design.
 
@@ -101,7 +113,9 @@ The blocks bench also gives the figures below (CI run, extracted core and model)
 |---|---|---|---|
 | Lock band, gain at the lock point (MHz/V) | 14, 58.5 | 7, 68.6 | 22, 48.3 |
 | Phase margin (degrees, model) | 68.2 | 68.6 | 64.1 |
-| Pump share of the jitter estimate | 77 % | 56 % | 84 % |
+| Pump share of the jitter estimate | 28 % | 29 % | 37 % |
+| vdet share of the jitter estimate (amplitude loop closed) | 55 % | 59 % | 41 % |
+| Tail reference to frequency with the amplitude loop closed, at 100 kHz and 1 MHz, over its open-loop value | 0.076, 0.085 | 0.049, 0.102 | 0.108, 0.110 |
 | Supply pushing at 100 kHz, 1 MHz, 10 MHz, 100 MHz (MHz/V, budget 10) | 5.3, 8.9, 25.4, 26.1 | 5.4, 10.5, 27.3, 30.5 | 3.7, 7.4, 21.1, 21.5 |
 | Varactor gate levels within 5 mV, after bias_en (us) | 2.11 | 2.15 | 2.02 |
 | PFD reset pulse, lock_detect threshold (ps) | 428, 497 | 574, 601 | 330, 394 |
@@ -109,24 +123,27 @@ The blocks bench also gives the figures below (CI run, extracted core and model)
 
 The supply pushing is within its budget at 100 kHz at every corner and at 1 MHz at tt and ff, and over it at 1 MHz at ss and from 10 MHz up everywhere. At 1 MHz it was 6.0 to 21.1 MHz/V over the corners in the CI run of commit 78a877f (blocks bench, schematic), before the open bank switches were moved from vdd to vdet, and 2.8 to 8.2 MHz/V on the schematic in the CI run of commit 7c18c2f. The varactor gates still follow the tank's common mode (vdd) above the gate-bias corner, while vctrl sits on a ground-referred filter. Three trials on the gate bias are recorded in doc/failures. The third, with the levels behind a 2 kHz low-pass returned to vdd, met the budget at every corner (0.7 to 2.1 MHz/V, blocks bench, schematic, commit eea0aec) but left ngspice's operating point fragile, so none is in the circuits (see signoff/pending).
 
+The amplitude loop's own sources enter the jitter estimate with the loop closed. The blocks bench runs the lock band four times from its presets: with no step, with the tail reference stepped by 15 %, with the set point stepped by about 10 mV and with vdet stepped by 10 mV, each at 65 ns. Each step is read against the run with no step as the cycle-by-cycle frequency, fitted to a second-order closed-loop transfer (its settled value, its value before the loop acts, the loop's corner and the tank's amplitude response), and applied offset by offset to the .noise density of its sources, measured with the blocks that load them: the tail references in Hz/A, the detector, the amplifier and the set-point divider referred to the set point in Hz/V, and vdet, which reaches the frequency through the open bank junctions and the set point. At ss the loop holds the tail reference's effect on the frequency to 14.3 kHz/uA settled against 297 kHz/uA before it acts, a corner of 11.2 MHz. The estimate at ss rose from 0.82 ps with the former fold of the tail references through the impulse sensitivity (CI run of commit 27b5f45) to 1.13 ps, 0.07 ps under the stretch row. vdet gives 59 % of it: its buffer's 450 nV/rtHz at 1 MHz reaches the frequency at 29.4 MHz/V settled. The noise decks hold the tank still, since ngspice has no periodic noise analysis, so the detector and its replica are taken at their DC bias with the amplifier balanced by a slow pull on the detector nodes (doc/failures).
+
 The band search starts 2.6 us after bias_en and counts its first window from 2.76 us, after 16 settling cycles. In the CI run the varactor gate levels are within 5 mV 0.49, 0.45 and 0.58 us before the search starts at tt, ss and ff.
 
-Each bench prints its CPU seconds (cpu_s). The CI run shared this machine's 8 cores with `make crossings` at three runs at a time. The table gives two other clean-clone runs: that of commit 937cd01, whose benches differ only in the band choice and the presets' corner column and whose row figures are those of the CI run except the vco bench's lock band at ff, and which shared the machine with `make crossings` at two runs at a time, and that of commit 27f5f4f (the CI run's code merged with these documents), which ran alone and gave every row figure of the CI run.
+Each bench prints its CPU seconds (cpu_s). The CI run ran alone on the machine.
 
-| Bench | Runs | CPU-s each, 937cd01 | CPU-s in all, 937cd01 | CPU-s in all, 27f5f4f |
-|---|---|---|---|---|
-| vco | 3 corners | 234 to 348 | 840 | 1,038 |
-| vco_swing | 9 corner and temperature runs | 87 to 134 | 945 | 1,081 |
-| bank_open | 4 runs | 172 to 191 | 708 | 944 |
-| pump | 24 mismatch samples | 58 to 115 | 2,121 | 2,430 |
-| blocks | 3 corners | 150 to 194 | 525 | 625 |
-| loop | 3 corners | 384 to 422 | 1,191 | 1,674 |
-| loop_tt | tt | 444 | 444 | 538 |
-| logic | once | 86 | 86 | 123 |
-| core (signoff/vco_core.toml) | 3 corners | 47 to 53 | 153 | 160 |
-| every bench above | | | 7,014 | 8,616 |
+| Bench | Runs | CPU-s each | CPU-s in all |
+|---|---|---|---|
+| vco | 3 corners | 273 to 404 | 974 |
+| vco_swing | 9 corner and temperature runs | up to 144 | 1,037 |
+| bank_open | 4 runs | up to 259 | 944 |
+| pump | 24 mismatch samples, the first of each corner also without mismatch | up to 173 | 2,978 |
+| blocks | 3 corners | 401 to 454 | 1,296 |
+| loop | 3 corners | 446 to 483 | 1,378 |
+| loop_tt | tt | 507 | 507 |
+| filter | 3 corners | about 1 | 3 |
+| logic | once | 152 | 152 |
+| flow | once | 709 | 709 |
+| core (signoff/vco_core.toml) | 3 corners | 56 to 68 | 183 |
 
-The whole .ci/run, the tests, the layout and extraction, both configurations and the fault reruns included, took 130.8 CPU-minutes at commit 937cd01, under the 150 that a CI of 2 cores within 120 minutes allows, and 160.0 CPU-minutes at commit 27f5f4f running alone (35 minutes on 8 cores), over it; the CI run, beside `make crossings`, took 169.6. No bench run took over 571 CPU-s, under the 20 CPU-minutes allowed a run. The logic bench, whose code has not changed, took 86 and 123 CPU-s in the two runs, so the difference is this machine's speed, not the benches, and the budget is not held on every run here (signoff/pending). .ci/run prints its own CPU minutes as its last line, from the shell's times. This machine's speed varies from run to run: the bench code of commit d200234 took 138.8 to 185.5 CPU-minutes in five clean-clone runs. The oscillator runs start from the settled presets and read within 16 to 35 ns, a reading still moving is started again from where one warm-up run settles, the vco bench reads every band at its two ends only, the oscillator benches take the bias block's measured outputs in place of the block, the settling deck and the pump deck take lock_detect as its input capacitance, the settling deck takes the bias block as its outputs, and the loop benches take their parameters from the blocks bench's decks in place of open-loop runs of the whole loop. The pump bench still spends the most, since each of its 24 mismatch samples reads its own gain.
+The whole .ci/run, the tests, the layout and extraction, both configurations and the fault reruns included, took 178.0 CPU-minutes and 33 minutes on 8 cores, over the 150 CPU-minutes that a CI of 2 cores within 120 minutes allows. The fault reruns took 172 s of wall time for slake, most of it the logic bench again for fault_logic; fault_circuit_model_row now reruns the filter bench, where it reran the blocks bench at every corner before. This machine's speed varies from run to run: the vco, vco_swing, bank_open and pump benches, whose code and circuits are those of commit 9118626, took 28 to 53 % more CPU time than in the CI run of that commit (vco 761 to 974 CPU-s, vco_swing 772 to 1,037, bank_open 643 to 944, pump 1,941 to 2,978), which then took 138.7 CPU-minutes in all. The flow bench adds 709 CPU-s, over half of it OpenROAD's detailed routing, and the budget stands in signoff/pending. .ci/run prints its own CPU minutes as its last line, from the shell's times. The oscillator runs start from the settled presets and read within 16 to 35 ns, a reading still moving is started again from where one warm-up run settles, the vco bench reads every band at its two ends only, the oscillator benches take the bias block's measured outputs in place of the block, the settling deck and the pump deck take lock_detect as its input capacitance, the settling deck takes the bias block as its outputs, and the loop benches take their parameters from the blocks bench's decks in place of open-loop runs of the whole loop. The pump bench spends the most, since each of its 24 mismatch samples reads its own gain: in 20 of them a set of three levels had not settled and a warm-up and another set followed, and in 15 the levels were read again centred on the lock point.
 
 `make crossings` runs each block's shortest bench at the four crossings of the specification's ranges that the three corners leave out, and the band drift across temperature at ss and ff (doc/crossings.rst, commit 27b5f45, extracted core). Every built row of the vco, vco_swing and pump benches was measured at every crossing, and of the blocks bench at three. Three figures miss: the least band overlap at ss with 1.71 V, -40 C and res and cap high is 28.8 % (30 % in the specification), the supply current with every enable low at ff with 1.71 V, 125 C and res and cap low is 21.8 uA of leakage (the project's 10 uA), and at ss band 7, found at 125 C, lies 5.8 MHz above 3.2 GHz at the bottom of its range at -40 C. At ff with 1.89 V, -40 C and res and cap high the blocks bench did not finish (its VCO noise deck's operating point). All four stand in signoff/pending. The closed-loop bandwidth at ff with 1.71 V, 125 C and res and cap low, 3.26 MHz on the schematic at commit d4f0d6d, is 1.97 MHz on the compact core.
 
@@ -198,29 +215,128 @@ The extraction adds 202.3 fF of wiring on each tank line, against 172.6 and 173.
 
 ## Setting up and running
 
-The project needs the `signoff` command, ngspice, Magic (the kit's device generators and the extraction), Icarus Verilog (iverilog), Yosys, the SKY130 PDK under `PDK_ROOT`, GNU make and Python 3 with numpy, scipy, matplotlib, pytest, cocotb and KLayout's Python module (klayout). `.ci/run` installs the Python packages and make on a fresh machine.
+The project needs the `signoff` command, ngspice, Magic (the kit's device generators and the extraction), Icarus Verilog (iverilog), Yosys, OpenROAD with the OpenROAD flow scripts under `FLOW_HOME` (the flow bench), gcc (the bring-up code, in its tests and in the blocks bench), the SKY130 PDK under `PDK_ROOT`, GNU make and Python 3 with numpy, scipy, matplotlib, pytest, cocotb, docutils and KLayout's Python module (klayout). `.ci/run` installs the Python packages, make and gcc on a fresh machine.
 
 ```
 make        # make layout, signoff run signoff/vco_core.toml and signoff/slake.toml, then the results table in build/results.md
 make test   # the project's own tests (pytest)
 ```
 
-Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in signoff/pending with its reason, and CI prints that list before it runs. `make plots` redraws the tuning curves, the lock transient and the phase noise by source from the last run. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges that the three corners leave out, four runs side by side, and writes doc/crossings.rst. `make settling` runs the settling deck at tt with a 10 ps and a 5 ps step, at ff from vctrl 0.15 V on either side of its lock value, and at tt with the bias block and lock_detect on transistors, one run after another (SETTLING_JOBS=4 runs them side by side), and writes doc/settling.rst. `make standin` runs the vco, vco_swing and bank_open benches at tt with the bias block's measured outputs and with the block itself, and writes doc/standin.rst. `make presets` runs the oscillator at each corner and crossing and temperature end in bands 0, 15 and 31 for 250 ns and writes the settled node levels that every oscillator run starts from into benches/oscillator_presets.csv. `make behavioural` runs the behavioural loop kept for debugging the loop dynamics (benches/loop_behavioural.sp).
+Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in signoff/pending with its reason, and CI prints that list before it runs. `make flow` runs slake_ctrl through the OpenROAD flow into build/flow and prints the flow bench's figures. `make plots` redraws the tuning curves, the lock transient and the phase noise by source from the last run. `make datasheet` redraws the plots and writes doc/datasheet.rst, the reference manual with every row's figure at each corner and the power by block, from build/signoff/slake and build/signoff/vco_core, naming the run after the current commit (RUN_NAME=... names it otherwise). The page is generated and is only committed from a whole CI run; the committed one is that of the CI run, and its plots are the committed doc/plots, which that run redrew unchanged. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges that the three corners leave out, four runs side by side, and writes doc/crossings.rst. `make settling` runs the settling deck at tt with a 10 ps and a 5 ps step, at ff from vctrl 0.15 V on either side of its lock value, and at tt with the bias block and lock_detect on transistors, one run after another (SETTLING_JOBS=4 runs them side by side), and writes doc/settling.rst. `make standin` runs the vco, vco_swing and bank_open benches at tt with the bias block's measured outputs and with the block itself, and writes doc/standin.rst. `make presets` runs the oscillator at each corner and crossing and temperature end in bands 0, 15 and 31 for 250 ns and writes the settled node levels that every oscillator run starts from into benches/oscillator_presets.csv. `make behavioural` runs the behavioural loop kept for debugging the loop dynamics (benches/loop_behavioural.sp).
 
 ## Control logic
 
-After reset slake_ctrl enables the bias, waits 0.5 us, enables the VCO and waits 2.1 us more, so that the search starts after the bias block's vvar bypass has ended and the varactor gate levels have settled. The band search then runs with hold closed and pump_en low. Each bit is set, the VCO is given 16 reference cycles, and the tap is counted over 64 reference cycles for the three upper bits and 256 for the two lower ones. A bit is kept while the VCO is still fast. A closing walk at 256 cycles compares the chosen band with both neighbours and moves to the nearer one until neither is nearer. The dividers are then reset on a reference edge, hold is released and the pump is enabled. Lock is declared after 512 consecutive cycles without slip and a fresh count, taken after hold release, within one of its target. Lock is lost when 4 of 16 cycles slip. A search that ends at code 0 or 31 more than 4 counts on the wrong side is reported as failed, and the pump stays off.
+After reset slake_ctrl enables the bias, waits 0.5 us, enables the VCO and waits 2.1 us more, so that the search starts after the bias block's vvar bypass has ended and the varactor gate levels have settled. The band search then runs with hold closed and pump_en low. Each bit is set, the VCO is given 16 reference cycles, and the tap is counted over 64 reference cycles for the three upper bits and over the fine window (WINDOW, 256 cycles at reset) for the two lower ones. A bit is kept while the VCO is still fast. A closing walk at the fine window compares the chosen band with both neighbours and moves to the nearer one until neither is nearer. The dividers are then reset on a reference edge, hold is released and the pump is enabled. Each of the walk's decisions is taken from two register stages that follow the counts, the distances from the target and the band step's two sides first and the move and the failure rules next, so the walk waits two reference cycles after each change of a count before it decides. Taken in one cycle, that logic was 11.4 ns long at the slow corner against the 10 ns reference period (see Flow of slake_ctrl).
 
-The register map is written once in rtl/slake_registers.toml. rtl/generate_registers.py writes the SystemVerilog package and the C header (firmware/slake_registers.h) from it.
+Lock is declared after 512 consecutive cycles without slip and a fresh count within one of its target. The tap count reaches ref_clk through a synchroniser two cycles late, so the first closed-loop window starts two cycles after the dividers restart and covers exactly one window of the running dividers. Lock is lost when 4 of any 16 consecutive cycles slip, judged over a sliding window of the synchronised slip.
+
+The walk's end decides whether the search has failed. The band step is the larger of the count differences between the chosen band and its neighbours, which the walk has already measured at the fine window, so it follows both WINDOW and the bank. At codes 0 and 31 no margin in counts can tell a reachable target from an unreachable one, because band 0 reaches 54.5 MHz above vmid at tt but band 31 only 24.4 MHz below it at ss, and at WINDOW 6 a count is 25 MHz. There the loop itself is tried, and only a vctrl held outside lock_detect's window slips on every cycle for long.
+
+| Count at the end of the walk | Result |
+|---|---|
+| Zero for the chosen band or a neighbour | failed, pump never enabled |
+| Code 0 or 31 on the wrong side by more than a sixteenth of the target count (200 MHz) | failed, pump never enabled |
+| Code 0 or 31 on the wrong side by less | hold released and pump enabled, then failed, with the pump off and hold closed again, once slip has held for 1,024 consecutive cycles |
+| Any other code further from the target than a band step and a count | failed, pump never enabled |
+| Otherwise | done, hold released and pump enabled |
+| A later closed-loop window without a tap edge | failed, with the pump off and hold closed again |
+
+The 1,024 cycles must exceed the longest pull-in of a reachable target. In the model's loop the longest is 274 cycles from the pump's enabling to the last slip (band 31 at ff, for every WINDOW from 6 to 10), taken over both end bands at tt, ss and ff with the lock point 1 mV inside lock_detect's window and the tuning table's end slopes continued past its ends (`python3 -m pytest tests/test_model_sequencer.py`, commit 22358c0). The table is flat past 0.4 and 1.4 V, and a lock point within a few millivolts of those ends pulls in slowly on it (878 cycles 0.5 MHz inside band 0 at tt, with vctrl held between the rails), so the logic bench puts its end-band targets 2 MHz inside and outside each end band's table, where the model's pull-in is at most 221 cycles. A VCO that stops in the last cycles of the walk's last count is not seen by the search, and the empty closed-loop window reports it.
+
+The register map is written once in rtl/slake_registers.toml. rtl/generate_registers.py writes the SystemVerilog package and the C header (firmware/slake_registers.h) from it. The register port is synchronous to ref_clk. A write takes effect at the rising edge that ends its cycle, and reads are combinational from the address. A write to CTRL sets every field, so ENABLE must be written with START, and a write of START alone clears ENABLE. BAND reads back the code in use, which is the trial code during the search. COUNT is read as COUNT_LO and then COUNT_HI. The rising edge that ends a cycle addressing COUNT_LO takes bits 11:8 of the same count for COUNT_HI, so the pair is never torn.
 
 | Address | Register | Fields |
 |---|---|---|
-| 0x0 | CTRL | bit 0 enable (reset 1), bit 1 start (write 1 to restart, reads 0), bit 2 manual band, bit 3 retry on loss |
+| 0x0 | CTRL | bit 0 enable (reset 1), bit 1 start (write 1 with enable to restart, reads 0), bit 2 manual band, bit 3 retry on loss |
 | 0x1 | BAND | bits 4:0 manual code (write, reset 16), code in use (read) |
 | 0x2 | STATUS | bit 0 searching, bit 1 done, bit 2 failed, bit 3 locked, bit 4 lost (sticky, write 1 to clear) |
 | 0x3 | WINDOW | bits 3:0 log2 of the fine count window, reset 8, values 6 to 10 |
 | 0x4 | COUNT_LO | bits 7:0 of the last tap count |
-| 0x5 | COUNT_HI | bits 11:8 of the last tap count |
+| 0x5 | COUNT_HI | bits 11:8 of the count whose low part COUNT_LO gave last |
+
+The logic bench tests these rules against the model's loop and compares the RTL with the model's sequencer. Its figures from `signoff sim signoff/slake.toml logic` at commit aa0fb80 are below.
+
+| Figure | Value |
+|---|---|
+| failures | 0 |
+| unknown_outputs | 0 |
+| lock_cycle_difference_w8 (RTL minus model, cycles from hold release to lock) | 1 |
+| lock_cycle_difference_w9 | 1 |
+| cpu_s | 92.8 |
+
+## Flow of slake_ctrl
+
+flow/run.sh takes slake_ctrl from its RTL (read by read_slang) through the kit's stock OpenROAD flow scripts in `$FLOW_HOME` on sky130hd, with flow/config.mk, into a run folder under build/ (the flow bench's own folder under signoff). The flow repairs the slow and fast Liberty corners together (CORNERS = slow fast) with a hold margin of 0.1 ns, and repairs timing after the clock tree only once flow/slake_ctrl.sdc has been read again (flow/post_cts.tcl), because its port budgets count from the mean arrival of the built tree. flow/corner_timing.tcl then times the routed layout one corner a session, each on its own OpenRCX extraction: the slow corner with the kit's largest wiring RC and the fast one with its least. The kit's hd library has no 125 C view, so the slow corner is ss_100C_1v60, the slow view nearest the specification's ss (1.71 V, 125 C), 0.11 V lower and 25 C cooler; the fast corner is ff_n40C_1v95, 0.06 V above the specification's ff. `make flow` runs the flow bench's script into build/flow.
+
+The SDC (flow/slake_ctrl.sdc) sets ref_clk (the port clk) at 100 MHz and tap at 200 MHz, a 5 % derate early and late on cells and nets, the drivers of the ports (tap from tspc_div8's clkbuf_2, slip from lock_detect's nand3) and 10 fF on each output, and register port budgets of 3.0 ns (0.5 ns least on the inputs) against a host on ref_clk. The crossings are declared as the synchronisers make them, each bounded with set_max_delay -ignore_clock_latency and freed of its hold check only: the Gray count into gray_meta within a tap period, since one bit changes a tap cycle; rst_n's release of the tap counter within a tap period; rst_n into the reset synchroniser (reset_meta and reset_n) within half a reference period; and slip into slip_meta, on the falling edge of ref_clk, within half a reference period.
+
+The flow bench's figures in the CI run:
+
+| Figure | Value |
+|---|---|
+| setup_slack_ns, worst of the slow and fast corners (slow: center_count into low_step, the walk's first stage) | 0.4218 |
+| hold_slack_ns, worst of the two (fast: a removal check, the reset synchroniser's release into a register's reset) | 0.1354 |
+| route_violations after detailed routing | 0 |
+| cells, without tap cells | 2,711 |
+| area_um2, without tap cells | 24,164 |
+| cpu_s | 707.7 |
+
+## Bring-up code
+
+The bring-up code (firmware/slake_bringup.c and firmware/slake_bringup.h) is C11 on the generated register header. It takes the register port as a pair of callbacks with a context pointer, one that reads a byte from an address and one that writes a byte to an address, and a small configuration, and it returns a report. It uses no heap, holds no state outside its call and prints nothing. `slake_default_config(window_log2)` gives the configuration for a window with the bounds below, and `slake_bringup(bus, config)` runs the sequence. Every register access takes one reference cycle.
+
+The code writes CTRL with ENABLE low, which returns the sequence to its reset state and clears STATUS, and then reads WINDOW. WINDOW keeps its value through ENABLE low, so it is written whenever it differs from the configured window, not only when the configured window differs from the reset value. A manual code is written to BAND, and CTRL is then written with ENABLE and START together with MANUAL and RETRY as configured. STATUS is polled until done or failed is seen, and then until locked or failed. BAND, COUNT_LO and COUNT_HI are read last, in that order, whatever the outcome.
+
+| Configuration field | Meaning |
+|---|---|
+| window_log2 | WINDOW, 6 to 10 |
+| manual, manual_band | skip the search and use this code (0 to 31) |
+| retry | CTRL.retry, restart on loss of lock after the code has returned |
+| search_polls | STATUS polls allowed from the start write to done or failed |
+| lock_polls | STATUS polls allowed from done to locked or failed |
+
+A window outside 6 to 10, a code over 31 or a zero bound is rejected before any access, because the logic would ignore such a WINDOW and keep searching at its old one.
+
+| Report field | Meaning |
+|---|---|
+| outcome | locked, search_failed, search_timeout, lock_timeout, lock_failed or config_rejected |
+| band | BAND as read after the outcome |
+| count | COUNT_LO, then bits 11:8 from COUNT_HI |
+| status | the STATUS last polled |
+| accesses | register accesses made, reads and writes |
+
+| Outcome | STATUS seen |
+|---|---|
+| locked | done, then locked |
+| search_failed | failed before done, or failed after done at code 0 with a count more than one under its target (2 times 2^WINDOW), or at code 31 with a count more than one over it |
+| search_timeout | neither done nor failed within search_polls |
+| lock_timeout | done, then neither locked nor failed within lock_polls |
+| lock_failed | done, then failed, with any other band or count |
+
+A target just beyond band 0 or band 31 lies within a sixteenth of the target count of that band at vmid, so the search ends done and the reach check fails the closed loop once slip has held for 1,024 cycles. The code reads that failure from the band and the count, whose windows the loop keeps counting with vctrl at its rail, and reports it as a failed search. A count of zero (a stopped VCO) stays a lock failure.
+
+Both bounds are counts of STATUS polls, one a reference cycle, and each is written once in slake_bringup.h as a macro of the window. The search bound is the bias and VCO waits (50 and 210 cycles), the three coarse trials (16 settling and 64 counting cycles each) and every one of the 32 bands counted once at the fine window (16 plus 2^WINDOW cycles), since the walk never counts a band twice, with a quarter more for the logic's decision cycles. The lock bound is the dividers' reset and release, the tap synchroniser's latency, a pull-in as long as the reach check's 1,024 cycles, the 512 clean cycles and two windows for a fresh count, again with a quarter more.
+
+| WINDOW | search_polls | lock_polls |
+|---|---|---|
+| 6 | 3,825 | 2,088 |
+| 8 | 11,505 | 2,568 |
+| 10 | 42,225 | 4,488 |
+
+model/bringup.py compiles the code with gcc (`-std=c11 -O2 -Wall -Wextra -Werror -fPIC`) into a shared library in a given folder, loads it with ctypes and runs it against `model.sequencer.Sequencer`. A read returns the register as it stands in its cycle, after which the sequencer steps one cycle. A write steps the cycle and takes effect at the edge that ends it, as in the RTL. The time of the report is the number of accesses times the reference period from the first access. An exception raised in a callback is kept and raised again once the C call has returned, and a missing source or header or a compile error raises with the file's name or the compiler's message. tests/test_bringup.py runs the code alone on a register fake (a search that never ends, a failed search, a lock with the count read whole, a lock that never comes, the reach failures at both end bands, the order of the reset writes) and on the model with the tuning tables in tests/cases and the model's nominal parameters.
+
+The blocks bench runs the code on the model's parameters and tuning table at the corner after the model's own run from reset. The lock runs take five targets: 3.2 GHz, both ends of the specified range (3.12 and 3.28 GHz), and 2 MHz inside either end of the band that the code chooses at 3.2 GHz. Each target is run with the divider's release delay measured at the corner plus 0, 1/4, 1/2 and 3/4 of the fb period, and with count phases 0 and 0.5. bringup_lock_us is the longest time from the first access to the lock report over these 40 runs, and it is infinite when any run ends in another outcome. bringup_unreachable_reported is 1 only when the code reports a failed search both for a target 3 % above the table's highest frequency and for one 3 % below its lowest. The bench also prints bringup_lock_3200mhz_us (the 3.2 GHz runs alone), bringup_unlocked_runs and bringup_runs (42). The runs take about 2 CPU-s a corner.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| bringup_lock_us (at most 30) | 23.74 | 23.46 | 25.98 |
+| bringup_lock_3200mhz_us | 23.32 | 23.41 | 23.94 |
+| bringup_unlocked_runs | 0 | 0 | 0 |
+| bringup_unreachable_reported (at least 1) | 1 | 1 | 1 |
+
+The figures come from the blocks bench of the CI run, on the model with the parameters and tuning table measured at each corner. Before that run, the tt column had come from `signoff sim signoff/slake.toml blocks --corner tt` at commit fdcbdf1 with the same figures, and the ss and ff columns from `model.bringup.bench_runs` on the tables in tests/cases with the model's nominal parameters (24.19 and 25.28 us).
+
+Targets near the bank's own ends, which lie far outside the specified range (2.86 and 3.53 GHz on the tt table), are not part of the bench. There a release late by a quarter of the fb period or more can end in lock_failed: at 2 MHz inside band 0's top the VCO runs at most 2 MHz over the target at vctrl 1.4 V, the table is flat beyond it, so fb closes the lag by under 6 ps a cycle while every cycle slips, and the reach check ends the run after 1,024 of them. Band 31 at 0.4 V is the same case mirrored. tests/test_bringup.py keeps these cases as four listed misses (strict xfail) on the tables in tests/cases, and doc/failures holds the analysis.
 
 ## Verification
 
@@ -229,22 +345,24 @@ The register map is written once in rtl/slake_registers.toml. rtl/generate_regis
 | vco | benches/vco.py | vco_core with the bias block's measured outputs, first divider and output buffer, every band at vctrl 0.4 and 1.4 V, each a run from the band's presets, the lock band (the one that the search keeps, whose frequency at vmid lies nearest 3.2 GHz) read by the settled gain routine, and vco_en raised in band 0 | fmin_ghz, fmax_ghz, overlap_min_pct, range_drift_max_pct, the mean gain of every band, lock_band, lock_gain_mhz_per_v with its vctrl, chord and swing drift, stress_v (with the enable transient), cpu_s |
 | vco_swing | benches/vco_swing.py | the same oscillator in bands 0, 15 and 31 from their presets, with a 15 % step of the main tail reference at 65 ns, read at 65 and 165 ns (a band still ringing at 165 ns runs again to 225 ns), at -40, 27 and 125 C | swing_error_pct (worst band), the swing drift over each reading window, the amplitude loop's authority up and down, startup_margin, det_sensitivity_pct (27 C), hold, replica and vdd, cpu_s |
 | bank_open | benches/bank_open.py | the same oscillator with each bank bit opened from closed, each run from the presets of the band it starts in, at tt, ff and ss at -40 and 125 C | settle_counts, the frequency left to settle at the end of the search's 16-cycle wait in fine counts (worst bit), final_drift_counts, cpu_s |
-| pump | benches/pump.py | pfd, charge_pump, loop_filter and bias with lock_detect as its input capacitances (from an .ac run at each vctrl level) and the VCO's wells as load, eight mismatch samples a corner (none with `--samples 0`); the lock band, the one that the search settles on, read by the settled gain routine in the same sample | phase_offset_ps (worst of vctrl 0.4, 0.9 and 1.4 V, with its parts), spur_dbc, vco_gain_mhz_per_v with its vctrl, chord and swing drift, cpu_s |
-| blocks | benches/blocks.py | every block measured at the corner, the lock band read by the settled gain routine, then the model on those measurements | vco_gain_mhz_per_v with its chord and swing drift, bandwidth_mhz, peaking_db, phase_margin_deg, lock_time_us, jitter_rms_ps with each source's share, supply pushing at four frequencies, reset pulse and slip threshold, disabled_current_ua, cpu_s |
-| loop_tt | benches/loop_tt.py | the loop at tt from a phase step with the reference leading | the blocks bench's parameters measured again, start_error_ps, phase_error_ps, settle_drift_ps, windows_added, power_mw, the run of each figure, cpu_s |
-| loop | benches/loop.py | the loop at every corner from a phase step with fb leading | the blocks bench's parameters measured again, start_error_ps, phase_error_ps, settle_drift_ps, windows_added, divide_ratio, correction_sign, step_error_pct, the stand-in's own gain and fitted pump current with the step error on them, the run of each figure, cpu_s |
-| logic | benches/logic.py | slake_ctrl in Icarus under cocotb, with the model's loop closed around it | failures, unknown_outputs, cpu_s |
+| pump | benches/pump.py | pfd, charge_pump, loop_filter and bias with lock_detect as its input capacitances (from an .ac run at each vctrl level) and the VCO's wells as load, eight mismatch samples a corner (none with `--samples 0`), ref through the loop's 50 ohm source and fb through the divider's output stage, and the first sample of a draw also run without mismatch; the lock band, the one that the search settles on, read by the settled gain routine in the same sample | phase_offset_ps (worst of vctrl 0.4, 0.9 and 1.4 V, with its parts), phase_offset_nominal_ps (without mismatch), spur_dbc, vco_gain_mhz_per_v with its vctrl, chord and swing drift, cpu_s |
+| blocks | benches/blocks.py | every block measured at the corner, the lock band read by the settled gain routine and swept over vctrl 0.4 to 1.4 V in one run, four step runs of the amplitude loop (none, the tail reference, the set point, vdet), then the model on those measurements and the bring-up code on the model | vco_gain_mhz_per_v with its chord and swing drift, bandwidth_mhz, peaking_db, phase_margin_deg, the bandwidth and peaking over vctrl 0.55 to 1.25 V (bandwidth_lock_range_min_mhz, bandwidth_lock_range_max_mhz, peaking_lock_range_max_db), lock_time_us, bringup_lock_us, bringup_lock_3200mhz_us, bringup_unlocked_runs, bringup_unreachable_reported, bringup_runs, jitter_rms_ps with each source's share, the amplitude loop's fitted transfers and its suppression of the tail's noise, supply pushing at four frequencies, reset pulse and slip threshold, disabled_current_ua, cpu_s |
+| loop_tt | benches/loop_tt.py | the loop at tt from a phase step with the reference leading | the blocks bench's parameters measured again, start_error_ps, phase_error_ps, settle_drift_ps, windows_added, power_mw, each block's power_BLOCK_mw and power_blocks_sum_mw, the run of each figure, cpu_s |
+| loop | benches/loop.py | the loop at every corner from a phase step with fb leading | the blocks bench's parameters measured again, start_error_ps, phase_error_ps, mean_error_ps, settle_drift_ps, windows_added, output_stage_ps, divide_ratio (tank edges between two fb edges), correction_sign, step_error_pct, power_mw with each block's power_BLOCK_mw and power_blocks_sum_mw, the stand-in's own gain and fitted pump current with the step error on them, the run of each figure, cpu_s |
+| filter | benches/filter.py | the loop filter's admittance from 1 kHz to 100 MHz with vmid from the bias block, fitted to R2, C1 and C2, and the model's transfer with them at the plan's gain and pump current | r2_kohm, c1_pf, c2_pf, bandwidth_mhz, peaking_db, cpu_s |
+| logic | benches/logic.py | slake_ctrl in Icarus under cocotb, with the model's loop closed around it | failures, unknown_outputs, lock_cycle_difference_w8 and _w9, cpu_s |
+| flow | benches/flow.py | slake_ctrl through the kit's OpenROAD flow (flow/run.sh), timed one Liberty corner a session on its routed layout | setup_slack_ns (worst of the slow and fast corners), hold_slack_ns (likewise), route_violations, cells and area_um2 without the tap cells, cpu_s |
 | core | benches/core.py (signoff/vco_core.toml) | the extracted vco_core alone with the coil and the drawn tank lines, band 31 at vctrl 0.4 V and band 0 at 1.4 V | the tank lines' inductance and resistance, the coil's Q with and without them, fmin_ghz, fmax_ghz, the swing at each, cpu_s |
 
 The settled gain routine (benches/settled_gain.py) gives the VCO gain to the vco, blocks, pump and loop benches alike. It reads the lock band at three levels, the lock vctrl and 0.1 V either side, each a run of its own from the band's presets (benches/oscillator_presets.csv, the node levels at which the oscillator settles, from `make presets`) with a start kick that puts about the set point's swing on the tank. Each level is read over the 10 ns window that ends its 35 ns run, and only if the swing's peak-to-peak drift over that window is under 1 %. When any level has not settled, one warm-up run at the lock point that the unsettled set shows (at its centre where that lies within 0.02 V) runs to 115 ns, and to 195 ns if its swing is still moving, and the three levels are run again for 35 ns from the node levels at the warm-up's end, since a mismatch sample settles away from the presets and its swing rings on the way; later sets of the same band start from those levels too. A set still moving after that runs to 115 and then 195 ns, all three levels together, so that they are read at the same time, and if the warm-up or that set has not settled by 195 ns the bench fails and says so. The gain is the slope at the lock point of the parabola through the three levels, and the levels are read again centred on the lock point when it lies more than 0.02 V from their centre, at most twice, or the bench fails. Each bench prints the gain, its vctrl, the chord over the three levels and the worst swing drift. The vco bench reads every band's ends, 0.4 and 1.4 V, as two runs from the band's presets in one ngspice process, over the window that ends each 16 ns run, and prints the worst swing drift there too (range_drift_max_pct); those ends are not held to the 1 % check.
 
 The oscillator benches feed vco_core from the bias block's outputs as measured at the corner, in place of the block itself: each reference current through a pfet copy of a diode, vvar behind the block's 1.2 Mohm and 11 pF, and vdet behind the vdet buffer's output impedance. The bias block's devices made up about a third of each time step. `make standin` runs the vco, vco_swing and bank_open benches at tt both ways and doc/standin.rst sets their figures side by side: at commit fd6b504 all ten row figures agreed within their bounds (the band ends within 0.1 MHz, the settled gain 52.28 against 52.55 MHz/V, the worst opened bit 0.115 against 0.105 counts), and the stand-in took 230, 89 and 170 CPU-s against the block's 417, 156 and 283.
 
-The loop benches take their parameters from the blocks bench's own code, run again in the loop bench at that corner (benches share no results): the bank runs at vmid, the lock band and its settled gain and lock vctrl from the routine, the pump's up and down currents from the blocks bench's pump deck, and R2, C1 and C2 from its filter deck. The settling run holds the oscillator and dividers fitted to that reading, the bias block as its measured outputs, lock_detect as the capacitance of its inputs at the lock point (about 2 fF on up and dn and 25 fF on vctrl at tt, from an .ac run), and the pfd, charge_pump and loop_filter on transistors; the first divided edge comes from a run of the whole loop on transistors. lock_detect made up more than half of each time step of the settling deck. The model runs on the same parameters and is compared with the settling run after the phase step (step_error_pct); the bench also prints the pump current fitted to the run's first 12 cycles and the step error with it. A settling run lasts three slow-tail time constants of the model at that corner, plus two windows of 20 reference cycles and a margin, or longer where the model needs longer to settle from the start error. It counts as settled when the mean phase error of its last 20 reference cycles and that of the 20 before differ by at most 1 ps (settle_drift_ps), judged only once both windows lie three slow-tail time constants past its first edge. A run that is not settled then is carried on from where it stopped, 20 reference cycles at a time (windows_added), for at most 10 added windows, after which the bench exits with an error that says so and prints no figure. No bench compares its own CPU time with a bound. ngspice holds the settling deck open in pipe mode for this, and a run paused at 1 us and resumed followed an uninterrupted one within 0.12 ps of phase error (stand-in deck at tt). A whole transistor run of 2.14 us took 7,019 CPU-s at tt, over the 30 minutes allowed for one run, so the settling runs use the stand-in. Ten reference cycles of the whole loop on transistors give the divide ratio, the sign of the correction and the supply power. The stand-in runs at a maximum time step of 10 ps, because at 50 ps its settled error froze wherever it entered a band about one step wide (doc/failures). Its divider edge rises in 70 ps from 10 to 90 %, seven steps, and a kit buffer sharpens it for the PFD. Each bench prints which run gave each figure (run_settling, run_bias, run_lock_detect, run_count, run_sign, run_power). Phase error is the time from each rising reference edge to the nearest rising fb edge at the PFD inputs, positive when fb lags. In the runs of `make settling` at commit 3339b09 (doc/settling.rst, extracted core), the tt run at 10 ps and at 5 ps agree within 0.25 ps, and the tt run with the bias block and lock_detect on transistors agrees with the stand-ins within 0.59 ps (815 CPU-s against 371). The ff runs started 0.15 V below and above the lock value end 1.97 ps apart in the largest error and 2.01 ps apart in the mean, the mean just over the page's 2 ps bound; that stands in signoff/pending with its probable cause (doc/failures).
+The loop benches take their parameters from the blocks bench's own code, run again in the loop bench at that corner (benches share no results): the bank runs at vmid, the lock band and its settled gain and lock vctrl from the routine, the pump's up and down currents from the blocks bench's pump deck, and R2, C1 and C2 from its filter deck. The settling run holds the oscillator and dividers fitted to that reading, the bias block as its measured outputs, lock_detect as the capacitance of its inputs at the lock point (about 2 fF on up and dn and 25 fF on vctrl at tt, from an .ac run), and the pfd, charge_pump and loop_filter on transistors; the first divided edge comes from a run of the whole loop on transistors. lock_detect made up more than half of each time step of the settling deck. The model runs on the same parameters and is compared with the settling run after the phase step (step_error_pct); the bench also prints the pump current fitted to the run's first 12 cycles and the step error with it. A settling run lasts three slow-tail time constants of the model at that corner, plus two windows of 20 reference cycles and a margin, or longer where the model needs longer to settle from the start error. It counts as settled when the mean phase error of its last 20 reference cycles and that of the 20 before differ by at most 1 ps (settle_drift_ps), judged only once both windows lie three slow-tail time constants past its first edge. A run that is not settled then is carried on from where it stopped, 20 reference cycles at a time (windows_added), for at most 10 added windows, after which the bench exits with an error that says so and prints no figure. No bench compares its own CPU time with a bound. ngspice holds the settling deck open in pipe mode for this, and a run paused at 1 us and resumed followed an uninterrupted one within 0.12 ps of phase error (stand-in deck at tt). A whole transistor run of 2.14 us took 7,019 CPU-s at tt, over the 30 minutes allowed for one run, so the settling runs use the stand-in. Ten reference cycles of the whole loop on transistors give the divide ratio, the sign of the correction and the supply power. In that run each instance of the top level draws from the supply through a 0 V source of its own, on a copy of circuits/slake_pll.spice made when the deck is written (benches/supplies.py), and the bench fails where the blocks' powers add up to more than 0.1 % away from the supply's. The stand-in runs at a maximum time step of 10 ps, because at 50 ps its settled error froze wherever it entered a band about one step wide (doc/failures). Its divider edge rises in 70 ps from 10 to 90 %, seven steps, and reaches the PFD through the divider's own output stage (a kit buffer for the TSPC output's edge, its wire estimate and the kit clkbuf_2 of tspc_div8), whose delay a short run measures at the corner (output_stage_ps). With a lone kit buffer the stand-in's fb rose in 150 ps at the PFD, against the divider's 66 ps, and its settled error lay about 19 ps from the pump bench's at ss (doc/failures). Each bench prints which run gave each figure (run_settling, run_bias, run_lock_detect, run_count, run_sign, run_power). Phase error is the time from each rising reference edge to the nearest rising fb edge at the PFD inputs, positive when fb lags. In the runs of `make settling` at commit 3339b09 (doc/settling.rst, extracted core), the tt run at 10 ps and at 5 ps agree within 0.25 ps, and the tt run with the bias block and lock_detect on transistors agrees with the stand-ins within 0.59 ps (815 CPU-s against 371). The ff runs started 0.15 V below and above the lock value end 1.97 ps apart in the largest error and 2.01 ps apart in the mean, the mean just over the page's 2 ps bound; that stands in signoff/pending with its probable cause (doc/failures).
 
-The logic bench runs slake_ctrl against the model's loop on the tuning tables of tt, ss and ff (tests/cases/), which benches/tuning_cases.py writes from vco bench runs of commit a1919c3. The vco bench ran out of its time under signoff at that commit, so the decks of the bands it had not finished (bands 21 to 31 at tt, every band at ss and ff) were run with the same deck code and signoff's header of that corner, outside signoff. Its cases are lock from reset at each corner, a target that the bank cannot reach, the target swept across a band step in 1 MHz steps and past every coarse code with both count phases, vctrl held at a rail 1, 5 and 10 MHz short (lost within 20 us), a manual band 3 MHz short and vctrl clipped 0.1 to 0.3 MHz short with the slow-corner slip threshold (never locked), the pump and hold through the search, reset in mid-search, and every register.
+The logic bench runs slake_ctrl against the model's loop on the tuning tables of tt, ss and ff (tests/cases/), which benches/tuning_cases.py writes from vco bench runs of commit a1919c3. The vco bench ran out of its time under signoff at that commit, so the decks of the bands it had not finished (bands 21 to 31 at tt, every band at ss and ff) were run with the same deck code and signoff's header of that corner, outside signoff. Its cases are lock from reset at each corner, a target that the bank cannot reach, the target swept across a band step in 1 MHz steps and past every coarse code with both count phases, vctrl held at a rail 1, 5 and 10 MHz short (lost within 20 us), a manual band 3 MHz short and vctrl clipped 0.1 to 0.3 MHz short with the slow-corner slip threshold (never locked), the pump and hold through the search, reset in mid-search, and every register. The cases of the search's failure rules put targets 2 MHz inside and outside each end band's table at WINDOW 6, 8 and 10 on the three tables, stop the tap in mid-search and after it, read COUNT while it changes, compare the cycle of lock after release at WINDOW 8 and 9 with the model's, hold slip low with a manual band 100 MHz fast, and force bursts of 3 and 3 slips across and apart from a 16-cycle edge.
 
-Four planted faults stand in the configurations, each a patch in tests/faults/ applied to a copy. fault_layout, in signoff/vco_core.toml, leaves out the via1 under the pair's met1 gate lines in the layout script, which LVS catches. The other three are in signoff/slake.toml. fault_circuit_model_row builds R2 of one resistor segment, which the peaking row catches. fault_circuit swaps the inputs of the amplitude-loop amplifier, which a short swing run at tt on the schematic catches (`python3 benches/vco_swing.py --short`), because rerunning the swing row at every corner and temperature end would take about 760 CPU-s (CI run). fault_logic stops the clean-cycle count from restarting on a slip, which the logic bench catches.
+Four planted faults stand in the configurations, each a patch in tests/faults/ applied to a copy. fault_layout, in signoff/vco_core.toml, leaves out the via1 under the pair's met1 gate lines in the layout script, which LVS catches. The other three are in signoff/slake.toml. fault_circuit_model_row builds R2 of one resistor segment, which the project's filter_peaking row catches: the filter bench measures R2, C1 and C2 at each corner and gives the model's peaking with them at the plan's 70 MHz/V and 200 uA (1.24, 0.88 and 1.74 dB at tt, ss and ff, and 3.18, 2.33 and 4.25 dB with the fault, signoff sim at commit 6724902, and on a copy with the patch applied), in under a CPU-second a corner where a rerun of the blocks bench's peaking row took about 1,000 CPU-s. fault_circuit swaps the inputs of the amplitude-loop amplifier, which a short swing run at tt on the schematic catches (`python3 benches/vco_swing.py --short`), because rerunning the swing row at every corner and temperature end would take about 760 CPU-s (CI run). fault_logic stops the clean-cycle count from restarting on a slip, which the logic bench catches.
 
 Every device in circuits/ is one that the kit draws, and vco_core's schematic is what its drawing holds (LVS), with no wire estimates left in it. tests/test_circuits_drawable.py reads every circuit and fails on a cap_mim_m3_1 side over 30 um or a res_high_po width other than the kit's 0.35, 0.69, 1.41, 2.85 and 5.73 um, and it must reject the two planted cases in tests/cases. Larger capacitors are parallel units, each resistor ratio string is drawn at one width, and the pump's reference resistor has the width of R2, so that Icp R2 keeps tracking. vco_core holds no .nodeset, because it would not survive extraction. The benches give the guesses of its gate-bias nodes on its nets.
 

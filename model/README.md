@@ -23,7 +23,7 @@ The model is a Python package (numpy and scipy) that gives the loop's transfer f
 
 ## Transfer functions
 
-The open loop is G(s) = Icp Z(s) Kvco / (N s), with Z(s) the impedance of the filter and Kvco in Hz/V. `closed_loop` returns G / (1 + G), which is the output phase over N times the reference phase and is 1 at low frequency. `error_transfer` returns 1 / (1 + G). The bandwidth is the -3 dB frequency of the closed loop above its peak, the peaking is its maximum, and the phase margin is taken where |G| = 1. `phase_step_response` gives the phase error after a unit step of reference phase, and `slow_time_constant_s` the longest time constant among the closed-loop poles.
+The open loop is G(s) = Icp Z(s) Kvco / (N s), with Z(s) the impedance of the filter and Kvco in Hz/V. `closed_loop` returns G / (1 + G), which is the output phase over N times the reference phase and is 1 at low frequency. `error_transfer` returns 1 / (1 + G). The bandwidth is the -3 dB frequency of the closed loop above its peak, the peaking is its maximum, and the phase margin is taken where |G| = 1. `phase_step_response` gives the phase error after a unit step of reference phase, and `slow_time_constant_s` the longest time constant among the closed-loop poles. `local_gains` gives the slope of a tuning curve between neighbouring levels inside a vctrl range, and `over_gains` the bandwidth and peaking at each of a set of gains with the pump and filter held. The blocks bench uses both on its sweep of the lock band to report the bandwidth and peaking over vctrl 0.55 to 1.25 V, which gate nothing.
 
 ## Loop
 
@@ -44,6 +44,8 @@ With hold set, vctrl is tied to vmid and C1 charges towards it through R2. With 
 
 `model.sequencer.Sequencer` runs the control sequence of slake_ctrl against a `Loop`, one `step()` a reference cycle, and has the register port of slake_ctrl (`read` and `write` by address). `run_from_reset` runs it from reset and returns the found band, failed, locked, the lock report time, the lock time and a per-cycle trace. The lock time is the start of the first stretch, with the pump enabled, in which |phase error| stays under 50 ps for 1 us.
 
+`model.bringup` compiles the C bring-up code with gcc, loads it with ctypes and runs it on a `Sequencer` through the register port, one access a reference cycle: a read returns the register in its cycle and then steps, and a write steps and takes effect at the edge that ends the cycle. An exception in a callback is raised again after the C call returns.
+
 The points below are not fixed by the control sequence and are taken as follows, so the logic must match them.
 
 | Point | Model |
@@ -52,7 +54,11 @@ The points below are not fixed by the control sequence and are taken as follows,
 | both neighbours nearer | the lower code (only on a table whose frequency does not fall with the code) |
 | STATUS.done | set when the search ends, before the dividers are reset |
 | slip synchroniser | a slip is seen by the counters two cycles after the cycle that made it |
-| loss blocks | 16-cycle blocks counted from the cycle in which lock is declared |
+| loss window | 4 slips in any 16 consecutive synchronised cycles, a sliding window |
+| first closed-loop window | starts two cycles after the dividers restart, the tap synchroniser's latency, so it covers one whole window |
+| search failure | a zero count of the chosen band or a neighbour, or a count further from the target than a band step and a count; at code 0 or 31 on the wrong side by under a sixteenth of the target count, slip held for 1,024 cycles with the pump on |
+| closed-loop failure | a window without a tap edge, with the pump off and hold closed again |
+| COUNT_HI | bits 11:8 of the count taken when COUNT_LO is read |
 | WINDOW outside 6 to 10 | the write is ignored |
 | CTRL.enable written | a change of enable, or start, restarts the sequence from the reset state of the outputs |
 | count phase | phase of tap, in tap cycles, at each divider release, where tap starts once the VCO has started |
@@ -75,11 +81,11 @@ Oscillator noise follows Hajimiri and Lee, "A General Theory of Phase Noise in E
 
 ## Figures
 
-The loop's figures over the lock-point gains of the vco bench (56 to 90 MHz/V), Icp R2 within 5 % and the MIM capacitance within 11.5 %, with the design filter, are model estimates from `python3 -m model.spread`.
+The loop's figures over the lock-point gains of the vco bench (56 to 90 MHz/V), Icp R2 within 5 % and the MIM capacitance within 11.5 %, with the design filter (R2 = 20 kohm, C1 = 28 pF, C2 = 1.0 pF), are model estimates printed by `python3 -m model.spread`.
 
 | Figure | Lowest | Highest |
 |---|---|---|
-| Bandwidth | 1.40 MHz | 2.56 MHz |
-| Peaking | 0.74 dB | 1.34 dB |
-| Phase margin | 70.0 deg | 71.3 deg |
-| Slow-tail time constant | 0.40 us | 0.71 us |
+| Bandwidth | 1.45 MHz | 2.59 MHz |
+| Peaking | 0.93 dB | 1.65 dB |
+| Phase margin | 66.7 deg | 69.0 deg |
+| Slow-tail time constant | 0.24 us | 0.52 us |
