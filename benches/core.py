@@ -4,7 +4,7 @@ import numpy as np
 
 import measure
 import vco
-from simulate import COIL, ROOT, Corner, cpu_seconds, run_bench, run_decks
+from simulate import BRANCHES, COIL, ROOT, Corner, cpu_seconds, run_bench, run_decks
 
 # band code and tuning voltage at each end of the range
 ENDS = {"fmin": (31, 0.4), "fmax": (0, 1.4)}
@@ -92,6 +92,11 @@ def main():
         print(f"tank_line_{side}_ph = {lines[f'tank_line_l_{side}'] * 1e12:.1f}")
         print(f"tank_line_{side}_ohm = {resistance:.3f}")
     print(f"tank_lines_drawn = {int(corner.drawn_core())}")
+    wiring = corner.branches()
+    for key in BRANCHES:
+        resistance = at_temperature(wiring[f"branch_r_{key}"], wiring["branch_tc1"], wiring["branch_tc2"], corner.temp)
+        print(f"branch_{key}_ph = {wiring[f'branch_l_{key}'] * 1e12:.1f}")
+        print(f"branch_{key}_ohm = {resistance:.3f}")
     print(f"coil_q = {min(tank_q(coil, None, side, corner.temp) for side in 'pn'):.2f}")
     print(f"coil_q_with_lines = {min(tank_q(coil, lines, side, corner.temp) for side in 'pn'):.2f}")
 

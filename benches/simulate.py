@@ -4,6 +4,7 @@ import re
 import resource
 import subprocess
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -14,6 +15,10 @@ WIRING = ROOT / "build" / "vco_core_wiring.spice"
 TANK_LINE = ("tank_line_l_p", "tank_line_r_p", "tank_line_l_n", "tank_line_r_n", "tank_line_tc1", "tank_line_tc2")
 ESTIMATE = {"tank_line_l_p": "l", "tank_line_r_p": "r", "tank_line_l_n": "l", "tank_line_r_n": "r",
             "tank_line_tc1": "tc1", "tank_line_tc2": "tc2"}
+# every tank branch by the net on its capacitor's far plate, side dropped (fixed for the capacitor to vss)
+BRANCHES = ("fixed", "det", "gate_hi", "gate_lo", "bank0", "bank1", "bank2", "bank3", "bank4")
+BRANCH = tuple(f"branch_{part}_{key}" for key in BRANCHES for part in "lr") + ("branch_tc1", "branch_tc2")
+MIM = "sky130_fd_pr__cap_mim_m3_1"
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
                         r"could not find a valid modelname|unable to open|no such command", re.I | re.M)
 
@@ -51,13 +56,33 @@ class Corner:
         return "* vco_core, extracted" in self.netlist.read_text(errors="replace")
 
     def prelude(self):
-        lines = [f'.include "{self.header}"', f'.include "{self.netlist}"', f'.include "{COIL}"']
+        lines = [f'.include "{self.header}"', f'.include "{self.wired_netlist()}"', f'.include "{COIL}"']
         if self.drawn_core():
             tank_lines(WIRING)
+            branches(WIRING)
             lines.append(f'.include "{WIRING}"')
         else:
             lines.append(".param " + " ".join(f"{name}={{tank_line_estimate_{part}}}" for name, part in ESTIMATE.items()))
+            lines.append(".param " + " ".join(f"{name}={{{name.replace('branch_', 'branch_estimate_')}}}"
+                                              for name in BRANCH))
         return "\n".join(lines) + "\n"
+
+    def wired_netlist(self):
+        """The netlist with every tank branch of vco_core behind its series wiring, written beside the runs."""
+        text = self.netlist.read_text(errors="replace")
+        wired = wire_branches(text)
+        if wired == text:
+            return self.netlist
+        self.folder.mkdir(parents=True, exist_ok=True)
+        path = self.folder / "cells_wired.spice"
+        part = path.with_name(f"{path.name}.{os.getpid()}.{threading.get_ident()}")
+        part.write_text(wired)
+        os.replace(part, path)
+        return path
+
+    def branches(self):
+        """The branches' series wiring that the tank takes at this corner, drawn or estimated, at 27 C."""
+        return branches(WIRING if self.drawn_core() else None)
 
     def tank_lines(self):
         """The tank lines' parameters that the coil takes at this corner, drawn or estimated, at 27 C."""
@@ -78,6 +103,75 @@ def tank_lines(path=None):
     if missing:
         raise SimulationError(f"{source}: no {', '.join(missing)}")
     return {name: float(found[name]) for name in TANK_LINE}
+
+
+def branches(path=None):
+    """Branch wiring parameters from the drawing's wiring file, or coil.spice's estimate where path is None."""
+    source = COIL if path is None else path
+    try:
+        text = source.read_text()
+    except OSError as error:
+        raise SimulationError(f"{source}: {error.strerror}; make layout writes the drawn branches") from None
+    prefix = "branch_estimate_" if path is None else "branch_"
+    found = dict(re.findall(rf"\b{prefix}(\w+)\s*=\s*([-+0-9.eE]+)(?=\s|$)", text, re.M))
+    values = {}
+    for name in BRANCH:
+        part = name.removeprefix("branch_")
+        try:
+            values[name] = float(found[part])
+        except (KeyError, ValueError):
+            raise SimulationError(f"{source}: no {prefix}{part}") from None
+        if not part.startswith("tc") and not values[name] > 0:
+            raise SimulationError(f"{source}: {prefix}{part} is not positive")
+    return values
+
+
+def wire_branches(text):
+    """vco_core's netlist with each tank capacitor's tank plate moved behind its branch's series inductance and
+    resistance, one pair a side. The drawn or estimated figures lump a branch's line share, leads and returns
+    into the pair, so the differential loop holds twice each figure. A netlist without vco_core is returned
+    as it is."""
+    lines = text.splitlines()
+    starts = [index for index, line in enumerate(lines) if re.match(r"\.subckt\s+vco_core\s", line, re.I)]
+    if not starts:
+        return text
+    if len(starts) > 1:
+        raise SimulationError("vco_core is defined more than once")
+    end = next((index for index in range(starts[0], len(lines)) if re.match(r"\.ends\b", lines[index], re.I)), None)
+    if end is None:
+        raise SimulationError("vco_core has no .ends")
+    wired = set()
+    for index in range(starts[0] + 1, end):
+        fields = lines[index].split()
+        if not fields or fields[0][0] not in "xX" or MIM not in fields:
+            continue
+        at = fields.index(MIM)
+        nets = fields[1:at]
+        tanks = [net for net in nets if net in ("tank_p", "tank_n")]
+        if not tanks:
+            continue
+        if len(nets) != 2 or len(tanks) != 1:
+            raise SimulationError(f"cannot place the tank capacitor '{lines[index]}'")
+        tank = tanks[0]
+        side = tank[-1]
+        other = nets[1 - nets.index(tank)]
+        key = "fixed" if other == "vss" else other.removesuffix(f"_{side}")
+        if key not in BRANCHES or (other != "vss" and key == other):
+            raise SimulationError(f"no tank branch for the capacitor '{lines[index]}'")
+        nets[nets.index(tank)] = f"{tank}_{key}"
+        lines[index] = " ".join([fields[0], *nets, *fields[at:]])
+        wired.add((key, side))
+    missing = [f"{key}_{side}" for key in BRANCHES for side in "pn" if (key, side) not in wired]
+    if missing:
+        raise SimulationError(f"vco_core has no tank capacitor of {', '.join(missing)}")
+    series = []
+    for key in BRANCHES:
+        for side in "pn":
+            node = f"tank_{side}_{key}"
+            series += [f"l_branch_{key}_{side} tank_{side} {node}_l {{branch_l_{key}}}",
+                       f"r_branch_{key}_{side} {node}_l {node} {{branch_r_{key}}} tc1={{branch_tc1}} tc2={{branch_tc2}}"]
+    lines[end:end] = ["* tank branches behind their series wiring (benches/simulate.py)", *series]
+    return "\n".join(lines) + "\n"
 
 
 def run_deck(name, text, folder, outputs=()):

@@ -180,7 +180,7 @@ def test_decks_side_by_side_report_the_setting_that_served(tmp_path, monkeypatch
 def drawn(tmp_path, monkeypatch, wiring):
     """A corner whose netlist holds the extracted core, with the drawing's wiring file holding wiring."""
     corner = simulate.Corner.from_environment(environment(tmp_path))
-    corner.netlist.write_text("* vco_core, extracted by the project\n.subckt vco_core vdd vss\n.ends\n")
+    corner.netlist.write_text("* vco_core, extracted by the project\n" + core())
     path = tmp_path / "vco_core_wiring.spice"
     if wiring is not None:
         path.write_text(wiring)
@@ -190,6 +190,22 @@ def drawn(tmp_path, monkeypatch, wiring):
 
 WIRING = ("* written by layout/vco_core.py from the drawn tank lines\n.param tank_line_l_p=3.1e-11 tank_line_r_p=0.21 "
           "tank_line_l_n=3.3e-11 tank_line_r_n=0.23 tank_line_tc1=0.0036 tank_line_tc2=-8e-07\n")
+BRANCH_LINE = (".param " + " ".join(f"branch_l_{key}={(index + 1) * 1e-11:g} branch_r_{key}={(index + 1) * 0.1:g}"
+                                  for index, key in enumerate(simulate.BRANCHES)) + " branch_tc1=0.0034 branch_tc2=-7e-07\n")
+WIRING += BRANCH_LINE
+
+
+def core(skip=(), extra=()):
+    """A vco_core with one tank capacitor a branch and side, as the merged extraction names them."""
+    lines = [".subckt vco_core vdd vss tank_p tank_n vctrl band0", "XM0 tail tank_p tank_n vss sky130_fd_pr__nfet_01v8 w=54 l=0.15"]
+    for index, (key, side) in enumerate((key, side) for key in simulate.BRANCHES for side in "pn"):
+        if f"{key}_{side}" in skip:
+            continue
+        far = "vss" if key == "fixed" else f"{key}_{side}"
+        nets = f"{far} tank_{side}" if key == "det" else f"tank_{side} {far}"
+        lines.append(f"XU{index} {nets} {simulate.MIM} w=4.65 l=4.65 m=2")
+    lines += [*extra, "CW0 tank_p bank4_p 4.3e-14", ".ends"]
+    return "\n".join(lines) + "\n"
 
 
 def test_the_drawn_core_takes_the_drawn_tank_lines(tmp_path, monkeypatch):
@@ -217,3 +233,61 @@ def test_a_drawn_core_without_its_wiring_file_or_with_one_garbled_fails(tmp_path
     corner, _ = drawn(tmp_path, monkeypatch, WIRING.replace("0.23", "high"))
     with pytest.raises(simulate.SimulationError, match="tank_line_r_n"):
         corner.tank_lines()
+
+
+def test_every_tank_branch_goes_behind_its_wiring():
+    wired = simulate.wire_branches(core()).splitlines()
+    assert "XU8 tank_p_bank0 bank0_p sky130_fd_pr__cap_mim_m3_1 w=4.65 l=4.65 m=2" in wired
+    assert "XU3 det_n tank_n_det sky130_fd_pr__cap_mim_m3_1 w=4.65 l=4.65 m=2" in wired
+    assert "XU0 tank_p_fixed vss sky130_fd_pr__cap_mim_m3_1 w=4.65 l=4.65 m=2" in wired
+    assert "l_branch_bank4_n tank_n tank_n_bank4_l {branch_l_bank4}" in wired
+    assert "r_branch_bank4_n tank_n_bank4_l tank_n_bank4 {branch_r_bank4} tc1={branch_tc1} tc2={branch_tc2}" in wired
+    assert sum(line.startswith("l_branch_") for line in wired) == 2 * len(simulate.BRANCHES)
+    assert wired.index("CW0 tank_p bank4_p 4.3e-14") < wired.index("l_branch_fixed_p tank_p tank_p_fixed_l {branch_l_fixed}")
+    assert wired[-1] == ".ends" and wired[1].startswith("XM0 tail tank_p tank_n ")
+
+
+def test_a_netlist_without_vco_core_is_left_alone():
+    text = ".subckt pfd vdd vss ref fb\nXU0 tank_p vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2\n.ends\n"
+    assert simulate.wire_branches(text) == text
+
+
+def test_a_core_short_of_a_branch_or_with_a_stray_tank_capacitor_fails():
+    with pytest.raises(simulate.SimulationError, match="gate_lo_n"):
+        simulate.wire_branches(core(skip=("gate_lo_n",)))
+    with pytest.raises(simulate.SimulationError, match="no tank branch"):
+        simulate.wire_branches(core(extra=(f"XU99 tank_p bank7_p {simulate.MIM} w=2 l=2",)))
+    with pytest.raises(simulate.SimulationError, match="no tank branch"):
+        simulate.wire_branches(core(extra=(f"XU99 tank_p bank3_n {simulate.MIM} w=2 l=2",)))
+    with pytest.raises(simulate.SimulationError, match="cannot place"):
+        simulate.wire_branches(core(extra=(f"XU99 tank_p tank_n {simulate.MIM} w=2 l=2",)))
+
+
+def test_the_drawn_core_takes_the_drawn_branches(tmp_path, monkeypatch):
+    corner, _ = drawn(tmp_path, monkeypatch, WIRING)
+    wired = tmp_path / "cells_wired.spice"
+    assert f'.include "{wired}"' in corner.prelude()
+    assert "r_branch_gate_hi_p tank_p_gate_hi_l tank_p_gate_hi {branch_r_gate_hi}" in wired.read_text()
+    found = corner.branches()
+    assert found["branch_l_fixed"] == pytest.approx(1e-11) and found["branch_r_bank4"] == pytest.approx(0.9)
+    assert found["branch_l_bank4"] == pytest.approx(9e-11) and found["branch_r_fixed"] == pytest.approx(0.1)
+    assert (found["branch_tc1"], found["branch_tc2"]) == (0.0034, -7e-07)
+
+
+def test_the_schematic_core_takes_the_coil_files_branch_estimate(tmp_path):
+    corner = simulate.Corner.from_environment(environment(tmp_path))
+    assert "branch_l_bank4={branch_estimate_l_bank4}" in corner.prelude()
+    estimate = corner.branches()
+    assert all(estimate[f"branch_l_{key}"] > 1e-13 and estimate[f"branch_r_{key}"] > 1e-3 for key in simulate.BRANCHES)
+
+
+def test_a_drawn_core_with_a_branch_missing_or_garbled_fails(tmp_path, monkeypatch):
+    corner, _ = drawn(tmp_path, monkeypatch, WIRING.replace("branch_r_bank2=0.7 ", ""))
+    with pytest.raises(simulate.SimulationError, match="branch_r_bank2"):
+        corner.prelude()
+    corner, _ = drawn(tmp_path, monkeypatch, WIRING.replace("branch_l_det=2e-11", "branch_l_det=2e-11x"))
+    with pytest.raises(simulate.SimulationError, match="branch_l_det"):
+        corner.branches()
+    corner, _ = drawn(tmp_path, monkeypatch, WIRING.replace("branch_l_det=2e-11", "branch_l_det=0"))
+    with pytest.raises(simulate.SimulationError, match="branch_l_det"):
+        corner.branches()
