@@ -27,13 +27,16 @@ ROW_GAP = 1.8
 TRACK_WIDTH = {"vss": 1.5, "vdd": 1.0}
 TRUNK_WIDTH = {"vss": 3.0, "vdd": 2.0}
 
-# tank lines, tiers and the pair's bars
+# cells from the pair to the coil's terminals
+STACK = ["det", "bank0", "bank1", "bank2", "bank3", "bank4", "hi", "lo", "fixed"]
+# half the gap at the axis, which the vss bars and the vctrl strap bridge and the tank sheets keep
+AXIS = 1.0
+SOURCE_BAR = 1.5
+WELL_BAR = 1.9
+CELL_GAP = 2.0
 LINE_WIDTH = 5.0
 LINE_GAP = 1.6
-CAP_GAP = 1.6
 TIER_GAP = 3.0
-TIER_WIDTH = 54.0
-LEAD_PITCH = 2.0
 PAIR_BAR = 5.5
 # the tail sheet between the pair and the tails, about twice what the whole tail current needs at 125 C
 TAIL_WIDTH = 11.0
@@ -73,31 +76,34 @@ def varactor(name, gate, well, fingers, rows):
 
 
 def tank_side(side):
-    """The tank's slots from the centre outward: a MIM over the devices that it feeds."""
+    """Each cell's MIM and the devices that it feeds, keyed as the stack names them."""
     tank, det = f"tank_{side}", f"det_{side}"
-    slots = []
+    cells = {}
     for group, side_length, rows in (("hi", 23.1, 4), ("lo", 28, 6)):
         gate = f"gate_{group}_{side}"
-        slots.append((mim(f"xcc_{group}_{side}", tank, gate, (side_length, side_length)),
-                      [varactor(f"xvar_{group}_{side}", gate, "vctrl", 12, rows),
-                       resistor(f"xrg_{group}_{side}", f"var_{group}", gate, 0.35, GATE_RESISTOR[group], 2)]))
-    for bit in (4, 3, 2, 1, 0):
-        bank = f"bank{bit}_{side}"
-        slots.append((mim(f"xcb{bit}_{side}", tank, bank, (4.65, 4.65), *BANK_ARRAY[bit]),
-                      [mos(f"xsw{bit}_{side}", "nfet", bank, f"band{bit}", "vss", "vss", 6.67, 0.15, 6 << bit),
-                       mos(f"xpu{bit}_{side}", "pfet_lvt", bank, f"band{bit}", "vbank", "vbank", 0.42 * (1 << bit),
-                           0.35)]))
-    slots.append((mim(f"xcf_{side}", tank, "vss", (18.9, 18.9)), []))
-    slots.append((mim(f"xcd_{side}", det, tank, (15.6, 15.6)),
-                  [resistor(f"xrd_{side}", det, "vdet", 0.35, 24, 2),
-                   mos(f"xdet_{side}", "nfet_lvt", "hold", "hold", det, "vss", 4, 0.15),
-                   mos(f"xsink_{side}", "nfet", det, "ibn_amp", "vss", "vss", 1, 1)]))
+        cells[group] = (mim(f"xcc_{group}_{side}", tank, gate, (side_length, side_length)),
+                        [varactor(f"xvar_{group}_{side}", gate, "vctrl", 12, rows),
+                         resistor(f"xrg_{group}_{side}", f"var_{group}", gate, 0.35, GATE_RESISTOR[group], 2)])
+    for bit in range(5):
+        bank, rows = f"bank{bit}_{side}", SWITCH_ROWS[bit]
+        switches = [mos(f"xsw{bit}_{side}" + (f"_{row}" if rows > 1 else ""), "nfet", bank, f"band{bit}", "vss",
+                        "vss", 6.67, 0.15, (6 << bit) // rows) for row in range(rows)]
+        cells[f"bank{bit}"] = (mim(f"xcb{bit}_{side}", tank, bank, (4.65, 4.65), *BANK_ARRAY[bit]),
+                               switches + [mos(f"xpu{bit}_{side}", "pfet_lvt", bank, f"band{bit}", "vbank", "vbank",
+                                               0.42 * (1 << bit), 0.35)])
+    cells["fixed"] = (mim(f"xcf_{side}", tank, "vss", (18.9, 18.9)), [])
+    cells["det"] = (mim(f"xcd_{side}", det, tank, (15.6, 15.6)),
+                    [resistor(f"xrd_{side}", det, "vdet", 0.35, 24, 2),
+                     mos(f"xdet_{side}", "nfet_lvt", "hold", "hold", det, "vss", 4, 0.15),
+                     mos(f"xsink_{side}", "nfet", det, "ibn_amp", "vss", "vss", 1, 1)])
     pair = mos(f"xpair_{side}", "nfet", tank, "tank_" + ("n" if side == "p" else "p"), "tail", "vss", 3, 0.15, 18)
-    return pair, slots
+    return pair, cells
 
 
 GATE_RESISTOR = {"hi": 5.8, "lo": 2.2}
-BANK_ARRAY = {0: (1, 1), 1: (2, 1), 2: (2, 2), 3: (4, 2), 4: (4, 4)}
+# bank units two wide, so that every bit is as narrow as bit 2, and its switch in rows of at most 24 fingers
+BANK_ARRAY = {0: (1, 1), 1: (2, 1), 2: (2, 2), 3: (2, 4), 4: (2, 8)}
+SWITCH_ROWS = {0: 1, 1: 1, 2: 1, 3: 2, 4: 4}
 TAILS = [mos("xtail_main", "nfet", "tail", "ibn_vco", "vss", "vss", 4, 1, 30),
          mos("xtail_aux", "nfet", "tail", "aux_gate", "vss", "vss", 10, 0.5, 32)]
 # support devices drawn beside a tail or the detectors, so that their gate and hold lines stay short
@@ -410,11 +416,6 @@ def sensitivity(net):
 
 
 def track_width(net):
-    # a bank lead carries its bit's share of the tank current, and is as wide as that needs at 125 C
-    if re.fullmatch(r"bank\d_[pn]", net):
-        bit = next(m for m, _ in tank_side(net[-1])[1] if m["nets"]["bottom"] == net)
-        current = 2 * math.pi * FREQUENCY * mim_capacitance(bit) * SWING / 4 / math.sqrt(2)
-        return max(0.37, snap(current * 1e3 / (lef_limits()[("met2", "AC")] * DERATE)))
     return TRACK_WIDTH.get(net, 0.37)
 
 
@@ -425,6 +426,8 @@ class Channels:
         self.drawing = drawing
         self.channels = []
         self.trunks = {}
+        # channels of the stack run the same length each side of the axis, so that both tank sheets see them
+        self.spans = {}
 
     def open(self, top, nets):
         y, tracks = top, {}
@@ -480,6 +483,7 @@ class Channels:
                 if not xs:
                     continue
                 reach = xs + ([self.trunks[net][0]] if net in self.trunks else [])
+                reach += [-self.spans[index], self.spans[index]] if index in self.spans else []
                 self.drawing.box("met2", min(reach) - 0.25, y - width / 2, max(reach) + 0.25, y + width / 2)
                 for x_jumper in ([] if shield else xs):
                     self.drawing.via("via2", x_jumper, y)
@@ -551,39 +555,6 @@ def bottom_of(placed):
     return min(lows) - 1.0
 
 
-def dress_var(drawing, placed):
-    """Every gate contact stacked to met3 for the gate sheet, the well contacts joined on met2 at the left."""
-    metal = placed.shapes["met1"]
-    blocks = [box for box in metal if 0.8 < box.width() < 2.0 and box.height() > 1.0]
-    pads = [box for box in metal if 0.15 < box.height() < 0.3 and 0.25 < box.width() < 0.35]
-    x_well = placed.bbox.left - 0.6
-
-    # one well a row, reaching 0.2 um past the gate contacts, which the generator's own wells do not
-    for y in sorted({round(box.center().y, 3) for box in placed.shapes["nwell"]}):
-        wells = [box for box in placed.shapes["nwell"] if abs(box.center().y - y) < 0.01]
-        polys = [box for box in placed.shapes["poly"] if wells[0].bottom - 0.5 < box.center().y < wells[0].top + 0.5]
-        drawing.box("nwell", min(b.left for b in wells), min(b.bottom for b in polys) - 0.2,
-                    max(b.right for b in wells), max(b.top for b in polys) + 0.2)
-    for y in sorted({round(box.center().y, 3) for box in blocks}):
-        row = [box for box in blocks if abs(box.center().y - y) < 0.01]
-        for box in row:
-            drawing.square("via1", box.center().x, y, 0.15)
-        drawing.box("met2", x_well - 0.16, y - 0.16, max(b.center().x for b in row) + 0.16, y + 0.16)
-    bottom, top = placed.bbox.bottom, placed.bbox.top
-    drawing.box("met2", x_well - 0.16, bottom - 1.0, x_well + 0.16, placed.strap_y + 0.3)
-    for pad in pads:
-        drawing.box("met1", pad.center().x - 0.13, pad.center().y - 0.16, pad.center().x + 0.13, pad.center().y + 0.16)
-        drawing.stack(pad.center().x, pad.center().y, "met1", "met3")
-    placed.add("well", "met2", x_well, bottom - 0.8)
-
-    # a met3 strap along every line of gate contacts, joined by a spine under the coupling capacitor
-    xs = sorted({round(p.center().x, 3) for p in pads})
-    for y in sorted({round(p.center().y, 3) for p in pads}):
-        drawing.box("met3", xs[0] - 0.25, y - 0.25, xs[-1] + 0.25, y + 0.25)
-    spine = min(xs, key=lambda x: abs(x - placed.spine_x))
-    return db.DBox(spine - 0.25, min(p.center().y for p in pads) - 0.25, spine + 0.25, 0.0)
-
-
 def height(cells, device):
     box = cells[device["name"]].dbbox()
     rows = device.get("rows", 1)
@@ -617,85 +588,6 @@ def strip_arrays(drawing, x, low, high, top_metal):
         for y in along(low + end, high - end, pitch):
             drawing.square(cut, x, y, size)
     return len(along(low + 0.16, high - 0.16, 0.32))
-
-
-def dress_tank_mim(drawing, cap, lead=None):
-    """Covers with via4 over the tank plate, and the other plate led down, to the tier's channel or, with lead
-    given, to that height in the lead gap under the row. Returns the covers and the x of each lead."""
-    plates, tops, strips = dress_mim(drawing, cap, extend=False)
-    low = min(plate.bottom for plate in plates)
-    key = "top" if cap.name.startswith("xcd") else "bottom"
-    covers, xs = [], []
-    if key == "top":
-        # the bottom plate is the tank side here, reached from outside the capacitor at the top of its contact
-        # strip, so that the branch crosses little of the top plate and runs level with its neighbours' top covers
-        strip = max(strips, key=lambda box: box.right)
-        x_via, y_via = strip.right + 1.0, strip.top - 1.1
-        drawing.box("met4", strip.left, y_via - 0.6, x_via + 0.6, y_via + 0.6)
-        drawing.via("via4", x_via, y_via)
-        cap.via4 = 1
-        covers.append(db.DBox(x_via - 0.8, y_via - 0.8, x_via + 0.8, y_via + 0.8))
-        top = tops[0]
-        # unrelated met3 keeps 1.34 um from the capacitor
-        y_lead = low - 1.6 if lead is None else lead
-        drawing.box("met4", top.center().x - 0.5, y_lead - 0.25, top.center().x + 0.5, top.bottom + 0.5)
-        drawing.via("via3", top.center().x, y_lead)
-        xs.append(top.center().x)
-        if lead is None:
-            cap.add(key, "met3", top.center().x, y_lead)
-        return [real_box(drawing, box) for box in covers], xs
-    cap.via4 = 0
-    for top in tops:
-        width = top.width() - 0.6 if top.width() > 8.0 else 2.0
-        cover = db.DBox(top.center().x - width / 2, top.bottom + 0.3, top.center().x + width / 2, top.top - 0.3)
-        # each via4 sits over a square of four via3, since Magic refuses one that cuts a via3 in part
-        cuts = [box.center() for box in cap.shapes["via3"] if top.contains(box.center())]
-        columns = sorted({round(c.x, 3) for c in cuts})
-        rows = sorted({round(c.y, 3) for c in cuts})
-        columns = [(a + b) / 2 for a, b in zip(columns[::5], columns[1::5])]
-        rows = [(a + b) / 2 for a, b in zip(rows[::5], rows[1::5])]
-        inside = [x for x in columns if cover.left + 0.4 <= x <= cover.right - 0.4]
-        inside = inside or [min(columns, key=lambda x: abs(x - cover.center().x))]
-        cover = db.DBox(min(cover.left, min(inside) - 0.8), cover.bottom, max(cover.right, max(inside) + 0.8),
-                        cover.top)
-        for x in inside:
-            for y in rows:
-                if cover.bottom + 0.4 <= y <= cover.top - 0.4:
-                    drawing.via("via4", x, y)
-                    cap.via4 += 1
-        covers.append(cover)
-
-    # leads from every plate of the lowest row, or three from a single plate
-    bottom_row = [plate for plate in plates if plate.bottom - low < 0.5]
-    if len(bottom_row) > 1:
-        xs = [plate.center().x for plate in bottom_row]
-    else:
-        plate = bottom_row[0]
-        xs = [plate.left + 0.6, plate.center().x, plate.right - 0.6]
-    for x in xs:
-        if lead is None:
-            cap.add(key, "met3", x, low + 0.3)
-        else:
-            drawing.box("met3", x - 0.25, lead, x + 0.25, low + 0.5)
-    return [real_box(drawing, box) for box in covers], xs
-
-
-def dress_switch(drawing, switch):
-    """A bank switch, its drain and source each led down at every fourth strip for the tank current."""
-    strips, y_source, y_drain = dress_mos(drawing, switch)
-    sources, drains = strips[0::2], strips[1::2]
-    switch.terminals["d"] = [("met2", snap(box.center().x), y_drain) for box in drains[::4]]
-    switch.terminals["s"] = [("met2", snap(box.center().x), y_source) for box in sources[2::4] or sources[:1]]
-
-
-def dress_varactor(drawing, var):
-    var.strap_y = var.bbox.top - 0.3
-    var.spine_x = var.bbox.center().x
-    sheet = dress_var(drawing, var)
-    pads = [box for box in var.shapes["met1"] if 0.15 < box.height() < 0.3 and 0.25 < box.width() < 0.35]
-    top = max(pad.center().y for pad in pads)
-    drawing.box("met3", sheet.left, sheet.bottom, sheet.right, top + 0.25)
-    var.add("gate", "met3", sheet.center().x, sheet.bottom + 0.25)
 
 
 def dress_tail(drawing, tail):
@@ -739,49 +631,6 @@ def ground_at(drawing, item, tail):
         drawing.box("met3", x - 0.3, min(y, tail.ground.bottom) - 0.3, x + 0.3, max(y, tail.ground.bottom) + 0.3)
 
 
-def tier_levels(cells, slots, beside, start, inner):
-    """Tank capacitors in two rows below the pair and two above it, in the arrangement whose farthest capacitor
-    centre lies nearest the pair's, each row largest first from its tank line. The detectors' capacitor goes in a
-    second row, whose leads drop straight to the channel, since every femtofarad on its lead moves the swing's set
-    point."""
-    boxes = {index: cells[slots[index][0]["name"]].dbbox() for index in range(len(slots)) if index not in beside}
-    order = sorted(boxes, key=lambda index: -boxes[index].area())
-    detector = [index for index in order if slots[index][0]["name"].startswith("xcd")]
-
-    def farthest(rows, bound):
-        worst = 0.0
-        for first, second in (rows[0:2], rows[2:4]):
-            if not first:
-                return math.inf
-            top = start
-            for row in (first, second):
-                u = inner
-                for index in row:
-                    worst = max(worst, math.hypot(u + boxes[index].width() / 2, top + boxes[index].height() / 2))
-                    if worst >= bound:
-                        return math.inf
-                    u += boxes[index].width() + CAP_GAP
-                top += max(boxes[index].height() for index in first) + len(first) * LEAD_PITCH + 0.8
-        return worst
-
-    best = None
-    for choice in itertools.product(range(4), repeat=len(order)):
-        if any(choice[order.index(index)] % 2 == 0 for index in detector):
-            continue
-        rows = [[index for index, row in zip(order, choice) if row == place] for place in range(4)]
-        score = farthest(rows, best[0] if best else math.inf)
-        if best is None or score < best[0]:
-            best = (score, rows)
-    rows = best[1]
-    return {-1: rows[0:2], 1: rows[2:4]}
-
-
-def span(cells, devices):
-    """The width that place_devices takes for devices."""
-    return sum(cells[d["name"]].dbbox().width() + sum(margins(d)) + (2.7 if d["kind"] == "mim" else 0.5)
-               for d in devices)
-
-
 def row_width(cells, row):
     return sum(cells[d["name"]].dbbox().width() + sum(margins(d)) for d in row) + 0.5 * (len(row) - 1)
 
@@ -795,81 +644,9 @@ def place_devices(drawing, cells, devices, u, y_bottom):
         u += edge[0] + (1.1 if device["kind"] == "mim" else 0.0)
         item = Placed(drawing, device, cells[device["name"]], u, y_bottom)
         u += cells[device["name"]].dbbox().width() + edge[1] + (1.6 if device["kind"] == "mim" else 0.5)
-        if device["kind"] == "var":
-            dress_varactor(drawing, item)
-        elif device["name"].startswith("xsw"):
-            dress_switch(drawing, item)
-        else:
-            dress(drawing, item)
+        dress(drawing, item)
         items.append(item)
     return items, u
-
-
-def build_tier(drawing, cells, channels, level, slots, extra, y_top, inner):
-    """One tier, with each side's capacitors in two rows outward from its tank line, the first row's leads taken
-    through a gap under it to lanes beyond the capacitors, the devices beyond the lanes, and the tier's channel
-    below, drawn mirrored above the pair."""
-    drawing.mirror = 0.0 if level > 0 else None
-    first, second = ([m for m, _ in slots["p"][row]] for row in (0, 1))
-    leads = len(first)
-    first_height = max(cells[m["name"]].dbbox().height() for m in first)
-    gap = leads * LEAD_PITCH + 0.8
-    second_top = y_top - first_height - gap
-    second_height = max([cells[m["name"]].dbbox().height() for m in second] + [0.0])
-    # the detectors' devices nearest, then each capacitor's from the smallest, so that small leads stay short
-    groups = {side: sorted((slot for row in slots[side] for slot in row),
-                           key=lambda slot: (not slot[0]["name"].startswith("xcd"), mim_capacitance(slot[0])))
-              for side in "pn"}
-    device_height = max(height(cells, d) for side in "pn" for d in [*extra[side]] + [d for _, group in groups[side]
-                                                                                      for d in group])
-    reserve = max(span(cells, extra[side]) for side in "pn")
-    y_bottom = min(second_top - second_height, y_top - device_height)
-    items, covers, caps = [], [], []
-    for side in "pn":
-        drawing.flip = side == "p"
-
-        # first row, the outermost capacitor's lead highest in the gap under it and on the outermost lane
-        u, spans = inner, []
-        for index, (mim_device, _) in enumerate(slots[side][0]):
-            cell = cells[mim_device["name"]]
-            cap = Placed(drawing, mim_device, cell, u, y_top - cell.dbbox().height())
-            lead = y_top - first_height - 0.8 - (leads - 1 - index) * LEAD_PITCH
-            boxes, xs = dress_tank_mim(drawing, cap, lead)
-            covers += [(side, box) for box in boxes]
-            caps.append(cap)
-            spans.append((cap, lead, xs))
-            u += cell.dbbox().width() + CAP_GAP
-        edge = u
-        u = inner
-        for mim_device, _ in slots[side][1]:
-            cell = cells[mim_device["name"]]
-            cap = Placed(drawing, mim_device, cell, u, second_top - cell.dbbox().height())
-            covers += [(side, box) for box in dress_tank_mim(drawing, cap)[0]]
-            caps.append(cap)
-            u += cell.dbbox().width() + CAP_GAP
-        lanes = max(edge, u) + 0.5
-        for index, (cap, lead, xs) in enumerate(spans):
-            lane = lanes + index * LEAD_PITCH
-            drawing.box("met3", min(xs + [lane]) - 0.25, lead - 0.25, max(xs + [lane]) + 0.25, lead + 0.25)
-            cap.add("top" if cap.name.startswith("xcd") else "bottom", "met3", lane, lead)
-        u = lanes + leads * LEAD_PITCH + 0.5
-        for mim_device, group in groups[side]:
-            more, u = place_devices(drawing, cells, group, u, y_bottom)
-            items += more
-            if mim_device["name"].startswith("xcd") and reserve:
-                items += place_devices(drawing, cells, extra[side], u, y_bottom)[0]
-                u += reserve
-    drawing.flip = False
-
-    nets = [item.nets[key] for item in items + caps for key in item.terminals]
-    index = len(channels.channels)
-    bottom = channels.open(min(y_bottom, bottom_of(items + caps)) - 0.5, nets + ["vss"])
-    for item in items + caps:
-        for key in item.terminals:
-            channels.connect(item, key, index)
-    drawing.mirror = None
-    return {"bottom": bottom, "covers": covers, "caps": caps, "tails": [], "items": items, "channel": index,
-            "level": level, "right": max([item.real.right for item in items + caps] + [inner])}
 
 
 def build_tails(drawing, cells, channels, y_top):
@@ -1028,106 +805,283 @@ def drop_to_vss(drawing, sheet, spine):
     return {"via3": len(cuts3), "via4": len(cuts4), "right": pad.right}
 
 
-def build_beside(drawing, cells, mims, spine, drop):
-    """Each side's capacitor centred beside the pair, its bottom plate led on met3 to the drop under the tank
-    line."""
-    caps, covers = [], []
-    for mim_device in mims:
-        drawing.flip = mim_device["name"].endswith("_p")
-        cell = cells[mim_device["name"]]
-        cap = Placed(drawing, mim_device, cell, spine + CAP_GAP, -cell.dbbox().height() / 2)
-        boxes, _ = dress_tank_mim(drawing, cap)
-        cap.terminals.clear()
-        plate = min(cap.shapes["met3"], key=lambda box: box.left)
-        drawing.box("met3", drop["right"] - 1.0, -2.0, plate.left + 1.0, 2.0)
-        covers += [(mim_device["name"][-1], box) for box in boxes]
-        caps.append(cap)
-    drawing.flip = False
-    return {"caps": caps, "covers": covers, "tails": [], "items": [], "channel": None, "level": 0,
-            "bottom": 0.0, "right": max(cap.real.right for cap in caps)}
-
-
 def pair_device(half):
     p, n = half["p"][0], half["n"][0]
     assert (p["w"], p["l"], p["nf"]) == (n["w"], n["l"], n["nf"]), "the pair's halves differ"
     return {"name": "xpair", "kind": p["kind"], "w": p["w"], "l": p["l"], "nf": 2 * p["nf"] + 2}
 
 
-def build_tank(drawing, cells, channels):
-    """The pair at the centre, the tank tiers below and above it, the tails under them, and the tank lines and
-    vss sheet between."""
-    half = {side: tank_side(side) for side in "pn"}
-    spine = (cells["xpair"].dbbox().width() + 5.0) / 2 + LINE_GAP + LINE_WIDTH
-    pair = build_pair(drawing, cells, half, spine)
-    reach = pair["sheet"].top
+def tank_covers(drawing, cap):
+    """via4 over the MIM's top plates, the plates' units joined on met3. Returns the bottom plates and the
+    count of via4."""
+    plates, tops, strips = dress_mim(drawing, cap, extend=False)
+    count = 0
+    for top in tops:
+        width = top.width() - 0.6 if top.width() > 8.0 else 2.0
+        cover = db.DBox(top.center().x - width / 2, top.bottom + 0.3, top.center().x + width / 2, top.top - 0.3)
+        # each via4 sits over a square of four via3, since Magic refuses one that cuts a via3 in part
+        cuts = [box.center() for box in cap.shapes["via3"] if top.contains(box.center())]
+        columns = sorted({round(c.x, 3) for c in cuts})
+        rows = sorted({round(c.y, 3) for c in cuts})
+        columns = [(a + b) / 2 for a, b in zip(columns[::5], columns[1::5])]
+        rows = [(a + b) / 2 for a, b in zip(rows[::5], rows[1::5])]
+        inside = [x for x in columns if cover.left + 0.4 <= x <= cover.right - 0.4]
+        inside = inside or [min(columns, key=lambda x: abs(x - cover.center().x))]
+        for x in inside:
+            for y in rows:
+                if cover.bottom + 0.4 <= y <= cover.top - 0.4:
+                    drawing.via("via4", x, y)
+                    count += 1
+    return plates, count
 
-    # the largest capacitor on vss with no devices that fits beside the pair goes there, its plate on the drop
-    fits = [index for index, (mim_device, devices) in enumerate(half["p"][1])
-            if not devices and mim_device["nets"]["bottom"] == "vss"
-            and cells[mim_device["name"]].dbbox().height() <= 2 * (reach + TIER_GAP) - 2.0]
-    beside = sorted(fits, key=lambda index: -mim_capacitance(half["p"][1][index][0]))[:1]
-    tiers = [build_beside(drawing, cells, [half[side][1][index][0] for side in "pn" for index in beside], spine,
-                          pair["drop"])] if beside else []
-    levels = tier_levels(cells, half["p"][1], beside, reach + TIER_GAP, spine + CAP_GAP)
+
+def detector_mim(drawing, cap):
+    """The detectors' capacitor has its bottom plate on the tank: via4 at the top of its contact strip, outside
+    the capacitor, and the top plate led down on met4 to a via3 for the channel."""
+    plates, tops, strips = dress_mim(drawing, cap, extend=False)
+    strip = max(strips, key=lambda box: box.right)
+    x_via, y_via = strip.right + 1.0, strip.top - 1.1
+    drawing.box("met4", strip.left, y_via - 0.6, x_via + 0.6, y_via + 0.6)
+    drawing.via("via4", x_via, y_via)
+    top = tops[0]
+    # unrelated met3 keeps 1.34 um from the capacitor
+    y_lead = min(plate.bottom for plate in plates) - 1.6
+    drawing.box("met4", top.center().x - 0.5, y_lead - 0.25, top.center().x + 0.5, top.bottom + 0.5)
+    drawing.via("via3", top.center().x, y_lead)
+    cap.add("top", "met3", top.center().x, y_lead)
+    return plates, 1
+
+
+def dress_switch(drawing, switch):
+    """A bank switch with every drain strip in via arrays to the met3 sheet and every source strip down to a
+    met2 bar under it, which runs to the axis. The ring is grounded on the bar."""
+    strips, y_source, y_drain = dress_mos(drawing, switch)
+    for key in ("s", "d", "b"):
+        switch.terminals.pop(key)
+    diff = switch.shapes["diff"][0]
+    sources, drains = strips[0::2], strips[1::2]
+    for box in drains:
+        strip_arrays(drawing, box.center().x, y_source + 0.45, y_drain - 0.16, "met3")
+    for box in sources:
+        strip_arrays(drawing, box.center().x, y_source + 0.16, y_drain - 0.45, "met2")
+    ring_metal = ring_sides(switch, diff)[1]
+    x_body = ring_metal.right + 0.45
+    drawing.via("via1", x_body, diff.bottom - 0.45)
+    switch.bar = db.DBox(0.0, switch.bbox.bottom - SOURCE_BAR, x_body + 0.25, y_source + 0.16)
+    drawing.box("met2", *bounds(switch.bar))
+    switch.diff, switch.drains, switch.sources = diff, [box.center().x for box in drains], len(sources)
+    switch.cuts = len(along(y_source + 0.45 + 0.16, y_drain - 0.16 - 0.16, 0.32))
+    return switch
+
+
+def bounds(box):
+    return box.left, box.bottom, box.right, box.top
+
+
+def draw_bank(drawing, cells, record, side, cap_device, devices, y_top):
+    """Switch rows from the axis, the pull-up under them and the MIM beyond, the drains and the bottom plate on
+    one met3 sheet."""
+    *switches, pull_up = devices
+    height_of = lambda device: cells[device["name"]].dbbox().height()
+    x_left, y, rows = AXIS + 1.8, y_top, []
+    for device in switches:
+        item = Placed(drawing, device, cells[device["name"]], x_left, y - height_of(device))
+        rows.append(dress_switch(drawing, item))
+        y = item.bar.bottom - 0.8
+    up = Placed(drawing, pull_up, cells[pull_up["name"]], x_left + 2.4, y - height_of(pull_up))
+    dress_mos(drawing, up)
+    _, x_drain, y_drain = up.terminals.pop("d")[0]
+    drawing.stack(x_drain, y_drain, "met2", "met3")
+    low, high = rows[-1].diff.bottom, rows[0].diff.top
+    drawing.box("met3", x_drain - 0.25, y_drain - 0.25, x_drain + 0.25, low + 0.5)
+    x_cap = max(rows[0].bbox.right + 0.7, x_drain + 0.25) + 1.6
+    cap = Placed(drawing, cap_device, cells[cap_device["name"]], x_cap, y_top - height_of(cap_device))
+    plates, via4 = tank_covers(drawing, cap)
+    sheet = db.DBox(min(rows[0].drains) - 0.2, low, min(plate.left for plate in plates) + 1.0, high)
+    drawing.box("met3", *bounds(sheet))
+    drawing.box("met2", 0.0, rows[-1].bar.bottom, 0.6, rows[0].bar.top)
+    if side == "n":
+        rows[-1].terminals["s"] = [("met2", 0.0, rows[-1].bar.center().y)]
+    record["items"] += rows + [up]
+    record["caps"].append(cap)
+    record["parts"][side] = {"cap": cap, "via4": via4, "sheet": sheet, "rows": rows}
+
+
+def dress_varactor(drawing, var):
+    """One well a row, the wells' contacts joined on wide met2 bars that start at the axis, and every gate
+    contact stacked to met3. Returns the gate contacts' outline."""
+    metal = var.shapes["met1"]
+    blocks = [box for box in metal if 0.8 < box.width() < 2.0 and box.height() > 1.0]
+    pads = [box for box in metal if 0.15 < box.height() < 0.3 and 0.25 < box.width() < 0.35]
+
+    # the generator's own wells stop at the gate contacts, these reach 0.2 um past them
+    for y in sorted({round(box.center().y, 3) for box in var.shapes["nwell"]}):
+        wells = [box for box in var.shapes["nwell"] if abs(box.center().y - y) < 0.01]
+        polys = [box for box in var.shapes["poly"] if wells[0].bottom - 0.5 < box.center().y < wells[0].top + 0.5]
+        drawing.box("nwell", min(b.left for b in wells), min(b.bottom for b in polys) - 0.2,
+                    max(b.right for b in wells), max(b.top for b in polys) + 0.2)
+    var.cuts = 0
+    for y in sorted({round(box.center().y, 3) for box in blocks}):
+        row = [box for box in blocks if abs(box.center().y - y) < 0.01]
+        for box in row:
+            for y_cut in along(y - 0.6, y + 0.6, 0.4):
+                drawing.square("via1", box.center().x, y_cut, 0.15)
+                var.cuts += 1
+        drawing.box("met2", 0.0, y - WELL_BAR / 2, max(b.right for b in row), y + WELL_BAR / 2)
+    drawing.box("met2", 0.0, var.bbox.bottom, var.bbox.left - 0.2, var.bbox.top)
+    for pad in pads:
+        drawing.box("met1", pad.center().x - 0.13, pad.center().y - 0.16, pad.center().x + 0.13, pad.center().y + 0.16)
+        drawing.stack(pad.center().x, pad.center().y, "met1", "met3")
+    var.pads = len(pads)
+    return db.DBox(min(p.center().x for p in pads) - 0.25, min(p.center().y for p in pads) - 0.25,
+                   max(p.center().x for p in pads) + 0.25, max(p.center().y for p in pads) + 0.25)
+
+
+def draw_varactor(drawing, cells, record, side, cap_device, devices, y_top):
+    """Varactor rows from the axis with their gate resistor under them and the coupling MIM beyond, the gates
+    and the bottom plate on one met3 sheet."""
+    var, gate_resistor = devices
+    var_item = Placed(drawing, var, cells[var["name"]], AXIS + 0.8, y_top - height(cells, var))
+    sheet = dress_varactor(drawing, var_item)
+    cell = cells[gate_resistor["name"]]
+    resistor_item = Placed(drawing, gate_resistor, cell, AXIS + 4.0, var_item.bbox.bottom - 1.5 - cell.dbbox().height())
+    dress_resistor(drawing, resistor_item)
+    _, x, y = resistor_item.terminals.pop("b")[0]
+    drawing.stack(x, y, "met1", "met3")
+    drawing.box("met3", x - 0.25, y - 0.25, x + 0.25, sheet.bottom + 0.5)
+    cell = cells[cap_device["name"]]
+    cap = Placed(drawing, cap_device, cell, var_item.bbox.right + 1.6, y_top - cell.dbbox().height())
+    plates, via4 = tank_covers(drawing, cap)
+    sheet = db.DBox(sheet.left, sheet.bottom, min(plate.left for plate in plates) + 1.0, sheet.top)
+    drawing.box("met3", *bounds(sheet))
+    if side == "n":
+        var_item.add("well", "met2", 0.0, var_item.bbox.bottom + 1.46)
+    record["items"] += [var_item, resistor_item]
+    record["caps"].append(cap)
+    record["parts"][side] = {"cap": cap, "via4": via4, "sheet": sheet, "var": var_item}
+
+
+def draw_fixed(drawing, cells, record, side, cap_device, devices, y_top):
+    """The fixed MIM by the axis, its bottom plate joined to its image across the axis on met3."""
+    cell = cells[cap_device["name"]]
+    cap = Placed(drawing, cap_device, cell, 1.2, y_top - cell.dbbox().height())
+    plates, via4 = tank_covers(drawing, cap)
+    sheet = db.DBox(0.0, min(p.bottom for p in plates), min(p.left for p in plates) + 1.0, max(p.top for p in plates))
+    drawing.box("met3", *bounds(sheet))
+    if side == "n":
+        cap.add("bottom", "met3", 0.0, sheet.bottom + 0.3)
+    record["caps"].append(cap)
+    record["parts"][side] = {"cap": cap, "via4": via4, "sheet": sheet}
+
+
+def draw_detector(drawing, cells, record, side, cap_device, devices, y_top):
+    """The detector's devices and the hold devices from the axis, the coupling MIM beyond them."""
+    deepest = max(height(cells, device) for device in devices)
+    items, u = place_devices(drawing, cells, devices, AXIS + 1.0, y_top - deepest)
+    cell = cells[cap_device["name"]]
+    cap = Placed(drawing, cap_device, cell, u + 1.1, y_top - cell.dbbox().height())
+    plates, via4 = detector_mim(drawing, cap)
+    record["items"] += items
+    record["caps"].append(cap)
+    record["parts"][side] = {"cap": cap, "via4": via4}
+
+
+DRAW = {"det": draw_detector, "fixed": draw_fixed, "hi": draw_varactor, "lo": draw_varactor}
+
+
+def build_stack(drawing, cells, channels, half, y_top):
+    """The cells along the axis from the pair outward, each with its channel beyond it, drawn mirrored about
+    y = 0 so that they stack upward."""
     support = {device["name"]: device for row in SUPPORT for device in row}
-    for direction in (-1, 1):
-        y = -(reach + TIER_GAP)
-        for level in sorted((level for level in levels if level * direction > 0), key=abs):
-            slots = {side: [[half[side][1][index] for index in row] for row in levels[level]] for side in "pn"}
-            detectors = any(m["name"].startswith("xcd") for row in slots["n"] for m, _ in row)
-            hold = [support[name] for name in BESIDE_DETECTORS] if detectors else []
-            extra = {"p": hold[:len(hold) // 2], "n": hold[len(hold) // 2:]}
-            tier = build_tier(drawing, cells, channels, level, slots, extra, y, spine + CAP_GAP)
-            tiers.append(tier)
-            y = tier["bottom"] - TIER_GAP
-    tails = build_tails(drawing, cells, channels, min(tier["bottom"] for tier in tiers if tier["level"]) - TIER_GAP
-                        - 3.0)
+    hold = [support[name] for name in BESIDE_DETECTORS]
+    extra = {"p": hold[:len(hold) // 2], "n": hold[len(hold) // 2:]}
+    stack = []
+    drawing.mirror = 0.0
+    for key in STACK:
+        record = {"key": key, "caps": [], "items": [], "parts": {}, "top": y_top}
+        for side in "pn":
+            drawing.flip = side == "p"
+            cap_device, devices = half[side][1][key]
+            DRAW.get(key, draw_bank)(drawing, cells, record, side, cap_device,
+                                     devices + (extra[side] if key == "det" else []), y_top)
+        drawing.flip = False
+        placed = record["items"] + record["caps"]
+        index = len(channels.channels)
+        record["bottom"] = channels.open(bottom_of(placed) - 0.5,
+                                         [item.nets[key] for item in placed for key in item.terminals] + ["vss"])
+        for item in placed:
+            for key in item.terminals:
+                channels.connect(item, key, index)
+        record["channel"] = index
+        stack.append(record)
+        y_top = record["bottom"] - CELL_GAP
+    drawing.mirror = None
+    return stack
 
-    # tank lines on met4 and met5, each with a met5 branch to every cover
-    covers = {side: [box for tier in tiers for owner, box in tier["covers"] if owner == side] for side in "pn"}
-    y0 = min(box.bottom for side in "pn" for box in covers[side]) - 1.0
-    y1 = max(box.top for side in "pn" for box in covers[side]) + 1.0
+
+def build_tank(drawing, cells, channels):
+    """The stack of cells above the pair, the tails under it, and the tank sheets over the stack with met4 and
+    met5 strips from the pair's bars up to them."""
+    half = {side: tank_side(side) for side in "pn"}
+    reach = 3.3 + PAIR_BAR
+    start = reach + TIER_GAP + 4.0
+    stack = build_stack(drawing, cells, channels, half, -start)
+    edge = snap(drawing.top.dbbox().right + 1.0)
+    pair = build_pair(drawing, cells, half, edge)
+    sheet = pair["sheet"]
+    tails = build_tails(drawing, cells, channels, -(reach + TIER_GAP + 3.0))
+    top = snap(-stack[-1]["bottom"])
+    detector = stack[0]["parts"]["n"]["cap"].real
+    full = snap(-bottom_of(stack[0]["items"] + stack[0]["caps"]))
+
+    # the sheets reach over the detectors' capacitors but not their devices, which differ between the halves
     for side, sign in (("p", -1), ("n", 1)):
-        x0, x1 = sorted((sign * (spine - LINE_WIDTH), sign * spine))
-        drawing.box("met4", x0, y0, x1, y1)
-        drawing.box("met5", x0, y0, x1, y1)
+        x0, x1 = sorted((sign * (edge - LINE_WIDTH), sign * edge))
+        drawing.box("met4", x0, -reach - 1.0, x1, start - 1.0)
+        drawing.box("met5", x0, -reach - 1.0, x1, start)
         for x in along(x0 + 0.8, x1 - 0.8, 1.6):
-            for y in along(y0 + 0.8, y1 - 0.8, 1.6):
+            for y in along(-reach - 0.2, start - 1.8, 1.6):
                 drawing.square("via4", x, y, 0.8)
-        branches = sorted((db.DBox(min(box.left, x0), box.bottom, max(box.right, x1), box.top) for box in covers[side]),
-                          key=lambda box: box.bottom)
-        for branch in branches:
-            drawing.box("met5", branch.left, branch.bottom, branch.right, branch.top)
-
-        # a gap under met5's spacing between two branches is filled where both run
-        for low in branches:
-            for high in branches:
-                if 0 < high.bottom - low.top < LINE_GAP and min(low.right, high.right) > max(low.left, high.left):
-                    drawing.box("met5", max(low.left, high.left), low.top, min(low.right, high.right), high.bottom)
-        drawing.label("met5", (x0 + x1) / 2, 0.0, f"tank_{side}")
+        x0, x1 = sorted((sign * (detector.left - 0.5), sign * edge))
+        drawing.box("met5", x0, start - 1.0, x1, full)
+        x0, x1 = sorted((sign * AXIS, sign * edge))
+        drawing.box("met5", x0, full, x1, top)
+        drawing.label("met5", sign * (edge + AXIS) / 2, top - 1.0, f"tank_{side}")
 
     # the tail sheet down to the tails' bus, with a piece above the pair too so that both halves see the same
     # tail around them, and a vss strip beside each tank line that leaves the tail sheet uncovered
-    sheet = pair["sheet"]
     descent = TAIL_WIDTH / 2
     drawing.box("met4", -descent, tails["bus"].bottom, descent, sheet.bottom + 0.5)
     drawing.box("met4", -descent, sheet.top - 0.5, descent, sheet.top + TIER_GAP + 3.0)
-    width = spine - LINE_WIDTH - LINE_GAP
-    top = max([y1] + [-tier["bottom"] for tier in tiers if tier["level"] > 0])
+    width = edge - LINE_WIDTH - LINE_GAP
     for sign in (-1, 1):
-        drawing.box("met5", sign * (descent + LINE_GAP), tails["bottom"] + 1.0, sign * width, top)
+        x0, x1 = sorted((sign * (descent + LINE_GAP), sign * width))
+        drawing.box("met5", x0, tails["bottom"] + 1.0, x1, start - 2.8)
     drawing.box("met5", tails["left"], tails["bottom"] + 1.0, tails["right"], tails["bus"].bottom - LINE_GAP)
-    for tier in [tier for tier in tiers if tier["channel"] is not None] + [tails]:
-        tracks = channels.channels[tier["channel"]][1]
-        taken = [x for _, _, _, xs in tracks.values() for x in xs]
-        room = [x for x in frange(-width + 0.8, width - 0.8, 0.05) if abs(x) >= sheet.right + 0.9]
-        x = max(room, key=lambda x: min(abs(x - t) for t in taken))
-        drawing.mirror = 0.0 if tier["level"] > 0 else None
-        drawing.stack(x, tracks["vss"][1], "met3", "met5")
-        drawing.mirror = None
-        tracks["vss"][3].append(x)
-    return {"pair": pair, "tiers": tiers + [tails], "spine": spine, "half": half,
-            "bottom": tails["bottom"], "right": max(tier["right"] for tier in tiers + [tails]), "channels": channels}
+    tracks = channels.channels[tails["channel"]][1]
+    taken = [x for _, _, _, xs in tracks.values() for x in xs]
+    room = [x for x in frange(-width + 0.8, width - 0.8, 0.05) if abs(x) >= sheet.right + 0.9]
+    x = max(room, key=lambda x: min(abs(x - t) for t in taken))
+    drawing.stack(x, tracks["vss"][1], "met3", "met5")
+    tracks["vss"][3].append(x)
+
+    # a vss strip on met4 each side of the stack, joining every cell's vss track
+    strip = edge + LINE_GAP + 1.0
+    ends = []
+    drawing.mirror = 0.0
+    for record in stack:
+        channels.spans[record["channel"]] = edge + 0.5
+        tracks = channels.channels[record["channel"]][1]
+        for sign in (-1, 1):
+            drawing.stack(sign * strip, tracks["vss"][1], "met2", "met4")
+            tracks["vss"][3].append(sign * strip)
+        ends.append(-tracks["vss"][1])
+    drawing.mirror = None
+    for sign in (-1, 1):
+        drawing.box("met4", sign * strip - 1.0, min(ends) - 0.5, sign * strip + 1.0, max(ends) + 0.5)
+    return {"pair": pair, "stack": stack, "tails": tails, "half": half, "edge": edge, "top": top,
+            "bottom_stack": start, "bottom": tails["bottom"], "right": max(strip + 1.0, tails["right"]),
+            "channels": channels}
 
 
 def frange(start, stop, step):
@@ -1141,7 +1095,7 @@ def frange(start, stop, step):
 def build(folder):
     drawing = Drawing("vco_core")
     half = {side: tank_side(side) for side in "pn"}
-    tank_devices = [d for side in "pn" for m, ds in half[side][1] for d in [m] + ds]
+    tank_devices = [d for side in "pn" for m, ds in half[side][1].values() for d in [m] + ds]
     devices = tank_devices + TAILS + [device for row in SUPPORT for device in row] + [pair_device(half)]
     cells = load_cells(drawing, devices, folder)
     channels = Channels(drawing)
@@ -1183,19 +1137,27 @@ RC = PDK / "libs.tech/ngspice"
 LEF = PDK / "libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef"
 SWING = 1.7
 FREQUENCY = 3.2e9
+OMEGA = 2 * math.pi * FREQUENCY
 TAIL_CURRENT = 11.2e-3
 # the kit's LEF gives its limits at Tj 90 C only, so they are derated to 125 C by Black's equation with
 # n = 2 and Ea = 0.8 eV, a factor of 0.33
 DERATE = math.exp(-0.8 / (2 * 8.617e-5) * (1 / 363.15 - 1 / 398.15))
+# the bias at which the devices' own figures are read: gate levels near 1.5 and 0.69 V, vctrl at mid-range,
+# an open bit's drain at vdet, and the largest varactor capacitance with vctrl at its low end
+GATE_LEVEL = {"hi": 1.5, "lo": 0.69}
+VCTRL, VCTRL_LOW, VDET = 0.9, 0.4, 1.0
+BANDS = (0, 15, 31)
 
 
 def kit_metal(layer):
-    """Sheet resistance at tt and its temperature coefficients about the model's tnom of 30 C."""
+    """Sheet resistance, or a via's resistance, at tt and its temperature coefficients about tnom (30 C)."""
     typical = (RC / "r+c/res_typical__cap_typical.spice").read_text()
     model = (RC / "sky130_fd_pr__model__r+c.model.spice").read_text()
     number = layer[-1]
-    value = lambda text, name: float(re.search(rf"\b{name}\s*=\s*([-+0-9.eE]+)", text).group(1))
-    return value(typical, f"rm{number}"), value(model, f"tc1rm{number}"), value(model, f"tc2rm{number}")
+    name = f"rm{number}" if layer.startswith("met") else "rcvia" + ("" if number == "1" else number)
+    value = lambda text, key: float(re.search(rf"\b{key}\s*=\s*([-+0-9.eE]+)", text).group(1))
+    suffix = name[1:] if layer.startswith("met") else name[2:]
+    return value(typical, name), value(model, f"tc1r{suffix}"), value(model, f"tc2r{suffix}")
 
 
 def sheet(layer, temp):
@@ -1221,102 +1183,235 @@ def mim_capacitance(device):
     return units * (MIM_AREA * device["w"] * device["l"] + MIM_PERIMETER * 2 * (device["w"] + device["l"]))
 
 
-def stack_height():
-    """From the bottom of met4 to the top of met5, in um, as the kit's Magic technology gives them."""
+def mim_resistance(device, temp):
+    """The kit model's own series resistance of a MIM array: rm3 l / w and rcvia3 over its contacts, a unit."""
+    contacts = device["w"] * device["l"] / (0.17 + 0.25 + 0.14) ** 2
+    unit = sheet("met3", temp) * device["l"] / device["w"] + sheet("via3", temp) / contacts
+    return unit / (device["nx"] * device["ny"])
+
+
+def heights():
+    """Each metal's bottom and thickness in um, as the kit's Magic technology gives them."""
     text = (PDK / "libs.tech/magic/sky130A.tech").read_text()
-    level = {name: (float(z), float(t)) for name, z, t in re.findall(r"height\s+all(m[45])\s+(\S+)\s+(\S+)", text)}
-    return level["m5"][0] + level["m5"][1] - level["m4"][0]
+    return {f"met{name[1]}": (float(z), float(t)) for name, z, t in re.findall(r"height\s+all(m\d)\s+(\S+)\s+(\S+)",
+                                                                                text)}
 
 
-def loop_inductance(width, distance):
-    """Per metre, Grover's formula for the loop of two parallel bars, L' = (mu0/pi)(ln(d/(w+t)) + 3/2), with the
-    return taken as a bar of the line's width and no nearer than the line's own size."""
-    size = (width + stack_height()) * 1e-6
-    return MU0 / math.pi * (math.log(max(distance * 1e-6, size) / size) + 1.5)
+def elliptic(k):
+    """The complete elliptic integral K(k), by the arithmetic-geometric mean."""
+    a, b = 1.0, math.sqrt(1 - k * k)
+    for _ in range(40):
+        a, b = (a + b) / 2, math.sqrt(a * b)
+    return math.pi / (2 * a)
 
 
-def tank_lines(drawing, tank):
-    """Series inductance and resistance of each tank line. Each capacitor hangs at the end of its own path, up
-    the line from the pair's bar to the capacitor's height and then along a met5 branch to its centre, the branch
-    taken as wide as the capacitor is tall. Every segment counts with the square of the share of the tank current
-    that it carries, each capacitor's share taken as its MIM capacitance. The line is met4 and met5 in parallel
-    with the vss sheet beside it as its return, and a branch returns through its tier's vss track. The tc1 and tc2
-    are fitted to the line's resistance 50 K either side of 27 C."""
-    pair_y = (tank["pair"]["sheet"].top + 3.3) / 2
+def sheet_loop(width, gap):
+    """Per metre, the loop of two coplanar sheets of one width across a gap, L' = mu0 K(k) / K(k'), with
+    k = s / (s + 2 w)."""
+    k = gap / (gap + 2 * width)
+    return MU0 * elliptic(k) / elliptic(math.sqrt(1 - k * k))
+
+
+def crossing(width, depth):
+    """Per metre, a lead under the tank sheet, whose eddy current returns it at the depth between them:
+    L' = mu0 h / (w + 2 h), a parallel-plate line with its fringe."""
+    return MU0 * depth / (width + 2 * depth)
+
+
+DEVICE_DECK = """* the tank devices' own figures at 3.2 GHz
+.lib "{lib}" tt
+xon on_d on_g 0 0 sky130_fd_pr__nfet_01v8 w={w} l=0.15 nf={nf}
+von_g on_g 0 1.8
+von on_d 0 dc 0 ac 1
+xoff off_d 0 0 0 sky130_fd_pr__nfet_01v8 w={w} l=0.15 nf={nf}
+voff off_d 0 dc {vdet} ac 1
+xhi hi_g hi_w 0 sky130_fd_pr__cap_var_lvt w=2 l=0.18
+vhi hi_g 0 dc {hi} ac 1
+vhi_w hi_w 0 {vctrl}
+xlo lo_g lo_w 0 sky130_fd_pr__cap_var_lvt w=2 l=0.18
+vlo lo_g 0 dc {lo} ac 1
+vlo_w lo_w 0 {vctrl}
+xtop top_g top_w 0 sky130_fd_pr__cap_var_lvt w=2 l=0.18
+vtop top_g 0 dc {hi} ac 1
+vtop_w top_w 0 {low}
+.control
+set num_threads=1
+ac lin 1 {f} {f}
+let w = 2*pi*{f}
+let on_r = real(-1/i(von))
+let off_c = imag(-i(voff))/w
+let hi_r = real(-1/i(vhi))
+let hi_c = -1/(w*imag(-1/i(vhi)))
+let lo_r = real(-1/i(vlo))
+let lo_c = -1/(w*imag(-1/i(vlo)))
+let top_c = -1/(w*imag(-1/i(vtop)))
+echo "FIGURES $&on_r $&off_c $&hi_r $&hi_c $&lo_r $&lo_c $&top_c"
+.endc
+.end
+"""
+
+
+def device_figures(folder, switch):
+    """The bit 0 switch's on-resistance and open drain capacitance, and one varactor finger's series R and C at
+    each group's gate level and at its largest, from the kit's tt models at 27 C."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "devices.sp").write_text(DEVICE_DECK.format(
+        lib=RC / "sky130.lib.spice", w=switch["w"] * switch["nf"], nf=switch["nf"], vdet=VDET, hi=GATE_LEVEL["hi"],
+        lo=GATE_LEVEL["lo"], vctrl=VCTRL, low=VCTRL_LOW, f=FREQUENCY))
+    done = subprocess.run(["ngspice", "-b", "devices.sp"], cwd=folder, capture_output=True, text=True)
+    found = [line.split()[1:] for line in done.stdout.splitlines() if line.startswith("FIGURES ")]
+    if done.returncode or not found or len(found[0]) != 7:
+        sys.exit(f"ngspice gave no device figures:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
+    names = ("on_r", "off_c", "hi_r", "hi_c", "lo_r", "lo_c", "top_c")
+    return dict(zip(names, (float(value) for value in found[0])))
+
+
+def series(*capacitances):
+    return 1 / sum(1 / c for c in capacitances)
+
+
+BRANCH = {"fixed": "fixed", "det": "det", "hi": "gate_hi", "lo": "gate_lo",
+          **{f"bank{bit}": f"bank{bit}" for bit in range(5)}}
+# det_p's own wiring and devices: the extraction's 31 fF of wiring and about 10 fF of junctions
+DETECTOR_NODE = 40e-15
+COIL_SIDE = re.compile(r"^l_p \S+ \S+ (\S+)\s*$.*^r_p \S+ \S+ (\S+) ", re.M | re.S)
+
+
+def fingers(record):
+    var = record["parts"]["n"]["var"].device
+    return var["nf"] * var["rows"]
+
+
+def capacitance(record, figures, band, largest=False):
+    """A branch's capacitance a side as the coil sees it in a band, or at its largest."""
+    key, value = record["key"], mim_capacitance(record["parts"]["n"]["cap"].device)
+    if key.startswith("bank") and not (largest or band >> int(key[-1]) & 1):
+        return series(value, figures["off_c"] * (1 << int(key[-1])))
+    if key in ("hi", "lo"):
+        return series(value, fingers(record) * figures["top_c" if largest else f"{key}_c"])
+    return series(value, DETECTOR_NODE) if key == "det" else value
+
+
+def device_resistance(record, figures, band):
+    """The device's own series resistance: the MIM model's plates and contacts, with the switch's on-resistance
+    scaled from bit 0 by width, or the varactor fingers' from the model."""
+    key, device = record["key"], record["parts"]["n"]["cap"].device
+    value = mim_resistance(device, 27)
+    if key.startswith("bank") and band >> int(key[-1]) & 1:
+        value += figures["on_r"] / (1 << int(key[-1]))
+    if key in ("hi", "lo"):
+        value += figures[f"{key}_r"] / fingers(record)
+    return value
+
+
+def leads(tank, temp):
+    """Series R and L a side of each cell's own lead: from the tank sheet down its via4, along its bottom plate or
+    gate sheet, through the switch's or the wells' contacts and along the source bar or well bars to the axis,
+    where the other half takes the current back. A lead's inductance is its run to the axis under the sheet."""
+    rs = {layer: sheet(layer, temp) for layer in METALS + ["via1", "via2", "via3", "via4"]}
+    metal = heights()
+    depth = metal["met5"][0] - metal["met3"][0] - metal["met3"][1] / 2
     result = {}
-    for side, sign in (("p", -1), ("n", 1)):
-        junction = pair_y if side == "p" else -pair_y
-        spine_x = sign * (tank["spine"] - LINE_WIDTH / 2)
-        loads = []
-        for tier in tank["tiers"]:
-            channel = tier["channel"]
-            vss_y = 0.0 if channel is None else drawing_real(tank, channel, "vss")
-            for cap in tier["caps"]:
-                if cap.device["nets"]["top"] != f"tank_{side}" and cap.device["nets"]["bottom"] != f"tank_{side}":
-                    continue
-                box = cap_box(tier, cap)
-                branch = abs(box.center().x - spine_x)
-                loads.append((mim_capacitance(cap.device), box.center().y, branch, abs(box.center().y - vss_y),
-                              box.height()))
-        total = sum(load[0] for load in loads)
-
-        def line(temp):
-            r4, r5 = sheet("met4", temp), sheet("met5", temp)
-            spine_r = 1 / (1 / r4 + 1 / r5) / LINE_WIDTH
-            inductance, resistance = 0.0, 0.0
-            for direction in (-1, 1):
-                stops = sorted((load for load in loads if (load[1] - junction) * direction > 0),
-                               key=lambda load: abs(load[1] - junction))
-                previous = junction
-                for index, load in enumerate(stops):
-                    share = sum(later[0] for later in stops[index:]) / total
-                    length = abs(load[1] - previous)
-                    inductance += loop_inductance(LINE_WIDTH, LINE_WIDTH + LINE_GAP) * length * 1e-6 * share ** 2
-                    resistance += spine_r * length * share ** 2
-                    previous = load[1]
-            for capacitance, _, branch, distance, width in loads:
-                share = capacitance / total
-                inductance += loop_inductance(width, distance) * branch * 1e-6 * share ** 2
-                resistance += r5 / width * branch * share ** 2
-            return inductance, resistance
-
-        inductance, resistance = line(27)
-        above, below = line(77)[1] / resistance - 1, line(-23)[1] / resistance - 1
-        result[side] = {"l": inductance, "r": resistance, "tc1": (above - below) / 100,
-                        "tc2": (above + below) / (2 * 50 ** 2), "capacitance": total}
+    for record in tank["stack"]:
+        part, key = record["parts"]["n"], record["key"]
+        box = part["cap"].real
+        x, resistance, width = box.center().x, rs["via4"] / part["via4"], box.height()
+        if key.startswith("bank"):
+            rows, width = part["rows"], part["sheet"].height()
+            x_switch = sum(row.diff.center().x for row in rows) / len(rows)
+            strips, sources = sum(len(row.drains) for row in rows), sum(row.sources for row in rows)
+            resistance += rs["met3"] * (x - x_switch) / width + (rs["via1"] + rs["via2"]) / (strips * rows[0].cuts)
+            resistance += rs["via1"] / (sources * rows[0].cuts)
+            # a source strip's met1 and met2 carry its current half its length on average
+            resistance += rows[0].diff.height() / 2 / (0.23 / rs["met1"] + 0.28 / rs["met2"]) / sources
+            resistance += rs["met2"] * x_switch / sum(row.bar.height() for row in rows)
+        elif key in ("hi", "lo"):
+            var, width = part["var"], part["sheet"].height()
+            resistance += rs["met3"] * (x - var.bbox.center().x) / width + (rs["via1"] + rs["via2"]) / var.pads
+            # a well bar gathers its current along its length, a third of its resistance on average
+            resistance += rs["met2"] * var.bbox.width() / (3 * WELL_BAR) / var.device["rows"] + rs["via1"] / var.cuts
+            resistance += rs["met2"] * var.bbox.left / var.bbox.height()
+        elif key == "fixed":
+            width = part["sheet"].height()
+            resistance += rs["met3"] * x / width
+        result[key] = (resistance, crossing(width, depth) * x * 1e-6, box.center().y)
     return result
 
 
-def drawing_real(tank, channel, net):
-    tracks = tank["channels"].channels[channel]
-    mirror, y = tracks[0], tracks[1][net][1]
-    return y if mirror is None else 2 * mirror - y
+def branches(tank, figures, band, temp=27):
+    """Each branch's series R and L a side, and the tank line's. The sheets carry each cell's current from the
+    coil's terminals along the axis, and a segment carrying the current of the cells beyond it is shared among
+    them: branch k takes L_s C_s / C_k of segment s, with C_s the capacitance beyond s in the band, which keeps
+    every branch's drop and the sum of L I^2."""
+    own = leads(tank, temp)
+    order = list(reversed(tank["stack"]))
+    caps = [capacitance(record, figures, band) for record in order]
+    per_length = sheet_loop(tank["edge"] - AXIS, 2 * AXIS) / 2 * 1e-6
+    per_ohm = sheet("met5", temp) / (tank["edge"] - AXIS)
+    ys = [tank["top"]] + [own[record["key"]][2] for record in order]
+    line = (per_ohm * (ys[0] - ys[1]), per_length * (ys[0] - ys[1]))
+    result = {}
+    for index, record in enumerate(order):
+        resistance, inductance, _ = own[record["key"]]
+        for segment in range(1, index + 1):
+            share = sum(caps[segment:]) / caps[index] * (ys[segment] - ys[segment + 1])
+            resistance, inductance = resistance + per_ohm * share, inductance + per_length * share
+        result[record["key"]] = (resistance, inductance, caps[index])
+    return result, line
 
 
-def cap_box(tier, cap):
-    return cap.real
+def fit(values):
+    """tc1 and tc2 about 27 C from a value at 27, 77 and -23 C."""
+    above, below = values[1] / values[0] - 1, values[2] / values[0] - 1
+    return (above - below) / 100, (above + below) / (2 * 50 ** 2)
+
+
+def tank_q(tank, figures, band, counted=True):
+    """The tank's Q at 3.2 GHz: the coil a side against the branches in parallel behind the tank line."""
+    found, line = branches(tank, figures, band)
+    admittance = 0
+    for record in tank["stack"]:
+        resistance, inductance, value = found[record["key"]]
+        if not counted:
+            resistance, inductance = 0.0, 0.0
+        resistance += device_resistance(record, figures, band)
+        admittance += 1 / (resistance + 1j * OMEGA * inductance + 1 / (1j * OMEGA * value))
+    impedance = 1 / admittance + ((line[0] + 1j * OMEGA * line[1]) if counted else 0)
+    coil_l, coil_r = (float(value) for value in COIL_SIDE.search((ROOT / "circuits/coil.spice").read_text()).groups())
+    capacitive = -impedance.imag / impedance.real
+    return capacitive, 1 / (coil_r / (OMEGA * coil_l) + 1 / capacitive)
 
 
 def report(drawing, tank, out):
-    """Prints the tank lines' wiring, the farthest tank capacitor and the current on vias and metal, and writes
-    the wiring next to the layout."""
-    lines = tank_lines(drawing, tank)
-    for side in "pn":
-        line = lines[side]
-        print(f"tank_{side} line: {line['l'] * 1e12:.1f} pH, {line['r'] * 1e3:.1f} mohm at 27 C "
-              f"(tc1 {line['tc1']:.3g}/K, tc2 {line['tc2']:.3g}/K2), over {line['capacitance'] * 1e12:.2f} pF")
-    (out / "vco_core_wiring.spice").write_text(wiring_text(lines))
+    """Prints each branch's wiring and Q, the tank's Q and the current on vias and metal, and writes the wiring
+    next to the layout."""
+    figures = device_figures(out / "devices", tank["half"]["n"][1]["bank0"][1][0])
+    found, line = branches(tank, figures, 31)
+    print("branch a side, band 31 at 27 C: series R and L of the wiring, Q at 3.2 GHz with it and the device's own")
+    for record in reversed(tank["stack"]):
+        resistance, inductance, value = found[record["key"]]
+        own = device_resistance(record, figures, 31)
+        reactance = 1 / (OMEGA * value) - OMEGA * inductance
+        print(f"  {BRANCH[record['key']]:8s} {value * 1e15:6.1f} fF  {resistance * 1e3:7.1f} mohm  "
+              f"{inductance * 1e12:6.1f} pH  Q {reactance / (resistance + own):6.1f}  device Q "
+              f"{1 / (OMEGA * value * own):6.1f}")
+    print(f"tank line a side: {line[1] * 1e12:.2f} pH, {line[0] * 1e3:.2f} mohm at 27 C")
+    for band in BANDS:
+        counted, tank_with = tank_q(tank, figures, band)
+        bare, tank_bare = tank_q(tank, figures, band, counted=False)
+        print(f"band {band:2d}: capacitance Q {counted:.1f} with every branch counted ({bare:.1f} devices alone), "
+              f"tank Q with the coil {tank_with:.2f} ({tank_bare:.2f})")
+    temps = [branches(tank, figures, 31, temp) for temp in (27, 77, -23)]
+    (out / "vco_core_wiring.spice").write_text(wiring_text(temps))
+    print(f"stack: {2 * tank['edge']:.1f} um wide, {tank['top'] - tank['bottom_stack']:.1f} um from the pair's side "
+          f"to the coil's, outline {drawing.top.dbbox().width():.1f} by {drawing.top.dbbox().height():.1f} um")
+    currents(tank, figures)
 
-    far = max(((math.hypot(box.center().x, box.center().y), math.hypot(max(abs(box.left), abs(box.right)),
-                                                                         max(abs(box.bottom), abs(box.top))), cap.name)
-               for tier in tank["tiers"] for cap in tier["caps"] for box in [cap_box(tier, cap)]))
-    print(f"farthest tank capacitor {far[2]}: centre {far[0]:.1f} um, far corner {far[1]:.1f} um from the pair's "
-          "centre")
 
-    # Each half of the pair carries the tail current for half of each cycle, so its strips are held to the DC
-    # limits at half the tail current, their average; each tail is held to the whole tail current. Each tank
-    # line carries 2 pi f C Vrms, C the side's MIM capacitance and Vrms a quarter of the differential 1.7 V
-    # peak to peak over root 2, split between met4 and met5 as their conductances.
+def currents(tank, figures):
+    """Each half of the pair carries the tail current for half of each cycle, so its strips are held to the DC
+    limits at half the tail current, their average, and each tail to the whole tail current. A branch carries
+    2 pi f C Vrms at its largest C, Vrms a quarter of the differential 1.7 V peak to peak over root 2."""
     limits = lef_limits()
     rows = []
     pair = tank["pair"]
@@ -1329,45 +1424,65 @@ def report(drawing, tank, out):
              ("pair tail strip, via1", per_tail_strip / pair["vias"]["via1"], limits[("via", "DC")]),
              ("pair tail strip, via2 and via3", per_tail_strip / pair["vias"]["tail via2"], limits[("via2", "DC")]),
              ("pair tank bar, met3", TAIL_CURRENT / 2 / PAIR_BAR, limits[("met3", "DC")])]
-    for tier in tank["tiers"]:
-        for tail in tier["tails"]:
-            per_strip = TAIL_CURRENT / tail.drains
-            rows += [(f"{tail.name} strip, via1", per_strip / tail.vias["via1"], limits[("via", "DC")]),
-                     (f"{tail.name} strip, met4 0.4 um", per_strip / 0.4, limits[("met4", "DC")]),
-                     (f"{tail.name} vss bar, via3", TAIL_CURRENT / tail.vias["via3"], limits[("via3", "DC")]),
-                     (f"{tail.name} vss bar, via4", TAIL_CURRENT / tail.vias["via4"], limits[("via4", "DC")])]
+    for tail in tank["tails"]["tails"]:
+        per_strip = TAIL_CURRENT / tail.drains
+        rows += [(f"{tail.name} strip, via1", per_strip / tail.vias["via1"], limits[("via", "DC")]),
+                 (f"{tail.name} strip, met4 0.4 um", per_strip / 0.4, limits[("met4", "DC")]),
+                 (f"{tail.name} vss bar, via3", TAIL_CURRENT / tail.vias["via3"], limits[("via3", "DC")]),
+                 (f"{tail.name} vss bar, via4", TAIL_CURRENT / tail.vias["via4"], limits[("via4", "DC")])]
     rows.append(("tail sheet to the tails, met4", TAIL_CURRENT / TAIL_WIDTH, limits[("met4", "DC")]))
-    r4, r5 = sheet("met4", 125), sheet("met5", 125)
-    rms = lambda capacitance: 2 * math.pi * FREQUENCY * capacitance * SWING / 4 / math.sqrt(2)
-    # the varactor and detector coupling capacitors are in series with far smaller ones and carry less
-    caps = [cap for tier in tank["tiers"] for cap in tier["caps"]
-            if re.fullmatch(r"bank\d_[pn]|vss", cap.nets["bottom"])]
-    worst = max(caps, key=lambda cap: rms(mim_capacitance(cap.device)) / cap.via4)
-    rows.append((f"{worst.name} top plate, via4 (rms)", rms(mim_capacitance(worst.device)) / worst.via4,
-                 limits[("via4", "DC")]))
-    beside = [cap for tier in tank["tiers"] if tier["level"] == 0 for cap in tier["caps"]]
-    if beside:
-        drop, current = tank["pair"]["drop"], rms(mim_capacitance(beside[0].device))
-        rows += [(f"{beside[0].name} vss drop, via3 (rms)", current / drop["via3"], limits[("via3", "DC")]),
-                 (f"{beside[0].name} vss drop, via4 (rms)", current / drop["via4"], limits[("via4", "DC")])]
-    for side in "pn":
-        current = rms(lines[side]["capacitance"])
-        share5 = r4 / (r4 + r5)
-        rows += [(f"tank_{side} line, met5 share (rms)", current * share5 / LINE_WIDTH, limits[("met5", "AC")]),
-                 (f"tank_{side} line, met4 share (rms)", current * (1 - share5) / LINE_WIDTH, limits[("met4", "AC")])]
+    rms = lambda capacitance: OMEGA * capacitance * SWING / 4 / math.sqrt(2)
+    total = 0.0
+    for record in tank["stack"]:
+        part, key = record["parts"]["n"], record["key"]
+        current = rms(capacitance(record, figures, 31, largest=True))
+        total += current
+        name = part["cap"].name[:-2]
+        rows.append((f"{name} top plate, via4 (rms)", current / part["via4"], limits[("via4", "DC")]))
+        if key.startswith("bank"):
+            rows_drawn = part["rows"]
+            strips = sum(len(row.drains) for row in rows_drawn)
+            sources = sum(row.sources for row in rows_drawn)
+            cuts = rows_drawn[0].cuts
+            rows += [(f"{name} bottom plate sheet, met3 (rms)", current / part["sheet"].height(),
+                      limits[("met3", "AC")]),
+                     (f"{name} drain strips, via1 (rms)", current / (strips * cuts), limits[("via", "DC")]),
+                     (f"{name} drain strips, via2 (rms)", current / (strips * cuts), limits[("via2", "DC")]),
+                     (f"{name} source strips, via1 (rms)", current / (sources * cuts), limits[("via", "DC")]),
+                     (f"{name} source strip, met2 0.28 um (rms)", current / sources / 0.28, limits[("met2", "AC")]),
+                     (f"{name} vss bar, met2 (rms)", current / sum(row.bar.height() for row in rows_drawn),
+                      limits[("met2", "AC")])]
+        elif key in ("hi", "lo"):
+            var = part["var"]
+            rows += [(f"{name} gate sheet, met3 (rms)", current / part["sheet"].height(), limits[("met3", "AC")]),
+                     (f"{name} gate contacts, via1 and via2 (rms)", current / var.pads, limits[("via", "DC")]),
+                     (f"{name} well contacts, via1 (rms)", current / var.cuts, limits[("via", "DC")]),
+                     (f"{name} well bar, met2 (rms)", current / var.device["rows"] / WELL_BAR,
+                      limits[("met2", "AC")]),
+                     (f"{name} vctrl strap, met2 (rms)", current / var.bbox.height(), limits[("met2", "AC")])]
+        elif key == "fixed":
+            rows.append((f"{name} vss bar, met3 (rms)", current / part["sheet"].height(), limits[("met3", "AC")]))
+    rows.append(("tank sheet, met5 (rms)", total / (tank["edge"] - AXIS), limits[("met5", "AC")]))
     print(f"current at 125 C against the LEF's 90 C limits times {DERATE:.2f} (mA per via or per um)")
     for name, current, limit in rows:
-        print(f"  {name:40s} {current * 1e3:7.3f}  limit {limit * DERATE:6.3f}  "
+        print(f"  {name:44s} {current * 1e3:7.3f}  limit {limit * DERATE:6.3f}  "
               f"{'ok' if current * 1e3 <= limit * DERATE else 'over'}")
 
 
-def wiring_text(lines):
-    tc1 = (lines["p"]["tc1"] + lines["n"]["tc1"]) / 2
-    tc2 = (lines["p"]["tc2"] + lines["n"]["tc2"]) / 2
-    return ("* written by layout/vco_core.py from the drawn tank lines\n"
+def wiring_text(temps):
+    """The tank lines and branches at 27 C with tc1 and tc2 fitted to them at 77 and -23 C."""
+    (found, line), *others = temps
+    line_tc = fit([line[0]] + [other[1][0] for other in others])
+    branch_tc = fit([sum(value[0] for value in found.values())] +
+                    [sum(value[0] for value in other[0].values()) for other in others])
+    lines = {side: {"l": line[1], "r": line[0]} for side in "pn"}
+    text = ("* written by layout/vco_core.py from the drawn tank lines and branches\n"
             f".param tank_line_l_p={lines['p']['l']:.4g} tank_line_r_p={lines['p']['r']:.4g} "
             f"tank_line_l_n={lines['n']['l']:.4g} tank_line_r_n={lines['n']['r']:.4g} "
-            f"tank_line_tc1={tc1:.4g} tank_line_tc2={tc2:.4g}\n")
+            f"tank_line_tc1={line_tc[0]:.4g} tank_line_tc2={line_tc[1]:.4g}\n.param")
+    for key in ("fixed", "det", "hi", "lo", "bank0", "bank1", "bank2", "bank3", "bank4"):
+        text += f" branch_l_{BRANCH[key]}={found[key][1]:.4g} branch_r_{BRANCH[key]}={found[key][0]:.4g}"
+    return text + f" branch_tc1={branch_tc[0]:.4g} branch_tc2={branch_tc[1]:.4g}\n"
 
 
 def coupling(path):
