@@ -27,8 +27,9 @@ ROW_GAP = 1.8
 TRACK_WIDTH = {"vss": 1.5, "vdd": 1.0}
 TRUNK_WIDTH = {"vss": 3.0, "vdd": 2.0}
 
-# cells from the pair to the coil's terminals
-STACK = ["det", "bank0", "bank1", "bank2", "bank3", "bank4", "hi", "lo", "fixed"]
+# cells from the pair to the coil's terminals, which lie between the fixed capacitors and the detectors, since the
+# detectors' devices differ between the halves and would unbalance the pair if drawn next to it
+STACK = ["bank0", "bank1", "bank2", "bank3", "bank4", "hi", "lo", "fixed", "det"]
 # half the gap at the axis, which the vss bars and the vctrl strap bridge and the tank sheets keep
 AXIS = 1.0
 SOURCE_BAR = 1.5
@@ -901,7 +902,7 @@ def draw_bank(drawing, cells, record, side, cap_device, devices, y_top):
     drawing.box("met3", *bounds(sheet))
     drawing.box("met2", 0.0, rows[-1].bar.bottom, 0.6, rows[0].bar.top)
     if side == "n":
-        rows[-1].terminals["s"] = [("met2", 0.0, rows[-1].bar.center().y)]
+        rows[-1].add("s", "met2", 0.0, rows[-1].bar.center().y)
     record["items"] += rows + [up]
     record["caps"].append(cap)
     record["parts"][side] = {"cap": cap, "via4": via4, "sheet": sheet, "rows": rows}
@@ -979,7 +980,7 @@ def draw_detector(drawing, cells, record, side, cap_device, devices, y_top):
     deepest = max(height(cells, device) for device in devices)
     items, u = place_devices(drawing, cells, devices, AXIS + 1.0, y_top - deepest)
     cell = cells[cap_device["name"]]
-    cap = Placed(drawing, cap_device, cell, u + 1.1, y_top - cell.dbbox().height())
+    cap = Placed(drawing, cap_device, cell, record["detector"], y_top - cell.dbbox().height())
     plates, via4 = detector_mim(drawing, cap)
     record["items"] += items
     record["caps"].append(cap)
@@ -999,6 +1000,9 @@ def build_stack(drawing, cells, channels, half, y_top):
     drawing.mirror = 0.0
     for key in STACK:
         record = {"key": key, "caps": [], "items": [], "parts": {}, "top": y_top}
+        # both detectors' capacitors beyond the wider half's devices
+        record["detector"] = AXIS + 2.1 + max(sum(cells[d["name"]].dbbox().width() + sum(margins(d)) + 0.5
+                                                  + (2.2 if d["kind"] == "mim" else 0.0) for d in half[side][1]["det"][1] + extra[side]) for side in "pn")
         for side in "pn":
             drawing.flip = side == "p"
             cap_device, devices = half[side][1][key]
@@ -1024,36 +1028,37 @@ def build_tank(drawing, cells, channels):
     met5 strips from the pair's bars up to them."""
     half = {side: tank_side(side) for side in "pn"}
     reach = 3.3 + PAIR_BAR
-    start = reach + TIER_GAP + 4.0
+    start = reach + TIER_GAP + 10.0
     stack = build_stack(drawing, cells, channels, half, -start)
     edge = snap(drawing.top.dbbox().right + 1.0)
-    pair = build_pair(drawing, cells, half, edge)
+    spine = (cells["xpair"].dbbox().width() + 5.0) / 2 + LINE_GAP + LINE_WIDTH
+    pair = build_pair(drawing, cells, half, spine)
     sheet = pair["sheet"]
     tails = build_tails(drawing, cells, channels, -(reach + TIER_GAP + 3.0))
-    top = snap(-stack[-1]["bottom"])
-    detector = stack[0]["parts"]["n"]["cap"].real
-    full = snap(-bottom_of(stack[0]["items"] + stack[0]["caps"]))
+    top, terminals = snap(-stack[-1]["bottom"]), snap(-stack[-2]["bottom"])
+    detector = stack[-1]["parts"]["n"]["cap"].real
+    below = snap(-stack[-1]["top"])
 
     # the sheets reach over the detectors' capacitors but not their devices, which differ between the halves
     for side, sign in (("p", -1), ("n", 1)):
-        x0, x1 = sorted((sign * (edge - LINE_WIDTH), sign * edge))
+        x0, x1 = sorted((sign * (spine - LINE_WIDTH), sign * spine))
         drawing.box("met4", x0, -reach - 1.0, x1, start - 1.0)
         drawing.box("met5", x0, -reach - 1.0, x1, start)
         for x in along(x0 + 0.8, x1 - 0.8, 1.6):
             for y in along(-reach - 0.2, start - 1.8, 1.6):
                 drawing.square("via4", x, y, 0.8)
-        x0, x1 = sorted((sign * (detector.left - 0.5), sign * edge))
-        drawing.box("met5", x0, start - 1.0, x1, full)
         x0, x1 = sorted((sign * AXIS, sign * edge))
-        drawing.box("met5", x0, full, x1, top)
-        drawing.label("met5", sign * (edge + AXIS) / 2, top - 1.0, f"tank_{side}")
+        drawing.box("met5", x0, start - 1.0, x1, below)
+        x0, x1 = sorted((sign * (detector.left - 0.5), sign * edge))
+        drawing.box("met5", x0, below - 0.5, x1, detector.top + 0.5)
+        drawing.label("met5", sign * (edge + AXIS) / 2, terminals, f"tank_{side}")
 
     # the tail sheet down to the tails' bus, with a piece above the pair too so that both halves see the same
     # tail around them, and a vss strip beside each tank line that leaves the tail sheet uncovered
     descent = TAIL_WIDTH / 2
     drawing.box("met4", -descent, tails["bus"].bottom, descent, sheet.bottom + 0.5)
     drawing.box("met4", -descent, sheet.top - 0.5, descent, sheet.top + TIER_GAP + 3.0)
-    width = edge - LINE_WIDTH - LINE_GAP
+    width = spine - LINE_WIDTH - LINE_GAP
     for sign in (-1, 1):
         x0, x1 = sorted((sign * (descent + LINE_GAP), sign * width))
         drawing.box("met5", x0, tails["bottom"] + 1.0, x1, start - 2.8)
@@ -1079,7 +1084,7 @@ def build_tank(drawing, cells, channels):
     drawing.mirror = None
     for sign in (-1, 1):
         drawing.box("met4", sign * strip - 1.0, min(ends) - 0.5, sign * strip + 1.0, max(ends) + 0.5)
-    return {"pair": pair, "stack": stack, "tails": tails, "half": half, "edge": edge, "top": top,
+    return {"pair": pair, "stack": stack, "tails": tails, "half": half, "edge": edge, "top": terminals,
             "bottom_stack": start, "bottom": tails["bottom"], "right": max(strip + 1.0, tails["right"]),
             "channels": channels}
 
@@ -1344,7 +1349,8 @@ def branches(tank, figures, band, temp=27):
     them: branch k takes L_s C_s / C_k of segment s, with C_s the capacitance beyond s in the band, which keeps
     every branch's drop and the sum of L I^2."""
     own = leads(tank, temp)
-    order = list(reversed(tank["stack"]))
+    *order, detector = tank["stack"]
+    order.reverse()
     caps = [capacitance(record, figures, band) for record in order]
     per_length = sheet_loop(tank["edge"] - AXIS, 2 * AXIS) / 2 * 1e-6
     per_ohm = sheet("met5", temp) / (tank["edge"] - AXIS)
@@ -1357,6 +1363,9 @@ def branches(tank, figures, band, temp=27):
             share = sum(caps[segment:]) / caps[index] * (ys[segment] - ys[segment + 1])
             resistance, inductance = resistance + per_ohm * share, inductance + per_length * share
         result[record["key"]] = (resistance, inductance, caps[index])
+    resistance, inductance, y = own["det"]
+    result["det"] = (resistance + per_ohm * (y - ys[0]), inductance + per_length * (y - ys[0]),
+                     capacitance(detector, figures, band))
     return result, line
 
 
