@@ -36,7 +36,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - Search, lock windows and failure checks add up to 28 to 34 us from reset, against 30 us.
      - medium
      - 64-cycle windows for the upper bits, lock declared from phase samples, failure taken from the search's own counts, dividers reset on a reference edge.
-     - blocks bench, lock_time_us from reset to 50 ps held 1 us, band search included: 14.1 to 16.3 us (model). The logic bench reports lock 21.2, 18.5 and 18.5 us after reset on the tt, ss and ff tables. The bring-up code, run on the model in the blocks bench, reports lock at most 23.74, 23.46 and 25.98 us after its first access over 40 runs a corner (five targets, four release phases, two count phases) and a failed search beyond either end of the bank at every corner (CI run of commit 5dd7477).
+     - blocks bench, lock_time_us from reset to 50 ps held 1 us, band search included: 14.1 to 16.3 us (model). The logic bench reports lock 21.2, 18.5 and 18.5 us after reset on the tt, ss and ff tables. The bring-up code, run on the model in the blocks bench, reports lock at most 23.74, 23.46 and 25.98 us after its first access over 40 runs a corner (five targets, four release phases, two count phases) and a failed search beyond either end of the bank at every corner (CI run of commit a0fff41).
    * - DR6
      - A loop whose vctrl sits at a rail stays up to 12.5 MHz off with every count within two of its target, so loss of lock is never flagged.
      - medium
@@ -285,7 +285,7 @@ Of the lesser remarks of that review, the 'tool:' row on licon.16 now says what 
 Repairs of logic, model and corners
 -----------------------------------
 
-The rows below cover the findings of the review of logic, model and corners (R11 to R25) and of the plan as changed for them (R26 to R30) that were left open when the core was drawn. Figures come from the CI run of commit 9118626 (extracted core) unless another run is named. R29, the pump current code, is not built and stands in signoff/pending with the later findings R38 to R54.
+The rows below cover the findings of the review of logic, model and corners (R11 to R25) and of the plan as changed for them (R26 to R30) that were left open when the core was drawn. Figures come from the CI run of commit a0fff41 (extracted core) unless another run is named. R29, the pump current code, is not built and stands in signoff/pending with the later findings R38 to R54.
 
 .. list-table::
    :header-rows: 1

@@ -259,7 +259,7 @@ def test_targets_beyond_either_end_report_a_failed_search(firmware, corner, beyo
         assert run.report.band == band
 
 
-# divider release of the blocks bench at tt (signoff sim, commit ab2d053)
+# divider release of the blocks bench at tt (CI run of commit a0fff41)
 RELEASE_S = 887.89e-12
 
 

@@ -39,7 +39,7 @@ Every analog block is a hand-written SPICE subcircuit on the kit's devices (circ
 
 ## Results
 
-The figures come from three kinds of run, and each row says which: transistor-level simulations in ngspice, in which vco_core is its extracted drawing (capacitance only, with the drawn tank lines' inductance and resistance in series with the coil's leads, "extracted core" below) and every other block its schematic; the model run on parameters that the blocks bench measures at the same corner; and the logic bench. Unless a row names another run, its figure comes from one run of `bash .ci/run` (which runs `signoff run` on signoff/vco_core.toml and signoff/slake.toml) on a clean clone of commit 5dd7477 with an empty HOME, called the CI run below. It ended SIGNOFF OPEN for vco_core and SIGNOFF PASS for slake, took 33 minutes on this machine's 8 cores and 178.0 CPU-minutes, and exited 0. For vco_core, LVS, the kit's KLayout DRC deck, the extraction, the core bench's rows and fault_layout passed; Magic's full DRC stands open on the 'tool:' row of licon.16 on the kit's varactor (see Layout of vco_core), so vco_core's DRC is not signed off. For slake, all 32 rows were met at every corner that they name, the bring-up and flow rows included, and the three planted faults were caught. The 178.0 CPU-minutes are over the 150 that a CI of 2 cores within 120 minutes allows (signoff/pending, ci_cpu_budget). A second clean-clone run of commit fbdf6b6, whose only changes are gcc in .ci/run's packages and the README, gave the same figures for every row of both configurations, ended the same way and took 180.3 CPU-minutes. Corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, res and cap high) and ff (1.89 V, -40 C, res and cap low).
+The figures come from three kinds of run, and each row says which: transistor-level simulations in ngspice, in which vco_core is its extracted drawing (capacitance only, with the drawn tank lines' inductance and resistance in series with the coil's leads, "extracted core" below) and every other block its schematic; the model run on parameters that the blocks bench measures at the same corner; and the logic bench. Unless a row names another run, its figure comes from one run of `bash .ci/run` (which runs `signoff run` on signoff/vco_core.toml and signoff/slake.toml) on a clean clone of commit a0fff41 with an empty HOME, called the CI run below. It ended SIGNOFF OPEN for vco_core and SIGNOFF PASS for slake, took 19 minutes on this machine's 8 cores and 103.6 CPU-minutes, and exited 0. For vco_core, LVS, the kit's KLayout DRC deck, the extraction, the core bench's rows and fault_layout passed; Magic's full DRC stands open on the 'tool:' row of licon.16 on the kit's varactor (see Layout of vco_core), so vco_core's DRC is not signed off. For slake, all 32 rows were met at every corner that they name, the bring-up and flow rows included, and the three planted faults were caught. The 103.6 CPU-minutes are within the 150 that a CI of 2 cores within 120 minutes allows, but two earlier clean-clone runs of the same benches, circuits and logic gave the same figures for every row of both configurations and took 178.0 and 180.3 CPU-minutes (signoff/pending, ci_cpu_budget). Corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, res and cap high) and ff (1.89 V, -40 C, res and cap low).
 
 | Row | Limit | tt | ss | ff | Kind | Run |
 |---|---|---|---|---|---|---|
@@ -131,19 +131,19 @@ Each bench prints its CPU seconds (cpu_s). The CI run ran alone on the machine.
 
 | Bench | Runs | CPU-s each | CPU-s in all |
 |---|---|---|---|
-| vco | 3 corners | 273 to 404 | 974 |
-| vco_swing | 9 corner and temperature runs | up to 144 | 1,037 |
-| bank_open | 4 runs | up to 259 | 944 |
-| pump | 24 mismatch samples, the first of each corner also without mismatch | up to 173 | 2,978 |
-| blocks | 3 corners | 401 to 454 | 1,296 |
-| loop | 3 corners | 446 to 483 | 1,378 |
-| loop_tt | tt | 507 | 507 |
-| filter | 3 corners | about 1 | 3 |
-| logic | once | 152 | 152 |
-| flow | once | 709 | 709 |
-| core (signoff/vco_core.toml) | 3 corners | 56 to 68 | 183 |
+| vco | 3 corners | 160 to 231 | 569 |
+| vco_swing | 9 corner and temperature runs | 54 to 79 | 592 |
+| bank_open | 4 runs | 119 to 135 | 505 |
+| pump | 24 mismatch samples, the first of each corner also without mismatch | 44 to 94 | 1,591 |
+| blocks | 3 corners | 247 to 276 | 792 |
+| loop | 3 corners | 305 to 336 | 955 |
+| loop_tt | tt | 306 | 306 |
+| filter | 3 corners | under 1 | 1 |
+| logic | once | 91 | 91 |
+| flow | once | 420 | 420 |
+| core (signoff/vco_core.toml) | 3 corners | 33 to 38 | 108 |
 
-The whole .ci/run, the tests, the layout and extraction, both configurations and the fault reruns included, took 178.0 CPU-minutes and 33 minutes on 8 cores, over the 150 CPU-minutes that a CI of 2 cores within 120 minutes allows. The fault reruns took 172 s of wall time for slake, most of it the logic bench again for fault_logic; fault_circuit_model_row now reruns the filter bench, where it reran the blocks bench at every corner before. This machine's speed varies from run to run: the vco, vco_swing, bank_open and pump benches, whose code and circuits are those of commit 9118626, took 28 to 53 % more CPU time than in the CI run of that commit (vco 761 to 974 CPU-s, vco_swing 772 to 1,037, bank_open 643 to 944, pump 1,941 to 2,978), which then took 138.7 CPU-minutes in all. The flow bench adds 709 CPU-s, over half of it OpenROAD's detailed routing, and the budget stands in signoff/pending. .ci/run prints its own CPU minutes as its last line, from the shell's times. The oscillator runs start from the settled presets and read within 16 to 35 ns, a reading still moving is started again from where one warm-up run settles, the vco bench reads every band at its two ends only, the oscillator benches take the bias block's measured outputs in place of the block, the settling deck and the pump deck take lock_detect as its input capacitance, the settling deck takes the bias block as its outputs, and the loop benches take their parameters from the blocks bench's decks in place of open-loop runs of the whole loop. The pump bench spends the most, since each of its 24 mismatch samples reads its own gain: in 20 of them a set of three levels had not settled and a warm-up and another set followed, and in 15 the levels were read again centred on the lock point.
+The whole .ci/run, the tests, the layout and extraction, both configurations and the fault reruns included, took 103.6 CPU-minutes and 19 minutes on 8 cores, within the 150 CPU-minutes that a CI of 2 cores within 120 minutes allows. The fault reruns took 89 s of wall time, most of it the logic bench again for fault_logic (75 CPU-s); fault_circuit_model_row reruns the filter bench. This machine's speed varies from run to run: two earlier clean-clone runs of the same benches, circuits and logic took 178.0 and 180.3 CPU-minutes, with every bench 40 to 90 % slower (vco 974 CPU-s, vco_swing 1,037, bank_open 944, pump 2,978, flow 709), so the budget does not hold on every run here and stands in signoff/pending. The flow bench adds 420 CPU-s, over half of it OpenROAD's detailed routing. .ci/run prints its own CPU minutes as its last line, from the shell's times. The oscillator runs start from the settled presets and read within 16 to 35 ns, a reading still moving is started again from where one warm-up run settles, the vco bench reads every band at its two ends only, the oscillator benches take the bias block's measured outputs in place of the block, the settling deck and the pump deck take lock_detect as its input capacitance, the settling deck takes the bias block as its outputs, and the loop benches take their parameters from the blocks bench's decks in place of open-loop runs of the whole loop. The pump bench spends the most, since each of its 24 mismatch samples reads its own gain: in 20 of them a set of three levels had not settled and a warm-up and another set followed, and in 15 the levels were read again centred on the lock point.
 
 `make crossings` runs each block's shortest bench at the four crossings of the specification's ranges that the three corners leave out, and the band drift across temperature at ss and ff (doc/crossings.rst, commit 27b5f45, extracted core). Every built row of the vco, vco_swing and pump benches was measured at every crossing, and of the blocks bench at three. Three figures miss: the least band overlap at ss with 1.71 V, -40 C and res and cap high is 28.8 % (30 % in the specification), the supply current with every enable low at ff with 1.71 V, 125 C and res and cap low is 21.8 uA of leakage (the project's 10 uA), and at ss band 7, found at 125 C, lies 5.8 MHz above 3.2 GHz at the bottom of its range at -40 C. At ff with 1.89 V, -40 C and res and cap high the blocks bench did not finish (its VCO noise deck's operating point). All four stand in signoff/pending. The closed-loop bandwidth at ff with 1.71 V, 125 C and res and cap low, 3.26 MHz on the schematic at commit d4f0d6d, is 1.97 MHz on the compact core.
 
@@ -241,7 +241,7 @@ The walk's end decides whether the search has failed. The band step is the large
 | Otherwise | done, hold released and pump enabled |
 | A later closed-loop window without a tap edge | failed, with the pump off and hold closed again |
 
-The 1,024 cycles must exceed the longest pull-in of a reachable target. In the model's loop the longest is 274 cycles from the pump's enabling to the last slip (band 31 at ff, for every WINDOW from 6 to 10), taken over both end bands at tt, ss and ff with the lock point 1 mV inside lock_detect's window and the tuning table's end slopes continued past its ends (`python3 -m pytest tests/test_model_sequencer.py`, commit 22358c0). The table is flat past 0.4 and 1.4 V, and a lock point within a few millivolts of those ends pulls in slowly on it (878 cycles 0.5 MHz inside band 0 at tt, with vctrl held between the rails), so the logic bench puts its end-band targets 2 MHz inside and outside each end band's table, where the model's pull-in is at most 221 cycles. A VCO that stops in the last cycles of the walk's last count is not seen by the search, and the empty closed-loop window reports it.
+The 1,024 cycles must exceed the longest pull-in of a reachable target. In the model's loop the longest is 274 cycles from the pump's enabling to the last slip (band 31 at ff, for every WINDOW from 6 to 10), taken over both end bands at tt, ss and ff with the lock point 1 mV inside lock_detect's window and the tuning table's end slopes continued past its ends (`python3 -m pytest tests/test_model_sequencer.py`, commit a0fff41). The table is flat past 0.4 and 1.4 V, and a lock point within a few millivolts of those ends pulls in slowly on it (878 cycles 0.5 MHz inside band 0 at tt, with vctrl held between the rails), so the logic bench puts its end-band targets 2 MHz inside and outside each end band's table, where the model's pull-in is at most 221 cycles. A VCO that stops in the last cycles of the walk's last count is not seen by the search, and the empty closed-loop window reports it.
 
 The register map is written once in rtl/slake_registers.toml. rtl/generate_registers.py writes the SystemVerilog package and the C header (firmware/slake_registers.h) from it. The register port is synchronous to ref_clk. A write takes effect at the rising edge that ends its cycle, and reads are combinational from the address. A write to CTRL sets every field, so ENABLE must be written with START, and a write of START alone clears ENABLE. BAND reads back the code in use, which is the trial code during the search. COUNT is read as COUNT_LO and then COUNT_HI. The rising edge that ends a cycle addressing COUNT_LO takes bits 11:8 of the same count for COUNT_HI, so the pair is never torn.
 
@@ -254,7 +254,7 @@ The register map is written once in rtl/slake_registers.toml. rtl/generate_regis
 | 0x4 | COUNT_LO | bits 7:0 of the last tap count |
 | 0x5 | COUNT_HI | bits 11:8 of the count whose low part COUNT_LO gave last |
 
-The logic bench tests these rules against the model's loop and compares the RTL with the model's sequencer. Its figures from `signoff sim signoff/slake.toml logic` at commit aa0fb80 are below.
+The logic bench tests these rules against the model's loop and compares the RTL with the model's sequencer. Its figures from the CI run are below.
 
 | Figure | Value |
 |---|---|
@@ -262,7 +262,7 @@ The logic bench tests these rules against the model's loop and compares the RTL 
 | unknown_outputs | 0 |
 | lock_cycle_difference_w8 (RTL minus model, cycles from hold release to lock) | 1 |
 | lock_cycle_difference_w9 | 1 |
-| cpu_s | 92.8 |
+| cpu_s | 91.1 |
 
 ## Flow of slake_ctrl
 
@@ -279,7 +279,7 @@ The flow bench's figures in the CI run:
 | route_violations after detailed routing | 0 |
 | cells, without tap cells | 2,711 |
 | area_um2, without tap cells | 24,164 |
-| cpu_s | 707.7 |
+| cpu_s | 419.7 |
 
 ## Bring-up code
 
@@ -334,7 +334,7 @@ The blocks bench runs the code on the model's parameters and tuning table at the
 | bringup_unlocked_runs | 0 | 0 | 0 |
 | bringup_unreachable_reported (at least 1) | 1 | 1 | 1 |
 
-The figures come from the blocks bench of the CI run, on the model with the parameters and tuning table measured at each corner. Before that run, the tt column had come from `signoff sim signoff/slake.toml blocks --corner tt` at commit fdcbdf1 with the same figures, and the ss and ff columns from `model.bringup.bench_runs` on the tables in tests/cases with the model's nominal parameters (24.19 and 25.28 us).
+The figures come from the blocks bench of the CI run, on the model with the parameters and tuning table measured at each corner.
 
 Targets near the bank's own ends, which lie far outside the specified range (2.86 and 3.53 GHz on the tt table), are not part of the bench. There a release late by a quarter of the fb period or more can end in lock_failed: at 2 MHz inside band 0's top the VCO runs at most 2 MHz over the target at vctrl 1.4 V, the table is flat beyond it, so fb closes the lag by under 6 ps a cycle while every cycle slips, and the reach check ends the run after 1,024 of them. Band 31 at 0.4 V is the same case mirrored. tests/test_bringup.py keeps these cases as four listed misses (strict xfail) on the tables in tests/cases, and doc/failures holds the analysis.
 
@@ -362,7 +362,7 @@ The loop benches take their parameters from the blocks bench's own code, run aga
 
 The logic bench runs slake_ctrl against the model's loop on the tuning tables of tt, ss and ff (tests/cases/), which benches/tuning_cases.py writes from vco bench runs of commit a1919c3. The vco bench ran out of its time under signoff at that commit, so the decks of the bands it had not finished (bands 21 to 31 at tt, every band at ss and ff) were run with the same deck code and signoff's header of that corner, outside signoff. Its cases are lock from reset at each corner, a target that the bank cannot reach, the target swept across a band step in 1 MHz steps and past every coarse code with both count phases, vctrl held at a rail 1, 5 and 10 MHz short (lost within 20 us), a manual band 3 MHz short and vctrl clipped 0.1 to 0.3 MHz short with the slow-corner slip threshold (never locked), the pump and hold through the search, reset in mid-search, and every register. The cases of the search's failure rules put targets 2 MHz inside and outside each end band's table at WINDOW 6, 8 and 10 on the three tables, stop the tap in mid-search and after it, read COUNT while it changes, compare the cycle of lock after release at WINDOW 8 and 9 with the model's, hold slip low with a manual band 100 MHz fast, and force bursts of 3 and 3 slips across and apart from a 16-cycle edge.
 
-Four planted faults stand in the configurations, each a patch in tests/faults/ applied to a copy. fault_layout, in signoff/vco_core.toml, leaves out the via1 under the pair's met1 gate lines in the layout script, which LVS catches. The other three are in signoff/slake.toml. fault_circuit_model_row builds R2 of one resistor segment, which the project's filter_peaking row catches: the filter bench measures R2, C1 and C2 at each corner and gives the model's peaking with them at the plan's 70 MHz/V and 200 uA (1.24, 0.88 and 1.74 dB at tt, ss and ff, and 3.18, 2.33 and 4.25 dB with the fault, signoff sim at commit 6724902, and on a copy with the patch applied), in under a CPU-second a corner where a rerun of the blocks bench's peaking row took about 1,000 CPU-s. fault_circuit swaps the inputs of the amplitude-loop amplifier, which a short swing run at tt on the schematic catches (`python3 benches/vco_swing.py --short`), because rerunning the swing row at every corner and temperature end would take about 760 CPU-s (CI run). fault_logic stops the clean-cycle count from restarting on a slip, which the logic bench catches.
+Four planted faults stand in the configurations, each a patch in tests/faults/ applied to a copy. fault_layout, in signoff/vco_core.toml, leaves out the via1 under the pair's met1 gate lines in the layout script, which LVS catches. The other three are in signoff/slake.toml. fault_circuit_model_row builds R2 of one resistor segment, which the project's filter_peaking row catches: the filter bench measures R2, C1 and C2 at each corner and gives the model's peaking with them at the plan's 70 MHz/V and 200 uA (1.24, 0.88 and 1.74 dB at tt, ss and ff, and 3.18, 2.33 and 4.25 dB with the fault, in the CI run and its fault rerun on a copy with the patch applied), in under a CPU-second a corner where a rerun of the blocks bench's peaking row took about 1,000 CPU-s. fault_circuit swaps the inputs of the amplitude-loop amplifier, which a short swing run at tt on the schematic catches (`python3 benches/vco_swing.py --short`), because rerunning the swing row at every corner and temperature end would take about 760 CPU-s (CI run). fault_logic stops the clean-cycle count from restarting on a slip, which the logic bench catches.
 
 Every device in circuits/ is one that the kit draws, and vco_core's schematic is what its drawing holds (LVS), with no wire estimates left in it. tests/test_circuits_drawable.py reads every circuit and fails on a cap_mim_m3_1 side over 30 um or a res_high_po width other than the kit's 0.35, 0.69, 1.41, 2.85 and 5.73 um, and it must reject the two planted cases in tests/cases. Larger capacitors are parallel units, each resistor ratio string is drawn at one width, and the pump's reference resistor has the width of R2, so that Icp R2 keeps tracking. vco_core holds no .nodeset, because it would not survive extraction. The benches give the guesses of its gate-bias nodes on its nets.
 
