@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 import bank_open
+import measure
 import vco
 
 PORTS = ({"ibn_vco": 20e-6, "ibn_amp": 20e-6, "ibn_div1": 25e-6, "ibn_buf": 20e-6}, 1.2, 1.0)
@@ -72,6 +73,19 @@ def test_end_frequency_fails_on_a_run_that_ends_early(tmp_path, share):
         bank_open.end_frequency(path, stop, 1 / 3.5e9 / 50, "bit0")
 
 
+@pytest.mark.parametrize("share", [0.97, 0.999])
+def test_end_frequency_fails_on_a_run_that_stops_inside_its_last_window(tmp_path, share):
+    # the cut window still reads the settled frequency, so only the end check can stop it
+    stop = bank_open.stop_time()
+    steps = [(0, 3.0e9), (bank_open.OPEN_AT + 1e-9, 3.3e9)]
+    path = tank_file(tmp_path / "tank.txt", steps, stop * share)
+    time, tank_p, tank_n = measure.read_wrdata(path, 2)
+    window = measure.frequency(time, tank_p - tank_n, 0.0, stop - bank_open.WINDOW, stop)
+    assert window == pytest.approx(3.3e9, rel=1e-3)
+    with pytest.raises(ValueError, match=r"the run ends at .*, before "):
+        bank_open.end_frequency(path, stop, 1 / 3.5e9 / 50, "bit0")
+
+
 def test_end_frequency_fails_on_a_garbled_file(tmp_path):
     path = tmp_path / "tank.txt"
     path.write_text("0 1.8 0 1.8\n1e-12 oops\n")
@@ -125,6 +139,19 @@ def test_final_drift_is_the_change_from_the_window_before_the_last(tmp_path, lat
     steps = [(0, 3.1e9), (stop - 2 * bank_open.WINDOW - 1e-9, 3.2e9), (stop - bank_open.WINDOW, later)]
     path = tank_file(tmp_path / "tank.txt", steps, stop)
     assert bank_open.drift_counts(path, stop) == pytest.approx(counts, abs=0.01)
+
+
+@pytest.mark.parametrize("share", [0.97, 0.999])
+def test_final_drift_fails_on_a_run_that_stops_inside_its_last_window(tmp_path, share):
+    stop = bank_open.FINAL_STOP
+    steps = [(0, 3.1e9), (bank_open.OPEN_AT + 1e-9, 3.2e9)]
+    path = tank_file(tmp_path / "tank.txt", steps, stop * share)
+    time, tank_p, tank_n = measure.read_wrdata(path, 2)
+    windows = [measure.frequency(time, tank_p - tank_n, 0.0, start, start + bank_open.WINDOW)
+               for start in (stop - 2 * bank_open.WINDOW, stop - bank_open.WINDOW)]
+    assert windows == pytest.approx([3.2e9, 3.2e9], rel=1e-3)
+    with pytest.raises(ValueError, match="the run ends at"):
+        bank_open.drift_counts(path, stop)
 
 
 def test_final_drift_fails_on_a_short_or_garbled_run(tmp_path):

@@ -13,6 +13,7 @@ COPIED = ("benches", "layout", "model", "circuits/vco_core.spice", "tests/cases"
           "tests/test_bank_open.py", "tests/test_merge_fingers.py", "tests/test_model_noise.py",
           "tests/test_blocks_measure.py")
 BANK_OPEN = "tests/test_bank_open.py::test_end_frequency_"
+DRIFT = "tests/test_bank_open.py::test_final_drift_"
 MERGE = "tests/test_merge_fingers.py::test_fingers_that_differ_only_in_"
 NOISE = "tests/test_model_noise.py::test_"
 MEASURE = "tests/test_blocks_measure.py::test_"
@@ -20,6 +21,10 @@ SLIPS = {
     "slip_bank_open_window.patch": [f"{BANK_OPEN}reads_the_window_before_the_stop",
                                     f"{BANK_OPEN}reads_the_settled_window_just_before_the_stop"],
     "slip_bank_open_end.patch": [f"{BANK_OPEN}fails_on_a_run_that_ends_early[0.9]"],
+    "slip_bank_open_end_late.patch": [f"{BANK_OPEN}fails_on_a_run_that_stops_inside_its_last_window[0.97]",
+                                      f"{BANK_OPEN}fails_on_a_run_that_stops_inside_its_last_window[0.999]"],
+    "slip_bank_open_drift_end.patch": [f"{DRIFT}fails_on_a_run_that_stops_inside_its_last_window[0.97]",
+                                       f"{DRIFT}fails_on_a_run_that_stops_inside_its_last_window[0.999]"],
     "slip_merge_gate.patch": [f"{MERGE}gate_stay_apart"],
     "slip_merge_body.patch": [f"{MERGE}body_stay_apart"],
     "slip_merge_length.patch": [f"{MERGE}length_stay_apart"],
