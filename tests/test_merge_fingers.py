@@ -1,4 +1,3 @@
-import importlib.util
 import sys
 from collections import Counter
 from pathlib import Path
@@ -10,11 +9,12 @@ sys.path.insert(0, str(ROOT / "layout"))
 
 import merge_fingers  # noqa: E402
 
-SCHEMATIC = ROOT / "circuits" / "vco_core.spice"
-CASE = ROOT / "tests" / "cases" / "vco_core_fingers.spice"
-GENERATOR = ROOT / "tests" / "cases" / "make_finger_case.py"
+CASE = ROOT / "tests" / "cases" / "extracted_fingers.spice"
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
+PFET_LVT = "sky130_fd_pr__pfet_01v8_lvt"
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+VARACTOR = "sky130_fd_pr__cap_var_lvt"
 
 
 def extracted(*devices):
@@ -60,97 +60,88 @@ def test_parallel_fingers_merge_across_other_devices_with_drain_and_source_swapp
     assert float(values["ad"]) == pytest.approx(4 * 0.58) and float(values["as"]) == pytest.approx(4 * 0.58)
 
 
-def read(text):
-    """Ports and devices, as (nets, model, parameters), of the one subcircuit in text."""
-    ports, devices = None, []
-    for line in text.splitlines():
-        fields = line.split("$", 1)[0].split()
-        if not fields or fields[0].startswith("*"):
-            continue
-        head = fields[0].lower()
-        if head == ".subckt":
-            ports = fields[2:]
-        elif head == ".ends":
-            break
-        elif head.startswith("x"):
-            model = next((index for index, field in enumerate(fields) if field.startswith("sky130_")), None)
-            if model is None:
-                raise ValueError(f"no kit model in '{line}'")
-            devices.append((fields[1:model], fields[model], dict(field.split("=", 1) for field in fields[model + 1:])))
-        elif head.startswith("c") and len(fields) == 4:
-            continue
-        else:
-            raise ValueError(f"cannot read '{line}'")
-    if ports is None:
-        raise ValueError("no subcircuit")
-    return ports, devices
+def merged_case():
+    return merge_fingers.merge(CASE.read_text()).splitlines()
 
 
-def transistors(devices, rename):
-    """Total width, fingers and junctions by net of each (model, gate, body, drain and source, length, finger width)."""
-    found = {}
-    for nets, model, values in devices:
-        if "fet_" not in model:
+def case_transistors():
+    """Each merged transistor of the case as (model, gate, body, drain and source, length) with its fingers,
+    total width and junction area and perimeter by net."""
+    found = []
+    for line in merged_case():
+        if not line.startswith("XM"):
             continue
-        drain, gate, source, body = (rename.get(net, net) for net in nets)
-        count = int(values.get("nf", 1))
-        width = round(float(values["w"]) / count, 6)
-        key = (model, gate, body, tuple(sorted((drain, source))), float(values["l"]), width)
-        total = found.setdefault(key, {"w": 0.0, "nf": 0, "junction": Counter()})
-        total["w"] += float(values["w"])
-        total["nf"] += count
-        for net, area, perimeter in ((drain, "ad", "pd"), (source, "as", "ps")):
-            total["junction"][net, "area"] += float(values[area])
-            total["junction"][net, "perimeter"] += float(values[perimeter])
+        fields = line.split()
+        drain, gate, source, body = fields[1:5]
+        values = dict(field.split("=", 1) for field in fields[6:])
+        junctions = {drain: (float(values["ad"]), float(values["pd"])),
+                     source: (float(values["as"]), float(values["ps"]))}
+        found.append(((fields[5], gate, body, tuple(sorted((drain, source))), values["l"]),
+                      (int(values["nf"]), float(values["w"]), junctions)))
     return found
 
 
-def units(devices, rename):
-    """Unit count of each (model, nets, width, length) of MIM capacitors and varactors."""
-    found = Counter()
-    for nets, model, values in devices:
-        if "cap_mim" in model or "cap_var" in model:
-            found[model, tuple(rename.get(net, net) for net in nets), float(values["w"]), float(values["l"])] += int(
-                values.get("m", 1))
-    return found
+# the case's transistors, summed by hand
+CASE_TRANSISTORS = {
+    (NFET, "tank_n", "vss", ("tail", "tank_p"), "0.15"): (4, 12, {"tank_p": (1.86, 13.24), "tail": (1.485, 9.99)}),
+    (NFET, "tank_p", "vss", ("tail", "tank_n"), "0.15"): (2, 6, {"tank_n": (0.99, 6.66), "tail": (0.99, 6.66)}),
+    (NFET, "vss", "vss", ("tail", "tail"), "0.15"): (2, 6, {"tail": (1.395, 9.94)}),
+    (NFET, "ibn_vco", "vss", ("tail", "vss"), "1"): (3, 12, {"tail": (1.74, 12.87), "vss": (1.7787, 13.16)}),
+    (NFET, "ibn_vco", "vss", ("tail", "vss"), "0.5"): (1, 4, {"tail": (0.58, 4.29), "vss": (0.58, 4.29)}),
+    (PFET, "late_n", "vdd", ("fast_n", "vdd"), "0.15"): (1, 0.42, {"fast_n": (0.1218, 1.42), "vdd": (0.1218, 1.42)}),
+    (PFET, "en", "vdd", ("fast_n", "vdd"), "0.15"): (1, 0.42, {"fast_n": (0.1218, 1.42), "vdd": (0.1218, 1.42)}),
+    (PFET_LVT, "vb_gate", "var_hi", ("var_hi", "vss"), "0.5"): (2, 10, {"var_hi": (2.9, 21.16), "vss": (2.9, 21.16)}),
+    (PFET_LVT, "vb_gate", "vdd", ("var_hi", "vss"), "0.5"): (2, 10, {"var_hi": (2.9, 21.16), "vss": (2.9, 21.16)}),
+}
 
 
-def case_and_schematic():
-    schematic_ports, schematic = read(SCHEMATIC.read_text())
-    ports, merged = read(merge_fingers.merge(CASE.read_text()))
-    assert len(ports) == len(schematic_ports)
-    # ports by position, and the nets inside by the labels the drawing gives them
-    return schematic, merged, dict(zip(ports, schematic_ports))
+def test_extracted_case_merges_into_exactly_the_drawn_transistors():
+    found = case_transistors()
+    assert Counter(key for key, _ in found) == Counter(CASE_TRANSISTORS.keys())
+    for key, (fingers, width, junctions) in found:
+        expected_fingers, expected_width, expected_junctions = CASE_TRANSISTORS[key]
+        assert fingers == expected_fingers, key
+        assert width == pytest.approx(expected_width, rel=1e-9, abs=0), key
+        assert junctions.keys() == expected_junctions.keys(), key
+        for net, pair in expected_junctions.items():
+            assert junctions[net] == pytest.approx(pair, rel=1e-5, abs=0), (key, net)
 
 
-def test_case_is_what_its_generator_writes_from_the_schematic():
-    spec = importlib.util.spec_from_file_location("make_finger_case", GENERATOR)
-    generator = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(generator)
-    assert CASE.read_text().startswith(f"* generated by {GENERATOR.relative_to(ROOT)} ")
-    assert CASE.read_text() == generator.case(), f"rerun {GENERATOR.relative_to(ROOT)}"
+def test_extracted_case_keeps_apart_fingers_that_differ_only_in_gate():
+    found = sorted((key[1], fingers) for key, (fingers, _, _) in case_transistors() if key[3] == ("fast_n", "vdd"))
+    assert found == [("en", 1), ("late_n", 1)]
 
 
-def test_merged_case_holds_each_schematic_transistor_with_its_width_fingers_and_junctions():
-    schematic, merged, rename = case_and_schematic()
-    expected, found = transistors(schematic, {}), transistors(merged, rename)
-    assert expected
-    assert not expected.keys() - found.keys(), f"missing: {sorted(expected.keys() - found.keys())}"
-    assert not found.keys() - expected.keys(), f"not in the schematic: {sorted(found.keys() - expected.keys())}"
-    for key, total in expected.items():
-        assert found[key]["nf"] == total["nf"], key
-        assert found[key]["w"] == pytest.approx(total["w"], rel=1e-6), key
-        assert found[key]["junction"] == pytest.approx(total["junction"], rel=1e-5), key
+def test_extracted_case_keeps_apart_fingers_that_differ_only_in_body():
+    found = sorted((key[2], fingers) for key, (fingers, _, _) in case_transistors() if key[1] == "vb_gate")
+    assert found == [("var_hi", 2), ("vdd", 2)]
 
 
-def test_merged_case_holds_each_schematic_mim_array_and_varactor_with_its_unit_size_and_count():
-    schematic, merged, rename = case_and_schematic()
-    expected = units(schematic, {})
-    assert {"cap_mim" in model for model, *_ in expected} == {True, False}
-    assert units(merged, rename) == expected
+def test_extracted_case_keeps_apart_fingers_that_differ_only_in_length():
+    found = sorted((key[4], fingers) for key, (fingers, _, _) in case_transistors() if key[1] == "ibn_vco")
+    assert found == [("0.5", 1), ("1", 3)]
 
 
-def test_merged_case_keeps_every_resistor_segment():
-    schematic, merged, _ = case_and_schematic()
-    assert (Counter((model, values["l"]) for _, model, values in merged if "res_" in model)
-            == Counter((model, values["l"]) for _, model, values in schematic if "res_" in model))
+def test_extracted_case_units_take_m_and_keep_their_plates_and_size():
+    found = sorted(line.split()[1:] for line in merged_case() if line.startswith("XU"))
+    assert found == sorted([["tank_p", "bank4_p", MIM, "w=4.65", "l=4.65", "m=4"],
+                            ["tank_p", "bank3_p", MIM, "w=4.65", "l=4.65", "m=2"],
+                            ["vb_gate", "vss", MIM, "w=23.4", "l=23.3", "m=2"],
+                            ["gate_hi_p", "vctrl", "vss", VARACTOR, "w=2", "l=0.18", "m=3"],
+                            ["gate_lo_p", "vctrl", "vss", VARACTOR, "w=2", "l=0.18", "m=2"]])
+
+
+def test_extracted_case_keeps_the_wiring_less_each_mim_overlap_and_every_resistor():
+    lines = merged_case()
+    wiring = {tuple(line.split()[1:3]): float(line.split()[3]) for line in lines if line.startswith("CW")}
+    # a 4.65 um unit loses 1.525 fF of Magic's met4 over met3 term, a 23.4 by 23.3 um unit 44.3 fF
+    expected = {("bank3_p", "tank_p"): 5.50114e-16, ("bank4_p", "tank_p"): 1.10023e-15, ("fast_n", "vdd"): 1.68311e-14,
+                ("gate_hi_p", "vctrl"): 3.00362e-14, ("tail", "vss"): 1.7602e-13, ("tank_n", "tank_p"): 9.48307e-15,
+                ("vb_gate", "vss"): 4.18256e-14}
+    assert wiring.keys() == expected.keys()
+    for plates, farads in expected.items():
+        assert wiring[plates] == pytest.approx(farads, rel=1e-5, abs=0), plates
+    assert [line for line in lines if "res_high_po" in line] == [
+        "X14 var_hi net_110_58_n139_155 vss sky130_fd_pr__res_high_po_1p41 l=6.09",
+        "X28 net_110_58_n139_155 var_fb vss sky130_fd_pr__res_high_po_1p41 l=6.09"]
+    assert lines[0] == ".subckt finger_case vdd vss tank_p tank_n vctrl en ibn_vco" and lines[-1] == ".ends finger_case"

@@ -9,12 +9,13 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 FAULTS = ROOT / "tests" / "faults"
-COPIED = ("benches", "layout", "model", "circuits/vco_core.spice", "tests/cases", "tests/conftest.py",
-          "tests/test_bank_open.py", "tests/test_merge_fingers.py", "tests/test_model_noise.py",
-          "tests/test_blocks_measure.py")
+COPIED = ("benches", "layout", "model", "tests/cases", "tests/conftest.py", "tests/test_bank_open.py",
+          "tests/test_merge_fingers.py", "tests/test_model_noise.py", "tests/test_blocks_measure.py")
 BANK_OPEN = "tests/test_bank_open.py::test_end_frequency_"
 DRIFT = "tests/test_bank_open.py::test_final_drift_"
+SWAPPED = "tests/test_merge_fingers.py::test_parallel_fingers_merge_across_other_devices_with_drain_and_source_swapped"
 MERGE = "tests/test_merge_fingers.py::test_fingers_that_differ_only_in_"
+CASE = "tests/test_merge_fingers.py::test_extracted_case_"
 NOISE = "tests/test_model_noise.py::test_"
 MEASURE = "tests/test_blocks_measure.py::test_"
 SLIPS = {
@@ -25,9 +26,13 @@ SLIPS = {
                                       f"{BANK_OPEN}fails_on_a_run_that_stops_inside_its_last_window[0.999]"],
     "slip_bank_open_drift_end.patch": [f"{DRIFT}fails_on_a_run_that_stops_inside_its_last_window[0.97]",
                                        f"{DRIFT}fails_on_a_run_that_stops_inside_its_last_window[0.999]"],
-    "slip_merge_gate.patch": [f"{MERGE}gate_stay_apart"],
-    "slip_merge_body.patch": [f"{MERGE}body_stay_apart"],
-    "slip_merge_length.patch": [f"{MERGE}length_stay_apart"],
+    "slip_merge_gate.patch": [f"{MERGE}gate_stay_apart", f"{CASE}keeps_apart_fingers_that_differ_only_in_gate",
+                              f"{CASE}merges_into_exactly_the_drawn_transistors"],
+    "slip_merge_body.patch": [f"{MERGE}body_stay_apart", f"{CASE}keeps_apart_fingers_that_differ_only_in_body",
+                              f"{CASE}merges_into_exactly_the_drawn_transistors"],
+    "slip_merge_length.patch": [f"{MERGE}length_stay_apart", f"{CASE}keeps_apart_fingers_that_differ_only_in_length",
+                                f"{CASE}merges_into_exactly_the_drawn_transistors"],
+    "slip_merge_swapped_apart.patch": [SWAPPED, f"{CASE}merges_into_exactly_the_drawn_transistors"],
     "slip_pump_noise_doubled.patch": [f"{NOISE}pump_and_divider_inside_the_loop_bandwidth"],
     "slip_jitter_single_sided.patch": [f"{NOISE}white_phase_noise_integrates_to_its_known_jitter",
                                        f"{NOISE}falling_phase_noise_integrates_to_its_known_jitter"],
