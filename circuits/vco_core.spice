@@ -143,8 +143,8 @@ xrbankb rbank vbank vss sky130_fd_pr__res_high_po_1p41 l=3.735
 xcbank vbank vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=5 $ 10 pF, dips 0.2 V when bit 4 opens
 
 * fixed capacitance
-xcf_p tank_p vss sky130_fd_pr__cap_mim_m3_1 w=18.9 l=18.9 $ with the drawn wiring, puts 3.2 GHz near the middle of the codes at tt
-xcf_n tank_n vss sky130_fd_pr__cap_mim_m3_1 w=18.9 l=18.9
+xcf_p tank_p vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ cut for the tank sheets' wiring and the branches' inductance, so that 3.2 GHz stays near the middle of the codes at tt
+xcf_n tank_n vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * negative peak detector, ac coupled, sources biased from vdet
 * The diode current is returned by sinks at the sources, so no dc current flows in the

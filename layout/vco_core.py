@@ -92,7 +92,7 @@ def tank_side(side):
         cells[f"bank{bit}"] = (mim(f"xcb{bit}_{side}", tank, bank, (4.65, 4.65), *BANK_ARRAY[bit]),
                                switches + [mos(f"xpu{bit}_{side}", "pfet_lvt", bank, f"band{bit}", "vbank", "vbank",
                                                0.42 * (1 << bit), 0.35)])
-    cells["fixed"] = (mim(f"xcf_{side}", tank, "vss", (18.9, 18.9)), [])
+    cells["fixed"] = (mim(f"xcf_{side}", tank, "vss", (16.0, 16.0)), [])
     cells["det"] = (mim(f"xcd_{side}", det, tank, (15.6, 15.6)),
                     [resistor(f"xrd_{side}", det, "vdet", 0.35, 24, 2),
                      mos(f"xdet_{side}", "nfet_lvt", "hold", "hold", det, "vss", 4, 0.15),
