@@ -77,7 +77,6 @@ def varactor(name, gate, well, fingers, rows):
 
 
 def tank_side(side):
-    """Each cell's MIM and the devices that it feeds, keyed as the stack names them."""
     tank, det = f"tank_{side}", f"det_{side}"
     cells = {}
     for group, side_length, rows in (("hi", 23.1, 4), ("lo", 28, 6)):
@@ -113,13 +112,11 @@ BESIDE_DETECTORS = ["xch", "xreset_hold", "xpull_hold", "xota_b"]
 
 SUPPORT = [
     # detector hold, replica and amplifier bias
-    [mim("xch", "hold", "vss", (11, 11)),
-     mos("xpull_hold", "pfet_lvt", "hold", "pbias", "vdd", "vdd", 2, 1, 5),
+    [mim("xch", "hold", "vss", (11, 11)), mos("xpull_hold", "pfet_lvt", "hold", "pbias", "vdd", "vdd", 2, 1, 5),
      mos("xreset_hold", "nfet", "hold", "enb", "vss", "vss", 0.42, 0.15),
      mos("xpull_rep", "pfet_lvt", "replica", "pbias", "vdd", "vdd", 2, 1, 5),
      mos("xrep", "nfet_lvt", "replica", "replica", "tap", "vss", 1.5, 0.15),
-     mos("xsink_rep", "nfet", "tap", "ibn_amp", "vss", "vss", 1, 1, 2),
-     resistor("xra", "vdet", "tap", 0.35, 39.52, 2),
+     mos("xsink_rep", "nfet", "tap", "ibn_amp", "vss", "vss", 1, 1, 2), resistor("xra", "vdet", "tap", 0.35, 39.52, 2),
      resistor("xrb", "tap", "vss", 0.35, 61.46, 2),
      mos("xbias_amp", "nfet", "ibn_amp", "ibn_amp", "vss", "vss", 1, 1, 8),
      mos("xoff_amp", "nfet", "ibn_amp", "enb", "vss", "vss", 1, 0.15),
@@ -130,8 +127,7 @@ SUPPORT = [
      mos("xota_a", "nfet", "ota_m", "replica", "ota_s", "vss", 8, 1),
      mos("xota_b", "nfet", "amp_out", "hold", "ota_s", "vss", 8, 1),
      mos("xload_a", "pfet_lvt", "ota_m", "ota_m", "vdd", "vdd", 8, 1),
-     mos("xload_b", "pfet_lvt", "amp_out", "ota_m", "vdd", "vdd", 8, 1),
-     mim("xcomp", "vdd", "amp_out", (30, 30)),
+     mos("xload_b", "pfet_lvt", "amp_out", "ota_m", "vdd", "vdd", 8, 1), mim("xcomp", "vdd", "amp_out", (30, 30)),
      mos("xoff_amp_out", "pfet", "amp_out", "en", "vdd", "vdd", 0.42, 0.15),
      mos("xlimit", "pfet_lvt", "drive_s", "pbias", "vdd", "vdd", 10, 1, 50),
      mos("xdrive", "pfet_lvt", "aux_gate", "amp_out", "drive_s", "vdd", 5, 0.5, 4),
@@ -143,22 +139,18 @@ SUPPORT = [
      mos("xvb_in2", "nfet_lvt", "vb_gate", "var_fb", "vb_tail", "vss", 8, 2),
      mos("xvb_ld1", "pfet_lvt", "vb_mir", "vb_mir", "vdd", "vdd", 4, 4),
      mos("xvb_ld2", "pfet_lvt", "vb_gate", "vb_mir", "vdd", "vdd", 4, 4),
-     mim("xvb_cc", "vb_gate", "vss", (23.4, 23.3), 2),
-     resistor("xvb_rf", "pbias_vb", "pbias_var", 0.35, 384, 8),
+     mim("xvb_cc", "vb_gate", "vss", (23.4, 23.3), 2), resistor("xvb_rf", "pbias_vb", "pbias_var", 0.35, 384, 8),
      mim("xvb_cf", "pbias_var", "vdd", (26, 26), 3),
      mos("xmir_vb", "nfet", "pbias_vb", "ibn_amp", "vss", "vss", 1, 1, 2),
      mos("xdiode_vb", "pfet_lvt", "pbias_vb", "pbias_vb", "vdd", "vdd", 2, 1, 5),
      mos("xvb_source", "pfet_lvt", "var_hi", "pbias_var", "vdd", "vdd", 10, 1, 30),
      mos("xvb_follow", "pfet_lvt", "vss", "vb_gate", "var_hi", "var_hi", 10, 0.5),
-     resistor("xra_var", "var_hi", "var_fb", 1.41, 12.18, 2),
-     resistor("xrb_var", "var_fb", "var_lo", 1.41, 21.6, 2),
-     resistor("xrc_var", "var_lo", "vss", 1.41, 29.43, 2),
-     mim("xcv_hi", "var_hi", "vss", (22, 22.3)),
+     resistor("xra_var", "var_hi", "var_fb", 1.41, 12.18, 2), resistor("xrb_var", "var_fb", "var_lo", 1.41, 21.6, 2),
+     resistor("xrc_var", "var_lo", "vss", 1.41, 29.43, 2), mim("xcv_hi", "var_hi", "vss", (22, 22.3)),
      mim("xcv_lo", "var_lo", "vss", (22, 22.3))],
     # enable, start-up timer, bank reservoir and main tail bias
     [mos("xinv_p", "pfet", "enb", "en", "vdd", "vdd", 1, 0.15),
-     mos("xinv_n", "nfet", "enb", "en", "vss", "vss", 0.5, 0.15),
-     resistor("xrtimer", "en", "en_slow", 0.35, 800, 16),
+     mos("xinv_n", "nfet", "enb", "en", "vss", "vss", 0.5, 0.15), resistor("xrtimer", "en", "en_slow", 0.35, 800, 16),
      mim("xctimer", "en_slow", "vss", (30, 30), 3),
      mos("xlate_p", "pfet", "late_n", "en_slow", "vdd", "vdd", 0.42, 0.15),
      mos("xlate_n", "nfet", "late_n", "en_slow", "vss", "vss", 0.42, 0.15),
@@ -167,8 +159,7 @@ SUPPORT = [
      mos("xfastb_na", "nfet", "fast_n", "en", "fastb_s", "vss", 0.42, 0.15),
      mos("xfastb_nb", "nfet", "fastb_s", "late_n", "vss", "vss", 0.42, 0.15),
      mos("xbypass_pb", "pfet_lvt", "pbias_var", "fast_n", "pbias_vb", "vdd", 0.42, 0.35),
-     resistor("xrbank", "vdet", "vbank", 1.41, 7.47, 2),
-     mim("xcbank", "vbank", "vss", (30, 30), 5),
+     resistor("xrbank", "vdet", "vbank", 1.41, 7.47, 2), mim("xcbank", "vbank", "vss", (30, 30), 5),
      mos("xbias_main", "nfet", "ibn_vco", "ibn_vco", "vss", "vss", 2, 1),
      mos("xoff_main", "nfet", "ibn_vco", "enb", "vss", "vss", 1, 0.15)],
 ]
@@ -189,7 +180,6 @@ def generator_call(device):
 
 
 def generate(devices, folder):
-    """Draws every device with the kit's Magic generators, one GDS file a device, and returns the cell names."""
     folder.mkdir(parents=True, exist_ok=True)
     script = []
     for device in devices:
@@ -240,7 +230,6 @@ class Drawing:
         self.box(upper, x - above[0] / 2, y - above[1] / 2, x + above[0] / 2, y + above[1] / 2)
 
     def stack(self, x, y, bottom, top):
-        """Vias from one metal to another at a point, bottom and top given as metal names."""
         for level in range(METALS.index(bottom), METALS.index(top)):
             self.via(f"via{level + 1}", x, y)
 
@@ -253,8 +242,6 @@ class Drawing:
 
 
 class Placed:
-    """A device cell placed in the drawing, with its shapes in the drawing's coordinates."""
-
     def __init__(self, drawing, device, cell, x, y):
         self.device, self.name, self.nets = device, device["name"], device["nets"]
         cell_bbox = cell.dbbox()
@@ -280,7 +267,6 @@ class Placed:
         self.terminals = {}
 
     def add(self, net_key, layer, x, y):
-        """A point from which a jumper runs down to the channel below the row."""
         self.terminals.setdefault(net_key, []).append((layer, snap(x), snap(y)))
 
 
@@ -371,7 +357,6 @@ def dress_resistor(drawing, placed):
 
 
 def dress_mim(drawing, placed, extend=True):
-    """Joins the units of an array, bottom plates on met3 and top plates on met4, and leads both plates below."""
     plates = sorted(placed.shapes["met3"], key=lambda box: (box.bottom, box.left))
     tops = [box for box in placed.shapes["met4"] if box.width() > 1.0]
     strips = [box for box in placed.shapes["met4"] if box.width() <= 1.0]
@@ -462,7 +447,6 @@ class Channels:
         return y if mirror is None else 2 * mirror - y
 
     def finish(self, trunk_x):
-        """Draws every track from its first to its last jumper, and the trunks of nets that span channels."""
         spans = {}
         for index, (_, tracks) in enumerate(self.channels):
             for key, (net, y, width, xs) in tracks.items():
@@ -526,7 +510,6 @@ def dress(drawing, placed):
 
 
 def margins(device):
-    """How far a device's jumpers and bars reach beyond its cell on the left and the right."""
     if device["kind"] in MOS:
         return (1.6, 1.6) if device["nf"] == 1 else (0.7, 0.7)
     if device["kind"] == "var":
@@ -535,7 +518,6 @@ def margins(device):
 
 
 def place_row(drawing, cells, devices, x_start, y_top):
-    """Devices left to right with their tops level, each dressed for its jumpers."""
     placed, x, previous = [], x_start, None
     for device in devices:
         cell = cells[device["name"]]
@@ -563,20 +545,17 @@ def height(cells, device):
 
 
 def real_box(drawing, box):
-    """A box drawn in the current frame, in the drawing's own coordinates."""
     x0, x1, y0, y1 = drawing.x(box.left), drawing.x(box.right), drawing.y(box.bottom), drawing.y(box.top)
     return db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
 
 
 def along(low, high, pitch):
-    """Via centres from low to high at pitch, centred in the span."""
     count = max(1, int((high - low) / pitch + 1e-9) + 1)
     start = (low + high) / 2 - (count - 1) * pitch / 2
     return [start + index * pitch for index in range(count)]
 
 
 def strip_arrays(drawing, x, low, high, top_metal):
-    """A strip's contacts taken up to top_metal with a via array at every level along it."""
     drawing.box("met1", x - 0.13, low, x + 0.13, high)
     metals = METALS[:METALS.index(top_metal) + 1]
     for level, upper in enumerate(metals[1:]):
@@ -592,7 +571,6 @@ def strip_arrays(drawing, x, low, high, top_metal):
 
 
 def dress_tail(drawing, tail):
-    """Via arrays on every strip, drains up to a met4 bar on the pair's side, sources down to a vss bar."""
     strips, y_source, y_drain = dress_mos(drawing, tail)
     tail.terminals.pop("s")
     tail.terminals.pop("d")
@@ -626,7 +604,6 @@ def dress_tail(drawing, tail):
 
 
 def ground_at(drawing, item, tail):
-    """Takes a reference diode's source straight to its tail's vss bar."""
     for layer, x, y in item.terminals.pop("s"):
         drawing.stack(x, y, layer, "met3")
         drawing.box("met3", x - 0.3, min(y, tail.ground.bottom) - 0.3, x + 0.3, max(y, tail.ground.bottom) + 0.3)
@@ -637,7 +614,6 @@ def row_width(cells, row):
 
 
 def place_devices(drawing, cells, devices, u, y_bottom):
-    """Devices outward from u with their bottoms level, each dressed for its jumpers."""
     items = []
     for device in devices:
         edge = margins(device)
@@ -651,8 +627,6 @@ def place_devices(drawing, cells, devices, u, y_bottom):
 
 
 def build_tails(drawing, cells, channels, y_top):
-    """Both tails side by side with their bias devices under each, a met4 bus over their drain bars and a vss
-    bar under each."""
     support = {device["name"]: device for row in SUPPORT for device in row}
     groups = [(tail, [support[name] for name in BESIDE_TAIL[tail["name"]]]) for tail in TAILS]
     widths = [max(cells[tail["name"]].dbbox().width() + 2 * 1.6, row_width(cells, group)) for tail, group in groups]
@@ -790,7 +764,6 @@ def build_pair(drawing, cells, half, spine):
 
 
 def drop_to_vss(drawing, sheet, spine):
-    """met3 on y = 0 beside the pair, taken up to the vss strip by via arrays that never cut each other."""
     # met3 stays between the pair's tank bars, the met4 pad runs the height of the pair
     strip = spine - LINE_WIDTH - LINE_GAP
     pad = db.DBox(sheet + 0.45, -8.5, spine - LINE_WIDTH - 0.6, 8.5)
@@ -813,8 +786,6 @@ def pair_device(half):
 
 
 def tank_covers(drawing, cap):
-    """via4 over the MIM's top plates, the plates' units joined on met3. Returns the bottom plates and the
-    count of via4."""
     plates, tops, strips = dress_mim(drawing, cap, extend=False)
     count = 0
     for top in tops:
@@ -880,8 +851,6 @@ def bounds(box):
 
 
 def draw_bank(drawing, cells, record, side, cap_device, devices, y_top):
-    """Switch rows from the axis, the pull-up under them and the MIM beyond, the drains and the bottom plate on
-    one met3 sheet."""
     *switches, pull_up = devices
     height_of = lambda device: cells[device["name"]].dbbox().height()
     x_left, y, rows = AXIS + 1.8, y_top, []
@@ -909,8 +878,6 @@ def draw_bank(drawing, cells, record, side, cap_device, devices, y_top):
 
 
 def dress_varactor(drawing, var):
-    """One well a row, the wells' contacts joined on wide met2 bars that start at the axis, and every gate
-    contact stacked to met3. Returns the gate contacts' outline."""
     metal = var.shapes["met1"]
     blocks = [box for box in metal if 0.8 < box.width() < 2.0 and box.height() > 1.0]
     pads = [box for box in metal if 0.15 < box.height() < 0.3 and 0.25 < box.width() < 0.35]
@@ -939,8 +906,6 @@ def dress_varactor(drawing, var):
 
 
 def draw_varactor(drawing, cells, record, side, cap_device, devices, y_top):
-    """Varactor rows from the axis with their gate resistor under them and the coupling MIM beyond, the gates
-    and the bottom plate on one met3 sheet."""
     var, gate_resistor = devices
     var_item = Placed(drawing, var, cells[var["name"]], AXIS + 0.8, y_top - height(cells, var))
     sheet = dress_varactor(drawing, var_item)
@@ -963,7 +928,6 @@ def draw_varactor(drawing, cells, record, side, cap_device, devices, y_top):
 
 
 def draw_fixed(drawing, cells, record, side, cap_device, devices, y_top):
-    """The fixed MIM by the axis, its bottom plate joined to its image across the axis on met3."""
     cell = cells[cap_device["name"]]
     cap = Placed(drawing, cap_device, cell, 1.2, y_top - cell.dbbox().height())
     plates, via4 = tank_covers(drawing, cap)
@@ -976,7 +940,6 @@ def draw_fixed(drawing, cells, record, side, cap_device, devices, y_top):
 
 
 def draw_detector(drawing, cells, record, side, cap_device, devices, y_top):
-    """The detector's devices and the hold devices from the axis, the coupling MIM beyond them."""
     deepest = max(height(cells, device) for device in devices)
     items, u = place_devices(drawing, cells, devices, AXIS + 1.0, y_top - deepest)
     cell = cells[cap_device["name"]]
@@ -1024,8 +987,6 @@ def build_stack(drawing, cells, channels, half, y_top):
 
 
 def build_tank(drawing, cells, channels):
-    """The stack of cells above the pair, the tails under it, and the tank sheets over the stack with met4 and
-    met5 strips from the pair's bars up to them."""
     half = {side: tank_side(side) for side in "pn"}
     reach = 3.3 + PAIR_BAR
     start = reach + TIER_GAP + 10.0
@@ -1065,7 +1026,8 @@ def build_tank(drawing, cells, channels):
     drawing.box("met5", tails["left"], tails["bottom"] + 1.0, tails["right"], tails["bus"].bottom - LINE_GAP)
     tracks = channels.channels[tails["channel"]][1]
     taken = [x for _, _, _, xs in tracks.values() for x in xs]
-    room = [x for x in frange(-width + 0.8, width - 0.8, 0.05) if abs(x) >= sheet.right + 0.9]
+    room = [x for x in (snap(-width + 0.8 + 0.05 * step) for step in range(int((2 * width - 1.6) / 0.05) + 1))
+            if abs(x) >= sheet.right + 0.9]
     x = max(room, key=lambda x: min(abs(x - t) for t in taken))
     drawing.stack(x, tracks["vss"][1], "met3", "met5")
     tracks["vss"][3].append(x)
@@ -1087,14 +1049,6 @@ def build_tank(drawing, cells, channels):
     return {"pair": pair, "stack": stack, "tails": tails, "half": half, "edge": edge, "top": terminals,
             "bottom_stack": start, "bottom": tails["bottom"], "right": max(strip + 1.0, tails["right"]),
             "channels": channels}
-
-
-def frange(start, stop, step):
-    values, value = [], start
-    while value <= stop + 1e-9:
-        values.append(value)
-        value += step
-    return values or [(start + stop) / 2]
 
 
 def build(folder):
@@ -1196,14 +1150,12 @@ def mim_resistance(device, temp):
 
 
 def heights():
-    """Each metal's bottom and thickness in um, as the kit's Magic technology gives them."""
     text = (PDK / "libs.tech/magic/sky130A.tech").read_text()
     return {f"met{name[1]}": (float(z), float(t)) for name, z, t in re.findall(r"height\s+all(m\d)\s+(\S+)\s+(\S+)",
                                                                                 text)}
 
 
 def elliptic(k):
-    """The complete elliptic integral K(k), by the arithmetic-geometric mean."""
     a, b = 1.0, math.sqrt(1 - k * k)
     for _ in range(40):
         a, b = (a + b) / 2, math.sqrt(a * b)
@@ -1223,52 +1175,29 @@ def crossing(width, depth):
     return MU0 * depth / (width + 2 * depth)
 
 
-DEVICE_DECK = """* the tank devices' own figures at 3.2 GHz
-.lib "{lib}" tt
-xon on_d on_g 0 0 sky130_fd_pr__nfet_01v8 w={w} l=0.15 nf={nf}
-von_g on_g 0 1.8
-von on_d 0 dc 0 ac 1
-xoff off_d 0 0 0 sky130_fd_pr__nfet_01v8 w={w} l=0.15 nf={nf}
-voff off_d 0 dc {vdet} ac 1
-xhi hi_g hi_w 0 sky130_fd_pr__cap_var_lvt w=2 l=0.18
-vhi hi_g 0 dc {hi} ac 1
-vhi_w hi_w 0 {vctrl}
-xlo lo_g lo_w 0 sky130_fd_pr__cap_var_lvt w=2 l=0.18
-vlo lo_g 0 dc {lo} ac 1
-vlo_w lo_w 0 {vctrl}
-xtop top_g top_w 0 sky130_fd_pr__cap_var_lvt w=2 l=0.18
-vtop top_g 0 dc {hi} ac 1
-vtop_w top_w 0 {low}
-.control
-set num_threads=1
-ac lin 1 {f} {f}
-let w = 2*pi*{f}
-let on_r = real(-1/i(von))
-let off_c = imag(-i(voff))/w
-let hi_r = real(-1/i(vhi))
-let hi_c = -1/(w*imag(-1/i(vhi)))
-let lo_r = real(-1/i(vlo))
-let lo_c = -1/(w*imag(-1/i(vlo)))
-let top_c = -1/(w*imag(-1/i(vtop)))
-echo "FIGURES $&on_r $&off_c $&hi_r $&hi_c $&lo_r $&lo_c $&top_c"
-.endc
-.end
-"""
-
-
 def device_figures(folder, switch):
     """The bit 0 switch's on-resistance and open drain capacitance, and one varactor finger's series R and C at
-    each group's gate level and at its largest, from the kit's tt models at 27 C."""
+    each group's gate level and at its largest, from the kit's tt models at 27 C and 3.2 GHz."""
+    fet = f"sky130_fd_pr__nfet_01v8 w={switch['w'] * switch['nf']:g} l=0.15 nf={switch['nf']}"
+    var = "sky130_fd_pr__cap_var_lvt w=2 l=0.18"
+    points = {"on": ("d", f"xon d g 0 0 {fet}\nvg g 0 1.8", 0), "off": ("e", f"xoff e 0 0 0 {fet}", VDET),
+              "hi": ("h", f"xhi h hw 0 {var}\nvhw hw 0 {VCTRL}", GATE_LEVEL["hi"]),
+              "lo": ("k", f"xlo k kw 0 {var}\nvkw kw 0 {VCTRL}", GATE_LEVEL["lo"]),
+              "top": ("t", f"xtop t tw 0 {var}\nvtw tw 0 {VCTRL_LOW}", GATE_LEVEL["hi"])}
+    deck = [f'* the tank devices at {FREQUENCY:g} Hz', f'.lib "{RC / "sky130.lib.spice"}" tt']
+    for name, (node, lines, bias) in points.items():
+        deck += [lines, f"v{name} {node} 0 dc {bias} ac 1"]
+    deck += [".control", "set num_threads=1", f"ac lin 1 {FREQUENCY} {FREQUENCY}"]
+    for name in points:
+        deck += [f"let {name}_r = real(-1/i(v{name}))", f"let {name}_c = -1/({OMEGA}*imag(-1/i(v{name})))",
+                 f'echo "FIGURE {name} $&{name}_r $&{name}_c"']
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "devices.sp").write_text(DEVICE_DECK.format(
-        lib=RC / "sky130.lib.spice", w=switch["w"] * switch["nf"], nf=switch["nf"], vdet=VDET, hi=GATE_LEVEL["hi"],
-        lo=GATE_LEVEL["lo"], vctrl=VCTRL, low=VCTRL_LOW, f=FREQUENCY))
+    (folder / "devices.sp").write_text("\n".join(deck + [".endc", ".end", ""]))
     done = subprocess.run(["ngspice", "-b", "devices.sp"], cwd=folder, capture_output=True, text=True)
-    found = [line.split()[1:] for line in done.stdout.splitlines() if line.startswith("FIGURES ")]
-    if done.returncode or not found or len(found[0]) != 7:
+    found = {line.split()[1]: line.split()[2:] for line in done.stdout.splitlines() if line.startswith("FIGURE ")}
+    if done.returncode or sorted(found) != sorted(points):
         sys.exit(f"ngspice gave no device figures:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
-    names = ("on_r", "off_c", "hi_r", "hi_c", "lo_r", "lo_c", "top_c")
-    return dict(zip(names, (float(value) for value in found[0])))
+    return {f"{name}_{part}": float(value) for name, values in found.items() for part, value in zip("rc", values)}
 
 
 def series(*capacitances):
@@ -1370,7 +1299,6 @@ def branches(tank, figures, band, temp=27):
 
 
 def fit(values):
-    """tc1 and tc2 about 27 C from a value at 27, 77 and -23 C."""
     above, below = values[1] / values[0] - 1, values[2] / values[0] - 1
     return (above - below) / 100, (above + below) / (2 * 50 ** 2)
 
@@ -1392,8 +1320,6 @@ def tank_q(tank, figures, band, counted=True):
 
 
 def report(drawing, tank, out):
-    """Prints each branch's wiring and Q, the tank's Q and the current on vias and metal, and writes the wiring
-    next to the layout."""
     figures = device_figures(out / "devices", tank["half"]["n"][1]["bank0"][1][0])
     found, line = branches(tank, figures, 31)
     print("branch a side, band 31 at 27 C: series R and L of the wiring, Q at 3.2 GHz with it and the device's own")
@@ -1420,57 +1346,48 @@ def report(drawing, tank, out):
 def currents(tank, figures):
     """Each half of the pair carries the tail current for half of each cycle, so its strips are held to the DC
     limits at half the tail current, their average, and each tail to the whole tail current. A branch carries
-    2 pi f C Vrms at its largest C, Vrms a quarter of the differential 1.7 V peak to peak over root 2."""
+    2 pi f C Vrms at its largest C, Vrms a quarter of the differential 1.7 V peak to peak over root 2. Via rows
+    hold the rms current to the via's DC limit, metal rows to the layer's rms limit."""
     limits = lef_limits()
-    rows = []
-    pair = tank["pair"]
+    via = lambda name: limits[("via" if name == "via1" else name, "DC")]
+    pair, tail_strip = tank["pair"], TAIL_CURRENT / tank["half"]["p"][0]["nf"]
     per_drain = TAIL_CURRENT / 2 / pair["drains"]
     # a tail strip lies between a finger of each half, so it carries two fingers' share at all times
-    per_tail_strip = TAIL_CURRENT / tank["half"]["p"][0]["nf"]
-    rows += [("pair drain strip, via1", per_drain / pair["vias"]["via1"], limits[("via", "DC")]),
-             ("pair drain riser, via2", per_drain / pair["vias"]["drain via2"], limits[("via2", "DC")]),
-             ("pair drain riser, met2 0.28 um", per_drain / 0.28, limits[("met2", "DC")]),
-             ("pair tail strip, via1", per_tail_strip / pair["vias"]["via1"], limits[("via", "DC")]),
-             ("pair tail strip, via2 and via3", per_tail_strip / pair["vias"]["tail via2"], limits[("via2", "DC")]),
-             ("pair tank bar, met3", TAIL_CURRENT / 2 / PAIR_BAR, limits[("met3", "DC")])]
+    rows = [("pair drain strip, via1", per_drain / pair["vias"]["via1"], via("via1")),
+            ("pair drain riser, via2", per_drain / pair["vias"]["drain via2"], via("via2")),
+            ("pair drain riser, met2 0.28 um", per_drain / 0.28, limits[("met2", "DC")]),
+            ("pair tail strip, via1", tail_strip / pair["vias"]["via1"], via("via1")),
+            ("pair tail strip, via2 and via3", tail_strip / pair["vias"]["tail via2"], via("via2")),
+            ("pair tank bar, met3", TAIL_CURRENT / 2 / PAIR_BAR, limits[("met3", "DC")])]
     for tail in tank["tails"]["tails"]:
         per_strip = TAIL_CURRENT / tail.drains
-        rows += [(f"{tail.name} strip, via1", per_strip / tail.vias["via1"], limits[("via", "DC")]),
+        rows += [(f"{tail.name} strip, via1", per_strip / tail.vias["via1"], via("via1")),
                  (f"{tail.name} strip, met4 0.4 um", per_strip / 0.4, limits[("met4", "DC")]),
-                 (f"{tail.name} vss bar, via3", TAIL_CURRENT / tail.vias["via3"], limits[("via3", "DC")]),
-                 (f"{tail.name} vss bar, via4", TAIL_CURRENT / tail.vias["via4"], limits[("via4", "DC")])]
+                 (f"{tail.name} vss bar, via3", TAIL_CURRENT / tail.vias["via3"], via("via3")),
+                 (f"{tail.name} vss bar, via4", TAIL_CURRENT / tail.vias["via4"], via("via4"))]
     rows.append(("tail sheet to the tails, met4", TAIL_CURRENT / TAIL_WIDTH, limits[("met4", "DC")]))
-    rms = lambda capacitance: OMEGA * capacitance * SWING / 4 / math.sqrt(2)
     total = 0.0
     for record in tank["stack"]:
         part, key = record["parts"]["n"], record["key"]
-        current = rms(capacitance(record, figures, 31, largest=True))
+        current = OMEGA * capacitance(record, figures, 31, largest=True) * SWING / 4 / math.sqrt(2)
         total += current
-        name = part["cap"].name[:-2]
-        rows.append((f"{name} top plate, via4 (rms)", current / part["via4"], limits[("via4", "DC")]))
+        spread = [("top plate", "via4", part["via4"])]
         if key.startswith("bank"):
-            rows_drawn = part["rows"]
-            strips = sum(len(row.drains) for row in rows_drawn)
-            sources = sum(row.sources for row in rows_drawn)
-            cuts = rows_drawn[0].cuts
-            rows += [(f"{name} bottom plate sheet, met3 (rms)", current / part["sheet"].height(),
-                      limits[("met3", "AC")]),
-                     (f"{name} drain strips, via1 (rms)", current / (strips * cuts), limits[("via", "DC")]),
-                     (f"{name} drain strips, via2 (rms)", current / (strips * cuts), limits[("via2", "DC")]),
-                     (f"{name} source strips, via1 (rms)", current / (sources * cuts), limits[("via", "DC")]),
-                     (f"{name} source strip, met2 0.28 um (rms)", current / sources / 0.28, limits[("met2", "AC")]),
-                     (f"{name} vss bar, met2 (rms)", current / sum(row.bar.height() for row in rows_drawn),
-                      limits[("met2", "AC")])]
+            drawn, cuts = part["rows"], part["rows"][0].cuts
+            strips, sources = sum(len(row.drains) for row in drawn), sum(row.sources for row in drawn)
+            spread += [("bottom plate sheet", "met3", part["sheet"].height()), ("drain strips", "via1", strips * cuts),
+                       ("drain strips", "via2", strips * cuts), ("source strips", "via1", sources * cuts),
+                       ("source strips 0.28 um", "met2", sources * 0.28),
+                       ("vss bar", "met2", sum(row.bar.height() for row in drawn))]
         elif key in ("hi", "lo"):
             var = part["var"]
-            rows += [(f"{name} gate sheet, met3 (rms)", current / part["sheet"].height(), limits[("met3", "AC")]),
-                     (f"{name} gate contacts, via1 and via2 (rms)", current / var.pads, limits[("via", "DC")]),
-                     (f"{name} well contacts, via1 (rms)", current / var.cuts, limits[("via", "DC")]),
-                     (f"{name} well bar, met2 (rms)", current / var.device["rows"] / WELL_BAR,
-                      limits[("met2", "AC")]),
-                     (f"{name} vctrl strap, met2 (rms)", current / var.bbox.height(), limits[("met2", "AC")])]
+            spread += [("gate sheet", "met3", part["sheet"].height()), ("gate contacts", "via1", var.pads),
+                       ("gate contacts", "via2", var.pads), ("well contacts", "via1", var.cuts),
+                       ("well bars", "met2", var.device["rows"] * WELL_BAR), ("vctrl strap", "met2", var.bbox.height())]
         elif key == "fixed":
-            rows.append((f"{name} vss bar, met3 (rms)", current / part["sheet"].height(), limits[("met3", "AC")]))
+            spread.append(("vss bar", "met3", part["sheet"].height()))
+        rows += [(f"{part['cap'].name[:-2]} {what}, {layer} (rms)", current / count,
+                  via(layer) if layer.startswith("via") else limits[(layer, "AC")]) for what, layer, count in spread]
     rows.append(("tank sheet, met5 (rms)", total / (tank["edge"] - AXIS), limits[("met5", "AC")]))
     print(f"current at 125 C against the LEF's 90 C limits times {DERATE:.2f} (mA per via or per um)")
     for name, current, limit in rows:
@@ -1479,7 +1396,6 @@ def currents(tank, figures):
 
 
 def wiring_text(temps):
-    """The tank lines and branches at 27 C with tc1 and tc2 fitted to them at 77 and -23 C."""
     (found, line), *others = temps
     line_tc = fit([line[0]] + [other[1][0] for other in others])
     branch_tc = fit([sum(value[0] for value in found.values())] +
