@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import subprocess
@@ -96,15 +97,39 @@ def test_current_limits_come_from_the_kit_lef_at_90_c():
     assert 0.2 < vco_core.DERATE < 0.5
 
 
-def test_wiring_file_has_one_parameter_line_in_si_units():
-    line = {"l": 1.5e-11, "r": 0.07, "tc1": 3.5e-3, "tc2": -7.6e-7}
-    first, second = vco_core.wiring_text({"p": line, "n": dict(line, l=1.2e-11)}).splitlines()
-    assert first == "* written by layout/vco_core.py from the drawn tank lines"
+def test_wiring_file_has_a_line_of_tank_lines_and_one_of_branches_in_si_units():
+    keys = ["fixed", "det", "hi", "lo", "bank0", "bank1", "bank2", "bank3", "bank4"]
+    rise = lambda temp: 1 + 3.5e-3 * (temp - 27) - 7.6e-7 * (temp - 27) ** 2
+    temps = [({key: (0.1 * (index + 1) * rise(temp), 1e-11 * (index + 1), 1e-13) for index, key in enumerate(keys)},
+              (0.07 * rise(temp), 1.2e-11)) for temp in (27, 77, -23)]
+    first, second, third = vco_core.wiring_text(temps).splitlines()
+    assert first == "* written by layout/vco_core.py from the drawn tank lines and branches"
     assert re.fullmatch(r"\.param tank_line_l_p=\S+ tank_line_r_p=\S+ tank_line_l_n=\S+ tank_line_r_n=\S+ "
                         r"tank_line_tc1=\S+ tank_line_tc2=\S+", second)
-    values = dict(field.split("=") for field in second.split()[1:])
-    assert float(values["tank_line_l_n"]) == pytest.approx(1.2e-11, rel=1e-6, abs=0)
-    assert float(values["tank_line_tc2"]) == pytest.approx(-7.6e-7, rel=1e-6, abs=0)
+    branches = " ".join(f"branch_l_{key}=\\S+ branch_r_{key}=\\S+" for key in
+                        ["fixed", "det", "gate_hi", "gate_lo", "bank0", "bank1", "bank2", "bank3", "bank4"])
+    assert re.fullmatch(rf"\.param {branches} branch_tc1=\S+ branch_tc2=\S+", third)
+    values = dict(field.split("=") for field in (second + third).replace(".param", "").split())
+    assert float(values["tank_line_l_n"]) == pytest.approx(1.2e-11, rel=1e-3, abs=0)
+    assert float(values["tank_line_tc2"]) == pytest.approx(-7.6e-7, rel=1e-3, abs=0)
+    assert float(values["branch_l_gate_lo"]) == pytest.approx(4e-11, rel=1e-3, abs=0)
+    assert float(values["branch_r_bank4"]) == pytest.approx(0.9, rel=1e-3, abs=0)
+    assert float(values["branch_tc1"]) == pytest.approx(3.5e-3, rel=1e-3, abs=0)
+
+
+def test_coplanar_sheets_take_less_inductance_the_wider_they_are():
+    assert vco_core.elliptic(0.0) == pytest.approx(math.pi / 2)
+    # equal strips and gaps give k = 1/3, with K(1/3) = 1.61739 and K(0.94281) = 2.52863
+    assert vco_core.sheet_loop(1.0, 1.0) == pytest.approx(vco_core.MU0 * 1.61739 / 2.52863, rel=1e-4)
+    assert vco_core.sheet_loop(60.0, 2.0) < vco_core.sheet_loop(20.0, 2.0) < vco_core.sheet_loop(5.0, 2.0)
+    assert vco_core.crossing(30.0, 2.0) == pytest.approx(vco_core.MU0 * 2.0 / 34.0)
+
+
+def test_kit_resistances_come_with_their_temperature_coefficients():
+    assert vco_core.kit_metal("met3") == pytest.approx((0.047, 3.424e-3, vco_core.kit_metal("met3")[2]))
+    assert vco_core.kit_metal("via1")[0] == pytest.approx(4.5)
+    assert vco_core.kit_metal("via4")[:2] == pytest.approx((0.38, 1.77e-3))
+    assert vco_core.sheet("met5", 125) > vco_core.sheet("met5", 27)
 
 
 def test_coupling_sums_the_merged_wiring_between_two_nets(tmp_path, capsys):
