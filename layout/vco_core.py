@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import argparse
-import itertools
 import math
 import os
 import re
@@ -401,10 +400,6 @@ def sensitivity(net):
     return (4 if net in DIGITAL else 2), 0, net
 
 
-def track_width(net):
-    return TRACK_WIDTH.get(net, 0.37)
-
-
 class Channels:
     """Horizontal met2 tracks under each row, reached by met3 jumpers and joined by met4 trunks at the right."""
 
@@ -421,7 +416,7 @@ class Channels:
             keys = [(f"{net} shield above", "vss"), (net, net), (f"{net} shield below", "vss")] if net in QUIET \
                 else [(net, net)]
             for key, owner in keys:
-                width = track_width(owner)
+                width = TRACK_WIDTH.get(owner, 0.37)
                 tracks[key] = (owner, snap(y - width / 2), width, [])
                 y -= width + 0.5
         self.channels.append((self.drawing.mirror, tracks))
@@ -490,23 +485,16 @@ PORTS = ["vdd", "vss", "tank_p", "tank_n", "vctrl", "band0", "band1", "band2", "
 
 def load_cells(drawing, devices, folder):
     names = generate(devices, folder)
-    cells = {}
     for device in devices:
         # devices of equal parameters share one generated cell, which must be read once
         if not drawing.layout.has_cell(names[device["name"]]):
             drawing.layout.read(str(folder / f"{device['name']}.gds"))
-        cells[device["name"]] = drawing.layout.cell(names[device["name"]])
-    return cells
+    return {device["name"]: drawing.layout.cell(names[device["name"]]) for device in devices}
 
 
 def dress(drawing, placed):
     kind = placed.device["kind"]
-    if kind in MOS:
-        dress_mos(drawing, placed)
-    elif kind == "res":
-        dress_resistor(drawing, placed)
-    elif kind == "mim":
-        dress_mim(drawing, placed)
+    {"res": dress_resistor, "mim": dress_mim}.get(kind, dress_mos)(drawing, placed)
 
 
 def margins(device):
@@ -755,12 +743,10 @@ def build_pair(drawing, cells, half, spine):
     drawing.box("met4", xs[0] - 0.3, -reach, xs[-1] + 0.3, reach)
 
     # a drop to the vss strips each side, between the pair's bars and clear of the tail sheet and the tank lines
-    drop = drop_to_vss(drawing, xs[-1] + 0.3, spine)
-    drawing.flip = True
-    drop_to_vss(drawing, xs[-1] + 0.3, spine)
+    for drawing.flip in (False, True):
+        drop_to_vss(drawing, xs[-1] + 0.3, spine)
     drawing.flip = False
-    return {"vias": vias, "sheet": db.DBox(xs[0] - 0.3, -reach, xs[-1] + 0.3, reach), "drains": units // 2,
-            "drop": drop}
+    return {"vias": vias, "sheet": db.DBox(xs[0] - 0.3, -reach, xs[-1] + 0.3, reach), "drains": units // 2}
 
 
 def drop_to_vss(drawing, sheet, spine):
@@ -776,7 +762,6 @@ def drop_to_vss(drawing, sheet, spine):
         drawing.square("via4", x, y, 0.8)
     for x, y in cuts3:
         drawing.square("via3", x, y, 0.2)
-    return {"via3": len(cuts3), "via4": len(cuts4), "right": pad.right}
 
 
 def pair_device(half):
