@@ -859,7 +859,15 @@ def draw_bank(drawing, cells, record, side, cap_device, devices, y_top):
         rows[-1].add("s", "met2", 0.0, rows[-1].bar.center().y)
     record["items"] += rows + [up]
     record["caps"].append(cap)
-    record["parts"][side] = {"cap": cap, "via4": via4, "sheet": sheet, "rows": rows}
+    x_switch = sum(row.diff.center().x for row in rows) / len(rows)
+    strips, sources = sum(len(row.drains) for row in rows) * rows[0].cuts, sum(row.sources for row in rows)
+    pieces = [("top plate", "via4", 0, via4), ("bottom plate sheet", "met3", cap.bbox.center().x - x_switch,
+                                               sheet.height()),
+              ("drain strips", "via1", 0, strips), ("drain strips", "via2", 0, strips),
+              ("source strips", "via1", 0, sources * rows[0].cuts),
+              ("source strips 0.28 um", "met2", rows[0].diff.height() / 2, sources * 0.28),
+              ("vss bar", "met2", x_switch, sum(row.bar.height() for row in rows))]
+    record["parts"][side] = {"cap": cap, "lead": (sheet.height(), pieces)}
 
 
 def dress_varactor(drawing, var):
@@ -909,7 +917,15 @@ def draw_varactor(drawing, cells, record, side, cap_device, devices, y_top):
         var_item.add("well", "met2", 0.0, var_item.bbox.bottom + 1.46)
     record["items"] += [var_item, resistor_item]
     record["caps"].append(cap)
-    record["parts"][side] = {"cap": cap, "via4": via4, "sheet": sheet, "var": var_item}
+    box = var_item.bbox
+    pieces = [("top plate", "via4", 0, via4), ("gate sheet", "met3", cap.bbox.center().x - box.center().x,
+                                               sheet.height()),
+              ("gate contacts", "via1", 0, var_item.pads), ("gate contacts", "via2", 0, var_item.pads),
+              ("well contacts", "via1", 0, var_item.cuts),
+              # a well bar gathers its current along its length, a third of its resistance on average
+              ("well bars", "met2", box.width() / 3, var["rows"] * WELL_BAR),
+              ("vctrl strap", "met2", box.left, box.height())]
+    record["parts"][side] = {"cap": cap, "lead": (sheet.height(), pieces), "var": var_item}
 
 
 def draw_fixed(drawing, cells, record, side, cap_device, devices, y_top):
@@ -921,7 +937,8 @@ def draw_fixed(drawing, cells, record, side, cap_device, devices, y_top):
     if side == "n":
         cap.add("bottom", "met3", 0.0, sheet.bottom + 0.3)
     record["caps"].append(cap)
-    record["parts"][side] = {"cap": cap, "via4": via4, "sheet": sheet}
+    pieces = [("top plate", "via4", 0, via4), ("vss bar", "met3", cap.bbox.center().x, sheet.height())]
+    record["parts"][side] = {"cap": cap, "lead": (sheet.height(), pieces)}
 
 
 def draw_detector(drawing, cells, record, side, cap_device, devices, y_top):
@@ -932,7 +949,7 @@ def draw_detector(drawing, cells, record, side, cap_device, devices, y_top):
     plates, via4 = detector_mim(drawing, cap)
     record["items"] += items
     record["caps"].append(cap)
-    record["parts"][side] = {"cap": cap, "via4": via4}
+    record["parts"][side] = {"cap": cap, "lead": (cap.bbox.height(), [("top plate", "via4", 0, via4)])}
 
 
 DRAW = {"det": draw_detector, "fixed": draw_fixed, "hi": draw_varactor, "lo": draw_varactor}
@@ -1226,34 +1243,18 @@ def device_resistance(record, figures, band):
 def leads(tank, temp):
     """Series R and L a side of each cell's own lead: from the tank sheet down its via4, along its bottom plate or
     gate sheet, through the switch's or the wells' contacts and along the source bar or well bars to the axis,
-    where the other half takes the current back. A lead's inductance is its run to the axis under the sheet."""
-    rs = {layer: sheet(layer, temp) for layer in METALS + ["via1", "via2", "via3", "via4"]}
+    where the other half takes the current back. A piece of metal gives r l / w, a via array r / n. A lead's
+    inductance is its run to the axis under the sheet."""
     metal = heights()
     depth = metal["met5"][0] - metal["met3"][0] - metal["met3"][1] / 2
     result = {}
     for record in tank["stack"]:
-        part, key = record["parts"]["n"], record["key"]
+        part = record["parts"]["n"]
+        width, pieces = part["lead"]
+        resistance = sum(sheet(layer, temp) * (1 if layer.startswith("via") else length) / extent
+                         for _, layer, length, extent in pieces)
         box = part["cap"].real
-        x, resistance, width = box.center().x, rs["via4"] / part["via4"], box.height()
-        if key.startswith("bank"):
-            rows, width = part["rows"], part["sheet"].height()
-            x_switch = sum(row.diff.center().x for row in rows) / len(rows)
-            strips, sources = sum(len(row.drains) for row in rows), sum(row.sources for row in rows)
-            resistance += rs["met3"] * (x - x_switch) / width + (rs["via1"] + rs["via2"]) / (strips * rows[0].cuts)
-            resistance += rs["via1"] / (sources * rows[0].cuts)
-            # a source strip's met1 and met2 carry its current half its length on average
-            resistance += rows[0].diff.height() / 2 / (0.23 / rs["met1"] + 0.28 / rs["met2"]) / sources
-            resistance += rs["met2"] * x_switch / sum(row.bar.height() for row in rows)
-        elif key in ("hi", "lo"):
-            var, width = part["var"], part["sheet"].height()
-            resistance += rs["met3"] * (x - var.bbox.center().x) / width + (rs["via1"] + rs["via2"]) / var.pads
-            # a well bar gathers its current along its length, a third of its resistance on average
-            resistance += rs["met2"] * var.bbox.width() / (3 * WELL_BAR) / var.device["rows"] + rs["via1"] / var.cuts
-            resistance += rs["met2"] * var.bbox.left / var.bbox.height()
-        elif key == "fixed":
-            width = part["sheet"].height()
-            resistance += rs["met3"] * x / width
-        result[key] = (resistance, crossing(width, depth) * x * 1e-6, box.center().y)
+        result[record["key"]] = (resistance, crossing(width, depth) * box.center().x * 1e-6, box.center().y)
     return result
 
 
@@ -1353,26 +1354,12 @@ def currents(tank, figures):
     rows.append(("tail sheet to the tails, met4", TAIL_CURRENT / TAIL_WIDTH, limits[("met4", "DC")]))
     total = 0.0
     for record in tank["stack"]:
-        part, key = record["parts"]["n"], record["key"]
+        part = record["parts"]["n"]
         current = OMEGA * capacitance(record, figures, 31, largest=True) * SWING / 4 / math.sqrt(2)
         total += current
-        spread = [("top plate", "via4", part["via4"])]
-        if key.startswith("bank"):
-            drawn, cuts = part["rows"], part["rows"][0].cuts
-            strips, sources = sum(len(row.drains) for row in drawn), sum(row.sources for row in drawn)
-            spread += [("bottom plate sheet", "met3", part["sheet"].height()), ("drain strips", "via1", strips * cuts),
-                       ("drain strips", "via2", strips * cuts), ("source strips", "via1", sources * cuts),
-                       ("source strips 0.28 um", "met2", sources * 0.28),
-                       ("vss bar", "met2", sum(row.bar.height() for row in drawn))]
-        elif key in ("hi", "lo"):
-            var = part["var"]
-            spread += [("gate sheet", "met3", part["sheet"].height()), ("gate contacts", "via1", var.pads),
-                       ("gate contacts", "via2", var.pads), ("well contacts", "via1", var.cuts),
-                       ("well bars", "met2", var.device["rows"] * WELL_BAR), ("vctrl strap", "met2", var.bbox.height())]
-        elif key == "fixed":
-            spread.append(("vss bar", "met3", part["sheet"].height()))
-        rows += [(f"{part['cap'].name[:-2]} {what}, {layer} (rms)", current / count,
-                  via(layer) if layer.startswith("via") else limits[(layer, "AC")]) for what, layer, count in spread]
+        rows += [(f"{part['cap'].name[:-2]} {what}, {layer} (rms)", current / extent,
+                  via(layer) if layer.startswith("via") else limits[(layer, "AC")])
+                 for what, layer, _, extent in part["lead"][1]]
     rows.append(("tank sheet, met5 (rms)", total / (tank["edge"] - AXIS), limits[("met5", "AC")]))
     print(f"current at 125 C against the LEF's 90 C limits times {DERATE:.2f} (mA per via or per um)")
     for name, current, limit in rows:
