@@ -25,3 +25,6 @@ The third attempt (fdea6d2) draws the pair in 1.5 um fingers, 36 to a half, at t
 The narrower fingers add 42 fF of wiring to each tank line and raise the drain perimeter from 59.2 to 64.4 um a half. The pair cell grows from 99 to 129 um2, which moves the tank lines out and the farthest tank capacitor from 68.5 to 76.7 um from the pair's centre, while the core's outline stays at 186,610 um2. The oscillator benches were not rerun on fdea6d2, so its tuning range and start-up margin are not known yet. DRC and LVS of vco_core and tests/test_layout.py pass on every attempt, with only the pending licon.16 rows of the varactors in DRC.
 
 The drawing in use stays on the 3 um fingers, with the tail strips' rows of the table corrected. The third attempt's 42 fF more on each tank line would lower the range by about 1 % (an estimate from the tank capacitance, not a run), which would take the top at ss (3.406 GHz) under the 3.38 GHz that keeps 3 % over the specification's limit, so it needs the range re-centred, the presets run again and every oscillator bench rerun before it can replace the drawing. Until then the drain's exit stands in signoff/pending as pair_drain_current.
+
+The fourth option, each drain strip taken up through a via array along its whole length to a wide bar on an upper metal over the fingers, was worked through on the stacked core's drawing and not drawn. A drain strip can reach a bar above met2 only through met3, and over the diffusion met3 is taken: the tail strips between the drains carry met3 strips 0.4 um wide at a pitch of 0.96 um, and met4 over the fingers is the tail sheet. A drain's met3 between two of them would need 0.9 um of the 0.56 um gap (0.3 um of width and 0.3 um to each side). Giving the tail strips' met3 to the drains instead moves the problem to the tail strips, whose 0.62 mA would leave on met2 0.28 um wide at 2.2 mA/um against 0.91. The fourth option therefore needs the wider pitch of the third attempt or a pair drawn with fewer, wider strips, and the stacked core keeps the 3 um fingers with the drain's exit at 2.22 mA/um, as its current table prints.
+
