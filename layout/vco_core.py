@@ -37,6 +37,7 @@ CELL_GAP = 2.0
 LINE_WIDTH = 5.0
 LINE_GAP = 1.6
 TIER_GAP = 3.0
+ROW_LENGTH = 170.0
 PAIR_BAR = 5.5
 # the tail sheet between the pair and the tails, about twice what the whole tail current needs at 125 C
 TAIL_WIDTH = 11.0
@@ -1065,9 +1066,16 @@ def build(folder):
     x_left = drawing.top.dbbox().left
     moved = set(BESIDE_DETECTORS + sum(BESIDE_TAIL.values(), []))
 
-    # two rows under the tank, each as wide as it
-    for row in (SUPPORT[0] + SUPPORT[2], SUPPORT[1] + SUPPORT[3]):
-        placed, x_end = place_row(drawing, cells, [d for d in row if d["name"] not in moved], x_left, y)
+    # the support rows under the tank, each group in rows about as wide as the stack
+    rows = [[]]
+    for group in SUPPORT:
+        for device in (d for d in group if d["name"] not in moved):
+            if row_width(cells, rows[-1] + [device]) > ROW_LENGTH:
+                rows.append([])
+            rows[-1].append(device)
+        rows.append([])
+    for row in filter(None, rows):
+        placed, x_end = place_row(drawing, cells, row, x_left, y)
         right = max(right, x_end)
         nets = ["vss", "vdd"] + [item.nets[key] for item in placed for key in item.terminals]
         index = len(channels.channels)
