@@ -423,6 +423,15 @@ class Channels:
         self.channels.append((self.drawing.mirror, tracks))
         return snap(y - 1.5)
 
+    def route(self, placed, top, nets=()):
+        """A channel from top down for every terminal of the placed devices. Returns its bottom and index."""
+        index = len(self.channels)
+        bottom = self.open(top, [item.nets[key] for item in placed for key in item.terminals] + list(nets))
+        for item in placed:
+            for key in item.terminals:
+                self.connect(item, key, index)
+        return bottom, index
+
     def connect(self, placed, key, channel):
         net, tracks = placed.nets[key], self.channels[channel][1]
         if net not in tracks:
@@ -641,15 +650,9 @@ def build_tails(drawing, cells, channels, y_top):
     bus = db.DBox(min(tail.bar.left for tail in tails), tails[0].bar.bottom, max(tail.bar.right for tail in tails),
                   tails[0].bar.top)
     drawing.box("met4", bus.left, bus.bottom, bus.right, bus.top)
-    nets = [item.nets[key] for item in items for key in item.terminals]
-    index = len(channels.channels)
-    bottom = channels.open(bottom_of(items) - 0.5, nets + ["vss"])
-    for item in items:
-        for key in item.terminals:
-            channels.connect(item, key, index)
-    return {"bottom": bottom, "covers": [], "caps": [], "tails": tails, "items": items, "channel": index,
-            "level": -99, "right": max(item.bbox.right for item in items), "bus": bus,
-            "left": min(item.bbox.left for item in items)}
+    bottom, index = channels.route(items, bottom_of(items) - 0.5, ["vss"])
+    return {"bottom": bottom, "tails": tails, "channel": index, "right": max(item.bbox.right for item in items),
+            "bus": bus, "left": min(item.bbox.left for item in items)}
 
 
 def build_pair(drawing, cells, half, spine):
@@ -962,13 +965,14 @@ def build_stack(drawing, cells, channels, half, y_top):
     support = {device["name"]: device for row in SUPPORT for device in row}
     hold = [support[name] for name in BESIDE_DETECTORS]
     extra = {"p": hold[:len(hold) // 2], "n": hold[len(hold) // 2:]}
+    # both detectors' capacitors beyond the wider half's devices
+    advance = lambda device: cells[device["name"]].dbbox().width() + sum(margins(device)) + (
+        2.7 if device["kind"] == "mim" else 0.5)
+    detector = AXIS + 2.1 + max(sum(map(advance, half[side][1]["det"][1] + extra[side])) for side in "pn")
     stack = []
     drawing.mirror = 0.0
     for key in STACK:
-        record = {"key": key, "caps": [], "items": [], "parts": {}, "top": y_top}
-        # both detectors' capacitors beyond the wider half's devices
-        record["detector"] = AXIS + 2.1 + max(sum(cells[d["name"]].dbbox().width() + sum(margins(d)) + 0.5
-                                                  + (2.2 if d["kind"] == "mim" else 0.0) for d in half[side][1]["det"][1] + extra[side]) for side in "pn")
+        record = {"key": key, "caps": [], "items": [], "parts": {}, "top": y_top, "detector": detector}
         for side in "pn":
             drawing.flip = side == "p"
             cap_device, devices = half[side][1][key]
@@ -976,13 +980,7 @@ def build_stack(drawing, cells, channels, half, y_top):
                                      devices + (extra[side] if key == "det" else []), y_top)
         drawing.flip = False
         placed = record["items"] + record["caps"]
-        index = len(channels.channels)
-        record["bottom"] = channels.open(bottom_of(placed) - 0.5,
-                                         [item.nets[key] for item in placed for key in item.terminals] + ["vss"])
-        for item in placed:
-            for key in item.terminals:
-                channels.connect(item, key, index)
-        record["channel"] = index
+        record["bottom"], record["channel"] = channels.route(placed, bottom_of(placed) - 0.5, ["vss"])
         stack.append(record)
         y_top = record["bottom"] - CELL_GAP
     drawing.mirror = None
@@ -1077,12 +1075,7 @@ def build(folder):
     for row in filter(None, rows):
         placed, x_end = place_row(drawing, cells, row, x_left, y)
         right = max(right, x_end)
-        nets = ["vss", "vdd"] + [item.nets[key] for item in placed for key in item.terminals]
-        index = len(channels.channels)
-        y = channels.open(bottom_of(placed), nets)
-        for item in placed:
-            for key in item.terminals:
-                channels.connect(item, key, index)
+        y = channels.route(placed, bottom_of(placed), ["vss", "vdd"])[0]
     channels.finish(right + 2.0)
     clear_via4(drawing)
     return drawing, tank
