@@ -1369,6 +1369,8 @@ def currents(tank, figures):
 
 
 def wiring_text(temps):
+    """The tank lines and branches at 27 C with tc1 and tc2 fitted at 77 and -23 C. The shares are band 31's,
+    with every bit on, where each bit's wiring matters most, so in lower bands they overstate the lines."""
     (found, line), *others = temps
     line_tc = fit([line[0]] + [other[1][0] for other in others])
     branch_tc = fit([sum(value[0] for value in found.values())] +
