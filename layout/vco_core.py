@@ -1209,8 +1209,9 @@ def series(*capacitances):
 
 BRANCH = {"fixed": "fixed", "det": "det", "hi": "gate_hi", "lo": "gate_lo",
           **{f"bank{bit}": f"bank{bit}" for bit in range(5)}}
-# det_p's own wiring and devices: the extraction's 31 fF of wiring and about 10 fF of junctions
-DETECTOR_NODE = 40e-15
+# det_p's own load: 37 fF of wiring to nets other than the tank in the merged extraction and about 10 fF of
+# its devices' junctions
+DETECTOR_NODE = 47e-15
 COIL_SIDE = re.compile(r"^l_p \S+ \S+ (\S+)\s*$.*^r_p \S+ \S+ (\S+) ", re.M | re.S)
 
 
