@@ -5,9 +5,9 @@ xinv_p enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd
 xinv_n enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * cross-coupled pair
-xpair_p tank_p tank_n tail vss sky130_fd_pr__nfet_01v8 w=54 l=0.15 nf=18 ad=7.83 as=8.7 pd=59.22 ps=65.8 $ start-up margin of 1.5 in band 31 at ss and 125 C
-xpair_n tank_n tank_p tail vss sky130_fd_pr__nfet_01v8 w=54 l=0.15 nf=18 ad=7.83 as=8.7 pd=59.22 ps=65.8
-xpair_dummy tail vss tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ the drawn pair's end fingers, held off, so that its outer fingers see the same neighbours as the inner ones
+xpair_p tank_p tank_n tail vss sky130_fd_pr__nfet_01v8 w=54 l=0.15 nf=36 ad=7.83 as=8.265 pd=64.44 ps=68.02 $ start-up margin of 1.5 in band 31 at ss and 125 C, 1.5 um fingers so that each drain strip's exit carries its current at 125 C
+xpair_n tank_n tank_p tail vss sky130_fd_pr__nfet_01v8 w=54 l=0.15 nf=36 ad=7.83 as=8.265 pd=64.44 ps=68.02
+xpair_dummy tail vss tail vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ the drawn pair's end fingers, held off, so that its outer fingers see the same neighbours as the inner ones
 
 * main tail, 60 times the 20 uA reference
 xbias_main ibn_vco ibn_vco vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -143,8 +143,8 @@ xrbankb rbank vbank vss sky130_fd_pr__res_high_po_1p41 l=3.735
 xcbank vbank vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=5 $ 10 pF, dips 0.2 V when bit 4 opens
 
 * fixed capacitance
-xcf_p tank_p vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ cut for the tank sheets' wiring and the branches' inductance, so that 3.2 GHz stays near the middle of the codes at tt
-xcf_n tank_n vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xcf_p tank_p vss sky130_fd_pr__cap_mim_m3_1 w=15.2 l=15.2 $ cut for the tank sheets' wiring, the branches' inductance and the pair's narrow fingers, so that 3.2 GHz stays near the middle of the codes at tt
+xcf_n tank_n vss sky130_fd_pr__cap_mim_m3_1 w=15.2 l=15.2
 
 * negative peak detector, ac coupled, sources biased from vdet
 * The diode current is returned by sinks at the sources, so no dc current flows in the

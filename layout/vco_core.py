@@ -39,6 +39,8 @@ LINE_GAP = 1.6
 TIER_GAP = 3.0
 ROW_LENGTH = 170.0
 PAIR_BAR = 5.5
+# the pair's drain strip in met2, as wide as the tail strips' met2 on either side allows
+DRAIN_EXIT = 0.4
 # the tail sheet between the pair and the tails, about twice what the whole tail current needs at 125 C
 TAIL_WIDTH = 11.0
 
@@ -91,12 +93,12 @@ def tank_side(side):
         cells[f"bank{bit}"] = (mim(f"xcb{bit}_{side}", tank, bank, (4.65, 4.65), *BANK_ARRAY[bit]),
                                switches + [mos(f"xpu{bit}_{side}", "pfet_lvt", bank, f"band{bit}", "vbank", "vbank",
                                                0.42 * (1 << bit), 0.35)])
-    cells["fixed"] = (mim(f"xcf_{side}", tank, "vss", (16.0, 16.0)), [])
+    cells["fixed"] = (mim(f"xcf_{side}", tank, "vss", (15.2, 15.2)), [])
     cells["det"] = (mim(f"xcd_{side}", det, tank, (15.6, 15.6)),
                     [resistor(f"xrd_{side}", det, "vdet", 0.35, 24, 2),
                      mos(f"xdet_{side}", "nfet_lvt", "hold", "hold", det, "vss", 4, 0.15),
                      mos(f"xsink_{side}", "nfet", det, "ibn_amp", "vss", "vss", 1, 1)])
-    pair = mos(f"xpair_{side}", "nfet", tank, "tank_" + ("n" if side == "p" else "p"), "tail", "vss", 3, 0.15, 18)
+    pair = mos(f"xpair_{side}", "nfet", tank, "tank_" + ("n" if side == "p" else "p"), "tail", "vss", 1.5, 0.15, 36)
     return pair, cells
 
 
@@ -553,6 +555,12 @@ def along(low, high, pitch):
     return [start + index * pitch for index in range(count)]
 
 
+def on_grid(centres):
+    # centres moved together onto the grid, so that snapping each cut keeps their pitch
+    shift = snap(centres[0]) - centres[0]
+    return [centre + shift for centre in centres]
+
+
 def strip_arrays(drawing, x, low, high, top_metal):
     drawing.box("met1", x - 0.13, low, x + 0.13, high)
     metals = METALS[:METALS.index(top_metal) + 1]
@@ -704,6 +712,8 @@ def build_pair(drawing, cells, half, spine):
             drawing.square(name, sign * x, sign * y, size)
 
         bar = (3.3, 3.3 + PAIR_BAR)
+        # the gate pads and their wiring follow the diffusion's edge, drawn for 3 um fingers
+        shift = high - 1.5
         own, other = [], []
         for finger, pad in enumerate(pad_of):
             if sign * pad.center().y < 0:
@@ -711,28 +721,35 @@ def build_pair(drawing, cells, half, spine):
             x = sign * pad.center().x
             if finger in (0, len(fingers) - 1):
                 # the dummy's gate to the guard ring, its lone pad grown to met1's least area
-                box("li", x - 0.085, 1.69, x + 0.085, 2.25)
-                box("met1", x - 0.145, 1.66, x + 0.145, 2.05)
+                box("li", x - 0.085, 1.69 + shift, x + 0.085, 2.25 + shift)
+                box("met1", x - 0.145, 1.66 + shift, x + 0.145, 2.05 + shift)
             elif owner[2 * ((finger - 1) // 2) + 2] == side:
                 own.append(x)
             else:
                 other.append(x)
         for x in own:
-            box("met1", x - 0.13, 1.66, x + 0.13, 2.95)
+            box("met1", x - 0.13, 1.66 + shift, x + 0.13, 2.95)
         box("met1", min(own) - 0.13, 2.55, spine, 2.95)
         for x in other:
-            box("met1", x - 0.13, 1.66, x + 0.13, 2.3)
-            cut("via1", x, 2.14, 0.15)
-            box("met2", x - 0.14, 1.97, x + 0.14, bar[1] - 0.1)
+            box("met1", x - 0.13, 1.66 + shift, x + 0.13, 2.3 + shift)
+            cut("via1", x, 2.14 + shift, 0.15)
+            box("met2", x - 0.14, 1.97 + shift, x + 0.14, bar[1] - 0.1)
             for y in along(bar[0] + 0.2, bar[1] - 0.3, 0.4):
                 cut("via2", x, y, 0.2)
+        # each drain grown between the tail strips and widened over the diffusion's edge up to the gate risers,
+        # its met3 kept at the tail strips' met3 spacing
         drains = [sign * x for index, x in enumerate(xs) if owner.get(index) == side]
+        riser = (-0.92, 0.44)
         for x in drains:
-            box("met2", x - 0.14, -high, x + 0.14, bar[1] - 0.1)
-            box("met3", x - 0.2, 1.8, x + 0.2, bar[0] + 0.3)
-            for y in along(2.0, bar[1] - 0.3, 0.4):
-                cut("via2", x, y, 0.2)
-        vias["drain via2"] = len(along(2.0, bar[1] - 0.3, 0.4))
+            box("met2", x - DRAIN_EXIT / 2, -high, x + DRAIN_EXIT / 2, bar[1] - 0.1)
+            box("met2", x + riser[0], high + 0.14, x + riser[1], bar[1] - 0.1)
+            box("met3", x + riser[0], high + 0.2, x + riser[1], bar[0] + 0.3)
+            columns = on_grid(along(x + riser[0] + 0.165, x + riser[1] - 0.165, 0.4))
+            rows = on_grid(along(high + 0.365, bar[1] - 0.3, 0.4))
+            for column in columns:
+                for y in rows:
+                    cut("via2", column, y, 0.2)
+        vias["drain via2"] = len(columns) * len(rows)
         box("met3", -spine, bar[0], max(drains + other) + 0.3, bar[1])
         for x in along(-spine + 0.3, -spine + LINE_WIDTH - 0.3, 0.4):
             for y in along(bar[0] + 0.3, bar[1] - 0.3, 0.4):
@@ -750,7 +767,8 @@ def build_pair(drawing, cells, half, spine):
     for drawing.flip in (False, True):
         drop_to_vss(drawing, xs[-1] + 0.3, spine)
     drawing.flip = False
-    return {"vias": vias, "sheet": db.DBox(xs[0] - 0.3, -reach, xs[-1] + 0.3, reach), "drains": units // 2}
+    return {"vias": vias, "sheet": db.DBox(xs[0] - 0.3, -reach, xs[-1] + 0.3, reach), "drains": units // 2,
+            "riser": riser[1] - riser[0]}
 
 
 def drop_to_vss(drawing, sheet, spine):
@@ -1343,7 +1361,9 @@ def currents(tank, figures):
     # a tail strip lies between a finger of each half, so it carries two fingers' share at all times
     rows = [("pair drain strip, via1", per_drain / pair["vias"]["via1"], via("via1")),
             ("pair drain riser, via2", per_drain / pair["vias"]["drain via2"], via("via2")),
-            ("pair drain riser, met2 0.28 um", per_drain / 0.28, limits[("met2", "DC")]),
+            (f"pair drain exit, met2 {DRAIN_EXIT:.2f} um", per_drain / DRAIN_EXIT, limits[("met2", "DC")]),
+            (f"pair drain riser, met2 {pair['riser']:.2f} um", per_drain / pair["riser"], limits[("met2", "DC")]),
+            (f"pair drain riser, met3 {pair['riser']:.2f} um", per_drain / pair["riser"], limits[("met3", "DC")]),
             ("pair tail strip, via1", tail_strip / pair["vias"]["via1"], via("via1")),
             ("pair tail strip, via2 and via3", tail_strip / pair["vias"]["tail via2"], via("via2")),
             ("pair tank bar, met3", TAIL_CURRENT / 2 / PAIR_BAR, limits[("met3", "DC")])]
