@@ -1,12 +1,12 @@
 * The schematic core takes the drawn core's tank lines and branches at 27 C, as layout/vco_core.py
 * gives them for its stack of cells, since the drawing is what the schematic path stands in for.
-.param tank_line_estimate_l=2.33e-12 tank_line_estimate_r=0.0057 tank_line_estimate_tc1=3.5e-3 tank_line_estimate_tc2=-7.6e-7
-.param branch_estimate_l_fixed=1.33e-12 branch_estimate_r_fixed=0.0365 branch_estimate_l_det=8.36e-12
-+ branch_estimate_r_det=0.382 branch_estimate_l_gate_hi=1.43e-10 branch_estimate_r_gate_hi=0.712
-+ branch_estimate_l_gate_lo=1.05e-10 branch_estimate_r_gate_lo=0.499 branch_estimate_l_bank0=9.32e-10
-+ branch_estimate_r_bank0=3.35 branch_estimate_l_bank1=4.67e-10 branch_estimate_r_bank1=1.92
-+ branch_estimate_l_bank2=2.34e-10 branch_estimate_r_bank2=1.29 branch_estimate_l_bank3=1.12e-10
-+ branch_estimate_r_bank3=0.622 branch_estimate_l_bank4=4.81e-11 branch_estimate_r_bank4=0.289
+.param tank_line_estimate_l=2.26e-12 tank_line_estimate_r=0.00552 tank_line_estimate_tc1=3.5e-3 tank_line_estimate_tc2=-7.6e-7
+.param branch_estimate_l_fixed=1.33e-12 branch_estimate_r_fixed=0.0395 branch_estimate_l_det=8.36e-12
++ branch_estimate_r_det=0.382 branch_estimate_l_gate_hi=1.42e-10 branch_estimate_r_gate_hi=0.71
++ branch_estimate_l_gate_lo=1.04e-10 branch_estimate_r_gate_lo=0.497 branch_estimate_l_bank0=9.29e-10
++ branch_estimate_r_bank0=3.51 branch_estimate_l_bank1=4.66e-10 branch_estimate_r_bank1=2.01
++ branch_estimate_l_bank2=2.33e-10 branch_estimate_r_bank2=1.34 branch_estimate_l_bank3=1.12e-10
++ branch_estimate_r_bank3=0.646 branch_estimate_l_bank4=4.79e-11 branch_estimate_r_bank4=0.301
 + branch_estimate_tc1=3.1e-3 branch_estimate_tc2=-8.3e-7
 
 .subckt coil tank_p tank_n ct

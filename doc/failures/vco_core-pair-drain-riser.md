@@ -26,5 +26,6 @@ The narrower fingers add 42 fF of wiring to each tank line and raise the drain p
 
 The drawing in use stays on the 3 um fingers, with the tail strips' rows of the table corrected. The third attempt's 42 fF more on each tank line would lower the range by about 1 % (an estimate from the tank capacitance, not a run), which would take the top at ss (3.406 GHz) under the 3.38 GHz that keeps 3 % over the specification's limit, so it needs the range re-centred, the presets run again and every oscillator bench rerun before it can replace the drawing. Until then the drain's exit stands in signoff/pending as pair_drain_current.
 
-The fourth option, each drain strip taken up through a via array along its whole length to a wide bar on an upper metal over the fingers, was worked through on the stacked core's drawing and not drawn. A drain strip can reach a bar above met2 only through met3, and over the diffusion met3 is taken: the tail strips between the drains carry met3 strips 0.4 um wide at a pitch of 0.96 um, and met4 over the fingers is the tail sheet. A drain's met3 between two of them would need 0.9 um of the 0.56 um gap (0.3 um of width and 0.3 um to each side). Giving the tail strips' met3 to the drains instead moves the problem to the tail strips, whose 0.62 mA would leave on met2 0.28 um wide at 2.2 mA/um against 0.91. The fourth option therefore needs the wider pitch of the third attempt or a pair drawn with fewer, wider strips, and the stacked core keeps the 3 um fingers with the drain's exit at 2.22 mA/um, as its current table prints.
+The fourth option, each drain strip taken up through a via array along its whole length to a wide bar on an upper metal over the fingers, was worked through on the stacked core's drawing and not drawn. A drain strip can reach a bar above met2 only through met3, and over the diffusion met3 is taken: the tail strips between the drains carry met3 strips 0.4 um wide at a pitch of 0.96 um, and met4 over the fingers is the tail sheet. A drain's met3 between two of them would need 0.9 um of the 0.56 um gap (0.3 um of width and 0.3 um to each side). Giving the tail strips' met3 to the drains instead moves the problem to the tail strips, whose 0.62 mA would leave on met2 0.28 um wide at 2.2 mA/um against 0.91.
 
+The stacked core therefore takes the third attempt's pair, 1.5 um fingers with the first attempt's 0.40 um exits and 1.36 um risers, since its tank was re-centred anyway. The current table gives 0.778 mA/um on the exit, 0.229 mA/um on the riser's met2 and 0.078 and 0.104 mA on the drain's via1 and the tail strip's via2 and via3, all within their limits. The merged extraction gives 469.25 and 469.20 fF on tank_p and tank_n (43 fF more a side than the stacked core on 3 um fingers), 47.25 and 46.90 fF from gate to tail and 168.30 and 168.94 fF from gate to vss. The fixed capacitors were cut from 16 to 15.2 um a side for the added wiring, after which the core bench gives 3.4179 GHz for the top at ss and 2.9970 GHz for the bottom at ff.

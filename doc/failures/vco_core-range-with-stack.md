@@ -10,4 +10,10 @@ Fix: the fixed capacitors were cut to 16 um a side (0.52 pF against 0.73 pF), wh
 | ss | 2.7342 | 3.4202 |
 | ff | 3.0031 | 3.6244 |
 
-The top at ss keeps 4.3 % over 3.28 GHz and the bottom at ff 3.7 % under 3.12 GHz. The vco bench gives 2.7346 and 3.4201 GHz at ss and 3.0003 and 3.6156 GHz at ff.
+The top at ss keeps 4.3 % over 3.28 GHz and the bottom at ff 3.7 % under 3.12 GHz. The pair's narrower fingers (see the note on the pair drain riser) then added 43 fF a side, which took the top at ss to 3.3725 GHz, under the 3.38 GHz that keeps 3 % of margin. The fixed capacitors were cut again, to 15.2 um a side, and the core bench gives:
+
+| Corner | Bottom of band 31 (GHz) | Top of band 0 (GHz) |
+|---|---|---|
+| tt | 2.8719 | 3.5209 |
+| ss | 2.7338 | 3.4179 |
+| ff | 2.9970 | 3.6116 |
