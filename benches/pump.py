@@ -32,12 +32,12 @@ LOCK_VCTRL = 0.9
 WORKERS = 2
 
 # The band that the band search settles on at each sign-off corner, the one whose frequency at vmid lies
-# nearest 3.2 GHz: the vco bench's lock band with the bank and fixed capacitors re-centred for the drawn tank lines
-# (band 14 at 0.928 V at tt, 7 at 0.838 V at ss, 22 at 1.046 V at ff). On the compact core the sign-off
+# nearest 3.2 GHz: the vco bench's lock band on the stacked core with its branches counted (band 13 at 0.934 V at
+# tt, 7 at 0.843 V at ss, 20 at 0.924 V at ff). On the compact core the sign-off
 # corners' bands no longer reach 3.2 GHz at every crossing, so each crossing runs in the band that the model's
 # search settled on there in the blocks bench (make crossings at commit 937cd01), or at ff_passives_high,
 # where that bench stopped, the vco bench's lock band.
-BAND = {"tt": 14, "ss": 7, "ff": 22, "ss_cold": 8, "ff_hot_low": 20, "ss_passives_low": 22, "ff_passives_high": 7}
+BAND = {"tt": 13, "ss": 7, "ff": 20, "ss_cold": 8, "ff_hot_low": 20, "ss_passives_low": 22, "ff_passives_high": 7}
 
 TARGET_HZ = 3.2e9
 
