@@ -17,3 +17,6 @@ The top at ss keeps 4.3 % over 3.28 GHz and the bottom at ff 3.7 % under 3.12 GH
 | tt | 2.8719 | 3.5209 |
 | ss | 2.7338 | 3.4179 |
 | ff | 2.9970 | 3.6116 |
+
+The vco bench on this drawing gives 2.8720 and 3.5214 GHz at tt, 2.7340 and 3.4180 GHz at ss and 2.9947 and 3.6030 GHz at ff, with a least band overlap of 75.5, 63.7 and 81.8 %. The lock bands moved to 13, 7 and 20 at tt, ss and ff, which the pump bench follows.
+
