@@ -44,6 +44,9 @@ def saved_nodes():
 
 def averages(vectors, span=AVERAGED):
     """Each preset node's mean over the last span of a run."""
+    missing = [f"v(xvco.{node})" for node in NODES + PLATES if f"v(xvco.{node})" not in vectors]
+    if missing:
+        raise ValueError(f"no {', '.join(missing)} in the run")
     time = np.asarray(vectors["time"]).real
     stop = time[-1]
     return {node: measure.average(time, np.asarray(vectors[f"v(xvco.{node})"]).real, stop - span, stop * (1 - 1e-9))

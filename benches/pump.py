@@ -40,6 +40,10 @@ WORKERS = 2
 BAND = {"tt": 14, "ss": 7, "ff": 22, "ss_cold": 8, "ff_hot_low": 20, "ss_passives_low": 22, "ff_passives_high": 7}
 
 TARGET_HZ = 3.2e9
+# Gain at which the warm-up's frequency at LOCK_VCTRL aims the first set of gain levels. With mismatch at tt
+# the lock points lay from 0.92 to 1.16 V and the gains there from 50 to 114 MHz/V, lower below the lock
+# point than at it.
+WARM_GAIN = 70e6
 
 # Solver settings of the gain deck, tried in order. The operating point of the VCO with mismatch at ff
 # can leave a varactor's inner node singular and then overflow its model. 1 Tohm from every node and gmin
@@ -376,6 +380,12 @@ def runs_nominal(seed):
     return int(seed) % 10000 == 1
 
 
+def band_gain(corner, band, ports):
+    """Reading, lock vctrl and gain of the band, every set of levels started from one warm-up at LOCK_VCTRL."""
+    return settled_gain.measure_band(corner, band, LOCK_VCTRL, ports, TARGET_HZ, corner.folder, "gain", GAIN_SOLVERS,
+                                     WARM_GAIN)
+
+
 def main():
     corner = Corner.from_environment()
     if corner.name not in BAND:
@@ -386,8 +396,7 @@ def main():
     band = BAND[corner.name]
     ports = vco.bias_ports(corner, settings=GAIN_SOLVERS)
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        gain_job = pool.submit(settled_gain.measure_band, corner, band, LOCK_VCTRL, ports, TARGET_HZ, corner.folder,
-                               "gain", GAIN_SOLVERS)
+        gain_job = pool.submit(band_gain, corner, band, ports)
         jobs = {level: pool.submit(level_run, corner, level) for level in LEVELS}
         nominal_jobs = {level: pool.submit(level_run, nominal, level) for level in LEVELS} if nominal else {}
         found = {level: job.result() for level, job in jobs.items()}

@@ -211,7 +211,7 @@ def deck(corner, band, level, ports, title="gain", length=0, preset=None):
     return "\n".join(lines) + "\n"
 
 
-def measure_band(corner, band, centre, ports, target, folder=None, name="gain", settings=("",)):
+def measure_band(corner, band, centre, ports, target, folder=None, name="gain", settings=("",), warm_gain=None):
     """Reading, lock vctrl and gain of band at the corner, two runs side by side. A run that stops on the
     varactor model's overflow is run again with the next solver setting.
 
@@ -221,7 +221,15 @@ def measure_band(corner, band, centre, ports, target, folder=None, name="gain", 
     CENTRED) runs through the longer LENGTHS until its swing settles, and the set is run again around it for
     DWELL from the levels at its end: with mismatch the oscillator settles away from the presets, and a set
     started where it settles is read settled at DWELL. A set that is still moving then runs through the
-    longer LENGTHS, all three levels together, and is read at the end of the last."""
+    longer LENGTHS, all three levels together, and is read at the end of the last.
+
+    With warm_gain (a guess of the gain in Hz/V) the first set is never run from the presets. The warm-up runs
+    at centre from them, and the first set is centred where the warm-up's frequency and warm_gain put the
+    target. Every set then starts from the end of the long run nearest its level, the warm-up's at first. In a bench of mismatch samples the set from the presets is
+    seldom settled at DWELL (in the pump bench it was unsettled in 20 of 24 samples and was run again after
+    its warm-up), and the lock point lies far from centre."""
+    if warm_gain is not None and not warm_gain > 0:
+        raise ValueError(f"{name}: a gain guess of {warm_gain!r} Hz/V, not a positive gain")
     folder = corner.folder if folder is None else folder
     sets = []
     # {vctrl: node levels at the end of a settled long run}
@@ -259,19 +267,24 @@ def measure_band(corner, band, centre, ports, target, folder=None, name="gain", 
         return runs
 
     def warm_up(tag, level):
-        """One run at level through the longer LENGTHS until its swing settles; its end levels start later sets."""
+        """One run at level through the longer LENGTHS until its swing settles; its end levels start later sets.
+        Returns the frequency over its last window."""
         for length in range(1, len(LENGTHS)):
             deck_name = f"{tag}warm{suffix(length)}"
             found = simulate_levels({deck_name: deck(corner, band, level, ports, name, length, start(level))})
             time, tank = difference(found[deck_name])
             if settled(time, tank):
                 settled_levels[level] = oscillator_presets.averages(found[deck_name], WINDOW)
-                return
+                return level_figures(time, tank)[0]
         read_level(time, tank, f"{name} warm-up at {level:.3f} V")
 
     def run(middle):
         tag = f"{name}{len(sets)}_" if sets else f"{name}_"
         sets.append(middle)
+        if warm_gain is not None and not settled_levels:
+            frequency = warm_up(tag, middle)
+            middle = float(np.clip(middle + (target - frequency) / warm_gain, LOWEST + SPAN, HIGHEST - SPAN))
+            return middle, run_set(f"{tag}warm_", middle, range(len(LENGTHS)), True)
         runs = run_set(tag, middle, (0,), False)
         if all(settled(*item) for item in runs):
             return middle, runs

@@ -384,3 +384,67 @@ def test_detector_deck_drives_each_input_of_a_copy_at_the_level(tmp_path):
     assert "vdet_up_vctrl det_up_vctrl 0 dc 1.4\n" in text
     assert text.count(" lock_detect\n") == 3
     assert "\nac lin 1 1e+09 1e+09\n" in text and "> detector.txt" in text
+
+
+GAIN_PORTS = ({"ibn_vco": 20e-6, "ibn_amp": 20e-6, "ibn_div1": 25e-6, "ibn_buf": 20e-6}, 1.2, 1.0)
+
+
+def fake_gain_runs(monkeypatch, lock_vctrl, slope=55e6, nodes=True):
+    """Deck names of each round of gain runs, made up as a straight band that reaches 3.2 GHz at lock_vctrl,
+    with a swing that is steady in every run."""
+    rounds, texts = [], {}
+
+    def fake_settings(decks, settings, folder, workers=4, outputs=()):
+        assert settings == pump.GAIN_SOLVERS
+        rounds.append(list(decks))
+        texts.update(decks)
+        return {name: folder / name for name in decks}, {name: 0 for name in decks}
+
+    def fake_raw(path):
+        lines = texts[path.parent.name].splitlines()
+        level = float(next(line for line in lines if line.startswith("vctrl ")).split()[-1])
+        stop = float(next(line for line in lines if line.startswith(".tran")).split()[2])
+        time = np.arange(0, stop + 1e-12, 2e-12)
+        difference = 0.8 * np.sin(2 * np.pi * (3.2e9 + slope * (level - lock_vctrl)) * time)
+        vectors = {"time": time, "v(tank_p)": 1.8 + difference / 2, "v(tank_n)": 1.8 - difference / 2}
+        if nodes:
+            names = pump.settled_gain.oscillator_presets.NODES + pump.settled_gain.oscillator_presets.PLATES
+            vectors |= {f"v(xvco.{name})": np.full_like(time, 0.5) for name in names}
+        return vectors
+
+    monkeypatch.setattr(pump.settled_gain.simulate, "run_decks_settings", fake_settings)
+    monkeypatch.setattr(pump.settled_gain.measure, "read_raw", fake_raw)
+    return rounds, texts
+
+
+def test_band_gain_warms_up_once_at_the_lock_point_before_its_levels(tmp_path, monkeypatch):
+    rounds, texts = fake_gain_runs(monkeypatch, 0.91)
+    reading, vctrl, gain = pump.band_gain(corner_for(tmp_path, "tt", 1.8), 14, GAIN_PORTS)
+    assert rounds == [["gain_warm_long"], ["gain_warm_0", "gain_warm_1", "gain_warm_2"]]
+    assert "vctrl vctrl 0 0.9000\n" in texts["gain_warm_long"]
+    # 0.55 MHz short at 0.9 V aims the levels 7.9 mV higher at the guessed 70 MHz/V
+    assert reading.levels == pytest.approx((0.8079, 0.9079, 1.0079), abs=2e-4)
+    assert vctrl == pytest.approx(0.91, abs=2e-3) and gain == pytest.approx(55e6, rel=0.03)
+
+
+def test_band_gain_aims_its_levels_from_the_warm_up_at_the_guessed_gain(tmp_path, monkeypatch):
+    rounds, texts = fake_gain_runs(monkeypatch, 1.1, pump.WARM_GAIN)
+    reading, vctrl, gain = pump.band_gain(corner_for(tmp_path, "tt", 1.8), 14, GAIN_PORTS)
+    assert rounds == [["gain_warm_long"], ["gain_warm_0", "gain_warm_1", "gain_warm_2"]]
+    assert reading.levels == pytest.approx((1.0, 1.1, 1.2), abs=2e-4)
+    assert vctrl == pytest.approx(1.1, abs=2e-3) and gain == pytest.approx(pump.WARM_GAIN, rel=0.03)
+
+
+def test_band_gain_aimed_short_adds_only_the_centred_set(tmp_path, monkeypatch):
+    # at 55 MHz/V the guess of 70 aims at 1.018 V, 0.032 V short of the lock point
+    rounds, texts = fake_gain_runs(monkeypatch, 1.05)
+    _, vctrl, gain = pump.band_gain(corner_for(tmp_path, "tt", 1.8), 14, GAIN_PORTS)
+    assert rounds == [["gain_warm_long"], ["gain_warm_0", "gain_warm_1", "gain_warm_2"], ["gain1_0", "gain1_1", "gain1_2"]]
+    assert "vctrl vctrl 0 1.0179\n" in texts["gain_warm_1"]
+    assert vctrl == pytest.approx(1.05, abs=2e-3) and gain == pytest.approx(55e6, rel=0.03)
+
+
+def test_band_gain_with_a_warm_up_that_lacks_its_node_levels_fails(tmp_path, monkeypatch):
+    fake_gain_runs(monkeypatch, 0.91, nodes=False)
+    with pytest.raises(ValueError, match="no v\\(xvco.hold\\)"):
+        pump.band_gain(corner_for(tmp_path, "tt", 1.8), 14, GAIN_PORTS)

@@ -406,3 +406,91 @@ def test_a_warm_set_still_ringing_at_the_dwell_is_read_at_the_next_length(tmp_pa
     reading, vctrl, gain = settled_gain.measure_band(gain_corner(tmp_path), 15, 0.9, PORTS, 3.2e9, tmp_path)
     assert rounds == [FIRST, ["gain_warm_long"], WARM_SET, [name + "_long" for name in WARM_SET]]
     assert reading.drifts.max() < 1e-3 and gain == pytest.approx(55e6, rel=0.03)
+
+
+def test_a_warm_start_runs_one_warm_up_at_the_centre_and_the_set_aimed_from_its_end(tmp_path, monkeypatch):
+    # runs from the presets ring until the dwell, as a mismatch sample's do
+    rounds, texts = fake_band(tmp_path, monkeypatch, lambda name, preset: ringing if preset else steady,
+                              lambda level: 3.2e9 + 55e6 * (level - 0.91))
+    corner = gain_corner(tmp_path)
+    reading, vctrl, gain = settled_gain.measure_band(corner, 15, 0.9, PORTS, 3.2e9, tmp_path, warm_gain=55e6)
+    assert rounds == [["gain_warm_long"], WARM_SET]
+    assert level_of(texts["gain_warm_long"]) == pytest.approx(0.9)
+    assert stop_of(texts["gain_warm_long"]) == pytest.approx(settled_gain.stop_time(1))
+    assert hold_start(texts["gain_warm_long"]) == pytest.approx(settled_gain.oscillator_presets.preset(corner, 15)["hold"],
+                                                               abs=1e-4)
+    assert [level_of(texts[name]) for name in WARM_SET] == pytest.approx([0.81, 0.91, 1.01], abs=2e-4)
+    assert all(hold_start(texts[name]) == pytest.approx(WARM_HOLD) for name in WARM_SET)
+    assert [stop_of(texts[name]) for name in WARM_SET] == pytest.approx([settled_gain.DWELL] * 3)
+    assert vctrl == pytest.approx(0.91, abs=2e-3) and gain == pytest.approx(55e6, rel=0.03)
+
+
+def test_a_warm_start_centres_the_first_set_where_the_warm_up_points(tmp_path, monkeypatch):
+    # 3.2 GHz at 0.95 V: the warm-up at 0.9 V reads 2.75 MHz short, 0.05 V at the guessed 55 MHz/V
+    rounds, texts = fake_band(tmp_path, monkeypatch, lambda name, preset: ringing if preset else steady,
+                              lambda level: 3.2e9 + 55e6 * (level - 0.95))
+    _, vctrl, gain = settled_gain.measure_band(gain_corner(tmp_path), 15, 0.9, PORTS, 3.2e9, tmp_path, warm_gain=55e6)
+    assert rounds == [["gain_warm_long"], WARM_SET]
+    assert level_of(texts["gain_warm_long"]) == pytest.approx(0.9)
+    assert [level_of(texts[name]) for name in WARM_SET] == pytest.approx([0.85, 0.95, 1.05], abs=2e-4)
+    assert all(hold_start(texts[name]) == pytest.approx(WARM_HOLD) for name in WARM_SET)
+    assert vctrl == pytest.approx(0.95, abs=2e-3) and gain == pytest.approx(55e6, rel=0.03)
+
+
+def test_a_warm_start_aimed_short_reads_one_set_centred_on_the_lock_point_from_the_warm_up(tmp_path, monkeypatch):
+    # a guess of twice the band's gain aims the first set at 0.925 V, 0.025 V short of the lock point
+    rounds, texts = fake_band(tmp_path, monkeypatch, lambda name, preset: ringing if preset else steady,
+                              lambda level: 3.2e9 + 55e6 * (level - 0.95))
+    _, vctrl, gain = settled_gain.measure_band(gain_corner(tmp_path), 15, 0.9, PORTS, 3.2e9, tmp_path, warm_gain=110e6)
+    recentred = ["gain1_0", "gain1_1", "gain1_2"]
+    assert rounds == [["gain_warm_long"], WARM_SET, recentred]
+    assert level_of(texts["gain_warm_1"]) == pytest.approx(0.925, abs=2e-4)
+    assert [level_of(texts[name]) for name in recentred] == pytest.approx([0.85, 0.95, 1.05], abs=2e-3)
+    assert all(hold_start(texts[name]) == pytest.approx(WARM_HOLD) for name in recentred)
+    assert vctrl == pytest.approx(0.95, abs=2e-3) and gain == pytest.approx(55e6, rel=0.03)
+
+
+def test_a_warm_start_is_never_aimed_past_the_highest_centre(tmp_path, monkeypatch):
+    rounds, texts = fake_band(tmp_path, monkeypatch, lambda name: steady, lambda level: 3.2e9 + 55e6 * (level - 1.5))
+    with pytest.raises(ValueError, match="outside"):
+        settled_gain.measure_band(gain_corner(tmp_path), 15, 0.9, PORTS, 3.2e9, tmp_path, warm_gain=55e6)
+    assert level_of(texts["gain_warm_1"]) == pytest.approx(settled_gain.HIGHEST - settled_gain.SPAN)
+
+
+@pytest.mark.parametrize("guess", [0.0, -55e6, float("nan")])
+def test_a_warm_start_without_a_positive_gain_guess_fails(tmp_path, monkeypatch, guess):
+    rounds, _ = fake_band(tmp_path, monkeypatch, lambda name: steady, lambda level: 3.2e9)
+    with pytest.raises(ValueError, match="not a positive gain"):
+        settled_gain.measure_band(gain_corner(tmp_path), 15, 0.9, PORTS, 3.2e9, tmp_path, warm_gain=guess)
+    assert rounds == []
+
+
+def test_a_warm_start_whose_warm_up_never_settles_fails(tmp_path, monkeypatch):
+    rounds, _ = fake_band(tmp_path, monkeypatch, lambda name: lambda time: 0.4 * (1 - 0.003 * time / 1e-9),
+                          lambda level: 3.2e9 + 55e6 * (level - 0.9))
+    with pytest.raises(ValueError, match="warm-up at 0.900 V.*ends at 195 ns"):
+        settled_gain.measure_band(gain_corner(tmp_path), 15, 0.9, PORTS, 3.2e9, tmp_path, warm_gain=55e6)
+    assert rounds == [["gain_warm_long"], ["gain_warm_long2"]]
+
+
+def test_a_warm_start_with_a_garbled_warm_up_fails(tmp_path, monkeypatch):
+    def garbled(decks, settings, folder, workers=4, outputs=()):
+        for name in decks:
+            (folder / name).mkdir(parents=True, exist_ok=True)
+            (folder / name / "gain.raw").write_bytes(b"Title: gain\nNo. Variables: 3\n")
+        return {name: folder / name for name in decks}, {name: 0 for name in decks}
+
+    monkeypatch.setattr(settled_gain.simulate, "run_decks_settings", garbled)
+    with pytest.raises(ValueError, match="no values section"):
+        settled_gain.measure_band(gain_corner(tmp_path), 15, 0.9, PORTS, 3.2e9, tmp_path, warm_gain=55e6)
+
+
+def test_a_warm_up_without_its_preset_nodes_fails(tmp_path, monkeypatch):
+    def without_nodes(path):
+        time, difference = run(3.2e9, stop=settled_gain.stop_time(1))
+        return {"time": time, "v(tank_p)": 1.8 + difference / 2, "v(tank_n)": 1.8 - difference / 2}
+
+    fake_band(tmp_path, monkeypatch, lambda name: steady, lambda level: 3.2e9)
+    monkeypatch.setattr(settled_gain.measure, "read_raw", without_nodes)
+    with pytest.raises(ValueError, match="no v\\(xvco.hold\\)"):
+        settled_gain.measure_band(gain_corner(tmp_path), 15, 0.9, PORTS, 3.2e9, tmp_path, warm_gain=55e6)
