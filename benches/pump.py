@@ -41,8 +41,8 @@ BAND = {"tt": 14, "ss": 7, "ff": 22, "ss_cold": 8, "ff_hot_low": 20, "ss_passive
 
 TARGET_HZ = 3.2e9
 # Gain at which the warm-up's frequency at LOCK_VCTRL aims the first set of gain levels. With mismatch at tt
-# the lock points lay from 0.92 to 1.16 V and the gains there from 50 to 114 MHz/V, lower below the lock
-# point than at it.
+# the lock points lay from 0.92 to 1.16 V, and the slope from 0.9 V to them from 36 to 93 MHz/V (67 on
+# average). A sample aimed more than 0.02 V off reads one more set, centred on its lock point.
 WARM_GAIN = 70e6
 
 # Solver settings of the gain deck, tried in order. The operating point of the VCO with mismatch at ff
