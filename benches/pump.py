@@ -40,10 +40,13 @@ WORKERS = 2
 BAND = {"tt": 14, "ss": 7, "ff": 22, "ss_cold": 8, "ff_hot_low": 20, "ss_passives_low": 22, "ff_passives_high": 7}
 
 TARGET_HZ = 3.2e9
-# Gain at which the warm-up's frequency at LOCK_VCTRL aims the first set of gain levels. With mismatch at tt
-# the lock points lay from 0.92 to 1.16 V, and the slope from 0.9 V to them from 36 to 93 MHz/V (67 on
-# average). A sample aimed more than 0.02 V off reads one more set, centred on its lock point.
-WARM_GAIN = 70e6
+# Gain at which the warm-up's frequency at LOCK_VCTRL aims the first set of gain levels. It is the steepest
+# slope from 0.9 V to a sample's lock point at tt and ss (109 MHz/V, at ss), so that the first set falls short
+# of the lock point and never lies further from the warm-up than a set centred on it. Levels well above the
+# warm-up settle slowest: at ss, levels 0.29 and 0.30 V above it moved 1.06 and 1.04 % over the window at
+# 35 ns when 70 MHz/V aimed past the lock point. A sample aimed more than 0.02 V short reads one more set,
+# centred on its lock point.
+WARM_GAIN = 110e6
 
 # Solver settings of the gain deck, tried in order. The operating point of the VCO with mismatch at ff
 # can leave a varactor's inner node singular and then overflow its model. 1 Tohm from every node and gmin

@@ -422,8 +422,8 @@ def test_band_gain_warms_up_once_at_the_lock_point_before_its_levels(tmp_path, m
     reading, vctrl, gain = pump.band_gain(corner_for(tmp_path, "tt", 1.8), 14, GAIN_PORTS)
     assert rounds == [["gain_warm_long"], ["gain_warm_0", "gain_warm_1", "gain_warm_2"]]
     assert "vctrl vctrl 0 0.9000\n" in texts["gain_warm_long"]
-    # 0.55 MHz short at 0.9 V aims the levels 7.9 mV higher at the guessed 70 MHz/V
-    assert reading.levels == pytest.approx((0.8079, 0.9079, 1.0079), abs=2e-4)
+    # 0.55 MHz short at 0.9 V aims the levels 5 mV higher at the guessed 110 MHz/V
+    assert reading.levels == pytest.approx((0.805, 0.905, 1.005), abs=2e-4)
     assert vctrl == pytest.approx(0.91, abs=2e-3) and gain == pytest.approx(55e6, rel=0.03)
 
 
@@ -436,11 +436,11 @@ def test_band_gain_aims_its_levels_from_the_warm_up_at_the_guessed_gain(tmp_path
 
 
 def test_band_gain_aimed_short_adds_only_the_centred_set(tmp_path, monkeypatch):
-    # at 55 MHz/V the guess of 70 aims at 1.018 V, 0.032 V short of the lock point
+    # at 55 MHz/V the guess of 110 aims at 0.975 V, 0.075 V short of the lock point
     rounds, texts = fake_gain_runs(monkeypatch, 1.05)
     _, vctrl, gain = pump.band_gain(corner_for(tmp_path, "tt", 1.8), 14, GAIN_PORTS)
     assert rounds == [["gain_warm_long"], ["gain_warm_0", "gain_warm_1", "gain_warm_2"], ["gain1_0", "gain1_1", "gain1_2"]]
-    assert "vctrl vctrl 0 1.0179\n" in texts["gain_warm_1"]
+    assert "vctrl vctrl 0 0.9750\n" in texts["gain_warm_1"]
     assert vctrl == pytest.approx(1.05, abs=2e-3) and gain == pytest.approx(55e6, rel=0.03)
 
 
