@@ -225,9 +225,10 @@ def measure_band(corner, band, centre, ports, target, folder=None, name="gain", 
 
     With warm_gain (a guess of the gain in Hz/V) the first set is never run from the presets. The warm-up runs
     at centre from them, and the first set is centred where the warm-up's frequency and warm_gain put the
-    target. Every set then starts from the end of the long run nearest its level, the warm-up's at first. In a bench of mismatch samples the set from the presets is
-    seldom settled at DWELL (in the pump bench it was unsettled in 20 of 24 samples and was run again after
-    its warm-up), and the lock point lies far from centre."""
+    target. Every set then starts from the end of the long run nearest its level, the warm-up's at first. In
+    a bench of mismatch samples the set from the presets is seldom settled at DWELL (in the pump bench it was
+    unsettled in 20 of 24 samples and was run again after its warm-up), a set that passes there can still lie
+    well off its settled swing, and the lock point lies far from centre."""
     if warm_gain is not None and not warm_gain > 0:
         raise ValueError(f"{name}: a gain guess of {warm_gain!r} Hz/V, not a positive gain")
     folder = corner.folder if folder is None else folder
