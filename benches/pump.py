@@ -40,6 +40,13 @@ WORKERS = 2
 BAND = {"tt": 13, "ss": 7, "ff": 20, "ss_cold": 8, "ff_hot_low": 20, "ss_passives_low": 22, "ff_passives_high": 7}
 
 TARGET_HZ = 3.2e9
+# Gain at which the warm-up's frequency at LOCK_VCTRL aims the first set of gain levels. It is the steepest
+# slope from 0.9 V to a sample's lock point at tt and ss (109 MHz/V, at ss), so that the first set falls short
+# of the lock point and never lies further from the warm-up than a set centred on it. Levels well above the
+# warm-up settle slowest: at ss, levels 0.29 and 0.30 V above it moved 1.06 and 1.04 % over the window at
+# 35 ns when 70 MHz/V aimed past the lock point. A sample aimed more than 0.02 V short reads one more set,
+# centred on its lock point.
+WARM_GAIN = 110e6
 
 # Solver settings of the gain deck, tried in order. The operating point of the VCO with mismatch at ff
 # can leave a varactor's inner node singular and then overflow its model. 1 Tohm from every node and gmin
@@ -376,6 +383,12 @@ def runs_nominal(seed):
     return int(seed) % 10000 == 1
 
 
+def band_gain(corner, band, ports):
+    """Reading, lock vctrl and gain of the band, every set of levels started from one warm-up at LOCK_VCTRL."""
+    return settled_gain.measure_band(corner, band, LOCK_VCTRL, ports, TARGET_HZ, corner.folder, "gain", GAIN_SOLVERS,
+                                     WARM_GAIN)
+
+
 def main():
     corner = Corner.from_environment()
     if corner.name not in BAND:
@@ -386,8 +399,7 @@ def main():
     band = BAND[corner.name]
     ports = vco.bias_ports(corner, settings=GAIN_SOLVERS)
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        gain_job = pool.submit(settled_gain.measure_band, corner, band, LOCK_VCTRL, ports, TARGET_HZ, corner.folder,
-                               "gain", GAIN_SOLVERS)
+        gain_job = pool.submit(band_gain, corner, band, ports)
         jobs = {level: pool.submit(level_run, corner, level) for level in LEVELS}
         nominal_jobs = {level: pool.submit(level_run, nominal, level) for level in LEVELS} if nominal else {}
         found = {level: job.result() for level, job in jobs.items()}
