@@ -112,80 +112,67 @@ TAILS = [mos("xtail_main", "nfet", "tail", "ibn_vco", "vss", "vss", 4, 1, 30),
 BESIDE_TAIL = {"xtail_main": ["xbias_main", "xoff_main"], "xtail_aux": ["xaux_diode", "xdrive", "xoff_aux"]}
 BESIDE_DETECTORS = ["xch", "xreset_hold", "xpull_hold", "xota_b"]
 
-SUPPORT = [
+
+def part(text):
+    name, kind, *fields = text.split()
+    nets = [field for field in fields if not field[0].isdigit()]
+    numbers = [float(field) if "." in field else int(field) for field in fields if field[0].isdigit()]
+    if kind == "mim":
+        return mim(name, *nets, numbers[:2], *numbers[2:])
+    return resistor(name, *nets, *numbers) if kind == "res" else mos(name, kind, *nets, *numbers)
+
+
+# support devices as name, kind, nets and sizes, in the order that mos, mim and resistor take them
+SUPPORT = [[part(text) for text in group] for group in (
     # detector hold, replica and amplifier bias
-    [mim("xch", "hold", "vss", (11, 11)), mos("xpull_hold", "pfet_lvt", "hold", "pbias", "vdd", "vdd", 2, 1, 5),
-     mos("xreset_hold", "nfet", "hold", "enb", "vss", "vss", 0.42, 0.15),
-     mos("xpull_rep", "pfet_lvt", "replica", "pbias", "vdd", "vdd", 2, 1, 5),
-     mos("xrep", "nfet_lvt", "replica", "replica", "tap", "vss", 1.5, 0.15),
-     mos("xsink_rep", "nfet", "tap", "ibn_amp", "vss", "vss", 1, 1, 2), resistor("xra", "vdet", "tap", 0.35, 39.52, 2),
-     resistor("xrb", "tap", "vss", 0.35, 61.46, 2),
-     mos("xbias_amp", "nfet", "ibn_amp", "ibn_amp", "vss", "vss", 1, 1, 8),
-     mos("xoff_amp", "nfet", "ibn_amp", "enb", "vss", "vss", 1, 0.15),
-     mos("xmir_pb", "nfet", "pbias", "ibn_amp", "vss", "vss", 1, 1, 2),
-     mos("xdiode_pb", "pfet_lvt", "pbias", "pbias", "vdd", "vdd", 2, 1, 5)],
+    ("xch mim hold vss 11 11", "xpull_hold pfet_lvt hold pbias vdd vdd 2 1 5",
+     "xreset_hold nfet hold enb vss vss 0.42 0.15", "xpull_rep pfet_lvt replica pbias vdd vdd 2 1 5",
+     "xrep nfet_lvt replica replica tap vss 1.5 0.15", "xsink_rep nfet tap ibn_amp vss vss 1 1 2",
+     "xra res vdet tap 0.35 39.52 2", "xrb res tap vss 0.35 61.46 2", "xbias_amp nfet ibn_amp ibn_amp vss vss 1 1 8",
+     "xoff_amp nfet ibn_amp enb vss vss 1 0.15", "xmir_pb nfet pbias ibn_amp vss vss 1 1 2",
+     "xdiode_pb pfet_lvt pbias pbias vdd vdd 2 1 5"),
     # amplifier and auxiliary tail drive
-    [mos("xota_tail", "nfet", "ota_s", "ibn_amp", "vss", "vss", 1, 1, 8),
-     mos("xota_a", "nfet", "ota_m", "replica", "ota_s", "vss", 8, 1),
-     mos("xota_b", "nfet", "amp_out", "hold", "ota_s", "vss", 8, 1),
-     mos("xload_a", "pfet_lvt", "ota_m", "ota_m", "vdd", "vdd", 8, 1),
-     mos("xload_b", "pfet_lvt", "amp_out", "ota_m", "vdd", "vdd", 8, 1), mim("xcomp", "vdd", "amp_out", (30, 30)),
-     mos("xoff_amp_out", "pfet", "amp_out", "en", "vdd", "vdd", 0.42, 0.15),
-     mos("xlimit", "pfet_lvt", "drive_s", "pbias", "vdd", "vdd", 10, 1, 50),
-     mos("xdrive", "pfet_lvt", "aux_gate", "amp_out", "drive_s", "vdd", 5, 0.5, 4),
-     mos("xaux_diode", "nfet", "aux_gate", "aux_gate", "vss", "vss", 2, 0.5, 4),
-     mos("xoff_aux", "nfet", "aux_gate", "enb", "vss", "vss", 1, 0.15)],
+    ("xota_tail nfet ota_s ibn_amp vss vss 1 1 8", "xota_a nfet ota_m replica ota_s vss 8 1",
+     "xota_b nfet amp_out hold ota_s vss 8 1", "xload_a pfet_lvt ota_m ota_m vdd vdd 8 1",
+     "xload_b pfet_lvt amp_out ota_m vdd vdd 8 1", "xcomp mim vdd amp_out 30 30",
+     "xoff_amp_out pfet amp_out en vdd vdd 0.42 0.15", "xlimit pfet_lvt drive_s pbias vdd vdd 10 1 50",
+     "xdrive pfet_lvt aux_gate amp_out drive_s vdd 5 0.5 4", "xaux_diode nfet aux_gate aux_gate vss vss 2 0.5 4",
+     "xoff_aux nfet aux_gate enb vss vss 1 0.15"),
     # varactor gate bias
-    [mos("xvb_tail", "nfet", "vb_tail", "ibn_amp", "vss", "vss", 1, 1, 4),
-     mos("xvb_in1", "nfet_lvt", "vb_mir", "vvar", "vb_tail", "vss", 8, 2),
-     mos("xvb_in2", "nfet_lvt", "vb_gate", "var_fb", "vb_tail", "vss", 8, 2),
-     mos("xvb_ld1", "pfet_lvt", "vb_mir", "vb_mir", "vdd", "vdd", 4, 4),
-     mos("xvb_ld2", "pfet_lvt", "vb_gate", "vb_mir", "vdd", "vdd", 4, 4),
-     mim("xvb_cc", "vb_gate", "vss", (23.4, 23.3), 2), resistor("xvb_rf", "pbias_vb", "pbias_var", 0.35, 384, 8),
-     mim("xvb_cf", "pbias_var", "vdd", (26, 26), 3),
-     mos("xmir_vb", "nfet", "pbias_vb", "ibn_amp", "vss", "vss", 1, 1, 2),
-     mos("xdiode_vb", "pfet_lvt", "pbias_vb", "pbias_vb", "vdd", "vdd", 2, 1, 5),
-     mos("xvb_source", "pfet_lvt", "var_hi", "pbias_var", "vdd", "vdd", 10, 1, 30),
-     mos("xvb_follow", "pfet_lvt", "vss", "vb_gate", "var_hi", "var_hi", 10, 0.5),
-     resistor("xra_var", "var_hi", "var_fb", 1.41, 12.18, 2), resistor("xrb_var", "var_fb", "var_lo", 1.41, 21.6, 2),
-     resistor("xrc_var", "var_lo", "vss", 1.41, 29.43, 2), mim("xcv_hi", "var_hi", "vss", (22, 22.3)),
-     mim("xcv_lo", "var_lo", "vss", (22, 22.3))],
+    ("xvb_tail nfet vb_tail ibn_amp vss vss 1 1 4", "xvb_in1 nfet_lvt vb_mir vvar vb_tail vss 8 2",
+     "xvb_in2 nfet_lvt vb_gate var_fb vb_tail vss 8 2", "xvb_ld1 pfet_lvt vb_mir vb_mir vdd vdd 4 4",
+     "xvb_ld2 pfet_lvt vb_gate vb_mir vdd vdd 4 4", "xvb_cc mim vb_gate vss 23.4 23.3 2",
+     "xvb_rf res pbias_vb pbias_var 0.35 384 8", "xvb_cf mim pbias_var vdd 26 26 3",
+     "xmir_vb nfet pbias_vb ibn_amp vss vss 1 1 2", "xdiode_vb pfet_lvt pbias_vb pbias_vb vdd vdd 2 1 5",
+     "xvb_source pfet_lvt var_hi pbias_var vdd vdd 10 1 30", "xvb_follow pfet_lvt vss vb_gate var_hi var_hi 10 0.5",
+     "xra_var res var_hi var_fb 1.41 12.18 2", "xrb_var res var_fb var_lo 1.41 21.6 2",
+     "xrc_var res var_lo vss 1.41 29.43 2", "xcv_hi mim var_hi vss 22 22.3", "xcv_lo mim var_lo vss 22 22.3"),
     # enable, start-up timer, bank reservoir and main tail bias
-    [mos("xinv_p", "pfet", "enb", "en", "vdd", "vdd", 1, 0.15),
-     mos("xinv_n", "nfet", "enb", "en", "vss", "vss", 0.5, 0.15), resistor("xrtimer", "en", "en_slow", 0.35, 800, 16),
-     mim("xctimer", "en_slow", "vss", (30, 30), 3),
-     mos("xlate_p", "pfet", "late_n", "en_slow", "vdd", "vdd", 0.42, 0.15),
-     mos("xlate_n", "nfet", "late_n", "en_slow", "vss", "vss", 0.42, 0.15),
-     mos("xfastb_pa", "pfet", "fast_n", "en", "vdd", "vdd", 0.42, 0.15),
-     mos("xfastb_pb", "pfet", "fast_n", "late_n", "vdd", "vdd", 0.42, 0.15),
-     mos("xfastb_na", "nfet", "fast_n", "en", "fastb_s", "vss", 0.42, 0.15),
-     mos("xfastb_nb", "nfet", "fastb_s", "late_n", "vss", "vss", 0.42, 0.15),
-     mos("xbypass_pb", "pfet_lvt", "pbias_var", "fast_n", "pbias_vb", "vdd", 0.42, 0.35),
-     resistor("xrbank", "vdet", "vbank", 1.41, 7.47, 2), mim("xcbank", "vbank", "vss", (30, 30), 5),
-     mos("xbias_main", "nfet", "ibn_vco", "ibn_vco", "vss", "vss", 2, 1),
-     mos("xoff_main", "nfet", "ibn_vco", "enb", "vss", "vss", 1, 0.15)],
-]
-
-
-def generator_call(device):
-    kind = device["kind"]
-    if kind in MOS:
-        return MOS[kind], {"w": device["w"], "l": device["l"], "nf": device["nf"], "viagr": 100}
-    if kind == "var":
-        # no guard ring: the kit's generator draws it too close for Magic's well overlap rule (varac.5)
-        # one row a cell: several rows in one cell also break it
-        return VARACTOR, {"w": device["w"], "l": device["l"], "nf": device["nf"], "m": 1, "guard": 0}
-    if kind == "res":
-        return RESISTOR[device["w"]], {"l": round(device["l"] / device["segments"], 3), "nx": device["segments"],
-                                       "viagr": 100}
-    return MIM, {"w": device["w"], "l": device["l"], "nx": device["nx"], "ny": device["ny"]}
+    ("xinv_p pfet enb en vdd vdd 1 0.15", "xinv_n nfet enb en vss vss 0.5 0.15", "xrtimer res en en_slow 0.35 800 16",
+     "xctimer mim en_slow vss 30 30 3", "xlate_p pfet late_n en_slow vdd vdd 0.42 0.15",
+     "xlate_n nfet late_n en_slow vss vss 0.42 0.15", "xfastb_pa pfet fast_n en vdd vdd 0.42 0.15",
+     "xfastb_pb pfet fast_n late_n vdd vdd 0.42 0.15", "xfastb_na nfet fast_n en fastb_s vss 0.42 0.15",
+     "xfastb_nb nfet fastb_s late_n vss vss 0.42 0.15", "xbypass_pb pfet_lvt pbias_var fast_n pbias_vb vdd 0.42 0.35",
+     "xrbank res vdet vbank 1.41 7.47 2", "xcbank mim vbank vss 30 30 5", "xbias_main nfet ibn_vco ibn_vco vss vss 2 1",
+     "xoff_main nfet ibn_vco enb vss vss 1 0.15"))]
 
 
 def generate(devices, folder):
     folder.mkdir(parents=True, exist_ok=True)
     script = []
     for device in devices:
-        model, parameters = generator_call(device)
+        kind = device["kind"]
+        if kind in MOS:
+            model, parameters = MOS[kind], {"w": device["w"], "l": device["l"], "nf": device["nf"], "viagr": 100}
+        elif kind == "var":
+            # no guard ring: the kit's generator draws it too close for Magic's well overlap rule (varac.5)
+            # one row a cell: several rows in one cell also break it
+            model, parameters = VARACTOR, {"w": device["w"], "l": device["l"], "nf": device["nf"], "m": 1, "guard": 0}
+        elif kind == "res":
+            model, parameters = RESISTOR[device["w"]], {"l": round(device["l"] / device["segments"], 3),
+                                                        "nx": device["segments"], "viagr": 100}
+        else:
+            model, parameters = MIM, {"w": device["w"], "l": device["l"], "nx": device["nx"], "ny": device["ny"]}
         arguments = " ".join(f"{key} {value}" for key, value in parameters.items())
         script += [f"set cell [magic::gencell_makecell sky130::{model} {arguments}]", "load $cell",
                    f"gds write {folder}/{device['name']}.gds", f"puts \"CELL {device['name']} $cell\""]
@@ -224,6 +211,10 @@ class Drawing:
     def square(self, layer, x, y, side):
         self.box(layer, x - side / 2, y - side / 2, x + side / 2, y + side / 2)
 
+    def squares(self, layer, centres, side):
+        for x, y in centres:
+            self.square(layer, x, y, side)
+
     def via(self, cut, x, y):
         size, below, above = VIAS[cut]
         lower, upper = METALS[int(cut[-1]) - 1], METALS[int(cut[-1])]
@@ -238,7 +229,6 @@ class Drawing:
     def label(self, layer, x, y, text):
         x, y = self.x(x), self.y(y)
         number = LAYERS[layer][0]
-        self.layout.layer(number, 5)
         self.top.shapes(self.layout.layer(number, 5)).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
         self.top.shapes(self.layout.layer(number, 16)).insert(db.DBox(x - 0.07, y - 0.07, x + 0.07, y + 0.07))
 
@@ -258,14 +248,15 @@ class Placed:
         self.bbox = db.DBox(cell_bbox.left, cell_bbox.bottom, cell_bbox.right, cell_bbox.top + (rows - 1) * pitch)
         self.bbox = self.bbox.moved(db.DVector(self.x0, self.y0))
         self.frame = drawing.flip, drawing.mirror
-        self.real = real_box(drawing, self.bbox)
+        x0, x1 = drawing.x(self.bbox.left), drawing.x(self.bbox.right)
+        y0, y1 = drawing.y(self.bbox.bottom), drawing.y(self.bbox.top)
+        self.real = db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
         self.shapes = {}
         for layer in ("nwell", "poly", "diff", "tap", "li", "met1", "met3", "via3", "met4", "capm"):
             index = drawing.layout.find_layer(*LAYERS[layer])
-            boxes = [] if index is None else [shape.dbox.moved(db.DVector(self.x0, self.y0 + row * pitch))
-                                              for shape in cell.shapes(index).each() if shape.is_box()
-                                              for row in range(rows)]
-            self.shapes[layer] = boxes
+            self.shapes[layer] = [] if index is None else [shape.dbox.moved(db.DVector(self.x0, self.y0 + row * pitch))
+                                                           for shape in cell.shapes(index).each() if shape.is_box()
+                                                           for row in range(rows)]
         self.terminals = {}
 
     def add(self, net_key, layer, x, y):
@@ -273,7 +264,7 @@ class Placed:
 
 
 def ring_sides(placed, core):
-    """The x centres of the guard ring's free left side (li only) and its right side (with metal)."""
+    # the free left side has li only, the right side metal too
     left = [box for box in placed.shapes["li"] if box.height() > 2 * box.width() and box.right < core.left]
     right = [box for box in placed.shapes["met1"] if box.height() > 2 * box.width() and box.left > core.right]
     return min(left, key=lambda box: box.left).center().x, max(right, key=lambda box: box.right)
@@ -307,9 +298,9 @@ def dress_mos(drawing, placed):
             drawing.box("met2", group[0].center().x - 0.16, y - 0.16, group[-1].center().x + 0.16, y + 0.16)
         avoid = (x_gate, x_body)
         pairs = [(a.center().x, b.center().x) for a in sources for b in drains]
-        x_source, x_drain = max(pairs, key=lambda pair: min(abs(pair[0] - pair[1]), *(abs(p - q) for p in pair
-                                                                                       for q in avoid)))
-        if min(abs(x_source - x_drain), *(abs(p - q) for p in (x_source, x_drain) for q in avoid)) < 0.8:
+        clearance = lambda pair: min(abs(pair[0] - pair[1]), *(abs(p - q) for p in pair for q in avoid))
+        x_source, x_drain = max(pairs, key=clearance)
+        if clearance((x_source, x_drain)) < 0.8:
             sys.exit(f"{placed.name}: no room for its jumpers")
 
     # gate contacts joined along the top and bottom and up the free side of the ring
@@ -327,10 +318,9 @@ def dress_mos(drawing, placed):
     drawing.box("met1", x_gate - 0.16, y_gate - 0.115, left + 0.17, y_gate + 0.115)
     y_body = diff.bottom - 0.45
     drawing.box("met1", ring_metal.left, y_body - 0.16, x_body + 0.16, y_body + 0.16)
-    placed.add("g", "met1", x_gate, y_gate)
-    placed.add("s", "met2", x_source, y_source)
-    placed.add("d", "met2", x_drain, y_drain)
-    placed.add("b", "met1", x_body, y_body)
+    for key, layer, x, y in (("g", "met1", x_gate, y_gate), ("s", "met2", x_source, y_source),
+                             ("d", "met2", x_drain, y_drain), ("b", "met1", x_body, y_body)):
+        placed.add(key, layer, x, y)
     return strips, y_source, y_drain
 
 
@@ -403,9 +393,8 @@ def sensitivity(net):
     return (4 if net in DIGITAL else 2), 0, net
 
 
+# met2 tracks under each row, reached by met3 jumpers and joined by met4 trunks at the right
 class Channels:
-    """Horizontal met2 tracks under each row, reached by met3 jumpers and joined by met4 trunks at the right."""
-
     def __init__(self, drawing):
         self.drawing = drawing
         self.channels = []
@@ -413,52 +402,36 @@ class Channels:
         # channels of the stack run the same length each side of the axis, so that both tank sheets see them
         self.spans = {}
 
-    def open(self, top, nets):
-        y, tracks = top, {}
-        for net in sorted(set(nets), key=sensitivity):
+    def route(self, placed, top, nets=()):
+        y, tracks, mirror = top, {}, self.drawing.mirror
+        for net in sorted(set([item.nets[key] for item in placed for key in item.terminals] + list(nets)),
+                          key=sensitivity):
             keys = [(f"{net} shield above", "vss"), (net, net), (f"{net} shield below", "vss")] if net in QUIET \
                 else [(net, net)]
             for key, owner in keys:
                 width = TRACK_WIDTH.get(owner, 0.37)
                 tracks[key] = (owner, snap(y - width / 2), width, [])
                 y -= width + 0.5
-        self.channels.append((self.drawing.mirror, tracks))
-        return snap(y - 1.5)
-
-    def route(self, placed, top, nets=()):
-        """A channel from top down for every terminal of the placed devices. Returns its bottom and index."""
-        index = len(self.channels)
-        bottom = self.open(top, [item.nets[key] for item in placed for key in item.terminals] + list(nets))
+        self.channels.append((mirror, tracks))
         for item in placed:
-            for key in item.terminals:
-                self.connect(item, key, index)
-        return bottom, index
-
-    def connect(self, placed, key, channel):
-        net, tracks = placed.nets[key], self.channels[channel][1]
-        if net not in tracks:
-            sys.exit(f"{placed.name}.{key}: net {net} has no track in channel {channel}")
-        self.drawing.flip, self.drawing.mirror = placed.frame
-        for layer, x, y in placed.terminals.get(key, []):
-            self.jumper(layer, x, y, net, tracks)
-        self.drawing.flip = False
-
-    def jumper(self, layer, x, y, net, tracks):
-        self.drawing.stack(x, y, layer, "met3")
-        y_track = tracks[net][1]
-        self.drawing.box("met3", x - 0.25, min(y, y_track) - 0.25, x + 0.25, max(y, y_track) + 0.25)
-        tracks[net][3].append(self.drawing.x(x))
-
-    def real(self, channel, y):
-        mirror = self.channels[channel][0]
-        return y if mirror is None else 2 * mirror - y
+            for key, terminals in item.terminals.items():
+                net = item.nets[key]
+                self.drawing.flip, self.drawing.mirror = item.frame
+                for layer, x, y_terminal in terminals:
+                    self.drawing.stack(x, y_terminal, layer, "met3")
+                    y_track = tracks[net][1]
+                    self.drawing.box("met3", x - 0.25, min(y_terminal, y_track) - 0.25, x + 0.25,
+                                     max(y_terminal, y_track) + 0.25)
+                    tracks[net][3].append(self.drawing.x(x))
+                self.drawing.flip = False
+        self.drawing.mirror = mirror
+        return snap(y - 1.5), len(self.channels) - 1
 
     def finish(self, trunk_x):
         spans = {}
         for index, (_, tracks) in enumerate(self.channels):
-            for key, (net, y, width, xs) in tracks.items():
-                if xs:
-                    spans.setdefault(net, set()).add(index)
+            for net, _, _, xs in filter(lambda track: track[3], tracks.values()):
+                spans.setdefault(net, set()).add(index)
         x = trunk_x
         for net in sorted(spans, key=lambda name: (name not in ("vss", "vdd"), name)):
             if len(spans[net]) > 1 or net in PORTS:
@@ -481,27 +454,17 @@ class Channels:
                     self.drawing.via("via2", x_jumper, y)
                 if net in self.trunks:
                     self.drawing.stack(self.trunks[net][0], y, "met2", "met4")
-                    ends[net].append(self.real(index, y))
+                    ends[net].append(self.drawing.y(y))
                 elif not shield:
                     self.drawing.label("met2", min(xs), y, net)
         self.drawing.mirror = None
         for net, (x, width) in self.trunks.items():
             self.drawing.box("met4", x - width / 2, min(ends[net]) - 0.5, x + width / 2, max(ends[net]) + 0.5)
             self.drawing.label("met4", x, max(ends[net]), net)
-        return x
 
 
 PORTS = ["vdd", "vss", "tank_p", "tank_n", "vctrl", "band0", "band1", "band2", "band3", "band4", "en", "ibn_vco",
          "ibn_amp", "vvar", "vdet"]
-
-
-def load_cells(drawing, devices, folder):
-    names = generate(devices, folder)
-    for device in devices:
-        # devices of equal parameters share one generated cell, which must be read once
-        if not drawing.layout.has_cell(names[device["name"]]):
-            drawing.layout.read(str(folder / f"{device['name']}.gds"))
-    return {device["name"]: drawing.layout.cell(names[device["name"]]) for device in devices}
 
 
 def dress(drawing, placed):
@@ -517,21 +480,6 @@ def margins(device):
     return (0.0, 0.0) if device["kind"] == "mim" else (0.0, 0.7)
 
 
-def place_row(drawing, cells, devices, x_start, y_top):
-    placed, x, previous = [], x_start, None
-    for device in devices:
-        cell = cells[device["name"]]
-        if previous is not None:
-            # unrelated met3 keeps 1.2 um from a MIM's bottom plate
-            spacing = 1.6 if "mim" in (device["kind"], previous["kind"]) else 0.5
-            x += margins(previous)[1] + margins(device)[0] + spacing
-        item = Placed(drawing, device, cell, x, y_top - cell.dbbox().height())
-        dress(drawing, item)
-        placed.append(item)
-        x, previous = item.bbox.right, device
-    return placed, x + margins(previous)[1]
-
-
 def bottom_of(placed):
     lows = [item.bbox.bottom for item in placed]
     lows += [y for item in placed for terminals in item.terminals.values() for _, _, y in terminals]
@@ -542,11 +490,6 @@ def height(cells, device):
     box = cells[device["name"]].dbbox()
     rows = device.get("rows", 1)
     return rows * snap(box.height() + ROW_GAP) - ROW_GAP
-
-
-def real_box(drawing, box):
-    x0, x1, y0, y1 = drawing.x(box.left), drawing.x(box.right), drawing.y(box.bottom), drawing.y(box.top)
-    return db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
 
 
 def along(low, high, pitch):
@@ -571,8 +514,7 @@ def strip_arrays(drawing, x, low, high, top_metal):
         width = 0.28 if upper == "met2" else 0.4
         end = max(below[1], above[1]) / 2
         drawing.box(upper, x - width / 2, low, x + width / 2, high)
-        for y in along(low + end, high - end, pitch):
-            drawing.square(cut, x, y, size)
+        drawing.squares(cut, [(x, y) for y in along(low + end, high - end, pitch)], size)
     return len(along(low + 0.16, high - 0.16, 0.32))
 
 
@@ -600,36 +542,15 @@ def dress_tail(drawing, tail):
     cuts3 = [(x, y) for x in along(ground.left + 0.2, ground.right - 0.2, 0.4)
              for y in along(ground.bottom + 0.2, ground.top - 0.2, 0.4)
              if min(abs(x - x4) for x4 in cuts4) > 0.6]
-    for x, y in cuts3:
-        drawing.square("via3", x, y, 0.2)
-    for x in cuts4:
-        drawing.square("via4", x, ground.center().y, 0.8)
+    drawing.squares("via3", cuts3, 0.2)
+    drawing.squares("via4", [(x, ground.center().y) for x in cuts4], 0.8)
     tail.vias = {"via1": min(per_strip), "via3": len(cuts3), "via4": len(cuts4)}
     tail.bar, tail.ground, tail.drains = bar, ground, len(drains)
     return tail
 
 
-def ground_at(drawing, item, tail):
-    for layer, x, y in item.terminals.pop("s"):
-        drawing.stack(x, y, layer, "met3")
-        drawing.box("met3", x - 0.3, min(y, tail.ground.bottom) - 0.3, x + 0.3, max(y, tail.ground.bottom) + 0.3)
-
-
 def row_width(cells, row):
     return sum(cells[d["name"]].dbbox().width() + sum(margins(d)) for d in row) + 0.5 * (len(row) - 1)
-
-
-def place_devices(drawing, cells, devices, u, y_bottom):
-    items = []
-    for device in devices:
-        edge = margins(device)
-        # unrelated met3 keeps 1.2 um from a MIM's bottom plate on either side
-        u += edge[0] + (1.1 if device["kind"] == "mim" else 0.0)
-        item = Placed(drawing, device, cells[device["name"]], u, y_bottom)
-        u += cells[device["name"]].dbbox().width() + edge[1] + (1.6 if device["kind"] == "mim" else 0.5)
-        dress(drawing, item)
-        items.append(item)
-    return items, u
 
 
 def build_tails(drawing, cells, channels, y_top):
@@ -650,8 +571,10 @@ def build_tails(drawing, cells, channels, y_top):
             member = Placed(drawing, device, cells[device["name"]], u, y - cells[device["name"]].dbbox().height())
             u = member.bbox.right + margins(device)[1] + 0.5
             dress(drawing, member)
-            if device["nets"]["s"] == "vss":
-                ground_at(drawing, member, item)
+            for layer, u_source, y_source in member.terminals.pop("s") if device["nets"]["s"] == "vss" else []:
+                low, high = min(y_source, item.ground.bottom), max(y_source, item.ground.bottom)
+                drawing.stack(u_source, y_source, layer, "met3")
+                drawing.box("met3", u_source - 0.3, low - 0.3, u_source + 0.3, high + 0.3)
             items.append(member)
         items.append(item)
         x += width + 2.0
@@ -664,8 +587,7 @@ def build_tails(drawing, cells, channels, y_top):
 
 
 def build_pair(drawing, cells, half, spine):
-    """The two halves interdigitated two fingers at a time with a dummy at each end, the top wiring of one half
-    and the bottom wiring of the other the same drawing turned half a circle."""
+    # halves interdigitated two fingers at a time, a dummy at each end
     device = dict(pair_device(half), nets={})
     cell = cells[device["name"]]
     box = cell.dbbox()
@@ -686,17 +608,15 @@ def build_pair(drawing, cells, half, spine):
     tail_vias = []
     for index, x in enumerate(xs):
         drawing.box("met1", x - 0.13, low, x + 0.13, high)
-        for y in along(low + 0.16, high - 0.16, 0.32):
-            drawing.square("via1", x, y, 0.15)
+        drawing.squares("via1", [(x, y) for y in along(low + 0.16, high - 0.16, 0.32)], 0.15)
         if index in owner:
             continue
         drawing.box("met2", x - 0.14, low, x + 0.14, high)
         if 0 < index < len(xs) - 1:
             drawing.box("met3", x - 0.2, low + 0.1, x + 0.2, high - 0.1)
             cuts = along(low + 0.3, high - 0.3, 0.4)
-            for y in cuts:
-                drawing.square("via2", x, y, 0.2)
-                drawing.square("via3", x, y, 0.2)
+            for name in ("via2", "via3"):
+                drawing.squares(name, [(x, y) for y in cuts], 0.2)
             tail_vias.append(len(cuts))
     for a, b in ((0, 1), (len(xs) - 2, len(xs) - 1)):
         drawing.box("met2", xs[a] - 0.14, low, xs[b] + 0.14, high)
@@ -763,27 +683,21 @@ def build_pair(drawing, cells, half, spine):
     drawing.stack(ring.right + 1.2, 0.0, "met1", "met3")
     drawing.box("met4", xs[0] - 0.3, -reach, xs[-1] + 0.3, reach)
 
-    # a drop to the vss strips each side, between the pair's bars and clear of the tail sheet and the tank lines
-    for drawing.flip in (False, True):
-        drop_to_vss(drawing, xs[-1] + 0.3, spine)
-    drawing.flip = False
-    return {"vias": vias, "sheet": db.DBox(xs[0] - 0.3, -reach, xs[-1] + 0.3, reach), "drains": units // 2,
-            "riser": riser[1] - riser[0]}
-
-
-def drop_to_vss(drawing, sheet, spine):
-    # met3 stays between the pair's tank bars, the met4 pad runs the height of the pair
-    strip = spine - LINE_WIDTH - LINE_GAP
-    pad = db.DBox(sheet + 0.45, -8.5, spine - LINE_WIDTH - 0.6, 8.5)
-    drawing.box("met3", sheet + 0.6, -2.0, pad.right, 2.0)
-    drawing.box("met4", pad.left, pad.bottom, pad.right, pad.top)
+    # a drop to the vss strips each side, clear of the tail sheet and the tank lines, its met3 between the pair's
+    # tank bars and its met4 pad the height of the pair
+    strip, sheet_right = spine - LINE_WIDTH - LINE_GAP, xs[-1] + 0.3
+    pad = db.DBox(sheet_right + 0.45, -8.5, spine - LINE_WIDTH - 0.6, 8.5)
     cuts4 = [(x, y) for x in along(pad.left + 0.6, strip - 0.71, 1.6) for y in along(-7.9, 7.9, 1.6)]
     right = max(x for x, _ in cuts4) + 0.4
     cuts3 = [(x, y) for x in along(right + 0.3, pad.right - 0.17, 0.4) for y in along(-1.8, 1.8, 0.4)]
-    for x, y in cuts4:
-        drawing.square("via4", x, y, 0.8)
-    for x, y in cuts3:
-        drawing.square("via3", x, y, 0.2)
+    for drawing.flip in (False, True):
+        drawing.box("met3", sheet_right + 0.6, -2.0, pad.right, 2.0)
+        drawing.box("met4", pad.left, pad.bottom, pad.right, pad.top)
+        drawing.squares("via4", cuts4, 0.8)
+        drawing.squares("via3", cuts3, 0.2)
+    drawing.flip = False
+    return {"vias": vias, "sheet": db.DBox(xs[0] - 0.3, -reach, xs[-1] + 0.3, reach), "drains": units // 2,
+            "riser": riser[1] - riser[0]}
 
 
 def pair_device(half):
@@ -814,45 +728,6 @@ def tank_covers(drawing, cap):
     return plates, count
 
 
-def detector_mim(drawing, cap):
-    """The detectors' capacitor has its bottom plate on the tank: via4 at the top of its contact strip, outside
-    the capacitor, and the top plate led down on met4 to a via3 for the channel."""
-    plates, tops, strips = dress_mim(drawing, cap, extend=False)
-    strip = max(strips, key=lambda box: box.right)
-    x_via, y_via = strip.right + 1.0, strip.top - 1.1
-    drawing.box("met4", strip.left, y_via - 0.6, x_via + 0.6, y_via + 0.6)
-    drawing.via("via4", x_via, y_via)
-    top = tops[0]
-    # unrelated met3 keeps 1.34 um from the capacitor
-    y_lead = min(plate.bottom for plate in plates) - 1.6
-    drawing.box("met4", top.center().x - 0.5, y_lead - 0.25, top.center().x + 0.5, top.bottom + 0.5)
-    drawing.via("via3", top.center().x, y_lead)
-    cap.add("top", "met3", top.center().x, y_lead)
-    return plates, 1
-
-
-def dress_switch(drawing, switch):
-    """A bank switch with every drain strip in via arrays to the met3 sheet and every source strip down to a
-    met2 bar under it, which runs to the axis. The ring is grounded on the bar."""
-    strips, y_source, y_drain = dress_mos(drawing, switch)
-    for key in ("s", "d", "b"):
-        switch.terminals.pop(key)
-    diff = switch.shapes["diff"][0]
-    sources, drains = strips[0::2], strips[1::2]
-    for box in drains:
-        strip_arrays(drawing, box.center().x, y_source + 0.45, y_drain - 0.16, "met3")
-    for box in sources:
-        strip_arrays(drawing, box.center().x, y_source + 0.16, y_drain - 0.45, "met2")
-    ring_metal = ring_sides(switch, diff)[1]
-    x_body = ring_metal.right + 0.45
-    drawing.via("via1", x_body, diff.bottom - 0.45)
-    switch.bar = db.DBox(0.0, switch.bbox.bottom - SOURCE_BAR, x_body + 0.25, y_source + 0.16)
-    drawing.box("met2", *bounds(switch.bar))
-    switch.diff, switch.drains, switch.sources = diff, [box.center().x for box in drains], len(sources)
-    switch.cuts = len(along(y_source + 0.45 + 0.16, y_drain - 0.16 - 0.16, 0.32))
-    return switch
-
-
 def bounds(box):
     return box.left, box.bottom, box.right, box.top
 
@@ -861,10 +736,28 @@ def draw_bank(drawing, cells, record, side, cap_device, devices, y_top):
     *switches, pull_up = devices
     height_of = lambda device: cells[device["name"]].dbbox().height()
     x_left, y, rows = AXIS + 1.8, y_top, []
+    # switch rows, drains up to the met3 sheet, sources down to a met2 bar that runs to the axis
     for device in switches:
         item = Placed(drawing, device, cells[device["name"]], x_left, y - height_of(device))
-        rows.append(dress_switch(drawing, item))
+        strips, y_source, y_drain = dress_mos(drawing, item)
+        for key in ("s", "d", "b"):
+            item.terminals.pop(key)
+        diff = item.shapes["diff"][0]
+        sources, drains = strips[0::2], strips[1::2]
+        for box in drains:
+            strip_arrays(drawing, box.center().x, y_source + 0.45, y_drain - 0.16, "met3")
+        for box in sources:
+            strip_arrays(drawing, box.center().x, y_source + 0.16, y_drain - 0.45, "met2")
+        ring_metal = ring_sides(item, diff)[1]
+        x_body = ring_metal.right + 0.45
+        drawing.via("via1", x_body, diff.bottom - 0.45)
+        item.bar = db.DBox(0.0, item.bbox.bottom - SOURCE_BAR, x_body + 0.25, y_source + 0.16)
+        drawing.box("met2", *bounds(item.bar))
+        item.diff, item.drains, item.sources = diff, [box.center().x for box in drains], len(sources)
+        item.cuts = len(along(y_source + 0.45 + 0.16, y_drain - 0.16 - 0.16, 0.32))
+        rows.append(item)
         y = item.bar.bottom - 0.8
+
     up = Placed(drawing, pull_up, cells[pull_up["name"]], x_left + 2.4, y - height_of(pull_up))
     dress_mos(drawing, up)
     _, x_drain, y_drain = up.terminals.pop("d")[0]
@@ -879,8 +772,6 @@ def draw_bank(drawing, cells, record, side, cap_device, devices, y_top):
     drawing.box("met2", 0.0, rows[-1].bar.bottom, 0.6, rows[0].bar.top)
     if side == "n":
         rows[-1].add("s", "met2", 0.0, rows[-1].bar.center().y)
-    record["items"] += rows + [up]
-    record["caps"].append(cap)
     x_switch = sum(row.diff.center().x for row in rows) / len(rows)
     strips, sources = sum(len(row.drains) for row in rows) * rows[0].cuts, sum(row.sources for row in rows)
     pieces = [("top plate", "via4", 0, via4), ("bottom plate sheet", "met3", cap.bbox.center().x - x_switch,
@@ -889,41 +780,38 @@ def draw_bank(drawing, cells, record, side, cap_device, devices, y_top):
               ("source strips", "via1", 0, sources * rows[0].cuts),
               ("source strips 0.28 um", "met2", rows[0].diff.height() / 2, sources * 0.28),
               ("vss bar", "met2", x_switch, sum(row.bar.height() for row in rows))]
-    record["parts"][side] = {"cap": cap, "lead": (sheet.height(), pieces)}
-
-
-def dress_varactor(drawing, var):
-    metal = var.shapes["met1"]
-    blocks = [box for box in metal if 0.8 < box.width() < 2.0 and box.height() > 1.0]
-    pads = [box for box in metal if 0.15 < box.height() < 0.3 and 0.25 < box.width() < 0.35]
-
-    # the generator's own wells stop at the gate contacts, these reach 0.2 um past them
-    for y in sorted({round(box.center().y, 3) for box in var.shapes["nwell"]}):
-        wells = [box for box in var.shapes["nwell"] if abs(box.center().y - y) < 0.01]
-        polys = [box for box in var.shapes["poly"] if wells[0].bottom - 0.5 < box.center().y < wells[0].top + 0.5]
-        drawing.box("nwell", min(b.left for b in wells), min(b.bottom for b in polys) - 0.2,
-                    max(b.right for b in wells), max(b.top for b in polys) + 0.2)
-    var.cuts = 0
-    for y in sorted({round(box.center().y, 3) for box in blocks}):
-        row = [box for box in blocks if abs(box.center().y - y) < 0.01]
-        for box in row:
-            for y_cut in along(y - 0.6, y + 0.6, 0.4):
-                drawing.square("via1", box.center().x, y_cut, 0.15)
-                var.cuts += 1
-        drawing.box("met2", 0.0, y - WELL_BAR / 2, max(b.right for b in row), y + WELL_BAR / 2)
-    drawing.box("met2", 0.0, var.bbox.bottom, var.bbox.left - 0.2, var.bbox.top)
-    for pad in pads:
-        drawing.box("met1", pad.center().x - 0.13, pad.center().y - 0.16, pad.center().x + 0.13, pad.center().y + 0.16)
-        drawing.stack(pad.center().x, pad.center().y, "met1", "met3")
-    var.pads = len(pads)
-    return db.DBox(min(p.center().x for p in pads) - 0.25, min(p.center().y for p in pads) - 0.25,
-                   max(p.center().x for p in pads) + 0.25, max(p.center().y for p in pads) + 0.25)
+    return {"cap": cap, "lead": (sheet.height(), pieces), "items": rows + [up]}
 
 
 def draw_varactor(drawing, cells, record, side, cap_device, devices, y_top):
     var, gate_resistor = devices
     var_item = Placed(drawing, var, cells[var["name"]], AXIS + 0.8, y_top - height(cells, var))
-    sheet = dress_varactor(drawing, var_item)
+    metal = var_item.shapes["met1"]
+    blocks = [box for box in metal if 0.8 < box.width() < 2.0 and box.height() > 1.0]
+    pads = [box for box in metal if 0.15 < box.height() < 0.3 and 0.25 < box.width() < 0.35]
+
+    # the generator's own wells stop at the gate contacts, these reach 0.2 um past them
+    for y in sorted({round(box.center().y, 3) for box in var_item.shapes["nwell"]}):
+        wells = [box for box in var_item.shapes["nwell"] if abs(box.center().y - y) < 0.01]
+        polys = [box for box in var_item.shapes["poly"] if wells[0].bottom - 0.5 < box.center().y < wells[0].top + 0.5]
+        drawing.box("nwell", min(b.left for b in wells), min(b.bottom for b in polys) - 0.2,
+                    max(b.right for b in wells), max(b.top for b in polys) + 0.2)
+    cuts = 0
+    for y in sorted({round(box.center().y, 3) for box in blocks}):
+        row = [box for box in blocks if abs(box.center().y - y) < 0.01]
+        for box in row:
+            for y_cut in along(y - 0.6, y + 0.6, 0.4):
+                drawing.square("via1", box.center().x, y_cut, 0.15)
+                cuts += 1
+        drawing.box("met2", 0.0, y - WELL_BAR / 2, max(b.right for b in row), y + WELL_BAR / 2)
+    drawing.box("met2", 0.0, var_item.bbox.bottom, var_item.bbox.left - 0.2, var_item.bbox.top)
+    for pad in pads:
+        drawing.box("met1", pad.center().x - 0.13, pad.center().y - 0.16, pad.center().x + 0.13, pad.center().y + 0.16)
+        drawing.stack(pad.center().x, pad.center().y, "met1", "met3")
+    sheet = db.DBox(min(p.center().x for p in pads) - 0.25, min(p.center().y for p in pads) - 0.25,
+                    max(p.center().x for p in pads) + 0.25, max(p.center().y for p in pads) + 0.25)
+
+    # gate resistor below, capacitor beside
     cell = cells[gate_resistor["name"]]
     resistor_item = Placed(drawing, gate_resistor, cell, AXIS + 4.0, var_item.bbox.bottom - 1.5 - cell.dbbox().height())
     dress_resistor(drawing, resistor_item)
@@ -937,17 +825,15 @@ def draw_varactor(drawing, cells, record, side, cap_device, devices, y_top):
     drawing.box("met3", *bounds(sheet))
     if side == "n":
         var_item.add("well", "met2", 0.0, var_item.bbox.bottom + 1.46)
-    record["items"] += [var_item, resistor_item]
-    record["caps"].append(cap)
     box = var_item.bbox
     pieces = [("top plate", "via4", 0, via4), ("gate sheet", "met3", cap.bbox.center().x - box.center().x,
                                                sheet.height()),
-              ("gate contacts", "via1", 0, var_item.pads), ("gate contacts", "via2", 0, var_item.pads),
-              ("well contacts", "via1", 0, var_item.cuts),
+              ("gate contacts", "via1", 0, len(pads)), ("gate contacts", "via2", 0, len(pads)),
+              ("well contacts", "via1", 0, cuts),
               # a well bar gathers its current along its length, a third of its resistance on average
               ("well bars", "met2", box.width() / 3, var["rows"] * WELL_BAR),
               ("vctrl strap", "met2", box.left, box.height())]
-    record["parts"][side] = {"cap": cap, "lead": (sheet.height(), pieces), "var": var_item}
+    return {"cap": cap, "lead": (sheet.height(), pieces), "items": [var_item, resistor_item], "var": var_item}
 
 
 def draw_fixed(drawing, cells, record, side, cap_device, devices, y_top):
@@ -958,28 +844,42 @@ def draw_fixed(drawing, cells, record, side, cap_device, devices, y_top):
     drawing.box("met3", *bounds(sheet))
     if side == "n":
         cap.add("bottom", "met3", 0.0, sheet.bottom + 0.3)
-    record["caps"].append(cap)
     pieces = [("top plate", "via4", 0, via4), ("vss bar", "met3", cap.bbox.center().x, sheet.height())]
-    record["parts"][side] = {"cap": cap, "lead": (sheet.height(), pieces)}
+    return {"cap": cap, "lead": (sheet.height(), pieces), "items": []}
 
 
 def draw_detector(drawing, cells, record, side, cap_device, devices, y_top):
     deepest = max(height(cells, device) for device in devices)
-    items, u = place_devices(drawing, cells, devices, AXIS + 1.0, y_top - deepest)
+    items, u = [], AXIS + 1.0
+    for device in devices:
+        edge = margins(device)
+        # unrelated met3 keeps 1.2 um from a MIM's bottom plate on either side
+        u += edge[0] + (1.1 if device["kind"] == "mim" else 0.0)
+        items.append(Placed(drawing, device, cells[device["name"]], u, y_top - deepest))
+        u += cells[device["name"]].dbbox().width() + edge[1] + (1.6 if device["kind"] == "mim" else 0.5)
+        dress(drawing, items[-1])
     cell = cells[cap_device["name"]]
     cap = Placed(drawing, cap_device, cell, record["detector"], y_top - cell.dbbox().height())
-    plates, via4 = detector_mim(drawing, cap)
-    record["items"] += items
-    record["caps"].append(cap)
-    record["parts"][side] = {"cap": cap, "lead": (cap.bbox.height(), [("top plate", "via4", 0, via4)])}
+
+    # bottom plate on the tank, so its via4 sits outside the capacitor at the top of the contact strip
+    plates, tops, strips = dress_mim(drawing, cap, extend=False)
+    strip = max(strips, key=lambda box: box.right)
+    x_via, y_via = strip.right + 1.0, strip.top - 1.1
+    drawing.box("met4", strip.left, y_via - 0.6, x_via + 0.6, y_via + 0.6)
+    drawing.via("via4", x_via, y_via)
+    top = tops[0]
+    # unrelated met3 keeps 1.34 um from the capacitor
+    y_lead = min(plate.bottom for plate in plates) - 1.6
+    drawing.box("met4", top.center().x - 0.5, y_lead - 0.25, top.center().x + 0.5, top.bottom + 0.5)
+    drawing.via("via3", top.center().x, y_lead)
+    cap.add("top", "met3", top.center().x, y_lead)
+    return {"cap": cap, "lead": (cap.bbox.height(), [("top plate", "via4", 0, 1)]), "items": items}
 
 
 DRAW = {"det": draw_detector, "fixed": draw_fixed, "hi": draw_varactor, "lo": draw_varactor}
 
 
 def build_stack(drawing, cells, channels, half, y_top):
-    """The cells along the axis from the pair outward, each with its channel beyond it, drawn mirrored about
-    y = 0 so that they stack upward."""
     support = {device["name"]: device for row in SUPPORT for device in row}
     hold = [support[name] for name in BESIDE_DETECTORS]
     extra = {"p": hold[:len(hold) // 2], "n": hold[len(hold) // 2:]}
@@ -990,14 +890,15 @@ def build_stack(drawing, cells, channels, half, y_top):
     stack = []
     drawing.mirror = 0.0
     for key in STACK:
-        record = {"key": key, "caps": [], "items": [], "parts": {}, "top": y_top, "detector": detector}
+        record = {"key": key, "parts": {}, "top": y_top, "detector": detector}
         for side in "pn":
             drawing.flip = side == "p"
             cap_device, devices = half[side][1][key]
-            DRAW.get(key, draw_bank)(drawing, cells, record, side, cap_device,
-                                     devices + (extra[side] if key == "det" else []), y_top)
+            record["parts"][side] = DRAW.get(key, draw_bank)(drawing, cells, record, side, cap_device,
+                                                             devices + (extra[side] if key == "det" else []), y_top)
         drawing.flip = False
-        placed = record["items"] + record["caps"]
+        placed = [item for side in "pn" for item in record["parts"][side]["items"]]
+        placed += [record["parts"][side]["cap"] for side in "pn"]
         record["bottom"], record["channel"] = channels.route(placed, bottom_of(placed) - 0.5, ["vss"])
         stack.append(record)
         y_top = record["bottom"] - CELL_GAP
@@ -1005,8 +906,7 @@ def build_stack(drawing, cells, channels, half, y_top):
     return stack
 
 
-def build_tank(drawing, cells, channels):
-    half = {side: tank_side(side) for side in "pn"}
+def build_tank(drawing, cells, channels, half):
     reach = 3.3 + PAIR_BAR
     start = reach + TIER_GAP + 10.0
     stack = build_stack(drawing, cells, channels, half, -start)
@@ -1015,7 +915,7 @@ def build_tank(drawing, cells, channels):
     pair = build_pair(drawing, cells, half, spine)
     sheet = pair["sheet"]
     tails = build_tails(drawing, cells, channels, -(reach + TIER_GAP + 3.0))
-    top, terminals = snap(-stack[-1]["bottom"]), snap(-stack[-2]["bottom"])
+    terminals = snap(-stack[-2]["bottom"])
     detector = stack[-1]["parts"]["n"]["cap"].real
     below = snap(-stack[-1]["top"])
 
@@ -1025,12 +925,9 @@ def build_tank(drawing, cells, channels):
         drawing.box("met4", x0, -reach - 1.0, x1, start - 1.0)
         drawing.box("met5", x0, -reach - 1.0, x1, start)
         for x in along(x0 + 0.8, x1 - 0.8, 1.6):
-            for y in along(-reach - 0.2, start - 1.8, 1.6):
-                drawing.square("via4", x, y, 0.8)
-        x0, x1 = sorted((sign * AXIS, sign * edge))
-        drawing.box("met5", x0, start - 1.0, x1, below)
-        x0, x1 = sorted((sign * (detector.left - 0.5), sign * edge))
-        drawing.box("met5", x0, below - 0.5, x1, detector.top + 0.5)
+            drawing.squares("via4", [(x, y) for y in along(-reach - 0.2, start - 1.8, 1.6)], 0.8)
+        drawing.box("met5", sign * AXIS, start - 1.0, sign * edge, below)
+        drawing.box("met5", sign * (detector.left - 0.5), below - 0.5, sign * edge, detector.top + 0.5)
         drawing.label("met5", sign * (edge + AXIS) / 2, terminals, f"tank_{side}")
 
     # the tail sheet down to the tails' bus, with a piece above the pair too so that both halves see the same
@@ -1040,8 +937,7 @@ def build_tank(drawing, cells, channels):
     drawing.box("met4", -descent, sheet.top - 0.5, descent, sheet.top + TIER_GAP + 3.0)
     width = spine - LINE_WIDTH - LINE_GAP
     for sign in (-1, 1):
-        x0, x1 = sorted((sign * (descent + LINE_GAP), sign * width))
-        drawing.box("met5", x0, tails["bottom"] + 1.0, x1, start - 2.8)
+        drawing.box("met5", sign * (descent + LINE_GAP), tails["bottom"] + 1.0, sign * width, start - 2.8)
     drawing.box("met5", tails["left"], tails["bottom"] + 1.0, tails["right"], tails["bus"].bottom - LINE_GAP)
     tracks = channels.channels[tails["channel"]][1]
     taken = [x for _, _, _, xs in tracks.values() for x in xs]
@@ -1066,8 +962,7 @@ def build_tank(drawing, cells, channels):
     for sign in (-1, 1):
         drawing.box("met4", sign * strip - 1.0, min(ends) - 0.5, sign * strip + 1.0, max(ends) + 0.5)
     return {"pair": pair, "stack": stack, "tails": tails, "half": half, "edge": edge, "top": terminals,
-            "bottom_stack": start, "bottom": tails["bottom"], "right": max(strip + 1.0, tails["right"]),
-            "channels": channels}
+            "bottom_stack": start, "bottom": tails["bottom"], "right": max(strip + 1.0, tails["right"])}
 
 
 def build(folder):
@@ -1075,9 +970,14 @@ def build(folder):
     half = {side: tank_side(side) for side in "pn"}
     tank_devices = [d for side in "pn" for m, ds in half[side][1].values() for d in [m] + ds]
     devices = tank_devices + TAILS + [device for row in SUPPORT for device in row] + [pair_device(half)]
-    cells = load_cells(drawing, devices, folder)
+    names = generate(devices, folder)
+    for device in devices:
+        # devices of equal parameters share one generated cell, which must be read once
+        if not drawing.layout.has_cell(names[device["name"]]):
+            drawing.layout.read(str(folder / f"{device['name']}.gds"))
+    cells = {device["name"]: drawing.layout.cell(names[device["name"]]) for device in devices}
     channels = Channels(drawing)
-    tank = build_tank(drawing, cells, channels)
+    tank = build_tank(drawing, cells, channels, half)
     y, right = tank["bottom"] - TIER_GAP, tank["right"]
     x_left = drawing.top.dbbox().left
     moved = set(BESIDE_DETECTORS + sum(BESIDE_TAIL.values(), []))
@@ -1091,16 +991,21 @@ def build(folder):
             rows[-1].append(device)
         rows.append([])
     for row in filter(None, rows):
-        placed, x_end = place_row(drawing, cells, row, x_left, y)
-        right = max(right, x_end)
+        placed, x, previous = [], x_left, None
+        for device in row:
+            cell = cells[device["name"]]
+            if previous is not None:
+                # unrelated met3 keeps 1.2 um from a MIM's bottom plate
+                spacing = 1.6 if "mim" in (device["kind"], previous["kind"]) else 0.5
+                x += margins(previous)[1] + margins(device)[0] + spacing
+            placed.append(Placed(drawing, device, cell, x, y - cell.dbbox().height()))
+            dress(drawing, placed[-1])
+            x, previous = placed[-1].bbox.right, device
+        right = max(right, x + margins(previous)[1])
         y = channels.route(placed, bottom_of(placed), ["vss", "vdd"])[0]
     channels.finish(right + 2.0)
-    clear_via4(drawing)
-    return drawing, tank
 
-
-def clear_via4(drawing):
-    """Drops every via4 of an array that cuts a via3 in part, since Magic refuses it; one over whole via3 stays."""
+    # a via4 that cuts a via3 in part is dropped, since Magic refuses it
     layout = drawing.layout
     cuts3 = db.Region(drawing.top.begin_shapes_rec(layout.layer(*LAYERS["via3"])))
     shapes = drawing.top.shapes(layout.layer(*LAYERS["via4"]))
@@ -1108,6 +1013,7 @@ def clear_via4(drawing):
         cut = db.Region(shape.polygon)
         if not (cuts3.interacting(cut) - cuts3.inside(cut)).is_empty():
             shapes.erase(shape)
+    return drawing, tank
 
 
 MU0 = 4e-7 * math.pi
@@ -1158,24 +1064,6 @@ def lef_limits():
     return limits
 
 
-def mim_capacitance(device):
-    units = device["nx"] * device["ny"]
-    return units * (MIM_AREA * device["w"] * device["l"] + MIM_PERIMETER * 2 * (device["w"] + device["l"]))
-
-
-def mim_resistance(device, temp):
-    """The kit model's own series resistance of a MIM array: rm3 l / w and rcvia3 over its contacts, a unit."""
-    contacts = device["w"] * device["l"] / (0.17 + 0.25 + 0.14) ** 2
-    unit = sheet("met3", temp) * device["l"] / device["w"] + sheet("via3", temp) / contacts
-    return unit / (device["nx"] * device["ny"])
-
-
-def heights():
-    text = (PDK / "libs.tech/magic/sky130A.tech").read_text()
-    return {f"met{name[1]}": (float(z), float(t)) for name, z, t in re.findall(r"height\s+all(m\d)\s+(\S+)\s+(\S+)",
-                                                                                text)}
-
-
 def elliptic(k):
     a, b = 1.0, math.sqrt(1 - k * k)
     for _ in range(40):
@@ -1197,8 +1085,7 @@ def crossing(width, depth):
 
 
 def device_figures(folder, switch):
-    """The bit 0 switch's on-resistance and open drain capacitance, and one varactor finger's series R and C at
-    each group's gate level and at its largest, from the kit's tt models at 27 C and 3.2 GHz."""
+    """Bit 0's on-resistance and open drain capacitance, and a varactor finger's series R and C, at tt, 27 C."""
     fet = f"sky130_fd_pr__nfet_01v8 w={switch['w'] * switch['nf']:g} l=0.15 nf={switch['nf']}"
     var = "sky130_fd_pr__cap_var_lvt w=2 l=0.18"
     points = {"on": ("d", f"xon d g 0 0 {fet}\nvg g 0 1.8", 0), "off": ("e", f"xoff e 0 0 0 {fet}", VDET),
@@ -1240,7 +1127,9 @@ def fingers(record):
 
 def capacitance(record, figures, band, largest=False):
     """A branch's capacitance a side as the coil sees it in a band, or at its largest."""
-    key, value = record["key"], mim_capacitance(record["parts"]["n"]["cap"].device)
+    key, device = record["key"], record["parts"]["n"]["cap"].device
+    value = device["nx"] * device["ny"] * (MIM_AREA * device["w"] * device["l"] +
+                                           MIM_PERIMETER * 2 * (device["w"] + device["l"]))
     if key.startswith("bank") and not (largest or band >> int(key[-1]) & 1):
         return series(value, figures["off_c"] * (1 << int(key[-1])))
     if key in ("hi", "lo"):
@@ -1249,10 +1138,12 @@ def capacitance(record, figures, band, largest=False):
 
 
 def device_resistance(record, figures, band):
-    """The device's own series resistance: the MIM model's plates and contacts, with the switch's on-resistance
-    scaled from bit 0 by width, or the varactor fingers' from the model."""
+    """The device's own series resistance: the MIM model's, rm3 l / w and rcvia3 over its contacts a unit, with
+    the switch's on-resistance scaled from bit 0 by width, or the varactor fingers' from the model."""
     key, device = record["key"], record["parts"]["n"]["cap"].device
-    value = mim_resistance(device, 27)
+    contacts = device["w"] * device["l"] / (0.17 + 0.25 + 0.14) ** 2
+    unit = sheet("met3", 27) * device["l"] / device["w"] + sheet("via3", 27) / contacts
+    value = unit / (device["nx"] * device["ny"])
     if key.startswith("bank") and band >> int(key[-1]) & 1:
         value += figures["on_r"] / (1 << int(key[-1]))
     if key in ("hi", "lo"):
@@ -1260,30 +1151,30 @@ def device_resistance(record, figures, band):
     return value
 
 
-def leads(tank, temp):
-    """Series R and L a side of each cell's own lead: from the tank sheet down its via4, along its bottom plate or
-    gate sheet, through the switch's or the wells' contacts and along the source bar or well bars to the axis,
-    where the other half takes the current back. A piece of metal gives r l / w, a via array r / n. A lead's
-    inductance is its run to the axis under the sheet."""
-    metal = heights()
+def branches(tank, figures, band, temp=27):
+    """Each branch's series R and L a side, and the tank line's. The sheets carry each cell's current from the
+    coil's terminals along the axis, and a segment carrying the current of the cells beyond it is shared among
+    them: branch k takes L_s C_s / C_k of segment s, with C_s the capacitance beyond s in the band, which keeps
+    every branch's drop and the sum of L I^2.
+
+    A cell's own lead runs from the tank sheet down its via4, along its bottom plate or gate sheet, through the
+    switch's or the wells' contacts and along the source bar or well bars to the axis, where the other half takes
+    the current back. A piece of metal gives r l / w, a via array r / n. A lead's inductance is its run to the axis
+    under the sheet."""
+    # each cell's own lead
+    text = (PDK / "libs.tech/magic/sky130A.tech").read_text()
+    metal = {f"met{name[1]}": (float(z), float(t)) for name, z, t in re.findall(r"height\s+all(m\d)\s+(\S+)\s+(\S+)",
+                                                                                 text)}
     depth = metal["met5"][0] - metal["met3"][0] - metal["met3"][1] / 2
-    result = {}
+    own = {}
     for record in tank["stack"]:
         part = record["parts"]["n"]
         width, pieces = part["lead"]
         resistance = sum(sheet(layer, temp) * (1 if layer.startswith("via") else length) / extent
                          for _, layer, length, extent in pieces)
         box = part["cap"].real
-        result[record["key"]] = (resistance, crossing(width, depth) * box.center().x * 1e-6, box.center().y)
-    return result
+        own[record["key"]] = (resistance, crossing(width, depth) * box.center().x * 1e-6, box.center().y)
 
-
-def branches(tank, figures, band, temp=27):
-    """Each branch's series R and L a side, and the tank line's. The sheets carry each cell's current from the
-    coil's terminals along the axis, and a segment carrying the current of the cells beyond it is shared among
-    them: branch k takes L_s C_s / C_k of segment s, with C_s the capacitance beyond s in the band, which keeps
-    every branch's drop and the sum of L I^2."""
-    own = leads(tank, temp)
     *order, detector = tank["stack"]
     order.reverse()
     caps = [capacitance(record, figures, band) for record in order]
@@ -1346,14 +1237,11 @@ def report(drawing, tank, out):
     (out / "vco_core_wiring.spice").write_text(wiring_text(temps))
     print(f"stack: {2 * tank['edge']:.1f} um wide, {tank['top'] - tank['bottom_stack']:.1f} um from the pair's side "
           f"to the coil's, outline {drawing.top.dbbox().width():.1f} by {drawing.top.dbbox().height():.1f} um")
-    currents(tank, figures)
 
-
-def currents(tank, figures):
-    """Each half of the pair carries the tail current for half of each cycle, so its strips are held to the DC
-    limits at half the tail current, their average, and each tail to the whole tail current. A branch carries
-    2 pi f C Vrms at its largest C, Vrms a quarter of the differential 1.7 V peak to peak over root 2. Via rows
-    hold the rms current to the via's DC limit, metal rows to the layer's rms limit."""
+    # each half of the pair carries the tail current for half of each cycle, so its strips are held to the DC limits
+    # at half the tail current, their average, and each tail to the whole tail current. A branch carries 2 pi f C
+    # Vrms at its largest C, Vrms a quarter of the differential 1.7 V peak to peak over root 2. Via rows hold the
+    # rms current to the via's DC limit, metal rows to the layer's rms limit.
     limits = lef_limits()
     via = lambda name: limits[("via" if name == "via1" else name, "DC")]
     pair, tail_strip = tank["pair"], TAIL_CURRENT / tank["half"]["p"][0]["nf"]
@@ -1396,19 +1284,15 @@ def wiring_text(temps):
     line_tc = fit([line[0]] + [other[1][0] for other in others])
     branch_tc = fit([sum(value[0] for value in found.values())] +
                     [sum(value[0] for value in other[0].values()) for other in others])
-    lines = {side: {"l": line[1], "r": line[0]} for side in "pn"}
+    sides = " ".join(f"tank_line_l_{side}={line[1]:.4g} tank_line_r_{side}={line[0]:.4g}" for side in "pn")
     text = ("* written by layout/vco_core.py from the drawn tank lines and branches\n"
-            f".param tank_line_l_p={lines['p']['l']:.4g} tank_line_r_p={lines['p']['r']:.4g} "
-            f"tank_line_l_n={lines['n']['l']:.4g} tank_line_r_n={lines['n']['r']:.4g} "
-            f"tank_line_tc1={line_tc[0]:.4g} tank_line_tc2={line_tc[1]:.4g}\n.param")
-    for key in ("fixed", "det", "hi", "lo", "bank0", "bank1", "bank2", "bank3", "bank4"):
-        text += f" branch_l_{BRANCH[key]}={found[key][1]:.4g} branch_r_{BRANCH[key]}={found[key][0]:.4g}"
+            f".param {sides} tank_line_tc1={line_tc[0]:.4g} tank_line_tc2={line_tc[1]:.4g}\n.param")
+    for key, name in BRANCH.items():
+        text += f" branch_l_{name}={found[key][1]:.4g} branch_r_{name}={found[key][0]:.4g}"
     return text + f" branch_tc1={branch_tc[0]:.4g} branch_tc2={branch_tc[1]:.4g}\n"
 
 
 def coupling(path):
-    """Hold's and aux_gate's coupling to the band and enable lines, and the pair's balance, from a merged
-    extraction."""
     wiring = {}
     for line in Path(path).read_text().splitlines():
         fields = line.split()
