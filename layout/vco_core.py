@@ -73,18 +73,13 @@ def resistor(name, a, b, width, length, segments):
             "nets": {"a": a, "b": b, "body": "vss"}}
 
 
-def varactor(name, gate, well, fingers, rows):
-    return {"name": name, "kind": "var", "w": 2.0, "l": 0.18, "nf": fingers, "rows": rows,
-            "nets": {"gate": gate, "well": well}}
-
-
 def tank_side(side):
-    tank, det = f"tank_{side}", f"det_{side}"
-    cells = {}
+    tank, det, cells = f"tank_{side}", f"det_{side}", {}
     for group, side_length, rows in (("hi", 23.1, 4), ("lo", 28, 6)):
         gate = f"gate_{group}_{side}"
         cells[group] = (mim(f"xcc_{group}_{side}", tank, gate, (side_length, side_length)),
-                        [varactor(f"xvar_{group}_{side}", gate, "vctrl", 12, rows),
+                        [{"name": f"xvar_{group}_{side}", "kind": "var", "w": 2.0, "l": 0.18, "nf": 12, "rows": rows,
+                          "nets": {"gate": gate, "well": "vctrl"}},
                          resistor(f"xrg_{group}_{side}", f"var_{group}", gate, 0.35, GATE_RESISTOR[group], 2)])
     for bit in range(5):
         bank, rows = f"bank{bit}_{side}", SWITCH_ROWS[bit]
@@ -227,8 +222,7 @@ class Drawing:
             self.via(f"via{level + 1}", x, y)
 
     def label(self, layer, x, y, text):
-        x, y = self.x(x), self.y(y)
-        number = LAYERS[layer][0]
+        x, y, number = self.x(x), self.y(y), LAYERS[layer][0]
         self.top.shapes(self.layout.layer(number, 5)).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
         self.top.shapes(self.layout.layer(number, 16)).insert(db.DBox(x - 0.07, y - 0.07, x + 0.07, y + 0.07))
 
@@ -271,8 +265,7 @@ def ring_sides(placed, core):
 
 
 def dress_mos(drawing, placed):
-    diff = placed.shapes["diff"][0]
-    metal = placed.shapes["met1"]
+    diff, metal = placed.shapes["diff"][0], placed.shapes["met1"]
     strips = sorted((box for box in metal if abs(box.bottom - diff.bottom) < 0.03 and abs(box.top - diff.top) < 0.03
                      and diff.left <= box.center().x <= diff.right), key=lambda box: box.center().x)
     pads = [box for box in metal if box.height() < 0.5 and diff.left - 0.3 <= box.center().x <= diff.right + 0.3
@@ -468,16 +461,13 @@ PORTS = ["vdd", "vss", "tank_p", "tank_n", "vctrl", "band0", "band1", "band2", "
 
 
 def dress(drawing, placed):
-    kind = placed.device["kind"]
-    {"res": dress_resistor, "mim": dress_mim}.get(kind, dress_mos)(drawing, placed)
+    {"res": dress_resistor, "mim": dress_mim}.get(placed.device["kind"], dress_mos)(drawing, placed)
 
 
 def margins(device):
     if device["kind"] in MOS:
         return (1.6, 1.6) if device["nf"] == 1 else (0.7, 0.7)
-    if device["kind"] == "var":
-        return (1.2, 0.2)
-    return (0.0, 0.0) if device["kind"] == "mim" else (0.0, 0.7)
+    return {"var": (1.2, 0.2), "mim": (0.0, 0.0)}.get(device["kind"], (0.0, 0.7))
 
 
 def bottom_of(placed):
@@ -487,9 +477,7 @@ def bottom_of(placed):
 
 
 def height(cells, device):
-    box = cells[device["name"]].dbbox()
-    rows = device.get("rows", 1)
-    return rows * snap(box.height() + ROW_GAP) - ROW_GAP
+    return device.get("rows", 1) * snap(cells[device["name"]].dbbox().height() + ROW_GAP) - ROW_GAP
 
 
 def along(low, high, pitch):
@@ -590,10 +578,8 @@ def build_pair(drawing, cells, half, spine):
     # halves interdigitated two fingers at a time, a dummy at each end
     device = dict(pair_device(half), nets={})
     cell = cells[device["name"]]
-    box = cell.dbbox()
-    item = Placed(drawing, device, cell, -box.width() / 2, -box.height() / 2)
-    diff = item.shapes["diff"][0]
-    metal = item.shapes["met1"]
+    item = Placed(drawing, device, cell, -cell.dbbox().width() / 2, -cell.dbbox().height() / 2)
+    diff, metal = item.shapes["diff"][0], item.shapes["met1"]
     strips = sorted((b for b in metal if abs(b.bottom - diff.bottom) < 0.03 and abs(b.top - diff.top) < 0.03
                      and diff.left <= b.center().x <= diff.right), key=lambda b: b.center().x)
     pads = [b for b in metal if b.height() < 0.5 and (b.bottom >= diff.top or b.top <= diff.bottom)]
@@ -628,8 +614,8 @@ def build_pair(drawing, cells, half, spine):
         def box(layer, x0, y0, x1, y1):
             drawing.box(layer, sign * x0, sign * y0, sign * x1, sign * y1)
 
-        def cut(name, x, y, size):
-            drawing.square(name, sign * x, sign * y, size)
+        def cuts(name, centres, size):
+            drawing.squares(name, [(sign * x, sign * y) for x, y in centres], size)
 
         bar = (3.3, 3.3 + PAIR_BAR)
         # the gate pads and their wiring follow the diffusion's edge, drawn for 3 um fingers
@@ -652,10 +638,9 @@ def build_pair(drawing, cells, half, spine):
         box("met1", min(own) - 0.13, 2.55, spine, 2.95)
         for x in other:
             box("met1", x - 0.13, 1.66 + shift, x + 0.13, 2.3 + shift)
-            cut("via1", x, 2.14 + shift, 0.15)
+            cuts("via1", [(x, 2.14 + shift)], 0.15)
             box("met2", x - 0.14, 1.97 + shift, x + 0.14, bar[1] - 0.1)
-            for y in along(bar[0] + 0.2, bar[1] - 0.3, 0.4):
-                cut("via2", x, y, 0.2)
+            cuts("via2", [(x, y) for y in along(bar[0] + 0.2, bar[1] - 0.3, 0.4)], 0.2)
         # each drain grown between the tail strips and widened over the diffusion's edge up to the gate risers,
         # its met3 kept at the tail strips' met3 spacing
         drains = [sign * x for index, x in enumerate(xs) if owner.get(index) == side]
@@ -666,14 +651,11 @@ def build_pair(drawing, cells, half, spine):
             box("met3", x + riser[0], high + 0.2, x + riser[1], bar[0] + 0.3)
             columns = on_grid(along(x + riser[0] + 0.165, x + riser[1] - 0.165, 0.4))
             rows = on_grid(along(high + 0.365, bar[1] - 0.3, 0.4))
-            for column in columns:
-                for y in rows:
-                    cut("via2", column, y, 0.2)
+            cuts("via2", [(column, y) for column in columns for y in rows], 0.2)
         vias["drain via2"] = len(columns) * len(rows)
         box("met3", -spine, bar[0], max(drains + other) + 0.3, bar[1])
-        for x in along(-spine + 0.3, -spine + LINE_WIDTH - 0.3, 0.4):
-            for y in along(bar[0] + 0.3, bar[1] - 0.3, 0.4):
-                cut("via3", x, y, 0.2)
+        cuts("via3", [(x, y) for x in along(-spine + 0.3, -spine + LINE_WIDTH - 0.3, 0.4)
+                      for y in along(bar[0] + 0.3, bar[1] - 0.3, 0.4)], 0.2)
         for x in (spine - 1.0, spine - 2.5, spine - 4.0):
             drawing.stack(sign * x, sign * 2.75, "met1", "met4")
 
@@ -714,10 +696,8 @@ def tank_covers(drawing, cap):
         cover = db.DBox(top.center().x - width / 2, top.bottom + 0.3, top.center().x + width / 2, top.top - 0.3)
         # each via4 sits over a square of four via3, since Magic refuses one that cuts a via3 in part
         cuts = [box.center() for box in cap.shapes["via3"] if top.contains(box.center())]
-        columns = sorted({round(c.x, 3) for c in cuts})
-        rows = sorted({round(c.y, 3) for c in cuts})
-        columns = [(a + b) / 2 for a, b in zip(columns[::5], columns[1::5])]
-        rows = [(a + b) / 2 for a, b in zip(rows[::5], rows[1::5])]
+        middles = lambda values: [(a + b) / 2 for a, b in zip(values[::5], values[1::5])]
+        columns, rows = middles(sorted({round(c.x, 3) for c in cuts})), middles(sorted({round(c.y, 3) for c in cuts}))
         inside = [x for x in columns if cover.left + 0.4 <= x <= cover.right - 0.4]
         inside = inside or [min(columns, key=lambda x: abs(x - cover.center().x))]
         for x in inside:
@@ -726,10 +706,6 @@ def tank_covers(drawing, cap):
                     drawing.via("via4", x, y)
                     count += 1
     return plates, count
-
-
-def bounds(box):
-    return box.left, box.bottom, box.right, box.top
 
 
 def draw_bank(drawing, cells, record, side, cap_device, devices, y_top):
@@ -752,7 +728,7 @@ def draw_bank(drawing, cells, record, side, cap_device, devices, y_top):
         x_body = ring_metal.right + 0.45
         drawing.via("via1", x_body, diff.bottom - 0.45)
         item.bar = db.DBox(0.0, item.bbox.bottom - SOURCE_BAR, x_body + 0.25, y_source + 0.16)
-        drawing.box("met2", *bounds(item.bar))
+        drawing.box("met2", item.bar.left, item.bar.bottom, item.bar.right, item.bar.top)
         item.diff, item.drains, item.sources = diff, [box.center().x for box in drains], len(sources)
         item.cuts = len(along(y_source + 0.45 + 0.16, y_drain - 0.16 - 0.16, 0.32))
         rows.append(item)
@@ -768,7 +744,7 @@ def draw_bank(drawing, cells, record, side, cap_device, devices, y_top):
     cap = Placed(drawing, cap_device, cells[cap_device["name"]], x_cap, y_top - height_of(cap_device))
     plates, via4 = tank_covers(drawing, cap)
     sheet = db.DBox(min(rows[0].drains) - 0.2, low, min(plate.left for plate in plates) + 1.0, high)
-    drawing.box("met3", *bounds(sheet))
+    drawing.box("met3", sheet.left, sheet.bottom, sheet.right, sheet.top)
     drawing.box("met2", 0.0, rows[-1].bar.bottom, 0.6, rows[0].bar.top)
     if side == "n":
         rows[-1].add("s", "met2", 0.0, rows[-1].bar.center().y)
@@ -822,7 +798,7 @@ def draw_varactor(drawing, cells, record, side, cap_device, devices, y_top):
     cap = Placed(drawing, cap_device, cell, var_item.bbox.right + 1.6, y_top - cell.dbbox().height())
     plates, via4 = tank_covers(drawing, cap)
     sheet = db.DBox(sheet.left, sheet.bottom, min(plate.left for plate in plates) + 1.0, sheet.top)
-    drawing.box("met3", *bounds(sheet))
+    drawing.box("met3", sheet.left, sheet.bottom, sheet.right, sheet.top)
     if side == "n":
         var_item.add("well", "met2", 0.0, var_item.bbox.bottom + 1.46)
     box = var_item.bbox
@@ -833,7 +809,8 @@ def draw_varactor(drawing, cells, record, side, cap_device, devices, y_top):
               # a well bar gathers its current along its length, a third of its resistance on average
               ("well bars", "met2", box.width() / 3, var["rows"] * WELL_BAR),
               ("vctrl strap", "met2", box.left, box.height())]
-    return {"cap": cap, "lead": (sheet.height(), pieces), "items": [var_item, resistor_item], "var": var_item}
+    return {"cap": cap, "lead": (sheet.height(), pieces), "items": [var_item, resistor_item],
+            "fingers": var["nf"] * var["rows"]}
 
 
 def draw_fixed(drawing, cells, record, side, cap_device, devices, y_top):
@@ -841,7 +818,7 @@ def draw_fixed(drawing, cells, record, side, cap_device, devices, y_top):
     cap = Placed(drawing, cap_device, cell, 1.2, y_top - cell.dbbox().height())
     plates, via4 = tank_covers(drawing, cap)
     sheet = db.DBox(0.0, min(p.bottom for p in plates), min(p.left for p in plates) + 1.0, max(p.top for p in plates))
-    drawing.box("met3", *bounds(sheet))
+    drawing.box("met3", sheet.left, sheet.bottom, sheet.right, sheet.top)
     if side == "n":
         cap.add("bottom", "met3", 0.0, sheet.bottom + 0.3)
     pieces = [("top plate", "via4", 0, via4), ("vss bar", "met3", cap.bbox.center().x, sheet.height())]
@@ -1120,11 +1097,6 @@ DETECTOR_NODE = 47e-15
 COIL_SIDE = re.compile(r"^l_p \S+ \S+ (\S+)\s*$.*^r_p \S+ \S+ (\S+) ", re.M | re.S)
 
 
-def fingers(record):
-    var = record["parts"]["n"]["var"].device
-    return var["nf"] * var["rows"]
-
-
 def capacitance(record, figures, band, largest=False):
     """A branch's capacitance a side as the coil sees it in a band, or at its largest."""
     key, device = record["key"], record["parts"]["n"]["cap"].device
@@ -1133,7 +1105,7 @@ def capacitance(record, figures, band, largest=False):
     if key.startswith("bank") and not (largest or band >> int(key[-1]) & 1):
         return series(value, figures["off_c"] * (1 << int(key[-1])))
     if key in ("hi", "lo"):
-        return series(value, fingers(record) * figures["top_c" if largest else f"{key}_c"])
+        return series(value, record["parts"]["n"]["fingers"] * figures["top_c" if largest else f"{key}_c"])
     return series(value, DETECTOR_NODE) if key == "det" else value
 
 
@@ -1147,7 +1119,7 @@ def device_resistance(record, figures, band):
     if key.startswith("bank") and band >> int(key[-1]) & 1:
         value += figures["on_r"] / (1 << int(key[-1]))
     if key in ("hi", "lo"):
-        value += figures[f"{key}_r"] / fingers(record)
+        value += figures[f"{key}_r"] / record["parts"]["n"]["fingers"]
     return value
 
 
