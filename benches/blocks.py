@@ -268,9 +268,14 @@ def set_point_noise_deck(corner, band, vctrl, amp_out):
     running level, so the amplifier, detector and replica run at the currents of the regulating loop. The
     filter's resistor is noiseless. With a pull of 1 mS or more the operating point at ss settled with hold and
     the replica at vdd, where the amplifier has no gain, so the pull is kept at 0.1 mS and the balance checked.
+    At ff the operating point also found hold 0.34 V over the replica with no nodeset on the amplifier, so
+    hold, the replica and the amplifier's inner nodes start from the band's presets.
     """
+    levels = oscillator_presets.preset(corner, band)
     lines = prelude(corner, "amplitude loop noise at the set point") + held_core(corner, band, vctrl)
-    lines += ["* slow balance of the amplifier", f"vlevel level 0 {amp_out:.6f}",
+    start = " ".join(f"v(xvco.{node})={levels[node]:.5f}" for node in ("hold", "replica", "ota_m", "ota_s"))
+    lines += [f".nodeset {start}",
+              "* slow balance of the amplifier", f"vlevel level 0 {amp_out:.6f}",
               "ebalance balance_in 0 xvco.amp_out level 1", "rbalance balance_in balance 1e9 noisy=0",
               "cbalance balance 0 1e-4", "gbalance_p 0 xvco.det_p balance 0 1e-4", "gbalance_n 0 xvco.det_n balance 0 1e-4",
               "iinput 0 xvco.tap dc 0 ac 1", ".option gminsteps=100 srcsteps=100"]
