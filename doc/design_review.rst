@@ -353,3 +353,40 @@ The rows below cover the findings of the review of logic, model and corners (R11
      - blocks bench: at ss the tail reference's transfer settles at 14.3 kHz/uA against 297 kHz/uA before the loop acts (corner 11.2 MHz, misfit 5.8 %), so the loop holds it to 0.049 of its open-loop value at 100 kHz and 0.10 at 1 MHz; the set point gives -51.1 MHz/V settled and vdet 29.4 MHz/V. tests/test_blocks_measure.py fits known transfers.
 
 Of the lesser remarks of that review, the README and the generated header now say that the register port is synchronous to ref_clk, that a CTRL write must carry ENABLE with START, and that BAND reads back the code in use. model/README.md gives the spread figures of the 28 pF filter (1.45 to 2.59 MHz, 0.93 to 1.65 dB, from `python3 -m model.spread`). The lock simulation's tuning table is the lock band's sweep over 0.4 to 1.4 V, and the logic bench's tables hold every band at 0.4 and 1.4 V. The loop bench's count reads the tank edges between two fb edges, 32.000 at every corner in the CI run.
+
+Review of the compact core and the settled benches
+--------------------------------------------------
+
+The rows below cover the findings of that review that are fixed: the tank drawn as differential cells on the core's axis (R42), every branch's wiring counted (R43), the current of every lead and return (R44) and the open list (R49, whose CPU budget is not held on every run and stays open). Figures come from the CI run of commit 33f6910 (extracted core, the README's CI run). The tuning findings (R45 to R48), the fixes of the changed plan (R50 to R54) and the pump findings of the earlier review (R38 to R40) are not built and stand in signoff/pending, each under a key of its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R42
+     - The varactor wells met through one 0.37 um met2 track, about 120 ohm across the cell, and each bank bit's two halves through a 1.5 um vss track, 17 to 40 ohm a side. With those resistances band 31 at ss kept 0.876 V of swing on the core bench, and with the branch inductances it did not start.
+     - high
+     - Every bank bit is one differential cell on the core's axis: its two capacitors face each other across the axis, both switches between them, their drains on one met3 sheet with the bottom plate and their sources on met2 bars to a strap on the axis. The varactor groups sit back to back on the axis, gates on a met3 sheet joined to their coupling capacitor and wells on 1.9 um met2 bars into the vctrl strap. Nine cells (bits 0 to 4 from the pair, the hi and lo varactor groups, the fixed capacitors and the detectors) stack along the axis under one met5 sheet a half, the coil's terminals at the far end from the pair. The benches put each branch's series inductance and resistance, from the drawing's wiring file, between the tank node and the branch's capacitor on both sides.
+     - Layout script: every branch keeps at least 73 % of its device's own Q at 3.2 GHz with its wiring (bits 49.1 to 53.8 against 66.9, gate_lo 98.9 against 112.1, gate_hi 16.6 against 17.4). vco_swing: start-up margin 1.643 in band 31 at ss and 125 C with every branch counted (2.060 at tt and 2.569 at ff, each least at 125 C). vco: the top at ss 3.418 GHz (4.2 % over 3.28) and the bottom at ff 2.995 GHz (4.0 % under 3.12), least overlap 63.7 % at ss. tests/test_simulate.py: every branch goes behind its wiring, and a core short of a branch or a wiring file short of a figure fails.
+   * - R43
+     - The tank lines' inductance took the vss strip beside each line as its return and each capacitor's share as its MIM capacitance over all 5.35 pF, about 24 pH where the differential loops give 30 to 60 pH.
+     - medium
+     - Each branch's loop runs from the coil's terminals along the sheets, through the branch and back through the other half. A sheet segment that carries the current of the cells beyond it is given to each branch k as L_s C_s / C_k, with C_s the capacitance beyond the segment in band 31, which keeps every branch's drop and the sum of L I^2. The wiring file holds each branch's figures a side with their temperature coefficients beside the tank line's (the coil's terminals to the stack), and circuits/coil.spice holds the same figures as the schematic path's estimate.
+     - Layout script: bank4 47.9 pH and 0.301 ohm a side, bank0 929.1 pH and 3.508 ohm, gate_hi 142.0 pH, gate_lo 103.9 pH, the tank line 2.26 pH and 5.52 mohm at 27 C. The tank's Q with the coil, every branch counted, is 9.87, 9.41 and 9.15 in bands 0, 15 and 31 (9.97, 9.65 and 9.49 with the devices alone). tests/test_layout.py.
+   * - R44
+     - The current table left out every branch of the tank: bit 4's lead carried 9.0 mA/um against 4.84 at 125 C, the varactors' vctrl track 6.7 mA/um. The pair's drain exit carried 2.22 against 0.91 mA/um.
+     - medium-high
+     - Every branch lead and return (top plate vias, bottom plate and gate sheets, drain and source strips, vss bars, well bars and the vctrl strap) is sized for its RMS current at 1.7 V of swing and 3.2 GHz, derated to 125 C. The pair is drawn in 1.5 um fingers, 36 a half, with 0.40 um drain exits and 1.36 um risers, and the range was re-centred for its wiring (fixed capacitors 15.2 um a side).
+     - Layout script: all 70 rows within their limits at 125 C, the closest the auxiliary tail's vss via4 (0.700 against 0.809 mA), the pair's drain exit (0.778 against 0.910 mA/um) and the main tail's met4 strip (1.867 against 2.211 mA/um). The largest branch row is every bit's top plate via4, 0.283 against 0.809 mA.
+   * - R49
+     - The unfixed findings stood in doc/design_review.rst only, and the CI pass took 162.7 CPU-minutes.
+     - medium
+     - Every finding not fixed stands in signoff/pending under a key of its own. The model-row fault reruns the filter bench alone, and each pump sample's gain levels start from one warm-up at 0.9 V with the first set aimed from the warm-up's frequency.
+     - signoff/pending against this table. .ci/run's last line: 158.2 CPU-minutes in the CI run and 115.1 in the run of commit c008aa7 with the same figures, so the budget does not hold on every run of this machine and stays in signoff/pending (ci_cpu_budget).
+
+Of the lesser remarks of that review, the half-turn drawing of the pair's cross-connections gives tank_p and tank_n 468.54 and 468.50 fF of wiring (0.01 % apart) and each half's gate within 0.74 % to the tail and 0.38 % to vss, so the pair_mirror row is gone; tests/test_bank_open.py now fails when either end check is loosened to 0.95 of the run (two planted slips in tests/test_slips.py); merge_fingers' device test reads a slice in Magic's extraction form (tests/cases/extracted_fingers.spice) and catches a slip in gate, in body or in length; and the vss strips join every cell on both sides. benches/band_drift.py still draws the bands between their ends (R47).

@@ -29,7 +29,7 @@ Every analog block is a hand-written SPICE subcircuit on the kit's devices (circ
 | loop_filter | circuits/loop_filter.spice | R2 = 20 kohm, C1 = 28 pF, C2 = 1 pF, hold switch to vmid |
 | lock_detect | circuits/lock_detect.spice | slip for a cycle whose up or dn pulse outlasts the reset pulse by about 0.5 ns, or while vctrl lies outside 0.35 to 1.45 V, held high while pump_en is low |
 | vco_core | circuits/vco_core.spice | cross-coupled pair, main and auxiliary tails, AC-coupled varactors with a buffered gate bias, 5-bit MIM bank whose open bits are held near vdet, amplitude loop |
-| coil | circuits/coil.spice | 2 nH differential pi model, Q of 11 at 3.2 GHz and 27 C, with met5's temperature coefficients, and each tank line's inductance and resistance in series with its lead (not a cell) |
+| coil | circuits/coil.spice | 2 nH differential pi model, Q of 11 at 3.2 GHz and 27 C, with met5's temperature coefficients, and each tank line's inductance and resistance in series with its lead (not a cell); the benches put each tank branch's drawn wiring in series with its capacitor |
 | cml_div2 | circuits/cml_div2.spice | CML divide-by-2, used twice |
 | cml_to_cmos | circuits/cml_to_cmos.spice | 800 MHz CML to CMOS, off with vco_en |
 | tspc_div8 | circuits/tspc_div8.spice | three TSPC divide-by-2 stages, 200 MHz tap for the band search |
@@ -39,59 +39,59 @@ Every analog block is a hand-written SPICE subcircuit on the kit's devices (circ
 
 ## Results
 
-The figures come from three kinds of run, and each row says which: transistor-level simulations in ngspice, in which vco_core is its extracted drawing (capacitance only, with the drawn tank lines' inductance and resistance in series with the coil's leads, "extracted core" below) and every other block its schematic; the model run on parameters that the blocks bench measures at the same corner; and the logic bench. Unless a row names another run, its figure comes from one run of `bash .ci/run` (which runs `signoff run` on signoff/vco_core.toml and signoff/slake.toml) on a clean clone of commit a0fff41 with an empty HOME, called the CI run below. It ended SIGNOFF OPEN for vco_core and SIGNOFF PASS for slake, took 19 minutes on this machine's 8 cores and 103.6 CPU-minutes, and exited 0. For vco_core, LVS, the kit's KLayout DRC deck, the extraction, the core bench's rows and fault_layout passed; Magic's full DRC stands open on the 'tool:' row of licon.16 on the kit's varactor (see Layout of vco_core), so vco_core's DRC is not signed off. For slake, all 32 rows were met at every corner that they name, the bring-up and flow rows included, and the three planted faults were caught. The 103.6 CPU-minutes are within the 150 that a CI of 2 cores within 120 minutes allows, but two earlier clean-clone runs of the same benches, circuits and logic gave the same figures for every row of both configurations and took 178.0 and 180.3 CPU-minutes (signoff/pending, ci_cpu_budget). Corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, res and cap high) and ff (1.89 V, -40 C, res and cap low).
+The figures come from three kinds of run, and each row says which: transistor-level simulations in ngspice, in which vco_core is its extracted drawing (capacitance only, with the drawn wiring's inductance and resistance in series with the coil's leads and with every branch of the tank, "extracted core" below) and every other block its schematic; the model run on parameters that the blocks bench measures at the same corner; and the logic bench. Unless a row names another run, its figure comes from one run of `bash .ci/run` (which runs `signoff run` on signoff/vco_core.toml and signoff/slake.toml) on a clean clone of commit 33f6910 with an empty HOME, called the CI run below. It ended SIGNOFF OPEN for vco_core and SIGNOFF PASS for slake, took 30 minutes on this machine's 8 cores and 158.2 CPU-minutes, and exited 0. For vco_core, LVS, the kit's KLayout DRC deck, the extraction, the core bench's rows and fault_layout passed; Magic's full DRC stands open on the 'tool:' row of licon.16 on the kit's varactor (see Layout of vco_core), so vco_core's DRC is not signed off. For slake, all 32 rows were met at every corner that they name, the bring-up and flow rows included, and the three planted faults were caught. The 158.2 CPU-minutes are over the 150 that a CI of 2 cores within 120 minutes allows. The clean-clone run of commit c008aa7 just before it, whose benches differ only in the start of one noise deck of the blocks bench (which stopped that run at ff), took 115.1 CPU-minutes, and every figure that both runs give is the same, so this machine's speed moves the total by more than the budget's margin (signoff/pending, ci_cpu_budget). Corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, res and cap high) and ff (1.89 V, -40 C, res and cap low).
 
 | Row | Limit | tt | ss | ff | Kind | Run |
 |---|---|---|---|---|---|---|
-| Lowest frequency of all bands (GHz) | at most 3.12 | 2.880 | 2.728 | 3.017 | extracted core | CI run, vco |
-| Highest frequency of all bands (GHz) | at least 3.28 | 3.535 | 3.406 | 3.642 | extracted core | CI run, vco |
-| Least overlap of adjacent bands (%) | at least 30 | 51.6 | 32.0 | 61.7 | extracted core | CI run, vco |
-| Core alone: lowest frequency, band 31 at vctrl 0.4 V (GHz) | at most 3.12 | 2.879 | 2.728 | 3.020 | extracted core | CI run, core (vco_core) |
-| Core alone: highest frequency, band 0 at vctrl 1.4 V (GHz) | at least 3.28 | 3.534 | 3.406 | 3.651 | extracted core | CI run, core (vco_core) |
-| Area of vco_core, vco_core.area_um2 (um2) | reported, not bound | 186,609 | | | drawn | CI run, vco_core |
-| Swing error, worst of bands 0, 15 and 31 at -40, 27 and 125 C (%) | at most 12 | 4.22 | 2.26 | 7.46 | extracted core | CI run, vco_swing |
-| Reference spur, worst of 8 mismatch samples (dBc) | at most -42 (stretch -45) | -84.8 | -75.5 | -81.1 | extracted core | CI run, pump |
-| Static phase error, worst of vctrl 0.4, 0.9, 1.4 V and 8 samples (ps) | at most 40 | 30.3 | 27.7 | 34.1 | extracted core | CI run, pump |
-| Static phase error without mismatch at 0.4, 0.9, 1.4 V (ps) | reported | 13.1, 9.9, -2.7 | 0.1, -3.9, -1.6 | 21.2, 18.5, -2.9 | extracted core | CI run, pump |
-| Random jitter, 10 kHz to 50 MHz, estimate (ps) | at most 1.5 at ss (stretch 1.2) | 0.91 | 1.13 | 0.64 | model on the extracted core | CI run, blocks |
-| Closed-loop bandwidth (MHz) | 1.2 to 3 | 1.62 | 1.88 | 1.41 | model on the extracted core | CI run, blocks |
-| Closed-loop peaking (dB) | at most 2 | 1.39 | 1.01 | 1.96 | model on the extracted core | CI run, blocks |
-| Lock from reset to 50 ps held 1 us, band search included (us) | at most 30 | 16.2 | 17.0 | 16.4 | model on the extracted core | CI run, blocks |
-| Bandwidth at the lock band's local gain over vctrl 0.55 to 1.25 V, least and most (MHz) | none yet (signoff/pending) | 1.36, 3.02 | 1.41, 2.27 | 1.27, 3.77 | model on the extracted core | CI run, blocks |
-| Peaking over the same range, most (dB) | none yet | 1.58 | 1.24 | 2.13 | model on the extracted core | CI run, blocks |
-| Start error of the settling run, fb leading (ps) | at least 200 | 299.9 | 300.2 | 299.9 | stand-in (see below) | CI run, loop |
-| Largest phase error over the last 20 reference cycles (ps) | at most 50 | 9.57 | 4.29 | 13.28 | stand-in | CI run, loop |
-| Mean phase error over the last 20 reference cycles (ps) | reported | 9.33 | -4.04 | 13.12 | stand-in | CI run, loop |
+| Lowest frequency of all bands (GHz) | at most 3.12 | 2.872 | 2.734 | 2.995 | extracted core | CI run, vco |
+| Highest frequency of all bands (GHz) | at least 3.28 | 3.522 | 3.418 | 3.603 | extracted core | CI run, vco |
+| Least overlap of adjacent bands (%) | at least 30 | 75.4 | 63.7 | 81.7 | extracted core | CI run, vco |
+| Core alone: lowest frequency, band 31 at vctrl 0.4 V (GHz) | at most 3.12 | 2.872 | 2.734 | 2.997 | extracted core | CI run, core (vco_core) |
+| Core alone: highest frequency, band 0 at vctrl 1.4 V (GHz) | at least 3.28 | 3.521 | 3.418 | 3.612 | extracted core | CI run, core (vco_core) |
+| Area of vco_core, vco_core.area_um2 (um2) | reported, not bound | 153,027 |  |  | drawn | CI run, vco_core |
+| Swing error, worst of bands 0, 15 and 31 at -40, 27 and 125 C (%) | at most 12 | 7.76 | 5.46 | 11.38 | extracted core | CI run, vco_swing |
+| Reference spur, worst of 8 mismatch samples (dBc) | at most -42 (stretch -45) | -85.3 | -78.0 | -83.9 | extracted core | CI run, pump |
+| Static phase error, worst of vctrl 0.4, 0.9, 1.4 V and 8 samples (ps) | at most 40 | 30.3 | 27.6 | 34.1 | extracted core | CI run, pump |
+| Static phase error without mismatch at 0.4, 0.9, 1.4 V (ps) | reported | 13.1, 10.0, -2.5 | 0.0, -3.8, -1.4 | 21.1, 18.6, -2.8 | extracted core | CI run, pump |
+| Random jitter, 10 kHz to 50 MHz, estimate (ps) | at most 1.5 at ss (stretch 1.2) | 0.91 | 1.15 | 0.49 | model on the extracted core | CI run, blocks |
+| Closed-loop bandwidth (MHz) | 1.2 to 3 | 1.55 | 1.79 | 1.75 | model on the extracted core | CI run, blocks |
+| Closed-loop peaking (dB) | at most 2 | 1.44 | 1.05 | 1.65 | model on the extracted core | CI run, blocks |
+| Lock from reset to 50 ps held 1 us, band search included (us) | at most 30 | 19.5 | 17.2 | 16.9 | model on the extracted core | CI run, blocks |
+| Bandwidth at the lock band's local gain over vctrl 0.55 to 1.25 V, least and most (MHz) | none yet (signoff/pending) | 1.42, 2.94 | 1.47, 2.19 | 1.35, 3.66 | model on the extracted core | CI run, blocks |
+| Peaking over the same range, most (dB) | none yet | 1.53 | 1.20 | 2.03 | model on the extracted core | CI run, blocks |
+| Start error of the settling run, fb leading (ps) | at least 200 | 300.0 | 300.2 | 300.4 | stand-in (see below) | CI run, loop |
+| Largest phase error over the last 20 reference cycles (ps) | at most 50 | 10.09 | 3.74 | 18.79 | stand-in | CI run, loop |
+| Mean phase error over the last 20 reference cycles (ps) | reported | 9.86 | -3.48 | 18.64 | stand-in | CI run, loop |
 | VCO cycles a reference cycle, tank edges between two fb edges over ten cycles | 31.5 to 32.5 | 32.0 | 32.0 | 32.0 | extracted core | CI run, loop |
 | Correction of the right sign (1) | 1 | 1 | 1 | 1 | extracted core | CI run, loop |
-| Model against the settling run after the phase step, on the blocks bench's parameters (%) | at most 20 | 4.7 | 6.7 | 3.4 | model and stand-in | CI run, loop |
-| Start error, reference leading (ps) | at least 200 | 349.8 | | | stand-in | CI run, loop_tt |
-| Largest phase error over the last 20 cycles, reference leading (ps) | at most 50 | 7.81 | | | stand-in | CI run, loop_tt |
-| Supply power in lock (mW) | at most 36 | 25.3 | | | extracted core | CI run, loop_tt |
-| Bring-up code, reset to its lock report, worst of 40 runs (us) | at most 30 | 23.74 | 23.46 | 25.98 | model on the extracted core | CI run, blocks |
+| Model against the settling run after the phase step, on the blocks bench's parameters (%) | at most 20 | 4.8 | 6.6 | 3.7 | model and stand-in | CI run, loop |
+| Start error, reference leading (ps) | at least 200 | 349.8 |  |  | stand-in | CI run, loop_tt |
+| Largest phase error over the last 20 cycles, reference leading (ps) | at most 50 | 8.45 |  |  | stand-in | CI run, loop_tt |
+| Supply power in lock (mW) | at most 36 | 25.9 |  |  | extracted core | CI run, loop_tt |
+| Bring-up code, reset to its lock report, worst of 40 runs (us) | at most 30 | 26.03 | 24.74 | 26.59 | model on the extracted core | CI run, blocks |
 | Bring-up code reports a failed search beyond either end of the bank (1 if so) | at least 1 | 1 | 1 | 1 | model on the extracted core | CI run, blocks |
-| Logic bench failures | 0 | 0 | | | logic bench | CI run, logic |
-| Cycle of lock after release, RTL minus model, at WINDOW 8 and 9 | reported | 1, 1 | | | logic bench | CI run, logic |
-| Outputs unknown after reset | 0 | 0 | | | Icarus | CI run, logic |
-| Worst setup slack of slake_ctrl, slow and fast Liberty corners, 5 % derate (ns) | at least 0 | 0.422 | | | routed layout | CI run, flow |
-| Worst hold slack, the same corners (ns) | at least 0 | 0.135 | | | routed layout | CI run, flow |
-| Violations left after detailed routing | 0 | 0 | | | routed layout | CI run, flow |
+| Logic bench failures | 0 | 0 |  |  | logic bench | CI run, logic |
+| Cycle of lock after release, RTL minus model, at WINDOW 8 and 9 | reported | 1, 1 |  |  | logic bench | CI run, logic |
+| Outputs unknown after reset | 0 | 0 |  |  | Icarus | CI run, logic |
+| Worst setup slack of slake_ctrl, slow and fast Liberty corners, 5 % derate (ns) | at least 0 | 0.422 |  |  | routed layout | CI run, flow |
+| Worst hold slack, the same corners (ns) | at least 0 | 0.135 |  |  | routed layout | CI run, flow |
+| Violations left after detailed routing | 0 | 0 |  |  | routed layout | CI run, flow |
 
-The compact core holds its tank lines (13.6 and 10.6 pH, 65 and 48 mohm a side at 27 C) in every bench, and its range was re-centred for them, so the top at ss keeps 3.8 % over 3.28 GHz and the bottom at ff 3.3 % under 3.12 GHz. Against the CI run of commit fa7545b, on the drawing before the lines were counted, the lock bands moved from 15, 7 and 25 to 14, 7 and 22 at tt, ss and ff, and the model's rows moved with the gain there: bandwidth 1.45, 1.88 and 1.55 MHz became 1.62, 1.88 and 1.41, peaking 1.51, 1.01 and 1.81 dB became 1.39, 1.01 and 1.96, and lock time 17.1, 17.0 and 19.7 us became 16.2, 17.0 and 16.4. The peaking at ff lies 0.04 dB under its limit, from the low gain of band 22 at its lock point.
+The stacked core holds every branch's drawn wiring and its tank line in every bench, and its range was re-centred for them (fixed capacitors 15.2 um a side), so the top at ss keeps 4.2 % over 3.28 GHz and the bottom at ff 4.0 % under 3.12 GHz. Against the CI run of commit a0fff41, on the compact drawing, the lock bands moved from 14, 7 and 22 to 13, 7 and 20 at tt, ss and ff, and the model's rows moved with the gain there: bandwidth 1.62, 1.88 and 1.41 MHz became 1.55, 1.79 and 1.75, peaking 1.39, 1.01 and 1.96 dB became 1.44, 1.05 and 1.65, and the jitter at ss 1.13 ps became 1.15.
 
 The VCO gain at the lock point, read by the one routine in each bench of the CI run (MHz/V, with the lock band and vctrl and the worst swing drift over the reading windows):
 
 | Corner | vco | blocks | loop | pump, 8 mismatch samples |
 |---|---|---|---|---|
-| tt | 58.58 (band 14, 0.966 V, 0.39 %) | 58.54 (band 14, 0.966 V, 0.44 %) | 58.54 (band 14, 0.966 V) | 50.1 to 113.8 (band 14, 0.92 to 1.16 V, drift up to 0.83 %) |
-| ss | 68.77 (band 7, 0.865 V, 0.21 %) | 68.56 (band 7, 0.865 V, 0.18 %) | 68.56 (band 7, 0.865 V) | 50.5 to 117.1 (band 7, 0.81 to 1.05 V, up to 0.61 %) |
-| ff | 48.07 (band 22, 1.087 V, 0.55 %) | 48.27 (band 22, 1.086 V, 0.56 %) | 48.27 (band 22, 1.086 V) | 44.4 to 112.7 (band 22, 1.07 to 1.31 V, up to 0.95 %) |
+| tt | 55.95 (band 13, 0.937 V, 0.35 %) | 55.94 (band 13, 0.937 V, 0.35 %) | 55.94 (band 13, 0.937 V) | 55.9 to 112.5 (band 13, 0.71 to 1.16 V, drift up to 0.77 %) |
+| ss | 65.21 (band 7, 0.842 V, 0.17 %) | 65.37 (band 7, 0.842 V, 0.15 %) | 65.37 (band 7, 0.842 V) | 46.8 to 111.4 (band 7, 0.59 to 1.04 V, drift up to 0.76 %) |
+| ff | 61.46 (band 20, 0.924 V, 0.86 %) | 61.60 (band 20, 0.923 V, 0.84 %) | 61.60 (band 20, 0.923 V) | 30.3 to 103.1 (band 20, 0.75 to 1.25 V, drift up to 0.92 %) |
 
-The vco, blocks and loop benches agree within 0.4 % at every corner (the loop bench runs the blocks bench's code again, so its figure repeats the blocks bench's). Each bench keeps the band that the search settles on: of the lock band that the bank's tuning points to and its neighbour towards vmid, the one whose frequency at vmid lies nearer 3.2 GHz, since the search's last comparison counts both bands with vctrl held at vmid. At ff that is band 22, whose lock point lies 0.143 V above vmid against band 21's 0.126 V below it (doc/failures). With mismatch each sample's band reaches 3.2 GHz at another vctrl, and the band's gain is far from straight: it has its least slope near the middle of the range and rises towards both ends. The spread over the samples is that of the lock point, not of the reading; every sample's reading settled under 1 %.
+The vco, blocks and loop benches agree within 0.2 % at every corner (the loop bench runs the blocks bench's code again, so its figure repeats the blocks bench's). Each bench keeps the band that the search settles on: of the lock band that the bank's tuning points to and its neighbour towards vmid, the one whose frequency at vmid lies nearer 3.2 GHz, since the search's last comparison counts both bands with vctrl held at vmid. With mismatch each sample's band reaches 3.2 GHz at another vctrl, and the band's gain is far from straight: it has its least slope near the middle of the range and rises towards both ends. The spread over the samples is that of the lock point, not of the reading; every sample's reading settled under 1 %.
 
-The loop and loop_tt settling runs use an oscillator and dividers fitted to the settled reading of the blocks bench's code at that corner, with the bias block as its measured outputs, lock_detect as the capacitance of its inputs and every other block on transistors (the stand-in), because a whole transistor run takes over 30 minutes. The divide ratio, the correction sign and the power come from ten reference cycles of the whole loop on transistors. The model row compares the run with the model on the parameters that the blocks bench's code measures (the settled gain above and the pump deck's up and down currents, 203.8 and 202.2 uA at tt, 168.9 and 167.3 at ss, 245.7 and 244.1 at ff). The bench also prints the stand-in's own figures beside them: its gain is the reading that it is fitted to, and the pump current fitted to the run's first 12 cycles is 198.5, 157.2 and 245.6 uA, with which the model is 5.5, 8.2 and 3.2 % from the run. loop_tt, with the reference leading, agrees within 4.5 %, which no row judges.
+The loop and loop_tt settling runs use an oscillator and dividers fitted to the settled reading of the blocks bench's code at that corner, with the bias block as its measured outputs, lock_detect as the capacitance of its inputs and every other block on transistors (the stand-in), because a whole transistor run takes over 30 minutes. The divide ratio, the correction sign and the power come from ten reference cycles of the whole loop on transistors. The model row compares the run with the model on the parameters that the blocks bench's code measures (the settled gain above and the pump deck's up and down currents, 203.8 and 202.2 uA at tt, 168.9 and 167.3 uA at ss, 245.7 and 244.1 uA at ff). The bench also prints the stand-in's own figures beside them: its gain is the reading that it is fitted to, and the pump current fitted to the run's first 12 cycles is 199.0, 157.3 and 245.1 uA, with which the model is 5.5, 8.3 and 3.7 % from the run. loop_tt, with the reference leading, agrees within 4.5 %, which no row judges.
 
-The pump bench and the settling run now see fb through the same output stage of the divider, and the first pump sample of each corner also runs without mismatch. Its static error at the three vctrl levels, taken straight between them to the loop's settled vctrl (0.967, 0.865 and 1.086 V), gives 8.3, -3.6 and 10.6 ps at tt, ss and ff, against the settling run's mean error over its last 20 reference cycles of 9.3, -4.0 and 13.1 ps, so the two agree within 1.1, 0.4 and 2.6 ps (the straight line between the levels is taken here, not in a bench). Before, the stand-in's fb came through a lone kit buffer, which rose in 150 ps against the divider's 66 ps, and the run settled at -22.8 ps at ss where the pump bench without mismatch reads -3.9 ps (doc/failures). The settling runs' largest error over the last 20 cycles moved from 5.1, 23.0 and 3.5 ps to 9.6, 4.3 and 13.3 ps with the change, and the pump bench's worst of 8 samples from 24.9, 35.9 and 31.2 ps to 30.3, 27.7 and 34.1 ps.
+The pump bench and the settling run see fb through the same output stage of the divider, and the first pump sample of each corner also runs without mismatch. Its static error at the three vctrl levels, taken straight between them to the loop's settled vctrl (0.938, 0.842 and 0.923 V), gives 9.0, -3.4 and 17.6 ps at tt, ss and ff, against the settling run's mean error over its last 20 reference cycles of 9.9, -3.5 and 18.6 ps, so the two agree within 0.8, 0.1 and 1.1 ps (the straight line between the levels is taken here, not in a bench).
 
 The bring-up rows' figures at every corner are under Bring-up code, and the flow's under Flow of slake_ctrl. The reference manual, doc/datasheet.rst, is generated from the CI run (`make datasheet`) with every row at each corner and the power by block.
 
@@ -99,31 +99,31 @@ The project's own rows in signoff/slake.toml hold the oscillator and the power-d
 
 | Row | Limit | tt | ss | ff | Kind | Run |
 |---|---|---|---|---|---|---|
-| Largest gate-drain, gate-source or drain-source voltage of the bank switches, the pair and the tails, every band and the enable transient in band 0 (V) | at most 1.98 | 1.808 | 1.723 | 1.894 | extracted core | CI run, vco |
+| Largest gate-drain, gate-source or drain-source voltage of the bank switches, the pair and the tails, every band and the enable transient in band 0 (V) | at most 1.98 | 1.808 | 1.724 | 1.894 | extracted core | CI run, vco |
 | Supply current with bias_en, vco_en and pump_en low (uA) | at most 10 | 0.039 | 0.752 | 0.007 | extracted core | CI run, blocks |
-| Start-up margin, small-signal loop gain of the pair over the tank loss, least of bands 0, 15 and 31 at -40, 27 and 125 C | at least 1.5 | 2.14 | 1.72 | 2.62 | extracted core | CI run, vco_swing |
-| Change of the swing set point with 5 fF more on each detector node, 27 C (%) | at most 3 | 0.92 | 0.81 | 1.04 | extracted core | CI run, vco_swing |
-| Frequency left to settle at the end of the search's 16-cycle wait after a bank bit opens, worst bit (fine counts) | at most 0.2 | 0.147 | 0.124 at -40 C, 0.087 at 125 C | 0.099 | extracted core | CI run, bank_open |
+| Start-up margin, small-signal loop gain of the pair over the tank loss, least of bands 0, 15 and 31 at -40, 27 and 125 C | at least 1.5 | 2.06 | 1.64 | 2.57 | extracted core | CI run, vco_swing |
+| Change of the swing set point with 5 fF more on each detector node, 27 C (%) | at most 3 | 0.86 | 0.76 | 0.98 | extracted core | CI run, vco_swing |
+| Frequency left to settle at the end of the search's 16-cycle wait after a bank bit opens, worst bit (fine counts) | at most 0.2 | 0.155 | 0.125 at -40 C, 0.099 at 125 C | 0.095 | extracted core | CI run, bank_open |
 
-The worst device voltage is on an open bank switch in every case, and the start-up margin is least at 125 C at every corner. With every enable low the supply current is leakage alone.
+The worst device voltage is on an open bank switch in every case, and the start-up margin is least in band 31 at 125 C at every corner (1.643 at ss, with every branch's wiring counted). With every enable low the supply current is leakage alone.
 
 The blocks bench also gives the figures below (CI run, extracted core and model).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Lock band, gain at the lock point (MHz/V) | 14, 58.5 | 7, 68.6 | 22, 48.3 |
-| Phase margin (degrees, model) | 68.2 | 68.6 | 64.1 |
-| Pump share of the jitter estimate | 28 % | 29 % | 37 % |
-| vdet share of the jitter estimate (amplitude loop closed) | 55 % | 59 % | 41 % |
-| Tail reference to frequency with the amplitude loop closed, at 100 kHz and 1 MHz, over its open-loop value | 0.076, 0.085 | 0.049, 0.102 | 0.108, 0.110 |
-| Supply pushing at 100 kHz, 1 MHz, 10 MHz, 100 MHz (MHz/V, budget 10) | 5.3, 8.9, 25.4, 26.1 | 5.4, 10.5, 27.3, 30.5 | 3.7, 7.4, 21.1, 21.5 |
+| Lock band, gain at the lock point (MHz/V) | 13, 55.9 | 7, 65.4 | 20, 61.6 |
+| Phase margin (degrees, model) | 68.0 | 68.7 | 66.6 |
+| Pump share of the jitter estimate | 27 % | 27 % | 72 % |
+| vdet share of the jitter estimate (amplitude loop closed) | 57 % | 60 % | 15 % |
+| Tail reference to frequency with the amplitude loop closed, settled and before the loop acts (kHz/uA), the loop's corner (MHz) | 35.1, 482, 26.1 | 12.6, 305, 10.9 | 72.4, 132, 40.3 |
+| Supply pushing at 100 kHz, 1 MHz, 10 MHz, 100 MHz (MHz/V, budget 10) | 4.0, 8.3, 24.3, 25.3 | 4.1, 9.9, 25.9, 28.9 | 3.6, 9.4, 24.3, 26.9 |
 | Varactor gate levels within 5 mV, after bias_en (us) | 2.11 | 2.15 | 2.02 |
 | PFD reset pulse, lock_detect threshold (ps) | 428, 497 | 574, 601 | 330, 394 |
-| Amplitude loop authority left downward and upward, least over bands and temperature (mA, vco_swing) | 0.94, 3.95 | 1.07, 1.93 | 0.76, 6.32 |
+| Amplitude loop authority left downward and upward, least over bands and temperature (mA, vco_swing) | 1.01, 3.65 | 1.12, 1.62 | 0.87, 5.98 |
 
-The supply pushing is within its budget at 100 kHz at every corner and at 1 MHz at tt and ff, and over it at 1 MHz at ss and from 10 MHz up everywhere. At 1 MHz it was 6.0 to 21.1 MHz/V over the corners in the CI run of commit 78a877f (blocks bench, schematic), before the open bank switches were moved from vdd to vdet, and 2.8 to 8.2 MHz/V on the schematic in the CI run of commit 7c18c2f. The varactor gates still follow the tank's common mode (vdd) above the gate-bias corner, while vctrl sits on a ground-referred filter. Three trials on the gate bias are recorded in doc/failures. The third, with the levels behind a 2 kHz low-pass returned to vdd, met the budget at every corner (0.7 to 2.1 MHz/V, blocks bench, schematic, commit eea0aec) but left ngspice's operating point fragile, so none is in the circuits (see signoff/pending).
+The supply pushing is within its budget at 100 kHz and 1 MHz at every corner (9.9 MHz/V at 1 MHz at ss, 10.5 on the compact drawing), and over it from 10 MHz up everywhere. At 1 MHz it was 6.0 to 21.1 MHz/V over the corners in the CI run of commit 78a877f (blocks bench, schematic), before the open bank switches were moved from vdd to vdet, and 2.8 to 8.2 MHz/V on the schematic in the CI run of commit 7c18c2f. The varactor gates still follow the tank's common mode (vdd) above the gate-bias corner, while vctrl sits on a ground-referred filter. Three trials on the gate bias are recorded in doc/failures. The third, with the levels behind a 2 kHz low-pass returned to vdd, met the budget at every corner (0.7 to 2.1 MHz/V, blocks bench, schematic, commit eea0aec) but left ngspice's operating point fragile, so none is in the circuits (see signoff/pending).
 
-The amplitude loop's own sources enter the jitter estimate with the loop closed. The blocks bench runs the lock band four times from its presets: with no step, with the tail reference stepped by 15 %, with the set point stepped by about 10 mV and with vdet stepped by 10 mV, each at 65 ns. Each step is read against the run with no step as the cycle-by-cycle frequency, fitted to a second-order closed-loop transfer (its settled value, its value before the loop acts, the loop's corner and the tank's amplitude response), and applied offset by offset to the .noise density of its sources, measured with the blocks that load them: the tail references in Hz/A, the detector, the amplifier and the set-point divider referred to the set point in Hz/V, and vdet, which reaches the frequency through the open bank junctions and the set point. At ss the loop holds the tail reference's effect on the frequency to 14.3 kHz/uA settled against 297 kHz/uA before it acts, a corner of 11.2 MHz. The estimate at ss rose from 0.82 ps with the former fold of the tail references through the impulse sensitivity (CI run of commit 27b5f45) to 1.13 ps, 0.07 ps under the stretch row. vdet gives 59 % of it: its buffer's 450 nV/rtHz at 1 MHz reaches the frequency at 29.4 MHz/V settled. The noise decks hold the tank still, since ngspice has no periodic noise analysis, so the detector and its replica are taken at their DC bias with the amplifier balanced by a slow pull on the detector nodes (doc/failures).
+The amplitude loop's own sources enter the jitter estimate with the loop closed. The blocks bench runs the lock band four times from its presets: with no step, with the tail reference stepped by 15 %, with the set point stepped by about 10 mV and with vdet stepped by 10 mV, each at 65 ns. Each step is read against the run with no step as the cycle-by-cycle frequency, fitted to a second-order closed-loop transfer (its settled value, its value before the loop acts, the loop's corner and the tank's amplitude response), and applied offset by offset to the .noise density of its sources, measured with the blocks that load them: the tail references in Hz/A, the detector, the amplifier and the set-point divider referred to the set point in Hz/V, and vdet, which reaches the frequency through the open bank junctions and the set point. At ss the loop holds the tail reference's effect on the frequency to 12.6 kHz/uA settled against 305 kHz/uA before it acts, a corner of 10.9 MHz. The estimate at ss is 1.15 ps, 0.05 ps under the stretch row, and vdet gives 60 % of it: its buffer's 450 nV/rtHz at 1 MHz reaches the frequency at 30.4 MHz/V settled. At ff the loop holds the tail reference only to 72.4 kHz/uA against 132 before it acts, while vdet reaches the frequency at 13.1 MHz/V, so the pump gives 72 % of the 0.49 ps there. The noise decks hold the tank still, since ngspice has no periodic noise analysis, so the detector and its replica are taken at their DC bias with the amplifier balanced by a slow pull on the detector nodes (doc/failures).
 
 The band search starts 2.6 us after bias_en and counts its first window from 2.76 us, after 16 settling cycles. In the CI run the varactor gate levels are within 5 mV 0.49, 0.45 and 0.58 us before the search starts at tt, ss and ff.
 
@@ -131,21 +131,21 @@ Each bench prints its CPU seconds (cpu_s). The CI run ran alone on the machine.
 
 | Bench | Runs | CPU-s each | CPU-s in all |
 |---|---|---|---|
-| vco | 3 corners | 160 to 231 | 569 |
-| vco_swing | 9 corner and temperature runs | 54 to 79 | 592 |
-| bank_open | 4 runs | 119 to 135 | 505 |
-| pump | 24 mismatch samples, the first of each corner also without mismatch | 44 to 94 | 1,591 |
-| blocks | 3 corners | 247 to 276 | 792 |
-| loop | 3 corners | 305 to 336 | 955 |
-| loop_tt | tt | 306 | 306 |
-| filter | 3 corners | under 1 | 1 |
-| logic | once | 91 | 91 |
-| flow | once | 420 | 420 |
-| core (signoff/vco_core.toml) | 3 corners | 33 to 38 | 108 |
+| vco | 3 corners | 207 to 378 | 825 |
+| vco_swing | 9 corner and temperature runs | 75 to 103 | 790 |
+| bank_open | 4 runs | 159 to 180 | 664 |
+| pump | 24 mismatch samples, the first of each corner also without mismatch | 74 to 230 | 2,832 |
+| blocks | 3 corners | 308 to 371 | 995 |
+| loop | 3 corners | 491 to 535 | 1,552 |
+| loop_tt | tt | 524 | 524 |
+| filter | 3 corners | under 1 | 2 |
+| logic | once | 118 | 118 |
+| flow | once | 638 | 638 |
+| core (signoff/vco_core.toml) | 3 corners | 36 to 42 | 118 |
 
-The whole .ci/run, the tests, the layout and extraction, both configurations and the fault reruns included, took 103.6 CPU-minutes and 19 minutes on 8 cores, within the 150 CPU-minutes that a CI of 2 cores within 120 minutes allows. The fault reruns took 89 s of wall time, most of it the logic bench again for fault_logic (75 CPU-s); fault_circuit_model_row reruns the filter bench. This machine's speed varies from run to run: two earlier clean-clone runs of the same benches, circuits and logic took 178.0 and 180.3 CPU-minutes, with every bench 40 to 90 % slower (vco 974 CPU-s, vco_swing 1,037, bank_open 944, pump 2,978, flow 709), so the budget does not hold on every run here and stands in signoff/pending. The flow bench adds 420 CPU-s, over half of it OpenROAD's detailed routing. .ci/run prints its own CPU minutes as its last line, from the shell's times. The oscillator runs start from the settled presets and read within 16 to 35 ns, a reading still moving is started again from where one warm-up run settles, the vco bench reads every band at its two ends only, the oscillator benches take the bias block's measured outputs in place of the block, the settling deck and the pump deck take lock_detect as its input capacitance, the settling deck takes the bias block as its outputs, and the loop benches take their parameters from the blocks bench's decks in place of open-loop runs of the whole loop. The pump bench spends the most, since each of its 24 mismatch samples reads its own gain: in 20 of them a set of three levels had not settled and a warm-up and another set followed, and in 15 the levels were read again centred on the lock point.
+The whole .ci/run, the tests, the layout and extraction, both configurations and the fault reruns included, took 158.2 CPU-minutes and 30 minutes on 8 cores, over the 150 CPU-minutes that a CI of 2 cores within 120 minutes allows. The fault reruns took 136 s of wall time, most of it the logic bench again for fault_logic (99 CPU-s); fault_circuit_model_row reruns the filter bench. This machine's speed varies from run to run: the clean-clone run of commit c008aa7, with the same benches but for one deck of the blocks bench, gave the same figures and took 115.1 CPU-minutes, every bench there 20 to 75 % faster (loop 891 CPU-s against 1,552, pump 1,989 against 2,832, logic 89 against 118, flow 478 against 638), and runs of the compact core's benches took 103.6 to 180.3 CPU-minutes, so the budget does not hold on every run here and stands in signoff/pending. The flow bench adds 638 CPU-s, over half of it OpenROAD's detailed routing. .ci/run prints its own CPU minutes as its last line, from the shell's times. The oscillator runs start from the settled presets and read within 16 to 35 ns, a reading still moving is started again from where one warm-up run settles, the vco bench reads every band at its two ends only, the oscillator benches take the bias block's measured outputs in place of the block, the settling deck and the pump deck take lock_detect as its input capacitance, the settling deck takes the bias block as its outputs, and the loop benches take their parameters from the blocks bench's decks in place of open-loop runs of the whole loop. The pump bench spends the most, since each of its 24 mismatch samples reads its own gain. Each sample's three gain levels start from one warm-up run at 0.9 V, the first set aimed from the warm-up's frequency at 110 MHz/V, the steepest slope seen between 0.9 V and a lock point, so that no first set of levels runs from the presets unsettled. On the compact core this cut the simulated gain time of 8 samples by 23 % at tt and 30 % at ss (doc/failures).
 
-`make crossings` runs each block's shortest bench at the four crossings of the specification's ranges that the three corners leave out, and the band drift across temperature at ss and ff (doc/crossings.rst, commit 27b5f45, extracted core). Every built row of the vco, vco_swing and pump benches was measured at every crossing, and of the blocks bench at three. Three figures miss: the least band overlap at ss with 1.71 V, -40 C and res and cap high is 28.8 % (30 % in the specification), the supply current with every enable low at ff with 1.71 V, 125 C and res and cap low is 21.8 uA of leakage (the project's 10 uA), and at ss band 7, found at 125 C, lies 5.8 MHz above 3.2 GHz at the bottom of its range at -40 C. At ff with 1.89 V, -40 C and res and cap high the blocks bench did not finish (its VCO noise deck's operating point). All four stand in signoff/pending. The closed-loop bandwidth at ff with 1.71 V, 125 C and res and cap low, 3.26 MHz on the schematic at commit d4f0d6d, is 1.97 MHz on the compact core.
+`make crossings` runs each block's shortest bench at the four crossings of the specification's ranges that the three corners leave out, and the band drift across temperature at ss and ff (doc/crossings.rst, commit 27b5f45, on the compact core drawn before the stacked one; not run again on the stacked core). Every built row of the vco, vco_swing and pump benches was measured at every crossing, and of the blocks bench at three. Three figures miss: the least band overlap at ss with 1.71 V, -40 C and res and cap high is 28.8 % (30 % in the specification), the supply current with every enable low at ff with 1.71 V, 125 C and res and cap low is 21.8 uA of leakage (the project's 10 uA), and at ss band 7, found at 125 C, lies 5.8 MHz above 3.2 GHz at the bottom of its range at -40 C. At ff with 1.89 V, -40 C and res and cap high the blocks bench did not finish (its VCO noise deck's operating point). All four stand in signoff/pending. The closed-loop bandwidth at ff with 1.71 V, 125 C and res and cap low, 3.26 MHz on the schematic at commit d4f0d6d, is 1.97 MHz on the compact core.
 
 ![VCO tuning curves at tt](doc/plots/tuning_tt.png)
 
@@ -153,7 +153,7 @@ The whole .ci/run, the tests, the layout and extraction, both configurations and
 
 ![Phase noise by source at ss](doc/plots/phase_noise_ss.png)
 
-The plots are drawn by benches/plot_tuning.py, benches/plot_lock.py and benches/plot_noise.py (`make plots`) from the CI run: the tuning curves from the vco bench at tt (extracted core), each band drawn straight between its two ends at vctrl 0.4 and 1.4 V, the only levels that the bench reads in every band, so the curvature of the gain between them does not show, the lock transient from the loop_tt stand-in settling run at tt (reference leading), and the phase noise by source from the blocks bench at ss (model estimate on the extracted core). layout/plot_layout.py draws the layout of vco_core from build/vco_core.gds (make layout at commit 27b5f45).
+The plots are drawn by benches/plot_tuning.py, benches/plot_lock.py and benches/plot_noise.py (`make plots`) from the CI run: the tuning curves from the vco bench at tt (extracted core), each band drawn straight between its two ends at vctrl 0.4 and 1.4 V, the only levels that the bench reads in every band, so the curvature of the gain between them does not show, the lock transient from the loop_tt stand-in settling run at tt (reference leading), and the phase noise by source from the blocks bench at ss (model estimate on the extracted core). layout/plot_layout.py draws the layout of vco_core from build/vco_core.gds (make layout in the CI run).
 
 ## Layout of vco_core
 
@@ -161,57 +161,61 @@ vco_core is the one drawn block. `make layout` runs layout/vco_core.py, which dr
 
 ![vco_core layout](doc/plots/layout.png)
 
-The cross-coupled pair sits at the centre as one row of fingers, the two halves two fingers at a time in turn with a held-off dummy finger at each end (xpair_dummy in the schematic). The wiring of its top side, which takes xpair_p's drains and the gates of both halves' top fingers, is the wiring of its bottom side turned half a circle, so both halves see the same parasitics. It is not a mirror image about one axis, because both cross-connections would then have to cross that axis at one point (signoff/pending). A tank line runs down each side of the pair, 5 um wide on met4 and met5 together with a via4 array between them, and a met5 vss strip beside it carries the return. A met5 branch from the line covers each tank capacitor's top plate. The fixed capacitor sits beside the pair, its bottom plate led on met3 between the pair's bars to a drop of via arrays onto the vss strip. The other tank capacitors stand in tiers below and above the pair, two rows a tier, each tier's rows in the arrangement, tried in full by the script, whose farthest capacitor lies nearest the pair. The two halves of every bank bit and varactor group sit side by side, each side the mirror image of the other. The first row's leads run through a gap under it to lanes beyond the capacitors, so both rows share the channel of their tier, and beyond the lanes sit the devices that each capacitor feeds: the varactors with their gate resistors, each bank bit's switch and pull-up, and the detector diode with its resistor and sink. The hold capacitor, its pull-up and reset and the amplifier's hold input sit beside the detectors in their tier, so hold never leaves that channel. In every channel hold and aux_gate run first, each between two vss shields, and the band and enable lines run last. Both tails sit under the tiers, side by side at the foot of the met4 tail sheet that comes down from the pair, each with its reference diode and off switch grounded on the tail's own vss bar. Two rows below hold the replica and amplifier bias, the rest of the amplifier, the varactor gate bias, and the enable timer and bank reservoir, away from the tank. Signals run on met2 tracks in the channel under each row, reached by met3 jumpers and joined by met4 trunks at the right edge.
+The tank is a stack of differential cells on the core's vertical axis, each half the mirror image of the other. From the pair upward come bank bits 0 to 4, the hi and lo varactor groups, the fixed capacitors and the detectors. In a bank bit the two MIM capacitors face each other across the axis with both switches between them, the switches' drains on one met3 sheet with the bottom plate and their sources on met2 bars to a met2 strap on the axis, so the bit's differential path is a few microns long. The pull-ups sit under their switches. A varactor group is drawn the same way: its two halves back to back on the axis, the gates on a met3 sheet joined to the coupling capacitor, the wells on 1.9 um met2 bars into the vctrl strap, and the gate resistors under the varactor rows. One met5 sheet a half covers the stack as its tank line, 2 um apart at the axis, with met4 and met5 strips from the pair's bars up to it, and the coil's terminals sit between the fixed capacitors and the detectors. A met4 vss strip on each side joins every cell's vss track. The support devices keep their channel-routed rows below the pair and the tails.
 
-Besides the drawing, layout/vco_core.py prints each tank line's series inductance and resistance and writes them to build/vco_core_wiring.spice. They come from the drawn lines, by Grover's formula for two parallel bars (the line and its vss return) and the kit's sheet resistances of met4 and met5 in parallel with their temperature coefficients, each segment weighted by the square of the share of the tank current that it carries. circuits/coil.spice holds each line as a series inductance and resistance in its lead, as parameters. Every bench that holds the extracted core takes the drawn values (benches/simulate.py includes build/vco_core_wiring.spice where the netlist is the extraction), and a schematic run takes the estimate in circuits/coil.spice, 12.1 pH and 56 mohm a line. The script also prints the farthest tank capacitor from the pair's centre and the current on every via array and strip of the pair, the tails and the tank lines against the kit LEF's limits. The LEF gives them at 90 C, and the script derates them to 125 C by Black's equation (n = 2, Ea = 0.8 eV, a factor of 0.33). The currents are those of the worst vco_swing run, the amplifier at full drive at ff and 125 C in band 0 (11.2 mA), and each tank line's is the RMS tank current at 1.7 V of swing. `make layout` then prints the coupling of hold and aux_gate to every band and enable line and the balance of the pair's two halves from the merged extraction (`python3 layout/vco_core.py --coupling build/vco_core_merged.spice`).
+The pair is one row of 1.5 um fingers, 36 a half, the halves two fingers at a time in turn with a held-off dummy finger at each end (xpair_dummy in the schematic). The wiring of its top side is that of its bottom side turned half a circle, so both halves see the same parasitics. Each drain strip leaves the diffusion on 0.40 um of met2 and rises on a 1.36 um met2 and met3 riser to the tank bar.
+
+Capacitance-only extraction holds none of the wiring's resistance or inductance, so layout/vco_core.py computes them from what it draws and writes them to build/vco_core_wiring.spice: the tank line from the coil's terminals to the stack, and each branch's series R and L a side. A branch's loop runs from the coil's terminals along the sheets, through the branch's leads, capacitor and switch or well return, and back through the other half. A sheet segment that carries the current of the cells beyond it is given to each branch k as L_s C_s / C_k, with C_s the capacitance beyond the segment in band 31, which keeps every branch's drop and the sum of L I^2. Every bench that holds the extracted core puts each branch's figures between tank_p (and tank_n) and the tank plate of the branch's capacitor (benches/simulate.py), and the coil's leads take the tank line. The schematic path takes the same figures as an estimate, written in circuits/coil.spice as branch_estimate_* and tank_line_estimate_* from this drawing at 27 C.
+
+| Branch, a side in band 31 | C (fF) | Wiring R at 27 C (mohm) | Wiring L (pH) | Q at 3.2 GHz with the wiring | Device's own Q |
+|---|---|---|---|---|---|
+| bank0 | 46.8 | 3,508 | 929.1 | 53.8 | 66.9 |
+| bank1 | 93.6 | 2,014 | 465.7 | 52.4 | 66.9 |
+| bank2 | 187.1 | 1,343 | 233.2 | 49.1 | 66.9 |
+| bank3 | 374.2 | 647 | 112.0 | 49.6 | 66.9 |
+| bank4 | 748.5 | 301 | 47.9 | 50.6 | 66.9 |
+| varactor group hi (gate_hi) | 164.1 | 710 | 142.0 | 16.6 | 17.4 |
+| varactor group lo (gate_lo) | 114.2 | 497 | 103.9 | 98.9 | 112.1 |
+| fixed capacitor | 473.6 | 39.5 | 1.3 | 1,158 | 2,055 |
+| detector coupling capacitor | 43.0 | 382 | 8.4 | 2,673 | 22,759 |
+| tank line, the coil's terminals to the stack | | 5.52 | 2.26 | | |
+
+A bit's own Q is that of its closed switch (the kit model's on-resistance at its width) with the MIM's, a varactor group's that of the kit's varactor model at its gate level (1.5 V for hi, 0.69 V for lo) with vctrl at 0.9 V, and a capacitor's that of the kit's MIM model. The small bits sit behind the largest share of the sheets, which is why their inductance is the largest. The tank's Q at 3.2 GHz and 27 C with the coil (Q 11), every branch counted, is 9.87 in band 0, 9.41 in band 15 and 9.15 in band 31, against 9.97, 9.65 and 9.49 with the devices alone (make layout in the CI run).
 
 | Figure | Value | Run |
 |---|---|---|
-| Area, vco_core.area_um2 (um2) | 186,609 | CI run, vco_core |
+| Area, vco_core.area_um2 (um2) | 153,027 | CI run, vco_core |
 | DRC errors, the kit's KLayout deck | 0 | CI run, vco_core |
 | DRC, Magic's full rules | 240 of licon.16, on the gate region of every cap_var_lvt finger; pending with a reason that starts with 'tool:' | CI run, vco_core |
 | LVS against circuits/vco_core.spice | match | CI run, vco_core |
-| Series inductance of the tank lines, tank_p and tank_n (pH) | 13.6, 10.6 | CI run, make layout |
-| Series resistance of the tank lines at 27 C, tank_p and tank_n (mohm) | 65.3, 47.6 | CI run, make layout |
-| Farthest tank capacitor from the pair's centre (um) | 68.5 to its centre, 84.5 to its far corner (xcc_hi_p), against about 60 in the plan (signoff/pending) | CI run, make layout |
-| Wiring capacitance on tank_p and tank_n (fF) | 202.34 and 202.36, 0.01 % apart | CI run, make layout |
-| Capacitance of each half's gate to the tail and to vss (fF) | 29.65 and 29.64, 66.74 and 66.72, within 0.03 % | CI run, make layout |
-| Largest coupling of hold or aux_gate to a band or enable line (fF) | 0.468, hold to band0 (at most 1) | CI run, make layout |
+| Stack of tank cells and outline | 132.7 um wide, 266.4 um from the pair's side to the coil's, outline 207.5 by 737.5 um | CI run, make layout |
+| Wiring capacitance on tank_p and tank_n (fF) | 468.54 and 468.50, 0.01 % apart | CI run, make layout |
+| Capacitance of each half's gate to the tail and to vss (fF) | 47.25 and 46.90, 0.74 % apart; 168.30 and 168.94, 0.38 % apart | CI run, make layout |
+| Largest coupling of hold or aux_gate to a band or enable line (fF) | 0.221 (at most 1) | CI run, make layout |
 
-The tank's Q at 3.2 GHz, from the coil's pi model and the lines in series with its leads (core bench):
+The current that each via array, strip and sheet carries at 125 C is held to the LEF's 90 C limits derated by Black's equation (Ea 0.8 eV, n 2, a factor of 0.33). A tank branch carries 2 pi f C times a quarter of the 1.7 V differential swing, RMS, at 3.2 GHz, a half of the pair half the tail current on average, and each tail the whole 11.2 mA. Every one of the table's 70 rows is within its limit (make layout in the CI run); the closest are below.
 
-| Corner | Coil alone | With the tank lines |
+| Lead or return | Current at 125 C (mA, or mA a um) | Derated limit |
 |---|---|---|
-| tt (27 C) | 10.99 | 10.75 |
-| ss (125 C) | 8.23 | 8.05 |
-| ff (-40 C) | 14.42 | 14.11 |
+| xtail_aux vss bar, via4 | 0.700 | 0.809 |
+| pair drain exit, met2 0.40 um | 0.778 | 0.910 |
+| pair drain strip and tail strip, via1 | 0.078 | 0.094 |
+| xtail_main strip, met4 0.4 um | 1.867 | 2.211 |
+| pair tail strip, via2 and via3 | 0.104 | 0.156 |
+| every bank bit's top plate, via4 (RMS) | 0.283 | 0.809 |
+| bank bits 2 to 4, vss bar, met2 (RMS) | 0.402 | 1.983 |
+| varactor groups, well bars, met2 (RMS) | 0.133 | 1.983 |
+| tank sheet, met5 (RMS) | 0.221 | 7.262 |
 
-The current that each via array and strip carries at 125 C (make layout at commit e5f1e76, the same drawing as the CI run's with each pair tail strip's current counted as two fingers' share; mA a via, or mA a um of width):
+The core bench (benches/core.py, in signoff/vco_core.toml) runs the extracted core alone with the coil, the drawn tank lines and every branch's wiring, its bias currents fed through pfet copies like the bias block's, vvar behind the bias block's 1.2 Mohm and 11 pF, vdet behind the vdet buffer's output impedance, and the first divider and the output buffer as its loads. It prints the lines' and branches' inductance and resistance at the corner, the coil's Q with and without the lines, and the range: band 31 at vctrl 0.4 V and band 0 at 1.4 V give 2.872 and 3.521 GHz at tt, 2.734 and 3.418 GHz at ss, 2.997 and 3.612 GHz at ff (CI run), so the top at ss lies 4.2 % over 3.28 GHz and the bottom at ff 3.9 % under 3.12 GHz.
 
-| Device or line | Current | Derated limit | |
-|---|---|---|---|
-| pair drain strip, via1 | 0.069 | 0.094 | within |
-| pair drain riser, via2 | 0.037 | 0.156 | within |
-| pair drain riser, met2 0.28 um | 2.222 | 0.910 | over (signoff/pending) |
-| pair tail strip, via1 | 0.069 | 0.094 | within |
-| pair tail strip, via2 and via3 | 0.089 | 0.156 | within |
-| pair tank bar, met3 | 1.018 | 2.211 | within |
-| xtail_main strip, via1 | 0.075 | 0.094 | within |
-| xtail_main strip, met4 0.4 um | 1.867 | 2.211 | within |
-| xtail_main vss bar, via3 and via4 | 0.090, 0.467 | 0.156, 0.809 | within |
-| xtail_aux strip, via1 | 0.024 | 0.094 | within |
-| xtail_aux strip, met4 0.4 um | 1.750 | 2.211 | within |
-| xtail_aux vss bar, via3 and via4 | 0.112, 0.700 | 0.156, 0.809 | within |
-| tail sheet to the tails, met4 | 1.018 | 2.211 | within |
-| xcb4_p top plate, via4 (RMS) | 0.283 | 0.809 | within |
-| xcf_p vss drop, via3 and via4 (RMS) | 0.110, 0.440 | 0.156, 0.809 | within |
-| each tank line, met5 and met4 shares (RMS) | 4.017, 2.450 | 7.262, 4.844 | within |
+| Corner | Coil's Q at 3.2 GHz alone | With the tank lines |
+|---|---|---|
+| tt (27 C) | 10.99 | 10.98 |
+| ss (125 C) | 8.23 | 8.22 |
+| ff (-40 C) | 14.42 | 14.41 |
 
-The pair's drain strips leave the diffusion on met2 0.28 um wide, which carries 2.2 mA/um where met3 has not yet joined it. That is within the LEF's 2.76 mA/um at 90 C and over it derated to 125 C. The finger pitch leaves no room for a wider exit beside the tail strips' met2 and met3. Of three recorded attempts (doc/failures), only a pair of 1.5 um fingers meets the limit, and it adds 42 fF to each tank line, so it waits for the range to be re-centred on it.
-
-The core bench (benches/core.py, in signoff/vco_core.toml) runs the extracted core alone with the coil and the drawn tank lines, its bias currents fed through pfet copies like the bias block's, vvar behind the bias block's 1.2 Mohm and 11 pF, vdet behind the vdet buffer's output impedance, and the first divider and the output buffer as its loads. It prints the lines' inductance and resistance, the coil's Q with and without them, and the range: band 31 at vctrl 0.4 V and band 0 at 1.4 V give 2.879 and 3.534 GHz at tt, 2.728 and 3.406 GHz at ss and 3.020 and 3.651 GHz at ff (CI run), so the top at ss lies 3.8 % over 3.28 GHz and the bottom at ff 3.2 % under 3.12 GHz.
-
-The extraction adds 202.3 fF of wiring on each tank line, against 172.6 and 173.9 fF on the first drawing, whose 3 um met5 tank lines ran 323 um a side, and 194.1 fF on the drawing before the tank lines were counted (commit 8579e60). Magic's raw netlist also counts each MIM's top plate over its own bottom plate, which the kit's MIM model already holds, and merge_fingers.py removes that term (doc/failures). With the lines counted, the range was re-centred: the bank units went from 4.43 to 4.65 um and the fixed capacitors from 20.4 to 18.9 um a side. The detector nodes carry 31 fF of wiring, which had raised the swing at ff and 27 C over its row (12.18 %), and the detector coupling capacitors went from 12 to 15.6 um, which brought it to 7.46 % (CI run). What the drawing met is in doc/design_review.rst and doc/failures/.
+The stacked core's extraction adds about 469 fF of wiring to each tank net, against 202 fF on the compact drawing, most of it between the met5 sheets and the cells under them. The fixed capacitors were cut from 18.9 to 15.2 um a side to re-centre the range on it and on the pair's narrower fingers (doc/failures). What the drawing met is in doc/design_review.rst and doc/failures/.
 
 ## Setting up and running
 
@@ -262,7 +266,7 @@ The logic bench tests these rules against the model's loop and compares the RTL 
 | unknown_outputs | 0 |
 | lock_cycle_difference_w8 (RTL minus model, cycles from hold release to lock) | 1 |
 | lock_cycle_difference_w9 | 1 |
-| cpu_s | 91.1 |
+| cpu_s | 118.5 |
 
 ## Flow of slake_ctrl
 
@@ -279,7 +283,7 @@ The flow bench's figures in the CI run:
 | route_violations after detailed routing | 0 |
 | cells, without tap cells | 2,711 |
 | area_um2, without tap cells | 24,164 |
-| cpu_s | 419.7 |
+| cpu_s | 638.4 |
 
 ## Bring-up code
 
@@ -329,8 +333,8 @@ The blocks bench runs the code on the model's parameters and tuning table at the
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| bringup_lock_us (at most 30) | 23.74 | 23.46 | 25.98 |
-| bringup_lock_3200mhz_us | 23.32 | 23.41 | 23.94 |
+| bringup_lock_us (at most 30) | 26.03 | 24.74 | 26.59 |
+| bringup_lock_3200mhz_us | 26.03 | 23.40 | 23.42 |
 | bringup_unlocked_runs | 0 | 0 | 0 |
 | bringup_unreachable_reported (at least 1) | 1 | 1 | 1 |
 
@@ -352,7 +356,7 @@ Targets near the bank's own ends, which lie far outside the specified range (2.8
 | filter | benches/filter.py | the loop filter's admittance from 1 kHz to 100 MHz with vmid from the bias block, fitted to R2, C1 and C2, and the model's transfer with them at the plan's gain and pump current | r2_kohm, c1_pf, c2_pf, bandwidth_mhz, peaking_db, cpu_s |
 | logic | benches/logic.py | slake_ctrl in Icarus under cocotb, with the model's loop closed around it | failures, unknown_outputs, lock_cycle_difference_w8 and _w9, cpu_s |
 | flow | benches/flow.py | slake_ctrl through the kit's OpenROAD flow (flow/run.sh), timed one Liberty corner a session on its routed layout | setup_slack_ns (worst of the slow and fast corners), hold_slack_ns (likewise), route_violations, cells and area_um2 without the tap cells, cpu_s |
-| core | benches/core.py (signoff/vco_core.toml) | the extracted vco_core alone with the coil and the drawn tank lines, band 31 at vctrl 0.4 V and band 0 at 1.4 V | the tank lines' inductance and resistance, the coil's Q with and without them, fmin_ghz, fmax_ghz, the swing at each, cpu_s |
+| core | benches/core.py (signoff/vco_core.toml) | the extracted vco_core alone with the coil, the drawn tank lines and every branch's wiring, band 31 at vctrl 0.4 V and band 0 at 1.4 V | the tank lines' and branches' inductance and resistance at the corner, the coil's Q with and without the lines, fmin_ghz, fmax_ghz, the swing at each, cpu_s |
 
 The settled gain routine (benches/settled_gain.py) gives the VCO gain to the vco, blocks, pump and loop benches alike. It reads the lock band at three levels, the lock vctrl and 0.1 V either side, each a run of its own from the band's presets (benches/oscillator_presets.csv, the node levels at which the oscillator settles, from `make presets`) with a start kick that puts about the set point's swing on the tank. Each level is read over the 10 ns window that ends its 35 ns run, and only if the swing's peak-to-peak drift over that window is under 1 %. When any level has not settled, one warm-up run at the lock point that the unsettled set shows (at its centre where that lies within 0.02 V) runs to 115 ns, and to 195 ns if its swing is still moving, and the three levels are run again for 35 ns from the node levels at the warm-up's end, since a mismatch sample settles away from the presets and its swing rings on the way; later sets of the same band start from those levels too. A set still moving after that runs to 115 and then 195 ns, all three levels together, so that they are read at the same time, and if the warm-up or that set has not settled by 195 ns the bench fails and says so. The gain is the slope at the lock point of the parabola through the three levels, and the levels are read again centred on the lock point when it lies more than 0.02 V from their centre, at most twice, or the bench fails. Each bench prints the gain, its vctrl, the chord over the three levels and the worst swing drift. The vco bench reads every band's ends, 0.4 and 1.4 V, as two runs from the band's presets in one ngspice process, over the window that ends each 16 ns run, and prints the worst swing drift there too (range_drift_max_pct); those ends are not held to the 1 % check.
 
