@@ -89,13 +89,18 @@ class Corner:
         return tank_lines(WIRING if self.drawn_core() else None)
 
 
-def tank_lines(path=None):
-    """Tank line parameters from the drawing's wiring file, or coil.spice's estimate where path is None."""
+def wiring_source(path, what):
+    """The drawing's wiring file, or coil.spice with the schematic path's estimate where path is None."""
     source = COIL if path is None else path
     try:
-        text = source.read_text()
+        return source, source.read_text()
     except OSError as error:
-        raise SimulationError(f"{source}: {error.strerror}; make layout writes the drawn tank lines") from None
+        raise SimulationError(f"{source}: {error.strerror}; make layout writes the drawn {what}") from None
+
+
+def tank_lines(path=None):
+    """Tank line parameters from the drawing's wiring file, or coil.spice's estimate where path is None."""
+    source, text = wiring_source(path, "tank lines")
     found = dict(re.findall(r"\b(tank_line_\w+)\s*=\s*([-+0-9.eE]+)", text))
     if path is None:
         found = {name: found.get(f"tank_line_estimate_{part}") for name, part in ESTIMATE.items()}
@@ -107,11 +112,7 @@ def tank_lines(path=None):
 
 def branches(path=None):
     """Branch wiring parameters from the drawing's wiring file, or coil.spice's estimate where path is None."""
-    source = COIL if path is None else path
-    try:
-        text = source.read_text()
-    except OSError as error:
-        raise SimulationError(f"{source}: {error.strerror}; make layout writes the drawn branches") from None
+    source, text = wiring_source(path, "branches")
     prefix = "branch_estimate_" if path is None else "branch_"
     found = dict(re.findall(rf"\b{prefix}(\w+)\s*=\s*([-+0-9.eE]+)(?=\s|$)", text, re.M))
     values = {}
