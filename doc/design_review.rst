@@ -387,6 +387,6 @@ The rows below cover the findings of that review that are fixed: the tank drawn 
      - The unfixed findings stood in doc/design_review.rst only, and the CI pass took 162.7 CPU-minutes.
      - medium
      - Every finding not fixed stands in signoff/pending under a key of its own. The model-row fault reruns the filter bench alone, and each pump sample's gain levels start from one warm-up at 0.9 V with the first set aimed from the warm-up's frequency.
-     - signoff/pending against this table. .ci/run's last line: 158.2 CPU-minutes in the CI run, 144.6 in the run of commit 5a3685b and 115.1 in the run of commit c008aa7, with the same figures, so the budget does not hold on every run of this machine and stays in signoff/pending (ci_cpu_budget).
+     - signoff/pending against this table. .ci/run's last line: 158.2 CPU-minutes in the CI run, 144.6 and 152.3 in the runs of commits 5a3685b and 9b6e21a and 115.1 in the run of commit c008aa7, with the same figures, so the budget does not hold on every run of this machine and stays in signoff/pending (ci_cpu_budget).
 
 Of the lesser remarks of that review, the half-turn drawing of the pair's cross-connections gives tank_p and tank_n 468.54 and 468.50 fF of wiring (0.01 % apart) and each half's gate within 0.74 % to the tail and 0.38 % to vss, so the pair_mirror row is gone; tests/test_bank_open.py now fails when either end check is loosened to 0.95 of the run (two planted slips in tests/test_slips.py); merge_fingers' device test reads a slice in Magic's extraction form (tests/cases/extracted_fingers.spice) and catches a slip in gate, in body or in length; and the vss strips join every cell on both sides. benches/band_drift.py still draws the bands between their ends (R47).

@@ -39,7 +39,7 @@ Every analog block is a hand-written SPICE subcircuit on the kit's devices (circ
 
 ## Results
 
-The figures come from three kinds of run, and each row says which: transistor-level simulations in ngspice, in which vco_core is its extracted drawing (capacitance only, with the drawn wiring's inductance and resistance in series with the coil's leads and with every branch of the tank, "extracted core" below) and every other block its schematic; the model run on parameters that the blocks bench measures at the same corner; and the logic bench. Unless a row names another run, its figure comes from one run of `bash .ci/run` (which runs `signoff run` on signoff/vco_core.toml and signoff/slake.toml) on a clean clone of commit 33f6910 with an empty HOME, called the CI run below. It ended SIGNOFF OPEN for vco_core and SIGNOFF PASS for slake, took 30 minutes on this machine's 8 cores and 158.2 CPU-minutes, and exited 0. For vco_core, LVS, the kit's KLayout DRC deck, the extraction, the core bench's rows and fault_layout passed; Magic's full DRC stands open on the 'tool:' row of licon.16 on the kit's varactor (see Layout of vco_core), so vco_core's DRC is not signed off. For slake, all 32 rows were met at every corner that they name, the bring-up and flow rows included, and the three planted faults were caught. The 158.2 CPU-minutes are over the 150 that a CI of 2 cores within 120 minutes allows. The clean-clone run of commit c008aa7 just before it, whose benches differ only in the start of one noise deck of the blocks bench (which stopped that run at ff), took 115.1 CPU-minutes, and every figure that both runs give is the same, so this machine's speed moves the total by more than the budget's margin (signoff/pending, ci_cpu_budget). A clean-clone run of commit 5a3685b, which differs from 33f6910 in documents and the pending list alone, gave the same figures for every row of both configurations, ended the same way and took 144.6 CPU-minutes in 28 minutes. Corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, res and cap high) and ff (1.89 V, -40 C, res and cap low).
+The figures come from three kinds of run, and each row says which: transistor-level simulations in ngspice, in which vco_core is its extracted drawing (capacitance only, with the drawn wiring's inductance and resistance in series with the coil's leads and with every branch of the tank, "extracted core" below) and every other block its schematic; the model run on parameters that the blocks bench measures at the same corner; and the logic bench. Unless a row names another run, its figure comes from one run of `bash .ci/run` (which runs `signoff run` on signoff/vco_core.toml and signoff/slake.toml) on a clean clone of commit 33f6910 with an empty HOME, called the CI run below. It ended SIGNOFF OPEN for vco_core and SIGNOFF PASS for slake, took 30 minutes on this machine's 8 cores and 158.2 CPU-minutes, and exited 0. For vco_core, LVS, the kit's KLayout DRC deck, the extraction, the core bench's rows and fault_layout passed; Magic's full DRC stands open on the 'tool:' row of licon.16 on the kit's varactor (see Layout of vco_core), so vco_core's DRC is not signed off. For slake, all 32 rows were met at every corner that they name, the bring-up and flow rows included, and the three planted faults were caught. The 158.2 CPU-minutes are over the 150 that a CI of 2 cores within 120 minutes allows. The clean-clone run of commit c008aa7 just before it, whose benches differ only in the start of one noise deck of the blocks bench (which stopped that run at ff), took 115.1 CPU-minutes, and every figure that both runs give is the same, so this machine's speed moves the total by more than the budget's margin (signoff/pending, ci_cpu_budget). A clean-clone run of commit 5a3685b, which differs from 33f6910 in documents and the pending list alone, gave the same figures for every row of both configurations, ended the same way and took 144.6 CPU-minutes in 28 minutes, and a run of commit 9b6e21a, which also merges two readers of the wiring file in benches/simulate.py, did the same in 152.3 CPU-minutes. Corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, res and cap high) and ff (1.89 V, -40 C, res and cap low).
 
 | Row | Limit | tt | ss | ff | Kind | Run |
 |---|---|---|---|---|---|---|
@@ -143,7 +143,7 @@ Each bench prints its CPU seconds (cpu_s). The CI run ran alone on the machine.
 | flow | once | 638 | 638 |
 | core (signoff/vco_core.toml) | 3 corners | 36 to 42 | 118 |
 
-The whole .ci/run, the tests, the layout and extraction, both configurations and the fault reruns included, took 158.2 CPU-minutes and 30 minutes on 8 cores, over the 150 CPU-minutes that a CI of 2 cores within 120 minutes allows. The fault reruns took 136 s of wall time, most of it the logic bench again for fault_logic (99 CPU-s); fault_circuit_model_row reruns the filter bench. This machine's speed varies from run to run: the clean-clone run of commit c008aa7, with the same benches but for one deck of the blocks bench, gave the same figures and took 115.1 CPU-minutes, every bench there 20 to 75 % faster (loop 891 CPU-s against 1,552, pump 1,989 against 2,832, logic 89 against 118, flow 478 against 638), and runs of the compact core's benches took 103.6 to 180.3 CPU-minutes, so the budget does not hold on every run here and stands in signoff/pending. The run of commit 5a3685b, on the same benches, took 144.6 CPU-minutes (pump 2,307 CPU-s, loop 1,368). The flow bench adds 638 CPU-s, over half of it OpenROAD's detailed routing. .ci/run prints its own CPU minutes as its last line, from the shell's times. The oscillator runs start from the settled presets and read within 16 to 35 ns, a reading still moving is started again from where one warm-up run settles, the vco bench reads every band at its two ends only, the oscillator benches take the bias block's measured outputs in place of the block, the settling deck and the pump deck take lock_detect as its input capacitance, the settling deck takes the bias block as its outputs, and the loop benches take their parameters from the blocks bench's decks in place of open-loop runs of the whole loop. The pump bench spends the most, since each of its 24 mismatch samples reads its own gain. Each sample's three gain levels start from one warm-up run at 0.9 V, the first set aimed from the warm-up's frequency at 110 MHz/V, the steepest slope seen between 0.9 V and a lock point, so that no first set of levels runs from the presets unsettled. On the compact core this cut the simulated gain time of 8 samples by 23 % at tt and 30 % at ss (doc/failures).
+The whole .ci/run, the tests, the layout and extraction, both configurations and the fault reruns included, took 158.2 CPU-minutes and 30 minutes on 8 cores, over the 150 CPU-minutes that a CI of 2 cores within 120 minutes allows. The fault reruns took 136 s of wall time, most of it the logic bench again for fault_logic (99 CPU-s); fault_circuit_model_row reruns the filter bench. This machine's speed varies from run to run: the clean-clone run of commit c008aa7, with the same benches but for one deck of the blocks bench, gave the same figures and took 115.1 CPU-minutes, every bench there 20 to 75 % faster (loop 891 CPU-s against 1,552, pump 1,989 against 2,832, logic 89 against 118, flow 478 against 638), and runs of the compact core's benches took 103.6 to 180.3 CPU-minutes, so the budget does not hold on every run here and stands in signoff/pending. The runs of commits 5a3685b and 9b6e21a, on the same benches, took 144.6 and 152.3 CPU-minutes (pump 2,307 CPU-s and loop 1,368 in the first). The flow bench adds 638 CPU-s, over half of it OpenROAD's detailed routing. .ci/run prints its own CPU minutes as its last line, from the shell's times. The oscillator runs start from the settled presets and read within 16 to 35 ns, a reading still moving is started again from where one warm-up run settles, the vco bench reads every band at its two ends only, the oscillator benches take the bias block's measured outputs in place of the block, the settling deck and the pump deck take lock_detect as its input capacitance, the settling deck takes the bias block as its outputs, and the loop benches take their parameters from the blocks bench's decks in place of open-loop runs of the whole loop. The pump bench spends the most, since each of its 24 mismatch samples reads its own gain. Each sample's three gain levels start from one warm-up run at 0.9 V, the first set aimed from the warm-up's frequency at 110 MHz/V, the steepest slope seen between 0.9 V and a lock point, so that no first set of levels runs from the presets unsettled. On the compact core this cut the simulated gain time of 8 samples by 23 % at tt and 30 % at ss (doc/failures).
 
 `make crossings` runs each block's shortest bench at the four crossings of the specification's ranges that the three corners leave out, and the band drift across temperature at ss and ff (doc/crossings.rst, commit 27b5f45, on the compact core drawn before the stacked one; not run again on the stacked core). Every built row of the vco, vco_swing and pump benches was measured at every crossing, and of the blocks bench at three. Three figures miss: the least band overlap at ss with 1.71 V, -40 C and res and cap high is 28.8 % (30 % in the specification), the supply current with every enable low at ff with 1.71 V, 125 C and res and cap low is 21.8 uA of leakage (the project's 10 uA), and at ss band 7, found at 125 C, lies 5.8 MHz above 3.2 GHz at the bottom of its range at -40 C. At ff with 1.89 V, -40 C and res and cap high the blocks bench did not finish (its VCO noise deck's operating point). All four stand in signoff/pending. The closed-loop bandwidth at ff with 1.71 V, 125 C and res and cap low, 3.26 MHz on the schematic at commit d4f0d6d, is 1.97 MHz on the compact core.
 
