@@ -76,6 +76,16 @@ SWEEP_WINDOW_CYCLES = 24
 SWEEP_EDGE = 1e-9
 LOCK_RANGE_V = (0.55, 1.25)
 
+# oscillator's load on vctrl, from steps of +d, -d, -d, +d about the lock point after the swing settles
+LOAD_SETTLE = 35e-9
+LOAD_STEP = 0.02
+LOAD_STEPS = (1, -1, -1, 1)
+LOAD_WINDOW = 20e-9
+LOAD_EDGE = 1e-9
+# charge is read as its mean over the whole tank cycles of this span before each ramp
+LOAD_SPAN = 2e-9
+LOAD_SAVED = ("v(tank_p)", "v(tank_n)", "i(vctrl)")
+
 # noise and the model
 OFFSETS = np.logspace(3, 8, 11)
 WHITE_HZ = 100e6
@@ -917,8 +927,9 @@ def sweep_deck(corner, band, ports):
                             preset=oscillator_presets.preset(corner, band))
     breakpoints = [time for time, _ in points[1:]]
     step = vco.clear_step(vco.time_step(corner.name, band), [*vco.KICK_EDGES, *breakpoints, stop])
-    lines += [".option method=trap", ".save v(tank_p) v(tank_n)", f".tran {step:.6g} {stop:.6g} 0 {step:.6g}"]
-    body = ["run", "set filetype=binary", "write sweep.raw v(tank_p) v(tank_n)"]
+    saved = " ".join(LOAD_SAVED)
+    lines += [".option method=trap", f".save {saved}", f".tran {step:.6g} {stop:.6g} 0 {step:.6g}"]
+    body = ["run", "set filetype=binary", f"write sweep.raw {saved}"]
     return "\n".join(control(lines, body)) + "\n"
 
 
@@ -937,7 +948,8 @@ def sweep_frequencies(time, difference, starts, stop, window):
 
 
 def lock_band_sweep(run, band, corner):
-    """Levels, frequencies and swing drifts of the lock band's sweep, read from its run."""
+    """Levels, frequencies and swing drifts of the lock band's sweep, read from its run, and the chord
+    capacitance on vctrl of each step at the step's middle."""
     vectors = measure.read_raw(run / "sweep.raw")
     time = vectors["time"].real
     starts, stop = sweep_times()
@@ -946,7 +958,49 @@ def lock_band_sweep(run, band, corner):
     difference = (vectors["v(tank_p)"] - vectors["v(tank_n)"]).real
     frequencies, drifts = sweep_frequencies(time, difference, starts, stop, SWEEP_WINDOW_CYCLES / TARGET_HZ)
     vco.check_step(vco.time_step(corner.name, band), frequencies.max(), f"tuning sweep of band {band}")
-    return np.array(SWEEP_LEVELS), frequencies, drifts
+    loads = bm.staircase_capacitance(time, vectors["i(vctrl)"].real, difference, np.append(starts[1:], stop),
+                                     SWEEP_LEVELS, LOAD_SPAN)
+    return np.array(SWEEP_LEVELS), frequencies, drifts, loads
+
+
+def load_times():
+    """Start of each step's ramp and the end of the run."""
+    starts = LOAD_SETTLE + LOAD_WINDOW * np.arange(len(LOAD_STEPS))
+    return starts, float(starts[-1] + LOAD_WINDOW)
+
+
+def load_levels(vctrl):
+    return vctrl + LOAD_STEP * np.concatenate(([0], np.cumsum(LOAD_STEPS)))
+
+
+def load_deck(corner, band, vctrl, ports):
+    """The vco bench's fixture in band, vctrl stepped about the lock point once the swing has settled."""
+    starts, stop = load_times()
+    levels = load_levels(vctrl)
+    points = [(0.0, levels[0])]
+    for start, before, level in zip(starts, levels, levels[1:]):
+        points += [(start, before), (start + LOAD_EDGE, level)]
+    source = "pwl(" + " ".join(f"{time:.6g} {level:.6f}" for time, level in points) + ")"
+    lines = prelude(corner, f"load on vctrl of band {band}")
+    lines += vco.oscillator(corner, band, source, ports=ports, kick=oscillator_presets.KICK,
+                            preset=oscillator_presets.preset(corner, band))
+    breakpoints = [time for time, _ in points[1:]]
+    step = vco.clear_step(vco.time_step(corner.name, band), [*vco.KICK_EDGES, *breakpoints, stop])
+    saved = " ".join(LOAD_SAVED)
+    lines += [".option method=trap", f".save {saved}", f".tran {step:.6g} {stop:.6g} 0 {step:.6g}"]
+    return "\n".join(control(lines, ["run", "set filetype=binary", f"write load.raw {saved}"])) + "\n"
+
+
+def oscillator_load(run, vctrl):
+    """The oscillator's capacitance on vctrl at the lock point, from the charge that the load deck's steps draw."""
+    vectors = measure.read_raw(run / "load.raw")
+    time = vectors["time"].real
+    starts, stop = load_times()
+    if time[-1] < stop * (1 - 1e-6):
+        raise ValueError(f"load on vctrl: the run ends at {time[-1]:g} s, before {stop:g} s")
+    difference = (vectors["v(tank_p)"] - vectors["v(tank_n)"]).real
+    return bm.step_capacitance(time, vectors["i(vctrl)"].real, difference, np.append(starts, stop), load_levels(vctrl),
+                               LOAD_SPAN)
 
 
 def lock_range_figures(parameters, levels, frequencies, reading):
@@ -964,7 +1018,7 @@ def lock_range_figures(parameters, levels, frequencies, reading):
 
 def loop_inputs(corner, folder=None):
     """What the model's loop takes from the blocks at the corner, as this bench measures it: the lock band,
-    the settled gain at its lock point, the pump currents and the filter."""
+    the settled gain at its lock point, the oscillator's load on vctrl there, the pump currents and the filter."""
     folder = corner.folder if folder is None else folder
     vmid = bm.values_file(run_decks({"references": references_deck(corner)}, folder, 1, outputs=("values.txt",))
                           ["references"] / "values.txt", ["v(vmid)"])["v(vmid)"]
@@ -973,11 +1027,14 @@ def loop_inputs(corner, folder=None):
     runs, _ = run_decks_settings(decks, BLOCK_SOLVERS, folder, WORKERS)
     bank = {band: tank_frequency(runs[f"band{band:02d}"] / "tank.txt", TUNING_STOP) for band in BANK_BANDS}
     band, _, reading, vctrl, gain = settled_lock(corner, folder, bank, vmid)
+    ports = vco.bias_ports(corner, folder, BLOCK_SOLVERS)
+    load_run, _ = run_decks_settings({"vco_load": load_deck(corner, band, vctrl, ports)}, BLOCK_SOLVERS, folder, 1)
     pump = pump_figures(runs["pump"], corner.vdd)
     rows = measure.read_raw(runs["filter"] / "filter.raw")
     r2, c1, c2 = bm.filter_values(rows["frequency"].real, 1 / (rows["yr"].real + 1j * rows["yi"].real))
     return {"vmid": vmid, "band": band, "reading": reading, "vctrl": vctrl, "gain": gain, "pump_up": pump["pump_up"],
-            "pump_dn": pump["pump_dn"], "r2": r2, "c1": c1, "c2": c2}
+            "pump_dn": pump["pump_dn"], "r2": r2, "c1": c1, "c2": c2,
+            "vco_load": oscillator_load(load_run["vco_load"], vctrl)}
 
 
 def main():
@@ -1011,10 +1068,13 @@ def main():
                                                                        ["v(xpump.trim_n)", "v(xpump.trim_p)"]))
     ports = vco.bias_ports(corner, folder, BLOCK_SOLVERS)
     decks["lock_sweep"] = sweep_deck(corner, lock_band, ports)
+    decks["vco_load"] = load_deck(corner, lock_band, vctrl_lock, ports)
     decks |= {f"loop_{source}": loop_step_deck(corner, lock_band, vctrl_lock, ports, source)
               for source in ("reference", *LOOP_SOURCES)}
     runs |= run(decks)
-    table_vctrl, lock_frequencies, sweep_drifts = lock_band_sweep(runs["lock_sweep"], lock_band, corner)
+    table_vctrl, lock_frequencies, sweep_drifts, sweep_chords = lock_band_sweep(runs["lock_sweep"], lock_band, corner)
+    vco_load = oscillator_load(runs["vco_load"], vctrl_lock)
+    sweep_load = float(np.interp(vctrl_lock, *sweep_chords))
     intercept, slope, misfit = bm.bank_fit(list(bank), list(bank.values()))
     grid = bm.tuning_grid(intercept, slope, BANDS, lock_band, lock_frequencies)
     tuning = TuningTable.from_grid(table_vctrl, grid)
@@ -1088,10 +1148,11 @@ def main():
     search_start = (sequencer.BIAS_WAIT + sequencer.VCO_WAIT) / REFERENCE_HZ
     vco_start = max(ready - max(sequencer.BIAS_WAIT / REFERENCE_HZ, NOMINAL["bias_settle_s"]), NOMINAL["vco_start_s"])
 
-    # the model
+    # the model, with the oscillator's varactor wells on vctrl beside C2
     parameters = LoopParameters.from_mapping({
         "reference_hz": REFERENCE_HZ, "divide": DIVIDE, "pump_up_a": pump["pump_up"], "pump_dn_a": pump["pump_dn"],
-        "r2_ohm": r2, "c1_f": c1, "c2_f": c2, "vmid_v": vmid, "vco_gain_hz_per_v": gain, "reset_pulse_s": reset_pulse,
+        "r2_ohm": r2, "c1_f": c1, "c2_f": c2 + vco_load, "vmid_v": vmid, "vco_gain_hz_per_v": gain,
+        "reset_pulse_s": reset_pulse,
         "slip_threshold_s": threshold, "vctrl_window_v": VCTRL_WINDOW,
         "bias_settle_s": NOMINAL["bias_settle_s"], "vco_start_s": vco_start})
     parameters.to_json(folder / "parameters.json")
@@ -1126,6 +1187,8 @@ def main():
         "f_lock_band_high_ghz": reading.frequencies[2] / 1e9,
         "pump_up_ua": pump["pump_up"] * 1e6, "pump_dn_ua": pump["pump_dn"] * 1e6,
         "reset_pulse_ps": reset_pulse * 1e12, "r2_kohm": r2 / 1e3, "c1_pf": c1 * 1e12, "c2_pf": c2 * 1e12,
+        "vco_load_pf": vco_load * 1e12, "vctrl_capacitance_pf": parameters.c2_f * 1e12,
+        "sweep_load_pf": sweep_load * 1e12, "vctrl_load_error_pct": 100 * (parameters.c2_f - c2 - sweep_load) / sweep_load,
         "div1_delay_ps": dividers["div1"] * 1e12, "div2_delay_ps": dividers["div2"] * 1e12,
         "convert_delay_ps": dividers["convert"] * 1e12, "tspc_delay_ps": dividers["tspc"] * 1e12,
         "divider_release_ps": dividers["release"] * 1e12, "divider_jitter_fs": divider_jitter * 1e15,

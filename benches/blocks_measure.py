@@ -342,6 +342,61 @@ def filter_values(frequency_hz, impedance_ohm):
     return float(r2), float(c1), float(c2)
 
 
+# oscillator's load on vctrl
+
+def delivered_charge(time, source_current):
+    """Charge that a voltage source has delivered into its positive node since the run began. ngspice gives the
+    current through the source from its positive node to its negative one, so delivering is negative."""
+    time, current = _finite("delivered charge", time, source_current)
+    if time.ndim != 1 or time.shape != current.shape or time.size < 2 or np.any(np.diff(time) < 0):
+        raise ValueError("delivered charge: equal one-dimensional time and current with time rising are needed")
+    return -np.concatenate(([0.0], np.cumsum((current[1:] + current[:-1]) / 2 * np.diff(time))))
+
+
+def cycle_charge(time, charge, difference, at, span):
+    """Charge averaged over the whole tank cycles that end by at within span, which removes the tank's ripple."""
+    edges = measure.crossings(time, difference, 0.0)
+    edges = edges[(edges >= at - span) & (edges <= at)]
+    if edges.size < 3:
+        raise ValueError(f"cycle charge: fewer than three tank cycles between {at - span:g} and {at:g} s")
+    return measure.average(time, charge, edges[0], edges[-1])
+
+
+def step_capacitance(time, source_current, difference, boundaries, levels, span):
+    """Capacitance on the stepped source: the charge that each step of levels draws, read at boundaries (the
+    start of each step's ramp and the run's end), fitted to C times the step by least squares. Steps of
+    +d, -d, -d, +d cancel a charge drift that changes linearly over the run."""
+    boundaries, levels = np.asarray(boundaries, float), np.asarray(levels, float)
+    if levels.ndim != 1 or levels.size < 2 or boundaries.shape != (levels.size,) or np.any(np.diff(boundaries) <= 0):
+        raise ValueError("step capacitance: one boundary after each of two or more levels is needed")
+    charge = delivered_charge(time, source_current)
+    read = np.array([cycle_charge(time, charge, difference, at, span) for at in boundaries])
+    steps = np.diff(levels)
+    if np.any(steps == 0):
+        raise ValueError("step capacitance: a step of zero")
+    capacitance = float(np.sum(np.diff(read) * steps) / np.sum(steps ** 2))
+    if not capacitance > 0:
+        raise ValueError(f"step capacitance: {capacitance:g} F is not positive")
+    return capacitance
+
+
+def staircase_capacitance(time, source_current, difference, boundaries, levels, span):
+    """The chord capacitance of each step of a rising staircase of levels, placed at the step's middle, from the
+    charge read at boundaries (the start of each step's ramp and the run's end). In a staircase each window
+    also takes up what the steps before it still draw, so a part of the load slower than one window counts."""
+    boundaries, levels = np.asarray(boundaries, float), np.asarray(levels, float)
+    if levels.ndim != 1 or levels.size < 2 or boundaries.shape != (levels.size,) or np.any(np.diff(boundaries) <= 0):
+        raise ValueError("staircase capacitance: one boundary after each of two or more levels is needed")
+    if np.any(np.diff(levels) <= 0):
+        raise ValueError("staircase capacitance: the levels must rise")
+    charge = delivered_charge(time, source_current)
+    read = np.array([cycle_charge(time, charge, difference, at, span) for at in boundaries])
+    chords = np.diff(read) / np.diff(levels)
+    if np.any(chords <= 0):
+        raise ValueError("staircase capacitance: a step drew no charge")
+    return (levels[1:] + levels[:-1]) / 2, chords
+
+
 # start-up
 
 def settle_time(time, values, tolerance, start, quiet=0.25):

@@ -116,9 +116,10 @@ def probe_edge(vectors, vdd, stop, name="probe_start"):
 
 
 def loop_parameters(inputs):
-    """The model on the blocks bench's measurements at the corner (blocks.loop_inputs)."""
-    return parameters.nominal(r2_ohm=inputs["r2"], c1_f=inputs["c1"], c2_f=inputs["c2"], vco_gain_hz_per_v=inputs["gain"],
-                              pump_up_a=inputs["pump_up"], pump_dn_a=inputs["pump_dn"])
+    """The model on the blocks bench's measurements at the corner (blocks.loop_inputs), with the oscillator's
+    load on vctrl beside C2."""
+    return parameters.nominal(r2_ohm=inputs["r2"], c1_f=inputs["c1"], c2_f=inputs["c2"] + inputs["vco_load"],
+                              vco_gain_hz_per_v=inputs["gain"], pump_up_a=inputs["pump_up"], pump_dn_a=inputs["pump_dn"])
 
 
 def run_length(model, start_error):
@@ -324,12 +325,12 @@ def measure_stand_in(corner, vctrl):
 def behavioural_deck(corner, tuning, vctrl, fb_start, ref_delay, stop, nodes, delay, step=BEHAVIOURAL_STEP,
                      stand_in=None):
     """The oscillator and dividers fitted, and every other block on transistors or, with stand_in, the
-    bias block and lock_detect as their measured ports (see loop_section). tuning is (vctrl, frequency) and
-    the gain, and delay that of the divider's output stage (stage_delay).
+    bias block and lock_detect as their measured ports (see loop_section). tuning is (vctrl, frequency), the
+    gain and the oscillator's load on vctrl, and delay that of the divider's output stage (stage_delay).
 
     The deck runs in a Session, which pauses and resumes its transient, so it has no run or write of its own.
     """
-    (level, frequency), gain = tuning
+    (level, frequency), gain, load = tuning
     vdd = corner.vdd
     lines = [f"* loop behavioural oscillator {corner.name}", corner.prelude().rstrip(), ""]
     lines += loop_section(corner, stand_in)
@@ -337,10 +338,12 @@ def behavioural_deck(corner, tuning, vctrl, fb_start, ref_delay, stop, nodes, de
               f"vref ref_drive 0 pulse(0 {vdd} {ref_delay:g} 100p 100p {0.5 * PERIOD - 100e-12:g} {PERIOD:g})",
               "rref ref_drive ref 50"]
 
-    lines += ["", "* oscillator and dividers, fitted to the blocks bench's settled reading at this corner",
+    lines += ["", "* oscillator and dividers, fitted to the blocks bench's settled reading at this corner, with the",
+              "* oscillator's load on vctrl",
               "* The excess phase is kept in reference cycles so that the node stays small and reltol keeps its meaning.",
               f"bexcess 0 excess i = {(gain / DIVIDE):.6g}*(v(vctrl)-{level:.6g}) + {(frequency / DIVIDE - REFERENCE_HZ):.6g}",
               "cexcess excess 0 1",
+              f"cvco_load vctrl 0 {load:.6g}",
               f"bdivider fb_slow 0 v = {vdd / 2:g}*(1+tanh(sin(2*pi*({REFERENCE_HZ:g}*(time-{fb_start - delay:.6g})+v(excess)))/{edge_width(EDGE_RISE):.4g}))",
               *output_stage("fb_slow")]
 
@@ -541,7 +544,7 @@ def run(corner, lead, step=BEHAVIOURAL_STEP, vctrl_offset=0.0, transistors=False
     figures = {"band": band, "blocks_gain_mhz_per_v": f"{gain / 1e6:.4g}", "blocks_vctrl_v": f"{vctrl:.4f}",
                "blocks_pump_up_ua": f"{inputs['pump_up'] * 1e6:.1f}", "blocks_pump_dn_ua": f"{inputs['pump_dn'] * 1e6:.1f}",
                "blocks_r2_kohm": f"{inputs['r2'] / 1e3:.4g}", "blocks_c1_pf": f"{inputs['c1'] * 1e12:.4g}",
-               "blocks_c2_pf": f"{inputs['c2'] * 1e12:.4g}",
+               "blocks_c2_pf": f"{inputs['c2'] * 1e12:.4g}", "blocks_vco_load_pf": f"{inputs['vco_load'] * 1e12:.4g}",
                "slow_tail_us": f"{tau * 1e6:.3f}", "run_planned_us": f"{stop * 1e6:.3f}",
                "run_longest_us": f"{last_stop(stop) * 1e6:.3f}"}
 
@@ -555,7 +558,8 @@ def run(corner, lead, step=BEHAVIOURAL_STEP, vctrl_offset=0.0, transistors=False
         figures |= {f"detector_{node}_ff": f"{value * 1e15:.2f}" for node, value in stand_in["detector"].items()}
     delay = stage_delay(corner)
     figures["output_stage_ps"] = f"{delay * 1e12:.1f}"
-    settling_deck = behavioural_deck(corner, ((vctrl, TARGET_HZ), gain), vctrl + vctrl_offset, edge, ref_delay,
+    oscillator = ((vctrl, TARGET_HZ), gain, inputs["vco_load"])
+    settling_deck = behavioural_deck(corner, oscillator, vctrl + vctrl_offset, edge, ref_delay,
                                      last_stop(stop), nodes, delay, step, stand_in)
     with ThreadPoolExecutor(max_workers=1) as pool:
         count_text, sources = count_deck(corner, band, vctrl, ref_delay, nodes)

@@ -3,8 +3,8 @@
 * filter
 xr2a vctrl r2_mid vss sky130_fd_pr__res_high_po w=1.41 l=42.19 $ pump reference unit
 xr2b r2_mid c1_top vss sky130_fd_pr__res_high_po w=1.41 l=42.19 $ 20 kohm in all
-xc1 c1_top vss sky130_fd_pr__cap_mim_m3_1 w=30 l=29.2 m=16 $ 28 pF, zero at 280 kHz for a 0.5 us settling tail
-xc2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22.3 $ 1.0 pF
+xc1 c1_top vss sky130_fd_pr__cap_mim_m3_1 w=30 l=29.2 m=18 $ 32 pF, zero at 250 kHz, damping for 1.6 dB peaking at ff
+xc2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5 $ 0.25 pF, the varactor wells add 1.1 to 1.3 pF on vctrl
 cw_vctrl vctrl vss 20f $ wire estimate
 cw_c1 c1_top vss 10f $ wire estimate
 

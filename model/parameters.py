@@ -116,6 +116,10 @@ class LoopParameters:
             file.write("\n")
 
 
+# The oscillator's varactor wells sit on vctrl beside the filter's C2, so c2_f holds both. This is the plan's
+# figure for the wells at the lock point.
+OSCILLATOR_LOAD_F = 1.2e-12
+
 # design values of the loop, with the gain at the centre of its window
 NOMINAL = {
     "reference_hz": 100e6,
@@ -123,8 +127,8 @@ NOMINAL = {
     "pump_up_a": 200e-6,
     "pump_dn_a": 200e-6,
     "r2_ohm": 20e3,
-    "c1_f": 28e-12,
-    "c2_f": 1.0e-12,
+    "c1_f": 32e-12,
+    "c2_f": 0.25e-12 + OSCILLATOR_LOAD_F,
     "vmid_v": 0.9,
     "vco_gain_hz_per_v": 70e6,
     "reset_pulse_s": 0.21e-9,

@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 import blocks
+import test_blocks_measure
 
 
 def write_columns(path, time, *columns):
@@ -126,6 +127,12 @@ def test_detector_threshold_fails_when_slip_stays_high(tmp_path):
         blocks.detector_threshold(tmp_path, 1.8)
 
 
+def write_raw(path, names, table):
+    header = ["Title: * test", "Plotname: Transient Analysis", "Flags: real", f"No. Variables: {len(names)}",
+              f"No. Points: {table.shape[0]}", "Variables:"] + [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + np.asarray(table, "<f8").tobytes())
+
+
 def write_admittance(path, frequency, admittance):
     names = ["frequency", "yr", "yi"]
     header = ["Title: * test", "Plotname: AC Analysis", "Flags: complex", f"No. Variables: {len(names)}",
@@ -215,6 +222,38 @@ def test_enable_deck_raises_the_vco_after_the_bias_wait(tmp_path):
     assert "pwl(0 0 1e-08 0 1.01e-08 1.8)" in text
     assert "pwl(0 0 5.1e-07 0 5.101e-07 1.8)" in text
     assert " vco_en ibn_vco " in text and "xbias vdd 0 en " in text
+
+
+PORTS = ({"ibn_vco": 20e-6, "ibn_amp": 20e-6, "ibn_div1": 25e-6, "ibn_buf": 20e-6}, 1.2, 1.0)
+
+
+def test_load_deck_steps_vctrl_both_ways_about_the_lock_point(tmp_path):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text(".temp 27\n")
+    netlist.write_text("* cells\n")
+    corner = blocks.Corner("tt", "tt", 1.8, 27.0, header, netlist, tmp_path)
+    text = blocks.load_deck(corner, 13, 0.9, PORTS)
+    assert ("vctrl vctrl 0 pwl(0 0.900000 3.5e-08 0.900000 3.6e-08 0.920000 5.5e-08 0.920000 5.6e-08 0.900000 "
+            "7.5e-08 0.900000 7.6e-08 0.880000 9.5e-08 0.880000 9.6e-08 0.900000)\n") in text
+    assert ".save v(tank_p) v(tank_n) i(vctrl)\n" in text and "write load.raw v(tank_p) v(tank_n) i(vctrl)\n" in text
+    assert " 1.15e-07 0 " in text and "xbias" not in text
+
+
+def test_oscillator_load_reads_the_run_and_fails_on_a_short_one(tmp_path):
+    points, boundaries, levels = test_blocks_measure.pattern(0.9, blocks.LOAD_STEP, blocks.LOAD_STEPS)
+    assert boundaries == pytest.approx(np.append(*blocks.load_times()), abs=1e-18)
+    time, current, difference = test_blocks_measure.stepped_source(points, 1.25e-12)
+    write_raw(tmp_path / "load.raw", ["time", "v(tank_p)", "v(tank_n)", "i(vctrl)"],
+              np.column_stack([time, difference / 2, -difference / 2, current]))
+    assert blocks.oscillator_load(tmp_path, 0.9) == pytest.approx(1.25e-12, rel=5e-3, abs=0)
+    short = time < 100e-9
+    write_raw(tmp_path / "load.raw", ["time", "v(tank_p)", "v(tank_n)", "i(vctrl)"],
+              np.column_stack([time[short], difference[short] / 2, -difference[short] / 2, current[short]]))
+    with pytest.raises(ValueError, match="before"):
+        blocks.oscillator_load(tmp_path, 0.9)
+    (tmp_path / "load.raw").unlink()
+    with pytest.raises(ValueError):
+        blocks.oscillator_load(tmp_path, 0.9)
 
 
 def test_disabled_deck_holds_the_top_level_as_after_reset(tmp_path):

@@ -176,6 +176,88 @@ def test_filter_values_fail_on_a_plain_capacitor():
         bm.filter_values(frequency[:3], filter_impedance(frequency[:3], 20e3, 28e-12, 1e-12))
 
 
+def stepped_source(points, capacitance, drift=(0.0, 0.0), stop=None, step=4e-12, frequency=3.2e9):
+    """Time, the source current as ngspice gives it and the tank difference, for a source that steps a capacitance
+    (a constant or a function of the level) through pwl points, with tank ripple and a drifting leak on top."""
+    times, levels = np.array(points).T
+    stop = times[-1] if stop is None else stop
+    time = np.arange(0, stop + step / 2, step)
+    level = np.interp(time, times, levels)
+    slope = np.gradient(level, time)
+    shunt = capacitance(level) if callable(capacitance) else capacitance
+    ripple = 4e-4 * np.sin(2 * np.pi * frequency * time + 0.3) + 1e-4 * np.sin(4 * np.pi * frequency * time)
+    leak = drift[0] + drift[1] * time
+    # the source delivers what the capacitance takes, so ngspice shows it negative
+    current = -(shunt * slope) + ripple + leak
+    return time, current, np.sin(2 * np.pi * frequency * time)
+
+
+def pattern(level, size, steps, settle=35e-9, window=20e-9, edge=1e-9):
+    levels = level + size * np.concatenate(([0], np.cumsum(steps)))
+    starts = settle + window * np.arange(len(steps))
+    points = [(0.0, levels[0])]
+    for start, before, after in zip(starts, levels, levels[1:]):
+        points += [(start, before), (start + edge, after)]
+    stop = starts[-1] + window
+    return points + [(stop, levels[-1])], np.append(starts, stop), levels
+
+
+@pytest.mark.parametrize("capacitance", [1.2e-12, 2.4e-12])
+def test_step_capacitance_of_a_known_load_with_ripple_and_drift(capacitance):
+    points, boundaries, levels = pattern(0.9, 0.02, (1, -1, -1, 1))
+    time, current, difference = stepped_source(points, capacitance, drift=(50e-9, 1.0))
+    found = bm.step_capacitance(time, current, difference, boundaries, levels, 2e-9)
+    assert found == pytest.approx(capacitance, rel=5e-3, abs=0)
+
+
+def test_step_capacitance_of_a_swapped_current_fails():
+    points, boundaries, levels = pattern(0.9, 0.02, (1, -1, -1, 1))
+    time, current, difference = stepped_source(points, 1.2e-12)
+    with pytest.raises(ValueError, match="not positive"):
+        bm.step_capacitance(time, -current, difference, boundaries, levels, 2e-9)
+
+
+def test_step_capacitance_fails_on_garbled_input():
+    points, boundaries, levels = pattern(0.9, 0.02, (1, -1, -1, 1))
+    time, current, difference = stepped_source(points, 1.2e-12)
+    with pytest.raises(ValueError):
+        bm.step_capacitance(time, current, difference, boundaries[:-1], levels, 2e-9)
+    with pytest.raises(ValueError):
+        bm.step_capacitance(time, np.where(time > 50e-9, np.nan, current), difference, boundaries, levels, 2e-9)
+    with pytest.raises(ValueError, match="tank cycles"):
+        bm.step_capacitance(time, current, np.ones_like(time), boundaries, levels, 2e-9)
+    with pytest.raises(ValueError):
+        bm.step_capacitance(time[:-5], current, difference, boundaries, levels, 2e-9)
+
+
+def test_staircase_chords_of_a_load_that_falls_with_the_level():
+    levels = np.round(np.arange(0.4, 0.61, 0.05), 2)
+    starts = 40e-9 + 20e-9 * np.arange(len(levels) - 1)
+    points = [(0.0, levels[0])]
+    for start, before, after in zip(starts, levels, levels[1:]):
+        points += [(start, before), (start + 1e-9, after)]
+    stop = starts[-1] + 20e-9
+    points.append((stop, levels[-1]))
+    time, current, difference = stepped_source(points, lambda level: 1.4e-12 - 1e-12 * (level - 0.4), drift=(30e-9, 0.0))
+    middles, chords = bm.staircase_capacitance(time, current, difference, np.append(starts, stop), levels, 2e-9)
+    assert middles == pytest.approx([0.425, 0.475, 0.525, 0.575], abs=1e-12)
+    # a linear load's chord is its value at the step's middle, less the leak over a window
+    expected = 1.4e-12 - 1e-12 * (middles - 0.4) - 30e-9 * 20e-9 / 0.05
+    assert chords == pytest.approx(expected, rel=5e-3, abs=0)
+    assert chords[0] > chords[-1]
+
+
+def test_staircase_fails_on_falling_levels_or_a_step_that_draws_nothing():
+    levels = np.array([0.4, 0.45, 0.5])
+    boundaries = np.array([40e-9, 60e-9, 80e-9])
+    time, current, difference = stepped_source([(0, 0.4), (40e-9, 0.4), (41e-9, 0.45), (60e-9, 0.45), (61e-9, 0.5),
+                                                (80e-9, 0.5)], 1e-12)
+    with pytest.raises(ValueError, match="rise"):
+        bm.staircase_capacitance(time, current, difference, boundaries, levels[::-1], 2e-9)
+    with pytest.raises(ValueError, match="no charge"):
+        bm.staircase_capacitance(time, -current, difference, boundaries, levels, 2e-9)
+
+
 def test_pulse_widths_of_two_pulses():
     time = np.linspace(0, 10e-9, 10001)
     values = np.where((time > 1e-9) & (time < 1.2e-9) | (time > 5e-9) & (time < 8e-9), 1.8, 0.0)

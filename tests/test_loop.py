@@ -7,13 +7,15 @@ import loop
 import measure
 
 
-INPUTS = {"band": 15, "vctrl": 0.91, "gain": 65e6, "pump_up": 205e-6, "pump_dn": 195e-6, "r2": 20e3, "c1": 28e-12,
-          "c2": 1e-12}
+INPUTS = {"band": 15, "vctrl": 0.91, "gain": 65e6, "pump_up": 205e-6, "pump_dn": 195e-6, "r2": 20e3, "c1": 32e-12,
+          "c2": 0.25e-12, "vco_load": 1.15e-12}
 
 
 def test_loop_parameters_are_the_blocks_measurements():
     model = loop.loop_parameters(INPUTS)
-    assert (model.r2_ohm, model.c1_f, model.c2_f) == (20e3, 28e-12, 1e-12)
+    assert (model.r2_ohm, model.c1_f) == (20e3, 32e-12)
+    # the oscillator's wells load vctrl beside C2
+    assert model.c2_f == pytest.approx(1.4e-12, rel=1e-12)
     assert model.vco_gain_hz_per_v == 65e6
     assert (model.pump_up_a, model.pump_dn_a) == (205e-6, 195e-6)
     assert model.divide == loop.DIVIDE and model.reference_hz == loop.REFERENCE_HZ
@@ -22,6 +24,8 @@ def test_loop_parameters_are_the_blocks_measurements():
 def test_loop_parameters_without_a_measurement_or_with_a_garbled_one_fail():
     with pytest.raises(KeyError):
         loop.loop_parameters({key: value for key, value in INPUTS.items() if key != "pump_dn"})
+    with pytest.raises(KeyError):
+        loop.loop_parameters({key: value for key, value in INPUTS.items() if key != "vco_load"})
     with pytest.raises(ValueError):
         loop.loop_parameters(INPUTS | {"c1": -28e-12})
     with pytest.raises(ValueError):
@@ -89,13 +93,14 @@ def corner(tmp_path):
 
 
 def test_behavioural_deck_keeps_every_block_but_the_oscillator(tmp_path):
-    text = loop.behavioural_deck(corner(tmp_path), ((0.85, 3.19e9), 80e6), 0.85, 7e-9, 7.25e-9, 2e-6, {}, 90e-12)
+    text = loop.behavioural_deck(corner(tmp_path), ((0.85, 3.19e9), 80e6, 1.2e-12), 0.85, 7e-9, 7.25e-9, 2e-6, {}, 90e-12)
     for cell in ("bias", "pfd", "charge_pump", "loop_filter", "lock_detect"):
         assert f" {cell}\n" in text
     for cell in ("vco_core", "cml_div2", "cml_to_cmos", "tspc_div8", "cml_buffer"):
         assert f" {cell}\n" not in text
     # 80 MHz/V over 32 and 10 MHz low at 0.85 V, in reference cycles a second
     assert "i = 2.5e+06*(v(vctrl)-0.85) + -312500" in text
+    assert "\ncvco_load vctrl 0 1.2e-12\n" in text
     assert "(time-6.91e-09)" in text
     assert "pulse(0 1.71 7.25e-09 " in text
     assert "vbias_en bias_en_drive 0 1.71" in text and "xsink_ibn_vco ibn_vco ibn_vco 0 0" in text
@@ -107,7 +112,7 @@ STAND_IN = {"current": 19.85e-6, "vmid": 0.898, "reference": 18.93e-6,
 
 
 def test_behavioural_deck_with_the_stand_ins_leaves_out_the_bias_block_and_lock_detect(tmp_path):
-    text = loop.behavioural_deck(corner(tmp_path), ((0.85, 3.19e9), 80e6), 0.85, 7e-9, 7.25e-9, 2e-6, {}, 90e-12, stand_in=STAND_IN)
+    text = loop.behavioural_deck(corner(tmp_path), ((0.85, 3.19e9), 80e6, 1.2e-12), 0.85, 7e-9, 7.25e-9, 2e-6, {}, 90e-12, stand_in=STAND_IN)
     assert " bias\n" not in text and "bias_en" not in text and "xsink_" not in text
     assert " lock_detect\n" not in text and "slip" not in text
     for cell in ("pfd", "charge_pump", "loop_filter"):
@@ -442,7 +447,7 @@ def test_the_divider_edge_rises_in_the_time_asked():
 
 
 def test_behavioural_deck_runs_at_its_step_and_leaves_the_run_to_the_session(tmp_path):
-    text = loop.behavioural_deck(corner(tmp_path), ((0.85, 3.19e9), 80e6), 0.85, 7e-9, 7.25e-9, 6e-6, {}, 90e-12, step=5e-12)
+    text = loop.behavioural_deck(corner(tmp_path), ((0.85, 3.19e9), 80e6, 1.2e-12), 0.85, 7e-9, 7.25e-9, 6e-6, {}, 90e-12, step=5e-12)
     assert ".tran 5e-12 6e-06 0 5e-12\n" in text
     assert f"/{loop.edge_width(loop.EDGE_RISE):.4g}))" in text
     control = text[text.index(".control"):text.index(".endc")]
@@ -450,7 +455,7 @@ def test_behavioural_deck_runs_at_its_step_and_leaves_the_run_to_the_session(tmp
 
 
 def test_behavioural_deck_drives_fb_through_the_dividers_output_stage(tmp_path):
-    text = loop.behavioural_deck(corner(tmp_path), ((0.85, 3.19e9), 80e6), 0.85, 7e-9, 7.25e-9, 2e-6, {}, 150e-12)
+    text = loop.behavioural_deck(corner(tmp_path), ((0.85, 3.19e9), 80e6, 1.2e-12), 0.85, 7e-9, 7.25e-9, 2e-6, {}, 150e-12)
     assert "(time-6.85e-09)" in text
     assert "xfb_edge fb_slow 0 0 vdd vdd div8 sky130_fd_sc_hd__buf_1" in text
     assert "xfb_out div8 0 0 vdd vdd fb sky130_fd_sc_hd__clkbuf_2" in text

@@ -39,7 +39,7 @@ def test_local_gains_fail_on_garbled_levels():
 
 
 def test_over_gains_of_a_second_order_loop():
-    parameters = nominal(c2_f=0.0)
+    parameters = nominal(c1_f=28e-12, c2_f=0.0)
     gains = np.array([50e6, 100e6])
     bandwidths, peakings = transfer.over_gains(parameters, gains)
     for gain, bandwidth, peaking in zip(gains, bandwidths, peakings):
@@ -48,7 +48,7 @@ def test_over_gains_of_a_second_order_loop():
         shape = 1 + 2 * damping ** 2
         expected = natural * math.sqrt(shape + math.sqrt(shape ** 2 + 1)) / (2 * math.pi)
         assert bandwidth == pytest.approx(expected, rel=1e-6, abs=0)
-        assert peaking == pytest.approx(transfer.peaking_db(nominal(c2_f=0.0, vco_gain_hz_per_v=gain)),
+        assert peaking == pytest.approx(transfer.peaking_db(nominal(c1_f=28e-12, c2_f=0.0, vco_gain_hz_per_v=gain)),
                                         rel=1e-9, abs=0)
     assert bandwidths[1] > 1.3 * bandwidths[0]
 

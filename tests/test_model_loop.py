@@ -42,7 +42,7 @@ def test_phase_step_follows_a_changed_gain():
 
 
 def test_filter_charge_and_settled_difference():
-    parameters = nominal(c1_f=36e-12)
+    parameters = nominal(c1_f=36e-12, c2_f=1e-12)
     one = Filter(parameters, 0.9)
     one.advance(100e-6, 1e-6)
     many = Filter(parameters, 0.9)

@@ -127,7 +127,7 @@ def r2_output(frequency, c1=28e-12, c2=1e-12, r2=20e3, gain=70e6, temperature=30
 
 
 def test_filter_resistor_far_outside_the_loop():
-    parameters = nominal()
+    parameters = nominal(c1_f=28e-12, c2_f=1e-12)
     frequency = np.array([300e6])
     expected = r2_output(300e6)
     assert noise.FilterResistor().output(parameters, frequency)[0] == pytest.approx(expected, rel=2e-3, abs=0)
@@ -137,7 +137,7 @@ def test_filter_resistor_far_outside_the_loop():
 
 def test_filter_resistor_divider_and_pole():
     """A loop too slow to act leaves R2's noise as its divider and pole make it, below, at and above the pole."""
-    parameters = nominal(vco_gain_hz_per_v=1e5, pump_up_a=1e-6, pump_dn_a=1e-6)
+    parameters = nominal(vco_gain_hz_per_v=1e5, pump_up_a=1e-6, pump_dn_a=1e-6, c1_f=28e-12, c2_f=1e-12)
     pole = (28e-12 + 1e-12) / (2 * math.pi * 20e3 * 28e-12 * 1e-12)
     assert pole == pytest.approx(8.242e6, rel=1e-3, abs=0)
     frequency = np.array([100e3, pole, 10 * pole])

@@ -94,14 +94,14 @@ def test_third_order_open_loop_against_its_hand_formula(frequency):
     impedance = (1 + s * r2 * c1) / (s * (c1 + c2) * (1 + s * r2 * c1 * c2 / (c1 + c2)))
     # pfd and pump in A/rad, VCO in rad/s/V, Kvco given in Hz/V
     expected = pump / (2 * math.pi) * impedance * 2 * math.pi * gain / s / divide
-    found = transfer.open_loop(nominal(), np.array([frequency]))[0]
+    found = transfer.open_loop(nominal(c1_f=c1, c2_f=c2), np.array([frequency]))[0]
     assert abs(found) == pytest.approx(abs(expected), rel=1e-9, abs=0)
     assert np.angle(found, deg=True) == pytest.approx(np.angle(expected, deg=True), rel=1e-9, abs=0)
 
 
 def test_third_order_open_loop_at_the_filter_pole():
     """At 1 / (2 pi R2 C1 C2 / (C1 + C2)) the pole takes 45 degrees and the zero, far below, nearly 90."""
-    parameters = nominal()
+    parameters = nominal(c1_f=28e-12, c2_f=1e-12)
     pole = (28e-12 + 1e-12) / (2 * math.pi * 20e3 * 28e-12 * 1e-12)
     zero = 1 / (2 * math.pi * 20e3 * 28e-12)
     found = transfer.open_loop(parameters, np.array([pole]))[0]
@@ -146,7 +146,7 @@ def test_third_order_step_settles_with_an_undershoot():
 def test_spread_brackets_its_corners():
     from model import spread
 
-    parameters = nominal()
+    parameters = nominal(c1_f=28e-12, c2_f=1e-12)
     single = spread.spread(parameters, gains=(70e6,), pump_spread=0.0, mim_spread=0.0)
     alone = spread.figures(parameters)
     assert all(single[name] == (alone[name], alone[name]) for name in alone)

@@ -11,7 +11,7 @@ The model is a Python package (numpy and scipy) that gives the loop's transfer f
 | reference_hz | 100e6 | reference frequency |
 | divide | 32 | feedback divide ratio N |
 | pump_up_a, pump_dn_a | 200e-6 | up and down pump currents (Icp is their mean) |
-| r2_ohm, c1_f, c2_f | 20e3, 28e-12, 1.0e-12 | R2 in series with C1, C2 in shunt |
+| r2_ohm, c1_f, c2_f | 20e3, 32e-12, 1.45e-12 | R2 in series with C1, and in shunt every capacitance on vctrl: the filter's C2 (0.25 pF) and the oscillator's varactor wells (`OSCILLATOR_LOAD_F`, 1.2 pF) |
 | vmid_v | 0.9 | hold voltage |
 | vco_gain_hz_per_v | 70e6 | VCO gain at the lock point |
 | reset_pulse_s | 0.21e-9 | PFD reset pulse |
@@ -81,11 +81,11 @@ Oscillator noise follows Hajimiri and Lee, "A General Theory of Phase Noise in E
 
 ## Figures
 
-The loop's figures over the lock-point gains of the vco bench (56 to 90 MHz/V), Icp R2 within 5 % and the MIM capacitance within 11.5 %, with the design filter (R2 = 20 kohm, C1 = 28 pF, C2 = 1.0 pF), are model estimates printed by `python3 -m model.spread`.
+The loop's figures over the lock-point gains of the vco bench (56 to 90 MHz/V), Icp R2 within 5 % and the MIM capacitance within 11.5 %, with the design values above, are model estimates printed by `python3 -m model.spread`. The spread scales all of c2_f with the MIM capacitance, the varactor wells included.
 
 | Figure | Lowest | Highest |
 |---|---|---|
-| Bandwidth | 1.45 MHz | 2.59 MHz |
-| Peaking | 0.93 dB | 1.65 dB |
-| Phase margin | 66.7 deg | 69.0 deg |
-| Slow-tail time constant | 0.24 us | 0.52 us |
+| Bandwidth | 1.48 MHz | 2.67 MHz |
+| Peaking | 0.90 dB | 1.56 dB |
+| Phase margin | 64.1 deg | 66.5 deg |
+| Slow-tail time constant | 0.27 us | 0.62 us |
