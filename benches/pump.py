@@ -122,10 +122,11 @@ def detector_deck(corner, vctrl):
     return "\n".join(lines + [".control", "set num_threads=1", *loop.detector_measures(), ".endc", ".end"]) + "\n"
 
 
-def pump_deck(corner, vctrl, options=PUMP_SOLVERS[0], detector=None):
+def pump_deck(corner, vctrl, options=PUMP_SOLVERS[0], detector=None, centre=None):
     """The pump deck at one vctrl level. lock_detect is held as its input capacitances (detector, from
     detector_deck): on transistors it made up some 60 % of each time step at tt (14.5 CPU-s a deck with it,
-    5.8 without), and it only loads up, dn and vctrl here."""
+    5.8 without), and it only loads up, dn and vctrl here. centre, where given, places the last two cycles
+    about that offset in place of the first two cycles' estimate."""
     if detector is None:
         raise ValueError("the pump deck needs lock_detect's input capacitances")
     vdd = corner.vdd
@@ -179,7 +180,7 @@ def pump_deck(corner, vctrl, options=PUMP_SOLVERS[0], detector=None):
     up, upb, dn, dnb = (names[node] for node in ("up", "upb", "dn", "dnb"))
     # The stop is set ahead of the saves so that it is entry 1 and can be deleted alone.
     control = [f"stop when time > {cycle_start(len(OFFSETS)):.6g}",
-               f"save {saved} i(vload) v(vctrl) v(xpump.trim_n) v(xpump.trim_p)", "run", *first_estimate(vdd),
+               f"save {saved} i(vload) v(vctrl) v(xpump.trim_n) v(xpump.trim_p)", "run", *first_estimate(vdd, centre),
                "delete 1", "resume", f"wrdata pump.txt {saved}",
                "let pump_load_a = i(vload)[0]", "print pump_load_a",
                f"alter vforce{names['xpump.trim_n']} dc = v(xpump.trim_n)[0]",
@@ -200,9 +201,9 @@ def pump_deck(corner, vctrl, options=PUMP_SOLVERS[0], detector=None):
     return "\n".join(lines) + "\n"
 
 
-def first_estimate(vdd):
+def first_estimate(vdd, centre=None):
     """Control lines that read the zero of the net charge from the straight line through the first two cycles,
-    at the PFD inputs, and centre the last two cycles' fb edges on it."""
+    at the PFD inputs, and centre the last two cycles' fb edges on it, or on centre where that is given."""
     level = vdd / 2
     lines = []
     for index in range(len(OFFSETS)):
@@ -212,6 +213,7 @@ def first_estimate(vdd):
     lines += ["let offset0 = fb0 - ref0", "let offset1 = fb1 - ref1",
               "let slope = (charge0 - charge1) / (offset0 - offset1)",
               f"let pump_estimate_s = offset0 - (charge0 - i(vload)[0] * {PERIOD:g}) / slope",
+              *([] if centre is None else [f"let pump_estimate_s = {centre:.6g}"]),
               f"alter vcentre dc = pump_estimate_s - offset0 - {FB_LEAD - OFFSETS[0]:g}", "print pump_estimate_s"]
     return lines
 
@@ -255,6 +257,14 @@ def harmonic(time, values, start, period, order=1):
     return 2 * integral / period
 
 
+class Unstraddled(ValueError):
+    """Two offsets that lie on one side of the zero, with the zero of the line through them."""
+
+    def __init__(self, message, zero):
+        super().__init__(message)
+        self.zero = zero
+
+
 def charge_zero(offsets, charges, target=0.0):
     """Offset at which the net charge reaches target, interpolated between two offsets that straddle it, and
     the slope between them."""
@@ -266,9 +276,11 @@ def charge_zero(offsets, charges, target=0.0):
     slope = (charges[1] - charges[0]) / (offsets[1] - offsets[0])
     if slope <= 0:
         raise ValueError(f"the net charge falls as fb lags ({slope:.3g} C/s): up and dn are swapped")
+    zero = offsets[0] + (target - charges[0]) / slope
     if (charges[0] - target) * (charges[1] - target) > 0:
-        raise ValueError(f"the offsets {offsets[0] * 1e12:.1f} and {offsets[1] * 1e12:.1f} ps do not straddle the zero")
-    return offsets[0] + (target - charges[0]) / slope, slope
+        raise Unstraddled(f"the offsets {offsets[0] * 1e12:.1f} and {offsets[1] * 1e12:.1f} ps do not straddle the zero",
+                          zero)
+    return zero, slope
 
 
 def interpolate(offsets, values, at):
@@ -346,15 +358,25 @@ def label(level):
 
 
 def level_run(corner, level):
-    """Folder of the pump deck's run at one vctrl level, after lock_detect's input capacitances at that level,
-    and those capacitances."""
+    """Static phase error and its parts at one vctrl level (offset_at), after lock_detect's input capacitances
+    at that level, and those capacitances.
+
+    The first two cycles' estimate can miss the zero by more than the last two cycles lie from it: at ss they
+    fall near +165 and +45 ps, where the charge grows faster with the offset than near the zero. A level whose
+    last two cycles lie on one side of the zero is run once more with them centred on the zero of their line."""
     name = label(level)
     folder = run_decks({f"detector_{name}": detector_deck(corner, level)}, corner.folder, workers=1,
                        outputs=["detector.txt"])[f"detector_{name}"]
     detector = loop.detector_levels(folder / "detector.txt")
     run, _ = run_settings(f"pump_{name}", lambda options: pump_deck(corner, level, options, detector), PUMP_SOLVERS,
                           corner.folder)
-    return run, detector
+    try:
+        return offset_at(run, corner.vdd), detector
+    except Unstraddled as missed:
+        centre = missed.zero
+    run, _ = run_settings(f"pump_{name}_centred", lambda options: pump_deck(corner, level, options, detector, centre),
+                          PUMP_SOLVERS, corner.folder)
+    return offset_at(run, corner.vdd) | {"centred": 1}, detector
 
 
 MISMATCH_ON = ".param MC_MM_SWITCH=1"
@@ -403,16 +425,14 @@ def main():
         jobs = {level: pool.submit(level_run, corner, level) for level in LEVELS}
         nominal_jobs = {level: pool.submit(level_run, nominal, level) for level in LEVELS} if nominal else {}
         found = {level: job.result() for level, job in jobs.items()}
-        nominal_runs = {level: job.result()[0] for level, job in nominal_jobs.items()}
+        nominal_found = {level: job.result()[0] for level, job in nominal_jobs.items()}
         reading, vctrl, gain = gain_job.result()
 
     detector = found[LOCK_VCTRL][1]
-    found = {level: offset_at(run, corner.vdd) for level, (run, _) in found.items()}
+    found = {level: item for level, (item, _) in found.items()}
     lock = found[LOCK_VCTRL]
     if seed == "":
         nominal_found = found
-    else:
-        nominal_found = {level: offset_at(run, corner.vdd) for level, run in nominal_runs.items()}
 
     print(f"band = {band}")
     print(f"phase_offset_ps = {worst([item['offset'] for item in found.values()]) * 1e12:.2f}")
@@ -434,6 +454,7 @@ def main():
         print(f"dn_{name}_ua = {item['dn'] * 1e6:.3f}")
         print(f"overlap_{name}_ps = {item['overlap'] * 1e12:.1f}")
         print(f"icp_{name}_ua = {item['slope'] * 1e6:.2f}")
+        print(f"centred_{name} = {item.get('centred', 0)}")
     if nominal_found:
         print(f"phase_offset_nominal_ps = {worst([item['offset'] for item in nominal_found.values()]) * 1e12:.2f}")
         for level, item in nominal_found.items():

@@ -70,6 +70,16 @@ def test_charge_zero_of_offsets_that_do_not_straddle_it_fails():
         pump.charge_zero(offsets[::-1], slope * (offsets[::-1] - 50e-12))
 
 
+def test_charge_zero_gives_the_zero_of_a_pair_that_misses_it():
+    offsets = np.array([8.2e-12, -22.1e-12])
+    with pytest.raises(pump.Unstraddled) as missed:
+        pump.charge_zero(offsets, 114e-6 * (offsets + 22.6e-12))
+    assert missed.value.zero == pytest.approx(-22.6e-12, rel=1e-9)
+    with pytest.raises(pump.Unstraddled) as missed:
+        pump.charge_zero(offsets[::-1], 114e-6 * (offsets[::-1] - 30e-12))
+    assert missed.value.zero == pytest.approx(30e-12, rel=1e-9)
+
+
 def test_charge_zero_meets_a_leak_target():
     slope = 200e-6
     offsets = np.array([-60e-12, 60e-12])
@@ -345,6 +355,47 @@ def test_pump_deck_pauses_once_for_the_first_estimate(tmp_path):
     assert not [line for line in lines if line.startswith(".save")]
     assert control.index("run") < control.index("alter vcentre dc = pump_estimate_s - offset0 - 4e-11")
     assert control.index("delete 1") + 1 == control.index("resume") < control.index("wrdata pump.txt v(ref) v(fb) v(up) v(dn) i(vpump)")
+
+
+def test_pump_deck_centred_on_a_given_offset(tmp_path):
+    lines = pump.pump_deck(corner_for(tmp_path, "ss", 1.71), 0.4, detector=DETECTOR, centre=-22.6e-12).splitlines()
+    control = lines[lines.index(".control") + 1:lines.index(".endc")]
+    given = control.index("let pump_estimate_s = -2.26e-11")
+    assert control.index(f"let pump_estimate_s = offset0 - (charge0 - i(vload)[0] * {pump.PERIOD:g}) / slope") < given
+    assert given + 1 == control.index("alter vcentre dc = pump_estimate_s - offset0 - 4e-11")
+    plain = pump.pump_deck(corner_for(tmp_path, "ss", 1.71), 0.4, detector=DETECTOR)
+    assert "let pump_estimate_s = -" not in plain
+
+
+def test_level_run_centres_a_level_that_missed_the_zero_once(tmp_path, monkeypatch):
+    corner = corner_for(tmp_path, "ss", 1.71)
+    (tmp_path / "detector_0v4").mkdir()
+    monkeypatch.setattr(pump, "run_decks", lambda decks, folder, workers, outputs: {name: tmp_path / name for name in decks})
+    monkeypatch.setattr(pump.loop, "detector_levels", lambda path: DETECTOR)
+    decks = []
+
+    def fake_settings(name, deck, settings, folder, outputs=()):
+        decks.append((name, deck(settings[0])))
+        return tmp_path / name, 0
+
+    readings = iter([pump.Unstraddled("missed", -22.6e-12), {"offset": -22.6e-12}])
+
+    def fake_offset(run, vdd):
+        found = next(readings)
+        if isinstance(found, Exception):
+            raise found
+        return found
+
+    monkeypatch.setattr(pump, "run_settings", fake_settings)
+    monkeypatch.setattr(pump, "offset_at", fake_offset)
+    item, detector = pump.level_run(corner, 0.4)
+    assert item == {"offset": -22.6e-12, "centred": 1} and detector == DETECTOR
+    assert [name for name, _ in decks] == ["pump_0v4", "pump_0v4_centred"]
+    assert "let pump_estimate_s = -2.26e-11" in decks[1][1] and "let pump_estimate_s = -" not in decks[0][1]
+
+    readings = iter([pump.Unstraddled("missed", -22.6e-12), pump.Unstraddled("missed again", -50e-12)])
+    with pytest.raises(pump.Unstraddled, match="missed again"):
+        pump.level_run(corner, 0.4)
 
 
 def test_pump_deck_drives_fb_through_the_divider_output_stage(tmp_path):
