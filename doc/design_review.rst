@@ -31,7 +31,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - R2 = 36 kohm, C1 = 11 pF, C2 = 0.8 pF leaves 1.2 to 3 MHz and 2 dB within the plan's own spread of gain and pump current.
      - medium-high
      - Gain held to 70 MHz/V within 20 % at the lock point, pump current made as a voltage over res_high_po, and R2 = 20 kohm, C1 = 36 pF, C2 = 1.0 pF.
-     - blocks bench at tt, ss and ff with the gain at the lock point: bandwidth 1.73 to 2.13 MHz and peaking 0.93 to 1.66 dB (model). C1 was lowered to 28 pF to shorten the settling tail (R1), which the model shows keeps 1.45 to 2.59 MHz and at most 1.65 dB over the gain, Icp R2 and MIM spread.
+     - blocks bench at tt, ss and ff with the gain at the lock point: bandwidth 1.73 to 2.13 MHz and peaking 0.93 to 1.66 dB (model). C1 was lowered to 28 pF to shorten the settling tail (R1), and is 32 pF with C2 at 0.25 pF since the varactor wells were counted (row Wells). With the 28 pF filter the model gave 1.45 to 2.59 MHz and at most 1.65 dB over the gain, Icp R2 and MIM spread.
    * - DR5
      - Search, lock windows and failure checks add up to 28 to 34 us from reset, against 30 us.
      - medium
@@ -75,7 +75,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
    * - R1
      - The loop figure was read at 1.6 us while the error still moved about 0.5 ps every ten cycles, with a slow tail near 0.6 us from the filter zero at 221 kHz.
      - high
-     - Each settling run lasts three slow-tail time constants of the model at that corner plus two 20-cycle windows and a margin, and prints settle_drift_ps. C1 was lowered from 36 to 28 pF, which moves the zero to 280 kHz and shortens the tail to at most 0.52 us while bandwidth and peaking stay inside their rows.
+     - Each settling run lasts three slow-tail time constants of the model at that corner plus two 20-cycle windows and a margin, and prints settle_drift_ps. C1 was lowered from 36 to 28 pF, a zero at 280 kHz and a tail of at most 0.52 us, and is 32 pF since the varactor wells were counted on vctrl (row Wells), a zero at 250 kHz and a tail of at most 0.71 us at ss.
      - loop at tt, ss and ff (fb leading): settle_drift_ps from 0.46 to 0.56 ps, and the model against the run within 4.5 to 8.0 % (model_agreement). loop_tt (reference leading): drift 0.48 ps, model agreement 6.4 %.
    * - R2
      - With vco_core attached the varactor gate bias loaded vvar to about 8 kohm, so the 12 kHz filter pole moved to 1.8 MHz and vdd reached the gates almost whole.
@@ -351,13 +351,18 @@ The rows below cover the findings of the review of logic, model and corners (R11
      - medium
      - One step response a source with the amplitude loop regulating (the tail reference by 15 %, the set point by about 10 mV, vdet by 10 mV, each read against a run with no step), fitted to a second-order closed-loop transfer and applied offset by offset from 10 kHz to 50 MHz.
      - blocks bench: at ss the tail reference's transfer settles at 14.3 kHz/uA against 297 kHz/uA before the loop acts (corner 11.2 MHz, misfit 5.8 %), so the loop holds it to 0.049 of its open-loop value at 100 kHz and 0.10 at 1 MHz; the set point gives -51.1 MHz/V settled and vdet 29.4 MHz/V. tests/test_blocks_measure.py fits known transfers.
+   * - Wells
+     - The model left out the wells' 1.1 to 1.3 pF on vctrl and ff peaked 1.99 dB.
+     - medium-high
+     - Wells measured at the lock point join C2, now 0.25 pF, with C1 32 pF.
+     - blocks bench, rows peaking and vctrl_load.
 
-Of the lesser remarks of that review, the README and the generated header now say that the register port is synchronous to ref_clk, that a CTRL write must carry ENABLE with START, and that BAND reads back the code in use. model/README.md gives the spread figures of the 28 pF filter (1.45 to 2.59 MHz, 0.93 to 1.65 dB, from `python3 -m model.spread`). The lock simulation's tuning table is the lock band's sweep over 0.4 to 1.4 V, and the logic bench's tables hold every band at 0.4 and 1.4 V. The loop bench's count reads the tank edges between two fb edges, 32.000 at every corner in the CI run.
+Of the lesser remarks of that review, the README and the generated header now say that the register port is synchronous to ref_clk, that a CTRL write must carry ENABLE with START, and that BAND reads back the code in use. model/README.md gives the spread figures of the design filter with the varactor wells on vctrl (1.48 to 2.67 MHz, 0.90 to 1.56 dB, from `python3 -m model.spread`). The lock simulation's tuning table is the lock band's sweep over 0.4 to 1.4 V, and the logic bench's tables hold every band at 0.4 and 1.4 V. The loop bench's count reads the tank edges between two fb edges, 32.000 at every corner in the CI run.
 
 Review of the compact core and the settled benches
 --------------------------------------------------
 
-The rows below cover the findings of that review that are fixed: the tank drawn as differential cells on the core's axis (R42), every branch's wiring counted (R43), the current of every lead and return (R44) and the open list (R49, whose CPU budget is not held on every run and stays open). Figures come from the CI run of commit 33f6910 (extracted core, the README's CI run). The tuning findings (R45 to R48), the fixes of the changed plan (R50 to R54) and the pump findings of the earlier review (R38 to R40) are not built and stand in signoff/pending, each under a key of its own.
+The rows below cover the findings of that review that are fixed: the tank drawn as differential cells on the core's axis (R42), every branch's wiring counted (R43), the current of every lead and return (R44) and the open list (R49, whose CPU budget is not held on every run and stays open). Figures come from the CI run of commit 33f6910 (extracted core), and the same figures came again in the README's CI run of commit f7cdc56. The tuning findings (R45 to R48), the fixes of the changed plan (R50 to R54) and the pump findings of the earlier review (R38 to R40) are not built and stand in signoff/pending, each under a key of its own.
 
 .. list-table::
    :header-rows: 1
@@ -387,6 +392,6 @@ The rows below cover the findings of that review that are fixed: the tank drawn 
      - The unfixed findings stood in doc/design_review.rst only, and the CI pass took 162.7 CPU-minutes.
      - medium
      - Every finding not fixed stands in signoff/pending under a key of its own. The model-row fault reruns the filter bench alone, and each pump sample's gain levels start from one warm-up at 0.9 V with the first set aimed from the warm-up's frequency.
-     - signoff/pending against this table. .ci/run's last line: 158.2 CPU-minutes in the CI run, 144.6 and 152.3 in the runs of commits 5a3685b and 9b6e21a and 115.1 in the run of commit c008aa7, with the same figures, so the budget does not hold on every run of this machine and stays in signoff/pending (ci_cpu_budget).
+     - signoff/pending against this table. .ci/run's last line: 158.2 CPU-minutes in that run, 144.6 and 152.3 in the runs of commits 5a3685b and 9b6e21a and 115.1 in the run of commit c008aa7, with the same figures, and 193.8 in the run of commit f7cdc56, so the budget does not hold on every run of this machine and stays in signoff/pending (ci_cpu_budget).
 
 Of the lesser remarks of that review, the half-turn drawing of the pair's cross-connections gives tank_p and tank_n 468.54 and 468.50 fF of wiring (0.01 % apart) and each half's gate within 0.74 % to the tail and 0.38 % to vss, so the pair_mirror row is gone; tests/test_bank_open.py now fails when either end check is loosened to 0.95 of the run (two planted slips in tests/test_slips.py); merge_fingers' device test reads a slice in Magic's extraction form (tests/cases/extracted_fingers.spice) and catches a slip in gate, in body or in length; and the vss strips join every cell on both sides. benches/band_drift.py still draws the bands between their ends (R47).

@@ -26,7 +26,7 @@ Every analog block is a hand-written SPICE subcircuit on the kit's devices (circ
 | bias | circuits/bias.spice | reference currents, pump reference as a voltage over res_high_po, vmid, vvar, vdet, every divider and output off with bias_en |
 | pfd | circuits/pfd.spice | tri-state PFD of two reset flops built from kit devices four times as wide as the kit's dfrtp_1, reset delay above 150 ps |
 | charge_pump | circuits/charge_pump.spice | 200 uA steering pump, replica amplifier holding the dummy node at vctrl |
-| loop_filter | circuits/loop_filter.spice | R2 = 20 kohm, C1 = 28 pF, C2 = 1 pF, hold switch to vmid |
+| loop_filter | circuits/loop_filter.spice | R2 = 20 kohm, C1 = 32 pF, C2 = 0.25 pF, hold switch to vmid; the varactor wells add 1.1 to 1.3 pF on vctrl |
 | lock_detect | circuits/lock_detect.spice | slip for a cycle whose up or dn pulse outlasts the reset pulse by about 0.5 ns, or while vctrl lies outside 0.35 to 1.45 V, held high while pump_en is low |
 | vco_core | circuits/vco_core.spice | cross-coupled pair, main and auxiliary tails, AC-coupled varactors with a buffered gate bias, 5-bit MIM bank whose open bits are held near vdet, amplitude loop |
 | coil | circuits/coil.spice | 2 nH differential pi model, Q of 11 at 3.2 GHz and 27 C, with met5's temperature coefficients, and each tank line's inductance and resistance in series with its lead (not a cell); the benches put each tank branch's drawn wiring in series with its capacitor |
@@ -39,7 +39,7 @@ Every analog block is a hand-written SPICE subcircuit on the kit's devices (circ
 
 ## Results
 
-The figures come from three kinds of run, and each row says which: transistor-level simulations in ngspice, in which vco_core is its extracted drawing (capacitance only, with the drawn wiring's inductance and resistance in series with the coil's leads and with every branch of the tank, "extracted core" below) and every other block its schematic; the model run on parameters that the blocks bench measures at the same corner; and the logic bench. Unless a row names another run, its figure comes from one run of `bash .ci/run` (which runs `signoff run` on signoff/vco_core.toml and signoff/slake.toml) on a clean clone of commit 33f6910 with an empty HOME, called the CI run below. It ended SIGNOFF OPEN for vco_core and SIGNOFF PASS for slake, took 30 minutes on this machine's 8 cores and 158.2 CPU-minutes, and exited 0. For vco_core, LVS, the kit's KLayout DRC deck, the extraction, the core bench's rows and fault_layout passed; Magic's full DRC stands open on the 'tool:' row of licon.16 on the kit's varactor (see Layout of vco_core), so vco_core's DRC is not signed off. For slake, all 32 rows were met at every corner that they name, the bring-up and flow rows included, and the three planted faults were caught. The 158.2 CPU-minutes are over the 150 that a CI of 2 cores within 120 minutes allows. The clean-clone run of commit c008aa7 just before it, whose benches differ only in the start of one noise deck of the blocks bench (which stopped that run at ff), took 115.1 CPU-minutes, and every figure that both runs give is the same, so this machine's speed moves the total by more than the budget's margin (signoff/pending, ci_cpu_budget). A clean-clone run of commit 5a3685b, which differs from 33f6910 in documents and the pending list alone, gave the same figures for every row of both configurations, ended the same way and took 144.6 CPU-minutes in 28 minutes, and a run of commit 9b6e21a, which also merges two readers of the wiring file in benches/simulate.py, did the same in 152.3 CPU-minutes. Corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, res and cap high) and ff (1.89 V, -40 C, res and cap low).
+The figures come from three kinds of run, and each row says which: transistor-level simulations in ngspice, in which vco_core is its extracted drawing (capacitance only, with the drawn wiring's inductance and resistance in series with the coil's leads and with every branch of the tank, "extracted core" below) and every other block its schematic; the model run on parameters that the blocks bench measures at the same corner; and the logic bench. Unless a row names another run, its figure comes from one run of `bash .ci/run` (which runs `signoff run` on signoff/vco_core.toml and signoff/slake.toml) on a clean clone of commit f7cdc56 with an empty HOME, called the CI run below. It ended SIGNOFF OPEN for vco_core and SIGNOFF PASS for slake, took 36 minutes on this machine's 8 cores and 193.8 CPU-minutes, and exited 0. For vco_core, LVS, the kit's KLayout DRC deck, the extraction, the core bench's rows and fault_layout passed; Magic's full DRC stands open on the 'tool:' row of licon.16 on the kit's varactor (see Layout of vco_core), so vco_core's DRC is not signed off. For slake, all 33 rows were met at every corner that they name, the bring-up and flow rows included, and the three planted faults were caught. The 193.8 CPU-minutes are over the 150 that a CI of 2 cores within 120 minutes allows (signoff/pending, ci_cpu_budget). Corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, res and cap high) and ff (1.89 V, -40 C, res and cap low).
 
 | Row | Limit | tt | ss | ff | Kind | Run |
 |---|---|---|---|---|---|---|
@@ -50,25 +50,25 @@ The figures come from three kinds of run, and each row says which: transistor-le
 | Core alone: highest frequency, band 0 at vctrl 1.4 V (GHz) | at least 3.28 | 3.521 | 3.418 | 3.612 | extracted core | CI run, core (vco_core) |
 | Area of vco_core, vco_core.area_um2 (um2) | reported, not bound | 153,027 |  |  | drawn | CI run, vco_core |
 | Swing error, worst of bands 0, 15 and 31 at -40, 27 and 125 C (%) | at most 12 | 7.76 | 5.46 | 11.38 | extracted core | CI run, vco_swing |
-| Reference spur, worst of 8 mismatch samples (dBc) | at most -42 (stretch -45) | -85.3 | -78.0 | -83.9 | extracted core | CI run, pump |
-| Static phase error, worst of vctrl 0.4, 0.9, 1.4 V and 8 samples (ps) | at most 40 | 30.3 | 27.6 | 34.1 | extracted core | CI run, pump |
-| Static phase error without mismatch at 0.4, 0.9, 1.4 V (ps) | reported | 13.1, 10.0, -2.5 | 0.0, -3.8, -1.4 | 21.1, 18.6, -2.8 | extracted core | CI run, pump |
-| Random jitter, 10 kHz to 50 MHz, estimate (ps) | at most 1.5 at ss (stretch 1.2) | 0.91 | 1.15 | 0.49 | model on the extracted core | CI run, blocks |
-| Closed-loop bandwidth (MHz) | 1.2 to 3 | 1.55 | 1.79 | 1.75 | model on the extracted core | CI run, blocks |
-| Closed-loop peaking (dB) | at most 2 | 1.44 | 1.05 | 1.65 | model on the extracted core | CI run, blocks |
-| Lock from reset to 50 ps held 1 us, band search included (us) | at most 30 | 19.5 | 17.2 | 16.9 | model on the extracted core | CI run, blocks |
-| Bandwidth at the lock band's local gain over vctrl 0.55 to 1.25 V, least and most (MHz) | none yet (signoff/pending) | 1.42, 2.94 | 1.47, 2.19 | 1.35, 3.66 | model on the extracted core | CI run, blocks |
-| Peaking over the same range, most (dB) | none yet | 1.53 | 1.20 | 2.03 | model on the extracted core | CI run, blocks |
+| Reference spur, worst of 8 mismatch samples (dBc) | at most -42 (stretch -45) | -81.8 | -73.6 | -80.5 | extracted core | CI run, pump |
+| Static phase error, worst of vctrl 0.4, 0.9, 1.4 V and 8 samples (ps) | at most 40 | 30.2 | 29.2 | 35.1 | extracted core | CI run, pump |
+| Static phase error without mismatch at 0.4, 0.9, 1.4 V (ps) | reported | 13.3, 9.7, -4.6 | 0.5, -4.7, -5.4 | 21.4, 18.9, -3.9 | extracted core | CI run, pump |
+| Random jitter, 10 kHz to 50 MHz, estimate (ps) | at most 1.5 at ss (stretch 1.2) | 0.93 | 1.17 | 0.49 | model on the extracted core | CI run, blocks |
+| Closed-loop bandwidth (MHz) | 1.2 to 3 | 1.57 | 1.81 | 1.78 | model on the extracted core | CI run, blocks |
+| Closed-loop peaking (dB) | at most 2 | 1.36 | 0.97 | 1.62 | model on the extracted core | CI run, blocks |
+| Lock from reset to 50 ps held 1 us, band search included (us) | at most 30 | 19.4 | 17.2 | 17.0 | model on the extracted core | CI run, blocks |
+| Bandwidth at the lock band's local gain over vctrl 0.55 to 1.25 V, least and most (MHz) | none yet (signoff/pending) | 1.44, 3.01 | 1.48, 2.22 | 1.35, 3.79 | model on the extracted core | CI run, blocks |
+| Peaking over the same range, most (dB) | none yet | 1.45 | 1.12 | 1.98 | model on the extracted core | CI run, blocks |
 | Start error of the settling run, fb leading (ps) | at least 200 | 300.0 | 300.2 | 300.4 | stand-in (see below) | CI run, loop |
-| Largest phase error over the last 20 reference cycles (ps) | at most 50 | 10.09 | 3.74 | 18.79 | stand-in | CI run, loop |
-| Mean phase error over the last 20 reference cycles (ps) | reported | 9.86 | -3.48 | 18.64 | stand-in | CI run, loop |
+| Largest phase error over the last 20 reference cycles (ps) | at most 50 | 10.57 | 3.34 | 19.10 | stand-in | CI run, loop |
+| Mean phase error over the last 20 reference cycles (ps) | reported | 10.32 | -3.09 | 18.91 | stand-in | CI run, loop |
 | VCO cycles a reference cycle, tank edges between two fb edges over ten cycles | 31.5 to 32.5 | 32.0 | 32.0 | 32.0 | extracted core | CI run, loop |
 | Correction of the right sign (1) | 1 | 1 | 1 | 1 | extracted core | CI run, loop |
-| Model against the settling run after the phase step, on the blocks bench's parameters (%) | at most 20 | 4.8 | 6.6 | 3.7 | model and stand-in | CI run, loop |
+| Model against the settling run after the phase step, on the blocks bench's parameters (%) | at most 20 | 5.2 | 6.8 | 4.7 | model and stand-in | CI run, loop |
 | Start error, reference leading (ps) | at least 200 | 349.8 |  |  | stand-in | CI run, loop_tt |
-| Largest phase error over the last 20 cycles, reference leading (ps) | at most 50 | 8.45 |  |  | stand-in | CI run, loop_tt |
+| Largest phase error over the last 20 cycles, reference leading (ps) | at most 50 | 8.33 |  |  | stand-in | CI run, loop_tt |
 | Supply power in lock (mW) | at most 36 | 25.9 |  |  | extracted core | CI run, loop_tt |
-| Bring-up code, reset to its lock report, worst of 40 runs (us) | at most 30 | 26.03 | 24.74 | 26.59 | model on the extracted core | CI run, blocks |
+| Bring-up code, reset to its lock report, worst of 40 runs (us) | at most 30 | 26.10 | 24.85 | 26.68 | model on the extracted core | CI run, blocks |
 | Bring-up code reports a failed search beyond either end of the bank (1 if so) | at least 1 | 1 | 1 | 1 | model on the extracted core | CI run, blocks |
 | Logic bench failures | 0 | 0 |  |  | logic bench | CI run, logic |
 | Cycle of lock after release, RTL minus model, at WINDOW 8 and 9 | reported | 1, 1 |  |  | logic bench | CI run, logic |
@@ -77,7 +77,9 @@ The figures come from three kinds of run, and each row says which: transistor-le
 | Worst hold slack, the same corners (ns) | at least 0 | 0.135 |  |  | routed layout | CI run, flow |
 | Violations left after detailed routing | 0 | 0 |  |  | routed layout | CI run, flow |
 
-The stacked core holds every branch's drawn wiring and its tank line in every bench, and its range was re-centred for them (fixed capacitors 15.2 um a side), so the top at ss keeps 4.2 % over 3.28 GHz and the bottom at ff 4.0 % under 3.12 GHz. Against the CI run of commit a0fff41, on the compact drawing, the lock bands moved from 14, 7 and 22 to 13, 7 and 20 at tt, ss and ff, and the model's rows moved with the gain there: bandwidth 1.62, 1.88 and 1.41 MHz became 1.55, 1.79 and 1.75, peaking 1.39, 1.01 and 1.96 dB became 1.44, 1.05 and 1.65, and the jitter at ss 1.13 ps became 1.15.
+The stacked core holds every branch's drawn wiring and its tank line in every bench, and its range was re-centred for them (fixed capacitors 15.2 um a side), so the top at ss keeps 4.2 % over 3.28 GHz and the bottom at ff 4.0 % under 3.12 GHz. The lock bands are 13, 7 and 20 at tt, ss and ff.
+
+The varactor wells of vco_core sit on vctrl beside the filter's C2, and the model and the settling run hold both. The blocks bench steps vctrl by +20, -20, -20 and +20 mV about the lock point in the lock band once the swing has settled, and the charge of each step, averaged over whole tank cycles, gives 1.139, 1.067 and 1.260 pF at tt, ss and ff, against the filter's own C2 of 0.254, 0.286 and 0.224 pF (CI run, blocks). The lock band's tuning sweep reads the same load from the chords of its 50 mV steps, 1.217, 1.133 and 1.361 pF at the lock point, and the project's row vctrl_load holds the stepped reading within 10 % of it. The sweep reads 6 to 7 % more, since in its staircase each window also takes up what earlier steps still draw. The filter is sized with the load counted (R2 = 20 kohm, C1 = 32 pF, C2 = 0.25 pF), which leaves margin for a lock one band over at ff. At 54.4 MHz/V and 225 uA, the local slope and pump current of band 19 near 1.07 V at ff on an extraction 0.5 to 0.8 % lower in frequency than this one (figures not measured by a bench here), the model with the blocks bench's filter and load at ff gives 1.87 dB of peaking and 1.47 MHz (doc/failures).
 
 The VCO gain at the lock point, read by the one routine in each bench of the CI run (MHz/V, with the lock band and vctrl and the worst swing drift over the reading windows):
 
@@ -89,13 +91,13 @@ The VCO gain at the lock point, read by the one routine in each bench of the CI 
 
 The vco, blocks and loop benches agree within 0.2 % at every corner (the loop bench runs the blocks bench's code again, so its figure repeats the blocks bench's). Each bench keeps the band that the search settles on: of the lock band that the bank's tuning points to and its neighbour towards vmid, the one whose frequency at vmid lies nearer 3.2 GHz, since the search's last comparison counts both bands with vctrl held at vmid. With mismatch each sample's band reaches 3.2 GHz at another vctrl, and the band's gain is far from straight: it has its least slope near the middle of the range and rises towards both ends. The spread over the samples is that of the lock point, not of the reading; every sample's reading settled under 1 %.
 
-The loop and loop_tt settling runs use an oscillator and dividers fitted to the settled reading of the blocks bench's code at that corner, with the bias block as its measured outputs, lock_detect as the capacitance of its inputs and every other block on transistors (the stand-in), because a whole transistor run takes over 30 minutes. The divide ratio, the correction sign and the power come from ten reference cycles of the whole loop on transistors. The model row compares the run with the model on the parameters that the blocks bench's code measures (the settled gain above and the pump deck's up and down currents, 203.8 and 202.2 uA at tt, 168.9 and 167.3 uA at ss, 245.7 and 244.1 uA at ff). The bench also prints the stand-in's own figures beside them: its gain is the reading that it is fitted to, and the pump current fitted to the run's first 12 cycles is 199.0, 157.3 and 245.1 uA, with which the model is 5.5, 8.3 and 3.7 % from the run. loop_tt, with the reference leading, agrees within 4.5 %, which no row judges.
+The loop and loop_tt settling runs use an oscillator and dividers fitted to the settled reading of the blocks bench's code at that corner, with the oscillator's load on vctrl as a capacitor, the bias block as its measured outputs, lock_detect as the capacitance of its inputs and every other block on transistors (the stand-in), because a whole transistor run takes over 30 minutes. The divide ratio, the correction sign and the power come from ten reference cycles of the whole loop on transistors. The model row compares the run with the model on the parameters that the blocks bench's code measures (the settled gain above and the pump deck's up and down currents, 203.8 and 202.2 uA at tt, 168.9 and 167.3 uA at ss, 245.7 and 244.1 uA at ff). The bench also prints the stand-in's own figures beside them: its gain is the reading that it is fitted to, and the pump current fitted to the run's first 12 cycles is 201.0, 158.2 and 250.1 uA, with which the model is 5.6, 8.3 and 3.8 % from the run. loop_tt, with the reference leading, agrees within 4.9 %, which no row judges.
 
-The pump bench and the settling run see fb through the same output stage of the divider, and the first pump sample of each corner also runs without mismatch. Its static error at the three vctrl levels, taken straight between them to the loop's settled vctrl (0.938, 0.842 and 0.923 V), gives 9.0, -3.4 and 17.6 ps at tt, ss and ff, against the settling run's mean error over its last 20 reference cycles of 9.9, -3.5 and 18.6 ps, so the two agree within 0.8, 0.1 and 1.1 ps (the straight line between the levels is taken here, not in a bench).
+The pump bench and the settling run see fb through the same output stage of the divider, and the first pump sample of each corner also runs without mismatch. Its static error at the three vctrl levels, taken straight between them to the loop's settled vctrl (0.938, 0.842 and 0.923 V), gives 8.6, -4.1 and 17.9 ps at tt, ss and ff, against the settling run's mean error over its last 20 reference cycles of 10.3, -3.1 and 18.9 ps, so the two agree within 1.7, 1.0 and 1.1 ps (the straight line between the levels is taken here, not in a bench).
 
 The bring-up rows' figures at every corner are under Bring-up code, and the flow's under Flow of slake_ctrl. The reference manual, doc/datasheet.rst, is generated from the CI run (`make datasheet`) with every row at each corner and the power by block.
 
-The project's own rows in signoff/slake.toml hold the oscillator and the power-down to their design.
+The project's own rows in signoff/slake.toml hold the oscillator, the power-down and the model's load on vctrl to their design.
 
 | Row | Limit | tt | ss | ff | Kind | Run |
 |---|---|---|---|---|---|---|
@@ -104,6 +106,7 @@ The project's own rows in signoff/slake.toml hold the oscillator and the power-d
 | Start-up margin, small-signal loop gain of the pair over the tank loss, least of bands 0, 15 and 31 at -40, 27 and 125 C | at least 1.5 | 2.06 | 1.64 | 2.57 | extracted core | CI run, vco_swing |
 | Change of the swing set point with 5 fF more on each detector node, 27 C (%) | at most 3 | 0.86 | 0.76 | 0.98 | extracted core | CI run, vco_swing |
 | Frequency left to settle at the end of the search's 16-cycle wait after a bank bit opens, worst bit (fine counts) | at most 0.2 | 0.155 | 0.125 at -40 C, 0.099 at 125 C | 0.095 | extracted core | CI run, bank_open |
+| Oscillator's load on vctrl in the model, from the steps at the lock point, against the sweep's chord there (%) | -10 to 10 | -6.5 | -5.9 | -7.4 | extracted core | CI run, blocks |
 
 The worst device voltage is on an open bank switch in every case, and the start-up margin is least in band 31 at 125 C at every corner (1.643 at ss, with every branch's wiring counted). With every enable low the supply current is leakage alone.
 
@@ -112,18 +115,18 @@ The blocks bench also gives the figures below (CI run, extracted core and model)
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | Lock band, gain at the lock point (MHz/V) | 13, 55.9 | 7, 65.4 | 20, 61.6 |
-| Phase margin (degrees, model) | 68.0 | 68.7 | 66.6 |
-| Pump share of the jitter estimate | 27 % | 27 % | 72 % |
-| vdet share of the jitter estimate (amplitude loop closed) | 57 % | 60 % | 15 % |
+| Phase margin (degrees, model) | 66.7 | 67.8 | 64.3 |
+| Pump share of the jitter estimate | 25 % | 26 % | 70 % |
+| vdet share of the jitter estimate (amplitude loop closed) | 58 % | 61 % | 17 % |
 | Tail reference to frequency with the amplitude loop closed, settled and before the loop acts (kHz/uA), the loop's corner (MHz) | 35.1, 482, 26.1 | 12.6, 305, 10.9 | 72.4, 132, 40.3 |
-| Supply pushing at 100 kHz, 1 MHz, 10 MHz, 100 MHz (MHz/V, budget 10) | 4.0, 8.3, 24.3, 25.3 | 4.1, 9.9, 25.9, 28.9 | 3.6, 9.4, 24.3, 26.9 |
+| Supply pushing at 100 kHz, 1 MHz, 10 MHz, 100 MHz (MHz/V, budget 10) | 4.0, 8.4, 21.7, 16.7 | 4.1, 9.99, 20.7, 18.0 | 3.7, 9.5, 22.3, 18.0 |
 | Varactor gate levels within 5 mV, after bias_en (us) | 2.11 | 2.15 | 2.02 |
 | PFD reset pulse, lock_detect threshold (ps) | 428, 497 | 574, 601 | 330, 394 |
 | Amplitude loop authority left downward and upward, least over bands and temperature (mA, vco_swing) | 1.01, 3.65 | 1.12, 1.62 | 0.87, 5.98 |
 
-The supply pushing is within its budget at 100 kHz and 1 MHz at every corner (9.9 MHz/V at 1 MHz at ss, 10.5 on the compact drawing), and over it from 10 MHz up everywhere. At 1 MHz it was 6.0 to 21.1 MHz/V over the corners in the CI run of commit 78a877f (blocks bench, schematic), before the open bank switches were moved from vdd to vdet, and 2.8 to 8.2 MHz/V on the schematic in the CI run of commit 7c18c2f. The varactor gates still follow the tank's common mode (vdd) above the gate-bias corner, while vctrl sits on a ground-referred filter. Three trials on the gate bias are recorded in doc/failures. The third, with the levels behind a 2 kHz low-pass returned to vdd, met the budget at every corner (0.7 to 2.1 MHz/V, blocks bench, schematic, commit eea0aec) but left ngspice's operating point fragile, so none is in the circuits (see signoff/pending).
+The supply pushing is within its budget at 100 kHz and 1 MHz at every corner (9.99 MHz/V at 1 MHz at ss, 10.5 on the compact drawing), and over it from 10 MHz up everywhere. From 10 MHz up it is 8 to 38 % less than with the first filter (C2 = 1.0 pF, CI run of commit 33f6910), since vctrl now rests on less capacitance of its own. At 1 MHz it was 6.0 to 21.1 MHz/V over the corners in the CI run of commit 78a877f (blocks bench, schematic), before the open bank switches were moved from vdd to vdet, and 2.8 to 8.2 MHz/V on the schematic in the CI run of commit 7c18c2f. The varactor gates still follow the tank's common mode (vdd) above the gate-bias corner, while vctrl sits on a ground-referred filter. Three trials on the gate bias are recorded in doc/failures. The third, with the levels behind a 2 kHz low-pass returned to vdd, met the budget at every corner (0.7 to 2.1 MHz/V, blocks bench, schematic, commit eea0aec) but left ngspice's operating point fragile, so none is in the circuits (see signoff/pending).
 
-The amplitude loop's own sources enter the jitter estimate with the loop closed. The blocks bench runs the lock band four times from its presets: with no step, with the tail reference stepped by 15 %, with the set point stepped by about 10 mV and with vdet stepped by 10 mV, each at 65 ns. Each step is read against the run with no step as the cycle-by-cycle frequency, fitted to a second-order closed-loop transfer (its settled value, its value before the loop acts, the loop's corner and the tank's amplitude response), and applied offset by offset to the .noise density of its sources, measured with the blocks that load them: the tail references in Hz/A, the detector, the amplifier and the set-point divider referred to the set point in Hz/V, and vdet, which reaches the frequency through the open bank junctions and the set point. At ss the loop holds the tail reference's effect on the frequency to 12.6 kHz/uA settled against 305 kHz/uA before it acts, a corner of 10.9 MHz. The estimate at ss is 1.15 ps, 0.05 ps under the stretch row, and vdet gives 60 % of it: its buffer's 450 nV/rtHz at 1 MHz reaches the frequency at 30.4 MHz/V settled. At ff the loop holds the tail reference only to 72.4 kHz/uA against 132 before it acts, while vdet reaches the frequency at 13.1 MHz/V, so the pump gives 72 % of the 0.49 ps there. The noise decks hold the tank still, since ngspice has no periodic noise analysis, so the detector and its replica are taken at their DC bias with the amplifier balanced by a slow pull on the detector nodes (doc/failures).
+The amplitude loop's own sources enter the jitter estimate with the loop closed. The blocks bench runs the lock band four times from its presets: with no step, with the tail reference stepped by 15 %, with the set point stepped by about 10 mV and with vdet stepped by 10 mV, each at 65 ns. Each step is read against the run with no step as the cycle-by-cycle frequency, fitted to a second-order closed-loop transfer (its settled value, its value before the loop acts, the loop's corner and the tank's amplitude response), and applied offset by offset to the .noise density of its sources, measured with the blocks that load them: the tail references in Hz/A, the detector, the amplifier and the set-point divider referred to the set point in Hz/V, and vdet, which reaches the frequency through the open bank junctions and the set point. At ss the loop holds the tail reference's effect on the frequency to 12.6 kHz/uA settled against 305 kHz/uA before it acts, a corner of 10.9 MHz. The estimate at ss is 1.17 ps, 0.03 ps under the stretch row, and vdet gives 61 % of it: its buffer's 450 nV/rtHz at 1 MHz reaches the frequency at 30.4 MHz/V settled. At ff the loop holds the tail reference only to 72.4 kHz/uA against 132 before it acts, while vdet reaches the frequency at 13.1 MHz/V, so the pump gives 70 % of the 0.49 ps there. The noise decks hold the tank still, since ngspice has no periodic noise analysis, so the detector and its replica are taken at their DC bias with the amplifier balanced by a slow pull on the detector nodes (doc/failures).
 
 The band search starts 2.6 us after bias_en and counts its first window from 2.76 us, after 16 settling cycles. In the CI run the varactor gate levels are within 5 mV 0.49, 0.45 and 0.58 us before the search starts at tt, ss and ff.
 
@@ -131,19 +134,19 @@ Each bench prints its CPU seconds (cpu_s). The CI run ran alone on the machine.
 
 | Bench | Runs | CPU-s each | CPU-s in all |
 |---|---|---|---|
-| vco | 3 corners | 207 to 378 | 825 |
-| vco_swing | 9 corner and temperature runs | 75 to 103 | 790 |
-| bank_open | 4 runs | 159 to 180 | 664 |
-| pump | 24 mismatch samples, the first of each corner also without mismatch | 74 to 230 | 2,832 |
-| blocks | 3 corners | 308 to 371 | 995 |
-| loop | 3 corners | 491 to 535 | 1,552 |
-| loop_tt | tt | 524 | 524 |
-| filter | 3 corners | under 1 | 2 |
-| logic | once | 118 | 118 |
-| flow | once | 638 | 638 |
-| core (signoff/vco_core.toml) | 3 corners | 36 to 42 | 118 |
+| vco | 3 corners | 247 to 480 | 1,010 |
+| vco_swing | 9 corner and temperature runs | 99 to 145 | 1,023 |
+| bank_open | 4 runs | 202 to 229 | 844 |
+| pump | 24 mismatch samples, the first of each corner also without mismatch | 89 to 290 | 3,510 |
+| blocks | 3 corners | 417 to 545 | 1,396 |
+| loop | 3 corners | 517 to 566 | 1,638 |
+| loop_tt | tt | 570 | 570 |
+| filter | 3 corners | about 1 | 3 |
+| logic | once | 172 | 172 |
+| flow | once | 719 | 719 |
+| core (signoff/vco_core.toml) | 3 corners | 49 to 63 | 165 |
 
-The whole .ci/run, the tests, the layout and extraction, both configurations and the fault reruns included, took 158.2 CPU-minutes and 30 minutes on 8 cores, over the 150 CPU-minutes that a CI of 2 cores within 120 minutes allows. The fault reruns took 136 s of wall time, most of it the logic bench again for fault_logic (99 CPU-s); fault_circuit_model_row reruns the filter bench. This machine's speed varies from run to run: the clean-clone run of commit c008aa7, with the same benches but for one deck of the blocks bench, gave the same figures and took 115.1 CPU-minutes, every bench there 20 to 75 % faster (loop 891 CPU-s against 1,552, pump 1,989 against 2,832, logic 89 against 118, flow 478 against 638), and runs of the compact core's benches took 103.6 to 180.3 CPU-minutes, so the budget does not hold on every run here and stands in signoff/pending. The runs of commits 5a3685b and 9b6e21a, on the same benches, took 144.6 and 152.3 CPU-minutes (pump 2,307 CPU-s and loop 1,368 in the first). The flow bench adds 638 CPU-s, over half of it OpenROAD's detailed routing. .ci/run prints its own CPU minutes as its last line, from the shell's times. The oscillator runs start from the settled presets and read within 16 to 35 ns, a reading still moving is started again from where one warm-up run settles, the vco bench reads every band at its two ends only, the oscillator benches take the bias block's measured outputs in place of the block, the settling deck and the pump deck take lock_detect as its input capacitance, the settling deck takes the bias block as its outputs, and the loop benches take their parameters from the blocks bench's decks in place of open-loop runs of the whole loop. The pump bench spends the most, since each of its 24 mismatch samples reads its own gain. Each sample's three gain levels start from one warm-up run at 0.9 V, the first set aimed from the warm-up's frequency at 110 MHz/V, the steepest slope seen between 0.9 V and a lock point, so that no first set of levels runs from the presets unsettled. On the compact core this cut the simulated gain time of 8 samples by 23 % at tt and 30 % at ss (doc/failures).
+The whole .ci/run, the tests, the layout and extraction, both configurations and the fault reruns included, took 193.8 CPU-minutes and 36 minutes on 8 cores, over the 150 CPU-minutes that a CI of 2 cores within 120 minutes allows. The fault reruns took 176 s of wall time, most of it the logic bench again for fault_logic (174 CPU-s); fault_circuit_model_row reruns the filter bench. This machine's speed varies from run to run: the benches that this run shares unchanged with the clean-clone run of commit 33f6910 (158.2 CPU-minutes) took 22 to 45 % more here (vco 1,010 CPU-s against 825, vco_swing 1,023 against 790, bank_open 844 against 664, logic 172 against 118), and the run of commit c008aa7 on the benches of 33f6910 took 115.1 CPU-minutes, so the budget does not hold on every run here and stands in signoff/pending. Of what this run's benches add, the load deck takes 27.5 CPU-s a corner (run alone at tt) in the blocks, loop and loop_tt benches, the settling runs are 5 to 6 % longer for the longer slow tail, and two levels of the pump bench at ss ran again centred on their zero. The flow bench adds 719 CPU-s, over half of it OpenROAD's detailed routing. .ci/run prints its own CPU minutes as its last line, from the shell's times. The oscillator runs start from the settled presets and read within 16 to 35 ns, a reading still moving is started again from where one warm-up run settles, the vco bench reads every band at its two ends only, the oscillator benches take the bias block's measured outputs in place of the block, the settling deck and the pump deck take lock_detect as its input capacitance, the settling deck takes the bias block as its outputs, and the loop benches take their parameters from the blocks bench's decks in place of open-loop runs of the whole loop. The pump bench spends the most, since each of its 24 mismatch samples reads its own gain. Each sample's three gain levels start from one warm-up run at 0.9 V, the first set aimed from the warm-up's frequency at 110 MHz/V, the steepest slope seen between 0.9 V and a lock point, so that no first set of levels runs from the presets unsettled. On the compact core this cut the simulated gain time of 8 samples by 23 % at tt and 30 % at ss (doc/failures).
 
 `make crossings` runs each block's shortest bench at the four crossings of the specification's ranges that the three corners leave out, and the band drift across temperature at ss and ff (doc/crossings.rst, commit 27b5f45, on the compact core drawn before the stacked one; not run again on the stacked core). Every built row of the vco, vco_swing and pump benches was measured at every crossing, and of the blocks bench at three. Three figures miss: the least band overlap at ss with 1.71 V, -40 C and res and cap high is 28.8 % (30 % in the specification), the supply current with every enable low at ff with 1.71 V, 125 C and res and cap low is 21.8 uA of leakage (the project's 10 uA), and at ss band 7, found at 125 C, lies 5.8 MHz above 3.2 GHz at the bottom of its range at -40 C. At ff with 1.89 V, -40 C and res and cap high the blocks bench did not finish (its VCO noise deck's operating point). All four stand in signoff/pending. The closed-loop bandwidth at ff with 1.71 V, 125 C and res and cap low, 3.26 MHz on the schematic at commit d4f0d6d, is 1.97 MHz on the compact core.
 
@@ -266,7 +269,7 @@ The logic bench tests these rules against the model's loop and compares the RTL 
 | unknown_outputs | 0 |
 | lock_cycle_difference_w8 (RTL minus model, cycles from hold release to lock) | 1 |
 | lock_cycle_difference_w9 | 1 |
-| cpu_s | 118.5 |
+| cpu_s | 171.6 |
 
 ## Flow of slake_ctrl
 
@@ -283,7 +286,7 @@ The flow bench's figures in the CI run:
 | route_violations after detailed routing | 0 |
 | cells, without tap cells | 2,711 |
 | area_um2, without tap cells | 24,164 |
-| cpu_s | 638.4 |
+| cpu_s | 719.0 |
 
 ## Bring-up code
 
@@ -333,8 +336,8 @@ The blocks bench runs the code on the model's parameters and tuning table at the
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| bringup_lock_us (at most 30) | 26.03 | 24.74 | 26.59 |
-| bringup_lock_3200mhz_us | 26.03 | 23.40 | 23.42 |
+| bringup_lock_us (at most 30) | 26.10 | 24.85 | 26.68 |
+| bringup_lock_3200mhz_us | 26.10 | 23.49 | 23.50 |
 | bringup_unlocked_runs | 0 | 0 | 0 |
 | bringup_unreachable_reported (at least 1) | 1 | 1 | 1 |
 
@@ -350,10 +353,10 @@ Targets near the bank's own ends, which lie far outside the specified range (2.8
 | vco_swing | benches/vco_swing.py | the same oscillator in bands 0, 15 and 31 from their presets, with a 15 % step of the main tail reference at 65 ns, read at 65 and 165 ns (a band still ringing at 165 ns runs again to 225 ns), at -40, 27 and 125 C | swing_error_pct (worst band), the swing drift over each reading window, the amplitude loop's authority up and down, startup_margin, det_sensitivity_pct (27 C), hold, replica and vdd, cpu_s |
 | bank_open | benches/bank_open.py | the same oscillator with each bank bit opened from closed, each run from the presets of the band it starts in, at tt, ff and ss at -40 and 125 C | settle_counts, the frequency left to settle at the end of the search's 16-cycle wait in fine counts (worst bit), final_drift_counts, cpu_s |
 | pump | benches/pump.py | pfd, charge_pump, loop_filter and bias with lock_detect as its input capacitances (from an .ac run at each vctrl level) and the VCO's wells as load, eight mismatch samples a corner (none with `--samples 0`), ref through the loop's 50 ohm source and fb through the divider's output stage, and the first sample of a draw also run without mismatch; the lock band, the one that the search settles on, read by the settled gain routine in the same sample | phase_offset_ps (worst of vctrl 0.4, 0.9 and 1.4 V, with its parts), phase_offset_nominal_ps (without mismatch), spur_dbc, vco_gain_mhz_per_v with its vctrl, chord and swing drift, cpu_s |
-| blocks | benches/blocks.py | every block measured at the corner, the lock band read by the settled gain routine and swept over vctrl 0.4 to 1.4 V in one run, four step runs of the amplitude loop (none, the tail reference, the set point, vdet), then the model on those measurements and the bring-up code on the model | vco_gain_mhz_per_v with its chord and swing drift, bandwidth_mhz, peaking_db, phase_margin_deg, the bandwidth and peaking over vctrl 0.55 to 1.25 V (bandwidth_lock_range_min_mhz, bandwidth_lock_range_max_mhz, peaking_lock_range_max_db), lock_time_us, bringup_lock_us, bringup_lock_3200mhz_us, bringup_unlocked_runs, bringup_unreachable_reported, bringup_runs, jitter_rms_ps with each source's share, the amplitude loop's fitted transfers and its suppression of the tail's noise, supply pushing at four frequencies, reset pulse and slip threshold, disabled_current_ua, cpu_s |
+| blocks | benches/blocks.py | every block measured at the corner, the lock band read by the settled gain routine and swept over vctrl 0.4 to 1.4 V in one run, vctrl stepped by +20, -20, -20 and +20 mV at the lock point for the oscillator's load on it, four step runs of the amplitude loop (none, the tail reference, the set point, vdet), then the model on those measurements and the bring-up code on the model | vco_gain_mhz_per_v with its chord and swing drift, vco_load_pf (the oscillator's load on vctrl) with vctrl_capacitance_pf (the model's, C2 and the load) and sweep_load_pf (the sweep's chord at the lock point), vctrl_load_error_pct, bandwidth_mhz, peaking_db, phase_margin_deg, the bandwidth and peaking over vctrl 0.55 to 1.25 V (bandwidth_lock_range_min_mhz, bandwidth_lock_range_max_mhz, peaking_lock_range_max_db), lock_time_us, bringup_lock_us, bringup_lock_3200mhz_us, bringup_unlocked_runs, bringup_unreachable_reported, bringup_runs, jitter_rms_ps with each source's share, the amplitude loop's fitted transfers and its suppression of the tail's noise, supply pushing at four frequencies, reset pulse and slip threshold, disabled_current_ua, cpu_s |
 | loop_tt | benches/loop_tt.py | the loop at tt from a phase step with the reference leading | the blocks bench's parameters measured again, start_error_ps, phase_error_ps, settle_drift_ps, windows_added, power_mw, each block's power_BLOCK_mw and power_blocks_sum_mw, the run of each figure, cpu_s |
 | loop | benches/loop.py | the loop at every corner from a phase step with fb leading | the blocks bench's parameters measured again, start_error_ps, phase_error_ps, mean_error_ps, settle_drift_ps, windows_added, output_stage_ps, divide_ratio (tank edges between two fb edges), correction_sign, step_error_pct, power_mw with each block's power_BLOCK_mw and power_blocks_sum_mw, the stand-in's own gain and fitted pump current with the step error on them, the run of each figure, cpu_s |
-| filter | benches/filter.py | the loop filter's admittance from 1 kHz to 100 MHz with vmid from the bias block, fitted to R2, C1 and C2, and the model's transfer with them at the plan's gain and pump current | r2_kohm, c1_pf, c2_pf, bandwidth_mhz, peaking_db, cpu_s |
+| filter | benches/filter.py | the loop filter's admittance from 1 kHz to 100 MHz with vmid from the bias block, fitted to R2, C1 and C2, and the model's transfer with them at the plan's gain, pump current and 1.2 pF of oscillator load on vctrl | r2_kohm, c1_pf, c2_pf, bandwidth_mhz, peaking_db, cpu_s |
 | logic | benches/logic.py | slake_ctrl in Icarus under cocotb, with the model's loop closed around it | failures, unknown_outputs, lock_cycle_difference_w8 and _w9, cpu_s |
 | flow | benches/flow.py | slake_ctrl through the kit's OpenROAD flow (flow/run.sh), timed one Liberty corner a session on its routed layout | setup_slack_ns (worst of the slow and fast corners), hold_slack_ns (likewise), route_violations, cells and area_um2 without the tap cells, cpu_s |
 | core | benches/core.py (signoff/vco_core.toml) | the extracted vco_core alone with the coil, the drawn tank lines and every branch's wiring, band 31 at vctrl 0.4 V and band 0 at 1.4 V | the tank lines' and branches' inductance and resistance at the corner, the coil's Q with and without the lines, fmin_ghz, fmax_ghz, the swing at each, cpu_s |
@@ -362,11 +365,11 @@ The settled gain routine (benches/settled_gain.py) gives the VCO gain to the vco
 
 The oscillator benches feed vco_core from the bias block's outputs as measured at the corner, in place of the block itself: each reference current through a pfet copy of a diode, vvar behind the block's 1.2 Mohm and 11 pF, and vdet behind the vdet buffer's output impedance. The bias block's devices made up about a third of each time step. `make standin` runs the vco, vco_swing and bank_open benches at tt both ways and doc/standin.rst sets their figures side by side: at commit fd6b504 all ten row figures agreed within their bounds (the band ends within 0.1 MHz, the settled gain 52.28 against 52.55 MHz/V, the worst opened bit 0.115 against 0.105 counts), and the stand-in took 230, 89 and 170 CPU-s against the block's 417, 156 and 283.
 
-The loop benches take their parameters from the blocks bench's own code, run again in the loop bench at that corner (benches share no results): the bank runs at vmid, the lock band and its settled gain and lock vctrl from the routine, the pump's up and down currents from the blocks bench's pump deck, and R2, C1 and C2 from its filter deck. The settling run holds the oscillator and dividers fitted to that reading, the bias block as its measured outputs, lock_detect as the capacitance of its inputs at the lock point (about 2 fF on up and dn and 25 fF on vctrl at tt, from an .ac run), and the pfd, charge_pump and loop_filter on transistors; the first divided edge comes from a run of the whole loop on transistors. lock_detect made up more than half of each time step of the settling deck. The model runs on the same parameters and is compared with the settling run after the phase step (step_error_pct); the bench also prints the pump current fitted to the run's first 12 cycles and the step error with it. A settling run lasts three slow-tail time constants of the model at that corner, plus two windows of 20 reference cycles and a margin, or longer where the model needs longer to settle from the start error. It counts as settled when the mean phase error of its last 20 reference cycles and that of the 20 before differ by at most 1 ps (settle_drift_ps), judged only once both windows lie three slow-tail time constants past its first edge. A run that is not settled then is carried on from where it stopped, 20 reference cycles at a time (windows_added), for at most 10 added windows, after which the bench exits with an error that says so and prints no figure. No bench compares its own CPU time with a bound. ngspice holds the settling deck open in pipe mode for this, and a run paused at 1 us and resumed followed an uninterrupted one within 0.12 ps of phase error (stand-in deck at tt). A whole transistor run of 2.14 us took 7,019 CPU-s at tt, over the 30 minutes allowed for one run, so the settling runs use the stand-in. Ten reference cycles of the whole loop on transistors give the divide ratio, the sign of the correction and the supply power. In that run each instance of the top level draws from the supply through a 0 V source of its own, on a copy of circuits/slake_pll.spice made when the deck is written (benches/supplies.py), and the bench fails where the blocks' powers add up to more than 0.1 % away from the supply's. The stand-in runs at a maximum time step of 10 ps, because at 50 ps its settled error froze wherever it entered a band about one step wide (doc/failures). Its divider edge rises in 70 ps from 10 to 90 %, seven steps, and reaches the PFD through the divider's own output stage (a kit buffer for the TSPC output's edge, its wire estimate and the kit clkbuf_2 of tspc_div8), whose delay a short run measures at the corner (output_stage_ps). With a lone kit buffer the stand-in's fb rose in 150 ps at the PFD, against the divider's 66 ps, and its settled error lay about 19 ps from the pump bench's at ss (doc/failures). Each bench prints which run gave each figure (run_settling, run_bias, run_lock_detect, run_count, run_sign, run_power). Phase error is the time from each rising reference edge to the nearest rising fb edge at the PFD inputs, positive when fb lags. In the runs of `make settling` at commit 3339b09 (doc/settling.rst, extracted core), the tt run at 10 ps and at 5 ps agree within 0.25 ps, and the tt run with the bias block and lock_detect on transistors agrees with the stand-ins within 0.59 ps (815 CPU-s against 371). The ff runs started 0.15 V below and above the lock value end 1.97 ps apart in the largest error and 2.01 ps apart in the mean, the mean just over the page's 2 ps bound; that stands in signoff/pending with its probable cause (doc/failures).
+The loop benches take their parameters from the blocks bench's own code, run again in the loop bench at that corner (benches share no results): the bank runs at vmid, the lock band and its settled gain and lock vctrl from the routine, the pump's up and down currents from the blocks bench's pump deck, R2, C1 and C2 from its filter deck, and the oscillator's load on vctrl from its load deck. The settling run holds the oscillator and dividers fitted to that reading with that load on vctrl as a capacitor, the bias block as its measured outputs, lock_detect as the capacitance of its inputs at the lock point (about 2 fF on up and dn and 25 fF on vctrl at tt, from an .ac run), and the pfd, charge_pump and loop_filter on transistors; the first divided edge comes from a run of the whole loop on transistors. lock_detect made up more than half of each time step of the settling deck. The model runs on the same parameters, with the load beside C2, and is compared with the settling run after the phase step (step_error_pct); the bench also prints the pump current fitted to the run's first 12 cycles and the step error with it. A settling run lasts three slow-tail time constants of the model at that corner, plus two windows of 20 reference cycles and a margin, or longer where the model needs longer to settle from the start error. It counts as settled when the mean phase error of its last 20 reference cycles and that of the 20 before differ by at most 1 ps (settle_drift_ps), judged only once both windows lie three slow-tail time constants past its first edge. A run that is not settled then is carried on from where it stopped, 20 reference cycles at a time (windows_added), for at most 10 added windows, after which the bench exits with an error that says so and prints no figure. No bench compares its own CPU time with a bound. ngspice holds the settling deck open in pipe mode for this, and a run paused at 1 us and resumed followed an uninterrupted one within 0.12 ps of phase error (stand-in deck at tt). A whole transistor run of 2.14 us took 7,019 CPU-s at tt, over the 30 minutes allowed for one run, so the settling runs use the stand-in. Ten reference cycles of the whole loop on transistors give the divide ratio, the sign of the correction and the supply power. In that run each instance of the top level draws from the supply through a 0 V source of its own, on a copy of circuits/slake_pll.spice made when the deck is written (benches/supplies.py), and the bench fails where the blocks' powers add up to more than 0.1 % away from the supply's. The stand-in runs at a maximum time step of 10 ps, because at 50 ps its settled error froze wherever it entered a band about one step wide (doc/failures). Its divider edge rises in 70 ps from 10 to 90 %, seven steps, and reaches the PFD through the divider's own output stage (a kit buffer for the TSPC output's edge, its wire estimate and the kit clkbuf_2 of tspc_div8), whose delay a short run measures at the corner (output_stage_ps). With a lone kit buffer the stand-in's fb rose in 150 ps at the PFD, against the divider's 66 ps, and its settled error lay about 19 ps from the pump bench's at ss (doc/failures). Each bench prints which run gave each figure (run_settling, run_bias, run_lock_detect, run_count, run_sign, run_power). Phase error is the time from each rising reference edge to the nearest rising fb edge at the PFD inputs, positive when fb lags. In the runs of `make settling` at commit 3339b09 (doc/settling.rst, extracted core), the tt run at 10 ps and at 5 ps agree within 0.25 ps, and the tt run with the bias block and lock_detect on transistors agrees with the stand-ins within 0.59 ps (815 CPU-s against 371). The ff runs started 0.15 V below and above the lock value end 1.97 ps apart in the largest error and 2.01 ps apart in the mean, the mean just over the page's 2 ps bound; that stands in signoff/pending with its probable cause (doc/failures).
 
 The logic bench runs slake_ctrl against the model's loop on the tuning tables of tt, ss and ff (tests/cases/), which benches/tuning_cases.py writes from vco bench runs of commit a1919c3. The vco bench ran out of its time under signoff at that commit, so the decks of the bands it had not finished (bands 21 to 31 at tt, every band at ss and ff) were run with the same deck code and signoff's header of that corner, outside signoff. Its cases are lock from reset at each corner, a target that the bank cannot reach, the target swept across a band step in 1 MHz steps and past every coarse code with both count phases, vctrl held at a rail 1, 5 and 10 MHz short (lost within 20 us), a manual band 3 MHz short and vctrl clipped 0.1 to 0.3 MHz short with the slow-corner slip threshold (never locked), the pump and hold through the search, reset in mid-search, and every register. The cases of the search's failure rules put targets 2 MHz inside and outside each end band's table at WINDOW 6, 8 and 10 on the three tables, stop the tap in mid-search and after it, read COUNT while it changes, compare the cycle of lock after release at WINDOW 8 and 9 with the model's, hold slip low with a manual band 100 MHz fast, and force bursts of 3 and 3 slips across and apart from a 16-cycle edge.
 
-Four planted faults stand in the configurations, each a patch in tests/faults/ applied to a copy. fault_layout, in signoff/vco_core.toml, leaves out the via1 under the pair's met1 gate lines in the layout script, which LVS catches. The other three are in signoff/slake.toml. fault_circuit_model_row builds R2 of one resistor segment, which the project's filter_peaking row catches: the filter bench measures R2, C1 and C2 at each corner and gives the model's peaking with them at the plan's 70 MHz/V and 200 uA (1.24, 0.88 and 1.74 dB at tt, ss and ff, and 3.18, 2.33 and 4.25 dB with the fault, in the CI run and its fault rerun on a copy with the patch applied), in under a CPU-second a corner where a rerun of the blocks bench's peaking row took about 1,000 CPU-s. fault_circuit swaps the inputs of the amplitude-loop amplifier, which a short swing run at tt on the schematic catches (`python3 benches/vco_swing.py --short`), because rerunning the swing row at every corner and temperature end would take about 760 CPU-s (CI run). fault_logic stops the clean-cycle count from restarting on a slip, which the logic bench catches.
+Four planted faults stand in the configurations, each a patch in tests/faults/ applied to a copy. fault_layout, in signoff/vco_core.toml, leaves out the via1 under the pair's met1 gate lines in the layout script, which LVS catches. The other three are in signoff/slake.toml. fault_circuit_model_row builds R2 of one resistor segment, which the project's filter_peaking row catches: the filter bench measures R2, C1 and C2 at each corner and gives the model's peaking with them at the plan's 70 MHz/V, 200 uA and 1.2 pF of oscillator load on vctrl (1.19, 0.85 and 1.69 dB at tt, ss and ff, and 3.02, 2.19 and 4.09 dB with the fault, in the CI run and its fault rerun on a copy with the patch applied), in under a CPU-second a corner where a rerun of the blocks bench's peaking row took about 1,000 CPU-s. fault_circuit swaps the inputs of the amplitude-loop amplifier, which a short swing run at tt on the schematic catches (`python3 benches/vco_swing.py --short`), because rerunning the swing row at every corner and temperature end would take about 760 CPU-s (CI run). fault_logic stops the clean-cycle count from restarting on a slip, which the logic bench catches.
 
 Every device in circuits/ is one that the kit draws, and vco_core's schematic is what its drawing holds (LVS), with no wire estimates left in it. tests/test_circuits_drawable.py reads every circuit and fails on a cap_mim_m3_1 side over 30 um or a res_high_po width other than the kit's 0.35, 0.69, 1.41, 2.85 and 5.73 um, and it must reject the two planted cases in tests/cases. Larger capacitors are parallel units, each resistor ratio string is drawn at one width, and the pump's reference resistor has the width of R2, so that Icp R2 keeps tracking. vco_core holds no .nodeset, because it would not survive extraction. The benches give the guesses of its gate-bias nodes on its nets.
 
