@@ -148,7 +148,7 @@ Each bench prints its CPU seconds (cpu_s). The CI run ran alone on the machine.
 
 The whole .ci/run, the tests, the layout and extraction, both configurations and the fault reruns included, took 193.8 CPU-minutes and 36 minutes on 8 cores, over the 150 CPU-minutes that a CI of 2 cores within 120 minutes allows. The fault reruns took 176 s of wall time, most of it the logic bench again for fault_logic (174 CPU-s); fault_circuit_model_row reruns the filter bench. This machine's speed varies from run to run: the benches that this run shares unchanged with the clean-clone run of commit 33f6910 (158.2 CPU-minutes) took 22 to 45 % more here (vco 1,010 CPU-s against 825, vco_swing 1,023 against 790, bank_open 844 against 664, logic 172 against 118), and the run of commit c008aa7 on the benches of 33f6910 took 115.1 CPU-minutes, so the budget does not hold on every run here and stands in signoff/pending. Of what this run's benches add, the load deck takes 27.5 CPU-s a corner (run alone at tt) in the blocks, loop and loop_tt benches, the settling runs are 5 to 6 % longer for the longer slow tail, and two levels of the pump bench at ss ran again centred on their zero. The flow bench adds 719 CPU-s, over half of it OpenROAD's detailed routing. .ci/run prints its own CPU minutes as its last line, from the shell's times. The oscillator runs start from the settled presets and read within 16 to 35 ns, a reading still moving is started again from where one warm-up run settles, the vco bench reads every band at its two ends only, the oscillator benches take the bias block's measured outputs in place of the block, the settling deck and the pump deck take lock_detect as its input capacitance, the settling deck takes the bias block as its outputs, and the loop benches take their parameters from the blocks bench's decks in place of open-loop runs of the whole loop. The pump bench spends the most, since each of its 24 mismatch samples reads its own gain. Each sample's three gain levels start from one warm-up run at 0.9 V, the first set aimed from the warm-up's frequency at 110 MHz/V, the steepest slope seen between 0.9 V and a lock point, so that no first set of levels runs from the presets unsettled. On the compact core this cut the simulated gain time of 8 samples by 23 % at tt and 30 % at ss (doc/failures).
 
-`make crossings` runs each block's shortest bench at the four crossings of the specification's ranges that the three corners leave out, and the band drift across temperature at ss and ff (doc/crossings.rst, commit 27b5f45, on the compact core drawn before the stacked one; not run again on the stacked core). Every built row of the vco, vco_swing and pump benches was measured at every crossing, and of the blocks bench at three. Three figures miss: the least band overlap at ss with 1.71 V, -40 C and res and cap high is 28.8 % (30 % in the specification), the supply current with every enable low at ff with 1.71 V, 125 C and res and cap low is 21.8 uA of leakage (the project's 10 uA), and at ss band 7, found at 125 C, lies 5.8 MHz above 3.2 GHz at the bottom of its range at -40 C. At ff with 1.89 V, -40 C and res and cap high the blocks bench did not finish (its VCO noise deck's operating point). All four stand in signoff/pending. The closed-loop bandwidth at ff with 1.71 V, 125 C and res and cap low, 3.26 MHz on the schematic at commit d4f0d6d, is 1.97 MHz on the compact core.
+`make crossings` runs each block's shortest bench at the four crossings of the specification's ranges that the three corners leave out, and the band drift across temperature at ss and ff (doc/crossings.rst, commit 27b5f45, on the compact core drawn before the stacked one; not run again on the stacked core). Every built row of the vco, vco_swing and pump benches was measured at every crossing, and of the blocks bench at three. Three figures miss: the least band overlap at ss with 1.71 V, -40 C and res and cap high is 28.8 % (30 % in the specification), the supply current with every enable low at ff with 1.71 V, 125 C and res and cap low is 21.8 uA of leakage (the project's 10 uA), and at ss band 7, found at 125 C, lies 5.8 MHz above 3.2 GHz at the bottom of its range at -40 C. At ff a band found at -40 C fails to reach 3.2 GHz at 125 C on 1.89 V. At ff with 1.89 V, -40 C and res and cap high the blocks bench did not finish (its VCO noise deck's operating point). All four stand in signoff/pending. The closed-loop bandwidth at ff with 1.71 V, 125 C and res and cap low, 3.26 MHz on the schematic at commit d4f0d6d, is 1.97 MHz on the compact core.
 
 ![VCO tuning curves at tt](doc/plots/tuning_tt.png)
 
