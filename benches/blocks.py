@@ -84,7 +84,8 @@ LOAD_WINDOW = 20e-9
 LOAD_EDGE = 1e-9
 # charge is read as its mean over the whole tank cycles of this span before each ramp
 LOAD_SPAN = 2e-9
-LOAD_SAVED = ("v(tank_p)", "v(tank_n)", "i(vctrl)")
+# vectors of a run with vctrl stepped
+STEPPED_SAVED = ("v(tank_p)", "v(tank_n)", "i(vctrl)")
 
 # noise and the model
 OFFSETS = np.logspace(3, 8, 11)
@@ -915,22 +916,37 @@ def sweep_times(levels=SWEEP_LEVELS, reference_hz=TARGET_HZ):
     return starts, float(starts[-1] + dwell)
 
 
-def sweep_deck(corner, band, ports):
-    """The vco bench's fixture in band with vctrl stepped up through SWEEP_LEVELS."""
-    starts, stop = sweep_times()
-    points = [(0.0, SWEEP_LEVELS[0])]
-    for start, before, level in zip(starts[1:], SWEEP_LEVELS, SWEEP_LEVELS[1:]):
-        points += [(start, before), (start + SWEEP_EDGE, level)]
-    vctrl = "pwl(" + " ".join(f"{time:.6g} {level:g}" for time, level in points) + ")"
-    lines = prelude(corner, f"tuning sweep of band {band}")
+def stepped_deck(corner, band, title, ramps, levels, stop, edge, ports, output):
+    """The vco bench's fixture in band from the band's presets, vctrl at levels[0] and ramped over edge to each
+    next level from each time of ramps, the tank and the vctrl current written to output."""
+    points = [(0.0, levels[0])]
+    for start, before, level in zip(ramps, levels, levels[1:]):
+        points += [(start, before), (start + edge, level)]
+    vctrl = "pwl(" + " ".join(f"{time:.6g} {level:.6g}" for time, level in points) + ")"
+    lines = prelude(corner, title)
     lines += vco.oscillator(corner, band, vctrl, ports=ports, kick=oscillator_presets.KICK,
                             preset=oscillator_presets.preset(corner, band))
     breakpoints = [time for time, _ in points[1:]]
     step = vco.clear_step(vco.time_step(corner.name, band), [*vco.KICK_EDGES, *breakpoints, stop])
-    saved = " ".join(LOAD_SAVED)
+    saved = " ".join(STEPPED_SAVED)
     lines += [".option method=trap", f".save {saved}", f".tran {step:.6g} {stop:.6g} 0 {step:.6g}"]
-    body = ["run", "set filetype=binary", f"write sweep.raw {saved}"]
-    return "\n".join(control(lines, body)) + "\n"
+    return "\n".join(control(lines, ["run", "set filetype=binary", f"write {output} {saved}"])) + "\n"
+
+
+def stepped_run(path, stop, what):
+    """Time, tank difference and vctrl current of a stepped deck's run, which must reach stop."""
+    vectors = measure.read_raw(path)
+    time = vectors["time"].real
+    if time[-1] < stop * (1 - 1e-6):
+        raise ValueError(f"{what}: the run ends at {time[-1]:g} s, before {stop:g} s")
+    return time, (vectors["v(tank_p)"] - vectors["v(tank_n)"]).real, vectors["i(vctrl)"].real
+
+
+def sweep_deck(corner, band, ports):
+    """The vco bench's fixture in band with vctrl stepped up through SWEEP_LEVELS."""
+    starts, stop = sweep_times()
+    return stepped_deck(corner, band, f"tuning sweep of band {band}", starts[1:], SWEEP_LEVELS, stop, SWEEP_EDGE,
+                        ports, "sweep.raw")
 
 
 def sweep_frequencies(time, difference, starts, stop, window):
@@ -950,16 +966,11 @@ def sweep_frequencies(time, difference, starts, stop, window):
 def lock_band_sweep(run, band, corner):
     """Levels, frequencies and swing drifts of the lock band's sweep, read from its run, and the chord
     capacitance on vctrl of each step at the step's middle."""
-    vectors = measure.read_raw(run / "sweep.raw")
-    time = vectors["time"].real
     starts, stop = sweep_times()
-    if time[-1] < stop * (1 - 1e-6):
-        raise ValueError(f"tuning sweep: the run ends at {time[-1]:g} s, before {stop:g} s")
-    difference = (vectors["v(tank_p)"] - vectors["v(tank_n)"]).real
+    time, difference, current = stepped_run(run / "sweep.raw", stop, "tuning sweep")
     frequencies, drifts = sweep_frequencies(time, difference, starts, stop, SWEEP_WINDOW_CYCLES / TARGET_HZ)
     vco.check_step(vco.time_step(corner.name, band), frequencies.max(), f"tuning sweep of band {band}")
-    loads = bm.staircase_capacitance(time, vectors["i(vctrl)"].real, difference, np.append(starts[1:], stop),
-                                     SWEEP_LEVELS, LOAD_SPAN)
+    loads = bm.staircase_capacitance(time, current, difference, np.append(starts[1:], stop), SWEEP_LEVELS, LOAD_SPAN)
     return np.array(SWEEP_LEVELS), frequencies, drifts, loads
 
 
@@ -976,31 +987,15 @@ def load_levels(vctrl):
 def load_deck(corner, band, vctrl, ports):
     """The vco bench's fixture in band, vctrl stepped about the lock point once the swing has settled."""
     starts, stop = load_times()
-    levels = load_levels(vctrl)
-    points = [(0.0, levels[0])]
-    for start, before, level in zip(starts, levels, levels[1:]):
-        points += [(start, before), (start + LOAD_EDGE, level)]
-    source = "pwl(" + " ".join(f"{time:.6g} {level:.6f}" for time, level in points) + ")"
-    lines = prelude(corner, f"load on vctrl of band {band}")
-    lines += vco.oscillator(corner, band, source, ports=ports, kick=oscillator_presets.KICK,
-                            preset=oscillator_presets.preset(corner, band))
-    breakpoints = [time for time, _ in points[1:]]
-    step = vco.clear_step(vco.time_step(corner.name, band), [*vco.KICK_EDGES, *breakpoints, stop])
-    saved = " ".join(LOAD_SAVED)
-    lines += [".option method=trap", f".save {saved}", f".tran {step:.6g} {stop:.6g} 0 {step:.6g}"]
-    return "\n".join(control(lines, ["run", "set filetype=binary", f"write load.raw {saved}"])) + "\n"
+    return stepped_deck(corner, band, f"load on vctrl of band {band}", starts, load_levels(vctrl), stop, LOAD_EDGE,
+                        ports, "load.raw")
 
 
 def oscillator_load(run, vctrl):
     """The oscillator's capacitance on vctrl at the lock point, from the charge that the load deck's steps draw."""
-    vectors = measure.read_raw(run / "load.raw")
-    time = vectors["time"].real
     starts, stop = load_times()
-    if time[-1] < stop * (1 - 1e-6):
-        raise ValueError(f"load on vctrl: the run ends at {time[-1]:g} s, before {stop:g} s")
-    difference = (vectors["v(tank_p)"] - vectors["v(tank_n)"]).real
-    return bm.step_capacitance(time, vectors["i(vctrl)"].real, difference, np.append(starts, stop), load_levels(vctrl),
-                               LOAD_SPAN)
+    time, difference, current = stepped_run(run / "load.raw", stop, "load on vctrl")
+    return bm.step_capacitance(time, current, difference, np.append(starts, stop), load_levels(vctrl), LOAD_SPAN)
 
 
 def lock_range_figures(parameters, levels, frequencies, reading):

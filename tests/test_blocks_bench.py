@@ -233,8 +233,8 @@ def test_load_deck_steps_vctrl_both_ways_about_the_lock_point(tmp_path):
     netlist.write_text("* cells\n")
     corner = blocks.Corner("tt", "tt", 1.8, 27.0, header, netlist, tmp_path)
     text = blocks.load_deck(corner, 13, 0.9, PORTS)
-    assert ("vctrl vctrl 0 pwl(0 0.900000 3.5e-08 0.900000 3.6e-08 0.920000 5.5e-08 0.920000 5.6e-08 0.900000 "
-            "7.5e-08 0.900000 7.6e-08 0.880000 9.5e-08 0.880000 9.6e-08 0.900000)\n") in text
+    assert ("vctrl vctrl 0 pwl(0 0.9 3.5e-08 0.9 3.6e-08 0.92 5.5e-08 0.92 5.6e-08 0.9 7.5e-08 0.9 7.6e-08 0.88 "
+            "9.5e-08 0.88 9.6e-08 0.9)\n") in text
     assert ".save v(tank_p) v(tank_n) i(vctrl)\n" in text and "write load.raw v(tank_p) v(tank_n) i(vctrl)\n" in text
     assert " 1.15e-07 0 " in text and "xbias" not in text
 
