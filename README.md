@@ -39,7 +39,7 @@ Every analog block is a hand-written SPICE subcircuit on the kit's devices (circ
 
 ## Results
 
-The figures come from three kinds of run, and each row says which: transistor-level simulations in ngspice, in which vco_core is its extracted drawing (capacitance only, with the drawn wiring's inductance and resistance in series with the coil's leads and with every branch of the tank, "extracted core" below) and every other block its schematic; the model run on parameters that the blocks bench measures at the same corner; and the logic bench. Unless a row names another run, its figure comes from one run of `bash .ci/run` (which runs `signoff run` on signoff/vco_core.toml and signoff/slake.toml) on a clean clone of commit f7cdc56 with an empty HOME, called the CI run below. It ended SIGNOFF OPEN for vco_core and SIGNOFF PASS for slake, took 36 minutes on this machine's 8 cores and 193.8 CPU-minutes, and exited 0. For vco_core, LVS, the kit's KLayout DRC deck, the extraction, the core bench's rows and fault_layout passed; Magic's full DRC stands open on the 'tool:' row of licon.16 on the kit's varactor (see Layout of vco_core), so vco_core's DRC is not signed off. For slake, all 33 rows were met at every corner that they name, the bring-up and flow rows included, and the three planted faults were caught. The 193.8 CPU-minutes are over the 150 that a CI of 2 cores within 120 minutes allows (signoff/pending, ci_cpu_budget). Corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, res and cap high) and ff (1.89 V, -40 C, res and cap low).
+The figures come from three kinds of run, and each row says which: transistor-level simulations in ngspice, in which vco_core is its extracted drawing (capacitance only, with the drawn wiring's inductance and resistance in series with the coil's leads and with every branch of the tank, "extracted core" below) and every other block its schematic; the model run on parameters that the blocks bench measures at the same corner; and the logic bench. Unless a row names another run, its figure comes from one run of `bash .ci/run` (which runs `signoff run` on signoff/vco_core.toml and signoff/slake.toml) on a clean clone of commit f7cdc56 with an empty HOME, called the CI run below. It ended SIGNOFF OPEN for vco_core and SIGNOFF PASS for slake, took 36 minutes on this machine's 8 cores and 193.8 CPU-minutes, and exited 0. For vco_core, LVS, the kit's KLayout DRC deck, the extraction, the core bench's rows and fault_layout passed; Magic's full DRC stands open on the 'tool:' row of licon.16 on the kit's varactor (see Layout of vco_core), so vco_core's DRC is not signed off. For slake, all 33 rows were met at every corner that they name, the bring-up and flow rows included, and the three planted faults were caught. The 193.8 CPU-minutes are over the 150 that a CI of 2 cores within 120 minutes allows (signoff/pending, ci_cpu_budget). A clean-clone run of commit 2354ae0, whose benches write the same decks through one shared function for the sweep and the load steps, gave the same figures for every row of both configurations, ended the same way and took 185.6 CPU-minutes in 34 minutes. Corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, res and cap high) and ff (1.89 V, -40 C, res and cap low).
 
 | Row | Limit | tt | ss | ff | Kind | Run |
 |---|---|---|---|---|---|---|
